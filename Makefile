@@ -1,0 +1,53 @@
+# sesdtc: blocks, logic, benches and sign-off
+
+CORNER ?= tt_0p70v_25c
+CONFIG := signoff/sesdtc.toml
+RTL := $(sort $(wildcard rtl/*.sv))
+BEHAVIOURAL := dco,dtc,sampler,counter
+
+.PHONY: all build lint cosim rtl-tests test loop loop-behavioural bench signoff plots clean
+
+all: build
+
+build: lint cosim rtl-tests-build
+
+# logic
+lint:
+	verilator --lint-only -Wall --top-module loop_cosim $(RTL)
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL); synth -top loop_cosim; stat" > build/yosys.log 2>&1 || \
+	  (cat build/yosys.log; exit 1)
+
+build/cosim/loop_cosim.so: $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b -- /usr/local/share/ngspice/scripts/vlnggen --top-module loop_cosim \
+	  $(abspath $(RTL)) > build.log 2>&1 && mv .so loop_cosim.so
+
+cosim: build/cosim/loop_cosim.so
+
+rtl-tests-build:
+	$(MAKE) -C tests/rtl build
+
+# tests of the logic and of the measurement code
+test:
+	$(MAKE) -C tests/rtl
+	python3 -m pytest -q tests
+
+# benches, one corner at a time
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+loop-behavioural:
+	signoff sim $(CONFIG) loop --corner $(CORNER) -D models=$(BEHAVIOURAL)
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+# committed figures, from the last loop run at the typical corner
+plots:
+	python3 tools/plot_lock.py build/signoff/sesdtc.sim.loop/spec/loop/$(CORNER)/timing_error.csv doc/img/lock_transient.png
+
+clean:
+	rm -rf build

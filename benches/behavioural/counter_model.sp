@@ -1,0 +1,25 @@
+* Behavioural counter: ideal toggle flip-flops in ripple, sampled on ckr
+.subckt counter_model vdd vss ckv ckr rst_n cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckv8
+aadc [ckv ckr rst_n] [dckv dckr drst_n] counter_model_adc
+ainv drst_n drst counter_model_inv
+abit0 one dckv null drst b0 nb0 counter_model_tff
+abit1 one nb0 null drst b1 nb1 counter_model_tff
+abit2 one nb1 null drst b2 nb2 counter_model_tff
+abit3 one nb2 null drst b3 nb3 counter_model_tff
+abit4 one nb3 null drst b4 nb4 counter_model_tff
+abit5 one nb4 null drst b5 nb5 counter_model_tff
+aone one counter_model_one
+as0 b0 dckr null null s0 null counter_model_dff
+as1 b1 dckr null null s1 null counter_model_dff
+as2 b2 dckr null null s2 null counter_model_dff
+as3 b3 dckr null null s3 null counter_model_dff
+as4 b4 dckr null null s4 null counter_model_dff
+as5 b5 dckr null null s5 null counter_model_dff
+adac [s0 s1 s2 s3 s4 s5 b2] [cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckv8] counter_model_dac
+.model counter_model_adc adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)
+.model counter_model_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model counter_model_tff d_tff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model counter_model_dff d_dff(clk_delay=20e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model counter_model_one d_pullup(load=1e-15)
+.model counter_model_dac dac_bridge(out_low=0 out_high=0.7 t_rise=10e-12 t_fall=10e-12 input_load=1e-15)
+.ends counter_model

@@ -1,0 +1,329 @@
+"""Closed-loop bench: every block on transistors with the Verilated loop logic through d_cosim."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import looptiming  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+BLOCKS = ("dco", "dtc", "sampler", "counter")
+
+REFERENCE_HZ = 250e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+FCW_CODE = 22 * 1024 + 128
+FCW = FCW_CODE / 1024
+
+# loop settings
+TARGET_KICK_HZ = 130e3
+RHO = 8
+ACQ_GAIN = 4
+MU_SHIFT = 12
+
+# run plan, in reference cycles; the logic holds its preset code through two cycles of
+# reset synchronisation and aligns on the third, so the start error is set there
+ALIGN_CYCLE = 2
+START_ERROR = 15e-12
+STEP = 4e-12
+SETTLE_BOUND = 5e-12
+LOCK_WINDOW = 32
+
+# time plan of every run, in seconds
+ENABLE_AT = 50e-12
+RESET_RELEASE_AT = 1e-9
+FIRST_EDGE_AT = 4e-9
+FREQUENCY_FROM = 1.5e-9
+
+BRIDGE_DELAY = 10e-12
+DRIVE_OHMS = 1000
+
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                           r"interrupted due to error|no such command|unable to open", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def bus(name, width):
+    return [f"{name}{index}" for index in range(width)]
+
+
+DCO_PORTS = ["vdd", "0", "en", "vbp", *bus("band", 7), *bus("fine", 12), *bus("prop_en", 24), "pb", "ckv", "ckvb"]
+DTC_PORTS = ["vdd", "0", "fref", *bus("code", 9), "fref_d"]
+SAMPLER_PORTS = ["vdd", "0", "ckv", "ckvb", "fref_d", "q", "ckr"]
+COUNTER_PORTS = ["vdd", "0", "ckv", "ckr", "rst_n", *bus("cnt", 6), "ckv8"]
+
+# logic ports and the deck nodes of their bits, bit 0 first
+LOGIC_NODES = {"din": [*bus("cnt", 6), "ckr", "q", "rst_n"], "code": bus("code", 9), "fine": bus("fine", 12),
+               "pb": ["pb"], "prop_en": bus("prop_en", 24), "band": bus("band", 7)}
+PORT = re.compile(r"^VL_DATA\((\d*),\s*(\w+),\s*(\d+),\s*(\d+)\)\s*$", re.M)
+
+
+class Corner:
+    def __init__(self):
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.header = os.environ.get("SIGNOFF_HEADER", "")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST", "")
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+        if not (self.name and self.header and self.netlist and os.environ.get("SIGNOFF_DIR")):
+            raise BenchError("run this bench through signoff: SIGNOFF_CORNER, _HEADER, _NETLIST or _DIR is unset")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+
+
+def run_ngspice(deck, folder, stem, minutes):
+    """Run one deck; its log must end with the marker the deck echoes last."""
+    path = folder / f"{stem}.sp"
+    path.write_text(deck)
+    log = folder / f"{stem}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{stem}: ngspice ran past {minutes} minutes") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+    if result.returncode != 0 or errors or "RUN_FINISHED" not in text:
+        detail = errors[0] if errors else f"exit {result.returncode}, no finish marker"
+        raise BenchError(f"{stem}: ngspice failed ({detail}); see {log}")
+    return text
+
+
+def logic_ports(header):
+    """Deck nodes of a d_cosim vector, in the order vlnggen's generated header lists the ports.
+
+    The shim reads each port with a 32-bit shift, so a wider port is refused.
+    """
+    nodes = []
+    for size, name, msb, lsb in PORT.findall(header.read_text()):
+        msb, lsb = int(msb), int(lsb)
+        if name not in LOGIC_NODES or msb >= len(LOGIC_NODES[name]) or lsb != 0:
+            raise BenchError(f"logic port {name}[{msb}:{lsb}] has no nodes in the deck")
+        if msb >= 32:
+            raise BenchError(f"logic port {name} is wider than the 32 bits d_cosim can carry")
+        nodes += [LOGIC_NODES[name][bit] for bit in range(msb, lsb - 1, -1)]
+    if not nodes:
+        raise BenchError(f"{header} lists no ports")
+    return nodes
+
+
+def build_logic(folder, stem, presets):
+    """Verilate the loop logic with its presets into a d_cosim library."""
+    build = folder / stem
+    if build.exists():
+        shutil.rmtree(build)
+    build.mkdir(parents=True)
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    generics = [f"-G{name}={value}" for name, value in presets.items()]
+    script = "/usr/local/share/ngspice/scripts/vlnggen"
+    # "--" keeps ngspice from reading Verilator's options as its own
+    command = ["ngspice", "-b", "--", script, "--top-module", "loop_cosim", *generics, *sources]
+    result = subprocess.run(command, cwd=build, capture_output=True, text=True, timeout=600)
+    (build / "build.log").write_text(result.stdout + result.stderr)
+    # vlnggen names the library after a .v source, so .sv sources give a bare ".so"
+    libraries = [path for path in build.iterdir() if path.suffix == ".so" or path.name == ".so"]
+    if result.returncode != 0 or len(libraries) != 1:
+        raise BenchError(f"logic build failed; see {build / 'build.log'}")
+    library = build / "loop_cosim.so"
+    libraries[0].rename(library)
+    inputs = logic_ports(build / "_obj_dir" / "inputs.h")
+    outputs = logic_ports(build / "_obj_dir" / "outputs.h")
+    return library, inputs, outputs
+
+
+def deck_text(corner, models, logic, reference_edges, stop, max_step, save, release_reset=True):
+    """The whole loop: six blocks, the logic through bridges, and a reference with real edges."""
+    vdd = corner.vdd
+    lines = ["* sesdtc closed loop", f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {BEHAVIOURAL / (block + '_model.sp')}" for block in models]
+    name = {block: (block + "_model" if block in models else block) for block in BLOCKS}
+
+    lines += ["", "* supply, enable, reset", "Vdd vdd 0 {vdd}",
+              f"Ven en_source 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 20e-12} {vdd})", "Ren en_source en 200"]
+    # d_cosim updates its outputs only on an input event, so reset is asserted by an edge
+    # at 10 ps, which makes the logic drive its presets before the ring is enabled
+    release = f" {RESET_RELEASE_AT} 0 {RESET_RELEASE_AT + 20e-12} {vdd}" if release_reset else ""
+    lines += [f"Vrst rst_source 0 pwl(0 {vdd} 5e-12 {vdd} 15e-12 0{release})"]
+    lines += ["Rrst rst_source rst_n 200"]
+
+    lines += ["", "* reference with 20 ps edges through 100 ohm"]
+    points = ["0 0"]
+    for edge in reference_edges:
+        points += [f"{edge - 10e-12:.15g} 0", f"{edge + 10e-12:.15g} {vdd}",
+                   f"{edge + REFERENCE_PERIOD / 2 - 10e-12:.15g} {vdd}", f"{edge + REFERENCE_PERIOD / 2 + 10e-12:.15g} 0"]
+    lines += ["Vfref fref_source 0 pwl(" + " ".join(points) + ")", "Rfref fref_source fref 100"]
+
+    lines += ["", "* blocks",
+              "Xbias vdd 0 en vbp vbn cgm_bias",
+              f"Xdco {' '.join(DCO_PORTS)} {name['dco']}",
+              f"Xdtc {' '.join(DTC_PORTS)} {name['dtc']}",
+              f"Xsampler {' '.join(SAMPLER_PORTS)} {name['sampler']}",
+              f"Xcounter {' '.join(COUNTER_PORTS)} {name['counter']}",
+              "Xoutbuf vdd 0 ckv en ckout outbuf"]
+
+    library, inputs, outputs = logic
+    digital_in = ["d_" + node for node in inputs]
+    digital_out = ["d_" + node for node in outputs]
+    driven = ["l_" + node for node in outputs]
+    lines += ["", "* loop logic",
+              f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
+              f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic",
+              f"alogic_out [{' '.join(digital_out)}] [{' '.join(driven)}] logic_out"]
+    lines += [f"Rl_{node} l_{node} {node} {DRIVE_OHMS}" for node in outputs]
+    lines += [f".model logic_in adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} "
+              f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+              f'.model logic d_cosim simulation="{library}" delay={BRIDGE_DELAY}',
+              f".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12 input_load=1e-15)"]
+
+    lines += ["", f".tran 1e-12 {stop:.6g} 0 {max_step:.4g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "save " + " ".join(f"v({node})" for node in save),
+              "run",
+              "wrdata loop.data " + " ".join(f"v({node})" for node in save),
+              "echo RUN_FINISHED", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reference_edges(first, count, step_at=None):
+    edges = first + REFERENCE_PERIOD * np.arange(count)
+    if step_at is not None:
+        edges[step_at:] += STEP
+    return edges
+
+
+class Presets:
+    """Codes and gains the loop starts from, with the measurements behind them."""
+
+    def __init__(self, band, fine, k_fine, dtc_lsb, period):
+        self.band = band
+        self.fine = fine
+        self.k_fine = k_fine
+        self.dtc_lsb = dtc_lsb
+        self.period = period
+        self.alpha = max(1, min(24, round(4 * TARGET_KICK_HZ * (FCW / 22) / k_fine)))
+        self.k = period / dtc_lsb
+        if not 0 < self.k < 511:
+            raise BenchError(f"DTC gain {self.k:.1f} codes a DCO period is outside the 9-bit code")
+
+    def generics(self, fine=None):
+        return {"FCW": FCW_CODE, "BAND": self.band, "FINE0": self.fine if fine is None else fine,
+                "K0": round(self.k * 1024), "ALPHA": self.alpha, "RHO": RHO, "ACQ_GAIN": ACQ_GAIN,
+                "MU_SHIFT": MU_SHIFT, "LMS_EN": 1, "R_R0": 0}
+
+
+def characterise(corner, models, target):
+    """Band, fine code, fine gain and DTC step at this corner, from the block benches' measurements."""
+    work = corner.folder / "characterise"
+    work.mkdir(exist_ok=True)
+    if "dco" in models:
+        band, fine, k_fine = 64, 2048, 40e3
+        band = round((target - 4.0e9 - 2048 * 40e3) / 2.5e7)
+        fine = 2048 + round((target - (4.0e9 + 2.5e7 * band + 2048 * 40e3)) / 40e3)
+    else:
+        import dcochar
+        band, fine, k_fine = dcochar.search(corner.header, corner.netlist, work, target)
+    if "dtc" in models:
+        lsb = 0.6e-12
+    else:
+        import dtcchar
+        codes = list(range(0, 512, 32)) + [511]
+        delays = dtcchar.measure(corner.header, corner.netlist, work, codes)
+        lsb = np.polyfit(codes, delays, 1)[0]
+    return Presets(band, fine, k_fine, lsb, 1 / target)
+
+
+def prerun(corner, models, presets, fine, stem):
+    """Free-running DCO with the logic held in reset; the reference starts once at FIRST_EDGE_AT."""
+    logic = build_logic(corner.folder, stem + "_logic", presets.generics(fine))
+    stop = FIRST_EDGE_AT + 0.8e-9
+    deck = deck_text(corner, models, logic, [FIRST_EDGE_AT], stop, 1e-12, ["ckv", "fref_d"], release_reset=False)
+    run_ngspice(deck, corner.folder, stem, minutes=20)
+    (corner.folder / "loop.data").rename(corner.folder / f"{stem}.data")
+    time, vectors = looptiming.read_wrdata(corner.folder / f"{stem}.data", ["v(ckv)", "v(fref_d)"])
+    level = corner.vdd / 2
+    dco = looptiming.crossings(time, vectors["v(ckv)"], level)
+    frequency = looptiming.frequency(dco[(dco > FREQUENCY_FROM) & (dco < FIRST_EDGE_AT)])
+    reference = looptiming.crossings(time, vectors["v(fref_d)"], level)
+    if reference.size != 1:
+        raise BenchError(f"{stem}: {reference.size} DTC output edges where one was sent")
+    error = looptiming.timing_errors(reference, dco)[0]
+    return frequency, error, logic
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--models", default="", help="blocks to run as behavioural models, with commas")
+    parser.add_argument("--cycles", type=int, default=300)
+    parser.add_argument("--step-at", type=int, default=236)
+    arguments = parser.parse_args()
+    models = [block for block in arguments.models.replace(",", " ").split() if block]
+    unknown = set(models) - set(BLOCKS)
+    if unknown:
+        raise BenchError(f"no behavioural model for {', '.join(sorted(unknown))}")
+    if not LOCK_WINDOW <= arguments.step_at < arguments.cycles:
+        raise BenchError("the step must come after the lock window and before the end")
+    corner = Corner()
+    target = FCW * REFERENCE_HZ
+
+    presets = characterise(corner, models, target)
+    print(f"# presets: band {presets.band}, fine {presets.fine}, K_fine {presets.k_fine / 1e3:.2f} kHz, "
+          f"alpha {presets.alpha}, DTC LSB {presets.dtc_lsb * 1e12:.3f} ps, K {presets.k:.2f}")
+
+    # two free-running checks set the fine code and the start phase with every load in place
+    frequency, error, _ = prerun(corner, models, presets, presets.fine, "prerun_a")
+    fine = presets.fine + round((target - frequency) / presets.k_fine)
+    if not 0 <= fine <= 4095:
+        raise BenchError(f"fine code {fine} for the target is outside the bank")
+    frequency, error, logic = prerun(corner, models, presets, fine, "prerun_b")
+    print(f"# free running at fine {fine}: {frequency / 1e9:.6f} GHz, {(frequency - target) / 1e3:+.1f} kHz off target")
+    drift = ALIGN_CYCLE * (FCW % 1) * presets.period
+    shift = (error - drift - START_ERROR) % presets.period
+
+    # closed loop
+    cycles, step_at = arguments.cycles, arguments.step_at
+    edges = reference_edges(FIRST_EDGE_AT + shift, cycles, step_at)
+    stop = edges[-1] + REFERENCE_PERIOD / 2
+    deck = deck_text(corner, models, logic, edges, stop, presets.period / 50, ["ckv", "fref_d", "ckr", "q"])
+    run_ngspice(deck, corner.folder, "loop", minutes=100)
+    time, vectors = looptiming.read_wrdata(corner.folder / "loop.data", ["v(ckv)", "v(fref_d)"])
+    level = corner.vdd / 2
+    dco = looptiming.crossings(time, vectors["v(ckv)"], level)
+    reference = looptiming.crossings(time, vectors["v(fref_d)"], level)
+    if reference.size != cycles:
+        raise BenchError(f"{reference.size} DTC output edges for {cycles} reference edges")
+    errors = looptiming.timing_errors(reference, dco)
+    np.savetxt(corner.folder / "timing_error.csv", np.column_stack([np.arange(cycles), errors * 1e12]),
+               delimiter=",", header="cycle,timing_error_ps", comments="", fmt=["%d", "%.4f"])
+
+    if abs(errors[ALIGN_CYCLE] - START_ERROR) > 3e-12:
+        raise BenchError(f"timing error at the alignment cycle is {errors[ALIGN_CYCLE] * 1e12:.2f} ps, "
+                         f"not the planned {START_ERROR * 1e12:.0f} ps")
+    lock_error = looptiming.worst_abs(errors, step_at - LOCK_WINDOW, step_at)
+    settle = looptiming.settle_cycle(errors, ALIGN_CYCLE, step_at, SETTLE_BOUND)
+    step_settle = looptiming.settle_cycle(errors, step_at, cycles, SETTLE_BOUND)
+    print(f"start_error_ps = {errors[ALIGN_CYCLE] * 1e12:.3f}")
+    print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+    print(f"lock_mean_ps = {np.mean(errors[step_at - LOCK_WINDOW:step_at]) * 1e12:.3f}")
+    for name, value in (("settle_cycles", settle), ("step_settle_cycles", step_settle)):
+        if value is None:
+            print(f"# {name}: the timing error was still outside 5 ps at the end of that phase")
+        else:
+            print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, looptiming.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
