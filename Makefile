@@ -5,24 +5,18 @@ CONFIG := signoff/sesdtc.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BEHAVIOURAL := dco,dtc,sampler,counter
 
-.PHONY: all build lint cosim rtl-tests test loop loop-behavioural bench signoff plots clean
+.PHONY: all build lint rtl-tests-build test loop loop-behavioural bench signoff plots clean
 
 all: build
 
-build: lint cosim rtl-tests-build
+build: lint rtl-tests-build
 
 # logic
 lint:
+	mkdir -p build
 	verilator --lint-only -Wall --top-module loop_cosim $(RTL)
 	TMPDIR=/tmp yosys -q -p "read_slang $(RTL); synth -top loop_cosim; stat" > build/yosys.log 2>&1 || \
 	  (cat build/yosys.log; exit 1)
-
-build/cosim/loop_cosim.so: $(RTL)
-	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice -b -- /usr/local/share/ngspice/scripts/vlnggen --top-module loop_cosim \
-	  $(abspath $(RTL)) > build.log 2>&1 && mv .so loop_cosim.so
-
-cosim: build/cosim/loop_cosim.so
 
 rtl-tests-build:
 	$(MAKE) -C tests/rtl build

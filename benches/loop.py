@@ -126,8 +126,10 @@ def build_logic(folder, stem, presets):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     generics = [f"-G{name}={value}" for name, value in presets.items()]
     script = "/usr/local/share/ngspice/scripts/vlnggen"
-    # "--" keeps ngspice from reading Verilator's options as its own
-    command = ["ngspice", "-b", "--", script, "--top-module", "loop_cosim", *generics, *sources]
+    # "--" keeps ngspice from reading Verilator's options as its own, -n keeps it from a
+    # start-up file, and --x-initial-edge gives the asynchronous reset its edge at time 0
+    command = ["ngspice", "-n", "-b", "--", script, "--x-initial-edge", "--top-module", "loop_cosim",
+               *generics, *sources]
     result = subprocess.run(command, cwd=build, capture_output=True, text=True, timeout=600)
     (build / "build.log").write_text(result.stdout + result.stderr)
     # vlnggen names the library after a .v source, so .sv sources give a bare ".so"

@@ -1,0 +1,63 @@
+// Reference phase accumulator, integer phase error and DTC code. R_R advances
+// by FCW on every falling ckr edge, and its integer part is compared with the
+// counter sample. The first edge after reset or align only records the offset
+// between the two, so e_I starts at zero and that edge's decision is not used.
+module phase_tracker #(
+  parameter int R_R0 = 0,           // initial R_R in 1/1024
+  parameter int K0   = 256 * 1024   // DTC gain at reset, 9.10
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               align,
+  input  logic [14:0]        fcw,         // 5.10
+  input  logic [5:0]         cnt,
+  input  logic [18:0]        k_round,     // 9.10
+  output logic signed [5:0]  e_int,
+  output logic               valid,
+  output logic signed [10:0] x,           // (1 - frac) - 1/2, 1/1024
+  output logic [8:0]         code,
+  output logic [15:0]        r_r          // 6.10
+);
+
+  // DTC code of a phase, round half up and clamp
+  function automatic logic [8:0] dtc_code(input logic [18:0] gain, input logic [9:0] frac);
+    logic [10:0] remain;
+    logic [10:0] rounded;
+    remain  = 11'd1024 - {1'b0, frac};
+    rounded = 11'((31'(gain) * 31'(remain) + 31'd524288) >> 20);
+    return (rounded > 11'd511) ? 9'd511 : rounded[8:0];
+  endfunction
+
+  localparam logic [15:0] R_R_RESET  = 16'(R_R0);
+  localparam logic [8:0]  CODE_RESET = dtc_code(19'(K0), R_R_RESET[9:0]);
+
+  logic [5:0]  offset;
+  logic        aligned;
+  logic [15:0] r_r_next;
+
+  assign r_r_next = r_r + {1'b0, fcw};
+
+  assign valid = aligned && !align;
+
+  // integer error and LMS input of the edge being sampled
+  assign e_int = valid ? $signed(r_r[15:10] - cnt - offset) : 6'sd0;
+  assign x     = 11'sd512 - $signed({1'b0, r_r[9:0]});
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      r_r     <= R_R_RESET;
+      code    <= CODE_RESET;
+      offset  <= '0;
+      aligned <= 1'b0;
+    end else begin
+      // registered so the DTC sees one change a cycle
+      r_r  <= r_r_next;
+      code <= dtc_code(k_round, r_r_next[9:0]);
+      if (!aligned || align) begin
+        offset  <= r_r[15:10] - cnt;
+        aligned <= 1'b1;
+      end
+    end
+  end
+
+endmodule
