@@ -1,9 +1,9 @@
 """Closed-loop bench: every block on transistors with the Verilated loop logic through d_cosim."""
 
 import argparse
-import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -37,11 +37,16 @@ STEP = 4e-12
 SETTLE_BOUND = 5e-12
 LOCK_WINDOW = 32
 
-# time plan of every run, in seconds
-ENABLE_AT = 50e-12
+# time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
+# the dynamic nodes of the counter and sampler have no operating point. The DCO's coupled
+# sub-nodes settle with a time constant of about 1.2 ns, so the reference starts at 12 ns.
+SUPPLY_RAMP = 200e-12
+ENABLE_AT = 400e-12
 RESET_RELEASE_AT = 1e-9
-FIRST_EDGE_AT = 4e-9
-FREQUENCY_FROM = 1.5e-9
+FIRST_EDGE_AT = 12e-9
+FREQUENCY_FROM = 8e-9
+STEPS_A_CYCLE = 50
+PRERUNS = 4
 
 BRIDGE_DELAY = 10e-12
 DRIVE_OHMS = 1000
@@ -150,7 +155,7 @@ def deck_text(corner, models, logic, reference_edges, stop, max_step, save, rele
     lines += [f".include {BEHAVIOURAL / (block + '_model.sp')}" for block in models]
     name = {block: (block + "_model" if block in models else block) for block in BLOCKS}
 
-    lines += ["", "* supply, enable, reset", "Vdd vdd 0 {vdd}",
+    lines += ["", "* supply, enable, reset", f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})",
               f"Ven en_source 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 20e-12} {vdd})", "Ren en_source en 200"]
     # d_cosim updates its outputs only on an input event, so reset is asserted by an edge
     # at 10 ps, which makes the logic drive its presets before the ring is enabled
@@ -187,7 +192,7 @@ def deck_text(corner, models, logic, reference_edges, stop, max_step, save, rele
               f'.model logic d_cosim simulation="{library}" delay={BRIDGE_DELAY}',
               f".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12 input_load=1e-15)"]
 
-    lines += ["", f".tran 1e-12 {stop:.6g} 0 {max_step:.4g}",
+    lines += ["", f".tran 1e-12 {stop:.6g} 0 {max_step:.4g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               "save " + " ".join(f"v({node})" for node in save),
               "run",
@@ -197,6 +202,7 @@ def deck_text(corner, models, logic, reference_edges, stop, max_step, save, rele
 
 
 def reference_edges(first, count, step_at=None):
+    """Rising reference edges, every later edge moved by STEP from step_at on."""
     edges = first + REFERENCE_PERIOD * np.arange(count)
     if step_at is not None:
         edges[step_at:] += STEP
@@ -223,22 +229,54 @@ class Presets:
                 "MU_SHIFT": MU_SHIFT, "LMS_EN": 1, "R_R0": 0}
 
 
+def search_band(corner, work, target):
+    """Binary search of the band at the centre fine code, then the nearer of the two bracketing bands."""
+    import dcochar
+
+    def centre(band):
+        return dcochar.measure(corner.header, corner.netlist, work, [dcochar.Point(band, 2048, 0, 0)])[0]
+
+    low, high = 0, 127
+    measured = {}
+    while high - low > 1:
+        middle = (low + high) // 2
+        measured[middle] = centre(middle)
+        if measured[middle] < target:
+            low = middle
+        else:
+            high = middle
+    for band in (low, high):
+        if band not in measured:
+            measured[band] = centre(band)
+    if not measured[low] <= target <= measured[high]:
+        raise BenchError(f"target {target / 1e9:.4f} GHz is outside the bands "
+                         f"({measured[low] / 1e9:.4f} to {measured[high] / 1e9:.4f} GHz)")
+    band = low if target - measured[low] <= measured[high] - target else high
+    below, above = dcochar.measure(corner.header, corner.netlist, work,
+                                   [dcochar.Point(band, 1536, 0, 0), dcochar.Point(band, 2560, 0, 0)],
+                                   jobs=2, precise=True)
+    k_fine = (above - below) / 1024
+    if k_fine <= 0:
+        raise BenchError(f"fine gain {k_fine:.1f} Hz at band {band} is not positive")
+    fine = 2048 + round((target - measured[band]) / k_fine)
+    return band, fine, k_fine
+
+
 def characterise(corner, models, target):
-    """Band, fine code, fine gain and DTC step at this corner, from the block benches' measurements."""
+    """Band, fine code, fine gain and DTC step at this corner, measured on the blocks' own benches."""
     work = corner.folder / "characterise"
     work.mkdir(exist_ok=True)
     if "dco" in models:
-        band, fine, k_fine = 64, 2048, 40e3
         band = round((target - 4.0e9 - 2048 * 40e3) / 2.5e7)
         fine = 2048 + round((target - (4.0e9 + 2.5e7 * band + 2048 * 40e3)) / 40e3)
+        k_fine = 40e3
     else:
-        import dcochar
-        band, fine, k_fine = dcochar.search(corner.header, corner.netlist, work, target)
+        band, fine, k_fine = search_band(corner, work, target)
     if "dtc" in models:
         lsb = 0.6e-12
     else:
         import dtcchar
-        codes = list(range(0, 512, 32)) + [511]
+        codes = [0, 128, 256, 384, 511]
         delays = dtcchar.measure(corner.header, corner.netlist, work, codes)
         lsb = np.polyfit(codes, delays, 1)[0]
     return Presets(band, fine, k_fine, lsb, 1 / target)
@@ -248,7 +286,9 @@ def prerun(corner, models, presets, fine, stem):
     """Free-running DCO with the logic held in reset; the reference starts once at FIRST_EDGE_AT."""
     logic = build_logic(corner.folder, stem + "_logic", presets.generics(fine))
     stop = FIRST_EDGE_AT + 0.8e-9
-    deck = deck_text(corner, models, logic, [FIRST_EDGE_AT], stop, 1e-12, ["ckv", "fref_d"], release_reset=False)
+    # same maximum step as the closed loop, whose DCO frequency depends on it by about 1e-3
+    deck = deck_text(corner, models, logic, [FIRST_EDGE_AT], stop, presets.period / STEPS_A_CYCLE,
+                     ["ckv", "fref_d"], release_reset=False)
     run_ngspice(deck, corner.folder, stem, minutes=20)
     (corner.folder / "loop.data").rename(corner.folder / f"{stem}.data")
     time, vectors = looptiming.read_wrdata(corner.folder / f"{stem}.data", ["v(ckv)", "v(fref_d)"])
@@ -265,15 +305,18 @@ def prerun(corner, models, presets, fine, stem):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--models", default="", help="blocks to run as behavioural models, with commas")
-    parser.add_argument("--cycles", type=int, default=300)
-    parser.add_argument("--step-at", type=int, default=236)
+    parser.add_argument("--cycles", type=int, default=110)
+    parser.add_argument("--step-at", type=int, default=0, help="reference cycle of a 4 ps phase step, 0 for none")
+    parser.add_argument("--time-only", type=float, default=0,
+                        help="run only this many ns of the closed loop and print the CPU time per DCO cycle")
     arguments = parser.parse_args()
     models = [block for block in arguments.models.replace(",", " ").split() if block]
     unknown = set(models) - set(BLOCKS)
     if unknown:
         raise BenchError(f"no behavioural model for {', '.join(sorted(unknown))}")
-    if not LOCK_WINDOW <= arguments.step_at < arguments.cycles:
-        raise BenchError("the step must come after the lock window and before the end")
+    lock_end = arguments.step_at or arguments.cycles
+    if not ALIGN_CYCLE + LOCK_WINDOW <= lock_end <= arguments.cycles:
+        raise BenchError("the lock window must follow the alignment cycle and end before the step")
     corner = Corner()
     target = FCW * REFERENCE_HZ
 
@@ -281,21 +324,42 @@ def main():
     print(f"# presets: band {presets.band}, fine {presets.fine}, K_fine {presets.k_fine / 1e3:.2f} kHz, "
           f"alpha {presets.alpha}, DTC LSB {presets.dtc_lsb * 1e12:.3f} ps, K {presets.k:.2f}")
 
-    # two free-running checks set the fine code and the start phase with every load in place
-    frequency, error, _ = prerun(corner, models, presets, presets.fine, "prerun_a")
-    fine = presets.fine + round((target - frequency) / presets.k_fine)
-    if not 0 <= fine <= 4095:
-        raise BenchError(f"fine code {fine} for the target is outside the bank")
-    frequency, error, logic = prerun(corner, models, presets, fine, "prerun_b")
-    print(f"# free running at fine {fine}: {frequency / 1e9:.6f} GHz, {(frequency - target) / 1e3:+.1f} kHz off target")
+    # free-running runs with every load in place set the fine code, then the start phase.
+    # pb is 0 in reset and toggles about half the time in lock, which adds a quarter LSB a cell.
+    fine = presets.fine
+    for attempt in range(PRERUNS):
+        frequency, error, logic = prerun(corner, models, presets, fine, f"prerun{attempt}")
+        correction = round((target - frequency) / presets.k_fine - presets.alpha / 4)
+        print(f"# free running at fine {fine}, pb 0: {frequency / 1e9:.6f} GHz, "
+              f"{(frequency - target) / 1e3:+.1f} kHz from the target")
+        if attempt and abs(correction) <= 1:
+            break
+        fine += correction
+        if not 0 <= fine <= 4095:
+            raise BenchError(f"fine code {fine} for the target is outside the bank")
+    else:
+        raise BenchError(f"the free-running frequency is not within one fine LSB after {PRERUNS} runs")
     drift = ALIGN_CYCLE * (FCW % 1) * presets.period
     shift = (error - drift - START_ERROR) % presets.period
 
+    if arguments.time_only:
+        stop = FIRST_EDGE_AT + shift + arguments.time_only * 1e-9
+        edges = reference_edges(FIRST_EDGE_AT + shift, int(arguments.time_only * 1e-9 / REFERENCE_PERIOD) + 1)
+        deck = deck_text(corner, models, logic, edges, stop, presets.period / STEPS_A_CYCLE, ["ckv", "fref_d"])
+        began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        run_ngspice(deck, corner.folder, "timing", minutes=100)
+        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+        per_cycle = seconds / (stop * target)
+        print(f"# CPU {seconds:.1f} s for {stop * 1e9:.1f} ns: {per_cycle * 1e3:.1f} ms a DCO cycle, "
+              f"{per_cycle * target * (FIRST_EDGE_AT + arguments.cycles * REFERENCE_PERIOD) / 60:.0f} minutes "
+              f"for {arguments.cycles} reference cycles")
+        return
+
     # closed loop
     cycles, step_at = arguments.cycles, arguments.step_at
-    edges = reference_edges(FIRST_EDGE_AT + shift, cycles, step_at)
+    edges = reference_edges(FIRST_EDGE_AT + shift, cycles, step_at or None)
     stop = edges[-1] + REFERENCE_PERIOD / 2
-    deck = deck_text(corner, models, logic, edges, stop, presets.period / 50, ["ckv", "fref_d", "ckr", "q"])
+    deck = deck_text(corner, models, logic, edges, stop, presets.period / STEPS_A_CYCLE, ["ckv", "fref_d", "ckr", "q"])
     run_ngspice(deck, corner.folder, "loop", minutes=100)
     time, vectors = looptiming.read_wrdata(corner.folder / "loop.data", ["v(ckv)", "v(fref_d)"])
     level = corner.vdd / 2
@@ -310,13 +374,12 @@ def main():
     if abs(errors[ALIGN_CYCLE] - START_ERROR) > 3e-12:
         raise BenchError(f"timing error at the alignment cycle is {errors[ALIGN_CYCLE] * 1e12:.2f} ps, "
                          f"not the planned {START_ERROR * 1e12:.0f} ps")
-    lock_error = looptiming.worst_abs(errors, step_at - LOCK_WINDOW, step_at)
-    settle = looptiming.settle_cycle(errors, ALIGN_CYCLE, step_at, SETTLE_BOUND)
-    step_settle = looptiming.settle_cycle(errors, step_at, cycles, SETTLE_BOUND)
     print(f"start_error_ps = {errors[ALIGN_CYCLE] * 1e12:.3f}")
-    print(f"lock_error_ps = {lock_error * 1e12:.3f}")
-    print(f"lock_mean_ps = {np.mean(errors[step_at - LOCK_WINDOW:step_at]) * 1e12:.3f}")
-    for name, value in (("settle_cycles", settle), ("step_settle_cycles", step_settle)):
+    print(f"lock_error_ps = {looptiming.worst_abs(errors, lock_end - LOCK_WINDOW, lock_end) * 1e12:.3f}")
+    print(f"lock_mean_ps = {np.mean(errors[lock_end - LOCK_WINDOW:lock_end]) * 1e12:.3f}")
+    phases = [("settle_cycles", ALIGN_CYCLE, lock_end)] + ([("step_settle_cycles", step_at, cycles)] if step_at else [])
+    for name, first, last in phases:
+        value = looptiming.settle_cycle(errors, first, last, SETTLE_BOUND)
         if value is None:
             print(f"# {name}: the timing error was still outside 5 ps at the end of that phase")
         else:
