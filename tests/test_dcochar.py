@@ -1,0 +1,176 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import dcochar  # noqa: E402
+
+
+def sine(frequency, duration=3e-9, step=1e-12, phase=0.3, swing=0.7):
+    time = np.arange(0, duration, step)
+    return time, swing / 2 * (1 + np.sin(2 * np.pi * frequency * time + phase))
+
+
+# crossings and frequency
+
+def test_frequency_of_a_sine_to_a_ppm():
+    time, value = sine(5.5e9)
+    edges = dcochar.crossings(time, value, 0.35)
+    assert dcochar.frequency(edges) == pytest.approx(5.5e9, rel=1e-6)
+
+
+def test_cubic_crossing_beats_the_grid():
+    # a coarse, uneven grid: linear interpolation would be off by far more than 1e-6
+    time = np.cumsum(np.tile([1.7e-12, 2.9e-12, 2.3e-12], 1500))
+    value = 0.35 * (1 + np.sin(2 * np.pi * 4.1e9 * time))
+    edges = dcochar.crossings(time, value, 0.35)
+    periods = np.diff(edges)
+    assert np.max(np.abs(periods * 4.1e9 - 1)) < 2e-5
+
+
+def test_crossings_are_rising_edges_only():
+    time, value = sine(1e9, duration=5e-9, phase=0.0)
+    edges = dcochar.crossings(time, value, 0.35)
+    # sin(2 pi f t) rises through its mid level at t = 0, 1, 2 ... ns; t = 0 is not armed yet
+    assert edges == pytest.approx([1e-9, 2e-9, 3e-9, 4e-9], abs=1e-15)
+
+
+def test_falling_signal_is_not_counted_as_rising():
+    time, value = sine(1e9, duration=5e-9, phase=0.0)
+    # the original's falling edges, half a period from its rising ones
+    edges = dcochar.crossings(time, 0.7 - value, 0.35)
+    assert edges == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9, 4.5e-9], abs=1e-15)
+
+
+def test_ringing_near_the_level_gives_one_edge():
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.where(time < 0.5e-9, 0.0, 0.7)
+    value[500:520] = 0.35 + 0.02 * np.sin(np.arange(20))
+    edges = dcochar.crossings(time, value, 0.35)
+    assert edges.size == 1
+
+
+def test_frequency_uses_every_edge():
+    edges = 1e-9 + np.arange(20) / 5e9
+    edges[::2] += 2e-12
+    # alternating offsets average out in the fit but not in the first-to-last span
+    assert dcochar.frequency(edges) == pytest.approx(5e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9, 2e-9], [1e-9, 2e-9, 2e-9, 3e-9], [1e-9, 2e-9, 3e-9, 5e-9, 6e-9]])
+def test_frequency_refuses_short_or_broken_edge_lists(edges):
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.frequency(edges)
+
+
+def test_crossings_refuse_garbled_waveforms():
+    time, value = sine(5e9)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.crossings(time[:-1], value, 0.35)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.crossings(time[::-1], value, 0.35)
+    broken = value.copy()
+    broken[100] = np.nan
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.crossings(time, broken, 0.35)
+
+
+# band overlap and step
+
+def test_overlap_of_evenly_stepped_bands():
+    fmin = 5e9 * 1.01 ** np.arange(8)
+    fmax = fmin * 1.03
+    # each band spans 3%, the next starts 1% higher: (1.03 - 1.01) / 0.03
+    assert dcochar.overlap_pct(fmin, fmax) == pytest.approx(100 * 0.02 / 0.03, rel=1e-9)
+
+
+def test_overlap_takes_the_worst_pair_in_either_order():
+    # worst pair first, then worst pair last; both 20%, the other pair 50%
+    first = dcochar.overlap_pct(np.array([5.00, 5.08, 5.13]) * 1e9, np.array([5.10, 5.18, 5.23]) * 1e9)
+    last = dcochar.overlap_pct(np.array([5.00, 5.05, 5.13]) * 1e9, np.array([5.10, 5.15, 5.23]) * 1e9)
+    assert first == pytest.approx(20.0)
+    assert last == pytest.approx(20.0)
+
+
+def test_overlap_sorts_bands_by_frequency():
+    fmin = np.array([5.10e9, 5.00e9, 5.05e9])
+    fmax = np.array([5.20e9, 5.08e9, 5.13e9])
+    # sorted: (5.00, 5.08), (5.05, 5.13), (5.10, 5.20)
+    expected = min((5.08 - 5.05) / 0.08, (5.13 - 5.10) / 0.08)
+    assert dcochar.overlap_pct(fmin, fmax) == pytest.approx(100 * expected)
+
+
+def test_gap_between_bands_is_negative_overlap():
+    assert dcochar.overlap_pct([5.0e9, 5.2e9], [5.1e9, 5.3e9]) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("fmin, fmax", [
+    ([5.0e9], [5.1e9]),
+    ([5.0e9, 5.1e9], [5.1e9]),
+    ([5.0e9, 5.1e9], [4.9e9, 5.2e9]),
+    ([5.0e9, np.nan], [5.1e9, 5.2e9]),
+])
+def test_overlap_refuses_bad_tables(fmin, fmax):
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.overlap_pct(fmin, fmax)
+
+
+def test_band_step_finds_the_largest_in_either_order():
+    rising = [5.00e9, 5.02e9, 5.09e9, 5.10e9]
+    assert dcochar.band_step_pct(rising) == pytest.approx(100 * 0.07 / 5.02)
+    late = [5.00e9, 5.01e9, 5.02e9, 5.08e9]
+    assert dcochar.band_step_pct(late) == pytest.approx(100 * 0.06 / 5.02)
+    # a step down is still a step
+    assert dcochar.band_step_pct([5.00e9, 4.90e9, 4.91e9]) == pytest.approx(2.0)
+
+
+def test_band_step_refuses_bad_input():
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.band_step_pct([5e9])
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.band_step_pct([5e9, 0.0])
+
+
+# DNL
+
+def test_dnl_of_a_code_step():
+    lsb = 40e3
+    assert dcochar.dnl_lsb(5.5e9 + 60e3, 5.5e9, lsb) == pytest.approx(0.5)
+    assert dcochar.dnl_lsb(5.5e9 + 20e3, 5.5e9, lsb) == pytest.approx(-0.5)
+    # a step the wrong way
+    assert dcochar.dnl_lsb(5.5e9 - 40e3, 5.5e9, lsb) == pytest.approx(-2.0)
+
+
+def test_dnl_refuses_a_missing_lsb():
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.dnl_lsb(5.5e9, 5.5e9, 0.0)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.dnl_lsb(np.nan, 5.5e9, 40e3)
+
+
+# points and decks
+
+def test_points_outside_the_codes_are_refused():
+    for point in [(128, 0, 0, 0), (0, 4096, 0, 0), (0, 0, 25, 0), (0, 0, 0, 2), (-1, 0, 0, 0)]:
+        with pytest.raises(dcochar.DcoCharError):
+            dcochar.check_point(point)
+
+
+def test_input_levels_follow_the_codes():
+    levels = dcochar.input_levels(dcochar.Point(5, 2048, 3, 1), 0.7)
+    assert [levels[f"band{b}"] for b in range(3)] == [0.7, 0.0, 0.7]
+    assert levels["fine11"] == 0.7 and levels["fine10"] == 0.0
+    assert [levels[f"prop_en{c}"] for c in range(4)] == [0.7, 0.7, 0.7, 0.0]
+    assert levels["pb"] == 0.7
+
+
+def test_deck_changes_codes_a_hold_before_each_window():
+    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0)]
+    timing = dcochar.Timing(settle=3e-9, window=1e-9, hold=0.5e-9, max_step=1e-12)
+    deck = dcochar.deck_text("header.inc", "cells.sp", run, timing, 0.7, "out.data")
+    band0 = next(line for line in deck.splitlines() if line.startswith("V_band0 "))
+    assert "pwl(0 0.0000 4.000000e-09 0.0000 4.020000e-09 0.7000)" in band0
+    band1 = next(line for line in deck.splitlines() if line.startswith("V_band1 "))
+    assert band1.endswith(" 0.0000")
