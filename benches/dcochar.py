@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from edges import EdgeError, crossings, frequency  # noqa: F401
+
 BAND_BITS = 7
 FINE_BITS = 12
 PROP_CELLS = 24
@@ -44,76 +46,11 @@ FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) abor
 FINISHED = "DCOCHAR_FINISHED"
 
 
-class DcoCharError(RuntimeError):
+class DcoCharError(EdgeError):
     pass
 
 
 # measurement
-
-def crossings(time, value, level, hysteresis=0.1):
-    """Rising crossings of level, from a cubic through the four points around each one.
-
-    A crossing is taken only after the signal has been below level - hysteresis, so that
-    ringing near the threshold gives a single edge. Linear interpolation left a beat
-    between the time grid and the period of about 20 ppm a cycle at 1 ps steps.
-    """
-    time = np.asarray(time, float)
-    value = np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise DcoCharError("time and value must be equal-length 1-D arrays of two or more points")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise DcoCharError("waveform holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise DcoCharError("time does not increase")
-    below = value < level - hysteresis
-    edges = []
-    armed = False
-    for index in range(1, time.size):
-        if below[index - 1]:
-            armed = True
-        if armed and value[index - 1] < level <= value[index]:
-            edges.append(refine(time, value, level, index))
-            armed = False
-    return np.array(edges)
-
-
-def refine(time, value, level, index):
-    """Crossing between points index-1 and index: linear, then a cubic where neighbours exist."""
-    t0, t1 = time[index - 1], time[index]
-    v0, v1 = value[index - 1], value[index]
-    linear = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
-    if index < 2 or index + 1 >= time.size:
-        return linear
-    window = slice(index - 2, index + 2)
-    scale = t1 - t0
-    x = (time[window] - t0) / scale
-    coefficients = np.polyfit(x, value[window] - level, 3)
-    root = (linear - t0) / scale
-    derivative = np.polyder(coefficients)
-    for _ in range(6):
-        slope = np.polyval(derivative, root)
-        if slope <= 0:
-            return linear
-        root -= np.polyval(coefficients, root) / slope
-    if not 0.0 <= root <= 1.0:
-        return linear
-    return t0 + root * scale
-
-
-def frequency(edges, minimum=3):
-    """Frequency from rising-edge times: the least-squares slope of time against cycle number."""
-    edges = np.asarray(edges, float)
-    if edges.ndim != 1 or edges.size < minimum:
-        raise DcoCharError(f"{edges.size} edges, at least {minimum} needed")
-    periods = np.diff(edges)
-    if np.any(periods <= 0):
-        raise DcoCharError("edge times do not increase")
-    if periods.max() > 1.5 * periods.min():
-        raise DcoCharError("edge spacing varies by more than half a period (missed edge or no steady oscillation)")
-    index = np.arange(edges.size) - (edges.size - 1) / 2
-    period = np.dot(index, edges - edges.mean()) / np.dot(index, index)
-    return 1.0 / period
-
 
 def overlap_pct(fmin, fmax):
     """Smallest overlap of adjacent bands, sorted by frequency, as a share of the lower band's span."""
@@ -330,7 +267,7 @@ def enable_check(header, netlist, workdir, point=Point(64, 2048, 0, 0)):
     if running.size < 3:
         raise DcoCharError(f"{stem}: the ring did not start after en rose")
     late = int(np.sum(edges > fall + 0.5e-9))
-    falls = crossings(time, vdd - ckv, vdd / 2)
+    falls = crossings(time, ckv, vdd / 2, rising=False)
     period = np.median(np.diff(running))
     transitions = np.sort(np.concatenate([edges, falls]))
     transitions = transitions[transitions > fall - 2 * period]

@@ -6,6 +6,8 @@ import subprocess
 
 import numpy as np
 
+from edges import EdgeError, crossings
+
 BITS = 9
 PERIOD = 4e-9
 CODE_LAG = 0.3e-9
@@ -21,7 +23,7 @@ FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) abor
                      re.IGNORECASE | re.MULTILINE)
 
 
-class DtcCharError(RuntimeError):
+class DtcCharError(EdgeError):
     pass
 
 
@@ -166,18 +168,6 @@ def read_waveforms(path):
     if np.any(np.diff(time) <= 0):
         raise DtcCharError(f"time in {path} is not increasing")
     return time, data[:, 1], data[:, 3]
-
-
-def crossings(time, wave, level, rising):
-    """Times where wave crosses level, linearly interpolated between samples."""
-    above = wave > level
-    if rising:
-        idx = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = wave[idx], wave[idx + 1]
-    t0, t1 = time[idx], time[idx + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def delays_from_waveforms(time, fref, fref_d, vdd, count, period=PERIOD):

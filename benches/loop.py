@@ -40,9 +40,11 @@ LOCK_WINDOW = 32
 # time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
 # the dynamic nodes of the counter and sampler have no operating point. The DCO's coupled
 # sub-nodes settle with a time constant of about 1.2 ns, so the reference starts at 12 ns.
+# The sampler's retiming flops power up with ckr high and drop it at about 1.2 ns, so the logic
+# leaves reset only at 8 ns, when ckr has been low for several ns.
 SUPPLY_RAMP = 200e-12
 ENABLE_AT = 400e-12
-RESET_RELEASE_AT = 1e-9
+RESET_RELEASE_AT = 8e-9
 FIRST_EDGE_AT = 12e-9
 FREQUENCY_FROM = 8e-9
 STEPS_A_CYCLE = 50
@@ -277,7 +279,7 @@ def characterise(corner, models, target):
     else:
         import dtcchar
         codes = [0, 128, 256, 384, 511]
-        delays = dtcchar.measure(corner.header, corner.netlist, work, codes)
+        delays = dtcchar.measure(corner.header, corner.netlist, work, codes, max_step=1 / target / STEPS_A_CYCLE)
         lsb = np.polyfit(codes, delays, 1)[0]
     return Presets(band, fine, k_fine, lsb, 1 / target)
 
@@ -305,7 +307,7 @@ def prerun(corner, models, presets, fine, stem):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--models", default="", help="blocks to run as behavioural models, with commas")
-    parser.add_argument("--cycles", type=int, default=110)
+    parser.add_argument("--cycles", type=int, default=140)
     parser.add_argument("--step-at", type=int, default=0, help="reference cycle of a 4 ps phase step, 0 for none")
     parser.add_argument("--time-only", type=float, default=0,
                         help="run only this many ns of the closed loop and print the CPU time per DCO cycle")
@@ -318,6 +320,9 @@ def main():
     if not ALIGN_CYCLE + LOCK_WINDOW <= lock_end <= arguments.cycles:
         raise BenchError("the lock window must follow the alignment cycle and end before the step")
     corner = Corner()
+    if os.environ.get("SIGNOFF_PROCESS") != "tt" and not models:
+        raise BenchError(f"no closed loop at {corner.name}: the transistor loop takes about an hour a corner, "
+                         "so only the typical corner runs it, and the two-run scheme for the others is not built")
     target = FCW * REFERENCE_HZ
 
     presets = characterise(corner, models, target)
@@ -361,12 +366,17 @@ def main():
     stop = edges[-1] + REFERENCE_PERIOD / 2
     deck = deck_text(corner, models, logic, edges, stop, presets.period / STEPS_A_CYCLE, ["ckv", "fref_d", "ckr", "q"])
     run_ngspice(deck, corner.folder, "loop", minutes=100)
-    time, vectors = looptiming.read_wrdata(corner.folder / "loop.data", ["v(ckv)", "v(fref_d)"])
+    time, vectors = looptiming.read_wrdata(corner.folder / "loop.data", ["v(ckv)", "v(fref_d)", "v(ckr)"])
     level = corner.vdd / 2
     dco = looptiming.crossings(time, vectors["v(ckv)"], level)
     reference = looptiming.crossings(time, vectors["v(fref_d)"], level)
     if reference.size != cycles:
         raise BenchError(f"{reference.size} DTC output edges for {cycles} reference edges")
+    falling = looptiming.crossings(time, vectors["v(ckr)"], level, rising=False)
+    early = falling[(falling > RESET_RELEASE_AT) & (falling < reference[0])]
+    if early.size:
+        raise BenchError(f"ckr fell at {early[0] * 1e9:.3f} ns, after reset release and before the first "
+                         "reference edge, so the logic would align on the wrong cycle")
     errors = looptiming.timing_errors(reference, dco)
     np.savetxt(corner.folder / "timing_error.csv", np.column_stack([np.arange(cycles), errors * 1e12]),
                delimiter=",", header="cycle,timing_error_ps", comments="", fmt=["%d", "%.4f"])

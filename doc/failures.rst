@@ -20,3 +20,54 @@ The loop started 31 ps from lock where 15 ps was planned
 
 vlnggen took Verilator's options as ngspice's own
    ngspice parses every option on its command line, so -G and --top-module were refused. The build passes them after "--". With .sv sources vlnggen writes its library as a hidden ".so", which the build renames.
+
+The transistor loop aligned one cycle early
+   In the first run of the whole deck on transistors the timing error at the planned alignment cycle was 38 ps. The sampler's retiming flops power up with ckr high and let it fall at about 1.2 ns, just after the logic had left reset at 1 ns, so the reset synchroniser took one edge before the reference started. Reset is now released at 8 ns, and the bench fails if ckr falls between reset release and the first reference edge.
+
+The DTC gain preset was about 1.7% off in the closed loop
+   The same run showed a saw-tooth of about 3 ps with the period of the fraction. The DTC step had been measured with a 1 ps time step and the loop runs with T_V/50, and the simulated delay scales with the step. The DTC step for the preset is now measured with the loop's own maximum step.
+
+No operating point for the whole deck
+   ngspice returned NaN on every node. The StrongARM latch, the C2MOS and TSPC stages of the sampler and counter, and parts of the DTC leave nets floating at DC. Every bench of these blocks and the closed loop now ramps the supply from zero and starts with uic.
+
+Logic
+-----
+
+Icarus reported part-selects inside always_comb as unsupported
+   They were moved to continuous assignments.
+
+Output buffer
+-------------
+
+No operating point with dynamic flops
+   The first synchroniser used TSPC flops and a dynamic latch, whose floating nodes gave NaN on every node of the operating point. Static latches replaced them.
+
+Late enable at 7 GHz at the slow corner
+   With rvt latches the enable reached the gate only 10 ps before ckv rose, and the first pulse after enabling was 46.8% of a period. The latches moved to lvt, which gives 25 ps of margin.
+
+Sampler and counter
+-------------------
+
+The first sampler decided 13 ps off the ckv edge
+   The StrongARM latch integrates for about 13 ps after its clock edge. Two inverters on ckv and ckvb delay the inputs by the same amount.
+
+q missed its retiming edge at the slow corner
+   The set-reset latch settles about 60 ps after fref_d and the master stage of the q flop needed 30 ps more. The flop became a latch, because the set-reset latch already holds the decision, and the set-reset pull-downs were widened to 2 fins.
+
+Counter replica delays too fast
+   The replica stages that delay ckr for each bit ran at 17.5 ps against 32 ps a ripple stage. A stacked pull-down in the replica and a 2-fin pull-up on the ripple output match them.
+
+DTC
+---
+
+Fine span larger than a tap
+   Sixteen fine steps covered 1.09 taps, so the delay fell from code 15 to 16. The fine loads were trimmed.
+
+History effect after a full-scale code step
+   The internal nodes of disabled tristate multiplexers floated and kept old levels, which moved the next delay by 0.66 ps. Transmission-gate multiplexers replaced them (0.01 ps).
+
+Fine span fell to 0.8 of a tap with wire loads doubled
+   Varactor capacitance does not grow with wire load while the taps slow down. The fine stage now switches unit nets whose load is their own wire load plus a junction, so it follows the taps over corners and wire loads.
+
+Coarse INL of 3.3 ps
+   Segment loads differed with the multiplexer state. Small gate-load trims on the first tap node of each segment make the segment weights binary at both wire loads.

@@ -61,19 +61,19 @@ def test_frequency_uses_every_edge():
 
 @pytest.mark.parametrize("edges", [[], [1e-9, 2e-9], [1e-9, 2e-9, 2e-9, 3e-9], [1e-9, 2e-9, 3e-9, 5e-9, 6e-9]])
 def test_frequency_refuses_short_or_broken_edge_lists(edges):
-    with pytest.raises(dcochar.DcoCharError):
+    with pytest.raises(dcochar.EdgeError):
         dcochar.frequency(edges)
 
 
 def test_crossings_refuse_garbled_waveforms():
     time, value = sine(5e9)
-    with pytest.raises(dcochar.DcoCharError):
+    with pytest.raises(dcochar.EdgeError):
         dcochar.crossings(time[:-1], value, 0.35)
-    with pytest.raises(dcochar.DcoCharError):
+    with pytest.raises(dcochar.EdgeError):
         dcochar.crossings(time[::-1], value, 0.35)
     broken = value.copy()
     broken[100] = np.nan
-    with pytest.raises(dcochar.DcoCharError):
+    with pytest.raises(dcochar.EdgeError):
         dcochar.crossings(time, broken, 0.35)
 
 
