@@ -1,14 +1,13 @@
 """DCO characterisation: frequency and supply current at given band, fine and proportional settings."""
 
 import os
-import re
-import subprocess
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from edges import EdgeError, crossings, frequency  # noqa: F401
+import ngrun
+from waveform import EdgeError, crossings, frequency  # noqa: F401
 
 BAND_BITS = 7
 FINE_BITS = 12
@@ -39,11 +38,7 @@ COARSE = Timing(settle=3e-9, window=1.2e-9, hold=0.6e-9, max_step=2.5e-12)
 COARSE_LOW = Timing(settle=3e-9, window=2.4e-9, hold=0.6e-9, max_step=4e-12)
 PRECISE = Timing(settle=12e-9, window=4e-9, hold=1.5e-9, max_step=1e-12)
 
-# a singular matrix during gmin stepping is only a warning; a fatal one ends in an error line
-FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
-                     r"no such file|could not find|unknown subckt|unable to find definition",
-                     re.IGNORECASE | re.MULTILINE)
-FINISHED = "DCOCHAR_FINISHED"
+FINISHED = ngrun.FINISHED
 
 
 class DcoCharError(EdgeError):
@@ -86,13 +81,7 @@ def dnl_lsb(f_code, f_below, lsb):
 # decks
 
 def supply_from_header(header):
-    with open(header) as handle:
-        text = handle.read()
-    match = re.search(r"^\s*\.param\b.*?\bvdd\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise DcoCharError(f"no .param vdd in {header}")
-    return float(match.group(1))
-
+    return ngrun.supply_from_header(header, DcoCharError)
 
 def check_point(point):
     band, fine, prop, pb = point
@@ -207,21 +196,9 @@ def read_data(path):
 def run_deck(header, netlist, workdir, run, timing, vdd, stem):
     deck = os.path.join(workdir, f"{stem}.sp")
     data = f"{stem}.data"
-    log = os.path.join(workdir, f"{stem}.log")
     with open(deck, "w") as handle:
         handle.write(deck_text(header, netlist, run, timing, vdd, data))
-    try:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=workdir,
-                                capture_output=True, text=True, timeout=3600)
-    except subprocess.TimeoutExpired:
-        raise DcoCharError(f"{stem}: ngspice did not finish within an hour") from None
-    text = result.stdout + result.stderr
-    with open(log, "w") as handle:
-        handle.write(text)
-    failure = FAILURE.search(text)
-    if result.returncode != 0 or failure or FINISHED not in text:
-        detail = failure.group(0).strip() if failure else f"exit {result.returncode}, no finish marker"
-        raise DcoCharError(f"{stem}: ngspice failed ({detail}); see {log}")
+    ngrun.run(deck, DcoCharError)
     time, ckv, current = read_data(os.path.join(workdir, data))
     starts = windows(len(run), timing)
     if time[-1] < (starts[-1] + timing.window) * (1 - 1e-6):
@@ -249,18 +226,9 @@ def enable_check(header, netlist, workdir, point=Point(64, 2048, 0, 0)):
     os.makedirs(workdir, exist_ok=True)
     stem = "enable"
     deck = os.path.join(workdir, f"{stem}.sp")
-    log = os.path.join(workdir, f"{stem}.log")
     with open(deck, "w") as handle:
         handle.write(deck_text(header, netlist, [check_point(point)], timing, vdd, f"{stem}.data", enable))
-    result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=workdir,
-                            capture_output=True, text=True, timeout=3600)
-    text = result.stdout + result.stderr
-    with open(log, "w") as handle:
-        handle.write(text)
-    failure = FAILURE.search(text)
-    if result.returncode != 0 or failure or FINISHED not in text:
-        detail = failure.group(0).strip() if failure else f"exit {result.returncode}, no finish marker"
-        raise DcoCharError(f"{stem}: ngspice failed ({detail}); see {log}")
+    ngrun.run(deck, DcoCharError)
     time, ckv, _ = read_data(os.path.join(workdir, f"{stem}.data"))
     edges = crossings(time, ckv, vdd / 2)
     running = edges[(edges > rise) & (edges < fall)]

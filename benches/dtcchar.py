@@ -1,12 +1,11 @@
 """DTC characterisation: one transient, one code per reference cycle, rising-edge delay per code."""
 
 import os
-import re
-import subprocess
 
 import numpy as np
 
-from edges import EdgeError, crossings
+import ngrun
+from waveform import EdgeError, crossings
 
 BITS = 9
 PERIOD = 4e-9
@@ -18,23 +17,13 @@ WARMUP_CYCLES = 2
 MAX_STEP = 1e-12
 LOAD_CAP = 2e-15
 
-FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
-                     r"no such file|could not find|unknown subckt",
-                     re.IGNORECASE | re.MULTILINE)
-
 
 class DtcCharError(EdgeError):
     pass
 
 
 def supply_from_header(header):
-    with open(header) as f:
-        text = f.read()
-    match = re.search(r"^\s*\.param\b.*?\bvdd\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise DtcCharError(f"no .param vdd in {header}")
-    return float(match.group(1))
-
+    return ngrun.supply_from_header(header, DtcCharError)
 
 def code_bits(codes):
     codes = [int(c) for c in codes]
@@ -112,7 +101,7 @@ def write_deck(header, netlist, workdir, codes, period=PERIOD, max_step=MAX_STEP
         ".control",
         "run",
         "wrdata edges.txt v(fref) v(fref_d)",
-        "echo dtcchar done",
+        f"echo {ngrun.FINISHED}",
         ".endc",
         ".end",
     ]
@@ -125,34 +114,21 @@ def write_deck(header, netlist, workdir, codes, period=PERIOD, max_step=MAX_STEP
 
 def run_failure(log, returncode, have_output):
     """Why an ngspice run did not finish, or None when it did."""
-    bad = FAILURE.search(log)
-    if bad:
-        return bad.group(0).strip()
-    if returncode != 0:
-        return f"exit code {returncode}"
-    if "dtcchar done" not in log:
-        return "the run stopped before its end"
-    if not have_output:
+    reason = ngrun.failure(log, returncode)
+    if reason is None and not have_output:
         return "no waveform file"
-    return None
-
+    return reason
 
 def run_deck(deck):
     workdir = os.path.dirname(os.path.abspath(deck))
     out = os.path.join(workdir, "edges.txt")
     if os.path.exists(out):
         os.remove(out)
-    log = os.path.join(workdir, "dtcchar.log")
-    with open(log, "w") as f:
-        proc = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=workdir,
-                              stdout=f, stderr=subprocess.STDOUT)
-    with open(log) as f:
-        text = f.read()
-    reason = run_failure(text, proc.returncode, os.path.exists(out))
+    text = ngrun.run(deck, DtcCharError)
+    reason = run_failure(text, 0, os.path.exists(out))
     if reason:
-        raise DtcCharError(f"ngspice failed on {deck} ({reason}); see {log}")
+        raise DtcCharError(f"ngspice failed on {deck} ({reason})")
     return out
-
 
 def read_waveforms(path):
     """wrdata file with columns time v(fref) time v(fref_d); returns time, fref, fref_d."""

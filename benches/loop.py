@@ -12,7 +12,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waveform  # noqa: E402
 import looptiming  # noqa: E402
+import ngrun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
@@ -53,9 +55,6 @@ PRERUNS = 4
 BRIDGE_DELAY = 10e-12
 DRIVE_OHMS = 1000
 
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                           r"interrupted due to error|no such command|unable to open", re.I | re.M)
-
 
 class BenchError(Exception):
     pass
@@ -88,23 +87,9 @@ class Corner:
 
 
 def run_ngspice(deck, folder, stem, minutes):
-    """Run one deck; its log must end with the marker the deck echoes last."""
     path = folder / f"{stem}.sp"
     path.write_text(deck)
-    log = folder / f"{stem}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{stem}: ngspice ran past {minutes} minutes") from None
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
-    if result.returncode != 0 or errors or "RUN_FINISHED" not in text:
-        detail = errors[0] if errors else f"exit {result.returncode}, no finish marker"
-        raise BenchError(f"{stem}: ngspice failed ({detail}); see {log}")
-    return text
-
+    return ngrun.run(path, BenchError, minutes)
 
 def logic_ports(header):
     """Deck nodes of a d_cosim vector, in the order vlnggen's generated header lists the ports.
@@ -199,7 +184,7 @@ def deck_text(corner, models, logic, reference_edges, stop, max_step, save, rele
               "save " + " ".join(f"v({node})" for node in save),
               "run",
               "wrdata loop.data " + " ".join(f"v({node})" for node in save),
-              "echo RUN_FINISHED", "quit", ".endc", ".end", ""]
+              f"echo {ngrun.FINISHED}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -293,11 +278,11 @@ def prerun(corner, models, presets, fine, stem):
                      ["ckv", "fref_d"], release_reset=False)
     run_ngspice(deck, corner.folder, stem, minutes=20)
     (corner.folder / "loop.data").rename(corner.folder / f"{stem}.data")
-    time, vectors = looptiming.read_wrdata(corner.folder / f"{stem}.data", ["v(ckv)", "v(fref_d)"])
+    time, vectors = waveform.read_wrdata(corner.folder / f"{stem}.data", ["v(ckv)", "v(fref_d)"])
     level = corner.vdd / 2
-    dco = looptiming.crossings(time, vectors["v(ckv)"], level)
-    frequency = looptiming.frequency(dco[(dco > FREQUENCY_FROM) & (dco < FIRST_EDGE_AT)])
-    reference = looptiming.crossings(time, vectors["v(fref_d)"], level)
+    dco = waveform.crossings(time, vectors["v(ckv)"], level)
+    frequency = waveform.frequency(dco[(dco > FREQUENCY_FROM) & (dco < FIRST_EDGE_AT)])
+    reference = waveform.crossings(time, vectors["v(fref_d)"], level)
     if reference.size != 1:
         raise BenchError(f"{stem}: {reference.size} DTC output edges where one was sent")
     error = looptiming.timing_errors(reference, dco)[0]
@@ -366,13 +351,13 @@ def main():
     stop = edges[-1] + REFERENCE_PERIOD / 2
     deck = deck_text(corner, models, logic, edges, stop, presets.period / STEPS_A_CYCLE, ["ckv", "fref_d", "ckr", "q"])
     run_ngspice(deck, corner.folder, "loop", minutes=100)
-    time, vectors = looptiming.read_wrdata(corner.folder / "loop.data", ["v(ckv)", "v(fref_d)", "v(ckr)"])
+    time, vectors = waveform.read_wrdata(corner.folder / "loop.data", ["v(ckv)", "v(fref_d)", "v(ckr)"])
     level = corner.vdd / 2
-    dco = looptiming.crossings(time, vectors["v(ckv)"], level)
-    reference = looptiming.crossings(time, vectors["v(fref_d)"], level)
+    dco = waveform.crossings(time, vectors["v(ckv)"], level)
+    reference = waveform.crossings(time, vectors["v(fref_d)"], level)
     if reference.size != cycles:
         raise BenchError(f"{reference.size} DTC output edges for {cycles} reference edges")
-    falling = looptiming.crossings(time, vectors["v(ckr)"], level, rising=False)
+    falling = waveform.crossings(time, vectors["v(ckr)"], level, rising=False)
     early = falling[(falling > RESET_RELEASE_AT) & (falling < reference[0])]
     if early.size:
         raise BenchError(f"ckr fell at {early[0] * 1e9:.3f} ns, after reset release and before the first "
@@ -399,6 +384,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, looptiming.MeasureError) as error:
+    except (BenchError, waveform.EdgeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from edges import EdgeError as MeasureError, crossings, frequency, read_wrdata  # noqa: F401
+from waveform import EdgeError
 
 
 def timing_errors(reference_edges, dco_edges):
@@ -15,10 +15,10 @@ def timing_errors(reference_edges, dco_edges):
     reference_edges = np.asarray(reference_edges, float)
     dco_edges = np.asarray(dco_edges, float)
     if reference_edges.size == 0 or dco_edges.size < 2:
-        raise MeasureError("no edges to compare")
+        raise EdgeError("no edges to compare")
     after = np.searchsorted(dco_edges, reference_edges)
     if np.any(after == 0) or np.any(after == dco_edges.size):
-        raise MeasureError("a reference edge lies outside the DCO edges")
+        raise EdgeError("a reference edge lies outside the DCO edges")
     later = dco_edges[after] - reference_edges
     earlier = dco_edges[after - 1] - reference_edges
     return np.where(np.abs(earlier) < np.abs(later), earlier, later)
@@ -28,7 +28,7 @@ def worst_abs(errors, first, last):
     """Largest |error| over cycles first to last - 1."""
     errors = np.asarray(errors, float)
     if not 0 <= first < last <= errors.size:
-        raise MeasureError(f"window {first}..{last} outside {errors.size} cycles")
+        raise EdgeError(f"window {first}..{last} outside {errors.size} cycles")
     return float(np.max(np.abs(errors[first:last])))
 
 
@@ -39,7 +39,7 @@ def settle_cycle(errors, first, last, bound):
     """
     errors = np.asarray(errors, float)
     if not 0 <= first < last <= errors.size:
-        raise MeasureError(f"window {first}..{last} outside {errors.size} cycles")
+        raise EdgeError(f"window {first}..{last} outside {errors.size} cycles")
     outside = np.nonzero(np.abs(errors[first:last]) > bound)[0]
     if outside.size == 0:
         return 0

@@ -179,7 +179,7 @@ def test_failed_run_is_reported(log):
 
 
 def test_finished_run_is_accepted():
-    log = "Warning: singular matrix: check node n.x1.n3#t\nNote: Source stepping completed\ndtcchar done\n"
+    log = "Warning: singular matrix: check node n.x1.n3#t\nNote: Source stepping completed\nRUN_FINISHED\n"
     assert dtcchar.run_failure(log, 0, True) is None
     assert dtcchar.run_failure(log, 1, True) is not None
     assert dtcchar.run_failure(log, 0, False) is not None
