@@ -38,11 +38,16 @@ The timing error of a cycle is the nearest rising ckv edge minus the rising fref
    * - step_settle_cycles
      - the same after a 4 ps reference phase step, when the run has one
 
+Result at the typical corner
+----------------------------
+
+One run of the bench with the committed cells (loop.py at tt_0p70v_25c, 140 cycles, schematic netlists with the Verilated logic) gave start_error_ps 15.6, lock_error_ps 8.29 and lock_mean_ps 7.75. The presets were band 81, fine 2528 after two free runs, K_fine 41.4 kHz, alpha 13 cells, DTC LSB 0.733 ps and K 246.7. The error reached its final value in about 60 cycles (doc/img/lock_transient.png). The 7.75 ps that remains is a static offset between the measured crossings and the sampler's decision point, described in doc/failures.rst. The closed loop took about 75 minutes of CPU on a loaded machine.
+
 CPU time and the run plan
 -------------------------
 
 The first 20 ns of the transistor loop deck were timed at the typical corner before the long run (``loop.py --time-only 20``). The deck has 736 transistors. The run from zero, through the 12 ns settling and 20 ns of closed loop, took 195 s of CPU, which is 1.1 s a DCO cycle at T_V/50. A BSIM-CMG device costs about 27 us a time point in these runs.
 
-At that rate the planned 300-cycle run with a phase step would take about 123 minutes a corner, well over the 30 minutes the specification allows before the two-run scheme takes over. So the bench in CI runs 140 reference cycles at the typical corner, which holds the settling from 15 ps (about 80 cycles in the behavioural run) and a 32-cycle lock window. That is about 57 minutes of closed loop plus about 8 minutes of measurements and free runs. The phase step is left out of the transistor run in CI (``--step-at`` adds it to a longer run).
+At that rate the planned 300-cycle run with a phase step would take about 123 minutes a corner, well over the 30 minutes the specification allows before the two-run scheme takes over. So the bench in CI runs 140 reference cycles at the typical corner, which holds the settling from 15 ps (about 80 cycles in the behavioural run) and a 32-cycle lock window. That was estimated at 57 minutes of closed loop plus about 8 minutes of measurements and free runs, and took about 75 minutes of CPU in the run above, with other benches sharing the machine. The phase step is left out of the transistor run in CI (``--step-at`` adds it to a longer run).
 
 The slow and fast corners, and the step response that the model will be compared with, will use the two-run scheme of the specification: a settling and step run with a behavioural DCO and counter fitted to the dco and counter benches at that corner, and ten reference cycles on transistors alone, started in lock, that show the right count and a correction of the right sign. Until those are built the loop bench stops at the slow and fast corners with a message, and the rows lock and step_match stand in signoff/pending.

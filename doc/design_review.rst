@@ -95,7 +95,7 @@ Cases from the second reading
    * - C3
      - With a 2.5% fine span the nearer band can leave only about 0.4% of span on one side, so a few mV of supply drift or a change of temperature after lock drives the fine code to its clamp and the sequencer back to BAND.
      - Widen the fine bank for half a band step plus the drift after lock, and add a case that drifts supply and temperature while locked.
-     - Still open, listed as pending.
+     - Still open, listed as pending. The fine span as built is 3.07% at typical and 3.25% at the slow corner (dco bench), above the 2.5% floor but not sized for drift.
    * - C4
      - The transistor lock rows started 5 ps from lock against a 10 ps limit, so a loop whose decisions never reach the DCO would still pass.
      - The closed-loop run starts 15 ps from lock, above the limit, and the bench checks that the error at the first cycle the loop acts on is within 3 ps of that.

@@ -30,6 +30,9 @@ The DTC gain preset was about 1.7% off in the closed loop
 No operating point for the whole deck
    ngspice returned NaN on every node. The StrongARM latch, the C2MOS and TSPC stages of the sampler and counter, and parts of the DTC leave nets floating at DC. Every bench of these blocks and the closed loop now ramps the supply from zero and starts with uic.
 
+The loop locks with a static 7.75 ps timing error
+   In the 140-cycle transistor run at the typical corner the error fell from 15.6 ps to about 7.7 ps in 60 cycles and stayed there within 0.6 ps, so lock_error_ps reads 8.29 ps against the 10 ps limit. The error is taken between the vdd/2 crossings of ckv and fref_d at the sampler's inputs, while the loop drives to the sampler's own decision point. The DCO's ckvb leads ckv by one small inverter delay (its output buffer has no cross-coupled pair), and the StrongARM compares ckv with ckvb. Not fixed yet: either the DCO gives complementary outputs with no skew or the sampler's input inverters are matched in the loop. The settle figure counts settling to within 5 ps of zero, so it is not printed for this run.
+
 Logic
 -----
 

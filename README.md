@@ -49,6 +49,16 @@ The closed loop runs only at the typical corner so far, on transistors with the 
 
 | Figure | Limit | Value | Run | Level |
 |---|---|---|---|---|
+| Timing error at the first cycle the loop acts on (start_error_ps) | above 10 ps by plan | 15.6 ps | loop bench at tt_0p70v_25c, 140 cycles | schematic and Verilated RTL |
+| Largest timing error over the last 32 cycles (lock_error_ps) | at most 10 ps | 8.29 ps | same run | schematic and Verilated RTL |
+| Mean timing error over those cycles (lock_mean_ps) | | 7.75 ps | same run | schematic and Verilated RTL |
+| CPU time of the whole deck | | about 1.1 s a DCO cycle | loop.py --time-only 20 at tt_0p70v_25c | schematic |
+
+The loop settles from 15.6 ps to its final error in about 60 reference cycles and then holds it within plus or minus 0.6 ps. The final error is not zero but a static 7.75 ps, taken between the vdd/2 crossings of ckv and fref_d at the sampler's inputs, so the lock row is met with only 1.7 ps to spare. A static phase offset does not affect jitter or spurs, but it eats the margin of this row. The likely cause is that the DCO's ckvb leads ckv by one small inverter delay, and the StrongARM decides where ckv and ckvb cross, not where ckv crosses vdd/2. It is recorded in doc/failures.rst and stays to be fixed. For the same reason the bench prints no settle_cycles here, because it counts settling to within 5 ps of zero.
+
+![Lock transient](doc/img/lock_transient.png)
+
+The plot comes from timing_error.csv of that loop bench run, drawn by tools/plot_lock.py (`make plots` redraws it from the last `make loop`).
 
 ## Tools
 
