@@ -41,7 +41,7 @@ The timing error of a cycle is the nearest rising ckv edge minus the rising fref
 Result at the typical corner
 ----------------------------
 
-One run of the bench with the committed cells (loop.py at tt_0p70v_25c, 140 cycles, schematic netlists with the Verilated logic) gave start_error_ps 15.6, lock_error_ps 8.29 and lock_mean_ps 7.75. The presets were band 81, fine 2528 after two free runs, K_fine 41.4 kHz, alpha 13 cells, DTC LSB 0.733 ps and K 246.7. The error reached its final value in about 60 cycles (doc/img/lock_transient.png). The 7.75 ps that remains is a static offset between the measured crossings and the sampler's decision point, described in doc/failures.rst. The closed loop took about 75 minutes of CPU on a loaded machine.
+One run of the bench with the committed cells (loop.py at tt_0p70v_25c, 140 cycles, schematic netlists with the Verilated logic) gave start_error_ps 15.6, lock_error_ps 8.29 and lock_mean_ps 7.75. The presets were band 81, fine 2528 after two free runs, K_fine 41.4 kHz, alpha 13 cells, DTC LSB 0.733 ps and K 246.7. The error reached its final value in about 60 cycles (doc/img/lock_transient.png). The 7.75 ps that remains is a static offset between the measured crossings and the sampler's decision point, described in doc/failures.rst. The closed loop took about 75 minutes of CPU on a loaded machine. The clean-clone CI run at the same commit gave the same figures (lock_error_ps 8.289, start_error_ps 15.567, lock_mean_ps 7.735), and the whole of .ci/run took 5153 s on 8 cores.
 
 CPU time and the run plan
 -------------------------

@@ -21,7 +21,7 @@ sesdtc is a fractional-N clock IP that gives a SerDes transmitter its 5.0 to 6.0
 
 Every figure names the run that made it and the level it comes from. Figures not listed are not measured yet and stand in `signoff/pending`.
 
-Block figures come from `signoff sim signoff/sesdtc.toml BENCH --corner C` on the schematic netlists (transistors, estimated wire loads, no extraction), run while the blocks were designed. The three values are at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c. CI reruns every bench at every corner, and its report (build/signoff/sesdtc/report.json) is the reference.
+Block figures come from `signoff sim signoff/sesdtc.toml BENCH --corner C` on the schematic netlists (transistors, estimated wire loads, no extraction), run while the blocks were designed. The three values are at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c. `signoff run` reruns the benches that rows of the specification use (dco, dtc, loop), and its report (build/signoff/sesdtc/report.json) is the reference. The last clean-clone CI run gave the same fmin_ghz, fmax_ghz and range_ps to the digits shown, and overlap_pct of 62.2, 43.9 and 74.0%. signoff does not run the sampler, counter, cgm_bias and outbuf benches, because no row uses them, so their figures below come from the design runs alone.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
@@ -45,12 +45,12 @@ Block figures come from `signoff sim signoff/sesdtc.toml BENCH --corner C` on th
 
 The DCO's DNL and proportional step at tt and ff were measured with 4 ns of settling before each precise point, and at ss with 12 ns. The proportional step is the frequency change of one enabled cell when pb toggles, so a decision moves the DCO by plus or minus a quarter of a fine LSB for each enabled cell.
 
-The closed loop runs only at the typical corner so far, on transistors with the Verilated logic (see doc/closed_loop.rst for the run plan and its CPU time).
+The closed loop runs only at the typical corner so far, on transistors with the Verilated logic (see doc/closed_loop.rst for the run plan and its CPU time). The last clean-clone run of .ci/run took 5153 s on 8 cores, nearly all of it the loop bench, and ended SIGNOFF OPEN with every failing row on the pending list.
 
 | Figure | Limit | Value | Run | Level |
 |---|---|---|---|---|
 | Timing error at the first cycle the loop acts on (start_error_ps) | above 10 ps by plan | 15.6 ps | loop bench at tt_0p70v_25c, 140 cycles | schematic and Verilated RTL |
-| Largest timing error over the last 32 cycles (lock_error_ps) | at most 10 ps | 8.29 ps | same run | schematic and Verilated RTL |
+| Largest timing error over the last 32 cycles (lock_error_ps) | at most 10 ps | 8.29 ps | same run, and signoff run in the clean-clone CI run (8.289 ps) | schematic and Verilated RTL |
 | Mean timing error over those cycles (lock_mean_ps) | | 7.75 ps | same run | schematic and Verilated RTL |
 | CPU time of the whole deck | | about 1.1 s a DCO cycle | loop.py --time-only 20 at tt_0p70v_25c | schematic |
 
