@@ -1,0 +1,41 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import crossings  # noqa: E402
+
+
+def test_figures_from_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nrange_ps = 3.669e+02\n  lsb_ps =  7.2e-01 \nnote: range_ps is 1\nglitches = 0\n")
+    figures = crossings.read_figures(log)
+    assert figures == [{"figure": "range_ps", "value": 366.9}, {"figure": "lsb_ps", "value": 0.72},
+                       {"figure": "glitches", "value": 0.0}]
+
+
+def test_garbled_value_is_not_a_figure(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("range_ps = 3.6.9\nlsb_ps = nan\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_figures(log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_figures(tmp_path / "run.log")
+
+
+def test_table_keeps_last_value_and_marks_a_failed_run():
+    rows = [{"bench": "dtc", "corner": "ss_0p665v_m40c", "figure": "range_ps", "value": 400.0},
+            {"bench": "dtc", "corner": "ss_0p665v_m40c", "figure": "range_ps", "value": 410.0},
+            {"bench": "dco", "corner": "ff_0p665v_125c", "figure": "fmax_ghz", "value": 9.5}]
+    text = crossings.rst_table(rows)
+    lines = text.splitlines()
+    dco = lines.index("   * - dco.fmax_ghz")
+    dtc = lines.index("   * - dtc.range_ps")
+    assert dco < dtc
+    assert lines[dtc + 1] == "     - 410"
+    assert lines[dtc + 2] == "     - failed"
+    assert lines[dco + 2] == "     - 9.5"
