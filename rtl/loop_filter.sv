@@ -1,58 +1,91 @@
-// Bang-bang PI filter. The decision drives the proportional bank directly
-// (pb) and steps the integral by rho, while the integer phase error enters
-// the integral with a linear gain during acquisition. The integral holds 12
-// integer and 8 fraction bits, saturates at both ends and feeds the fine bank.
+// Loop filter for the fine bank. During frequency acquisition the integer
+// phase error e_I drives a linear proportional-integral path. In phase
+// acquisition the bang-bang decision steps the integral by rho and sets pb,
+// while the linear path stays on at a quarter of its bandwidth to catch a
+// slipped cycle. In tracking only the bang-bang path is left.
 module loop_filter #(
-  parameter int FINE0 = 2048
+  parameter int FINE0 = 4096
 ) (
   input  logic              clk,
   input  logic              rst_n,
+  input  logic              load,
+  input  logic [12:0]       load_fine,
+  input  logic [1:0]        mode,         // idle, freq, phase, track
   input  logic              update,
   input  logic              early,        // sampler q: DCO edge before FREF_D
   input  logic signed [5:0] e_int,
-  input  logic [4:0]        alpha,        // proportional cells, 0 to 24
+  input  logic [9:0]        kp,           // fine LSB per DCO cycle of e_I
+  input  logic [7:0]        ki,           // 1/8 fine LSB per DCO cycle of e_I
   input  logic [11:0]       rho,          // 1/256 fine LSB
-  input  logic [7:0]        acq_gain,     // fine LSB per DCO cycle of e_I
   output logic              pb,
-  output logic [23:0]       prop_en,
-  output logic [11:0]       fine,
-  output logic [19:0]       acc,          // 12.8
+  output logic [12:0]       fine,
+  output logic [20:0]       acc,          // 13.8
   output logic              at_clamp
 );
 
-  localparam logic [19:0] ACC_MAX   = 20'hFFFFF;
-  localparam logic [19:0] ACC_RESET = {12'(FINE0), 8'd0};
+  localparam logic [1:0] MODE_FREQ  = 2'd1;
+  localparam logic [1:0] MODE_PHASE = 2'd2;
+  localparam logic [1:0] MODE_TRACK = 2'd3;
 
+  localparam logic [20:0] ACC_MAX  = 21'h1FFFFF;
+  localparam logic [12:0] FINE_MAX = 13'h1FFF;
+
+  logic signed [17:0] proportional_full;
+  logic signed [19:0] integral_full;
+  logic signed [17:0] proportional;
   logic signed [23:0] step;
   logic signed [23:0] sum;
-  logic [19:0]        acc_next;
+  logic [20:0]        acc_next;
+  logic signed [18:0] fine_sum;
+  logic [12:0]        fine_next;
 
-  // integral step: -rho b + acq_gain e_I
+  // linear path in fine LSB and 1/256 fine LSB
+  assign proportional_full = $signed({8'd0, kp}) * 18'(e_int);
+  assign integral_full     = $signed({12'd0, ki}) * 20'(e_int) * 20'sd32;
+
   always_comb begin
-    step = $signed({10'd0, acq_gain}) * $signed(e_int) * 24'sd256;
-    if (early) step = step - $signed({12'd0, rho});
-    else       step = step + $signed({12'd0, rho});
-    sum = $signed({4'd0, acc}) + step;
+    proportional = '0;
+    step         = '0;
+    case (mode)
+      MODE_FREQ: begin
+        proportional = proportional_full;
+        step         = 24'(integral_full);
+      end
+      MODE_PHASE: begin
+        proportional = proportional_full >>> 2;
+        step         = 24'(integral_full >>> 4);
+      end
+      default: ;
+    endcase
+
+    // bang-bang integral
+    if (mode == MODE_PHASE || mode == MODE_TRACK) begin
+      if (early) step = step - $signed({12'd0, rho});
+      else       step = step + $signed({12'd0, rho});
+    end
+
+    sum = $signed({3'd0, acc}) + step;
   end
 
-  assign acc_next = (sum < 0) ? '0 : (sum > $signed({4'd0, ACC_MAX})) ? ACC_MAX : sum[19:0];
+  assign acc_next  = (sum < 0) ? '0 : (sum > $signed({3'd0, ACC_MAX})) ? ACC_MAX : sum[20:0];
+  assign fine_sum  = $signed({6'd0, acc_next[20:8]}) + 19'(proportional);
+  assign fine_next = (fine_sum < 0) ? '0 : (fine_sum > $signed({6'd0, FINE_MAX})) ? FINE_MAX : fine_sum[12:0];
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc <= ACC_RESET;
-      pb  <= 1'b0;
-    end else if (update) begin
-      acc <= acc_next;
-      pb  <= !early;
+      acc  <= {13'(FINE0), 8'd0};
+      fine <= 13'(FINE0);
+      pb   <= 1'b0;
+    end else if (load) begin
+      acc  <= {load_fine, 8'd0};
+      fine <= load_fine;
+    end else if (update && mode != 2'd0) begin
+      acc  <= acc_next;
+      fine <= fine_next;
+      if (mode != MODE_FREQ) pb <= !early;
     end
   end
 
-  // thermometer of alpha cells, clamped at 24
-  always_comb begin
-    for (int i = 0; i < 24; i++) prop_en[i] = (i < alpha);
-  end
-
-  assign fine     = acc[19:8];
-  assign at_clamp = (acc == '0) || (acc == ACC_MAX);
+  assign at_clamp = (fine == '0) || (fine == FINE_MAX);
 
 endmodule

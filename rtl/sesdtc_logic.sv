@@ -12,7 +12,7 @@ module sesdtc_logic #(
   parameter int K_RESET      = 300 * 1024,     // 9.10
   parameter int MU_RESET     = 14,
   parameter int RHO_RESET    = 8,              // 1/256 fine LSB
-  parameter int ACQ_RESET    = 32'h0000_0403,  // e_I gains, shift form
+  parameter int ACQ_RESET    = 32'h0008_0180,  // ki 1/8 LSB, kp LSB
   parameter int KICK_RESET   = 6346,           // alpha K_fine / f_DCO, 2^-28
   parameter int PHASE_RESET  = 0               // preset R_R, 1/1024
 ) (
@@ -42,17 +42,249 @@ module sesdtc_logic #(
   output logic        locked
 );
 
-  assign prdata  = '0;
-  assign pready  = 1'b1;
-  assign pslverr = 1'b0;
-  assign dco_en  = CTRL_RESET[0];
-  assign band    = 7'(BAND_RESET);
-  assign fine    = 13'(FINE_RESET);
-  assign prop    = 7'(PROP_RESET);
-  assign pb      = 1'b0;
-  assign code    = '0;
-  assign out_en  = 1'b0;
-  assign lor     = 1'b0;
-  assign locked  = 1'b0;
+  localparam logic [2:0] RESET     = 3'd0;
+  localparam logic [2:0] BAND      = 3'd1;
+  localparam logic [2:0] GAIN      = 3'd2;
+  localparam logic [2:0] FREQ_ACQ  = 3'd3;
+  localparam logic [2:0] PHASE_ACQ = 3'd4;
+  localparam logic [2:0] TRACK     = 3'd5;
+
+  // register block
+  logic [3:0]  ctrl;
+  logic [14:0] reg_fcw;
+  logic [6:0]  reg_band;
+  logic [12:0] reg_fine;
+  logic [6:0]  reg_prop;
+  logic [18:0] reg_k;
+  logic [4:0]  reg_mu;
+  logic [11:0] reg_rho;
+  logic [9:0]  reg_kp;
+  logic [7:0]  reg_ki;
+  logic [15:0] reg_kick;
+  logic        settings_toggle;
+  logic [4:0]  sticky;
+  logic [4:0]  sticky_clear;
+  logic        snapshot_toggle;
+  logic [94:0] snapshot;
+  logic        fine_at_clamp;
+  logic        k_saturated;
+
+  regs #(
+    .CTRL_RESET(CTRL_RESET), .FCW_RESET(FCW_RESET), .BAND_RESET(BAND_RESET),
+    .FINE_RESET(FINE_RESET), .PROP_RESET(PROP_RESET), .K_RESET(K_RESET),
+    .MU_RESET(MU_RESET), .RHO_RESET(RHO_RESET), .ACQ_RESET(ACQ_RESET),
+    .KICK_RESET(KICK_RESET)
+  ) registers (
+    .pclk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .ctrl, .fcw(reg_fcw), .band(reg_band), .fine(reg_fine), .prop(reg_prop), .k(reg_k),
+    .mu(reg_mu), .rho(reg_rho), .kp(reg_kp), .ki(reg_ki), .kick(reg_kick), .settings_toggle,
+    .levels({fine_at_clamp, k_saturated, lor, locked}), .sticky, .sticky_clear,
+    .snapshot_toggle, .snapshot
+  );
+
+  assign dco_en = ctrl[0];
+
+  // Resets. Writing dco_en 0 holds the ckr and ckv8 domains in reset, because
+  // their clocks stop with the DCO, so writing 1 restarts them from RESET.
+  logic loop_arst_n;
+  logic loop_rst_n;
+  logic ckv8_rst_n;
+  logic fref_rst_n;
+
+  assign loop_arst_n = rst_n && dco_en;
+
+  reset_synchronizer loop_reset (.clk(!ckr), .rst_n(loop_arst_n), .sync_rst_n(loop_rst_n));
+  reset_synchronizer ckv8_reset (.clk(ckv8), .rst_n(loop_arst_n), .sync_rst_n(ckv8_rst_n));
+  reset_synchronizer fref_reset (.clk(fref), .rst_n,              .sync_rst_n(fref_rst_n));
+
+  // control into ckr
+  logic lms_en;
+  logic preset;
+  logic settings_sync;
+
+  synchronizer #(.WIDTH(3), .RESET({CTRL_RESET[1], CTRL_RESET[3], 1'b0})) control_sync (
+    .clk(!ckr), .rst_n(loop_rst_n),
+    .d({ctrl[1], ctrl[3], settings_toggle}),
+    .q({lms_en, preset, settings_sync})
+  );
+
+  // Loss of reference holds the loop at once. The flag sets both flops
+  // asynchronously because ckr has stopped by then, and the first edge after
+  // the reference returns must already see the hold.
+  logic       hold_set;
+  logic [1:0] hold_sync;
+  logic       hold;
+
+  assign hold_set = lor || !loop_arst_n;
+
+  always_ff @(negedge ckr or posedge hold_set) begin
+    if (hold_set) hold_sync <= 2'b11;
+    else          hold_sync <= {hold_sync[0], 1'b0};
+  end
+
+  assign hold = hold_sync[1];
+
+  // settings taken into ckr
+  logic [2:0]  state;
+  logic        settings_seen;
+  logic [14:0] fcw;
+  logic [4:0]  mu;
+  logic [11:0] rho;
+  logic [9:0]  kp;
+  logic [7:0]  ki;
+  logic [15:0] kick;
+  logic        take_settings;
+  logic        fcw_changed;
+  logic [14:0] fcw_used;
+
+  // The register outputs are steady when the synchronised toggle moves, and in
+  // RESET and on leaving HOLD, where the loop was stopped while they changed.
+  assign take_settings = settings_sync != settings_seen || state == RESET || (state == 3'd6 && !hold);
+  assign fcw_changed   = take_settings && state != RESET && reg_fcw != fcw;
+  assign fcw_used      = state == RESET ? reg_fcw : fcw;
+
+  always_ff @(negedge ckr or negedge loop_rst_n) begin
+    if (!loop_rst_n) begin
+      settings_seen <= 1'b0;
+      fcw           <= 15'(FCW_RESET);
+      mu            <= 5'(MU_RESET);
+      rho           <= 12'(RHO_RESET);
+      kp            <= ACQ_RESET[9:0];
+      ki            <= ACQ_RESET[19:12];
+      kick          <= 16'(KICK_RESET);
+    end else if (take_settings) begin
+      settings_seen <= settings_sync;
+      fcw           <= reg_fcw;
+      mu            <= reg_mu;
+      rho           <= reg_rho;
+      kp            <= reg_kp;
+      ki            <= reg_ki;
+      kick          <= reg_kick;
+    end
+  end
+
+  // loop
+  logic signed [5:0]  e_int;
+  logic               tracker_valid;
+  logic               valid;
+  logic signed [10:0] x;
+  logic [18:0]        k_round;
+  logic               align;
+  logic               preset_load;
+  logic               band_start;
+  logic               clamp_search;
+  logic               band_done;
+  logic               gain_done;
+  logic               gain_error;
+  logic               search_fine_load;
+  logic [12:0]        search_fine;
+  logic [24:0]        kfine;
+  logic               monitor_locked;
+  logic               lost;
+  logic signed [20:0] residual;
+  logic [1:0]         mode;
+
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0]        r_r;
+  logic [34:0]        k;
+  logic [20:0]        acc;
+  logic [12:0]        lock_fine;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign valid = tracker_valid && !hold;
+
+  phase_tracker #(.R_R0(PHASE_RESET), .K0(K_RESET)) tracker (
+    .clk(ckr), .rst_n(loop_rst_n), .align, .fcw(fcw_used), .cnt,
+    .k_round, .e_int, .valid(tracker_valid), .x, .code, .r_r
+  );
+
+  sequencer control (
+    .clk(ckr), .rst_n(loop_rst_n), .hold, .preset, .fcw_changed, .band_done, .gain_done,
+    .valid, .e_int, .fine_at_clamp, .locked(monitor_locked), .lost,
+    .state, .align, .preset_load, .band_start, .clamp_search
+  );
+
+  band_search #(.BAND0(BAND_RESET), .PROP0(PROP_RESET)) search (
+    .clk(ckr), .rst_n(loop_rst_n),
+    .enable(!hold && (band_start || state == BAND || state == GAIN)), .start(band_start),
+    .preset_load, .preset_band(reg_band), .preset_prop(reg_prop), .fcw, .kick, .cnt,
+    .band, .prop, .fine_load(search_fine_load), .fine_code(search_fine),
+    .band_done, .gain_done, .gain_error, .lock_fine, .kfine
+  );
+
+  always_comb begin
+    case (state)
+      FREQ_ACQ:  mode = 2'd1;
+      PHASE_ACQ: mode = 2'd2;
+      TRACK:     mode = 2'd3;
+      default:   mode = 2'd0;
+    endcase
+  end
+
+  loop_filter #(.FINE0(FINE_RESET)) filter (
+    .clk(ckr), .rst_n(loop_rst_n),
+    .load(preset_load || search_fine_load), .load_fine(preset_load ? reg_fine : search_fine),
+    .mode, .update(valid), .early(q), .e_int, .kp, .ki, .rho,
+    .pb, .fine, .acc, .at_clamp(fine_at_clamp)
+  );
+
+  dtc_lms #(.K0(K_RESET)) lms (
+    .clk(ckr), .rst_n(loop_rst_n), .load(state == RESET), .k_init(reg_k),
+    .enable(lms_en && state == TRACK), .update(valid),
+    .early(q), .x, .mu_shift(mu), .k, .k_round, .saturated(k_saturated)
+  );
+
+  phase_monitor monitor (
+    .clk(ckr), .rst_n(loop_rst_n),
+    .active(!hold && (state == PHASE_ACQ || state == TRACK)), .track(!hold && state == TRACK),
+    .presume(preset_load), .valid, .early(q), .e_int, .x,
+    .locked(monitor_locked), .lost, .residual
+  );
+
+  assign locked = monitor_locked && !hold;
+
+  // flags for ckv8, status snapshot and sticky flags
+  logic       frequency_locked;
+  logic       track_locked;
+  logic [3:0] snapshot_timer;
+  logic [3:0] loop_sticky;
+  logic [3:0] loop_clear;
+
+  synchronizer #(.WIDTH(4)) clear_sync (
+    .clk(!ckr), .rst_n(loop_rst_n), .d(sticky_clear[4:1]), .q(loop_clear)
+  );
+
+  always_ff @(negedge ckr or negedge loop_rst_n) begin
+    if (!loop_rst_n) begin
+      frequency_locked <= 1'b0;
+      track_locked     <= 1'b0;
+      snapshot_timer   <= '0;
+      snapshot_toggle  <= 1'b0;
+      snapshot         <= '0;
+      loop_sticky      <= '0;
+    end else begin
+      frequency_locked <= state == PHASE_ACQ || state == TRACK;
+      track_locked     <= monitor_locked && state == TRACK && !hold;
+
+      snapshot_timer <= snapshot_timer + 4'd1;
+      if (snapshot_timer == 4'hF) begin
+        snapshot        <= {residual, kfine, k_round, prop, fine, band, state};
+        snapshot_toggle <= !snapshot_toggle;
+      end
+
+      loop_sticky <= {gain_error, clamp_search, k_saturated, lost} | (loop_sticky & ~loop_clear);
+    end
+  end
+
+  // loss of reference on ckv8
+  logic lor_sticky;
+
+  lor_detector detector (
+    .fref, .fref_rst_n, .ckv8, .rst_n(ckv8_rst_n),
+    .frequency_locked, .track_locked, .enable_request(ctrl[2]), .sticky_clear(sticky_clear[0]),
+    .lor, .out_en, .sticky(lor_sticky)
+  );
+
+  assign sticky = {loop_sticky, lor_sticky};
 
 endmodule

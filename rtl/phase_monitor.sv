@@ -1,0 +1,98 @@
+// Lock detector and residual DTC gain error. Lock is declared after a window
+// of 256 decisions with e_I zero on every one and between 96 and 160 early
+// decisions. It is lost when e_I reaches 2 cycles, or is nonzero on 4 edges
+// in a row. The residual is the sum of b x over 1024 decisions in TRACK.
+module phase_monitor (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               active,       // PHASE_ACQ or TRACK
+  input  logic               track,
+  input  logic               presume,      // preset start, taken as locked
+  input  logic               valid,
+  input  logic               early,
+  input  logic signed [5:0]  e_int,
+  input  logic signed [10:0] x,
+  output logic               locked,
+  output logic               lost,
+  output logic signed [20:0] residual      // 1/1024
+);
+
+  localparam int EARLY_LOW  = 96;
+  localparam int EARLY_HIGH = 160;
+  localparam int SLIP_RUN   = 4;
+
+  logic [7:0]         window;
+  logic               window_clean;
+  logic [8:0]         early_count;
+  logic [2:0]         slip_run;
+  logic [9:0]         residual_count;
+  logic signed [20:0] residual_sum;
+
+  logic               slip;
+  logic               big_slip;
+  logic [8:0]         early_next;
+  logic signed [20:0] residual_next;
+
+  assign slip          = e_int != 6'sd0;
+  assign big_slip      = e_int > 6'sd1 || e_int < -6'sd1;
+  assign early_next    = early_count + {8'd0, early};
+  assign residual_next = early ? residual_sum + 21'(x) : residual_sum - 21'(x);
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      locked         <= 1'b0;
+      lost           <= 1'b0;
+      window         <= '0;
+      window_clean   <= 1'b1;
+      early_count    <= '0;
+      slip_run       <= '0;
+      residual_count <= '0;
+      residual_sum   <= '0;
+      residual       <= '0;
+    end else begin
+      lost <= 1'b0;
+
+      if (presume) begin
+        locked <= 1'b1;
+      end else if (!active) begin
+        locked       <= 1'b0;
+        window       <= '0;
+        window_clean <= 1'b1;
+        early_count  <= '0;
+        slip_run     <= '0;
+      end else if (valid) begin
+        // lock window
+        window       <= window + 8'd1;
+        window_clean <= window_clean && !slip;
+        early_count  <= early_next;
+        if (window == 8'd255) begin
+          if (window_clean && !slip && early_next >= 9'(EARLY_LOW) && early_next <= 9'(EARLY_HIGH))
+            locked <= 1'b1;
+          window_clean <= 1'b1;
+          early_count  <= '0;
+        end
+
+        // loss of lock
+        slip_run <= slip ? ((slip_run == 3'(SLIP_RUN)) ? slip_run : slip_run + 3'd1) : '0;
+        if (locked && (big_slip || (slip && slip_run == 3'(SLIP_RUN - 1)))) begin
+          locked <= 1'b0;
+          lost   <= 1'b1;
+        end
+      end
+
+      // residual gain error
+      if (!track) begin
+        residual_count <= '0;
+        residual_sum   <= '0;
+      end else if (valid) begin
+        residual_count <= residual_count + 10'd1;
+        residual_sum   <= residual_next;
+        if (residual_count == 10'd1023) begin
+          residual     <= residual_next;
+          residual_sum <= '0;
+        end
+      end
+    end
+  end
+
+endmodule

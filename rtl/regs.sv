@@ -1,0 +1,206 @@
+// APB register block on pclk. Settings for the loop are plain registers here,
+// and every write to one flips settings_toggle, which the loop synchronises
+// before it takes the whole set. Status from ckr arrives as a snapshot with
+// its own toggle, so a read of a snapshot register waits until a fresh one
+// has been captured. Sticky flags live in their source domains and are
+// cleared through a request that stays up until the flag reads back clear.
+module regs #(
+  parameter int CTRL_RESET  = 32'h7,
+  parameter int FCW_RESET   = 22 * 1024,
+  parameter int BAND_RESET  = 64,
+  parameter int FINE_RESET  = 4096,
+  parameter int PROP_RESET  = 52,
+  parameter int K_RESET     = 300 * 1024,
+  parameter int MU_RESET    = 14,
+  parameter int RHO_RESET   = 8,
+  parameter int ACQ_RESET   = 32'h0008_0180,
+  parameter int KICK_RESET  = 6346
+) (
+  input  logic        pclk,
+  input  logic        rst_n,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [31:0] pwdata,       // bits 31:20 unused
+  /* verilator lint_on UNUSEDSIGNAL */
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+
+  // settings
+  output logic [3:0]  ctrl,
+  output logic [14:0] fcw,
+  output logic [6:0]  band,
+  output logic [12:0] fine,
+  output logic [6:0]  prop,
+  output logic [18:0] k,
+  output logic [4:0]  mu,
+  output logic [11:0] rho,
+  output logic [9:0]  kp,
+  output logic [7:0]  ki,
+  output logic [15:0] kick,
+  output logic        settings_toggle,
+
+  // status, asynchronous
+  input  logic [3:0]  levels,          // fine at clamp, LMS saturated, lor, locked
+  input  logic [4:0]  sticky,          // gain error, fine clamp, LMS saturated, lost lock, lor
+  output logic [4:0]  sticky_clear,
+  input  logic        snapshot_toggle,
+  input  logic [94:0] snapshot
+);
+
+  localparam logic [7:0] ADDR_CTRL     = 8'h00;
+  localparam logic [7:0] ADDR_FCW      = 8'h04;
+  localparam logic [7:0] ADDR_BAND     = 8'h08;
+  localparam logic [7:0] ADDR_FINE     = 8'h0C;
+  localparam logic [7:0] ADDR_PROP     = 8'h10;
+  localparam logic [7:0] ADDR_DTC_K    = 8'h14;
+  localparam logic [7:0] ADDR_MU       = 8'h18;
+  localparam logic [7:0] ADDR_RHO      = 8'h1C;
+  localparam logic [7:0] ADDR_ACQ      = 8'h20;
+  localparam logic [7:0] ADDR_KICK     = 8'h24;
+  localparam logic [7:0] ADDR_STATUS   = 8'h28;
+  localparam logic [7:0] ADDR_FLAGS    = 8'h2C;
+  localparam logic [7:0] ADDR_KFINE    = 8'h30;
+  localparam logic [7:0] ADDR_K_USED   = 8'h34;
+  localparam logic [7:0] ADDR_RESIDUAL = 8'h38;
+  localparam logic [7:0] ADDR_CODES    = 8'h3C;
+
+  localparam int SNAPSHOT_TIMEOUT = 31;
+
+  logic        bus_rst_n;
+  logic [3:0]  levels_sync;
+  logic [4:0]  sticky_sync;
+  logic        snapshot_sync;
+  logic        snapshot_seen;
+  logic [94:0] status;
+  logic        fresh;
+  logic [4:0]  wait_count;
+
+  logic        setup;
+  logic        access;
+  logic        snapshot_read;
+  logic        known;
+  logic        timeout;
+  logic        write;
+  logic        setting_write;
+
+  // status fields
+  logic [2:0]         status_state;
+  logic [6:0]         status_band;
+  logic [12:0]        status_fine;
+  logic [6:0]         status_prop;
+  logic [18:0]        status_k;
+  logic [24:0]        status_kfine;
+  logic [20:0]        status_residual;
+
+  assign {status_residual, status_kfine, status_k, status_prop, status_fine, status_band, status_state} = status;
+
+  reset_synchronizer bus_reset (.clk(pclk), .rst_n, .sync_rst_n(bus_rst_n));
+
+  synchronizer #(.WIDTH(10)) status_sync (
+    .clk(pclk), .rst_n(bus_rst_n),
+    .d({levels, sticky, snapshot_toggle}),
+    .q({levels_sync, sticky_sync, snapshot_sync})
+  );
+
+  // decode
+  assign setup         = psel && !penable;
+  assign access        = psel && penable;
+  assign snapshot_read = !pwrite && (paddr == ADDR_STATUS || paddr == ADDR_KFINE || paddr == ADDR_K_USED ||
+                                     paddr == ADDR_RESIDUAL || paddr == ADDR_CODES);
+  assign known         = paddr[1:0] == 2'b00 && paddr <= ADDR_CODES;
+  assign timeout       = wait_count == 5'(SNAPSHOT_TIMEOUT);
+  assign pready        = !snapshot_read || fresh || timeout;
+  assign pslverr       = access && pready && (!known || (snapshot_read && !fresh));
+  assign write         = access && pready && pwrite && known;
+  assign setting_write = write && paddr >= ADDR_FCW && paddr <= ADDR_KICK;
+
+  always_ff @(posedge pclk or negedge bus_rst_n) begin
+    if (!bus_rst_n) begin
+      ctrl            <= 4'(CTRL_RESET);
+      fcw             <= 15'(FCW_RESET);
+      band            <= 7'(BAND_RESET);
+      fine            <= 13'(FINE_RESET);
+      prop            <= 7'(PROP_RESET);
+      k               <= 19'(K_RESET);
+      mu              <= 5'(MU_RESET);
+      rho             <= 12'(RHO_RESET);
+      kp              <= ACQ_RESET[9:0];
+      ki              <= ACQ_RESET[19:12];
+      kick            <= 16'(KICK_RESET);
+      settings_toggle <= 1'b0;
+      sticky_clear    <= '0;
+      snapshot_seen   <= 1'b0;
+      status          <= '0;
+      fresh           <= 1'b0;
+      wait_count      <= '0;
+    end else begin
+      // snapshot capture, its data has been steady for two pclk cycles
+      if (snapshot_sync != snapshot_seen) begin
+        snapshot_seen <= snapshot_sync;
+        status        <= snapshot;
+        fresh         <= 1'b1;
+      end
+      if (setup) begin
+        fresh      <= 1'b0;
+        wait_count <= '0;
+      end else if (access && !pready) begin
+        wait_count <= wait_count + 5'd1;
+      end
+
+      // sticky clear requests drop once the flag reads clear
+      sticky_clear <= sticky_clear & sticky_sync;
+
+      if (write) begin
+        case (paddr)
+          ADDR_CTRL:  ctrl <= pwdata[3:0];
+          ADDR_FCW:   fcw  <= pwdata[14:0];
+          ADDR_BAND:  band <= pwdata[6:0];
+          ADDR_FINE:  fine <= pwdata[12:0];
+          ADDR_PROP:  prop <= pwdata[6:0];
+          ADDR_DTC_K: k    <= pwdata[18:0];
+          ADDR_MU:    mu   <= pwdata[4:0];
+          ADDR_RHO:   rho  <= pwdata[11:0];
+          ADDR_ACQ: begin
+            kp <= pwdata[9:0];
+            ki <= pwdata[19:12];
+          end
+          ADDR_KICK:  kick <= pwdata[15:0];
+          ADDR_FLAGS: sticky_clear <= (sticky_clear & sticky_sync) | (pwdata[4:0] & sticky_sync);
+          default: ;
+        endcase
+      end
+      if (setting_write) settings_toggle <= !settings_toggle;
+    end
+  end
+
+  // read data
+  always_comb begin
+    prdata = '0;
+    if (access && !pwrite) begin
+      case (paddr)
+        ADDR_CTRL:     prdata = {28'd0, ctrl};
+        ADDR_FCW:      prdata = {17'd0, fcw};
+        ADDR_BAND:     prdata = {25'd0, band};
+        ADDR_FINE:     prdata = {19'd0, fine};
+        ADDR_PROP:     prdata = {25'd0, prop};
+        ADDR_DTC_K:    prdata = {13'd0, k};
+        ADDR_MU:       prdata = {27'd0, mu};
+        ADDR_RHO:      prdata = {20'd0, rho};
+        ADDR_ACQ:      prdata = {12'd0, ki, 2'd0, kp};
+        ADDR_KICK:     prdata = {16'd0, kick};
+        ADDR_STATUS:   prdata = {24'd0, levels_sync, 1'b0, status_state};
+        ADDR_FLAGS:    prdata = {27'd0, sticky_sync};
+        ADDR_KFINE:    prdata = {7'd0, status_kfine};
+        ADDR_K_USED:   prdata = {13'd0, status_k};
+        ADDR_RESIDUAL: prdata = {{11{status_residual[20]}}, status_residual};
+        ADDR_CODES:    prdata = {3'd0, status_fine, 1'b0, status_prop, 1'b0, status_band};
+        default: ;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,95 @@
+// Start-up and recovery sequencer on falling ckr. From RESET it runs the band
+// search and gain measurement, then frequency and phase acquisition, and
+// tracks with the LMS on once the monitor reports lock. A preset start goes
+// from RESET straight to TRACK with the preset codes. Loss of reference holds
+// every code until the reference returns, and the phase accumulator is then
+// re-aligned to the counter.
+module sequencer (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              hold,          // loss of reference, synchronised
+  input  logic              preset,
+  input  logic              fcw_changed,
+  input  logic              band_done,
+  input  logic              gain_done,
+  input  logic              valid,
+  input  logic signed [5:0] e_int,
+  input  logic              fine_at_clamp,
+  input  logic              locked,
+  input  logic              lost,
+  output logic [2:0]        state,
+  output logic              align,
+  output logic              preset_load,
+  output logic              band_start,
+  output logic              clamp_search
+);
+
+  localparam logic [2:0] RESET     = 3'd0;
+  localparam logic [2:0] BAND      = 3'd1;
+  localparam logic [2:0] GAIN      = 3'd2;
+  localparam logic [2:0] FREQ_ACQ  = 3'd3;
+  localparam logic [2:0] PHASE_ACQ = 3'd4;
+  localparam logic [2:0] TRACK     = 3'd5;
+  localparam logic [2:0] HOLD      = 3'd6;
+
+  localparam int ZERO_RUN  = 64;
+  localparam int CLAMP_RUN = 64;
+
+  logic [6:0] zero_run;
+  logic [6:0] clamp_run;
+  logic       resume_band;
+  logic       running;
+  logic       to_freq;
+
+  assign running = state == FREQ_ACQ || state == PHASE_ACQ || state == TRACK;
+
+  // transitions that act on this edge
+  assign preset_load  = !hold && state == RESET && preset;
+  assign clamp_search = !hold && running && fine_at_clamp && clamp_run == 7'(CLAMP_RUN - 1);
+  assign band_start   = !hold && ((state == RESET && !preset) || clamp_search ||
+                                  (fcw_changed && state != RESET) ||
+                                  (state == HOLD && resume_band));
+  assign to_freq      = !hold && !band_start &&
+                        ((state == GAIN && gain_done) || (state == TRACK && lost) ||
+                         (state == HOLD && !resume_band));
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state       <= RESET;
+      align       <= 1'b0;
+      zero_run    <= '0;
+      clamp_run   <= '0;
+      resume_band <= 1'b0;
+    end else begin
+      align <= to_freq;
+
+      // fine code parked at a clamp
+      if (running && fine_at_clamp && !hold) clamp_run <= clamp_search ? '0 : clamp_run + 7'd1;
+      else                                   clamp_run <= '0;
+
+      // e_I settled during frequency acquisition
+      if (state != FREQ_ACQ || align)  zero_run <= '0;
+      else if (valid && e_int != 6'sd0) zero_run <= '0;
+      else if (valid)                  zero_run <= zero_run + 7'd1;
+
+      if (hold) begin
+        if (state != HOLD) resume_band <= state == RESET || state == BAND || state == GAIN;
+        if (fcw_changed)   resume_band <= 1'b1;
+        state <= HOLD;
+      end else if (band_start) begin
+        state <= BAND;
+      end else if (to_freq) begin
+        state <= FREQ_ACQ;
+      end else begin
+        case (state)
+          RESET:     state <= TRACK;
+          BAND:      if (band_done) state <= GAIN;
+          FREQ_ACQ:  if (zero_run == 7'(ZERO_RUN - 1) && valid && e_int == 6'sd0) state <= PHASE_ACQ;
+          PHASE_ACQ: if (locked) state <= TRACK;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule
