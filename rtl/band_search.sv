@@ -1,8 +1,9 @@
 // Band search and fine-gain measurement. A binary search over the seven band
 // bits counts CKV over 64 reference cycles at the centre fine code, then the
 // two bands that bracket the target are measured and the nearer one is kept.
-// K_fine is then measured 1024 codes either side of the expected lock code,
-// and prop is set so that prop/16 x K_fine is the kick fraction of f_DCO.
+// The lock code is then estimated and refined by one more count, K_fine is
+// measured either side of it, and prop is set so that prop/16 x K_fine is the
+// kick fraction of f_DCO.
 module band_search #(
   parameter int BAND0 = 64,
   parameter int PROP0 = 52
@@ -32,15 +33,15 @@ module band_search #(
   localparam int BAND_CYCLES   = 64;
   localparam int GAIN_CYCLES   = 512;
   localparam logic [12:0] FINE_CENTRE = 13'd4096;
-  localparam logic [12:0] GAIN_SPAN   = 13'd1024;
 
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, CHOOSE, DIVIDE_START, DIVIDE, FINISH} phase_t;
 
-  // stages 0 to 6 try band bits, 7 and 8 measure the bracketing bands,
-  // 9 and 10 measure K_fine below and above the lock code
+  // stages 0 to 6 try band bits, 7 and 8 measure the bracketing bands, 9
+  // refines the lock code, and 10 and 11 measure K_fine either side of it
   localparam logic [3:0] STAGE_LOW    = 4'd7;
-  localparam logic [3:0] STAGE_GAIN_L = 4'd9;
-  localparam logic [3:0] STAGE_GAIN_H = 4'd10;
+  localparam logic [3:0] STAGE_GAIN_C = 4'd9;
+  localparam logic [3:0] STAGE_GAIN_L = 4'd10;
+  localparam logic [3:0] STAGE_GAIN_H = 4'd11;
 
   phase_t             phase;
   logic [3:0]         stage;
@@ -72,6 +73,12 @@ module band_search #(
   logic [12:0]        lock_code;
   logic signed [25:0] gain_delta;
   logic [39:0]        shifted;
+  logic [9:0]         fcw_fraction;
+  logic [12:0]        span;
+  logic signed [31:0] refine_error;
+  logic signed [31:0] refined;
+  logic [12:0]        refined_code;
+  logic signed [25:0] kfine_measured;
 
   // CKV count, unwrapped from the 6-bit counter sample
   assign delta          = cnt - cnt_prev;
@@ -95,10 +102,39 @@ module band_search #(
   // gain points stay inside the bank.
   assign lock_error    = take_high ? -error_high : -error_low;
   assign lock_estimate = 24'sd4096 + ((24'(lock_error) * 24'sd45) >>> 3);
-  assign lock_code     = lock_estimate < 24'sd1024 ? 13'd1024 :
-                         lock_estimate > 24'sd7167 ? 13'd7167 : lock_estimate[12:0];
+  assign lock_code     = lock_estimate < 24'sd0 ? 13'd0 :
+                         lock_estimate > 24'sd8191 ? 13'd8191 : lock_estimate[12:0];
 
+  // The lock code is refined from the split-window count at the estimate
+  // (45/512 codes per 1/65536 count a cycle).
+  assign refine_error = $signed({11'd0, fcw, 6'd0}) - 32'(split_next);
+  assign refined      = $signed({19'd0, lock_fine}) + ((refine_error * 32'sd45) >>> 9);
+  assign refined_code = refined < $signed({19'd0, span}) ? span :
+                        refined > $signed({19'd0, 13'd8191 - span}) ? 13'd8191 - span : refined[12:0];
+
+  // A count cannot resolve a frequency within 1/N of a whole number of CKV
+  // edges a cycle, so the span either side of the lock code is chosen from
+  // frac(FCW) to keep both points at least 0.012 away from one, for K_fine of
+  // 33 to 52 kHz and a refined lock code within 0.017 cycle a cycle.
+  assign fcw_fraction = fcw[9:0];
+  always_comb begin
+    if ((fcw_fraction >= 10'd102 && fcw_fraction < 10'd140) || (fcw_fraction > 10'd884 && fcw_fraction <= 10'd922))
+      span = 13'd1536;
+    else if ((fcw_fraction >= 10'd140 && fcw_fraction < 10'd256) || (fcw_fraction > 10'd768 && fcw_fraction <= 10'd884))
+      span = 13'd512;
+    else
+      span = 13'd1024;
+  end
+
+  // K_fine scaled to a span of 2048 codes
   assign gain_delta = split_next - sum_low;
+  always_comb begin
+    case (span)
+      13'd512:  kfine_measured = gain_delta <<< 1;
+      13'd1536: kfine_measured = 26'((44'(gain_delta) * 44'sd43691) >>> 16);
+      default:  kfine_measured = gain_delta;
+    endcase
+  end
   assign shifted    = divisor << bit_index;
 
   always_ff @(negedge clk or negedge rst_n) begin
@@ -166,7 +202,7 @@ module band_search #(
             split_sum <= split_next;
 
             // band trials and bracketing bands
-            if (stage < STAGE_GAIN_L && timer == 10'(BAND_CYCLES - 1)) begin
+            if (stage < STAGE_GAIN_C && timer == 10'(BAND_CYCLES - 1)) begin
               phase <= SETTLE;
               timer <= '0;
               stage <= stage + 4'd1;
@@ -185,17 +221,22 @@ module band_search #(
             end
 
             // K_fine points, split-window sums
-            if (stage >= STAGE_GAIN_L && timer == 10'(GAIN_CYCLES - 1)) begin
-              if (stage == STAGE_GAIN_L) begin
+            if (stage >= STAGE_GAIN_C && timer == 10'(GAIN_CYCLES - 1)) begin
+              phase     <= SETTLE;
+              timer     <= '0;
+              fine_load <= 1'b1;
+              if (stage == STAGE_GAIN_C) begin
+                lock_fine <= refined_code;
+                stage     <= STAGE_GAIN_L;
+                fine_code <= refined_code - span;
+              end else if (stage == STAGE_GAIN_L) begin
                 sum_low   <= split_next;
                 stage     <= STAGE_GAIN_H;
-                phase     <= SETTLE;
-                timer     <= '0;
-                fine_load <= 1'b1;
-                fine_code <= lock_fine + GAIN_SPAN;
+                fine_code <= lock_fine + span;
               end else begin
-                kfine <= gain_delta < 0 ? '0 : gain_delta[24:0];
-                phase <= DIVIDE_START;
+                kfine     <= kfine_measured < 0 ? '0 : kfine_measured[24:0];
+                phase     <= DIVIDE_START;
+                fine_load <= 1'b0;
               end
             end
           end
@@ -204,11 +245,11 @@ module band_search #(
             band      <= take_high ? result + 7'd1 : result;
             lock_fine <= lock_code;
             band_done <= 1'b1;
-            stage     <= STAGE_GAIN_L;
+            stage     <= STAGE_GAIN_C;
             phase     <= SETTLE;
             timer     <= '0;
             fine_load <= 1'b1;
-            fine_code <= lock_code - GAIN_SPAN;
+            fine_code <= lock_code;
           end
 
           // prop = round(kick fcw / (128 kfine)), restoring division

@@ -2,7 +2,8 @@
 // and every write to one flips settings_toggle, which the loop synchronises
 // before it takes the whole set. Status from ckr arrives as a snapshot with
 // its own toggle, so a read of a snapshot register waits until a fresh one
-// has been captured. Sticky flags live in their source domains and are
+// has been captured. STATUS never waits, because it must be readable while
+// the reference is lost and ckr has stopped. Sticky flags live in their source domains and are
 // cleared through a request that stays up until the flag reads back clear.
 module regs #(
   parameter int CTRL_RESET  = 32'h7,
@@ -109,8 +110,8 @@ module regs #(
   // decode
   assign setup         = psel && !penable;
   assign access        = psel && penable;
-  assign snapshot_read = !pwrite && (paddr == ADDR_STATUS || paddr == ADDR_KFINE || paddr == ADDR_K_USED ||
-                                     paddr == ADDR_RESIDUAL || paddr == ADDR_CODES);
+  assign snapshot_read = !pwrite && (paddr == ADDR_KFINE || paddr == ADDR_K_USED || paddr == ADDR_RESIDUAL ||
+                                     paddr == ADDR_CODES);
   assign known         = paddr[1:0] == 2'b00 && paddr <= ADDR_CODES;
   assign timeout       = wait_count == 5'(SNAPSHOT_TIMEOUT);
   assign pready        = !snapshot_read || fresh || timeout;

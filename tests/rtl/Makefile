@@ -2,33 +2,44 @@
 ROOT    := $(abspath ../..)
 RTL     := $(ROOT)/rtl
 BUILD   ?= $(ROOT)/build/rtl
-TESTS   := dtc_lms phase_tracker loop_filter closed_loop closed_loop_cells cosim
+TESTS   := dtc_lms phase_tracker loop_filter band_search sequencer lor_detector regs acquisition \
+           closed_loop system cosim reset reset_planted
 
 VERILATOR ?= verilator
+IVERILOG  ?= iverilog
+VVP       ?= vvp
 NGSPICE   ?= ngspice
 VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
 PYTHON    ?= python3
 VFLAGS    := --cc --exe --build -j 2 -Wall -Wno-fatal --x-initial-edge \
              -CFLAGS "-O2 -std=c++17" -CFLAGS -I$(CURDIR)
 
-# closed loop and cosim presets, also passed to the C++ side
-FCW      ?= 22656
-BAND     ?= 64
-FINE0    ?= 2048
-K0       ?= 308603
-ALPHA    ?= 13
-RHO      ?= 8
-ACQ_GAIN ?= 4
-MU_SHIFT ?= 14
-LMS_EN   ?= 1
-R_R0     ?= 0
-PARAMS   := FCW BAND FINE0 K0 ALPHA RHO ACQ_GAIN MU_SHIFT LMS_EN R_R0
-GFLAGS   := $(foreach p,$(PARAMS),-G$(p)=$($(p)))
-DFLAGS   := $(foreach p,$(PARAMS),-CFLAGS -DP_$(p)=$($(p)))
+SOURCES := $(RTL)/synchronizer.sv $(RTL)/reset_synchronizer.sv $(RTL)/phase_tracker.sv \
+           $(RTL)/loop_filter.sv $(RTL)/dtc_lms.sv $(RTL)/band_search.sv $(RTL)/sequencer.sv \
+           $(RTL)/phase_monitor.sv $(RTL)/lor_detector.sv $(RTL)/regs.sv $(RTL)/sesdtc_logic.sv
 
-.PHONY: all build check clean cosim FORCE
+# Preset start for the closed loop and the d_cosim library: the preset bit is
+# set in CTRL, so the loop goes straight to TRACK from these codes.
+CTRL_RESET  ?= 15
+FCW_RESET   ?= 22656
+BAND_RESET  ?= 64
+FINE_RESET  ?= 4096
+PROP_RESET  ?= 48
+K_RESET     ?= 308603
+MU_RESET    ?= 14
+RHO_RESET   ?= 8
+ACQ_RESET   ?= 524672
+KICK_RESET  ?= 6346
+PHASE_RESET ?= 0
+PARAMS  := CTRL_RESET FCW_RESET BAND_RESET FINE_RESET PROP_RESET K_RESET MU_RESET RHO_RESET \
+           ACQ_RESET KICK_RESET PHASE_RESET
+GFLAGS  := $(foreach p,$(PARAMS),-G$(p)=$($(p)))
+DFLAGS  := $(foreach p,$(PARAMS),-CFLAGS -DP_$(p)=$($(p)))
+
+.PHONY: all build check clean cosim reset FORCE
 all: check
 
+# unit testbenches
 $(BUILD)/dtc_lms/Vdtc_lms: $(RTL)/dtc_lms.sv dtc_lms_test.cpp check.h
 	$(VERILATOR) $(VFLAGS) -GK0=307200 --Mdir $(@D) --top-module dtc_lms $(RTL)/dtc_lms.sv $(CURDIR)/dtc_lms_test.cpp
 
@@ -37,56 +48,84 @@ $(BUILD)/phase_tracker/Vphase_tracker: $(RTL)/phase_tracker.sv phase_tracker_tes
 	  --Mdir $(@D) --top-module phase_tracker $(RTL)/phase_tracker.sv $(CURDIR)/phase_tracker_test.cpp
 
 $(BUILD)/loop_filter/Vloop_filter: $(RTL)/loop_filter.sv loop_filter_test.cpp check.h
-	$(VERILATOR) $(VFLAGS) -GFINE0=2048 --Mdir $(@D) --top-module loop_filter $(RTL)/loop_filter.sv $(CURDIR)/loop_filter_test.cpp
+	$(VERILATOR) $(VFLAGS) -GFINE0=4096 --Mdir $(@D) --top-module loop_filter $(RTL)/loop_filter.sv $(CURDIR)/loop_filter_test.cpp
 
-LOOP_SOURCES := $(RTL)/phase_tracker.sv $(RTL)/loop_filter.sv $(RTL)/dtc_lms.sv $(RTL)/loop_cosim.sv
+$(BUILD)/band_search/Vband_search: $(RTL)/band_search.sv band_search_test.cpp check.h plant.h
+	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module band_search $(RTL)/band_search.sv $(CURDIR)/band_search_test.cpp
 
-$(BUILD)/closed_loop/Vloop_cosim: $(LOOP_SOURCES) closed_loop_test.cpp check.h Makefile
-	$(VERILATOR) $(VFLAGS) $(GFLAGS) $(DFLAGS) -CFLAGS -DP_PROP_STEP=10e3 \
-	  --Mdir $(@D) --top-module loop_cosim $(LOOP_SOURCES) $(CURDIR)/closed_loop_test.cpp
+$(BUILD)/sequencer/Vsequencer: $(RTL)/sequencer.sv sequencer_test.cpp check.h
+	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module sequencer $(RTL)/sequencer.sv $(CURDIR)/sequencer_test.cpp
 
-# The same loop with 24 cells of 5 kHz either side, a quarter fine LSB a toggle
-CELLS_GFLAGS := $(subst -GALPHA=$(ALPHA),-GALPHA=24,$(GFLAGS))
-CELLS_DFLAGS := $(subst -DP_ALPHA=$(ALPHA),-DP_ALPHA=24,$(DFLAGS))
+$(BUILD)/lor_detector/Vlor_detector: $(RTL)/lor_detector.sv $(RTL)/synchronizer.sv lor_detector_test.cpp check.h
+	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module lor_detector $(RTL)/lor_detector.sv $(RTL)/synchronizer.sv \
+	  $(CURDIR)/lor_detector_test.cpp
 
-$(BUILD)/closed_loop_cells/Vloop_cosim: $(LOOP_SOURCES) closed_loop_test.cpp check.h Makefile
-	$(VERILATOR) $(VFLAGS) $(CELLS_GFLAGS) $(CELLS_DFLAGS) -CFLAGS -DP_PROP_STEP=5e3 \
-	  --Mdir $(@D) --top-module loop_cosim $(LOOP_SOURCES) $(CURDIR)/closed_loop_test.cpp
+$(BUILD)/regs/Vregs: $(RTL)/regs.sv $(RTL)/synchronizer.sv $(RTL)/reset_synchronizer.sv regs_test.cpp check.h
+	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module regs $(RTL)/regs.sv $(RTL)/synchronizer.sv \
+	  $(RTL)/reset_synchronizer.sv $(CURDIR)/regs_test.cpp
+
+ACQ_SOURCES := $(RTL)/phase_tracker.sv $(RTL)/loop_filter.sv $(CURDIR)/acquisition_top.sv
+
+$(BUILD)/acquisition/Vacquisition_top: $(ACQ_SOURCES) acquisition_test.cpp check.h
+	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module acquisition_top $(ACQ_SOURCES) $(CURDIR)/acquisition_test.cpp
+
+# the whole logic around a C++ DCO, DTC, sampler and counter
+$(BUILD)/closed_loop/Vsesdtc_logic: $(SOURCES) closed_loop_test.cpp check.h plant.h Makefile
+	$(VERILATOR) $(VFLAGS) $(GFLAGS) $(DFLAGS) --Mdir $(@D) --top-module sesdtc_logic $(SOURCES) \
+	  $(CURDIR)/closed_loop_test.cpp
+
+$(BUILD)/system/Vsesdtc_logic: $(SOURCES) system_test.cpp check.h plant.h
+	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module sesdtc_logic $(SOURCES) $(CURDIR)/system_test.cpp
 
 # d_cosim library, built with the stock shim. vlnggen names its output after
 # the first .v argument, so with .sv sources it writes ".so", which is renamed
-# here. The shim reads port bits with an int shift, so every port of loop_cosim
-# must be 32 bits or less. ngspice runs with -n so that no .spiceinit can put
-# another shim on the sourcepath, and the log must show the stock one.
-COSIM_DIR ?= $(BUILD)/cosim
-COSIM     := $(abspath $(COSIM_DIR))
+# here. The shim reads port bits with an int shift, so every port of
+# sesdtc_cosim is 32 bits or less. ngspice runs with -n so that no .spiceinit
+# can put another shim on the sourcepath, and the log must show the stock one.
+COSIM_DIR     ?= $(BUILD)/cosim
+COSIM         := $(abspath $(COSIM_DIR))
+COSIM_SOURCES := $(SOURCES) $(RTL)/sesdtc_cosim.sv
 
 # rebuilt whenever the parameters change
 $(COSIM)/parameters: FORCE
 	@mkdir -p $(@D)
 	@echo '$(GFLAGS)' | cmp -s - $@ || echo '$(GFLAGS)' > $@
 
-$(COSIM)/loop_cosim.so: $(LOOP_SOURCES) $(COSIM)/parameters Makefile
+$(COSIM)/sesdtc_cosim.so: $(COSIM_SOURCES) $(COSIM)/parameters Makefile
 	rm -rf $(COSIM)/_obj_dir $(COSIM)/.so $@
-	cd $(COSIM) && $(NGSPICE) -n -b -- $(VLNGGEN) --x-initial-edge $(GFLAGS) --top-module loop_cosim $(LOOP_SOURCES) > vlnggen.log 2>&1
+	cd $(COSIM) && $(NGSPICE) -n -b -- $(VLNGGEN) --x-initial-edge $(GFLAGS) --top-module sesdtc_cosim \
+	  $(COSIM_SOURCES) > vlnggen.log 2>&1
 	test -f $(COSIM)/.so || { tail -20 $(COSIM)/vlnggen.log; exit 1; }
 	grep -q '$(dir $(VLNGGEN))src/verilator_shim.cpp' $(COSIM)/vlnggen.log
 	mv $(COSIM)/.so $@
 
 # d_cosim instance in the port order vlnggen chose
-$(COSIM)/cosim_nodes.inc: $(COSIM)/loop_cosim.so cosim_nodes.py
+$(COSIM)/cosim_nodes.inc: $(COSIM)/sesdtc_cosim.so cosim_nodes.py
 	$(PYTHON) cosim_nodes.py $(COSIM)/_obj_dir $@
 
-cosim: $(COSIM)/loop_cosim.so $(COSIM)/cosim_nodes.inc
+cosim: $(COSIM)/sesdtc_cosim.so $(COSIM)/cosim_nodes.inc
 
 $(BUILD)/cosim_check/cosim_check: cosim_check.cpp check.h
 	mkdir -p $(@D) && $(CXX) -O2 -std=c++17 -o $@ cosim_check.cpp
 
-BINARIES := $(BUILD)/dtc_lms/Vdtc_lms $(BUILD)/phase_tracker/Vphase_tracker \
-            $(BUILD)/loop_filter/Vloop_filter $(BUILD)/closed_loop/Vloop_cosim \
-            $(BUILD)/closed_loop_cells/Vloop_cosim $(BUILD)/cosim_check/cosim_check
+# Icarus reset test, and the same test on a copy with one register left
+# without reset, which must count unknowns
+$(BUILD)/reset/reset.vvp: $(SOURCES) reset_tb.sv
+	mkdir -p $(@D) && $(IVERILOG) -g2012 -o $@ -s reset_tb $(SOURCES) reset_tb.sv
 
-build: $(BINARIES) cosim
+$(BUILD)/reset_planted/reset.vvp: $(SOURCES) reset_tb.sv reset_planted.patch
+	rm -rf $(@D) && mkdir -p $(@D)/rtl
+	cp $(SOURCES) $(@D)/rtl/
+	cd $(@D) && patch -p1 --quiet < $(CURDIR)/reset_planted.patch
+	$(IVERILOG) -g2012 -o $@ -s reset_tb $(addprefix $(@D)/rtl/,$(notdir $(SOURCES))) reset_tb.sv
+
+BINARIES := $(BUILD)/dtc_lms/Vdtc_lms $(BUILD)/phase_tracker/Vphase_tracker \
+            $(BUILD)/loop_filter/Vloop_filter $(BUILD)/band_search/Vband_search \
+            $(BUILD)/sequencer/Vsequencer $(BUILD)/lor_detector/Vlor_detector $(BUILD)/regs/Vregs \
+            $(BUILD)/acquisition/Vacquisition_top $(BUILD)/closed_loop/Vsesdtc_logic \
+            $(BUILD)/system/Vsesdtc_logic $(BUILD)/cosim_check/cosim_check
+
+build: $(BINARIES) cosim $(BUILD)/reset/reset.vvp
 
 # Verilator makes its --Mdir but not the folders above it
 $(BINARIES): | $(BUILD)
@@ -101,14 +140,42 @@ run-phase_tracker: $(BUILD)/phase_tracker/Vphase_tracker
 	$<
 run-loop_filter: $(BUILD)/loop_filter/Vloop_filter
 	$<
-run-closed_loop: $(BUILD)/closed_loop/Vloop_cosim
+run-band_search: $(BUILD)/band_search/Vband_search
 	$<
-run-closed_loop_cells: $(BUILD)/closed_loop_cells/Vloop_cosim
+run-sequencer: $(BUILD)/sequencer/Vsequencer
+	$<
+run-lor_detector: $(BUILD)/lor_detector/Vlor_detector
+	$<
+run-regs: $(BUILD)/regs/Vregs
+	$<
+run-acquisition: $(BUILD)/acquisition/Vacquisition_top
+	$<
+run-closed_loop: $(BUILD)/closed_loop/Vsesdtc_logic
+	$<
+run-system: $(BUILD)/system/Vsesdtc_logic
 	$<
 run-cosim: cosim $(BUILD)/cosim_check/cosim_check cosim_check.sp
 	cp cosim_check.sp $(COSIM)/
 	cd $(COSIM) && rm -f cosim_check.vcd && $(NGSPICE) -b cosim_check.sp > ngspice.log 2>&1
 	$(BUILD)/cosim_check/cosim_check $(COSIM)/cosim_check.vcd $(foreach p,$(PARAMS),$($(p)))
+
+# reset_unknowns must be printed, and be 0 for the design
+run-reset: $(BUILD)/reset/reset.vvp
+	$(VVP) -n $< | tee $(BUILD)/reset/reset.log
+	@n=$$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$$/\1/p' $(BUILD)/reset/reset.log); \
+	if [ -z "$$n" ]; then echo "FAIL reset: no reset_unknowns line"; exit 1; fi; \
+	if [ "$$n" = 0 ]; then echo "PASS reset: reset_unknowns = 0"; else echo "FAIL reset: reset_unknowns = $$n"; exit 1; fi
+
+run-reset_planted: $(BUILD)/reset_planted/reset.vvp
+	$(VVP) -n $< | tee $(BUILD)/reset_planted/reset.log
+	@n=$$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$$/\1/p' $(BUILD)/reset_planted/reset.log); \
+	if [ -z "$$n" ]; then echo "FAIL reset_planted: no reset_unknowns line"; exit 1; fi; \
+	if [ "$$n" -gt 0 ]; then echo "PASS reset_planted: the planted flop gives reset_unknowns = $$n"; \
+	else echo "FAIL reset_planted: the planted flop was not counted"; exit 1; fi
+
+# the Icarus reset test on its own
+reset:
+	@$(MAKE) --no-print-directory run-reset
 
 # A bench that fails to build, crashes or prints no result counts as a failure.
 check:

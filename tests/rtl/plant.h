@@ -1,0 +1,47 @@
+// Ideal DCO with a band table and a curved fine bank, for the logic testbenches
+#pragma once
+
+#include <cmath>
+#include <vector>
+
+namespace plant {
+
+constexpr double kRefHz = 250e6;
+constexpr double kRefPeriod = 1 / kRefHz;
+
+// Bands rise geometrically from f_low, as the DCO bench shows them; the fine
+// slope at the centre code is k_fine and varies by +-12% across the bank.
+struct Dco {
+  std::vector<double> centre;  // Hz at fine 4096, prop mean
+  double k_fine = 43.5e3;      // Hz per fine LSB at code 4096
+  double curvature = 0.12;     // relative slope change from code 4096 to either end
+
+  static Dco corner(double f_low, double step, double k_fine) {
+    Dco dco;
+    for (int band = 0; band < 128; band++) dco.centre.push_back(f_low * std::pow(1 + step, band));
+    dco.k_fine = k_fine;
+    return dco;
+  }
+
+  // frequency change from code 4096 to fine, the integral of the slope
+  double fine_offset(double fine) const {
+    double u = fine - 4096;
+    return k_fine * (u + curvature * u * u / (2 * 4096));
+  }
+  double slope(double fine) const { return k_fine * (1 + curvature * (fine - 4096) / 4096); }
+
+  double frequency(int band, int fine, int prop, int pb) const {
+    return centre[band] + fine_offset(fine) + (pb ? 1 : -1) * prop / 16.0 * slope(fine);
+  }
+
+  // the band whose centre lies nearest to f among the two that bracket it
+  int nearest_band(double f) const {
+    int below = 0;
+    for (int band = 0; band < 128; band++)
+      if (centre[band] <= f) below = band;
+    if (below == 127 || centre[0] > f) return below;
+    return f - centre[below] <= centre[below + 1] - f ? below : below + 1;
+  }
+};
+
+}  // namespace plant
