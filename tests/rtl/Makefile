@@ -70,11 +70,11 @@ $(BUILD)/acquisition/Vacquisition_top: $(ACQ_SOURCES) acquisition_test.cpp check
 	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module acquisition_top $(ACQ_SOURCES) $(CURDIR)/acquisition_test.cpp
 
 # the whole logic around a C++ DCO, DTC, sampler and counter
-$(BUILD)/closed_loop/Vsesdtc_logic: $(SOURCES) closed_loop_test.cpp check.h plant.h Makefile
+$(BUILD)/closed_loop/Vsesdtc_logic: $(SOURCES) closed_loop_test.cpp check.h plant.h logic_bench.h Makefile
 	$(VERILATOR) $(VFLAGS) $(GFLAGS) $(DFLAGS) --Mdir $(@D) --top-module sesdtc_logic $(SOURCES) \
 	  $(CURDIR)/closed_loop_test.cpp
 
-$(BUILD)/system/Vsesdtc_logic: $(SOURCES) system_test.cpp check.h plant.h
+$(BUILD)/system/Vsesdtc_logic: $(SOURCES) system_test.cpp check.h plant.h logic_bench.h
 	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module sesdtc_logic $(SOURCES) $(CURDIR)/system_test.cpp
 
 # d_cosim library, built with the stock shim. vlnggen names its output after
