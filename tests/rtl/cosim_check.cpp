@@ -1,4 +1,4 @@
-// Checks the value change dump of cosim_check.sp against a cycle model of loop_cosim
+// Checks the value change dump of cosim_check.sp against a cycle model of sesdtc_cosim in preset mode
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -14,23 +14,24 @@
 namespace {
 
 struct Params {
-  long fcw, band, fine0, k0, alpha, rho, acq_gain, mu_shift, lms_en, r_r0;
+  long ctrl, fcw, band, fine, prop, k, mu_shift, rho, acq, kick, phase;
 };
 
 struct Outputs {
-  int64_t code, fine, pb, prop_en, band;
+  int64_t code, fine, prop, pb, band, dco_en, lor, locked;
 
   bool operator==(const Outputs &other) const {
-    return code == other.code && fine == other.fine && pb == other.pb && prop_en == other.prop_en &&
-           band == other.band;
+    return code == other.code && fine == other.fine && prop == other.prop && pb == other.pb &&
+           band == other.band && dco_en == other.dco_en && lor == other.lor && locked == other.locked;
   }
   bool operator!=(const Outputs &other) const { return !(*this == other); }
 
   std::string text() const {
-    char line[96];
-    std::snprintf(line, sizeof line, "code %lld fine %lld pb %lld prop_en 0x%06llx band %lld",
-                  static_cast<long long>(code), static_cast<long long>(fine), static_cast<long long>(pb),
-                  static_cast<long long>(prop_en), static_cast<long long>(band));
+    char line[128];
+    std::snprintf(line, sizeof line, "code %lld fine %lld prop %lld pb %lld band %lld dco_en %lld lor %lld locked %lld",
+                  static_cast<long long>(code), static_cast<long long>(fine), static_cast<long long>(prop),
+                  static_cast<long long>(pb), static_cast<long long>(band), static_cast<long long>(dco_en),
+                  static_cast<long long>(lor), static_cast<long long>(locked));
     return line;
   }
 };
@@ -61,10 +62,13 @@ struct Dump {
 
   bool outputs(int64_t time, Outputs *out) const {
     bool complete = port("code", 9, time, &out->code);
-    complete &= port("fine", 12, time, &out->fine);
+    complete &= port("fine", 13, time, &out->fine);
+    complete &= port("prop", 7, time, &out->prop);
     complete &= port("pb", 1, time, &out->pb);
-    complete &= port("prop_en", 24, time, &out->prop_en);
     complete &= port("band", 7, time, &out->band);
+    complete &= port("dco_en", 1, time, &out->dco_en);
+    complete &= port("lor", 1, time, &out->lor);
+    complete &= port("locked", 1, time, &out->locked);
     return complete;
   }
 };
@@ -104,24 +108,27 @@ int dtc_code(int64_t k_round, int64_t r_r) {
   return code > 511 ? 511 : static_cast<int>(code);
 }
 
-// loop_cosim, one falling ckr edge at a time
+// sesdtc_cosim in preset mode, one falling ckr edge at a time: two
+// synchroniser edges, the alignment edge that loads the presets and enters
+// TRACK, then bang-bang tracking with the LMS
 struct Model {
   Params p;
   int sync = 0;
-  bool aligned = false;
+  bool aligned = false, locked = false;
   int64_t r_r, acc, k;
-  int offset = 0, pb = 0, code;
+  int offset = 0, pb = 0, code, slips = 0;
 
   explicit Model(const Params &params) : p(params) { reset(); }
 
   void reset() {
     sync = 0;
     aligned = false;
-    r_r = p.r_r0 & 0xFFFF;
-    acc = p.fine0 << 8;
-    k = p.k0 << 16;
+    locked = false;
+    r_r = p.phase & 0xFFFF;
+    acc = p.fine << 8;
+    k = p.k << 16;
     pb = 0;
-    code = dtc_code(p.k0, r_r);
+    code = dtc_code(p.k, r_r);
   }
 
   int64_t k_round() const {
@@ -133,46 +140,51 @@ struct Model {
     if (!rst_n) return reset();
     if (sync >= 2) {
       int integer = static_cast<int>(r_r >> 10);
+      int64_t gain = k_round();
       if (!aligned) {
         offset = (integer - cnt) & 63;
         aligned = true;
+        locked = true;
+        acc = p.fine << 8;
+        k = p.k << 16;
       } else {
         int error = (integer - cnt - offset) & 63;
-        if (error >= 32) error -= 64;
-        acc += (early ? -p.rho : p.rho) + p.acq_gain * error * 256;
-        acc = std::min<int64_t>(std::max<int64_t>(acc, 0), 0xFFFFF);
+        slips += error != 0;
+        acc += early ? -p.rho : p.rho;
+        acc = std::min<int64_t>(std::max<int64_t>(acc, 0), 0x1FFFFF);
         pb = !early;
-        if (p.lms_en) {
+        if (p.ctrl & 2) {
           int64_t step = (512 - (r_r & 1023)) << (16 - p.mu_shift);
           k = std::min<int64_t>(std::max<int64_t>(early ? k - step : k + step, 0), 0x7FFFFFFFFLL);
         }
       }
-      int64_t gain = k_round();
       r_r = (r_r + p.fcw) & 0xFFFF;
       code = dtc_code(gain, r_r);
     }
     sync = std::min(sync + 1, 2);
   }
 
-  Outputs outputs() const {
-    int64_t prop_en = (int64_t{1} << std::min<long>(p.alpha, 24)) - 1;
-    return {code, acc >> 8, pb, prop_en, p.band};
-  }
+  Outputs outputs() const { return {code, acc >> 8, p.prop, pb, p.band, p.ctrl & 1, 0, locked}; }
 };
 
 }  // namespace
 
 int main(int argc, char **argv) {
-  const char *usage = "usage: cosim_check DUMP FCW BAND FINE0 K0 ALPHA RHO ACQ_GAIN MU_SHIFT LMS_EN R_R0\n";
-  long values[10];
-  bool ok = argc == 12;
-  for (int i = 0; ok && i < 10; i++) ok = parse(argv[i + 2], &values[i]);
+  const char *usage =
+      "usage: cosim_check DUMP CTRL FCW BAND FINE PROP K MU RHO ACQ KICK PHASE (the *_RESET parameters)\n";
+  long values[11];
+  bool ok = argc == 13;
+  for (int i = 0; ok && i < 11; i++) ok = parse(argv[i + 2], &values[i]);
   if (!ok) {
     std::fputs(usage, stderr);
     return 2;
   }
-  Params p{values[0], values[1], values[2], values[3], values[4],
-           values[5], values[6], values[7], values[8], values[9]};
+  Params p{values[0], values[1], values[2], values[3], values[4], values[5],
+           values[6], values[7], values[8], values[9], values[10]};
+  if (!(p.ctrl & 8) || p.mu_shift < 12 || p.mu_shift > 16) {
+    check::report(false, "parameters", "the cycle model covers the preset start with MU_RESET 12 to 16 only");
+    return check::finish("cosim_check");
+  }
 
   Dump dump;
   if (!read_dump(argv[1], &dump)) {
@@ -195,11 +207,17 @@ int main(int argc, char **argv) {
 
   // after every edge, settled within 50 ps and then steady until the next
   const int64_t settle = 50000;
-  int mismatches = 0, late = 0, changes = 0;
+  int mismatches = 0, late = 0, changes = 0, missing = 0;
   Outputs previous = model.outputs();
   for (size_t i = 0; i < edges.size(); i++) {
     int64_t before = edges[i] - 1;
-    model.edge(dump.value("drst", before), dump.value("dq", before), 5);
+    int cnt = 0;
+    for (int bit = 0; bit < 6; bit++) {
+      int value = dump.value("dc" + std::to_string(bit), before);
+      missing += value < 0;
+      cnt |= (value & 1) << bit;
+    }
+    model.edge(dump.value("drst", before), dump.value("dq", before), cnt);
     Outputs expected = model.outputs();
     if (expected != previous) changes++;
     previous = expected;
@@ -218,5 +236,19 @@ int main(int argc, char **argv) {
                 "%zu edges, outputs changed on %d, %d wrong 50 ps after the edge", edges.size(), changes,
                 mismatches);
   check::report(late == 0, "steady", "%d edges with outputs moving before the next falling edge", late);
+  check::report(model.slips == 0 && missing == 0, "integer error",
+                "e_I nonzero on %d edges of the deck's counter, %d counter bits missing from the dump", model.slips,
+                missing);
+
+  // out_en low in reset, then high from the ckv8 edges after lock to the end
+  int64_t out_en = 0, rise = -1;
+  bool low_in_reset = dump.value("out_en", edges.empty() ? 0 : edges.front() - 1000000) == 0;
+  for (const auto &[when, bit] : dump.history["out_en"])
+    if (bit == 1 && rise < 0) rise = when;
+  out_en = dump.value("out_en", edges.empty() ? 0 : edges.back());
+  int changes_after = 0;
+  for (const auto &[when, bit] : dump.history["out_en"]) changes_after += when > rise && rise >= 0;
+  check::report(low_in_reset && rise > 0 && rise < 40000000 && out_en == 1 && changes_after == 0, "out_en",
+                "low in reset %d, rises at %.3f ns and stays high to the end", low_in_reset, rise * 1e-6);
   return check::finish("cosim_check");
 }

@@ -15,9 +15,10 @@ def bus(name, width):
 
 
 # deck nodes of every port, bit 0 first
-INPUTS = {"din": ["dc0", "dc1", "dc2", "dc3", "dc4", "dc5", "dckr", "dq", "drst"]}
-OUTPUTS = {"code": bus("code", 9), "fine": bus("fine", 12), "pb": ["pb"],
-           "prop_en": bus("prop_en", 24), "band": bus("band", 7)}
+INPUTS = {"din": ["dc0", "dc1", "dc2", "dc3", "dc4", "dc5", "dckr", "dq", "drst", "dfref", "dckv8"]}
+OUTPUTS = {"code": bus("code", 9), "fine": bus("fine", 13), "prop": bus("prop", 7), "pb": ["pb"],
+           "band": bus("band", 7), "dco_en": ["dco_en"], "out_en": ["out_en"], "lor": ["lor"],
+           "locked": ["locked"]}
 
 
 def nodes(header, ports):
@@ -41,7 +42,7 @@ def main():
     inputs = nodes(obj_dir / "inputs.h", INPUTS)
     outputs = nodes(obj_dir / "outputs.h", OUTPUTS)
 
-    lines = ["* loop_cosim in the port order of inputs.h and outputs.h", f"alogic [{' '.join(inputs)}]"]
+    lines = ["* sesdtc_cosim in the port order of inputs.h and outputs.h", f"alogic [{' '.join(inputs)}]"]
     for start in range(0, len(outputs), 12):
         opening = "[" if start == 0 else ""
         closing = "] logic" if start + 12 >= len(outputs) else ""
