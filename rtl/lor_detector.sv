@@ -11,7 +11,7 @@ module lor_detector (
   input  logic frequency_locked,   // from ckr, asynchronous
   input  logic track_locked,       // from ckr, asynchronous
   input  logic enable_request,     // CTRL out_en, asynchronous
-  input  logic sticky_clear,       // asynchronous
+  input  logic sticky_clear,       // toggle, asynchronous
   output logic lor,
   output logic out_en,
   output logic sticky
@@ -25,6 +25,7 @@ module lor_detector (
   logic [3:0] timer;
   logic       gate_closed;
   logic       locked_previous;
+  logic       clear_seen;
 
   logic       frequency_locked_sync;
   logic       track_locked_sync;
@@ -61,6 +62,7 @@ module lor_detector (
       locked_previous <= 1'b0;
       out_en          <= 1'b0;
       sticky          <= 1'b0;
+      clear_seen      <= 1'b0;
     end else begin
       toggle_sync     <= {toggle_sync[0], toggle};
       timer           <= change ? '0 : (timer == 4'hF) ? timer : timer + 4'd1;
@@ -68,7 +70,8 @@ module lor_detector (
       gate_closed     <= gate_next;
       locked_previous <= track_locked_sync;
       out_en          <= enable_sync && track_locked_sync && !gate_next;
-      sticky          <= expired || (sticky && !clear_sync);
+      clear_seen      <= clear_sync;
+      sticky          <= expired || (sticky && clear_sync == clear_seen);
     end
   end
 

@@ -1,7 +1,8 @@
-// Lock detector and residual DTC gain error. Lock is declared after a window
-// of 256 decisions with e_I zero on every one and between 96 and 160 early
-// decisions. It is lost when e_I reaches 2 cycles, or is nonzero on 4 edges
-// in a row. The residual is the sum of b x over 1024 decisions in TRACK.
+// Lock detector and residual DTC gain error. Lock is declared after 256
+// decisions in a row with e_I zero on every one and between 16 and 48 early
+// decisions in each quarter of them. It is lost when e_I reaches 2 cycles, or
+// is nonzero on 4 edges in a row. The residual is the sum of b x over 1024
+// decisions in TRACK.
 module phase_monitor (
   input  logic               clk,
   input  logic               rst_n,
@@ -17,25 +18,28 @@ module phase_monitor (
   output logic signed [20:0] residual      // 1/1024
 );
 
-  localparam int EARLY_LOW  = 96;
-  localparam int EARLY_HIGH = 160;
+  // Balance is judged a quarter window at a time, because a slew through
+  // zero over the whole window also gives half early decisions.
+  localparam int EARLY_LOW  = 16;
+  localparam int EARLY_HIGH = 48;
   localparam int SLIP_RUN   = 4;
 
   logic [7:0]         window;
-  logic               window_clean;
-  logic [8:0]         early_count;
+  logic [6:0]         early_count;
   logic [2:0]         slip_run;
   logic [9:0]         residual_count;
   logic signed [20:0] residual_sum;
 
   logic               slip;
   logic               big_slip;
-  logic [8:0]         early_next;
+  logic [6:0]         early_next;
+  logic               balanced;
   logic signed [20:0] residual_next;
 
   assign slip          = e_int != 6'sd0;
   assign big_slip      = e_int > 6'sd1 || e_int < -6'sd1;
-  assign early_next    = early_count + {8'd0, early};
+  assign early_next    = early_count + {6'd0, early};
+  assign balanced      = early_next >= 7'(EARLY_LOW) && early_next <= 7'(EARLY_HIGH);
   assign residual_next = early ? residual_sum + 21'(x) : residual_sum - 21'(x);
 
   always_ff @(negedge clk or negedge rst_n) begin
@@ -43,7 +47,6 @@ module phase_monitor (
       locked         <= 1'b0;
       lost           <= 1'b0;
       window         <= '0;
-      window_clean   <= 1'b1;
       early_count    <= '0;
       slip_run       <= '0;
       residual_count <= '0;
@@ -57,19 +60,18 @@ module phase_monitor (
       end else if (!active) begin
         locked       <= 1'b0;
         window       <= '0;
-        window_clean <= 1'b1;
         early_count  <= '0;
         slip_run     <= '0;
       end else if (valid) begin
-        // lock window
-        window       <= window + 8'd1;
-        window_clean <= window_clean && !slip;
-        early_count  <= early_next;
-        if (window == 8'd255) begin
-          if (window_clean && !slip && early_next >= 9'(EARLY_LOW) && early_next <= 9'(EARLY_HIGH))
-            locked <= 1'b1;
-          window_clean <= 1'b1;
-          early_count  <= '0;
+        // lock window, started again on a slip or an unbalanced quarter
+        window      <= window + 8'd1;
+        early_count <= early_next;
+        if (slip || (window[5:0] == 6'd63 && !balanced)) begin
+          window      <= '0;
+          early_count <= '0;
+        end else if (window[5:0] == 6'd63) begin
+          early_count <= '0;
+          if (window == 8'd255) locked <= 1'b1;
         end
 
         // loss of lock

@@ -2,9 +2,10 @@
 // and every write to one flips settings_toggle, which the loop synchronises
 // before it takes the whole set. Status from ckr arrives as a snapshot with
 // its own toggle, so a read of a snapshot register waits until a fresh one
-// has been captured. STATUS never waits, because it must be readable while
-// the reference is lost and ckr has stopped. Sticky flags live in their source domains and are
-// cleared through a request that stays up until the flag reads back clear.
+// has been captured. STATUS waits for one too but gives up quietly, because it
+// must be readable while the reference is lost and ckr has stopped. Sticky
+// flags live in their source domains, and writing 1 to a flag flips its clear
+// toggle, which the source takes whenever its clock runs.
 module regs #(
   parameter int CTRL_RESET  = 32'h7,
   parameter int FCW_RESET   = 22 * 1024,
@@ -47,7 +48,7 @@ module regs #(
   // status, asynchronous
   input  logic [3:0]  levels,          // fine at clamp, LMS saturated, lor, locked
   input  logic [4:0]  sticky,          // gain error, fine clamp, LMS saturated, lost lock, lor
-  output logic [4:0]  sticky_clear,
+  output logic [4:0]  sticky_clear,    // toggles
   input  logic        snapshot_toggle,
   input  logic [94:0] snapshot
 );
@@ -70,6 +71,7 @@ module regs #(
   localparam logic [7:0] ADDR_CODES    = 8'h3C;
 
   localparam int SNAPSHOT_TIMEOUT = 31;
+  localparam int LEVEL_WAITS      = 2;
 
   logic        bus_rst_n;
   logic [3:0]  levels_sync;
@@ -83,6 +85,8 @@ module regs #(
   logic        setup;
   logic        access;
   logic        snapshot_read;
+  logic        status_read;
+  logic        flags_read;
   logic        known;
   logic        timeout;
   logic        write;
@@ -112,9 +116,12 @@ module regs #(
   assign access        = psel && penable;
   assign snapshot_read = !pwrite && (paddr == ADDR_KFINE || paddr == ADDR_K_USED || paddr == ADDR_RESIDUAL ||
                                      paddr == ADDR_CODES);
+  assign status_read   = !pwrite && paddr == ADDR_STATUS;
+  assign flags_read    = !pwrite && paddr == ADDR_FLAGS;
   assign known         = paddr[1:0] == 2'b00 && paddr <= ADDR_CODES;
   assign timeout       = wait_count == 5'(SNAPSHOT_TIMEOUT);
-  assign pready        = !snapshot_read || fresh || timeout;
+  assign pready        = (snapshot_read || status_read) ? (fresh && wait_count >= 5'(LEVEL_WAITS)) || timeout :
+                         flags_read ? wait_count == 5'(LEVEL_WAITS) : 1'b1;
   assign pslverr       = access && pready && (!known || (snapshot_read && !fresh));
   assign write         = access && pready && pwrite && known;
   assign setting_write = write && paddr >= ADDR_FCW && paddr <= ADDR_KICK;
@@ -152,9 +159,6 @@ module regs #(
         wait_count <= wait_count + 5'd1;
       end
 
-      // sticky clear requests drop once the flag reads clear
-      sticky_clear <= sticky_clear & sticky_sync;
-
       if (write) begin
         case (paddr)
           ADDR_CTRL:  ctrl <= pwdata[3:0];
@@ -170,7 +174,7 @@ module regs #(
             ki <= pwdata[19:12];
           end
           ADDR_KICK:  kick <= pwdata[15:0];
-          ADDR_FLAGS: sticky_clear <= (sticky_clear & sticky_sync) | (pwdata[4:0] & sticky_sync);
+          ADDR_FLAGS: sticky_clear <= sticky_clear ^ pwdata[4:0];
           default: ;
         endcase
       end

@@ -249,6 +249,7 @@ module sesdtc_logic #(
   logic [3:0] snapshot_timer;
   logic [3:0] loop_sticky;
   logic [3:0] loop_clear;
+  logic [3:0] loop_clear_seen;
 
   synchronizer #(.WIDTH(4)) clear_sync (
     .clk(!ckr), .rst_n(loop_rst_n), .d(sticky_clear[4:1]), .q(loop_clear)
@@ -262,6 +263,7 @@ module sesdtc_logic #(
       snapshot_toggle  <= 1'b0;
       snapshot         <= '0;
       loop_sticky      <= '0;
+      loop_clear_seen  <= '0;
     end else begin
       frequency_locked <= state == PHASE_ACQ || state == TRACK;
       track_locked     <= monitor_locked && state == TRACK && !hold;
@@ -272,7 +274,8 @@ module sesdtc_logic #(
         snapshot_toggle <= !snapshot_toggle;
       end
 
-      loop_sticky <= {gain_error, clamp_search, k_saturated, lost} | (loop_sticky & ~loop_clear);
+      loop_clear_seen <= loop_clear;
+      loop_sticky     <= {gain_error, clamp_search, k_saturated, lost} | (loop_sticky & ~(loop_clear ^ loop_clear_seen));
     end
   end
 

@@ -75,7 +75,7 @@ $(BUILD)/closed_loop/Vsesdtc_logic: $(SOURCES) closed_loop_test.cpp check.h plan
 	  $(CURDIR)/closed_loop_test.cpp
 
 $(BUILD)/system/Vsesdtc_logic: $(SOURCES) system_test.cpp check.h plant.h logic_bench.h
-	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module sesdtc_logic $(SOURCES) $(CURDIR)/system_test.cpp
+	$(VERILATOR) $(VFLAGS) --public-flat-rw --Mdir $(@D) --top-module sesdtc_logic $(SOURCES) $(CURDIR)/system_test.cpp
 
 # d_cosim library, built with the stock shim. vlnggen names its output after
 # the first .v argument, so with .sv sources it writes ".so", which is renamed

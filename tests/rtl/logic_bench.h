@@ -100,24 +100,31 @@ struct LogicBench {
     for (int i = 0; i < cycles; i++) step();
   }
 
-  // Reset with the clocks running, released while ckr is high, as a bench does
+  void pclk_cycle() {
+    top.pclk = 1;
+    top.eval();
+    top.pclk = 0;
+    top.eval();
+  }
+
+  // Reset with the clocks running, released while ckr is high, as a bench
+  // does; pclk then runs two cycles to release the register block's reset.
   void reset(int cycles = 4) {
     top.rst_n = 0;
     top.eval();
     run(cycles);
     top.rst_n = 1;
     top.eval();
+    pclk_cycle();
+    pclk_cycle();
   }
 
-  // APB transfer on pclk; a reference cycle runs between pclk cycles while
-  // the slave waits
+  // APB transfer on pclk, with a reference cycle beside every pclk cycle
   bool error = false;
   uint32_t transfer(bool write, int address, uint32_t data) {
     auto pclk = [&] {
-      top.pclk = 1;
-      top.eval();
-      top.pclk = 0;
-      top.eval();
+      pclk_cycle();
+      step();
     };
     top.psel = 1;
     top.penable = 0;
@@ -128,10 +135,7 @@ struct LogicBench {
     pclk();
     top.penable = 1;
     top.eval();
-    for (int waits = 0; !top.pready && waits < 100; waits++) {
-      step();
-      pclk();
-    }
+    for (int waits = 0; !top.pready && waits < 100; waits++) pclk();
     uint32_t value = top.prdata;
     error = top.pslverr;
     pclk();

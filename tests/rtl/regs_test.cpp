@@ -120,27 +120,25 @@ int main(int argc, char **argv) {
   b.cycle();
   b.cycle();
   uint32_t status = b.read(0x28);
-  check::report(((status >> 4) & 0xF) == 0b0101 && b.waits == 0, "status", "STATUS 0x%02x without wait states",
-                status);
+  check::report(((status >> 4) & 0xF) == 0b0101 && b.waits == 31 && !b.error, "status",
+                "STATUS 0x%02x without a snapshot after %d wait states, error %d", status, b.waits, b.error);
 
-  // sticky flags: write 1 clears through a request held until the flag reads clear
+  // sticky flags: writing 1 flips that flag's clear toggle
   b.top.sticky = 0b10011;
   b.cycle();
   b.cycle();
   uint32_t flags = b.read(0x2C);
   b.write(0x2C, 0b00010);
-  bool request = b.top.sticky_clear == 0b00010;
+  bool first = b.top.sticky_clear == 0b00010;
+  b.write(0x2C, 0b10010);
+  bool second = b.top.sticky_clear == 0b10000;
+  b.top.sticky = 0b00001;
   b.cycle();
-  bool held = b.top.sticky_clear == 0b00010;
-  b.top.sticky = 0b10001;
-  for (int i = 0; i < 3; i++) b.cycle();
-  bool dropped = b.top.sticky_clear == 0;
+  b.cycle();
   uint32_t after = b.read(0x2C);
-  b.write(0x2C, 0b00100);
-  bool clear_of_clear = b.top.sticky_clear == 0;
-  check::report(flags == 0b10011 && request && held && dropped && after == 0b10001 && clear_of_clear, "sticky clear",
-                "FLAGS 0x%02x, request for bit 1 %d, held %d, dropped once clear %d, FLAGS then 0x%02x, "
-                "no request for a clear flag %d", flags, request, held, dropped, after, clear_of_clear);
+  check::report(flags == 0b10011 && first && second && after == 0b00001, "sticky clear",
+                "FLAGS 0x%02x, toggles after writing 0x02 %d and then 0x12 %d, FLAGS then 0x%02x", flags, first,
+                second, after);
 
   // snapshot registers wait for a fresh snapshot and time out without one
   uint64_t k_used = 301234;
@@ -161,12 +159,14 @@ int main(int argc, char **argv) {
   uint32_t kfine = b.read(0x30);
   b.top.snapshot_toggle = 0;
   uint32_t residual = b.read(0x38);
+  b.top.snapshot_toggle = 1;
   uint32_t state = b.read(0x28) & 7;
+  int status_waits = b.waits;
   check::report(stale == 0 && timed_out && k_ok, "snapshot wait",
                 "without a snapshot: error after %d wait states; with one: K %u", timeout_waits, k);
   check::report(codes == (70u | 48u << 8 | 4100u << 16) && kfine == 23300 &&
-                    static_cast<int32_t>(residual) == -1000 && state == 5,
-                "snapshot fields", "CODES 0x%08x, KFINE %u, RESIDUAL %d, state %u", codes, kfine,
-                static_cast<int32_t>(residual), state);
+                    static_cast<int32_t>(residual) == -1000 && state == 5 && status_waits < 31,
+                "snapshot fields", "CODES 0x%08x, KFINE %u, RESIDUAL %d, state %u after %d wait states", codes, kfine,
+                static_cast<int32_t>(residual), state, status_waits);
   return check::finish("regs_test");
 }
