@@ -58,11 +58,8 @@ module loop_filter #(
       default: ;
     endcase
 
-    // bang-bang integral, four times rho while the phase is acquired
-    if (mode == MODE_PHASE) begin
-      if (early) step = step - $signed({10'd0, rho, 2'd0});
-      else       step = step + $signed({10'd0, rho, 2'd0});
-    end else if (mode == MODE_TRACK) begin
+    // bang-bang integral
+    if (mode == MODE_PHASE || mode == MODE_TRACK) begin
       if (early) step = step - $signed({12'd0, rho});
       else       step = step + $signed({12'd0, rho});
     end
