@@ -4,7 +4,6 @@
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
-#include <cstdlib>
 #include <vector>
 
 #include "Vsesdtc_logic___024root.h"
@@ -118,6 +117,34 @@ int main(int argc, char **argv) {
                   status, kfine_hz, codes & 0x7F, codes >> 8 & 0x7F, codes >> 16, k_used / 1024.0, k_true);
   }
 
+  // cold starts with the slow and fast tables at both ends of the range; the
+  // fast table reaches 11.7 GHz in its top band
+  struct Corner {
+    const char *name;
+    plant::Dco dco;
+  } corners[] = {{"slow", plant::Dco::corner(2.9e9 * 0.72, 0.0087 * 1.34, 33e3)},
+                 {"fast", plant::Dco::corner(2.9e9 * 1.34, 0.0087, 52e3)}};
+  for (const auto &corner : corners) {
+    for (int fcw : {20 * 1024, 24 * 1024}) {
+      System s(corner.dco);
+      s.bench.reset();
+      s.bench.write(kFcw, fcw);
+      int cycles = s.until(kTrack, 12000);
+      s.run(500);
+      int lor_cycles = 0;
+      for (int flag : s.lor) lor_cycles += flag;
+      int band = s.bench.top.band;
+      int nearest = s.dco.nearest_band(s.target(fcw));
+      char name[48];
+      std::snprintf(name, sizeof name, "%s cold start FCW %d", corner.name, fcw / 1024);
+      check::report(cycles > 0 && band == nearest && lor_cycles == 0 && s.fine_centred() && s.bench.top.locked &&
+                        s.worst_error(300) < 2e-12,
+                    name, "TRACK after %d cycles, band %d (nearer %d, %.3f GHz), fine %d, lor on %d cycles, largest "
+                    "|error| over the last 300 cycles %.2f ps", cycles, band, nearest, s.dco.centre[band] / 1e9,
+                    s.bench.top.fine, lor_cycles, s.worst_error(300) * 1e12);
+    }
+  }
+
   // FCW writes while locked: back to BAND and relock with the fine code centred
   for (auto [from, to] : {std::pair{22 * 1024, 22 * 1024 + 512}, std::pair{20 * 1024, 24 * 1024},
                           std::pair{24 * 1024, 20 * 1024}}) {
@@ -134,9 +161,6 @@ int main(int argc, char **argv) {
     int nearest = s.dco.nearest_band(s.target(to));
     char name[48];
     std::snprintf(name, sizeof name, "FCW %.3f to %.3f", from / 1024.0, to / 1024.0);
-    if (getenv("DEBUG"))
-      for (size_t i = 1; i < s.states.size(); i++)
-        if (s.states[i] != s.states[i - 1]) std::printf("cycle %zu state %d\n", i, s.states[i]);
     check::report(first > 0 && to_band >= 0 && relock > 0 && band == nearest && s.fine_centred() &&
                       s.bench.top.locked && s.worst_error(300) < 2e-12,
                   name, "BAND %d cycles after the write, TRACK again after %d, band %d (nearer %d), fine %d, "
