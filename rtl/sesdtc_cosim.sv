@@ -1,6 +1,9 @@
 // sesdtc_logic for ngspice's d_cosim. Every input shares one vector, the APB
 // port is tied off with pclk held low, and no output is wider than 32 bits
-// because the stock d_cosim shim reads port bits with an int shift.
+// because the stock d_cosim shim reads port bits with an int shift. The
+// wrapper is left out of synthesis, so that sesdtc_logic stays a top module
+// when every file in rtl/ is read together.
+`ifndef SYNTHESIS
 module sesdtc_cosim #(
   parameter int CTRL_RESET   = 32'h7,
   parameter int FCW_RESET    = 22 * 1024,
@@ -45,3 +48,4 @@ module sesdtc_cosim #(
   );
 
 endmodule
+`endif
