@@ -15,7 +15,7 @@ module regs #(
   parameter int K_RESET     = 300 * 1024,
   parameter int MU_RESET    = 14,
   parameter int RHO_RESET   = 8,
-  parameter int ACQ_RESET   = 32'h0008_0180,
+  parameter int ACQ_RESET   = 32'h0008_01A0,
   parameter int KICK_RESET  = 6346
 ) (
   input  logic        pclk,

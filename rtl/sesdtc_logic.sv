@@ -12,7 +12,7 @@ module sesdtc_logic #(
   parameter int K_RESET      = 300 * 1024,     // 9.10
   parameter int MU_RESET     = 14,
   parameter int RHO_RESET    = 8,              // 1/256 fine LSB
-  parameter int ACQ_RESET    = 32'h0008_0180,  // ki 1/8 LSB, kp LSB
+  parameter int ACQ_RESET    = 32'h0008_01A0,  // ki 1/8 LSB, kp LSB
   parameter int KICK_RESET   = 6346,           // alpha K_fine / f_DCO, 2^-28
   parameter int PHASE_RESET  = 0               // preset R_R, 1/1024
 ) (

@@ -28,7 +28,7 @@ PROP_RESET  ?= 48
 K_RESET     ?= 308603
 MU_RESET    ?= 14
 RHO_RESET   ?= 8
-ACQ_RESET   ?= 524672
+ACQ_RESET   ?= 524704
 KICK_RESET  ?= 6346
 PHASE_RESET ?= 0
 PARAMS  := CTRL_RESET FCW_RESET BAND_RESET FINE_RESET PROP_RESET K_RESET MU_RESET RHO_RESET \

@@ -36,7 +36,7 @@ Trace run(double k_fine, double offset) {
   top.rst_n = 0;
   top.fcw = kFcw;
   top.mode = kFreq;
-  top.kp = 384;
+  top.kp = 416;
   top.ki = 128;
   top.rho = 8;
   top.k_round = static_cast<int>(kTrueGain * 1024);
