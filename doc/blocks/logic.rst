@@ -1,27 +1,61 @@
 Loop logic
 ==========
 
-The loop logic turns one sampler decision and one counter sample per reference
-cycle into the DTC code for the next reference edge and the DCO's fine,
-proportional and band codes. It runs on ckr (250 MHz), and every register of
-the loop is clocked on the falling edge of ckr. That edge comes about 2 ns after
-the counter value cnt and the decision q have changed, so both are settled when
-they are captured. The paths from cnt and q into the registers are
-combinational and must fit in that half cycle. Every output is registered, so
-the DTC and DCO code inputs change once per cycle, shortly after the falling
-edge.
+The loop logic takes one sampler decision and one counter sample per reference
+cycle and returns the DTC code for the next reference edge together with the
+DCO's band, fine, proportional and decision codes. Around that loop it finds
+the band, measures the fine gain, acquires frequency and phase, calibrates the
+DTC gain, watches for loss of lock and loss of reference, and gives the host an
+APB register block. Everything is synthesisable SystemVerilog in rtl/, and
+sesdtc_logic is the top.
 
-Three modules make up the loop. phase_tracker accumulates the reference phase,
-forms the integer phase error and computes the DTC code. loop_filter is the
-bang-bang PI filter that drives the DCO banks. dtc_lms calibrates the DTC gain
-K with a sign-LMS. loop_cosim wires them together for ngspice's d_cosim, with
-a register preset standing in for the sequencer.
+Clock domains
+-------------
 
-Operation
----------
+The logic runs in four domains. Every crossing between them goes through a
+two-flop synchroniser or a data-and-toggle handshake, and rst_n is asserted
+asynchronously and released through two flops in each domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Domain
+     - Clock
+     - Contents
+   * - loop
+     - falling edge of ckr (250 MHz)
+     - phase_tracker, loop_filter, dtc_lms, band_search, sequencer, phase_monitor, settings copy, status snapshot
+   * - ckv8
+     - rising edge of ckv8 (DCO/8)
+     - lor_detector, out_en
+   * - FREF
+     - rising edge of fref
+     - the loss-of-reference toggle flop
+   * - bus
+     - rising edge of pclk
+     - regs (the APB register block)
+
+The loop captures cnt and q on the falling edge of ckr, about 2 ns after the
+counter and sampler have changed them, so the paths from cnt and q into the
+loop registers must fit in half a reference cycle. Every loop register is
+clocked on the same falling edge, and every code output is registered.
+
+The DCO enable (CTRL bit 0) resets to 1, so ckr runs as soon as FREF does, and
+no loop or ckv8 logic needs pclk. Writing dco_en 0 stops the DCO and with it
+ckr and ckv8, so the same bit also holds the loop and ckv8 domains in reset.
+Writing 1 again restarts the DCO, and the loop starts from RESET once two ckr
+edges have released its reset synchroniser.
+
+After rst_n rises, pclk must run for two cycles before the first APB access,
+because the register block leaves reset through its own synchroniser. With
+pclk stopped the registers simply keep their reset values, which is how a
+transistor bench runs the loop.
+
+Reference phase and DTC code
+----------------------------
 
 Call the falling ckr edge that samples reference edge k cycle k. During the
-cycle before it, the tracker holds R_R[k] and the DTC has been set to
+cycle before it, phase_tracker holds R_R[k] and the DTC has been set to
 round(K_r (1 - frac(R_R[k]))), which places FREF_D on the DCO edge that follows
 the reference edge. At edge k the logic does the following:
 
@@ -29,85 +63,337 @@ the reference edge. At edge k the logic does the following:
    as a signed 6-bit number, where R_V[k] is the captured cnt.
 2. The decision is b = +1 when q = 1 (the DCO edge came before FREF_D, so the
    DCO is early) and b = -1 when q = 0.
-3. The filter sets pb = 1 when b = -1 (to raise f) and steps its integral by
-   -RHO b + ACQ_GAIN e_I.
-4. The LMS moves K by -mu b x, with x = (1 - frac(R_R[k])) - 1/2.
+3. The filter steps its integral and sets its outputs as described below.
+4. In TRACK the LMS moves K by -mu b x, with x = (1 - frac(R_R[k])) - 1/2.
 5. R_R advances by FCW and the next code is computed from R_R[k+1] and the
    current K_r.
 
-The first edge after the loop leaves reset only records offset = floor(R_R) -
-R_V, so e_I starts at zero. The decision taken on that edge is not used, and
-neither the filter nor the LMS updates. The align input of phase_tracker
-repeats this step on any later edge (the sequencer will use it when it leaves
-HOLD).
+An alignment edge records offset = floor(R_R) - R_V instead, so e_I starts at
+zero, and neither the filter nor the LMS updates on it. The first edge after
+the loop leaves reset is one, and the sequencer asks for another whenever it
+enters FREQ_ACQ, which re-aligns R_R to R_V after a band search, after loss of
+lock and on leaving HOLD.
 
 As an example, take K_r = 301.37 and FCW = 22 + 1/8 from R_R = 0. The codes
 run 301, 264, 226, 188, 151, 113, 75, 38 and then repeat. At frac = 0 the
 factor (1 - frac) is 1.0, so the code is K_r rounded (301), not 0.
 
-A wrong K leaves a timing error proportional to x. When K is too large,
-FREF_D lands late for x > 0, the sampler finds the DCO early (b = +1) and b x
-is positive, so K must move by -mu b x. One update is at most mu/2 (2^-13 of a
-code at mu = 2^-12), far below the 2^-10 step of K_r, so K keeps 26 fraction
-bits. The update mu x is x shifted left by 16 - MU_SHIFT in units of 2^-26,
-which is exact, so equal updates of opposite sign cancel exactly and K cannot
-ratchet.
+When K is too large, FREF_D lands late for x > 0, the sampler finds the DCO
+early (b = +1) and b x is positive, so K must move by -mu b x. One update is at
+most mu/2 (2^-13 of a code at mu = 2^-12), far below the 2^-10 step of K_r, so
+K keeps 26 fraction bits. The update mu x is x shifted left by 16 - MU_SHIFT
+in units of 2^-26, which is exact, so equal updates of opposite sign cancel
+and K cannot ratchet. The LMS follows section IV of "Fractional spur
+suppression in all-digital phase-locked loops" (Chen, Huang, Staszewski, ISCAS
+2015).
 
-Fixed-point formats
--------------------
+Loop filter
+-----------
+
+The integral acc holds the fine code with 8 fraction bits (13.8), and the fine
+output is its integer part plus the proportional term of the linear path,
+clamped to 0 to 8191. The filter has four modes, set by the sequencer.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - Format
-     - Range
-   * - FCW
-     - unsigned 5.10
-     - 20.0 to 24.0
-   * - R_R
-     - unsigned 6.10, modulo 64
-     - 0 to 63 + 1023/1024
-   * - e_I
-     - signed 6-bit integer, DCO cycles
-     - -32 to +31
-   * - 1 - frac(R_R)
-     - 1.10
-     - 1/1024 to 1.0
-   * - x
-     - signed, 10 fraction bits
-     - -511/1024 to +1/2
-   * - K
-     - unsigned 9.26
-     - 0 to 512 - 2^-26, saturating
-   * - K_r
-     - unsigned 9.10, K rounded half up
-     - 0 to 511 + 1023/1024
-   * - DTC code
-     - unsigned 9-bit, round(K_r (1 - frac)) rounded half up
-     - 0 to 511, clamped
-   * - Integral acc
-     - unsigned 12.8, fine LSB
-     - 0 to 4095 + 255/256, saturating
-   * - fine
-     - integer part of acc
-     - 0 to 4095
-   * - RHO
-     - 1/256 fine LSB
-     - 0 to 4095
-   * - ACQ_GAIN
-     - fine LSB per DCO cycle of e_I
-     - 0 to 255
-   * - mu
-     - 2^-MU_SHIFT
-     - MU_SHIFT 12 to 16, other values clamp to the nearer end
+   * - Mode (state)
+     - Integral step (fine LSB)
+     - Fine output
+     - pb
+   * - idle (RESET, BAND, GAIN, HOLD)
+     - none
+     - held, or loaded by the band search
+     - held
+   * - frequency (FREQ_ACQ)
+     - K_i e_I
+     - acc + K_p e_I
+     - held
+   * - phase (PHASE_ACQ)
+     - K_i e_I / 16 - rho b
+     - acc + K_p e_I / 4
+     - 1 when b = -1
+   * - track (TRACK)
+     - -rho b
+     - acc
+     - 1 when b = -1
 
-Note that fine is the integer part of acc, not a rounded value, so the DCO sees
-on average half a fine LSB (about 20 kHz) less than acc. The integral absorbs
-this offset.
+pb raises the DCO by prop/16 fine LSB when it is 1 and lowers it by the same
+amount when it is 0, so the kick of one decision is alpha K_fine with
+alpha = prop/16.
 
-phase_tracker
+Frequency acquisition
+~~~~~~~~~~~~~~~~~~~~~
+
+The counter already integrates frequency, so an integral on e_I alone would be
+an undamped double integrator. We close a linear proportional-integral loop on
+e_I instead. Let g = K_fine / f_R be the change in DCO cycles per reference
+cycle for one fine LSB (1.74e-4 at 43.5 kHz). The error obeys
+e[k+1] = e[k] - g u[k] + d, where u is the fine code and d the frequency offset
+in DCO cycles per reference cycle. The filter computes I[k+1] = I[k] + K_i e[k]
+and u[k] = I[k+1] + K_p e[k], so
+
+   u(z) = (K_p + K_i + K_i / (z - 1)) e(z)
+
+and the closed loop has the characteristic polynomial
+
+   (z - 1)^2 + g (K_p + K_i) (z - 1) + g K_i = 0.
+
+For small gains this is s^2 + 2 zeta omega_n s + omega_n^2 with
+omega_n = sqrt(g K_i) in radians per reference cycle and
+zeta = g (K_p + K_i) / (2 omega_n). A frequency step of d leaves a phase
+excursion of about 0.46 d / omega_n at zeta = 0.7, which must stay within a few
+DCO cycles because e_I is an integer of 6 bits. We chose K_p = 416 fine LSB and
+K_i = 16 fine LSB per DCO cycle of e_I. The register fields are K_p in whole
+LSB and K_i in 1/8 LSB (ACQ reset value 0x801A0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - K_fine
+     - g
+     - omega_n (rad/cycle)
+     - zeta
+     - pole radius
+   * - 33 kHz
+     - 1.32e-4
+     - 0.046
+     - 0.62
+     - 0.974
+   * - 43.5 kHz
+     - 1.74e-4
+     - 0.053
+     - 0.70
+     - 0.964
+   * - 52 kHz
+     - 2.08e-4
+     - 0.058
+     - 0.78
+     - 0.955
+
+Half of a 1.6% band step at the slow corner (44 MHz, 0.18 DCO cycle a
+reference cycle) then gives a peak of 2 cycles of e_I, and the limit cycle of
+the quantised loop leaves at most one cycle of overshoot. The sequencer hands
+over to PHASE_ACQ once e_I has been zero for 64 edges in a row.
+
+Hand-over to the bang-bang path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the hand-over the fractional phase is anywhere within half a DCO period,
+and the integral still carries a residual of up to about K_i fine LSB. In
+PHASE_ACQ the bang-bang path steps the integral by rho and drives pb, while the
+linear path stays on at a quarter of its bandwidth (K_p/4, K_i/16) so that a
+slipped cycle is pulled back instead of being lost. Once the monitor reports
+lock the sequencer moves to TRACK, where only the bang-bang path and the LMS
+remain. We tried four times rho during PHASE_ACQ to shorten it, but at
+K_fine 33 kHz with the kick left at 99 kHz the loop then rang with slips, so
+rho is the same in both states.
+
+Band search and fine gain
+-------------------------
+
+band_search runs in BAND and GAIN. It counts CKV by unwrapping the 6-bit
+counter sample on every edge (about 22 counts a cycle), and every measurement
+waits 16 cycles after a code change before it counts.
+
+1. A binary search over the seven band bits, MSB first, at fine code 4096. Each
+   trial counts over 64 cycles and keeps its bit when 16 x count <= FCW, that
+   is when the band is not above the target. Frequency rises with the band code.
+2. The two bands that bracket the target, b and b + 1, are counted again and
+   the nearer of the two is kept. A 64-cycle count resolves f_R/64 (3.9 MHz), so
+   within that distance of the midpoint either band can be chosen.
+3. The lock code is estimated from the kept band's count at a nominal
+   43.4 kHz a fine LSB (45/8 codes per 1/1024 count a cycle).
+4. The frequency at the estimate is measured over 512 cycles and the lock code
+   is refined from it.
+5. The frequency is measured over 512 cycles at the refined lock code minus and
+   plus a span S, and K_fine follows from the difference.
+6. prop = round(KICK x FCW / (128 KFINE)) by a restoring division, clamped to
+   1 to 127. Because KICK is alpha K_fine / f_DCO, alpha K_fine T_V stays
+   constant and alpha K_fine follows 130 kHz x FCW/22.
+
+The band search takes 722 cycles and the gain measurement about 1,590.
+
+Each frequency measurement uses split windows: over N cycles the unwrapped
+count U is summed with a minus sign over the first half and a plus sign over
+the second, which gives (N/2)^2 f/f_R. Its quantisation error falls as
+N^-1.5 for most frequencies, where the difference of two end counts only
+falls as 1/N. A count cannot resolve a frequency within about 1/N of a whole
+number of CKV edges a reference cycle, however, because the counter then
+advances by the same integer on every cycle. The span S is therefore chosen
+from frac(FCW) so that both points stay at least 0.012 away from a whole
+number for K_fine of 33 to 52 kHz and a refined lock code within 0.017 cycle a
+cycle of the target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - frac(FCW) in 1/1024
+     - Span S (fine codes)
+     - KFINE scaling
+   * - 102 to 139, 885 to 922
+     - 1536
+     - x 2/3
+   * - 140 to 255, 769 to 884
+     - 512
+     - x 2
+   * - all others
+     - 1024
+     - x 1
+
+KFINE is scaled to a span of 2,048 codes, so K_fine = KFINE x f_R / 2^27
+(1.863 Hz an LSB at 250 MHz). The refined lock code is clamped to S .. 8191 - S.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - What runs
+   * - RESET
+     - 0
+     - one edge after the loop leaves reset, which takes the settings and loads K from DTC_K
+   * - BAND
+     - 1
+     - band search
+   * - GAIN
+     - 2
+     - lock code refinement and K_fine measurement
+   * - FREQ_ACQ
+     - 3
+     - linear path on e_I
+   * - PHASE_ACQ
+     - 4
+     - bang-bang path with the linear path at a quarter bandwidth
+   * - TRACK
+     - 5
+     - bang-bang path and LMS (when lms_en is set)
+   * - HOLD
+     - 6
+     - nothing updates, codes held
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - When
+   * - RESET
+     - BAND
+     - first edge, preset bit clear
+   * - RESET
+     - TRACK
+     - first edge, preset bit set (presets loaded, lock presumed)
+   * - BAND
+     - GAIN
+     - band chosen
+   * - GAIN
+     - FREQ_ACQ
+     - prop set and the fine code loaded with the lock code, R_R re-aligned
+   * - FREQ_ACQ
+     - PHASE_ACQ
+     - e_I zero on 64 edges in a row
+   * - PHASE_ACQ
+     - TRACK
+     - the monitor reports lock
+   * - TRACK
+     - FREQ_ACQ
+     - loss of lock, R_R re-aligned
+   * - FREQ_ACQ, PHASE_ACQ, TRACK
+     - BAND
+     - fine code at 0 or 8191 for 64 edges in a row
+   * - any but RESET
+     - BAND
+     - FCW changed
+   * - any
+     - HOLD
+     - loss of reference
+   * - HOLD
+     - FREQ_ACQ
+     - reference back, R_R re-aligned
+   * - HOLD
+     - BAND
+     - reference back, when HOLD was entered from RESET, BAND or GAIN or FCW changed meanwhile
+
+Preset start
+~~~~~~~~~~~~
+
+With CTRL bit 3 set (the parameter CTRL_RESET sets its reset value), the loop
+skips BAND and GAIN and starts from the BAND, FINE, PROP and DTC_K registers.
+After rst_n rises the outputs hold the preset codes through the two falling ckr
+edges of reset synchronisation. The third edge is the alignment edge, on which
+the state goes from RESET to TRACK, and the first update is on the fourth.
+This is exactly the edge count of the earlier loop_cosim top, which the
+transistor benches rely on. A preset start is presumed locked, so out_en
+opens as soon as the lock flag has crossed into ckv8, and the monitor clears it
+on the first loss of lock.
+
+Settings
+~~~~~~~~
+
+The loop keeps its own copy of FCW, MU, RHO, ACQ and KICK. Every write to a
+loop setting flips a toggle in the register block, and the loop takes the
+whole set on the edge where the synchronised toggle changes, two ckr edges
+after the write, when the register outputs are steady. It also takes them in
+RESET and on leaving HOLD, because the registers may have changed while ckr was
+stopped. An FCW that differs from the copy sends the loop back to BAND. On the
+RESET edge the preset codes, K and FCW are read straight from the register
+block, which is steady then. Two writes of loop settings must be at least
+three reference cycles apart, which any APB host meets at 100 MHz.
+
+Loss of reference
+-----------------
+
+A flop on FREF toggles on every reference edge, and two flops on ckv8
+synchronise it. A 4-bit timer counts ckv8 edges since the synchronised toggle
+last changed, and when it reaches the limit with no change pending, lor and
+out_en are registered on the next edge. The limit is 8 before frequency lock
+and 5 after it (in PHASE_ACQ and TRACK). From the last FREF edge the flag and
+the gate therefore come 2 + 5 + 1 = 8 ckv8 edges later after lock, 12.8 ns at
+5 GHz, and 11 edges before lock. During the band search the top band of the
+fast corner runs near 12 GHz, where ckv8 sees six cycles between toggles, and
+the 8-cycle limit tolerates up to nine.
+
+lor clears on the first toggle after the reference returns, but the gate
+stays closed until the loop is back in TRACK and locked. The gate reopens only
+on a rising edge of that condition as seen in ckv8, because the loop's own
+lock flag is stale until ckr runs again. In the loop domain the lor flag sets
+both hold flops asynchronously, so the first ckr edge after the reference
+returns already holds the loop. Without that the count taken across the outage
+(5,531 edges in 1 us at 5.5 GHz) would have driven the filter for two edges.
+
+Phase monitor
 -------------
+
+Lock is declared after 256 decisions in a row with e_I zero on every one and
+between 16 and 48 early decisions in each quarter of 64. Checking the whole
+window only would accept a slew through zero, which also gives half early
+decisions, and that is what happened at FCW 22.5 before the quarters were
+added. Lock is lost when |e_I| reaches 2 or e_I is nonzero on 4 edges in a row.
+The locked output is also cleared at once by loss of reference.
+
+The residual DTC gain error is the sum of b x over 1,024 decisions in TRACK, in
+units of 1/1024 (the RESIDUAL register). It is positive when K is too large
+and averages zero when the LMS has converged.
+
+Status and flags
+----------------
+
+The loop publishes a snapshot of its state, codes, K_r, KFINE and RESIDUAL
+every 16 ckr cycles with a toggle, and the register block captures it when the
+synchronised toggle changes. A read of a snapshot register waits (PREADY low)
+until a fresh snapshot has arrived, so that a host that runs pclk only during
+its accesses still reads current values. STATUS waits for one as well but
+gives up quietly after 31 wait states, because it must be readable during loss
+of reference. The sticky flags live in their source domains, and writing 1 to
+a flag flips that flag's clear toggle, which the source takes whenever its
+clock runs. The register map gives every field.
+
+Top-level ports
+---------------
 
 .. list-table::
    :header-rows: 1
@@ -116,183 +402,126 @@ phase_tracker
      - Direction
      - Width
      - Function
-   * - clk
-     - in
-     - 1
-     - ckr, falling edge active
    * - rst_n
      - in
      - 1
-     - asynchronous reset, released synchronously
-   * - align
+     - reset, asserted asynchronously, released in each domain through two flops
+   * - fref
      - in
      - 1
-     - take a new offset on this edge, no update
-   * - fcw
+     - the reference itself, for the loss-of-reference toggle
+   * - ckr
      - in
-     - 15
-     - 5.10
+     - 1
+     - retimed reference from the sampler, falling edge active
+   * - q
+     - in
+     - 1
+     - sampler decision, 1 when the DCO edge came first
    * - cnt
      - in
      - 6
      - counter sample R_V
-   * - k_round
-     - in
-     - 19
-     - K_r from dtc_lms, 9.10
-   * - e_int
-     - out
-     - 6
-     - integer error, zero when not valid (combinational)
-   * - valid
-     - out
-     - 1
-     - the decision on this edge may be used
-   * - x
-     - out
-     - 11
-     - (1 - frac(R_R)) - 1/2 in 1/1024 (combinational)
-   * - code
-     - out
-     - 9
-     - DTC code, registered
-   * - r_r
-     - out
-     - 16
-     - R_R, 6.10
-
-Parameters are R_R0 (R_R at reset, in 1/1024) and K0 (9.10), which set the
-reset value of code.
-
-loop_filter
------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Width
-     - Function
-   * - clk, rst_n
+   * - ckv8
      - in
      - 1
-     - as above
-   * - update
+     - DCO/8 from the counter
+   * - pclk, psel, penable, pwrite, paddr[7:0], pwdata[31:0]
      - in
+     - 
+     - APB
+   * - prdata[31:0], pready, pslverr
+     - out
+     - 
+     - APB
+   * - dco_en
+     - out
      - 1
-     - valid from the tracker
-   * - early
-     - in
-     - 1
-     - q, the DCO edge came first (b = +1)
-   * - e_int
-     - in
-     - 6
-     - integer error
-   * - alpha
-     - in
-     - 5
-     - proportional cells, 0 to 24 (larger values give all 24)
-   * - rho
-     - in
-     - 12
-     - integral step, 1/256 fine LSB
-   * - acq_gain
-     - in
-     - 8
-     - fine LSB per DCO cycle of e_I
+     - DCO enable, CTRL bit 0
+   * - band
+     - out
+     - 7
+     - DCO band code
+   * - fine
+     - out
+     - 13
+     - DCO fine code
+   * - prop
+     - out
+     - 7
+     - proportional code, 1/16 fine LSB
    * - pb
      - out
      - 1
-     - 1 when the DCO was late, registered, resets to 0
-   * - prop_en
+     - decision to the proportional bank, 1 raises f
+   * - code
      - out
-     - 24
-     - thermometer of alpha cells
-   * - fine
-     - out
-     - 12
-     - acc[19:8]
-   * - acc
-     - out
-     - 20
-     - integral, 12.8
-   * - at_clamp
+     - 9
+     - DTC code
+   * - out_en
      - out
      - 1
-     - acc sits at 0 or at 4095 + 255/256
-
-The parameter FINE0 sets acc to FINE0 + 0/256 at reset.
-
-dtc_lms
--------
+     - output buffer enable: CTRL out_en, locked in TRACK and no loss of reference
+   * - lor
+     - out
+     - 1
+     - loss of reference
+   * - locked
+     - out
+     - 1
+     - the monitor's lock flag, cleared at once by loss of reference
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
-     - Direction
-     - Width
-     - Function
-   * - clk, rst_n
-     - in
-     - 1
-     - as above
-   * - load
-     - in
-     - 1
-     - set K to k_init on this edge
-   * - k_init
-     - in
-     - 19
-     - 9.10
-   * - enable
-     - in
-     - 1
-     - LMS on
-   * - update
-     - in
-     - 1
-     - valid from the tracker
-   * - early
-     - in
-     - 1
-     - q (b = +1)
-   * - x
-     - in
-     - 11
-     - from the tracker
-   * - mu_shift
-     - in
-     - 5
-     - 12 to 16
-   * - k
-     - out
-     - 35
-     - K, 9.26
-   * - k_round
-     - out
-     - 19
-     - K_r, 9.10
-   * - saturated
-     - out
-     - 1
-     - K sits at 0 or at its maximum
+   * - Parameter
+     - Default
+     - Register or use
+   * - CTRL_RESET
+     - 7
+     - CTRL
+   * - FCW_RESET
+     - 22528 (22.0)
+     - FCW
+   * - BAND_RESET
+     - 64
+     - BAND, and the band code in reset
+   * - FINE_RESET
+     - 4096
+     - FINE, and the fine code in reset
+   * - PROP_RESET
+     - 52
+     - PROP, and the prop code in reset
+   * - K_RESET
+     - 307200 (300.0)
+     - DTC_K, and K in reset
+   * - MU_RESET
+     - 14
+     - MU
+   * - RHO_RESET
+     - 8
+     - RHO
+   * - ACQ_RESET
+     - 0x801A0 (K_p 416, K_i 16)
+     - ACQ
+   * - KICK_RESET
+     - 6346 (2.364e-5)
+     - KICK
+   * - PHASE_RESET
+     - 0
+     - R_R in reset in 1/1024, no register
 
-The parameter K0 (9.10) sets K at reset.
+The DTC code in reset is round(K_RESET (1 - frac(PHASE_RESET)) / 1024).
 
-loop_cosim
-----------
+d_cosim wrapper
+---------------
 
-All inputs of loop_cosim share one vector (din), and each output code has
-its own port. No port is wider than 32 bits, because the stock d_cosim shim
-reads each port bit with a 32-bit int shift (``1 << i``). rst_n is asserted
-asynchronously and released through two flops on falling ckr. The loop
-therefore leaves reset on the second falling edge after rst_n rises, and the
-third edge is the alignment edge. While rst_n is low the outputs hold the
-presets: fine = FINE0, the code from R_R0 and K0, pb = 0, prop_en with ALPHA
-cells and band = BAND.
+sesdtc_cosim puts every input into one vector and ties the APB port off with
+pclk held low, so the registers keep their reset values. No output port is
+wider than 32 bits, because the stock d_cosim shim reads each port bit with a
+32-bit int shift (``1 << i``). It takes the same parameters as sesdtc_logic
+and is left out of synthesis (``ifndef SYNTHESIS``), so that sesdtc_logic
+stays a top module when every file in rtl/ is read together.
 
 .. list-table::
    :header-rows: 1
@@ -303,122 +532,59 @@ cells and band = BAND.
      - Function
    * - din
      - in
-     - 9
-     - din[5:0] = cnt, din[6] = ckr, din[7] = q, din[8] = rst_n
-   * - code
+     - 11
+     - din[5:0] = cnt, din[6] = ckr, din[7] = q, din[8] = rst_n, din[9] = fref, din[10] = ckv8
+   * - code, fine, prop, pb, band, dco_en, out_en, lor, locked
      - out
-     - 9
-     - DTC code
-   * - fine
-     - out
-     - 12
-     - DCO fine code
-   * - pb
-     - out
-     - 1
-     - 1 when the DCO was late
-   * - prop_en
-     - out
-     - 24
-     - DCO proportional cells, thermometer
-   * - band
-     - out
-     - 7
-     - DCO band code, BAND
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Unit
-     - Default
-   * - FCW
-     - 1/1024
-     - 22656 (22 + 1/8)
-   * - BAND
-     - band code
-     - 64
-   * - FINE0
-     - fine LSB
-     - 2048
-   * - K0
-     - 1/1024 code
-     - 307200 (300.0)
-   * - ALPHA
-     - cells
-     - 13
-   * - RHO
-     - 1/256 fine LSB
-     - 8
-   * - ACQ_GAIN
-     - fine LSB per DCO cycle
-     - 0
-   * - MU_SHIFT
-     - mu = 2^-MU_SHIFT
-     - 14
-   * - LMS_EN
-     - 0 or 1
-     - 1
-   * - R_R0
-     - 1/1024
-     - 0
-
-Building for d_cosim
---------------------
+     - 9, 13, 7, 1, 7, 1, 1, 1, 1
+     - as on sesdtc_logic
 
 The library is built by ``make -C tests/rtl cosim``, which writes
-``build/rtl/cosim/loop_cosim.so``. The parameters are make variables
-(``make -C tests/rtl cosim COSIM_DIR=/some/dir FCW=22656 K0=308603``), and
-the rule passes them to Verilator as ``-G`` options. It runs the installed
-vlnggen with its stock shim, in the build folder::
+``build/rtl/cosim/sesdtc_cosim.so``. The parameters are make variables
+(``make -C tests/rtl cosim COSIM_DIR=/some/dir FCW_RESET=22656 K_RESET=308603``),
+passed to Verilator as ``-G`` options, and the defaults there give a preset
+start (CTRL_RESET 15). The rule runs the installed vlnggen with its stock shim::
 
    ngspice -n -b -- /usr/local/share/ngspice/scripts/vlnggen --x-initial-edge \
-      -GFCW=22656 ... --top-module loop_cosim \
-      rtl/phase_tracker.sv rtl/loop_filter.sv rtl/dtc_lms.sv rtl/loop_cosim.sv
-   mv .so loop_cosim.so
+      -GCTRL_RESET=15 ... --top-module sesdtc_cosim rtl/*.sv
+   mv .so sesdtc_cosim.so
 
-Note the following about this command:
+ngspice parses options itself, so ``--`` must come before vlnggen. ``-n``
+keeps a ``.spiceinit`` from putting another shim on the sourcepath, and the
+rule fails unless the log shows the installed one. vlnggen names its library
+after the first argument that ends in ``.v``, so with ``.sv`` sources it
+writes ``.so``, which the rule renames. ``--x-initial-edge`` is needed because
+rst_n starts low.
 
-* ngspice parses options itself, so ``--`` must come before vlnggen,
-  otherwise the ``-G`` options are taken as ngspice's.
-* ``-n`` keeps ngspice from reading a ``.spiceinit``, which could put another
-  copy of the shim on the sourcepath. The rule fails unless the log shows the
-  installed shim being compiled.
-* vlnggen names its library after the first argument that ends in ``.v``.
-  With ``.sv`` sources it writes ``.so`` and ``_obj_dir``, so the rule
-  renames the library.
-* ``--x-initial-edge`` is needed because rst_n starts low. Without it the
-  async reset sees no edge at time 0, and the outputs read 0 until the first
-  falling ckr edge.
+vlnggen maps the ports onto the d_cosim vectors in the order of
+``_obj_dir/inputs.h`` and ``_obj_dir/outputs.h``, most significant bit first.
+With Verilator 5.046 the outputs run dco_en, lor, prop, pb, band, out_en,
+locked, code, fine, so a deck must take its node order from the header.
+``tests/rtl/cosim_nodes.py`` writes the instance from both headers and stops if
+a port is missing, unknown or of the wrong width. d_cosim's own output delay
+must be set to 10 ps. tests/rtl/cosim_check.sp is a complete example.
 
-vlnggen maps the ports onto the d_cosim vectors in the order it lists them in
-``_obj_dir/inputs.h`` and ``_obj_dir/outputs.h``, one ``VL_DATA`` line a port,
-with the most significant bit of each port first. This order comes from
-Verilator, not from the port list of loop_cosim, and with Verilator 5.046 the
-outputs run pb, band, code, fine, prop_en. A deck must therefore take its node
-order from outputs.h. In the tests, ``cosim_nodes.py`` writes the d_cosim
-instance from both headers into ``cosim_nodes.inc`` and stops the build if a
-port is missing, unknown or of the wrong width. d_cosim's own output delay
-(1 ns unless set) must be set to 10 ps. With the order above the instance
-reads::
+Timing
+------
 
-   aadc [rst q ckr c5 c4 c3 c2 c1 c0] [drst dq dckr dc5 dc4 dc3 dc2 dc1 dc0] adc
-   .model adc adc_bridge(in_low=0.3 in_high=0.4 rise_delay=10p fall_delay=10p)
-   alogic [drst dq dckr dc5 dc4 dc3 dc2 dc1 dc0]
-   + [pb band6 ... band0 code8 ... code0 fine11 ... fine0 prop_en23 ... prop_en0] logic
-   .model logic d_cosim simulation="./loop_cosim.so" delay=10p
-
-tests/rtl/cosim_check.sp is a complete example, which includes the generated
-instance.
+The flow should treat these paths as exceptions. The register outputs into
+the loop's settings copy and the RESET-edge loads are quasi-static (taken two
+ckr edges after a write or with the loop in reset), so they are false paths.
+The synchroniser inputs are asynchronous. lor and the loop's asynchronous reset
+drive asynchronous set and clear pins only. Everything else is single-cycle in
+its own domain, with cnt and q arriving half a ckr cycle before the falling
+edge.
 
 Tests
 -----
 
-``make -C tests/rtl build`` builds every testbench and the d_cosim library
-under build/rtl without running them. ``make -C tests/rtl`` builds them, runs
-them and ends with a line "N passed, M failed". It exits non-zero on any
-failure, and a testbench that fails to build, crashes or prints no result
-counts as a failure. The figures below are from that run.
+``make -C tests/rtl`` builds and runs every testbench and ends with a line
+"N passed, N failed". It exits non-zero on any failure, and a testbench that
+fails to build, crashes or prints no result counts as a failure.
+``make -C tests/rtl build`` only builds them, and ``make -C tests/rtl reset``
+runs the Icarus reset test alone. The results below are Verilated RTL (Icarus
+for the reset tests) around ideal C++ models of the DCO, DTC, sampler and
+counter, from that run.
 
 .. list-table::
    :header-rows: 1
@@ -426,70 +592,62 @@ counts as a failure. The figures below are from that run.
    * - Testbench
      - Case
      - Result
-   * - dtc_lms_test
-     - single updates at mu 2^-12, 2^-13 and 2^-16, both signs of b and x
-     - exact, for example x = 300/1024 and b = +1 lowers K by 4800 x 2^-26
-   * - dtc_lms_test
-     - K0 10% above K_true = 301.37, mu 2^-12, dither 0.2 code
-     - within 0.5% after 470,787 updates (469,076 expected from mu E|x|)
-   * - dtc_lms_test
-     - K0 10% below K_true, mu 2^-12
-     - within 0.5% after 470,809 updates
-   * - dtc_lms_test
-     - K0 10% above and below, mu 2^-16, 200,000 updates
-     - moved -0.7628 and +0.7628 codes (0.7629 expected)
-   * - dtc_lms_test
-     - 10^6 paired updates of opposite b at equal x, then 1000 at x = +333/1024
-       and 1000 at x = -333/1024
-     - net change 0, largest excursion 0.00012 code
-   * - dtc_lms_test
-     - K at K_true with the loop's decisions (dither 0.5 code), 10^6 updates
-     - largest error 0.028 code at mu 2^-12, 0.0035 code at mu 2^-16
-   * - dtc_lms_test
-     - rounding of K_r and saturation at both ends
-     - K + 63/128 LSB rounds down, K + 1/2 LSB rounds up, clamps flagged
-   * - phase_tracker_test
-     - counter model at FCW 22 + 1/8, then 21 + 77/1024, 1000 cycles
-     - e_I = 0 on every cycle after alignment, code equal to the C++ value on
-       every cycle (62 of them at frac = 0, where code = K_r)
-   * - phase_tracker_test
-     - counter one edge short, one edge extra, 31 short, 32 and 33 extra
-     - e_I = +1, -1, +31, -32 and +31 on exactly that cycle
-   * - loop_filter_test
-     - decisions, acquisition gain, thermometer, clamps
-     - exact steps (e_I = +2 with gain 3 adds 1544/256)
-   * - closed_loop_test
-     - from +15 ps, ALPHA 13, RHO 8, FCW 22 + 1/8
-     - below 3 ps from cycle 90 (slew estimate 88), largest error 0.49 ps over
-       cycles 200 to 232
-   * - closed_loop_test
-     - from -15 ps
-     - below 3 ps from cycle 92 (slew estimate 94), largest error 0.42 ps over
-       cycles 200 to 232
-   * - closed_loop_test (cells)
-     - ALPHA 24 with 5 kHz a cell either side, from +15 ps and -15 ps
-     - below 3 ps from cycles 93 and 97, largest error 0.47 and 0.43 ps over
-       cycles 200 to 232
-   * - cosim_check
-     - loop_cosim.so in ngspice, 24 ckr cycles
-     - presets on all 53 output bits during reset, every output port equal to
-       a cycle model 50 ps after every falling edge and steady until the next
+   * - dtc_lms
+     - single updates, convergence from 10% high and low, paired updates, rounding
+     - unchanged from the first loop, 22 checks
+   * - phase_tracker
+     - counter model at two FCWs, slips of 1 to 33 edges
+     - e_I and every code as computed in C++
+   * - loop_filter
+     - every mode, gears, load, clamps
+     - exact steps (e_I = +2 in FREQ_ACQ with K_p 384 moves acc by 32 LSB and sets fine to acc + 768)
+   * - band_search
+     - band table with 0.87% steps at 43.5 kHz, 1.17% at 33 kHz and 0.87% at 52 kHz, FCW 20 to 24 in steps of 1/64
+     - nearer band (within f_R/32) at all 771 points, K_fine within 0.23% of the secant, alpha K_fine within 1.4% of 130 kHz x FCW/22
+   * - band_search
+     - target 0.25 and 0.75 of a band step above band 74
+     - band 74 and band 75 chosen
+   * - sequencer
+     - every transition, clamp counts of 63 and 64, FCW write in HOLD
+     - as in the transition table
+   * - lor_detector
+     - last FREF edge at 16 phases, ckv8 at 1.5, 1.75, 5/8 and 6/8 GHz
+     - flag and gate on edge 8 after lock and 11 before, none at 1.5 GHz. The 5-cycle limit flags at 1.75 GHz, the 8-cycle limit does not
+   * - regs
+     - reset values, masks, address errors, sticky toggles, snapshot waits and timeout
+     - all as in the register map
+   * - acquisition
+     - FREQ_ACQ from +-44, +11 and -2 MHz at K_fine 33, 43.5 and 52 kHz, then PHASE_ACQ and TRACK
+     - e_I peak 2 cycles, overshoot at most 1 cycle, below 0.5 ps over the last 500 cycles
+   * - closed_loop
+     - preset start, +-15 ps, prop 48 at 40 kHz a fine LSB
+     - below 3 ps from cycles 100 and 90 (slew estimates 98 and 91), at most 0.49 ps over cycles 200 to 232
+   * - system
+     - cold start at FCW 22.0 with the typical table
+     - TRACK after 2,833 cycles, nearer band, out_en only after lock
+   * - system
+     - cold starts with the slow and fast tables at FCW 20 and 24
+     - TRACK after 3,084 to 3,708 cycles, nearer band, no loss of reference
+   * - system
+     - FCW writes 22.0 to 22.5, 20.0 to 24.0 and 24.0 to 20.0 while locked
+     - BAND on the next edge, TRACK again after 3,341 to 3,661 cycles, fine code within 10% to 90%
+   * - system
+     - FREF stopped for 1 us while locked
+     - lor, out_en low and locked low during it, HOLD on the first edge back, TRACK after 706 cycles, out_en after that
+   * - system
+     - dco_en written 0 then 1, a 3% drift of the whole table
+     - restart from RESET and relock. Fine clamp, a new band search and relock
+   * - cosim
+     - sesdtc_cosim.so in ngspice, 24 ckr cycles, preset start
+     - presets during reset, every output equal to a cycle model 50 ps after every falling edge, out_en rises at 27.5 ns
+   * - reset
+     - Icarus, clocks running, pclk stopped, 10 cycles after release
+     - reset_unknowns = 0
+   * - reset_planted
+     - the same on a copy where pb has no reset value
+     - reset_unknowns = 1
 
-The closed-loop testbench closes the loop around an ideal DCO (a phase
-integrator with f = f0 + 40 kHz x fine, plus ALPHA x 10 kHz when pb = 1 and
-minus the same when pb = 0, 13 kHz above FCW x 250 MHz at the preset), an
-ideal DTC of 301.37 codes per DCO period, a sampler without offset and a
-counter that reads the nearest DCO edge. The settling time is compared with a
-slew estimate from the same gains, which catches a gain off by a factor of 2.
-The second build (closed_loop_cells) models the DCO plan's proportional bank,
-where each cell moves f by a quarter fine LSB when pb toggles, that is 5 kHz
-either side of the mean. In runs of the same testbench with these cells,
-ALPHA = 13 with RHO = 8 overshoots and
-rings at about 3.8 ps, because the integral gathered during the slew outweighs
-the smaller proportional step. RHO = 4 still leaves 1.6 ps and RHO = 2 leaves
-1.8 ps over cycles 200 to 232 from -15 ps. ALPHA = 24 gives about the same
-step as the first build (120 kHz either side) and meets both limits.
-Each testbench was also run against copies of the logic with single planted
-mistakes (the LMS sign, a truncated LMS update, the sign of rho, the sign of
-pb, rho doubled, the sign of e_I, a truncated DTC code, an extra proportional
-cell and a single reset flop). Every copy failed at least one check.
+Relock after an FCW write takes 3,300 to 3,700 cycles in these runs, more than
+the 3,000 the review of the plan asks for. About 2,300 of them are the band
+search and gain measurement, and PHASE_ACQ takes 400 to 800 because it starts
+from a random fractional phase.

@@ -1,0 +1,276 @@
+Register map
+============
+
+The loop logic has a 32-bit APB register block on pclk, with byte addresses
+on paddr[7:0]. Every register is word aligned, bits not listed read 0 and
+ignore writes, and an access to an address that is not listed completes with
+PSLVERR. Reset values come from parameters of sesdtc_logic (named in the
+table), so a bench that never runs pclk still gets the loop it asks for. After
+rst_n rises, pclk must run two cycles before the first access.
+
+Settings
+--------
+
+The loop takes FCW, MU, RHO, ACQ and KICK as one set two ckr edges after a
+write to any of them. The preset registers BAND, FINE, PROP and DTC_K are read
+once, on the first loop edge after reset or after dco_en returns to 1. Two
+writes of loop settings must be at least three reference cycles apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Field
+     - Bits
+     - Reset (parameter)
+     - Access
+     - Meaning
+   * - 0x00
+     - CTRL
+     - dco_en
+     - 0
+     - 1 (CTRL_RESET)
+     - RW
+     - DCO enable. Writing 0 stops the DCO and holds the loop and ckv8 logic in reset, writing 1 restarts from RESET
+   * - 0x00
+     - CTRL
+     - lms_en
+     - 1
+     - 1 (CTRL_RESET)
+     - RW
+     - DTC gain LMS on in TRACK
+   * - 0x00
+     - CTRL
+     - out_en
+     - 2
+     - 1 (CTRL_RESET)
+     - RW
+     - output enabled once the loop is locked in TRACK
+   * - 0x00
+     - CTRL
+     - preset
+     - 3
+     - 0 (CTRL_RESET)
+     - RW
+     - start in TRACK from the preset registers, skipping BAND and GAIN
+   * - 0x04
+     - FCW
+     - fcw
+     - 14:0
+     - 22528 = 22.0 (FCW_RESET)
+     - RW
+     - frequency control word, unsigned 5.10, 20.0 to 24.0. A new value starts a band search
+   * - 0x08
+     - BAND
+     - band
+     - 6:0
+     - 64 (BAND_RESET)
+     - RW
+     - preset band code
+   * - 0x0C
+     - FINE
+     - fine
+     - 12:0
+     - 4096 (FINE_RESET)
+     - RW
+     - preset fine code
+   * - 0x10
+     - PROP
+     - prop
+     - 6:0
+     - 52 (PROP_RESET)
+     - RW
+     - preset proportional code, 1/16 fine LSB either side of the mean
+   * - 0x14
+     - DTC_K
+     - k
+     - 18:0
+     - 307200 = 300.0 (K_RESET)
+     - RW
+     - DTC gain loaded at the start, unsigned 9.10 codes per DCO period
+   * - 0x18
+     - MU
+     - mu_shift
+     - 4:0
+     - 14 (MU_RESET)
+     - RW
+     - LMS step mu = 2^-mu_shift, 12 to 16 (other values act as the nearer end)
+   * - 0x1C
+     - RHO
+     - rho
+     - 11:0
+     - 8 (RHO_RESET)
+     - RW
+     - bang-bang integral step, 1/256 fine LSB
+   * - 0x20
+     - ACQ
+     - kp
+     - 9:0
+     - 416 (ACQ_RESET)
+     - RW
+     - proportional gain on e_I in FREQ_ACQ, fine LSB per DCO cycle (a quarter of it in PHASE_ACQ)
+   * - 0x20
+     - ACQ
+     - ki
+     - 19:12
+     - 128 (ACQ_RESET)
+     - RW
+     - integral gain on e_I in FREQ_ACQ, 1/8 fine LSB per DCO cycle (a sixteenth of it in PHASE_ACQ)
+   * - 0x24
+     - KICK
+     - kick
+     - 15:0
+     - 6346 (KICK_RESET)
+     - RW
+     - target alpha K_fine / f_DCO in units of 2^-28 (6346 is 130 kHz at 5.5 GHz)
+
+Status
+------
+
+STATUS and FLAGS take two wait states, so that their synchronisers hold fresh
+values. The snapshot registers (KFINE, K_USED, RESIDUAL, CODES and the state
+field of STATUS) are refreshed by the loop every 16 ckr cycles. A read of one
+of them holds PREADY low until a fresh snapshot has arrived. When none arrives
+within 31 wait states (ckr stopped or the loop held in reset), STATUS returns
+its last state field without error and the other snapshot registers complete
+with PSLVERR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Field
+     - Bits
+     - Reset
+     - Access
+     - Meaning
+   * - 0x28
+     - STATUS
+     - state
+     - 2:0
+     - 0
+     - RO
+     - sequencer state: 0 RESET, 1 BAND, 2 GAIN, 3 FREQ_ACQ, 4 PHASE_ACQ, 5 TRACK, 6 HOLD
+   * - 0x28
+     - STATUS
+     - locked
+     - 4
+     - 0
+     - RO
+     - lock reported by the phase monitor and no loss of reference
+   * - 0x28
+     - STATUS
+     - lor
+     - 5
+     - 0
+     - RO
+     - loss of reference now
+   * - 0x28
+     - STATUS
+     - lms_saturated
+     - 6
+     - 0
+     - RO
+     - K sits at 0 or at its maximum
+   * - 0x28
+     - STATUS
+     - fine_clamp
+     - 7
+     - 0
+     - RO
+     - fine code at 0 or 8191
+   * - 0x2C
+     - FLAGS
+     - lor
+     - 0
+     - 0
+     - W1C
+     - loss of reference since the last clear
+   * - 0x2C
+     - FLAGS
+     - lost_lock
+     - 1
+     - 0
+     - W1C
+     - loss of lock since the last clear
+   * - 0x2C
+     - FLAGS
+     - lms_saturated
+     - 2
+     - 0
+     - W1C
+     - K reached 0 or its maximum since the last clear
+   * - 0x2C
+     - FLAGS
+     - fine_clamp
+     - 3
+     - 0
+     - W1C
+     - a fine code held at a clamp for 64 cycles started a band search
+   * - 0x2C
+     - FLAGS
+     - gain_error
+     - 4
+     - 0
+     - W1C
+     - the last K_fine measurement gave prop outside 1 to 127 (prop clamped) or no gain at all (prop kept)
+   * - 0x30
+     - KFINE
+     - kfine
+     - 24:0
+     - 0
+     - RO
+     - measured K_fine, f_R / 2^27 an LSB (1.863 Hz at 250 MHz), 0 before the first measurement
+   * - 0x34
+     - K_USED
+     - k
+     - 18:0
+     - 0
+     - RO
+     - DTC gain in use, K rounded to 9.10
+   * - 0x38
+     - RESIDUAL
+     - residual
+     - 31:0
+     - 0
+     - RO
+     - sum of b x over the last 1,024 decisions in TRACK, signed, 1/1024, sign-extended from bit 20
+   * - 0x3C
+     - CODES
+     - band
+     - 6:0
+     - 0
+     - RO
+     - band code in use
+   * - 0x3C
+     - CODES
+     - prop
+     - 14:8
+     - 0
+     - RO
+     - prop code in use
+   * - 0x3C
+     - CODES
+     - fine
+     - 28:16
+     - 0
+     - RO
+     - fine code in use
+
+A flag is set in the domain where its event happens and stays set while pclk
+is stopped. Writing 1 to a flag flips its clear toggle, and the flag is
+cleared when its own clock next runs, so a flag whose condition still holds
+(lor during an outage, for example) reads 1 again at once. The snapshot
+registers read 0 until the first snapshot after reset.
+
+Example
+-------
+
+To move the output from 5.5 GHz to 5.625 GHz, the host writes 0x5A00
+(22.5 x 1024) to FCW. The loop starts a band search on the next ckr edge and
+STATUS reads state 1, then 2, 3, 4 and 5 with locked set, about 3,500
+reference cycles (14 us) later in the logic testbench. KFINE then reads about
+23,300 for a fine gain of 43.4 kHz, and CODES gives the new band, prop and fine
+codes.
