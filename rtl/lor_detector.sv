@@ -2,7 +2,9 @@
 // and its output is synchronised by two flops on ckv8. A timer counts ckv8
 // cycles since the last change and flags loss of reference after 8 cycles
 // before frequency lock and 5 after. The flag clears out_en at once, and the
-// gate stays closed until the loop is back in TRACK and locked.
+// gate stays closed until the loop is back in TRACK and locked. The timer is
+// armed by the first toggle after reset, because the toggle flop leaves its
+// own reset two reference edges late and would otherwise look like a loss.
 module lor_detector (
   input  logic fref,
   input  logic fref_rst_n,
@@ -26,6 +28,7 @@ module lor_detector (
   logic       gate_closed;
   logic       locked_previous;
   logic       clear_seen;
+  logic       armed;
 
   logic       frequency_locked_sync;
   logic       track_locked_sync;
@@ -49,7 +52,7 @@ module lor_detector (
 
   // edges since the last toggle
   assign change      = toggle_sync[0] != toggle_sync[1];
-  assign expired     = !change && timer >= (frequency_locked_sync ? LIMIT_LOCKED : LIMIT_ACQUIRE);
+  assign expired     = armed && !change && timer >= (frequency_locked_sync ? LIMIT_LOCKED : LIMIT_ACQUIRE);
   assign locked_rise = track_locked_sync && !locked_previous;
   assign gate_next   = expired || (gate_closed && !locked_rise);
 
@@ -63,7 +66,9 @@ module lor_detector (
       out_en          <= 1'b0;
       sticky          <= 1'b0;
       clear_seen      <= 1'b0;
+      armed           <= 1'b0;
     end else begin
+      armed           <= armed || change;
       toggle_sync     <= {toggle_sync[0], toggle};
       timer           <= change ? '0 : (timer == 4'hF) ? timer : timer + 4'd1;
       lor             <= expired;

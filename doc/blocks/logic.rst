@@ -357,6 +357,12 @@ the gate therefore come 2 + 5 + 1 = 8 ckv8 edges later after lock, 12.8 ns at
 fast corner runs near 12 GHz, where ckv8 sees six cycles between toggles, and
 the 8-cycle limit tolerates up to nine.
 
+The timer is armed by the first toggle after reset. The toggle flop leaves its
+own reset two reference edges after rst_n rises, while the ckv8 side leaves
+reset after two ckv8 edges, so an unarmed timer could flag a loss at start-up.
+A reference that is missing from power-up is therefore not flagged, but then
+ckr does not run either, the loop stays in RESET and out_en stays low.
+
 lor clears on the first toggle after the reference returns, but the gate
 stays closed until the loop is back in TRACK and locked. The gate reopens only
 on a rising edge of that condition as seen in ckv8, because the loop's own
@@ -611,7 +617,7 @@ counter, from that run.
      - every transition, clamp counts of 63 and 64, FCW write in HOLD
      - as in the transition table
    * - lor_detector
-     - last FREF edge at 16 phases, ckv8 at 1.5, 1.75, 5/8 and 6/8 GHz
+     - last FREF edge at 16 phases, ckv8 at 1.5, 1.75, 5/8 and 6/8 GHz, FREF starting 100 ns after ckv8
      - flag and gate on edge 8 after lock and 11 before, none at 1.5 GHz. The 5-cycle limit flags at 1.75 GHz, the 8-cycle limit does not
    * - regs
      - reset values, masks, address errors, sticky toggles, snapshot waits and timeout

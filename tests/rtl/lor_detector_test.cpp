@@ -186,6 +186,21 @@ int main(int argc, char **argv) {
   check::report(sticky && clear && !b.top.sticky, "sticky", "set after the outage %d, cleared on request %d",
                 sticky, clear);
 
+  // no flag before the first toggle after reset, as when ckv8 starts first
+  {
+    Bench late(1600, 300);
+    late.top.frequency_locked = 1;
+    late.fref_running = false;
+    late.run(100000);
+    bool quiet = !late.lor_seen;
+    late.start_fref();
+    late.run(late.now + 40000);
+    late.stop_fref();
+    late.run(late.now + 40000);
+    check::report(quiet && late.lor_edges == 8, "armed", "no flag for 100 ns before FREF starts %d, flag on ckv8 edge "
+                  "%d after it stops", quiet, late.lor_edges);
+  }
+
   // out_en follows the CTRL request
   b.top.enable_request = 0;
   b.run(b.now + 20000);
