@@ -2,9 +2,7 @@
 // and its output is synchronised by two flops on ckv8. A timer counts ckv8
 // cycles since the last change and flags loss of reference after 8 cycles
 // before frequency lock and 5 after. The flag clears out_en at once, and the
-// gate stays closed until the loop is back in TRACK and locked. The timer is
-// armed by the first toggle after reset, because the toggle flop leaves its
-// own reset two reference edges late and would otherwise look like a loss.
+// gate stays closed until the loop is back in TRACK and locked.
 module lor_detector (
   input  logic fref,
   input  logic fref_rst_n,
@@ -50,7 +48,9 @@ module lor_detector (
     .q({frequency_locked_sync, track_locked_sync, enable_sync, clear_sync})
   );
 
-  // edges since the last toggle
+  // The timer is armed by the first toggle after reset, because the toggle
+  // flop leaves its own reset two reference edges late and would otherwise
+  // look like a loss.
   assign change      = toggle_sync[0] != toggle_sync[1];
   assign expired     = armed && !change && timer >= (frequency_locked_sync ? LIMIT_LOCKED : LIMIT_ACQUIRE);
   assign locked_rise = track_locked_sync && !locked_previous;

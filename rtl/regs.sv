@@ -2,10 +2,7 @@
 // and every write to one flips settings_toggle, which the loop synchronises
 // before it takes the whole set. Status from ckr arrives as a snapshot with
 // its own toggle, so a read of a snapshot register waits until a fresh one
-// has been captured. STATUS waits for one too but gives up quietly, because it
-// must be readable while the reference is lost and ckr has stopped. Sticky
-// flags live in their source domains, and writing 1 to a flag flips its clear
-// toggle, which the source takes whenever its clock runs.
+// has been captured.
 module regs #(
   parameter int CTRL_RESET  = 32'h7,
   parameter int FCW_RESET   = 22 * 1024,
@@ -111,7 +108,10 @@ module regs #(
     .q({levels_sync, sticky_sync, snapshot_sync})
   );
 
-  // decode
+  // STATUS waits for a snapshot too but gives up quietly, because it must be
+  // readable while the reference is lost and ckr has stopped. STATUS and FLAGS
+  // take two wait states so that their synchronisers are fresh even when pclk
+  // only runs during an access.
   assign setup         = psel && !penable;
   assign access        = psel && penable;
   assign snapshot_read = !pwrite && (paddr == ADDR_KFINE || paddr == ADDR_K_USED || paddr == ADDR_RESIDUAL ||
@@ -174,6 +174,7 @@ module regs #(
             ki <= pwdata[19:12];
           end
           ADDR_KICK:  kick <= pwdata[15:0];
+          // a flag is cleared by its source when the toggle arrives
           ADDR_FLAGS: sticky_clear <= sticky_clear ^ pwdata[4:0];
           default: ;
         endcase

@@ -48,6 +48,7 @@ module sesdtc_logic #(
   localparam logic [2:0] FREQ_ACQ  = 3'd3;
   localparam logic [2:0] PHASE_ACQ = 3'd4;
   localparam logic [2:0] TRACK     = 3'd5;
+  localparam logic [2:0] HOLD      = 3'd6;
 
   // register block
   logic [3:0]  ctrl;
@@ -139,7 +140,7 @@ module sesdtc_logic #(
 
   // The register outputs are steady when the synchronised toggle moves, and in
   // RESET and on leaving HOLD, where the loop was stopped while they changed.
-  assign take_settings = settings_sync != settings_seen || state == RESET || (state == 3'd6 && !hold);
+  assign take_settings = settings_sync != settings_seen || state == RESET || (state == HOLD && !hold);
   assign fcw_changed   = take_settings && state != RESET && reg_fcw != fcw;
   assign fcw_used      = state == RESET ? reg_fcw : fcw;
 

@@ -161,13 +161,15 @@ run-cosim: cosim $(BUILD)/cosim_check/cosim_check cosim_check.sp
 
 # reset_unknowns must be printed, and be 0 for the design
 run-reset: $(BUILD)/reset/reset.vvp
-	$(VVP) -n $< | tee $(BUILD)/reset/reset.log
+	$(VVP) -n $< > $(BUILD)/reset/reset.log 2>&1 || { cat $(BUILD)/reset/reset.log; echo "FAIL reset: vvp failed"; exit 1; }
+	@cat $(BUILD)/reset/reset.log
 	@n=$$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$$/\1/p' $(BUILD)/reset/reset.log); \
 	if [ -z "$$n" ]; then echo "FAIL reset: no reset_unknowns line"; exit 1; fi; \
 	if [ "$$n" = 0 ]; then echo "PASS reset: reset_unknowns = 0"; else echo "FAIL reset: reset_unknowns = $$n"; exit 1; fi
 
 run-reset_planted: $(BUILD)/reset_planted/reset.vvp
-	$(VVP) -n $< | tee $(BUILD)/reset_planted/reset.log
+	$(VVP) -n $< > $(BUILD)/reset_planted/reset.log 2>&1 || { cat $(BUILD)/reset_planted/reset.log; echo "FAIL reset_planted: vvp failed"; exit 1; }
+	@cat $(BUILD)/reset_planted/reset.log
 	@n=$$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$$/\1/p' $(BUILD)/reset_planted/reset.log); \
 	if [ -z "$$n" ]; then echo "FAIL reset_planted: no reset_unknowns line"; exit 1; fi; \
 	if [ "$$n" -gt 0 ]; then echo "PASS reset_planted: the planted flop gives reset_unknowns = $$n"; \
