@@ -2,6 +2,7 @@
 // by FCW on every falling ckr edge, and its integer part is compared with the
 // counter sample. The first edge after reset or align only records the offset
 // between the two, so e_I starts at zero and that edge's decision is not used.
+// The shift input moves R_R by a fraction of a DCO cycle, which moves FREF_D.
 module phase_tracker #(
   parameter int R_R0 = 0,           // initial R_R in 1/1024
   parameter int K0   = 256 * 1024   // DTC gain at reset, 9.10
@@ -9,6 +10,7 @@ module phase_tracker #(
   input  logic               clk,
   input  logic               rst_n,
   input  logic               align,
+  input  logic signed [9:0]  shift,       // added to R_R on this edge, 1/1024
   input  logic [14:0]        fcw,         // 5.10
   input  logic [5:0]         cnt,
   input  logic [18:0]        k_round,     // 9.10
@@ -35,7 +37,7 @@ module phase_tracker #(
   logic        aligned;
   logic [15:0] r_r_next;
 
-  assign r_r_next = r_r + {1'b0, fcw};
+  assign r_r_next = r_r + {1'b0, fcw} + 16'(shift);
 
   assign valid = aligned && !align;
 

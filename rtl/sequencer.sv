@@ -13,12 +13,15 @@ module sequencer (
   input  logic              band_done,
   input  logic              gain_done,
   input  logic              valid,
+  input  logic              early,
   input  logic signed [5:0] e_int,
   input  logic              fine_at_clamp,
   input  logic              locked,
   input  logic              lost,
   output logic [2:0]        state,
   output logic              align,
+  output logic              searching,     // phase search, the filter idles
+  output logic signed [9:0] shift,         // R_R step of the phase search, 1/1024
   output logic              preset_load,
   output logic              band_start,
   output logic              clamp_search
@@ -40,6 +43,7 @@ module sequencer (
   logic       resume_band;
   logic       running;
   logic       to_freq;
+  logic [3:0] search_step;
 
   assign running = state == FREQ_ACQ || state == PHASE_ACQ || state == TRACK;
 
@@ -53,15 +57,28 @@ module sequencer (
                         ((state == GAIN && gain_done) || (state == TRACK && lost) ||
                          (state == HOLD && !resume_band));
 
+  // Phase search at the start of PHASE_ACQ. The fractional phase left by
+  // frequency acquisition can be up to half a DCO period, which the bang-bang
+  // path would take several hundred cycles to slew. R_R moves by 1/4, 1/8, ...
+  // 1/1024 of a cycle instead, forward when the DCO was early (FREF_D too late)
+  // and back when it was late, and the next edge re-aligns e_I.
+  assign searching = state == PHASE_ACQ && search_step != 4'd0;
+  assign shift     = !searching || hold ? 10'sd0 :
+                     early ? $signed(10'd512 >> search_step) : -$signed(10'd512 >> search_step);
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= RESET;
       align       <= 1'b0;
+      search_step <= '0;
       zero_run    <= '0;
       clamp_run   <= '0;
       resume_band <= 1'b0;
     end else begin
-      align <= to_freq;
+      align <= to_freq || (searching && !hold && search_step == 4'd9);
+
+      if (hold || state != PHASE_ACQ)      search_step <= (state == FREQ_ACQ) ? 4'd1 : 4'd0;
+      else if (searching)                  search_step <= (search_step == 4'd9) ? 4'd0 : search_step + 4'd1;
 
       // fine code parked at a clamp
       if (running && fine_at_clamp && !hold) clamp_run <= clamp_search ? '0 : clamp_run + 7'd1;

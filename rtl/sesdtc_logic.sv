@@ -171,6 +171,8 @@ module sesdtc_logic #(
   logic signed [10:0] x;
   logic [18:0]        k_round;
   logic               align;
+  logic               searching;
+  logic signed [9:0]  shift;
   logic               preset_load;
   logic               band_start;
   logic               clamp_search;
@@ -195,14 +197,14 @@ module sesdtc_logic #(
   assign valid = tracker_valid && !hold;
 
   phase_tracker #(.R_R0(PHASE_RESET), .K0(K_RESET)) tracker (
-    .clk(ckr), .rst_n(loop_rst_n), .align, .fcw(fcw_used), .cnt,
+    .clk(ckr), .rst_n(loop_rst_n), .align, .shift, .fcw(fcw_used), .cnt,
     .k_round, .e_int, .valid(tracker_valid), .x, .code, .r_r
   );
 
   sequencer control (
     .clk(ckr), .rst_n(loop_rst_n), .hold, .preset, .fcw_changed, .band_done, .gain_done,
-    .valid, .e_int, .fine_at_clamp, .locked(monitor_locked), .lost,
-    .state, .align, .preset_load, .band_start, .clamp_search
+    .valid, .early(q), .e_int, .fine_at_clamp, .locked(monitor_locked), .lost,
+    .state, .align, .searching, .shift, .preset_load, .band_start, .clamp_search
   );
 
   band_search #(.BAND0(BAND_RESET), .PROP0(PROP_RESET)) search (
@@ -216,7 +218,7 @@ module sesdtc_logic #(
   always_comb begin
     case (state)
       FREQ_ACQ:  mode = 2'd1;
-      PHASE_ACQ: mode = 2'd2;
+      PHASE_ACQ: mode = searching ? 2'd0 : 2'd2;
       TRACK:     mode = 2'd3;
       default:   mode = 2'd0;
     endcase

@@ -25,7 +25,7 @@ module acquisition_top (
   /* verilator lint_on UNUSEDSIGNAL */
 
   phase_tracker #(.K0(301 * 1024)) tracker (
-    .clk, .rst_n, .align(1'b0), .fcw, .cnt, .k_round, .e_int, .valid, .x, .code, .r_r
+    .clk, .rst_n, .align(1'b0), .shift('0), .fcw, .cnt, .k_round, .e_int, .valid, .x, .code, .r_r
   );
 
   loop_filter #(.FINE0(4096)) filter (

@@ -23,6 +23,7 @@ struct Bench {
     top.band_done = 0;
     top.gain_done = 0;
     top.valid = 1;
+    top.early = 0;
     top.e_int = 0;
     top.fine_at_clamp = 0;
     top.locked = 0;
@@ -95,6 +96,23 @@ int main(int argc, char **argv) {
   int edges = b.until_change(200);
   check::report(b.top.state == kPhase && edges == 64, "frequency acquired",
                 "PHASE_ACQ after %d edges of e_I zero (expected 64)", edges);
+
+  // phase search: R_R moves by 256/1024 down to 1/1024, with the decision's sign
+  int shifts[9];
+  bool searching = true;
+  for (int i = 0; i < 9; i++) {
+    b.top.early = i % 3 == 0;
+    b.top.eval();
+    searching &= b.top.searching;
+    shifts[i] = static_cast<int16_t>(b.top.shift << 6) >> 6;
+    b.edge();
+  }
+  b.top.early = 0;
+  b.top.eval();
+  bool search_ok = searching && b.align && !b.top.searching && b.top.shift == 0;
+  for (int i = 0; i < 9; i++) search_ok &= shifts[i] == (i % 3 == 0 ? 1 : -1) * (256 >> i);
+  check::report(search_ok, "phase search", "shifts %d %d %d %d %d %d %d %d %d, then align %d", shifts[0], shifts[1],
+                shifts[2], shifts[3], shifts[4], shifts[5], shifts[6], shifts[7], shifts[8], b.align);
 
   b.top.locked = 1;
   b.edge();
