@@ -109,7 +109,7 @@ clamped to 0 to 8191. The filter has four modes, set by the sequencer.
      - K_i e_I
      - acc + K_p e_I
      - held
-   * - phase (PHASE_ACQ)
+   * - phase (PHASE_ACQ, after the phase search)
      - K_i e_I / 16 - rho b
      - acc + K_p e_I / 4
      - 1 when b = -1
@@ -180,12 +180,21 @@ Hand-over to the bang-bang path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At the hand-over the fractional phase is anywhere within half a DCO period,
-and the integral still carries a residual of up to about K_i fine LSB. In
-PHASE_ACQ the bang-bang path steps the integral by rho and drives pb, while the
-linear path stays on at a quarter of its bandwidth (K_p/4, K_i/16) so that a
-slipped cycle is pulled back instead of being lost. Once the monitor reports
-lock the sequencer moves to TRACK, where only the bang-bang path and the LMS
-remain. We tried four times rho during PHASE_ACQ to shorten it, but at
+and the integral still carries a residual of up to about K_i fine LSB. A kick
+of 130 kHz moves the edge by only 0.1 ps a cycle, so slewing up to 90 ps on the
+bang-bang path alone took 400 to 800 cycles. PHASE_ACQ therefore begins with a
+phase search of nine edges, during which the filter idles. On each edge R_R
+moves by 1/4, 1/8 and so on down to 1/1024 of a cycle, forward when the DCO was
+early (FREF_D too late, so the DTC delay must shrink) and back when it was
+late. The next edge re-aligns e_I, and the fractional error left is about
+0.2 ps plus the drift over the search. This moves the output's phase against
+the reference, which nothing in the loop depends on before lock.
+
+After the search the bang-bang path steps the integral by rho and drives pb,
+while the linear path stays on at a quarter of its bandwidth (K_p/4, K_i/16)
+so that a slipped cycle is pulled back instead of being lost. Once the monitor
+reports lock the sequencer moves to TRACK, where only the bang-bang path and
+the LMS remain. We tried four times rho during PHASE_ACQ as well, but at
 K_fine 33 kHz with the kick left at 99 kHz the loop then rang with slips, so
 rho is the same in both states.
 
@@ -267,7 +276,7 @@ Sequencer
      - linear path on e_I
    * - PHASE_ACQ
      - 4
-     - bang-bang path with the linear path at a quarter bandwidth
+     - phase search, then the bang-bang path with the linear path at a quarter bandwidth
    * - TRACK
      - 5
      - bang-bang path and LMS (when lms_en is set)
@@ -614,8 +623,8 @@ counter, from that run.
      - target 0.25 and 0.75 of a band step above band 74
      - band 74 and band 75 chosen
    * - sequencer
-     - every transition, clamp counts of 63 and 64, FCW write in HOLD
-     - as in the transition table
+     - every transition, clamp counts of 63 and 64, FCW write in HOLD, phase search
+     - as in the transition table, shifts of 256 down to 1 (1/1024) with the decision's sign
    * - lor_detector
      - last FREF edge at 16 phases, ckv8 at 1.5, 1.75, 5/8 and 6/8 GHz, FREF starting 100 ns after ckv8
      - flag and gate on edge 8 after lock and 11 before, none at 1.5 GHz. The 5-cycle limit flags at 1.75 GHz, the 8-cycle limit does not
@@ -630,16 +639,16 @@ counter, from that run.
      - below 3 ps from cycles 100 and 90 (slew estimates 98 and 91), at most 0.49 ps over cycles 200 to 232
    * - system
      - cold start at FCW 22.0 with the typical table
-     - TRACK after 2,833 cycles, nearer band, out_en only after lock
+     - TRACK after 2,706 cycles, nearer band, out_en only after lock
    * - system
      - cold starts with the slow and fast tables at FCW 20 and 24
-     - TRACK after 3,084 to 3,708 cycles, nearer band, no loss of reference
+     - TRACK after 2,685 to 3,085 cycles, nearer band, no loss of reference
    * - system
      - FCW writes 22.0 to 22.5, 20.0 to 24.0 and 24.0 to 20.0 while locked
-     - BAND on the next edge, TRACK again after 3,341 to 3,661 cycles, fine code within 10% to 90%
+     - BAND on the next edge, TRACK again after 2,638 to 2,830 cycles, fine code within 10% to 90%
    * - system
      - FREF stopped for 1 us while locked
-     - lor, out_en low and locked low during it, HOLD on the first edge back, TRACK after 706 cycles, out_en after that
+     - lor, out_en low and locked low during it, HOLD on the first edge back, TRACK after 323 cycles, out_en after that
    * - system
      - dco_en written 0 then 1, a 3% drift of the whole table
      - restart from RESET and relock. Fine clamp, a new band search and relock
@@ -653,7 +662,6 @@ counter, from that run.
      - the same on a copy where pb has no reset value
      - reset_unknowns = 1
 
-Relock after an FCW write takes 3,300 to 3,700 cycles in these runs, more than
-the 3,000 the review of the plan asks for. About 2,300 of them are the band
-search and gain measurement, and PHASE_ACQ takes 400 to 800 because it starts
-from a random fractional phase.
+Relock after an FCW write takes 2,638 to 2,830 cycles in these runs, of which
+about 2,310 are the band search and gain measurement. Without the phase search
+it took 3,300 to 3,700.
