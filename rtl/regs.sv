@@ -98,7 +98,16 @@ module regs #(
   logic [24:0]        status_kfine;
   logic [20:0]        status_residual;
 
-  assign {status_residual, status_kfine, status_k, status_prop, status_fine, status_band, status_state} = status;
+  logic [31:0]        residual_word;
+
+  assign status_state    = status[2:0];
+  assign status_band     = status[9:3];
+  assign status_fine     = status[22:10];
+  assign status_prop     = status[29:23];
+  assign status_k        = status[48:30];
+  assign status_kfine    = status[73:49];
+  assign status_residual = status[94:74];
+  assign residual_word = 32'(signed'(status_residual));
 
   reset_synchronizer bus_reset (.clk(pclk), .rst_n, .sync_rst_n(bus_rst_n));
 
@@ -202,7 +211,7 @@ module regs #(
         ADDR_FLAGS:    prdata = {27'd0, sticky_sync};
         ADDR_KFINE:    prdata = {7'd0, status_kfine};
         ADDR_K_USED:   prdata = {13'd0, status_k};
-        ADDR_RESIDUAL: prdata = {{11{status_residual[20]}}, status_residual};
+        ADDR_RESIDUAL: prdata = residual_word;
         ADDR_CODES:    prdata = {3'd0, status_fine, 1'b0, status_prop, 1'b0, status_band};
         default: ;
       endcase
