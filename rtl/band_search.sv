@@ -46,6 +46,7 @@ module band_search #(
   phase_t             phase;
   logic [3:0]         stage;
   logic [9:0]         timer;
+  logic [5:0]         cnt_sample;
   logic [5:0]         cnt_prev;
   logic [15:0]        unwrapped;
   logic signed [25:0] split_sum;
@@ -80,8 +81,10 @@ module band_search #(
   logic [12:0]        refined_code;
   logic signed [25:0] kfine_measured;
 
-  // CKV count, unwrapped from the 6-bit counter sample
-  assign delta          = cnt - cnt_prev;
+  // CKV count, unwrapped from the 6-bit counter sample. cnt is registered
+  // first, so that the wide sums below get a whole ckr cycle rather than the
+  // half cycle that cnt has before the falling edge.
+  assign delta          = cnt_sample - cnt_prev;
   assign unwrapped_next = unwrapped + {10'd0, delta};
   assign split_next     = (timer < 10'(GAIN_CYCLES / 2)) ? split_sum - 26'(unwrapped_next)
                                                          : split_sum + 26'(unwrapped_next);
@@ -142,6 +145,7 @@ module band_search #(
       phase      <= IDLE;
       stage      <= '0;
       timer      <= '0;
+      cnt_sample <= '0;
       cnt_prev   <= '0;
       unwrapped  <= '0;
       split_sum  <= '0;
@@ -163,7 +167,8 @@ module band_search #(
       lock_fine  <= FINE_CENTRE;
       kfine      <= '0;
     end else begin
-      cnt_prev  <= cnt;
+      cnt_sample <= cnt;
+      cnt_prev   <= cnt_sample;
       fine_load <= 1'b0;
       band_done <= 1'b0;
       gain_done <= 1'b0;
