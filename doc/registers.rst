@@ -270,7 +270,7 @@ Example
 
 To move the output from 5.5 GHz to 5.625 GHz, the host writes 0x5A00
 (22.5 x 1024) to FCW. The loop starts a band search on the next ckr edge and
-STATUS reads state 1, then 2, 3, 4 and 5 with locked set, about 2,800
+STATUS reads state 1, then 2, 3, 4 and 5 with locked set, about 2,770
 reference cycles (11 us) later in the logic testbench. KFINE then reads about
 23,300 for a fine gain of 43.4 kHz, and CODES gives the new band, prop and fine
 codes.

@@ -618,7 +618,7 @@ counter, from that run.
      - exact steps (e_I = +2 in FREQ_ACQ with K_p 384 moves acc by 32 LSB and sets fine to acc + 768)
    * - band_search
      - band table with 0.87% steps at 43.5 kHz, 1.17% at 33 kHz and 0.87% at 52 kHz, FCW 20 to 24 in steps of 1/64
-     - nearer band (within f_R/32) at all 771 points, K_fine within 0.23% of the secant, alpha K_fine within 1.4% of 130 kHz x FCW/22
+     - nearer band (within f_R/32) at all 771 points, K_fine within 0.22% of the secant, alpha K_fine within 1.4% of 130 kHz x FCW/22
    * - band_search
      - target 0.25 and 0.75 of a band step above band 74
      - band 74 and band 75 chosen
@@ -645,7 +645,7 @@ counter, from that run.
      - TRACK after 2,685 to 3,085 cycles, nearer band, no loss of reference
    * - system
      - FCW writes 22.0 to 22.5, 20.0 to 24.0 and 24.0 to 20.0 while locked
-     - BAND on the next edge, TRACK again after 2,638 to 2,830 cycles, fine code within 10% to 90%
+     - BAND on the next edge, TRACK again after 2,638 to 2,766 cycles, fine code within 10% to 90%
    * - system
      - FREF stopped for 1 us while locked
      - lor, out_en low and locked low during it, HOLD on the first edge back, TRACK after 323 cycles, out_en after that
@@ -662,6 +662,6 @@ counter, from that run.
      - the same on a copy where pb has no reset value
      - reset_unknowns = 1
 
-Relock after an FCW write takes 2,638 to 2,830 cycles in these runs, of which
+Relock after an FCW write takes 2,638 to 2,766 cycles in these runs, of which
 about 2,310 are the band search and gain measurement. Without the phase search
 it took 3,300 to 3,700.
