@@ -335,8 +335,8 @@ skips BAND and GAIN and starts from the BAND, FINE, PROP and DTC_K registers.
 After rst_n rises the outputs hold the preset codes through the two falling ckr
 edges of reset synchronisation. The third edge is the alignment edge, on which
 the state goes from RESET to TRACK, and the first update is on the fourth.
-This is exactly the edge count of the earlier loop_cosim top, which the
-transistor benches rely on. A preset start is presumed locked, so out_en
+The transistor benches set their start phase for that third edge, so the
+count must not change. A preset start is presumed locked, so out_en
 opens as soon as the lock flag has crossed into ckv8, and the monitor clears it
 on the first loss of lock.
 
