@@ -14,8 +14,9 @@ build: lint rtl-tests-build
 # logic
 lint:
 	mkdir -p build
-	verilator --lint-only -Wall --top-module loop_cosim $(RTL)
-	TMPDIR=/tmp yosys -q -p "read_slang $(RTL); synth -top loop_cosim; stat" > build/yosys.log 2>&1 || \
+	verilator --lint-only -Wall --top-module sesdtc_logic $(RTL)
+	verilator --lint-only -Wall --top-module sesdtc_cosim $(RTL)
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL); synth -top sesdtc_logic; stat" > build/yosys.log 2>&1 || \
 	  (cat build/yosys.log; exit 1)
 
 rtl-tests-build:

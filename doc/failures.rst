@@ -39,6 +39,27 @@ Logic
 Icarus reported part-selects inside always_comb as unsupported
    They were moved to continuous assignments.
 
+Lock declared during a slew
+   The first lock detector accepted a 256-decision window with half of its decisions early, and at FCW 22.5 the loop entered TRACK 20 ps from lock while slewing through zero. Balance is now checked on each quarter of 64 decisions, and the 256 decisions must come in a row.
+
+K_fine measured 0.76% low
+   One fine point ran at 22.0008 CKV edges a reference cycle, where the counter advances by exactly 22 every cycle and a count cannot resolve the difference. The lock code is now refined by one more count, and the span is chosen from frac(FCW) so that both points stay clear of a whole number. The worst error over FCW 20 to 24 in the logic testbench is now 0.22%.
+
+Sticky flags could not latch while a clear was pending
+   A level clear request, held until the flag read back clear, never dropped once pclk stopped, so the source kept clearing new events. Writing 1 now flips a clear toggle that the source takes once.
+
+First APB access after reset lost
+   The register block leaves reset through its own pclk synchroniser, so with pclk stopped the first access met it still in reset. A host must run pclk for two cycles after rst_n rises (doc/registers.rst).
+
+yosys found no sesdtc_logic
+   read_slang elaborates only uninstantiated modules as tops and flattened the logic into the d_cosim wrapper. The wrapper is now left out of synthesis with an ifndef SYNTHESIS guard.
+
+Possible false loss of reference at start-up
+   The FREF toggle flop leaves reset two reference edges after rst_n, after the ckv8 timer has already started. The timer is now armed by the first toggle, so a reference missing from power-up leaves the loop in RESET with the output gated rather than flagged.
+
+Four times rho during phase acquisition rang
+   At K_fine 33 kHz with a 99 kHz kick the loop rang with cycle slips, so the change was reverted. A phase search at the start of PHASE_ACQ replaced it, which took phase acquisition from 400 to 800 cycles down to about 300, and relock after an FCW write from 3,300 to 3,700 cycles down to 2,638 to 2,766.
+
 Output buffer
 -------------
 
