@@ -40,6 +40,11 @@ DTC_PERIOD = 2.4e-9
 
 SAMPLER_DECK = ROOT / "benches" / "sampler.sp"
 
+# CPU of the whole transistor loop at T_V/50, from its timing run at the typical corner
+LOOP_CPU_A_CYCLE = 1.1
+LOOP_STEP = 3.6e-12
+LOOP_DCO_CYCLES = 22.125
+
 # A tenth of each figure's budget. relative: the change is taken in percent of the value.
 Quantity = namedtuple("Quantity", "key label unit tenth relative")
 QUANTITIES = (
@@ -396,7 +401,21 @@ def write_doc(path, folders, command):
         "The kit's BSIM-CMG model gives ngspice no truncation error, so the maximum time step alone sets both "
         "accuracy and cost. We halve the step and rerun the DCO, DTC and sampler measurements at each value, on "
         "transistors (schematic netlists). A step counts as converged for a figure when it and every further "
-        "halving move that figure by less than a tenth of its budget. Changes marked with * are too large.",
+        "halving move that figure by less than a tenth of its budget. Every part runs at "
+        f"{', '.join(ps(s) for s in FIRST_STEPS[:-1])} and {ps(FIRST_STEPS[-1])} ps, "
+        f"and a part whose last halving still moves one of its figures too much is halved again, down to "
+        f"{ps(SMALLEST)} ps.",
+        "",
+        f"The DCO band is the one nearest {TARGET_HZ / 1e9:.1f} GHz at fine code {CENTRE_CODE}, found by a binary "
+        f"search with the DCO characterisation's own coarse timing. At each step one run then holds fine codes "
+        f"{KFINE_CODES[0]}, {CENTRE_CODE} and {KFINE_CODES[1]} in turn with the dco bench's coarse windows. The "
+        f"frequency is taken at {CENTRE_CODE}, and K_fine is the frequency difference of the outer two codes "
+        f"over {KFINE_CODES[1] - KFINE_CODES[0]} codes. The DTC runs every 16th code from 0 to 304 and a few "
+        "codes inside taps in one transient. Its LSB is the best-fit gain over those codes, and its INL is the "
+        "peak-to-peak residual from that line. The sampler offset comes from the sampler bench's own deck (a "
+        "bisection of the fref_d timing against ckv) with every transient at the step under test.",
+        "",
+        "Changes marked with * are too large.",
         "",
     ]
     budget = [["DCO frequency", "half a band step, 0.65% of f", "0.065%"],
@@ -406,8 +425,14 @@ def write_doc(path, folders, command):
               ["Sampler offset", "2 ps", "0.2 ps"]]
     lines += rst_table(budget, ["Figure", "Budget", "Tenth"]) + [""]
     if all(c is not None for c in chosen):
-        lines += [f"The step for every bench and the loop is {ps(min(chosen))} ps, the largest converged "
-                  f"for every figure at each corner in this file.", ""]
+        step = min(chosen)
+        loop = LOOP_CPU_A_CYCLE * LOOP_STEP / step
+        lines += [f"The step for every bench and the loop is {ps(step)} ps, the largest converged "
+                  f"for every figure at each corner in this file. CPU time scales inversely with the step. "
+                  f"The transistor loop took {LOOP_CPU_A_CYCLE:g} s of CPU a DCO cycle at "
+                  f"{ps(LOOP_STEP)} ps, so at {ps(step)} ps it would take about {loop:.1f} s a DCO cycle, "
+                  f"or {loop * LOOP_DCO_CYCLES / 60:.0f} CPU-minutes for a reference cycle at FCW "
+                  f"{LOOP_DCO_CYCLES:g} (scaled from that run, not simulated).", ""]
     else:
         lines += ["No step of the sweep is converged for every figure at every corner in this file.", ""]
     for result in results:
