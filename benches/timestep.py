@@ -55,6 +55,8 @@ QUANTITIES = (
     Quantity("offset_ps", "Sampler offset", "ps", 0.2, False),
 )
 PARTS = {"dco": ("dco_ghz", "kfine_khz"), "dtc": ("lsb_ps", "inl_pp_ps"), "sampler": ("offset_ps",)}
+# CPU of each part at one step, relative to the DCO, to start the longest runs first
+WEIGHT = {"dco": 1, "dtc": 6, "sampler": 2}
 
 
 class TimestepError(Exception):
@@ -64,6 +66,7 @@ class TimestepError(Exception):
 # convergence
 
 def checked_values(steps, values):
+    """Steps and values as floats; a failed simulation stays None, a value that is not finite fails."""
     steps = [float(s) for s in steps]
     if len(steps) < 2 or len(values) != len(steps):
         raise TimestepError("need one value for each of two or more steps")
@@ -71,18 +74,21 @@ def checked_values(steps, values):
         raise TimestepError("steps must be positive and in falling order")
     numbers = []
     for step, value in zip(steps, values):
-        if value is None or not np.isfinite(value):
-            raise TimestepError(f"no value at step {step:.4g} s")
-        numbers.append(float(value))
+        if value is not None and not np.isfinite(value):
+            raise TimestepError(f"value {value} at step {step:.4g} s is not finite")
+        numbers.append(None if value is None else float(value))
     return steps, numbers
 
 
 def changes(steps, values, relative):
-    """Change from each step to the next smaller one; in percent of the larger step's value if relative."""
+    """Change from each step to the next smaller one, None where either failed; in percent of the
+    larger step's value if relative."""
     steps, values = checked_values(steps, values)
     moves = []
     for a, b in zip(values, values[1:]):
-        if relative:
+        if a is None or b is None:
+            moves.append(None)
+        elif relative:
             if a == 0:
                 raise TimestepError("a relative change from zero")
             moves.append(100.0 * abs(b - a) / abs(a))
@@ -94,12 +100,13 @@ def changes(steps, values, relative):
 def converged_step(steps, values, tenth, relative=False):
     """Largest step from which every further halving moves the value by less than tenth.
 
-    None when the last halving still moves it by tenth or more.
+    None when the last halving still moves it by tenth or more. A step whose simulation failed
+    (value None) is never converged, and neither is any step above it.
     """
     moves = changes(steps, values, relative)
     chosen = None
     for index in range(len(moves) - 1, -1, -1):
-        if moves[index] >= tenth:
+        if moves[index] is None or moves[index] >= tenth:
             break
         chosen = float(steps[index])
     return chosen
@@ -213,12 +220,16 @@ def run_task(task):
     workdir = Path(folder) / f"{kind}_{step_label(step)}"
     workdir.mkdir(parents=True, exist_ok=True)
     before = children_cpu()
-    if kind == "dco":
-        values = measure_dco(header, netlist, str(workdir), step, band)
-    elif kind == "dtc":
-        values = measure_dtc(header, netlist, str(workdir), step)
-    else:
-        values = measure_sampler(header, netlist, str(workdir), step)
+    try:
+        if kind == "dco":
+            values = measure_dco(header, netlist, str(workdir), step, band)
+        elif kind == "dtc":
+            values = measure_dtc(header, netlist, str(workdir), step)
+        else:
+            values = measure_sampler(header, netlist, str(workdir), step)
+    except (TimestepError, dcochar.DcoCharError, dtcchar.DtcCharError, OSError, ValueError) as error:
+        values = {key: None for key in PARTS[kind]}
+        values["failure"] = str(error)
     return kind, step, values, children_cpu() - before
 
 
@@ -251,7 +262,8 @@ def settled(part, runs):
     for quantity in QUANTITIES:
         if quantity.key in PARTS[part]:
             values = [v[quantity.key] for v in runs[part]["values"]]
-            if changes(steps, values, quantity.relative)[-1] >= quantity.tenth:
+            last = changes(steps, values, quantity.relative)[-1]
+            if last is None or last >= quantity.tenth:
                 return False
     return True
 
@@ -279,11 +291,11 @@ def bench():
     search_cpu = children_cpu() - search_before
     print(f"# corner {corner}: band {band} is nearest {TARGET_HZ / 1e9:.1f} GHz at fine {CENTRE_CODE}")
 
-    # smallest steps first, so the longest runs do not wait at the end
     runs = {part: {"steps": [], "values": [], "cpu_s": []} for part in PARTS}
-    pending = [(part, step) for step in sorted(FIRST_STEPS) for part in PARTS]
+    pending = [(part, step) for step in FIRST_STEPS for part in PARTS]
     with ProcessPoolExecutor(max_workers=JOBS) as pool:
         while pending:
+            pending.sort(key=lambda item: -WEIGHT[item[0]] / item[1])
             tasks = [(part, step, header, netlist, folder, band) for part, step in pending]
             done = sorted(pool.map(run_task, tasks), key=lambda item: -item[1])
             for part, step, values, seconds in done:
@@ -305,9 +317,13 @@ def bench():
     }
     Path(folder, RESULT_FILE).write_text(json.dumps(result, indent=1, default=float) + "\n")
 
+    failures = []
     for part, run in runs.items():
         for step, values, seconds in zip(run["steps"], run["values"], run["cpu_s"]):
             label = step_label(step)
+            if "failure" in values:
+                failures.append(f"{part} at {step * 1e12:g} ps: {values['failure']}")
+                continue
             for key in PARTS[part]:
                 print(f"{key}_{label} = {values[key]:.6g}")
             print(f"{part}_cpu_s_{label} = {seconds:.1f}")
@@ -321,6 +337,8 @@ def bench():
     else:
         print(f"chosen_step_ps = {chosen * 1e12:g}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+    if failures:
+        raise TimestepError("simulations failed: " + "; ".join(failures))
 
 
 # document
@@ -335,6 +353,10 @@ def rst_table(rows, header):
 
 def ps(step):
     return f"{step * 1e12:g}" if step is not None else "none"
+
+
+def value_text(values, key):
+    return "failed" if values.get(key) is None else f"{values[key]:.5g}"
 
 
 def corner_section(result):
@@ -358,7 +380,7 @@ def corner_section(result):
     rows = []
     for q in quantities:
         part = part_of(q.key)
-        rows.append([f"{q.label} ({q.unit})"] + [cell(part, s, lambda r, i: f"{r['values'][i][q.key]:.5g}")
+        rows.append([f"{q.label} ({q.unit})"] + [cell(part, s, lambda r, i: value_text(r["values"][i], q.key))
                                                 for s in steps])
     for part in result["parts"]:
         rows.append([f"CPU time, {part} (s)"] + [cell(part, s, lambda r, i: f"{r['cpu_s'][i]:.0f}") for s in steps])
@@ -370,12 +392,16 @@ def corner_section(result):
     for q in quantities:
         part = runs[part_of(q.key)]
         unit = "%" if q.relative else q.unit
-        marks = {round(s * 1e15): f"{m:.3g}" + ("" if m < q.tenth else " *")
+        marks = {round(s * 1e15): "n/a" if m is None else f"{m:.3g}" + ("" if m < q.tenth else " *")
                  for s, m in zip(part["steps"][1:], result["moves"][q.key])}
         rows.append([f"{q.label} ({unit})", f"{q.tenth:g}"] + [marks.get(round(s * 1e15), "not run") for s in steps[1:]]
                     + [ps(result["largest"][q.key])])
     lines += rst_table(rows, header) + [""]
 
+    failed = [(part, step, values["failure"]) for part, run in runs.items()
+              for step, values in zip(run["steps"], run["values"]) if "failure" in values]
+    for part, step, reason in failed:
+        lines += [f"The {part} run at {ps(step)} ps did not finish ({reason}).", ""]
     chosen = result["chosen"]
     if chosen is None:
         lines += ["No step of the sweep is converged for every figure at this corner.", ""]

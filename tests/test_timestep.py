@@ -51,10 +51,18 @@ def test_relative_change_is_in_percent_of_the_larger_step():
     assert timestep.converged_step(STEPS[:2], [5.5, 5.5033], 0.065, True) == 4e-12
 
 
-@pytest.mark.parametrize("missing", [None, float("nan"), float("inf")])
-def test_a_missing_value_fails(missing):
-    with pytest.raises(timestep.TimestepError):
-        timestep.converged_step(STEPS, [1.0, 1.0, missing, 1.0, 1.0], 0.1)
+def test_a_failed_simulation_is_never_converged():
+    # the 1 ps run failed: only the steps below it can count
+    assert timestep.converged_step(STEPS, [1.0, 1.0, None, 1.0, 1.0], 0.1) == 0.5e-12
+    assert timestep.changes(STEPS, [1.0, 1.0, None, 1.0, 1.0], False) == [0.0, None, None, 0.0]
+    assert timestep.converged_step(STEPS, [1.0, 1.0, 1.0, 1.0, None], 0.1) is None
+    assert timestep.converged_step(STEPS, [None] * 5, 0.1) is None
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), float("inf"), "abc"])
+def test_a_garbled_value_fails(garbled):
+    with pytest.raises((timestep.TimestepError, ValueError, TypeError)):
+        timestep.converged_step(STEPS, [1.0, 1.0, garbled, 1.0, 1.0], 0.1)
 
 
 def test_bad_step_lists_fail():
@@ -84,6 +92,19 @@ def test_a_part_is_halved_again_until_its_last_change_is_small():
     assert not timestep.settled("dtc", runs)
     runs["dtc"]["values"][2]["inl_pp_ps"] = 0.55
     assert not timestep.settled("dtc", runs)
+    runs["dtc"]["values"][2] = {"lsb_ps": None, "inl_pp_ps": None, "failure": "timestep too small"}
+    assert not timestep.settled("dtc", runs)
+
+
+def test_a_failed_part_is_recorded_and_the_rest_goes_on(monkeypatch, tmp_path):
+    def fail(*arguments):
+        raise dtcchar.DtcCharError("dtcchar.sp: ngspice failed (timestep too small)")
+
+    monkeypatch.setattr(timestep, "measure_dtc", fail)
+    part, step, values, _ = timestep.run_task(("dtc", 2e-12, "h", "n", str(tmp_path), 81))
+    assert (part, step) == ("dtc", 2e-12)
+    assert values["lsb_ps"] is None and values["inl_pp_ps"] is None
+    assert "timestep too small" in values["failure"]
 
 
 # measurements from their parts
