@@ -464,6 +464,8 @@ def write_doc(path, folders, command):
     for result in results:
         lines += corner_section(result)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
+    return [f"{r['corner']} {part} at {ps(step)} ps" for r in results for part, run in r["runs"].items()
+            for step, values in zip(run["steps"], run["values"]) if "failure" in values]
 
 
 def main():
@@ -474,7 +476,9 @@ def main():
     if arguments.doc:
         if not arguments.folders:
             raise TimestepError("--doc needs one or more run folders")
-        write_doc(arguments.doc, arguments.folders, "python3 benches/timestep.py " + " ".join(sys.argv[1:]))
+        failed = write_doc(arguments.doc, arguments.folders, "python3 benches/timestep.py " + " ".join(sys.argv[1:]))
+        if failed:
+            raise TimestepError(f"{arguments.doc} is written, but these runs did not finish: {', '.join(failed)}")
     else:
         bench()
 

@@ -197,3 +197,16 @@ def test_doc_names_its_command_and_every_step(tmp_path):
 def test_doc_without_a_run_fails(tmp_path):
     with pytest.raises(timestep.TimestepError):
         timestep.write_doc(tmp_path / "timestep.rst", [tmp_path], "command")
+
+
+def test_doc_lists_a_run_that_did_not_finish(tmp_path):
+    result = fake_result(tmp_path)
+    result["runs"]["dtc"]["values"][0] = {"lsb_ps": None, "inl_pp_ps": None, "failure": "timestep too small"}
+    largest, moves, chosen = timestep.decide(result["runs"])
+    result.update(largest=largest, moves=moves, chosen=chosen)
+    (tmp_path / timestep.RESULT_FILE).write_text(json.dumps(result))
+    out = tmp_path / "timestep.rst"
+    assert timestep.write_doc(out, [tmp_path], "command") == ["tt_0p70v_25c dtc at 4 ps"]
+    text = out.read_text()
+    assert "did not finish (timestep too small)" in text and "failed" in text
+    assert largest["lsb_ps"] is None and largest["dco_ghz"] == 4e-12
