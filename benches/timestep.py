@@ -355,6 +355,10 @@ def ps(step):
     return f"{step * 1e12:g}" if step is not None else "none"
 
 
+def local(text):
+    return str(text).replace(str(ROOT) + os.sep, "")
+
+
 def value_text(values, key):
     return "failed" if values.get(key) is None else f"{values[key]:.5g}"
 
@@ -367,7 +371,7 @@ def corner_section(result):
     lines = [title, "-" * len(title), ""]
     lines += [f"The DCO figures are at band {result['band']}, the band nearest {TARGET_HZ / 1e9:.1f} GHz at "
               f"fine code {CENTRE_CODE}. The DTC figures come from {len(result['dtc_codes'])} codes at a "
-              f"{result['dtc_period_s'] * 1e9:g} ns reference period. The run folder was {result['folder']}.", ""]
+              f"{result['dtc_period_s'] * 1e9:g} ns reference period. The run folder was {local(result['folder'])}.", ""]
 
     def cell(part, step, pick):
         run = runs[part]
@@ -401,7 +405,12 @@ def corner_section(result):
     failed = [(part, step, values["failure"]) for part, run in runs.items()
               for step, values in zip(run["steps"], run["values"]) if "failure" in values]
     for part, step, reason in failed:
-        lines += [f"The {part} run at {ps(step)} ps did not finish ({reason}).", ""]
+        lines += [f"The {part} run at {ps(step)} ps did not finish ({local(reason)}).", ""]
+        below = [s for s in runs[part]["steps"] if s < step]
+        limited = [q.label for q in quantities if part_of(q.key) == part and below
+                   and result["largest"][q.key] == max(below)]
+        if limited:
+            lines += [f"This failure, not a change, sets the converged step for {' and '.join(limited)}.", ""]
     chosen = result["chosen"]
     if chosen is None:
         lines += ["No step of the sweep is converged for every figure at this corner.", ""]
@@ -457,8 +466,8 @@ def write_doc(path, folders, command):
                   f"for every figure at each corner in this file. CPU time scales inversely with the step. "
                   f"The transistor loop took {LOOP_CPU_A_CYCLE:g} s of CPU a DCO cycle at "
                   f"{ps(LOOP_STEP)} ps, so at {ps(step)} ps it would take about {loop:.1f} s a DCO cycle, "
-                  f"or {loop * LOOP_DCO_CYCLES / 60:.0f} CPU-minutes for a reference cycle at FCW "
-                  f"{LOOP_DCO_CYCLES:g} (scaled from that run, not simulated).", ""]
+                  f"or {loop * LOOP_DCO_CYCLES:.0f} s a reference cycle at FCW {LOOP_DCO_CYCLES:g}. These "
+                  "loop figures are scaled from that run, not simulated at the new step.", ""]
     else:
         lines += ["No step of the sweep is converged for every figure at every corner in this file.", ""]
     for result in results:
