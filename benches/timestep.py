@@ -390,7 +390,8 @@ def corner_section(result):
         rows.append([f"CPU time, {part} (s)"] + [cell(part, s, lambda r, i: f"{r['cpu_s'][i]:.0f}") for s in steps])
     lines += rst_table(rows, header) + [""]
 
-    lines += ["Each change is taken from the next larger step to the step of its column.", ""]
+    lines += ["Each change is taken from the next larger step to the step of its column, and * marks a change "
+              "of a tenth of the budget or more.", ""]
     header = ["Change (unit)", "Tenth of budget"] + [f"{ps(s)} ps" for s in steps[1:]] + ["Converged at (ps)"]
     rows = []
     for q in quantities:
@@ -449,8 +450,6 @@ def write_doc(path, folders, command):
         "codes inside taps in one transient. Its LSB is the best-fit gain over those codes, and its INL is the "
         "peak-to-peak residual from that line. The sampler offset comes from the sampler bench's own deck (a "
         "bisection of the fref_d timing against ckv) with every transient at the step under test.",
-        "",
-        "Changes marked with * are too large.",
         "",
     ]
     budget = [["DCO frequency", "half a band step, 0.65% of f", "0.065%"],

@@ -7,8 +7,6 @@ The kit's BSIM-CMG model gives ngspice no truncation error, so the maximum time 
 
 The DCO band is the one nearest 5.5 GHz at fine code 2048, found by a binary search with the DCO characterisation's own coarse timing. At each step one run then holds fine codes 1536, 2048 and 2560 in turn with the dco bench's coarse windows. The frequency is taken at 2048, and K_fine is the frequency difference of the outer two codes over 1024 codes. The DTC runs every 16th code from 0 to 304 and a few codes inside taps in one transient. Its LSB is the best-fit gain over those codes, and its INL is the peak-to-peak residual from that line. The sampler offset comes from the sampler bench's own deck (a bisection of the fref_d timing against ckv) with every transient at the step under test.
 
-Changes marked with * are too large.
-
 ==============  ============================  =======
 Figure          Budget                        Tenth
 ==============  ============================  =======
@@ -39,7 +37,7 @@ CPU time, dtc (s)                               116      94      466      930
 CPU time, sampler (s)                           48       84      147      281
 ==============================================  =======  ======  =======  =======
 
-Each change is taken from the next larger step to the step of its column.
+Each change is taken from the next larger step to the step of its column, and * marks a change of a tenth of the budget or more.
 
 ==============================================  ===============  =======  ======  ========  =================
 Change (unit)                                   Tenth of budget  2 ps     1 ps    0.5 ps    Converged at (ps)
