@@ -371,7 +371,8 @@ def corner_section(result):
     lines = [title, "-" * len(title), ""]
     lines += [f"The DCO figures are at band {result['band']}, the band nearest {TARGET_HZ / 1e9:.1f} GHz at "
               f"fine code {CENTRE_CODE}. The DTC figures come from {len(result['dtc_codes'])} codes at a "
-              f"{result['dtc_period_s'] * 1e9:g} ns reference period. The run folder was {local(result['folder'])}.", ""]
+              f"{result['dtc_period_s'] * 1e9:g} ns reference period. Every figure here comes from one run of the timestep bench "
+              f"(signoff sim, bench timestep, --corner {result['corner']}) in {local(result['folder'])}.", ""]
 
     def cell(part, step, pick):
         run = runs[part]

@@ -1,4 +1,4 @@
-.. Written by python3 benches/timestep.py --doc doc/timestep.rst build/step/tt
+.. Written by python3 benches/timestep.py --doc doc/timestep.rst build/step/tt build/step/ss
 
 Maximum time step
 =================
@@ -22,7 +22,7 @@ The step for every bench and the loop is 1 ps, the largest converged for every f
 tt_0p70v_25c, wire_cap 1.5e-16 F
 --------------------------------
 
-The DCO figures are at band 81, the band nearest 5.5 GHz at fine code 2048. The DTC figures come from 25 codes at a 2.4 ns reference period. The run folder was build/step/tt/spec/timestep/tt_0p70v_25c.
+The DCO figures are at band 81, the band nearest 5.5 GHz at fine code 2048. The DTC figures come from 25 codes at a 2.4 ns reference period. Every figure here comes from one run of the timestep bench (signoff sim, bench timestep, --corner tt_0p70v_25c) in build/step/tt/spec/timestep/tt_0p70v_25c.
 
 ==============================================  =======  ======  =======  =======
 Figure (unit)                                   4 ps     2 ps    1 ps     0.5 ps
@@ -50,6 +50,55 @@ Sampler offset (ps)                             0.2              0.085    0.061 
 ==============================================  ===============  =======  ======  ========  =================
 
 The dtc run at 2 ps did not finish (dtcchar.sp: ngspice failed (Timestep too small); see build/step/tt/spec/timestep/tt_0p70v_25c/dtc_2ps/dtcchar.log).
+
+This failure, not a change, sets the converged step for DTC LSB (best-fit gain) and DTC INL after best-fit gain, peak to peak.
+
+Every figure is converged at 1 ps at this corner.
+
+The netlists were these (last commit and content hash of each file in spice/):
+
+========  =======  ==========
+Cell      Commit   Blob
+========  =======  ==========
+dco       a5f8d25  3075160fee
+dtc       ed19056  1295894567
+sampler   ed19056  ca88427e2d
+counter   ed19056  b73242f4fb
+cgm_bias  a5f8d25  3c73c27c20
+outbuf    8fb1740  4e716390fb
+========  =======  ==========
+
+ss_0p665v_125c, wire_cap 1.5e-16 F
+----------------------------------
+
+The DCO figures are at band 110, the band nearest 5.5 GHz at fine code 2048. The DTC figures come from 25 codes at a 2.4 ns reference period. Every figure here comes from one run of the timestep bench (signoff sim, bench timestep, --corner ss_0p665v_125c) in build/step/ss/spec/timestep/ss_0p665v_125c.
+
+==============================================  =======  ======  =======  =======
+Figure (unit)                                   4 ps     2 ps    1 ps     0.5 ps
+==============================================  =======  ======  =======  =======
+DCO frequency at the centre code (GHz)          5.4787   5.4854  5.4871   5.4875
+Fine gain K_fine (kHz)                          43.467   43.626  43.667   43.677
+DTC LSB (best-fit gain) (ps)                    1.0256   failed  1.0117   1.0109
+DTC INL after best-fit gain, peak to peak (ps)  1.0295   failed  1.043    1.0475
+Sampler offset (ps)                             -0.3195  -0.169  -0.1355  -0.1305
+CPU time, dco (s)                               22       38      70       138
+CPU time, dtc (s)                               132      62      506      971
+CPU time, sampler (s)                           59       90      168      317
+==============================================  =======  ======  =======  =======
+
+Each change is taken from the next larger step to the step of its column, and * marks a change of a tenth of the budget or more.
+
+==============================================  ===============  =======  ======  ========  =================
+Change (unit)                                   Tenth of budget  2 ps     1 ps    0.5 ps    Converged at (ps)
+==============================================  ===============  =======  ======  ========  =================
+DCO frequency at the centre code (%)            0.065            0.123 *  0.0304  0.00765   2
+Fine gain K_fine (%)                            0.4              0.367    0.0933  0.0237    4
+DTC LSB (best-fit gain) (ps)                    0.03             n/a      n/a     0.000792  1
+DTC INL after best-fit gain, peak to peak (ps)  0.1              n/a      n/a     0.00448   1
+Sampler offset (ps)                             0.2              0.15     0.0335  0.005     4
+==============================================  ===============  =======  ======  ========  =================
+
+The dtc run at 2 ps did not finish (dtcchar.sp: ngspice failed (Timestep too small); see build/step/ss/spec/timestep/ss_0p665v_125c/dtc_2ps/dtcchar.log).
 
 This failure, not a change, sets the converged step for DTC LSB (best-fit gain) and DTC INL after best-fit gain, peak to peak.
 
