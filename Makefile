@@ -5,7 +5,7 @@ CONFIG := signoff/sesdtc.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BEHAVIOURAL := dco,dtc,sampler,counter
 
-.PHONY: all build lint rtl-tests-build test loop loop-behavioural bench signoff plots clean
+.PHONY: all build lint rtl-tests-build test loop loop-behavioural bench signoff plots clean timestep crossings
 
 all: build
 
@@ -39,6 +39,17 @@ bench:
 
 signoff:
 	signoff run $(CONFIG)
+
+# maximum-step convergence at the typical and slow corners, written to doc/timestep.rst
+timestep:
+	rm -rf build/timestep
+	-signoff sim $(CONFIG) timestep --corner tt_0p70v_25c --out build/timestep/tt
+	-signoff sim $(CONFIG) timestep --corner ss_0p665v_125c --out build/timestep/ss
+	python3 benches/timestep.py --doc doc/timestep.rst build/timestep/tt build/timestep/ss
+
+# block benches at the corner crossings, written to doc/crossings_table.rst
+crossings:
+	python3 benches/crossings.py --doc doc/crossings_table.rst
 
 # committed figures, from the last loop run at the typical corner
 plots:
