@@ -1,9 +1,9 @@
-"""DCO bench: band coverage and overlap, fine gain and DNL, proportional step and power at one corner."""
+"""DCO bench: band table, fine gain and DNL, proportional step, output skew, drift and power at one corner."""
 
 import csv
 import os
+import resource
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -11,56 +11,64 @@ import dcochar  # noqa: E402
 
 JOBS = 3
 TARGET_HZ = 5.5e9
-DNL_CODES = (64, 1024, 2048)
+DNL_CODES = (64, 1024, 2048, 4096)
 SLOPE_SPAN = 64
-KFINE_CODES = (1536, 2560)
+KFINE_SPAN = 256
+SUPPLY_STEP = 0.010
+TEMPERATURE_STEP = 10.0
+DRIFT_SUPPLY = 0.010
+DRIFT_TEMPERATURE = 20.0
+BAND_RUNS = 6
 # a band switch that opens leaves its plate to settle through the plate resistor over a
 # few cycles, so a point where bit 2 or higher opened is measured twice
 SLOW_BIT = 2
+
+# Band table windows hold at least two periods of the slowest band of each run, with margin
+# for the estimate from the probe.
+WINDOW_PERIODS = 2.6
+BAND_HOLD = 0.3e-9
+BAND_SETTLE = 2e-9
+PROBE = dcochar.Timing(settle=2e-9, window=1.2e-9, hold=0.4e-9)
 
 
 def gray(count):
     return [k ^ (k >> 1) for k in range(count)]
 
 
-def band_runs(fine):
-    """Every band at one fine code, in Gray order so that one switch moves at a time.
-
-    Returns the points and, for each band, the index of the result that is kept.
-    """
+def band_sequence():
+    """Every band at fine 0 and at the top fine code, in Gray order so that one band switch
+    moves at a time; the fine code alternates so that each band is entered at the code the
+    last one ended on. Returns the points and, for each (band, fine), the index kept."""
     order = gray(dcochar.BANDS)
     points, keep = [], {}
     for index, band in enumerate(order):
-        points.append(dcochar.Point(band, fine, 0, 0))
-        if index and (order[index - 1] & ~band) >> SLOW_BIT:
+        codes = (0, dcochar.FINE_TOP) if index % 2 == 0 else (dcochar.FINE_TOP, 0)
+        for place, fine in enumerate(codes):
             points.append(dcochar.Point(band, fine, 0, 0))
-        keep[band] = len(points) - 1
+            if place == 0 and index and (order[index - 1] & ~band) >> SLOW_BIT:
+                points.append(dcochar.Point(band, fine, 0, 0))
+            keep[band, fine] = len(points) - 1
     return points, keep
 
 
-def sweep_bands(header, netlist, workdir):
-    """fmin and fmax of every band. The lower bands get a longer window and a larger step,
-    so each half of each fine code's sequence is split into two runs of similar cost."""
-    runs, timings, places = [], [], []
-    for fine in (0, dcochar.FINE_TOP):
-        points, _ = band_runs(fine)
-        half = next(k for k, p in enumerate(points) if p.band >= dcochar.BANDS // 2)
-        for first, last, timing in ((0, half, dcochar.COARSE_LOW), (half, len(points), dcochar.COARSE)):
-            middle = (first + last) // 2
-            for start, stop in ((first, middle), (middle, last)):
-                runs.append(points[start:stop])
-                timings.append(timing)
-                places.append((fine, start))
+def band_estimate(probe):
+    """Frequency of each band at fine 0, from band 0 and band 127 with 1/f linear in the band code."""
+    low, high = probe
+    return [1 / (1 / low + (1 / high - 1 / low) * band / (dcochar.BANDS - 1)) for band in range(dcochar.BANDS)]
+
+
+def sweep_bands(header, netlist, workdir, estimate):
+    points, keep = band_sequence()
+    runs = dcochar.split(points, BAND_RUNS)
+    timings = []
+    for run in runs:
+        slowest = min(estimate[p.band] for p in run)
+        timings.append(dcochar.Timing(settle=BAND_SETTLE, window=WINDOW_PERIODS / slowest, hold=BAND_HOLD))
     results = dcochar.measure_runs(header, netlist, workdir, runs, JOBS, timings, prefix="bands")
-    flat = {}
-    for (fine, start), run in zip(places, results):
-        for k, result in enumerate(run):
-            flat[fine, start + k] = result
-    table = {}
-    for fine in (0, dcochar.FINE_TOP):
-        _, keep = band_runs(fine)
-        table[fine] = [flat[fine, keep[band]].frequency for band in range(dcochar.BANDS)]
-    return table[0], table[dcochar.FINE_TOP]
+    flat = [result.frequency for run in results for result in run]
+    fmin = [flat[keep[band, 0]] for band in range(dcochar.BANDS)]
+    fmax = [flat[keep[band, dcochar.FINE_TOP]] for band in range(dcochar.BANDS)]
+    return fmin, fmax
 
 
 def chosen_band(fmin, fmax):
@@ -68,48 +76,72 @@ def chosen_band(fmin, fmax):
     return min(range(len(centres)), key=lambda b: abs(centres[b] - TARGET_HZ))
 
 
-def characterise_band(header, netlist, workdir, band):
+def lock_code(low, high):
+    """Fine code at the target, from the band's ends, kept clear of the ends by the K_fine span."""
+    code = round((TARGET_HZ - low) / (high - low) * dcochar.FINE_TOP)
+    return min(max(code, KFINE_SPAN), dcochar.FINE_TOP - KFINE_SPAN)
+
+
+def characterise_band(header, netlist, workdir, band, lock):
+    """Runs at the chosen band: DNL at each carry, then K_fine, the proportional swing and the
+    supply steps at the lock code, and the two temperatures."""
     P = dcochar.Point
-    coarse_codes = sorted({c + d for c in DNL_CODES for d in (-SLOPE_SPAN, SLOPE_SPAN)} | set(KFINE_CODES) | {2048})
-    coarse = [P(band, c, 0, 0) for c in coarse_codes]
-    precise = [[P(band, c - 1, 0, 0), P(band, c, 0, 0), P(band, c - 1, 0, 0)] for c in DNL_CODES]
-    precise.append([P(band, 2048, dcochar.PROP_CELLS, 0), P(band, 2048, dcochar.PROP_CELLS, 1),
-                    P(band, 2048, dcochar.PROP_CELLS, 0)])
-    precise.append([P(band, 2048, 0, 0), P(band, 2048, 0, 1), P(band, 2048, 0, 0)])
+    dnl_runs = []
+    for code in DNL_CODES:
+        dnl_runs.append([P(band, code - SLOPE_SPAN, 0, 0), P(band, code + SLOPE_SPAN, 0, 0),
+                         P(band, code - 1, 0, 0), P(band, code, 0, 0), P(band, code - 1, 0, 0)])
+    pairs = [dnl_runs[0] + dnl_runs[1], dnl_runs[2] + dnl_runs[3]]
+    lock_run = [P(band, lock - KFINE_SPAN, 0, 0), P(band, lock + KFINE_SPAN, 0, 0), P(band, lock, 0, 0),
+                P(band, lock, dcochar.PROP_TOP, 0), P(band, lock, dcochar.PROP_TOP, 1), P(band, lock, dcochar.PROP_TOP, 0),
+                P(band, lock, 0, 0), P(band, lock, 0, 0)]
+    offsets = (0, 0, 0, 0, 0, 0, SUPPLY_STEP, -SUPPLY_STEP)
+    hot = [P(band, lock, 0, 0)]
+    runs = pairs + [lock_run, hot, hot]
+    corner_temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if corner_temperature != corner_temperature:
+        raise dcochar.DcoCharError("SIGNOFF_TEMP is not set")
+    settings = [dcochar.NOMINAL, dcochar.NOMINAL, dcochar.Setting(offsets, None),
+                dcochar.Setting(0.0, corner_temperature + TEMPERATURE_STEP),
+                dcochar.Setting(0.0, corner_temperature - TEMPERATURE_STEP)]
+    results = dcochar.measure_runs(header, netlist, workdir, runs, JOBS, dcochar.PRECISE, "precise", settings)
 
-    # precise runs are long, so the coarse run shares the pool with them
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        coarse_job = pool.submit(dcochar.measure_runs, header, netlist, workdir, [coarse], 1,
-                                 dcochar.COARSE, "fine")
-        precise_job = pool.submit(dcochar.measure_runs, header, netlist, workdir, precise, JOBS - 1,
-                                  dcochar.PRECISE, "precise")
-        coarse_results = coarse_job.result()[0]
-        precise_results = precise_job.result()
-    at = {p.fine: r for p, r in zip(coarse, coarse_results)}
-
-    def step(run):
-        a1, b, a2 = (r.frequency for r in run)
-        return b - (a1 + a2) / 2
-
-    k_fine = (at[KFINE_CODES[1]].frequency - at[KFINE_CODES[0]].frequency) / (KFINE_CODES[1] - KFINE_CODES[0])
     dnl = {}
-    for code, run in zip(DNL_CODES, precise_results):
-        local = (at[code + SLOPE_SPAN].frequency - at[code - SLOPE_SPAN].frequency) / (2 * SLOPE_SPAN)
-        dnl[code] = dcochar.dnl_lsb(run[1].frequency, (run[0].frequency + run[2].frequency) / 2, local)
-    prop_on = step(precise_results[3]) / dcochar.PROP_CELLS
-    prop_off = step(precise_results[4])
-    return at[2048], k_fine, dnl, prop_on, prop_off
+    for k, code in enumerate(DNL_CODES):
+        run = results[k // 2][5 * (k % 2):5 * (k % 2) + 5]
+        below, above, a1, b, a2 = (r.frequency for r in run)
+        local = (above - below) / (2 * SLOPE_SPAN)
+        dnl[code] = dcochar.dnl_lsb(b, (a1 + a2) / 2, local)
+    low, high, centre, p1, pb, p2, up, down = results[2]
+    k_fine = (high.frequency - low.frequency) / (2 * KFINE_SPAN)
+    swing = pb.frequency - (p1.frequency + p2.frequency) / 2
+    return {
+        "dnl": dnl, "k_fine": k_fine, "centre": centre,
+        "prop_step": swing / 2 / dcochar.PROP_TOP,
+        "kvdd": (up.frequency - down.frequency) / (2 * SUPPLY_STEP),
+        "ktemp": (results[3][0].frequency - results[4][0].frequency) / (2 * TEMPERATURE_STEP),
+        "skew": [r.skew for run in results for r in run],
+    }
 
 
 def main():
-    started = time.time()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = os.environ["SIGNOFF_DIR"]
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     vdd = dcochar.supply_from_header(header)
+    print(f"# corner {corner}, wire_cap {os.environ.get('SIGNOFF_WIRE_CAP', 'unknown')}, "
+          f"max step {dcochar.MAX_STEP:.2e} s, schematic (transistors) with the sampler, counter and output buffer as loads")
 
-    fmin, fmax = sweep_bands(header, netlist, workdir)
+    # probe of the lowest and highest band, beside the enable run
+    P = dcochar.Point
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        probe_job = pool.submit(dcochar.measure_runs, header, netlist, workdir,
+                                [[P(0, 0, 0, 0), P(dcochar.BANDS - 1, 0, 0, 0)]], 1, PROBE, "probe")
+        enable_job = pool.submit(dcochar.enable_check, header, netlist, workdir)
+        probe = [r.frequency for r in probe_job.result()[0]]
+        start, late_edges, shortest, rest_level = enable_job.result()
+
+    fmin, fmax = sweep_bands(header, netlist, workdir, band_estimate(probe))
     with open(os.path.join(workdir, "dco_bands.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "band", "fmin_hz", "fmax_hz"])
@@ -117,27 +149,42 @@ def main():
             writer.writerow([corner, band, f"{fmin[band]:.6e}", f"{fmax[band]:.6e}"])
 
     band = chosen_band(fmin, fmax)
-    centre, k_fine, dnl, prop_on, prop_off = characterise_band(header, netlist, workdir, band)
-    start, late_edges, shortest, rest_level = dcochar.enable_check(header, netlist, workdir, dcochar.Point(band, 2048, 0, 0))
+    lock = lock_code(fmin[band], fmax[band])
+    found = characterise_band(header, netlist, workdir, band, lock)
+    centre = found["centre"]
+    span_pct = 100 * (fmax[band] - fmin[band]) / centre.frequency
+    step_pct = dcochar.band_step_pct(fmin)
+    drift_pct = 100 * (abs(found["kvdd"]) * DRIFT_SUPPLY + abs(found["ktemp"]) * DRIFT_TEMPERATURE) / centre.frequency
+    below = 100 * (centre.frequency - fmin[band]) / centre.frequency
+    above = 100 * (fmax[band] - centre.frequency) / centre.frequency
+    skews = found["skew"]
 
-    print(f"# corner {corner}, band {band} is closest to {TARGET_HZ / 1e9:.1f} GHz "
-          f"({centre.frequency / 1e9:.4f} GHz at fine 2048)")
+    print(f"# band {band} is closest to {TARGET_HZ / 1e9:.1f} GHz, lock code {lock} "
+          f"({centre.frequency / 1e9:.4f} GHz); room below {below:.2f}% and above {above:.2f}%")
     print(f"fmin_ghz = {min(fmin) / 1e9:.4f}")
     print(f"fmax_ghz = {max(fmax) / 1e9:.4f}")
     print(f"overlap_pct = {dcochar.overlap_pct(fmin, fmax):.2f}")
-    print(f"band_step_pct = {dcochar.band_step_pct(fmin):.3f}")
-    print(f"kfine_khz = {k_fine / 1e3:.3f}")
-    print(f"span_pct = {100 * (fmax[band] - fmin[band]) / centre.frequency:.3f}")
-    print(f"prop_step_khz = {prop_on / 1e3:.3f}")
-    print(f"prop_off_khz = {prop_off / 1e3:.3f}")
+    print(f"band_step_pct = {step_pct:.3f}")
+    print(f"kfine_khz = {found['k_fine'] / 1e3:.3f}")
+    print(f"span_pct = {span_pct:.3f}")
     for code in DNL_CODES:
-        print(f"dnl{code}_lsb = {dnl[code]:.3f}")
+        print(f"dnl{code}_lsb = {found['dnl'][code]:.3f}")
+    print(f"prop_step_khz = {found['prop_step'] / 1e3:.4f}")
+    print(f"prop_ratio = {16 * found['prop_step'] / found['k_fine']:.4f}")
+    print(f"skew_ps = {1e12 * sum(skews) / len(skews):.3f}")
+    print(f"skew_spread_ps = {1e12 * (max(skews) - min(skews)):.3f}")
+    print(f"kvdd_hz_per_v = {found['kvdd']:.5e}")
+    print(f"ktemp_hz_per_k = {found['ktemp']:.5e}")
+    print(f"half_band_step_pct = {step_pct / 2:.3f}")
+    print(f"drift_pct = {drift_pct:.3f}")
+    print(f"fine_room_pct = {min(below, above) - step_pct / 2 - drift_pct:.3f}")
     print(f"power_mw = {centre.current * vdd * 1e3:.3f}")
     print(f"start_ns = {start * 1e9:.3f}")
     print(f"stop_edges = {late_edges}")
     print(f"min_pulse_pct = {100 * shortest:.1f}")
     print(f"stop_level = {rest_level:.3f}")
-    print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice CPU time {used.ru_utime / 60:.2f} min (user, all runs of this bench)")
 
 
 if __name__ == "__main__":

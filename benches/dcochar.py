@@ -1,4 +1,4 @@
-"""DCO characterisation: frequency and supply current at given band, fine and proportional settings."""
+"""DCO characterisation: frequency, supply current and output skew at given codes, with the DCO's real loads."""
 
 import os
 from collections import namedtuple
@@ -10,33 +10,49 @@ import ngrun
 from waveform import EdgeError, crossings, frequency  # noqa: F401
 
 BAND_BITS = 7
-FINE_BITS = 12
-PROP_CELLS = 24
+FINE_BITS = 13
+PROP_BITS = 7
 BANDS = 2 ** BAND_BITS
 FINE_TOP = 2 ** FINE_BITS - 1
+PROP_TOP = 2 ** PROP_BITS - 1
+
+# the one largest time step of every deck
+MAX_STEP = 2.5e-12
 
 INPUT_RESISTANCE = 200.0
 EDGE = 20e-12
-ENABLE_AT = 50e-12
-CKV_LOAD = 3e-15
-CKVB_LOAD = 1e-15
+LOAD_RAMP = 200e-12
+REFERENCE_PERIOD = 4e-9
+REFERENCE_EDGE = 30e-12
+OUTPUT_LOAD = 30e-15
+LOGIC_LOAD = 1e-15
 
 Point = namedtuple("Point", "band fine prop pb")
-Result = namedtuple("Result", "frequency current cycles")
+Result = namedtuple("Result", "frequency current cycles skew")
 
 
-class Timing(namedtuple("Timing", "settle window hold max_step")):
-    """Start-up before the first window, window length, settling after a code change, largest step (s)."""
+class Timing(namedtuple("Timing", "settle window hold fine_hold", defaults=(None,))):
+    """Start-up before the first window, window length, settling after a code change, and
+    after a change of the fine code alone when that is shorter (s)."""
 
 
-# A run holds one or more points in turn, each measured over its own window.
-# COARSE resolves about 1e-4 of f. PRECISE resolves a hundredth of a fine LSB in the step
-# B - (A1 + A2)/2 of a run A, B, A. Its long settling is for the slow corner, where a
-# 4 ns start left a curved drift that read as 0.3 LSB in a run of one code three times.
-COARSE = Timing(settle=3e-9, window=1.2e-9, hold=0.6e-9, max_step=2.5e-12)
-# for the lower half of the bands, down to about 2 GHz at the slow corner
-COARSE_LOW = Timing(settle=3e-9, window=2.4e-9, hold=0.6e-9, max_step=4e-12)
-PRECISE = Timing(settle=12e-9, window=4e-9, hold=1.5e-9, max_step=1e-12)
+class Setting(namedtuple("Setting", "dvdd temp")):
+    """Offset of the DCO supply from the corner's vdd (V), one for the run or one for each point,
+    and a temperature (C) or None for the corner's."""
+
+
+NOMINAL = Setting(0.0, None)
+
+# The ring settles to 1e-5 within 2 ns of the start and within two cycles of a band or
+# fine change. COARSE resolves about 1e-5 of f. PRECISE resolves a few hundredths of a
+# fine LSB in the step B - (A1 + A2)/2 of a run A, B, A.
+COARSE = Timing(settle=2e-9, window=0.6e-9, hold=0.3e-9)
+PRECISE = Timing(settle=2.5e-9, window=1.0e-9, hold=0.4e-9)
+
+# Frequencies come from the ring nodes, not from ckv: the counter's first stage loads ckv
+# differently on alternate cycles, which moves ckv's edges by about 1e-4 of a period in turn.
+RING_NODES = ("xdco.r1", "xdco.r2", "xdco.r3")
+RING_LEVEL = 0.43
 
 FINISHED = ngrun.FINISHED
 
@@ -78,16 +94,70 @@ def dnl_lsb(f_code, f_below, lsb):
     return (f_code - f_below) / lsb - 1.0
 
 
+def pooled_frequency(groups):
+    """Frequency from several lists of edges of one period, each list with its own offset.
+
+    Rising and falling crossings of the three ring nodes give six lists, so a window of a
+    period and a half holds about three periods in all, where the rising edges of one
+    node would need a window of three periods.
+    """
+    groups = [np.asarray(edges, float) for edges in groups]
+    if any(g.ndim != 1 for g in groups) or any(not np.all(np.isfinite(g)) for g in groups):
+        raise DcoCharError("edges must be finite 1-D lists")
+    used = [g for g in groups if g.size >= 2]
+    if sum(g.size - 1 for g in used) < 2:
+        raise DcoCharError("pooled frequency needs two periods in all")
+    numerator = denominator = 0.0
+    for g in used:
+        if np.any(np.diff(g) <= 0):
+            raise DcoCharError("edge times do not increase")
+        index = np.arange(g.size) - (g.size - 1) / 2
+        numerator += np.dot(index, g - g.mean())
+        denominator += np.dot(index, index)
+    period = numerator / denominator
+    periods = np.concatenate([np.diff(g) for g in used])
+    if periods.max() > 1.5 * periods.min():
+        raise DcoCharError("edge spacing varies by more than half a period (missed edge or no steady oscillation)")
+    return 1.0 / period
+
+
+def skew(ckv_rising, ckvb_falling, period):
+    """Mean of ckvb's falling crossing less the nearest rising crossing of ckv."""
+    rising = np.asarray(ckv_rising, float)
+    falling = np.asarray(ckvb_falling, float)
+    if rising.ndim != 1 or falling.ndim != 1 or rising.size < 1 or falling.size < 1:
+        raise DcoCharError("skew needs an edge on each output")
+    if not period > 0 or not np.all(np.isfinite(rising)) or not np.all(np.isfinite(falling)):
+        raise DcoCharError("skew needs finite edges and a positive period")
+    nearest = np.searchsorted(rising, falling)
+    lower = np.clip(nearest - 1, 0, rising.size - 1)
+    upper = np.clip(nearest, 0, rising.size - 1)
+    pick = np.where(np.abs(falling - rising[lower]) <= np.abs(falling - rising[upper]), lower, upper)
+    differences = falling - rising[pick]
+    if np.any(np.abs(differences) > period / 4):
+        raise DcoCharError("ckv and ckvb are not complementary (an edge has no partner within a quarter period)")
+    return float(np.mean(differences))
+
+
 # decks
 
 def supply_from_header(header):
     return ngrun.supply_from_header(header, DcoCharError)
 
+
 def check_point(point):
-    band, fine, prop, pb = point
-    if not (0 <= band < BANDS and 0 <= fine <= FINE_TOP and 0 <= prop <= PROP_CELLS and pb in (0, 1)):
+    try:
+        band, fine, prop, pb = point
+    except (TypeError, ValueError):
+        raise DcoCharError(f"operating point {point!r} is not (band, fine, prop, pb)") from None
+    if not (0 <= band < BANDS and 0 <= fine <= FINE_TOP and 0 <= prop <= PROP_TOP and pb in (0, 1)):
         raise DcoCharError(f"operating point {tuple(point)} outside the DCO's codes")
     return Point(int(band), int(fine), int(prop), int(pb))
+
+
+def ports():
+    return ([f"band{b}" for b in range(BAND_BITS)] + [f"fine{b}" for b in range(FINE_BITS)]
+            + [f"prop{b}" for b in range(PROP_BITS)] + ["pb"])
 
 
 def input_levels(point, vdd):
@@ -96,15 +166,29 @@ def input_levels(point, vdd):
         levels[f"band{bit}"] = vdd * ((point.band >> bit) & 1)
     for bit in range(FINE_BITS):
         levels[f"fine{bit}"] = vdd * ((point.fine >> bit) & 1)
-    for cell in range(PROP_CELLS):
-        levels[f"prop_en{cell}"] = vdd if cell < point.prop else 0.0
+    for bit in range(PROP_BITS):
+        levels[f"prop{bit}"] = vdd * ((point.prop >> bit) & 1)
     levels["pb"] = vdd * point.pb
     return levels
 
 
-def windows(count, timing):
+def holds(run, timing):
+    """Settling before each point's window: the short fine_hold where only the fine code changed."""
+    quick = timing.hold if timing.fine_hold is None else timing.fine_hold
+    result = []
+    for k in range(1, len(run)):
+        before, after = run[k - 1], run[k]
+        only_fine = before._replace(fine=after.fine) == after
+        result.append(quick if only_fine else timing.hold)
+    return result
+
+
+def windows(run, timing):
     """Start of each point's measurement window; the codes change a hold time before it."""
-    return [timing.settle + k * (timing.hold + timing.window) for k in range(count)]
+    starts = [timing.settle]
+    for hold in holds(run, timing):
+        starts.append(starts[-1] + timing.window + hold)
+    return starts
 
 
 def source(levels, changes):
@@ -118,60 +202,115 @@ def source(levels, changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck_text(header, netlist, run, timing, vdd, data_name, enable=None):
-    ports = ([f"band{b}" for b in range(BAND_BITS)] + [f"fine{b}" for b in range(FINE_BITS)]
-             + [f"prop_en{c}" for c in range(PROP_CELLS)] + ["pb"])
-    starts = windows(len(run), timing)
-    changes = [start - timing.hold for start in starts]
+def reference_edges(run_starts, timing, stop):
+    """Times of the fref_d source edges, rising first.
+
+    Edges fall in the settling time and at the start of full holds, never inside a window,
+    because the sampler's kickback moves the DCO's phase for a cycle or two and a short
+    window reads that as a frequency error. They are at least half a reference period apart.
+    """
+    candidates = [timing.settle / 2] + [start - timing.hold + REFERENCE_EDGE
+                                         for previous, start in zip(run_starts, run_starts[1:])
+                                         if start - previous - timing.window >= timing.hold * (1 - 1e-9)]
+    if timing.hold <= 0:
+        candidates = list(np.arange(timing.settle / 2, stop, REFERENCE_PERIOD / 2))
+    edges = []
+    for moment in candidates:
+        if not edges or moment - edges[-1] >= REFERENCE_PERIOD / 2:
+            edges.append(moment)
+    return edges
+
+
+def reference_source(edges, vdd):
+    points = ["0 0"]
+    level = 0.0
+    for moment in edges:
+        points.append(f"{moment - REFERENCE_EDGE / 2:.6e} {level * vdd:.4f}")
+        level = 1.0 - level
+        points.append(f"{moment + REFERENCE_EDGE / 2:.6e} {level * vdd:.4f}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+LOADS = """\
+* next blocks on their own supply, ramped from zero because the counter and sampler
+* have dynamic nodes with no operating point
+Vload vload 0 pwl(0 0 {ramp:.4e} {{vdd}})
+V_ref s_ref 0 {reference}
+Xref_a s_ref ref_a vload 0 dco_inv wn=2 wp=2
+Xref_b ref_a fref_d vload 0 dco_inv wn=2 wp=2
+Xsampler vload 0 ckv ckvb fref_d q ckr sampler
+Xcounter vload 0 ckv ckr vload cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckv8 counter
+Xoutbuf vload 0 ckv vload ckout outbuf
+Cckout ckout 0 {output:g}
+Cq q 0 {{{logic:g}+wire_cap}}
+Cckr ckr 0 {{{logic:g}+wire_cap}}
+Cckv8 ckv8 0 {{{logic:g}+wire_cap}}
+{counts}
+Cw_ckv ckv 0 {{wire_cap}}
+Cw_ckvb ckvb 0 {{wire_cap}}
+Cw_fref_d fref_d 0 {{wire_cap}}
+Cw_ref_a ref_a 0 {{wire_cap}}
+Cw_ckout ckout 0 {{wire_cap}}
+"""
+
+
+def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting=NOMINAL):
+    names = ports()
+    starts = windows(run, timing)
+    changes = [starts[0] - timing.hold] + [start - hold for start, hold in zip(starts[1:], holds(run, timing))]
     stop = starts[-1] + timing.window
     levels = [input_levels(point, vdd) for point in run]
+    offsets = list(setting.dvdd) if isinstance(setting.dvdd, (tuple, list)) else [setting.dvdd] * len(run)
+    if len(offsets) != len(run):
+        raise DcoCharError("one supply offset is needed for each point")
     title = ", ".join(f"({p.band} {p.fine} {p.prop} {p.pb})" for p in run[:4]) + (" ..." if len(run) > 4 else "")
     lines = [
         f"* dco points (band fine prop pb): {title}",
         f".include {os.path.abspath(header)}",
         f".include {os.path.abspath(netlist)}",
         ".options method=trap",
+    ]
+    if setting.temp is not None:
+        lines.append(f".options temp={setting.temp:g}")
+    lines += [
         "",
         "* supply, enable and codes, each code through a source resistance",
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 {source([vdd + offset for offset in offsets], changes)}",
         "V_bias_en bias_en 0 {vdd}",
         "V_en s_en 0 " + ("{vdd}" if enable is None else
                           "pwl(" + " ".join(f"{t:.4e} {level * vdd:.4f}" for t, level in enable) + ")"),
         f"R_en s_en en {INPUT_RESISTANCE:g}",
     ]
-    for name in ports:
+    for name in names:
         lines.append(f"V_{name} s_{name} 0 {source([l[name] for l in levels], changes)}")
         lines.append(f"R_{name} s_{name} {name} {INPUT_RESISTANCE:g}")
+    counts = "\n".join(f"Ccnt{b} cnt{b} 0 {{{LOGIC_LOAD:g}+wire_cap}}" for b in range(6))
     lines += [
         "",
         "* bias and DCO",
         "Xbias vdd 0 bias_en vbp vbn cgm_bias",
         "Nvbn_load bias_en vbn 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-7 pdej=1.36e-7",
-        "Xdco vdd 0 en vbp " + " ".join(ports) + " ckv ckvb dco",
+        "Xdco vdd 0 en vbp " + " ".join(names) + " ckv ckvb dco",
         "",
-        "* stand-ins for the sampler, counter and output buffer inputs",
-        f"Cckv ckv 0 {CKV_LOAD:g}",
-        f"Cckvb ckvb 0 {CKVB_LOAD:g}",
-        "Cw_ckv ckv 0 {wire_cap}",
-        "Cw_ckvb ckvb 0 {wire_cap}",
-        "",
+        LOADS.format(ramp=LOAD_RAMP, reference=reference_source(reference_edges(starts, timing, stop), vdd), output=OUTPUT_LOAD,
+                     logic=LOGIC_LOAD, counts=counts),
     ]
     if enable is None:
         lines += [
             "* The ring starts from a held node rather than from en, so the bias and the",
-            "* sub-node start near their running levels and the first window needs less settling.",
+            "* sub-nodes start near their running levels and the first window needs less settling.",
             ".ic v(xdco.r3)=0 v(xdco.r1)={0.45*vdd}",
             "",
         ]
     lines += [
-        ".save v(ckv) i(vdd)",
-        f".tran {timing.max_step:.4e} {stop:.6e} {timing.settle * 0.9:.6e} {timing.max_step:.4e}",
+        ".save v(ckv) v(ckvb) i(vdd) " + " ".join(f"v({node})" for node in RING_NODES),
+        f".tran {MAX_STEP:.4e} {stop:.6e} {timing.settle * 0.9:.6e} {MAX_STEP:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "run",
-        f"wrdata {data_name} v(ckv) i(vdd)",
+        f"wrdata {data_name} v(ckv) v(ckvb) i(vdd) " + " ".join(f"v({node})" for node in RING_NODES),
         f"echo {FINISHED}",
         ".endc",
         ".end",
@@ -186,42 +325,58 @@ def read_data(path):
             rows = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise DcoCharError(f"{path}: {error}") from None
-    if [name.lower() for name in header] != ["time", "v(ckv)", "i(vdd)"] or rows.shape[1] != 3:
+    expected = ["time", "v(ckv)", "v(ckvb)", "i(vdd)"] + [f"v({node})" for node in RING_NODES]
+    if [name.lower() for name in header] != expected or rows.shape[1] != len(expected):
         raise DcoCharError(f"{path}: unexpected columns {header}")
     if rows.shape[0] < 100:
         raise DcoCharError(f"{path}: only {rows.shape[0]} rows")
-    return rows[:, 0], rows[:, 1], rows[:, 2]
+    return rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4:].T
 
 
-def run_deck(header, netlist, workdir, run, timing, vdd, stem):
+def window_result(time, ckv, ckvb, current, ring, vdd, start, window):
+    """Frequency, mean supply current, cycle count and output skew over one window."""
+    stop = start + window
+    groups = []
+    for node in ring:
+        for rising in (True, False):
+            edges = crossings(time, node, RING_LEVEL * vdd, rising=rising)
+            groups.append(edges[(edges >= start) & (edges <= stop)])
+    try:
+        f = pooled_frequency(groups)
+    except DcoCharError as error:
+        raise DcoCharError(f"window at {start:.4e} s: {error}") from None
+    span = (time >= start) & (time <= stop)
+    supply = -np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0])
+    rises = crossings(time, ckv, vdd / 2)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    partners = crossings(time, ckvb, vdd / 2, rising=False)
+    partners = partners[(partners >= start - 0.25 / f) & (partners <= stop + 0.25 / f)]
+    between = skew(rises, partners, 1 / f) if rises.size and partners.size else float("nan")
+    return Result(f, supply, window * f, between)
+
+
+def run_deck(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL):
     deck = os.path.join(workdir, f"{stem}.sp")
     data = f"{stem}.data"
     with open(deck, "w") as handle:
-        handle.write(deck_text(header, netlist, run, timing, vdd, data))
+        handle.write(deck_text(header, netlist, run, timing, vdd, data, setting=setting))
     ngrun.run(deck, DcoCharError)
-    time, ckv, current = read_data(os.path.join(workdir, data))
-    starts = windows(len(run), timing)
+    time, ckv, ckvb, current, ring = read_data(os.path.join(workdir, data))
+    starts = windows(run, timing)
     if time[-1] < (starts[-1] + timing.window) * (1 - 1e-6):
         raise DcoCharError(f"{stem}: data ends at {time[-1]:.4e} s, before the last window")
-    edges = crossings(time, ckv, vdd / 2)
-    results = []
-    for start in starts:
-        inside = edges[(edges >= start) & (edges <= start + timing.window)]
-        f = frequency(inside)
-        span = (time >= inside[0]) & (time <= inside[-1])
-        supply = -np.trapezoid(current[span], time[span]) / (inside[-1] - inside[0])
-        results.append(Result(f, supply, inside.size - 1))
+    results = [window_result(time, ckv, ckvb, current, ring, vdd, start, timing.window) for start in starts]
     os.remove(os.path.join(workdir, data))
     return results
 
 
-def enable_check(header, netlist, workdir, point=Point(64, 2048, 0, 0)):
+def enable_check(header, netlist, workdir, point=Point(64, 4096, 0, 0)):
     """Start and stop on en: time from en rising to the first ckv edge, ckv edges later than
     half a nanosecond after en falls, the shortest ckv pulse around the stop as a share of
     the running period, and the ckv level at the end as a share of vdd."""
     vdd = supply_from_header(header)
-    rise, fall, stop = 0.3e-9, 3.3e-9, 5e-9
-    timing = Timing(settle=rise, window=stop - rise, hold=0.0, max_step=1e-12)
+    rise, fall, stop = 0.3e-9, 2.3e-9, 3.5e-9
+    timing = Timing(settle=rise, window=stop - rise, hold=0.0)
     enable = [(0, 0), (rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
     os.makedirs(workdir, exist_ok=True)
     stem = "enable"
@@ -229,7 +384,7 @@ def enable_check(header, netlist, workdir, point=Point(64, 2048, 0, 0)):
     with open(deck, "w") as handle:
         handle.write(deck_text(header, netlist, [check_point(point)], timing, vdd, f"{stem}.data", enable))
     ngrun.run(deck, DcoCharError)
-    time, ckv, _ = read_data(os.path.join(workdir, f"{stem}.data"))
+    time, ckv, _, _, _ = read_data(os.path.join(workdir, f"{stem}.data"))
     edges = crossings(time, ckv, vdd / 2)
     running = edges[(edges > rise) & (edges < fall)]
     if running.size < 3:
@@ -244,10 +399,11 @@ def enable_check(header, netlist, workdir, point=Point(64, 2048, 0, 0)):
     return running[0] - rise, late, shortest, ckv[-1] / vdd
 
 
-def measure_runs(header, netlist, workdir, runs, jobs=1, timing=COARSE, prefix="run"):
+def measure_runs(header, netlist, workdir, runs, jobs=1, timing=COARSE, prefix="run", settings=None):
     """Results of every point of every run (a list of points held in turn); raises on any failed run.
 
-    timing is one Timing for every run or a list with one for each run.
+    timing is one Timing for every run or a list with one for each run, and settings
+    likewise one Setting or a list (the corner's own supply and temperature when None).
     """
     if jobs < 1:
         raise DcoCharError("jobs must be at least 1")
@@ -255,14 +411,16 @@ def measure_runs(header, netlist, workdir, runs, jobs=1, timing=COARSE, prefix="
     if not runs or not all(runs):
         raise DcoCharError("no operating points")
     timings = list(timing) if isinstance(timing, list) else [timing] * len(runs)
-    if len(timings) != len(runs):
-        raise DcoCharError("one timing is needed for each run")
+    settings = [NOMINAL] * len(runs) if settings is None else (
+        list(settings) if isinstance(settings, list) else [settings] * len(runs))
+    if len(timings) != len(runs) or len(settings) != len(runs):
+        raise DcoCharError("one timing and one setting are needed for each run")
     os.makedirs(workdir, exist_ok=True)
     vdd = supply_from_header(header)
 
     def one(item):
         index, run = item
-        return run_deck(header, netlist, workdir, run, timings[index], vdd, f"{prefix}{index:03d}")
+        return run_deck(header, netlist, workdir, run, timings[index], vdd, f"{prefix}{index:03d}", settings[index])
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, enumerate(runs)))
@@ -274,17 +432,11 @@ def split(items, parts):
 
 
 def measure(header, netlist, workdir, points, jobs=1, precise=False):
-    """Frequency in Hz of each operating point (band, fine, prop_en count, pb).
+    """Frequency in Hz of each operating point (band, fine 0 to 8191, prop code 0 to 127, pb).
 
-    Coarse points are shared among at most jobs runs; precise points get a run each.
+    Points are shared among at most jobs runs, coarse or precise timing.
     """
     points = list(points)
-    if precise:
-        runs = [[p] for p in points]
-        timing = PRECISE
-    else:
-        runs = split(points, jobs)
-        timing = COARSE
-    results = measure_runs(header, netlist, workdir, runs, jobs, timing)
+    runs = split(points, jobs)
+    results = measure_runs(header, netlist, workdir, runs, jobs, PRECISE if precise else COARSE)
     return [r.frequency for run in results for r in run]
-

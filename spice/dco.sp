@@ -41,6 +41,7 @@ Cw_p3 p3 vss {wire_cap}
 .ends dco_band
 
 * fine bit: a PMOS capacitor on the sub-node, its channel driven by the bit inverter
+* fine bit: a PMOS capacitor on a sub-node, its channel driven by the bit inverter
 .subckt dco_fine b sub vdd vss wc=1 wd=1
 NPi sd b vdd vdd pmos_rvt l=20n nfin={wd} asej={wd*9.2e-16} adej={wd*9.2e-16} psej={wd*6.8e-8} pdej={wd*6.8e-8} $ scaled with wc, so every bit sees the same drive RC
 NNi sd b vss vss nmos_rvt l=20n nfin={wd} asej={wd*9.2e-16} adej={wd*9.2e-16} psej={wd*6.8e-8} pdej={wd*6.8e-8}
@@ -48,23 +49,51 @@ NC sd sub sd vdd pmos_rvt l=20n nfin={wc} asej={wc*9.2e-16} adej={wc*9.2e-16} ps
 Cw_sd sd vss {wire_cap}
 .ends dco_fine
 
-* proportional cell: the capacitor follows pb only while enabled
+* proportional bit: the capacitor follows pb only while enabled
 * The pull-down goes to pbb (pb inverted) rather than through a series stack, so
 * no cell has a floating internal node (a NAND stack made the ff operating point fail).
-.subckt dco_prop en pb pbb sub vdd vss wc=1
-NPen sd en vdd vdd pmos_rvt l=20n nfin=1 asej={9.2e-16} adej={9.2e-16} psej={6.8e-8} pdej={6.8e-8} $ minimum; the capacitor is a fraction of a fin
-NPpb sd pb vdd vdd pmos_rvt l=20n nfin=1 asej={9.2e-16} adej={9.2e-16} psej={6.8e-8} pdej={6.8e-8}
-NNen sd en pbb vss nmos_rvt l=20n nfin=1 asej={9.2e-16} adej={9.2e-16} psej={6.8e-8} pdej={6.8e-8}
-NC sd sub sd vdd pmos_rvt l=20n nfin={wc} asej={wc*9.2e-16} adej={wc*9.2e-16} psej={wc*6.8e-8} pdej={wc*6.8e-8} $ half a fine LSB
+.subckt dco_prop en pb pbb sub vdd vss w=1
+NPen sd en vdd vdd pmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8}
+NPpb sd pb vdd vdd pmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8}
+NNen sd en pbb vss nmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8}
+NC sd sub sd vdd pmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8} $ same device and drive ratio as a fine bit
 Cw_sd sd vss {wire_cap}
 .ends dco_prop
 
+* output stage: ckv = not r, ckvb = r, each through three stages of equal fan-out
+* ckvb goes through an always-on transmission gate in place of the first inverter,
+* so both sides see the same number of stages. Two cross-coupled pairs pull the
+* crossings together, and ckvb carries a copy of the counter and output buffer inputs
+* that load ckv alone.
+.subckt dco_outstage vdd vss r ckv ckvb
+.param aj=9.2e-16 pj=6.8e-8 wtg=3
+Xa1 r a1 vdd vss dco_inv wn=4 wp=4
+Xa2 a1 a2 vdd vss dco_inv wn=8 wp=8
+Xa3 a2 ckv vdd vss dco_inv wn=16 wp=16
+NTp r vss b1 vdd pmos_rvt l=20n nfin={wtg} asej={wtg*aj} adej={wtg*aj} psej={wtg*pj} pdej={wtg*pj}
+NTn r vdd b1 vss nmos_rvt l=20n nfin={wtg} asej={wtg*aj} adej={wtg*aj} psej={wtg*pj} pdej={wtg*pj}
+Xb2 b1 b2 vdd vss dco_inv wn=8 wp=8
+Xb3 b2 ckvb vdd vss dco_inv wn=16 wp=16
+
+* cross-coupled pairs
+Xk1 a2 b2 vdd vss dco_inv wn=1 wp=1
+Xk2 b2 a2 vdd vss dco_inv wn=1 wp=1
+Xk3 ckv ckvb vdd vss dco_inv wn=2 wp=2
+Xk4 ckvb ckv vdd vss dco_inv wn=2 wp=2
+
+* copy of the counter and output buffer clock inputs
+Xd1 ckvb dummy vdd vss dco_inv wn=4 wp=4
+
+Cw_a1 a1 vss {wire_cap}
+Cw_a2 a2 vss {wire_cap}
+Cw_b1 b1 vss {wire_cap}
+Cw_b2 b2 vss {wire_cap}
+Cw_dummy dummy vss {wire_cap}
+.ends dco_outstage
+
 .subckt dco vdd vss en vbp band0 band1 band2 band3 band4 band5 band6
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ prop_en0 prop_en1 prop_en2 prop_en3 prop_en4 prop_en5 prop_en6 prop_en7
-+ prop_en8 prop_en9 prop_en10 prop_en11 prop_en12 prop_en13 prop_en14 prop_en15
-+ prop_en16 prop_en17 prop_en18 prop_en19 prop_en20 prop_en21 prop_en22 prop_en23
-+ pb ckv ckvb
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12
++ prop0 prop1 prop2 prop3 prop4 prop5 prop6 pb ckv ckvb
 .param aj=9.2e-16 pj=6.8e-8
 * ring devices: about 4 mW at 5.5 GHz typical
 .param wring=420
@@ -74,10 +103,10 @@ Cw_sd sd vss {wire_cap}
 .param wfix=3600
 * band LSB: top-band step just under 1.3%; plate bias RC 0.7 ns
 .param cband=5.2f wband=6 rband=120k
-* sub-node: series capacitor ten to thirty times the bank, so the fine gain stays flat
-.param cser=2p rsub=500
-* fine LSB: about 40 kHz at 5.5 GHz typical
-.param wfine=0.28 wdrive=0.25
+* first sub-node: one fin is four fine LSBs
+.param cser=12p rsub=300
+* second sub-node: one fin is an eighth of a fine LSB, set by the ratio of two ideal capacitors
+.param cser2=40f cfix2=200f rsub2=2k
 
 * enable and header
 Xen en enb vdd vss dco_inv wn=8 wp=8 $ drives the 1500-fin header gate
@@ -104,57 +133,46 @@ Xb4 band4 r1 r2 r3 vdd vss dco_band c={16*cband} w={16*wband} r={rband/16} wt=16
 Xb5 band5 r1 r2 r3 vdd vss dco_band c={32*cband} w={32*wband} r={rband/32} wt=32
 Xb6 band6 r1 r2 r3 vdd vss dco_band c={64*cband} w={64*wband} r={rband/64} wt=64
 
-* fine bank on the sub-node of the first stage
+* sub-nodes of the first stage
 Cser r1 sub {cser*cap_scale}
 Rsub sub vss {rsub*res_scale}
-Xf0 fine0 sub vdd vss dco_fine wc={wfine} wd={1*wdrive}
-Xf1 fine1 sub vdd vss dco_fine wc={2*wfine} wd={2*wdrive}
-Xf2 fine2 sub vdd vss dco_fine wc={4*wfine} wd={4*wdrive}
-Xf3 fine3 sub vdd vss dco_fine wc={8*wfine} wd={8*wdrive}
-Xf4 fine4 sub vdd vss dco_fine wc={16*wfine} wd={16*wdrive}
-Xf5 fine5 sub vdd vss dco_fine wc={32*wfine} wd={32*wdrive}
-Xf6 fine6 sub vdd vss dco_fine wc={64*wfine} wd={64*wdrive}
-Xf7 fine7 sub vdd vss dco_fine wc={128*wfine} wd={128*wdrive}
-Xf8 fine8 sub vdd vss dco_fine wc={256*wfine} wd={256*wdrive}
-Xf9 fine9 sub vdd vss dco_fine wc={512*wfine} wd={512*wdrive}
-Xf10 fine10 sub vdd vss dco_fine wc={1024*wfine} wd={1024*wdrive}
-Xf11 fine11 sub vdd vss dco_fine wc={2048*wfine} wd={2048*wdrive}
+Cser2 sub sub2 {cser2*cap_scale}
+Cfix2 sub2 vss {cfix2*cap_scale}
+Rsub2 sub2 vss {rsub2*res_scale}
+
+* fine bits 2 to 12 on the first sub-node
+Xf2 fine2 sub vdd vss dco_fine wc=1 wd=1
+Xf3 fine3 sub vdd vss dco_fine wc=2 wd=2
+Xf4 fine4 sub vdd vss dco_fine wc=4 wd=4
+Xf5 fine5 sub vdd vss dco_fine wc=8 wd=8
+Xf6 fine6 sub vdd vss dco_fine wc=16 wd=16
+Xf7 fine7 sub vdd vss dco_fine wc=32 wd=32
+Xf8 fine8 sub vdd vss dco_fine wc=64 wd=64
+Xf9 fine9 sub vdd vss dco_fine wc=128 wd=128
+Xf10 fine10 sub vdd vss dco_fine wc=256 wd=256
+Xf11 fine11 sub vdd vss dco_fine wc=512 wd=512
+Xf12 fine12 sub vdd vss dco_fine wc=1024 wd=1024
+
+* fine bits 0 and 1 on the second sub-node
+Xf0 fine0 sub2 vdd vss dco_fine wc=8 wd=8
+Xf1 fine1 sub2 vdd vss dco_fine wc=16 wd=16
 
 * pb buffer
-Xpb1 pb pbb vdd vss dco_inv wn=4 wp=4 $ sinks every enabled cell when pb is high
-Xpb2 pbb pbuf vdd vss dco_inv wn=2 wp=2 $ 24 one-fin gates
+Xpb1 pb pbx vdd vss dco_inv wn=4 wp=4
+Xpb2 pbx pbuf vdd vss dco_inv wn=16 wp=16 $ 127 fins of pull-up gates
+Xpb3 pbuf pbb vdd vss dco_inv wn=64 wp=64 $ sinks every enabled bit
 
-* proportional cells
-Xp0 prop_en0 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp1 prop_en1 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp2 prop_en2 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp3 prop_en3 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp4 prop_en4 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp5 prop_en5 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp6 prop_en6 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp7 prop_en7 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp8 prop_en8 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp9 prop_en9 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp10 prop_en10 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp11 prop_en11 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp12 prop_en12 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp13 prop_en13 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp14 prop_en14 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp15 prop_en15 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp16 prop_en16 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp17 prop_en17 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp18 prop_en18 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp19 prop_en19 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp20 prop_en20 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp21 prop_en21 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp22 prop_en22 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
-Xp23 prop_en23 pbuf pbb sub vdd vss dco_prop wc={wfine/2}
+* proportional bits on the second sub-node, one fin is 1/8 LSB of pb swing
+Xp0 prop0 pbuf pbb sub2 vdd vss dco_prop w=1
+Xp1 prop1 pbuf pbb sub2 vdd vss dco_prop w=2
+Xp2 prop2 pbuf pbb sub2 vdd vss dco_prop w=4
+Xp3 prop3 pbuf pbb sub2 vdd vss dco_prop w=8
+Xp4 prop4 pbuf pbb sub2 vdd vss dco_prop w=16
+Xp5 prop5 pbuf pbb sub2 vdd vss dco_prop w=32
+Xp6 prop6 pbuf pbb sub2 vdd vss dco_prop w=64
 
-* output buffer
-Xo1 r3 xa vdd vss dco_inv wn=4 wp=4 $ small, so the outputs barely load the ring
-Xo2 xa ckvb vdd vss dco_inv wn=8 wp=8 $ a few fF of sampler, counter and buffer gates
-Xo3 xa xb vdd vss dco_inv wn=4 wp=4
-Xo4 xb ckv vdd vss dco_inv wn=8 wp=8
+* outputs
+Xout vdd vss r3 ckv ckvb dco_outstage
 
 * wire loads
 Cw_enb enb vss {wire_cap}
@@ -164,8 +182,8 @@ Cw_r1 r1 vss {wire_cap}
 Cw_r2 r2 vss {wire_cap}
 Cw_r3 r3 vss {wire_cap}
 Cw_sub sub vss {wire_cap}
+Cw_sub2 sub2 vss {wire_cap}
+Cw_pbx pbx vss {wire_cap}
 Cw_pbb pbb vss {wire_cap}
 Cw_pbuf pbuf vss {wire_cap}
-Cw_xa xa vss {wire_cap}
-Cw_xb xb vss {wire_cap}
 .ends dco

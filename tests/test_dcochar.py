@@ -150,27 +150,168 @@ def test_dnl_refuses_a_missing_lsb():
         dcochar.dnl_lsb(np.nan, 5.5e9, 40e3)
 
 
+# pooled frequency and skew
+
+def test_pooled_frequency_of_a_square_wave():
+    period = 1 / 5.5e9
+    rising = 1e-9 + period * np.arange(2)
+    falling = rising + 0.42 * period
+    # two periods in all, one from each kind of edge, duty cycle away from half
+    assert dcochar.pooled_frequency([rising, falling]) == pytest.approx(5.5e9, rel=1e-12)
+
+
+def test_pooled_frequency_with_unequal_edge_counts():
+    period = 1 / 4e9
+    rising = 2e-9 + period * np.arange(4)
+    falling = rising[:3] + 0.3 * period
+    assert dcochar.pooled_frequency([rising, falling]) == pytest.approx(4e9, rel=1e-12)
+
+
+def test_pooled_frequency_agrees_with_a_sine():
+    time, value = sine(6.1e9, duration=0.5e-9)
+    rising = dcochar.crossings(time, value, 0.35)
+    falling = dcochar.crossings(time, value, 0.35, rising=False)
+    assert dcochar.pooled_frequency([rising, falling]) == pytest.approx(6.1e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("rising, falling", [
+    ([1e-9], [1.1e-9]),
+    ([1e-9, 1.2e-9], []),
+    ([1e-9, 1.2e-9, 1.6e-9], [1.1e-9, 1.3e-9]),
+    ([1e-9, np.nan], [1.1e-9, 1.3e-9]),
+    ([1.2e-9, 1e-9], [1.1e-9, 1.3e-9]),
+])
+def test_pooled_frequency_refuses_short_or_broken_edges(rising, falling):
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.pooled_frequency([rising, falling])
+
+
+def test_skew_sign_and_size():
+    rising = 1e-9 + np.arange(5) * 200e-12
+    # ckvb falls 0.7 ps after ckv rises: positive
+    assert dcochar.skew(rising, rising + 0.7e-12, 200e-12) == pytest.approx(0.7e-12, rel=1e-6)
+    assert dcochar.skew(rising, rising - 0.4e-12, 200e-12) == pytest.approx(-0.4e-12, rel=1e-6)
+
+
+def test_skew_pairs_each_edge_with_its_nearest_partner():
+    rising = 1e-9 + np.arange(5) * 200e-12
+    # partners listed from the second edge on, with one extra past the end
+    falling = rising[1:] + 0.5e-12
+    assert dcochar.skew(rising, falling, 200e-12) == pytest.approx(0.5e-12, rel=1e-6)
+
+
+def test_pooled_frequency_of_six_groups_in_a_short_window():
+    period = 1 / 5e9
+    # three nodes a third of a period apart, rising and falling, 1.5 periods of window
+    groups = []
+    for node in range(3):
+        for half in (0.0, 0.5):
+            edges = 1e-9 + period * (np.arange(-2, 4) + node / 3 + half + 0.1)
+            groups.append(edges[(edges >= 1e-9) & (edges <= 1e-9 + 1.5 * period)])
+    assert sum(g.size - 1 for g in groups if g.size > 1) >= 2
+    assert dcochar.pooled_frequency(groups) == pytest.approx(5e9, rel=1e-12)
+
+
+def test_holds_are_short_only_where_the_fine_code_alone_changed():
+    timing = dcochar.Timing(settle=2e-9, window=0.5e-9, hold=0.3e-9, fine_hold=0.05e-9)
+    P = dcochar.Point
+    run = [P(0, 0, 0, 0), P(0, 8191, 0, 0), P(1, 8191, 0, 0), P(1, 8191, 3, 0), P(1, 0, 3, 0)]
+    assert dcochar.holds(run, timing) == [0.05e-9, 0.3e-9, 0.3e-9, 0.05e-9]
+    assert dcochar.windows(run, timing) == pytest.approx([2e-9, 2.55e-9, 3.35e-9, 4.15e-9, 4.7e-9])
+    plain = dcochar.Timing(settle=2e-9, window=0.5e-9, hold=0.3e-9)
+    assert dcochar.holds(run, plain) == [0.3e-9] * 4
+
+
+def test_skew_refuses_outputs_that_are_not_complementary():
+    rising = 1e-9 + np.arange(5) * 200e-12
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.skew(rising, rising + 100e-12, 200e-12)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.skew(rising, [], 200e-12)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.skew(rising, rising, 0.0)
+
+
 # points and decks
 
 def test_points_outside_the_codes_are_refused():
-    for point in [(128, 0, 0, 0), (0, 4096, 0, 0), (0, 0, 25, 0), (0, 0, 0, 2), (-1, 0, 0, 0)]:
+    for point in [(128, 0, 0, 0), (0, 8192, 0, 0), (0, 0, 128, 0), (0, 0, 0, 2), (-1, 0, 0, 0), (0, 0, 0)]:
         with pytest.raises(dcochar.DcoCharError):
             dcochar.check_point(point)
+    assert dcochar.check_point((127, 8191, 127, 1)) == dcochar.Point(127, 8191, 127, 1)
 
 
 def test_input_levels_follow_the_codes():
-    levels = dcochar.input_levels(dcochar.Point(5, 2048, 3, 1), 0.7)
+    levels = dcochar.input_levels(dcochar.Point(5, 4096 + 2, 0b1000101, 1), 0.7)
     assert [levels[f"band{b}"] for b in range(3)] == [0.7, 0.0, 0.7]
-    assert levels["fine11"] == 0.7 and levels["fine10"] == 0.0
-    assert [levels[f"prop_en{c}"] for c in range(4)] == [0.7, 0.7, 0.7, 0.0]
+    assert levels["fine12"] == 0.7 and levels["fine11"] == 0.0 and levels["fine1"] == 0.7
+    assert [levels[f"prop{b}"] for b in range(7)] == [0.7, 0.0, 0.7, 0.0, 0.0, 0.0, 0.7]
     assert levels["pb"] == 0.7
+    assert len(levels) == 7 + 13 + 7 + 1
 
 
 def test_deck_changes_codes_a_hold_before_each_window():
     run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0)]
-    timing = dcochar.Timing(settle=3e-9, window=1e-9, hold=0.5e-9, max_step=1e-12)
+    timing = dcochar.Timing(settle=3e-9, window=1e-9, hold=0.5e-9)
     deck = dcochar.deck_text("header.inc", "cells.sp", run, timing, 0.7, "out.data")
     band0 = next(line for line in deck.splitlines() if line.startswith("V_band0 "))
     assert "pwl(0 0.0000 4.000000e-09 0.0000 4.020000e-09 0.7000)" in band0
     band1 = next(line for line in deck.splitlines() if line.startswith("V_band1 "))
     assert band1.endswith(" 0.0000")
+
+
+def test_deck_loads_the_dco_with_its_next_blocks():
+    run = [dcochar.Point(0, 0, 0, 0)]
+    deck = dcochar.deck_text("header.inc", "cells.sp", run, dcochar.COARSE, 0.7, "out.data")
+    instances = [line.split()[-1] for line in deck.splitlines() if line.startswith("X")]
+    for cell in ("dco", "cgm_bias", "sampler", "counter", "outbuf"):
+        assert cell in instances
+    assert f"{dcochar.MAX_STEP:.4e}" in next(line for line in deck.splitlines() if line.startswith(".tran"))
+    assert not any(line.startswith("Cckv ") for line in deck.splitlines())
+
+
+def test_supply_offsets_and_temperature():
+    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(0, 0, 0, 0)]
+    timing = dcochar.Timing(settle=3e-9, window=1e-9, hold=0.5e-9)
+    deck = dcochar.deck_text("h", "n", run, timing, 0.7, "d", setting=dcochar.Setting((0.0, 0.01), 35.0))
+    supply = next(line for line in deck.splitlines() if line.startswith("Vdd "))
+    assert "4.000000e-09 0.7000 4.020000e-09 0.7100" in supply
+    assert ".options temp=35" in deck
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.deck_text("h", "n", run, timing, 0.7, "d", setting=dcochar.Setting((0.0,), None))
+
+
+def test_reference_edges_stay_out_of_the_windows():
+    timing = dcochar.Timing(settle=2e-9, window=0.6e-9, hold=0.3e-9, fine_hold=0.05e-9)
+    run = [dcochar.Point(band, fine, 0, 0) for band in range(6) for fine in (0, 8191)]
+    starts = dcochar.windows(run, timing)
+    stop = starts[-1] + timing.window
+    edges = dcochar.reference_edges(starts, timing, stop)
+    assert len(edges) >= 3
+    assert np.all(np.diff(edges) >= dcochar.REFERENCE_PERIOD / 2)
+    for moment in edges:
+        for start in starts:
+            ramp = (moment - dcochar.REFERENCE_EDGE / 2, moment + dcochar.REFERENCE_EDGE / 2)
+            assert ramp[1] < start or ramp[0] > start + timing.window
+
+
+def test_measure_refuses_bad_arguments(tmp_path):
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.measure_runs("h", "n", str(tmp_path), [[dcochar.Point(0, 0, 0, 0)]], jobs=0)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.measure_runs("h", "n", str(tmp_path), [])
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.measure("h", "n", str(tmp_path), [(0, 9000, 0, 0)])
+
+
+def test_read_data_refuses_missing_or_garbled_tables(tmp_path):
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.read_data(str(tmp_path / "missing.data"))
+    bad = tmp_path / "bad.data"
+    bad.write_text("time v(ckv) i(vdd)\n" + "1 2 3\n" * 200)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.read_data(str(bad))
+    garbled = tmp_path / "garbled.data"
+    garbled.write_text("time v(ckv) v(ckvb) i(vdd)\n" + "1 2 x 4\n" * 200)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.read_data(str(garbled))
