@@ -18,15 +18,16 @@ SUPPLY_STEP = 0.010
 TEMPERATURE_STEP = 10.0
 DRIFT_SUPPLY = 0.010
 DRIFT_TEMPERATURE = 20.0
-BAND_RUNS = 6
+BAND_RUNS = 3
 # a band switch that opens leaves its plate to settle through the plate resistor over a
 # few cycles, so a point where bit 2 or higher opened is measured twice
 SLOW_BIT = 2
 
-# Band table windows hold at least two periods of the slowest band of each run, with margin
-# for the estimate from the probe.
-WINDOW_PERIODS = 2.6
-BAND_HOLD = 0.3e-9
+# Band table windows hold a period and a half of the slowest band of each run, with margin
+# for the estimate from the probe, which gives about three periods over the six edge lists.
+WINDOW_PERIODS = 1.8
+BAND_HOLD = 0.2e-9
+FINE_HOLD = 0.05e-9
 BAND_SETTLE = 2e-9
 PROBE = dcochar.Timing(settle=2e-9, window=1.2e-9, hold=0.4e-9)
 
@@ -63,7 +64,8 @@ def sweep_bands(header, netlist, workdir, estimate):
     timings = []
     for run in runs:
         slowest = min(estimate[p.band] for p in run)
-        timings.append(dcochar.Timing(settle=BAND_SETTLE, window=WINDOW_PERIODS / slowest, hold=BAND_HOLD))
+        timings.append(dcochar.Timing(settle=BAND_SETTLE, window=WINDOW_PERIODS / slowest, hold=BAND_HOLD,
+                                      fine_hold=FINE_HOLD))
     results = dcochar.measure_runs(header, netlist, workdir, runs, JOBS, timings, prefix="bands")
     flat = [result.frequency for run in results for result in run]
     fmin = [flat[keep[band, 0]] for band in range(dcochar.BANDS)]

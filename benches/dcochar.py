@@ -17,7 +17,7 @@ FINE_TOP = 2 ** FINE_BITS - 1
 PROP_TOP = 2 ** PROP_BITS - 1
 
 # the one largest time step of every deck
-MAX_STEP = 2.5e-12
+MAX_STEP = 3.6e-12
 
 INPUT_RESISTANCE = 200.0
 EDGE = 20e-12
@@ -47,7 +47,7 @@ NOMINAL = Setting(0.0, None)
 # fine change. COARSE resolves about 1e-5 of f. PRECISE resolves a few hundredths of a
 # fine LSB in the step B - (A1 + A2)/2 of a run A, B, A.
 COARSE = Timing(settle=2e-9, window=0.6e-9, hold=0.3e-9)
-PRECISE = Timing(settle=2.5e-9, window=1.0e-9, hold=0.4e-9)
+PRECISE = Timing(settle=2.5e-9, window=0.8e-9, hold=0.3e-9, fine_hold=0.15e-9)
 
 # Frequencies come from the ring nodes, not from ckv: the counter's first stage loads ckv
 # differently on alternate cycles, which moves ckv's edges by about 1e-4 of a period in turn.
@@ -122,18 +122,18 @@ def pooled_frequency(groups):
 
 
 def skew(ckv_rising, ckvb_falling, period):
-    """Mean of ckvb's falling crossing less the nearest rising crossing of ckv."""
+    """Mean over ckv's rising crossings of the nearest falling crossing of ckvb less that edge."""
     rising = np.asarray(ckv_rising, float)
     falling = np.asarray(ckvb_falling, float)
     if rising.ndim != 1 or falling.ndim != 1 or rising.size < 1 or falling.size < 1:
         raise DcoCharError("skew needs an edge on each output")
     if not period > 0 or not np.all(np.isfinite(rising)) or not np.all(np.isfinite(falling)):
         raise DcoCharError("skew needs finite edges and a positive period")
-    nearest = np.searchsorted(rising, falling)
-    lower = np.clip(nearest - 1, 0, rising.size - 1)
-    upper = np.clip(nearest, 0, rising.size - 1)
-    pick = np.where(np.abs(falling - rising[lower]) <= np.abs(falling - rising[upper]), lower, upper)
-    differences = falling - rising[pick]
+    nearest = np.searchsorted(falling, rising)
+    lower = np.clip(nearest - 1, 0, falling.size - 1)
+    upper = np.clip(nearest, 0, falling.size - 1)
+    pick = np.where(np.abs(falling[lower] - rising) <= np.abs(falling[upper] - rising), lower, upper)
+    differences = falling[pick] - rising
     if np.any(np.abs(differences) > period / 4):
         raise DcoCharError("ckv and ckvb are not complementary (an edge has no partner within a quarter period)")
     return float(np.mean(differences))
@@ -268,10 +268,13 @@ def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting
         f"* dco points (band fine prop pb): {title}",
         f".include {os.path.abspath(header)}",
         f".include {os.path.abspath(netlist)}",
-        ".options method=trap",
+        "* The loads' supply starts at zero, which leaves their nodes with no DC path, and the",
+        "* operating point then fails at ff. A 1 GOhm shunt on every node gives them one and moves",
+        "* nothing within a few ns.",
+        ".options method=trap rshunt=1e9",
     ]
     if setting.temp is not None:
-        lines.append(f".options temp={setting.temp:g}")
+        lines.append(f".temp {setting.temp:g}")
     lines += [
         "",
         "* supply, enable and codes, each code through a source resistance",

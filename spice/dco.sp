@@ -66,7 +66,7 @@ Cw_sd sd vss {wire_cap}
 * crossings together, and ckvb carries a copy of the counter and output buffer inputs
 * that load ckv alone.
 .subckt dco_outstage vdd vss r ckv ckvb
-.param aj=9.2e-16 pj=6.8e-8 wtg=3
+.param aj=9.2e-16 pj=6.8e-8 wtg=2
 Xa1 r a1 vdd vss dco_inv wn=4 wp=4
 Xa2 a1 a2 vdd vss dco_inv wn=8 wp=8
 Xa3 a2 ckv vdd vss dco_inv wn=16 wp=16
@@ -106,7 +106,7 @@ Cw_dummy dummy vss {wire_cap}
 * first sub-node: one fin is four fine LSBs
 .param cser=12p rsub=300
 * second sub-node: one fin is an eighth of a fine LSB, set by the ratio of two ideal capacitors
-.param cser2=40f cfix2=200f rsub2=2k
+.param cser2=41.7f cfix2=200f rsub2=2k
 
 * enable and header
 Xen en enb vdd vss dco_inv wn=8 wp=8 $ drives the 1500-fin header gate

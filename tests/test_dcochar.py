@@ -195,8 +195,8 @@ def test_skew_sign_and_size():
 
 def test_skew_pairs_each_edge_with_its_nearest_partner():
     rising = 1e-9 + np.arange(5) * 200e-12
-    # partners listed from the second edge on, with one extra past the end
-    falling = rising[1:] + 0.5e-12
+    # partners listed with one extra at each end
+    falling = np.concatenate([[rising[0] - 200e-12], rising + 0.5e-12, [rising[-1] + 200e-12]])
     assert dcochar.skew(rising, falling, 200e-12) == pytest.approx(0.5e-12, rel=1e-6)
 
 
@@ -276,7 +276,7 @@ def test_supply_offsets_and_temperature():
     deck = dcochar.deck_text("h", "n", run, timing, 0.7, "d", setting=dcochar.Setting((0.0, 0.01), 35.0))
     supply = next(line for line in deck.splitlines() if line.startswith("Vdd "))
     assert "4.000000e-09 0.7000 4.020000e-09 0.7100" in supply
-    assert ".options temp=35" in deck
+    assert ".temp 35" in deck.splitlines()
     with pytest.raises(dcochar.DcoCharError):
         dcochar.deck_text("h", "n", run, timing, 0.7, "d", setting=dcochar.Setting((0.0,), None))
 
