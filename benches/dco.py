@@ -19,14 +19,15 @@ TEMPERATURE_STEP = 10.0
 DRIFT_SUPPLY = 0.010
 DRIFT_TEMPERATURE = 20.0
 BAND_RUNS = 3
-# a band switch that opens leaves its plate to settle through the plate resistor over a
-# few cycles, so a point where bit 2 or higher opened is measured twice
-SLOW_BIT = 2
+# The two top band bits switch slowly: a 2-fin inverter drives their switch gates, and their
+# plates then settle through the plate resistor. A point after bit 5 or 6 changes is measured
+# this many times more and the last result is kept. The lower bits settle within a cycle.
+SLOW_REPEATS = {5: 2, 6: 5}
 
-# Band table windows hold a period and a half of the slowest band of each run, with margin
-# for the estimate from the probe, which gives about three periods over the six edge lists.
-WINDOW_PERIODS = 1.8
-BAND_HOLD = 0.2e-9
+# Band table windows hold 1.6 periods of the slowest band of each run, which gives about
+# three periods over the six edge lists, with margin for the estimate from the probe.
+WINDOW_PERIODS = 1.6
+BAND_HOLD = 0.3e-9
 FINE_HOLD = 0.05e-9
 BAND_SETTLE = 2e-9
 PROBE = dcochar.Timing(settle=2e-9, window=1.2e-9, hold=0.4e-9)
@@ -44,10 +45,10 @@ def band_sequence():
     points, keep = [], {}
     for index, band in enumerate(order):
         codes = (0, dcochar.FINE_TOP) if index % 2 == 0 else (dcochar.FINE_TOP, 0)
+        changed = (order[index - 1] ^ band).bit_length() - 1 if index else 0
         for place, fine in enumerate(codes):
-            points.append(dcochar.Point(band, fine, 0, 0))
-            if place == 0 and index and (order[index - 1] & ~band) >> SLOW_BIT:
-                points.append(dcochar.Point(band, fine, 0, 0))
+            repeats = SLOW_REPEATS.get(changed, 0) if place == 0 else 0
+            points += [dcochar.Point(band, fine, 0, 0)] * (1 + repeats)
             keep[band, fine] = len(points) - 1
     return points, keep
 
@@ -121,7 +122,7 @@ def characterise_band(header, netlist, workdir, band, lock):
         "prop_step": swing / 2 / dcochar.PROP_TOP,
         "kvdd": (up.frequency - down.frequency) / (2 * SUPPLY_STEP),
         "ktemp": (results[3][0].frequency - results[4][0].frequency) / (2 * TEMPERATURE_STEP),
-        "skew": [r.skew for run in results for r in run],
+        "skew": [r.skew for run in results[:3] for r in run],
     }
 
 
@@ -179,7 +180,7 @@ def main():
     print(f"ktemp_hz_per_k = {found['ktemp']:.5e}")
     print(f"half_band_step_pct = {step_pct / 2:.3f}")
     print(f"drift_pct = {drift_pct:.3f}")
-    print(f"fine_room_pct = {min(below, above) - step_pct / 2 - drift_pct:.3f}")
+    print(f"fine_room_pct = {span_pct / 2 - step_pct / 2 - drift_pct:.3f}")
     print(f"power_mw = {centre.current * vdd * 1e3:.3f}")
     print(f"start_ns = {start * 1e9:.3f}")
     print(f"stop_edges = {late_edges}")

@@ -336,24 +336,25 @@ def read_data(path):
     return rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4:].T
 
 
-def window_result(time, ckv, ckvb, current, ring, vdd, start, window):
+def edge_lists(time, ckv, ckvb, ring, vdd):
+    """Crossings of a whole run: the ring nodes' rising and falling lists, ckv rising, ckvb falling."""
+    groups = [crossings(time, node, RING_LEVEL * vdd, rising=rising) for node in ring for rising in (True, False)]
+    return groups, crossings(time, ckv, vdd / 2), crossings(time, ckvb, vdd / 2, rising=False)
+
+
+def window_result(time, current, edges, start, window):
     """Frequency, mean supply current, cycle count and output skew over one window."""
+    groups, ckv_rising, ckvb_falling = edges
     stop = start + window
-    groups = []
-    for node in ring:
-        for rising in (True, False):
-            edges = crossings(time, node, RING_LEVEL * vdd, rising=rising)
-            groups.append(edges[(edges >= start) & (edges <= stop)])
+    inside = [g[(g >= start) & (g <= stop)] for g in groups]
     try:
-        f = pooled_frequency(groups)
+        f = pooled_frequency(inside)
     except DcoCharError as error:
         raise DcoCharError(f"window at {start:.4e} s: {error}") from None
     span = (time >= start) & (time <= stop)
     supply = -np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0])
-    rises = crossings(time, ckv, vdd / 2)
-    rises = rises[(rises >= start) & (rises <= stop)]
-    partners = crossings(time, ckvb, vdd / 2, rising=False)
-    partners = partners[(partners >= start - 0.25 / f) & (partners <= stop + 0.25 / f)]
+    rises = ckv_rising[(ckv_rising >= start) & (ckv_rising <= stop)]
+    partners = ckvb_falling[(ckvb_falling >= start - 0.25 / f) & (ckvb_falling <= stop + 0.25 / f)]
     between = skew(rises, partners, 1 / f) if rises.size and partners.size else float("nan")
     return Result(f, supply, window * f, between)
 
@@ -368,7 +369,8 @@ def run_deck(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL):
     starts = windows(run, timing)
     if time[-1] < (starts[-1] + timing.window) * (1 - 1e-6):
         raise DcoCharError(f"{stem}: data ends at {time[-1]:.4e} s, before the last window")
-    results = [window_result(time, ckv, ckvb, current, ring, vdd, start, timing.window) for start in starts]
+    edges = edge_lists(time, ckv, ckvb, ring, vdd)
+    results = [window_result(time, current, edges, start, timing.window) for start in starts]
     os.remove(os.path.join(workdir, data))
     return results
 

@@ -24,16 +24,19 @@ def test_band_sequence_moves_one_switch_or_the_fine_code_at_a_time():
         assert (changed_band, changed_fine) in {(0, False), (1, False), (0, True)}
 
 
-def test_band_sequence_repeats_a_point_after_a_slow_switch_opens():
+def test_band_sequence_repeats_a_point_after_a_slow_bit_changes():
     points, keep = dco.band_sequence()
-    # Gray 3 -> 2 opens bit 0 only, 6 -> 2 (index 3 to 4... ) opens bit 2
-    repeats = [k for k in range(1, len(points)) if points[k] == points[k - 1]]
-    assert repeats, "no repeated point"
-    for k in repeats:
-        entering = points[k - 1]
-        previous = next(p for p in reversed(points[:k - 1]) if p.band != entering.band)
-        assert (previous.band & ~entering.band) >> dco.SLOW_BIT
-        assert keep[entering.band, entering.fine] == k
+    order = dco.gray(dcochar.BANDS)
+    # bit 6 changes once (63 to 64 in the sequence), bit 5 twice, each way
+    entering = keep[order[64], dcochar.FINE_TOP if 64 % 2 else 0]
+    assert points[entering - dco.SLOW_REPEATS[6]:entering + 1] == [points[entering]] * (1 + dco.SLOW_REPEATS[6])
+    assert points[entering - dco.SLOW_REPEATS[6] - 1] != points[entering]
+    counts = {}
+    for k in range(1, len(points)):
+        if points[k] == points[k - 1]:
+            counts[points[k].band] = counts.get(points[k].band, 0) + 1
+    assert counts == {order[32]: 2, order[64]: 5, order[96]: 2}
+    assert len(points) == 2 * dcochar.BANDS + 9
 
 
 def test_band_estimate_ends_and_shape():

@@ -1,10 +1,12 @@
 dco
 ===
 
-The DCO is a three-stage inverter ring fed through a light PMOS header. Seven binary band bits switch ideal capacitors on every ring node, twelve binary fine bits and 24 identical proportional cells switch MOS capacitors on a sub-node that hangs from the first ring node through a series capacitor, and a small buffer takes ckv and ckvb from the third node. Frequency rises with the band code, with the fine code and with pb.
+The DCO is a three-stage inverter ring fed through a light PMOS header. Seven binary band bits switch ideal capacitors on every ring node. The 13-bit fine bank and the 7-bit proportional bank switch PMOS capacitors on two sub-nodes that hang in series from the first ring node, and an output stage takes complementary ckv and ckvb from the third node. Frequency rises with the band code, with the fine code and with pb.
+
+Every device has a whole number of fins. The small steps come from capacitive division: one fin on the first sub-node is four fine LSBs, and one fin on the second is an eighth of an LSB.
 
 .. image:: ../img/dco_tuning.png
-   :alt: DCO frequency against band code at fine codes 0 and 4095, typical corner
+   :alt: DCO frequency against band code at fine codes 0 and 8191, typical corner
 
 Ports
 -----
@@ -20,52 +22,59 @@ Ports
      - 0.7 V supply and ground
    * - en
      - input
-     - 1 runs the ring; 0 opens the header, drains the ring supply and holds the third node low
+     - 1 runs the ring, 0 opens the header, drains the ring supply and holds the third node low
    * - vbp
      - input
      - header gate bias from cgm_bias
    * - band0 to band6
      - input
-     - band code, binary, band0 is the LSB; static
-   * - fine0 to fine11
+     - band code, binary, band0 is the LSB, static
+   * - fine0 to fine12
      - input
      - fine code, binary, fine0 is the LSB
-   * - prop_en0 to prop_en23
+   * - prop0 to prop6
      - input
-     - enables of the proportional cells, static
+     - proportional code, binary, in units of 1/16 fine LSB
    * - pb
      - input
-     - loop decision; 1 raises f by half a fine LSB for every enabled cell
+     - loop decision, 1 raises f by prop/8 fine LSB
    * - ckv, ckvb
      - output
-     - buffered clock and its complement
+     - clock and its complement, matched to within 1 ps at the sampler
 
-Every code input drives one inverter (or, for prop_en and pb, the gates of its cell), so the logic sees a gate load only.
+Every code input drives one inverter (or, for prop and pb, the gates of its bit), so the logic sees a gate load only. The output stage is its own subcircuit, ``dco_outstage vdd vss r ckv ckvb``, which the sampler bench can also drive from a ring node of its own.
+
+With pb toggling, the DCO moves by plus or minus prop/16 fine LSB about its mean, so a decision kicks it by prop/16 LSB. The loop picks prop = round(16 x 130 kHz x (FCW/22) / K_fine), which lands within about 1% of the target at every corner because one unit is about 2.1 kHz.
 
 Ring and header
 ---------------
 
-Each stage stacks two slvt devices of 420 fins on each side, which halves the flicker of a single device and sets the power near 4 mW. The slvt flavour gave the smallest spread of the ring's own speed over the corners (0.72 to 1.34 of typical against 0.69 to 1.43 for rvt), and that spread decides whether seven band bits can cover 5.0 to 6.0 GHz everywhere. A 3600-fin NMOS capacitor on every node adds fixed load that follows the transistors rather than cap_scale, which again narrows the corner spread.
+Each stage stacks two slvt devices of 420 fins on each side, which halves the flicker of a single device and sets the power near 4 mW. The slvt flavour gave the smallest spread of the ring's own speed over the corners, and that spread decides whether seven band bits can cover 5.0 to 6.0 GHz everywhere. A 3600-fin NMOS capacitor on every node adds fixed load that follows the transistors rather than cap_scale, which again narrows the corner spread.
 
-The header is two 1500-fin slvt PMOS devices in series, one gated by vbp and one by the enable. With vbp about 0.52 V below vdd they drop about 60 mV at 5.5 GHz, so the ring runs from about 0.64 V. A 2 pF capacitor decouples the ring supply. When en falls, a 40-fin NMOS drains that supply and a 100-fin NMOS holds the third node low, so ckv stops high with no short pulse.
+The header is two 1500-fin slvt PMOS devices in series, one gated by vbp and one by the enable. They drop about 60 mV at 5.5 GHz, so the ring runs from about 0.64 V. A 2 pF capacitor decouples the ring supply. When en falls, a 40-fin NMOS drains that supply and a 100-fin NMOS holds the third node low, so ckv stops high with no short pulse.
 
 Bands
 -----
 
-Band bit k puts 2^k x 5.2 fF (times cap_scale) on each ring node through an slvt NMOS switch of 2^k x 6 fins, so every bit has the same switch RC. With the switch open, the plate is pulled to vdd through 120 kOhm / 2^k from the bit's own true-level inverter, which is also scaled with the bit. The plate then swings around vdd and never below ground. Left floating, a plate settled through the switch's reverse conduction and leakage, and the frequency drifted by about 200 ppm over 10 ns after every band change.
-
-The step between adjacent bands is largest at the top band, where the node capacitance is smallest. It is held under 1.3% there, which leaves a tuning range of about three to one.
+Band bit k puts 2^k x 5.2 fF (times cap_scale) on each ring node through an slvt NMOS switch of 2^k x 6 fins, so every bit has the same switch RC. With the switch open, the plate is pulled to vdd through 120 kOhm / 2^k from the bit's own inverter, which is also scaled with the bit. The plate then swings around vdd and never below ground. The step between adjacent bands is largest at the top band, where the node capacitance is smallest.
 
 Fine and proportional banks
 ---------------------------
 
-The fine and proportional capacitors sit on one sub-node, which couples to the first ring node through a 2 pF series capacitor and is held at ground by 500 Ohm. Only the first stage carries this sub-node, because 24 proportional cells on every stage would add 48 transistors and slow the closed-loop run. Wire and junction capacitance on the sub-node is common to every bit, so it scales every bit alike.
+The first sub-node (sub) couples to the first ring node through a 12 pF series capacitor and is held at ground by 300 Ohm. Fine bits 2 to 12 sit there as single pmos_rvt capacitors of 2^(k-2) fins, gate on the sub-node and source and drain driven by the bit's inverter of the same number of fins, so every bit sees the same drive RC. A bit at 1 pulls its source and drain to ground, which turns the capacitor off and raises f. One fin there is four LSBs. That is the largest whole step we can get, because even a 12 pF series capacitor passes only about 90% of a fin's capacitance change to the ring. It is why the LSB came out near 34 kHz instead of 40 kHz.
 
-Fine bit k is a single pmos_rvt capacitor of 2^k x 0.28 fins, gate on the sub-node and source and drain driven by the bit's inverter. A fine bit at 1 sets its source and drain to ground, which turns the capacitor off and raises f. The inverter is 2^k x 0.25 fins, so every bit sees the same drive RC. A fixed 8-fin driver on the MSB could not hold the source and drain of its 100 fF capacitor at 5.5 GHz (omega R C about 4), and the MSB then moved f by 32 LSB less than the other eleven bits together.
+The second sub-node (sub2) hangs from the first through 41.7 fF and carries 200 fF to ground and 2 kOhm to ground for its bias. The two ideal capacitors divide sub's swing by about six, so a fin on sub2 has 1/32 of the effect of a fin on sub, an eighth of an LSB. Fine bits 0 and 1 are 8 and 16 fins there. Because the division is the ratio of two capacitors that both follow cap_scale, it moves with the corner only through the MOS capacitance on sub2, which is about 5% of that node.
 
-The series capacitor is ten to thirty times the sub-node capacitance, so the fine gain varies only by about 6% from the attenuation as the code moves across the bank. The gain also grows with f squared, about 6% more over the 3% span.
+Proportional bit j is 2^j fins on sub2, the same device with the same drive ratio as fine bits 0 and 1, so one unit of pb swing is exactly one fin, an eighth of an LSB. Its source and drain are pulled to vdd unless both prop(j) and pb are high, in which case an NMOS gated by prop(j) connects them to pbb, the inverted pb. A NAND stack here had a floating middle node that made the operating point fail at ff, and the pull-down to pbb avoids it. pb reaches the bits through inverters of 4, 16 and 64 fins, the last of which sinks every enabled bit.
 
-Each proportional cell is a 0.14-fin capacitor (half a fine LSB) on the same sub-node. Its source and drain are pulled to vdd unless both prop_en and pb are high, in which case an NMOS gated by prop_en connects them to pbb, the inverted pb. A NAND stack here had a floating middle node that made the operating point fail at the fast corner, and the pull-down to pbb avoids it. Because the cells see the same swing and drive as the fine bits, the ratio of a cell to a fine LSB does not move with the corner.
+The gate swing on sub is nearly the ring's full swing, while on sub2 it is a sixth of that, so a fin's capacitance change is not quite the same on the two nodes. We trimmed the 41.7 fF at the typical corner so that 16 prop units match one measured LSB. The results below give the ratio at every corner (prop_ratio).
+
+The fine gain varies over the code, because the series capacitor attenuates more as the bank's capacitance grows and because the gain grows with f squared. The loop therefore takes K_fine around its own lock code.
+
+Outputs
+-------
+
+The output stage takes the third ring node into two chains of equal fan-out (4, 8 and 16 fins). The ckv side is three inverters. The ckvb side replaces the first inverter with an always-on transmission gate of two fins on each side, so it has one inversion less and the same number of stages. Cross-coupled pairs of 1-fin inverters between the middle nodes and of 2-fin inverters between the outputs pull the crossings together. The counter and output buffer load ckv alone, so ckvb carries a 4-fin inverter as a copy of their clock inputs, and the sampler's two inputs load both sides alike.
 
 Device sizes
 ------------
@@ -78,7 +87,7 @@ Device sizes
      - Reason
    * - ring, 12
      - slvt, 420 fins, two in series on each side
-     - flicker; about 4 mW at 5.5 GHz
+     - flicker, about 4 mW at 5.5 GHz
    * - NF1 to NF3
      - nmos_rvt, 3600 fins
      - fixed node load that follows the transistors over corners
@@ -88,134 +97,56 @@ Device sizes
    * - NNdis, NNstop
      - nmos_rvt, 40 and 100 fins
      - drain the ring supply and stop the ring cleanly
-   * - enable inverter
-     - 8 fins
-     - drives the 1500-fin header gate
    * - band switches, 21
      - nmos_slvt, 2^k x 6 fins
      - same RC for every bit
-   * - band inverters, 14
-     - 2 fins (switch gates); 2^k fins (plate bias)
-     - the plate bias node must stay stiff against the plates
-   * - fine capacitors, 12
-     - pmos_rvt, 2^k x 0.28 fins
-     - LSB of about 40 kHz at 5.5 GHz
-   * - fine drivers, 24
-     - 2^k x 0.25 fins
-     - same drive RC for every bit
-   * - proportional cells, 96
-     - 1-fin logic, 0.14-fin capacitor
-     - half a fine LSB a cell
-   * - pb inverters, 4
-     - 4 and 2 fins
-     - the first sinks every enabled cell
-   * - output buffer, 8
-     - 4 and 8 fins
-     - isolates the ring from the sampler, counter and output buffer
+   * - fine bits 2 to 12, 33
+     - pmos_rvt capacitor and inverter, 2^(k-2) fins
+     - four LSBs a fin on sub
+   * - fine bits 0 and 1, 6
+     - 8 and 16 fins
+     - an eighth of an LSB a fin on sub2
+   * - proportional bits, 28
+     - 2^j fins throughout
+     - an eighth of an LSB of pb swing a fin
+   * - pb inverters, 6
+     - 4, 16 and 64 fins
+     - the last sinks every enabled bit
+   * - output stage, 22
+     - chains of 4, 8 and 16 fins, 2-fin transmission gate, 1- and 2-fin pairs
+     - matched ckv and ckvb
 
-The cell has 214 transistors.
+The cell has 165 transistors.
 
 Characterisation
 ----------------
 
-benches/dcochar.py writes the decks, runs ngspice and turns the ckv waveform into frequencies. A run holds several operating points in turn, each with its codes changed a hold time before its window. The ring starts from a held node rather than from en, so the bias and the sub-node begin near their running levels. Rising crossings of vdd/2 come from a cubic through the four nearest time points, and the frequency is the least-squares slope of crossing time against cycle number over the window. The testbench drives every code through 200 Ohm and loads ckv with 3 fF and ckvb with 1 fF, stand-ins for the sampler, counter and output buffer inputs until those blocks are in place.
+benches/dcochar.py writes the decks, runs ngspice and turns the waveforms into frequencies. Every deck loads ckv and ckvb with the next blocks themselves: the sampler, with fref_d driven through two kit inverters, the counter running, and the output buffer enabled into 30 fF. These loads run from their own supply, so the DCO's supply current is the DCO's and the bias's alone. That supply ramps from zero because the counter and sampler have dynamic nodes, and every node carries a 1 GOhm shunt for the operating point.
+
+A run holds several operating points in turn, each with its codes changed a hold time before its window. The ring starts from a held node rather than from en, so the bias and the sub-nodes begin near their running levels. All decks use one largest time step, MAX_STEP in dcochar.py (3.6 ps in the runs below), and the bench prints it.
+
+Frequencies come from the three ring nodes, not from ckv. The counter's first stage loads ckv differently on alternate cycles, which moves ckv's edges by about 1e-4 of a period in turn and scattered a 2 ns window by about 1.5 LSB. The rising and falling crossings of the three nodes give six lists of edges, and the frequency is the least-squares period with one offset for each list. A window of a period and a half then holds about three periods. The fref_d edges are placed in the holds, at least 2 ns apart, because the sampler's kickback shortens one DCO period and lengthens the next by about 2e-4.
+
+The skew is the mean over ckv's rising crossings of vdd/2 of ckvb's nearest falling crossing less that edge, so it is positive when ckvb is late.
 
 .. list-table::
    :header-rows: 1
 
    * - Mode
-     - Settling, window, hold, largest step
+     - Settling, window, hold (fine code alone)
      - Use
-   * - coarse
-     - 3 ns, 1.2 ns, 0.6 ns, 2.5 ps
-     - upper half of the band table, fine gain, span, power
-   * - coarse, low bands
-     - 3 ns, 2.4 ns, 0.6 ns, 4 ps
-     - lower half of the band table, so that a window holds four cycles at 2 GHz
+   * - band table
+     - 2 ns, 1.8 periods of the run's slowest band, 0.2 ns (0.05 ns)
+     - fmin and fmax of every band
    * - precise
-     - 12 ns, 4 ns, 1.5 ns, 1 ps
-     - DNL and the proportional step, each from a run of codes A, B, A
+     - 2.5 ns, 0.8 ns, 0.3 ns (0.15 ns)
+     - DNL, K_fine, prop swing, supply and temperature steps
 
-In precise mode the step B - (A1 + A2)/2 cancels any drift that is linear in time. A run of one code three times gave 0.003 to 0.007 LSB (150 to 300 Hz) at the typical corner with 4 ns of settling, but 0.3 LSB at the slow corner, where something still settles over about 10 ns after the start. With 12 ns it gave 53 Hz there. The per-cycle frequency scatters by about 1 ppm, where linear crossing interpolation had left a 20 ppm beat between the time grid and the period. In coarse mode the span of each band departs from a smooth curve over the band code by 1e-4 of f rms, which bounds the error of a single frequency and amounts to about 1% of overlap.
+The band table visits the bands in Gray order and each band at fine 0 and 8191, entering each band at the fine code the last one ended on, so one switch or the fine code moves between points. A band switch that opens leaves its plate to settle through the plate resistor, so after bit 2 or higher opens the point is measured twice and the second result is kept. Its windows come from a probe of bands 0 and 127, with 1/f taken as linear in the band code.
 
-The band table is measured in Gray-code order, so one switch moves between points. A switch that opens leaves its plate to settle through the plate resistor, so after bit 2 or higher opens the point is measured twice and the second result is kept.
+In precise mode the step B - (A1 + A2)/2 of a run A, B, A cancels any drift that is linear in time. DNL at code c uses the local LSB from c - 64 and c + 64. K_fine is taken from the lock code plus and minus 256, where the lock code is the fine code at 5.5 GHz on the band's straight line. The supply steps of plus and minus 10 mV are made in the same run on the DCO's supply, and the two temperatures of plus and minus 10 K are runs of their own with ``.temp`` after the corner's header.
 
 Results
 -------
 
-signoff sim dco at each corner (schematic, transistors). fmin and fmax are the lowest and highest frequencies over all bands, overlap is the smallest over the 127 adjacent pairs sorted by frequency, and the other figures are at the band whose centre is closest to 5.5 GHz (band 81 at typical and 110 at the slow corner). prop_step_khz is the step for one enabled cell when pb rises, and prop_off_khz the step for all 24 cells disabled together. DNL uses the local LSB from the codes 64 above and below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - ff_0p735v_m40c
-   * - fmin_ghz
-     - 3.054
-     - 1.939
-     - 4.704
-   * - fmax_ghz
-     - 9.370
-     - 7.207
-     - 11.597
-   * - overlap_pct
-     - 63.4
-     - 43.9
-     - 74.0
-   * - band_step_pct
-     - 1.291
-     - 1.603
-     - 0.963
-   * - kfine_khz
-     - 41.33
-     - 43.50
-     - 39.19
-   * - span_pct
-     - 3.07
-     - 3.25
-     - 2.93
-   * - prop_step_khz
-     - 21.10
-     - 22.36
-     - 20.04
-   * - prop_off_khz
-     - 1.85
-     - 1.07
-     - 1.47
-   * - dnl64_lsb
-     - 0.05
-     - 0.04
-     - 0.00
-   * - dnl1024_lsb
-     - 0.10
-     - 0.12
-     - 0.09
-   * - dnl2048_lsb
-     - 0.17
-     - 0.24
-     - 0.10
-   * - power_mw (DCO and bias)
-     - 3.95
-     - 2.58
-     - 6.01
-   * - start_ns
-     - 0.97
-     - 1.00
-     - 0.65
-   * - stop_edges
-     - 0
-     - 0
-     - 0
-
-The coverage margins are 9% (ff, fmin 4.70 GHz) and 20% (ss, fmax 7.21 GHz). The typical and fast columns were run with 4 ns of settling in precise mode, and the slow column with 12 ns (see above). At the typical corner a run of one code three times gave 0.003 to 0.007 LSB with 4 ns.
-
-With every wire load doubled (wire_cap 3e-16, typical corner, band 84 at 5.67 GHz) the bench's fine and proportional measurements alone gave dnl64_lsb 0.04, dnl1024_lsb 0.08, dnl2048_lsb 0.17, kfine_khz 43.47 and prop_step_khz 22.16. This was a scratch run of the bench's own code with 12 ns of settling, not signoff sim with --at.
-
-One bench run takes 11 to 13 minutes a corner with three ngspice processes on the shared machine.
-
-CPU for the closed loop
------------------------
-
-A free-running transient of the DCO and cgm_bias (225 transistors) at 5.67 GHz, typical corner, took 0.26 s of CPU a DCO cycle with a 3.6 ps largest step (49 steps a cycle), and 0.85 s with 1 ps. That is 5.3 ms a time step, 3.5 Newton iterations a step and about 6.5 us a transistor an iteration. 6,600 cycles (1.2 us at 5.5 GHz) of the DCO alone therefore take about 29 minutes at 50 steps a cycle.
+RESULTS_PLACEHOLDER
