@@ -59,9 +59,24 @@ def band_estimate(probe):
     return [1 / (1 / low + (1 / high - 1 / low) * band / (dcochar.BANDS - 1)) for band in range(dcochar.BANDS)]
 
 
+def balanced(points, estimate, parts):
+    """Consecutive runs of about equal simulated time, from each point's hold and window."""
+    cost = [BAND_HOLD + WINDOW_PERIODS / estimate[p.band] for p in points]
+    total = sum(cost)
+    runs, current, spent = [], [], 0.0
+    for point, each in zip(points, cost):
+        current.append(point)
+        spent += each
+        if spent >= total * (len(runs) + 1) / parts and len(runs) < parts - 1:
+            runs.append(current)
+            current = []
+    runs.append(current)
+    return [run for run in runs if run]
+
+
 def sweep_bands(header, netlist, workdir, estimate):
     points, keep = band_sequence()
-    runs = dcochar.split(points, BAND_RUNS)
+    runs = balanced(points, estimate, BAND_RUNS)
     timings = []
     for run in runs:
         slowest = min(estimate[p.band] for p in run)

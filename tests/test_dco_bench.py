@@ -65,3 +65,15 @@ def test_lock_code_from_the_band_ends():
     # kept clear of both ends
     assert dco.lock_code(5.6e9, 5.6e9 + span) == dco.KFINE_SPAN
     assert dco.lock_code(5.0e9, 5.4e9) == dcochar.FINE_TOP - dco.KFINE_SPAN
+
+
+def test_balanced_runs_keep_the_order_and_even_the_time():
+    points, _ = dco.band_sequence()
+    estimate = dco.band_estimate([2e9, 8e9])
+    runs = dco.balanced(points, estimate, 3)
+    assert len(runs) == 3
+    assert [p for run in runs for p in run] == points
+    times = [sum(dco.BAND_HOLD + dco.WINDOW_PERIODS / estimate[p.band] for p in run) for run in runs]
+    assert max(times) < 1.05 * min(times)
+    # the slow low bands come first, so the first run has the fewest points
+    assert len(runs[0]) < len(runs[-1])

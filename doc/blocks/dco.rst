@@ -136,13 +136,13 @@ The skew is the mean over ckv's rising crossings of vdd/2 of ckvb's nearest fall
      - Settling, window, hold (fine code alone)
      - Use
    * - band table
-     - 2 ns, 1.8 periods of the run's slowest band, 0.2 ns (0.05 ns)
+     - 2 ns, 1.6 periods of the run's slowest band, 0.3 ns (0.05 ns)
      - fmin and fmax of every band
    * - precise
      - 2.5 ns, 0.8 ns, 0.3 ns (0.15 ns)
      - DNL, K_fine, prop swing, supply and temperature steps
 
-The band table visits the bands in Gray order and each band at fine 0 and 8191, entering each band at the fine code the last one ended on, so one switch or the fine code moves between points. A band switch that opens leaves its plate to settle through the plate resistor, so after bit 2 or higher opens the point is measured twice and the second result is kept. Its windows come from a probe of bands 0 and 127, with 1/f taken as linear in the band code.
+The band table visits the bands in Gray order and each band at fine 0 and 8191, entering each band at the fine code the last one ended on, so one switch or the fine code moves between points. Bits 0 to 4 settle within a cycle of a change. Bits 5 and 6 are slow, because a 2-fin inverter drives their switch gates and their plates then settle through the plate resistor: after bit 6 changed the frequency was still 1e-3 off 1.5 ns later. A point after bit 5 changes is therefore measured three times and after bit 6 six times, and the last result is kept. The windows come from a probe of bands 0 and 127, with 1/f taken as linear in the band code.
 
 In precise mode the step B - (A1 + A2)/2 of a run A, B, A cancels any drift that is linear in time. DNL at code c uses the local LSB from c - 64 and c + 64. K_fine is taken from the lock code plus and minus 256, where the lock code is the fine code at 5.5 GHz on the band's straight line. The supply steps of plus and minus 10 mV are made in the same run on the DCO's supply, and the two temperatures of plus and minus 10 K are runs of their own with ``.temp`` after the corner's header.
 
