@@ -30,7 +30,7 @@ WINDOW_PERIODS = 1.6
 BAND_HOLD = 0.3e-9
 FINE_HOLD = 0.05e-9
 BAND_SETTLE = 2e-9
-PROBE = dcochar.Timing(settle=2e-9, window=1.2e-9, hold=0.4e-9)
+PROBE = dcochar.Timing(settle=2e-9, window=1.2e-9, hold=0.0)
 
 
 def gray(count):
@@ -150,13 +150,14 @@ def main():
     print(f"# corner {corner}, wire_cap {os.environ.get('SIGNOFF_WIRE_CAP', 'unknown')}, "
           f"max step {dcochar.MAX_STEP:.2e} s, schematic (transistors) with the sampler, counter and output buffer as loads")
 
-    # probe of the lowest and highest band, beside the enable run
+    # probes of the lowest and highest band, each a run of its own because bits 5 and 6 are
+    # slow to switch, beside the enable run
     P = dcochar.Point
     with ThreadPoolExecutor(max_workers=2) as pool:
         probe_job = pool.submit(dcochar.measure_runs, header, netlist, workdir,
-                                [[P(0, 0, 0, 0), P(dcochar.BANDS - 1, 0, 0, 0)]], 1, PROBE, "probe")
+                                [[P(0, 0, 0, 0)], [P(dcochar.BANDS - 1, 0, 0, 0)]], 2, PROBE, "probe")
         enable_job = pool.submit(dcochar.enable_check, header, netlist, workdir)
-        probe = [r.frequency for r in probe_job.result()[0]]
+        probe = [run[0].frequency for run in probe_job.result()]
         start, late_edges, shortest, rest_level = enable_job.result()
 
     fmin, fmax = sweep_bands(header, netlist, workdir, band_estimate(probe))
