@@ -82,10 +82,15 @@ def sweep_bands(header, netlist, workdir, estimate):
         slowest = min(estimate[p.band] for p in run)
         timings.append(dcochar.Timing(settle=BAND_SETTLE, window=WINDOW_PERIODS / slowest, hold=BAND_HOLD,
                                       fine_hold=FINE_HOLD))
-    results = dcochar.measure_runs(header, netlist, workdir, runs, JOBS, timings, prefix="bands")
+    # the repeated points after a slow bit may catch the switch still moving, so only the kept
+    # points must give a frequency
+    results = dcochar.measure_runs(header, netlist, workdir, runs, JOBS, timings, prefix="bands", tolerant=True)
     flat = [result.frequency for run in results for result in run]
     fmin = [flat[keep[band, 0]] for band in range(dcochar.BANDS)]
     fmax = [flat[keep[band, dcochar.FINE_TOP]] for band in range(dcochar.BANDS)]
+    missing = [band for band in range(dcochar.BANDS) if not (fmin[band] > 0 and fmax[band] > 0)]
+    if missing:
+        raise dcochar.DcoCharError(f"no frequency for bands {missing}")
     return fmin, fmax
 
 

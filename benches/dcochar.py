@@ -359,7 +359,7 @@ def window_result(time, current, edges, start, window):
     return Result(f, supply, window * f, between)
 
 
-def run_deck(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL):
+def run_deck(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL, tolerant=False):
     deck = os.path.join(workdir, f"{stem}.sp")
     data = f"{stem}.data"
     with open(deck, "w") as handle:
@@ -370,7 +370,14 @@ def run_deck(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL):
     if time[-1] < (starts[-1] + timing.window) * (1 - 1e-6):
         raise DcoCharError(f"{stem}: data ends at {time[-1]:.4e} s, before the last window")
     edges = edge_lists(time, ckv, ckvb, ring, vdd)
-    results = [window_result(time, current, edges, start, timing.window) for start in starts]
+    results = []
+    for start in starts:
+        try:
+            results.append(window_result(time, current, edges, start, timing.window))
+        except DcoCharError:
+            if not tolerant:
+                raise
+            results.append(Result(float("nan"), float("nan"), 0.0, float("nan")))
     os.remove(os.path.join(workdir, data))
     return results
 
@@ -404,11 +411,14 @@ def enable_check(header, netlist, workdir, point=Point(64, 4096, 0, 0)):
     return running[0] - rise, late, shortest, ckv[-1] / vdd
 
 
-def measure_runs(header, netlist, workdir, runs, jobs=1, timing=COARSE, prefix="run", settings=None):
+def measure_runs(header, netlist, workdir, runs, jobs=1, timing=COARSE, prefix="run", settings=None,
+                 tolerant=False):
     """Results of every point of every run (a list of points held in turn); raises on any failed run.
 
     timing is one Timing for every run or a list with one for each run, and settings
     likewise one Setting or a list (the corner's own supply and temperature when None).
+    With tolerant, a window that gives no frequency yields NaN instead of an error, for
+    points that are measured only to let the circuit settle; a failed simulation still raises.
     """
     if jobs < 1:
         raise DcoCharError("jobs must be at least 1")
@@ -425,7 +435,8 @@ def measure_runs(header, netlist, workdir, runs, jobs=1, timing=COARSE, prefix="
 
     def one(item):
         index, run = item
-        return run_deck(header, netlist, workdir, run, timings[index], vdd, f"{prefix}{index:03d}", settings[index])
+        return run_deck(header, netlist, workdir, run, timings[index], vdd, f"{prefix}{index:03d}", settings[index],
+                        tolerant)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, enumerate(runs)))
