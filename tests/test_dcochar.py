@@ -315,3 +315,54 @@ def test_read_data_refuses_missing_or_garbled_tables(tmp_path):
     garbled.write_text("time v(ckv) v(ckvb) i(vdd)\n" + "1 2 x 4\n" * 200)
     with pytest.raises(dcochar.DcoCharError):
         dcochar.read_data(str(garbled))
+
+
+# whole runs on a synthetic waveform
+
+def fake_run(tmp_path, monkeypatch, run, timing, broken_window=None):
+    """Points a run_deck at a data file of a 5 GHz ring, with one window's oscillation stopped."""
+    vdd = 0.7
+    starts = dcochar.windows(run, timing)
+    stop = starts[-1] + timing.window
+    time = np.arange(0, stop + 50e-12, 1e-12)
+    phase = 5e9 * time
+    if broken_window is not None:
+        # the ring stalls for 150 ps in the middle of that window
+        middle = starts[broken_window] + timing.window / 2
+        phase = 5e9 * np.where(time < middle, time, np.maximum(time - 150e-12, middle))
+    nodes = [vdd / 2 * (1 + np.sin(2 * np.pi * (phase - k / 3))) for k in range(3)]
+    ckv = vdd / 2 * (1 + np.tanh(8 * np.sin(2 * np.pi * phase)))
+    ckvb = vdd - ckv
+    current = -np.full_like(time, 5e-3)
+
+    def write(deck, error):
+        header = "time v(ckv) v(ckvb) i(vdd) " + " ".join(f"v({n})" for n in dcochar.RING_NODES)
+        table = np.column_stack([time, ckv, ckvb, current, *nodes])
+        np.savetxt(str(tmp_path / "fake.data"), table, header=header, comments="")
+        return ""
+
+    monkeypatch.setattr(dcochar.ngrun, "run", write)
+    monkeypatch.setattr(dcochar, "deck_text", lambda *args, **kwargs: "")
+    return vdd
+
+
+def test_run_deck_measures_every_window(tmp_path, monkeypatch):
+    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 8191, 0, 0)]
+    timing = dcochar.Timing(settle=1e-9, window=0.5e-9, hold=0.3e-9, fine_hold=0.05e-9)
+    vdd = fake_run(tmp_path, monkeypatch, run, timing)
+    results = dcochar.run_deck("h", "n", str(tmp_path), run, timing, vdd, "fake")
+    assert [r.frequency for r in results] == pytest.approx([5e9] * 3, rel=1e-5)
+    assert [r.current for r in results] == pytest.approx([5e-3] * 3, rel=1e-6)
+    assert all(abs(r.skew) < 1e-12 for r in results)
+
+
+def test_run_deck_fails_a_broken_window_unless_tolerant(tmp_path, monkeypatch):
+    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 8191, 0, 0)]
+    timing = dcochar.Timing(settle=1e-9, window=0.5e-9, hold=0.3e-9, fine_hold=0.05e-9)
+    vdd = fake_run(tmp_path, monkeypatch, run, timing, broken_window=1)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.run_deck("h", "n", str(tmp_path), run, timing, vdd, "fake")
+    vdd = fake_run(tmp_path, monkeypatch, run, timing, broken_window=1)
+    results = dcochar.run_deck("h", "n", str(tmp_path), run, timing, vdd, "fake", tolerant=True)
+    assert np.isnan(results[1].frequency)
+    assert results[0].frequency == pytest.approx(5e9, rel=1e-5)
