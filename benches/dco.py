@@ -28,7 +28,7 @@ SLOW_REPEATS = {5: 2, 6: 5}
 # three periods over the six edge lists, with margin for the estimate from the probe.
 WINDOW_PERIODS = 1.6
 BAND_HOLD = 0.3e-9
-FINE_HOLD = 0.05e-9
+FINE_HOLD = 0.2e-9
 BAND_SETTLE = 2e-9
 PROBE = dcochar.Timing(settle=2e-9, window=1.2e-9, hold=0.0)
 

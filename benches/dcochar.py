@@ -387,7 +387,7 @@ def enable_check(header, netlist, workdir, point=Point(64, 4096, 0, 0)):
     half a nanosecond after en falls, the shortest ckv pulse around the stop as a share of
     the running period, and the ckv level at the end as a share of vdd."""
     vdd = supply_from_header(header)
-    rise, fall, stop = 0.3e-9, 2.3e-9, 3.5e-9
+    rise, fall, stop = 0.3e-9, 3.3e-9, 4.5e-9
     timing = Timing(settle=rise, window=stop - rise, hold=0.0)
     enable = [(0, 0), (rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
     os.makedirs(workdir, exist_ok=True)
