@@ -40,7 +40,6 @@ Cw_p2 p2 vss {wire_cap}
 Cw_p3 p3 vss {wire_cap}
 .ends dco_band
 
-* fine bit: a PMOS capacitor on the sub-node, its channel driven by the bit inverter
 * fine bit: a PMOS capacitor on a sub-node, its channel driven by the bit inverter
 .subckt dco_fine b sub vdd vss wc=1 wd=1
 NPi sd b vdd vdd pmos_rvt l=20n nfin={wd} asej={wd*9.2e-16} adej={wd*9.2e-16} psej={wd*6.8e-8} pdej={wd*6.8e-8} $ scaled with wc, so every bit sees the same drive RC
@@ -60,11 +59,10 @@ NC sd sub sd vdd pmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej=
 Cw_sd sd vss {wire_cap}
 .ends dco_prop
 
-* output stage: ckv = not r, ckvb = r, each through three stages of equal fan-out
-* ckvb goes through an always-on transmission gate in place of the first inverter,
-* so both sides see the same number of stages. Two cross-coupled pairs pull the
-* crossings together, and ckvb carries a copy of the counter and output buffer inputs
-* that load ckv alone.
+* output stage: ckv = not r, ckvb = r, three stages of equal fan-out on each side
+* The ckvb side has an always-on transmission gate in place of the first inverter, so it
+* loses one inversion and keeps the stage count. The counter and output buffer load ckv
+* alone, so ckvb carries a copy of their clock inputs.
 .subckt dco_outstage vdd vss r ckv ckvb
 .param aj=9.2e-16 pj=6.8e-8 wtg=2
 Xa1 r a1 vdd vss dco_inv wn=4 wp=4

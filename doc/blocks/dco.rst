@@ -136,7 +136,7 @@ The skew is the mean over ckv's rising crossings of vdd/2 of ckvb's nearest fall
      - Settling, window, hold (fine code alone)
      - Use
    * - band table
-     - 2 ns, 1.6 periods of the run's slowest band, 0.3 ns (0.05 ns)
+     - 2 ns, 1.6 periods of the run's slowest band, 0.3 ns (0.2 ns)
      - fmin and fmax of every band
    * - precise
      - 2.5 ns, 0.8 ns, 0.3 ns (0.15 ns)
@@ -149,4 +149,27 @@ In precise mode the step B - (A1 + A2)/2 of a run A, B, A cancels any drift that
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The figures come from ``signoff sim`` of the dco bench at each corner on the schematic netlists (transistors, wire_cap 1.5e-16, MAX_STEP 3.6 ps), with the sampler, counter and output buffer as loads. fmin and fmax are the lowest and highest frequencies over all bands, overlap is the smallest over the 127 adjacent pairs sorted by frequency, and the other figures are at the band whose centre is closest to 5.5 GHz. DNL uses the local LSB from the codes 64 above and below. prop_step_khz is one prop unit per decision (half the pb swing at prop 127, divided by 127), and prop_ratio is 16 prop_step over K_fine, which the loop's formula takes as 1. kvdd and ktemp are at the lock code, from supply steps of plus and minus 10 mV and temperatures of plus and minus 10 K. drift_pct is the move for 10 mV and 20 K together, and fine_room_pct is half the span less half the largest band step and that drift.
+
+RESULTS_TABLE
+
+Sizing the fine bank
+--------------------
+
+The loop must be able to hold lock after a band search that can leave it half a band step from the centre of the bank, and then follow the supply and temperature drift of a locked loop. With 13 bits at 34 kHz the bank spans about 5.1% at 5.5 GHz, so each side of the centre holds about 2.55%. At the typical corner half the largest band step is 0.68%, and 10 mV with 20 K moves the DCO by 3.19% (1.38% from the supply, 1.81% from the temperature), so each side would need 3.86%. The bank falls short by 1.3% of f at the typical corner (fine_room_pct), and the other corners are in the table. A bank that covers it needs a span of about 7.7%, which is about 12,500 codes of today's LSB (14 bits) or an LSB of about 52 kHz with 13 bits. The supply term is large because the header drops only about 60 mV, so the ring follows vdd almost one for one.
+
+Open points
+-----------
+
+The largest band step at the typical corner is 1.35%, over the 1.3% we aimed for, at the carry from band 103 to 104. The bands are as before, so this is the binary mismatch of the band bank measured more finely.
+
+The typical and fast corners were run with a hold of 0.05 ns after a change of the fine code alone in the band table, and the slow corner with 0.2 ns. At the fast corner the fmin of band 8, taken 0.05 ns after the fine code fell from 8191, read 0.2% above band 9, so band_step_pct there (1.48% from band 7 to 8) is overstated. The bench now uses 0.2 ns.
+
+The DNL at the carries is within 1 LSB at every corner, but it reaches -0.66 LSB at code 4096 at the typical corner, and its sign changes from corner to corner. We have not yet found which bits carry the mismatch.
+
+The shortest ckv pulse when en falls (min_pulse_pct) is 38% of a period at the typical corner. It matters only if ckout is still enabled when the DCO stops, which we have not checked.
+
+CPU time
+--------
+
+One bench run costs CPU_TIME of ngspice CPU a corner, against a goal of 8 minutes. The real loads triple the cost of a nanosecond: the DCO and bias alone take about 3.2 s of CPU a simulated ns at 2.5 ps, and with the sampler, counter and output buffer about 10 s (about 7.7 s at 3.6 ps). The band table holds 256 points and 9 repeats, about 170 ns in all, and that alone is about 22 minutes. The precise runs add about 42 ns and the probes and the enable run about 10 ns.
