@@ -151,12 +151,118 @@ Results
 
 The figures come from ``signoff sim`` of the dco bench at each corner on the schematic netlists (transistors, wire_cap 1.5e-16, MAX_STEP 3.6 ps), with the sampler, counter and output buffer as loads. fmin and fmax are the lowest and highest frequencies over all bands, overlap is the smallest over the 127 adjacent pairs sorted by frequency, and the other figures are at the band whose centre is closest to 5.5 GHz. DNL uses the local LSB from the codes 64 above and below. prop_step_khz is one prop unit per decision (half the pb swing at prop 127, divided by 127), and prop_ratio is 16 prop_step over K_fine, which the loop's formula takes as 1. kvdd and ktemp are at the lock code, from supply steps of plus and minus 10 mV and temperatures of plus and minus 10 K. drift_pct is the move for 10 mV and 20 K together, and fine_room_pct is half the span less half the largest band step and that drift.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - fmin_ghz
+     - 2.9962
+     - 1.9136
+     - 4.5904
+   * - fmax_ghz
+     - 8.9828
+     - 6.8576
+     - 11.2151
+   * - overlap_pct
+     - 71.91
+     - 62.87
+     - 73.36
+   * - band_step_pct
+     - 1.351
+     - 1.542
+     - 1.478
+   * - kfine_khz
+     - 34.066
+     - 33.854
+     - 33.222
+   * - span_pct
+     - 5.115
+     - 5.179
+     - 4.892
+   * - dnl64_lsb
+     - -0.582
+     - -0.643
+     - -0.263
+   * - dnl1024_lsb
+     - -0.384
+     - 0.182
+     - 0.331
+   * - dnl2048_lsb
+     - -0.128
+     - -0.105
+     - 0.263
+   * - dnl4096_lsb
+     - -0.662
+     - 1.483
+     - -0.182
+   * - prop_step_khz
+     - 2.0886
+     - 2.2361
+     - 2.0325
+   * - prop_ratio
+     - 0.9810
+     - 1.0568
+     - 0.9789
+   * - skew_ps
+     - 0.527
+     - 0.368
+     - 0.484
+   * - skew_spread_ps
+     - 0.116
+     - 0.180
+     - 0.130
+   * - kvdd_hz_per_v
+     - 7.57354e+09
+     - 7.25679e+09
+     - 6.93406e+09
+   * - ktemp_hz_per_k
+     - -4.97450e+06
+     - -3.32482e+06
+     - -6.43346e+06
+   * - half_band_step_pct
+     - 0.675
+     - 0.771
+     - 0.739
+   * - drift_pct
+     - 3.188
+     - 2.531
+     - 3.606
+   * - fine_room_pct
+     - -1.306
+     - -0.712
+     - -1.899
+   * - power_mw
+     - 3.993
+     - 2.623
+     - 6.087
+   * - start_ns
+     - 0.817
+     - 1.387
+     - 0.626
+   * - stop_edges
+     - 0
+     - 0
+     - 0
+   * - min_pulse_pct
+     - 38.2
+     - 32.9
+     - 41.4
+   * - stop_level
+     - 1.000
+     - 1.000
+     - 1.000
+
+The chosen band is 84 at the typical corner (lock code 4370), 114 at the slow corner (3152) and 32 at the fast corner (3502). The coverage margins are 8% at ff (fmin 4.59 GHz) and 14% at ss (fmax 6.86 GHz).
+
+With prop = round(16 x 130 kHz x (FCW/22) / K_fine), the kick per decision lands 1.0 to 2.0% under the target at the typical corner and 1.5 to 2.5% under it at the fast corner for FCW 20, 22 and 24. At the slow corner prop_ratio is 1.057, and the kick lands 4.9 to 6.0% over the target, outside the 4% we need.
 
 Sizing the fine bank
 --------------------
 
-The loop must be able to hold lock after a band search that can leave it half a band step from the centre of the bank, and then follow the supply and temperature drift of a locked loop. With 13 bits at 34 kHz the bank spans about 5.1% at 5.5 GHz, so each side of the centre holds about 2.55%. At the typical corner half the largest band step is 0.68%, and 10 mV with 20 K moves the DCO by 3.19% (1.38% from the supply, 1.81% from the temperature), so each side would need 3.86%. The bank falls short by 1.3% of f at the typical corner (fine_room_pct), and the other corners are in the table. A bank that covers it needs a span of about 7.7%, which is about 12,500 codes of today's LSB (14 bits) or an LSB of about 52 kHz with 13 bits. The supply term is large because the header drops only about 60 mV, so the ring follows vdd almost one for one.
+The loop must be able to hold lock after a band search that can leave it half a band step from the centre of the bank, and then follow the supply and temperature drift of a locked loop. With 13 bits at 34 kHz the bank spans about 5.1% at 5.5 GHz, so each side of the centre holds about 2.55%. At the typical corner half the largest band step is 0.68%, and 10 mV with 20 K moves the DCO by 3.19% (1.38% from the supply, 1.81% from the temperature), so each side would need 3.86%. The bank falls short by 1.3% of f at the typical corner, 0.7% at the slow corner and 1.9% at the fast corner (fine_room_pct). A bank that covers it needs a span of about 7.7%, which is about 12,500 codes of today's LSB (14 bits) or an LSB of about 52 kHz with 13 bits. The supply term is large because the header drops only about 60 mV, so the ring follows vdd almost one for one.
 
 Open points
 -----------
@@ -165,11 +271,13 @@ The largest band step at the typical corner is 1.35%, over the 1.3% we aimed for
 
 The typical and fast corners were run with a hold of 0.05 ns after a change of the fine code alone in the band table, and the slow corner with 0.2 ns. At the fast corner the fmin of band 8, taken 0.05 ns after the fine code fell from 8191, read 0.2% above band 9, so band_step_pct there (1.48% from band 7 to 8) is overstated. The bench now uses 0.2 ns.
 
-The DNL at the carries is within 1 LSB at every corner, but it reaches -0.66 LSB at code 4096 at the typical corner, and its sign changes from corner to corner. We have not yet found which bits carry the mismatch.
+The DNL at code 4096 is 1.48 LSB at the slow corner, outside the 1 LSB we need, while every other carry at every corner is within 0.7 LSB, with signs that change from corner to corner. A carry flips fine bits 0 and 1 on sub2 as well, and their 24 fins kick sub2 by a few mV, which then decays through the 2 kOhm bias resistor (about 0.7 ns at the slow corner, where res_scale and cap_scale are both 1.2). A few mV on the gates of sub2's 151 fins is of the order of an LSB, and the precise runs measure B only 0.15 ns after a change of the fine code, so this transient may be what we read. We have not tested it. A run with holds of several ns, or a smaller bias resistor on sub2, would tell.
+
+prop_ratio is 0.981 at tt and 0.979 at ff but 1.057 at ss. The gate swing on sub is nearly the ring's full swing and on sub2 a sixth of it, so the two nodes see different parts of the capacitor's C(V) curve, and at 125 C that difference is larger. The same sub2 kick as above follows every pb edge and may also play a part.
 
 The shortest ckv pulse when en falls (min_pulse_pct) is 38% of a period at the typical corner. It matters only if ckout is still enabled when the DCO stops, which we have not checked.
 
 CPU time
 --------
 
-One bench run costs CPU_TIME of ngspice CPU a corner, against a goal of 8 minutes. The real loads triple the cost of a nanosecond: the DCO and bias alone take about 3.2 s of CPU a simulated ns at 2.5 ps, and with the sampler, counter and output buffer about 10 s (about 7.7 s at 3.6 ps). The band table holds 256 points and 9 repeats, about 170 ns in all, and that alone is about 22 minutes. The precise runs add about 42 ns and the probes and the enable run about 10 ns.
+One bench run costs 27.2 (tt), 34.7 (ss) and 25.9 (ff) minutes of ngspice CPU, against a goal of 8 minutes a corner. The real loads triple the cost of a nanosecond: the DCO and bias alone take about 3.2 s of CPU a simulated ns at 2.5 ps, and with the sampler, counter and output buffer about 10 s (about 7.7 s at 3.6 ps). The band table holds 256 points and 9 repeats, about 170 ns in all, and that alone is about 22 minutes. The precise runs add about 42 ns and the probes and the enable run about 10 ns.
