@@ -44,7 +44,7 @@ Ports
 
 Every code input drives one inverter (or, for prop and pb, the gates of its bit), so the logic sees a gate load only. The output stage is its own subcircuit, ``dco_outstage vdd vss r ckv ckvb``, which the sampler bench can also drive from a ring node of its own.
 
-With pb toggling, the DCO moves by plus or minus prop/16 fine LSB about its mean, so a decision kicks it by prop/16 LSB. The loop picks prop = round(16 x 130 kHz x (FCW/22) / K_fine), which lands within about 1% of the target at every corner because one unit is about 2.1 kHz.
+With pb toggling, the DCO moves by plus or minus prop/16 fine LSB about its mean, so a decision kicks it by prop/16 LSB. The loop picks prop = round(16 x 130 kHz x (FCW/22) / K_fine). One unit is about 2.1 kHz, so rounding alone costs at most 1% of the target.
 
 Ring and header
 ---------------
@@ -269,7 +269,7 @@ Open points
 
 The largest band step at the typical corner is 1.35%, over the 1.3% we aimed for, at the carry from band 103 to 104. The bands are as before, so this is the binary mismatch of the band bank measured more finely.
 
-The typical and fast corners were run with a hold of 0.05 ns after a change of the fine code alone in the band table, and the slow corner with 0.2 ns. At the fast corner the fmin of band 8, taken 0.05 ns after the fine code fell from 8191, read 0.2% above band 9, so band_step_pct there (1.48% from band 7 to 8) is overstated. The bench now uses 0.2 ns.
+The typical and fast corners were run with a hold of 0.05 ns after a change of the fine code alone in the band table, and the slow corner with 0.2 ns. At the fast corner the fmin of band 8, taken 0.05 ns after the fine code fell from 8191, read 0.2% above band 9, so band_step_pct there (1.48% from band 7 to 8) is overstated. The bench now uses 0.2 ns. The same two runs also took both probes in one run and stopped the enable run at 2.3 ns, which the slow corner showed to be too early, so their start_ns, stop_edges and min_pulse_pct come from a shorter run than the slow corner's.
 
 The DNL at code 4096 is 1.48 LSB at the slow corner, outside the 1 LSB we need, while every other carry at every corner is within 0.7 LSB, with signs that change from corner to corner. A carry flips fine bits 0 and 1 on sub2 as well, and their 24 fins kick sub2 by a few mV, which then decays through the 2 kOhm bias resistor (about 0.7 ns at the slow corner, where res_scale and cap_scale are both 1.2). A few mV on the gates of sub2's 151 fins is of the order of an LSB, and the precise runs measure B only 0.15 ns after a change of the fine code, so this transient may be what we read. We have not tested it. A run with holds of several ns, or a smaller bias resistor on sub2, would tell.
 
