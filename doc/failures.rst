@@ -95,3 +95,30 @@ Fine span fell to 0.8 of a tap with wire loads doubled
 
 Coarse INL of 3.3 ps
    Segment loads differed with the multiplexer state. Small gate-load trims on the first tap node of each segment make the segment weights binary at both wire loads.
+
+DCO
+---
+
+Fractional fins in the fine and proportional banks
+   Fine bits were 0.28 x 2^k fins with 0.25 x 2^k drivers, and the proportional cells 0.14 fin, none of which can be drawn. The banks now divide capacitively through two sub-nodes, where one fin is 4 fine LSB on the first and 1/8 LSB on the second. tests/test_nfin.py checks every nfin in spice/ after resolving its parameters.
+
+Lock offset from the DCO outputs
+   ckvb passed two inverters from the ring and ckv three, and ckv alone carried the counter and output buffer, so the sampler decided about 8 ps away from ckv's mid-swing crossing. dco_outstage now gives both outputs equal stage counts (a transmission gate in place of ckvb's first inverter), cross-coupled pairs across them and a dummy load on ckvb. The skew is 0.37 to 0.53 ps at the three corners with the real loads.
+
+Temperature option ignored
+   An .options temp= line after signoff's header .temp was ignored without a message, and the device current did not move at 85 C. A .temp line after the header works, and the bench uses it.
+
+No operating point at ff with the real loads
+   The loads' supply starts at zero, which leaves their nodes with no DC path. A 1 GOhm rshunt on every node of the characterisation decks fixed it.
+
+Frequency scatter from ckv
+   The period of ckv alternates by about 1.3e-4 because the counter's first stage loads alternate cycles, which scattered 2 ns windows by about 1.5 fine LSB. Frequencies are now taken from the ring nodes.
+
+Reference edges inside the measurement windows
+   Sampler kickback at each fref_d edge shortens one DCO period and lengthens the next by about 2e-4. The fref_d edges of the characterisation decks are now kept out of the windows.
+
+Slow top band bits
+   A 2-fin inverter drives band bits 5 and 6, whose plates then settle through the plate resistor, so with a 0.2 ns hold band 96 read 4.30 GHz in place of 5.99 GHz. Points after those bits change are now repeated and only the repeated point counts.
+
+Fine bank too short for drift after lock
+   With 13 bits at 34 kHz the bank spans 5.1% at typical, but half a band step plus the drift of 10 mV and 20 K needs 3.9% on each side (kvdd 7.6 GHz/V, ktemp -5 MHz/K, dco bench at tt). The supply term is large because the header drops only about 60 mV. A 14-bit bank, or a 52 kHz LSB with 13 bits, is needed. Not fixed yet.
