@@ -1,0 +1,230 @@
+// Command line of the loop model
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <map>
+#include <string>
+
+#include "sesdtc_model.h"
+
+using namespace sesdtc;
+
+namespace {
+
+const char *kUsage =
+    "usage: sesdtc_model report --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S]\n"
+    "                           [--fast-cycles N] [--settle-cycles N] [--log2-measure N] [--quiet SOURCE]...\n"
+    "       sesdtc_model step --params FILE [--out DIR] [--seed N] [--fcw X] [--start-error-ps E]\n"
+    "                         [--step-ps S] [--step-at N] [--cycles N] [--noise]\n"
+    "       sesdtc_model check --params FILE\n"
+    "FCW as a number or A+B/C. --quiet turns off one noise source: dco, dtc, sampler or reference.\n";
+
+struct Arguments {
+  std::string command;
+  std::map<std::string, std::string> values;
+  std::vector<std::string> quiet;
+  bool noise = false;
+};
+
+Arguments parse(int argc, char **argv) {
+  if (argc < 2) throw std::invalid_argument("no command");
+  Arguments arguments;
+  arguments.command = argv[1];
+  for (int i = 2; i < argc; i++) {
+    std::string option = argv[i];
+    if (option == "--noise") {
+      arguments.noise = true;
+      continue;
+    }
+    if (option.rfind("--", 0) != 0 || i + 1 >= argc) throw std::invalid_argument("bad option " + option);
+    std::string value = argv[++i];
+    if (option == "--quiet") arguments.quiet.push_back(value);
+    else arguments.values[option.substr(2)] = value;
+  }
+  return arguments;
+}
+
+double number(const Arguments &arguments, const std::string &name, double fallback) {
+  auto found = arguments.values.find(name);
+  if (found == arguments.values.end()) return fallback;
+  size_t used = 0;
+  double value = std::stod(found->second, &used);
+  if (used != found->second.size()) throw std::invalid_argument("--" + name + " is not a number");
+  return value;
+}
+
+long integer(const Arguments &arguments, const std::string &name, long fallback) {
+  double value = number(arguments, name, fallback);
+  if (value != std::floor(value)) throw std::invalid_argument("--" + name + " is not an integer");
+  return static_cast<long>(value);
+}
+
+std::string text(const Arguments &arguments, const std::string &name, const std::string &fallback) {
+  auto found = arguments.values.find(name);
+  return found == arguments.values.end() ? fallback : found->second;
+}
+
+void check_options(const Arguments &arguments, std::initializer_list<const char *> known) {
+  for (const auto &[name, value] : arguments.values) {
+    bool ok = false;
+    for (const char *k : known) ok |= name == k;
+    if (!ok) throw std::invalid_argument("unknown option --" + name + " for " + arguments.command);
+  }
+}
+
+Params load(const Arguments &arguments) {
+  std::string path = text(arguments, "params", "");
+  if (path.empty()) throw std::invalid_argument("--params is required");
+  return read_params(path);
+}
+
+double dbc(double psd) { return psd > 0 ? 10 * std::log10(psd / 2) : -400; }
+
+int report_command(const Arguments &arguments) {
+  check_options(arguments, {"params", "out", "seed", "fcw", "k-scale", "fast-cycles", "settle-cycles", "log2-measure"});
+  Params params = load(arguments);
+  ReportOptions options;
+  options.seed = integer(arguments, "seed", 1);
+  options.fcw = arguments.values.count("fcw") ? parse_fcw(arguments.values.at("fcw")) : params.fcw;
+  options.k_scale = number(arguments, "k-scale", 1.05);
+  options.fast_cycles = integer(arguments, "fast-cycles", options.fast_cycles);
+  options.settle_cycles = integer(arguments, "settle-cycles", options.settle_cycles);
+  options.log2_measure = static_cast<int>(integer(arguments, "log2-measure", options.log2_measure));
+  if (options.log2_measure < 15) throw std::invalid_argument("the spur needs at least 2^15 measured cycles");
+  for (const auto &source : arguments.quiet) {
+    if (source == "dco") options.noise.dco = false;
+    else if (source == "dtc") options.noise.dtc = false;
+    else if (source == "sampler") options.noise.sampler = false;
+    else if (source == "reference") options.noise.reference = false;
+    else throw std::invalid_argument("unknown noise source " + source);
+  }
+  options.log = [](const std::string &line) { std::printf("# %s\n", line.c_str()); };
+
+  std::printf("# loop model (event-driven, Verilated logic), corner %s, wire_cap %g, max_step %g s, seed %llu\n",
+              params.corner.c_str(), params.wire_cap, params.max_step_s, (unsigned long long)options.seed);
+  std::printf("# FCW %.8f, K preset %.3f of exact, noise: dco %d dtc %d sampler %d reference %d\n", options.fcw,
+              options.k_scale, options.noise.dco, options.noise.dtc, options.noise.sampler, options.noise.reference);
+  Report report = run_report(params, options);
+
+  std::string out = text(arguments, "out", ".");
+  std::string csv = out + "/phase_noise.csv";
+  std::ofstream file(csv);
+  if (!file) throw std::runtime_error("cannot write " + csv);
+  file << "f_hz,total_dbc_hz,dco_dbc_hz,dtc_dbc_hz,sampler_dbc_hz,reference_dbc_hz,bang_bang_dbc_hz,linear_sum_dbc_hz\n";
+  Spectrum linear_sum;
+  for (const auto &row : report.noise) {
+    double sum = row.dco + row.dtc + row.sampler + row.reference + row.bang_bang;
+    linear_sum.frequency_hz.push_back(row.f_hz);
+    linear_sum.psd.push_back(sum);
+    char line[256];
+    std::snprintf(line, sizeof line, "%.1f,%.2f,%.2f,%.2f,%.2f,%.2f,%.2f,%.2f\n", row.f_hz, dbc(row.total),
+                  dbc(row.dco), dbc(row.dtc), dbc(row.sampler), dbc(row.reference), dbc(row.bang_bang), dbc(sum));
+    file << line;
+  }
+  file.close();
+  if (!file) throw std::runtime_error("cannot write " + csv);
+  linear_sum.frequency_hz.insert(linear_sum.frequency_hz.begin(), 0);
+  linear_sum.psd.insert(linear_sum.psd.begin(), 0);
+  double linear_jitter = jitter_s(linear_sum, report.fcw * params.reference_hz, 100e3, 50e6) * 1e12;
+
+  std::printf("# K: exact %.3f, start %.3f, end %.3f codes (%+.3f%%)\n", report.k_true, report.k_start, report.k_end,
+              100 * (report.k_end / report.k_true - 1));
+  std::printf("# gains: prop %d x %.1f Hz = %.1f kHz a decision, rho %d/256 LSB = %.2f kHz a decision, K_BB %.4g /ps\n",
+              report.prop, params.dco_prop_step_hz, report.kp_hz / 1e3, report.rho, report.ki_hz / 1e3,
+              report.kbb * 1e-12);
+  std::printf("# closed-loop peaking %.2f dB; largest fractional spur at %.1f kHz over %lld cycles\n",
+              report.peaking_db, report.spur_hz / 1e3, (long long)report.measure_cycles);
+  std::printf("# jitter 100 kHz to 50 MHz is an estimate from simulated device noise and sensitivities:\n");
+  std::printf("#   random %.3f ps (tones removed), with the fractional tones %.3f ps, linear model of the sources %.3f ps\n",
+              report.jitter_ps, report.jitter_total_ps, linear_jitter);
+  std::printf("# phase noise by source written to %s\n", csv.c_str());
+  bool slipped = report.phase_span_rad > M_PI;
+  std::printf("# model lock: DCO phase error spans %.3f rad peak to peak while measured%s\n", report.phase_span_rad,
+              slipped ? ", so the loop slipped cycles" : "");
+  std::printf("locked = %d\n", report.locked ? 1 : 0);
+  std::printf("sigma_e_ps = %.4f\n", report.sigma_e_ps);
+  std::printf("spur_dbc = %.2f\n", report.spur_dbc);
+  std::printf("jitter_ps = %.4f\n", report.jitter_ps);
+  std::printf("bw_mhz = %.3f\n", report.bw_mhz);
+  if (slipped) {
+    std::fprintf(stderr, "sesdtc_model: the loop did not hold lock while measured\n");
+    return 1;
+  }
+  return 0;
+}
+
+int step_command(const Arguments &arguments) {
+  check_options(arguments, {"params", "out", "seed", "fcw", "start-error-ps", "step-ps", "step-at", "cycles"});
+  Params params = load(arguments);
+  StepOptions options;
+  options.seed = integer(arguments, "seed", 1);
+  if (arguments.values.count("fcw")) options.fcw = parse_fcw(arguments.values.at("fcw"));
+  options.start_error_s = number(arguments, "start-error-ps", 5) * 1e-12;
+  options.step_s = number(arguments, "step-ps", 4) * 1e-12;
+  options.step_at = integer(arguments, "step-at", 200);
+  options.cycles = integer(arguments, "cycles", 300);
+  if (arguments.noise) options.noise = NoiseSources();
+
+  std::printf("# loop model (event-driven, Verilated logic), corner %s, wire_cap %g, max_step %g s\n",
+              params.corner.c_str(), params.wire_cap, params.max_step_s);
+  std::printf("# phase step: FCW %.8f, start error %.3f ps at the first tracked cycle, step %.3f ps at cycle %lld, "
+              "%lld cycles, noise %s\n",
+              options.fcw, options.start_error_s * 1e12, options.step_s * 1e12, (long long)options.step_at,
+              (long long)options.cycles, (arguments.noise ? "on (seed " + std::to_string(options.seed) + ")" : std::string("off")).c_str());
+  StepResult result = run_step(params, options);
+
+  std::string csv = text(arguments, "out", ".") + "/step_response.csv";
+  std::ofstream file(csv);
+  if (!file) throw std::runtime_error("cannot write " + csv);
+  file << "cycle,timing_error_ps,q,cnt,code,fine,pb,prop,locked\n";
+  for (size_t i = 0; i < result.records.size(); i++) {
+    const CycleRecord &record = result.records[i];
+    const LogicOutputs &logic = record.logic;
+    char line[128];
+    std::snprintf(line, sizeof line, "%zu,%.4f,%d,%d,%d,%d,%d,%d,%d\n", i, record.timing_error * 1e12, record.q,
+                  record.cnt, logic.code, logic.fine, logic.pb, logic.prop, logic.locked);
+    file << line;
+  }
+  file.close();
+  if (!file) throw std::runtime_error("cannot write " + csv);
+  std::printf("# timing error every cycle written to %s (cycle 0 is the first tracked cycle)\n", csv.c_str());
+  std::printf("# settling: error back within %.1f ps of its mean over the 32 cycles before the step, for good\n",
+              options.settle_band_s * 1e12);
+  std::printf("start_error_ps = %.4f\n", result.timing_error.front() * 1e12);
+  std::printf("step_offset_ps = %.4f\n", result.offset_s * 1e12);
+  if (result.settle_cycles < 0) {
+    std::fprintf(stderr, "sesdtc_model: the error did not settle after the step\n");
+    return 1;
+  }
+  std::printf("step_settle_cycles = %lld\n", (long long)result.settle_cycles);
+  return 0;
+}
+
+int check_command(const Arguments &arguments) {
+  check_options(arguments, {"params"});
+  Params params = load(arguments);
+  Preset preset = preset_for(params, params.fcw, 1.0, 14);
+  std::printf("# corner %s: %zu bands, %zu DTC codes, preset band %d fine %d prop %d K %.3f\n", params.corner.c_str(),
+              params.dco_points.size(), params.dtc_delay.size(), preset.band, preset.fine, preset.prop,
+              preset.k_codes);
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  try {
+    Arguments arguments = parse(argc, argv);
+    if (arguments.command == "report") return report_command(arguments);
+    if (arguments.command == "step") return step_command(arguments);
+    if (arguments.command == "check") return check_command(arguments);
+    throw std::invalid_argument("unknown command " + arguments.command);
+  } catch (const std::invalid_argument &error) {
+    std::fprintf(stderr, "sesdtc_model: %s\n%s", error.what(), kUsage);
+    return 2;
+  } catch (const std::exception &error) {
+    std::fprintf(stderr, "sesdtc_model: %s\n", error.what());
+    return 1;
+  }
+}

@@ -1,0 +1,293 @@
+// Run scenarios: spur, jitter and bandwidth report, and the phase step
+#include <algorithm>
+#include <cstdarg>
+#include <cstdio>
+#include <cmath>
+#include <numeric>
+#include <sstream>
+
+#include "sesdtc_model.h"
+
+namespace sesdtc {
+
+namespace {
+
+// alpha K_fine = 130 kHz x FCW / 22, the kick of one decision
+constexpr double kKickHz = 130e3;
+constexpr double kKickFcw = 22.0;
+
+void say(const std::function<void(const std::string &)> &log, const std::string &text) {
+  if (log) log(text);
+}
+
+std::string format(const char *pattern, ...) __attribute__((format(printf, 1, 2)));
+std::string format(const char *pattern, ...) {
+  char buffer[512];
+  va_list args;
+  va_start(args, pattern);
+  vsnprintf(buffer, sizeof buffer, pattern, args);
+  va_end(args);
+  return buffer;
+}
+
+// spacing of the fractional tones: f_R / n for FCW = m / n in lowest terms
+double tone_spacing(double fcw, double reference_hz) {
+  long word = std::lround(fcw * 1024);
+  long fraction = word % 1024;
+  if (fraction == 0) return 0;
+  long n = 1024 / std::gcd(fraction, 1024L);
+  return reference_hz / n;
+}
+
+int band_for(const Params &params, double fcw) {
+  double target = fcw * params.reference_hz;
+  if (std::abs(fcw - params.fcw) < 1e-9) return params.dco_band;
+  int best = params.dco_band;
+  double best_distance = 1e300;
+  for (const auto &[band, points] : params.dco_points) {
+    int fine = params.fine_for_frequency(band, target);
+    double miss = std::abs(params.dco_frequency(band, fine) - target);
+    double distance = std::abs(fine - 4096) + (miss > params.fine_gain_hz(band, fine) ? 1e6 : 0);
+    if (distance < best_distance) {
+      best_distance = distance;
+      best = band;
+    }
+  }
+  return best;
+}
+
+}  // namespace
+
+Preset preset_for(const Params &params, double fcw, double k_scale, int mu_shift) {
+  Preset preset;
+  preset.fcw = fcw;
+  double dco_hz = fcw * params.reference_hz;
+  double period = 1 / dco_hz;
+
+  // DTC gain over the codes a DCO period spans, refined once
+  int last = params.dtc_delay.back().first;
+  double k = period / params.dtc_lsb_s(last);
+  k = period / params.dtc_lsb_s(std::min(last, static_cast<int>(std::ceil(k))));
+  preset.k_codes = k;
+  preset.k_word = static_cast<uint32_t>(std::lround(k * k_scale * 1024));
+
+  preset.band = band_for(params, fcw);
+  preset.fine = params.fine_for_frequency(preset.band, dco_hz);
+  long prop = std::lround(kKickHz * fcw / kKickFcw / params.dco_prop_step_hz);
+  preset.prop = static_cast<int>(std::clamp(prop, 0L, 127L));
+  preset.mu_shift = mu_shift;
+  return preset;
+}
+
+void start_in_preset(Loop &loop, const Preset &preset) {
+  loop.set_reset(true);
+  loop.set_reset(false);
+  loop.write_register(reg::kFcw, static_cast<uint32_t>(std::lround(preset.fcw * 1024)));
+  loop.write_register(reg::kBand, preset.band);
+  loop.write_register(reg::kFine, preset.fine);
+  loop.write_register(reg::kProp, preset.prop);
+  loop.write_register(reg::kDtcK, preset.k_word);
+  loop.write_register(reg::kMu, preset.mu_shift);
+  loop.write_register(reg::kCtrl, reg::kDcoEn | reg::kLmsEn | reg::kOutEn | reg::kPreset);
+}
+
+int integral_rho(Loop &) { return 8; }
+
+int64_t settle_cycles(const std::vector<double> &error, int64_t from, double target, double band) {
+  int64_t last_outside = from - 1;
+  for (int64_t i = from; i < int64_t(error.size()); i++)
+    if (std::abs(error[i] - target) >= band) last_outside = i;
+  if (last_outside == int64_t(error.size()) - 1) return -1;
+  return last_outside + 1 - from;
+}
+
+Report run_report(const Params &params, const ReportOptions &options) {
+  Report report;
+  report.fcw = options.fcw;
+  const double dco_hz = options.fcw * params.reference_hz;
+
+  LoopOptions loop_options;
+  loop_options.seed = options.seed;
+  loop_options.noise = options.noise;
+  Loop loop(params, loop_options);
+
+  // operating mu is the logic's own reset value
+  loop.set_reset(true);
+  loop.set_reset(false);
+  int operating_mu = static_cast<int>(loop.read_register(reg::kMu) & 31);
+
+  Preset preset = preset_for(params, options.fcw, options.k_scale, options.fast_mu_shift);
+  report.k_true = preset.k_codes;
+  report.k_start = preset.k_word / 1024.0;
+  report.prop = preset.prop;
+  say(options.log, format("preset: band %d, fine %d, prop %d, K %.3f codes (exact %.3f, LSB %.4f ps)",
+                          preset.band, preset.fine, preset.prop, report.k_start, report.k_true,
+                          1e12 / dco_hz / report.k_true));
+  start_in_preset(loop, preset);
+
+  // converge with the large mu, then settle at the operating one
+  bool unlisted = false;
+  loop.set_observer([&](const CycleRecord &record) {
+    if (record.cycle >= kFirstTrackCycle) unlisted |= record.unlisted_band;
+  });
+  loop.run(options.fast_cycles);
+  loop.write_register(reg::kMu, operating_mu);
+  loop.run(options.settle_cycles);
+  report.converge_cycles = options.fast_cycles + options.settle_cycles;
+  say(options.log, format("converged over %lld cycles at mu 2^-%d, then %lld at the operating mu 2^-%d",
+                          (long long)options.fast_cycles, options.fast_mu_shift,
+                          (long long)options.settle_cycles, operating_mu));
+
+  // measure
+  const int64_t count = int64_t(1) << options.log2_measure;
+  std::vector<double> phase, input;
+  phase.reserve(count);
+  input.reserve(count);
+  double fine_sum = 0;
+  int64_t locked_cycles = 0, code_max = 0;
+  loop.set_observer([&](const CycleRecord &record) {
+    unlisted |= record.unlisted_band;
+    phase.push_back(record.phase_error);
+    input.push_back(record.sampler_input - params.sampler_offset_s);
+    fine_sum += record.logic.fine;
+    locked_cycles += record.logic.locked;
+    code_max = std::max<int64_t>(code_max, record.logic.code);
+  });
+  loop.run(count);
+  loop.set_observer(nullptr);
+  report.measure_cycles = count;
+  if (unlisted) throw ParamError("the loop ran on a band the parameter file does not list");
+
+  // timing error at the sampler, its own noise included
+  double mean = std::accumulate(input.begin(), input.end(), 0.0) / count;
+  double square = 0;
+  for (double x : input) square += (x - mean) * (x - mean);
+  report.sigma_e_ps = std::sqrt(square / count) * 1e12;
+  report.mean_e_ps = (mean + params.sampler_offset_s) * 1e12;
+  report.locked = loop.outputs().locked && locked_cycles == count;
+  auto [low, high] = std::minmax_element(phase.begin(), phase.end());
+  report.phase_span_rad = *high - *low;
+  say(options.log, format("lock: logic locked in %lld of %lld measured cycles, mean e %.3f ps, sigma_e %.3f ps",
+                          (long long)locked_cycles, (long long)count, report.mean_e_ps, report.sigma_e_ps));
+
+  // K the logic ended with, from the largest code (frac = 1/n gives K (1 - 1/n))
+  double spacing = tone_spacing(options.fcw, params.reference_hz);
+  double n = spacing > 0 ? params.reference_hz / spacing : 1;
+  report.k_end = code_max / (1 - 1 / n);
+
+  // spur
+  if (spacing > 0) {
+    Tone tone = largest_tone(phase, params.reference_hz, spacing);
+    report.spur_dbc = spur_dbc(tone.amplitude);
+    report.spur_hz = tone.frequency_hz;
+  } else {
+    report.spur_dbc = -INFINITY;
+  }
+
+  // jitter, fractional tones taken out for the random part
+  int segment = std::min<int>(options.welch_segment, static_cast<int>(count));
+  Spectrum spectrum = welch(phase, params.reference_hz, segment);
+  Spectrum random = remove_tones(spectrum, spacing, 3);
+  report.jitter_total_ps = jitter_s(spectrum, dco_hz, 100e3, 50e6) * 1e12;
+  report.jitter_ps = jitter_s(random, dco_hz, 100e3, 50e6) * 1e12;
+
+  // linearised loop at the measured sigma_e
+  int fine_mean = static_cast<int>(std::lround(fine_sum / count));
+  report.rho = integral_rho(loop);
+  LinearLoop linear;
+  linear.reference_hz = params.reference_hz;
+  linear.dco_hz = dco_hz;
+  linear.kbb = sampler_gain(report.sigma_e_ps * 1e-12);
+  linear.kp_hz = preset.prop * params.dco_prop_step_hz;
+  linear.ki_hz = report.rho / 256.0 * params.fine_gain_hz(preset.band, fine_mean);
+  linear.update_share = 0.5 - 1.5 / options.fcw;
+  report.kbb = linear.kbb;
+  report.kp_hz = linear.kp_hz;
+  report.ki_hz = linear.ki_hz;
+  report.bw_mhz = linear.bandwidth_hz() / 1e6;
+  double peak = 0;
+  for (double f = 1e4; f < params.reference_hz / 2; f *= 1.01) peak = std::max(peak, std::abs(linear.closed_loop(f)));
+  report.peaking_db = 20 * std::log10(peak);
+
+  // phase noise by source from the linear model, beside the simulated total
+  const double omega0 = 2 * M_PI * dco_hz;
+  const double white = 2 * std::pow(10.0, params.dco_white_dbc_hz_1mhz / 10) * 1e12;
+  const double reference = 2 * std::pow(10.0, params.reference_floor_dbc_hz / 10) * options.fcw * options.fcw;
+  const double per_edge = omega0 * omega0 * 2 / params.reference_hz;  // time variance to one-sided phase PSD
+  const double sigma = report.sigma_e_ps * 1e-12;
+  for (size_t k = 1; k < random.psd.size(); k++) {
+    double f = random.frequency_hz[k];
+    double h = std::norm(linear.closed_loop(f));
+    double e = std::norm(linear.error(f));
+    NoiseReport row;
+    row.f_hz = f;
+    row.total = random.psd[k];
+    if (options.noise.dco) row.dco = white / (f * f) * (1 + params.dco_flicker_corner_hz / f) * e;
+    if (options.noise.dtc) row.dtc = per_edge * params.dtc_noise_rms_s * params.dtc_noise_rms_s * h;
+    if (options.noise.sampler) row.sampler = per_edge * params.sampler_noise_rms_s * params.sampler_noise_rms_s * h;
+    if (options.noise.reference) row.reference = reference * h;
+    row.bang_bang = per_edge * (M_PI / 2 - 1) * sigma * sigma * h;
+    report.noise.push_back(row);
+  }
+  return report;
+}
+
+StepResult run_step(const Params &params, const StepOptions &options) {
+  const double dco_hz = options.fcw * params.reference_hz;
+  if (std::abs(options.start_error_s) > 0.4 / dco_hz)
+    throw std::invalid_argument("start error must stay within 0.4 DCO periods");
+  if (options.step_at < 32 || options.step_at >= options.cycles)
+    throw std::invalid_argument("the step must come after 32 tracked cycles and before the end");
+
+  std::vector<CycleRecord> records;
+  auto simulate = [&](double start_phase, int64_t cycles, std::vector<double> &error) {
+    records.clear();
+    LoopOptions loop_options;
+    loop_options.seed = options.seed;
+    loop_options.noise = options.noise;
+    loop_options.start_phase_cycles = start_phase;
+    Loop loop(params, loop_options);
+    loop.set_reset(true);
+    loop.set_reset(false);
+    int mu = static_cast<int>(loop.read_register(reg::kMu) & 31);
+    start_in_preset(loop, preset_for(params, options.fcw, 1.0, mu));
+    bool unlisted = false;
+    loop.set_observer([&](const CycleRecord &record) {
+      if (record.cycle < kFirstTrackCycle) return;
+      unlisted |= record.unlisted_band;
+      error.push_back(record.timing_error);
+      records.push_back(record);
+    });
+    int64_t before = std::min(cycles, options.step_at);
+    loop.run(kFirstTrackCycle + before);
+    if (cycles > options.step_at) {
+      loop.add_reference_step(options.step_s);
+      loop.run(cycles - before);
+    }
+    if (unlisted) throw ParamError("the loop ran on a band the parameter file does not list");
+  };
+
+  // The error of the first tracked cycle moves with the DCO's starting
+  // phase, nearly one for one, so a few short trial runs place it. Not
+  // exactly, because the edges the logic changes codes on move with it.
+  double shift = 0;
+  for (int trial = 0; trial < 8; trial++) {
+    std::vector<double> first;
+    simulate(shift, 1, first);
+    if (first.empty()) throw std::runtime_error("no tracked cycle in the trial run");
+    double miss = first[0] - options.start_error_s;
+    if (std::abs(miss) < 1e-16) break;
+    shift += miss * dco_hz;
+  }
+
+  StepResult result;
+  simulate(shift, options.cycles, result.timing_error);
+  result.records = std::move(records);
+  double sum = 0;
+  for (int64_t i = options.step_at - 32; i < options.step_at; i++) sum += result.timing_error[i];
+  result.offset_s = sum / 32;
+  result.settle_cycles = settle_cycles(result.timing_error, options.step_at, result.offset_s, options.settle_band_s);
+  return result;
+}
+
+}  // namespace sesdtc
