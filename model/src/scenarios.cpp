@@ -91,7 +91,7 @@ void start_in_preset(Loop &loop, const Preset &preset) {
   loop.write_register(reg::kCtrl, reg::kDcoEn | reg::kLmsEn | reg::kOutEn | reg::kPreset);
 }
 
-int integral_rho(Loop &) { return 8; }
+int integral_rho(Loop &loop) { return static_cast<int>(loop.read_register(reg::kRho) & 0xFFF); }
 
 int64_t settle_cycles(const std::vector<double> &error, int64_t from, double target, double band) {
   int64_t last_outside = from - 1;
@@ -130,7 +130,13 @@ Report run_report(const Params &params, const ReportOptions &options) {
   loop.set_observer([&](const CycleRecord &record) {
     if (record.cycle >= kFirstTrackCycle) unlisted |= record.unlisted_band;
   });
-  loop.run(options.fast_cycles);
+  const int64_t chunk = 200000;
+  for (int64_t done = 0; done < options.fast_cycles; done += chunk) {
+    loop.run(std::min(chunk, options.fast_cycles - done));
+    double k = loop.read_register(reg::kKUsed) / 1024.0;
+    say(options.log, format("  cycle %lld: K %.3f codes (%+.3f%% of exact)", (long long)loop.cycle(), k,
+                            100 * (k / report.k_true - 1)));
+  }
   loop.write_register(reg::kMu, operating_mu);
   loop.run(options.settle_cycles);
   report.converge_cycles = options.fast_cycles + options.settle_cycles;
@@ -144,14 +150,13 @@ Report run_report(const Params &params, const ReportOptions &options) {
   phase.reserve(count);
   input.reserve(count);
   double fine_sum = 0;
-  int64_t locked_cycles = 0, code_max = 0;
+  int64_t locked_cycles = 0;
   loop.set_observer([&](const CycleRecord &record) {
     unlisted |= record.unlisted_band;
     phase.push_back(record.phase_error);
     input.push_back(record.sampler_input - params.sampler_offset_s);
     fine_sum += record.logic.fine;
     locked_cycles += record.logic.locked;
-    code_max = std::max<int64_t>(code_max, record.logic.code);
   });
   loop.run(count);
   loop.set_observer(nullptr);
@@ -170,10 +175,8 @@ Report run_report(const Params &params, const ReportOptions &options) {
   say(options.log, format("lock: logic locked in %lld of %lld measured cycles, mean e %.3f ps, sigma_e %.3f ps",
                           (long long)locked_cycles, (long long)count, report.mean_e_ps, report.sigma_e_ps));
 
-  // K the logic ended with, from the largest code (frac = 1/n gives K (1 - 1/n))
+  report.k_end = loop.read_register(reg::kKUsed) / 1024.0;
   double spacing = tone_spacing(options.fcw, params.reference_hz);
-  double n = spacing > 0 ? params.reference_hz / spacing : 1;
-  report.k_end = code_max / (1 - 1 / n);
 
   // spur
   if (spacing > 0) {
