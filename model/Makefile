@@ -33,16 +33,16 @@ $(BUILD)/rtl_dir: FORCE
 # at reset (CTRL_RESET 0xF), which is how a loop starts from preset codes.
 VERILATE = @test -n "$(RTL)" || { echo "no SystemVerilog in $(RTL_ABS)"; exit 1; }; \
 	rm -rf $(OBJ)/$(1) && mkdir -p $(OBJ) && \
-	$(VERILATOR) --cc --build -j 2 -Wno-fatal -Wno-lint -Wno-style -O3 $(2) \
+	$(VERILATOR) --cc --build -j 2 --x-initial-edge -Wno-fatal -Wno-lint -Wno-style -O3 $(2) \
 	  -CFLAGS "$(CXXFLAGS) -std=c++17" --Mdir $(OBJ)/$(1) --prefix $(1) --top-module sesdtc_logic $(RTL) \
 	  > $(BUILD)/$(1).log 2>&1 || { tail -30 $(BUILD)/$(1).log; exit 1; }
 
 LOGIC := $(OBJ)/Vsesdtc_logic/Vsesdtc_logic__ALL.a $(OBJ)/Vsesdtc_logic_preset/Vsesdtc_logic_preset__ALL.a
 
-$(OBJ)/Vsesdtc_logic/Vsesdtc_logic__ALL.a: $(RTL) $(BUILD)/rtl_dir
+$(OBJ)/Vsesdtc_logic/Vsesdtc_logic__ALL.a: $(RTL) $(BUILD)/rtl_dir Makefile
 	$(call VERILATE,Vsesdtc_logic,)
 
-$(OBJ)/Vsesdtc_logic_preset/Vsesdtc_logic_preset__ALL.a: $(RTL) $(BUILD)/rtl_dir
+$(OBJ)/Vsesdtc_logic_preset/Vsesdtc_logic_preset__ALL.a: $(RTL) $(BUILD)/rtl_dir Makefile
 	$(call VERILATE,Vsesdtc_logic_preset,-GCTRL_RESET=15)
 
 $(BUILD)/%.o: src/%.cpp include/sesdtc_model.h $(LOGIC)

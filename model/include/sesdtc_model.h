@@ -273,6 +273,7 @@ struct Report {
   double ki_hz = 0;
   double kbb = 0;
   double peaking_db = 0;
+  LinearLoop linear;  // at the measured sigma_e
   int prop = 0;
   int rho = 0;
   bool locked = false;         // the logic's own flag, every measured cycle

@@ -207,6 +207,7 @@ Report run_report(const Params &params, const ReportOptions &options) {
   report.kbb = linear.kbb;
   report.kp_hz = linear.kp_hz;
   report.ki_hz = linear.ki_hz;
+  report.linear = linear;
   report.bw_mhz = linear.bandwidth_hz() / 1e6;
   double peak = 0;
   for (double f = 1e4; f < params.reference_hz / 2; f *= 1.01) peak = std::max(peak, std::abs(linear.closed_loop(f)));

@@ -1,0 +1,301 @@
+// Tests of the loop model, run from the project root
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "check.h"
+#include "sesdtc_model.h"
+
+using namespace sesdtc;
+
+namespace {
+
+const char *kSample = "tests/cases/model_sample.params";
+
+std::string sample_text() {
+  std::ifstream file(kSample);
+  std::stringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+// the sample with one line changed, removed or added
+std::string edited(const std::string &key, const std::string &replacement) {
+  std::istringstream input(sample_text());
+  std::string out, line;
+  bool found = false;
+  while (std::getline(input, line)) {
+    if (!found && line.rfind(key + " ", 0) == 0) {
+      found = true;
+      if (!replacement.empty()) out += replacement + "\n";
+      continue;
+    }
+    out += line + "\n";
+  }
+  return out;
+}
+
+bool rejected(const std::string &text, const std::string &expected) {
+  try {
+    parse_params(text, "edited");
+  } catch (const ParamError &error) {
+    return std::string(error.what()).find(expected) != std::string::npos;
+  }
+  return false;
+}
+
+void parameter_reader() {
+  Params params = read_params(kSample);
+  check::report(params.dco_band == 81 && params.dco_points.size() == 3 && params.dtc_delay.size() == 273 &&
+                    std::abs(params.fcw - (21 + 1.0 / 256)) < 1e-12,
+                "params sample", "band %d, %zu bands, %zu DTC codes, FCW %.8f", params.dco_band,
+                params.dco_points.size(), params.dtc_delay.size(), params.fcw);
+
+  check::report(rejected(edited("sampler_noise_rms_s", ""), "missing key(s): sampler_noise_rms_s"),
+                "params missing key", "a file without sampler_noise_rms_s is refused");
+  check::report(rejected(sample_text() + "dco_jitter_s 1e-12\n", "unknown key 'dco_jitter_s'"),
+                "params unknown key", "a file with dco_jitter_s is refused");
+  check::report(rejected(edited("dtc_noise_rms_s", "dtc_noise_rms_s 0.2e-1x2"), "not a number"),
+                "params garbled number", "dtc_noise_rms_s 0.2e-1x2 is refused");
+  check::report(rejected(edited("dtc_delay", "dtc_delay 0 4.0e-11 7"), "takes CODE S"),
+                "params garbled table line", "a dtc_delay line with three values is refused");
+  check::report(rejected(sample_text() + "dco_band 80\n", "given twice"), "params repeated key",
+                "a second dco_band is refused");
+  check::report(rejected(edited("dco_band", "dco_band 90"), "no dco_point"), "params band not listed",
+                "dco_band 90 without its table is refused");
+
+  // interpolation between listed points
+  double middle = params.dco_frequency(81, 3072);
+  double ends = 0.5 * (params.dco_frequency(81, 2048) + params.dco_frequency(81, 4096));
+  check::report(std::abs(middle - ends) < 1e-3 && std::abs(params.dtc_delay_s(10.5) - 47.56e-12) < 1e-18,
+                "params interpolation", "DCO %.1f Hz against %.1f Hz, DTC %.4f ps at code 10.5", middle, ends,
+                params.dtc_delay_s(10.5) * 1e12);
+  check::report(std::abs(parse_fcw("21+1/256") - 21.00390625) < 1e-12 && parse_fcw("22.125") == 22.125,
+                "fcw notation", "21+1/256 and 22.125 read back");
+}
+
+// A tone of known peak amplitude, on and off a bin, and the largest of several.
+void tone_measurement() {
+  const double rate = 250e6;
+  const int n = 1 << 15;
+  for (double frequency : {rate / 256, rate / 256 * 1.37}) {
+    std::vector<double> phase(n);
+    for (int i = 0; i < n; i++) phase[i] = 0.02 * std::sin(2 * M_PI * frequency * i / rate + 0.3) + 0.001;
+    Tone tone = measure_tone(phase, rate, frequency);
+    double dbc = spur_dbc(tone.amplitude);
+    check::report(std::abs(dbc - (-40.0)) < 0.1, "tone amplitude", "0.02 rad at %.1f kHz reads %.3f dBc (-40.00)",
+                  frequency / 1e3, dbc);
+  }
+
+  std::vector<double> phase(n);
+  for (int i = 0; i < n; i++)
+    phase[i] = 0.004 * std::cos(2 * M_PI * 3 * rate / 256 * i / rate) +
+               0.010 * std::cos(2 * M_PI * 7 * rate / 256 * i / rate) +
+               0.002 * std::cos(2 * M_PI * 1 * rate / 256 * i / rate);
+  Tone largest = largest_tone(phase, rate, rate / 256);
+  check::report(std::abs(largest.frequency_hz - 7 * rate / 256) < 1 && std::abs(largest.amplitude - 0.010) < 1e-4,
+                "largest tone", "%.1f kHz at %.5f rad (expected 6835.9 kHz at 0.01000)", largest.frequency_hz / 1e3,
+                largest.amplitude);
+}
+
+// White phase of variance s^2 has a one-sided PSD 2 s^2 / f_R.
+void jitter_integration() {
+  const double rate = 250e6;
+  const double sigma = 0.01;
+  const double carrier = 5.25e9;
+  Random random(7);
+  std::vector<double> phase(1 << 18);
+  for (auto &x : phase) x = sigma * random.gaussian();
+  Spectrum spectrum = welch(phase, rate, 16384);
+  double jitter = jitter_s(spectrum, carrier, 100e3, 50e6);
+  double expected = std::sqrt(sigma * sigma * 2 * (50e6 - 100e3) / rate) / (2 * M_PI * carrier);
+  check::report(std::abs(jitter / expected - 1) < 0.02, "jitter integral", "%.4f ps against %.4f ps",
+                jitter * 1e12, expected * 1e12);
+
+  // a band-limited check: half the band holds half the power
+  double half = integrate(spectrum, 100e3, 62.5e6) / integrate(spectrum, 62.5e6, 124.9e6);
+  check::report(std::abs(half - 1) < 0.03, "psd flat", "power below and above f_R/4 in the ratio %.3f", half);
+}
+
+// PSD level / f between the poles: slope -1 and the level itself.
+void flicker_slope() {
+  const double rate = 1e6;
+  const double level = 4.0;
+  FlickerSource source(level, rate, 1.0, 2.5e5, 11);
+  std::vector<double> samples(1 << 21);
+  for (auto &x : samples) x = source.next();
+  Spectrum spectrum = welch(samples, rate, 1 << 15);
+
+  double sx = 0, sy = 0, sxx = 0, sxy = 0, level_error = 0;
+  int count = 0;
+  for (size_t k = 1; k < spectrum.psd.size(); k++) {
+    double f = spectrum.frequency_hz[k];
+    if (f < 300 || f > 30e3) continue;
+    double x = std::log10(f), y = std::log10(spectrum.psd[k]);
+    sx += x;
+    sy += y;
+    sxx += x * x;
+    sxy += x * y;
+    level_error += 10 * std::log10(spectrum.psd[k] * f / level);
+    count++;
+  }
+  double slope = (count * sxy - sx * sy) / (count * sxx - sx * sx);
+  level_error /= count;
+  check::report(std::abs(slope + 1) < 0.05, "flicker slope", "%.3f decades a decade from 300 Hz to 30 kHz", slope);
+  check::report(std::abs(level_error) < 0.5, "flicker level", "PSD f within %.2f dB of the level", level_error);
+}
+
+// First-order loop G = g z^-1 / (1 - z^-1): |H| = 1/sqrt(2) where
+// cos(theta) = (1 + (1 - g)^2 - 2 g^2) / (2 (1 - g)).
+void linear_bandwidth() {
+  for (double g : {0.02, 0.1, 0.3}) {
+    LinearLoop loop;
+    loop.reference_hz = 250e6;
+    loop.dco_hz = 5.25e9;
+    loop.kbb = 1e12;
+    loop.kp_hz = g * loop.dco_hz * loop.reference_hz / loop.kbb;
+    loop.ki_hz = 0;
+    loop.update_share = 1;
+    double theta = std::acos((1 + (1 - g) * (1 - g) - 2 * g * g) / (2 * (1 - g)));
+    double expected = theta * loop.reference_hz / (2 * M_PI);
+    double found = loop.bandwidth_hz();
+    check::report(std::abs(found / expected - 1) < 1e-3, "bandwidth first order",
+                  "g %.2f: %.4f MHz against %.4f MHz (small-gain estimate %.4f MHz)", g, found / 1e6, expected / 1e6,
+                  g * loop.reference_hz / (2 * M_PI) / 1e6);
+  }
+
+  // the plan's figure: 130 kHz a decision, T_V 182 ps, sigma_e 1 ps gives about 3.0 MHz
+  LinearLoop loop;
+  loop.reference_hz = 250e6;
+  loop.dco_hz = 1 / 182e-12;
+  loop.kbb = sampler_gain(1e-12);
+  loop.kp_hz = 130e3;
+  loop.update_share = 1;
+  double found = loop.bandwidth_hz();
+  check::report(std::abs(found / 3.0e6 - 1) < 0.05, "bandwidth plan figure", "%.3f MHz against about 3.0 MHz",
+                found / 1e6);
+}
+
+std::vector<double> short_run(uint64_t seed) {
+  Params params = read_params(kSample);
+  LoopOptions options;
+  options.seed = seed;
+  Loop loop(params, options);
+  start_in_preset(loop, preset_for(params, params.fcw, 1.0, 14));
+  std::vector<double> phase;
+  loop.set_observer([&](const CycleRecord &record) {
+    phase.push_back(record.phase_error);
+    phase.push_back(record.timing_error);
+  });
+  loop.run(3000);
+  return phase;
+}
+
+void seeds() {
+  std::vector<double> first = short_run(5), again = short_run(5), other = short_run(6);
+  check::report(first == again, "same seed", "two runs with seed 5 agree in all %zu values", first.size());
+  size_t differ = 0;
+  for (size_t i = 0; i < first.size(); i++) differ += first[i] != other[i];
+  check::report(differ > first.size() / 2, "other seed", "seed 6 differs in %zu of %zu values", differ, first.size());
+}
+
+// Free-running DCO, logic held in reset: white FM reads back as L(1 MHz).
+void dco_noise_level() {
+  Params params = read_params(kSample);
+  params.dco_flicker_corner_hz = 0;
+  LoopOptions options;
+  options.noise = NoiseSources::none();
+  options.noise.dco = true;
+  Loop loop(params, options);
+  loop.set_reset(true);
+  std::vector<double> step;
+  double last = NAN;
+  loop.set_observer([&](const CycleRecord &record) {
+    if (!std::isnan(last)) step.push_back(record.phase_error - last);
+    last = record.phase_error;
+  });
+  loop.run((1 << 17) + 1);
+
+  // the first difference of phase is white: S = (2 sin(pi f / f_R))^2 S_phi
+  Spectrum spectrum = welch(step, params.reference_hz, 4096);
+  double sum = 0;
+  int count = 0;
+  for (size_t k = 1; k < spectrum.psd.size(); k++) {
+    double f = spectrum.frequency_hz[k];
+    if (f < 0.5e6 || f > 2e6) continue;
+    double shaping = std::pow(2 * std::sin(M_PI * f / params.reference_hz), 2);
+    sum += spectrum.psd[k] / shaping * f * f / 1e12;
+    count++;
+  }
+  double dbc = 10 * std::log10(sum / count / 2);
+  check::report(std::abs(dbc - params.dco_white_dbc_hz_1mhz) < 0.5, "dco white noise",
+                "free-running L(1 MHz) %.2f dBc/Hz against %.2f", dbc, params.dco_white_dbc_hz_1mhz);
+}
+
+// R10: a 2.0 ps peak-to-peak INL at the fractional period gives
+// (pi^2/4)(INL/T_V)^2 times |H|^2 at the spur. A cosine in the code is even
+// about the middle of the period, so the LMS leaves K where it is.
+void spur_known_answer() {
+  Params params = read_params(kSample);
+  const double lsb = 0.72e-12;
+  const double inl_pp = 2.0e-12;
+  const double fcw = params.fcw;
+  const double period = 1 / (fcw * params.reference_hz);
+  const double gain = period / lsb;
+  for (auto &[code, delay] : params.dtc_delay) delay = 40e-12 + code * lsb + inl_pp / 2 * std::cos(2 * M_PI * code / gain);
+
+  ReportOptions options;
+  options.fcw = fcw;
+  options.k_scale = 1.0;
+  options.fast_cycles = 100000;
+  options.settle_cycles = 20000;
+  options.log2_measure = 16;
+  Report report = run_report(params, options);
+
+  double h = std::abs(report.linear.closed_loop(report.spur_hz));
+  double expected = 10 * std::log10(M_PI * M_PI / 4 * std::pow(inl_pp / period, 2)) + 20 * std::log10(h);
+  check::report(std::abs(report.spur_hz - params.reference_hz / 256) < 1, "spur frequency",
+                "largest tone at %.1f kHz", report.spur_hz / 1e3);
+  check::report(std::abs(report.spur_dbc - expected) < 0.5, "spur known answer",
+                "%.2f dBc against %.2f dBc (|H| %.2f dB at sigma_e %.3f ps)", report.spur_dbc, expected,
+                20 * std::log10(h), report.sigma_e_ps);
+}
+
+void step_settling() {
+  std::vector<double> error = {5, 4, 3, 2, 0.5, -0.2, 1.5, 0.3, 0.1, 0.0};
+  check::report(settle_cycles(error, 0, 0, 1) == 7, "settle count", "the last excursion ends at index 7");
+  check::report(settle_cycles({0, 0, 3}, 0, 0, 1) == -1, "settle never", "an error still outside at the end");
+
+  Params params = read_params(kSample);
+  StepOptions options;
+  options.fcw = params.fcw;
+  options.start_error_s = 5e-12;
+  options.step_s = 4e-12;
+  StepResult result = run_step(params, options);
+  double step = result.timing_error[options.step_at] - result.timing_error[options.step_at - 1];
+  check::report(std::abs(result.timing_error[0] - 5e-12) < 1e-15 && result.timing_error[1] > 4e-12,
+                "step start", "first tracked cycle %.3f ps, next %.3f ps", result.timing_error[0] * 1e12,
+                result.timing_error[1] * 1e12);
+  check::report(step < -3.5e-12 && step > -4.5e-12, "step sign",
+                "a 4 ps later reference moves e by %.3f ps (DCO now early)", step * 1e12);
+  check::report(result.settle_cycles > 20 && result.settle_cycles < 80, "step settles",
+                "back within 1 ps in %lld cycles", (long long)result.settle_cycles);
+}
+
+}  // namespace
+
+int main() {
+  parameter_reader();
+  tone_measurement();
+  jitter_integration();
+  flicker_slope();
+  linear_bandwidth();
+  seeds();
+  dco_noise_level();
+  step_settling();
+  spur_known_answer();
+  return check::finish();
+}
