@@ -39,6 +39,7 @@ struct Params {
   double dco_flicker_corner_hz = 0;
   double dtc_noise_rms_s = 0;
   double reference_floor_dbc_hz = 0;
+  bool has_noise = false;  // every noise key given
 
   // DCO frequency at prop 0, linear in fine between listed points
   double dco_frequency(int band, double fine) const;
@@ -50,7 +51,10 @@ struct Params {
   double dtc_lsb_s(int last_code) const;  // least-squares slope over codes 0..last_code
 };
 
+// A file may leave out all the noise keys (for runs without noise), but
+// not some of them. Every other key is needed.
 Params read_params(const std::string &path);
+void require_noise(const Params &params);
 Params parse_params(const std::string &text, const std::string &source);
 double parse_fcw(const std::string &text);  // "21.00390625" or "21+1/256"
 
@@ -304,13 +308,13 @@ struct StepOptions {
   double fcw = 22.125;
   double start_error_s = 5e-12;
   double step_s = 4e-12;
-  int64_t step_at = 200;
+  int64_t step_at = 200;  // cycle from the first reference edge
   int64_t cycles = 300;
   double settle_band_s = 1e-12;
 };
 
 struct StepResult {
-  std::vector<double> timing_error;  // from the first tracked cycle on, s
+  std::vector<double> timing_error;  // every cycle from the first reference edge, s
   std::vector<CycleRecord> records;  // the same cycles
   double offset_s = 0;               // mean error over the 32 cycles before the step
   int64_t settle_cycles = -1;        // after the step, -1 if never

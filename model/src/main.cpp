@@ -18,6 +18,7 @@ const char *kUsage =
     "       sesdtc_model step --params FILE [--out DIR] [--seed N] [--fcw X] [--start-error-ps E]\n"
     "                         [--step-ps S] [--step-at N] [--cycles N] [--noise]\n"
     "       sesdtc_model check --params FILE\n"
+    "--parameters is the same as --params. Step cycles count from the first reference edge after reset.\n"
     "FCW as a number or A+B/C. --quiet turns off one noise source: dco, dtc, sampler or reference.\n";
 
 struct Arguments {
@@ -40,6 +41,7 @@ Arguments parse(int argc, char **argv) {
     if (option.rfind("--", 0) != 0 || i + 1 >= argc) throw std::invalid_argument("bad option " + option);
     std::string value = argv[++i];
     if (option == "--quiet") arguments.quiet.push_back(value);
+    else if (option == "--parameters") arguments.values["params"] = value;
     else arguments.values[option.substr(2)] = value;
   }
   return arguments;
@@ -174,24 +176,33 @@ int step_command(const Arguments &arguments) {
               (long long)options.cycles, (arguments.noise ? "on (seed " + std::to_string(options.seed) + ")" : std::string("off")).c_str());
   StepResult result = run_step(params, options);
 
-  std::string csv = text(arguments, "out", ".") + "/step_response.csv";
-  std::ofstream file(csv);
-  if (!file) throw std::runtime_error("cannot write " + csv);
-  file << "cycle,timing_error_ps,q,cnt,code,fine,pb,prop,locked\n";
+  // two files: the timing error alone, and every cycle with the codes
+  std::string out = text(arguments, "out", ".");
+  std::string csv = out + "/step_response.csv";
+  std::string detail = out + "/step_cycles.csv";
+  std::ofstream file(csv), cycles_file(detail);
+  if (!file || !cycles_file) throw std::runtime_error("cannot write " + csv + " or " + detail);
+  file << "cycle,timing_error_ps\n";
+  cycles_file << "cycle,timing_error_ps,q,cnt,code,fine,pb,prop,band,locked\n";
   for (size_t i = 0; i < result.records.size(); i++) {
     const CycleRecord &record = result.records[i];
     const LogicOutputs &logic = record.logic;
-    char line[128];
-    std::snprintf(line, sizeof line, "%zu,%.4f,%d,%d,%d,%d,%d,%d,%d\n", i, record.timing_error * 1e12, record.q,
-                  record.cnt, logic.code, logic.fine, logic.pb, logic.prop, logic.locked);
+    char line[160];
+    std::snprintf(line, sizeof line, "%zu,%.4f\n", i, record.timing_error * 1e12);
     file << line;
+    std::snprintf(line, sizeof line, "%zu,%.4f,%d,%d,%d,%d,%d,%d,%d,%d\n", i, record.timing_error * 1e12, record.q,
+                  record.cnt, logic.code, logic.fine, logic.pb, logic.prop, logic.band, logic.locked);
+    cycles_file << line;
   }
   file.close();
-  if (!file) throw std::runtime_error("cannot write " + csv);
-  std::printf("# timing error every cycle written to %s (cycle 0 is the first tracked cycle)\n", csv.c_str());
+  cycles_file.close();
+  if (!file || !cycles_file) throw std::runtime_error("cannot write " + csv + " or " + detail);
+  std::printf("# timing error every cycle written to %s, codes beside it in %s\n", csv.c_str(), detail.c_str());
+  std::printf("# cycles count from the first reference edge after reset; the preset codes act from cycle %d on\n",
+              kFirstTrackCycle);
   std::printf("# settling: error back within %.1f ps of its mean over the 32 cycles before the step, for good\n",
               options.settle_band_s * 1e12);
-  std::printf("start_error_ps = %.4f\n", result.timing_error.front() * 1e12);
+  std::printf("start_error_ps = %.4f\n", result.timing_error.at(kFirstTrackCycle) * 1e12);
   std::printf("step_offset_ps = %.4f\n", result.offset_s * 1e12);
   if (result.settle_cycles < 0) {
     std::fprintf(stderr, "sesdtc_model: the error did not settle after the step\n");
@@ -205,9 +216,9 @@ int check_command(const Arguments &arguments) {
   check_options(arguments, {"params"});
   Params params = load(arguments);
   Preset preset = preset_for(params, params.fcw, 1.0, 14);
-  std::printf("# corner %s: %zu bands, %zu DTC codes, preset band %d fine %d prop %d K %.3f\n", params.corner.c_str(),
-              params.dco_points.size(), params.dtc_delay.size(), preset.band, preset.fine, preset.prop,
-              preset.k_codes);
+  std::printf("# corner %s: %zu bands, %zu DTC codes, noise %s, preset band %d fine %d prop %d K %.3f\n",
+              params.corner.c_str(), params.dco_points.size(), params.dtc_delay.size(),
+              params.has_noise ? "given" : "not given", preset.band, preset.fine, preset.prop, preset.k_codes);
   return 0;
 }
 

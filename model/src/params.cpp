@@ -42,6 +42,10 @@ const std::set<std::string> kScalarKeys = {
     "dco_white_dbc_hz_1mhz", "dco_flicker_corner_hz", "dtc_noise_rms_s",
     "reference_floor_dbc_hz"};
 
+const std::set<std::string> kNoiseKeys = {
+    "sampler_noise_rms_s", "sampler_metastable_s", "dco_white_dbc_hz_1mhz",
+    "dco_flicker_corner_hz", "dtc_noise_rms_s"};
+
 }  // namespace
 
 double parse_fcw(const std::string &text) {
@@ -120,10 +124,13 @@ Params parse_params(const std::string &text, const std::string &source) {
     else if (key == "reference_floor_dbc_hz") params.reference_floor_dbc_hz = to_number(value, context);
   }
 
-  // every key is needed
+  // every key is needed, the noise keys all or none
   std::vector<std::string> missing;
+  size_t noise_given = 0;
+  for (const auto &key : kNoiseKeys) noise_given += seen.count(key);
+  params.has_noise = noise_given == kNoiseKeys.size();
   for (const auto &key : kScalarKeys)
-    if (!seen.count(key)) missing.push_back(key);
+    if (!seen.count(key) && (noise_given > 0 || !kNoiseKeys.count(key))) missing.push_back(key);
   for (const char *key : {"dco_point", "dtc_delay"})
     if (!seen.count(key)) missing.push_back(key);
   if (!missing.empty()) {
@@ -157,6 +164,10 @@ Params parse_params(const std::string &text, const std::string &source) {
                        params.dco_flicker_corner_hz, params.dco_prop_step_hz})
     if (value < 0) throw ParamError(source + ": a noise, window, corner or step is negative");
   return params;
+}
+
+void require_noise(const Params &params) {
+  if (!params.has_noise) throw ParamError("the parameter file gives no noise, and this run needs it");
 }
 
 Params read_params(const std::string &path) {

@@ -102,6 +102,7 @@ int64_t settle_cycles(const std::vector<double> &error, int64_t from, double tar
 }
 
 Report run_report(const Params &params, const ReportOptions &options) {
+  require_noise(params);
   Report report;
   report.fcw = options.fcw;
   const double dco_hz = options.fcw * params.reference_hz;
@@ -240,11 +241,14 @@ StepResult run_step(const Params &params, const StepOptions &options) {
   const double dco_hz = options.fcw * params.reference_hz;
   if (std::abs(options.start_error_s) > 0.4 / dco_hz)
     throw std::invalid_argument("start error must stay within 0.4 DCO periods");
-  if (options.step_at < 32 || options.step_at >= options.cycles)
-    throw std::invalid_argument("the step must come after 32 tracked cycles and before the end");
+  if (options.step_at < kFirstTrackCycle + 32 || options.step_at >= options.cycles)
+    throw std::invalid_argument("the step must come at least 32 cycles after the first tracked cycle (" +
+                                std::to_string(kFirstTrackCycle) + ") and before the end");
+  if (options.noise.any()) require_noise(params);
 
+  // cycles counted from the first reference edge after reset
   std::vector<CycleRecord> records;
-  auto simulate = [&](double start_phase, int64_t cycles, std::vector<double> &error) {
+  auto simulate = [&](double start_phase, int64_t cycles) {
     records.clear();
     LoopOptions loop_options;
     loop_options.seed = options.seed;
@@ -257,14 +261,12 @@ StepResult run_step(const Params &params, const StepOptions &options) {
     start_in_preset(loop, preset_for(params, options.fcw, 1.0, mu));
     bool unlisted = false;
     loop.set_observer([&](const CycleRecord &record) {
-      if (record.cycle < kFirstTrackCycle) return;
-      unlisted |= record.unlisted_band;
-      error.push_back(record.timing_error);
+      if (record.cycle >= kFirstTrackCycle) unlisted |= record.unlisted_band;
       records.push_back(record);
     });
     int64_t before = std::min(cycles, options.step_at);
-    loop.run(kFirstTrackCycle + before);
-    if (cycles > options.step_at) {
+    loop.run(before);
+    if (cycles > before) {
       loop.add_reference_step(options.step_s);
       loop.run(cycles - before);
     }
@@ -276,16 +278,15 @@ StepResult run_step(const Params &params, const StepOptions &options) {
   // exactly, because the edges the logic changes codes on move with it.
   double shift = 0;
   for (int trial = 0; trial < 8; trial++) {
-    std::vector<double> first;
-    simulate(shift, 1, first);
-    if (first.empty()) throw std::runtime_error("no tracked cycle in the trial run");
-    double miss = first[0] - options.start_error_s;
+    simulate(shift, kFirstTrackCycle + 1);
+    double miss = records.at(kFirstTrackCycle).timing_error - options.start_error_s;
     if (std::abs(miss) < 1e-16) break;
     shift += miss * dco_hz;
   }
 
   StepResult result;
-  simulate(shift, options.cycles, result.timing_error);
+  simulate(shift, options.cycles);
+  for (const auto &record : records) result.timing_error.push_back(record.timing_error);
   result.records = std::move(records);
   double sum = 0;
   for (int64_t i = options.step_at - 32; i < options.step_at; i++) sum += result.timing_error[i];

@@ -56,6 +56,29 @@ void parameter_reader() {
 
   check::report(rejected(edited("sampler_noise_rms_s", ""), "missing key(s): sampler_noise_rms_s"),
                 "params missing key", "a file without sampler_noise_rms_s is refused");
+  check::report(rejected(edited("dco_prop_step_hz", ""), "missing key(s): dco_prop_step_hz"),
+                "params missing key", "a file without dco_prop_step_hz is refused");
+
+  // a file for runs without noise leaves out every noise key, and a report refuses it
+  std::string quiet = sample_text();
+  for (const char *key : {"sampler_noise_rms_s", "sampler_metastable_s", "dco_white_dbc_hz_1mhz",
+                          "dco_flicker_corner_hz", "dtc_noise_rms_s"}) {
+    std::istringstream input(quiet);
+    std::string line, out;
+    while (std::getline(input, line))
+      if (line.rfind(std::string(key) + " ", 0) != 0) out += line + "\n";
+    quiet = out;
+  }
+  bool refused = false;
+  try {
+    Params noiseless = parse_params(quiet, "noiseless");
+    ReportOptions options;
+    options.fast_cycles = 0;
+    run_report(noiseless, options);
+  } catch (const ParamError &error) {
+    refused = std::string(error.what()).find("no noise") != std::string::npos;
+  }
+  check::report(refused, "params without noise", "read, and refused by the noisy report");
   check::report(rejected(sample_text() + "dco_jitter_s 1e-12\n", "unknown key 'dco_jitter_s'"),
                 "params unknown key", "a file with dco_jitter_s is refused");
   check::report(rejected(edited("dtc_noise_rms_s", "dtc_noise_rms_s 0.2e-1x2"), "not a number"),
@@ -276,9 +299,11 @@ void step_settling() {
   options.step_s = 4e-12;
   StepResult result = run_step(params, options);
   double step = result.timing_error[options.step_at] - result.timing_error[options.step_at - 1];
-  check::report(std::abs(result.timing_error[0] - 5e-12) < 1e-15 && result.timing_error[1] > 4e-12,
-                "step start", "first tracked cycle %.3f ps, next %.3f ps", result.timing_error[0] * 1e12,
-                result.timing_error[1] * 1e12);
+  const double *first = &result.timing_error[kFirstTrackCycle];
+  check::report(result.timing_error.size() == size_t(options.cycles) && std::abs(first[0] - 5e-12) < 1e-15 &&
+                    first[1] > 4e-12,
+                "step start", "%zu cycles, first tracked cycle %.3f ps, next %.3f ps", result.timing_error.size(),
+                first[0] * 1e12, first[1] * 1e12);
   check::report(step < -3.5e-12 && step > -4.5e-12, "step sign",
                 "a 4 ps later reference moves e by %.3f ps (DCO now early)", step * 1e12);
   check::report(result.settle_cycles > 20 && result.settle_cycles < 80, "step settles",
