@@ -23,6 +23,7 @@ struct Scheduled {
   double time;
   uint64_t order;
   Event event;
+  uint64_t tag;
   bool operator>(const Scheduled &other) const {
     return time != other.time ? time > other.time : order > other.order;
   }
@@ -109,6 +110,9 @@ struct Loop::Impl {
   // reference
   bool reference_running = true;
   double reference_offset = 0;
+  bool reference_pending = false;  // this cycle's FREF edge is scheduled and not yet seen
+  double reference_edge = 0;
+  uint64_t reference_tag = 0;
 
   // events
   std::priority_queue<Scheduled, std::vector<Scheduled>, std::greater<Scheduled>> queue;
@@ -171,12 +175,13 @@ struct Loop::Impl {
     *logic->pwdata = 0;
     logic->eval();
     update_dco();
+    start_cycle();
     schedule(0, Event::CycleStart);
   }
 
   ~Impl() { logic->final(); }
 
-  void schedule(double time, Event event) { queue.push({time, order++, event}); }
+  void schedule(double time, Event event, uint64_t tag = 0) { queue.push({time, order++, event, tag}); }
 
   // DCO phase and edges
 
@@ -233,26 +238,48 @@ struct Loop::Impl {
     update_dco();
   }
 
+  // A cycle opens at the tick a tenth of a period before its ideal edge, so
+  // that a reference edge moved early by a step or by jitter is still ahead.
+  void start_cycle() {
+    double ideal = cycle * reference_period;
+    record = CycleRecord{};
+    record.cycle = cycle;
+    if (reference_running) {
+      double edge = ideal + reference_offset + reference_sigma * reference_random.gaussian();
+      if (edge < now) {
+        if (cycle > 0) throw std::runtime_error("reference edge moved more than a tenth of a period early");
+        edge = now;
+      }
+      schedule_reference(edge);
+    }
+    schedule(ideal + 0.9 * reference_period, Event::Tick);
+  }
+
+  void schedule_reference(double edge) {
+    reference_pending = true;
+    reference_edge = edge;
+    schedule(edge, Event::FrefRise, ++reference_tag);
+  }
+
+  // A step moves the edge of the open cycle too, if it has not come yet.
+  void add_step(double seconds) {
+    reference_offset += seconds;
+    if (reference_pending) schedule_reference(std::max(reference_edge + seconds, now));
+  }
+
   // one event
 
-  void handle(Event event) {
-    switch (event) {
-      case Event::CycleStart: {
-        double ideal = cycle * reference_period;
-        record = CycleRecord{};
-        record.cycle = cycle;
-        record.phase_error = 2 * M_PI * (phase_at(now) - options.start_phase_cycles - ideal_fcw * cycle);
-        if (reference_running) {
-          double edge = ideal + reference_offset + reference_sigma * reference_random.gaussian();
-          if (edge < now) edge = now;
-          schedule(edge, Event::FrefRise);
-          schedule(edge + reference_period / 2, Event::FrefFall);
-        }
-        schedule(ideal + 0.9 * reference_period, Event::Tick);
-        schedule(ideal + reference_period, Event::CycleStart);
+  void handle(const Scheduled &item) {
+    switch (item.event) {
+      case Event::CycleStart:
+        record.phase_error =
+            2 * M_PI * (phase_at(now) - options.start_phase_cycles - ideal_fcw * cycle);
+        schedule(now + reference_period, Event::CycleStart);
         break;
-      }
       case Event::FrefRise: {
+        if (item.tag != reference_tag) break;
+        reference_pending = false;
+        schedule(now + reference_period / 2, Event::FrefFall);
         record.unlisted_band |= unlisted_band;
         *logic->fref = 1;
         evaluate();
@@ -279,6 +306,7 @@ struct Loop::Impl {
       case Event::Tick:
         if (observer) observer(record);
         cycle++;
+        start_cycle();
         if (options.noise.dco) {
           noise_hz = white_sigma_hz * dco_white.gaussian() + (flicker ? flicker->next() : 0);
           if (*logic->dco_en) set_frequency(static_hz + noise_hz);
@@ -329,9 +357,10 @@ struct Loop::Impl {
     evaluate();
   }
 
-  // Run until the given time, DCO-derived edges interleaved with the queue.
-  void run_until(double end) {
-    for (;;) {
+  // Run until the given time, or until the tick that opens a given cycle,
+  // with the DCO-derived edges interleaved with the queue.
+  void run_until(double end, int64_t target = INT64_MAX) {
+    while (cycle < target) {
       double next_queue = queue.empty() ? INFINITY : queue.top().time;
 
       // ckv8 edges may have fallen behind while the DCO was stopped
@@ -340,18 +369,20 @@ struct Loop::Impl {
       double next_ckv8 = time_of_phase(ckv8_phase);
       double next_ckr = ckr_pending ? time_of_phase(ckr_phase) : INFINITY;
       double next = std::min({next_queue, next_ckv8, next_ckr});
-      if (next >= end) break;
+      if (next >= end) {
+        advance(end);
+        break;
+      }
 
       advance(next);
       if (next == next_ckr) ckr_rise();
       else if (next == next_ckv8) ckv8_toggle();
       else {
-        Event event = queue.top().event;
+        Scheduled item = queue.top();
         queue.pop();
-        handle(event);
+        handle(item);
       }
     }
-    advance(end);
   }
 
   LogicOutputs outputs() const {
@@ -425,7 +456,7 @@ void Loop::set_reset(bool asserted) {
 }
 
 void Loop::set_reference_running(bool running) { impl_->reference_running = running; }
-void Loop::add_reference_step(double seconds) { impl_->reference_offset += seconds; }
+void Loop::add_reference_step(double seconds) { impl_->add_step(seconds); }
 
 void Loop::set_drift(double supply_v, double temperature_k) {
   impl_->drift_hz = supply_v * impl_->params.dco_kvdd_hz_per_v + temperature_k * impl_->params.dco_ktemp_hz_per_k;
@@ -437,7 +468,7 @@ void Loop::set_dtc_delay_table(const std::vector<std::pair<int, double>> &table)
   impl_->params.dtc_delay = table;
 }
 
-void Loop::run(int64_t cycles) { impl_->run_until((impl_->cycle + cycles) * impl_->reference_period); }
+void Loop::run(int64_t cycles) { impl_->run_until(INFINITY, impl_->cycle + cycles); }
 
 void Loop::set_observer(std::function<void(const CycleRecord &)> observer) { impl_->observer = std::move(observer); }
 

@@ -287,6 +287,55 @@ void spur_known_answer() {
                 20 * std::log10(h), report.sigma_e_ps);
 }
 
+// The simulated loop against its linearisation near the bandwidth: a small
+// reference phase modulation comes out on the DCO phase scaled by |H|.
+void transfer_near_bandwidth() {
+  Params params = read_params(kSample);
+  Preset preset = preset_for(params, params.fcw, 1.0, 14);
+  LoopOptions options;
+  options.seed = 3;
+  Loop loop(params, options);
+  start_in_preset(loop, preset);
+
+  const int count = 1 << 15;
+  const double frequency = 524.0 / count * params.reference_hz;  // about 4 MHz, on a bin
+  const double amplitude = 0.3e-12;
+  std::vector<double> phase, input;
+  loop.set_observer([&](const CycleRecord &record) {
+    phase.push_back(record.phase_error);
+    input.push_back(record.sampler_input);
+  });
+  double offset = 0;
+  for (int cycle = 0; cycle < 20000 + count; cycle++) {
+    double next = amplitude * std::sin(2 * M_PI * frequency * (cycle + 1) / params.reference_hz);
+    loop.run(1);
+    loop.add_reference_step(next - offset);
+    offset = next;
+  }
+  phase.erase(phase.begin(), phase.end() - count);
+  input.erase(input.begin(), input.end() - count);
+
+  double mean = 0, square = 0;
+  for (double x : input) mean += x / count;
+  for (double x : input) square += (x - mean) * (x - mean) / count;
+  LinearLoop linear;
+  linear.reference_hz = params.reference_hz;
+  linear.dco_hz = params.fcw * params.reference_hz;
+  linear.kbb = sampler_gain(std::sqrt(square));
+  linear.kp_hz = preset.prop * params.dco_prop_step_hz;
+  linear.ki_hz = 8 / 256.0 * params.fine_gain_hz(preset.band, preset.fine);
+  linear.update_share = 0.5 - 1.5 / params.fcw;
+
+  // reference timing amplitude as DCO phase
+  double reference_phase = 2 * M_PI * amplitude * linear.dco_hz;
+  double simulated = measure_tone(phase, params.reference_hz, frequency).amplitude / reference_phase;
+  double predicted = std::abs(linear.closed_loop(frequency));
+  check::report(std::abs(20 * std::log10(simulated / predicted)) < 1.0, "transfer near bandwidth",
+                "|H| at %.2f MHz: simulated %.2f dB, linearised %.2f dB (bandwidth %.2f MHz, sigma_e %.3f ps)",
+                frequency / 1e6, 20 * std::log10(simulated), 20 * std::log10(predicted), linear.bandwidth_hz() / 1e6,
+                std::sqrt(square) * 1e12);
+}
+
 void step_settling() {
   std::vector<double> error = {5, 4, 3, 2, 0.5, -0.2, 1.5, 0.3, 0.1, 0.0};
   check::report(settle_cycles(error, 0, 0, 1) == 7, "settle count", "the last excursion ends at index 7");
@@ -321,6 +370,7 @@ int main() {
   seeds();
   dco_noise_level();
   step_settling();
+  transfer_near_bandwidth();
   spur_known_answer();
   return check::finish();
 }
