@@ -1,0 +1,203 @@
+Loop model
+==========
+
+The loop model is an event-driven C++17 simulator built around the loop logic itself. The RTL of rtl/ is verilated unchanged as sesdtc_logic, and the model plays the analog side around it: the DCO, the DTC, the sampler, the counter and the reference. Every block figure comes from a parameter file that the model bench (benches/model.py) writes from block simulations at the same corner, so a run of the model is only as good as those measurements. The model gives the rows that the specification assigns to it (fractional spur, integrated jitter and bandwidth) and a phase step response that the transistor loop is compared with.
+
+Sources are in model/ (one header, model/include/sesdtc_model.h, a library and the executable sesdtc_model), and the tests are in tests/model.
+
+Events
+------
+
+Nothing is stepped in time. The DCO is a phase integrator whose frequency is constant between events, so every DCO edge is found by solving its phase for the wanted value. The events of one reference cycle k are listed below in the order they normally come.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+     - What happens
+   * - tick
+     - (k - 0.1) T_R
+     - the previous cycle's record is handed out, the next DCO noise sample is applied, and the FREF edge of cycle k is scheduled
+   * - phase sample
+     - k T_R
+     - the DCO phase error against the ideal FCW ramp is recorded
+   * - FREF rise
+     - k T_R plus steps plus reference jitter
+     - fref rises at the logic, and fref_d is scheduled a DTC delay later
+   * - fref_d
+     - FREF plus dtc_delay(code) plus DTC noise
+     - the sampler decides (below)
+   * - ckr rise
+     - second falling CKV edge after fref_d
+     - cnt is re-registered, ckr rises at the logic
+   * - FREF fall
+     - FREF plus T_R / 2
+     - fref falls at the logic
+   * - ckr fall
+     - ckr rise plus T_R / 2
+     - the loop captures cnt and q, and new codes go to the DCO and the DTC
+   * - ckv8 edge
+     - every fourth DCO phase
+     - ckv8 toggles (DCO divided by 8) for the loss-of-reference detector
+
+The logic is evaluated at every edge it sees, and the DCO frequency is recomputed whenever an output changes. pclk runs only while the model makes an APB access. A write takes no model time. A read of a status register waits for a fresh snapshot from the loop, so the model runs on between pclk cycles (10 ns) until pready rises.
+
+DCO
+---
+
+The DCO phase in cycles is
+
+.. math::
+
+   \phi(t) = \phi(t_0) + f\,(t - t_0), \qquad
+   f = f_\mathrm{table}(\mathrm{band}, \mathrm{fine}) \pm \mathrm{prop} \cdot \Delta f_\mathrm{prop} + \delta f_\mathrm{noise} + \delta f_\mathrm{drift}
+
+where f_table is interpolated linearly in fine between the dco_point lines of the band, Δf_prop is dco_prop_step_hz and the sign is + while pb is 1. The drift term is supply and temperature times dco_kvdd_hz_per_v and dco_ktemp_hz_per_k, and it is zero unless a scenario sets it. A band that the file does not list runs at the nearest listed band, and every cycle that sees one is flagged. This only happens in the reset cycles of a preset start, where the logic still drives its reset band. Scenarios refuse a run that flags a band after that. While dco_en is low the phase stands still.
+
+DTC, sampler and counter
+------------------------
+
+fref_d comes dtc_delay(code) after the FREF edge, interpolated linearly between the listed codes, plus a Gaussian time noise of dtc_noise_rms_s on every edge.
+
+At fref_d the sampler takes the nearest rising DCO edge, n = round(φ(t_d)), and the timing error e = t(φ = n) - t_d. Positive e means the DCO is late. With sampler noise n_s drawn from sampler_noise_rms_s, the decision is q = 1 (DCO early) when e + n_s < sampler_offset_s, and it is a fair coin when e + n_s lies within half of sampler_metastable_s of the offset. The offset is measured at the sampler's inputs through the DCO's own output stage, so it already holds the skew between ckv and ckvb, and dco_skew_s is read but not added again.
+
+q is retimed on the first falling CKV edge after fref_d, and ckr rises on the next one, about 1.5 DCO periods after fref_d. cnt is the integer DCO phase modulo 64 at the ckr rise, as the counter re-registers it.
+
+Starting a run
+--------------
+
+The preset bit of CTRL only acts at the first ckr edge after the reset synchronisers release, before a register write could reach the loop, so the model verilates the logic twice: once with its own reset values (a cold start with band search) and once with CTRL_RESET = 0xF (preset mode at reset). A preset start releases reset, writes FCW, BAND, FINE, PROP, DTC_K and MU over APB at time zero, and then lets the reference run. Cycles count from the first reference edge after reset.
+
+The preset codes are computed from the parameter file. K is T_V divided by the least-squares slope of the DTC table over the codes a DCO period spans, fine is the code of the band's table nearest to FCW f_R, and prop is round(130 kHz x (FCW/22) / dco_prop_step_hz).
+
+The logic holds the preset codes through two falling ckr edges (cycles 0 and 1) and aligns R_R on the third (cycle 2). The code it computes on that edge still uses K_RESET, because the LMS loads DTC_K on the same edge, so cycle 3 carries a stale DTC code. Cycle 4 is the first whose DTC and DCO codes all come from the preset registers, and the step response places its start error there. It does so by a few short trial runs that move the DCO's starting phase. The one decision taken on cycle 3 moves the error of the next cycles by about 0.1 ps.
+
+Noise
+-----
+
+Every source is a seeded sequence, so a run repeats exactly for a seed, and each source has its own stream, so that switching one off leaves the others alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Parameter
+     - How it enters
+   * - DCO white FM
+     - dco_white_dbc_hz_1mhz (L_w)
+     - a frequency offset held for one reference period, with one-sided PSD S_f = 2 L_w (1 MHz)^2, so sigma_f^2 = S_f f_R / 2
+   * - DCO flicker FM
+     - dco_flicker_corner_hz (f_c)
+     - S_f f_c / f, from a sum of first-order filtered white sources with two poles a decade from 100 Hz to f_R/4, added to the white part
+   * - DTC
+     - dtc_noise_rms_s
+     - white time noise on every fref_d edge
+   * - sampler
+     - sampler_noise_rms_s
+     - white time noise added to e before the decision
+   * - reference
+     - reference_floor_dbc_hz (L_r)
+     - white time jitter on every FREF edge, sigma = sqrt(L_r f_R) / (2 pi f_R)
+
+The flicker source places poles p_i a factor r = sqrt(10) apart, each a Lorentzian of level c / p_i. Their sum is c pi / (2 f ln r) between the outer poles, so c = 2 K ln r / pi gives K / f. The tests check its slope and level from 300 Hz to 30 kHz.
+
+Linearised loop and bandwidth
+-----------------------------
+
+For small errors the sampler is a gain K_BB = sqrt(2/pi) / sigma_e, where sigma_e is the rms of e + n_s about the offset, measured in the noisy run. A decision u = +1 (DCO late) raises the frequency by K_P = prop Δf_prop through pb and steps the integral by K_I = (rho/256) K_fine, with rho read back from the RHO register and K_fine taken from the table at the fine code in use. The new frequency acts from the ckr fall, a share a = 1/2 - 1.5/FCW of the way to the next fref_d. So
+
+.. math::
+
+   G(z) = K_{BB} T_V T_R \left(K_P + \frac{K_I}{1 - z^{-1}}\right)
+          \frac{z^{-1}\,(a + (1 - a) z^{-1})}{1 - z^{-1}}, \qquad
+   H = \frac{G}{1 + G}
+
+H carries the reference, DTC and sampler timing to the DCO, and 1/(1 + G) carries the DCO's own noise. bw_mhz is the first frequency above 1 kHz where |H| falls through -3 dB. For K_I = 0 and a = 1 this reduces to (f_R/2 pi) K_BB K_P T_R T_V at small gain, which is the plan's formula. The tests check the exact first-order answer and compare |H| at 4 MHz with the simulated loop, where they agree within 1 dB.
+
+Spur
+----
+
+The report run starts in preset mode with K 5% high, converges the LMS at mu = 2^-12 for two million cycles, goes to the operating mu (the MU reset value, read back), settles for 40,000 cycles and then records 2^17 cycles. The phase error sampled at the ideal reference edges is windowed (Blackman-Harris), and the largest tone at a multiple of the fractional frequency (f_R/256 at FCW 21+1/256) is taken, with the power of the window's main lobe summed. For narrowband PM the spur is
+
+.. math::
+
+   \mathrm{spur} = 20 \log_{10}(\phi_\mathrm{peak} / 2)
+
+A DTC nonlinearity of INL_pp (peak to peak, at the fractional period) gives
+
+.. math::
+
+   \mathrm{spur} = 10 \log_{10}\!\left(\frac{\pi^2}{4} \left(\frac{\mathrm{INL}_{pp}}{T_V}\right)^2\right) + 20 \log_{10} |H(f_\mathrm{spur})|
+
+and the test of the design review's finding R10 injects a 2.0 ps cosine INL into the sample table and asks for the measured spur within 0.5 dB of this (it comes within 0.1 dB). A cosine in the code is even about the middle of the DCO period, so the LMS, which only sees the odd part, leaves K alone.
+
+Note that the LMS converges slowly at this FCW. The fractional tones at 977 kHz and its first harmonics lie inside the loop bandwidth, so the loop itself tracks much of the sawtooth that a wrong K leaves, and the sign correlation the LMS feeds on is weak. On the sample file a 5% error takes about 1.6 million cycles (6.4 ms) to fall below 0.05% at mu = 2^-12, and K then settles about 0.1% below T_V / LSB.
+
+Jitter and noise by source
+--------------------------
+
+The same record gives a Welch PSD of the phase error (Hann window, 16,384-point segments with half overlap). The bins at the fractional tones are replaced by the median of their neighbours, and jitter_ps is
+
+.. math::
+
+   \sigma_t = \frac{1}{2\pi f_0}\sqrt{\int_{100\,\mathrm{kHz}}^{50\,\mathrm{MHz}} S_\phi(f)\,df}
+
+It is random jitter only, an estimate from simulated device noise and sensitivities. The log also gives the figure with the tones left in.
+
+phase_noise.csv gives, beside the simulated L(f), each source through the linearised loop. The DCO is 2 L_w (1 MHz / f)^2 (1 + f_c / f) |1/(1+G)|^2. The reference is 2 L_r FCW^2 |H|^2. The DTC and sampler are (2 pi f_0)^2 (2 sigma^2 / f_R) |H|^2 each. The bang-bang quantisation is the part of the decision that is not K_BB e, whose variance 1 - 2/pi, referred to the input, is (pi/2 - 1) sigma_e^2, shaped like the DTC. The sum of the sources is written too, and on the sample file it integrates to within 5% of the simulated jitter. tools/plot_noise.py draws the file.
+
+How the parameters are measured
+-------------------------------
+
+The model bench measures every parameter on the schematic netlists at the run's corner and wire load, with the bench's one maximum time step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Measurement
+   * - dco_band, dco_point
+     - band search at the fine bank's centre, then the frequency of several fine codes (ends, centre and either side of the lock code) in the searched band and its neighbours
+   * - dco_prop_step_hz
+     - half the frequency swing when pb toggles at a large prop code, divided by the code
+   * - dco_kvdd_hz_per_v, dco_ktemp_hz_per_k
+     - the frequency at one point with the supply and the temperature moved
+   * - dtc_delay
+     - every code from 0 to past K in one transient
+   * - sampler_offset_s
+     - bisection of the fref_d timing for the 50/50 decision, with the sampler's inputs driven through the DCO's output stage and the loop's loads
+   * - sampler_noise_rms_s, sampler_metastable_s
+     - .noise of the latch at its bias points around the decision, referred to time through the input slope, and the timing range over which the latch needs more than half a DCO period
+   * - dco_white_dbc_hz_1mhz, dco_flicker_corner_hz
+     - the impulse sensitivity function from 20 to 50 small charge kicks at spread phases of one DCO transient, and the noise current of a ring node from .noise (sparse solver) at bias points of the cycle, combined by the ISF method
+   * - dtc_noise_rms_s
+     - .noise on the DTC output around its edge, divided by the edge's slope
+   * - reference_floor_dbc_hz
+     - -150 dBc/Hz, the plan's reference
+
+The kit's model cards carry no noise parameters, so every noise figure rests on BSIM-CMG's default noise parameters.
+
+Running the model
+-----------------
+
+``make -C model`` builds build/model/sesdtc_model (RTL_DIR picks the folder of SystemVerilog, rtl/ by default), and ``make -C model test`` builds and runs tests/model from the project root.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Prints
+   * - ``sesdtc_model report --params FILE --out DIR``
+     - spur_dbc, jitter_ps, bw_mhz, sigma_e_ps and locked, and writes DIR/phase_noise.csv
+   * - ``sesdtc_model step --params FILE --out DIR --fcw X --start-error-ps E --step-ps S --step-at N --cycles M``
+     - start_error_ps, step_offset_ps and step_settle_cycles, and writes DIR/step_response.csv (cycle, timing_error_ps) and DIR/step_cycles.csv (the codes as well)
+   * - ``sesdtc_model check --params FILE``
+     - nothing but a summary, after reading the file
+
+FCW is given as a number or as A+B/C. step_settle_cycles counts from the step cycle until the error stays within 1 ps of its mean over the 32 cycles before the step. A step run has no noise unless ``--noise`` is given, and its parameter file may then leave out the noise keys (all of them or none). The report exits non-zero when the DCO phase error spans more than half a cycle while measured, because the loop has then slipped.
+
+Results on the sample file
+--------------------------
+
+tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.8, jitter_ps 0.683, bw_mhz 4.33 and sigma_e_ps 0.864 (model, sample parameters, about 10 s of CPU). doc/img/phase_noise.png is drawn from that run.
