@@ -28,13 +28,26 @@ def load(source):
     return table
 
 
+def log_bins(f, dbc, per_decade=40):
+    """Power average of a dense spectrum in bins of equal width in log f."""
+    edges = np.logspace(np.log10(f[0]), np.log10(f[-1]), int(np.log10(f[-1] / f[0]) * per_decade) + 1)
+    index = np.digitize(f, edges)
+    centres, levels = [], []
+    for bin_index in np.unique(index):
+        inside = index == bin_index
+        centres.append(np.exp(np.mean(np.log(f[inside]))))
+        levels.append(10 * np.log10(np.mean(10 ** (dbc[inside] / 10))))
+    return np.array(centres), np.array(levels)
+
+
 def main(source, target, title):
     table = load(source)
     band = (table["f_hz"] >= 1e5) & (table["f_hz"] <= 1.25e8)
     f = table["f_hz"][band] / 1e6
 
-    fig, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axis.semilogx(f, table["total_dbc_hz"][band], color="0.6", linewidth=0.6, label="simulated, tones removed")
+    fig, axis = plt.subplots(figsize=(6.4, 3.6), dpi=90)
+    axis.semilogx(*log_bins(f, table["total_dbc_hz"][band]), color="0.5", linewidth=1.4,
+                  label="simulated, tones removed")
     for column, label in SOURCES:
         axis.semilogx(f, table[column][band], linewidth=1.0, label=label)
     axis.semilogx(f, table["linear_sum_dbc_hz"][band], "k--", linewidth=0.9, label="sum of sources")

@@ -143,6 +143,7 @@ constexpr uint32_t kDtcK = 0x14;
 constexpr uint32_t kMu = 0x18;
 constexpr uint32_t kRho = 0x1C;
 constexpr uint32_t kStatus = 0x28;
+constexpr uint32_t kKFine = 0x30;  // snapshot of the measured K_fine, f_R / 2^27 an LSB
 constexpr uint32_t kKUsed = 0x34;  // snapshot of the K in use, 9.10
 constexpr uint32_t kDcoEn = 1u << 0;
 constexpr uint32_t kLmsEn = 1u << 1;
@@ -322,6 +323,26 @@ struct StepResult {
 
 StepResult run_step(const Params &params, const StepOptions &options);
 int64_t settle_cycles(const std::vector<double> &error, int64_t from, double target, double band);
+
+// Start from reset with band search (the logic's own reset values), FCW and
+// DTC_K written at time zero.
+struct ColdStartOptions {
+  uint64_t seed = 1;
+  NoiseSources noise;
+  double fcw = 21.0 + 1.0 / 256;
+  double k_scale = 1.0;  // DTC_K against T_V / LSB
+  int64_t cycles = 12000;
+};
+
+struct ColdStartResult {
+  int64_t lock_cycle = -1;  // from here on the logic reports lock to the end, -1 if never
+  LogicOutputs final;
+  uint32_t status = 0;      // STATUS register at the end
+  double k_fine_hz = 0;     // the logic's measured K_fine, read back
+  std::vector<CycleRecord> records;
+};
+
+ColdStartResult run_cold_start(const Params &params, const ColdStartOptions &options);
 
 // Rho of the logic's integral path in 1/256 fine LSB, as the model uses it.
 int integral_rho(Loop &loop);

@@ -17,6 +17,7 @@ const char *kUsage =
     "                           [--fast-cycles N] [--settle-cycles N] [--log2-measure N] [--quiet SOURCE]...\n"
     "       sesdtc_model step --params FILE [--out DIR] [--seed N] [--fcw X] [--start-error-ps E]\n"
     "                         [--step-ps S] [--step-at N] [--cycles N] [--noise]\n"
+    "       sesdtc_model cold --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S] [--cycles N] [--noise]\n"
     "       sesdtc_model check --params FILE\n"
     "--parameters is the same as --params. Step cycles count from the first reference edge after reset.\n"
     "FCW as a number or A+B/C. --quiet turns off one noise source: dco, dtc, sampler or reference.\n";
@@ -212,6 +213,46 @@ int step_command(const Arguments &arguments) {
   return 0;
 }
 
+int cold_command(const Arguments &arguments) {
+  check_options(arguments, {"params", "out", "seed", "fcw", "k-scale", "cycles"});
+  Params params = load(arguments);
+  ColdStartOptions options;
+  options.seed = integer(arguments, "seed", 1);
+  options.fcw = arguments.values.count("fcw") ? parse_fcw(arguments.values.at("fcw")) : params.fcw;
+  options.k_scale = number(arguments, "k-scale", 1.0);
+  options.cycles = integer(arguments, "cycles", options.cycles);
+  if (!arguments.noise) options.noise = NoiseSources::none();
+
+  std::printf("# loop model (event-driven, Verilated logic), corner %s: cold start with band search, FCW %.8f, "
+              "%lld cycles, noise %s\n",
+              params.corner.c_str(), options.fcw, (long long)options.cycles, arguments.noise ? "on" : "off");
+  ColdStartResult result = run_cold_start(params, options);
+
+  std::string csv = text(arguments, "out", ".") + "/cold_start.csv";
+  std::ofstream file(csv);
+  if (!file) throw std::runtime_error("cannot write " + csv);
+  file << "cycle,timing_error_ps,q,cnt,code,fine,pb,prop,band,locked,lor,out_en\n";
+  for (const auto &record : result.records) {
+    const LogicOutputs &logic = record.logic;
+    char line[160];
+    std::snprintf(line, sizeof line, "%lld,%.4f,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", (long long)record.cycle,
+                  record.timing_error * 1e12, record.q, record.cnt, logic.code, logic.fine, logic.pb, logic.prop,
+                  logic.band, logic.locked, logic.lor, logic.out_en);
+    file << line;
+  }
+  file.close();
+  if (!file) throw std::runtime_error("cannot write " + csv);
+  std::printf("# every cycle written to %s; STATUS 0x%08x, K_fine read back %.2f kHz\n", csv.c_str(), result.status,
+              result.k_fine_hz / 1e3);
+  std::printf("band = %d\nfine = %d\nprop = %d\n", result.final.band, result.final.fine, result.final.prop);
+  if (result.lock_cycle < 0) {
+    std::fprintf(stderr, "sesdtc_model: the logic did not report lock by the end of the run\n");
+    return 1;
+  }
+  std::printf("lock_cycles = %lld\n", (long long)result.lock_cycle);
+  return 0;
+}
+
 int check_command(const Arguments &arguments) {
   check_options(arguments, {"params"});
   Params params = load(arguments);
@@ -229,6 +270,7 @@ int main(int argc, char **argv) {
     Arguments arguments = parse(argc, argv);
     if (arguments.command == "report") return report_command(arguments);
     if (arguments.command == "step") return step_command(arguments);
+    if (arguments.command == "cold") return cold_command(arguments);
     if (arguments.command == "check") return check_command(arguments);
     throw std::invalid_argument("unknown command " + arguments.command);
   } catch (const std::invalid_argument &error) {

@@ -237,6 +237,32 @@ Report run_report(const Params &params, const ReportOptions &options) {
   return report;
 }
 
+ColdStartResult run_cold_start(const Params &params, const ColdStartOptions &options) {
+  if (options.noise.any()) require_noise(params);
+  LoopOptions loop_options;
+  loop_options.seed = options.seed;
+  loop_options.noise = options.noise;
+  loop_options.preset_start = false;
+  Loop loop(params, loop_options);
+  loop.set_reset(true);
+  loop.set_reset(false);
+  Preset preset = preset_for(params, options.fcw, options.k_scale, 14);
+  loop.write_register(reg::kFcw, static_cast<uint32_t>(std::lround(options.fcw * 1024)));
+  loop.write_register(reg::kDtcK, preset.k_word);
+
+  ColdStartResult result;
+  loop.set_observer([&](const CycleRecord &record) { result.records.push_back(record); });
+  loop.run(options.cycles);
+  loop.set_observer(nullptr);
+
+  for (int64_t i = int64_t(result.records.size()) - 1; i >= 0 && result.records[i].logic.locked; i--)
+    result.lock_cycle = i;
+  result.final = loop.outputs();
+  result.status = loop.read_register(reg::kStatus);
+  result.k_fine_hz = loop.read_register(reg::kKFine) * params.reference_hz / (1 << 27);
+  return result;
+}
+
 StepResult run_step(const Params &params, const StepOptions &options) {
   const double dco_hz = options.fcw * params.reference_hz;
   if (std::abs(options.start_error_s) > 0.4 / dco_hz)

@@ -336,6 +336,22 @@ void transfer_near_bandwidth() {
                 std::sqrt(square) * 1e12);
 }
 
+// Band search over a full table, gain measurement, acquisition and lock.
+void cold_start() {
+  Params params = read_params("tests/cases/model_all_bands.params");
+  ColdStartOptions options;
+  options.fcw = params.fcw;
+  options.cycles = 8000;
+  ColdStartResult result = run_cold_start(params, options);
+  double target = params.fcw * params.reference_hz;
+  double miss = params.dco_frequency(result.final.band, result.final.fine) - target;
+  check::report(result.lock_cycle > 0 && result.lock_cycle < 6000 && result.final.band == params.dco_band &&
+                    std::abs(miss) < 2e6 && std::abs(result.k_fine_hz / 41.3e3 - 1) < 0.02,
+                "cold start", "locked from cycle %lld on band %d fine %d (%.0f kHz off), K_fine read back %.2f kHz",
+                (long long)result.lock_cycle, result.final.band, result.final.fine, miss / 1e3,
+                result.k_fine_hz / 1e3);
+}
+
 void step_settling() {
   std::vector<double> error = {5, 4, 3, 2, 0.5, -0.2, 1.5, 0.3, 0.1, 0.0};
   check::report(settle_cycles(error, 0, 0, 1) == 7, "settle count", "the last excursion ends at index 7");
@@ -370,6 +386,7 @@ int main() {
   seeds();
   dco_noise_level();
   step_settling();
+  cold_start();
   transfer_near_bandwidth();
   spur_known_answer();
   return check::finish();
