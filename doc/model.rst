@@ -73,6 +73,8 @@ The preset codes are computed from the parameter file. K is T_V divided by the l
 
 The logic holds the preset codes through two falling ckr edges (cycles 0 and 1) and aligns R_R on the third (cycle 2). The code it computes on that edge still uses K_RESET, because the LMS loads DTC_K on the same edge, so cycle 3 carries a stale DTC code. Cycle 4 is the first whose DTC and DCO codes all come from the preset registers, and the step response places its start error there. It does so by a few short trial runs that move the DCO's starting phase. The one decision taken on cycle 3 moves the error of the next cycles by about 0.1 ps.
 
+A cold start uses the other build, writes FCW and DTC_K at time zero and lets the band search run. It needs every band the search may visit in the parameter file (tests/cases/model_all_bands.params is such a file), and it locks in about 2,800 cycles on that file.
+
 Noise
 -----
 
@@ -192,12 +194,14 @@ Running the model
      - spur_dbc, jitter_ps, bw_mhz, sigma_e_ps and locked, and writes DIR/phase_noise.csv
    * - ``sesdtc_model step --params FILE --out DIR --fcw X --start-error-ps E --step-ps S --step-at N --cycles M``
      - start_error_ps, step_offset_ps and step_settle_cycles, and writes DIR/step_response.csv (cycle, timing_error_ps) and DIR/step_cycles.csv (the codes as well)
+   * - ``sesdtc_model cold --params FILE --out DIR --fcw X --cycles N``
+     - band, fine, prop and lock_cycles of a start from reset with band search, and writes DIR/cold_start.csv
    * - ``sesdtc_model check --params FILE``
      - nothing but a summary, after reading the file
 
-FCW is given as a number or as A+B/C. step_settle_cycles counts from the step cycle until the error stays within 1 ps of its mean over the 32 cycles before the step. A step run has no noise unless ``--noise`` is given, and its parameter file may then leave out the noise keys (all of them or none). The report exits non-zero when the DCO phase error spans more than half a cycle while measured, because the loop has then slipped.
+FCW is given as a number or as A+B/C. step_settle_cycles counts from the step cycle until the error stays within 1 ps of its mean over the 32 cycles before the step. A step or cold run has no noise unless ``--noise`` is given, and its parameter file may then leave out the noise keys (all of them or none). The report exits non-zero when the DCO phase error spans more than half a cycle while measured, because the loop has then slipped.
 
 Results on the sample file
 --------------------------
 
-tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.8, jitter_ps 0.683, bw_mhz 4.33 and sigma_e_ps 0.864 (model, sample parameters, about 10 s of CPU). doc/img/phase_noise.png is drawn from that run.
+tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.7, jitter_ps 0.684, bw_mhz 4.33 and sigma_e_ps 0.866 (model, sample parameters, about 10 s of CPU). The bandwidth is above the 3 MHz of the plan because sigma_e is lower than its 1 ps, which raises the sampler's gain. doc/img/phase_noise.png is drawn from that run.

@@ -1,8 +1,4 @@
-// Event-driven loop around the Verilated logic. The DCO is a phase
-// integrator with piecewise constant frequency, so every DCO-derived edge
-// (ckv8, ckr, the edge nearest fref_d) is solved from its phase rather than
-// stepped. Reference-side events sit in a time-ordered queue, and the logic
-// is evaluated on every edge it sees.
+// Event-driven loop around the Verilated logic top
 #include <cmath>
 #include <queue>
 
@@ -96,7 +92,9 @@ struct Loop::Impl {
   double reference_period;
   double ideal_fcw = 0;
 
-  // DCO: phase is linear in time since the last change
+  // The DCO phase is linear in time between frequency changes, so every
+  // DCO-derived edge (ckv8, ckr, the edge nearest fref_d) is solved from the
+  // phase, and one earlier segment is kept for an edge just before a change.
   struct Segment {
     double time, phase, frequency;
   };
@@ -196,10 +194,6 @@ struct Loop::Impl {
       return segment.time + (phase - segment.phase) / segment.frequency;
     }
     return segment.time - (segment.phase - phase) / previous.frequency;
-  }
-
-  void advance(double time) {
-    now = time;
   }
 
   void set_frequency(double frequency) {
@@ -370,11 +364,11 @@ struct Loop::Impl {
       double next_ckr = ckr_pending ? time_of_phase(ckr_phase) : INFINITY;
       double next = std::min({next_queue, next_ckv8, next_ckr});
       if (next >= end) {
-        advance(end);
+        now = end;
         break;
       }
 
-      advance(next);
+      now = next;
       if (next == next_ckr) ckr_rise();
       else if (next == next_ckv8) ckv8_toggle();
       else {
