@@ -185,7 +185,7 @@ struct CycleRecord {
   double phase_error = 0;     // DCO phase against the ideal FCW ramp at k T_R, rad
   bool q = false;
   int cnt = 0;
-  LogicOutputs logic;         // after this cycle's falling ckr edge
+  LogicOutputs logic;         // after this cycle's falling ckr edge, or at its end without one
   double dco_hz = 0;          // DCO frequency after that edge, noise excluded
   bool unlisted_band = false; // the DCO ran on a band the file does not list
 };

@@ -298,6 +298,10 @@ struct Loop::Impl {
         record.unlisted_band |= unlisted_band;
         break;
       case Event::Tick:
+        if (!record.reference_edge) {
+          record.logic = outputs();
+          record.dco_hz = static_hz;
+        }
         if (observer) observer(record);
         cycle++;
         start_cycle();

@@ -352,6 +352,29 @@ void cold_start() {
                 result.k_fine_hz / 1e3);
 }
 
+// FREF stops for 250 cycles in lock and returns: ckv8 keeps running, so the
+// logic flags the loss, gates the output and relocks afterwards.
+void reference_stop() {
+  Params params = read_params("tests/cases/model_all_bands.params");
+  LoopOptions options;
+  options.noise = NoiseSources::none();
+  Loop loop(params, options);
+  start_in_preset(loop, preset_for(params, params.fcw, 1.0, 14));
+  int64_t flagged = -1, relocked = -1;
+  loop.set_observer([&](const CycleRecord &record) {
+    if (record.cycle >= 2000 && flagged < 0 && record.logic.lor && !record.logic.out_en) flagged = record.cycle;
+    if (record.cycle >= 2250 && relocked < 0 && record.logic.locked && record.logic.out_en) relocked = record.cycle;
+  });
+  loop.run(2000);
+  loop.set_reference_running(false);
+  loop.run(250);
+  loop.set_reference_running(true);
+  loop.run(4000);
+  check::report(flagged >= 2000 && flagged <= 2004 && relocked > 2250, "reference stop",
+                "last edge in cycle 1999, lor with the output gated in cycle %lld, lock and output back in cycle %lld",
+                (long long)flagged, (long long)relocked);
+}
+
 void step_settling() {
   std::vector<double> error = {5, 4, 3, 2, 0.5, -0.2, 1.5, 0.3, 0.1, 0.0};
   check::report(settle_cycles(error, 0, 0, 1) == 7, "settle count", "the last excursion ends at index 7");
@@ -387,6 +410,7 @@ int main() {
   dco_noise_level();
   step_settling();
   cold_start();
+  reference_stop();
   transfer_near_bandwidth();
   spur_known_answer();
   return check::finish();
