@@ -134,7 +134,7 @@ A DTC nonlinearity of INL_pp (peak to peak, at the fractional period) gives
 
 and the test of the design review's finding R10 injects a 2.0 ps cosine INL into the sample table and asks for the measured spur within 0.5 dB of this (it comes within 0.1 dB). A cosine in the code is even about the middle of the DCO period, so the LMS, which only sees the odd part, leaves K alone.
 
-Note that the LMS converges slowly at this FCW. The fractional tones at 977 kHz and its first harmonics lie inside the loop bandwidth, so the loop itself tracks much of the sawtooth that a wrong K leaves, and the sign correlation the LMS feeds on is weak. On the sample file a 5% error takes about 1.6 million cycles (6.4 ms) to fall below 0.05% at mu = 2^-12, and K then settles about 0.1% below T_V / LSB.
+Note that the LMS converges slowly at this FCW. The fractional tones at 977 kHz and its first harmonics lie inside the loop bandwidth, so the loop itself tracks much of the sawtooth that a wrong K leaves, and the sign correlation the LMS feeds on is weak. On the sample file a 5% error takes about 1.5 million cycles (6 ms) to fall below 0.05% at mu = 2^-12, and K then settles about 0.1% below T_V / LSB. The log gives K every 200,000 cycles and says so when K still moved by more than 0.2% over the last of them.
 
 Jitter and noise by source
 --------------------------

@@ -132,12 +132,16 @@ Report run_report(const Params &params, const ReportOptions &options) {
     if (record.cycle >= kFirstTrackCycle) unlisted |= record.unlisted_band;
   });
   const int64_t chunk = 200000;
+  double k_before = report.k_start, k_now = report.k_start;
   for (int64_t done = 0; done < options.fast_cycles; done += chunk) {
     loop.run(std::min(chunk, options.fast_cycles - done));
-    double k = loop.read_register(reg::kKUsed) / 1024.0;
-    say(options.log, format("  cycle %lld: K %.3f codes (%+.3f%% of exact)", (long long)loop.cycle(), k,
-                            100 * (k / report.k_true - 1)));
+    k_before = k_now;
+    k_now = loop.read_register(reg::kKUsed) / 1024.0;
+    say(options.log, format("  cycle %lld: K %.3f codes (%+.3f%% of exact)", (long long)loop.cycle(), k_now,
+                            100 * (k_now / report.k_true - 1)));
   }
+  if (std::abs(k_now - k_before) > 0.002 * report.k_true)
+    say(options.log, "K still moved by more than 0.2% over the last 200000 cycles: the LMS has not converged");
   loop.write_register(reg::kMu, operating_mu);
   loop.run(options.settle_cycles);
   report.converge_cycles = options.fast_cycles + options.settle_cycles;
