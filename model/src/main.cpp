@@ -171,9 +171,10 @@ int step_command(const Arguments &arguments) {
 
   std::printf("# loop model (event-driven, Verilated logic), corner %s, wire_cap %g, max_step %g s\n",
               params.corner.c_str(), params.wire_cap, params.max_step_s);
-  std::printf("# phase step: FCW %.8f, start error %.3f ps at the first tracked cycle, step %.3f ps at cycle %lld, "
+  std::printf("# phase step: FCW %.8f, start error %.3f ps at cycle %d, step %.3f ps at cycle %lld, "
               "%lld cycles, noise %s\n",
-              options.fcw, options.start_error_s * 1e12, options.step_s * 1e12, (long long)options.step_at,
+              options.fcw, options.start_error_s * 1e12, kFirstTrackCycle, options.step_s * 1e12,
+              (long long)options.step_at,
               (long long)options.cycles, (arguments.noise ? "on (seed " + std::to_string(options.seed) + ")" : std::string("off")).c_str());
   StepResult result = run_step(params, options);
 
