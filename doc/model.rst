@@ -199,7 +199,7 @@ Running the model
    * - ``sesdtc_model check --params FILE``
      - nothing but a summary, after reading the file
 
-FCW is given as a number or as A+B/C. step_settle_cycles counts from the step cycle until the error stays within 1 ps of its mean over the 32 cycles before the step. A step or cold run has no noise unless ``--noise`` is given, and its parameter file may then leave out the five noise keys of the sampler, the DCO and the DTC (all of them or none). The report exits non-zero when the DCO phase error spans more than half a cycle while measured, because the loop has then slipped.
+FCW is given as a number or as A+B/C. ``--frequency-step-hz H`` adds a DCO frequency step at the same cycle as the phase step (give ``--step-ps 0`` for a frequency step alone). step_settle_cycles counts from the step cycle until the error stays within 1 ps of its mean over the 32 cycles before the step. A step or cold run has no noise unless ``--noise`` is given, and its parameter file may then leave out the five noise keys of the sampler, the DCO and the DTC (all of them or none). The report exits non-zero when the DCO phase error spans more than half a cycle while measured, because the loop has then slipped.
 
 Results on the sample file
 --------------------------

@@ -213,6 +213,7 @@ class Loop {
   void set_reference_running(bool running);
   void add_reference_step(double seconds);
   void set_drift(double supply_v, double temperature_k);  // DCO shift by kvdd and ktemp
+  void add_dco_offset(double hz);                          // a frequency step of the DCO
   void set_dtc_delay_table(const std::vector<std::pair<int, double>> &table);
 
   // advance by whole reference periods
@@ -308,7 +309,8 @@ struct StepOptions {
   NoiseSources noise = NoiseSources::none();
   double fcw = 22.125;
   double start_error_s = 5e-12;
-  double step_s = 4e-12;
+  double step_s = 4e-12;          // reference phase step, later for positive
+  double frequency_step_hz = 0;   // DCO frequency step at the same cycle
   int64_t step_at = 200;  // cycle from the first reference edge
   int64_t cycles = 300;
   double settle_band_s = 1e-12;

@@ -104,6 +104,7 @@ struct Loop::Impl {
   bool unlisted_band = false;
   double noise_hz = 0;
   double drift_hz = 0;
+  double offset_hz = 0;
 
   // reference
   bool reference_running = true;
@@ -223,7 +224,7 @@ struct Loop::Impl {
     unlisted_band = !params.dco_points.count(band);
     if (unlisted_band) band = nearest_band(band);
     static_hz = params.dco_frequency(band, *logic->fine) +
-                *logic->prop * params.dco_prop_step_hz * (*logic->pb ? 1 : -1) + drift_hz;
+                *logic->prop * params.dco_prop_step_hz * (*logic->pb ? 1 : -1) + drift_hz + offset_hz;
     set_frequency(static_hz + noise_hz);
   }
 
@@ -458,6 +459,11 @@ void Loop::add_reference_step(double seconds) { impl_->add_step(seconds); }
 
 void Loop::set_drift(double supply_v, double temperature_k) {
   impl_->drift_hz = supply_v * impl_->params.dco_kvdd_hz_per_v + temperature_k * impl_->params.dco_ktemp_hz_per_k;
+  impl_->update_dco();
+}
+
+void Loop::add_dco_offset(double hz) {
+  impl_->offset_hz += hz;
   impl_->update_dco();
 }
 

@@ -16,7 +16,7 @@ const char *kUsage =
     "usage: sesdtc_model report --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S]\n"
     "                           [--fast-cycles N] [--settle-cycles N] [--log2-measure N] [--quiet SOURCE]...\n"
     "       sesdtc_model step --params FILE [--out DIR] [--seed N] [--fcw X] [--start-error-ps E]\n"
-    "                         [--step-ps S] [--step-at N] [--cycles N] [--noise]\n"
+    "                         [--step-ps S] [--frequency-step-hz H] [--step-at N] [--cycles N] [--noise]\n"
     "       sesdtc_model cold --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S] [--cycles N] [--noise]\n"
     "       sesdtc_model check --params FILE\n"
     "--parameters is the same as --params. Step cycles count from the first reference edge after reset.\n"
@@ -158,13 +158,15 @@ int report_command(const Arguments &arguments) {
 }
 
 int step_command(const Arguments &arguments) {
-  check_options(arguments, {"params", "out", "seed", "fcw", "start-error-ps", "step-ps", "step-at", "cycles"});
+  check_options(arguments,
+                {"params", "out", "seed", "fcw", "start-error-ps", "step-ps", "frequency-step-hz", "step-at", "cycles"});
   Params params = load(arguments);
   StepOptions options;
   options.seed = integer(arguments, "seed", 1);
   if (arguments.values.count("fcw")) options.fcw = parse_fcw(arguments.values.at("fcw"));
   options.start_error_s = number(arguments, "start-error-ps", 5) * 1e-12;
   options.step_s = number(arguments, "step-ps", 4) * 1e-12;
+  options.frequency_step_hz = number(arguments, "frequency-step-hz", 0);
   options.step_at = integer(arguments, "step-at", 200);
   options.cycles = integer(arguments, "cycles", 300);
   if (arguments.noise) options.noise = NoiseSources();
@@ -176,6 +178,8 @@ int step_command(const Arguments &arguments) {
               options.fcw, options.start_error_s * 1e12, kFirstTrackCycle, options.step_s * 1e12,
               (long long)options.step_at,
               (long long)options.cycles, (arguments.noise ? "on (seed " + std::to_string(options.seed) + ")" : std::string("off")).c_str());
+  if (options.frequency_step_hz != 0)
+    std::printf("# and a DCO frequency step of %.1f kHz at the same cycle\n", options.frequency_step_hz / 1e3);
   StepResult result = run_step(params, options);
 
   // two files: the timing error alone, and every cycle with the codes

@@ -298,6 +298,7 @@ StepResult run_step(const Params &params, const StepOptions &options) {
     loop.run(before);
     if (cycles > before) {
       loop.add_reference_step(options.step_s);
+      loop.add_dco_offset(options.frequency_step_hz);
       loop.run(cycles - before);
     }
     if (unlisted) throw ParamError("the loop ran on a band the parameter file does not list");

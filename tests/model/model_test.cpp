@@ -396,6 +396,16 @@ void step_settling() {
                 "a 4 ps later reference moves e by %.3f ps (DCO now early)", step * 1e12);
   check::report(result.settle_cycles > 20 && result.settle_cycles < 80, "step settles",
                 "back within 1 ps in %lld cycles", (long long)result.settle_cycles);
+
+  // a DCO frequency step of +200 kHz makes the DCO early, and the integral takes it out
+  options.step_s = 0;
+  options.frequency_step_hz = 200e3;
+  StepResult frequency = run_step(params, options);
+  double lowest = 0;
+  for (int64_t i = options.step_at; i < options.cycles; i++) lowest = std::min(lowest, frequency.timing_error[i]);
+  check::report(lowest < -1e-12 && frequency.settle_cycles > 0, "frequency step",
+                "+200 kHz pulls e down to %.2f ps and it settles in %lld cycles", lowest * 1e12,
+                (long long)frequency.settle_cycles);
 }
 
 }  // namespace
