@@ -20,14 +20,12 @@ LIBRARY   := $(BUILD)/libsesdtc_model.a
 BINARY    := $(BUILD)/sesdtc_model
 TEST      := $(BUILD)/model_test
 
-.PHONY: all lib test clean FORCE
+.PHONY: all lib test clean
 all: $(BINARY)
 lib: $(LIBRARY)
 
 # The logic is verilated from RTL_DIR; a change of folder rebuilds it.
-$(BUILD)/rtl_dir: FORCE
-	@mkdir -p $(@D)
-	@echo '$(RTL_ABS)' | cmp -s - $@ || echo '$(RTL_ABS)' > $@
+$(shell mkdir -p $(BUILD) && (echo '$(RTL_ABS)' | cmp -s - $(BUILD)/rtl_dir || echo '$(RTL_ABS)' > $(BUILD)/rtl_dir))
 
 # Two builds of the same logic: its own reset values, and the preset bit set
 # at reset (CTRL_RESET 0xF), which is how a loop starts from preset codes.
