@@ -38,7 +38,7 @@ Nothing is stepped in time. The DCO is a phase integrator whose frequency is con
      - ckr rise plus T_R / 2
      - the loop captures cnt and q, and new codes go to the DCO and the DTC
    * - ckv8 edge
-     - every fourth DCO phase
+     - every fourth DCO cycle
      - ckv8 toggles (DCO divided by 8) for the loss-of-reference detector
 
 The logic is evaluated at every edge it sees, and the DCO frequency is recomputed whenever an output changes. pclk runs only while the model makes an APB access. A write takes no model time. A read of a status register waits for a fresh snapshot from the loop, so the model runs on between pclk cycles (10 ns) until pready rises.
@@ -67,11 +67,11 @@ q is retimed on the first falling CKV edge after fref_d, and ckr rises on the ne
 Starting a run
 --------------
 
-The preset bit of CTRL only acts at the first ckr edge after the reset synchronisers release, before a register write could reach the loop, so the model verilates the logic twice: once with its own reset values (a cold start with band search) and once with CTRL_RESET = 0xF (preset mode at reset). A preset start releases reset, writes FCW, BAND, FINE, PROP, DTC_K and MU over APB at time zero, and then lets the reference run. Cycles count from the first reference edge after reset.
+The loop sees CTRL through a synchroniser whose reset value is CTRL_RESET, and it chooses between a preset start and band search on the first ckr edge after reset, before a preset bit written over APB has come through. So the model verilates the logic twice: once with its own reset values (a cold start with band search) and once with CTRL_RESET = 0xF (preset mode at reset). A preset start releases reset, writes FCW, BAND, FINE, PROP, DTC_K and MU over APB at time zero, and then lets the reference run. Cycles count from the first reference edge after reset.
 
 The preset codes are computed from the parameter file. K is T_V divided by the least-squares slope of the DTC table over the codes a DCO period spans, fine is the code of the band's table nearest to FCW f_R, and prop is round(130 kHz x (FCW/22) / dco_prop_step_hz).
 
-The logic holds the preset codes through two falling ckr edges (cycles 0 and 1) and aligns R_R on the third (cycle 2). The code it computes on that edge still uses K_RESET, because the LMS loads DTC_K on the same edge, so cycle 3 carries a stale DTC code. Cycle 4 is the first whose DTC and DCO codes all come from the preset registers, and the step response places its start error there. It does so by a few short trial runs that move the DCO's starting phase. The one decision taken on cycle 3 moves the error of the next cycles by about 0.1 ps.
+The logic keeps its reset codes through two falling ckr edges (cycles 0 and 1), and on the third (cycle 2) it loads the preset codes and aligns R_R. The DTC code it computes on that edge still uses K_RESET, because the LMS loads DTC_K on the same edge, so cycle 3 carries a stale DTC code. Cycle 4 is the first whose DTC and DCO codes all come from the preset registers, and the step response places its start error there. It does so by a few short trial runs that move the DCO's starting phase. The one decision taken on cycle 3 moves the error of the next cycles by about 0.1 ps.
 
 A cold start uses the other build, writes FCW and DTC_K at time zero and lets the band search run. It needs every band the search may visit in the parameter file (tests/cases/model_all_bands.params is such a file), and it locks in about 2,800 cycles on that file.
 
@@ -102,7 +102,7 @@ Every source is a seeded sequence, so a run repeats exactly for a seed, and each
      - reference_floor_dbc_hz (L_r)
      - white time jitter on every FREF edge, sigma = sqrt(L_r f_R) / (2 pi f_R)
 
-The flicker source places poles p_i a factor r = sqrt(10) apart, each a Lorentzian of level c / p_i. Their sum is c pi / (2 f ln r) between the outer poles, so c = 2 K ln r / pi gives K / f. The tests check its slope and level from 300 Hz to 30 kHz.
+The flicker source places poles p_i a factor r = sqrt(10) apart, each a Lorentzian of level c / p_i. Their sum is c pi / (2 f ln r) between the outer poles, so c = 2 A ln r / pi gives A / f. The tests check its slope and level from 300 Hz to 30 kHz.
 
 Linearised loop and bandwidth
 -----------------------------
