@@ -158,10 +158,11 @@ Params parse_params(const std::string &text, const std::string &source) {
   // values the model divides by or looks up
   if (params.reference_hz <= 0) throw ParamError(source + ": reference_hz must be positive");
   if (params.fcw <= 1) throw ParamError(source + ": fcw must be above 1");
+  if (params.dco_prop_step_hz <= 0) throw ParamError(source + ": dco_prop_step_hz must be positive");
   if (!params.dco_points.count(params.dco_band))
     throw ParamError(source + ": dco_band " + std::to_string(params.dco_band) + " has no dco_point lines");
   for (double value : {params.sampler_noise_rms_s, params.sampler_metastable_s, params.dtc_noise_rms_s,
-                       params.dco_flicker_corner_hz, params.dco_prop_step_hz})
+                       params.dco_flicker_corner_hz})
     if (value < 0) throw ParamError(source + ": a noise, window, corner or step is negative");
   return params;
 }

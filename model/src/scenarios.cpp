@@ -1,10 +1,9 @@
-// Run scenarios: spur, jitter and bandwidth report, and the phase step
+// Run scenarios: report, cold start and step
 #include <algorithm>
 #include <cstdarg>
-#include <cstdio>
 #include <cmath>
+#include <cstdio>
 #include <numeric>
-#include <sstream>
 
 #include "sesdtc_model.h"
 
