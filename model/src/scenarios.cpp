@@ -119,7 +119,6 @@ Report run_report(const Params &params, const ReportOptions &options) {
   Preset preset = preset_for(params, options.fcw, options.k_scale, options.fast_mu_shift);
   report.k_true = preset.k_codes;
   report.k_start = preset.k_word / 1024.0;
-  report.prop = preset.prop;
   say(options.log, format("preset: band %d, fine %d, prop %d, K %.3f codes (exact %.3f, LSB %.4f ps)",
                           preset.band, preset.fine, preset.prop, report.k_start, report.k_true,
                           1e12 / dco_hz / report.k_true));
@@ -205,8 +204,9 @@ Report run_report(const Params &params, const ReportOptions &options) {
   linear.reference_hz = params.reference_hz;
   linear.dco_hz = dco_hz;
   linear.kbb = sampler_gain(report.sigma_e_ps * 1e-12);
-  linear.kp_hz = preset.prop * params.dco_prop_step_hz;
-  linear.ki_hz = report.rho / 256.0 * params.fine_gain_hz(preset.band, fine_mean);
+  report.prop = loop.outputs().prop;
+  linear.kp_hz = report.prop * params.dco_prop_step_hz;
+  linear.ki_hz = report.rho / 256.0 * params.fine_gain_hz(loop.outputs().band, fine_mean);
   linear.update_share = 0.5 - 1.5 / options.fcw;
   report.kbb = linear.kbb;
   report.kp_hz = linear.kp_hz;
