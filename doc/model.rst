@@ -201,6 +201,39 @@ Running the model
 
 FCW is given as a number or as A+B/C. ``--frequency-step-hz H`` adds a DCO frequency step at the same cycle as the phase step (give ``--step-ps 0`` for a frequency step alone). step_settle_cycles counts from the step cycle until the error stays within 1 ps of its mean over the 32 cycles before the step. A step or cold run has no noise unless ``--noise`` is given, and its parameter file may then leave out the five noise keys of the sampler, the DCO and the DTC (all of them or none). The report exits non-zero when the DCO phase error spans more than half a cycle while measured, because the loop has then slipped.
 
+Tests
+-----
+
+``make -C model test`` runs tests/model/model_test.cpp from the project root on the hand-written inputs in tests/cases, and it ends with the line "N passed, N failed".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Known answer
+   * - parameter reader
+     - a missing key, an unknown key, a garbled number, a garbled table line, a repeated key and an unlisted band are refused, and a file without noise is read but refused by the report
+   * - tone
+     - a 0.02 rad sine on and off a bin reads -40.00 dBc, and the largest of three tones is picked
+   * - jitter integral
+     - white phase of variance s^2 integrates to 2 s^2 (50 MHz - 100 kHz) / f_R
+   * - 1/f source
+     - slope -1 within 0.05 and level within 0.5 dB from 300 Hz to 30 kHz
+   * - bandwidth
+     - the exact -3 dB point of a first-order loop, and about 3.0 MHz for the plan's figures
+   * - seeds
+     - the same seed gives the same run, another seed another
+   * - DCO noise
+     - the free-running DCO reads back L(1 MHz) within 0.5 dB
+   * - step
+     - start error placed exactly, a later reference pulls e down by the step, settling within 80 cycles, and a DCO frequency step is taken out
+   * - cold start and reference stop
+     - band search on the full table locks on the right band with K_fine read back within 2%, and a stopped reference is flagged within 4 cycles and relocks
+   * - transfer
+     - |H| at 4 MHz from a reference phase modulation within 1 dB of the linearised loop
+   * - spur
+     - the R10 case above, within 0.5 dB
+
 Results on the sample file
 --------------------------
 
