@@ -71,7 +71,7 @@ The loop sees CTRL through a synchroniser whose reset value is CTRL_RESET, and i
 
 The preset codes are computed from the parameter file. K is T_V divided by the least-squares slope of the DTC table over the codes a DCO period spans, fine is the code of the band's table nearest to FCW f_R, and prop is round(130 kHz x (FCW/22) / dco_prop_step_hz).
 
-The logic keeps its reset codes through two falling ckr edges (cycles 0 and 1), and on the third (cycle 2) it loads the preset codes and aligns R_R. The DTC code it computes on that edge still uses K_RESET, because the LMS loads DTC_K on the same edge, so cycle 3 carries a stale DTC code. Cycle 4 is the first whose DTC and DCO codes all come from the preset registers, and the step response places its start error there. It does so by a few short trial runs that move the DCO's starting phase. The one decision taken on cycle 3 moves the error of the next cycles by about 0.1 ps.
+The logic keeps its reset codes through two falling ckr edges (cycles 0 and 1), and on the third (cycle 2) it loads the preset codes and aligns R_R. The DTC code it computes on that edge still uses K_RESET, because the LMS loads DTC_K on the same edge, so cycle 3 carries a stale DTC code. Cycle 4 is the first whose DTC and DCO codes all come from the preset registers, and the step response places its start error there. It does so by a few short trial runs that move the DCO's starting phase. The reset cycles run on the logic's reset codes, and where one of their ckr edges slips by a DCO period the error of cycle 4 jumps by a fraction of a picosecond, so the start error can miss by up to that jump (0.6 ps on the ss parameter file). start_error_ps gives the error reached. The one decision taken on cycle 3 moves the error of the next cycles by about 0.1 ps.
 
 A cold start uses the other build, writes FCW and DTC_K at time zero and lets the band search run. It needs every band the search may visit in the parameter file (tests/cases/model_all_bands.params is such a file), and it locks in about 2,800 cycles on that file.
 
@@ -234,7 +234,33 @@ Tests
    * - spur
      - the R10 case above, within 0.5 dB
 
-Results on the sample file
---------------------------
+Results
+-------
 
-tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.7, jitter_ps 0.684, bw_mhz 4.33 and sigma_e_ps 0.866 (model, sample parameters, about 10 s of CPU). The bandwidth is above the 3 MHz of the plan because sigma_e is lower than its 1 ps, which raises the sampler's gain. doc/img/phase_noise.png is drawn from that run.
+tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.7, jitter_ps 0.684, bw_mhz 4.33 and sigma_e_ps 0.866 (model, sample parameters, about 10 s of CPU). The bandwidth is above the 3 MHz of the plan because sigma_e is lower than its 1 ps, which raises the sampler's gain.
+
+model/params/ss_0p665v_125c.params was written by the model bench from the schematic netlists at ss_0p665v_125c with wire_cap 1.5e-16 and a 2.5 ps maximum step, during the development of that bench and before the re-trimmed DCO and DTC landed (fine codes to 4095 only). One report run on it with seed 1 gave the figures below (model, on those block parameters, about 9 s of CPU). doc/img/phase_noise.png is drawn from this run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - spur_dbc
+     - -47.7 dBc at 977 kHz
+     - at most -35 dBc (-40 stretch)
+   * - jitter_ps
+     - 0.760 ps (estimate from simulated device noise and sensitivities)
+     - at most 5 ps
+   * - bw_mhz
+     - 4.01 MHz
+     - 2.0 to 4.5 MHz
+   * - sigma_e_ps
+     - 0.917 ps
+     -
+   * - mean timing error
+     - 8.96 ps, the sampler offset of the file
+     -
+
+The LMS took K from 5% high to within 0.2% of T_V / LSB in about a million cycles, and the logic reported lock in every measured cycle. A phase step run on the same file (FCW 21+1/256, 15.4 ps reached at cycle 4, 4 ps at cycle 200, no noise) settled in 35 cycles.

@@ -305,14 +305,21 @@ StepResult run_step(const Params &params, const StepOptions &options) {
 
   // The error of the first tracked cycle moves with the DCO's starting
   // phase, nearly one for one, so a few short trial runs place it. Not
-  // exactly, because the edges the logic changes codes on move with it.
-  double shift = 0;
+  // exactly, because the reset cycles run at the logic's reset codes, and
+  // where a ckr edge of theirs slips by a DCO period the error jumps by a
+  // fraction of a picosecond. The closest trial is kept.
+  double shift = 0, best_shift = 0, best_miss = INFINITY;
   for (int trial = 0; trial < 8; trial++) {
     simulate(shift, kFirstTrackCycle + 1);
     double miss = records.at(kFirstTrackCycle).timing_error - options.start_error_s;
+    if (std::abs(miss) < std::abs(best_miss)) {
+      best_miss = miss;
+      best_shift = shift;
+    }
     if (std::abs(miss) < 1e-16) break;
     shift += miss * dco_hz;
   }
+  shift = best_shift;
 
   StepResult result;
   simulate(shift, options.cycles);
