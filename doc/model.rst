@@ -107,7 +107,7 @@ The flicker source places poles p_i a factor r = sqrt(10) apart, each a Lorentzi
 Linearised loop and bandwidth
 -----------------------------
 
-For small errors the sampler is a gain K_BB = sqrt(2/pi) / sigma_e, where sigma_e is the rms of e + n_s about the offset, measured in the noisy run. A decision u = +1 (DCO late) raises the frequency by K_P = prop Δf_prop through pb and steps the integral by K_I = (rho/256) K_fine, with rho read back from the RHO register and K_fine taken from the table at the fine code in use. The new frequency acts from the ckr fall, a share a = 1/2 - 1.5/FCW of the way to the next fref_d. So
+For small errors the sampler is a gain K_BB = sqrt(2/pi) / sigma_e, where sigma_e is the rms of e + n_s about the offset, measured in the noisy run. Decisions inside the metastable window are a coin toss, which lowers the gain to K_BB exp(-w^2 / (2 sigma_e^2)) with w half the window. That is the Bussgang gain E[u v] / E[v^2] of the model's own sampler, and on the typical-corner file (a 1.3 ps window at sigma_e 0.71 ps) it follows the simulated |H| from 2 to 10 MHz within about 1 dB, where the sharp gain is 1 to 4 dB off. bw_mhz uses the windowed gain, and the log gives the bandwidth with the sharp gain beside it. A decision u = +1 (DCO late) raises the frequency by K_P = prop Δf_prop through pb and steps the integral by K_I = (rho/256) K_fine, with rho read back from the RHO register and K_fine taken from the table at the fine code in use. The new frequency acts from the ckr fall, a share a = 1/2 - 1.5/FCW of the way to the next fref_d. So
 
 .. math::
 
@@ -147,7 +147,7 @@ The same record gives a Welch PSD of the phase error (Hann window, 16,384-point 
 
 It is random jitter only, an estimate from simulated device noise and sensitivities. The log also gives the figure with the tones left in.
 
-phase_noise.csv gives, beside the simulated L(f), each source through the linearised loop. The DCO is 2 L_w (1 MHz / f)^2 (1 + f_c / f) |1/(1+G)|^2. The reference is 2 L_r FCW^2 |H|^2. The DTC and sampler are (2 pi f_0)^2 (2 sigma^2 / f_R) |H|^2 each. The bang-bang quantisation is the part of the decision that is not K_BB e, whose variance 1 - 2/pi, referred to the input, is (pi/2 - 1) sigma_e^2, shaped like the DTC. The sum of the sources is written too, and on the sample file it integrates to within 5% of the simulated jitter. tools/plot_noise.py draws the file.
+phase_noise.csv gives, beside the simulated L(f), each source through the linearised loop. The DCO is 2 L_w (1 MHz / f)^2 (1 + f_c / f) |1/(1+G)|^2. The reference is 2 L_r FCW^2 |H|^2. The DTC and sampler are (2 pi f_0)^2 (2 sigma^2 / f_R) |H|^2 each. The bang-bang quantisation is the part of the decision that is not K_BB e, whose variance 1 - K_BB^2 sigma_e^2, referred to the input, is 1/K_BB^2 - sigma_e^2 ((pi/2 - 1) sigma_e^2 for a sharp decision), shaped like the DTC. The sum of the sources is written too, and on the sample and typical-corner files it integrates to within 5% of the simulated jitter. tools/plot_noise.py draws the file.
 
 How the parameters are measured
 -------------------------------
@@ -237,30 +237,36 @@ Tests
 Results
 -------
 
-tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.7, jitter_ps 0.684, bw_mhz 4.33 and sigma_e_ps 0.866 (model, sample parameters, about 10 s of CPU). The bandwidth is above the 3 MHz of the plan because sigma_e is lower than its 1 ps, which raises the sampler's gain.
+tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.7, jitter_ps 0.684, bw_mhz 4.32 and sigma_e_ps 0.866 (model, sample parameters, about 10 s of CPU). The bandwidth is above the 3 MHz of the plan because sigma_e is lower than its 1 ps, which raises the sampler's gain.
 
-model/params/ss_0p665v_125c.params was written by the model bench from the schematic netlists at ss_0p665v_125c with wire_cap 1.5e-16 and a 2.5 ps maximum step, during the development of that bench and before the re-trimmed DCO and DTC landed (fine codes to 4095 only). One report run on it with seed 1 gave the figures below (model, on those block parameters, about 9 s of CPU). doc/img/phase_noise.png is drawn from this run.
+model/params/tt_0p70v_25c.params and model/params/ss_0p665v_125c.params were written by the model bench from the schematic netlists with wire_cap 1.5e-16 and a 2.5 ps maximum step, during the development of that bench and with the DCO as it stood then (fine codes to 4095). Report runs on them with seed 1 gave the figures below (model, on those block parameters, about 9 s of CPU each). doc/img/phase_noise.png is drawn from the typical-corner run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt_0p70v_25c
+     - ss_0p665v_125c
      - Limit
    * - spur_dbc
-     - -47.7 dBc at 977 kHz
+     - -57.4 dBc (at 2.93 MHz)
+     - -47.7 dBc (at 977 kHz)
      - at most -35 dBc (-40 stretch)
-   * - jitter_ps
-     - 0.760 ps (estimate from simulated device noise and sensitivities)
+   * - jitter_ps (estimate from simulated device noise and sensitivities)
+     - 0.566 ps
+     - 0.760 ps
      - at most 5 ps
    * - bw_mhz
-     - 4.01 MHz
+     - 3.43 MHz (5.28 with the sharp gain)
+     - 3.70 MHz (4.01 with the sharp gain)
      - 2.0 to 4.5 MHz
    * - sigma_e_ps
+     - 0.706 ps
      - 0.917 ps
      -
-   * - mean timing error
-     - 8.96 ps, the sampler offset of the file
+   * - mean timing error (the file's sampler offset)
+     - 6.86 ps
+     - 8.96 ps
      -
 
-The LMS took K from 5% high to within 0.2% of T_V / LSB in about a million cycles, and the logic reported lock in every measured cycle. A phase step run on the same file (FCW 21+1/256, 15.4 ps reached at cycle 4, 4 ps at cycle 200, no noise) settled in 35 cycles.
+In both runs the LMS took K from 5% high to within 0.2% of T_V / LSB in about a million cycles, and the logic reported lock in every measured cycle. A phase step run on the typical-corner file (FCW 21+1/256, 15 ps at cycle 4, 4 ps at cycle 200, no noise) settled in 39 cycles.

@@ -129,7 +129,9 @@ struct LinearLoop {
   double bandwidth_hz() const;
 };
 
-double sampler_gain(double sigma_s);  // sqrt(2/pi) / sigma
+// sqrt(2/pi) / sigma for a sharp decision. Decisions that are a coin toss
+// within half a window w of the offset scale it by exp(-w^2 / (2 sigma^2)).
+double sampler_gain(double sigma_s, double metastable_window_s = 0);
 
 // Register map of the logic top
 
@@ -275,6 +277,7 @@ struct Report {
   double sigma_e_ps = 0;
   double mean_e_ps = 0;
   double bw_mhz = 0;
+  double bw_sharp_mhz = 0;     // with sqrt(2/pi) / sigma_e alone
   double kp_hz = 0;
   double ki_hz = 0;
   double kbb = 0;

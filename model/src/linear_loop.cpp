@@ -5,7 +5,10 @@
 
 namespace sesdtc {
 
-double sampler_gain(double sigma_s) { return std::sqrt(2 / M_PI) / sigma_s; }
+double sampler_gain(double sigma_s, double metastable_window_s) {
+  double half = metastable_window_s / 2;
+  return std::sqrt(2 / M_PI) / sigma_s * std::exp(-half * half / (2 * sigma_s * sigma_s));
+}
 
 // G = K_BB T_V T_R (K_P + K_I / (1 - z^-1)) z^-1 (a + (1 - a) z^-1) / (1 - z^-1)
 std::complex<double> LinearLoop::open_loop(double f) const {

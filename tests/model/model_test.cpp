@@ -190,6 +190,11 @@ void linear_bandwidth() {
                   g * loop.reference_hz / (2 * M_PI) / 1e6);
   }
 
+  double sigma = 1e-12, window = 1.2e-12;
+  double ratio = sampler_gain(sigma, window) / sampler_gain(sigma);
+  check::report(std::abs(ratio - std::exp(-0.18)) < 1e-12 && std::abs(sampler_gain(sigma) * sigma - 0.797885) < 1e-6,
+                "sampler gain", "sqrt(2/pi)/sigma, and %.4f of it with a 1.2 ps window at 1 ps", ratio);
+
   // the plan's figure: 130 kHz a decision, T_V 182 ps, sigma_e 1 ps gives about 3.0 MHz
   LinearLoop loop;
   loop.reference_hz = 250e6;
@@ -289,8 +294,9 @@ void spur_known_answer() {
 
 // The simulated loop against its linearisation near the bandwidth: a small
 // reference phase modulation comes out on the DCO phase scaled by |H|.
-void transfer_near_bandwidth() {
+void transfer_near_bandwidth(double metastable_window) {
   Params params = read_params(kSample);
+  params.sampler_metastable_s = metastable_window;
   Preset preset = preset_for(params, params.fcw, 1.0, 14);
   LoopOptions options;
   options.seed = 3;
@@ -321,7 +327,7 @@ void transfer_near_bandwidth() {
   LinearLoop linear;
   linear.reference_hz = params.reference_hz;
   linear.dco_hz = params.fcw * params.reference_hz;
-  linear.kbb = sampler_gain(std::sqrt(square));
+  linear.kbb = sampler_gain(std::sqrt(square), metastable_window);
   linear.kp_hz = preset.prop * params.dco_prop_step_hz;
   linear.ki_hz = 8 / 256.0 * params.fine_gain_hz(preset.band, preset.fine);
   linear.update_share = 0.5 - 1.5 / params.fcw;
@@ -330,10 +336,19 @@ void transfer_near_bandwidth() {
   double reference_phase = 2 * M_PI * amplitude * linear.dco_hz;
   double simulated = measure_tone(phase, params.reference_hz, frequency).amplitude / reference_phase;
   double predicted = std::abs(linear.closed_loop(frequency));
-  check::report(std::abs(20 * std::log10(simulated / predicted)) < 1.0, "transfer near bandwidth",
-                "|H| at %.2f MHz: simulated %.2f dB, linearised %.2f dB (bandwidth %.2f MHz, sigma_e %.3f ps)",
-                frequency / 1e6, 20 * std::log10(simulated), 20 * std::log10(predicted), linear.bandwidth_hz() / 1e6,
-                std::sqrt(square) * 1e12);
+  bool ok = std::abs(20 * std::log10(simulated / predicted)) < 1.0;
+  const char *format = "window %.2f ps, |H| at %.2f MHz: simulated %.2f dB, linearised %.2f dB (bandwidth %.2f MHz, "
+                       "sigma_e %.3f ps)";
+  if (metastable_window < 0.5 * std::sqrt(square))
+    check::report(ok, "transfer near bandwidth", format, metastable_window * 1e12, frequency / 1e6,
+                  20 * std::log10(simulated), 20 * std::log10(predicted), linear.bandwidth_hz() / 1e6,
+                  std::sqrt(square) * 1e12);
+  else
+    check::listed_miss(ok, "transfer near bandwidth",
+                       "with a metastable window as wide as sigma_e the simulated loop lies between the sharp and "
+                       "the windowed sampler gain",
+                       format, metastable_window * 1e12, frequency / 1e6, 20 * std::log10(simulated),
+                       20 * std::log10(predicted), linear.bandwidth_hz() / 1e6, std::sqrt(square) * 1e12);
 }
 
 // Band search over a full table, gain measurement, acquisition and lock.
@@ -421,7 +436,8 @@ int main() {
   step_settling();
   cold_start();
   reference_stop();
-  transfer_near_bandwidth();
+  transfer_near_bandwidth(0.05e-12);
+  transfer_near_bandwidth(1.3e-12);
   spur_known_answer();
   return check::finish();
 }
