@@ -5,11 +5,11 @@ CONFIG := signoff/sesdtc.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BEHAVIOURAL := dco,dtc,sampler,counter
 
-.PHONY: all build lint rtl-tests-build test loop loop-behavioural bench signoff plots clean timestep crossings
+.PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural bench signoff plots clean timestep crossings
 
-all: build
+all: build model-run
 
-build: lint rtl-tests-build
+build: lint rtl-tests-build model
 
 # logic
 lint:
@@ -22,9 +22,18 @@ lint:
 rtl-tests-build:
 	$(MAKE) -C tests/rtl build
 
+# loop model, and its run at one corner on the committed parameter file
+model:
+	$(MAKE) -C model
+
+model-run: model
+	mkdir -p build/model/$(CORNER)
+	build/model/sesdtc_model report --params model/params/$(CORNER).params --out build/model/$(CORNER)
+
 # tests of the logic and of the measurement code
 test:
 	$(MAKE) -C tests/rtl
+	$(MAKE) -C model test
 	python3 -m pytest -q tests
 
 # benches, one corner at a time
@@ -53,6 +62,7 @@ crossings:
 
 # committed figures, from the last loop run at the typical corner
 plots:
+	python3 tools/plot_noise.py build/model/$(CORNER)/phase_noise.csv doc/img/phase_noise.png "loop model on $(CORNER) block parameters (schematic), FCW 21+1/256, seed 1"
 	python3 tools/plot_lock.py build/signoff/sesdtc.sim.loop/spec/loop/$(CORNER)/timing_error.csv doc/img/lock_transient.png
 
 clean:

@@ -122,3 +122,12 @@ Slow top band bits
 
 Fine bank too short for drift after lock
    With 13 bits at 34 kHz the bank spans 5.1% at typical, but half a band step plus the drift of 10 mV and 20 K needs 3.9% on each side (kvdd 7.6 GHz/V, ktemp -5 MHz/K, dco bench at tt). The supply term is large because the header drops only about 60 mV. A 14-bit bank, or a 52 kHz LSB with 13 bits, is needed. Not fixed yet.
+
+Loop model
+----------
+
+A preset start could not be requested over APB
+   The loop takes CTRL through a synchroniser that resets to CTRL_RESET, and the sequencer chooses between the preset start and band search on the first ckr edge after reset, before a written bit has come through. The model therefore verilates the logic a second time with CTRL_RESET = 0xF for preset starts. Not fixed in the logic yet: the preset bit on that edge should come from a register that is already steady.
+
+The first tracked cycle of a preset start carries a stale DTC code
+   On the aligning edge the DTC code is computed with K_RESET, because the LMS loads DTC_K on that same edge, so the first tracked cycle is about 37 codes off when DTC_K differs from K_RESET. The model and the benches place the start error on the cycle after it. Not fixed in the logic yet.

@@ -277,7 +277,7 @@ struct Report {
   double sigma_e_ps = 0;
   double mean_e_ps = 0;
   double bw_mhz = 0;
-  double bw_sharp_mhz = 0;     // with sqrt(2/pi) / sigma_e alone
+  double bw_window_mhz = 0;    // with the gain lowered by the metastable window
   double kp_hz = 0;
   double ki_hz = 0;
   double kbb = 0;

@@ -136,9 +136,9 @@ int report_command(const Arguments &arguments) {
   std::printf("# gains: prop %d x %.1f Hz = %.1f kHz a decision, rho %d/256 LSB = %.2f kHz a decision, K_BB %.4g /ps\n",
               report.prop, params.dco_prop_step_hz, report.kp_hz / 1e3, report.rho, report.ki_hz / 1e3,
               report.kbb * 1e-12);
-  std::printf("# sampler gain includes the %.3f ps metastable window; a sharp decision, sqrt(2/pi)/sigma_e, "
-              "would give %.3f MHz\n",
-              params.sampler_metastable_s * 1e12, report.bw_sharp_mhz);
+  std::printf("# bw_mhz takes the sampler gain sqrt(2/pi)/sigma_e; with the gain lowered by the %.3f ps "
+              "metastable window it would be %.3f MHz\n",
+              params.sampler_metastable_s * 1e12, report.bw_window_mhz);
   std::printf("# closed-loop peaking %.2f dB; largest fractional spur at %.1f kHz over %lld cycles\n",
               report.peaking_db, report.spur_hz / 1e3, (long long)report.measure_cycles);
   std::printf("# jitter 100 kHz to 50 MHz is an estimate from simulated device noise and sensitivities:\n");

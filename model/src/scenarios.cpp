@@ -203,7 +203,7 @@ Report run_report(const Params &params, const ReportOptions &options) {
   LinearLoop linear;
   linear.reference_hz = params.reference_hz;
   linear.dco_hz = dco_hz;
-  linear.kbb = sampler_gain(report.sigma_e_ps * 1e-12, params.sampler_metastable_s);
+  linear.kbb = sampler_gain(report.sigma_e_ps * 1e-12);
   report.prop = loop.outputs().prop;
   linear.kp_hz = report.prop * params.dco_prop_step_hz;
   linear.ki_hz = report.rho / 256.0 * params.fine_gain_hz(loop.outputs().band, fine_mean);
@@ -213,9 +213,9 @@ Report run_report(const Params &params, const ReportOptions &options) {
   report.ki_hz = linear.ki_hz;
   report.linear = linear;
   report.bw_mhz = linear.bandwidth_hz() / 1e6;
-  LinearLoop sharp = linear;
-  sharp.kbb = sampler_gain(report.sigma_e_ps * 1e-12);
-  report.bw_sharp_mhz = sharp.bandwidth_hz() / 1e6;
+  LinearLoop windowed = linear;
+  windowed.kbb = sampler_gain(report.sigma_e_ps * 1e-12, params.sampler_metastable_s);
+  report.bw_window_mhz = windowed.bandwidth_hz() / 1e6;
   double peak = 0;
   for (double f = 1e4; f < params.reference_hz / 2; f *= 1.01) peak = std::max(peak, std::abs(linear.closed_loop(f)));
   report.peaking_db = 20 * std::log10(peak);
