@@ -1,64 +1,140 @@
-"""DTC characterisation: one transient, one code per reference cycle, rising-edge delay per code."""
+"""DTC characterisation: rising-edge delay of any list of codes from one transient."""
 
 import os
+from collections import namedtuple
 
 import numpy as np
 
 import ngrun
-from waveform import EdgeError, crossings
+from waveform import EdgeError, crossings, read_wrdata
 
 BITS = 9
-PERIOD = 4e-9
-CODE_LAG = 0.3e-9
+FINE_BITS = 4
+FINE_STEPS = 2 ** FINE_BITS
+MAX_STEP = 2e-12
+
+# reference, code and DCO drive
+# Every source corner falls on a grid of half a DCO period, so the time steps sit the same way
+# around every reference edge. With edges at arbitrary times the step pattern differed from
+# cycle to cycle, and at 2 ps steps that alone moved single delays by up to 0.3 ps.
+CKV_PERIOD = 184e-12
+GRID = CKV_PERIOD / 2
+REF_EDGE = 16e-12
 CODE_EDGE = 20e-12
-REF_EDGE = 15e-12
-FIRST_EDGE = 1e-9
+CODE_LAG = 48e-12
+FIRST_EDGE = 6 * GRID
 WARMUP_CYCLES = 2
-MAX_STEP = 1e-12
-LOAD_CAP = 2e-15
+
+# Each cycle is high for the delay of its own code and low for the delay of the next one,
+# because a code change selects a tap that must already have passed the falling edge. The
+# default delay estimate covers the slow corner with doubled wire loads.
+DELAY_BASE = 0.4e-9
+DELAY_SLOPE = 1.5e-12
+MARGIN = 0.1e-9
+
+TAPS = 32
+
+# longer lists than this are measured as tap arrivals and paths
+DIRECT_MAX = 24
+# largest gap allowed between a check code and the sum of its parts
+SPLIT_LIMIT = 0.1e-12
 
 
 class DtcCharError(EdgeError):
     pass
 
 
+Timing = namedtuple("Timing", "base slope margin")
+DEFAULT_TIMING = Timing(DELAY_BASE, DELAY_SLOPE, MARGIN)
+
+
 def supply_from_header(header):
     return ngrun.supply_from_header(header, DtcCharError)
 
-def code_bits(codes):
+
+def check_codes(codes):
     codes = [int(c) for c in codes]
     for c in codes:
         if not 0 <= c < 2 ** BITS:
             raise DtcCharError(f"code {c} outside 0..{2 ** BITS - 1}")
+    return codes
+
+
+def code_bits(codes):
+    codes = check_codes(codes)
     return [[(c >> b) & 1 for c in codes] for b in range(BITS)]
 
 
-def edge_times(count, period=PERIOD):
-    """Rising reference edges at the DTC input, by cycle; cycle 0 is the first measured one."""
+def cycle_times(codes, timing=DEFAULT_TIMING, period=None):
+    """Rise and fall times of fref at the DTC input for each cycle, warm-up cycles first.
+
+    With a period the cycles are equal and half high, as the loop runs them. Without one, a
+    cycle is high for the estimated delay of its code and low for that of the next code, each
+    with the timing's margin.
+    """
+    codes = check_codes(codes)
+    if not codes:
+        raise DtcCharError("no codes given")
+    sequence = [codes[0]] * WARMUP_CYCLES + codes
+    estimate = [GRID * np.ceil((timing.base + timing.slope * code + timing.margin) / GRID - 1e-9)
+                for code in sequence]
+    rises, falls = [], []
+    t = FIRST_EDGE
+    for k in range(len(sequence)):
+        if period is None:
+            high = estimate[k]
+            low = estimate[k + 1] if k + 1 < len(sequence) else GRID
+        else:
+            high = low = period / 2
+        rises.append(t)
+        falls.append(t + high)
+        t += high + low
+    return np.array(rises), np.array(falls), t
+
+
+def edge_times(count, period):
+    """Rising reference edges of the measured cycles at a fixed period."""
     return FIRST_EDGE + (np.arange(count) + WARMUP_CYCLES) * period
 
 
-def code_pwl(bits, vdd, period=PERIOD):
-    # the code of cycle k settles CODE_LAG after the falling edge of cycle k-1,
-    # as the loop logic does; warm-up cycles hold the first code
+def reference_pwl(rises, falls, vdd):
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def code_pwl(bits, vdd, falls):
+    """One code bit: cycle k's value settles CODE_LAG after the falling edge of cycle k-1.
+
+    bits holds the measured cycles only; the warm-up cycles hold the first code.
+    """
     points = [(0.0, bits[0] * vdd)]
     level = bits[0]
-    changes = edge_times(len(bits), period) - period / 2 + CODE_LAG
     for k in range(1, len(bits)):
         if bits[k] != level:
-            t = changes[k]
+            t = falls[WARMUP_CYCLES + k - 1] + CODE_LAG
             points.append((t, level * vdd))
             points.append((t + CODE_EDGE, bits[k] * vdd))
             level = bits[k]
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def write_deck(header, netlist, workdir, codes, period=PERIOD, max_step=MAX_STEP, vdd=None, options=""):
+def vectors(taps):
+    names = ["v(fref)", "v(fref_d)"]
+    if taps:
+        names += [f"v(xdut.t{j})" for j in range(TAPS)]
+    return names
+
+
+def write_deck(header, netlist, workdir, codes, timing=DEFAULT_TIMING, period=None, max_step=MAX_STEP,
+               vdd=None, options="", taps=0):
     if vdd is None:
         vdd = supply_from_header(header)
+    if "sampler" not in subckt_names(netlist):
+        raise DtcCharError(f"{netlist} holds no sampler, which loads the DTC")
     bits = code_bits(codes)
-    stop = edge_times(len(codes), period)[-1] + period
-    first = FIRST_EDGE - 2 * 8e-12
+    rises, falls, stop = cycle_times(codes, timing, period)
     lines = [
         "* dtc characterisation, one code per reference cycle",
         f".include {os.path.abspath(header)}",
@@ -66,41 +142,53 @@ def write_deck(header, netlist, workdir, codes, period=PERIOD, max_step=MAX_STEP
         ".options method=trap " + options,
         ".param aj=9.2e-16 pj=6.8e-8",
         "",
-        "* reference buffer, two kit inverters from an ideal pulse",
         ".subckt dtcchar_inv vdd vss a y fins=2",
         "N1 y a vdd vdd pmos_rvt l=20n nfin={fins} asej={fins*aj} adej={fins*aj} psej={fins*pj} pdej={fins*pj}",
         "N2 y a vss vss nmos_rvt l=20n nfin={fins} asej={fins*aj} adej={fins*aj} psej={fins*pj} pdej={fins*pj}",
         ".ends dtcchar_inv",
         "",
-        "* the supply ramps up from zero and the run starts without an operating point, which",
-        "* the kit model does not always find for this line at the fast corner",
+        "* The supply ramps up from zero and the run starts without an operating point, which",
+        "* the kit model does not always find for the line at the fast corner.",
         "Vdd vdd 0 pwl(0 0 100p {vdd})",
         "Vss vss 0 0",
-        f"Vref ref 0 pulse(0 {{vdd}} {first:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-        f"{period / 2 - REF_EDGE:.6e} {period:.6e})",
-        "Xb1 vdd vss ref refb dtcchar_inv fins=2",
-        "Xb2 vdd vss refb fref dtcchar_inv fins=4",
+        "",
+        "* reference through two kit inverters",
+        f"Vref ref 0 pwl({reference_pwl(rises, falls, vdd)})",
+        "Xr1 vdd vss ref refb dtcchar_inv fins=2",
+        "Xr2 vdd vss refb fref dtcchar_inv fins=4",
         "Cw_refb refb vss {wire_cap}",
         "Cw_fref fref vss {wire_cap}",
         "",
         "* code bits, 200 ohm drivers with 20 ps edges",
     ]
     for b in range(BITS):
-        lines.append(f"Vc{b} cs{b} 0 pwl({code_pwl(bits[b], vdd, period)})")
-        lines.append(f"Rc{b} cs{b} code{b} 200")
+        lines.append(f"Vc{b} cs{b} 0 pwl({code_pwl(bits[b], vdd, falls)})")
+        lines.append(f"Rc{b} cs{b} code{b} {{200*res_scale}}")
         lines.append(f"Cw_code{b} code{b} vss {{wire_cap}}")
     lines += [
         "",
         "Xdut vdd vss fref " + " ".join(f"code{b}" for b in range(BITS)) + " fref_d dtc",
-        "",
-        "* stand-in for the sampler clock input until that block exists",
-        f"Cload fref_d vss {LOAD_CAP:.3e}",
         "Cw_fref_d fref_d vss {wire_cap}",
         "",
-        f".tran {min(max_step, 1e-12):.3e} {stop:.6e} 0 {max_step:.3e} uic",
+        "* the sampler, clocked by complementary DCO edges through kit inverters",
+        f"Vckv ckvs 0 pulse({{vdd}} 0 0 {REF_EDGE:.3e} {REF_EDGE:.3e} {CKV_PERIOD / 2 - REF_EDGE:.4e} {CKV_PERIOD:.4e})",
+        f"Vckvb ckvbs 0 pulse(0 {{vdd}} 0 {REF_EDGE:.3e} {REF_EDGE:.3e} {CKV_PERIOD / 2 - REF_EDGE:.4e} {CKV_PERIOD:.4e})",
+        "Xk1 vdd vss ckvs ckv dtcchar_inv fins=4",
+        "Xk2 vdd vss ckvbs ckvb dtcchar_inv fins=4",
+        "Cw_ckv ckv vss {wire_cap}",
+        "Cw_ckvb ckvb vss {wire_cap}",
+        "Xsampler vdd vss ckv ckvb fref_d q ckr sampler",
+        "Cq q vss {1f*cap_scale}",
+        "Cw_q q vss {wire_cap}",
+        "Cckr ckr vss {1f*cap_scale}",
+        "Cw_ckr ckr vss {wire_cap}",
+        "",
+        f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e} uic",
         ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "run",
-        "wrdata edges.txt v(fref) v(fref_d)",
+        "wrdata edges.txt " + " ".join(vectors(bool(taps))),
         f"echo {ngrun.FINISHED}",
         ".endc",
         ".end",
@@ -112,12 +200,23 @@ def write_deck(header, netlist, workdir, codes, period=PERIOD, max_step=MAX_STEP
     return deck
 
 
+def subckt_names(netlist):
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as exc:
+        raise DtcCharError(f"cannot read {netlist}: {exc}") from None
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
 def run_failure(log, returncode, have_output):
     """Why an ngspice run did not finish, or None when it did."""
     reason = ngrun.failure(log, returncode)
     if reason is None and not have_output:
         return "no waveform file"
     return reason
+
 
 def run_deck(deck):
     workdir = os.path.dirname(os.path.abspath(deck))
@@ -130,58 +229,196 @@ def run_deck(deck):
         raise DtcCharError(f"ngspice failed on {deck} ({reason})")
     return out
 
-def read_waveforms(path):
-    """wrdata file with columns time v(fref) time v(fref_d); returns time, fref, fref_d."""
+
+def read_waveforms(path, taps=False):
+    """Table written by the deck; returns time, fref, fref_d and the tap nodes (or None)."""
+    names = vectors(taps)
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as exc:
-        raise DtcCharError(f"garbled waveform file {path}: {exc}") from exc
-    if data.shape[0] < 3 or data.shape[1] != 4:
-        raise DtcCharError(f"waveform file {path} has shape {data.shape}, expected N x 4")
-    if not np.all(np.isfinite(data)):
+        time, columns = read_wrdata(path, names)
+    except EdgeError as error:
+        raise DtcCharError(str(error)) from None
+    values = np.array([columns[name] for name in names])
+    if not np.all(np.isfinite(values)):
         raise DtcCharError(f"waveform file {path} holds non-finite values")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise DtcCharError(f"time in {path} is not increasing")
-    return time, data[:, 1], data[:, 3]
+    return time, values[0], values[1], (values[2:] if taps else None)
 
 
-def delays_from_waveforms(time, fref, fref_d, vdd, count, period=PERIOD):
-    """Rising-edge delay of each measured cycle; raises on a missing, doubled or stray edge."""
+def judged_edges(time, fref, fref_d, vdd, rises):
+    """Reference rises and fref_d rises and falls after the warm-up cycles."""
     half = vdd / 2
-    expected = edge_times(count, period)
-    # power-up and the warm-up cycles are not judged
-    start = expected[0] - period / 4
-    ref_up = crossings(time, fref, half, True)
-    out_up = crossings(time, fref_d, half, True)
-    out_down = crossings(time, fref_d, half, False)
-    ref_up, out_up, out_down = (x[x > start] for x in (ref_up, out_up, out_down))
+    start = rises[WARMUP_CYCLES] - 0.1e-9
+    edges = (crossings(time, fref, half, True), crossings(time, fref_d, half, True),
+             crossings(time, fref_d, half, False))
+    return [x[x > start] for x in edges]
+
+
+def glitches(time, fref, fref_d, vdd, rises, falls):
+    """fref_d edges after the warm-up beyond one rise and one fall a cycle, plus low phases in
+    which fref_d rises above a tenth of vdd without reaching vdd/2."""
+    count = len(rises) - WARMUP_CYCLES
+    _, out_up, out_down = judged_edges(time, fref, fref_d, vdd, rises)
+    extra = abs(len(out_up) - count) + abs(len(out_down) - count)
+    runts = 0
+    for k in range(WARMUP_CYCLES, len(rises)):
+        # from just after fref_d has fallen to the next rising reference edge
+        end = rises[k + 1] if k + 1 < len(rises) else time[-1]
+        window = (time > falls[k] + 0.1e-9) & (time < end)
+        if np.any(window) and 0.1 * vdd < np.max(fref_d[window]) < vdd / 2:
+            runts += 1
+    return int(extra + runts)
+
+
+def delays_from_waveforms(time, fref, fref_d, vdd, rises, falls):
+    """Rising-edge delay of each measured cycle; raises on a missing, doubled or stray edge."""
+    rises = np.asarray(rises)
+    falls = np.asarray(falls)
+    count = len(rises) - WARMUP_CYCLES
+    ref_up, out_up, out_down = judged_edges(time, fref, fref_d, vdd, rises)
+    expected = rises[WARMUP_CYCLES:]
     if len(ref_up) != count:
         raise DtcCharError(f"{len(ref_up)} rising reference edges, expected {count}")
-    if np.max(np.abs(ref_up - expected)) > period / 8:
+    if np.max(np.abs(ref_up - expected)) > 0.1e-9:
         raise DtcCharError("reference edges are not where the deck put them")
     if len(out_up) != count or len(out_down) != count:
         raise DtcCharError(f"fref_d has {len(out_up)} rising and {len(out_down)} falling edges, "
                            f"expected {count} of each")
     delay = out_up - ref_up
-    if np.any(delay <= 0) or np.any(delay >= period / 2):
-        raise DtcCharError("a rising edge of fref_d lies outside the high half of its cycle")
-    if np.any(out_down <= out_up) or np.any(out_down >= ref_up + period):
+    high = falls[WARMUP_CYCLES:] - expected
+    if np.any(delay <= 0) or np.any(delay >= high):
+        raise DtcCharError("a rising edge of fref_d lies outside the high phase of its cycle")
+    nxt = np.append(expected[1:], np.inf)
+    if np.any(out_down <= out_up) or np.any(out_down >= nxt):
         raise DtcCharError("a falling edge of fref_d is out of order")
     return delay
 
 
-def measure(header, netlist, workdir, codes, period=PERIOD, max_step=MAX_STEP, vdd=None, options=""):
-    """Rising-edge delay in seconds for each code, from one ngspice transient."""
-    codes = list(codes)
-    if not codes:
-        raise DtcCharError("no codes given")
+def tap_arrivals(time, taps, vdd, rises, cycles=None):
+    """Rising crossing of every tap node in the first measured cycles (all of them by default),
+    from each cycle's reference rise."""
+    rises = np.asarray(rises)
+    measured = rises[WARMUP_CYCLES:]
+    ends = np.append(measured[1:], np.inf)
+    if cycles is not None:
+        measured, ends = measured[:cycles], ends[:cycles]
+    arrivals = np.empty((len(measured), len(taps)))
+    for j, wave in enumerate(taps):
+        ups = crossings(time, wave, vdd / 2, True)
+        for k, (start, end) in enumerate(zip(measured, ends)):
+            inside = ups[(ups > start) & (ups < end)]
+            if len(inside) != 1:
+                raise DtcCharError(f"tap {j} rises {len(inside)} times in cycle {k}")
+            arrivals[k, j] = inside[0] - start
+    if np.any(np.diff(arrivals, axis=1) <= 0):
+        raise DtcCharError("tap arrivals do not grow along the line")
+    return arrivals
+
+
+Run = namedtuple("Run", "codes delays glitches arrivals")
+
+
+def simulate(header, netlist, workdir, codes, timing=DEFAULT_TIMING, period=None, max_step=MAX_STEP, vdd=None,
+             options="", taps=0):
+    """One transient with one code a cycle: delays in seconds, glitch count and, for the first
+    taps cycles, the arrival of the edge at every tap node."""
+    codes = check_codes(codes)
     if vdd is None:
         vdd = supply_from_header(header)
-    deck = write_deck(header, netlist, workdir, codes, period, max_step, vdd, options)
+    deck = write_deck(header, netlist, workdir, codes, timing, period, max_step, vdd, options, taps)
     out = run_deck(deck)
-    time, fref, fref_d = read_waveforms(out)
-    return delays_from_waveforms(time, fref, fref_d, vdd, len(codes), period)
+    time, fref, fref_d, nodes = read_waveforms(out, bool(taps))
+    rises, falls, _ = cycle_times(codes, timing, period)
+    extra = glitches(time, fref, fref_d, vdd, rises, falls)
+    if extra:
+        raise DtcCharError(f"{extra} glitches on fref_d in {deck}")
+    delays = delays_from_waveforms(time, fref, fref_d, vdd, rises, falls)
+    arrivals = tap_arrivals(time, nodes, vdd, rises, taps) if taps else None
+    return Run(codes, delays, extra, arrivals)
+
+
+# Tap arrivals and paths
+# Every tap node carries the edge in every cycle whatever the code, and the buffers keep the
+# select tree off the line, so the delay of coarse c and fine f is the arrival at tap c plus
+# a path through the tree and the fine stage that depends on f alone. Sixteen short cycles
+# give the paths, every cycle gives all arrivals, and codes at higher taps check the sum.
+
+def split_plan(codes, checks=4):
+    """Cycle codes: every fine code at the four lowest taps, then checks spread over the codes."""
+    codes = sorted(set(check_codes(codes)))
+    if not codes:
+        raise DtcCharError("no codes given")
+    low = min(4, codes[-1] // FINE_STEPS + 1)
+    sequence = [FINE_STEPS * (f % low) + f for f in range(FINE_STEPS)]
+    rest = [c for c in codes if c // FINE_STEPS >= low] or [codes[-1]]
+    picks = np.linspace(0, len(rest) - 1, min(checks, len(rest))).round().astype(int)
+    return sequence + [rest[i] for i in sorted(set(picks))]
+
+
+Parts = namedtuple("Parts", "arrival path split_error line_spread")
+
+
+def decompose(sequence, delays, arrivals):
+    """Mean tap arrivals, the path of each fine code, the largest miss of a later cycle against
+    the path of its fine code, and the largest spread of one tap's arrival over the cycles."""
+    sequence = check_codes(sequence)
+    arrivals = np.asarray(arrivals)
+    if arrivals.shape != (len(sequence), TAPS) or len(delays) != len(sequence):
+        raise DtcCharError("arrivals, delays and codes do not match")
+    path, miss = {}, 0.0
+    for k, code in enumerate(sequence):
+        c, f = divmod(code, FINE_STEPS)
+        through = delays[k] - arrivals[k, c]
+        if f in path:
+            miss = max(miss, abs(through - path[f]))
+        else:
+            path[f] = through
+    missing = sorted(set(range(FINE_STEPS)) - set(path))
+    if missing:
+        raise DtcCharError(f"no cycle measured fine codes {missing}")
+    spread = float(np.max(np.ptp(arrivals, axis=0)))
+    return Parts(arrivals.mean(axis=0), path, miss, spread)
+
+
+def parts_delay(code, parts):
+    c, f = divmod(int(code), FINE_STEPS)
+    return parts.arrival[c] + parts.path[f]
+
+
+Result = namedtuple("Result", "codes delays parts run")
+
+
+def characterise(header, netlist, workdir, codes, timing=DEFAULT_TIMING, max_step=MAX_STEP, vdd=None, options="",
+                 checks=4, extra=()):
+    """Delays of every listed code from tap arrivals and paths, in one transient. Extra codes
+    run after the checks and are measured directly only."""
+    codes = check_codes(codes)
+    sequence = split_plan(codes, checks)
+    run = simulate(header, netlist, workdir, sequence + list(extra), timing, None, max_step, vdd, options,
+                   len(sequence))
+    parts = decompose(sequence, run.delays[:len(sequence)], run.arrivals)
+    delays = np.array([parts_delay(c, parts) for c in codes])
+    return Result(codes, delays, parts, run)
+
+
+def measure(header, netlist, workdir, codes, period=None, max_step=MAX_STEP, vdd=None, options="", direct=None,
+            timing=DEFAULT_TIMING):
+    """Rising-edge delay in seconds for each code, from one ngspice transient.
+
+    A period gives equal cycles, half high. Without one each cycle is as long as its code
+    needs. Lists longer than DIRECT_MAX are measured as tap arrivals and paths unless direct is
+    set, and the run fails when a check code misses the sum of its parts by SPLIT_LIMIT.
+    """
+    codes = check_codes(codes)
+    if not codes:
+        raise DtcCharError("no codes given")
+    if direct is None:
+        direct = len(set(codes)) <= DIRECT_MAX or period is not None
+    if direct:
+        return simulate(header, netlist, workdir, codes, timing, period, max_step, vdd, options).delays
+    result = characterise(header, netlist, workdir, codes, timing, max_step, vdd, options)
+    if result.parts.split_error > SPLIT_LIMIT:
+        raise DtcCharError(f"check codes differ from the sum of their parts by up to "
+                           f"{result.parts.split_error * 1e12:.3f} ps")
+    return result.delays
 
 
 def fit_gain(codes, delays):

@@ -8,30 +8,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dtcchar  # noqa: E402
 
 VDD = 0.7
-PERIOD = dtcchar.PERIOD
 
 
 def ramp(time, start, edge):
     return np.clip((time - start) / edge, 0, 1)
 
 
-def synthetic(delays, edge=12e-12, step=0.5e-12, gate_lag=8e-12, glitch_at=None):
+def synthetic(codes, delays, edge=12e-12, step=0.5e-12, gate_lag=8e-12, glitch_at=None, runt_at=None):
     """fref and a gated fref_d with the given rising-edge delays; fref_d falls just after fref."""
-    count = len(delays) + dtcchar.WARMUP_CYCLES
-    stop = dtcchar.FIRST_EDGE + (count + 1) * PERIOD
+    rises, falls, stop = dtcchar.cycle_times(codes)
     time = np.arange(0, stop, step)
     fref = np.zeros_like(time)
     fref_d = np.zeros_like(time)
     all_delays = [delays[0]] * dtcchar.WARMUP_CYCLES + list(delays)
-    for k, delay in enumerate(all_delays):
+    for rise, fall, delay in zip(rises, falls, all_delays):
         # edges are placed so that their midpoints fall exactly on the intended times
-        rise = dtcchar.FIRST_EDGE + k * PERIOD - edge / 2
-        fall = rise + PERIOD / 2
-        fref += ramp(time, rise, edge) - ramp(time, fall, edge)
-        fref_d += ramp(time, rise + delay, edge) - ramp(time, fall + gate_lag, edge)
+        fref += ramp(time, rise - edge / 2, edge) - ramp(time, fall - edge / 2, edge)
+        fref_d += ramp(time, rise + delay - edge / 2, edge) - ramp(time, fall + gate_lag - edge / 2, edge)
     if glitch_at is not None:
         fref_d += ramp(time, glitch_at, edge) - ramp(time, glitch_at + 30e-12, edge)
-    return time, VDD * fref, VDD * fref_d
+    if runt_at is not None:
+        fref_d += 0.3 * (ramp(time, runt_at, edge) - ramp(time, runt_at + 30e-12, edge))
+    return time, VDD * fref, VDD * fref_d, rises, falls
+
+
+def measured(codes, delays, **options):
+    time, fref, fref_d, rises, falls = synthetic(codes, delays, **options)
+    return dtcchar.delays_from_waveforms(time, fref, fref_d, VDD, rises, falls)
 
 
 def test_crossings_midpoint_both_directions():
@@ -42,57 +45,90 @@ def test_crossings_midpoint_both_directions():
 
 
 def test_known_delays_are_recovered():
+    codes = [0, 17, 300, 5, 130]
     delays = np.array([171.0e-12, 182.45e-12, 537.7e-12, 95.2e-12, 300.01e-12])
-    time, fref, fref_d = synthetic(delays)
-    measured = dtcchar.delays_from_waveforms(time, fref, fref_d, VDD, len(delays))
     # 0.01 ps catches a factor of 2, a half-step shift and the falling edge
-    assert measured * 1e12 == pytest.approx(delays * 1e12, abs=0.01)
+    assert measured(codes, delays) * 1e12 == pytest.approx(delays * 1e12, abs=0.01)
 
 
 def test_power_up_pulse_before_the_measured_cycles_is_ignored():
     delays = np.array([200e-12, 250e-12])
-    time, fref, fref_d = synthetic(delays, glitch_at=0.2e-9)
-    measured = dtcchar.delays_from_waveforms(time, fref, fref_d, VDD, len(delays))
-    assert measured * 1e12 == pytest.approx(delays * 1e12, abs=0.01)
+    got = measured([0, 40], delays, glitch_at=0.2e-9)
+    assert got * 1e12 == pytest.approx(delays * 1e12, abs=0.01)
 
 
 def test_falling_edge_is_not_taken_for_the_timing_edge():
-    # rising edges late in the high phase and falling edges 8 ps after fref falls
-    delays = np.array([1.5e-9, 0.2e-9])
-    time, fref, fref_d = synthetic(delays)
-    measured = dtcchar.delays_from_waveforms(time, fref, fref_d, VDD, len(delays))
-    assert measured * 1e12 == pytest.approx(delays * 1e12, abs=0.01)
+    # a rising edge late in a long high phase, and falling edges 8 ps after fref falls
+    delays = np.array([1.2e-9, 0.2e-9])
+    assert measured([511, 0], delays) * 1e12 == pytest.approx(delays * 1e12, abs=0.01)
 
 
 def test_inverted_output_raises():
-    delays = np.array([200e-12, 250e-12])
-    time, fref, fref_d = synthetic(delays)
+    time, fref, fref_d, rises, falls = synthetic([0, 40], [200e-12, 250e-12])
     with pytest.raises(dtcchar.DtcCharError):
-        dtcchar.delays_from_waveforms(time, fref, VDD - fref_d, VDD, len(delays))
+        dtcchar.delays_from_waveforms(time, fref, VDD - fref_d, VDD, rises, falls)
 
 
-def test_extra_edge_in_low_phase_raises():
-    delays = np.array([200e-12, 250e-12, 300e-12])
-    glitch = dtcchar.FIRST_EDGE + (dtcchar.WARMUP_CYCLES + 1) * PERIOD + 0.7 * PERIOD
-    time, fref, fref_d = synthetic(delays, glitch_at=glitch)
+def test_extra_edge_in_low_phase_raises_and_counts():
+    codes = [0, 40, 80]
+    time, fref, fref_d, rises, falls = synthetic(codes, [200e-12, 250e-12, 300e-12])
+    glitch = falls[dtcchar.WARMUP_CYCLES + 1] + 0.15e-9
+    time, fref, fref_d, rises, falls = synthetic(codes, [200e-12, 250e-12, 300e-12], glitch_at=glitch)
     with pytest.raises(dtcchar.DtcCharError, match="edges"):
-        dtcchar.delays_from_waveforms(time, fref, fref_d, VDD, len(delays))
+        dtcchar.delays_from_waveforms(time, fref, fref_d, VDD, rises, falls)
+    assert dtcchar.glitches(time, fref, fref_d, VDD, rises, falls) == 2
+
+
+def test_runt_in_low_phase_counts():
+    codes = [0, 40, 80]
+    _, _, _, rises, falls = synthetic(codes, [200e-12, 250e-12, 300e-12])
+    runt = falls[dtcchar.WARMUP_CYCLES] + 0.15e-9
+    time, fref, fref_d, rises, falls = synthetic(codes, [200e-12, 250e-12, 300e-12], runt_at=runt)
+    assert dtcchar.glitches(time, fref, fref_d, VDD, rises, falls) == 1
+    clean = synthetic(codes, [200e-12, 250e-12, 300e-12])
+    assert dtcchar.glitches(clean[0], clean[1], clean[2], VDD, rises, falls) == 0
+
+
+def test_delay_past_the_high_phase_raises():
+    # code 0 gets the shortest high phase; a delay longer than it leaves no edge where expected
+    high = dtcchar.GRID * np.ceil((dtcchar.DELAY_BASE + dtcchar.MARGIN) / dtcchar.GRID)
+    assert measured([0, 0], [200e-12, high - 50e-12]) * 1e12 == pytest.approx([200, high * 1e12 - 50], abs=0.01)
+    with pytest.raises(dtcchar.DtcCharError):
+        measured([0, 0], [200e-12, high + 50e-12])
 
 
 def test_missing_output_edge_raises():
-    delays = np.array([200e-12, 250e-12, 300e-12])
-    time, fref, fref_d = synthetic(delays)
-    last = time > dtcchar.FIRST_EDGE + (dtcchar.WARMUP_CYCLES + 2) * PERIOD - 0.1e-9
-    fref_d[last] = 0
+    codes = [0, 40, 80]
+    time, fref, fref_d, rises, falls = synthetic(codes, [200e-12, 250e-12, 300e-12])
+    fref_d[time > rises[-1] - 0.1e-9] = 0
     with pytest.raises(dtcchar.DtcCharError):
-        dtcchar.delays_from_waveforms(time, fref, fref_d, VDD, len(delays))
+        dtcchar.delays_from_waveforms(time, fref, fref_d, VDD, rises, falls)
 
 
 def test_wrong_cycle_count_raises():
-    delays = np.array([200e-12, 250e-12, 300e-12])
-    time, fref, fref_d = synthetic(delays)
+    codes = [0, 40, 80]
+    time, fref, fref_d, rises, falls = synthetic(codes, [200e-12, 250e-12, 300e-12])
+    more = dtcchar.cycle_times(codes + [80])
     with pytest.raises(dtcchar.DtcCharError):
-        dtcchar.delays_from_waveforms(time, fref, fref_d, VDD, len(delays) + 1)
+        dtcchar.delays_from_waveforms(time, fref, fref_d, VDD, more[0], more[1])
+
+
+def test_cycle_times_follow_the_code_on_the_grid():
+    timing = dtcchar.Timing(0.3e-9, 1e-12, 0.1e-9)
+    rises, falls, stop = dtcchar.cycle_times([0, 100, 20], timing)
+    high = falls - rises
+    low = rises[1:] - falls[:-1]
+    # high for its own code and low for the next code, each with the margin, in whole grid steps
+    wanted = np.array([0.4, 0.4, 0.4, 0.5, 0.42]) * 1e-9
+    assert np.all(high >= wanted) and np.all(high < wanted + dtcchar.GRID)
+    assert low == pytest.approx(high[1:])
+    for t in np.concatenate([rises, falls]):
+        assert t / dtcchar.GRID == pytest.approx(round(t / dtcchar.GRID), abs=1e-6)
+    assert high[3] * 1e12 == pytest.approx(552)
+    rises, falls, stop = dtcchar.cycle_times([0, 100], period=4e-9)
+    assert np.diff(rises) == pytest.approx([4e-9] * 3)
+    assert falls - rises == pytest.approx([2e-9] * 4)
+    assert rises == pytest.approx(dtcchar.edge_times(4, 4e-9) - 2 * 4e-9)
 
 
 def test_fit_gain_of_a_straight_line():
@@ -146,14 +182,24 @@ def test_fit_rejects_bad_input():
         dtcchar.fit_gain([1, 2, 3], [1e-12, np.nan, 3e-12])
 
 
+def write_table(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.6e}" for x in row) + "\n")
+
+
 def test_garbled_waveform_file_raises(tmp_path):
     path = tmp_path / "edges.txt"
-    path.write_text("0 0 0 0\n1e-12 0.1 1e-12 nonsense\n")
+    path.write_text("time v(fref) v(fref_d)\n0 0 0\n1e-12 0.1 nonsense\n")
     with pytest.raises(dtcchar.DtcCharError):
         dtcchar.read_waveforms(str(path))
-    path.write_text("0 0 0\n1e-12 0.1 1e-12\n2e-12 0.2 2e-12\n")
+    write_table(path, ["v(fref)"], [[k * 1e-12, 0.1] for k in range(20)])
     with pytest.raises(dtcchar.DtcCharError):
         dtcchar.read_waveforms(str(path))
+    write_table(path, ["v(fref)", "v(fref_d)"], [[k * 1e-12, 0.1, 0.2] for k in range(20)])
+    with pytest.raises(dtcchar.DtcCharError):
+        dtcchar.read_waveforms(str(path), taps=True)
 
 
 def test_missing_waveform_file_raises(tmp_path):
@@ -163,10 +209,14 @@ def test_missing_waveform_file_raises(tmp_path):
 
 def test_waveform_file_round_trip(tmp_path):
     path = tmp_path / "edges.txt"
-    time = np.arange(5) * 1e-12
-    np.savetxt(path, np.column_stack([time, time * 1e11, time, time * 2e11]))
-    t, a, b = dtcchar.read_waveforms(str(path))
-    assert b == pytest.approx(2 * a)
+    names = dtcchar.vectors(True)
+    rows = [[k * 1e-12, 0.1 * k, 0.2 * k] + [0.01 * j for j in range(dtcchar.TAPS)] for k in range(20)]
+    write_table(path, names, rows)
+    time, fref, fref_d, taps = dtcchar.read_waveforms(str(path), taps=True)
+    assert fref_d == pytest.approx(2 * fref)
+    assert taps.shape == (dtcchar.TAPS, 20)
+    assert taps[5] == pytest.approx(0.05)
+    assert dtcchar.read_waveforms(str(path))[3] is None
 
 
 @pytest.mark.parametrize("log", [
@@ -199,17 +249,138 @@ def test_codes_out_of_range_raise():
         dtcchar.code_bits([0, 512])
     with pytest.raises(dtcchar.DtcCharError):
         dtcchar.code_bits([-1])
+    with pytest.raises(dtcchar.DtcCharError):
+        dtcchar.cycle_times([])
 
 
 def test_code_changes_in_the_low_phase():
     codes = [0, 511, 0]
     bits = dtcchar.code_bits(codes)
     assert bits[0] == [0, 1, 0] and bits[8] == [0, 1, 0]
-    pwl = np.array(dtcchar.code_pwl(bits[3], VDD).split(), dtype=float).reshape(-1, 2)
-    rises = dtcchar.edge_times(len(codes))
-    # the first change starts 0.3 ns after the falling edge before cycle 1 and ends 20 ps later
-    start = rises[1] - PERIOD / 2 + dtcchar.CODE_LAG
+    rises, falls, _ = dtcchar.cycle_times(codes)
+    pwl = np.array(dtcchar.code_pwl(bits[3], VDD, falls).split(), dtype=float).reshape(-1, 2)
+    # the first change starts CODE_LAG after the falling edge before cycle 1 and ends 20 ps later
+    start = falls[dtcchar.WARMUP_CYCLES] + dtcchar.CODE_LAG
     assert pwl[1] == pytest.approx([start, 0.0])
     assert pwl[2] == pytest.approx([start + dtcchar.CODE_EDGE, VDD])
-    assert pwl[3][0] == pytest.approx(start + PERIOD)
+    assert pwl[3][0] == pytest.approx(falls[dtcchar.WARMUP_CYCLES + 1] + dtcchar.CODE_LAG)
     assert pwl[-1][1] == pytest.approx(0.0)
+    # every change lies in a low phase, well before the next rising edge
+    for t in pwl[1:, 0]:
+        k = np.searchsorted(rises, t)
+        assert falls[k - 1] < t and t + dtcchar.CODE_EDGE < rises[k] - 0.1e-9
+
+
+def test_deck_needs_the_sampler(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dtc vdd vss fref code0 code1 code2 code3 code4 code5 code6 code7 code8 fref_d\n.ends\n")
+    with pytest.raises(dtcchar.DtcCharError, match="sampler"):
+        dtcchar.write_deck(str(header), str(netlist), str(tmp_path / "run"), [0, 1])
+    netlist.write_text(netlist.read_text() + ".subckt sampler vdd vss ckv ckvb fref_d q ckr\n.ends\n")
+    deck = Path(dtcchar.write_deck(str(header), str(netlist), str(tmp_path / "run"), [0, 1]))
+    text = deck.read_text()
+    assert "Xsampler vdd vss ckv ckvb fref_d q ckr sampler" in text
+    assert "ckv dtcchar_inv fins=4" in text and "Cload" not in text
+
+
+# tap arrivals and paths
+
+TAP = 12e-12
+
+
+def line(codes, tap=TAP, path0=60e-12, span=1.0, wobble=None):
+    """Arrivals of a uniform line and delays of codes whose path is path0 plus fine * span * tap / 16."""
+    codes = np.asarray(codes)
+    arrivals = 20e-12 + tap * np.tile(np.arange(dtcchar.TAPS), (len(codes), 1))
+    delays = arrivals[np.arange(len(codes)), codes // 16] + path0 + codes % 16 * span * tap / 16
+    if wobble is not None:
+        delays = delays + wobble(codes)
+    return delays, arrivals
+
+
+def test_split_plan_covers_every_fine_code_on_low_taps():
+    sequence = dtcchar.split_plan(range(301))
+    assert sorted(c % 16 for c in sequence[:16]) == list(range(16))
+    assert max(sequence[:16]) < 64
+    # four checks above the low taps, up to the top code
+    assert sequence[16:] == [64, 143, 221, 300]
+    assert dtcchar.split_plan(range(20))[:16] == [f % 2 * 16 + f for f in range(16)]
+
+
+def test_parts_rebuild_a_uniform_line():
+    sequence = dtcchar.split_plan(range(301))
+    delays, arrivals = line(sequence, span=0.97)
+    parts = dtcchar.decompose(sequence, delays, arrivals)
+    rebuilt = np.array([dtcchar.parts_delay(c, parts) for c in range(301)])
+    assert rebuilt == pytest.approx(line(np.arange(301), span=0.97)[0], abs=1e-18)
+    assert parts.split_error < 1e-18 and parts.line_spread < 1e-18
+    assert (parts.path[15] - parts.path[0]) * 1e12 == pytest.approx(15 * 0.97 * 12 / 16)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_split_error_sees_a_path_that_depends_on_the_tap(sign):
+    # a path 0.2 ps longer or shorter above tap 8 must show in the checks
+    sequence = dtcchar.split_plan(range(301))
+    delays, arrivals = line(sequence, wobble=lambda c: sign * np.where(c // 16 > 8, 0.2e-12, 0.0))
+    parts = dtcchar.decompose(sequence, delays, arrivals)
+    assert parts.split_error * 1e12 == pytest.approx(0.2)
+
+
+def test_line_spread_is_the_largest_change_of_one_tap():
+    sequence = dtcchar.split_plan(range(100))
+    delays, arrivals = line(sequence)
+    arrivals[3, 10] += 0.3e-12
+    arrivals[5, 20] -= 0.1e-12
+    parts = dtcchar.decompose(sequence, delays, arrivals)
+    assert parts.line_spread * 1e12 == pytest.approx(0.3)
+
+
+def test_decompose_rejects_missing_or_mismatched_input():
+    sequence = dtcchar.split_plan(range(100))
+    delays, arrivals = line(sequence)
+    with pytest.raises(dtcchar.DtcCharError, match="fine codes"):
+        dtcchar.decompose(sequence[:15], delays[:15], arrivals[:15])
+    with pytest.raises(dtcchar.DtcCharError):
+        dtcchar.decompose(sequence, delays[:-1], arrivals)
+    with pytest.raises(dtcchar.DtcCharError):
+        dtcchar.decompose(sequence, delays, arrivals[:, :20])
+
+
+def test_tap_arrivals_from_waveforms():
+    step = 0.5e-12
+    codes = [0, 40]
+    rises, falls, stop = dtcchar.cycle_times(codes)
+    time = np.arange(0, stop, step)
+    taps = []
+    for j in range(dtcchar.TAPS):
+        wave = np.zeros_like(time)
+        for rise, fall in zip(rises, falls):
+            wave += ramp(time, rise + 20e-12 + j * TAP - 6e-12, 12e-12) - ramp(time, fall + 20e-12 + j * TAP, 12e-12)
+        taps.append(VDD * wave)
+    arrivals = dtcchar.tap_arrivals(time, taps, VDD, rises)
+    assert arrivals.shape == (2, dtcchar.TAPS)
+    assert arrivals[1, 31] * 1e12 == pytest.approx(20 + 31 * 12, abs=0.01)
+    taps[7] = taps[8].copy()
+    with pytest.raises(dtcchar.DtcCharError):
+        dtcchar.tap_arrivals(time, taps, VDD, rises)
+
+
+def test_tap_arrivals_of_the_first_cycles_only():
+    # the run ends before the far taps rise in its last cycle, which is measured for its delay alone
+    step = 0.5e-12
+    codes = [0, 40, 0]
+    rises, falls, stop = dtcchar.cycle_times(codes)
+    time = np.arange(0, rises[-1] + 0.2e-9, step)
+    taps = []
+    for j in range(dtcchar.TAPS):
+        wave = np.zeros_like(time)
+        for rise, fall in zip(rises, falls):
+            wave += ramp(time, rise + 20e-12 + j * TAP, 12e-12) - ramp(time, fall + 20e-12 + j * TAP, 12e-12)
+        taps.append(VDD * wave)
+    with pytest.raises(dtcchar.DtcCharError):
+        dtcchar.tap_arrivals(time, taps, VDD, rises)
+    arrivals = dtcchar.tap_arrivals(time, taps, VDD, rises, cycles=2)
+    assert arrivals.shape == (2, dtcchar.TAPS)
+    assert arrivals[1, 0] * 1e12 == pytest.approx(26, abs=0.01)
