@@ -17,8 +17,8 @@ LONGEST = 200e-12
 SPARE_CODES = 16
 # cycle timing from the delay of code 0: typical delay of a code over that of code 0, and margins
 SLOPE_PER_DELAY0 = 0.0048
-TIMING_MARGIN = 1.25
-TIMING_SLACK = 0.06e-9
+TIMING_MARGIN = 1.15
+TIMING_SLACK = 0.04e-9
 
 
 class BenchError(Exception):
@@ -87,12 +87,13 @@ def main():
     top = min(511, math.ceil(LONGEST / slope) + SPARE_CODES)
     probe_cpu = cpu_seconds() - start
 
-    # paths, checks, then the full-scale steps from the last check to 0, up to 511 and back
+    # paths, coarse bits and checks, then a step from the last check to 0
     codes = list(range(top + 1))
     result = dtcchar.characterise(header, netlist, str(folder / "codes"), codes, timing=timing, max_step=step,
-                                  extra=[0, 511, 0])
+                                  extra=[0])
     cpu = cpu_seconds() - start
-    first, full, back = result.run.delays[-3:]
+    first, back = result.run.delays[0], result.run.delays[-1]
+    full = dtcchar.parts_delay(511, result.parts) - dtcchar.parts_delay(0, result.parts)
 
     last, gain = loop_codes(codes, result.delays)
     used = slice(0, last + 1)
@@ -100,7 +101,7 @@ def main():
     write_table(folder / "dtc_inl.csv", codes[used], result.delays[used], residual)
     parts = result.parts
     ratio, tap = fine_span_ratio(parts.arrival, parts.path, range(last // dtcchar.FINE_STEPS + 1))
-    split = max(parts.split_error, abs(first - result.delays[0]), abs(back - first))
+    split = max(parts.split_error, abs(back - first))
 
     cycles = len(result.run.codes) + len(probe.codes) + 2 * dtcchar.WARMUP_CYCLES
     print(f"# {cycles} cycles in two runs, codes 0 to {top} from tap arrivals and paths, "
@@ -108,7 +109,7 @@ def main():
     print(f"# CPU time {cpu:.1f} s ({probe_cpu:.1f} s code 0, {cpu - probe_cpu:.1f} s codes)")
     figures = {
         "delay0_ps": first * 1e12,
-        "range_ps": (full - first) * 1e12,
+        "range_ps": full * 1e12,
         "lsb_ps": gain * 1e12,
         "k_codes": LONGEST / gain,
         "inl_pp_ps": (residual.max() - residual.min()) * 1e12,

@@ -337,57 +337,71 @@ def simulate(header, netlist, workdir, codes, timing=DEFAULT_TIMING, period=None
 
 # Tap arrivals and paths
 # Every tap node carries the edge in every cycle whatever the code, and the buffers keep the
-# select tree off the line, so the delay of coarse c and fine f is the arrival at tap c plus
-# a path through the tree and the fine stage that depends on f alone. Sixteen short cycles
-# give the paths, every cycle gives all arrivals, and codes at higher taps check the sum.
+# select tree off the line, so one cycle gives the arrival at all 32 taps. The delay of coarse
+# c and fine f is then the arrival at tap c, the path of fine f through the tree and the fine
+# stage from tap 0, and a small change of the tree's path for each coarse bit that is set. We
+# measure the 16 paths from tap 0, each coarse bit alone, and a few codes to check the sum.
 
-def split_plan(codes, checks=4):
-    """Cycle codes: every fine code at the four lowest taps, then checks spread over the codes."""
+COARSE_BITS = BITS - FINE_BITS
+
+
+def split_plan(codes, checks=3):
+    """Cycle codes: every fine code on tap 0, each coarse bit alone, then checks."""
     codes = sorted(set(check_codes(codes)))
     if not codes:
         raise DtcCharError("no codes given")
-    low = min(4, codes[-1] // FINE_STEPS + 1)
-    sequence = [FINE_STEPS * (f % low) + f for f in range(FINE_STEPS)]
-    rest = [c for c in codes if c // FINE_STEPS >= low] or [codes[-1]]
+    sequence = list(range(FINE_STEPS)) + [FINE_STEPS << k for k in range(COARSE_BITS)]
+    rest = [c for c in codes if c not in sequence] or [codes[-1]]
     picks = np.linspace(0, len(rest) - 1, min(checks, len(rest))).round().astype(int)
     return sequence + [rest[i] for i in sorted(set(picks))]
 
 
-Parts = namedtuple("Parts", "arrival path split_error line_spread")
+Parts = namedtuple("Parts", "arrival path bit split_error line_spread")
 
 
 def decompose(sequence, delays, arrivals):
-    """Mean tap arrivals, the path of each fine code, the largest miss of a later cycle against
-    the path of its fine code, and the largest spread of one tap's arrival over the cycles."""
+    """Mean tap arrivals, the path of each fine code from tap 0, the change of each coarse bit,
+    the largest miss of a later cycle against the sum of its parts, and the largest spread of
+    one tap's arrival over the cycles."""
     sequence = check_codes(sequence)
     arrivals = np.asarray(arrivals)
     if arrivals.shape != (len(sequence), TAPS) or len(delays) != len(sequence):
         raise DtcCharError("arrivals, delays and codes do not match")
-    path, miss = {}, 0.0
+    through = {}
     for k, code in enumerate(sequence):
-        c, f = divmod(code, FINE_STEPS)
-        through = delays[k] - arrivals[k, c]
-        if f in path:
-            miss = max(miss, abs(through - path[f]))
-        else:
-            path[f] = through
-    missing = sorted(set(range(FINE_STEPS)) - set(path))
+        through.setdefault(code, delays[k] - arrivals[k, code // FINE_STEPS])
+    missing = [f for f in range(FINE_STEPS) if f not in through]
     if missing:
-        raise DtcCharError(f"no cycle measured fine codes {missing}")
-    spread = float(np.max(np.ptp(arrivals, axis=0)))
-    return Parts(arrivals.mean(axis=0), path, miss, spread)
+        raise DtcCharError(f"no cycle measured fine codes {missing} on tap 0")
+    path = {f: through[f] for f in range(FINE_STEPS)}
+    bit = {k: through[FINE_STEPS << k] - path[0] for k in range(COARSE_BITS) if FINE_STEPS << k in through}
+    parts = Parts(arrivals.mean(axis=0), path, bit, 0.0, float(np.max(np.ptp(arrivals, axis=0))))
+    miss = 0.0
+    for k, code in enumerate(sequence):
+        miss = max(miss, abs(delays[k] - arrivals[k, code // FINE_STEPS] - path_delay(code, parts)))
+    return parts._replace(split_error=miss)
+
+
+def path_delay(code, parts):
+    c, f = divmod(int(code), FINE_STEPS)
+    total = parts.path[f]
+    for k in range(COARSE_BITS):
+        if c >> k & 1:
+            if k not in parts.bit:
+                raise DtcCharError(f"code {code} needs coarse bit {k}, which was not measured")
+            total += parts.bit[k]
+    return total
 
 
 def parts_delay(code, parts):
-    c, f = divmod(int(code), FINE_STEPS)
-    return parts.arrival[c] + parts.path[f]
+    return parts.arrival[int(code) // FINE_STEPS] + path_delay(code, parts)
 
 
 Result = namedtuple("Result", "codes delays parts run")
 
 
 def characterise(header, netlist, workdir, codes, timing=DEFAULT_TIMING, max_step=MAX_STEP, vdd=None, options="",
-                 checks=4, extra=()):
+                 checks=3, extra=()):
     """Delays of every listed code from tap arrivals and paths, in one transient. Extra codes
     run after the checks and are measured directly only."""
     codes = check_codes(codes)

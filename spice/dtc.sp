@@ -110,17 +110,18 @@ Xb30 vdd vss t30 b30 dtc_inv fins=1
 Xb31 vdd vss t31 b31 dtc_inv fins=1
 
 * coarse select
-* the first two levels switch 16 and 8 muxes and get stronger drivers
-Xs0b vdd vss code4 sb0 dtc_inv fins=2
+* Strong drivers hold the select lines still while the edges of the unselected inputs
+* couple into them.
+Xs0b vdd vss code4 sb0 dtc_inv fins=4
 Xs0 vdd vss sb0 s0 dtc_inv fins=4
-Xs1b vdd vss code5 sb1 dtc_inv fins=2
-Xs1 vdd vss sb1 s1 dtc_inv fins=2
-Xs2b vdd vss code6 sb2 dtc_inv fins=1
-Xs2 vdd vss sb2 s2 dtc_inv fins=2
-Xs3b vdd vss code7 sb3 dtc_inv fins=1
-Xs3 vdd vss sb3 s3 dtc_inv fins=2
-Xs4b vdd vss code8 sb4 dtc_inv fins=1
-Xs4 vdd vss sb4 s4 dtc_inv fins=2
+Xs1b vdd vss code5 sb1 dtc_inv fins=4
+Xs1 vdd vss sb1 s1 dtc_inv fins=4
+Xs2b vdd vss code6 sb2 dtc_inv fins=4
+Xs2 vdd vss sb2 s2 dtc_inv fins=4
+Xs3b vdd vss code7 sb3 dtc_inv fins=4
+Xs3 vdd vss sb3 s3 dtc_inv fins=4
+Xs4b vdd vss code8 sb4 dtc_inv fins=4
+Xs4 vdd vss sb4 s4 dtc_inv fins=4
 
 * select tree
 * Every path passes the same two gates, inverter, two gates, inverter, gate and inverter, so
@@ -169,11 +170,10 @@ Xm4_0 vdd vss i3_0 i3_1 s4 sb4 n4_0 dtc_mux
 Xi4_0 vdd vss n4_0 c dtc_inv fins=2
 
 * fine stage
-* Four stages like scaled taps carry the 15 load units, at most four on a node, so that each
-* node's edge stays close to a tap node's edge. A unit is a tap node's load behind a
-* transmission gate and a driver is eight tap inverters, so a unit adds about a sixteenth of a
-* tap in every corner and wire load. Bit 3 has two units on each of the first two nodes and
-* two on the third; code bit k switches 2^k units.
+* Five drivers of about eight tap inverters each carry three load units, so that each node's
+* edge stays close to a tap node's edge. A unit is a tap node's load behind a transmission
+* gate and adds about a sixteenth of a tap in every corner and wire load. A unit weighs more
+* the earlier its node, so every bit is placed symmetrically about the middle node f2.
 Xp vdd vss c p dtc_inv fins=8
 Xc0b vdd vss code0 off0 dtc_inv fins=1
 Xc0 vdd vss off0 on0 dtc_inv fins=1
@@ -183,29 +183,31 @@ Xc2b vdd vss code2 off2 dtc_inv fins=2
 Xc2 vdd vss off2 on2 dtc_inv fins=2
 Xc3b vdd vss code3 off3 dtc_inv fins=4
 Xc3 vdd vss off3 on3 dtc_inv fins=4
-Xd0 vdd vss p f0 dtc_inv fins=16
+Xd0 vdd vss p f0 dtc_inv fins=14
+Xu2_0 vdd vss f0 on2 off2 dtc_unit
 Xu3_0 vdd vss f0 on3 off3 dtc_unit
 Xu3_1 vdd vss f0 on3 off3 dtc_unit
-Xu3_2 vdd vss f0 on3 off3 dtc_unit
-Xu3_3 vdd vss f0 on3 off3 dtc_unit
-Xu3_4 vdd vss f0 on3 off3 dtc_unit
-Xd1 vdd vss f0 f1 dtc_inv fins=16
-Xu3_5 vdd vss f1 on3 off3 dtc_unit
-Xu3_6 vdd vss f1 on3 off3 dtc_unit
-Xu3_7 vdd vss f1 on3 off3 dtc_unit
+Xd1 vdd vss f0 f1 dtc_inv fins=14
 Xu1_0 vdd vss f1 on1 off1 dtc_unit
-Xu1_1 vdd vss f1 on1 off1 dtc_unit
-Xd2 vdd vss f1 f dtc_inv fins=16
-Xu2_0 vdd vss f on2 off2 dtc_unit
-Xu2_1 vdd vss f on2 off2 dtc_unit
-Xu2_2 vdd vss f on2 off2 dtc_unit
+Xu2_1 vdd vss f1 on2 off2 dtc_unit
+Xu3_2 vdd vss f1 on3 off3 dtc_unit
+Xd2 vdd vss f1 f2 dtc_inv fins=14
+Xu0_0 vdd vss f2 on0 off0 dtc_unit
+Xu3_3 vdd vss f2 on3 off3 dtc_unit
+Xu3_4 vdd vss f2 on3 off3 dtc_unit
+Xd3 vdd vss f2 f3 dtc_inv fins=14
+Xu1_1 vdd vss f3 on1 off1 dtc_unit
+Xu2_2 vdd vss f3 on2 off2 dtc_unit
+Xu3_5 vdd vss f3 on3 off3 dtc_unit
+Xd4 vdd vss f3 f dtc_inv fins=14
 Xu2_3 vdd vss f on2 off2 dtc_unit
-Xu0_0 vdd vss f on0 off0 dtc_unit
+Xu3_6 vdd vss f on3 off3 dtc_unit
+Xu3_7 vdd vss f on3 off3 dtc_unit
 
 * output gate
 * fref_d can be high only while fref is high, so a code change in the low phase never
 * reaches the output, even while a falling edge is still in the line.
-Xo vdd vss f fo dtc_inv fins=16 $ loads f as f0 and f1 are loaded
+Xo vdd vss f fo dtc_inv fins=14 $ loads f as the other fine nodes are loaded
 Xr vdd vss fref frefb dtc_inv fins=1
 N1 g1 fo gp vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ fo next to the output, it arrives last
 N2 gp frefb vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
@@ -343,6 +345,8 @@ Cw_off3 off3 vss {wire_cap}
 Cw_on3 on3 vss {wire_cap}
 Cw_f0 f0 vss {wire_cap}
 Cw_f1 f1 vss {wire_cap}
+Cw_f2 f2 vss {wire_cap}
+Cw_f3 f3 vss {wire_cap}
 Cw_f f vss {wire_cap}
 Cw_fo fo vss {wire_cap}
 Cw_frefb frefb vss {wire_cap}

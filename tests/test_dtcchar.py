@@ -290,40 +290,46 @@ def test_deck_needs_the_sampler(tmp_path):
 TAP = 12e-12
 
 
-def line(codes, tap=TAP, path0=60e-12, span=1.0, wobble=None):
-    """Arrivals of a uniform line and delays of codes whose path is path0 plus fine * span * tap / 16."""
+def line(codes, tap=TAP, path0=60e-12, span=1.0, bits=(0, 0, 0, 0, 0), wobble=None):
+    """Arrivals of a uniform line and delays of codes whose path is path0 plus fine * span * tap / 16
+    plus a change for each coarse bit that is set."""
     codes = np.asarray(codes)
     arrivals = 20e-12 + tap * np.tile(np.arange(dtcchar.TAPS), (len(codes), 1))
     delays = arrivals[np.arange(len(codes)), codes // 16] + path0 + codes % 16 * span * tap / 16
+    for k, change in enumerate(bits):
+        delays = delays + (codes // 16 >> k & 1) * change
     if wobble is not None:
         delays = delays + wobble(codes)
     return delays, arrivals
 
 
-def test_split_plan_covers_every_fine_code_on_low_taps():
+def test_split_plan_covers_every_fine_code_and_coarse_bit():
     sequence = dtcchar.split_plan(range(301))
-    assert sorted(c % 16 for c in sequence[:16]) == list(range(16))
-    assert max(sequence[:16]) < 64
-    # four checks above the low taps, up to the top code
-    assert sequence[16:] == [64, 143, 221, 300]
-    assert dtcchar.split_plan(range(20))[:16] == [f % 2 * 16 + f for f in range(16)]
+    assert sequence[:16] == list(range(16))
+    assert sequence[16:21] == [16, 32, 64, 128, 256]
+    # three checks spread over the rest, up to the top code
+    assert sequence[21:] == [17, 160, 300]
+    assert dtcchar.split_plan(range(20))[21:] == [17, 18, 19]
 
 
-def test_parts_rebuild_a_uniform_line():
+def test_parts_rebuild_a_uniform_line_with_bit_changes():
+    bits = (0.1e-12, -0.2e-12, 0.35e-12, 0.3e-12, 0.0)
     sequence = dtcchar.split_plan(range(301))
-    delays, arrivals = line(sequence, span=0.97)
+    delays, arrivals = line(sequence, span=0.97, bits=bits)
     parts = dtcchar.decompose(sequence, delays, arrivals)
-    rebuilt = np.array([dtcchar.parts_delay(c, parts) for c in range(301)])
-    assert rebuilt == pytest.approx(line(np.arange(301), span=0.97)[0], abs=1e-18)
+    rebuilt = np.array([dtcchar.parts_delay(c, parts) for c in range(512)])
+    assert rebuilt == pytest.approx(line(np.arange(512), span=0.97, bits=bits)[0], abs=1e-18)
     assert parts.split_error < 1e-18 and parts.line_spread < 1e-18
     assert (parts.path[15] - parts.path[0]) * 1e12 == pytest.approx(15 * 0.97 * 12 / 16)
+    assert parts.bit[2] * 1e12 == pytest.approx(0.35)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_split_error_sees_a_path_that_depends_on_the_tap(sign):
-    # a path 0.2 ps longer or shorter above tap 8 must show in the checks
+def test_split_error_sees_bits_that_do_not_add(sign):
+    # 0.2 ps more or less when coarse bits 1 and 3 are set together must show in the checks
     sequence = dtcchar.split_plan(range(301))
-    delays, arrivals = line(sequence, wobble=lambda c: sign * np.where(c // 16 > 8, 0.2e-12, 0.0))
+    both = lambda c: sign * np.where((c // 16 & 10) == 10, 0.2e-12, 0.0)
+    delays, arrivals = line(sequence, wobble=both)
     parts = dtcchar.decompose(sequence, delays, arrivals)
     assert parts.split_error * 1e12 == pytest.approx(0.2)
 
@@ -341,11 +347,15 @@ def test_decompose_rejects_missing_or_mismatched_input():
     sequence = dtcchar.split_plan(range(100))
     delays, arrivals = line(sequence)
     with pytest.raises(dtcchar.DtcCharError, match="fine codes"):
-        dtcchar.decompose(sequence[:15], delays[:15], arrivals[:15])
+        dtcchar.decompose(sequence[1:], delays[1:], arrivals[1:])
     with pytest.raises(dtcchar.DtcCharError):
         dtcchar.decompose(sequence, delays[:-1], arrivals)
     with pytest.raises(dtcchar.DtcCharError):
         dtcchar.decompose(sequence, delays, arrivals[:, :20])
+    parts = dtcchar.decompose(sequence[:18], delays[:18], arrivals[:18])
+    assert dtcchar.parts_delay(47, parts) > 0
+    with pytest.raises(dtcchar.DtcCharError, match="coarse bit 2"):
+        dtcchar.parts_delay(64, parts)
 
 
 def test_tap_arrivals_from_waveforms():
