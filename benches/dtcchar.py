@@ -104,6 +104,27 @@ def reference_pwl(rises, falls, vdd):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
+def dco_pwl(rises, falls, vdd, positive):
+    """ckv (or ckvb) toggling every half DCO period in each low phase, high (or low) while fref is high."""
+    high, low = (vdd, 0.0) if positive else (0.0, vdd)
+    points = [(0.0, high)]
+    level = high
+    starts = [0.0] + list(falls)
+    ends = list(rises) + [None]
+    for start, end in zip(starts, ends):
+        if end is None:
+            break
+        count = int(round((end - start) / GRID)) - 1
+        # an even number of edges leaves the clock as it was when fref rises
+        count -= count % 2
+        for j in range(count):
+            t = start + (j + 1) * GRID - REF_EDGE if start == 0.0 else start + j * GRID
+            points.append((t, level))
+            level = low if level == high else high
+            points.append((t + REF_EDGE, level))
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
 def code_pwl(bits, vdd, falls):
     """One code bit: cycle k's value settles CODE_LAG after the falling edge of cycle k-1.
 
@@ -171,8 +192,10 @@ def write_deck(header, netlist, workdir, codes, timing=DEFAULT_TIMING, period=No
         "Cw_fref_d fref_d vss {wire_cap}",
         "",
         "* the sampler, clocked by complementary DCO edges through kit inverters",
-        f"Vckv ckvs 0 pulse({{vdd}} 0 0 {REF_EDGE:.3e} {REF_EDGE:.3e} {CKV_PERIOD / 2 - REF_EDGE:.4e} {CKV_PERIOD:.4e})",
-        f"Vckvb ckvbs 0 pulse(0 {{vdd}} 0 {REF_EDGE:.3e} {REF_EDGE:.3e} {CKV_PERIOD / 2 - REF_EDGE:.4e} {CKV_PERIOD:.4e})",
+        "* The DCO edges run in the low phases and hold still while fref is high, so that every fref_d",
+        "* edge meets the sampler in the same state, as in lock, where ckv always crosses with fref_d.",
+        f"Vckv ckvs 0 pwl({dco_pwl(rises, falls, vdd, True)})",
+        f"Vckvb ckvbs 0 pwl({dco_pwl(rises, falls, vdd, False)})",
         "Xk1 vdd vss ckvs ckv dtcchar_inv fins=4",
         "Xk2 vdd vss ckvbs ckvb dtcchar_inv fins=4",
         "Cw_ckv ckv vss {wire_cap}",

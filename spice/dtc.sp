@@ -175,14 +175,16 @@ Xi4_0 vdd vss n4_0 c dtc_inv fins=2
 * gate and adds about a sixteenth of a tap in every corner and wire load. A unit weighs more
 * the earlier its node, so every bit is placed symmetrically about the middle node f2.
 Xp vdd vss c p dtc_inv fins=8
-Xc0b vdd vss code0 off0 dtc_inv fins=1
-Xc0 vdd vss off0 on0 dtc_inv fins=1
-Xc1b vdd vss code1 off1 dtc_inv fins=1
-Xc1 vdd vss off1 on1 dtc_inv fins=1
-Xc2b vdd vss code2 off2 dtc_inv fins=2
-Xc2 vdd vss off2 on2 dtc_inv fins=2
-Xc3b vdd vss code3 off3 dtc_inv fins=4
-Xc3 vdd vss off3 on3 dtc_inv fins=4
+* The unit switches' gates feel every edge on the fine nodes, so each control line has two
+* fins of driver for each unit it switches, which keeps the bits' weights binary.
+Xc0b vdd vss code0 off0 dtc_inv fins=2
+Xc0 vdd vss off0 on0 dtc_inv fins=2
+Xc1b vdd vss code1 off1 dtc_inv fins=4
+Xc1 vdd vss off1 on1 dtc_inv fins=4
+Xc2b vdd vss code2 off2 dtc_inv fins=8
+Xc2 vdd vss off2 on2 dtc_inv fins=8
+Xc3b vdd vss code3 off3 dtc_inv fins=16
+Xc3 vdd vss off3 on3 dtc_inv fins=16
 Xd0 vdd vss p f0 dtc_inv fins=14
 Xu2_0 vdd vss f0 on2 off2 dtc_unit
 Xu3_0 vdd vss f0 on3 off3 dtc_unit

@@ -37,21 +37,25 @@ delay to every coarse code, and the coarse steps are as uniform as the taps
 are. The buffers keep the switch states off the line. Without them, half the
 tap nodes would carry an extra mux node depending on each select bit.
 
-The tree output c drives the fine stage. It has a pre-driver and three
-16-fin inverters, and each of the three nodes f0, f1 and f carries five load
-units. A unit is a tap node's load (a 4-fin inverter gate, the junctions of
-its switch and one wire load) behind a 2-fin transmission gate, held at vss by
-a 1-fin NMOS while it is off. Code bit k switches 2^k units:
+The tree output c drives the fine stage, a pre-driver and five 14-fin
+inverters in a chain. Each of their output nodes f0, f1, f2, f3 and f carries
+three load units. A unit is a tap node's load (a 4-fin inverter gate, the
+junctions of its switch and one wire load) behind a 2-fin transmission gate,
+held at vss by a 1-fin NMOS while it is off. Code bit k switches 2^k units,
+placed symmetrically about the middle node:
 
 =====  ==============================
 Node   Units
 =====  ==============================
-f0     five of bit 3
-f1     three of bit 3, two of bit 1
-f      four of bit 2, one of bit 0
+f0     one of bit 2, two of bit 3
+f1     one each of bits 1, 2 and 3
+f2     one of bit 0, two of bit 3
+f3     one each of bits 1, 2 and 3
+f      one of bit 2, two of bit 3
 =====  ==============================
 
-f falls into a 16-fin inverter like f0 and f1, and then into the output gate.
+f drives a 14-fin inverter, which loads it as the other fine nodes are
+loaded, and then the output gate.
 fref_d can rise only while fref is high, so a code change in the low phase
 never reaches the output, even while the falling edge is still in the line.
 The falling edge of fref_d follows the falling edge of fref after the gate
@@ -71,37 +75,40 @@ A switched load adds delay in proportion to its charge over the driver's
 current, while a tap's delay also depends on its edges. The fine span tracks
 one tap over corners and wire loads only when the units are made of what a
 tap node is made of and the loaded nodes switch with edges close to a tap
-node's. A driver of eight tap inverters with one tap node's load as a unit
-gives a sixteenth of a tap a unit. Spreading the 15 units over three nodes
-keeps each node's edge within about twice a tap node's edge.
+node's. A driver of about eight tap inverters with one tap node's load as a
+unit gives a sixteenth of a tap a unit. Spreading the 15 units over five
+nodes keeps each node's edge within about twice a tap node's edge.
 
 We first put all 15 units on one node. In scratch runs of a short line with
 the fine stage behind it, 16 fine steps were then 4.5 to 6% more of a tap at
 the slow corner than at the fast one, whatever the switch width or the unit's
 gate size, and 2 to 4% less with doubled wire loads. About 40% of the span
 came from the slow edge of the loaded node in the next inverter. With the
-units on three nodes the same runs gave 0.984 of a tap at the slow corner and
-0.982 at the fast one.
+units on three nodes, the same runs gave 0.984 of a tap at the slow corner and
+0.982 at the fast one. In the cell, three nodes of five units still bent the
+fine steps upwards, by about 0.5 ps over 16 codes, and a unit weighed about
+30% more on the first node than on the last. Five nodes of three units keep
+the steps straighter, and placing every bit symmetrically about the middle
+node evens out the weights.
 
 Sizing
 ------
 
-All devices are 20 nm long and rvt, with whole fins. There are XXX
+All devices are 20 nm long and rvt, with whole fins. There are 477
 transistors.
 
 ==================================  ============  ==================================================
 Devices                             Fins          Reason
 ==================================  ============  ==================================================
-tap inverters (132)                 2             tap of about 12.4 ps at typical and 9.1 ps at
+tap inverters (66)                  2             tap of about 12.5 ps at typical and 9.1 ps at
                                                   the fast corner, above the 7.75 ps floor
 tap buffers (32)                    1             one gate on each tap node
-mux transmission gates (124)        1             light load on the buffers
+mux transmission gates (62)         1             light load on the buffers
 tree inverters (11)                 2
-select inverters (10)               1 or 2, 2     the first two levels switch 16 and 8 muxes
-                                    or 4
+select inverters (10)               4             hold the select lines still
 fine pre-driver                     8
-fine drivers (3) and f load         16            eight tap inverters
-unit switches (30)                  2             low series resistance against the unit
+fine drivers (5) and f load         14            about eight tap inverters
+unit switches (15)                  2             low series resistance against the unit
 unit clamps (15)                    1             hold an off unit at vss
 unit loads (15)                     4             a tap node's gate load
 fine code inverters                 1, 1, 2, 4    with the number of unit gates they drive
@@ -118,11 +125,15 @@ Testbench
 
 The testbench (``dtc``) is a command bench, ``benches/dtc_inl.py``. It drives
 fref through two kit inverters and each code bit through 200 ohm with 20 ps
-edges, as the loop does. fref_d drives the sampler itself, whose ckv and ckvb
-come from complementary 5.43 GHz pulses through 4-fin kit inverters, and q
-and ckr carry 1 fF each, the logic bridge. The supply ramps up over 100 ps and
-the run starts without an operating point, because ngspice does not find one
-for the line at the fast corner.
+edges. fref_d drives the sampler itself, and q and ckr carry 1 fF each, the
+logic bridge. The sampler's ckv and ckvb come from complementary 5.43 GHz
+edges through 4-fin kit inverters. They run in the low phases of fref and
+hold still while fref is high. With free-running edges, the sampler's load on
+fref_d changed with the phase of ckv at the fref_d edge and moved single
+delays by up to 0.4 ps, which the loop in lock never sees, because there ckv
+always crosses with fref_d. The supply ramps up over 100 ps and the run starts
+without an operating point, because ngspice does not find one for the line at
+the fast corner.
 
 Measuring 300 codes one per cycle would cost far more than the bench may
 spend, so the bench uses the line's own structure. Every tap node carries the
