@@ -118,7 +118,7 @@ def dco_pwl(rises, falls, vdd, positive):
         # an even number of edges leaves the clock as it was when fref rises
         count -= count % 2
         for j in range(count):
-            t = start + (j + 1) * GRID - REF_EDGE if start == 0.0 else start + j * GRID
+            t = start + (j + 1) * GRID
             points.append((t, level))
             level = low if level == high else high
             points.append((t + REF_EDGE, level))

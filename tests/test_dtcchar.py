@@ -394,3 +394,20 @@ def test_tap_arrivals_of_the_first_cycles_only():
     arrivals = dtcchar.tap_arrivals(time, taps, VDD, rises, cycles=2)
     assert arrivals.shape == (2, dtcchar.TAPS)
     assert arrivals[1, 0] * 1e12 == pytest.approx(26, abs=0.01)
+
+
+@pytest.mark.parametrize("positive", [True, False])
+def test_dco_edges_stop_while_fref_is_high(positive):
+    rises, falls, stop = dtcchar.cycle_times([0, 300, 5, 150])
+    points = np.array(dtcchar.dco_pwl(rises, falls, VDD, positive).split(), dtype=float).reshape(-1, 2)
+    time = np.linspace(0, stop, 20001)
+    wave = np.interp(time, points[:, 0], points[:, 1])
+    steady = VDD if positive else 0.0
+    for rise, fall in zip(rises, falls):
+        during = (time >= rise) & (time <= fall)
+        assert wave[during] == pytest.approx(steady)
+    # the clock runs in the low phases, with edges on the grid a half DCO period apart
+    low = (time > falls[0]) & (time < rises[1])
+    assert np.ptp(wave[low]) == pytest.approx(VDD)
+    starts = points[1:-1:2, 0]
+    assert np.all(np.abs(starts / dtcchar.GRID - np.round(starts / dtcchar.GRID)) < 1e-6)
