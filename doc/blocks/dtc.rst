@@ -6,7 +6,7 @@ sampler. The rising edge is the timing edge. The five upper bits pick one of 32
 taps on an inverter line, and the four lower bits switch load units in a fine
 stage behind the taps, so one code is about a sixteenth of a tap. The loop
 asks for code = K (1 - frac(R_R)) with K = T_V / LSB, so it uses codes 0 to
-ceil(K), about 280 at the typical corner and 5.0 GHz.
+ceil(K), 0 to 256 at the typical corner and 5.0 GHz.
 
 Ports
 -----
@@ -56,6 +56,7 @@ f      one of bit 2, two of bit 3
 
 f drives a 14-fin inverter, which loads it as the other fine nodes are
 loaded, and then the output gate.
+
 fref_d can rise only while fref is high, so a code change in the low phase
 never reaches the output, even while the falling edge is still in the line.
 The falling edge of fref_d follows the falling edge of fref after the gate
@@ -88,8 +89,8 @@ units on three nodes, the same runs gave 0.984 of a tap at the slow corner and
 0.982 at the fast one. In the cell, three nodes of five units still bent the
 fine steps upwards, by about 0.5 ps over 16 codes, and a unit weighed about
 30% more on the first node than on the last. Five nodes of three units keep
-the steps straighter, and placing every bit symmetrically about the middle
-node evens out the weights.
+the steps straighter, and every bit is placed symmetrically about the middle
+node to even out the weights. The results below show what is left.
 
 Sizing
 ------
@@ -111,7 +112,7 @@ fine drivers (5) and f load         14            about eight tap inverters
 unit switches (15)                  2             low series resistance against the unit
 unit clamps (15)                    1             hold an off unit at vss
 unit loads (15)                     4             a tap node's gate load
-fine code inverters                 1, 1, 2, 4    with the number of unit gates they drive
+fine code inverters                 2, 4, 8, 16   two fins for each unit switched
 output gate                         2             fo next to the output, since it arrives last
 output inverters                    2, 5          drive the sampler's fref_d input
 ==================================  ============  ==================================================
@@ -128,10 +129,10 @@ fref through two kit inverters and each code bit through 200 ohm with 20 ps
 edges. fref_d drives the sampler itself, and q and ckr carry 1 fF each, the
 logic bridge. The sampler's ckv and ckvb come from complementary 5.43 GHz
 edges through 4-fin kit inverters. They run in the low phases of fref and
-hold still while fref is high. With free-running edges, the sampler's load on
-fref_d changed with the phase of ckv at the fref_d edge and moved single
-delays by up to 0.4 ps, which the loop in lock never sees, because there ckv
-always crosses with fref_d. The supply ramps up over 100 ps and the run starts
+hold still while fref is high. With free-running edges the phase of ckv at
+the fref_d edge, and with it the sampler's load, would change from code to
+code, which the loop in lock never sees, because there ckv always crosses
+with fref_d. Holding them still gives every code the same load. The supply ramps up over 100 ps and the run starts
 without an operating point, because ngspice does not find one for the line at
 the fast corner.
 
@@ -187,7 +188,74 @@ glitches          fref_d edges after the warm-up beyond one rise and one fall
 Results
 -------
 
-RESULTS
+Figures from ``signoff sim build/dtc/sesdtc.toml dtc --corner NAME --at
+wire_cap=W``, a copy of the project's configuration with the dtc bench as a
+command bench, at a 2 ps maximum step. They are schematic figures, the DTC's
+477 transistors with the sampler as its load. The project's rows dtc_inl and
+dtc_inl_wire2 hold inl_pp_ps to 1.0 ps.
+
+================  ============  ==============  ==============
+Figure            tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
+================  ============  ==============  ==============
+delay0_ps         170.0         237.9           123.0
+range_ps          399.8         561.3           291.6
+lsb_ps            0.783         1.098           0.570
+k_codes           255.6         182.2           350.8
+inl_pp_ps         0.92          1.37            1.33
+fine_span_ratio   1.018         1.030           1.026
+tap_ps            12.47         17.52           9.06
+split_error_ps    0.18          0.11            0.47
+line_spread_ps    0.12          0.08            0.24
+glitches          0             0               0
+CPU time          293 s         341 s           283 s
+================  ============  ==============  ==============
+
+With doubled wire loads (wire_cap = 3e-16):
+
+================  ============  ==============  ==============
+Figure            tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
+================  ============  ==============  ==============
+delay0_ps         207.1         291.9           147.8
+range_ps          494.8         703.0           356.1
+lsb_ps            0.971         1.378           0.697
+k_codes           206.0         145.1           286.8
+inl_pp_ps         1.54          1.92            1.65
+fine_span_ratio   0.930         0.943           0.950
+tap_ps            15.50         22.01           11.09
+split_error_ps    0.14          0.01            0.37
+line_spread_ps    0.14          0.08            0.06
+glitches          0             0               0
+CPU time          361 s         403 s           314 s
+================  ============  ==============  ==============
+
+The range holds 240 ps at every corner, 21% above it at the fast corner, and
+grows by about 23% when the wire loads double. The LSB is 1.1 ps at the slow
+corner, above the 0.8 ps the plan asks for, as it was before. The taps are
+uniform to within 0.1 ps, and the coarse codes alone (fine 0) lie
+within 0.3 ps of a straight line at the typical and slow corners. The fine
+span tracks one tap within 3% at every corner at nominal wire loads, but
+falls by 7 to 9% of a tap when they double. A unit carries a 4-fin gate and
+its switch's channel where a tap node has a 2-fin and a 1-fin gate, so a wire
+load is a smaller share of a unit than of a tap node.
+
+The INL meets 1.0 ps only at the typical corner with nominal wire loads. At the slow corner the fine
+stage sets it. Its steps grow by about 25% from the first to the last code of
+a group of 16, and the single unit of bit 0 on the middle node weighs about
+25% more than the units of bit 1 on f1 and f3, so the INL repeats a 1.3 ps
+pattern in every group of 16 codes. At the fast corner the unit of bit 0
+weighs 30% less than the mean instead, and the odd coarse codes are 0.4 ps
+slower than the even ones. This goes with the first level of the select
+tree, whose two inputs are one tap apart, and its cause is not found yet. It
+does not add up with the
+other coarse bits (split_error_ps is 0.47 ps, at code 187), so the INL at the
+fast corner is known only to about 0.5 ps. Sizing the control lines by the
+number of units they switch changed the INL by less than 0.05 ps. With the
+wire loads doubled, the short fine span adds a step back at every 16th code,
+and the INL is 1.5 to 1.9 ps.
+
+Each run costs about 5 to 6 minutes of CPU on a loaded machine, of which the
+code 0 run is 45 s. That is above the 4 minutes a run that the CI budget
+allows.
 
 Characterisation module
 -----------------------
