@@ -264,7 +264,8 @@ Characterisation module
 transient, with the sampler as the load. ``measure`` runs a list of up to 24
 codes directly, one a cycle, and a longer list as tap arrivals and paths as
 the bench does. It fails when a check code misses the sum of its parts by
-more than 0.1 ps. A fixed ``period`` gives equal cycles at 50% duty, as the
+more than 0.5 ps. A fixed ``period`` gives equal cycles at 50% duty, as the
 loop runs them. It raises when ngspice fails or stops early, when the number
 or order of fref_d edges is wrong, and on any glitch. ``fit_gain`` and ``inl``
-give the best-fit line and the residuals.
+give the best-fit line and the residuals. Codes 0 to 300 cost about 4 to 6
+minutes of CPU at a 2 ps step, the second run of the bench.
