@@ -253,9 +253,16 @@ number of units they switch changed the INL by less than 0.05 ps. With the
 wire loads doubled, the short fine span adds a step back at every 16th code,
 and the INL is 1.5 to 1.9 ps.
 
-Each run costs about 5 to 6 minutes of CPU on a loaded machine, of which the
-code 0 run is 45 s. That is above the 4 minutes a run that the CI budget
-allows.
+The same bench at a 1 ps maximum step, the step the project found converged,
+gives at the typical corner inl_pp_ps 0.99, fine_span_ratio 1.033, lsb_ps
+0.779, split_error_ps 0.01 and line_spread_ps 0.05, for 483 s of CPU (run by
+hand with the bench's code and MAX_STEP at 1 ps, on the netlists of the
+signoff run). So the INL moves by 0.07 ps between the two steps, and most of
+the split error at 2 ps is the step's own.
+
+Each run at 2 ps costs about 5 to 7 minutes of CPU on a loaded machine, of
+which the code 0 run is 45 s, and about twice that at 1 ps. That is above the
+4 minutes a run that the CI budget allows.
 
 Characterisation module
 -----------------------
