@@ -31,8 +31,8 @@ JOBS = 2
 
 # DCO: the band nearest the target at the centre code, K_fine over the dco bench's codes
 TARGET_HZ = 5.5e9
-CENTRE_CODE = 2048
-KFINE_CODES = (1536, 2560)
+CENTRE_CODE = 4096
+KFINE_CODES = (3584, 4608)
 
 # DTC: every 16th code, and fine codes inside a tap and across segment boundaries
 DTC_CODES = tuple(sorted(set(range(0, 305, 16)) | {8, 15, 136, 143, 271}))
@@ -156,10 +156,14 @@ def search_band(header, netlist, workdir):
 
 
 def measure_dco(header, netlist, workdir, step, band):
-    timing = dcochar.COARSE._replace(max_step=step)
     points = [dcochar.Point(band, code, 0, 0) for code in (KFINE_CODES[0], CENTRE_CODE, KFINE_CODES[1])]
-    below, centre, above = (r.frequency for r in
-                            dcochar.measure_runs(header, netlist, workdir, [points], 1, timing, "dco")[0])
+    # dcochar keeps its step in one module constant, restored after this run
+    saved, dcochar.MAX_STEP = dcochar.MAX_STEP, step
+    try:
+        results = dcochar.measure_runs(header, netlist, workdir, [points], 1, dcochar.COARSE, "dco")[0]
+    finally:
+        dcochar.MAX_STEP = saved
+    below, centre, above = (r.frequency for r in results)
     return {"dco_ghz": centre / 1e9,
             "kfine_khz": (above - below) / (KFINE_CODES[1] - KFINE_CODES[0]) / 1e3}
 

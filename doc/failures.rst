@@ -94,7 +94,31 @@ Fine span fell to 0.8 of a tap with wire loads doubled
    Varactor capacitance does not grow with wire load while the taps slow down. The fine stage now switches unit nets whose load is their own wire load plus a junction, so it follows the taps over corners and wire loads.
 
 Coarse INL of 3.3 ps
-   Segment loads differed with the multiplexer state. Small gate-load trims on the first tap node of each segment make the segment weights binary at both wire loads.
+   Segment loads differed with the multiplexer state. Small gate-load trims on the first tap node of each segment made the segment weights binary at both wire loads. That DTC has since been redrawn.
+
+Fractional fins in the DTC
+   The first DTC used a 6.5-fin fine driver and segment trims of 1.32 to 2.56 fins, none of which can be drawn. It was redrawn with whole fins: the coarse steps are uniform by structure (32 buffered taps and a balanced select tree), and the fine steps come from whole load units, so no trim is needed.
+
+A fine stage on one node did not track the taps
+   With all 15 units on one node, 16 fine steps were 4.5 to 6% more of a tap at ss than at ff, whatever the switch width or unit gate size, because about 40% of the span came from the loaded node's slow edge in the next inverter. Spreading the units over several nodes, each driven like a scaled tap, brought the difference between ss and ff under 1% in small-deck runs.
+
+Unequal unit weights along the fine chain
+   On three nodes of five units, a unit weighed about 30% more on the first node than on the last, so the step from code 7 to 8 was about two LSB. The stage went to five nodes of three units with every bit placed symmetrically about the middle node. The bit-0 unit still weighs 25% more at ss and 30% less at ff, which sets the INL there (1.37 and 1.33 ps). Not fixed yet.
+
+Bench glitch with a short low phase
+   With a 0.4 ns low phase, a step to code 511 selected a tap that the falling edge had not yet reached, so fref_d rose at the start of the high phase. Each low phase of the bench now lasts the expected delay of the next code. The loop's 2 ns low phase covers every code.
+
+Step-pattern noise at 2 ps
+   With source edges at arbitrary times, the time steps fell differently around each reference edge and moved single delays by up to 0.3 ps. Every source of the dtc bench now switches on a grid of half a DCO period, and code 0 repeats to within 0.01 ps.
+
+Fine span short with doubled wire loads
+   The 16 fine steps fall 7 to 9% short of a tap when the wire loads double, because a unit holds more device capacitance than a tap node, and the INL is then 1.5 to 1.9 ps. 3-fin unit gates with 13-fin drivers recovered only about 2%. Not fixed yet.
+
+Odd coarse codes slow at ff
+   At ff the odd coarse codes are 0.4 ps slower than the even ones, which goes with the first level of the select tree, and it does not add up with the other coarse bits. The cause is not found.
+
+The DTC characterisation deck stopped at a 2 ps maximum step
+   At the typical and the slow corner the earlier DTC deck stopped with "Timestep too small" at a falling edge of its reference pulse, where the same deck finished at 4, 1 and 0.5 ps. The cause is not known. The timestep bench records such a run as failed and judges the DTC figures only from 1 ps down.
 
 DCO
 ---

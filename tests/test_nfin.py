@@ -157,15 +157,10 @@ def check(text):
 # the netlists
 
 NETLISTS = sorted((ROOT / "spice").glob("*.sp"))
-DTC_REASON = "the DTC is re-trimmed with whole fins elsewhere"
 
 
 def netlist_cases():
-    cases = []
-    for path in NETLISTS:
-        marks = [pytest.mark.xfail(strict=True, reason=DTC_REASON)] if path.name == "dtc.sp" else []
-        cases.append(pytest.param(path, id=path.name, marks=marks))
-    return cases
+    return [pytest.param(path, id=path.name) for path in NETLISTS]
 
 
 def test_netlists_are_there():

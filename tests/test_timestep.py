@@ -110,12 +110,12 @@ def test_a_failed_part_is_recorded_and_the_rest_goes_on(monkeypatch, tmp_path):
 # measurements from their parts
 
 def test_dco_figures_from_three_points(monkeypatch, tmp_path):
-    frequencies = {1536: 5.48e9, 2048: 5.50e9, 2560: 5.52e9}
+    frequencies = {3584: 5.48e9, 4096: 5.50e9, 4608: 5.52e9}
 
     def fake(header, netlist, workdir, runs, jobs, timing, prefix):
-        assert timing.max_step == 0.5e-12
+        assert dcochar.MAX_STEP == 0.5e-12
         assert timing.window == dcochar.COARSE.window
-        return [[dcochar.Result(frequencies[p.fine], 1e-3, 6) for p in run] for run in runs]
+        return [[dcochar.Result(frequencies[p.fine], 1e-3, 6, 0.0) for p in run] for run in runs]
 
     monkeypatch.setattr(dcochar, "measure_runs", fake)
     values = timestep.measure_dco("h", "n", str(tmp_path), 0.5e-12, 81)
