@@ -1,4 +1,4 @@
-"""Closed-loop bench: every block on transistors with the Verilated loop logic through d_cosim."""
+"""Closed-loop bench: the settling run with a fitted oscillator and counter, or the whole transistor loop."""
 
 import argparse
 import os
@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,6 @@ import ngrun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
-BLOCKS = ("dco", "dtc", "sampler", "counter")
 
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -37,7 +37,10 @@ ALIGN_CYCLE = 2
 START_ERROR = 15e-12
 STEP = 4e-12
 SETTLE_BOUND = 5e-12
+STEP_BOUND = 1e-12
 LOCK_WINDOW = 32
+SETTLING_CYCLES = 140
+SETTLING_STEP_AT = 100
 
 # time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
 # the dynamic nodes of the counter and sampler have no operating point. The DCO's coupled
@@ -55,6 +58,14 @@ PRERUNS = 4
 BRIDGE_DELAY = 10e-12
 DRIVE_OHMS = 1000
 
+# DCO characterisation: fine codes of the table, every proportional cell for the pb swing
+FINE_LOW, FINE_HIGH = 1536, 2560
+SWING_CELLS = 24
+
+# oscillator output stage stand-in, and the gate load of a behavioural block's clock input
+OSCILLATOR_OHMS = 200
+CLOCK_INPUT_LOAD = 0.25e-15
+
 
 class BenchError(Exception):
     pass
@@ -64,15 +75,29 @@ def bus(name, width):
     return [f"{name}{index}" for index in range(width)]
 
 
-DCO_PORTS = ["vdd", "0", "en", "vbp", *bus("band", 7), *bus("fine", 12), *bus("prop_en", 24), "pb", "ckv", "ckvb"]
-DTC_PORTS = ["vdd", "0", "fref", *bus("code", 9), "fref_d"]
-SAMPLER_PORTS = ["vdd", "0", "ckv", "ckvb", "fref_d", "q", "ckr"]
-COUNTER_PORTS = ["vdd", "0", "ckv", "ckr", "rst_n", *bus("cnt", 6), "ckv8"]
-
-# logic ports and the deck nodes of their bits, bit 0 first
+# Block ports and logic nodes. The DCO with 13 fine bits and a 7-bit prop code, and the logic
+# top with its lor, out_en, dco_en and locked outputs, change only this table.
+BLOCK_PORTS = {
+    "dco": ["vdd", "0", "en", "vbp", *bus("band", 7), *bus("fine", 12), *bus("prop_en", 24), "pb", "ckv", "ckvb"],
+    "dtc": ["vdd", "0", "fref", *bus("code", 9), "fref_d"],
+    "sampler": ["vdd", "0", "ckv", "ckvb", "fref_d", "q", "ckr"],
+    "counter": ["vdd", "0", "ckv", "ckr", "rst_n", *bus("cnt", 6), "ckv8"],
+    "outbuf": ["vdd", "0", "ckv", "out_en", "ckout"],
+    "cgm_bias": ["vdd", "0", "en", "vbp", "vbn"],
+}
+BLOCKS = tuple(BLOCK_PORTS)
+CODE_NODES = [*bus("band", 7), *bus("fine", 12), *bus("prop_en", 24), "pb", *bus("code", 9)]
+LOGIC_TOP = "loop_cosim"
 LOGIC_NODES = {"din": [*bus("cnt", 6), "ckr", "q", "rst_n"], "code": bus("code", 9), "fine": bus("fine", 12),
                "pb": ["pb"], "prop_en": bus("prop_en", 24), "band": bus("band", 7)}
+# logic outputs that the deck takes from elsewhere while the logic lacks them
+STAND_INS = {"out_en": "en"}
+LOR_NODE = "lor"
 PORT = re.compile(r"^VL_DATA\((\d*),\s*(\w+),\s*(\d+),\s*(\d+)\)\s*$", re.M)
+
+# behavioural stand-ins: subcircuit file and name for each block
+FITTED = {"dco": "oscillator", "counter": "counter_model"}
+GENERIC = {"dco": "dco_model", "dtc": "dtc_model", "sampler": "sampler_model", "counter": "counter_model"}
 
 
 class Corner:
@@ -84,12 +109,30 @@ class Corner:
         if not (self.name and self.header and self.netlist and os.environ.get("SIGNOFF_DIR")):
             raise BenchError("run this bench through signoff: SIGNOFF_CORNER, _HEADER, _NETLIST or _DIR is unset")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.process = os.environ.get("SIGNOFF_PROCESS", "")
+
+
+class CpuClock:
+    """CPU time of this process and its finished children."""
+
+    def __init__(self):
+        self.start = self.now()
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def minutes(self):
+        return (self.now() - self.start) / 60
 
 
 def run_ngspice(deck, folder, stem, minutes):
     path = folder / f"{stem}.sp"
     path.write_text(deck)
     return ngrun.run(path, BenchError, minutes)
+
 
 def logic_ports(header):
     """Deck nodes of a d_cosim vector, in the order vlnggen's generated header lists the ports.
@@ -120,7 +163,7 @@ def build_logic(folder, stem, presets):
     script = "/usr/local/share/ngspice/scripts/vlnggen"
     # "--" keeps ngspice from reading Verilator's options as its own, -n keeps it from a
     # start-up file, and --x-initial-edge gives the asynchronous reset its edge at time 0
-    command = ["ngspice", "-n", "-b", "--", script, "--x-initial-edge", "--top-module", "loop_cosim",
+    command = ["ngspice", "-n", "-b", "--", script, "--x-initial-edge", "--top-module", LOGIC_TOP,
                *generics, *sources]
     result = subprocess.run(command, cwd=build, capture_output=True, text=True, timeout=600)
     (build / "build.log").write_text(result.stdout + result.stderr)
@@ -128,19 +171,30 @@ def build_logic(folder, stem, presets):
     libraries = [path for path in build.iterdir() if path.suffix == ".so" or path.name == ".so"]
     if result.returncode != 0 or len(libraries) != 1:
         raise BenchError(f"logic build failed; see {build / 'build.log'}")
-    library = build / "loop_cosim.so"
+    library = build / f"{LOGIC_TOP}.so"
     libraries[0].rename(library)
     inputs = logic_ports(build / "_obj_dir" / "inputs.h")
     outputs = logic_ports(build / "_obj_dir" / "outputs.h")
     return library, inputs, outputs
 
 
-def deck_text(corner, models, logic, reference_edges, stop, max_step, save, release_reset=True):
-    """The whole loop: six blocks, the logic through bridges, and a reference with real edges."""
+def pwl_clock(edges, vdd, high=REFERENCE_PERIOD / 2, edge=20e-12):
+    points = ["0 0"]
+    for start in edges:
+        points += [f"{start - edge / 2:.15g} 0", f"{start + edge / 2:.15g} {vdd}",
+                   f"{start + high - edge / 2:.15g} {vdd}", f"{start + high + edge / 2:.15g} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, release_reset=True, codes=None):
+    """The whole loop: six blocks, the logic through bridges, and a reference with real edges.
+
+    stand_ins maps a block to the behavioural subcircuit and its parameters that replace it.
+    Without logic, codes gives the level of every code node, each driven through DRIVE_OHMS.
+    """
     vdd = corner.vdd
     lines = ["* sesdtc closed loop", f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {BEHAVIOURAL / (block + '_model.sp')}" for block in models]
-    name = {block: (block + "_model" if block in models else block) for block in BLOCKS}
+    lines += [f".include {BEHAVIOURAL / (name + '.sp')}" for name, _ in stand_ins.values()]
 
     lines += ["", "* supply, enable, reset", f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})",
               f"Ven en_source 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 20e-12} {vdd})", "Ren en_source en 200"]
@@ -149,35 +203,40 @@ def deck_text(corner, models, logic, reference_edges, stop, max_step, save, rele
     release = f" {RESET_RELEASE_AT} 0 {RESET_RELEASE_AT + 20e-12} {vdd}" if release_reset else ""
     lines += [f"Vrst rst_source 0 pwl(0 {vdd} 5e-12 {vdd} 15e-12 0{release})"]
     lines += ["Rrst rst_source rst_n 200"]
+    lines += [f"Rstand_{node} {source} {node} 1" for node, source in STAND_INS.items()]
 
     lines += ["", "* reference with 20 ps edges through 100 ohm"]
-    points = ["0 0"]
-    for edge in reference_edges:
-        points += [f"{edge - 10e-12:.15g} 0", f"{edge + 10e-12:.15g} {vdd}",
-                   f"{edge + REFERENCE_PERIOD / 2 - 10e-12:.15g} {vdd}", f"{edge + REFERENCE_PERIOD / 2 + 10e-12:.15g} 0"]
-    lines += ["Vfref fref_source 0 pwl(" + " ".join(points) + ")", "Rfref fref_source fref 100"]
+    lines += [f"Vfref fref_source 0 {pwl_clock(reference_edges, vdd)}", "Rfref fref_source fref 100"]
 
-    lines += ["", "* blocks",
-              "Xbias vdd 0 en vbp vbn cgm_bias",
-              f"Xdco {' '.join(DCO_PORTS)} {name['dco']}",
-              f"Xdtc {' '.join(DTC_PORTS)} {name['dtc']}",
-              f"Xsampler {' '.join(SAMPLER_PORTS)} {name['sampler']}",
-              f"Xcounter {' '.join(COUNTER_PORTS)} {name['counter']}",
-              "Xoutbuf vdd 0 ckv en ckout outbuf"]
+    lines += ["", "* blocks"]
+    for block, ports in BLOCK_PORTS.items():
+        if block in stand_ins:
+            name, parameters = stand_ins[block]
+            extra = " ".join(f"{key}={value:.12g}" for key, value in parameters.items())
+            lines.append(f"X{block} {' '.join(ports)} {name} {extra}".rstrip())
+        else:
+            lines.append(f"X{block} {' '.join(ports)} {block}")
 
-    library, inputs, outputs = logic
-    digital_in = ["d_" + node for node in inputs]
-    digital_out = ["d_" + node for node in outputs]
-    driven = ["l_" + node for node in outputs]
-    lines += ["", "* loop logic",
-              f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
-              f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic",
-              f"alogic_out [{' '.join(digital_out)}] [{' '.join(driven)}] logic_out"]
-    lines += [f"Rl_{node} l_{node} {node} {DRIVE_OHMS}" for node in outputs]
-    lines += [f".model logic_in adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} "
-              f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
-              f'.model logic d_cosim simulation="{library}" delay={BRIDGE_DELAY}',
-              f".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12 input_load=1e-15)"]
+    if logic is None:
+        lines += ["", "* codes held"]
+        for node in CODE_NODES:
+            lines += [f"Vl_{node} l_{node} 0 {codes[node] * vdd:.4g}", f"Rl_{node} l_{node} {node} {DRIVE_OHMS}"]
+        lines += ["Cq q 0 1e-15"] + [f"Ccnt{bit} cnt{bit} 0 1e-15" for bit in range(6)]
+    else:
+        library, inputs, outputs = logic
+        digital_in = ["d_" + node for node in inputs]
+        digital_out = ["d_" + node for node in outputs]
+        driven = ["l_" + node for node in outputs]
+        lines += ["", "* loop logic",
+                  f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
+                  f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic",
+                  f"alogic_out [{' '.join(digital_out)}] [{' '.join(driven)}] logic_out"]
+        lines += [f"Rl_{node} l_{node} {node} {DRIVE_OHMS}" for node in outputs]
+        lines += [f".model logic_in adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} "
+                  f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+                  f'.model logic d_cosim simulation="{library}" delay={BRIDGE_DELAY}',
+                  f".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12 "
+                  "input_load=1e-15)"]
 
     lines += ["", f".tran 1e-12 {stop:.6g} 0 {max_step:.4g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -196,24 +255,18 @@ def reference_edges(first, count, step_at=None):
     return edges
 
 
-class Presets:
-    """Codes and gains the loop starts from, with the measurements behind them."""
+def read_run(folder, stem, names):
+    """Waveforms of the last run, kept under the run's own name."""
+    data = folder / f"{stem}.data"
+    (folder / "loop.data").rename(data)
+    return waveform.read_wrdata(data, [f"v({name})" for name in names])
 
-    def __init__(self, band, fine, k_fine, dtc_lsb, period):
-        self.band = band
-        self.fine = fine
-        self.k_fine = k_fine
-        self.dtc_lsb = dtc_lsb
-        self.period = period
-        self.alpha = max(1, min(24, round(4 * TARGET_KICK_HZ * (FCW / 22) / k_fine)))
-        self.k = period / dtc_lsb
-        if not 0 < self.k < 511:
-            raise BenchError(f"DTC gain {self.k:.1f} codes a DCO period is outside the 9-bit code")
 
-    def generics(self, fine=None):
-        return {"FCW": FCW_CODE, "BAND": self.band, "FINE0": self.fine if fine is None else fine,
-                "K0": round(self.k * 1024), "ALPHA": self.alpha, "RHO": RHO, "ACQ_GAIN": ACQ_GAIN,
-                "MU_SHIFT": MU_SHIFT, "LMS_EN": 1, "R_R0": 0}
+# measurements at the corner
+
+DcoTable = namedtuple("DcoTable", "band fine_a freq_a fine_b freq_b swing_a swing_b")
+OutputStage = namedtuple("OutputStage", "skew edge")
+CounterTiming = namedtuple("CounterTiming", "ckv8_delay cnt_delay")
 
 
 def search_band(corner, work, target):
@@ -238,47 +291,179 @@ def search_band(corner, work, target):
     if not measured[low] <= target <= measured[high]:
         raise BenchError(f"target {target / 1e9:.4f} GHz is outside the bands "
                          f"({measured[low] / 1e9:.4f} to {measured[high] / 1e9:.4f} GHz)")
-    band = low if target - measured[low] <= measured[high] - target else high
-    below, above = dcochar.measure(corner.header, corner.netlist, work,
-                                   [dcochar.Point(band, 1536, 0, 0), dcochar.Point(band, 2560, 0, 0)],
-                                   jobs=2, precise=True)
-    k_fine = (above - below) / 1024
-    if k_fine <= 0:
-        raise BenchError(f"fine gain {k_fine:.1f} Hz at band {band} is not positive")
-    fine = 2048 + round((target - measured[band]) / k_fine)
-    return band, fine, k_fine
+    return low if target - measured[low] <= measured[high] - target else high
 
 
-def characterise(corner, models, target):
-    """Band, fine code, fine gain and DTC step at this corner, measured on the blocks' own benches."""
+def dco_table(corner, work, band, max_step):
+    """Frequency at two fine codes and the pb swing of every cell at each, at the loop's own step.
+
+    Each run holds pb 0, 1, 0 with every proportional cell enabled, so drift cancels from the swing.
+    """
+    import dcochar
+    timing = dcochar.Timing(settle=dcochar.PRECISE.settle, window=dcochar.PRECISE.window,
+                            hold=dcochar.PRECISE.hold, max_step=max_step)
+    runs = [[dcochar.Point(band, fine, SWING_CELLS, pb) for pb in (0, 1, 0)] for fine in (FINE_LOW, FINE_HIGH)]
+    results = dcochar.measure_runs(corner.header, corner.netlist, work, runs, jobs=2, timing=timing, prefix="table")
+    frequency, swing = [], []
+    for first, toggled, last in results:
+        frequency.append((first.frequency + last.frequency) / 2)
+        swing.append((toggled.frequency - frequency[-1]) / SWING_CELLS)
+    if frequency[1] <= frequency[0]:
+        raise BenchError(f"fine gain at band {band} is not positive ({frequency[0]:.6e} to {frequency[1]:.6e} Hz)")
+    return DcoTable(band, FINE_LOW, frequency[0], FINE_HIGH, frequency[1], swing[0], swing[1])
+
+
+def output_stage(corner, presets, max_step):
+    """ckv and ckvb at the sampler's inputs on the transistor DCO with every load of the loop."""
+    codes = presets.codes()
+    stop = 6e-9
+    deck = deck_text(corner, {}, None, [], stop, max_step, ["ckv", "ckvb"], codes=codes)
+    run_ngspice(deck, corner.folder, "outstage", minutes=20)
+    time, vectors = read_run(corner.folder, "outstage", ["ckv", "ckvb"])
+    ckv, ckvb = vectors["v(ckv)"], vectors["v(ckvb)"]
+    inside = time > 3e-9
+    skew = looptiming.output_skew(time[inside], ckv[inside], ckvb[inside], corner.vdd)
+    edge = looptiming.rise_time(time[inside], ckv[inside], corner.vdd)
+    return OutputStage(skew, edge)
+
+
+def counter_timing(corner, target, max_step):
+    """Delay from ckr to the last cnt bit and from ckv to ckv8 on the transistor counter."""
+    vdd = corner.vdd
+    period = 1 / target
+    ckr_edges = [1.0e-9, 5.0e-9]
+    stop = 6.5e-9
+    lines = ["* counter timing for the behavioural counter", f".include {corner.header}", f".include {corner.netlist}",
+             ".param aj=9.2e-16 pj=6.8e-8",
+             ".subckt drive_inv vdd vss a y n=4",
+             "N1 y a vdd vdd pmos_rvt l=20n nfin={n} asej={n*aj} adej={n*aj} psej={n*pj} pdej={n*pj}",
+             "N2 y a vss vss nmos_rvt l=20n nfin={n} asej={n*aj} adej={n*aj} psej={n*pj} pdej={n*pj}",
+             ".ends drive_inv",
+             f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})",
+             f"Vckv ckv_source 0 pulse({vdd} 0 0.3n 15p 15p {period / 2 - 15e-12:.6g} {period:.6g})",
+             "Xckv vdd 0 ckv_source ckv drive_inv n=4",
+             f"Vckr ckr_source 0 {pwl_clock(ckr_edges, vdd, high=2e-9)}",
+             "Rckr ckr_source ckr 200",
+             f"Vrst rst_source 0 pwl(0 0 0.5n 0 0.52n {vdd})", "Rrst rst_source rst_n 200",
+             f"Xcounter {' '.join(BLOCK_PORTS['counter'])} counter"]
+    lines += [f"Cload_{node} {node} 0 1f" for node in [*bus("cnt", 6), "ckv8"]]
+    save = ["ckv", "ckr", "ckv8", *bus("cnt", 6)]
+    lines += [f".tran 1e-12 {stop:.6g} 0 {max_step:.4g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12", "save " + " ".join(f"v({node})" for node in save), "run",
+              "wrdata loop.data " + " ".join(f"v({node})" for node in save),
+              f"echo {ngrun.FINISHED}", "quit", ".endc", ".end", ""]
+    run_ngspice("\n".join(lines), corner.folder, "counter_timing", minutes=20)
+    time, vectors = read_run(corner.folder, "counter_timing", save)
+    level = vdd / 2
+    ckv = waveform.crossings(time, vectors["v(ckv)"], level)
+    ckv8 = waveform.crossings(time, vectors["v(ckv8)"], level)
+    ckr = waveform.crossings(time, vectors["v(ckr)"], level)
+    bits = [np.concatenate([waveform.crossings(time, vectors[f"v(cnt{bit})"], level, rising=rising)
+                            for rising in (True, False)]) for bit in range(6)]
+    ckv8_delay = looptiming.edge_delay(ckv[ckv > 1e-9], ckv8[ckv8 > 1e-9])
+    cnt_delay = looptiming.latest_change(ckr, np.concatenate(bits), 2e-9)
+    return CounterTiming(ckv8_delay, cnt_delay)
+
+
+class Presets:
+    """Codes and gains the loop starts from, with the measurements behind them."""
+
+    def __init__(self, table, dtc_lsb, period):
+        self.table = table
+        self.period = period
+        self.dtc_lsb = dtc_lsb
+        self.k_fine = (table.freq_b - table.freq_a) / (table.fine_b - table.fine_a)
+        target = 1 / period
+        fine = table.fine_a + (target - table.freq_a) / self.k_fine
+        self.prop_step = table.swing_a + (table.swing_b - table.swing_a) * (fine - table.fine_a) / (
+            table.fine_b - table.fine_a)
+        if self.prop_step <= 0:
+            raise BenchError(f"pb swing of {self.prop_step:.1f} Hz a cell is not positive")
+        # a decision moves the DCO by half the pb swing of every enabled cell
+        self.alpha = max(1, min(24, round(TARGET_KICK_HZ * (FCW / 22) / (self.prop_step / 2))))
+        # pb is high about half the time in lock
+        self.fine = round(fine - self.alpha * self.prop_step / 2 / self.k_fine)
+        if not 0 <= self.fine <= 4095:
+            raise BenchError(f"fine code {self.fine} for the target is outside the bank")
+        self.k = period / dtc_lsb
+        if not 0 < self.k < 511:
+            raise BenchError(f"DTC gain {self.k:.1f} codes a DCO period is outside the 9-bit code")
+
+    @property
+    def band(self):
+        return self.table.band
+
+    def generics(self, fine=None):
+        return {"FCW": FCW_CODE, "BAND": self.band, "FINE0": self.fine if fine is None else fine,
+                "K0": round(self.k * 1024), "ALPHA": self.alpha, "RHO": RHO, "ACQ_GAIN": ACQ_GAIN,
+                "MU_SHIFT": MU_SHIFT, "LMS_EN": 1, "R_R0": 0}
+
+    def codes(self, fine=None):
+        """Level (0 or 1) of every code node at the preset, pb low and the DTC at code 0."""
+        fine = self.fine if fine is None else fine
+        levels = {f"band{bit}": (self.band >> bit) & 1 for bit in range(7)}
+        levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(12)})
+        levels.update({f"prop_en{cell}": int(cell < self.alpha) for cell in range(24)})
+        levels.update({f"code{bit}": 0 for bit in range(9)})
+        levels["pb"] = 0
+        return levels
+
+    def describe(self):
+        table = self.table
+        return (f"# presets: band {self.band}, fine {self.fine}, K_fine {self.k_fine / 1e3:.2f} kHz, "
+                f"pb swing {self.prop_step / 1e3:.2f} kHz a cell, alpha {self.alpha}, "
+                f"DTC LSB {self.dtc_lsb * 1e12:.3f} ps, K {self.k:.2f}\n"
+                f"# DCO table at band {table.band}: fine {table.fine_a} {table.freq_a / 1e9:.6f} GHz, "
+                f"fine {table.fine_b} {table.freq_b / 1e9:.6f} GHz")
+
+
+def characterise(corner, target, max_step):
+    """Band, DCO table at that band, and DTC step at this corner, each on the block's own bench deck."""
+    import dtcchar
     work = corner.folder / "characterise"
     work.mkdir(exist_ok=True)
-    if "dco" in models:
-        band = round((target - 4.0e9 - 2048 * 40e3) / 2.5e7)
-        fine = 2048 + round((target - (4.0e9 + 2.5e7 * band + 2048 * 40e3)) / 40e3)
-        k_fine = 40e3
-    else:
-        band, fine, k_fine = search_band(corner, work, target)
-    if "dtc" in models:
-        lsb = 0.6e-12
-    else:
-        import dtcchar
-        codes = [0, 128, 256, 384, 511]
-        delays = dtcchar.measure(corner.header, corner.netlist, work, codes, max_step=1 / target / STEPS_A_CYCLE)
-        lsb = np.polyfit(codes, delays, 1)[0]
-    return Presets(band, fine, k_fine, lsb, 1 / target)
+    band = search_band(corner, work, target)
+    table = dco_table(corner, work, band, max_step)
+    codes = [0, 128, 256, 384, 511]
+    delays = dtcchar.measure(corner.header, corner.netlist, work, codes, max_step=max_step)
+    lsb = np.polyfit(codes, delays, 1)[0]
+    return Presets(table, lsb, 1 / target)
 
 
-def prerun(corner, models, presets, fine, stem):
-    """Free-running DCO with the logic held in reset; the reference starts once at FIRST_EDGE_AT."""
+def generic_presets(target):
+    """Nominal presets for the all-behavioural loop, whose blocks have fixed parameters."""
+    band = round((target - 4.0e9 - 2048 * 40e3) / 2.5e7)
+    centre = 4.0e9 + 2.5e7 * band
+    table = DcoTable(band, FINE_LOW, centre + FINE_LOW * 40e3, FINE_HIGH, centre + FINE_HIGH * 40e3, 40e3, 40e3)
+    return Presets(table, 0.6e-12, 1 / target)
+
+
+def oscillator_stand_in(presets, stage, skew):
+    table = presets.table
+    return ("oscillator", {"band": table.band, "fine_a": table.fine_a, "freq_a": table.freq_a,
+                           "fine_b": table.fine_b, "freq_b": table.freq_b, "prop_step": presets.prop_step,
+                           "skew": skew, "edge": stage.edge, "rout": OSCILLATOR_OHMS,
+                           "cload": CLOCK_INPUT_LOAD})
+
+
+def counter_stand_in(timing, edge):
+    return ("counter_model", {"ckv8_delay": timing.ckv8_delay, "cnt_delay": timing.cnt_delay, "edge": edge,
+                              "cload": CLOCK_INPUT_LOAD})
+
+
+def prerun(corner, stand_ins, presets, fine, stem, max_step):
+    """Free-running DCO with the logic held in reset; the reference starts once at FIRST_EDGE_AT.
+
+    Returns the frequency, the timing error at that edge, the skew at the sampler's inputs,
+    the decision point (ckv's vdd/2 crossing less the ckv and ckvb crossing) and the logic.
+    """
     logic = build_logic(corner.folder, stem + "_logic", presets.generics(fine))
     stop = FIRST_EDGE_AT + 0.8e-9
     # same maximum step as the closed loop, whose DCO frequency depends on it by about 1e-3
-    deck = deck_text(corner, models, logic, [FIRST_EDGE_AT], stop, presets.period / STEPS_A_CYCLE,
-                     ["ckv", "fref_d"], release_reset=False)
+    deck = deck_text(corner, stand_ins, logic, [FIRST_EDGE_AT], stop, max_step, ["ckv", "ckvb", "fref_d"],
+                     release_reset=False)
     run_ngspice(deck, corner.folder, stem, minutes=20)
-    (corner.folder / "loop.data").rename(corner.folder / f"{stem}.data")
-    time, vectors = waveform.read_wrdata(corner.folder / f"{stem}.data", ["v(ckv)", "v(fref_d)"])
+    time, vectors = read_run(corner.folder, stem, ["ckv", "ckvb", "fref_d"])
     level = corner.vdd / 2
     dco = waveform.crossings(time, vectors["v(ckv)"], level)
     frequency = waveform.frequency(dco[(dco > FREQUENCY_FROM) & (dco < FIRST_EDGE_AT)])
@@ -286,72 +471,151 @@ def prerun(corner, models, presets, fine, stem):
     if reference.size != 1:
         raise BenchError(f"{stem}: {reference.size} DTC output edges where one was sent")
     error = looptiming.timing_errors(reference, dco)[0]
-    return frequency, error, logic
+    late = time > FREQUENCY_FROM
+    skew = looptiming.output_skew(time[late], vectors["v(ckv)"][late], vectors["v(ckvb)"][late], corner.vdd)
+    offset = np.mean(looptiming.decision_offsets(time[late], vectors["v(ckv)"][late], vectors["v(ckvb)"][late],
+                                                 corner.vdd))
+    return frequency, error, skew, offset, logic
+
+
+def free_run(corner, stand_ins, presets, target, max_step, log, runs=PRERUNS):
+    """Fine code from free runs of the whole deck, until within one LSB of the target.
+
+    When the last allowed run is still off, its correction is applied without another run,
+    and the phase it would have moved by is taken off the timing error.
+    """
+    fine = presets.fine
+    for attempt in range(runs):
+        frequency, error, skew, offset, logic = prerun(corner, stand_ins, presets, fine, f"prerun{attempt}", max_step)
+        kick = presets.alpha * presets.prop_step / 2
+        correction = round((target - kick - frequency) / presets.k_fine)
+        log(f"# free running at fine {fine}, pb 0: {frequency / 1e9:.6f} GHz, "
+            f"{(frequency - target) / 1e3:+.1f} kHz from the target, skew {skew * 1e12:.2f} ps, "
+            f"decision point {offset * 1e12:.2f} ps")
+        if abs(correction) <= 1:
+            return fine, error, skew, offset, logic
+        fine += correction
+        if not 0 <= fine <= 4095:
+            raise BenchError(f"fine code {fine} for the target is outside the bank")
+    if runs == PRERUNS:
+        raise BenchError(f"the free-running frequency is not within one fine LSB after {PRERUNS} runs")
+    error -= (FIRST_EDGE_AT - ENABLE_AT) * correction * presets.k_fine / frequency
+    log(f"# fine code set to {fine} from the last free run, timing error at the first edge {error * 1e12:.2f} ps")
+    logic = build_logic(corner.folder, "corrected_logic", presets.generics(fine))
+    return fine, error, skew, offset, logic
+
+
+def start_shift(error, presets, start_error):
+    """Delay of the reference that puts start_error on the alignment cycle."""
+    drift = ALIGN_CYCLE * (FCW % 1) * presets.period
+    return (error - drift - start_error) % presets.period
+
+
+def time_only(corner, stand_ins, logic, shift, nanoseconds, cycles, max_step, target):
+    stop = FIRST_EDGE_AT + shift + nanoseconds * 1e-9
+    edges = reference_edges(FIRST_EDGE_AT + shift, int(nanoseconds * 1e-9 / REFERENCE_PERIOD) + 1)
+    deck = deck_text(corner, stand_ins, logic, edges, stop, max_step, ["ckv", "fref_d"])
+    began = CpuClock.now()
+    run_ngspice(deck, corner.folder, "timing", minutes=100)
+    seconds = CpuClock.now() - began
+    per_cycle = seconds / (stop * REFERENCE_HZ)
+    print(f"# CPU {seconds:.1f} s for {stop * 1e9:.1f} ns: {per_cycle:.2f} s a reference cycle, "
+          f"{per_cycle * (FIRST_EDGE_AT / REFERENCE_PERIOD + cycles) / 60:.1f} minutes for {cycles} reference cycles")
+
+
+def model_step_errors(corner, cycles, step_at):
+    """Timing error of every cycle from the event-driven model, run with this corner's block parameters.
+
+    The parameters come from measure_blocks and write_parameters of benches/model.py, and the
+    model binary takes --parameters, --start-error-ps, --step-ps, --step-at, --cycles and --fcw
+    and prints its step response as CSV (cycle,timing_error_ps). Raises ModelMissing while
+    either is absent, so the comparison is left out rather than faked.
+    """
+    model_binary = ROOT / "build" / "model" / "sesdtc_model"
+    parameters_module = ROOT / "benches" / "model.py"
+    if not model_binary.exists() or not parameters_module.exists():
+        raise ModelMissing(f"{model_binary.relative_to(ROOT)} or {parameters_module.relative_to(ROOT)} is not built")
+    import model as model_parameters
+    path = corner.folder / "model_parameters.txt"
+    model_parameters.write_parameters(path, model_parameters.measure_blocks(corner, FCW, noise=False))
+    command = [str(model_binary), "--parameters", str(path), "--start-error-ps", f"{START_ERROR * 1e12:g}",
+               "--step-ps", f"{STEP * 1e12:g}", "--step-at", str(step_at), "--cycles", str(cycles),
+               "--fcw", f"{FCW:.10g}"]
+    result = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=600)
+    (corner.folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"model run failed; see {corner.folder / 'model.log'}")
+    return looptiming.read_cycle_errors(result.stdout, cycles)
+
+
+class ModelMissing(Exception):
+    pass
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--models", default="", help="blocks to run as behavioural models, with commas")
-    parser.add_argument("--cycles", type=int, default=140)
-    parser.add_argument("--step-at", type=int, default=0, help="reference cycle of a 4 ps phase step, 0 for none")
+    parser.add_argument("--transistors", action="store_true",
+                        help="every block on transistors (the whole loop, about an hour a corner)")
+    parser.add_argument("--models", default="",
+                        help="blocks to run as fixed behavioural models, with commas (development only)")
+    parser.add_argument("--cycles", type=int, default=0)
+    parser.add_argument("--step-at", type=int, default=-1, help="reference cycle of a 4 ps phase step, 0 for none")
     parser.add_argument("--time-only", type=float, default=0,
-                        help="run only this many ns of the closed loop and print the CPU time per DCO cycle")
+                        help="run only this many ns of the closed loop and print the CPU time per reference cycle")
     arguments = parser.parse_args()
+    clock = CpuClock()
     models = [block for block in arguments.models.replace(",", " ").split() if block]
-    unknown = set(models) - set(BLOCKS)
+    unknown = set(models) - set(GENERIC)
     if unknown:
         raise BenchError(f"no behavioural model for {', '.join(sorted(unknown))}")
-    lock_end = arguments.step_at or arguments.cycles
-    if not ALIGN_CYCLE + LOCK_WINDOW <= lock_end <= arguments.cycles:
+    if models and arguments.transistors:
+        raise BenchError("--models and --transistors exclude each other")
+    settling = not models and not arguments.transistors
+    cycles = arguments.cycles or (SETTLING_CYCLES if settling else 140)
+    step_at = arguments.step_at if arguments.step_at >= 0 else (SETTLING_STEP_AT if settling else 0)
+    lock_end = step_at or cycles
+    if not ALIGN_CYCLE + LOCK_WINDOW <= lock_end <= cycles:
         raise BenchError("the lock window must follow the alignment cycle and end before the step")
     corner = Corner()
-    if os.environ.get("SIGNOFF_PROCESS") != "tt" and not models:
-        raise BenchError(f"no closed loop at {corner.name}: the transistor loop takes about an hour a corner, "
-                         "so only the typical corner runs it, and the two-run scheme for the others is not built")
     target = FCW * REFERENCE_HZ
+    max_step = 1 / target / STEPS_A_CYCLE
 
-    presets = characterise(corner, models, target)
-    print(f"# presets: band {presets.band}, fine {presets.fine}, K_fine {presets.k_fine / 1e3:.2f} kHz, "
-          f"alpha {presets.alpha}, DTC LSB {presets.dtc_lsb * 1e12:.3f} ps, K {presets.k:.2f}")
-
-    # free-running runs with every load in place set the fine code, then the start phase.
-    # pb is 0 in reset and toggles about half the time in lock, which adds a quarter LSB a cell.
-    fine = presets.fine
-    for attempt in range(PRERUNS):
-        frequency, error, logic = prerun(corner, models, presets, fine, f"prerun{attempt}")
-        correction = round((target - frequency) / presets.k_fine - presets.alpha / 4)
-        print(f"# free running at fine {fine}, pb 0: {frequency / 1e9:.6f} GHz, "
-              f"{(frequency - target) / 1e3:+.1f} kHz from the target")
-        if attempt and abs(correction) <= 1:
-            break
-        fine += correction
-        if not 0 <= fine <= 4095:
-            raise BenchError(f"fine code {fine} for the target is outside the bank")
+    # measurements at the corner
+    if models:
+        presets = generic_presets(target)
     else:
-        raise BenchError(f"the free-running frequency is not within one fine LSB after {PRERUNS} runs")
-    drift = ALIGN_CYCLE * (FCW % 1) * presets.period
-    shift = (error - drift - START_ERROR) % presets.period
+        presets = characterise(corner, target, max_step)
+    print(presets.describe())
+    stand_ins = {block: (GENERIC[block], {}) for block in models}
+    if settling:
+        stage = output_stage(corner, presets, max_step)
+        timing = counter_timing(corner, target, max_step)
+        print(f"# DCO output stage: skew {stage.skew * 1e12:.3f} ps, ckv 20-80% edge {stage.edge * 1e12:.2f} ps; "
+              f"counter: ckv8 {timing.ckv8_delay * 1e12:.1f} ps after ckv, cnt {timing.cnt_delay * 1e12:.1f} ps "
+              f"after ckr")
+        stand_ins = {"dco": oscillator_stand_in(presets, stage, stage.skew),
+                     "counter": counter_stand_in(timing, stage.edge)}
+
+    # free runs set the fine code, the start phase and, for the oscillator, its source skew
+    fine, error, skew, offset, logic = free_run(corner, stand_ins, presets, target, max_step, print)
+    if settling:
+        source_skew = 2 * stage.skew - skew
+        stand_ins["dco"] = oscillator_stand_in(presets, stage, source_skew)
+        print(f"# oscillator source skew {source_skew * 1e12:.3f} ps for {stage.skew * 1e12:.3f} ps at the sampler")
+    shift = start_shift(error, presets, START_ERROR)
 
     if arguments.time_only:
-        stop = FIRST_EDGE_AT + shift + arguments.time_only * 1e-9
-        edges = reference_edges(FIRST_EDGE_AT + shift, int(arguments.time_only * 1e-9 / REFERENCE_PERIOD) + 1)
-        deck = deck_text(corner, models, logic, edges, stop, presets.period / STEPS_A_CYCLE, ["ckv", "fref_d"])
-        began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        run_ngspice(deck, corner.folder, "timing", minutes=100)
-        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
-        per_cycle = seconds / (stop * target)
-        print(f"# CPU {seconds:.1f} s for {stop * 1e9:.1f} ns: {per_cycle * 1e3:.1f} ms a DCO cycle, "
-              f"{per_cycle * target * (FIRST_EDGE_AT + arguments.cycles * REFERENCE_PERIOD) / 60:.0f} minutes "
-              f"for {arguments.cycles} reference cycles")
+        time_only(corner, stand_ins, logic, shift, arguments.time_only, cycles, max_step, target)
+        print(f"# CPU of the bench {clock.minutes():.1f} minutes")
         return
 
     # closed loop
-    cycles, step_at = arguments.cycles, arguments.step_at
     edges = reference_edges(FIRST_EDGE_AT + shift, cycles, step_at or None)
     stop = edges[-1] + REFERENCE_PERIOD / 2
-    deck = deck_text(corner, models, logic, edges, stop, presets.period / STEPS_A_CYCLE, ["ckv", "fref_d", "ckr", "q"])
+    names = ["ckv", "ckvb", "fref_d", "ckr"]
+    deck = deck_text(corner, stand_ins, logic, edges, stop, max_step, names)
     run_ngspice(deck, corner.folder, "loop", minutes=100)
-    time, vectors = waveform.read_wrdata(corner.folder / "loop.data", ["v(ckv)", "v(fref_d)", "v(ckr)"])
+    time, vectors = read_run(corner.folder, "loop", names)
     level = corner.vdd / 2
     dco = waveform.crossings(time, vectors["v(ckv)"], level)
     reference = waveform.crossings(time, vectors["v(fref_d)"], level)
@@ -365,20 +629,40 @@ def main():
     errors = looptiming.timing_errors(reference, dco)
     np.savetxt(corner.folder / "timing_error.csv", np.column_stack([np.arange(cycles), errors * 1e12]),
                delimiter=",", header="cycle,timing_error_ps", comments="", fmt=["%d", "%.4f"])
-
     if abs(errors[ALIGN_CYCLE] - START_ERROR) > 3e-12:
         raise BenchError(f"timing error at the alignment cycle is {errors[ALIGN_CYCLE] * 1e12:.2f} ps, "
                          f"not the planned {START_ERROR * 1e12:.0f} ps")
+    if settling:
+        late = time > FIRST_EDGE_AT
+        skew = looptiming.output_skew(time[late], vectors["v(ckv)"][late], vectors["v(ckvb)"][late], corner.vdd)
+        print(f"# skew at the sampler's inputs in the closed loop {skew * 1e12:.3f} ps")
+        if abs(skew - stage.skew) > 0.5e-12:
+            raise BenchError(f"the oscillator's skew at the sampler is {skew * 1e12:.2f} ps, "
+                             f"not the {stage.skew * 1e12:.2f} ps of the transistor DCO")
+
+    lock_mean = np.mean(errors[lock_end - LOCK_WINDOW:lock_end])
     print(f"start_error_ps = {errors[ALIGN_CYCLE] * 1e12:.3f}")
     print(f"lock_error_ps = {looptiming.worst_abs(errors, lock_end - LOCK_WINDOW, lock_end) * 1e12:.3f}")
-    print(f"lock_mean_ps = {np.mean(errors[lock_end - LOCK_WINDOW:lock_end]) * 1e12:.3f}")
-    phases = [("settle_cycles", ALIGN_CYCLE, lock_end)] + ([("step_settle_cycles", step_at, cycles)] if step_at else [])
-    for name, first, last in phases:
-        value = looptiming.settle_cycle(errors, first, last, SETTLE_BOUND)
-        if value is None:
-            print(f"# {name}: the timing error was still outside 5 ps at the end of that phase")
+    print(f"lock_mean_ps = {lock_mean * 1e12:.3f}")
+    settle = looptiming.settle_cycle(errors - lock_mean, ALIGN_CYCLE, lock_end, SETTLE_BOUND)
+    if settle is None:
+        print("# settle_cycles: the timing error was still outside 5 ps of its lock mean before the window")
+    else:
+        print(f"settle_cycles = {settle}")
+    if step_at:
+        step_settle = looptiming.step_settle_cycles(errors, step_at, LOCK_WINDOW, STEP_BOUND)
+        if step_settle is None:
+            print("# step_settle_cycles: the timing error was still outside 1 ps of its lock mean at the end")
         else:
-            print(f"{name} = {value}")
+            print(f"step_settle_cycles = {step_settle}")
+        try:
+            model_errors = model_step_errors(corner, cycles, step_at)
+        except ModelMissing as missing:
+            print(f"# step_error_pct not printed: the loop model is not available ({missing})")
+        else:
+            print(f"step_error_pct = "
+                  f"{looptiming.step_error_pct(errors, model_errors, step_at, LOCK_WINDOW, STEP_BOUND):.2f}")
+    print(f"# CPU of the bench {clock.minutes():.1f} minutes")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+import waveform
 from waveform import EdgeError
 
 
@@ -46,3 +47,234 @@ def settle_cycle(errors, first, last, bound):
     if outside[-1] == last - first - 1:
         return None
     return int(outside[-1] + 1)
+
+
+def step_settle_cycles(errors, step_at, window, bound):
+    """Cycles after a phase step until the error stays within bound of its mean over the window
+    cycles before the step, up to the end of the run; None when it is still outside at the end."""
+    errors = np.asarray(errors, float)
+    if not 0 < window <= step_at < errors.size:
+        raise EdgeError(f"step at {step_at} with a {window}-cycle window does not fit {errors.size} cycles")
+    if not np.all(np.isfinite(errors)):
+        raise EdgeError("timing error is not finite")
+    mean = np.mean(errors[step_at - window:step_at])
+    return settle_cycle(errors - mean, step_at, errors.size, bound)
+
+
+def step_error_pct(transistor_errors, model_errors, step_at, window, bound):
+    """Model against transistors on a phase step: 100 |n_model - n_transistors| / n_transistors,
+    where n is step_settle_cycles of each run (settling within bound of its own lock mean)."""
+    transistor = step_settle_cycles(transistor_errors, step_at, window, bound)
+    model = step_settle_cycles(model_errors, step_at, window, bound)
+    if transistor is None or model is None:
+        raise EdgeError("a run had not settled after the step, so the step responses cannot be compared")
+    if transistor == 0:
+        raise EdgeError("the transistor run never left the bound after the step")
+    return 100.0 * abs(model - transistor) / transistor
+
+
+def read_cycle_errors(text, cycles):
+    """Timing errors in seconds from CSV text with a header cycle,timing_error_ps and one row a cycle."""
+    rows = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or [name.strip() for name in rows[0].split(",")] != ["cycle", "timing_error_ps"]:
+        raise EdgeError("model output has no cycle,timing_error_ps header")
+    try:
+        table = np.array([[float(field) for field in row.split(",")] for row in rows[1:]])
+    except ValueError as error:
+        raise EdgeError(f"model output: {error}") from None
+    if table.shape != (cycles, 2) or np.any(table[:, 0] != np.arange(cycles)):
+        raise EdgeError(f"model output holds {len(rows) - 1} rows where cycles 0 to {cycles - 1} were asked for")
+    return table[:, 1] * 1e-12
+
+
+# output stage and counter timing
+
+def nearest(times, targets):
+    """For each target, the time in times nearest to it (times sorted, at least one)."""
+    times = np.asarray(times, float)
+    targets = np.asarray(targets, float)
+    if times.size == 0:
+        raise EdgeError("no edges to pair with")
+    after = np.clip(np.searchsorted(times, targets), 1, max(times.size - 1, 1))
+    before = after - 1
+    if times.size == 1:
+        return np.full(targets.shape, times[0])
+    pick = np.where(np.abs(times[before] - targets) <= np.abs(times[after] - targets), before, after)
+    return times[pick]
+
+
+def output_skew(time, ckv, ckvb, vdd):
+    """Mean of ckvb's falling vdd/2 crossing less ckv's rising one, over every ckv rising edge.
+
+    Pairs further apart than a quarter of the ckv period are an error (a missing or swapped output).
+    """
+    rising = waveform.crossings(time, ckv, vdd / 2)
+    falling = waveform.crossings(time, ckvb, vdd / 2, rising=False)
+    if rising.size < 3 or falling.size < 2:
+        raise EdgeError("too few ckv or ckvb edges for the skew")
+    rising = rising[1:-1]
+    skew = nearest(falling, rising) - rising
+    if np.max(np.abs(skew)) > np.median(np.diff(rising)) / 4:
+        raise EdgeError("ckvb does not fall near each rising ckv edge")
+    return float(np.mean(skew))
+
+
+def decision_offsets(time, ckv, ckvb, vdd):
+    """For each rising ckv edge, ckv's vdd/2 crossing less the crossing of ckv and ckvb.
+
+    This is the timing error at which a sampler comparing ckv with ckvb decides 50/50.
+    """
+    rising = waveform.crossings(time, ckv, vdd / 2)
+    crossing = waveform.crossings(time, np.asarray(ckv) - np.asarray(ckvb), 0.0)
+    if rising.size < 3 or crossing.size < 2:
+        raise EdgeError("too few ckv edges or ckv and ckvb crossings")
+    rising = rising[1:-1]
+    offsets = rising - nearest(crossing, rising)
+    if np.max(np.abs(offsets)) > np.median(np.diff(rising)) / 4:
+        raise EdgeError("ckv and ckvb do not cross near each rising ckv edge")
+    return offsets
+
+
+def rise_time(time, value, vdd, low=0.2, high=0.8):
+    """Median time from low to high (shares of vdd) over the rising edges."""
+    starts = waveform.crossings(time, value, low * vdd, hysteresis=0.05 * vdd)
+    ends = waveform.crossings(time, value, high * vdd, hysteresis=0.05 * vdd)
+    if starts.size < 2 or ends.size < 2:
+        raise EdgeError("too few rising edges for the edge time")
+    ends = ends[ends > starts[0]]
+    before = starts[np.searchsorted(starts, ends) - 1]
+    return float(np.median(ends - before))
+
+
+def edge_delay(causes, effects):
+    """Median delay from each effect's latest earlier cause."""
+    causes = np.asarray(causes, float)
+    effects = np.asarray(effects, float)
+    effects = effects[effects > causes[0]] if causes.size else effects[:0]
+    if effects.size == 0:
+        raise EdgeError("no effect follows a cause")
+    return float(np.median(effects - causes[np.searchsorted(causes, effects) - 1]))
+
+
+def latest_change(triggers, changes, window):
+    """Latest change within window after any trigger, measured from that trigger."""
+    triggers = np.asarray(triggers, float)
+    changes = np.asarray(changes, float)
+    delays = [changes[(changes > start) & (changes <= start + window)] - start for start in triggers]
+    delays = [delay for delay in delays if delay.size]
+    if not delays:
+        raise EdgeError("nothing changed after any trigger")
+    return float(max(delay.max() for delay in delays))
+
+
+# ten cycles on transistors
+
+def levels_at(time, value, instants, vdd):
+    """Logic level (1 above vdd/2) of a waveform at each instant, from linear interpolation."""
+    time = np.asarray(time, float)
+    instants = np.asarray(instants, float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise EdgeError("an instant lies outside the waveform")
+    return (np.interp(instants, time, value) > vdd / 2).astype(int)
+
+
+def count_increments(counts, width=6):
+    """Increment of the counter between consecutive samples, modulo 2^width."""
+    counts = np.asarray(counts, int)
+    if counts.size < 2:
+        raise EdgeError("need two or more counter samples")
+    return np.mod(np.diff(counts), 2 ** width)
+
+
+def dco_edges_between(dco_edges, samples):
+    """Rising DCO edges in each interval (samples[k-1], samples[k]]."""
+    samples = np.asarray(samples, float)
+    positions = np.searchsorted(np.asarray(dco_edges, float), samples, side="right")
+    return np.diff(positions)
+
+
+def count_errors(increments, edges, fcw):
+    """Cycles whose counter increment differs from the DCO edges counted in that cycle.
+
+    In lock every cycle holds floor(fcw) or floor(fcw) + 1 edges, the integer part the FCW
+    predicts for the running fraction, and they add up to fcw a cycle within one edge. A run
+    that breaks this is not in lock, and its counts cannot be judged.
+    """
+    increments = np.asarray(increments, int)
+    edges = np.asarray(edges, int)
+    if increments.shape != edges.shape or increments.size == 0:
+        raise EdgeError("need one counter increment for each counted cycle")
+    whole = int(np.floor(fcw))
+    if np.any((edges < whole) | (edges > whole + 1)) or abs(edges.sum() - fcw * edges.size) > 1:
+        raise EdgeError(f"DCO edges a cycle {edges.tolist()} do not follow FCW {fcw}: the loop is not in lock")
+    return int(np.sum(increments != edges))
+
+
+def sign_errors(errors, decisions, offsets, margin):
+    """Decisions whose sign disagrees with the timing error against the sampler's decision point.
+
+    q = 1 (DCO early) is right when e < offset. A cycle within margin of the decision point
+    is ambiguous and an error, because the run was meant to start clear of it.
+    """
+    errors = np.asarray(errors, float)
+    decisions = np.asarray(decisions)
+    offsets = np.broadcast_to(np.asarray(offsets, float), errors.shape)
+    if errors.size == 0 or decisions.shape != errors.shape:
+        raise EdgeError("need one decision for each timing error")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise EdgeError("a decision is not 0 or 1")
+    distance = errors - offsets
+    if np.any(np.abs(distance) < margin):
+        raise EdgeError(f"a cycle came within {margin * 1e12:.1f} ps of the decision point, so its sign is ambiguous")
+    return int(np.sum(decisions != (distance < 0)))
+
+
+def transitions(time, value, level):
+    """Every crossing of level in either direction, by linear interpolation, in time order."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float) - level
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise EdgeError("need equal-length finite time and value arrays")
+    above = value >= 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def min_pulse_pct(time, value, vdd, period):
+    """Shortest time between consecutive vdd/2 crossings, high or low, as a share of period.
+
+    No hysteresis: a runt that crosses vdd/2 counts as a pulse, since the next stage may take it.
+    """
+    if not period > 0:
+        raise EdgeError("the DCO period must be positive")
+    edges = transitions(time, value, vdd / 2)
+    if edges.size < 2:
+        raise EdgeError("the output has fewer than two edges")
+    return 100.0 * float(np.min(np.diff(edges))) / period
+
+
+def lor_cycles(last_reference, flag_time, gate_time, period):
+    """Reference cycles from the last reference edge to the later of the flag and the gate."""
+    if flag_time is None or gate_time is None:
+        raise EdgeError("the output was never flagged or never gated after the reference stopped")
+    if flag_time < last_reference or gate_time < last_reference:
+        raise EdgeError("flag or gate came before the last reference edge")
+    return (max(flag_time, gate_time) - last_reference) / period
+
+
+def gate_time(time, value, vdd, last_reference, quiet):
+    """Last output crossing after last_reference, when the output then stays still for quiet
+    seconds to the end of the record; None while it still toggles."""
+    edges = transitions(time, value, vdd / 2)
+    edges = edges[edges > last_reference]
+    if edges.size == 0 or time[-1] - edges[-1] < quiet:
+        return None
+    return float(edges[-1])
+
+
+def flag_time(time, value, vdd, after):
+    """First rising vdd/2 crossing of a flag after a time, None when it never rises."""
+    edges = transitions(time, value, vdd / 2)
+    time = np.asarray(time, float)
+    rising = [edge for edge in edges if edge > after and np.interp(edge + 1e-15, time, value) > vdd / 2]
+    return float(rising[0]) if rising else None

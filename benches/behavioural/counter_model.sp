@@ -1,5 +1,9 @@
-* Behavioural counter: ideal toggle flip-flops in ripple, sampled on ckr
+* Behavioural counter: toggle flip-flops in ripple, sampled on ckr, with the counter bench's delays
 .subckt counter_model vdd vss ckv ckr rst_n cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckv8
++ params: ckv8_delay=100e-12 cnt_delay=300e-12 edge=15e-12 cload=0.3e-15
+
+* ckr sits half a DCO period from every rising ckv edge, so the sampling instant within
+* that margin does not change the count and the flops sample the ripple at ckr itself.
 aadc [ckv ckr rst_n] [dckv dckr drst_n] counter_model_adc
 ainv drst_n drst counter_model_inv
 abit0 one dckv null drst b0 nb0 counter_model_tff
@@ -16,10 +20,21 @@ as3 b3 dckr null null s3 null counter_model_dff
 as4 b4 dckr null null s4 null counter_model_dff
 as5 b5 dckr null null s5 null counter_model_dff
 adac [s0 s1 s2 s3 s4 s5 b2] [cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckv8] counter_model_dac
-.model counter_model_adc adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)
+
+* The fitted delays run from input to output at vdd/2, so the 1 ps bridges, the flops' own
+* 1 ps output delay and half the output edge are taken off them. ckv8 is three stages deep.
+.model counter_model_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
 .model counter_model_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-.model counter_model_tff d_tff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model counter_model_dff d_dff(clk_delay=20e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model counter_model_tff d_tff(clk_delay={max((ckv8_delay - 1e-12 - edge/2)/3 - 1e-12, 1e-12)}
++ set_delay=5e-12 reset_delay=5e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model counter_model_dff d_dff(clk_delay={max(cnt_delay - 2e-12 - edge/2, 1e-12)} set_delay=5e-12
++ reset_delay=5e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model counter_model_one d_pullup(load=1e-15)
-.model counter_model_dac dac_bridge(out_low=0 out_high=0.7 t_rise=10e-12 t_fall=10e-12 input_load=1e-15)
+.model counter_model_dac dac_bridge(out_low=0 out_high={vdd} t_rise={edge} t_fall={edge} input_load=1e-15)
+
+* clock input gates and local wires
+Cckv ckv vss {cload}
+Cckr ckr vss {cload}
+Cw_ckv ckv vss {wire_cap}
+Cw_ckr ckr vss {wire_cap}
 .ends counter_model
