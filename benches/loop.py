@@ -294,7 +294,7 @@ def search_band(corner, work, target):
     return low if target - measured[low] <= measured[high] - target else high
 
 
-def dco_table(corner, work, band, max_step):
+def dco_table(corner, work, band, max_step, jobs=2):
     """Frequency at two fine codes and the pb swing of every cell at each, at the loop's own step.
 
     Each run holds pb 0, 1, 0 with every proportional cell enabled, so drift cancels from the swing.
@@ -303,7 +303,7 @@ def dco_table(corner, work, band, max_step):
     timing = dcochar.Timing(settle=dcochar.PRECISE.settle, window=dcochar.PRECISE.window,
                             hold=dcochar.PRECISE.hold, max_step=max_step)
     runs = [[dcochar.Point(band, fine, SWING_CELLS, pb) for pb in (0, 1, 0)] for fine in (FINE_LOW, FINE_HIGH)]
-    results = dcochar.measure_runs(corner.header, corner.netlist, work, runs, jobs=2, timing=timing, prefix="table")
+    results = dcochar.measure_runs(corner.header, corner.netlist, work, runs, jobs=jobs, timing=timing, prefix="table")
     frequency, swing = [], []
     for first, toggled, last in results:
         frequency.append((first.frequency + last.frequency) / 2)
@@ -417,13 +417,13 @@ class Presets:
                 f"fine {table.fine_b} {table.freq_b / 1e9:.6f} GHz")
 
 
-def characterise(corner, target, max_step):
+def characterise(corner, target, max_step, jobs=2):
     """Band, DCO table at that band, and DTC step at this corner, each on the block's own bench deck."""
     import dtcchar
     work = corner.folder / "characterise"
     work.mkdir(exist_ok=True)
     band = search_band(corner, work, target)
-    table = dco_table(corner, work, band, max_step)
+    table = dco_table(corner, work, band, max_step, jobs)
     codes = [0, 128, 256, 384, 511]
     delays = dtcchar.measure(corner.header, corner.netlist, work, codes, max_step=max_step)
     lsb = np.polyfit(codes, delays, 1)[0]
@@ -560,6 +560,7 @@ def main():
                         help="blocks to run as fixed behavioural models, with commas (development only)")
     parser.add_argument("--cycles", type=int, default=0)
     parser.add_argument("--step-at", type=int, default=-1, help="reference cycle of a 4 ps phase step, 0 for none")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once while measuring the DCO")
     parser.add_argument("--time-only", type=float, default=0,
                         help="run only this many ns of the closed loop and print the CPU time per reference cycle")
     arguments = parser.parse_args()
@@ -584,7 +585,7 @@ def main():
     if models:
         presets = generic_presets(target)
     else:
-        presets = characterise(corner, target, max_step)
+        presets = characterise(corner, target, max_step, arguments.jobs)
     print(presets.describe())
     stand_ins = {block: (GENERIC[block], {}) for block in models}
     if settling:

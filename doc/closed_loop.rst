@@ -1,26 +1,49 @@
-Closed loop on transistors
-==========================
+Closed loop in ngspice
+======================
 
-The loop bench (benches/loop.py) runs the whole IP in one ngspice transient. The six blocks are the transistor subcircuits of spice/, and the loop logic is the RTL of rtl/, built by Verilator into a d_cosim library with the run's presets as parameters. Bridges between the logic and the blocks have 10 ps of delay, and every logic output drives its block's input inverter through 1 kΩ.
+The whole loop runs in one ngspice transient. The blocks are the subcircuits of spice/, and the loop logic is the RTL of rtl/, built by Verilator into a d_cosim library with the run's presets as parameters. Bridges between the logic and the blocks have 10 ps of delay, and every logic output drives its block's input inverter through 1 kΩ.
 
-How a run is set up
--------------------
+The whole deck on transistors costs about 1.1 s of CPU a DCO cycle, so a run that settles from a phase error, holds lock for 32 cycles and then takes a phase step needs more than an hour a corner. The specification allows the two-run scheme wherever the transistor loop takes over 30 minutes a corner, so CI runs two benches at every corner in its place:
 
-The bench first measures the blocks at the corner, through the same cells that the loop uses:
+.. list-table::
+   :header-rows: 1
 
-1. Band search at the centre fine code (binary search over the seven band bits, then the nearer of the two bracketing bands), and K_fine from fine codes 1536 and 2560 at that band. The proportional gain alpha is set to 4 x 130 kHz x (FCW/22) / K_fine cells, because each enabled cell moves the frequency by plus or minus a quarter LSB about its mean.
-2. The DTC step from codes 0, 128, 256, 384 and 511 in one transient, and K = T_V / LSB.
+   * - Bench
+     - Blocks
+     - Start
+     - Shows
+   * - loop (settling run)
+     - fitted behavioural oscillator and counter, every other block on transistors, Verilated logic
+     - preset codes, 15 ps late at the alignment cycle
+     - settling, lock error, step response against the model
+   * - cycles
+     - every block on transistors, Verilated logic
+     - in lock, 4 ps late of the sampler's decision point
+     - counter increments, decision signs, lock offset, loss of reference, output pulses
 
-Then the whole deck runs free, with the logic held in reset, so the DCO sees its real loads (sampler, counter, output buffer). From each free run the bench takes the DCO frequency between 8 and 12 ns and corrects the fine code, up to four times, until the code is within one LSB of the target less a quarter LSB for each enabled cell (pb toggles about half the time in lock). The last free run also gives the phase of the DCO at the first reference edge, and the reference is then moved so that the first cycle the loop acts on starts 15 ps late. The same maximum step (T_V/50) is used in the free runs and in the closed loop, because the simulated DCO frequency moves by about 0.1% between steps of 1 ps and 3.6 ps.
+The whole transistor loop from a phase error stays available as ``python3 benches/loop.py --transistors`` under signoff, with ``--cycles`` and ``--step-at`` to set its length.
 
-Every run starts from zero volts with the supply ramped over 200 ps. The dynamic nodes of the counter and the sampler have no DC operating point, and ngspice returned NaN on every node when it tried to find one. The DCO is enabled at 0.4 ns and the first reference edge comes at 12 ns, because the DCO's coupled sub-nodes settle with a time constant of about 1.2 ns.
+Measurements at the corner
+--------------------------
 
-The logic holds its preset code through two falling ckr edges of reset synchronisation and aligns on the third. The bench sets the 15 ps start error for that cycle and fails if the measured error there is more than 3 ps away. The sampler's retiming flops power up with ckr high and drop it at about 1.2 ns, so the logic leaves reset at 8 ns, and the bench fails if ckr falls between then and the first reference edge.
+Both benches start by measuring the blocks at the corner, each on its own bench deck and at the loop's maximum step (T_V/50, about 3.6 ps), because the simulated frequency and delays move with the step.
 
-Figures
--------
+1. Band search at the centre fine code (binary search over the seven band bits, then the nearer of the two bracketing bands).
+2. At that band, two runs of the DCO at fine codes 1536 and 2560, each holding pb at 0, 1 and 0 with all 24 proportional cells enabled. The mean of the two pb 0 windows gives the frequency table, and the pb 1 window less that mean gives the pb swing of one cell, free of drift.
+3. The DTC step from codes 0, 128, 256, 384 and 511 in one transient, and K = T_V / LSB.
 
-The timing error of a cycle is the nearest rising ckv edge minus the rising fref_d edge, both taken at vdd/2 at the sampler's inputs. Positive means the DCO is late.
+From these the presets follow. The proportional gain alpha is the number of cells whose kick (half the pb swing) adds up to 130 kHz x FCW/22, and the fine code is the table's code for the target less half the pb swing of alpha cells, because pb is high about half the time in lock.
+
+Settling run
+------------
+
+The settling run (bench loop) replaces the DCO by the oscillator of benches/behavioural/oscillator.sp and the counter by benches/behavioural/counter_model.sp. The DTC, sampler, output buffer and constant-gm bias stay on transistors. That leaves 335 transistors.
+
+The oscillator is a phase integrator whose frequency is a straight line through the two table points in fine, plus the measured pb swing of each enabled cell while pb is high. It is fitted at the searched band only and stops when the band code leaves that band, so a wrong band shows as a failed run. Its outputs are tanh edges with the 20-80% time of the transistor DCO's ckv, driven through 200 Ω. ckvb is shifted so that its skew at the sampler's inputs matches the transistor DCO. Before the settling run, the bench runs the transistor DCO with every load of the loop (sampler, counter, output buffer) for 6 ns and measures ckv's edge and the skew, which is ckvb's falling vdd/2 crossing less ckv's rising one. The free run with the oscillator then measures the skew it gives and corrects the source skew once, and the closed loop fails if its skew is more than 0.5 ps from the transistor figure.
+
+The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 delay (ckv rising to ckv8) and cnt delay (ckr rising to the last cnt bit) are measured on the transistor counter at the target frequency in a 6.5 ns run. ckr always rises half a DCO period from a rising ckv edge, so sampling the ripple at ckr itself gives the same count as the replica-delayed sampling of the transistor counter.
+
+The run itself works as before. One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the alignment cycle (the third falling ckr edge) starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. It runs 140 reference cycles with a 4 ps reference phase step at cycle 100.
 
 .. list-table::
    :header-rows: 1
@@ -28,26 +51,60 @@ The timing error of a cycle is the nearest rising ckv edge minus the rising fref
    * - Figure
      - Meaning
    * - start_error_ps
-     - timing error at the alignment cycle (planned 15 ps, above the 10 ps lock limit)
+     - timing error at the alignment cycle
    * - lock_error_ps
-     - largest absolute timing error over the last 32 cycles of the run (or before the phase step, when one is given)
+     - largest absolute timing error over the 32 cycles before the step
    * - lock_mean_ps
-     - mean timing error over the same cycles, which shows the sampler's offset
+     - mean timing error over the same cycles
    * - settle_cycles
-     - cycles from the alignment cycle until the error stays within 5 ps
+     - cycles from the alignment cycle until the error stays within 5 ps of lock_mean_ps
    * - step_settle_cycles
-     - the same after a 4 ps reference phase step, when the run has one
+     - cycles from the step until the error stays within 1 ps of lock_mean_ps to the end of the run
+   * - step_error_pct
+     - 100 x abs(n_model - n) / n, where n is step_settle_cycles of this run and n_model the same count from the loop model's own step response at this corner
 
-Result at the typical corner
-----------------------------
+The timing error of a cycle is the nearest rising ckv edge minus the rising fref_d edge, both taken at vdd/2 at the sampler's inputs. Positive means the DCO is late. The step moves every later reference edge 4 ps later, so the error first jumps by -4 ps.
 
-One run of the bench with the committed cells (loop.py at tt_0p70v_25c, 140 cycles, schematic netlists with the Verilated logic) gave start_error_ps 15.6, lock_error_ps 8.29 and lock_mean_ps 7.75. The presets were band 81, fine 2528 after two free runs, K_fine 41.4 kHz, alpha 13 cells, DTC LSB 0.733 ps and K 246.7. The error reached its final value in about 60 cycles (doc/img/lock_transient.png). The 7.75 ps that remains is a static offset between the measured crossings and the sampler's decision point, described in doc/failures.rst. The closed loop took about 75 minutes of CPU on a loaded machine. The clean-clone CI run at the same commit gave the same figures (lock_error_ps 8.289, start_error_ps 15.567, lock_mean_ps 7.735), and the whole of .ci/run took 5153 s on 8 cores.
+The comparison with the model needs the model binary (build/model/sesdtc_model) and the block parameters from benches/model.py. The bench calls measure_blocks and write_parameters there, runs the model with --start-error-ps 15, --step-ps 4, --step-at 100, --cycles 140 and --fcw 22.125, and reads its step response as CSV (cycle,timing_error_ps). While either is missing, the bench says so and prints no step_error_pct, so the row step_match stays open.
 
-CPU time and the run plan
--------------------------
+Cycles bench
+------------
 
-The first 20 ns of the transistor loop deck were timed at the typical corner before the long run (``loop.py --time-only 20``). The deck has 736 transistors. The run from zero, through the 12 ns settling and 20 ns of closed loop, took 195 s of CPU, which is 1.1 s a DCO cycle at T_V/50. A BSIM-CMG device costs about 27 us a time point in these runs.
+The cycles bench (benches/cycles.py) runs the whole deck on transistors for ten reference cycles from lock. It takes the same measurements and presets, then one free run of the whole deck gives the DCO frequency, the phase at the first reference edge and the sampler's decision point. When the frequency is more than one fine LSB off, the fine code is corrected from that run alone, and the phase is moved by what the corrected frequency would have given over the free run. The reference is placed so that the alignment cycle starts 4 ps late of the decision point. The loop corrects by about 0.1 ps a cycle, so every decision of the ten cycles is clear of the decision point.
 
-At that rate the planned 300-cycle run with a phase step would take about 123 minutes a corner, well over the 30 minutes the specification allows before the two-run scheme takes over. So the bench in CI runs 140 reference cycles at the typical corner, which holds the settling from 15 ps (about 80 cycles in the behavioural run) and a 32-cycle lock window. That was estimated at 57 minutes of closed loop plus about 8 minutes of measurements and free runs, and took about 75 minutes of CPU in the run above, with other benches sharing the machine. The phase step is left out of the transistor run in CI (``--step-at`` adds it to a longer run).
+The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv and ckvb nearest to it, because the StrongARM compares the two. It is taken from the same run, on every cycle. The sampler's own offset (0.012 ps at tt on the sampler bench) is left out.
 
-The slow and fast corners, and the step response that the model will be compared with, will use the two-run scheme of the specification: a settling and step run with a behavioural DCO and counter fitted to the dco and counter benches at that corner, and ten reference cycles on transistors alone, started in lock, that show the right count and a correction of the right sign. Until those are built the loop bench stops at the slow and fast corners with a message, and the rows lock and step_match stand in signoff/pending.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - count_errors
+     - cycles whose counter increment (cnt read at the falling ckr edge, less the previous one, modulo 64) differs from the rising ckv edges counted between the two rising ckr edges. In lock these counts are the integer parts the FCW predicts, 22 or 23 at FCW 22.125, and the bench fails when they are not, because the loop is then not in lock.
+   * - sign_errors
+     - decisions (q at the falling ckr edge) whose sign disagrees with the timing error against the decision point. q = 1 is right when the error is below the decision point. A cycle within 1 ps of the decision point makes the bench fail, since its sign is ambiguous.
+   * - lock_offset_ps
+     - mean decision point over the ten cycles, which is the timing error the loop holds in lock
+   * - mean_error_ps
+     - mean timing error over the ten cycles
+   * - lor_cycles
+     - reference periods from the last rising FREF edge to the later of the loss-of-reference flag rising and the output gate (the last ckout edge, after which ckout stays still for 8 DCO periods)
+   * - min_pulse_pct
+     - shortest time between consecutive vdd/2 crossings of ckout, high or low, over the whole run after the supply ramp, as a share of the DCO period
+
+After the tenth cycle the reference stops. With a logic that has the loss-of-reference output (node lor) the bench runs five more reference periods and prints lor_cycles. The logic of today (loop_cosim) has no such output and the output buffer is enabled by the global enable, so the bench runs one more period and prints no lor_cycles.
+
+Results
+-------
+
+RESULTS
+
+CPU time
+--------
+
+CPUTIME
+
+Earlier result of the whole transistor loop
+-------------------------------------------
+
+The 140-cycle run of the whole deck on transistors at the typical corner (loop.py at tt_0p70v_25c, schematic netlists with the Verilated logic, alpha from a quarter fine LSB a cell) gave start_error_ps 15.6, lock_error_ps 8.29 and lock_mean_ps 7.75 with band 81, fine 2528, K_fine 41.4 kHz, alpha 13, DTC LSB 0.733 ps and K 246.7. The error reached its final value in about 60 cycles, and the closed loop took about 75 minutes of CPU. The 7.75 ps that remains is a static offset between the vdd/2 crossings and the sampler's decision point, described in the design failures.
