@@ -413,8 +413,9 @@ class Presets:
         return (f"# presets: band {self.band}, fine {self.fine}, K_fine {self.k_fine / 1e3:.2f} kHz, "
                 f"pb swing {self.prop_step / 1e3:.2f} kHz a cell, alpha {self.alpha}, "
                 f"DTC LSB {self.dtc_lsb * 1e12:.3f} ps, K {self.k:.2f}\n"
-                f"# DCO table at band {table.band}: fine {table.fine_a} {table.freq_a / 1e9:.6f} GHz, "
-                f"fine {table.fine_b} {table.freq_b / 1e9:.6f} GHz")
+                f"# DCO table at band {table.band}: fine {table.fine_a} {table.freq_a / 1e9:.6f} GHz and "
+                f"{table.swing_a / 1e3:.2f} kHz a cell, fine {table.fine_b} {table.freq_b / 1e9:.6f} GHz and "
+                f"{table.swing_b / 1e3:.2f} kHz a cell")
 
 
 def characterise(corner, target, max_step, jobs=2):
@@ -434,7 +435,7 @@ def generic_presets(target):
     """Nominal presets for the all-behavioural loop, whose blocks have fixed parameters."""
     band = round((target - 4.0e9 - 2048 * 40e3) / 2.5e7)
     centre = 4.0e9 + 2.5e7 * band
-    table = DcoTable(band, FINE_LOW, centre + FINE_LOW * 40e3, FINE_HIGH, centre + FINE_HIGH * 40e3, 40e3, 40e3)
+    table = DcoTable(band, FINE_LOW, centre + FINE_LOW * 40e3, FINE_HIGH, centre + FINE_HIGH * 40e3, 2e4, 2e4)
     return Presets(table, 0.6e-12, 1 / target)
 
 

@@ -97,7 +97,31 @@ After the tenth cycle the reference stops. With a logic that has the loss-of-ref
 Results
 -------
 
-RESULTS
+Every figure below comes from schematic netlists (transistors with estimated wire loads, no extraction) and the Verilated logic, at wire_cap 0.15 fF and the loop's maximum step of T_V/50 (3.62 ps at tt).
+
+The cycles bench at tt_0p70v_25c measured band 81, K_fine 41.16 kHz, a pb swing of 27.70 kHz a cell, alpha 9, DTC LSB 0.733 ps and K 246.73. The free run of the whole deck at fine 2533 gave 5.531363 GHz, 112.7 kHz above the target, so the fine code was set to 2527 from that run. ckvb fell 8.99 ps before ckv rose at the sampler's inputs, which puts the decision point at 4.44 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+   * - count_errors
+     - 0
+   * - sign_errors
+     - 0
+   * - lock_offset_ps
+     - 4.571
+   * - mean_error_ps
+     - 9.045
+   * - lor_cycles
+     - not measured (no lor output in this logic)
+   * - min_pulse_pct
+     - 42.85
+
+The error at the alignment cycle was 8.69 ps, and it stayed between 8.37 and 9.54 ps over the ten cycles with q = 0 (DCO late) every time. The counter advanced by 22 in every cycle except the two where the fraction wrapped, where it advanced by 23. The shortest ckout pulse (77.5 ps, 42.85% of the locked period) came at 1.6 ns, while the ring was still starting. In steady state ckout is high for 81.0 ps and low for 99.8 ps, because ckv itself has that duty cycle, so a gate at the wrong moment cannot give less than 44.8% either way. The outbuf bench drives ckv from a symmetric source and does not show this.
+
+SETTLING
 
 CPU time
 --------
