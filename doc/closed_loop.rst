@@ -126,7 +126,23 @@ SETTLING
 CPU time
 --------
 
-CPUTIME
+CPU times below are user plus system time of the bench and its children, taken while other simulations shared the 8 cores (load average 12 to 14). On this machine a BSIM-CMG device cost about 50 us a time point rather than the 27 us measured earlier on a quieter machine, so the figures are about twice what CI on an unshared machine should see.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt_0p70v_25c
+   * - measurements (band search, DCO table, DTC step)
+     - 5.5 minutes
+   * - output stage, counter timing, logic build and one free run (settling run only)
+     - 3.3 minutes
+   * - settling run, closed loop with 335 transistors
+     - 19.4 s a reference cycle (155.7 s for 32.1 ns, ``loop.py --time-only 20``)
+   * - cycles bench, whole bench
+     - 21.1 minutes
+
+A settling run of 140 cycles is therefore about 46 minutes of closed loop on this machine and 23 minutes on a quiet one, plus the measurements. That is well over the 15 minutes a corner that the CI budget of 180 CPU-minutes leaves for this bench, and the cycles bench is likewise over its 6 minutes. The loop needs about 60 cycles to settle from 15 ps and about 40 after the step, so the run cannot be made much shorter without changing the start. The options are a CI machine of its own for the loop benches, fewer measurements shared between the loop, cycles and model benches (each repeats the same band search and DCO table today), or a shorter start error.
 
 Earlier result of the whole transistor loop
 -------------------------------------------
