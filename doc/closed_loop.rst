@@ -119,7 +119,7 @@ The cycles bench at tt_0p70v_25c measured band 81, K_fine 41.16 kHz, a pb swing 
    * - min_pulse_pct
      - 42.85
 
-The error at the alignment cycle was 8.69 ps, and it stayed between 8.37 and 9.54 ps over the ten cycles with q = 0 (DCO late) every time. The counter advanced by 22 in every cycle except the two where the fraction wrapped, where it advanced by 23. The shortest ckout pulse (77.5 ps, 42.85% of the locked period) came at 1.6 ns, while the ring was still starting. In steady state ckout is high for 81.0 ps and low for 99.8 ps, because ckv itself has that duty cycle, so a gate at the wrong moment cannot give less than 44.8% either way. The outbuf bench drives ckv from a symmetric source and does not show this.
+The error at the alignment cycle was 8.69 ps, and it stayed between 8.37 and 9.54 ps over the ten cycles with q = 0 (DCO late) every time. The counter advanced by 22 in every cycle but the one where the fraction wrapped, where it advanced by 23, and the DCO edges counted in each cycle agreed. The shortest ckout pulse (77.5 ps, 42.85% of the locked period) came at 1.6 ns, while the ring was still starting. In steady state ckout is high for 81.0 ps and low for 99.8 ps, because ckv itself has that duty cycle. The gate passes whole pulses, so once the ring runs the shortest pulse it can give is the 81.0 ps high phase, 44.8% of the period. The outbuf bench drives ckv from a symmetric source and does not show this.
 
 SETTLING
 
