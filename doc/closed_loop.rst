@@ -121,7 +121,35 @@ The cycles bench at tt_0p70v_25c measured band 81, K_fine 41.16 kHz, a pb swing 
 
 The error at the alignment cycle was 8.69 ps, and it stayed between 8.37 and 9.54 ps over the ten cycles with q = 0 (DCO late) every time. The counter advanced by 22 in every cycle but the one where the fraction wrapped, where it advanced by 23, and the DCO edges counted in each cycle agreed. The shortest ckout pulse (77.5 ps, 42.85% of the locked period) came at 1.6 ns, while the ring was still starting. In steady state ckout is high for 81.0 ps and low for 99.8 ps, because ckv itself has that duty cycle. The gate passes whole pulses, so once the ring runs the shortest pulse it can give is the 81.0 ps high phase, 44.8% of the period. The outbuf bench drives ckv from a symmetric source and does not show this.
 
-SETTLING
+The settling run has not locked yet. Three runs were made with the first counter model, whose ripple had the transistor counter's stage delay (29 ps a stage at tt, 39 ps at ss) and was sampled at ckr itself:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - start_error_ps
+     - lock_error_ps
+     - lock_mean_ps
+     - CPU
+   * - tt_0p70v_25c, 70 cycles, no step
+     - 15.068
+     - 88.515
+     - 11.305
+     - 32.9 minutes
+   * - ss_0p665v_125c, 140 cycles, step at 100
+     - 15.259
+     - 88.777
+     - -9.725
+     - 57.0 minutes
+   * - ff_0p735v_m40c, 100 cycles, no step
+     - 15.063
+     - 89.317
+     - 6.778
+     - 44.8 minutes
+
+In all three the error held near 15 ps for 5 to 17 cycles, fell through the decision point and kept falling faster, slipping a whole DCO period every 30 to 50 cycles, so lock_error_ps only shows the slips. The slope grew by about 0.1 ps a cycle every cycle, which is a frequency ramp of about 3 fine LSB a reference cycle, the size of the acquisition path (ACQ_GAIN 4) acting on a standing integer error of one. The likely cause is the counter model: a carry took up to 6 x 39 ps to ripple, longer than the half DCO period between a rising ckv edge and ckr, so a count sampled during a carry was wrong. One wrong count at the alignment cycle leaves a permanent offset in the phase tracker. The model now ripples at 1 ps a stage and delays ckv8 on its own, and a behavioural check (oscillator and counter model, 60 ns) counted every cycle right except where ckr came within 6 ps of a ckv edge, which never happens in the loop. The settling runs have not been repeated with it.
+
+The oscillator itself matched its table and the transistor DCO's skew. At tt the free run gave 5.531113 GHz at fine 2533, which is the table's value, and the skew at the sampler's inputs was -8.979 ps in the closed loop against -8.868 ps on the transistor DCO. The measured skews were -8.87 ps at tt, -11.89 ps at ss and -6.93 ps at ff.
 
 CPU time
 --------
