@@ -28,7 +28,7 @@ def main():
     clock = loop.CpuClock()
     corner = loop.Corner()
     target = loop.FCW * loop.REFERENCE_HZ
-    max_step = 1 / target / loop.STEPS_A_CYCLE
+    max_step = loop.loop_step()
 
     presets = loop.characterise(corner, target, max_step)
     print(presets.describe())

@@ -28,7 +28,6 @@ FCW = FCW_CODE / 1024
 # loop settings
 TARGET_KICK_HZ = 130e3
 RHO = 8
-ACQ_GAIN = 4
 MU_SHIFT = 12
 
 # run plan, in reference cycles; the logic holds its preset code through two cycles of
@@ -52,15 +51,17 @@ ENABLE_AT = 400e-12
 RESET_RELEASE_AT = 8e-9
 FIRST_EDGE_AT = 12e-9
 FREQUENCY_FROM = 8e-9
-STEPS_A_CYCLE = 50
 PRERUNS = 4
 
 BRIDGE_DELAY = 10e-12
 DRIVE_OHMS = 1000
 
-# DCO characterisation: fine codes of the table, every proportional cell for the pb swing
-FINE_LOW, FINE_HIGH = 1536, 2560
-SWING_CELLS = 24
+# DCO characterisation: fine codes of the table, and the prop code that measures the pb swing
+FINE_CENTRE = 4096
+FINE_LOW, FINE_HIGH = 3584, 4608
+FINE_TOP = 8191
+PROP_SWING = 48
+PROP_TOP = 127
 
 # oscillator output stage stand-in, and the gate load of a behavioural block's clock input
 OSCILLATOR_OHMS = 200
@@ -75,10 +76,10 @@ def bus(name, width):
     return [f"{name}{index}" for index in range(width)]
 
 
-# Block ports and logic nodes. The DCO with 13 fine bits and a 7-bit prop code, and the logic
-# top with its lor, out_en, dco_en and locked outputs, change only this table.
+# Block ports and logic nodes. The DCO runs from the bench's enable, so the logic's dco_en
+# drives only a node of its own.
 BLOCK_PORTS = {
-    "dco": ["vdd", "0", "en", "vbp", *bus("band", 7), *bus("fine", 12), *bus("prop_en", 24), "pb", "ckv", "ckvb"],
+    "dco": ["vdd", "0", "en", "vbp", *bus("band", 7), *bus("fine", 13), *bus("prop", 7), "pb", "ckv", "ckvb"],
     "dtc": ["vdd", "0", "fref", *bus("code", 9), "fref_d"],
     "sampler": ["vdd", "0", "ckv", "ckvb", "fref_d", "q", "ckr"],
     "counter": ["vdd", "0", "ckv", "ckr", "rst_n", *bus("cnt", 6), "ckv8"],
@@ -86,11 +87,12 @@ BLOCK_PORTS = {
     "cgm_bias": ["vdd", "0", "en", "vbp", "vbn"],
 }
 BLOCKS = tuple(BLOCK_PORTS)
-CODE_NODES = [*bus("band", 7), *bus("fine", 12), *bus("prop_en", 24), "pb", *bus("code", 9)]
-LOGIC_TOP = "loop_cosim"
-LOGIC_NODES = {"din": [*bus("cnt", 6), "ckr", "q", "rst_n"], "code": bus("code", 9), "fine": bus("fine", 12),
-               "pb": ["pb"], "prop_en": bus("prop_en", 24), "band": bus("band", 7)}
-# logic outputs that the deck takes from elsewhere while the logic lacks them
+CODE_NODES = [*bus("band", 7), *bus("fine", 13), *bus("prop", 7), "pb", *bus("code", 9)]
+LOGIC_TOP = "sesdtc_cosim"
+LOGIC_NODES = {"din": [*bus("cnt", 6), "ckr", "q", "rst_n", "fref", "ckv8"], "code": bus("code", 9),
+               "fine": bus("fine", 13), "prop": bus("prop", 7), "pb": ["pb"], "band": bus("band", 7),
+               "dco_en": ["dco_en_logic"], "out_en": ["out_en"], "lor": ["lor"], "locked": ["locked"]}
+# logic outputs that the deck takes from elsewhere when it runs without the logic
 STAND_INS = {"out_en": "en"}
 LOR_NODE = "lor"
 PORT = re.compile(r"^VL_DATA\((\d*),\s*(\w+),\s*(\d+),\s*(\d+)\)\s*$", re.M)
@@ -203,7 +205,8 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
     release = f" {RESET_RELEASE_AT} 0 {RESET_RELEASE_AT + 20e-12} {vdd}" if release_reset else ""
     lines += [f"Vrst rst_source 0 pwl(0 {vdd} 5e-12 {vdd} 15e-12 0{release})"]
     lines += ["Rrst rst_source rst_n 200"]
-    lines += [f"Rstand_{node} {source} {node} 1" for node, source in STAND_INS.items()]
+    if logic is None:
+        lines += [f"Rstand_{node} {source} {node} 1" for node, source in STAND_INS.items()]
 
     lines += ["", "* reference with 20 ps edges through 100 ohm"]
     lines += [f"Vfref fref_source 0 {pwl_clock(reference_edges, vdd)}", "Rfref fref_source fref 100"]
@@ -247,6 +250,12 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
     return "\n".join(lines)
 
 
+def loop_step():
+    """The one maximum step of the loop, its DCO table and its DTC step."""
+    import dcochar
+    return dcochar.MAX_STEP
+
+
 def reference_edges(first, count, step_at=None):
     """Rising reference edges, every later edge moved by STEP from step_at on."""
     edges = first + REFERENCE_PERIOD * np.arange(count)
@@ -274,7 +283,7 @@ def search_band(corner, work, target):
     import dcochar
 
     def centre(band):
-        return dcochar.measure(corner.header, corner.netlist, work, [dcochar.Point(band, 2048, 0, 0)])[0]
+        return dcochar.measure(corner.header, corner.netlist, work, [dcochar.Point(band, FINE_CENTRE, 0, 0)])[0]
 
     low, high = 0, 127
     measured = {}
@@ -295,19 +304,21 @@ def search_band(corner, work, target):
 
 
 def dco_table(corner, work, band, max_step, jobs=2):
-    """Frequency at two fine codes and the pb swing of every cell at each, at the loop's own step.
+    """Frequency at two fine codes and the pb swing of one prop unit at each, at the loop's own step.
 
-    Each run holds pb 0, 1, 0 with every proportional cell enabled, so drift cancels from the swing.
+    Each run holds pb 0, 1, 0 at prop PROP_SWING, so drift cancels from the swing.
     """
     import dcochar
-    timing = dcochar.Timing(settle=dcochar.PRECISE.settle, window=dcochar.PRECISE.window,
-                            hold=dcochar.PRECISE.hold, max_step=max_step)
-    runs = [[dcochar.Point(band, fine, SWING_CELLS, pb) for pb in (0, 1, 0)] for fine in (FINE_LOW, FINE_HIGH)]
-    results = dcochar.measure_runs(corner.header, corner.netlist, work, runs, jobs=jobs, timing=timing, prefix="table")
+    if abs(dcochar.MAX_STEP - max_step) > 1e-15:
+        raise BenchError(f"the DCO table is measured at {dcochar.MAX_STEP * 1e12:.2f} ps, "
+                         f"not the loop's step of {max_step * 1e12:.2f} ps")
+    runs = [[dcochar.Point(band, fine, PROP_SWING, pb) for pb in (0, 1, 0)] for fine in (FINE_LOW, FINE_HIGH)]
+    results = dcochar.measure_runs(corner.header, corner.netlist, work, runs, jobs=jobs, timing=dcochar.PRECISE,
+                                   prefix="table")
     frequency, swing = [], []
     for first, toggled, last in results:
         frequency.append((first.frequency + last.frequency) / 2)
-        swing.append((toggled.frequency - frequency[-1]) / SWING_CELLS)
+        swing.append((toggled.frequency - frequency[-1]) / PROP_SWING)
     if frequency[1] <= frequency[0]:
         raise BenchError(f"fine gain at band {band} is not positive ({frequency[0]:.6e} to {frequency[1]:.6e} Hz)")
     return DcoTable(band, FINE_LOW, frequency[0], FINE_HIGH, frequency[1], swing[0], swing[1])
@@ -378,12 +389,12 @@ class Presets:
         self.prop_step = table.swing_a + (table.swing_b - table.swing_a) * (fine - table.fine_a) / (
             table.fine_b - table.fine_a)
         if self.prop_step <= 0:
-            raise BenchError(f"pb swing of {self.prop_step:.1f} Hz a cell is not positive")
-        # a decision moves the DCO by half the pb swing of every enabled cell
-        self.alpha = max(1, min(24, round(TARGET_KICK_HZ * (FCW / 22) / (self.prop_step / 2))))
+            raise BenchError(f"pb swing of {self.prop_step:.1f} Hz a prop unit is not positive")
+        # a decision moves the DCO by half the pb swing of the prop code
+        self.alpha = max(1, min(PROP_TOP, round(TARGET_KICK_HZ * (FCW / 22) / (self.prop_step / 2))))
         # pb is high about half the time in lock
         self.fine = round(fine - self.alpha * self.prop_step / 2 / self.k_fine)
-        if not 0 <= self.fine <= 4095:
+        if not 0 <= self.fine <= FINE_TOP:
             raise BenchError(f"fine code {self.fine} for the target is outside the bank")
         self.k = period / dtc_lsb
         if not 0 < self.k < 511:
@@ -394,16 +405,17 @@ class Presets:
         return self.table.band
 
     def generics(self, fine=None):
-        return {"FCW": FCW_CODE, "BAND": self.band, "FINE0": self.fine if fine is None else fine,
-                "K0": round(self.k * 1024), "ALPHA": self.alpha, "RHO": RHO, "ACQ_GAIN": ACQ_GAIN,
-                "MU_SHIFT": MU_SHIFT, "LMS_EN": 1, "R_R0": 0}
+        """Register reset values of the logic: a preset start (CTRL dco_en, lms_en, out_en and preset)."""
+        return {"CTRL_RESET": 15, "FCW_RESET": FCW_CODE, "BAND_RESET": self.band,
+                "FINE_RESET": self.fine if fine is None else fine, "PROP_RESET": self.alpha,
+                "K_RESET": round(self.k * 1024), "RHO_RESET": RHO, "MU_RESET": MU_SHIFT, "PHASE_RESET": 0}
 
     def codes(self, fine=None):
         """Level (0 or 1) of every code node at the preset, pb low and the DTC at code 0."""
         fine = self.fine if fine is None else fine
         levels = {f"band{bit}": (self.band >> bit) & 1 for bit in range(7)}
-        levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(12)})
-        levels.update({f"prop_en{cell}": int(cell < self.alpha) for cell in range(24)})
+        levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(13)})
+        levels.update({f"prop{bit}": (self.alpha >> bit) & 1 for bit in range(7)})
         levels.update({f"code{bit}": 0 for bit in range(9)})
         levels["pb"] = 0
         return levels
@@ -411,11 +423,11 @@ class Presets:
     def describe(self):
         table = self.table
         return (f"# presets: band {self.band}, fine {self.fine}, K_fine {self.k_fine / 1e3:.2f} kHz, "
-                f"pb swing {self.prop_step / 1e3:.2f} kHz a cell, alpha {self.alpha}, "
+                f"pb swing {self.prop_step / 1e3:.3f} kHz a prop unit, prop {self.alpha}, "
                 f"DTC LSB {self.dtc_lsb * 1e12:.3f} ps, K {self.k:.2f}\n"
                 f"# DCO table at band {table.band}: fine {table.fine_a} {table.freq_a / 1e9:.6f} GHz and "
-                f"{table.swing_a / 1e3:.2f} kHz a cell, fine {table.fine_b} {table.freq_b / 1e9:.6f} GHz and "
-                f"{table.swing_b / 1e3:.2f} kHz a cell")
+                f"{table.swing_a / 1e3:.3f} kHz a unit, fine {table.fine_b} {table.freq_b / 1e9:.6f} GHz and "
+                f"{table.swing_b / 1e3:.3f} kHz a unit")
 
 
 def characterise(corner, target, max_step, jobs=2):
@@ -433,7 +445,7 @@ def characterise(corner, target, max_step, jobs=2):
 
 def generic_presets(target):
     """Nominal presets for the all-behavioural loop, whose blocks have fixed parameters."""
-    band = round((target - 4.0e9 - 2048 * 40e3) / 2.5e7)
+    band = round((target - 4.0e9 - FINE_CENTRE * 40e3) / 2.5e7)
     centre = 4.0e9 + 2.5e7 * band
     table = DcoTable(band, FINE_LOW, centre + FINE_LOW * 40e3, FINE_HIGH, centre + FINE_HIGH * 40e3, 2e4, 2e4)
     return Presets(table, 0.6e-12, 1 / target)
@@ -496,7 +508,7 @@ def free_run(corner, stand_ins, presets, target, max_step, log, runs=PRERUNS):
         if abs(correction) <= 1:
             return fine, error, skew, offset, logic
         fine += correction
-        if not 0 <= fine <= 4095:
+        if not 0 <= fine <= FINE_TOP:
             raise BenchError(f"fine code {fine} for the target is outside the bank")
     if runs == PRERUNS:
         raise BenchError(f"the free-running frequency is not within one fine LSB after {PRERUNS} runs")
@@ -580,7 +592,7 @@ def main():
         raise BenchError("the lock window must follow the alignment cycle and end before the step")
     corner = Corner()
     target = FCW * REFERENCE_HZ
-    max_step = 1 / target / STEPS_A_CYCLE
+    max_step = loop_step()
 
     # measurements at the corner
     if models:

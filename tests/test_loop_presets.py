@@ -29,7 +29,7 @@ def test_block_ports_match_the_behavioural_subcircuits(block, name):
     assert len(ports) == len(loop.BLOCK_PORTS[block])
 
 
-def table(swing=27.7e3):
+def table(swing=2.77e3):
     # 41.16 kHz a code, 5.53125 GHz at fine 2536
     return loop.DcoTable(81, 1536, 5.53125e9 - 1000 * 41.16e3, 2560, 5.53125e9 + 24 * 41.16e3, swing, swing)
 
@@ -37,29 +37,29 @@ def table(swing=27.7e3):
 def test_presets_from_the_table():
     presets = loop.Presets(table(), 0.733e-12, 1 / 5.53125e9)
     assert presets.k_fine == pytest.approx(41.16e3)
-    assert presets.prop_step == pytest.approx(27.7e3)
-    # kick of one cell is half its swing: 130 kHz x 22.125/22 / 13.85 kHz = 9.44 cells
-    assert presets.alpha == 9
-    # half the swing of nine cells, 124.7 kHz, is 3.03 codes below the target's code
+    assert presets.prop_step == pytest.approx(2.77e3)
+    # kick of one prop unit is half its swing: 130 kHz x 22.125/22 / 1.385 kHz = 94.4 units
+    assert presets.alpha == 94
+    # half the swing of 94 units, 130.2 kHz, is 3.16 codes below the target's code
     assert presets.fine == 2536 - 3
     assert presets.k == pytest.approx(1 / 5.53125e9 / 0.733e-12)
 
 
 def test_presets_refuse_a_swing_of_the_wrong_sign_or_a_code_off_the_bank():
     with pytest.raises(loop.BenchError):
-        loop.Presets(table(swing=-27.7e3), 0.733e-12, 1 / 5.53125e9)
+        loop.Presets(table(swing=-2.77e3), 0.733e-12, 1 / 5.53125e9)
     with pytest.raises(loop.BenchError):
         loop.Presets(table(), 0.2e-12, 1 / 5.53125e9)
     with pytest.raises(loop.BenchError):
-        loop.Presets(table(), 0.733e-12, 1 / 5.7e9)
+        loop.Presets(table(), 0.733e-12, 1 / 5.9e9)
 
 
 def test_codes_follow_the_presets():
     presets = loop.Presets(table(), 0.733e-12, 1 / 5.53125e9)
     codes = presets.codes()
     assert sum(codes[f"band{bit}"] << bit for bit in range(7)) == 81
-    assert sum(codes[f"fine{bit}"] << bit for bit in range(12)) == presets.fine
-    assert sum(codes[f"prop_en{cell}"] for cell in range(24)) == presets.alpha
+    assert sum(codes[f"fine{bit}"] << bit for bit in range(13)) == presets.fine
+    assert sum(codes[f"prop{bit}"] << bit for bit in range(7)) == presets.alpha
     assert set(codes) == set(loop.CODE_NODES)
 
 

@@ -1,21 +1,16 @@
 * Behavioural DCO fitted at one band: phase integrator, complementary outputs with skew
 .subckt oscillator vdd vss en vbp band0 band1 band2 band3 band4 band5 band6
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ prop_en0 prop_en1 prop_en2 prop_en3 prop_en4 prop_en5 prop_en6 prop_en7
-+ prop_en8 prop_en9 prop_en10 prop_en11 prop_en12 prop_en13 prop_en14 prop_en15
-+ prop_en16 prop_en17 prop_en18 prop_en19 prop_en20 prop_en21 prop_en22 prop_en23
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12
++ prop0 prop1 prop2 prop3 prop4 prop5 prop6
 + pb ckv ckvb
-+ params: band=64 fine_a=1536 freq_a=5.5e9 fine_b=2560 freq_b=5.54e9 prop_step=2e4
++ params: band=64 fine_a=3584 freq_a=5.5e9 fine_b=4608 freq_b=5.54e9 prop_step=2.5e3
 + skew=0 edge=15e-12 rout=200 cload=1e-15
 
 * codes as numbers
 Bband band_code 0 V={(v(band0)+2*v(band1)+4*v(band2)+8*v(band3)+16*v(band4)+32*v(band5)+64*v(band6))/vdd}
 Bfine fine_code 0 V={(v(fine0)+2*v(fine1)+4*v(fine2)+8*v(fine3)+16*v(fine4)+32*v(fine5)+64*v(fine6)
-+ +128*v(fine7)+256*v(fine8)+512*v(fine9)+1024*v(fine10)+2048*v(fine11))/vdd}
-Bprop prop_code 0 V={(v(prop_en0)+v(prop_en1)+v(prop_en2)+v(prop_en3)+v(prop_en4)+v(prop_en5)
-+ +v(prop_en6)+v(prop_en7)+v(prop_en8)+v(prop_en9)+v(prop_en10)+v(prop_en11)
-+ +v(prop_en12)+v(prop_en13)+v(prop_en14)+v(prop_en15)+v(prop_en16)+v(prop_en17)
-+ +v(prop_en18)+v(prop_en19)+v(prop_en20)+v(prop_en21)+v(prop_en22)+v(prop_en23))/vdd*v(pb)/vdd}
++ +128*v(fine7)+256*v(fine8)+512*v(fine9)+1024*v(fine10)+2048*v(fine11)+4096*v(fine12))/vdd}
+Bprop prop_code 0 V={(v(prop0)+2*v(prop1)+4*v(prop2)+8*v(prop3)+16*v(prop4)+32*v(prop5)+64*v(prop6))/vdd*v(pb)/vdd}
 
 * frequency in GHz, straight through the two measured fine points
 * The ring stops when the band code leaves the fitted band, so a wrong band shows as a
