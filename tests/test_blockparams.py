@@ -1,0 +1,229 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import blockmath  # noqa: E402
+import blockparams  # noqa: E402
+import ngrun  # noqa: E402
+from blockmath import MeasureError  # noqa: E402
+
+PS = 1e-12
+
+
+# offset bisection
+
+def threshold_decider(offset, distortion=0.0):
+    """Decisions of an ideal sampler: q = 1 for e below offset. The measured e differs from the
+    requested one by a fixed delay and a small bow, as the source-to-pin path would give."""
+    calls = []
+
+    def decide(requested):
+        requested = np.asarray(requested, float)
+        measured = requested + 1.7 * PS + distortion * (requested / (30 * PS)) ** 2 * PS
+        calls.append(len(requested))
+        return measured, (measured < offset).astype(int)
+
+    return decide, calls
+
+
+@pytest.mark.parametrize("offset", [3.21 * PS, -7.77 * PS, 0.0])
+def test_bisection_finds_a_known_threshold(offset):
+    decide, calls = threshold_decider(offset, distortion=0.4)
+    found, half = blockmath.bisect_offset(decide, -40 * PS, 40 * PS, 16, 0.05 * PS, 4)
+    assert abs(found - offset) <= half <= 0.05 * PS
+    assert len(calls) <= 3
+
+
+def test_bisection_reports_the_bracket_of_measured_errors():
+    decide, _ = threshold_decider(1.0 * PS)
+    lo, hi = blockmath.decision_bracket(*decide(np.linspace(-10, 10, 21) * PS))
+    assert lo < 1.0 * PS < hi
+    assert hi - lo == pytest.approx(1.0 * PS)
+
+
+def test_swapped_decision_sign_fails():
+    def swapped(requested):
+        requested = np.asarray(requested, float)
+        return requested, (requested > 2 * PS).astype(int)
+
+    with pytest.raises(MeasureError):
+        blockmath.bisect_offset(swapped, -40 * PS, 40 * PS, 16, 0.05 * PS, 4)
+
+
+def test_decisions_that_do_not_straddle_fail():
+    with pytest.raises(MeasureError):
+        blockmath.decision_bracket([1 * PS, 2 * PS], [1, 1])
+    with pytest.raises(MeasureError):
+        blockmath.decision_bracket([1 * PS, 2 * PS], [1, 2])
+
+
+def test_too_few_rounds_fail():
+    decide, _ = threshold_decider(0.3 * PS)
+    with pytest.raises(MeasureError):
+        blockmath.bisect_offset(decide, -40 * PS, 40 * PS, 4, 0.05 * PS, 2)
+
+
+def test_regeneration_fit_and_window():
+    tau, intercept, offset = 3.0 * PS, 20.0 * PS, 0.4 * PS
+    errors = offset + np.array([-3, -0.3, -0.03, 0.01, 0.2, 2.5]) * PS
+    times = intercept - tau * np.log(np.abs(errors - offset))
+    found_tau, found_intercept = blockmath.regeneration_fit(errors, times, offset)
+    assert found_tau == pytest.approx(tau, rel=1e-9)
+    limit = 90 * PS
+    window = blockmath.metastable_window(found_tau, found_intercept, limit)
+    # at the window's edge the decision takes exactly the limit
+    assert intercept - tau * math.log(window / 2) == pytest.approx(limit, rel=1e-9)
+
+
+# band choice
+
+@pytest.mark.parametrize("target, expected", [(5.252e9, 11), (5.221e9, 10)])
+def test_nearer_band_in_both_orders(target, expected):
+    assert blockmath.nearer_band(10, 5.22e9, 11, 5.26e9, target) == expected
+
+
+def test_bracket_finds_the_enclosing_pair_whatever_the_order_given():
+    frequencies = {12: 5.30e9, 10: 5.22e9, 11: 5.26e9, 0: 3.0e9}
+    assert blockmath.bracket(frequencies, 5.24e9) == (10, 11)
+    assert blockmath.bracket(dict(reversed(list(frequencies.items()))), 5.27e9) == (11, 12)
+    assert blockmath.bracket(frequencies, 6.0e9) is None
+
+
+def test_bracket_refuses_bands_out_of_order():
+    with pytest.raises(MeasureError):
+        blockmath.bracket({10: 5.3e9, 11: 5.2e9}, 5.25e9)
+
+
+def test_target_outside_the_pair_fails():
+    with pytest.raises(MeasureError):
+        blockmath.nearer_band(10, 5.22e9, 11, 5.26e9, 5.30e9)
+
+
+def test_band_prediction_from_a_linear_period():
+    bands = {b: 1.0 / (300e-12 - b * 1.2e-12) for b in (0, 63, 127)}
+    target = 1.0 / (300e-12 - 81.3 * 1.2e-12)
+    assert blockmath.predict_band(bands, target, 127) == 81
+
+
+# ISF
+
+def kicked_edges(shifts, kicks, period=190 * PS, count=80, start=1e-9, drift=0.0):
+    n = np.arange(count)
+    edges = start + n * period + drift * (n / count) ** 2
+    for kick, shift in zip(kicks, shifts):
+        edges = edges + np.where(edges > kick, shift, 0.0)
+    return edges
+
+
+def test_kick_shifts_and_phases_are_recovered():
+    period = 190 * PS
+    kicks = 1e-9 + period * np.array([5.25, 9.5, 14.75, 20.1, 30.9])
+    shifts = np.array([0.8, -0.35, 1.2, 0.05, -0.9]) * PS
+    edges = kicked_edges(shifts, kicks, period, drift=3 * PS)
+    found, found_period = blockmath.kick_phase_shifts(edges, kicks, skip=1)
+    assert np.allclose(found, shifts, atol=1e-3 * PS)
+    assert found_period == pytest.approx(period, rel=1e-6)
+    phases = blockmath.kick_phases(edges, kicks)
+    assert np.allclose(phases, [0.25, 0.5, 0.75, 0.1, 0.9], atol=0.01)
+
+
+def test_a_delayed_edge_is_a_negative_isf():
+    isf = blockmath.isf_per_charge([1 * PS], 200 * PS, 2e-15)
+    assert isf[0] == pytest.approx(-2 * math.pi * 0.005 / 2e-15)
+
+
+def test_kicks_outside_the_edges_fail():
+    edges = kicked_edges([], [], count=20)
+    with pytest.raises(MeasureError):
+        blockmath.kick_phase_shifts(edges, [edges[-1] + 1e-12])
+
+
+# noise arithmetic
+
+def test_white_phase_noise_known_value():
+    # Gamma/q_max of 1e13 rad/C and 1e-22 A^2/Hz on each of three nodes:
+    # 3 * 1e26 * 1e-22 / (2 * (2 pi 1e6)^2) = 3.7995e-10, -94.20 dBc/Hz
+    level = blockmath.phase_noise_white(np.full(16, 1e13), 1e-22, 1e6, nodes=3)
+    assert level == pytest.approx(10 * math.log10(3e4 / (2 * (2 * math.pi * 1e6) ** 2)), abs=1e-9)
+    assert level == pytest.approx(-94.20, abs=0.01)
+
+
+def test_phase_noise_weights_the_isf_by_the_noise_of_each_phase():
+    isf = np.array([1e13, 0.0])
+    psd = np.array([2e-22, 5e-22])
+    assert blockmath.phase_noise_white(isf, psd, 1e6) == pytest.approx(
+        blockmath.phase_noise_white(np.array([1e13]), 1e-22, 1e6), abs=1e-9)
+
+
+def test_flicker_corner_from_the_isf_mean():
+    phases = np.arange(64) / 64
+    isf = 2e12 + 1e13 * np.cos(2 * math.pi * phases)
+    corner = blockmath.flicker_corner(isf, 1e-22, [1e-22 * 4e6])
+    assert corner == pytest.approx(4e6 * 4e24 / (4e24 + 1e26 / 2), rel=1e-9)
+
+
+def test_flicker_sources_in_opposite_halves_do_not_cancel():
+    phases = (np.arange(64) + 0.5) / 64
+    isf = 1e13 * np.sign(np.cos(2 * math.pi * phases))
+    first = np.where(isf > 0, 1e-16, 0.0)
+    second = np.where(isf < 0, 1e-16, 0.0)
+    # each side alone gives (1e13 * 1e-8 / 2)^2 = 2.5e9 over a white term of 1e26 * 1e-22 = 1e4
+    assert blockmath.flicker_corner(isf, 1e-22, [first, second]) == pytest.approx(2 * 2.5e9 / 1e4, rel=1e-9)
+    assert blockmath.flicker_corner(isf, 1e-22, [first + second]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_white_and_flicker_fit():
+    frequency = np.logspace(3, 11, 81)
+    white, flicker = blockmath.fit_white_flicker(frequency, 3e-23 * (1 + 2e7 / frequency))
+    assert white == pytest.approx(3e-23, rel=1e-3)
+    assert flicker / white == pytest.approx(2e7, rel=1e-3)
+
+
+def test_cycle_resampling_wraps():
+    values = blockmath.resample_cycle([0.25, 0.75], [1.0, 3.0], [0.0, 0.5, 0.9])
+    assert np.allclose(values, [2.0, 2.0, 2.4])
+
+
+def test_edge_jitter_is_noise_over_slope():
+    assert blockmath.jitter_from_voltage(1e-3, 0.05 / PS) == pytest.approx(0.02 * PS)
+    with pytest.raises(MeasureError):
+        blockmath.jitter_from_voltage(1e-3, 0.0)
+
+
+# ngspice output
+
+def test_garbled_noise_table_fails(tmp_path):
+    good = tmp_path / "good.data"
+    good.write_text("frequency onoise_spectrum\n" + "".join(f"{10 ** (3 + k / 4):.4e} {1e-11:.3e}\n" for k in range(20)))
+    frequency, density = blockparams.waveform_table(good, "onoise_spectrum")
+    assert frequency.size == 20 and density[0] == 1e-11
+    for text in ("frequency onoise_spectrum\n1e3 1e-11\n1e4 x\n",
+                 "frequency inoise_spectrum\n" + "1e3 1e-11\n" * 20,
+                 "frequency onoise_spectrum\n" + "".join(f"{10 ** (3 + k / 4):.4e} nan\n" for k in range(20))):
+        bad = tmp_path / "bad.data"
+        bad.write_text(text)
+        with pytest.raises(blockparams.BlockError):
+            blockparams.waveform_table(bad, "onoise_spectrum")
+    with pytest.raises(blockparams.BlockError):
+        blockparams.waveform_table(tmp_path / "missing.data", "onoise_spectrum")
+
+
+def test_an_aborted_run_fails():
+    assert ngrun.failure("Error: unknown subckt dco_outstage\n", 0) is not None
+    assert ngrun.failure("doing analysis at TEMP = 25\n", 0) == "the run stopped before its end"
+    assert ngrun.failure(f"all fine\n{ngrun.FINISHED}\n", 0) is None
+
+
+def test_header_copies_move_supply_and_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param wire_cap=1.5e-16\n")
+    path = blockparams.shifted_header(header, tmp_path, "shifted", supply=0.01, temperature=10)
+    text = Path(path).read_text()
+    assert ".param vdd=0.71\n" in text and ".temp 35\n" in text and "wire_cap=1.5e-16" in text
+    header.write_text("* no temperature\n.param vdd=0.7\n")
+    with pytest.raises(blockparams.BlockError):
+        blockparams.shifted_header(header, tmp_path, "broken", supply=0.01)
