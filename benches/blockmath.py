@@ -40,17 +40,22 @@ def nearer_band(low, f_low, high, f_high, target):
     return low if target - f_low <= f_high - target else high
 
 
-def predict_band(frequencies, target, top):
-    """Band code whose frequency should be nearest target, from a fit of the period against
-    the code (the band capacitors add to the ring's load linearly in the code)."""
+def period_fit(frequencies):
+    """Polynomial (degree up to 2) of the period against the band code; the band capacitors
+    add to the ring's load linearly in the code."""
     bands = np.array(sorted(frequencies), float)
-    periods = 1.0 / np.array([frequencies[int(b)] for b in bands])
-    degree = min(2, bands.size - 1)
-    if degree < 1:
+    if bands.size < 2:
         raise MeasureError("need two or more bands to predict from")
-    fit = np.polyfit(bands, periods, degree)
-    codes = np.arange(top + 1)
-    return int(codes[np.argmin(np.abs(np.polyval(fit, codes) - 1.0 / target))])
+    periods = 1.0 / np.array([frequencies[int(b)] for b in bands])
+    return np.polyfit(bands, periods, min(2, bands.size - 1))
+
+
+def predict_band(frequencies, target, top):
+    """Band code whose frequency should be nearest target, and that band's predicted frequency."""
+    fit = period_fit(frequencies)
+    periods = np.polyval(fit, np.arange(top + 1))
+    band = int(np.argmin(np.abs(periods - 1.0 / target)))
+    return band, 1.0 / periods[band]
 
 
 # sampler offset
@@ -98,23 +103,14 @@ def bisect_offset(decide, lo, hi, tests, resolution, rounds):
     return 0.5 * (lo + hi), 0.5 * (hi - lo)
 
 
-def regeneration_fit(errors, times, offset):
-    """Regeneration time constant and intercept from decision times t = a - tau ln|e - offset|."""
-    distance = np.abs(np.asarray(errors, float) - offset)
+def slow_span(errors, times, limit):
+    """Width of the range of timing errors whose decisions took longer than limit (0 if none)."""
+    errors = np.asarray(errors, float)
     times = np.asarray(times, float)
-    keep = distance > 0
-    if keep.sum() < 3 or np.ptp(np.log(distance[keep])) < 1.0:
-        raise MeasureError("need three or more decision times spread over a factor e in distance")
-    slope, intercept = np.polyfit(np.log(distance[keep]), times[keep], 1)
-    tau = -slope
-    if tau <= 0:
-        raise MeasureError("decision time does not grow towards the offset")
-    return tau, intercept
-
-
-def metastable_window(tau, intercept, limit):
-    """Width of the timing range whose decision takes longer than limit."""
-    return 2.0 * math.exp((intercept - limit) / tau)
+    if errors.shape != times.shape or errors.size == 0 or not np.all(np.isfinite(times)):
+        raise MeasureError("need one decision time for each timing error")
+    slow = errors[times > limit]
+    return float(np.ptp(slow)) if slow.size else 0.0
 
 
 # ISF

@@ -29,6 +29,9 @@ BAND_TOP = dcochar.BANDS - 1
 FINE_TOP = dcochar.FINE_TOP
 FINE_CENTRE = (FINE_TOP + 1) // 2
 LOCK_SPAN = 512
+LOCK_TOLERANCE = 128
+# about 40 kHz at 5.5 GHz, only to place the first codes around lock
+K_FINE_GUESS = 7.5e-6
 FIRST_BANDS = (0, BAND_TOP // 2, BAND_TOP)
 DCO_SUBCKT = "dco"
 RING_NODES = ("r1", "r2", "r3")
@@ -41,6 +44,7 @@ OUTSTAGE_PORTS = ("vdd", "vss", "r", "ckv", "ckvb")
 # sampler, counter and output buffer as the loop connects them
 SAMPLER_PORTS = ("vdd", "0", "ckv", "ckvb", "fref_d", "q", "ckr")
 SAMPLER_LATCH = ("oa", "ob")
+SAMPLER_GATE = "ckvd"
 COUNTER_PORTS = ("vdd", "0", "ckv", "ckr", "rst_n", "cnt0", "cnt1", "cnt2", "cnt3", "cnt4", "cnt5", "ckv8")
 OUTBUF_PORTS = ("vdd", "0", "ckv", "out_en", "ckout")
 OUTBUF_LOAD = 30e-15
@@ -49,7 +53,8 @@ DTC_STAGE = "dtc_inv"
 DTC_OUTPUT_FINS = (2, 2, 5)
 
 # timing of the DCO runs
-SEARCH = dcochar.Timing(settle=2.5e-9, window=0.8e-9, hold=0.4e-9, max_step=MAX_STEP)
+# band 0 runs near 2 GHz at the slow corner, so the search window holds four of its cycles
+SEARCH = dcochar.Timing(settle=2.5e-9, window=2.0e-9, hold=0.4e-9, max_step=MAX_STEP)
 TABLE = dcochar.Timing(settle=2.5e-9, window=1.2e-9, hold=0.4e-9, max_step=MAX_STEP)
 SENSITIVITY = dcochar.Timing(settle=2.5e-9, window=1.2e-9, hold=0.4e-9, max_step=MAX_STEP)
 SUPPLY_STEP = 0.01
@@ -80,6 +85,10 @@ FREF_EDGE = 15e-12
 NOISE_SWEEP = "dec 10 1e3 1e11"
 NOISE_PHASES = 16
 NOISE_OFFSET_HZ = 1e6
+JITTER_BAND = (1e5, 50e6)
+SAMPLER_FLAT_HZ = 1e9
+# decisions farther than this from the offset count as clear ones
+REGENERATION_SPAN = 3e-12
 NOISE_NOTE = ("estimate from simulated sensitivities and BSIM-CMG default noise parameters "
               "(the kit's cards carry none)")
 
@@ -206,8 +215,8 @@ def measure_dco(corner, target, folder, cpu, sensitivity=True):
     if not centres[0] <= target <= centres[BAND_TOP]:
         raise BlockError(f"target {target / 1e9:.4f} GHz lies outside the bands "
                          f"({centres[0] / 1e9:.4f} to {centres[BAND_TOP] / 1e9:.4f} GHz)")
-    k_guess = (centres[BAND_TOP] - centres[0]) / BAND_TOP / (FINE_TOP + 1) * 3
-    predicted = blockmath.predict_band(centres, target, BAND_TOP)
+    k_guess = K_FINE_GUESS * target
+    predicted, predicted_hz = blockmath.predict_band(centres, target, BAND_TOP)
     tables = {}
     for attempt in range(3):
         wanted = [b for b in (predicted - 1, predicted, predicted + 1) if 0 <= b <= BAND_TOP]
@@ -216,11 +225,12 @@ def measure_dco(corner, target, folder, cpu, sensitivity=True):
             full = band == predicted
             if band in tables and (not full or tables[band]["full"]):
                 continue
-            guess = centres.get(band, target)
+            guess = centres.get(band, predicted_hz)
             runs.append(band_run(band, lock_code(guess, target, k_guess) if full else None))
             owners.append(band)
-        results = cpu.measure("dco table", dco_runs, corner, folder, runs, TABLE, f"table{attempt}_")
-        for band, run, frequencies in zip(owners, runs, results):
+        if runs:
+            results = cpu.measure("dco table", dco_runs, corner, folder, runs, TABLE, f"table{attempt}_")
+        for band, run, frequencies in zip(owners, runs, results if runs else []):
             tables[band] = {"points": list(zip(run, frequencies)), "full": len(run) > 3}
             centres[band] = frequencies[0]
         pair = blockmath.bracket({b: centres[b] for b in centres}, target)
@@ -232,11 +242,24 @@ def measure_dco(corner, target, folder, cpu, sensitivity=True):
             f"({centres[low] / 1e9:.6f} and {centres[high] / 1e9:.6f} GHz); band {band} is nearer")
         if band == predicted and all(b in tables for b in (band - 1, band + 1) if 0 <= b <= BAND_TOP):
             break
-        predicted = band
+        predicted, predicted_hz = band, centres[band]
     else:
         raise BlockError("the band search did not settle in three rounds")
 
+    # the codes around lock again when the guess of K_fine put them too far from it
     table = tables[band]["points"]
+    plain = {p.fine: f for p, f in table if p.prop == 0}
+    k_span = (plain[FINE_TOP] - plain[0]) / FINE_TOP
+    lock = lock_code(plain[FINE_CENTRE], target, k_span)
+    assumed = [p.fine for p, _ in table if p.prop == PROP_LARGE][0]
+    if abs(lock - assumed) > LOCK_TOLERANCE:
+        log(f"DCO lock code {lock} lies {lock - assumed:+d} codes from the assumed {assumed}; measuring again")
+        run = band_run(band, lock)[3:]
+        again = cpu.measure("dco table", dco_runs, corner, folder, [run], TABLE, "lock_")[0]
+        table = [(p, f) for p, f in table if p.fine in (0, FINE_CENTRE, FINE_TOP) and p.prop == 0]
+        table += list(zip(run, again))
+        tables[band]["points"] = table
+
     plain = {p.fine: f for p, f in table if p.prop == 0}
     lock = [p.fine for p, _ in table if p.prop == PROP_LARGE][0]
     k_fine = (plain[lock + LOCK_SPAN] - plain[lock - LOCK_SPAN]) / (2 * LOCK_SPAN)
@@ -244,9 +267,8 @@ def measure_dco(corner, target, folder, cpu, sensitivity=True):
         raise BlockError(f"fine gain {k_fine:.1f} Hz at band {band} is not positive")
     kicked = {p.pb: f for p, f in table if p.prop == PROP_LARGE}
     prop_step = (kicked[1] - kicked[0]) / 2 / PROP_LARGE
-    fine_lock = plain[lock] + (target - plain[lock]) / k_fine
     log(f"DCO band {band}: K_fine {k_fine / 1e3:.3f} kHz between codes {lock - LOCK_SPAN} and "
-        f"{lock + LOCK_SPAN}, lock near code {FINE_CENTRE + (fine_lock - plain[FINE_CENTRE]) / k_fine:.0f}, "
+        f"{lock + LOCK_SPAN}, lock near code {lock + (target - plain[lock]) / k_fine:.0f}, "
         f"pb swing {kicked[1] - kicked[0]:.0f} Hz at prop {PROP_LARGE}")
     points = []
     for b in sorted(tables):
@@ -291,14 +313,14 @@ def measure_dtc(corner, target, folder, cpu, lsb_guess=None):
     if lsb_guess is None:
         ends = [0, 256]
         probe = cpu.measure("dtc", dtcchar.measure, corner.header, corner.netlist, str(folder / "probe"), ends,
-                            max_step=MAX_STEP, period=DTC_PERIOD)
+                            max_step=MAX_STEP, **dtc_options())
         lsb_guess = (probe[1] - probe[0]) / (ends[1] - ends[0])
     # a few codes past the guess, because the gain fitted over every code differs from two codes
     top = min(2 ** dtcchar.BITS - 1, math.ceil(period / lsb_guess) + 16)
     codes = list(range(top + 1))
     try:
         delays = cpu.measure("dtc", dtcchar.measure, corner.header, corner.netlist, str(folder), codes,
-                             max_step=MAX_STEP, period=DTC_PERIOD)
+                             max_step=MAX_STEP, **dtc_options())
     except waveform.EdgeError as error:
         raise BlockError(f"DTC run failed: {error}") from None
     offset, lsb = dtcchar.fit_gain(codes, delays)
@@ -309,8 +331,13 @@ def measure_dtc(corner, target, folder, cpu, lsb_guess=None):
     return {"codes": codes, "delays": list(delays), "lsb": lsb, "k": k}
 
 
-# one reference cycle of the DTC is a few hundred ps of delay plus the code change
-DTC_PERIOD = 1.25e-9
+def dtc_options():
+    """A shorter cycle for a dtcchar that spends 4 ns on each code. 1.5 ns holds the longest
+    delay of the codes the loop uses at every corner within the high half of the cycle."""
+    return {"period": DTC_PERIOD} if getattr(dtcchar, "PERIOD", 0) > DTC_PERIOD else {}
+
+
+DTC_PERIOD = 1.5e-9
 
 
 # DCO kicks and ring noise
@@ -624,7 +651,7 @@ def crossing_point(time_axis, ckv, ckvb, edges, period):
 
 
 def measure_sampler(corner, folder, target, cpu):
-    """Offset, skew, regeneration and the edges at the sampler's inputs, by rounds of decisions."""
+    """Offset, skew, decision times and the edges at the sampler's inputs, by rounds of decisions."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     period = 1.0 / target
@@ -661,30 +688,43 @@ def measure_sampler(corner, folder, target, cpu):
     skew = float(np.median(nearest(ckvb_down, settled) - settled))
     vectors, time_axis = state["vectors"], state["time_axis"]
     level, slope = crossing_point(time_axis, vectors["v(ckv)"], vectors["v(ckvb)"], settled, period)
-    tau, intercept = blockmath.regeneration_fit(state["errors"], state["times"], offset)
-    window = blockmath.metastable_window(tau, intercept, period / 2)
+    errors_all, times_all = np.array(state["errors"]), np.array(state["times"])
+    window = blockmath.slow_span(errors_all, times_all, period / 2)
+    integration = float(np.median(times_all[np.abs(errors_all - offset) > REGENERATION_SPAN]))
+    for error, taken in sorted(zip(errors_all, times_all), key=lambda pair: abs(pair[0] - offset))[:10]:
+        log(f"  decision at e - offset {(error - offset) * 1e12:+.4f} ps took {taken * 1e12:.2f} ps")
     log(f"sampler offset {offset * 1e12:+.4f} ps (bracket +-{half_width * 1e12:.4f} ps), ckvb-ckv skew "
         f"{skew * 1e12:+.3f} ps, crossing at {level:.3f} V with {slope * 1e-12:.4f} V/ps across ckv-ckvb, "
-        f"regeneration tau {tau * 1e12:.3f} ps, metastable window {window:.3g} s for half a period")
+        f"decisions farther than {REGENERATION_SPAN * 1e12:.0f} ps take {integration * 1e12:.1f} ps, "
+        f"decisions slower than half a period span {window * 1e12:.3f} ps of e")
     return {"offset": offset, "resolution": half_width, "skew": skew, "cross_level": level, "cross_slope": slope,
-            "tau": tau, "metastable": window}
+            "integration": integration, "metastable": window}
 
 
 def wrap(values, period):
     return (np.asarray(values) + period / 2) % period - period / 2
 
 
-def sampler_noise_deck(corner, level, fref_levels):
-    lines = ["* sampler input noise with ckv and ckvb at their crossing",
+def sampler_noise_deck(corner, fref_levels):
+    """.noise of the latch's differential node, the inputs at the DC level that puts the
+    input pair's gates at mid-supply, where they cross during a decision."""
+    lines = ["* sampler input noise with ckv and ckvb where the input pair's gates cross",
              f".include {os.path.abspath(corner.header)}", f".include {os.path.abspath(corner.netlist)}",
              ".options rshunt=1e9", "", "Vdd vdd 0 {vdd}"]
     for j, fref in enumerate(fref_levels):
-        lines += [f"Vckv{j} ckv{j} 0 dc {level:.6f} ac 1", f"Vckvb{j} ckvb{j} 0 dc {level:.6f}",
+        lines += [f"Vckv{j} ckv{j} 0 dc 0 ac 1", f"Vckvb{j} ckvb{j} 0 dc 0",
                   f"Vfref{j} fref_d{j} 0 dc {fref:.6f}",
                   f"Xsampler{j} vdd 0 ckv{j} ckvb{j} fref_d{j} q{j} ckr{j} sampler",
                   f"Cq{j} q{j} 0 {LOGIC_LOAD:g}", f"Cckr{j} ckr{j} 0 {LOGIC_LOAD:g}"]
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
     a, b = SAMPLER_LATCH
+    gate = SAMPLER_GATE
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              # a narrow sweep, because the retiming flops lose their operating point near the rails
+              f"dc Vckv0 {0.3 * corner.vdd:.6f} {0.7 * corner.vdd:.6f} 0.2m",
+              f"meas dc level when v(xsampler0.{gate})={corner.vdd / 2:.6f}",
+              "print level"]
+    for j in range(len(fref_levels)):
+        lines += [f"alter Vckv{j} dc = $&level", f"alter Vckvb{j} dc = $&level"]
     for j in range(len(fref_levels)):
         lines += [f"noise v(xsampler{j}.{a}, xsampler{j}.{b}) Vckv{j} {NOISE_SWEEP}", f"setplot noise{2 * j + 1}",
                   f"wrdata sampler_noise{j}.data inoise_spectrum"]
@@ -693,23 +733,30 @@ def sampler_noise_deck(corner, level, fref_levels):
 
 
 def measure_sampler_noise(corner, folder, sampler, cpu):
-    """Input-referred time noise: the input noise density from .noise at the crossing, over the
-    bandwidth of an integration as long as the regeneration time constant, over the edge slope."""
+    """Input-referred time noise: the white input noise density from .noise, over the noise
+    bandwidth of an integration as long as a clear decision takes, with the flicker part
+    over the jitter band, divided by the slope of ckv - ckvb at their crossing. Above a few GHz the
+    input's gain to the latch falls and the referred density rises, so the white level is fitted
+    below SAMPLER_FLAT_HZ."""
     folder = Path(folder)
     fref_levels = [corner.vdd, 0.75 * corner.vdd]
-    text = sampler_noise_deck(corner, sampler["cross_level"], fref_levels)
-    cpu.measure("sampler noise", run_deck, folder / "sampler_noise.sp", text)
-    bandwidth = 1.0 / (2.0 * sampler["tau"])
+    text = sampler_noise_deck(corner, fref_levels)
+    output = cpu.measure("sampler noise", run_deck, folder / "sampler_noise.sp", text)
+    match = re.search(r"^level\s*=\s*([0-9.eE+-]+)", output, re.M)
+    if not match:
+        raise BlockError("the sampler noise run found no input level that centres the input pair")
+    bandwidth = 1.0 / (2.0 * sampler["integration"])
     results = []
     for j, fref in enumerate(fref_levels):
         frequency, density = waveform_table(folder / f"sampler_noise{j}.data", "inoise_spectrum")
-        inside = frequency <= bandwidth
-        if inside.sum() < 3:
-            raise BlockError("the noise sweep does not reach the sampler's bandwidth")
-        voltage = math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))
+        flat = frequency <= SAMPLER_FLAT_HZ
+        white, flicker = blockmath.fit_white_flicker(frequency[flat], density[flat] ** 2)
+        voltage = math.sqrt(white * bandwidth + flicker * math.log(JITTER_BAND[1] / JITTER_BAND[0]))
         results.append(blockmath.jitter_from_voltage(voltage, sampler["cross_slope"]))
-        log(f"sampler input noise at fref_d {fref:.3f} V: {voltage * 1e6:.1f} uV rms up to "
-            f"{bandwidth / 1e9:.1f} GHz, {results[-1] * 1e15:.1f} fs rms ({NOISE_NOTE})")
+        log(f"sampler input noise with ckv and ckvb at {float(match.group(1)):.4f} V and fref_d at {fref:.3f} V: "
+            f"{math.sqrt(white) * 1e9:.2f} nV/rtHz white, flicker corner {flicker / white / 1e3:.0f} kHz, "
+            f"{voltage * 1e6:.1f} uV rms over {bandwidth / 1e9:.1f} GHz, {results[-1] * 1e15:.1f} fs rms "
+            f"({NOISE_NOTE})")
     return max(results)
 
 

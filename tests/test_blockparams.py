@@ -67,16 +67,14 @@ def test_too_few_rounds_fail():
         blockmath.bisect_offset(decide, -40 * PS, 40 * PS, 4, 0.05 * PS, 2)
 
 
-def test_regeneration_fit_and_window():
-    tau, intercept, offset = 3.0 * PS, 20.0 * PS, 0.4 * PS
-    errors = offset + np.array([-3, -0.3, -0.03, 0.01, 0.2, 2.5]) * PS
-    times = intercept - tau * np.log(np.abs(errors - offset))
-    found_tau, found_intercept = blockmath.regeneration_fit(errors, times, offset)
-    assert found_tau == pytest.approx(tau, rel=1e-9)
-    limit = 90 * PS
-    window = blockmath.metastable_window(found_tau, found_intercept, limit)
-    # at the window's edge the decision takes exactly the limit
-    assert intercept - tau * math.log(window / 2) == pytest.approx(limit, rel=1e-9)
+def test_slow_span_covers_the_slow_decisions_only():
+    errors = np.array([-3.0, -0.2, 0.1, 0.4, 2.0]) * PS
+    times = np.array([16, 120, 110, 30, 100]) * PS
+    assert blockmath.slow_span(errors, times, 95 * PS) == pytest.approx(2.2 * PS)
+    assert blockmath.slow_span(errors[::-1], times[::-1], 95 * PS) == pytest.approx(2.2 * PS)
+    assert blockmath.slow_span(errors, times, 200 * PS) == 0.0
+    with pytest.raises(MeasureError):
+        blockmath.slow_span(errors, times[:-1], 95 * PS)
 
 
 # band choice
@@ -106,7 +104,9 @@ def test_target_outside_the_pair_fails():
 def test_band_prediction_from_a_linear_period():
     bands = {b: 1.0 / (300e-12 - b * 1.2e-12) for b in (0, 63, 127)}
     target = 1.0 / (300e-12 - 81.3 * 1.2e-12)
-    assert blockmath.predict_band(bands, target, 127) == 81
+    band, predicted = blockmath.predict_band(bands, target, 127)
+    assert band == 81
+    assert predicted == pytest.approx(1.0 / (300e-12 - 81 * 1.2e-12), rel=1e-9)
 
 
 # ISF
@@ -227,3 +227,61 @@ def test_header_copies_move_supply_and_temperature(tmp_path):
     header.write_text("* no temperature\n.param vdd=0.7\n")
     with pytest.raises(blockparams.BlockError):
         blockparams.shifted_header(header, tmp_path, "broken", supply=0.01)
+
+
+# sampler waveforms
+
+def ramp_train(time, rises, falls, vdd, edge=10 * PS):
+    """A signal that rises at each of rises and falls at each of falls, linear edges."""
+    value = np.zeros_like(time)
+    for t in sorted([(r, 1) for r in rises] + [(f, -1) for f in falls]):
+        at, sign = t
+        step = np.clip((time - at) / edge + 0.5, 0, 1) * vdd
+        value = value + (step if sign > 0 else -step)
+    return np.clip(value, 0, vdd)
+
+
+def synthetic_sampler(errors, offset, vdd=0.7, period=190 * PS, q_level=None):
+    cycles = blockparams.WARMUP_CYCLES + blockparams.TEST_CYCLES * len(errors) + 2
+    time = np.arange(0, cycles * period, 0.5 * PS)
+    ckv_rises = np.arange(cycles) * period + 20 * PS
+    ckv = ramp_train(time, ckv_rises, ckv_rises + period / 2, vdd)
+    ckvb = vdd - ckv
+    starts = blockparams.WARMUP_CYCLES + blockparams.TEST_CYCLES * np.arange(len(errors))
+    fref_rises = ckv_rises[starts] - np.asarray(errors)
+    fref = ramp_train(time, fref_rises, fref_rises + period, vdd)
+    decisions = (np.asarray(errors) < offset).astype(int)
+    q = np.full_like(time, 0.0)
+    oa = np.full_like(time, vdd)
+    ob = np.full_like(time, vdd)
+    for rise, decision in zip(fref_rises, decisions):
+        after = time > rise + period / 2
+        q[after] = decision * vdd if q_level is None else q_level
+        settled = (time > rise + 20 * PS) & (time < rise + period)
+        (ob if decision else oa)[settled] = 0.0
+    names = blockparams.SAMPLER_SAVES
+    return time, dict(zip(names, [ckv, ckvb, fref, q, oa, ob])), decisions, period
+
+
+def test_sampler_waveforms_give_e_as_ckv_minus_fref_d():
+    errors = np.array([-12.0, 3.0, 0.4, 25.0]) * PS
+    corner = blockparams.Corner("tt", "h", "n", ".", 0.7, 1.5e-16)
+    time, vectors, decisions, period = synthetic_sampler(errors, 1.0 * PS)
+    measured, found, times, ckv_up, ckvb_down = blockparams.sampler_waveforms(corner, time, vectors, period, 4)
+    assert np.allclose(measured, errors, atol=0.05 * PS)
+    assert list(found) == list(decisions) == [1, 0, 1, 0]
+    assert np.allclose(times, 20 * PS, atol=1 * PS)
+
+
+def test_sampler_waveforms_refuse_a_decision_not_at_a_rail():
+    corner = blockparams.Corner("tt", "h", "n", ".", 0.7, 1.5e-16)
+    time, vectors, _, period = synthetic_sampler(np.array([1.0, -1.0]) * PS, 0.0, q_level=0.3)
+    with pytest.raises(blockparams.BlockError):
+        blockparams.sampler_waveforms(corner, time, vectors, period, 2)
+
+
+def test_sampler_waveforms_refuse_a_missing_fref_d_edge():
+    corner = blockparams.Corner("tt", "h", "n", ".", 0.7, 1.5e-16)
+    time, vectors, _, period = synthetic_sampler(np.array([1.0, -1.0]) * PS, 0.0)
+    with pytest.raises(blockparams.BlockError):
+        blockparams.sampler_waveforms(corner, time, vectors, period, 3)

@@ -107,41 +107,59 @@ output inverters                              2      q and ckr drive 1 fF of bri
 Testbench
 ---------
 
-The testbench (``sampler``) drives ckv and ckvb at 5.5 GHz through one
-four-fin inverter each, standing in for the DCO buffer, and fref_d through a
-two-fin inverter, standing in for the DTC output. The sources have 15 ps edges.
-q and ckr are loaded with 1 fF plus the wire load. Each run has four fref_d
-pulses. The first and third preset the decision to 1 and to 0 with fref_d a
-quarter period away from any ckv edge, and the second and fourth fall a time
-td from a rising ckv edge. The timing difference is measured at the pins, as
-the fref_d crossing at mid-swing minus the rising ckv crossing. The decision
-is read from q at the falling edge of ckr, where the logic reads it, and must
-be within 10% of a rail.
+The sampler decides where ckv and ckvb cross, so its offset depends on the
+DCO's output stage as much as on the latch. The testbench (``sampler``)
+therefore drives the sampler through the DCO's own output stage
+(``dco_outstage`` in the DCO netlist). A 5.5 GHz pulse with edges of 0.3 of a
+period, through 200 Ω, stands in for the ring node that feeds the stage, and
+ckv carries the rest of the loop's load: the counter (with rst_n released)
+and the output buffer (enabled, driving 30 fF). fref_d comes from three kit
+inverters of 2, 2 and 5 fins, as in the DTC's output, fed from a source with
+15 ps edges through 200 Ω. q, ckr and the counter outputs are loaded with 1 fF
+plus the wire load. The output stage, counter and buffer have a supply of
+their own, so the power below is the sampler's.
+
+Each run has four fref_d pulses. The first and third preset the decision to 1
+and to 0 with fref_d a quarter period away from any ckv edge, and the second
+and fourth come a time td after a fixed source time near a rising ckv edge.
+The timing error is measured at the pins as in the rest of the project,
+e = t(ckv rising through vdd/2) - t(fref_d rising through vdd/2), so positive
+e means the DCO edge is late. The decision is read from q at the falling edge
+of ckr, where the logic reads it, and must be within 10% of a rail.
 
 A bisection on td, from -30 ps to +30 ps in 14 halvings, finds where the
-decision after the preset to 0 flips. Two more runs at +2 ps and -2 ps check
-the decision after both presets, and measure ckr's delay and q's lead on ckr.
-The testbench prints these figures:
+decision after the preset to 0 flips. Two more runs at e = -2 ps and +2 ps
+check the decision after both presets, and measure ckr's delay, q's lead on
+ckr and the skew between the inputs. The testbench prints these figures:
 
 =============  =============================================================
 Figure         Meaning
 =============  =============================================================
-offset_ps      timing difference at which the decision flips, positive when
-               fref_d must come after the ckv edge
+offset_ps      timing error e at which the decision flips; the loop holds e
+               here in lock, and the loop model takes it as
+               sampler_offset_s
 resolved_ps    half the final bisection interval, the smallest timing
                difference from the flip point that was decided
 meta_runs      decisions that were not within 10% of a rail at the read-out,
                over the bisection
 q_ok           1 when q is correct and at a full level at +-2 ps after both
                presets
-ckr_delay_ps   fref_d rising to ckr rising, fref_d 2 ps after the ckv edge
+ckr_delay_ps   fref_d rising to ckr rising, with e = -2 ps
 q_lead_ps      q rising to ckr rising in the same run
-power_uw       mean supply power of the block over the +2 ps run, with
-               four decisions in 4 ns rather than one
+power_uw       mean supply power of the sampler over that run, with four
+               decisions in 4 ns rather than one
+skew_ps        ckvb falling through vdd/2 minus ckv rising through vdd/2 at
+               the sampler's inputs
 =============  =============================================================
 
 No figure is printed if any measurement fails or the bisection's end runs do
-not straddle the flip.
+not straddle the flip. The maximum time step is 2.5 ps, the same as the model
+bench's measurements.
+
+The model bench measures the same offset in a cheaper way (see the loop model
+notes in doc/noise.rst). It places several fref_d edges in one transient, two
+DCO periods apart, and narrows the interval around the flip over a few runs
+to 0.05 ps.
 
 Results
 -------
