@@ -14,8 +14,8 @@ import blockmath
 import dcochar
 import dtcchar
 import ngrun
+import paramfile
 import waveform
-from blockmath import MeasureError
 
 REFERENCE_HZ = 250e6
 MAX_STEP = 2.5e-12
@@ -53,8 +53,9 @@ DTC_STAGE = "dtc_inv"
 DTC_OUTPUT_FINS = (2, 2, 5)
 
 # timing of the DCO runs
-# band 0 runs near 2 GHz at the slow corner, so the search window holds four of its cycles
-SEARCH = dcochar.Timing(settle=2.5e-9, window=2.0e-9, hold=0.4e-9, max_step=MAX_STEP)
+# Band 0 runs near 2 GHz at the slow corner, so the search window holds four of its cycles. A
+# jump across half the bands takes about 0.5 ns to settle, a change of the fine code far less.
+SEARCH = dcochar.Timing(settle=2.5e-9, window=2.0e-9, hold=0.8e-9, max_step=MAX_STEP)
 TABLE = dcochar.Timing(settle=2.5e-9, window=1.2e-9, hold=0.4e-9, max_step=MAX_STEP)
 SENSITIVITY = dcochar.Timing(settle=2.5e-9, window=1.2e-9, hold=0.4e-9, max_step=MAX_STEP)
 SUPPLY_STEP = 0.01
@@ -822,7 +823,7 @@ def measure_dtc_noise(corner, folder, dtc, target, cpu, fins=2):
 def measure_blocks(corner, fcw, noise=True, cpu=None):
     """Every parameter of the loop model at this corner for the target fcw * 250 MHz.
 
-    Without noise the DCO sensitivities, kicks and the noise decks are left out.
+    Without noise the kicks and the noise decks are left out.
     """
     cpu = cpu or Cpu()
     target = fcw * REFERENCE_HZ
@@ -830,16 +831,16 @@ def measure_blocks(corner, fcw, noise=True, cpu=None):
     work.mkdir(parents=True, exist_ok=True)
     log(f"target {target / 1e9:.6f} GHz (fcw {fcw:.6f}), maximum step {MAX_STEP * 1e12:.2f} ps for every transient")
 
-    dco = measure_dco(corner, target, work / "dco", cpu, sensitivity=noise)
-    dtc = measure_dtc(corner, target, work / "dtc", cpu)
+    dco = measure_dco(corner, target, work / "dco", cpu)
     sampler = measure_sampler(corner, work / "sampler", target, cpu)
-    blocks = {"target": target, "fcw": fcw, "dco": dco, "dtc": dtc, "sampler": sampler}
+    blocks = {"target": target, "fcw": fcw, "dco": dco, "sampler": sampler}
     if noise:
-        period = 1.0 / dco["lock_hz"]
-        isf = measure_isf(corner, work / "kicks", dco["band"], dco["lock"], period, cpu)
+        isf = measure_isf(corner, work / "kicks", dco["band"], dco["lock"], 1.0 / dco["lock_hz"], cpu)
         blocks["ring"] = measure_ring_noise(corner, work / "kicks", isf, cpu)
         blocks["sampler_noise"] = measure_sampler_noise(corner, work / "sampler", sampler, cpu)
-        blocks["dtc_noise"] = measure_dtc_noise(corner, work / "dtc", dtc, target, cpu)
+    blocks["dtc"] = measure_dtc(corner, target, work / "dtc", cpu)
+    if noise:
+        blocks["dtc_noise"] = measure_dtc_noise(corner, work / "dtc", blocks["dtc"], target, cpu)
     blocks["cpu"] = dict(cpu.parts)
     return blocks
 
@@ -859,19 +860,29 @@ def model_params(corner, blocks, noise=True):
         "dco_skew_s": sampler["skew"],
         "dtc_delay": list(zip(dtc["codes"], dtc["delays"])),
         "sampler_offset_s": sampler["offset"],
+        "reference_floor_dbc_hz": REFERENCE_FLOOR_DBC_HZ,
+        "dco_kvdd_hz_per_v": dco["kvdd"],
+        "dco_ktemp_hz_per_k": dco["ktemp"],
     }
     if noise:
         params.update({
-            "dco_kvdd_hz_per_v": dco["kvdd"],
-            "dco_ktemp_hz_per_k": dco["ktemp"],
             "sampler_noise_rms_s": blocks["sampler_noise"],
             "sampler_metastable_s": sampler["metastable"],
             "dco_white_dbc_hz_1mhz": blocks["ring"]["white_dbc"],
             "dco_flicker_corner_hz": blocks["ring"]["flicker_corner"],
             "dtc_noise_rms_s": blocks["dtc_noise"],
-            "reference_floor_dbc_hz": REFERENCE_FLOOR_DBC_HZ,
         })
     return params
+
+
+def write_params(corner, blocks, path, noise=True):
+    """The model's parameter file for this corner; returns its text."""
+    comments = [f"loop model parameters at {corner.name}, wire_cap {corner.wire_cap:g}, measured on the schematic "
+                f"netlists with a {MAX_STEP * 1e12:g} ps maximum step"]
+    if noise:
+        comments.append("noise items are estimates from simulated sensitivities and device noise "
+                        "(BSIM-CMG default noise parameters)")
+    return paramfile.write(path, model_params(corner, blocks, noise), comments, paramfile.required(noise))
 
 
 REFERENCE_FLOOR_DBC_HZ = -150

@@ -68,13 +68,9 @@ def main():
     cpu = blockparams.Cpu()
     blocks = blockparams.measure_blocks(corner, arguments.fcw, noise=True, cpu=cpu)
 
-    params = blockparams.model_params(corner, blocks)
     path = corner.folder / f"{corner.name}.params"
-    comments = [f"loop model parameters at {corner.name}, wire_cap {corner.wire_cap:g}, measured on the schematic "
-                f"netlists with a {blockparams.MAX_STEP * 1e12:g} ps maximum step",
-                "noise items are estimates from simulated sensitivities and device noise (BSIM-CMG default noise "
-                "parameters)"]
-    paramfile.write(path, params, comments)
+    text = blockparams.write_params(corner, blocks, path)
+    print("\n".join("# " + line for line in text.splitlines() if not line.startswith(("dco_point", "dtc_delay"))))
     for part, seconds in cpu.parts.items():
         print(f"# CPU {part}: {seconds:.1f} s")
     print(f"# CPU of every ngspice run: {cpu.total():.1f} s ({cpu.total() / 60:.2f} minutes)")

@@ -26,9 +26,13 @@ KEYS = {
     "reference_floor_dbc_hz": (1, False),
 }
 
-# the loop bench runs without the noise
+# the loop bench goes without the noise, and the model then takes all of them or none
 NOISE_KEYS = ("sampler_noise_rms_s", "sampler_metastable_s", "dco_white_dbc_hz_1mhz",
               "dco_flicker_corner_hz", "dtc_noise_rms_s")
+
+
+def required(noise=True):
+    return [key for key in KEYS if noise or key not in NOISE_KEYS]
 
 NAME = re.compile(r"^[A-Za-z0-9_.+-]+$")
 

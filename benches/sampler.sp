@@ -1,6 +1,6 @@
-sampler bench: decision offset, resolution of small timing differences and ckr delay at 5.5 GHz
+sampler bench: decision offset, resolution of small timing differences and ckr delay near 5.5 GHz
 
-.param tv={1/5.5e9} tedge=15p td=0
+.param tv={1/5.5e9} tc2=3n tedge=15p td=0
 .param aj=9.2e-16 pj=6.8e-8
 * source offset that brings fref_d close to the flip (about 7 ps ahead of ckv through today's
 * output stage); the bisection covers 30 ps either side and the runs measure the rest
@@ -14,28 +14,78 @@ N2 y a vss vss nmos_rvt l=20n nfin={n} asej={n*aj} adej={n*aj} psej={n*pj} pdej=
 Vdd vdd 0 dc {vdd}
 Vdrv vdrv 0 dc {vdd}
 
-* ring node with the edges of a three-stage ring, through the DCO's own output stage
-* The delay puts the rising ckv edges near whole periods, where the search windows expect them.
-Vring ring_src 0 pulse(0 {vdd} {0.2*tv} {0.3*tv} {0.3*tv} {0.2*tv} {tv})
-Rring ring_src r 200
-Xout vload 0 r ckv ckvb dco_outstage
+* the DCO itself drives ckv and ckvb through its own output stage
+* Band 81 at the centre fine code runs near 5.5 GHz at the typical corner. The DCO, its bias
+* and the other loads have their own supply, so the power below is the sampler's.
+Vload vload 0 dc {vdd}
+Ren vload en 200
+Xbias vload 0 en vbp vbn cgm_bias
+Xdco vload 0 en vbp band0 band1 band2 band3 band4 band5 band6
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
++ prop_en0 prop_en1 prop_en2 prop_en3 prop_en4 prop_en5 prop_en6 prop_en7
++ prop_en8 prop_en9 prop_en10 prop_en11 prop_en12 prop_en13 prop_en14 prop_en15
++ prop_en16 prop_en17 prop_en18 prop_en19 prop_en20 prop_en21 prop_en22 prop_en23
++ pb ckv ckvb dco
+Rband0 vload band0 200
+Rband1 0 band1 200
+Rband2 0 band2 200
+Rband3 0 band3 200
+Rband4 vload band4 200
+Rband5 0 band5 200
+Rband6 vload band6 200
+Rfine0 0 fine0 200
+Rfine1 0 fine1 200
+Rfine2 0 fine2 200
+Rfine3 0 fine3 200
+Rfine4 0 fine4 200
+Rfine5 0 fine5 200
+Rfine6 0 fine6 200
+Rfine7 0 fine7 200
+Rfine8 0 fine8 200
+Rfine9 0 fine9 200
+Rfine10 0 fine10 200
+Rfine11 vload fine11 200
+Rprop0 0 prop_en0 200
+Rprop1 0 prop_en1 200
+Rprop2 0 prop_en2 200
+Rprop3 0 prop_en3 200
+Rprop4 0 prop_en4 200
+Rprop5 0 prop_en5 200
+Rprop6 0 prop_en6 200
+Rprop7 0 prop_en7 200
+Rprop8 0 prop_en8 200
+Rprop9 0 prop_en9 200
+Rprop10 0 prop_en10 200
+Rprop11 0 prop_en11 200
+Rprop12 0 prop_en12 200
+Rprop13 0 prop_en13 200
+Rprop14 0 prop_en14 200
+Rprop15 0 prop_en15 200
+Rprop16 0 prop_en16 200
+Rprop17 0 prop_en17 200
+Rprop18 0 prop_en18 200
+Rprop19 0 prop_en19 200
+Rprop20 0 prop_en20 200
+Rprop21 0 prop_en21 200
+Rprop22 0 prop_en22 200
+Rprop23 0 prop_en23 200
+Rpb 0 pb 200
+.ic v(xdco.r3)=0 v(xdco.r1)={0.45*vdd}
 
 * the rest of the loop's load on ckv: counter and output buffer
-* The output stage and the loads have their own supply, so the power below is the sampler's.
-Vload vload 0 dc {vdd}
 Xcounter vload 0 ckv ckr rst_n cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckv8 counter
-Xoutbuf vload 0 ckv out_en ckout outbuf
+Xoutbuf vload 0 ckv en ckout outbuf
 Rrst vload rst_n 200
-Ren vload out_en 200
 Cckout ckout 0 30f
 
 * fref_d through inverters sized like the DTC's output stage, inverted source
-* Pulses 1 and 3 preset the decision to 1 and 0, pulses 2 and 4 sit td from a rising ckv edge.
+* tc2 is a rising ckv edge after the DCO has settled and tv its period, both from a first run.
+* Pulses 1 and 3 preset the decision to 1 and 0, pulses 2 and 4 sit td from rising ckv edges.
 Vfref fref_src 0 pwl(0 {vdd}
-+ {3.25*tv} {vdd} {3.25*tv+tedge} 0 {5.75*tv} 0 {5.75*tv+tedge} {vdd}
-+ {8*tv+talign+td} {vdd} {8*tv+talign+td+tedge} 0 {10.5*tv} 0 {10.5*tv+tedge} {vdd}
-+ {13.75*tv} {vdd} {13.75*tv+tedge} 0 {16.25*tv} 0 {16.25*tv+tedge} {vdd}
-+ {18*tv+talign+td} {vdd} {18*tv+talign+td+tedge} 0 {20.5*tv} 0 {20.5*tv+tedge} {vdd})
++ {tc2-4.75*tv} {vdd} {tc2-4.75*tv+tedge} 0 {tc2-2.25*tv} 0 {tc2-2.25*tv+tedge} {vdd}
++ {tc2+talign+td} {vdd} {tc2+talign+td+tedge} 0 {tc2+2.5*tv} 0 {tc2+2.5*tv+tedge} {vdd}
++ {tc2+5.75*tv} {vdd} {tc2+5.75*tv+tedge} 0 {tc2+8.25*tv} 0 {tc2+8.25*tv+tedge} {vdd}
++ {tc2+10*tv+talign+td} {vdd} {tc2+10*tv+talign+td+tedge} 0 {tc2+12.5*tv} 0 {tc2+12.5*tv+tedge} {vdd})
 Rfref fref_src fref_r 200
 Xfref1 vdrv 0 fref_r fref_1 drv_inv n=2
 Xfref2 vdrv 0 fref_1 fref_2 drv_inv n=2
@@ -53,9 +103,8 @@ Ccnt3 cnt3 0 {1f+wire_cap}
 Ccnt4 cnt4 0 {1f+wire_cap}
 Ccnt5 cnt5 0 {1f+wire_cap}
 Cckv8 ckv8 0 {1f+wire_cap}
-Cw_r r 0 {wire_cap}
 Cw_rst_n rst_n 0 {wire_cap}
-Cw_out_en out_en 0 {wire_cap}
+Cw_en en 0 {wire_cap}
 Cw_fref_r fref_r 0 {wire_cap}
 Cw_fref_1 fref_1 0 {wire_cap}
 Cw_fref_2 fref_2 0 {wire_cap}
@@ -64,13 +113,23 @@ Cw_ckvb ckvb 0 {wire_cap}
 Cw_fref_d fref_d 0 {wire_cap}
 
 .control
-let tv = 1/5.5e9
-let tstop = 24*tv
-* search windows: test edges near 8 tv and 18 tv, ckr falls after 10.5 tv and 20.5 tv
-let tw2 = 7.5*tv
-let tw4 = 17.5*tv
-let tr2 = 10.5*tv
-let tr4 = 20.5*tv
+* a first run finds a settled rising ckv edge (the 16th) and the DCO period
+tran 0.5p 6n 0 2.5p uic
+let vh = v(vdd)[0]/2
+meas tran tca when v(ckv)=$&vh rise=16
+meas tran tcb when v(ckv)=$&vh rise=26
+setplot const
+let tc2 = tran1.tca
+let tv = (tran1.tcb - tran1.tca)/10
+alterparam tc2 = $&tc2
+alterparam tv = $&tv
+destroy tran1
+let tstop = tc2 + 15*tv
+* search windows: test edges at tc2 and tc2 + 10 tv, ckr falls after tc2 + 2.5 tv and tc2 + 12.5 tv
+let tw2 = tc2 - 0.5*tv
+let tw4 = tc2 + 9.5*tv
+let tr2 = tc2 + 2.5*tv
+let tr4 = tc2 + 12.5*tv
 
 * results live in the const plot, every run's own plot is destroyed
 let fails = 0
@@ -175,7 +234,7 @@ while sgn lt 2
     let skew = tvb4 - tv4
     let q_lead = tck4 - tq4
     let ivdd = 1
-    meas tran ivdd avg i(vdd) from=0.5n to=$&tstop
+    meas tran ivdd avg i(vdd) from=$&tw2 to=$&tstop
     if ivdd gt 0
       let fails = fails + 1
     end

@@ -63,7 +63,7 @@ def test_a_missing_key_fails(tmp_path):
 
 def test_the_loop_bench_may_leave_out_the_noise(tmp_path):
     params = {key: value for key, value in sample_params().items() if key not in paramfile.NOISE_KEYS}
-    required = [key for key in paramfile.KEYS if key not in paramfile.NOISE_KEYS]
+    required = paramfile.required(noise=False)
     paramfile.write(tmp_path / "loop.params", params, required=required)
     assert "sampler_offset_s" in paramfile.read(tmp_path / "loop.params", required=required)
 

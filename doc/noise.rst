@@ -1,0 +1,134 @@
+Device noise and the loop model's block parameters
+==================================================
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient. The loop model therefore takes its random jitter from estimates:
+the sensitivity of each block's timing to a small disturbance, simulated on the
+transistors, times the device noise that ``.noise`` gives at the block's bias
+points. Every figure below is such an estimate. The kit's model cards carry no
+noise parameters, so ``.noise`` uses BSIM-CMG's default thermal and flicker
+noise, and every log line that gives a noise figure says so.
+
+The measurements are made by the model bench (``signoff sim signoff/sesdtc.toml
+model``) at the corner it is run at, on the schematic netlists, and written into
+the model's parameter file together with the DCO, DTC and sampler tables. Every
+transient uses the same maximum time step, which is written into the file as
+``max_step_s``.
+
+DCO phase noise
+---------------
+
+We follow the impulse sensitivity function (ISF) method of Hajimiri and Lee
+("A general theory of phase noise in electrical oscillators", IEEE JSSC 1998).
+A charge q injected into a ring node at phase x of the cycle leaves a permanent
+phase shift Gamma(x) q / q_max. We never need q_max on its own, because the
+bench measures Gamma(x)/q_max directly, in radians per coulomb.
+
+The ISF comes from one free-running transient of the DCO at the searched band
+and the fine code the loop will lock at, with its real bias and loads. After
+2.5 ns of settling, a current source inside the DCO injects 16 pulses of 4 fC
+into the first ring node r1, at phases spread evenly over the cycle and three
+DCO cycles apart, followed by 4 pulses of 2 fC at four of the same phases. A
+pulse is 7 ps long (2 ps edges), which is short against the 190 ps period.
+The rising ckv edges of the whole run are fitted at once, as a straight line in
+the cycle number plus a slow quadratic drift plus a step at every kick, leaving
+out the edge that follows each kick while the amplitude settles. The step is
+the time shift dt that the kick left, so Gamma(x)/q_max = -2 pi (dt/T) / q. The
+half-size kicks check that the pulses are small enough to be linear: the bench
+fails if they give a Gamma that differs from the full-size kicks (interpolated
+to the same phase) by more than 20% of the ISF's peak. The three ring nodes
+are alike, so one node is measured and the result is used for all three.
+
+The noise current comes from ``.noise`` on the ring stage that drives r1, at
+16 bias points taken from one clean cycle of the same transient (its input
+r3, its output r1 and the header node vring). The stage is copied with its
+PMOS and NMOS sides on separate output nodes. Each side's output is held at the
+cycle's voltage by a source, and a current-controlled voltage source senses
+the noise current into it. Each spectrum is fitted as S(f) = S_white + K/f.
+
+With S_white(x) the sum of both sides at phase x, the white-FM phase noise is
+
+    L(df) = 3 mean_x[(Gamma(x)/q_max)^2 S_white(x)] / (2 (2 pi df)^2)
+
+for the three nodes, with S one-sided in A^2/Hz and df in Hz. The bench writes
+L(1 MHz) as ``dco_white_dbc_hz_1mhz``. Flicker noise reaches the close-in phase
+through the mean of Gamma weighted by each side's flicker amplitude. The two
+sides are independent sources that act in opposite halves of the cycle, where
+Gamma has opposite signs, so they are kept apart rather than summed first. The
+1/f^3 corner is
+
+    f_c = sum over sides of mean_x[(Gamma(x)/q_max) sqrt(K_side(x))]^2 / mean_x[(Gamma(x)/q_max)^2 S_white(x)]
+
+and is written as ``dco_flicker_corner_hz``. Note that the stage's own devices
+are the only sources included. The header, the bias, the band switches and the
+fine bank add noise that this estimate leaves out.
+
+DTC time noise
+--------------
+
+The DTC's noise is a bound rather than a measurement of the edge. A DTC stage
+inverter (``dtc_inv``, 2 fins) is biased at its trip point by tying its input
+to its output, with a second stage as its load, and ``.noise`` gives the whole
+noise voltage of that node from 100 kHz upwards. Divided by the slope of the
+same stage's edge (from a short chain in the same run), it gives the time
+noise of one stage. The stages an edge passes at the mean code in lock (half
+of K) are counted from the DTC's measured delay at that code and the chain's
+stage delay, and the stages are added in power. The whole node noise is more
+than a switching edge samples, so this overestimates. The result is written as
+``dtc_noise_rms_s``.
+
+Sampler time noise and metastability
+------------------------------------
+
+The sampler's input-referred noise comes from ``.noise`` of the StrongARM's
+differential output (oa minus ob), referred to the ckv input. A DC sweep first
+finds the input level that puts the input pair's gates (after the two input
+inverters) at mid-supply, where they cross during a decision, and ckv and ckvb
+are both held there with fref_d high. The referred density is flat up to about
+1 GHz and rises above a few GHz, where the input's gain to the latch falls, so
+the white level and the flicker coefficient are fitted below 1 GHz. The white
+part is taken over the noise bandwidth 1/(2 T) of an integration as long as a
+clear decision takes, and the flicker part over the jitter band (100 kHz to
+50 MHz). The result is divided by the slope of ckv - ckvb where they cross at
+the sampler's inputs, and the larger of two bias points (fref_d at vdd and at
+0.75 vdd) is written as ``sampler_noise_rms_s``.
+
+The metastable window (``sampler_metastable_s``) is measured directly. The
+offset search records, for every decision, the time from fref_d crossing
+vdd/2 until the StrongARM's outputs are half a supply apart. The window is the
+span of timing errors whose decisions took longer than half a DCO period.
+
+Offset, skew and the other block parameters
+-------------------------------------------
+
+The sampler's offset is found through the DCO's output stage with the loop's
+loads, as the sampler bench does it, but with several decisions in one
+transient. A pulse with ring-like edges drives ``dco_outstage``, and ckv also
+drives the counter and the output buffer. fref_d comes through inverters sized
+like the DTC's output. Each transient holds three warm-up cycles and then one
+test every two DCO cycles. The first run spreads six tests over a whole period
+to find the flip, and each later run places four tests evenly inside the
+interval that the earlier decisions left, until it is 0.1 ps wide. The offset
+is the middle of that interval, and the timing error of every test is measured
+at the pins. The same run gives ``dco_skew_s`` (ckvb falling minus ckv rising,
+both at vdd/2) and the slope at the crossing.
+
+The DCO table comes from dcochar at the searched band and its two
+neighbours. The band is searched as the loop's band search does it (nearest
+band by a binary search at the fine bank's centre, then the nearer of the two
+bracketing bands), but the bench does not step through the seven bits. One
+run measures bands 0, 63 and 127, a fit of the period against the band code
+predicts the band, and one run for each of the predicted band and its
+neighbours confirms the bracket. The searched band gets its centre and end
+codes, the lock code and codes 512 either side of it, and the lock code with
+a large proportional setting at both values of pb. Half the pb swing divided
+by the setting is ``dco_prop_step_hz``. The supply and temperature
+sensitivities come from three more short runs at the lock code with the
+corner's supply moved by plus and minus 10 mV and its temperature by +10 K.
+The DTC's delay is measured for every code from 0 to ceil(K) + 16 in one
+transient.
+
+Results
+-------
+
+Figures from the model bench, schematic level.
