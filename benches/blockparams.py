@@ -22,9 +22,11 @@ MAX_STEP = 2.5e-12
 JOBS = 3
 
 # DCO codes and nodes
-# Today's DCO takes a count of enabled proportional cells (0 to 24); the 7-bit binary code in
-# 1/16 fine LSB takes 96 here. The kick is measured at this setting and divided by it.
+# Today's DCO takes a count of enabled proportional cells (0 to 24), each a quarter of a fine LSB
+# either way, so one cell is four of the loop's prop units (1/16 LSB). The 7-bit binary code
+# takes PROP_LARGE = 96 and PROP_UNITS = 1. The kick is measured at PROP_LARGE.
 PROP_LARGE = 24
+PROP_UNITS = 4
 BAND_TOP = dcochar.BANDS - 1
 FINE_TOP = dcochar.FINE_TOP
 FINE_CENTRE = (FINE_TOP + 1) // 2
@@ -267,10 +269,11 @@ def measure_dco(corner, target, folder, cpu, sensitivity=True):
     if k_fine <= 0:
         raise BlockError(f"fine gain {k_fine:.1f} Hz at band {band} is not positive")
     kicked = {p.pb: f for p, f in table if p.prop == PROP_LARGE}
-    prop_step = (kicked[1] - kicked[0]) / 2 / PROP_LARGE
+    prop_step = (kicked[1] - kicked[0]) / 2 / (PROP_LARGE * PROP_UNITS)
     log(f"DCO band {band}: K_fine {k_fine / 1e3:.3f} kHz between codes {lock - LOCK_SPAN} and "
         f"{lock + LOCK_SPAN}, lock near code {lock + (target - plain[lock]) / k_fine:.0f}, "
-        f"pb swing {kicked[1] - kicked[0]:.0f} Hz at prop {PROP_LARGE}")
+        f"pb swing {kicked[1] - kicked[0]:.0f} Hz at prop {PROP_LARGE}, so {prop_step:.1f} Hz a decision "
+        f"for each prop unit of 1/16 LSB ({prop_step * 16 / k_fine:.3f} of the nominal)")
     points = []
     for b in sorted(tables):
         if abs(b - band) <= 1:

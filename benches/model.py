@@ -52,6 +52,7 @@ def run_model(params, folder):
     if not MODEL.exists():
         raise BenchError(f"the loop model {MODEL} is not built (make -C model), so no spur, jitter or "
                          "bandwidth can be given")
+    (folder / "model").mkdir(exist_ok=True)
     command = [str(MODEL), "report", "--params", str(params), "--out", str(folder / "model")]
     result = subprocess.run(command, capture_output=True, text=True, timeout=30 * 60)
     (folder / "model.log").write_text(result.stdout + result.stderr)
