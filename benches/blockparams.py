@@ -18,8 +18,10 @@ import paramfile
 import waveform
 
 REFERENCE_HZ = 250e6
-MAX_STEP = 2.5e-12
-JOBS = 3
+# one maximum step for every transient here, dcochar's own where it names one
+MAX_STEP = getattr(dcochar, "MAX_STEP", 2.5e-12)
+# concurrent ngspice runs of one bench; a shared machine may ask for fewer
+JOBS = int(os.environ.get("SESDTC_JOBS", "3"))
 
 # DCO codes and nodes
 # Today's DCO takes a count of enabled proportional cells (0 to 24), each a quarter of a fine LSB
@@ -55,11 +57,19 @@ DTC_STAGE = "dtc_inv"
 DTC_OUTPUT_FINS = (2, 2, 5)
 
 # timing of the DCO runs
+
+def dco_timing(settle, window, hold):
+    """dcochar's Timing, which carries the maximum step only where dcochar has no MAX_STEP of its own."""
+    if "max_step" in dcochar.Timing._fields:
+        return dcochar.Timing(settle=settle, window=window, hold=hold, max_step=MAX_STEP)
+    return dcochar.Timing(settle=settle, window=window, hold=hold)
+
+
 # Band 0 runs near 2 GHz at the slow corner, so the search window holds four of its cycles. A
 # jump across half the bands takes about 0.5 ns to settle, a change of the fine code far less.
-SEARCH = dcochar.Timing(settle=2.5e-9, window=2.0e-9, hold=0.8e-9, max_step=MAX_STEP)
-TABLE = dcochar.Timing(settle=2.5e-9, window=1.2e-9, hold=0.4e-9, max_step=MAX_STEP)
-SENSITIVITY = dcochar.Timing(settle=2.5e-9, window=1.2e-9, hold=0.4e-9, max_step=MAX_STEP)
+SEARCH = dco_timing(settle=2.5e-9, window=2.0e-9, hold=0.8e-9)
+TABLE = dco_timing(settle=2.5e-9, window=1.2e-9, hold=0.4e-9)
+SENSITIVITY = dco_timing(settle=2.5e-9, window=1.2e-9, hold=0.4e-9)
 SUPPLY_STEP = 0.01
 TEMPERATURE_STEP = 10.0
 
@@ -381,9 +391,9 @@ def ring_names():
 
 def kick_deck(corner, folder, point, kicks, charges, stop):
     netlist = kicked_netlist(corner, folder, kicks, charges)
-    timing = dcochar.Timing(settle=KICK_SETTLE, window=stop - KICK_SETTLE, hold=0.0, max_step=MAX_STEP)
+    timing = dco_timing(settle=KICK_SETTLE, window=stop - KICK_SETTLE, hold=0.0)
     text = dcochar.deck_text(corner.header, netlist, [point], timing, corner.vdd, "kicks.data")
-    saved = "v(ckv) " + " ".join(ring_names())
+    saved = " ".join(ring_names())
     text, saves = re.subn(r"^\.save .*$", f".save {saved}", text, flags=re.M)
     text, writes = re.subn(r"^wrdata .*$", f"wrdata kicks.data {saved}", text, flags=re.M)
     if saves != 1 or writes != 1:
@@ -399,8 +409,10 @@ def measure_isf(corner, folder, band, fine, period, cpu):
     stop = kicks[-1] + (KICK_SPACING + 2) * period
     point = dcochar.Point(band, fine, 0, 0)
     cpu.measure("dco kicks", run_deck, folder / "kicks.sp", kick_deck(corner, folder, point, kicks, charges, stop))
-    time_axis, vectors = waveform.read_wrdata(folder / "kicks.data", ["v(ckv)"] + ring_names())
-    edges = waveform.crossings(time_axis, vectors["v(ckv)"], corner.vdd / 2)
+    # Edges of the stage's input rather than of ckv, whose edges the counter's load moves by
+    # about 1e-4 of a period on alternate cycles.
+    time_axis, vectors = waveform.read_wrdata(folder / "kicks.data", ring_names())
+    edges = waveform.crossings(time_axis, vectors[ring_names()[0]], corner.vdd / 2)
     edges = edges[edges > KICK_SETTLE * 0.9 + period]
     shifts, measured_period = blockmath.kick_phase_shifts(edges, kicks, skip=1)
     phases = blockmath.kick_phases(edges, kicks)
