@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import blockmath  # noqa: E402
 import blockparams  # noqa: E402
 import ngrun  # noqa: E402
+import waveform  # noqa: E402
 from blockmath import MeasureError  # noqa: E402
 
 PS = 1e-12
@@ -285,3 +286,23 @@ def test_sampler_waveforms_refuse_a_missing_fref_d_edge():
     time, vectors, _, period = synthetic_sampler(np.array([1.0, -1.0]) * PS, 0.0)
     with pytest.raises(blockparams.BlockError):
         blockparams.sampler_waveforms(corner, time, vectors, period, 3)
+
+
+def test_isf_from_a_synthetic_ring_waveform():
+    # a 5.25 GHz sine whose phase steps at three kicks, sampled every 2 ps as ngspice would
+    frequency, charge = 5.25e9, 4e-15
+    period = 1 / frequency
+    kicks = 1e-9 + period * np.array([3.2, 6.55, 9.9])
+    shifts = np.array([0.6, -0.25, 0.4]) * PS
+    time = np.arange(0, 1e-9 + 14 * period, 2 * PS)
+    delay = sum(np.where(time > kick, shift, 0.0) for kick, shift in zip(kicks, shifts))
+    value = 0.35 + 0.35 * np.sin(2 * math.pi * frequency * (time - delay))
+    edges = waveform.crossings(time, value, 0.35)
+    edges = edges[edges > 0.5e-9]
+    found, found_period = blockmath.kick_phase_shifts(edges, kicks, skip=1)
+    assert np.allclose(found, shifts, atol=0.01 * PS)
+    isf = blockmath.isf_per_charge(found, found_period, charge)
+    assert isf[0] < 0 < isf[1]
+    assert isf[0] == pytest.approx(-2 * math.pi * 0.6 * PS * frequency / charge, rel=0.02)
+    # rising crossings fall on whole periods from t = 0, and 1 ns is 5.25 periods
+    assert np.allclose(blockmath.kick_phases(edges, kicks), [0.45, 0.80, 0.15], atol=0.01)
