@@ -33,9 +33,6 @@ BAND_TOP = dcochar.BANDS - 1
 FINE_TOP = dcochar.FINE_TOP
 FINE_CENTRE = (FINE_TOP + 1) // 2
 LOCK_SPAN = 512
-LOCK_TOLERANCE = 128
-# about 40 kHz at 5.5 GHz, only to place the first codes around lock
-K_FINE_GUESS = 7.5e-6
 FIRST_BANDS = (0, BAND_TOP // 2, BAND_TOP)
 DCO_SUBCKT = "dco"
 RING_NODES = ("r1", "r2", "r3")
@@ -206,19 +203,23 @@ def lock_code(centre_hz, target, k_fine):
     return int(min(max(code, LOCK_SPAN), FINE_TOP - LOCK_SPAN))
 
 
-def band_run(band, lock):
-    """Points of one band's run. The searched band gets the codes around lock and the kick."""
-    points = [dcochar.Point(band, FINE_CENTRE, 0, 0), dcochar.Point(band, 0, 0, 0),
-              dcochar.Point(band, FINE_TOP, 0, 0)]
-    if lock is not None:
-        points += [dcochar.Point(band, lock - LOCK_SPAN, 0, 0), dcochar.Point(band, lock, 0, 0),
-                   dcochar.Point(band, lock + LOCK_SPAN, 0, 0), dcochar.Point(band, lock, PROP_LARGE, 0),
-                   dcochar.Point(band, lock, PROP_LARGE, 1)]
-    return points
+def band_points(band):
+    return [dcochar.Point(band, FINE_CENTRE, 0, 0), dcochar.Point(band, 0, 0, 0), dcochar.Point(band, FINE_TOP, 0, 0)]
+
+
+def lock_points(band, lock):
+    """The codes around lock, then lock with a large proportional setting at both values of pb."""
+    return [dcochar.Point(band, lock - LOCK_SPAN, 0, 0), dcochar.Point(band, lock, 0, 0),
+            dcochar.Point(band, lock + LOCK_SPAN, 0, 0), dcochar.Point(band, lock, PROP_LARGE, 0),
+            dcochar.Point(band, lock, PROP_LARGE, 1)]
 
 
 def measure_dco(corner, target, folder, cpu, sensitivity=True):
-    """Searched band, frequency table around it, proportional step and sensitivities."""
+    """Searched band, frequency table around it, proportional step and sensitivities.
+
+    One run measures the first bands, a period fit predicts the band, one run for each of it and
+    its neighbours gives their centre and end codes, and a last run the codes around lock.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     first = cpu.measure("dco band search", dco_runs, corner, folder,
@@ -228,57 +229,40 @@ def measure_dco(corner, target, folder, cpu, sensitivity=True):
     if not centres[0] <= target <= centres[BAND_TOP]:
         raise BlockError(f"target {target / 1e9:.4f} GHz lies outside the bands "
                          f"({centres[0] / 1e9:.4f} to {centres[BAND_TOP] / 1e9:.4f} GHz)")
-    k_guess = K_FINE_GUESS * target
-    predicted, predicted_hz = blockmath.predict_band(centres, target, BAND_TOP)
+    predicted, _ = blockmath.predict_band(centres, target, BAND_TOP)
     tables = {}
     for attempt in range(3):
-        wanted = [b for b in (predicted - 1, predicted, predicted + 1) if 0 <= b <= BAND_TOP]
-        runs, owners = [], []
-        for band in wanted:
-            full = band == predicted
-            if band in tables and (not full or tables[band]["full"]):
-                continue
-            guess = centres.get(band, predicted_hz)
-            runs.append(band_run(band, lock_code(guess, target, k_guess) if full else None))
-            owners.append(band)
+        wanted = [b for b in (predicted - 1, predicted, predicted + 1) if 0 <= b <= BAND_TOP and b not in tables]
+        runs = [band_points(b) for b in wanted]
         if runs:
             results = cpu.measure("dco table", dco_runs, corner, folder, runs, TABLE, f"table{attempt}_")
-        for band, run, frequencies in zip(owners, runs, results if runs else []):
-            tables[band] = {"points": list(zip(run, frequencies)), "full": len(run) > 3}
-            centres[band] = frequencies[0]
-        pair = blockmath.bracket({b: centres[b] for b in centres}, target)
+            for band, run, frequencies in zip(wanted, runs, results):
+                tables[band] = list(zip(run, frequencies))
+                centres[band] = frequencies[0]
+        pair = blockmath.bracket(centres, target)
         if pair is None:
             raise BlockError("no two adjacent bands enclose the target")
         low, high = pair
         band = blockmath.nearer_band(low, centres[low], high, centres[high], target)
         log(f"DCO bands {low} and {high} enclose {target / 1e9:.6f} GHz "
             f"({centres[low] / 1e9:.6f} and {centres[high] / 1e9:.6f} GHz); band {band} is nearer")
-        if band == predicted and all(b in tables for b in (band - 1, band + 1) if 0 <= b <= BAND_TOP):
+        if all(b in tables for b in (band - 1, band, band + 1) if 0 <= b <= BAND_TOP):
             break
-        predicted, predicted_hz = band, centres[band]
+        predicted = band
     else:
         raise BlockError("the band search did not settle in three rounds")
 
-    # the codes around lock again when the guess of K_fine put them too far from it
-    table = tables[band]["points"]
-    plain = {p.fine: f for p, f in table if p.prop == 0}
-    k_span = (plain[FINE_TOP] - plain[0]) / FINE_TOP
-    lock = lock_code(plain[FINE_CENTRE], target, k_span)
-    assumed = [p.fine for p, _ in table if p.prop == PROP_LARGE][0]
-    if abs(lock - assumed) > LOCK_TOLERANCE:
-        log(f"DCO lock code {lock} lies {lock - assumed:+d} codes from the assumed {assumed}; measuring again")
-        run = band_run(band, lock)[3:]
-        again = cpu.measure("dco table", dco_runs, corner, folder, [run], TABLE, "lock_")[0]
-        table = [(p, f) for p, f in table if p.fine in (0, FINE_CENTRE, FINE_TOP) and p.prop == 0]
-        table += list(zip(run, again))
-        tables[band]["points"] = table
+    plain = {p.fine: f for p, f in tables[band]}
+    lock = lock_code(plain[FINE_CENTRE], target, (plain[FINE_TOP] - plain[0]) / FINE_TOP)
+    run = lock_points(band, lock)
+    again = cpu.measure("dco table", dco_runs, corner, folder, [run], TABLE, "lock")[0]
+    tables[band] += list(zip(run, again))
 
-    plain = {p.fine: f for p, f in table if p.prop == 0}
-    lock = [p.fine for p, _ in table if p.prop == PROP_LARGE][0]
+    plain = {p.fine: f for p, f in tables[band] if p.prop == 0}
     k_fine = (plain[lock + LOCK_SPAN] - plain[lock - LOCK_SPAN]) / (2 * LOCK_SPAN)
     if k_fine <= 0:
         raise BlockError(f"fine gain {k_fine:.1f} Hz at band {band} is not positive")
-    kicked = {p.pb: f for p, f in table if p.prop == PROP_LARGE}
+    kicked = {p.pb: f for p, f in tables[band] if p.prop == PROP_LARGE}
     prop_step = (kicked[1] - kicked[0]) / 2 / (PROP_LARGE * PROP_UNITS)
     log(f"DCO band {band}: K_fine {k_fine / 1e3:.3f} kHz between codes {lock - LOCK_SPAN} and "
         f"{lock + LOCK_SPAN}, lock near code {lock + (target - plain[lock]) / k_fine:.0f}, "
@@ -287,7 +271,7 @@ def measure_dco(corner, target, folder, cpu, sensitivity=True):
     points = []
     for b in sorted(tables):
         if abs(b - band) <= 1:
-            rows = sorted({p.fine: f for p, f in tables[b]["points"] if p.prop == 0}.items())
+            rows = sorted({p.fine: f for p, f in tables[b] if p.prop == 0}.items())
             points += [(b, fine, f) for fine, f in rows]
     result = {"band": band, "lock": lock, "k_fine": k_fine, "prop_step": prop_step, "points": points,
               "lock_hz": plain[lock]}

@@ -306,3 +306,34 @@ def test_isf_from_a_synthetic_ring_waveform():
     assert isf[0] == pytest.approx(-2 * math.pi * 0.6 * PS * frequency / charge, rel=0.02)
     # rising crossings fall on whole periods from t = 0, and 1 ns is 5.25 periods
     assert np.allclose(blockmath.kick_phases(edges, kicks), [0.45, 0.80, 0.15], atol=0.01)
+
+
+# band search and table on a synthetic DCO
+
+def synthetic_dco(step=0.0096, gain=7.3e-6, kick=10e3):
+    def frequency(point):
+        f = 3.0e9 * (1 + step) ** point.band * (1 + gain * (point.fine - blockparams.FINE_CENTRE))
+        return f + (1 if point.pb else -1) * kick * point.prop
+
+    def runs(corner, folder, runs, timing, prefix, header=None):
+        return [[frequency(p) for p in run] for run in runs]
+
+    return frequency, runs
+
+
+@pytest.mark.parametrize("offset", [0.3, 0.7])
+def test_band_search_takes_the_nearer_band_and_its_neighbours(monkeypatch, tmp_path, offset):
+    frequency, runs = synthetic_dco()
+    monkeypatch.setattr(blockparams, "dco_runs", runs)
+    centre = blockparams.dcochar.Point
+    band_f = [frequency(centre(b, blockparams.FINE_CENTRE, 0, 0)) for b in range(128)]
+    target = band_f[70] + offset * (band_f[71] - band_f[70])
+    corner = blockparams.Corner("tt", "h", "n", tmp_path, 0.7, 1.5e-16)
+    result = blockparams.measure_dco(corner, target, tmp_path, blockparams.Cpu(), sensitivity=False)
+    assert result["band"] == (70 if offset < 0.5 else 71)
+    assert {band for band, _, _ in result["points"]} == {result["band"] - 1, result["band"], result["band"] + 1}
+    k_fine = 3.0e9 * (1.0096) ** result["band"] * 7.3e-6
+    assert result["k_fine"] == pytest.approx(k_fine, rel=1e-9)
+    assert result["prop_step"] == pytest.approx(10e3 / blockparams.PROP_UNITS, rel=1e-9)
+    assert abs(result["lock"] + (target - result["lock_hz"]) / k_fine - blockparams.FINE_CENTRE
+               - (target / band_f[result["band"]] - 1) / 7.3e-6) < 1
