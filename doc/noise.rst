@@ -132,3 +132,46 @@ Results
 -------
 
 Figures from the model bench, schematic level.
+
+The parameters at tt_0p70v_25c come from ``signoff sim ... model --corner
+tt_0p70v_25c`` with the wire load at 0.15 fF and a 2.5 ps maximum step, on
+today's DCO, whose output stage (the last four inverters, ckv through three
+and ckvb through two) was placed in a ``dco_outstage`` subcircuit of the same
+devices for the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_0p70v_25c
+     - How
+   * - Searched band, lock code
+     - 76, about 1601
+     - bands 75 and 76 enclose 5.250977 GHz (5.2191 and 5.2677 GHz)
+   * - K_fine around lock
+     - 37.34 kHz
+     - codes 1097 and 2121
+   * - Proportional step (dco_prop_step_hz)
+     - 2763 Hz a 1/16 LSB unit
+     - pb swing 530.5 kHz with 24 cells
+   * - Supply and temperature gain
+     - 7.48 GHz/V, -4.61 MHz/K
+     - band 76, code 1609
+   * - Sampler offset (sampler_offset_s)
+     - +6.86 ps
+     - bracket +-0.023 ps
+   * - Skew, ckvb falling minus ckv rising (dco_skew_s)
+     - -8.52 ps
+     - at the sampler's pins
+   * - Slow decisions (sampler_metastable_s)
+     - 1.30 ps
+     - decisions slower than 95 ps
+   * - Sampler time noise (sampler_noise_rms_s)
+     - 47.5 fs
+     - 16.4 nV/rtHz over 30.6 GHz, 0.060 V/ps
+   * - DCO white FM at 1 MHz (dco_white_dbc_hz_1mhz)
+     - -96.8 dBc/Hz
+     - ISF rms 3.59e12 rad/C, 17.7 to 25.6 pA/rtHz
+   * - 1/f^3 corner (dco_flicker_corner_hz)
+     - 313 kHz
+     - device flicker corner 1.26 MHz

@@ -109,23 +109,30 @@ Testbench
 
 The sampler decides where ckv and ckvb cross, so its offset depends on the
 DCO's output stage as much as on the latch. The testbench (``sampler``)
-therefore drives the sampler through the DCO's own output stage
-(``dco_outstage`` in the DCO netlist). A 5.5 GHz pulse with edges of 0.3 of a
-period, through 200 Ω, stands in for the ring node that feeds the stage, and
-ckv carries the rest of the loop's load: the counter (with rst_n released)
-and the output buffer (enabled, driving 30 fF). fref_d comes from three kit
-inverters of 2, 2 and 5 fins, as in the DTC's output, fed from a source with
-15 ps edges through 200 Ω. q, ckr and the counter outputs are loaded with 1 fF
-plus the wire load. The output stage, counter and buffer have a supply of
-their own, so the power below is the sampler's.
+therefore drives the sampler from the DCO itself, through the DCO's own output
+stage, at band 81 and the centre fine code (about 5.5 GHz at the typical
+corner), with its bias from ``cgm_bias``. ckv carries the rest of the loop's
+load: the counter (with rst_n released) and the output buffer (enabled,
+driving 30 fF). fref_d comes from three kit inverters of 2, 2 and 5 fins, as
+in the DTC's output, fed from a source with 15 ps edges through 200 Ω. q, ckr
+and the counter outputs are loaded with 1 fF plus the wire load. The DCO, its
+bias and the loads have a supply of their own, so the power below is the
+sampler's.
+
+The DCO runs free from a held ring node, and every run of the testbench starts
+it the same way, so its edges fall at the same instants in every run. A first
+run finds the 16th rising ckv edge (about 3 ns in, when the DCO has settled)
+and the period over the next ten cycles, and the fref_d pulses of the later
+runs are placed from these.
 
 Each run has four fref_d pulses. The first and third preset the decision to 1
 and to 0 with fref_d a quarter period away from any ckv edge, and the second
-and fourth come a time td after a fixed source time near a rising ckv edge.
-The timing error is measured at the pins as in the rest of the project,
-e = t(ckv rising through vdd/2) - t(fref_d rising through vdd/2), so positive
-e means the DCO edge is late. The decision is read from q at the falling edge
-of ckr, where the logic reads it, and must be within 10% of a rail.
+and fourth come a time td after a fixed source time near the measured ckv
+edge and the one ten periods later. The timing error is measured at the pins
+as in the rest of the project, e = t(ckv rising through vdd/2) - t(fref_d
+rising through vdd/2), so positive e means the DCO edge is late. The decision
+is read from q at the falling edge of ckr, where the logic reads it, and must
+be within 10% of a rail.
 
 A bisection on td, from -30 ps to +30 ps in 14 halvings, finds where the
 decision after the preset to 0 flips. Two more runs at e = -2 ps and +2 ps
@@ -156,10 +163,11 @@ No figure is printed if any measurement fails or the bisection's end runs do
 not straddle the flip. The maximum time step is 2.5 ps, the same as the model
 bench's measurements.
 
-The model bench measures the same offset in a cheaper way (see the loop model
-notes in doc/noise.rst). It places several fref_d edges in one transient, two
-DCO periods apart, and narrows the interval around the flip over a few runs
-to 0.05 ps.
+The model bench measures the same offset in a cheaper way, described in
+"Device noise and the loop model's block parameters". There a pulse with
+ring-like edges drives the DCO's output stage on its own, several fref_d
+edges share one transient two DCO periods apart, and a few runs narrow the
+interval around the flip to 0.1 ps.
 
 Results
 -------
