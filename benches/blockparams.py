@@ -37,10 +37,10 @@ FIRST_BANDS = (0, BAND_TOP // 2, BAND_TOP)
 DCO_SUBCKT = "dco"
 RING_NODES = ("r1", "r2", "r3")
 # ring stage X1 drives r1 from r3 under the header node vring
-RING_STAGE = {"subckt": "dco_stage", "instance": "x1", "input": "r3", "output": "r1", "top": "vring",
+RING_STAGE = {"subckt": "dco_stage", "input": "r3", "output": "r1", "top": "vring",
               "width_param": "wring", "ports": ("in", "out", "vtop", "vss")}
 OUTSTAGE = "dco_outstage"
-OUTSTAGE_PORTS = ("vdd", "vss", "r", "ckv", "ckvb")
+OUTSTAGE_PORTS = ("vdd", "0", "r", "ckv", "ckvb")
 
 # sampler, counter and output buffer as the loop connects them
 SAMPLER_PORTS = ("vdd", "0", "ckv", "ckvb", "fref_d", "q", "ckr")
@@ -349,7 +349,7 @@ def kicked_netlist(corner, folder, kicks, charges):
         level = charge / (KICK_FLAT + KICK_EDGE)
         points += [f"{at:.6e} 0", f"{at + KICK_EDGE:.6e} {level:.6e}", f"{at + KICK_EDGE + KICK_FLAT:.6e} {level:.6e}",
                    f"{at + 2 * KICK_EDGE + KICK_FLAT:.6e} 0"]
-    source = f"Ikick {'vss'} {RING_NODES[0]} pwl(" + " ".join(points) + ")\n"
+    source = f"Ikick vss {RING_NODES[0]} pwl(" + " ".join(points) + ")\n"
     end = body.rfind(".ends")
     path = Path(folder) / "kicked_netlist.sp"
     path.write_text(text.replace(body, body[:end] + source + body[end:]))
@@ -548,7 +548,7 @@ def sampler_deck(corner, period, fref_falls, stop):
         "Vdd vdd 0 {vdd}",
         f"Vring ring_src 0 pulse(0 {{vdd}} 0 {edge:.6e} {edge:.6e} {period / 2 - edge:.6e} {period:.6e})",
         f"Rring ring_src r {RING_SOURCE_OHMS:g}",
-        f"X{OUTSTAGE} " + " ".join(("vdd", "0", "r", "ckv", "ckvb")) + f" {OUTSTAGE}",
+        f"X{OUTSTAGE} " + " ".join(OUTSTAGE_PORTS) + f" {OUTSTAGE}",
         "",
         "* fref_d as the DTC's output stage drives it",
         "Vfref fref_src 0 pwl(" + " ".join(points) + ")",
