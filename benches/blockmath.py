@@ -60,11 +60,14 @@ def predict_band(frequencies, target, top):
 
 # sampler offset
 
-def decision_bracket(errors, decisions):
-    """Interval (lo, hi) of timing error in which the 50/50 point lies.
+def decision_bracket(errors, decisions, tolerance=0.0):
+    """Interval (lo, hi) of timing error in which the 50/50 point lies, and whether the
+    decisions inside it were mixed.
 
     decisions are 1 (DCO early) or 0 (DCO late) for the timing errors e given; q = 1 for
-    e below the offset. A 0 below a 1 means the decisions do not come from one threshold.
+    e below the offset. Where the latch stalls, decisions a few fs apart can come out either
+    way; a 0 below a 1 is then accepted over at most tolerance, and the interval is the span
+    of the mixed decisions. A wider overlap means the decisions do not come from one threshold.
     """
     errors = np.asarray(errors, float)
     decisions = np.asarray(decisions)
@@ -77,29 +80,38 @@ def decision_bracket(errors, decisions):
     if early.size == 0 or late.size == 0:
         raise MeasureError("the timing errors do not straddle the decision's flip")
     lo, hi = early.max(), late.min()
-    if lo >= hi:
+    if lo < hi:
+        return lo, hi, False
+    if lo - hi > tolerance:
         raise MeasureError(f"decision 0 at {hi * 1e12:.4f} ps lies below decision 1 at {lo * 1e12:.4f} ps")
-    return lo, hi
+    return hi, lo, True
 
 
-def bisect_offset(decide, lo, hi, tests, resolution, rounds):
+def bisect_offset(decide, lo, hi, tests, resolution, rounds, tolerance=0.0):
     """50/50 point of decide(list of e) -> list of decisions, by rounds of evenly spread tests.
 
     decide returns (measured e, decision) for each requested e, so that the bracket is taken
     on the measured errors, and each round corrects its requests by the median difference
-    between measured and requested e of the rounds before. Returns the midpoint and
-    half-width of the final bracket.
+    between measured and requested e of the round before. The search stops early when the
+    decisions come out mixed (see decision_bracket). Returns the midpoint and half-width of
+    the final bracket.
     """
     correction = 0.0
+    history_e, history_q = [lo, hi], [1, 0]
     for _ in range(rounds):
         if hi - lo <= 2 * resolution:
             break
         requested = np.linspace(lo, hi, tests + 2)[1:-1] - correction
         measured, decisions = decide(list(requested))
         correction = float(np.median(np.asarray(measured) - requested))
-        lo, hi = decision_bracket(list(measured) + [lo, hi], list(decisions) + [1, 0])
-    if hi - lo > 2 * resolution:
-        raise MeasureError(f"offset bracket {(hi - lo) * 1e12:.4f} ps wide after {rounds} rounds")
+        history_e += list(measured)
+        history_q += list(decisions)
+        lo, hi, mixed = decision_bracket(history_e, history_q, tolerance)
+        if mixed:
+            break
+    else:
+        if hi - lo > 2 * resolution:
+            raise MeasureError(f"offset bracket {(hi - lo) * 1e12:.4f} ps wide after {rounds} rounds")
     return 0.5 * (lo + hi), 0.5 * (hi - lo)
 
 

@@ -86,6 +86,9 @@ FIRST_TESTS = 6
 OFFSET_TESTS = 4
 OFFSET_ROUNDS = 8
 OFFSET_RESOLUTION = 0.05e-12
+# Where the latch stalls, decisions 20 fs apart have come out either way (ff_0p735v_m40c), so
+# mixed decisions over this span end the search with the span as the offset's bracket.
+MIXED_SPAN = 0.2e-12
 TEST_CYCLES = 2
 WARMUP_CYCLES = 3
 RING_SOURCE_OHMS = 200.0
@@ -680,8 +683,9 @@ def measure_sampler(corner, folder, target, cpu):
     errors, decisions = decide(requested)
     state["shift"] = float(np.median(wrap(errors - requested, period)))
     inside = np.abs(errors) < 0.4 * period
-    lo, hi = blockmath.decision_bracket(errors[inside], decisions[inside])
-    offset, half_width = blockmath.bisect_offset(decide, lo, hi, OFFSET_TESTS, OFFSET_RESOLUTION, OFFSET_ROUNDS)
+    lo, hi, _ = blockmath.decision_bracket(errors[inside], decisions[inside])
+    offset, half_width = blockmath.bisect_offset(decide, lo, hi, OFFSET_TESTS, OFFSET_RESOLUTION, OFFSET_ROUNDS,
+                                                 MIXED_SPAN)
 
     ckv_up, ckvb_down = state["ckv_up"], state["ckvb_down"]
     settled = ckv_up[ckv_up > WARMUP_CYCLES * period]

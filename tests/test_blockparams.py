@@ -41,9 +41,29 @@ def test_bisection_finds_a_known_threshold(offset):
 
 def test_bisection_reports_the_bracket_of_measured_errors():
     decide, _ = threshold_decider(1.0 * PS)
-    lo, hi = blockmath.decision_bracket(*decide(np.linspace(-10, 10, 21) * PS))
-    assert lo < 1.0 * PS < hi
+    lo, hi, mixed = blockmath.decision_bracket(*decide(np.linspace(-10, 10, 21) * PS))
+    assert lo < 1.0 * PS < hi and not mixed
     assert hi - lo == pytest.approx(1.0 * PS)
+
+
+def test_mixed_decisions_within_the_tolerance_end_the_search():
+    errors = np.array([-1.0, 0.30, 0.31, 0.32, 0.35, 2.0]) * PS
+    decisions = [1, 1, 0, 1, 0, 0]
+    lo, hi, mixed = blockmath.decision_bracket(errors, decisions, tolerance=0.1 * PS)
+    assert mixed and lo == pytest.approx(0.31 * PS) and hi == pytest.approx(0.32 * PS)
+    with pytest.raises(MeasureError):
+        blockmath.decision_bracket(errors, decisions)
+
+    def chaotic(requested):
+        requested = np.asarray(requested, float)
+        # a clean threshold at 0.4 ps, except a stalled band 0.02 ps wide where the outcome alternates
+        decisions = (requested < 0.4 * PS).astype(int)
+        stalled = np.abs(requested - 0.4 * PS) < 0.01 * PS
+        decisions[stalled] = np.arange(stalled.sum()) % 2
+        return requested, decisions
+
+    found, half = blockmath.bisect_offset(chaotic, -40 * PS, 40 * PS, 16, 0.001 * PS, 8, tolerance=0.1 * PS)
+    assert abs(found - 0.4 * PS) < 0.02 * PS and half < 0.02 * PS
 
 
 def test_swapped_decision_sign_fails():
