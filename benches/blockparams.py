@@ -102,6 +102,7 @@ JITTER_BAND = (1e5, 50e6)
 SAMPLER_FLAT_HZ = 1e9
 # decisions farther than this from the offset count as clear ones
 REGENERATION_SPAN = 3e-12
+LEVEL_STEPS = 36
 NOISE_NOTE = ("estimate from simulated sensitivities and BSIM-CMG default noise parameters "
               "(the kit's cards carry none)")
 
@@ -714,19 +715,21 @@ def sampler_noise_deck(corner, fref_levels):
     input pair's gates at mid-supply, where they cross during a decision."""
     lines = ["* sampler input noise with ckv and ckvb where the input pair's gates cross",
              f".include {os.path.abspath(corner.header)}", f".include {os.path.abspath(corner.netlist)}",
-             ".options rshunt=1e9", "", "Vdd vdd 0 {vdd}"]
+             ".options rshunt=1e7", "", "Vdd vdd 0 {vdd}"]
     for j, fref in enumerate(fref_levels):
         lines += [f"Vckv{j} ckv{j} 0 dc 0 ac 1", f"Vckvb{j} ckvb{j} 0 dc 0",
                   f"Vfref{j} fref_d{j} 0 dc {fref:.6f}",
                   f"Xsampler{j} vdd 0 ckv{j} ckvb{j} fref_d{j} q{j} ckr{j} sampler",
                   f"Cq{j} q{j} 0 {LOGIC_LOAD:g}", f"Cckr{j} ckr{j} 0 {LOGIC_LOAD:g}"]
     a, b = SAMPLER_LATCH
-    gate = SAMPLER_GATE
+    half = corner.vdd / 2
+    # The level comes from a bisection of single operating points. A DC sweep lost its
+    # operating point in the steep part of the input inverters at ss_0p665v_125c.
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-              # a narrow sweep, because the retiming flops lose their operating point near the rails
-              f"dc Vckv0 {0.3 * corner.vdd:.6f} {0.7 * corner.vdd:.6f} 0.2m",
-              f"meas dc level when v(xsampler0.{gate})={corner.vdd / 2:.6f}",
-              "print level"]
+              f"let lo = {0.3 * corner.vdd:.6f}", f"let hi = {0.7 * corner.vdd:.6f}", "let step = 0",
+              f"while step lt {LEVEL_STEPS}", "  let level = (lo + hi)/2", "  alter Vckv0 dc = $&level", "  op",
+              f"  if v(xsampler0.{SAMPLER_GATE}) gt {half:.6f}", "    let hi = level", "  else", "    let lo = level",
+              "  end", "  destroy all", "  let step = step + 1", "end", "print level"]
     for j in range(len(fref_levels)):
         lines += [f"alter Vckv{j} dc = $&level", f"alter Vckvb{j} dc = $&level"]
     for j in range(len(fref_levels)):
