@@ -81,10 +81,14 @@ Sampler time noise and metastability
 ------------------------------------
 
 The sampler's input-referred noise comes from ``.noise`` of the StrongARM's
-differential output (oa minus ob), referred to the ckv input. A DC sweep first
-finds the input level that puts the input pair's gates (after the two input
-inverters) at mid-supply, where they cross during a decision, and ckv and ckvb
-are both held there with fref_d high. The referred density is flat up to about
+differential output (oa minus ob), referred to the ckv input. A bisection of
+single operating points first finds the input level that puts the input pair's
+gates (after the two input inverters) at mid-supply, where they cross during a
+decision, and ckv and ckvb are both held there with fref_d high. The inverters
+have a gain of several hundred together, so the level must be found to well
+below a millivolt, and a DC sweep lost its operating point in that steep part
+at ss_0p665v_125c. Every node carries 10 MΩ to ground (rshunt) so that the
+retiming latches, whose holding nodes float at DC, have an operating point. The referred density is flat up to about
 1 GHz and rises above a few GHz, where the input's gain to the latch falls, so
 the white level and the flicker coefficient are fitted below 1 GHz. The white
 part is taken over the noise bandwidth 1/(2 T) of an integration as long as a
@@ -114,15 +118,17 @@ at the pins. The same run gives ``dco_skew_s`` (ckvb falling minus ckv rising,
 both at vdd/2) and the slope at the crossing.
 
 The DCO table comes from dcochar at the searched band and its two
-neighbours. The band is searched as the loop's band search does it (nearest
-band by a binary search at the fine bank's centre, then the nearer of the two
-bracketing bands), but the bench does not step through the seven bits. One
-run measures bands 0, 63 and 127, a fit of the period against the band code
-predicts the band, and one run for each of the predicted band and its
-neighbours confirms the bracket. The searched band gets its centre and end
-codes, the lock code and codes 512 either side of it, and the lock code with
-a large proportional setting at both values of pb. Half the pb swing divided
-by the setting is ``dco_prop_step_hz``. The supply and temperature
+neighbours. The band is the one the loop's band search finds (nearest band by
+a binary search at the fine bank's centre, then the nearer of the two
+bracketing bands), but the bench does not step through the seven bits one run
+at a time. One run measures bands 0, 63 and 127 at the centre code, and a fit
+of the period against the band code predicts the band. One run for each of
+that band and its neighbours gives their centre and end codes, and the
+bracket is checked on these (a band further out is added when the prediction
+was off). A last run holds the codes 512 below and above the lock code, the
+lock code itself, and the lock code with a large proportional setting at both
+values of pb. Half the pb swing divided by the setting, in the loop's units of
+1/16 of a fine LSB, is ``dco_prop_step_hz``. The supply and temperature
 sensitivities come from three more short runs at the lock code with the
 corner's supply moved by plus and minus 10 mV and its temperature by +10 K.
 The DTC's delay is measured for every code from 0 to ceil(K) + 16 in one
