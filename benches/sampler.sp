@@ -148,9 +148,9 @@ let power = 0
 let skew = 0
 
 * decision after the preset to 0 (pulse 4), also checked after the preset to 1 (pulse 2)
-* bisection from +-30 ps: two end runs, then 14 halvings
+* bisection from +-30 ps: two end runs, then 10 halvings to 0.06 ps
 let step = 0
-while step lt 16
+while step lt 12
   if step eq 0
     let tdv = lo
   else

@@ -139,45 +139,73 @@ Results
 
 Figures from the model bench, schematic level.
 
-The parameters at tt_0p70v_25c come from ``signoff sim ... model --corner
-tt_0p70v_25c`` with the wire load at 0.15 fF and a 2.5 ps maximum step, on
-today's DCO, whose output stage (the last four inverters, ckv through three
-and ckvb through two) was placed in a ``dco_outstage`` subcircuit of the same
-devices for the run.
+The parameters below come from ``signoff sim ... model --corner C`` at
+tt_0p70v_25c and ss_0p665v_125c, with the wire load at 0.15 fF and a 2.5 ps
+maximum step, on today's DCO. Its output stage (the last four inverters, ckv
+through three and ckvb through two) was placed in a ``dco_outstage``
+subcircuit of the same devices for these runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - tt_0p70v_25c
-     - How
+     - ss_0p665v_125c
    * - Searched band, lock code
      - 76, about 1601
-     - bands 75 and 76 enclose 5.250977 GHz (5.2191 and 5.2677 GHz)
-   * - K_fine around lock
+     - 107, about 1926
+   * - K_fine, codes 512 either side of lock
      - 37.34 kHz
-     - codes 1097 and 2121
-   * - Proportional step (dco_prop_step_hz)
-     - 2763 Hz a 1/16 LSB unit
-     - pb swing 530.5 kHz with 24 cells
-   * - Supply and temperature gain
-     - 7.48 GHz/V, -4.61 MHz/K
-     - band 76, code 1609
+     - 40.40 kHz
+   * - Proportional step a 1/16 LSB unit (dco_prop_step_hz)
+     - 2763 Hz
+     - 2670 Hz
+   * - Supply gain (dco_kvdd_hz_per_v)
+     - 7.48 GHz/V
+     - 7.37 GHz/V
+   * - Temperature gain (dco_ktemp_hz_per_k)
+     - -4.61 MHz/K
+     - -3.02 MHz/K
    * - Sampler offset (sampler_offset_s)
      - +6.86 ps
-     - bracket +-0.023 ps
+     - +8.96 ps
    * - Skew, ckvb falling minus ckv rising (dco_skew_s)
      - -8.52 ps
-     - at the sampler's pins
-   * - Slow decisions (sampler_metastable_s)
+     - -11.28 ps
+   * - Span of decisions slower than half a period (sampler_metastable_s)
      - 1.30 ps
-     - decisions slower than 95 ps
+     - 0.75 ps
    * - Sampler time noise (sampler_noise_rms_s)
      - 47.5 fs
-     - 16.4 nV/rtHz over 30.6 GHz, 0.060 V/ps
+     - 70.1 fs
    * - DCO white FM at 1 MHz (dco_white_dbc_hz_1mhz)
      - -96.8 dBc/Hz
-     - ISF rms 3.59e12 rad/C, 17.7 to 25.6 pA/rtHz
+     - -93.3 dBc/Hz
    * - 1/f^3 corner (dco_flicker_corner_hz)
      - 313 kHz
-     - device flicker corner 1.26 MHz
+     - 156 kHz
+   * - Gamma/q_max, rms over the cycle
+     - 3.59e12 rad/C
+     - 5.86e12 rad/C
+   * - Ring stage noise current over the cycle
+     - 17.7 to 25.6 pA/rtHz
+     - 16.1 to 24.5 pA/rtHz
+   * - Device flicker corner, mean
+     - 1.26 MHz
+     - 0.71 MHz
+
+The sampler's offset and skew confirm what the first closed loop showed. ckvb
+falls 8.5 ps before ckv rises at the typical corner and 11.3 ps at the slow
+one, and the sampler decides where the two cross, so the loop must hold the
+DCO edge 6.9 ps (9.0 ps at ss) late. The ISF is nearly odd over the cycle (its
+mean is about 4% of its rms), so one noise source alone would give almost no
+1/f^3 noise. The NMOS and PMOS sides act in opposite halves of the cycle,
+though, and with their flicker kept apart the corner comes out at a quarter of
+the devices' own.
+
+Near the flip the StrongARM stalls. With fref_d a few tens of fs from the
+offset, oa and ob part by about a quarter of the supply within 20 ps and then
+hold until the next ckv transition ends the decision, 110 to 130 ps after the
+fref_d edge. q was at a full level at its read-out in every test, because the
+q latch stays open until ckv rises again. Decisions at a clear distance take
+16 ps (tt) and 25 ps (ss).

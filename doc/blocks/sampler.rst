@@ -134,7 +134,7 @@ rising through vdd/2), so positive e means the DCO edge is late. The decision
 is read from q at the falling edge of ckr, where the logic reads it, and must
 be within 10% of a rail.
 
-A bisection on td, from -30 ps to +30 ps in 14 halvings, finds where the
+A bisection on td, from -30 ps to +30 ps in 10 halvings, finds where the
 decision after the preset to 0 flips. Two more runs at e = -2 ps and +2 ps
 check the decision after both presets, and measure ckr's delay, q's lead on
 ckr and the skew between the inputs. The testbench prints these figures:
