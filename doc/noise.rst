@@ -193,6 +193,33 @@ subcircuit of the same devices for these runs.
    * - Device flicker corner, mean
      - 1.26 MHz
      - 0.71 MHz
+   * - DTC LSB, K (codes 0 to ceil(K) + 16 written as dtc_delay)
+     - 0.7243 ps, 262.9
+     - 1.0156 ps, 187.5
+   * - DTC time noise, a bound (dtc_noise_rms_s)
+     - 121 fs (42 stages)
+     - 205 fs (37 stages)
+
+With these parameters the loop model gave the figures below (model level,
+seed 1, the model's own run of the parameter file).
+
+==============  ============  ==============
+Figure          tt_0p70v_25c  ss_0p665v_125c
+==============  ============  ==============
+spur_dbc        -57.41        -49.27
+jitter_ps       0.566         0.764
+bw_mhz          5.28          3.99
+sigma_e_ps      0.706         0.922
+==============  ============  ==============
+
+The bandwidth at the typical corner is above the 4.5 MHz limit of the
+specification. The decision moves the DCO by 124 kHz there, as planned, but
+sigma_e is only 0.71 ps, and the bandwidth grows as 1/sigma_e.
+
+The whole model bench took 32.8 CPU-minutes of ngspice at tt and 26.2 at ss,
+of which the DTC's every-code transient took 25.8 and 19.4 minutes. The other
+parts together took about 7 minutes (DCO 3.5, sampler 2.3, kicks 1.1, the
+noise decks under 1).
 
 The sampler's offset and skew confirm what the first closed loop showed. ckvb
 falls 8.5 ps before ckv rises at the typical corner and 11.3 ps at the slow
