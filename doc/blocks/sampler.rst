@@ -172,35 +172,57 @@ interval around the flip to 0.1 ps.
 Results
 -------
 
-Figures from ``signoff sim signoff/sesdtc.toml sampler`` at each corner,
-schematic, 5.5 GHz.
+Through today's DCO output stage ckvb falls several ps before ckv rises, and
+the sampler flips with the ckv edge that much late. The figures below are all
+schematic level. The deck figures come from ``signoff sim ... sampler --corner
+tt_0p70v_25c`` (2.5 ps maximum step, DCO at band 81, 5.51 GHz), and the model
+bench figures from its own offset search at 5.25 GHz (the model bench runs at
+tt and ss, and the same code run on its own at ff), with the output stage
+driven by a ring-like pulse.
+
+=================================  ============  ==============  ==============
+Figure                             tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
+=================================  ============  ==============  ==============
+offset_ps (deck)                   6.549
+skew_ps (deck)                     -8.67
+resolved_ps (deck)                 0.028
+meta_runs (deck)                   0
+q_ok (deck)                        0
+ckr_delay_ps (deck)                300.5
+q_lead_ps (deck)                   182.1
+power_uw (deck)                    9.56
+sampler_offset_s (model bench)     6.86 ps       8.96 ps         5.96 ps
+dco_skew_s (model bench)           -8.52 ps      -11.28 ps       -6.83 ps
+=================================  ============  ==============  ==============
+
+q_ok is 0 because the flip lies 6.5 ps from the ckv edge. With fref_d 2 ps
+after the ckv edge at the pins the decision is still 1 (DCO early), so the
+loop would hold the DCO edge 6.5 ps late, which is the static lock offset the
+first closed loop showed. A DCO output stage whose ckv and ckvb cross at ckv's
+mid-swing removes it. Near the flip the StrongARM stalls, with oa and ob a
+quarter of the supply apart, until the next ckv transition ends the decision
+110 to 130 ps after fref_d (see "Device noise and the loop model's block
+parameters"). q was still at a full level at every read-out.
+
+With the sampler driven through two identical four-fin inverters, as the
+testbench did before, the latch alone flipped within 0.16 ps of the ckv edge
+at every corner:
 
 =============  ============  ==============  ==============
 Figure         tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
 =============  ============  ==============  ==============
-offset_ps      0.012         -0.131          0.154
-resolved_ps    0.0015        0.0015          0.002
-meta_runs      0             0               0
+offset_ps      -0.012        0.131           -0.154
 q_ok           1             1               1
 ckr_delay_ps   299.0         311.1           291.1
 q_lead_ps      181.7         181.6           181.8
 power_uw       8.99          7.95            10.39
 =============  ============  ==============  ==============
 
-Every decision of the bisection, down to 2 fs from the flip point, reached a
-full level at the read-out. The limit is the bisection's depth, not the latch.
-q leads ckr by one DCO period (181.8 ps) at every corner, so q changes on the
-first falling edge after fref_d.
+These offsets are given in the timing-error convention, so their signs are
+the opposite of the figures printed then. q leads ckr by one DCO period at
+every corner, so q changes on the first falling edge after fref_d, and ckr
+rises 1.5 DCO periods plus 18 to 38 ps after fref_d. The counter note gives
+which ckv edges the count includes with this delay.
 
-ckr rises 1.5 DCO periods (272.7 ps) plus 18 to 38 ps after fref_d. The
-counter note gives which ckv edges the count includes with this delay.
-
-With the wire loads doubled (``--at wire_cap=3e-16``, typical corner) the
-offset moves to 0.66 ps, q_ok stays 1, ckr_delay_ps is 307.0 and the power
-11.9 uW. The testbench run at 7 GHz in ngspice with the slow corner's models and
-supply (scratch copy of the deck, ckv period changed) gives an offset of
-0.40 ps, q_ok 1 and a ckr delay of 252.8 ps. There q leads ckr by 132 ps rather
-than 143 ps, because the decision reaches the q latch just after it opens and
-passes through.
-
-One run of the testbench takes about 170 s of CPU on one core.
+One run of the testbench with the DCO in it takes about 100 s of CPU on one
+core, and the whole testbench (15 runs) about 25 minutes.
