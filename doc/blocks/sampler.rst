@@ -224,5 +224,6 @@ every corner, so q changes on the first falling edge after fref_d, and ckr
 rises 1.5 DCO periods plus 18 to 38 ps after fref_d. The counter note gives
 which ckv edges the count includes with this delay.
 
-One run of the testbench with the DCO in it takes about 100 s of CPU on one
-core, and the whole testbench (15 runs) about 25 minutes.
+The whole testbench (15 runs, each with the DCO in it) took 18 minutes of wall
+time at the typical corner on a shared machine. It needs more than the 30
+minutes a deck gets by default when the machine is busy.
