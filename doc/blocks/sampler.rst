@@ -107,74 +107,123 @@ output inverters                              2      q and ckr drive 1 fF of bri
 Testbench
 ---------
 
-The testbench (``sampler``) drives ckv and ckvb at 5.5 GHz through one
-four-fin inverter each, standing in for the DCO buffer, and fref_d through a
-two-fin inverter, standing in for the DTC output. The sources have 15 ps edges.
-q and ckr are loaded with 1 fF plus the wire load. Each run has four fref_d
-pulses. The first and third preset the decision to 1 and to 0 with fref_d a
-quarter period away from any ckv edge, and the second and fourth fall a time
-td from a rising ckv edge. The timing difference is measured at the pins, as
-the fref_d crossing at mid-swing minus the rising ckv crossing. The decision
+The sampler decides where ckv and ckvb cross, so its offset depends on the
+DCO's output stage as much as on the latch. The testbench (``sampler``)
+therefore drives the sampler from the DCO itself, through the DCO's own output
+stage, at band 81 and the centre fine code (about 5.5 GHz at the typical
+corner), with its bias from ``cgm_bias``. ckv carries the rest of the loop's
+load: the counter (with rst_n released) and the output buffer (enabled,
+driving 30 fF). fref_d comes from three kit inverters of 2, 2 and 5 fins, as
+in the DTC's output, fed from a source with 15 ps edges through 200 Ω. q, ckr
+and the counter outputs are loaded with 1 fF plus the wire load. The DCO, its
+bias and the loads have a supply of their own, so the power below is the
+sampler's.
+
+The DCO runs free from a held ring node, and every run of the testbench starts
+it the same way, so its edges fall at the same instants in every run. A first
+run finds the 16th rising ckv edge (about 3 ns in, when the DCO has settled)
+and the period over the next ten cycles, and the fref_d pulses of the later
+runs are placed from these.
+
+Each run has four fref_d pulses. The first and third preset the decision to 1
+and to 0 with fref_d a quarter period away from any ckv edge, and the second
+and fourth come a time td after a fixed source time near the measured ckv
+edge and the one ten periods later. The timing error is measured at the pins
+as in the rest of the project, e = t(ckv rising through vdd/2) - t(fref_d
+rising through vdd/2), so positive e means the DCO edge is late. The decision
 is read from q at the falling edge of ckr, where the logic reads it, and must
 be within 10% of a rail.
 
-A bisection on td, from -30 ps to +30 ps in 14 halvings, finds where the
-decision after the preset to 0 flips. Two more runs at +2 ps and -2 ps check
-the decision after both presets, and measure ckr's delay and q's lead on ckr.
-The testbench prints these figures:
+A bisection on td, from -30 ps to +30 ps in 10 halvings, finds where the
+decision after the preset to 0 flips. Two more runs at e = -2 ps and +2 ps
+check the decision after both presets, and measure ckr's delay, q's lead on
+ckr and the skew between the inputs. The testbench prints these figures:
 
 =============  =============================================================
 Figure         Meaning
 =============  =============================================================
-offset_ps      timing difference at which the decision flips, positive when
-               fref_d must come after the ckv edge
+offset_ps      timing error e at which the decision flips; the loop holds e
+               here in lock, and the loop model takes it as
+               sampler_offset_s
 resolved_ps    half the final bisection interval, the smallest timing
                difference from the flip point that was decided
 meta_runs      decisions that were not within 10% of a rail at the read-out,
                over the bisection
 q_ok           1 when q is correct and at a full level at +-2 ps after both
                presets
-ckr_delay_ps   fref_d rising to ckr rising, fref_d 2 ps after the ckv edge
+ckr_delay_ps   fref_d rising to ckr rising, with e = -2 ps
 q_lead_ps      q rising to ckr rising in the same run
-power_uw       mean supply power of the block over the +2 ps run, with
-               four decisions in 4 ns rather than one
+power_uw       mean supply power of the sampler over that run, with four
+               decisions in 4 ns rather than one
+skew_ps        ckvb falling through vdd/2 minus ckv rising through vdd/2 at
+               the sampler's inputs
 =============  =============================================================
 
 No figure is printed if any measurement fails or the bisection's end runs do
-not straddle the flip.
+not straddle the flip. The maximum time step is 2.5 ps, the same as the model
+bench's measurements.
+
+The model bench measures the same offset in a cheaper way, described in
+"Device noise and the loop model's block parameters". There a pulse with
+ring-like edges drives the DCO's output stage on its own, several fref_d
+edges share one transient two DCO periods apart, and a few runs narrow the
+interval around the flip to 0.1 ps.
 
 Results
 -------
 
-Figures from ``signoff sim signoff/sesdtc.toml sampler`` at each corner,
-schematic, 5.5 GHz.
+Through today's DCO output stage ckvb falls several ps before ckv rises, and
+the sampler flips with the ckv edge that much late. The figures below are all
+schematic level. The deck figures come from ``signoff sim ... sampler --corner
+tt_0p70v_25c`` (2.5 ps maximum step, DCO at band 81, 5.51 GHz), and the model
+bench figures from its own offset search at 5.25 GHz (the model bench runs at
+tt and ss, and the same code run on its own at ff), with the output stage
+driven by a ring-like pulse.
+
+=================================  ============  ==============  ==============
+Figure                             tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
+=================================  ============  ==============  ==============
+offset_ps (deck)                   6.549
+skew_ps (deck)                     -8.67
+resolved_ps (deck)                 0.028
+meta_runs (deck)                   0
+q_ok (deck)                        0
+ckr_delay_ps (deck)                300.5
+q_lead_ps (deck)                   182.1
+power_uw (deck)                    9.56
+sampler_offset_s (model bench)     6.86 ps       8.96 ps         5.96 ps
+dco_skew_s (model bench)           -8.52 ps      -11.28 ps       -6.83 ps
+=================================  ============  ==============  ==============
+
+q_ok is 0 because the flip lies 6.5 ps from the ckv edge. With fref_d 2 ps
+after the ckv edge at the pins the decision is still 1 (DCO early), so the
+loop would hold the DCO edge 6.5 ps late, which is the static lock offset the
+first closed loop showed. A DCO output stage whose ckv and ckvb cross at ckv's
+mid-swing removes it. Near the flip the StrongARM stalls, with oa and ob a
+quarter of the supply apart, until the next ckv transition ends the decision
+110 to 130 ps after fref_d (see "Device noise and the loop model's block
+parameters"). q was still at a full level at every read-out.
+
+With the sampler driven through two identical four-fin inverters, as the
+testbench did before, the latch alone flipped within 0.16 ps of the ckv edge
+at every corner:
 
 =============  ============  ==============  ==============
 Figure         tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
 =============  ============  ==============  ==============
-offset_ps      0.012         -0.131          0.154
-resolved_ps    0.0015        0.0015          0.002
-meta_runs      0             0               0
+offset_ps      -0.012        0.131           -0.154
 q_ok           1             1               1
 ckr_delay_ps   299.0         311.1           291.1
 q_lead_ps      181.7         181.6           181.8
 power_uw       8.99          7.95            10.39
 =============  ============  ==============  ==============
 
-Every decision of the bisection, down to 2 fs from the flip point, reached a
-full level at the read-out. The limit is the bisection's depth, not the latch.
-q leads ckr by one DCO period (181.8 ps) at every corner, so q changes on the
-first falling edge after fref_d.
+These offsets are given in the timing-error convention, so their signs are
+the opposite of the figures printed then. q leads ckr by one DCO period at
+every corner, so q changes on the first falling edge after fref_d, and ckr
+rises 1.5 DCO periods plus 18 to 38 ps after fref_d. The counter note gives
+which ckv edges the count includes with this delay.
 
-ckr rises 1.5 DCO periods (272.7 ps) plus 18 to 38 ps after fref_d. The
-counter note gives which ckv edges the count includes with this delay.
-
-With the wire loads doubled (``--at wire_cap=3e-16``, typical corner) the
-offset moves to 0.66 ps, q_ok stays 1, ckr_delay_ps is 307.0 and the power
-11.9 uW. The testbench run at 7 GHz in ngspice with the slow corner's models and
-supply (scratch copy of the deck, ckv period changed) gives an offset of
-0.40 ps, q_ok 1 and a ckr delay of 252.8 ps. There q leads ckr by 132 ps rather
-than 143 ps, because the decision reaches the q latch just after it opens and
-passes through.
-
-One run of the testbench takes about 170 s of CPU on one core.
+The whole testbench (15 runs, each with the DCO in it) took 18 minutes of wall
+time at the typical corner on a shared machine. It needs more than the 30
+minutes a deck gets by default when the machine is busy.
