@@ -23,12 +23,10 @@ MAX_STEP = getattr(dcochar, "MAX_STEP", 2.5e-12)
 # concurrent ngspice runs of one bench; a shared machine may ask for fewer
 JOBS = int(os.environ.get("SESDTC_JOBS", "3"))
 
-# DCO codes and nodes
-# Today's DCO takes a count of enabled proportional cells (0 to 24), each a quarter of a fine LSB
-# either way, so one cell is four of the loop's prop units (1/16 LSB). The 7-bit binary code
-# takes PROP_LARGE = 96 and PROP_UNITS = 1. The kick is measured at PROP_LARGE.
-PROP_LARGE = 24
-PROP_UNITS = 4
+# DCO codes and nodes. The prop code is binary in units of 1/16 fine LSB, and the kick is
+# measured at PROP_LARGE.
+PROP_LARGE = 96
+PROP_UNITS = 1
 BAND_TOP = dcochar.BANDS - 1
 FINE_TOP = dcochar.FINE_TOP
 FINE_CENTRE = (FINE_TOP + 1) // 2

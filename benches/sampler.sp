@@ -15,20 +15,18 @@ Vdd vdd 0 dc {vdd}
 Vdrv vdrv 0 dc {vdd}
 
 * the DCO itself drives ckv and ckvb through its own output stage
-* Band 81 at the centre fine code runs near 5.5 GHz at the typical corner. The DCO, its bias
+* Band 84 at the centre fine code runs near 5.5 GHz at the typical corner. The DCO, its bias
 * and the other loads have their own supply, so the power below is the sampler's.
 Vload vload 0 dc {vdd}
 Ren vload en 200
 Xbias vload 0 en vbp vbn cgm_bias
 Xdco vload 0 en vbp band0 band1 band2 band3 band4 band5 band6
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ prop_en0 prop_en1 prop_en2 prop_en3 prop_en4 prop_en5 prop_en6 prop_en7
-+ prop_en8 prop_en9 prop_en10 prop_en11 prop_en12 prop_en13 prop_en14 prop_en15
-+ prop_en16 prop_en17 prop_en18 prop_en19 prop_en20 prop_en21 prop_en22 prop_en23
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12
++ prop0 prop1 prop2 prop3 prop4 prop5 prop6
 + pb ckv ckvb dco
-Rband0 vload band0 200
+Rband0 0 band0 200
 Rband1 0 band1 200
-Rband2 0 band2 200
+Rband2 vload band2 200
 Rband3 0 band3 200
 Rband4 vload band4 200
 Rband5 0 band5 200
@@ -44,31 +42,15 @@ Rfine7 0 fine7 200
 Rfine8 0 fine8 200
 Rfine9 0 fine9 200
 Rfine10 0 fine10 200
-Rfine11 vload fine11 200
-Rprop0 0 prop_en0 200
-Rprop1 0 prop_en1 200
-Rprop2 0 prop_en2 200
-Rprop3 0 prop_en3 200
-Rprop4 0 prop_en4 200
-Rprop5 0 prop_en5 200
-Rprop6 0 prop_en6 200
-Rprop7 0 prop_en7 200
-Rprop8 0 prop_en8 200
-Rprop9 0 prop_en9 200
-Rprop10 0 prop_en10 200
-Rprop11 0 prop_en11 200
-Rprop12 0 prop_en12 200
-Rprop13 0 prop_en13 200
-Rprop14 0 prop_en14 200
-Rprop15 0 prop_en15 200
-Rprop16 0 prop_en16 200
-Rprop17 0 prop_en17 200
-Rprop18 0 prop_en18 200
-Rprop19 0 prop_en19 200
-Rprop20 0 prop_en20 200
-Rprop21 0 prop_en21 200
-Rprop22 0 prop_en22 200
-Rprop23 0 prop_en23 200
+Rfine11 0 fine11 200
+Rfine12 vload fine12 200
+Rprop0 0 prop0 200
+Rprop1 0 prop1 200
+Rprop2 0 prop2 200
+Rprop3 0 prop3 200
+Rprop4 0 prop4 200
+Rprop5 0 prop5 200
+Rprop6 0 prop6 200
 Rpb 0 pb 200
 .ic v(xdco.r3)=0 v(xdco.r1)={0.45*vdd}
 
