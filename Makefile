@@ -5,7 +5,8 @@ CONFIG := signoff/sesdtc.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BEHAVIOURAL := dco,dtc,sampler,counter
 
-.PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural bench signoff plots clean timestep crossings
+.PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural loop-settling loop-transistors \
+        cycles model-wire2 bench signoff plots clean timestep crossings
 
 all: build model-run
 
@@ -42,6 +43,20 @@ loop:
 
 loop-behavioural:
 	signoff sim $(CONFIG) loop --corner $(CORNER) -D models=$(BEHAVIOURAL)
+
+# runs that do not fit the CI budget: the settling run at any corner, the whole transistor loop,
+# the ten transistor cycles and the model at doubled wire loads
+loop-settling:
+	signoff sim $(CONFIG) loop_settling --corner $(CORNER) --out build/loop-settling/$(CORNER)
+
+loop-transistors:
+	signoff sim $(CONFIG) loop_transistors --corner $(CORNER) --out build/loop-transistors/$(CORNER)
+
+cycles:
+	signoff sim $(CONFIG) cycles_run --corner $(CORNER) --out build/cycles/$(CORNER)
+
+model-wire2:
+	signoff sim $(CONFIG) model_any --corner $(CORNER) --at wire_cap=3e-16 --out build/model-wire2/$(CORNER)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -24,7 +24,13 @@ QUIET_PERIODS = 8
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
+    parser.add_argument("--outside-ci", action="store_true",
+                        help="run the bench (about 20 CPU-minutes a corner, outside the CI budget)")
+    arguments = parser.parse_args()
+    if not arguments.outside_ci:
+        raise BenchError("not run in CI: ten cycles of the whole transistor deck with its measurements cost about "
+                         "20 CPU-minutes a corner, which the CI budget does not hold yet (make cycles CORNER=... "
+                         "runs it)")
     clock = loop.CpuClock()
     corner = loop.Corner()
     target = loop.FCW * loop.REFERENCE_HZ

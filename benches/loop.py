@@ -536,33 +536,33 @@ def time_only(corner, stand_ins, logic, shift, nanoseconds, cycles, max_step, ta
           f"{per_cycle * (FIRST_EDGE_AT / REFERENCE_PERIOD + cycles) / 60:.1f} minutes for {cycles} reference cycles")
 
 
-def model_step_errors(corner, cycles, step_at):
-    """Timing error of every cycle from the event-driven model, run with this corner's block parameters.
+MODEL_BINARY = ROOT / "build" / "model" / "sesdtc_model"
+# The model counts cycles from the first reference edge after reset and places its start error on
+# cycle 4, two after this bench's alignment cycle, so its cycles are shifted by two.
+MODEL_LEAD = 2
 
-    The parameters come from measure_blocks and write_parameters of benches/model.py, and the
-    model binary takes --parameters, --start-error-ps, --step-ps, --step-at, --cycles and --fcw
-    and prints its step response as CSV (cycle,timing_error_ps). Raises ModelMissing while
-    either is absent, so the comparison is left out rather than faked.
-    """
-    model_binary = ROOT / "build" / "model" / "sesdtc_model"
-    parameters_module = ROOT / "benches" / "model.py"
-    if not model_binary.exists() or not parameters_module.exists():
-        raise ModelMissing(f"{model_binary.relative_to(ROOT)} or {parameters_module.relative_to(ROOT)} is not built")
-    import model as model_parameters
-    path = corner.folder / "model_parameters.txt"
-    model_parameters.write_parameters(path, model_parameters.measure_blocks(corner, FCW, noise=False))
-    command = [str(model_binary), "--parameters", str(path), "--start-error-ps", f"{START_ERROR * 1e12:g}",
-               "--step-ps", f"{STEP * 1e12:g}", "--step-at", str(step_at), "--cycles", str(cycles),
-               "--fcw", f"{FCW:.10g}"]
+
+def model_step_errors(corner, start_error, cycles, step_at):
+    """Timing error of every cycle of this run from the event-driven model, on block parameters
+    measured at this corner by the model bench's own functions (no noise)."""
+    import blockparams
+    if not MODEL_BINARY.exists():
+        raise BenchError(f"{MODEL_BINARY.relative_to(ROOT)} is not built (make model)")
+    blocks_corner = blockparams.Corner.from_environment()
+    blocks = blockparams.measure_blocks(blocks_corner, FCW, noise=False)
+    path = corner.folder / "model_step.params"
+    blockparams.write_params(blocks_corner, blocks, path, noise=False)
+    out = corner.folder / "model_step"
+    out.mkdir(exist_ok=True)
+    command = [str(MODEL_BINARY), "step", "--params", str(path), "--fcw", f"{FCW:.10g}",
+               "--start-error-ps", f"{start_error * 1e12:.4f}", "--step-ps", f"{STEP * 1e12:g}",
+               "--step-at", str(step_at + MODEL_LEAD), "--cycles", str(cycles + MODEL_LEAD), "--out", str(out)]
     result = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=600)
-    (corner.folder / "model.log").write_text(result.stdout + result.stderr)
+    (corner.folder / "model_step.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"model run failed; see {corner.folder / 'model.log'}")
-    return looptiming.read_cycle_errors(result.stdout, cycles)
-
-
-class ModelMissing(Exception):
-    pass
+        raise BenchError(f"model step run failed; see {corner.folder / 'model_step.log'}")
+    errors = looptiming.read_cycle_errors((out / "step_response.csv").read_text(), cycles + MODEL_LEAD)
+    return errors[MODEL_LEAD:]
 
 
 def main():
@@ -574,6 +574,8 @@ def main():
     parser.add_argument("--cycles", type=int, default=0)
     parser.add_argument("--step-at", type=int, default=-1, help="reference cycle of a 4 ps phase step, 0 for none")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once while measuring the DCO")
+    parser.add_argument("--every-corner", action="store_true",
+                        help="run the settling run at a corner other than typical (outside CI)")
     parser.add_argument("--time-only", type=float, default=0,
                         help="run only this many ns of the closed loop and print the CPU time per reference cycle")
     arguments = parser.parse_args()
@@ -591,6 +593,10 @@ def main():
     if not ALIGN_CYCLE + LOCK_WINDOW <= lock_end <= cycles:
         raise BenchError("the lock window must follow the alignment cycle and end before the step")
     corner = Corner()
+    if settling and corner.process != "tt" and not arguments.every_corner:
+        raise BenchError(f"no settling run at {corner.name} in CI: with the 477-transistor DTC it costs about "
+                         "40 CPU-minutes a corner, so CI runs it at the typical corner only "
+                         "(make loop-settling CORNER=... runs it here)")
     target = FCW * REFERENCE_HZ
     max_step = loop_step()
 
@@ -669,10 +675,16 @@ def main():
             print("# step_settle_cycles: the timing error was still outside 1 ps of its lock mean at the end")
         else:
             print(f"step_settle_cycles = {step_settle}")
+        # the lock figures are printed above; a comparison that cannot run leaves step_error_pct
+        # out, so its row fails rather than reading as met
+        import blockparams
+        import paramfile
         try:
-            model_errors = model_step_errors(corner, cycles, step_at)
-        except ModelMissing as missing:
-            print(f"# step_error_pct not printed: the loop model is not available ({missing})")
+            model_errors = model_step_errors(corner, errors[ALIGN_CYCLE], cycles, step_at)
+        except (BenchError, blockparams.BlockError, paramfile.ParamFileError, waveform.EdgeError, OSError,
+                subprocess.SubprocessError) as failure:
+            print(f"# step_error_pct not printed, so the step_match row fails: the model comparison stopped "
+                  f"({failure})")
         else:
             print(f"step_error_pct = "
                   f"{looptiming.step_error_pct(errors, model_errors, step_at, LOCK_WINDOW, STEP_BOUND):.2f}")
