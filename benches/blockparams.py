@@ -307,27 +307,32 @@ def measure_sensitivity(corner, folder, band, fine, cpu):
 # DTC
 
 def measure_dtc(corner, target, folder, cpu, lsb_guess=None):
-    """Delay of every code from 0 to ceil(K) + 8, K = T_V / LSB, in one transient."""
+    """Delay of every code from 0 to ceil(K) + 8, K = T_V / LSB, in one transient.
+
+    The DTC runs at dtcchar's own step (2 ps), the one its tap decomposition is checked at: at the
+    DCO's 3.6 ps the check codes missed the sum of their parts by up to 2.9 ps at ff.
+    """
     folder = Path(folder)
     period = 1.0 / target
     if lsb_guess is None:
         ends = [0, 256]
         probe = cpu.measure("dtc", dtcchar.measure, corner.header, corner.netlist, str(folder / "probe"), ends,
-                            max_step=MAX_STEP, **dtc_options())
+                            max_step=dtcchar.MAX_STEP, **dtc_options())
         lsb_guess = (probe[1] - probe[0]) / (ends[1] - ends[0])
     # a few codes past the guess, because the gain fitted over every code differs from two codes
     top = min(2 ** dtcchar.BITS - 1, math.ceil(period / lsb_guess) + 16)
     codes = list(range(top + 1))
     try:
         delays = cpu.measure("dtc", dtcchar.measure, corner.header, corner.netlist, str(folder), codes,
-                             max_step=MAX_STEP, **dtc_options())
+                             max_step=dtcchar.MAX_STEP, **dtc_options())
     except waveform.EdgeError as error:
         raise BlockError(f"DTC run failed: {error}") from None
     offset, lsb = dtcchar.fit_gain(codes, delays)
     k = period / lsb
     if math.ceil(k) + 8 > top:
         raise BlockError(f"DTC gain K {k:.1f} needs codes past {top}")
-    log(f"DTC: LSB {lsb * 1e12:.4f} ps, K {k:.2f} codes a DCO period, codes 0 to {top} measured")
+    log(f"DTC: LSB {lsb * 1e12:.4f} ps, K {k:.2f} codes a DCO period, codes 0 to {top} measured "
+        f"at a {dtcchar.MAX_STEP * 1e12:g} ps maximum step")
     return {"codes": codes, "delays": list(delays), "lsb": lsb, "k": k}
 
 
@@ -882,7 +887,8 @@ def model_params(corner, blocks, noise=True):
 def write_params(corner, blocks, path, noise=True):
     """The model's parameter file for this corner; returns its text."""
     comments = [f"loop model parameters at {corner.name}, wire_cap {corner.wire_cap:g}, measured on the schematic "
-                f"netlists with a {MAX_STEP * 1e12:g} ps maximum step"]
+                f"netlists with a {MAX_STEP * 1e12:g} ps maximum step, the DTC delays with "
+                f"{dtcchar.MAX_STEP * 1e12:g} ps"]
     if noise:
         comments.append("noise items are estimates from simulated sensitivities and device noise "
                         "(BSIM-CMG default noise parameters)")

@@ -41,7 +41,7 @@ Findings on the plan
      - serious
      - At the slow corner and FCW 24.0 the search keeps the band above the target, whose fine range misses it. FREQ_ACQ never ends. An FCW write while locked hangs the same way.
      - The search takes the nearer of the two bracketing bands, and the sequencer returns to BAND after an FCW write or a fine code at its clamp for 64 cycles.
-     - Pending: band search and sequencer, with the logic bench cases at ss and ff.
+     - Logic testbench: band search over FCW 20 to 24 with three band tables, FCW writes and the fine clamp in the system testbench. Logic bench around the model: cold start 0.9 band step off and FCW writes while locked.
    * - R6
      - major
      - The counter's staggered samples change 20 to 95 ps after ckr while the logic captures on the same edge, so reads mix two cycles and lock is never declared.
@@ -61,7 +61,7 @@ Findings on the plan
      - major
      - With the registers on ckr, writing the DCO enable to 0 stops ckr, so the write back to 1 is never seen. When FREF stops, status still says locked, and the count across the outage leaves a false offset.
      - Registers on the APB clock with synchronisers, loss of reference as a port and a sticky bit, and R_R re-aligned to R_V on leaving HOLD.
-     - Pending: registers, sequencer and the logic bench cases.
+     - Logic testbench: registers on pclk, dco_en 0 then 1, FREF stopped for 1 us with the status read during it, HOLD and re-alignment. Logic bench around the model: the same cases.
    * - R10
      - major
      - The spur budget used a flat in-band transfer. The closed loop peaks 1.2 to 1.6 dB at 977 kHz, so 2.0 ps of INL with mismatch gives -34.4 dBc.
@@ -71,7 +71,7 @@ Findings on the plan
      - major
      - In band search at the fast corner the top band runs near 12 GHz, so a 5-cycle ckv8 timeout flags loss of reference in the middle of acquisition.
      - A timeout of 8 ckv8 cycles before frequency lock and 5 after, the toggle taken from FREF, the flow timing ckv8 at 0.65 ns.
-     - Pending: loss-of-reference detector, logic bench, cycles.lor_cycles.
+     - lor_detector testbench: no flag at ckv8 1.5 GHz, flag on ckv8 edge 8 after lock. Logic bench: band search across the top bands of the ff table. Pending: cycles.lor_cycles on transistors (cycles bench outside CI).
 
 Cases from the second reading
 -----------------------------
@@ -87,16 +87,71 @@ Cases from the second reading
    * - C1
      - The bandwidth formula needs the DCO to move by plus or minus alpha K_fine for each decision. A proportional cell that moves f by a quarter LSB when pb toggles gives only plus or minus an eighth about the mean, so the loop has half the planned gain (about 1.5 MHz) and 24 cells cannot reach the target at the slow corner.
      - Each proportional cell moves f by half a fine LSB when pb toggles, so a decision is plus or minus a quarter LSB a cell. The loop sets alpha in those units. The model must take alpha K_fine as half the measured pb swing.
-     - Fixed in the DCO and the closed-loop bench (dco bench prop_step_khz). The model is pending.
+     - The DCO's prop code is binary in 1/16 LSB, and a decision moves it by plus or minus half the pb swing. The dco bench prints prop_step_khz, and the model and the loop bench take half the measured pb swing as the kick.
    * - C2
      - After the reference stops and returns, the sequencer is still in TRACK because ckr stopped too. The detector drops its flag within a few ns of the first edges, before the sequencer has seen it, so the serializer gets an unlocked clock until the sequencer reaches HOLD.
      - The loss is latched in the ckv8 domain and keeps the output gated until the sequencer has acknowledged HOLD and withdrawn its output request.
-     - Not built yet (loss-of-reference detector and sequencer), listed as pending.
+     - Built in lor_detector and the sequencer. Logic testbench and logic bench: FREF stopped for 100 ns and 1 us, out_en low until TRACK after relock.
    * - C3
      - With a 2.5% fine span the nearer band can leave only about 0.4% of span on one side, so a few mV of supply drift or a change of temperature after lock drives the fine code to its clamp and the sequencer back to BAND.
      - Widen the fine bank for half a band step plus the drift after lock, and add a case that drifts supply and temperature while locked.
-     - Still open, listed as pending. The fine span as built is 3.07% at typical and 3.25% at the slow corner (dco bench), above the 2.5% floor but not sized for drift.
+     - Still open, listed as pending. The 13-bit bank spans 5.1% at typical (dco bench), but half a band step plus 10 mV and 20 K of drift needs 3.9% each side, so it needs a 14th bit or a 52 kHz LSB. The logic bench drifts a locked loop at the measured sensitivities and gives the largest drift held.
    * - C4
      - The transistor lock rows started 5 ps from lock against a 10 ps limit, so a loop whose decisions never reach the DCO would still pass.
      - The closed-loop run starts 15 ps from lock, above the limit, and the bench checks that the error at the first cycle the loop acts on is within 3 ps of that.
      - Fixed in the closed-loop bench.
+
+Findings on the first loop
+--------------------------
+
+The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corner) was read as a design review of the six subcircuits, the benches, the logic and the loop bench, with the DTC bench rerun at the corner crossings. Each finding below names the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - The integer error only stepped the integral, and the counter already integrates frequency, so acquisition was an undamped double integrator. At ss a start half a band step off rang with a 240-cycle period that never decayed.
+     - A linear proportional-integral path on e_I during frequency acquisition (damping 0.62 to 0.78 over K_fine 33 to 52 kHz), handed over to the bang-bang path through a phase search.
+     - Logic testbench (acquisition from plus and minus 44 MHz at K_fine 33, 43.5 and 52 kHz, overshoot at most one cycle of e_I) and the logic bench around the model (start half a band step off).
+   * - L2
+     - serious
+     - Fine bits, proportional cells and DTC trims had fractions of a fin, which cannot be drawn.
+     - Whole fins everywhere. The DCO divides capacitively through two sub-nodes, and the DTC's fine stage is built from whole load units.
+     - tests/test_nfin.py on every netlist in spice/, with a garbled and a fractional case. dco and dtc benches at three corners.
+   * - L3
+     - serious
+     - ckvb passed two inverters and ckv three, and only ckv carried the counter and output buffer, so the sampler decided about 8 ps from ckv's mid-swing crossing (the 7.75 ps lock offset).
+     - dco_outstage gives both outputs matched paths, cross-coupled pairs and a dummy load on ckvb.
+     - dco bench skew_ps (0.37 to 0.53 ps at three corners); sampler bench and model bench offset through the DCO's output stage; the decision point in the loop bench's free run. Pending: the lock offset on the whole transistor deck (cycles bench, outside CI).
+   * - L4
+     - serious
+     - Benches used 0.25 to 4 ps and the loop 3.6 ps, while the DTC gain moved 1.7% and the DCO frequency 0.1% between 1 and 3.6 ps.
+     - One maximum step for every bench and the loop, found by halving until no figure moves by a tenth of its budget.
+     - make timestep (doc/timestep.rst): 1 ps is converged for every figure at tt and ss. Pending: the benches run at 2 to 3.6 ps, because 1 ps would cost about three times the CI budget.
+   * - L5
+     - serious
+     - Alpha in quarter LSBs rounds by up to 4.5%, and K_fine measured at the centre code with 512-cycle counts adds more, up to 9% in all.
+     - A 7-bit binary prop code in 1/16 fine LSB, and K_fine measured around the lock code with split-window counts.
+     - Logic testbench (alpha K_fine within 1.4% over FCW 20 to 24 on three tables) and logic bench. Pending: the prop unit is 1.057 of a sixteenth of an LSB at ss (dco bench), 5 to 6% high.
+   * - L6
+     - serious
+     - The DTC's INL was not measured, and its fine span did not track one tap (0.997 to 1.071 of a tap).
+     - Coarse taps and a balanced select tree, then a fine stage on five nodes whose units scale like a tap; inl_pp_ps printed over the codes the loop uses.
+     - dtc bench inl_pp_ps and fine_span_ratio at three corners and two wire loads (rows dtc_inl and dtc_inl_wire2). Pending: the INL is met at tt only.
+   * - L7
+     - serious
+     - CI took 88 minutes on 8 cores for the typical corner alone.
+     - The two-run scheme, with the whole transistor loop as a make target.
+     - .ci/run prints wall and CPU time. Pending: the settling run costs about 40 CPU-minutes a corner, so CI runs it at tt only, and the cycles bench runs outside CI.
+   * - L8
+     - minor
+     - The fine stage of the DTC came before the coarse taps.
+     - Reordered: taps first, fine stage after the select tree.
+     - dtc bench.

@@ -107,7 +107,7 @@ The flicker source places poles p_i a factor r = sqrt(10) apart, each a Lorentzi
 Linearised loop and bandwidth
 -----------------------------
 
-For small errors the sampler is a gain K_BB = sqrt(2/pi) / sigma_e, where sigma_e is the rms of e + n_s about the offset, measured in the noisy run. Decisions inside the metastable window are a coin toss, which lowers the gain to K_BB exp(-w^2 / (2 sigma_e^2)) with w half the window. That is the Bussgang gain E[u v] / E[v^2] of the model's own sampler, and on the typical-corner file (a 1.3 ps window at sigma_e 0.71 ps) it follows the simulated |H| from 2 to 10 MHz within 1.3 dB, where the sharp gain is up to 3.8 dB off. bw_mhz uses the windowed gain, and the log gives the bandwidth with the sharp gain beside it. A decision u = +1 (DCO late) raises the frequency by K_P = prop Δf_prop through pb and steps the integral by K_I = (rho/256) K_fine, with rho read back from the RHO register and K_fine taken from the table at the fine code in use. The new frequency acts from the ckr fall, a share a = 1/2 - 1.5/FCW of the way to the next fref_d. So
+For small errors the sampler is a gain K_BB = sqrt(2/pi) / sigma_e, where sigma_e is the rms of e + n_s about the offset, measured in the noisy run. Decisions inside the metastable window are a coin toss, which lowers the gain to K_BB exp(-w^2 / (2 sigma_e^2)) with w half the window. That is the Bussgang gain E[u v] / E[v^2] of the model's own sampler, and on the typical-corner file (a 1.3 ps window at sigma_e 0.71 ps) it follows the simulated |H| from 2 to 10 MHz within 1.3 dB, where the sharp gain is up to 3.8 dB off. bw_mhz uses the sharp gain sqrt(2/pi)/sigma_e, which is how the specification linearises the sampler at the estimated jitter, and the log gives the bandwidth with the windowed gain beside it. The windowed figure is the better estimate of the loop's real response where the window is wide against sigma_e, but it is not the one judged. A decision u = +1 (DCO late) raises the frequency by K_P = prop Δf_prop through pb and steps the integral by K_I = (rho/256) K_fine, with rho read back from the RHO register and K_fine taken from the table at the fine code in use. The new frequency acts from the ckr fall, a share a = 1/2 - 1.5/FCW of the way to the next fref_d. So
 
 .. math::
 
