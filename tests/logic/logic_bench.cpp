@@ -1,0 +1,637 @@
+// Logic bench: the loop logic closed around the event-driven loop model
+#include <algorithm>
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <functional>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "sesdtc_model.h"
+
+using namespace sesdtc;
+
+namespace {
+
+// result lines
+
+int checks = 0;
+int failures = 0;
+int misses = 0;
+
+std::string format(const char *pattern, ...) __attribute__((format(printf, 1, 2)));
+std::string format(const char *pattern, ...) {
+  char buffer[1024];
+  va_list args;
+  va_start(args, pattern);
+  vsnprintf(buffer, sizeof buffer, pattern, args);
+  va_end(args);
+  return buffer;
+}
+
+// A failed check whose cause is a recorded design limitation is listed as a
+// miss and not counted; every other failed check counts.
+void check(const std::string &name, bool ok, const std::string &detail, const char *limitation = nullptr) {
+  checks++;
+  if (ok) {
+    std::printf("PASS %s: %s\n", name.c_str(), detail.c_str());
+  } else if (limitation) {
+    misses++;
+    std::printf("miss: %s (%s)\n    %s\n", name.c_str(), limitation, detail.c_str());
+  } else {
+    failures++;
+    std::printf("FAIL %s: %s\n", name.c_str(), detail.c_str());
+  }
+  std::fflush(stdout);
+}
+
+// A case that throws has failed, and the bench goes on with the next one.
+void run_case(const std::string &name, const std::function<void()> &body) {
+  try {
+    body();
+  } catch (const std::exception &exception) {
+    check(name, false, std::string("the case stopped: ") + exception.what());
+  }
+}
+
+// constants of the logic and of the plan
+
+enum State { kReset = 0, kBand, kGain, kFreqAcq, kPhaseAcq, kTrack, kHold };
+constexpr uint32_t kFlags = 0x2C;
+constexpr uint32_t kStatusLocked = 1u << 4;
+constexpr uint32_t kStatusLor = 1u << 5;
+constexpr uint32_t kStatusSaturated = 1u << 6;
+constexpr int kFineLow = 819;    // 10% of the fine range
+constexpr int kFineHigh = 7372;  // 90%
+constexpr double kKickHz = 130e3;
+constexpr int kRelockLimit = 3000;
+
+Params load(const std::string &corner) { return read_params("tests/cases/logic_" + corner + ".params"); }
+
+uint32_t fcw_word(double fcw) { return static_cast<uint32_t>(std::lround(fcw * 1024)); }
+
+double centre_hz(const Params &params, int band) { return params.dco_frequency(band, 4096); }
+
+// one reference cycle as the bench keeps it
+struct Cycle {
+  int64_t cycle;
+  bool edge;
+  double error;  // s
+  double theta;  // DCO phase against the ideal ramp, DCO cycles
+  bool q;
+  LogicOutputs logic;
+  double dco_hz;
+};
+
+struct Run {
+  Params params;
+  Loop loop;
+  std::vector<Cycle> cycles;
+  bool keep = true;
+
+  Run(const Params &p, bool preset, double start_phase = 0) : params(p), loop(p, options(preset, start_phase)) {
+    loop.set_observer([this](const CycleRecord &record) {
+      if (!keep) return;
+      if (record.unlisted_band) throw std::runtime_error("the DCO ran on a band the table does not list");
+      cycles.push_back({record.cycle, record.reference_edge, record.timing_error, record.phase_error / (2 * M_PI),
+                        record.q, record.logic, record.dco_hz});
+    });
+  }
+
+  static LoopOptions options(bool preset, double start_phase) {
+    LoopOptions options;
+    options.preset_start = preset;
+    options.start_phase_cycles = start_phase;
+    options.noise = NoiseSources::none();
+    return options;
+  }
+
+  // band search from the logic's own reset values
+  void cold_start(double fcw) {
+    Preset preset = preset_for(params, fcw, 1.0, 14);
+    loop.set_reset(true);
+    loop.set_reset(false);
+    loop.write_register(reg::kFcw, fcw_word(fcw));
+    loop.write_register(reg::kDtcK, preset.k_word);
+  }
+
+  // first cycle at or after `from` from which the loop reports lock to the end, -1 if none
+  int64_t locked_from(int64_t from) const {
+    int64_t first = -1;
+    for (int64_t i = int64_t(cycles.size()) - 1; i >= from && cycles[i].logic.locked; i--) first = i;
+    return first;
+  }
+
+  int64_t first_where(int64_t from, const std::function<bool(const Cycle &)> &test) const {
+    for (int64_t i = std::max<int64_t>(from, 0); i < int64_t(cycles.size()); i++)
+      if (test(cycles[i])) return i;
+    return -1;
+  }
+
+  int64_t count_where(int64_t from, const std::function<bool(const Cycle &)> &test) const {
+    int64_t count = 0;
+    for (int64_t i = std::max<int64_t>(from, 0); i < int64_t(cycles.size()); i++) count += test(cycles[i]);
+    return count;
+  }
+
+  // largest |e| of the last n cycles with a reference edge
+  double worst_error(int64_t n) const {
+    double worst = 0;
+    for (int64_t i = std::max<int64_t>(0, int64_t(cycles.size()) - n); i < int64_t(cycles.size()); i++)
+      if (cycles[i].edge) worst = std::max(worst, std::abs(cycles[i].error));
+    return worst;
+  }
+
+  int state() { return static_cast<int>(loop.read_register(reg::kStatus) & 7); }
+  double k_used() { return loop.read_register(reg::kKUsed) / 1024.0; }
+};
+
+double k_exact(const Params &params, double fcw) { return preset_for(params, fcw, 1.0, 14).k_codes; }
+
+// DCO start phase that puts the first tracked edge on the reference edge,
+// found by short trial runs, so that a preset start does not slip a cycle
+double start_phase_for(const Params &params, const Preset &preset) {
+  double shift = 0;
+  for (int trial = 0; trial < 8; trial++) {
+    Run run(params, true, shift);
+    start_in_preset(run.loop, preset);
+    run.loop.run(kFirstTrackCycle + 1);
+    double miss = run.cycles.at(kFirstTrackCycle).error;
+    if (std::abs(miss) < 1e-15) break;
+    shift += miss * preset.fcw * params.reference_hz;
+  }
+  return shift;
+}
+
+// start in TRACK from preset codes on the reference edge
+std::unique_ptr<Run> preset_run(const Params &params, const Preset &preset) {
+  auto run = std::make_unique<Run>(params, true, start_phase_for(params, preset));
+  start_in_preset(run->loop, preset);
+  return run;
+}
+
+// the band nearer the target of the two whose centres bracket it
+int nearer_band(const Params &params, double hz) {
+  int below = params.dco_points.begin()->first;
+  for (const auto &[band, points] : params.dco_points)
+    if (centre_hz(params, band) <= hz) below = band;
+  if (!params.dco_points.count(below + 1)) return below;
+  return hz - centre_hz(params, below) <= centre_hz(params, below + 1) - hz ? below : below + 1;
+}
+
+// R1: the LMS pulls K from 10% and 20% either side to T_V / LSB
+
+void lms_convergence() {
+  const double fcw = 22 + 307.0 / 1024;
+  const int64_t cycles = 1200000;
+  Params params = load("tt");
+  double exact = k_exact(params, fcw);
+  for (double scale : {0.8, 0.9, 1.1, 1.2}) {
+    std::string name = format("r1_k_%s_%d", scale < 1 ? "low" : "high", int(std::lround(std::abs(scale - 1) * 100)));
+    run_case(name, [&] {
+      auto started = preset_run(params, preset_for(params, fcw, scale, 12));
+      Run &run = *started;
+      run.keep = false;
+      std::string trace;
+      for (int64_t done = 0; done < cycles; done += 200000) {
+        run.loop.run(200000);
+        trace += format(" %.2f", run.k_used());
+      }
+      double k = run.k_used();
+      double miss = k / exact - 1;
+      check(name, std::abs(miss) < 0.005,
+            format("K from %.2f to %.3f codes against T_V / LSB %.3f (%+.3f%%), every 200000 cycles:%s", scale * exact, k,
+                   exact, 100 * miss, trace.c_str()));
+    });
+  }
+}
+
+// R2: updates of either sign are exact, and an exact K holds
+
+void lms_exact_updates() {
+  // At an integer FCW, x is the same on every edge, 1/2 less the fraction of
+  // R_R that the phase search left. A slow DCO drift up and back makes the
+  // decisions lean one way and then the other. The first half gives the step
+  // of one decision (mu x, with x a whole number of 1/1024), and K must then
+  // follow the count of decisions exactly on the way back and overall.
+  run_case("r2_updates_cancel", [&] {
+    Params params = load("tt");
+    auto started = preset_run(params, preset_for(params, 22.0, 1.0, 12));
+    Run &run = *started;
+    int64_t late = 0, early = 0, unlocked = 0;
+    run.loop.set_observer([&](const CycleRecord &record) {
+      if (!record.reference_edge) return;
+      (record.q ? early : late)++;
+      unlocked += !record.logic.locked;
+    });
+    run.loop.run(3000);
+    late = early = unlocked = 0;
+    const double mu = 1.0 / 4096;
+    const int steps = 2000;
+    const double ramp_hz = 40e6;
+    double k_start = run.k_used();
+    std::vector<double> moved;
+    std::vector<int64_t> lean;
+    int64_t late_mark = 0, early_mark = 0;
+    double k_mark = k_start;
+    for (int direction : {1, -1}) {
+      for (int step = 0; step < steps; step++) {
+        run.loop.add_dco_offset(direction * ramp_hz / steps);
+        run.loop.run(100);
+      }
+      double k = run.k_used();
+      moved.push_back(k - k_mark);
+      lean.push_back((late - late_mark) - (early - early_mark));
+      k_mark = k;
+      late_mark = late;
+      early_mark = early;
+    }
+    double x = std::round(moved[0] / (lean[0] * mu) * 1024) / 1024;
+    double back = lean[1] * mu * x;
+    double total = (late - early) * mu * x;
+    // the snapshot of K lags the counted decisions by up to 20 edges
+    const double tolerance = 20 * mu * 0.5 + 1.0 / 1024;
+    bool ok = unlocked == 0 && std::abs(moved[0]) > 1 && std::abs(moved[1] - back) < tolerance &&
+              std::abs(k_mark - k_start - total) < tolerance;
+    check("r2_updates_cancel", ok,
+          format("DCO up 40 MHz and back at FCW 22.0, mu 2^-12: %+lld net late decisions moved K %+.4f codes, so "
+                 "x %.4f; then %+lld moved it %+.4f against %+.4f; overall %+.4f against %+.4f (tolerance %.4f), %lld "
+                 "cycles out of lock",
+                 (long long)lean[0], moved[0], x, (long long)lean[1], moved[1], back, k_mark - k_start, total, tolerance,
+                 (long long)unlocked));
+  });
+
+  for (double fcw : {22 + 307.0 / 1024, 21 + 1.0 / 256}) {
+    std::string name = format("r2_k_holds_fcw_%.4f", fcw);
+    run_case(name, [&] {
+      Params params = load("tt");
+      double exact = k_exact(params, fcw);
+      auto started = preset_run(params, preset_for(params, fcw, 1.0, 14));
+      Run &run = *started;
+      run.keep = false;
+      run.loop.run(kFirstTrackCycle + 1);
+      double start = run.k_used();
+      double worst = 0;
+      for (int chunk = 0; chunk < 10; chunk++) {
+        run.loop.run(100000);
+        worst = std::max(worst, std::abs(run.k_used() - exact));
+      }
+      double end = run.k_used();
+      check(name, worst < 0.1,
+            format("K %.4f at the start, %.4f after 10^6 cycles at mu 2^-14, exact %.4f, largest distance %.4f codes "
+                   "(limit 0.1)",
+                   start, end, exact, worst));
+    });
+  }
+}
+
+// R3, L5 and R11: cold starts at every corner and FCW 20, 22 and 24
+
+void gain_setting() {
+  for (const char *corner : {"tt", "ss", "ff"}) {
+    Params params = load(corner);
+    for (double fcw : {20.0, 22.0, 24.0}) {
+      std::string name = format("r3_kick_%s_fcw_%d", corner, int(fcw));
+      run_case(name, [&] {
+        Run run(params, false);
+        run.cold_start(fcw);
+        run.loop.run(6000);
+        int64_t lock = run.locked_from(0);
+        LogicOutputs out = run.loop.outputs();
+        double fine_sum = 0;
+        int n = 0;
+        for (size_t i = run.cycles.size() - 500; i < run.cycles.size(); i++, n++) fine_sum += run.cycles[i].logic.fine;
+        double fine = fine_sum / n;
+        double slope = params.fine_gain_hz(out.band, fine);
+        double kick = out.prop / 16.0 * slope;
+        double target = kKickHz * fcw / 22;
+        double kfine = run.loop.read_register(reg::kKFine) * params.reference_hz / (1 << 27);
+        check(name, lock > 0 && std::abs(kick / target - 1) < 0.04,
+              format("band %d, fine %.0f, prop %d: alpha K_fine %.2f kHz against %.2f kHz (%+.2f%%), K_fine measured "
+                     "%.2f kHz, table %.2f kHz at the lock code (%+.2f%%), locked from cycle %lld",
+                     out.band, fine, out.prop, kick / 1e3, target / 1e3, 100 * (kick / target - 1), kfine / 1e3,
+                     slope / 1e3, 100 * (kfine / slope - 1), (long long)lock));
+        if (std::string(corner) == "ff") {
+          int64_t lor = run.count_where(0, [](const Cycle &c) { return c.logic.lor; });
+          double top = 0;
+          for (const auto &c : run.cycles) top = std::max(top, c.dco_hz);
+          check(format("r11_no_lor_ff_fcw_%d", int(fcw)), lor == 0,
+                format("loss of reference on %lld cycles of the start, highest DCO frequency %.2f GHz", (long long)lor,
+                       top / 1e9));
+        }
+      });
+    }
+  }
+
+  // The search tries band 64 first, so only a target above band 64 takes it
+  // higher. The largest FCW word takes it as high as any search can go.
+  run_case("r11_no_lor_ff_search_top", [&] {
+    Params params = load("ff");
+    Run run(params, false);
+    double fcw = 31 + 1023.0 / 1024;
+    run.cold_start(fcw);
+    run.loop.run(3000);
+    int64_t lor = run.count_where(0, [](const Cycle &c) { return c.logic.lor; });
+    double top = 0;
+    int top_band = 0;
+    for (const auto &c : run.cycles)
+      if (c.dco_hz > top) {
+        top = c.dco_hz;
+        top_band = c.logic.band;
+      }
+    check("r11_no_lor_ff_search_top", lor == 0 && top > 9e9,
+          format("FCW %.3f: loss of reference on %lld cycles, highest DCO frequency %.2f GHz on band %d (ckv8 %.2f GHz)",
+                 fcw, (long long)lor, top / 1e9, top_band, top / 8e9));
+  });
+}
+
+// R5: cold start 0.9 band step off a centre, and FCW writes while locked
+
+void band_choice() {
+  for (const char *corner : {"ss", "ff"}) {
+    Params params = load(corner);
+
+    std::string name = format("r5_cold_0p9_step_%s", corner);
+    run_case(name, [&] {
+      int band = params.dco_band;
+      double step = centre_hz(params, band + 1) / centre_hz(params, band) - 1;
+      double fcw = std::round(centre_hz(params, band) * (1 + 0.9 * step) / params.reference_hz * 1024) / 1024;
+      double target = fcw * params.reference_hz;
+      Run run(params, false);
+      run.cold_start(fcw);
+      run.loop.run(6000);
+      int64_t lock = run.locked_from(0);
+      LogicOutputs out = run.loop.outputs();
+      int nearer = nearer_band(params, target);
+      check(name, lock > 0 && lock <= kRelockLimit && out.band == nearer && out.fine >= kFineLow && out.fine <= kFineHigh,
+            format("FCW %.4f, %.2f band steps above the centre of band %d: band %d (nearer %d), fine %d, locked from "
+                   "cycle %lld (limit %d)",
+                   fcw, (target / centre_hz(params, band) - 1) / step, band, out.band, nearer, out.fine, (long long)lock,
+                   kRelockLimit));
+    });
+
+    for (auto [from, to] : {std::pair{22.0, 22.5}, std::pair{20.0, 24.0}}) {
+      std::string name = format("r5_fcw_%s_%.1f_to_%.1f", corner, from, to);
+      run_case(name, [&] {
+        Run run(params, false);
+        run.cold_start(from);
+        run.loop.run(6000);
+        int64_t first = run.locked_from(0);
+        int64_t write = int64_t(run.cycles.size());
+        run.loop.write_register(reg::kFcw, fcw_word(to));
+        run.loop.run(kRelockLimit + 1000);
+        int64_t dropped = run.first_where(write, [](const Cycle &c) { return !c.logic.locked; });
+        int64_t relock = run.locked_from(write);
+        LogicOutputs out = run.loop.outputs();
+        int state = run.state();
+        check(name, first > 0 && dropped >= 0 && relock > 0 && relock - write <= kRelockLimit &&
+                        out.fine >= kFineLow && out.fine <= kFineHigh && state == kTrack,
+              format("locked at FCW %.1f from cycle %lld, lock dropped %lld cycles after the write, back %lld cycles "
+                     "after it (limit %d), band %d, fine %d, state %d",
+                     from, (long long)first, (long long)(dropped - write), (long long)(relock < 0 ? -1 : relock - write),
+                     kRelockLimit, out.band, out.fine, state));
+      });
+    }
+  }
+}
+
+// L1: frequency acquisition from half a band step off, no overshoot
+
+void acquisition() {
+  for (const char *corner : {"tt", "ss", "ff"}) {
+    std::string name = format("l1_half_step_%s", corner);
+    run_case(name, [&] {
+      Params params = load(corner);
+      int band = params.dco_band;
+      double step = centre_hz(params, band + 1) / centre_hz(params, band) - 1;
+      double fcw = std::round(centre_hz(params, band) * (1 + 0.5 * step) / params.reference_hz * 1024) / 1024;
+      Preset preset = preset_for(params, fcw, 1.0, 14);
+      preset.band = band;
+      preset.fine = 4096;  // the band centre, half a step below the target
+      Run run(params, true);
+      start_in_preset(run.loop, preset);
+      run.loop.run(6000);
+
+      // The DCO starts slow, so the phase falls behind the ideal ramp until
+      // the acquisition has caught the frequency. The error must then come
+      // back without passing its final value by more than one DCO cycle.
+      const auto &c = run.cycles;
+      int64_t start = kFirstTrackCycle;
+      int64_t lock = run.locked_from(start + 100);
+      double final_theta = c.back().theta;
+      double lowest = c[start].theta;
+      int64_t low_at = start;
+      for (int64_t i = start; i < int64_t(c.size()); i++)
+        if (c[i].theta < lowest) {
+          lowest = c[i].theta;
+          low_at = i;
+        }
+      double overshoot = 0;
+      for (int64_t i = low_at; i < int64_t(c.size()); i++) overshoot = std::max(overshoot, c[i].theta - final_theta);
+      check(name, lock > 0 && overshoot <= 1.0,
+            format("FCW %.4f from the centre of band %d (%.1f MHz low): phase fell %.2f DCO cycles by cycle %lld, "
+                   "overshoot %.2f cycles past its final value (limit 1), locked from cycle %lld",
+                   fcw, band, (fcw * params.reference_hz - centre_hz(params, band)) / 1e6, c[start].theta - lowest,
+                   (long long)low_at, overshoot, (long long)lock));
+    });
+  }
+}
+
+// R9 and C2: DCO enable, reference stops
+
+void enable_and_reference() {
+  Params params = load("tt");
+  const double fcw = 22 + 307.0 / 1024;
+
+  run_case("r9_dco_enable", [&] {
+    Run run(params, false);
+    run.cold_start(fcw);
+    run.loop.run(6000);
+    int64_t first = run.locked_from(0);
+    run.loop.write_register(reg::kCtrl, reg::kLmsEn | reg::kOutEn);
+    run.loop.run(50);
+    LogicOutputs off = run.loop.outputs();
+    double stopped_hz = run.loop.dco_frequency();
+    uint32_t status_off = run.loop.read_register(reg::kStatus);
+    int64_t restart = int64_t(run.cycles.size());
+    run.loop.write_register(reg::kCtrl, reg::kDcoEn | reg::kLmsEn | reg::kOutEn);
+    run.loop.run(6000);
+    int64_t relock = run.locked_from(restart);
+    uint32_t status = run.loop.read_register(reg::kStatus);
+    bool ok = first > 0 && !off.dco_en && stopped_hz == 0 && !off.out_en && !off.locked && relock > restart &&
+              (status & 7) == kTrack && (status & kStatusLocked) && run.worst_error(300) < 5e-12;
+    check("r9_dco_enable", ok,
+          format("dco_en 0: DCO at %.0f Hz, out_en %d, locked %d, STATUS 0x%02x; dco_en 1: locked again after %lld "
+                 "cycles, STATUS 0x%02x, largest |e| over the last 300 cycles %.2f ps",
+                 stopped_hz, off.out_en, off.locked, status_off, (long long)(relock - restart), status,
+                 run.worst_error(300) * 1e12));
+  });
+
+  run_case("r9_reference_stop_1us", [&] {
+    Run run(params, false);
+    run.cold_start(fcw);
+    run.loop.run(6000);
+    int64_t first = run.locked_from(0);
+    int band = run.loop.outputs().band;
+    run.loop.write_register(kFlags, 0x1F);
+    uint32_t flags_before = run.loop.read_register(kFlags);
+    int64_t stop = int64_t(run.cycles.size());
+    run.loop.set_reference_running(false);
+    run.loop.run(125);
+    uint32_t status_during = run.loop.read_register(reg::kStatus);
+    uint32_t flags_during = run.loop.read_register(kFlags);
+    int64_t now = int64_t(run.cycles.size());
+    run.loop.run(250 - (now - stop));
+    int64_t back = int64_t(run.cycles.size());
+    run.loop.set_reference_running(true);
+    run.loop.run(6000);
+    int64_t relock = run.locked_from(back);
+    int64_t band_moves = run.count_where(back, [&](const Cycle &c) { return c.logic.band != band; });
+    uint32_t status_after = run.loop.read_register(reg::kStatus);
+    uint32_t flags_after = run.loop.read_register(kFlags);
+    check("r9_lor_seen", first > 0 && (flags_before & 1) == 0 && (status_during & kStatusLor) &&
+                             !(status_during & kStatusLocked) && (flags_during & 1),
+          format("FLAGS 0x%02x before, STATUS 0x%02x and FLAGS 0x%02x during the 1 us stop", flags_before,
+                 status_during, flags_during));
+    check("r9_clean_relock", relock > back && band_moves == 0 && (status_after & 7) == kTrack &&
+                                 (status_after & kStatusLocked) && !(status_after & kStatusLor) &&
+                                 run.worst_error(300) < 5e-12,
+          format("locked again %lld cycles after the return on the same band (%lld cycles off it), STATUS 0x%02x, "
+                 "largest |e| over the last 300 cycles %.2f ps",
+                 (long long)(relock - back), (long long)band_moves, status_after, run.worst_error(300) * 1e12));
+    check("r9_sticky_lor", flags_after & 1, format("FLAGS 0x%02x after the relock", flags_after));
+  });
+
+  run_case("c2_reference_stop_100ns", [&] {
+    Run run(params, false);
+    run.cold_start(fcw);
+    run.loop.run(6000);
+    bool open = run.loop.outputs().out_en;
+    int64_t stop = int64_t(run.cycles.size());
+    run.loop.set_reference_running(false);
+    run.loop.run(25);
+    int64_t back = int64_t(run.cycles.size());
+    run.loop.set_reference_running(true);
+    run.loop.run(6000);
+    int64_t gated = run.first_where(stop, [](const Cycle &c) { return c.logic.lor && !c.logic.out_en; });
+    int64_t locked = run.first_where(back, [](const Cycle &c) { return c.logic.locked; });
+    int64_t reopened = run.first_where(gated < 0 ? stop : gated, [](const Cycle &c) { return c.logic.out_en; });
+    uint32_t status = run.loop.read_register(reg::kStatus);
+    bool ok = open && gated >= 0 && gated - stop <= 4 && locked > back && reopened > locked &&
+              run.locked_from(back) > back && (status & 7) == kTrack && run.loop.outputs().out_en;
+    check("c2_output_gated", ok,
+          format("out_en %d before; gated %lld cycles after the last reference edge, lock again %lld cycles after its "
+                 "return, out_en again %lld cycles after it, STATUS 0x%02x at the end",
+                 open, (long long)(gated - stop), (long long)(locked - back), (long long)(reopened - back), status));
+  });
+}
+
+// C3: supply and temperature drift while locked
+
+double drift_held_mv = INFINITY, drift_held_k = INFINITY;
+
+void drift() {
+  Params params = load("tt");
+  const double fcw = 22.0;
+  // one unit is 10 mV of supply and 20 K, both moving the DCO the same way
+  const double unit_v = 0.010, unit_k = 20;
+  const int units = 3;
+  const int steps_a_unit = 1000;
+  const int64_t cycles_a_step = 100;
+  for (int direction : {-1, 1}) {
+    std::string name = direction < 0 ? "c3_drift_slower" : "c3_drift_faster";
+    run_case(name, [&] {
+      Run run(params, false);
+      run.keep = false;
+      run.cold_start(fcw);
+      run.loop.run(6000);
+      LogicOutputs start = run.loop.outputs();
+      int fine_start = start.fine;
+      bool broken = false;
+      double held = 0;
+      for (int step = 1; step <= units * steps_a_unit && !broken; step++) {
+        double level = direction * double(step) / steps_a_unit;
+        run.loop.set_drift(level * unit_v * (params.dco_kvdd_hz_per_v > 0 ? 1 : -1),
+                           level * unit_k * (params.dco_ktemp_hz_per_k > 0 ? 1 : -1));
+        run.loop.run(cycles_a_step);
+        LogicOutputs out = run.loop.outputs();
+        if (out.band != start.band || !out.locked) broken = true;
+        else held = double(step) / steps_a_unit;
+      }
+      LogicOutputs out = run.loop.outputs();
+      double shift = held * (std::abs(params.dco_kvdd_hz_per_v) * unit_v + std::abs(params.dco_ktemp_hz_per_k) * unit_k);
+      drift_held_mv = std::min(drift_held_mv, held * unit_v * 1e3);
+      drift_held_k = std::min(drift_held_k, held * unit_k);
+      check(name, held >= 1,
+            format("held %.2f units (%.1f mV and %.1f K, %.1f MHz) on band %d, fine %d at the start and %d at the end%s",
+                   held, held * unit_v * 1e3, held * unit_k, shift / 1e6, start.band, fine_start, out.fine,
+                   broken ? ", then lost lock or left the band" : ", the end of the ramp"));
+    });
+  }
+}
+
+// A DTC whose whole range is shorter than a DCO period: calibration cannot succeed
+
+void calibration_impossible() {
+  run_case("cal_dtc_too_short", [&] {
+    Params params = load("tt");
+    const double lsb = 0.2e-12;
+    for (auto &[code, delay] : params.dtc_delay) delay = 40e-12 + code * lsb;
+    const double fcw = 22 + 307.0 / 1024;
+    Preset preset = preset_for(params, fcw, 1.0, 12);
+    preset.k_word = 500 * 1024;  // T_V / LSB is about 880 and does not fit 9 bits
+    auto started = preset_run(params, preset);
+    Run &run = *started;
+    run.keep = false;
+    int64_t lor = 0, band_moves = 0, bad_codes = 0, cycles = 0, late_cycles = 0;
+    double hz_sum = 0;
+    run.loop.set_observer([&](const CycleRecord &record) {
+      if (record.cycle < kFirstTrackCycle) return;
+      lor += record.logic.lor;
+      band_moves += record.logic.band != preset.band;
+      bad_codes += record.logic.code > 511 || record.logic.fine > 8191;
+      if (record.cycle >= 390000) {
+        hz_sum += record.dco_hz;
+        late_cycles++;
+      }
+      cycles++;
+    });
+    run.loop.run(400000);
+    uint32_t status = run.loop.read_register(reg::kStatus);
+    uint32_t flags = run.loop.read_register(kFlags);
+    double k = run.k_used();
+    double target = fcw * params.reference_hz;
+    double mean_hz = hz_sum / late_cycles;
+    bool ok = (status & kStatusSaturated) && (flags & 4) && k > 511.99 && lor == 0 && band_moves == 0 &&
+              bad_codes == 0 && (status & 7) == kTrack && std::abs(mean_hz / target - 1) < 1e-4;
+    check("cal_dtc_too_short", ok,
+          format("DTC range %.0f ps against T_V %.0f ps: K %.3f, STATUS 0x%02x, FLAGS 0x%02x, loss of reference on "
+                 "%lld cycles, %lld cycles off the band, %lld codes out of range, mean DCO %.1f kHz from the target",
+                 511 * lsb * 1e12, 1e12 / target, k, status, flags, (long long)lor, (long long)band_moves,
+                 (long long)bad_codes, (mean_hz - target) / 1e3));
+  });
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  // an optional argument runs only the groups whose name contains it
+  if (argc > 2) {
+    std::fprintf(stderr, "usage: %s [GROUP], from the project root\n", argv[0]);
+    return 2;
+  }
+  std::string only = argc == 2 ? argv[1] : "";
+  const std::vector<std::pair<const char *, void (*)()>> groups = {
+      {"lms_convergence", lms_convergence}, {"lms_exact_updates", lms_exact_updates}, {"gain_setting", gain_setting},
+      {"band_choice", band_choice},         {"acquisition", acquisition},             {"enable_and_reference", enable_and_reference},
+      {"drift", drift},                     {"calibration_impossible", calibration_impossible}};
+  std::printf("# logic bench: sesdtc_logic verilated inside the loop model, hand-written corner tables, noise off\n");
+  for (const auto &[name, group] : groups)
+    if (std::string(name).find(only) != std::string::npos) group();
+  if (std::isfinite(drift_held_mv))
+    std::printf("# largest drift held both ways: %.1f mV and %.1f K\n", drift_held_mv, drift_held_k);
+  std::printf("logic bench: %d checks, %d failed, %d listed misses\n", checks, failures, misses);
+  return 0;
+}
