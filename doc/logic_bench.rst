@@ -1,0 +1,124 @@
+Logic bench
+===========
+
+The logic bench closes the loops of the loop logic around the loop model and checks what comes out. The RTL of rtl/ is verilated unchanged inside the model's library, so the logic sees the DCO, DTC, sampler, counter and reference through the same ports as on silicon, and the bench drives it only through the reference, the APB registers and the model's supply and temperature drift. Every case ends in one or more checks, each printed as a PASS or FAIL line with the numbers it was judged on. All runs have the model's noise off and fixed codes, so the bench repeats exactly.
+
+``python3 benches/logic.py`` is the bench ``logic`` of sign-off. It builds the model's library and the bench from the tree it runs in (``make -C tests/logic``, into $SIGNOFF_DIR or build/logic_bench), runs it, then runs the Icarus reset test of the logic (``make -C tests/rtl reset``). It prints two figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - failures
+     - failed checks of the logic bench
+     - logic_bench, at most 0
+   * - reset_unknowns
+     - outputs still unknown after reset in Icarus
+     - logic_reset, at most 0
+
+A failed build, a crash of either test, a time-out, a missing summary line or a count that disagrees with the listed checks makes the bench exit non-zero with no figure. One group of cases can be run on its own with ``make -C tests/logic run`` followed by ``build/logic_bench/logic_bench GROUP`` from the project root.
+
+Corner tables
+-------------
+
+The cases need the band and fine tables of each corner. Until the model bench writes measured ones, tests/cases/logic_tt.params, logic_ss.params and logic_ff.params are hand-written by tests/logic/make_tables.py from the dco and dtc figures of the README, and their header says so. They list all 128 bands from fmin to fmax, with the README's band step between 4.6 and 6.6 GHz and smaller steps outside. The fine LSB is the README's K_fine at 5.5 GHz, scaled with f squared, and its slope changes by 12% from the centre code to either end, so that K_fine measured near the lock code differs from the one at the centre. The DTC lists every code at the README's LSB. Supply and temperature sensitivities (3 GHz/V, -1.5 MHz/K) are those of the model's sample input. The results below are therefore the logic's behaviour on plausible tables, and they must be run again on measured ones.
+
+The model holds one proportional step for the whole table (dco_prop_step_hz), while the DCO's proportional cells scale with the fine LSB where the loop sits. The bench judges alpha K_fine as prop/16 times the table's fine slope at the lock code, which is what the DCO does.
+
+Cases
+-----
+
+Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/1024, a fraction that visits many values of x. A preset start places the DCO so that the first tracked edge meets the reference, by a few short trial runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What the case does
+     - Passes when
+   * - r1_k_low_20, r1_k_low_10, r1_k_high_10, r1_k_high_20
+     - preset start at tt, FCW 22.2998, K 20% and 10% low and high, mu 2^-12, 1.2 million cycles
+     - K_USED within 0.5% of T_V / LSB of the table
+   * - r2_updates_cancel
+     - preset start at tt, FCW 22.0, mu 2^-12. The DCO drifts up 40 MHz over 200,000 cycles and back, so the decisions lean one way and then the other. At an integer FCW x is the same on every edge, and the first half gives it
+     - K moves on the way back and overall by exactly mu x times the net count of decisions (within 20 decisions of snapshot lag), no cycle out of lock
+   * - r2_k_holds_fcw_22.2998, r2_k_holds_fcw_21.0039
+     - preset start at tt with K at T_V / LSB, mu 2^-14, 10^6 cycles
+     - K within 0.1 code of T_V / LSB at every 100,000 cycles
+   * - r3_kick_CORNER_fcw_N
+     - cold start with band search at each corner and FCW 20, 22 and 24, 6,000 cycles
+     - lock, and alpha K_fine within 4% of 130 kHz x FCW/22
+   * - r5_cold_0p9_step_ss, r5_cold_0p9_step_ff
+     - cold start with the target 0.9 band step above the centre of the band nearest 5.5 GHz
+     - lock within 3,000 cycles on the nearer band, fine code between 819 and 7372
+   * - r5_fcw_CORNER_A_to_B
+     - at ss and ff, locked at FCW 22.0 and 20.0, then FCW written to 22.5 and 24.0
+     - lock drops, returns within 3,000 cycles of the write and holds, fine code between 819 and 7372, STATUS in TRACK
+   * - l1_half_step_tt, _ss, _ff
+     - preset start on the centre of the band nearest 5.5 GHz with the target half a band step above, so the loop loses lock and acquires frequency from there
+     - lock, and the DCO phase comes back past its final value by at most one DCO cycle
+   * - r9_dco_enable
+     - cold start at tt, dco_en written 0 for 50 cycles, then 1
+     - DCO stopped, out_en and locked low, then lock again from the band search and STATUS in TRACK
+   * - r9_lor_seen, r9_clean_relock, r9_sticky_lor
+     - locked at tt, FLAGS cleared, FREF stopped for 1 us with STATUS and FLAGS read in the middle
+     - lor set and locked clear during the stop, lock again on the same band with STATUS in TRACK, the sticky lor flag still set after the relock
+   * - c2_output_gated
+     - locked at tt, FREF stopped for 100 ns and returning
+     - out_en low within 4 cycles of the last edge, and high again only after the loop reports lock
+   * - c3_drift_slower, c3_drift_faster
+     - cold start at tt, FCW 22.0, then supply and temperature ramped together (10 mV and 20 K a unit, both moving the DCO the same way) by one unit every 100,000 cycles up to 3 units
+     - lock and band held for at least one unit, and the largest drift held is printed
+   * - r11_no_lor_ff_fcw_N, r11_no_lor_ff_search_top
+     - the cold starts at ff, and a search with the largest FCW word (31.999, 8.0 GHz)
+     - no loss of reference at any time, and the last search reaches above 9 GHz
+   * - cal_dtc_too_short
+     - preset start at tt with a DTC of 0.2 ps an LSB (102 ps in all, against a 179 ps DCO period), K started at 500, mu 2^-12, 400,000 cycles
+     - K at its maximum, lms_saturated set in STATUS and in FLAGS, no loss of reference, the band held, every code in range, STATUS in TRACK, and the DCO within 10^-4 of the target
+
+Note that the band search tries band 64 first and only goes higher when band 64 is below the target. Even the largest FCW word takes it no higher than band 96 of the ff table (9.6 GHz), so no search visits the top bands near 11.6 GHz. The verilated logic is two-state, so unknowns are left to the Icarus reset test.
+
+Results
+-------
+
+One run of ``python3 benches/logic.py`` in the worktree (logic bench with the Verilated RTL inside the model, hand-written tables, noise off) took 100 s of CPU, of which the two verilations and the build are about 60 s. It gave failures = 1 and reset_unknowns = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - R1, K from 20% and 10% low and high
+     - 249.065 to 249.068 codes against 249.130 (-0.026%) in every case, settled within 800,000 cycles
+   * - R2, updates of both signs
+     - 31,469 net early decisions moved K by -3.5938 codes (x = 0.4678), and 31,451 net late ones moved it back by +3.5918, exactly as counted
+   * - R2, K held over 10^6 cycles
+     - at most 0.064 codes away at FCW 22.2998 and 0.070 at FCW 21+1/256
+   * - R3 and L5, alpha K_fine
+     - within 2.1% of target at every corner and FCW (largest tt FCW 22, -2.06%)
+   * - R5, cold start 0.9 step off
+     - nearer band, lock from cycle 2,640 (ss) and 2,896 (ff)
+   * - R5, FCW writes
+     - relock 2,640 (ss 22.0 to 22.5), 2,960 (ff 22.0 to 22.5), 2,704 (ff 20.0 to 24.0) and 3,350 cycles (ss 20.0 to 24.0, fails)
+   * - L1, half a band step off
+     - overshoot 0.50, 0.50 and 0.00 DCO cycles at tt, ss and ff
+   * - R9 and C2
+     - output gated 2 cycles after the last edge, relock 326 cycles after a 1 us or 100 ns stop, output back 3 cycles later
+   * - C3
+     - 25.9 mV and 51.7 K held both ways (155 MHz on the fine bank toward its low end)
+   * - Calibration that cannot succeed
+     - K at 511.999, STATUS 0x55, FLAGS 0x04, no loss of reference, DCO 2.2 kHz from target
+
+The one failure is a relock after the FCW write from 20.0 to 24.0 with the ss table, which takes 3,350 cycles against 3,000. Frequency acquisition leaves the fine code about 9 LSB (460 kHz) short of the lock code, and phase acquisition then needs about 960 cycles instead of the usual 270, because the bang-bang integral (rho of 8/256 LSB) takes close to 300 one-sided decisions to remove it while the lock window keeps restarting on unbalanced quarters. Band search and the K_fine measurement take 2,320 cycles of every relock, so little time is left for acquisition.
+
+Listed misses
+-------------
+
+A check may be printed as ``miss: NAME (reason)`` and left out of failures only when its failure is a recorded design limitation named here. None is listed at present.
+
+Fault
+-----
+
+tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail the R1 and R2 cases, as the run below shows.
