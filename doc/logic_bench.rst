@@ -83,7 +83,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-One run of ``python3 benches/logic.py`` in the worktree (logic bench with the Verilated RTL inside the model, hand-written tables, noise off) took 100 s of CPU, of which the two verilations and the build are about 60 s. It gave failures = 1 and reset_unknowns = 0.
+The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off). The run took 104 s of CPU, of which the two verilations and the build are about 60 s, and it gave failures = 2 and reset_unknowns = 0.
 
 .. list-table::
    :header-rows: 1
@@ -97,21 +97,23 @@ One run of ``python3 benches/logic.py`` in the worktree (logic bench with the Ve
    * - R2, K held over 10^6 cycles
      - at most 0.064 codes away at FCW 22.2998 and 0.070 at FCW 21+1/256
    * - R3 and L5, alpha K_fine
-     - within 2.1% of target at every corner and FCW (largest tt FCW 22, -2.06%)
+     - within 2.1% of target at every corner and FCW (largest at tt and FCW 22, -2.06%)
    * - R5, cold start 0.9 step off
-     - nearer band, lock from cycle 2,640 (ss) and 2,896 (ff)
+     - nearer band, lock from cycle 2,640 (ss) and 2,704 (ff)
    * - R5, FCW writes
-     - relock 2,640 (ss 22.0 to 22.5), 2,960 (ff 22.0 to 22.5), 2,704 (ff 20.0 to 24.0) and 3,350 cycles (ss 20.0 to 24.0, fails)
+     - relock 2,640 (ss, 22.0 to 22.5), 2,960 (ff, 22.0 to 22.5), 3,350 (ss, 20.0 to 24.0, fails) and 3,088 cycles (ff, 20.0 to 24.0, fails)
    * - L1, half a band step off
      - overshoot 0.50, 0.50 and 0.00 DCO cycles at tt, ss and ff
    * - R9 and C2
      - output gated 2 cycles after the last edge, relock 326 cycles after a 1 us or 100 ns stop, output back 3 cycles later
    * - C3
-     - 25.9 mV and 51.7 K held both ways (155 MHz on the fine bank toward its low end)
+     - 25.9 mV and 51.7 K held both ways (155 MHz, until the fine code reached its low end)
    * - Calibration that cannot succeed
      - K at 511.999, STATUS 0x55, FLAGS 0x04, no loss of reference, DCO 2.2 kHz from target
+   * - R11
+     - no loss of reference, searches up to 9.59 GHz (ckv8 at 1.20 GHz)
 
-The one failure is a relock after the FCW write from 20.0 to 24.0 with the ss table, which takes 3,350 cycles against 3,000. Frequency acquisition leaves the fine code about 9 LSB (460 kHz) short of the lock code, and phase acquisition then needs about 960 cycles instead of the usual 270, because the bang-bang integral (rho of 8/256 LSB) takes close to 300 one-sided decisions to remove it while the lock window keeps restarting on unbalanced quarters. Band search and the K_fine measurement take 2,320 cycles of every relock, so little time is left for acquisition.
+The two failures are relocks after the FCW write from 20.0 to 24.0, with the ss and ff tables, which take 3,350 and 3,088 cycles against 3,000. Band search and the K_fine measurement take 2,320 cycles of every relock, so about 700 are left for acquisition. In the ss case frequency acquisition hands over with the fine code 9 LSB (370 kHz) short of the lock code, because 64 cycles of zero e_I cannot resolve a smaller error. The bang-bang integral (rho of 8/256 LSB) then slews one LSB every 32 cycles, the timing error grows to 32 ps and overshoots by 5 LSB before it settles, and phase acquisition takes 960 cycles instead of the usual 270.
 
 Listed misses
 -------------
@@ -121,4 +123,4 @@ A check may be printed as ``miss: NAME (reason)`` and left out of failures only 
 Fault
 -----
 
-tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail the R1 and R2 cases, as the run below shows.
+tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case (failures = 9 in one run of ``python3 benches/logic.py`` in a patched copy, against 2 on the same tree without it). The R2 case of exact updates still passes, because it takes the step of one decision from the run itself.
