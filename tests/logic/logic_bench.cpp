@@ -58,7 +58,7 @@ void run_case(const std::string &name, const std::function<void()> &body) {
 
 // constants of the logic and of the plan
 
-enum State { kReset = 0, kBand, kGain, kFreqAcq, kPhaseAcq, kTrack, kHold };
+constexpr int kTrack = 5;  // STATUS state field
 constexpr uint32_t kFlags = 0x2C;
 constexpr uint32_t kStatusLocked = 1u << 4;
 constexpr uint32_t kStatusLor = 1u << 5;
@@ -151,7 +151,9 @@ struct Run {
 double k_exact(const Params &params, double fcw) { return preset_for(params, fcw, 1.0, 14).k_codes; }
 
 // DCO start phase that puts the first tracked edge on the reference edge,
-// found by short trial runs, so that a preset start does not slip a cycle
+// found by short trial runs as the model's step scenario does. Note that the
+// logic still drops lock a few cycles into most preset starts and acquires
+// again, which the long cases below leave behind them.
 double start_phase_for(const Params &params, const Preset &preset) {
   double shift = 0;
   for (int trial = 0; trial < 8; trial++) {
@@ -549,16 +551,17 @@ void drift() {
       run.loop.run(6000);
       LogicOutputs start = run.loop.outputs();
       int fine_start = start.fine;
-      bool broken = false;
+      bool broken = !start.locked;
+      run.loop.set_observer([&](const CycleRecord &record) {
+        if (record.logic.band != start.band || !record.logic.locked) broken = true;
+      });
       double held = 0;
       for (int step = 1; step <= units * steps_a_unit && !broken; step++) {
         double level = direction * double(step) / steps_a_unit;
         run.loop.set_drift(level * unit_v * (params.dco_kvdd_hz_per_v > 0 ? 1 : -1),
                            level * unit_k * (params.dco_ktemp_hz_per_k > 0 ? 1 : -1));
         run.loop.run(cycles_a_step);
-        LogicOutputs out = run.loop.outputs();
-        if (out.band != start.band || !out.locked) broken = true;
-        else held = double(step) / steps_a_unit;
+        if (!broken) held = double(step) / steps_a_unit;
       }
       LogicOutputs out = run.loop.outputs();
       double shift = held * (std::abs(params.dco_kvdd_hz_per_v) * unit_v + std::abs(params.dco_ktemp_hz_per_k) * unit_k);
