@@ -70,9 +70,12 @@ def count_unknowns(text, status):
 
 def run(name, command, log, seconds):
     """Run one step with its output in log; a time-out counts as a failure."""
+    # a make above this script must not hand its job slots down, so that the builds keep to two cores
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     try:
         with open(log, "w") as output:
-            result = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, timeout=seconds)
+            result = subprocess.run(command, cwd=ROOT, env=environment, stdout=output, stderr=subprocess.STDOUT,
+                                    timeout=seconds)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name} took over {seconds} s, see {log}")
     except OSError as error:
