@@ -58,7 +58,7 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
      - lock drops, returns within 3,000 cycles of the write and holds, fine code between 819 and 7372, STATUS in TRACK
    * - l1_half_step_tt, _ss, _ff
      - preset start on the centre of the band nearest 5.5 GHz with the target half a band step above, so the loop loses lock and acquires frequency from there
-     - lock, and the DCO phase comes back past its final value by at most one DCO cycle
+     - lock, and the DCO phase, once it has fallen behind, comes back to where frequency acquisition hands over to phase acquisition without passing it by more than one DCO cycle. The hand-over is found by reading STATUS, to within about 20 cycles
    * - r9_dco_enable
      - cold start at tt, dco_en written 0 for 50 cycles, then 1
      - DCO stopped, out_en and locked low, then lock again from the band search and STATUS in TRACK
@@ -103,7 +103,7 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - R5, FCW writes
      - relock 2,640 (ss, 22.0 to 22.5), 2,960 (ff, 22.0 to 22.5), 3,350 (ss, 20.0 to 24.0, fails) and 3,088 cycles (ff, 20.0 to 24.0, fails)
    * - L1, half a band step off
-     - overshoot 0.50, 0.50 and 0.00 DCO cycles at tt, ss and ff
+     - the phase fell 2.28, 1.61 and 0.77 DCO cycles at tt, ss and ff and came back with no overshoot (0.00 cycles) in each
    * - R9 and C2
      - output gated 2 cycles after the last edge, relock 326 cycles after a 1 us or 100 ns stop, output back 3 cycles later
    * - C3

@@ -58,7 +58,8 @@ void run_case(const std::string &name, const std::function<void()> &body) {
 
 // constants of the logic and of the plan
 
-constexpr int kTrack = 5;  // STATUS state field
+constexpr int kPhaseAcq = 4;  // STATUS state field
+constexpr int kTrack = 5;
 constexpr uint32_t kFlags = 0x2C;
 constexpr uint32_t kStatusLocked = 1u << 4;
 constexpr uint32_t kStatusLor = 1u << 5;
@@ -414,29 +415,38 @@ void acquisition() {
       preset.fine = 4096;  // the band centre, half a step below the target
       Run run(params, true);
       start_in_preset(run.loop, preset);
-      run.loop.run(6000);
 
-      // The DCO starts slow, so the phase falls behind the ideal ramp until
-      // the acquisition has caught the frequency. The error must then come
-      // back without passing its final value by more than one DCO cycle.
+      // STATUS is read until phase acquisition starts. A read lets the loop
+      // run on until a fresh snapshot, so the hand-over is known to within
+      // about 20 cycles, inside the 64 cycles of zero e_I that precede it.
+      int64_t handover = -1;
+      while (handover < 0 && run.loop.cycle() < 6000) {
+        int state = run.state();
+        if ((state == kPhaseAcq || state == kTrack) && run.loop.cycle() > 100) handover = int64_t(run.cycles.size());
+      }
+      run.loop.run(6000 - run.loop.cycle());
+
+      // The DCO starts slow, so its phase falls behind the ideal ramp until
+      // frequency acquisition has caught it. The phase must then come back to
+      // where acquisition leaves it without passing it by more than one DCO
+      // cycle, which is one cycle of e_I.
       const auto &c = run.cycles;
       int64_t start = kFirstTrackCycle;
       int64_t lock = run.locked_from(start + 100);
-      double final_theta = c.back().theta;
-      double lowest = c[start].theta;
+      if (handover < 0) throw std::runtime_error("phase acquisition never started");
+      double settled = c[handover].theta;
       int64_t low_at = start;
-      for (int64_t i = start; i < int64_t(c.size()); i++)
-        if (c[i].theta < lowest) {
-          lowest = c[i].theta;
-          low_at = i;
-        }
+      for (int64_t i = start; i < handover; i++)
+        if (c[i].theta < c[low_at].theta) low_at = i;
       double overshoot = 0;
-      for (int64_t i = low_at; i < int64_t(c.size()); i++) overshoot = std::max(overshoot, c[i].theta - final_theta);
+      for (int64_t i = low_at; i < handover; i++) overshoot = std::max(overshoot, c[i].theta - settled);
       check(name, lock > 0 && overshoot <= 1.0,
             format("FCW %.4f from the centre of band %d (%.1f MHz low): phase fell %.2f DCO cycles by cycle %lld, "
-                   "overshoot %.2f cycles past its final value (limit 1), locked from cycle %lld",
-                   fcw, band, (fcw * params.reference_hz - centre_hz(params, band)) / 1e6, c[start].theta - lowest,
-                   (long long)low_at, overshoot, (long long)lock));
+                   "came back to within %.2f cycles of where frequency acquisition left it (limit 1) by cycle %lld, "
+                   "locked from cycle %lld",
+                   fcw, band, (fcw * params.reference_hz - centre_hz(params, band)) / 1e6,
+                   c[start].theta - c[low_at].theta, (long long)low_at, overshoot, (long long)handover,
+                   (long long)lock));
     });
   }
 }
