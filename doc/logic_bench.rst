@@ -30,7 +30,7 @@ The model holds one proportional step for the whole table (dco_prop_step_hz), wh
 Cases
 -----
 
-Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/1024, a fraction that visits many values of x. A preset start places the DCO so that the first tracked edge meets the reference, by a few short trial runs.
+Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/1024, a fraction that visits many values of x. A preset start places the DCO so that the first tracked edge meets the reference, by a few short trial runs. The logic still drops lock a few cycles into most preset starts and acquires again within a few hundred cycles, because the DCO runs on the logic's reset codes until the falling ckr edge of cycle 2, which is also the edge where the counter offset is captured. The preset cases run long enough to leave this behind them.
 
 .. list-table::
    :header-rows: 1
