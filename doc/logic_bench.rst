@@ -1,7 +1,7 @@
 Logic bench
 ===========
 
-The logic bench closes the loops of the loop logic around the loop model and checks what comes out. The RTL of rtl/ is verilated unchanged inside the model's library, so the logic sees the DCO, DTC, sampler, counter and reference through the same ports as on silicon, and the bench drives it only through the reference, the APB registers and the model's supply and temperature drift. Every case ends in one or more checks, each printed as a PASS or FAIL line with the numbers it was judged on. All runs have the model's noise off and fixed codes, so the bench repeats exactly.
+The logic bench closes the loops of the loop logic around the loop model and checks what comes out. The RTL of rtl/ is verilated unchanged inside the model's library, so the logic sees the DCO, DTC, sampler, counter and reference through the same ports as on silicon, and the bench drives it only through the reference, the APB registers and the model's supply and temperature drift. Every case ends in one or more checks, each printed as a PASS or FAIL line with the numbers it was judged on. The runs have the model's noise off, except one that has every noise source of the table on with a fixed seed, so the bench repeats exactly.
 
 ``python3 benches/logic.py`` is the bench ``logic`` of sign-off. It builds the model's library and the bench from the tree it runs in (``make -C tests/logic``, into $SIGNOFF_DIR or build/logic_bench), runs it, then runs the Icarus reset test of the logic (``make -C tests/rtl reset``). It prints two figures:
 
@@ -38,8 +38,8 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
    * - Check
      - What the case does
      - Passes when
-   * - r1_k_low_20, r1_k_low_10, r1_k_high_10, r1_k_high_20
-     - preset start at tt, FCW 22.2998, K 20% and 10% low and high, mu 2^-12, 1.2 million cycles
+   * - r1_k_low_20, r1_k_low_10, r1_k_high_10, r1_k_high_20, r1_k_high_10_noise
+     - preset start at tt, FCW 22.2998, K 20% and 10% low and high, mu 2^-12, 1.2 million cycles, and K 10% high again with noise on (seed 1)
      - K_USED within 0.5% of T_V / LSB of the table
    * - r2_updates_cancel
      - preset start at tt, FCW 22.0, mu 2^-12. The DCO drifts up 40 MHz over 200,000 cycles and back, so the decisions lean one way and then the other. At an integer FCW x is the same on every edge, and the first half gives it
@@ -83,7 +83,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off). The run took 104 s of CPU, of which the two verilations and the build are about 60 s, and it gave failures = 2 and reset_unknowns = 0.
+The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off but in one R1 run). The run took 104 s of CPU, of which the two verilations and the build are about 60 s, and it gave failures = 2 and reset_unknowns = 0.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - Case
      - Result
    * - R1, K from 20% and 10% low and high
-     - 249.065 to 249.068 codes against 249.130 (-0.026%) in every case, settled within 800,000 cycles
+     - 249.065 to 249.068 codes against 249.130 (-0.026%) without noise, settled within 800,000 cycles, and 249.135 (+0.002%) with noise
    * - R2, updates of both signs
      - 31,469 net early decisions moved K by -3.5938 codes (x = 0.4678), and 31,451 net late ones moved it back by +3.5918, exactly as counted
    * - R2, K held over 10^6 cycles

@@ -92,7 +92,8 @@ struct Run {
   std::vector<Cycle> cycles;
   bool keep = true;
 
-  Run(const Params &p, bool preset, double start_phase = 0) : params(p), loop(p, options(preset, start_phase)) {
+  Run(const Params &p, bool preset, double start_phase = 0, bool noise = false)
+      : params(p), loop(p, options(preset, start_phase, noise)) {
     loop.set_observer([this](const CycleRecord &record) {
       if (!keep) return;
       if (record.unlisted_band) throw std::runtime_error("the DCO ran on a band the table does not list");
@@ -101,11 +102,11 @@ struct Run {
     });
   }
 
-  static LoopOptions options(bool preset, double start_phase) {
+  static LoopOptions options(bool preset, double start_phase, bool noise) {
     LoopOptions options;
     options.preset_start = preset;
     options.start_phase_cycles = start_phase;
-    options.noise = NoiseSources::none();
+    if (!noise) options.noise = NoiseSources::none();
     return options;
   }
 
@@ -169,8 +170,8 @@ double start_phase_for(const Params &params, const Preset &preset) {
 }
 
 // start in TRACK from preset codes on the reference edge
-std::unique_ptr<Run> preset_run(const Params &params, const Preset &preset) {
-  auto run = std::make_unique<Run>(params, true, start_phase_for(params, preset));
+std::unique_ptr<Run> preset_run(const Params &params, const Preset &preset, bool noise = false) {
+  auto run = std::make_unique<Run>(params, true, start_phase_for(params, preset), noise);
   start_in_preset(run->loop, preset);
   return run;
 }
@@ -191,10 +192,12 @@ void lms_convergence() {
   const int64_t cycles = 1200000;
   Params params = load("tt");
   double exact = k_exact(params, fcw);
-  for (double scale : {0.8, 0.9, 1.1, 1.2}) {
-    std::string name = format("r1_k_%s_%d", scale < 1 ? "low" : "high", int(std::lround(std::abs(scale - 1) * 100)));
+  // the last run has every noise source of the table on (seed 1)
+  for (auto [scale, noise] : {std::pair{0.8, false}, {0.9, false}, {1.1, false}, {1.2, false}, {1.1, true}}) {
+    std::string name = format("r1_k_%s_%d%s", scale < 1 ? "low" : "high", int(std::lround(std::abs(scale - 1) * 100)),
+                              noise ? "_noise" : "");
     run_case(name, [&] {
-      auto started = preset_run(params, preset_for(params, fcw, scale, 12));
+      auto started = preset_run(params, preset_for(params, fcw, scale, 12), noise);
       Run &run = *started;
       run.keep = false;
       std::string trace;
@@ -640,7 +643,7 @@ int main(int argc, char **argv) {
       {"lms_convergence", lms_convergence}, {"lms_exact_updates", lms_exact_updates}, {"gain_setting", gain_setting},
       {"band_choice", band_choice},         {"acquisition", acquisition},             {"enable_and_reference", enable_and_reference},
       {"drift", drift},                     {"calibration_impossible", calibration_impossible}};
-  std::printf("# logic bench: sesdtc_logic verilated inside the loop model, hand-written corner tables, noise off\n");
+  std::printf("# logic bench: sesdtc_logic verilated inside the loop model, hand-written corner tables, noise off except where a check says so\n");
   for (const auto &[name, group] : groups)
     if (std::string(name).find(only) != std::string::npos) group();
   if (std::isfinite(drift_held_mv))
