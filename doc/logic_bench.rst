@@ -83,7 +83,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off but in one R1 run). The run took 104 s of CPU, of which the two verilations and the build are about 60 s, and it gave failures = 2 and reset_unknowns = 0.
+The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off but in one R1 run). The run took 103 s of CPU, of which the two verilations and the build are about 60 s. Of its 38 checks 2 failed, so it gave failures = 2, and reset_unknowns = 0.
 
 .. list-table::
    :header-rows: 1
