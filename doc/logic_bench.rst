@@ -1,7 +1,7 @@
 Logic bench
 ===========
 
-The logic bench closes the loops of the loop logic around the loop model and checks what comes out. The RTL of rtl/ is verilated unchanged inside the model's library, so the logic sees the DCO, DTC, sampler, counter and reference through the same ports as on silicon, and the bench drives it only through the reference, the APB registers and the model's supply and temperature drift. Every case ends in one or more checks, each printed as a PASS or FAIL line with the numbers it was judged on. The runs have the model's noise off, except one that has every noise source of the table on with a fixed seed, so the bench repeats exactly.
+The logic bench closes the loops of the loop logic around the loop model and checks what comes out. The RTL of rtl/ is verilated unchanged inside the model's library, so the logic sees the DCO, DTC, sampler, counter and reference through the same ports as on silicon, and the bench drives it only through the reference, the APB registers and the model's supply and temperature drift. Every case ends in one or more checks, each printed as a PASS or FAIL line with the numbers it was judged on. The runs have the model's noise off, except one with every noise source of the table on. Every run has a fixed seed, and the bench repeats exactly.
 
 ``python3 benches/logic.py`` is the bench ``logic`` of sign-off. It builds the model's library and the bench from the tree it runs in (``make -C tests/logic``, into $SIGNOFF_DIR or build/logic_bench), runs it, then runs the Icarus reset test of the logic (``make -C tests/rtl reset``). It prints two figures:
 
