@@ -41,6 +41,9 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
    * - r1_k_low_20, r1_k_low_10, r1_k_high_10, r1_k_high_20, r1_k_high_10_noise
      - preset start at tt, FCW 22.2998, K 20% and 10% low and high, mu 2^-12, 1.2 million cycles, and K 10% high again with noise on (seed 1)
      - K_USED within 0.5% of T_V / LSB of the table
+   * - r1_fcw_21_1_256_tt_k_low_10, _high_10, r1_fcw_21_1_256_ss_measured_k_low_10, _high_10
+     - the same at FCW 21+1/256, the design review's case, with K 10% low and high, 2.4 million cycles, on the typical table and on the model bench's measured table at ss (tests/cases/logic_ss_measured.params, a copy of the model bench's parameter file, which lists bands 106 to 108)
+     - K_USED within 0.5% of T_V / LSB of the table
    * - r2_updates_cancel
      - preset start at tt, FCW 22.0, mu 2^-12. The DCO drifts up 40 MHz over 200,000 cycles and back, so the decisions lean one way and then the other. At an integer FCW x is the same on every edge, and the first half gives it
      - K moves on the way back and overall by exactly mu x times the net count of decisions (within 20 decisions of snapshot lag), no cycle out of lock
@@ -92,6 +95,8 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
      - Result
    * - R1, K from 20% and 10% low and high
      - 249.065 to 249.068 codes against 249.130 (-0.026%) without noise, settled within 800,000 cycles, and 249.135 (+0.002%) with noise
+   * - R1 at FCW 21+1/256
+     - typical table: -0.449% and +0.202% after 2.4 million cycles, still moving. Measured ss table: from 10% low the loop stays in PHASE_ACQ and K never moves (fails), and from 10% high K settles at -0.61% (fails)
    * - R2, updates of both signs
      - 31,469 net early decisions moved K by -3.5938 codes (x = 0.4678), and 31,451 net late ones moved it back by +3.5918, exactly as counted
    * - R2, K held over 10^6 cycles
@@ -113,7 +118,9 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - R11
      - no loss of reference, searches up to 9.59 GHz (ckv8 at 1.20 GHz)
 
-The two failures are relocks after the FCW write from 20.0 to 24.0, with the ss and ff tables, which take 3,350 and 3,088 cycles against 3,000. Band search and the K_fine measurement take 2,320 cycles of every relock, so about 700 are left for acquisition. In the ss case frequency acquisition hands over with the fine code 9 LSB (370 kHz) short of the lock code, because 64 cycles of zero e_I cannot resolve a smaller error. The bang-bang integral (rho of 8/256 LSB) then slews one LSB every 32 cycles, the timing error grows to 32 ps and overshoots by 5 LSB before it settles, and phase acquisition takes 960 cycles instead of the usual 270.
+Two of the failures are relocks after the FCW write from 20.0 to 24.0, with the ss and ff tables, which take 3,350 and 3,088 cycles against 3,000. Band search and the K_fine measurement take 2,320 cycles of every relock, so about 700 are left for acquisition. In the ss case frequency acquisition hands over with the fine code 9 LSB (370 kHz) short of the lock code, because 64 cycles of zero e_I cannot resolve a smaller error. The bang-bang integral (rho of 8/256 LSB) then slews one LSB every 32 cycles, the timing error grows to 32 ps and overshoots by 5 LSB before it settles, and phase acquisition takes 960 cycles instead of the usual 270.
+
+The other two are the LMS at FCW 21+1/256 on the measured ss table. The preset start drops lock (see Cases) and acquires again, and with K 10% low the phase monitor never finds four balanced quarters in a row. The fraction moves by 1/256 a cycle, so the timing error left by the wrong K ramps slowly across each 256-cycle window and the decisions of a quarter lean one way. The loop then stays in PHASE_ACQ, where the LMS is off, and K can never be corrected. From 10% high the loop does reach TRACK, and K settles 0.61% below the least-squares T_V / LSB of the measured table.
 
 Listed misses
 -------------

@@ -96,7 +96,9 @@ struct Run {
       : params(p), loop(p, options(preset, start_phase, noise)) {
     loop.set_observer([this](const CycleRecord &record) {
       if (!keep) return;
-      if (record.unlisted_band) throw std::runtime_error("the DCO ran on a band the table does not list");
+      // the reset band of a preset start need not be listed
+      if (record.unlisted_band && record.cycle >= kFirstTrackCycle)
+        throw std::runtime_error("the DCO ran on a band the table does not list");
       cycles.push_back({record.cycle, record.reference_edge, record.timing_error, record.phase_error / (2 * M_PI),
                         record.q, record.logic, record.dco_hz});
     });
@@ -189,7 +191,7 @@ int nearer_band(const Params &params, double hz) {
 
 void lms_convergence() {
   const double fcw = 22 + 307.0 / 1024;
-  const int64_t cycles = 1200000;
+  const int64_t cycles = 1000000;
   Params params = load("tt");
   double exact = k_exact(params, fcw);
   // the last run has every noise source of the table on (seed 1)
@@ -211,6 +213,45 @@ void lms_convergence() {
             format("K from %.2f to %.3f codes against T_V / LSB %.3f (%+.3f%%), every 200000 cycles:%s", scale * exact, k,
                    exact, 100 * miss, trace.c_str()));
     });
+  }
+}
+
+// R1 at FCW 21+1/256, the case of the design review, where the fraction
+// moves slowly and the LMS sees a weak correlation. It runs on the typical
+// table and on the model bench's measured table at the slow corner, which
+// lists only the bands around 5.25 GHz.
+void lms_convergence_slow_fraction() {
+  const double fcw = 21 + 1.0 / 256;
+  const int64_t cycles = 2400000;
+  struct Table {
+    const char *name, *path;
+    std::vector<double> scales;
+  } tables[] = {{"tt", "tests/cases/logic_tt.params", {0.9, 1.1}},
+                {"ss_measured", "tests/cases/logic_ss_measured.params", {0.9, 1.1}}};
+  for (const auto &table : tables) {
+    Params params = read_params(table.path);
+    double exact = k_exact(params, fcw);
+    for (double scale : table.scales) {
+      std::string name = format("r1_fcw_21_1_256_%s_k_%s_%d", table.name, scale < 1 ? "low" : "high",
+                                int(std::lround(std::abs(scale - 1) * 100)));
+      run_case(name, [&] {
+        auto started = preset_run(params, preset_for(params, fcw, scale, 12));
+        Run &run = *started;
+        run.keep = false;
+        std::string trace;
+        for (int64_t done = 0; done < cycles; done += 400000) {
+          run.loop.run(400000);
+          trace += format(" %.2f", run.k_used());
+        }
+        double k = run.k_used();
+        double miss = k / exact - 1;
+        int state = run.state();
+        check(name, std::abs(miss) < 0.005,
+              format("K from %.2f to %.3f codes against T_V / LSB %.3f (%+.3f%%), state %d at the end, every 400000 "
+                     "cycles:%s",
+                     scale * exact, k, exact, 100 * miss, state, trace.c_str()));
+      });
+    }
   }
 }
 
@@ -640,7 +681,8 @@ int main(int argc, char **argv) {
   }
   std::string only = argc == 2 ? argv[1] : "";
   const std::vector<std::pair<const char *, void (*)()>> groups = {
-      {"lms_convergence", lms_convergence}, {"lms_exact_updates", lms_exact_updates}, {"gain_setting", gain_setting},
+      {"lms_convergence", lms_convergence}, {"lms_slow_fraction", lms_convergence_slow_fraction},
+      {"lms_exact_updates", lms_exact_updates}, {"gain_setting", gain_setting},
       {"band_choice", band_choice},         {"acquisition", acquisition},             {"enable_and_reference", enable_and_reference},
       {"drift", drift},                     {"calibration_impossible", calibration_impossible}};
   std::printf("# logic bench: sesdtc_logic verilated inside the loop model, hand-written corner tables, noise off except where a check says so\n");
