@@ -86,7 +86,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off but in one R1 run). The run took 103 s of CPU, of which the two verilations and the build are about 60 s. Of its 38 checks 2 failed, so it gave failures = 2, and reset_unknowns = 0.
+The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off but in one R1 run). The run took 137 s of CPU, of which the two verilations and the build are about 60 s. Of its 42 checks 4 failed, so it gave failures = 4, and reset_unknowns = 0.
 
 .. list-table::
    :header-rows: 1
@@ -130,4 +130,4 @@ A check may be printed as ``miss: NAME (reason)`` and left out of failures only 
 Fault
 -----
 
-tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case (failures = 9 in one run of ``python3 benches/logic.py`` in a patched copy, against 2 on the same tree without it). The R2 case of exact updates still passes, because it takes the step of one decision from the run itself.
+tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``python3 benches/logic.py`` in a patched copy gave failures = 14, against 4 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself.
