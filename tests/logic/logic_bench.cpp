@@ -584,48 +584,77 @@ void enable_and_reference() {
   });
 }
 
-// C3: supply and temperature drift while locked
-
-double drift_held_mv = INFINITY, drift_held_k = INFINITY;
+// C3: supply and temperature drift while locked. The typical table has the
+// sample sensitivities; the slow-corner cases use those the model bench
+// measured at ss, once on the hand-written 13-bit table and once on the
+// measured table itself, whose fine bank has 12 bits.
 
 void drift() {
-  Params params = load("tt");
-  const double fcw = 22.0;
-  // one unit is 10 mV of supply and 20 K, both moving the DCO the same way
+  Params measured = read_params("tests/cases/logic_ss_measured.params");
+  Params ss = load("ss");
+  ss.dco_kvdd_hz_per_v = measured.dco_kvdd_hz_per_v;
+  ss.dco_ktemp_hz_per_k = measured.dco_ktemp_hz_per_k;
+  struct Setup {
+    const char *name;
+    Params params;
+    bool cold;
+  } setups[] = {{"tt", load("tt"), true}, {"ss", ss, true}, {"ss_measured_table", measured, false}};
+
+  // One unit is 10 mV of supply and 20 K, both moving the DCO the same way.
+  // The ramp runs at a quarter of the fastest slew of the bang-bang integral
+  // (rho, 8/256 LSB a decision), so that the loop tracks it and only the
+  // room of the fine bank ends the case.
   const double unit_v = 0.010, unit_k = 20;
-  const int units = 3;
-  const int steps_a_unit = 1000;
+  const double units = 2;
   const int64_t cycles_a_step = 100;
-  for (int direction : {-1, 1}) {
-    std::string name = direction < 0 ? "c3_drift_slower" : "c3_drift_faster";
-    run_case(name, [&] {
-      Run run(params, false);
-      run.keep = false;
-      run.cold_start(fcw);
-      run.loop.run(6000);
-      LogicOutputs start = run.loop.outputs();
-      int fine_start = start.fine;
-      bool broken = !start.locked;
-      run.loop.set_observer([&](const CycleRecord &record) {
-        if (record.logic.band != start.band || !record.logic.locked) broken = true;
+  for (const auto &setup : setups) {
+    const Params &params = setup.params;
+    double held_both = INFINITY;
+    for (int direction : {-1, 1}) {
+      std::string name = format("c3_drift_%s_%s", setup.name, direction < 0 ? "slower" : "faster");
+      run_case(name, [&] {
+        std::unique_ptr<Run> started;
+        if (setup.cold) {
+          started = std::make_unique<Run>(params, false);
+          started->cold_start(22.0);
+        } else {
+          started = preset_run(params, preset_for(params, params.fcw, 1.0, 14));
+        }
+        Run &run = *started;
+        run.keep = false;
+        run.loop.run(6000);
+        LogicOutputs start = run.loop.outputs();
+        bool broken = !start.locked;
+        // the model carries a table on past its last fine point, where the DCO has no code
+        int top_fine = params.dco_points.at(start.band).back().first;
+        run.loop.set_observer([&](const CycleRecord &record) {
+          if (record.logic.band != start.band || !record.logic.locked || record.logic.fine > top_fine) broken = true;
+        });
+        double unit_hz = std::abs(params.dco_kvdd_hz_per_v) * unit_v + std::abs(params.dco_ktemp_hz_per_k) * unit_k;
+        double slew_hz = 8 / 256.0 * params.fine_gain_hz(start.band, start.fine);
+        double units_a_step = 0.25 * slew_hz * cycles_a_step / unit_hz;
+        int steps = static_cast<int>(std::ceil(units / units_a_step));
+        double held = 0;
+        for (int step = 1; step <= steps && !broken; step++) {
+          double level = direction * step * units_a_step;
+          run.loop.set_drift(level * unit_v * (params.dco_kvdd_hz_per_v > 0 ? 1 : -1),
+                             level * unit_k * (params.dco_ktemp_hz_per_k > 0 ? 1 : -1));
+          run.loop.run(cycles_a_step);
+          if (!broken) held = step * units_a_step;
+        }
+        LogicOutputs out = run.loop.outputs();
+        held_both = std::min(held_both, held);
+        check(name, held >= 1,
+              format("held %.2f units (%.1f mV and %.1f K, %.1f MHz at %.0f MHz a unit) on band %d, fine %d at the "
+                     "start and %d at the end (codes to %d)%s",
+                     held, held * unit_v * 1e3, held * unit_k, held * unit_hz / 1e6, unit_hz / 1e6, start.band,
+                     start.fine, out.fine, top_fine,
+                     broken ? ", then lost lock, left the band or passed the last fine code" : ", the end of the ramp"));
       });
-      double held = 0;
-      for (int step = 1; step <= units * steps_a_unit && !broken; step++) {
-        double level = direction * double(step) / steps_a_unit;
-        run.loop.set_drift(level * unit_v * (params.dco_kvdd_hz_per_v > 0 ? 1 : -1),
-                           level * unit_k * (params.dco_ktemp_hz_per_k > 0 ? 1 : -1));
-        run.loop.run(cycles_a_step);
-        if (!broken) held = double(step) / steps_a_unit;
-      }
-      LogicOutputs out = run.loop.outputs();
-      double shift = held * (std::abs(params.dco_kvdd_hz_per_v) * unit_v + std::abs(params.dco_ktemp_hz_per_k) * unit_k);
-      drift_held_mv = std::min(drift_held_mv, held * unit_v * 1e3);
-      drift_held_k = std::min(drift_held_k, held * unit_k);
-      check(name, held >= 1,
-            format("held %.2f units (%.1f mV and %.1f K, %.1f MHz) on band %d, fine %d at the start and %d at the end%s",
-                   held, held * unit_v * 1e3, held * unit_k, shift / 1e6, start.band, fine_start, out.fine,
-                   broken ? ", then lost lock or left the band" : ", the end of the ramp"));
-    });
+    }
+    if (std::isfinite(held_both))
+      std::printf("# %s: largest drift held both ways %.1f mV and %.1f K\n", setup.name, held_both * unit_v * 1e3,
+                  held_both * unit_k);
   }
 }
 
@@ -688,8 +717,6 @@ int main(int argc, char **argv) {
   std::printf("# logic bench: sesdtc_logic verilated inside the loop model, hand-written corner tables, noise off except where a check says so\n");
   for (const auto &[name, group] : groups)
     if (std::string(name).find(only) != std::string::npos) group();
-  if (std::isfinite(drift_held_mv))
-    std::printf("# largest drift held both ways: %.1f mV and %.1f K\n", drift_held_mv, drift_held_k);
   std::printf("logic bench: %d checks, %d failed, %d listed misses\n", checks, failures, misses);
   return 0;
 }
