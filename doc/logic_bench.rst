@@ -71,9 +71,9 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
    * - c2_output_gated
      - locked at tt, FREF stopped for 100 ns and returning
      - out_en low within 4 cycles of the last edge, and high again only after the loop reports lock
-   * - c3_drift_slower, c3_drift_faster
-     - cold start at tt, FCW 22.0, then supply and temperature ramped together (10 mV and 20 K a unit, both moving the DCO the same way) by one unit every 100,000 cycles up to 3 units
-     - lock and band held for at least one unit, and the largest drift held is printed
+   * - c3_drift_SETUP_slower, c3_drift_SETUP_faster
+     - supply and temperature ramped together while locked (10 mV and 20 K a unit, both moving the DCO the same way) up to 2 units, at a quarter of the fastest slew of the bang-bang integral. The setups are a cold start at tt, FCW 22.0, with the sample sensitivities (tt), the same at ss with the sensitivities the model bench measured at ss (7.37 GHz/V and -3.02 MHz/K, 134 MHz a unit), and a preset start on the measured ss table itself, whose fine bank ends at code 4095 (ss_measured_table)
+     - lock and band held, and the fine code inside the table, for at least one unit. The largest drift held both ways is printed
    * - r11_no_lor_ff_fcw_N, r11_no_lor_ff_search_top
      - the cold starts at ff, and a search with the largest FCW word (31.999, 8.0 GHz)
      - no loss of reference at any time, and the last search reaches above 9 GHz
@@ -86,7 +86,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off but in one R1 run). The run took 137 s of CPU, of which the two verilations and the build are about 60 s. Of its 42 checks 4 failed, so it gave failures = 4, and reset_unknowns = 0.
+The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off but in one R1 run). The run took 110 s of CPU, of which the two verilations and the build are about 60 s. Of its 46 checks 6 failed, so it gave failures = 6, and reset_unknowns = 0.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,7 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - R9 and C2
      - output gated 2 cycles after the last edge, relock 326 cycles after a 1 us or 100 ns stop, output back 3 cycles later
    * - C3
-     - 25.9 mV and 51.7 K held both ways (155 MHz, until the fine code reached its low end)
+     - held both ways: 20 mV and 40 K at tt (the whole ramp), 12.3 mV and 24.6 K at ss on the 13-bit hand-written table, and only 5.6 mV and 11.2 K (75 MHz) on the measured ss table with its 12-bit fine bank (fails both ways)
    * - Calibration that cannot succeed
      - K at 511.999, STATUS 0x55, FLAGS 0x04, no loss of reference, DCO 2.2 kHz from target
    * - R11
@@ -120,7 +120,9 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
 
 Two of the failures are relocks after the FCW write from 20.0 to 24.0, with the ss and ff tables, which take 3,350 and 3,088 cycles against 3,000. Band search and the K_fine measurement take 2,320 cycles of every relock, so about 700 are left for acquisition. In the ss case frequency acquisition hands over with the fine code 9 LSB (370 kHz) short of the lock code, because 64 cycles of zero e_I cannot resolve a smaller error. The bang-bang integral (rho of 8/256 LSB) then slews one LSB every 32 cycles, the timing error grows to 32 ps and overshoots by 5 LSB before it settles, and phase acquisition takes 960 cycles instead of the usual 270.
 
-The other two are the LMS at FCW 21+1/256 on the measured ss table. The preset start drops lock (see Cases) and acquires again, and with K 10% low the phase monitor never finds four balanced quarters in a row. The fraction moves by 1/256 a cycle, so the timing error left by the wrong K ramps slowly across each 256-cycle window and the decisions of a quarter lean one way. The loop then stays in PHASE_ACQ, where the LMS is off, and K can never be corrected. From 10% high the loop does reach TRACK, and K settles 0.61% below the least-squares T_V / LSB of the measured table.
+Two more are the LMS at FCW 21+1/256 on the measured ss table. The preset start drops lock (see Cases) and acquires again, and with K 10% low the phase monitor never finds four balanced quarters in a row. The fraction moves by 1/256 a cycle, so the timing error left by the wrong K ramps slowly across each 256-cycle window and the decisions of a quarter lean one way. The loop then stays in PHASE_ACQ, where the LMS is off, and K can never be corrected. From 10% high the loop does reach TRACK, and K settles 0.61% below the least-squares T_V / LSB of the measured table.
+
+The last two are the drift cases on the measured ss table. Its fine bank ends at code 4095, about 166 MHz in all, and the lock code sits at 1926, so at the measured 134 MHz a unit the loop holds 0.56 units before the fine code reaches 0 and 0.67 units before it passes 4095. The same drift on the hand-written 13-bit table holds 1.23 and 1.41 units, so the wider fine bank is what C3 needs. The copy of the measured table in tests/cases must be renewed when the model bench measures the DCO again.
 
 Listed misses
 -------------
