@@ -218,8 +218,8 @@ void lms_convergence() {
 
 // R1 at FCW 21+1/256, the case of the design review, where the fraction
 // moves slowly and the LMS sees a weak correlation. It runs on the typical
-// table and on the model bench's measured table at the slow corner, which
-// lists only the bands around 5.25 GHz.
+// table and on the model bench's measured tables at tt and ss, which list
+// only the bands around 5.25 GHz.
 void lms_convergence_slow_fraction() {
   const double fcw = 21 + 1.0 / 256;
   const int64_t cycles = 2400000;
@@ -227,6 +227,7 @@ void lms_convergence_slow_fraction() {
     const char *name, *path;
     std::vector<double> scales;
   } tables[] = {{"tt", "tests/cases/logic_tt.params", {0.9, 1.1}},
+                {"tt_measured", "tests/cases/logic_tt_measured.params", {0.9, 1.1}},
                 {"ss_measured", "tests/cases/logic_ss_measured.params", {0.9, 1.1}}};
   for (const auto &table : tables) {
     Params params = read_params(table.path);
@@ -584,21 +585,26 @@ void enable_and_reference() {
   });
 }
 
-// C3: supply and temperature drift while locked. The typical table has the
-// sample sensitivities; the slow-corner cases use those the model bench
-// measured at ss, once on the hand-written 13-bit table and once on the
-// measured table itself, whose fine bank has 12 bits.
+// C3: supply and temperature drift while locked, at the sensitivities the
+// model bench measured at tt and ss. Each corner runs once on its
+// hand-written 13-bit table and once on the measured table itself, whose
+// fine bank has 12 bits.
 
 void drift() {
-  Params measured = read_params("tests/cases/logic_ss_measured.params");
-  Params ss = load("ss");
-  ss.dco_kvdd_hz_per_v = measured.dco_kvdd_hz_per_v;
-  ss.dco_ktemp_hz_per_k = measured.dco_ktemp_hz_per_k;
   struct Setup {
-    const char *name;
+    std::string name;
     Params params;
     bool cold;
-  } setups[] = {{"tt", load("tt"), true}, {"ss", ss, true}, {"ss_measured_table", measured, false}};
+  };
+  std::vector<Setup> setups;
+  for (const char *corner : {"tt", "ss"}) {
+    Params measured = read_params(std::string("tests/cases/logic_") + corner + "_measured.params");
+    Params table = load(corner);
+    table.dco_kvdd_hz_per_v = measured.dco_kvdd_hz_per_v;
+    table.dco_ktemp_hz_per_k = measured.dco_ktemp_hz_per_k;
+    setups.push_back({corner, table, true});
+    setups.push_back({std::string(corner) + "_measured_table", measured, false});
+  }
 
   // One unit is 10 mV of supply and 20 K, both moving the DCO the same way.
   // The ramp runs at a quarter of the fastest slew of the bang-bang integral
@@ -611,7 +617,7 @@ void drift() {
     const Params &params = setup.params;
     double held_both = INFINITY;
     for (int direction : {-1, 1}) {
-      std::string name = format("c3_drift_%s_%s", setup.name, direction < 0 ? "slower" : "faster");
+      std::string name = format("c3_drift_%s_%s", setup.name.c_str(), direction < 0 ? "slower" : "faster");
       run_case(name, [&] {
         std::unique_ptr<Run> started;
         if (setup.cold) {
@@ -653,7 +659,7 @@ void drift() {
       });
     }
     if (std::isfinite(held_both))
-      std::printf("# %s: largest drift held both ways %.1f mV and %.1f K\n", setup.name, held_both * unit_v * 1e3,
+      std::printf("# %s: largest drift held both ways %.1f mV and %.1f K\n", setup.name.c_str(), held_both * unit_v * 1e3,
                   held_both * unit_k);
   }
 }
