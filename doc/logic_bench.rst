@@ -41,8 +41,8 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
    * - r1_k_low_20, r1_k_low_10, r1_k_high_10, r1_k_high_20, r1_k_high_10_noise
      - preset start at tt, FCW 22.2998, K 20% and 10% low and high, mu 2^-12, 1.2 million cycles, and K 10% high again with noise on (seed 1)
      - K_USED within 0.5% of T_V / LSB of the table
-   * - r1_fcw_21_1_256_tt_k_low_10, _high_10, r1_fcw_21_1_256_ss_measured_k_low_10, _high_10
-     - the same at FCW 21+1/256, the design review's case, with K 10% low and high, 2.4 million cycles, on the typical table and on the model bench's measured table at ss (tests/cases/logic_ss_measured.params, a copy of the model bench's parameter file, which lists bands 106 to 108)
+   * - r1_fcw_21_1_256_TABLE_k_low_10, _high_10
+     - the same at FCW 21+1/256, the design review's case, with K 10% low and high, 2.4 million cycles, on the typical table and on the model bench's measured tables at tt and ss (tests/cases/logic_tt_measured.params and logic_ss_measured.params, copies of the model bench's parameter files, which list three bands around 5.25 GHz and fine codes to 4095)
      - K_USED within 0.5% of T_V / LSB of the table
    * - r2_updates_cancel
      - preset start at tt, FCW 22.0, mu 2^-12. The DCO drifts up 40 MHz over 200,000 cycles and back, so the decisions lean one way and then the other. At an integer FCW x is the same on every edge, and the first half gives it
@@ -72,7 +72,7 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
      - locked at tt, FREF stopped for 100 ns and returning
      - out_en low within 4 cycles of the last edge, and high again only after the loop reports lock
    * - c3_drift_SETUP_slower, c3_drift_SETUP_faster
-     - supply and temperature ramped together while locked (10 mV and 20 K a unit, both moving the DCO the same way) up to 2 units, at a quarter of the fastest slew of the bang-bang integral. The setups are a cold start at tt, FCW 22.0, with the sample sensitivities (tt), the same at ss with the sensitivities the model bench measured at ss (7.37 GHz/V and -3.02 MHz/K, 134 MHz a unit), and a preset start on the measured ss table itself, whose fine bank ends at code 4095 (ss_measured_table)
+     - supply and temperature ramped together while locked (10 mV and 20 K a unit, both moving the DCO the same way) up to 2 units, at a quarter of the fastest slew of the bang-bang integral, with the sensitivities the model bench measured (tt 7.48 GHz/V and -4.61 MHz/K, 167 MHz a unit; ss 7.37 GHz/V and -3.02 MHz/K, 134 MHz a unit). Each corner runs a cold start at FCW 22.0 on its hand-written 13-bit table (tt, ss) and a preset start on the measured table, whose fine bank ends at code 4095 (tt_measured_table, ss_measured_table)
      - lock and band held, and the fine code inside the table, for at least one unit. The largest drift held both ways is printed
    * - r11_no_lor_ff_fcw_N, r11_no_lor_ff_search_top
      - the cold starts at ff, and a search with the largest FCW word (31.999, 8.0 GHz)
@@ -86,7 +86,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off but in one R1 run). The run took 110 s of CPU, of which the two verilations and the build are about 60 s. Of its 46 checks 6 failed, so it gave failures = 6, and reset_unknowns = 0.
+The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off but in one R1 run). The run took 152 s of CPU, of which the two verilations and the build are about 60 s. Of its 50 checks 9 failed, so it gave failures = 9, and reset_unknowns = 0.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - R1, K from 20% and 10% low and high
      - 249.065 to 249.068 codes against 249.130 (-0.026%) without noise, settled within 800,000 cycles, and 249.135 (+0.002%) with noise
    * - R1 at FCW 21+1/256
-     - typical table: -0.449% and +0.202% after 2.4 million cycles, still moving. Measured ss table: from 10% low the loop stays in PHASE_ACQ and K never moves (fails), and from 10% high K settles at -0.61% (fails)
+     - typical table -0.449% and +0.202%, measured tt table -0.203% and +0.083% after 2.4 million cycles, still moving. Measured ss table: from 10% low the loop stays in PHASE_ACQ and K never moves (fails), and from 10% high K settles at -0.61% (fails)
    * - R2, updates of both signs
      - 31,469 net early decisions moved K by -3.5938 codes (x = 0.4678), and 31,451 net late ones moved it back by +3.5918, exactly as counted
    * - R2, K held over 10^6 cycles
@@ -112,7 +112,7 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - R9 and C2
      - output gated 2 cycles after the last edge, relock 326 cycles after a 1 us or 100 ns stop, output back 3 cycles later
    * - C3
-     - held both ways: 20 mV and 40 K at tt (the whole ramp), 12.3 mV and 24.6 K at ss on the 13-bit hand-written table, and only 5.6 mV and 11.2 K (75 MHz) on the measured ss table with its 12-bit fine bank (fails both ways)
+     - held both ways on the 13-bit hand-written tables: 9.3 mV and 18.6 K at tt (fails toward a faster DCO at 0.93 units, 155 MHz) and 12.3 mV and 24.6 K at ss. On the measured 12-bit tables only 3.5 mV and 7.0 K at tt and 5.6 mV and 11.2 K at ss (all four fail)
    * - Calibration that cannot succeed
      - K at 511.999, STATUS 0x55, FLAGS 0x04, no loss of reference, DCO 2.2 kHz from target
    * - R11
@@ -122,7 +122,7 @@ Two of the failures are relocks after the FCW write from 20.0 to 24.0, with the 
 
 Two more are the LMS at FCW 21+1/256 on the measured ss table. The preset start drops lock (see Cases) and acquires again, and with K 10% low the phase monitor never finds four balanced quarters in a row. The fraction moves by 1/256 a cycle, so the timing error left by the wrong K ramps slowly across each 256-cycle window and the decisions of a quarter lean one way. The loop then stays in PHASE_ACQ, where the LMS is off, and K can never be corrected. From 10% high the loop does reach TRACK, and K settles 0.61% below the least-squares T_V / LSB of the measured table.
 
-The last two are the drift cases on the measured ss table. Its fine bank ends at code 4095, about 166 MHz in all, and the lock code sits at 1926, so at the measured 134 MHz a unit the loop holds 0.56 units before the fine code reaches 0 and 0.67 units before it passes 4095. The same drift on the hand-written 13-bit table holds 1.23 and 1.41 units, so the wider fine bank is what C3 needs. The copy of the measured table in tests/cases must be renewed when the model bench measures the DCO again.
+The last five are drift cases. At the measured sensitivities one unit is 167 MHz at tt, about 4,000 fine LSB, which is the whole half range of the 13-bit bank. The cold start at tt locks at fine code 3995, so the loop holds only 0.93 units toward a faster DCO before the fine code reaches 0 and a band search starts. The measured tables have a 12-bit fine bank (about 160 MHz in all) with the lock code at 1601 (tt) and 1926 (ss), and they hold 0.35 to 0.67 units. The copies of the measured tables in tests/cases must be renewed when the model bench measures the DCO again.
 
 Listed misses
 -------------
@@ -132,4 +132,4 @@ A check may be printed as ``miss: NAME (reason)`` and left out of failures only 
 Fault
 -----
 
-tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``python3 benches/logic.py`` in a patched copy gave failures = 16, against 6 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself.
+tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``python3 benches/logic.py`` in a patched copy of the tree before the last drift and R1 cases were added gave failures = 16, against 6 on that tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself.
