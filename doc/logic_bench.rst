@@ -39,7 +39,7 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
      - What the case does
      - Passes when
    * - r1_k_low_20, r1_k_low_10, r1_k_high_10, r1_k_high_20, r1_k_high_10_noise
-     - preset start at tt, FCW 22.2998, K 20% and 10% low and high, mu 2^-12, 1.2 million cycles, and K 10% high again with noise on (seed 1)
+     - preset start at tt, FCW 22.2998, K 20% and 10% low and high, mu 2^-12, 1 million cycles, and K 10% high again with noise on (seed 1)
      - K_USED within 0.5% of T_V / LSB of the table
    * - r1_fcw_21_1_256_TABLE_k_low_10, _high_10
      - the same at FCW 21+1/256, the design review's case, with K 10% low and high, 2.4 million cycles, on the typical table and on the model bench's measured tables at tt and ss (tests/cases/logic_tt_measured.params and logic_ss_measured.params, copies of the model bench's parameter files, which list three bands around 5.25 GHz and fine codes to 4095)
@@ -94,7 +94,7 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - Case
      - Result
    * - R1, K from 20% and 10% low and high
-     - 249.065 to 249.068 codes against 249.130 (-0.026%) without noise, settled within 800,000 cycles, and 249.135 (+0.002%) with noise
+     - 249.065 codes against 249.130 (-0.026%) without noise, settled within 800,000 cycles, and 249.116 (-0.006%) with noise
    * - R1 at FCW 21+1/256
      - typical table -0.449% and +0.202%, measured tt table -0.203% and +0.083% after 2.4 million cycles, still moving. Measured ss table: from 10% low the loop stays in PHASE_ACQ and K never moves (fails), and from 10% high K settles at -0.61% (fails)
    * - R2, updates of both signs
