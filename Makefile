@@ -6,7 +6,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 BEHAVIOURAL := dco,dtc,sampler,counter
 
 .PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural loop-settling loop-transistors \
-        cycles model-wire2 bench signoff plots clean timestep crossings
+        cycles model-wire2 logic-bench bench signoff plots clean timestep crossings
 
 all: build model-run
 
@@ -60,6 +60,10 @@ model-wire2:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# logic bench around the model and the Icarus reset test
+logic-bench:
+	python3 benches/logic.py
 
 signoff:
 	signoff run $(CONFIG)

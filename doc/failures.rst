@@ -155,3 +155,48 @@ A preset start could not be requested over APB
 
 The first tracked cycle of a preset start carries a stale DTC code
    On the aligning edge the DTC code is computed with K_RESET, because the LMS loads DTC_K on that same edge, so the first tracked cycle is about 37 codes off when DTC_K differs from K_RESET. The model and the benches place the start error on the cycle after it. Not fixed in the logic yet.
+
+Sampler and model bench
+-----------------------
+
+Offset through the first DCO's outputs
+   Through the first output stage ckvb fell 8.5 ps (tt) and 11.3 ps (ss) before ckv rose, and the sampler flipped 6.9 and 9.0 ps late. The matched output stage brings the decision point to -0.20 ps in the loop bench's free run at tt.
+
+StrongARM stall near the flip
+   Within a few tenths of a ps of the flip, oa and ob part by a quarter of the supply and then wait for the next ckv edge, taking 110 to 134 ps, and at ff decisions 21 fs apart came out in the wrong order. The offset search accepts mixed decisions over at most 0.2 ps and reports their span as the metastable window.
+
+Sampler noise bias lost at ss
+   A DC sweep to find the sampler's noise bias lost its operating point at ss. The bias is now found by bisecting single operating points with rshunt 1e7.
+
+Deck benches get only the cells they instantiate
+   The sampler bench could not reach dco_outstage on its own, so it instantiates the whole DCO and drives the sampler through the DCO's own output stage.
+
+DTC codes missed the sum of their parts at the DCO's step
+   At a 3.6 ps step the model bench's DTC run failed its check codes by 0.81 ps at tt and 2.9 ps at ff, because the tap decomposition was checked at 2 ps. The model bench now measures the DTC at dtcchar's own 2 ps step and says so in the parameter file.
+
+Closed loop
+-----------
+
+Counter model counted half-done carries
+   The first fitted counter rippled at the transistor stage delay (29 ps a stage at tt) and sampled every bit at ckr, so a carry still rippling was counted wrong. A wrong count at alignment left a standing integer error that the acquisition path turned into a frequency ramp, and the first settling runs at tt, ss and ff slipped DCO periods. The model now ripples at 1 ps a stage and delays ckv8 on its own.
+
+The first DCO's ckv had a 45% duty cycle
+   On the whole transistor deck at tt, ckv and ckout were high for 81.0 ps and low for 99.8 ps, so the glitch-free gate could not give more than 44.8%, and the shortest pulse was 42.85% at ring start-up. The outbuf bench drives ckv from a symmetric source and did not show it. Not measured on the repaired DCO yet.
+
+alpha came from an assumed cell step
+   The pb swing of one cell was 27.70 kHz at tt when measured at the loop's step, against the quarter LSB assumed before, so alpha fell from 13 to 9 cells for the same kick. The loop bench now sets the prop code from the measured swing.
+
+The settling run costs about twice the estimate
+   The 335-transistor settling deck cost 19.4 s of CPU a reference cycle on the shared machine, and with the 477-transistor DTC 27 s, against the 10 s estimated. A 140-cycle run with its measurements takes about 75 CPU-minutes, so CI runs it at the typical corner only, without the phase step.
+
+Logic around the model
+----------------------
+
+Relock after an FCW write of 20.0 to 24.0 takes more than 3,000 cycles
+   Band search and the K_fine measurement take 2,320 cycles of every relock. At ss, frequency acquisition hands over with the fine code 9 LSB short, because 64 cycles of zero e_I cannot resolve less, and phase acquisition then takes 960 cycles instead of about 270. Doubling rho in PHASE_ACQ alone gave 3,030 (ss) and 2,640 (ff) cycles. Not fixed yet.
+
+Lock and LMS deadlock at FCW 21+1/256
+   With K 10% off, the timing error ramps slowly over each 256-cycle window, so no 64-cycle quarter is balanced, the loop stays in PHASE_ACQ where the LMS is off, and K is never corrected. It happens on the measured ss table with K 10% low. The LMS should run in PHASE_ACQ, or the balance test should wait while the LMS works. Not fixed yet.
+
+Preset starts in the model drop lock
+   The DCO runs on the logic's reset codes until the falling ckr edge of cycle 2, the same edge that captures the counter offset, so the next count comes one short and lock is lost by cycle 4 to 6 on some tables. Not fixed yet; the model's step figures must be checked for it before step_match rests on them.
