@@ -48,9 +48,23 @@ Block figures come from the block benches (`signoff sim signoff/sesdtc.toml BENC
 
 The DTC now has 477 transistors, every one with whole fins, and its INL meets 1.0 ps at the typical corner only. The DCO's skew repair removes the static lock offset of the first loop: the decision point in the settling run's free run at tt is -0.20 ps, against 7.75 ps before. Known misses of these blocks (DTC INL at ss and ff, the fine bank's room for drift, the prop unit at ss, the DNL at code 4096 at ss) are in doc/failures.rst and on the pending list.
 
-MODEL_RESULTS
+The loop model runs the Verilated logic against block parameters that the model bench measures at each corner (`signoff sim signoff/sesdtc.toml model --corner C`, DCO and sampler at a 3.6 ps step, DTC at 2 ps). Jitter is an estimate from simulated device noise (BSIM-CMG's default noise parameters, because the kit's cards carry none) and simulated sensitivities. The figures below are from those runs on the repaired blocks, whose parameter files are committed in model/params/.
 
-LOOP_RESULTS
+| Figure | Limit | tt / ss / ff | Bench | Level |
+|---|---|---|---|---|
+| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -58.5 / -51.9 / -54.4 dBc | model | model on schematic parameters |
+| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.49 / 0.72 / 0.31 ps | model | model on schematic parameters |
+| Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 5.37 / 3.83 / 6.63 MHz | model | model on schematic parameters |
+| rms timing error at the sampler (sigma_e_ps) | | 0.69 / 0.94 / 0.56 ps | model | model on schematic parameters |
+| Sampler decision point through the DCO's output stage | | -1.45 / -1.01 / -1.62 ps | model | schematic |
+| DCO phase noise from white FM at 1 MHz, estimate | | -97.1 / -93.7 / -100.1 dBc/Hz | model | schematic, BSIM-CMG default noise |
+| CPU time of the bench | | 19.0 / 14.3 / 18.9 minutes | model | |
+
+The bandwidth misses its window at tt and ff. The kick is set for the planned sigma_e of 1 ps, and the simulated sigma_e is lower, which raises the sampler's gain. The prop code should follow the measured sigma_e, and that is on the pending list.
+
+![Phase noise by source](doc/img/phase_noise.png)
+
+The closed loop runs by the specification's two-run scheme. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 130 reference cycles, and lock_error_ps is the largest timing error over the last 32. CI runs it at the typical corner only, because it costs about 70 CPU-minutes a corner. The cycles bench (ten cycles of the whole transistor deck, then the reference stops) runs outside CI. doc/closed_loop.rst describes both.
 
 ## Maximum time step
 
