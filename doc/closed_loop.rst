@@ -3,7 +3,7 @@ Closed loop in ngspice
 
 The whole loop runs in one ngspice transient. The blocks are the subcircuits of spice/, and the loop logic is the RTL of rtl/, built by Verilator into a d_cosim library with the run's presets as parameters. Bridges between the logic and the blocks have 10 ps of delay, and every logic output drives its block's input inverter through 1 kΩ.
 
-The whole deck on transistors costs about 1.1 s of CPU a DCO cycle, so a run that settles from a phase error, holds lock for 32 cycles and then takes a phase step needs more than an hour a corner. The specification allows the two-run scheme wherever the transistor loop takes over 30 minutes a corner, so CI runs two benches at every corner in its place:
+The whole deck on transistors costs well over 1.1 s of CPU a DCO cycle with the repaired blocks, so a run that settles from a phase error, holds lock for 32 cycles and then takes a phase step needs more than an hour a corner. The specification allows the two-run scheme wherever the transistor loop takes over 30 minutes a corner, so two benches serve in its place. Even these do not fit the CI budget at every corner yet: CI runs the settling run at the typical corner only and stops at once at ss and ff, and the cycles bench runs outside CI (make loop-settling and make cycles). Both gaps are on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -21,29 +21,29 @@ The whole deck on transistors costs about 1.1 s of CPU a DCO cycle, so a run tha
      - in lock, 4 ps late of the sampler's decision point
      - counter increments, decision signs, lock offset, loss of reference, output pulses
 
-The whole transistor loop from a phase error stays available as ``python3 benches/loop.py --transistors`` under signoff, with ``--cycles`` and ``--step-at`` to set its length.
+The whole transistor loop from a phase error stays available as ``make loop-transistors CORNER=...`` (``python3 benches/loop.py --transistors`` under signoff), with ``--cycles`` and ``--step-at`` to set its length.
 
 Measurements at the corner
 --------------------------
 
-Both benches start by measuring the blocks at the corner, each on its own bench deck and at the loop's maximum step (T_V/50, about 3.6 ps), because the simulated frequency and delays move with the step.
+Both benches start by measuring the blocks at the corner, each on its own bench deck and at the loop's maximum step, which is the DCO characterisation's 3.6 ps (``dcochar.MAX_STEP``), because the simulated frequency and delays move with the step.
 
-1. Band search at the centre fine code (binary search over the seven band bits, then the nearer of the two bracketing bands).
-2. At that band, two runs of the DCO at fine codes 1536 and 2560, each holding pb at 0, 1 and 0 with all 24 proportional cells enabled. The mean of the two pb 0 windows gives the frequency table, and the pb 1 window less that mean gives the pb swing of one cell, free of drift.
+1. Band search at the centre fine code 4096 (binary search over the seven band bits, then the nearer of the two bracketing bands).
+2. At that band, two runs of the DCO at fine codes 3584 and 4608, each holding pb at 0, 1 and 0 at prop code 48. The mean of the two pb 0 windows gives the frequency table, and the pb 1 window less that mean, divided by 48, gives the pb swing of one prop unit, free of drift.
 3. The DTC step from codes 0, 128, 256, 384 and 511 in one transient, and K = T_V / LSB.
 
-From these the presets follow. The proportional gain alpha is the number of cells whose kick (half the pb swing) adds up to 130 kHz x FCW/22, and the fine code is the table's code for the target less half the pb swing of alpha cells, because pb is high about half the time in lock.
+From these the presets follow. The prop code is the number of units whose kick (half the pb swing) adds up to 130 kHz x FCW/22, and the fine code is the table's code for the target less half the pb swing of that code, because pb is high about half the time in lock. The logic (sesdtc_cosim) is built with these as its register reset values and the preset bit set, so it holds the preset codes through two falling ckr edges, aligns on the third and goes straight to TRACK.
 
 Settling run
 ------------
 
-The settling run (bench loop) replaces the DCO by the oscillator of benches/behavioural/oscillator.sp and the counter by benches/behavioural/counter_model.sp. The DTC, sampler, output buffer and constant-gm bias stay on transistors. That leaves 335 transistors.
+The settling run (bench loop) replaces the DCO by the oscillator of benches/behavioural/oscillator.sp and the counter by benches/behavioural/counter_model.sp. The DTC, sampler, output buffer and constant-gm bias stay on transistors. That leaves about 600 transistors, 477 of them in the DTC.
 
-The oscillator is a phase integrator whose frequency is a straight line through the two table points in fine, plus the measured pb swing of each enabled cell while pb is high. It is fitted at the searched band only and stops when the band code leaves that band, so a wrong band shows as a failed run. Its outputs are tanh edges with the 20-80% time of the transistor DCO's ckv, driven through 200 Ω. ckvb is shifted so that its skew at the sampler's inputs matches the transistor DCO. Before the settling run, the bench runs the transistor DCO with every load of the loop (sampler, counter, output buffer) for 6 ns and measures ckv's edge and the skew, which is ckvb's falling vdd/2 crossing less ckv's rising one. The free run with the oscillator then measures the skew it gives and corrects the source skew once, and the closed loop fails if its skew is more than 0.5 ps from the transistor figure.
+The oscillator is a phase integrator whose frequency is a straight line through the two table points in fine, plus the measured pb swing of one unit times the prop code while pb is high. It is fitted at the searched band only and stops when the band code leaves that band, so a wrong band shows as a failed run. Its outputs are tanh edges with the 20-80% time of the transistor DCO's ckv, driven through 200 Ω. ckvb is shifted so that its skew at the sampler's inputs matches the transistor DCO. Before the settling run, the bench runs the transistor DCO with every load of the loop (sampler, counter, output buffer) for 6 ns and measures ckv's edge and the skew, which is ckvb's falling vdd/2 crossing less ckv's rising one. The free run with the oscillator then measures the skew it gives and corrects the source skew once, and the closed loop fails if its skew is more than 0.5 ps from the transistor figure.
 
 The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 delay (ckv rising to ckv8) and cnt delay (ckr rising to the last cnt bit) are measured on the transistor counter at the target frequency in a 6.5 ns run. ckr always rises half a DCO period from a rising ckv edge, so sampling the ripple at ckr itself gives the same count as the replica-delayed sampling of the transistor counter.
 
-The run itself works as before. One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the alignment cycle (the third falling ckr edge) starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. It runs 140 reference cycles with a 4 ps reference phase step at cycle 100.
+The run itself works as before. One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the alignment cycle (the third falling ckr edge) starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. In CI it runs 130 reference cycles with no phase step, so the lock window is cycles 98 to 129. ``--step-at`` and ``--cycles`` add a 4 ps reference phase step and the model's comparison, which costs about 25 CPU-minutes more.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The run itself works as before. One free run with the logic held in reset gives 
 
 The timing error of a cycle is the nearest rising ckv edge minus the rising fref_d edge, both taken at vdd/2 at the sampler's inputs. Positive means the DCO is late. The step moves every later reference edge 4 ps later, so the error first jumps by -4 ps.
 
-The comparison with the model needs the model binary (build/model/sesdtc_model) and the block parameters from benches/model.py. The bench calls measure_blocks and write_parameters there, runs the model with --start-error-ps 15, --step-ps 4, --step-at 100, --cycles 140 and --fcw 22.125, and reads its step response as CSV (cycle,timing_error_ps). While either is missing, the bench says so and prints no step_error_pct, so the row step_match stays open.
+With a step, the bench measures the model's block parameters at the corner with the model bench's own functions (blockparams.measure_blocks, no noise), runs ``sesdtc_model step`` with this run's start error, the same step and cycle count (shifted by the two cycles the model counts before its start error) and FCW 22.125, and compares the settling after the step. A comparison that cannot run leaves step_error_pct out, so its row fails rather than reading as met.
 
 Cycles bench
 ------------
@@ -92,12 +92,12 @@ The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv a
    * - min_pulse_pct
      - shortest time between consecutive vdd/2 crossings of ckout, high or low, over the whole run after the supply ramp, as a share of the DCO period
 
-After the tenth cycle the reference stops. With a logic that has the loss-of-reference output (node lor) the bench runs five more reference periods and prints lor_cycles. The logic of today (loop_cosim) has no such output and the output buffer is enabled by the global enable, so the bench runs one more period and prints no lor_cycles.
+After the tenth cycle the reference stops, and the bench runs five more reference periods and prints lor_cycles from the logic's lor output and the output buffer, which out_en of the logic gates.
 
 Results
 -------
 
-Every figure below comes from schematic netlists (transistors with estimated wire loads, no extraction) and the Verilated logic, at wire_cap 0.15 fF and the loop's maximum step of T_V/50 (3.62 ps at tt).
+The runs below were made on the first DCO (12 fine bits, 24 proportional cells, unmatched outputs) and the first logic (loop_cosim), before the repairs, and are kept as the record of the method. Every figure comes from schematic netlists (transistors with estimated wire loads, no extraction) and the Verilated logic, at wire_cap 0.15 fF and the loop's maximum step of T_V/50 (3.62 ps at tt). None of them has been repeated on the repaired blocks except the settling run at tt in CI, given at the end.
 
 The cycles bench at tt_0p70v_25c measured band 81, K_fine 41.16 kHz, a pb swing of 27.70 kHz a cell, alpha 9, DTC LSB 0.733 ps and K 246.73. The free run of the whole deck at fine 2533 gave 5.531363 GHz, 112.7 kHz above the target, so the fine code was set to 2527 from that run. ckvb fell 8.99 ps before ckv rose at the sampler's inputs, which puts the decision point at 4.44 ps.
 
@@ -169,8 +169,10 @@ CPU times below are user plus system time of the bench and its children, taken w
      - 19.4 s a reference cycle (155.7 s for 32.1 ns, ``loop.py --time-only 20``)
    * - cycles bench, whole bench
      - 21.1 minutes
+   * - settling run on the repaired blocks, closed loop with about 600 transistors
+     - 27.1 s a reference cycle (217.8 s for 32.1 ns, ``loop.py --time-only 20``, load average about 7), after 12.4 minutes of measurements
 
-A settling run of 140 cycles is therefore about 46 minutes of closed loop on this machine and 23 minutes on a quiet one, plus the measurements. That is well over the 15 minutes a corner that the CI budget of 180 CPU-minutes leaves for this bench, and the cycles bench is likewise over its 6 minutes. The loop needs about 60 cycles to settle from 15 ps and about 40 after the step, so the run cannot be made much shorter without changing the start. The options are a CI machine of its own for the loop benches, fewer measurements shared between the loop, cycles and model benches (each repeats the same band search and DCO table today), or a shorter start error.
+A settling run of 140 cycles is therefore about 46 minutes of closed loop on this machine and 23 minutes on a quiet one, plus the measurements. That is well over the 15 minutes a corner that the CI budget of 180 CPU-minutes leaves for this bench, and the cycles bench is likewise over its 6 minutes. The loop needs about 60 cycles to settle from 15 ps and about 40 after the step, so the run cannot be made much shorter without changing the start. The options are a CI machine of its own for the loop benches, fewer measurements shared between the loop, cycles and model benches (each repeats the same band search and DCO table today), or a shorter start error. With the repaired DTC (477 transistors) a 130-cycle settling run costs about 60 minutes of closed loop, so CI runs it at the typical corner only and without the phase step.
 
 Earlier result of the whole transistor loop
 -------------------------------------------

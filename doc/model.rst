@@ -239,7 +239,7 @@ Results
 
 tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.7, jitter_ps 0.684, bw_mhz 4.32 and sigma_e_ps 0.866 (model, sample parameters, about 10 s of CPU). The bandwidth is above the 3 MHz of the plan because sigma_e is lower than its 1 ps, which raises the sampler's gain.
 
-model/params/tt_0p70v_25c.params and model/params/ss_0p665v_125c.params were written by the model bench from the schematic netlists with wire_cap 1.5e-16 and a 2.5 ps maximum step, during the development of that bench and with the DCO as it stood then (fine codes to 4095). Report runs on them with seed 1 gave the figures below (model, on those block parameters, about 9 s of CPU each). doc/img/phase_noise.png is drawn from the typical-corner run.
+model/params/ holds the parameter files that the model bench wrote on the repaired blocks at the three corners (schematic netlists, wire_cap 1.5e-16, the DCO and sampler at a 3.6 ps maximum step and the DTC at 2 ps, except the ss file, whose DTC delays are at 3.6 ps). Each starts with a line naming the run. The model bench's own report runs on them, seed 1, gave the figures below (model, on those block parameters). doc/img/phase_noise.png is drawn from the typical-corner run (make plots after make).
 
 .. list-table::
    :header-rows: 1
@@ -247,26 +247,29 @@ model/params/tt_0p70v_25c.params and model/params/ss_0p665v_125c.params were wri
    * - Figure
      - tt_0p70v_25c
      - ss_0p665v_125c
+     - ff_0p735v_m40c
      - Limit
    * - spur_dbc
-     - -57.4 dBc (at 2.93 MHz)
-     - -47.7 dBc (at 977 kHz)
+     - -58.5 dBc
+     - -51.9 dBc
+     - -54.4 dBc
      - at most -35 dBc (-40 stretch)
    * - jitter_ps (estimate from simulated device noise and sensitivities)
-     - 0.566 ps
-     - 0.760 ps
+     - 0.494 ps
+     - 0.716 ps
+     - 0.307 ps
      - at most 5 ps
-   * - bw_mhz
-     - 3.43 MHz (5.28 with the sharp gain)
-     - 3.70 MHz (4.01 with the sharp gain)
+   * - bw_mhz (sampler gain sqrt(2/pi)/sigma_e)
+     - 5.37 MHz
+     - 3.83 MHz
+     - 6.63 MHz
      - 2.0 to 4.5 MHz
    * - sigma_e_ps
-     - 0.706 ps
-     - 0.917 ps
-     -
-   * - mean timing error (the file's sampler offset)
-     - 6.86 ps
-     - 8.96 ps
+     - 0.688 ps
+     - 0.942 ps
+     - 0.565 ps
      -
 
-In both runs the LMS took K from 5% high to within 0.2% of T_V / LSB in about a million cycles, and the logic reported lock in every measured cycle. A phase step run on the typical-corner file (FCW 21+1/256, 15 ps at cycle 4, 4 ps at cycle 200, no noise) settled in 39 cycles.
+The bandwidth misses its window at tt and ff because sigma_e is below the 1 ps that the kick was planned for.
+
+In earlier report runs on parameter files of the first DCO at tt and ss, the LMS took K from 5% high to within 0.2% of T_V / LSB in about a million cycles, and the logic reported lock in every measured cycle. A phase step run on the typical-corner file (FCW 21+1/256, 15 ps at cycle 4, 4 ps at cycle 200, no noise) settled in 39 cycles.
