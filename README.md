@@ -22,20 +22,22 @@ sesdtc is a fractional-N clock IP that gives a SerDes transmitter its 5.0 to 6.0
 
 Every figure names the run that made it and its level: schematic (transistor netlists with junction areas and estimated wire loads, nothing is extracted), Verilated RTL, or model (the event-driven loop model on block parameters measured from the schematic). Figures not listed are not measured yet and stand in `signoff/pending`, with every row that is still missed. The three values are at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c.
 
-Block figures come from the block benches (`signoff sim signoff/sesdtc.toml BENCH --corner C`) run while the blocks were repaired, each with the maximum step it names. `signoff run` reruns the benches that rows use, and its report (build/signoff/sesdtc/report.json) is the reference.
+Block figures come from the clean-clone run of .ci/run on commit da38f00, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The logic figures come from the logic bench.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
 | Lowest DCO frequency (fmin_ghz) | at most 5.0 GHz | 3.00 / 1.91 / 4.59 GHz | dco, 3.6 ps step | schematic |
 | Highest DCO frequency (fmax_ghz) | at least 6.0 GHz | 8.98 / 6.86 / 11.22 GHz | dco | schematic |
-| Smallest band overlap (overlap_pct) | at least 10% | 71.9 / 62.9 / 73.4% | dco | schematic |
-| Fine LSB near 5.5 GHz (kfine_khz) | about 40 kHz | 34.1 / 33.9 / 33.2 kHz | dco | schematic |
-| Fine span, 13 bits (span_pct) | half a band step plus drift each side | 5.12 / 5.18 / 4.89% | dco | schematic |
-| Fine DNL at codes 64, 1024, 2048, 4096 | within 1 LSB | at most 0.66 / 1.48 / 0.33 LSB | dco | schematic |
-| Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 0.981 / 1.057 / 0.979 | dco | schematic |
-| ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.53 / 0.37 / 0.48 ps | dco | schematic |
+| Smallest band overlap (overlap_pct) | at least 10% | 79.5 / 62.9 / 87.5% | dco | schematic |
+| Largest band step (band_step_pct) | at most 1.3% at tt | 1.23 / 1.54 / 0.92% | dco | schematic |
+| Fine LSB near 5.5 GHz (kfine_khz) | about 40 kHz | 33.9 / 33.9 / 33.8 kHz | dco | schematic |
+| Fine span, 13 bits (span_pct) | half a band step plus drift each side | 5.01 / 5.18 / 4.91% | dco | schematic |
+| Fine DNL at codes 64, 1024, 2048, 4096 | within 1 LSB | at most 0.66 / 1.48 / 0.76 LSB | dco | schematic |
+| Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 1.019 / 1.057 / 0.984 | dco | schematic |
+| ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.53 / 0.37 / 0.49 ps | dco | schematic |
 | Supply and temperature sensitivity | | 7.6 GHz/V, -5.0 MHz/K at tt | dco | schematic |
-| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 3.99 / 2.62 / 6.09 mW | dco | schematic |
+| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.00 / 2.62 / 6.08 mW | dco | schematic |
+| CPU time of the dco bench | | 28.5 / 32.7 / 27.8 minutes | dco | |
 | DTC range (range_ps) | at least 240 ps | 399.8 / 561.3 / 291.6 ps | dtc, 2 ps step | schematic |
 | DTC range, wire loads doubled | at least 240 ps | 494.8 / 703.0 / 356.1 ps | dtc at wire_cap 3e-16 | schematic |
 | DTC LSB (lsb_ps) | 0.5 to 0.8 ps | 0.783 / 1.098 / 0.570 ps | dtc | schematic |
@@ -43,22 +45,23 @@ Block figures come from the block benches (`signoff sim signoff/sesdtc.toml BENC
 | DTC INL, wire loads doubled | at most 1.0 ps | 1.54 / 1.92 / 1.65 ps | dtc at wire_cap 3e-16 | schematic |
 | DTC fine span against a tap (fine_span_ratio) | 1 within 2% | 1.018 / 1.030 / 1.026 | dtc | schematic |
 | Extra fref_d edges (glitches) | 0 | 0 / 0 / 0 | dtc | schematic |
+| CPU time of the dtc bench | | about 5 minutes a run | dtc | |
 | Outputs unknown after reset (reset_unknowns) | 0 | 0 | logic (Icarus) | RTL |
 | Failed checks of the logic bench (failures) | 0 | 9 of 50 | logic | Verilated RTL in the model |
 
 The DTC now has 477 transistors, every one with whole fins, and its INL meets 1.0 ps at the typical corner only. The DCO's skew repair removes the static lock offset of the first loop: the decision point in the settling run's free run at tt is -0.20 ps, against 7.75 ps before. Known misses of these blocks (DTC INL at ss and ff, the fine bank's room for drift, the prop unit at ss, the DNL at code 4096 at ss) are in doc/failures.rst and on the pending list.
 
-The loop model runs the Verilated logic against block parameters that the model bench measures at each corner (`signoff sim signoff/sesdtc.toml model --corner C`, DCO and sampler at a 3.6 ps step, DTC at 2 ps). Jitter is an estimate from simulated device noise (BSIM-CMG's default noise parameters, because the kit's cards carry none) and simulated sensitivities. The figures below are from those runs on the repaired blocks, whose parameter files are committed in model/params/.
+The loop model runs the Verilated logic against block parameters that the model bench measures at each corner (DCO and sampler at a 3.6 ps step, DTC at 2 ps). Jitter is an estimate from simulated device noise (BSIM-CMG's default noise parameters, because the kit's cards carry none) and simulated sensitivities. The figures below are from the same clean-clone CI run. The parameter files committed in model/params/ come from design runs of the same bench (`signoff sim signoff/sesdtc.toml model --corner C`), which gave the same figures except a spur of -51.9 dBc at ss, whose DTC was measured at 3.6 ps there.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
-| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -58.5 / -51.9 / -54.4 dBc | model | model on schematic parameters |
-| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.49 / 0.72 / 0.31 ps | model | model on schematic parameters |
+| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -58.5 / -54.6 / -54.4 dBc | model | model on schematic parameters |
+| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.49 / 0.71 / 0.31 ps | model | model on schematic parameters |
 | Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 5.37 / 3.83 / 6.63 MHz | model | model on schematic parameters |
 | rms timing error at the sampler (sigma_e_ps) | | 0.69 / 0.94 / 0.56 ps | model | model on schematic parameters |
 | Sampler decision point through the DCO's output stage | | -1.45 / -1.01 / -1.62 ps | model | schematic |
 | DCO phase noise from white FM at 1 MHz, estimate | | -97.1 / -93.7 / -100.1 dBc/Hz | model | schematic, BSIM-CMG default noise |
-| CPU time of the bench | | 19.0 / 14.3 / 18.9 minutes | model | |
+| CPU time of the bench | | 18.8 / 17.7 / 18.2 minutes | model | |
 
 The bandwidth misses its window at tt and ff. The kick is set for the planned sigma_e of 1 ps, and the simulated sigma_e is lower, which raises the sampler's gain. The prop code should follow the measured sigma_e, and that is on the pending list.
 
