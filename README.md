@@ -67,7 +67,7 @@ The bandwidth misses its window at tt and ff. The kick is set for the planned si
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
-The closed loop runs by the specification's two-run scheme. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 130 reference cycles, and lock_error_ps is the largest timing error over the last 32. CI runs it at the typical corner only, because it costs about 70 CPU-minutes a corner. The cycles bench (ten cycles of the whole transistor deck, then the reference stops) runs outside CI. doc/closed_loop.rst describes both.
+The closed loop runs by the specification's two-run scheme. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 110 reference cycles, and lock_error_ps is the largest timing error over the last 32. CI runs it at the typical corner only, because it costs about 70 CPU-minutes a corner. The cycles bench (ten cycles of the whole transistor deck, then the reference stops) runs outside CI. doc/closed_loop.rst describes both.
 
 ## Maximum time step
 
