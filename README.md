@@ -67,7 +67,7 @@ The bandwidth misses its window at tt and ff. The kick is set for the planned si
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
-The closed loop runs by the specification's two-run scheme. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 110 reference cycles, and lock_error_ps is the largest timing error over the last 32. CI runs it at the typical corner only, because it costs about 80 CPU-minutes a corner. In the clean-clone CI run on commit da38f00 (schematic and Verilated RTL, 3.6 ps step) it started 15.61 ps late and gave lock_error_ps 3.63 (limit 10 ps) and lock_mean_ps 0.45 over cycles 98 to 129, with the error within 5 ps of its mean from cycle 83, in 82.6 CPU-minutes. The static offset of the first loop (7.75 ps) is gone. That CI run took 6034 s of wall time and 268 CPU-minutes on 8 cores and ended SIGNOFF OPEN. The cycles bench (ten cycles of the whole transistor deck, then the reference stops) runs outside CI. doc/closed_loop.rst describes both.
+The closed loop runs by the specification's two-run scheme. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 130 reference cycles, and lock_error_ps is the largest timing error over the last 32. CI runs it at the typical corner only, because it costs about 80 CPU-minutes a corner. In the clean-clone CI run on commit da38f00 (schematic and Verilated RTL, 3.6 ps step) it started 15.61 ps late and gave lock_error_ps 3.63 (limit 10 ps) and lock_mean_ps 0.45 over cycles 98 to 129, with the error within 5 ps of its mean from cycle 83, in 82.6 CPU-minutes. The static offset of the first loop (7.75 ps) is gone. That CI run took 6034 s of wall time and 268 CPU-minutes on 8 cores and ended SIGNOFF OPEN. The cycles bench (ten cycles of the whole transistor deck, then the reference stops) runs outside CI. doc/closed_loop.rst describes both.
 
 ## Maximum time step
 
