@@ -43,7 +43,7 @@ The oscillator is a phase integrator whose frequency is a straight line through 
 
 The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 delay (ckv rising to ckv8) and cnt delay (ckr rising to the last cnt bit) are measured on the transistor counter at the target frequency in a 6.5 ns run. ckr always rises half a DCO period from a rising ckv edge, so sampling the ripple at ckr itself gives the same count as the replica-delayed sampling of the transistor counter.
 
-The run itself works as before. One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the alignment cycle (the third falling ckr edge) starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. In CI it runs 110 reference cycles with no phase step, so the lock window is cycles 78 to 109. A 130-cycle run in the clean-clone CI run took over 75 minutes of CPU in its closed loop alone, which put the CI near its 120-minute limit. ``--step-at`` and ``--cycles`` add a 4 ps reference phase step and the model's comparison, which costs about 25 CPU-minutes more.
+The run itself works as before. One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the alignment cycle (the third falling ckr edge) starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. In CI it runs 130 reference cycles with no phase step, so the lock window is cycles 98 to 129. ``--step-at`` and ``--cycles`` add a 4 ps reference phase step and the model's comparison, which costs about 25 CPU-minutes more.
 
 .. list-table::
    :header-rows: 1
