@@ -60,11 +60,12 @@ def dco_timing(settle, window, hold):
     return dcochar.Timing(settle=settle, window=window, hold=hold)
 
 
-# Band 0 runs near 2 GHz at the slow corner, so the search window holds four of its cycles. A
-# jump across half the bands takes about 0.5 ns to settle, a change of the fine code far less.
-SEARCH = dco_timing(settle=2.5e-9, window=2.0e-9, hold=0.8e-9)
-TABLE = dco_timing(settle=2.5e-9, window=1.2e-9, hold=0.4e-9)
-SENSITIVITY = dco_timing(settle=2.5e-9, window=1.2e-9, hold=0.4e-9)
+# Band 0 runs near 2 GHz at the slow corner, and the six edge lists of the ring nodes give
+# about three of its periods in a 0.8 ns window. A jump across half the bands takes about
+# 0.5 ns to settle. The table and sensitivity runs use the dco bench's precise timing.
+SEARCH = dco_timing(settle=2.5e-9, window=0.8e-9, hold=0.8e-9)
+TABLE = dco_timing(settle=dcochar.PRECISE.settle, window=dcochar.PRECISE.window, hold=dcochar.PRECISE.hold)
+SENSITIVITY = TABLE
 SUPPLY_STEP = 0.01
 TEMPERATURE_STEP = 10.0
 
@@ -314,17 +315,19 @@ def measure_dtc(corner, target, folder, cpu, lsb_guess=None):
     """
     folder = Path(folder)
     period = 1.0 / target
+    ends = [0, 256]
+    probe = cpu.measure("dtc", dtcchar.measure, corner.header, corner.netlist, str(folder / "probe"), ends,
+                        max_step=dtcchar.MAX_STEP)
     if lsb_guess is None:
-        ends = [0, 256]
-        probe = cpu.measure("dtc", dtcchar.measure, corner.header, corner.netlist, str(folder / "probe"), ends,
-                            max_step=dtcchar.MAX_STEP, **dtc_options())
         lsb_guess = (probe[1] - probe[0]) / (ends[1] - ends[0])
+    # cycles as long as each code needs, as the dtc bench runs them
+    timing = dtcchar.fitted_timing(probe[0], (probe[1] - probe[0]) / (ends[1] - ends[0]))
     # a few codes past the guess, because the gain fitted over every code differs from two codes
     top = min(2 ** dtcchar.BITS - 1, math.ceil(period / lsb_guess) + 16)
     codes = list(range(top + 1))
     try:
         delays = cpu.measure("dtc", dtcchar.measure, corner.header, corner.netlist, str(folder), codes,
-                             max_step=dtcchar.MAX_STEP, **dtc_options())
+                             max_step=dtcchar.MAX_STEP, timing=timing)
     except waveform.EdgeError as error:
         raise BlockError(f"DTC run failed: {error}") from None
     offset, lsb = dtcchar.fit_gain(codes, delays)
@@ -334,15 +337,6 @@ def measure_dtc(corner, target, folder, cpu, lsb_guess=None):
     log(f"DTC: LSB {lsb * 1e12:.4f} ps, K {k:.2f} codes a DCO period, codes 0 to {top} measured "
         f"at a {dtcchar.MAX_STEP * 1e12:g} ps maximum step")
     return {"codes": codes, "delays": list(delays), "lsb": lsb, "k": k}
-
-
-def dtc_options():
-    """A shorter cycle for a dtcchar that spends 4 ns on each code. 1.5 ns holds the longest
-    delay of the codes the loop uses at every corner within the high half of the cycle."""
-    return {"period": DTC_PERIOD} if getattr(dtcchar, "PERIOD", 0) > DTC_PERIOD else {}
-
-
-DTC_PERIOD = 1.5e-9
 
 
 # DCO kicks and ring noise

@@ -45,6 +45,14 @@ def scratch_copy(folder):
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
+def bench_log(folder):
+    """A deck bench's run.log, or a command bench's command.log; never both, never neither."""
+    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+    if len(logs) != 1:
+        raise CrossingError(f"{folder} holds {len(logs)} of run.log and command.log, not one")
+    return logs[0]
+
+
 def read_figures(log):
     """The "name = number" lines a bench printed in its run log."""
     if not log.is_file():
@@ -76,7 +84,7 @@ def run(copy, bench, corner, out):
     (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CrossingError(f"{bench} at {corner} failed; see {out.parent / (out.name + '.log')}")
-    return read_figures(out / "spec" / bench / corner / "run.log")
+    return read_figures(bench_log(out / "spec" / bench / corner))
 
 
 def main():

@@ -24,8 +24,8 @@ BAND_RUNS = 3
 # this many times more and the last result is kept. The lower bits settle within a cycle.
 SLOW_REPEATS = {5: 2, 6: 5}
 
-# Band table windows hold 1.6 periods of the slowest band of each run, which gives about
-# three periods over the six edge lists, with margin for the estimate from the probe.
+# Band table windows hold 1.6 periods of each point's band, which gives about three periods
+# over the six edge lists, with margin for the estimate from the probe.
 WINDOW_PERIODS = 1.6
 BAND_HOLD = 0.3e-9
 FINE_HOLD = 0.2e-9
@@ -77,11 +77,8 @@ def balanced(points, estimate, parts):
 def sweep_bands(header, netlist, workdir, estimate):
     points, keep = band_sequence()
     runs = balanced(points, estimate, BAND_RUNS)
-    timings = []
-    for run in runs:
-        slowest = min(estimate[p.band] for p in run)
-        timings.append(dcochar.Timing(settle=BAND_SETTLE, window=WINDOW_PERIODS / slowest, hold=BAND_HOLD,
-                                      fine_hold=FINE_HOLD))
+    timings = [dcochar.Timing(settle=BAND_SETTLE, window=[WINDOW_PERIODS / estimate[p.band] for p in run],
+                              hold=BAND_HOLD, fine_hold=FINE_HOLD) for run in runs]
     # the repeated points after a slow bit may catch the switch still moving, so only the kept
     # points must give a frequency
     results = dcochar.measure_runs(header, netlist, workdir, runs, JOBS, timings, prefix="bands", tolerant=True)

@@ -183,11 +183,24 @@ def holds(run, timing):
     return result
 
 
+def window_lengths(run, timing):
+    """Each point's window: timing.window is one length for every point or a list, one a point."""
+    if np.ndim(timing.window) == 0:
+        return [float(timing.window)] * len(run)
+    lengths = [float(length) for length in timing.window]
+    if len(lengths) != len(run):
+        raise DcoCharError(f"{len(lengths)} window lengths for {len(run)} points")
+    if not all(np.isfinite(length) and length > 0 for length in lengths):
+        raise DcoCharError("every window length must be positive")
+    return lengths
+
+
 def windows(run, timing):
     """Start of each point's measurement window; the codes change a hold time before it."""
+    lengths = window_lengths(run, timing)
     starts = [timing.settle]
-    for hold in holds(run, timing):
-        starts.append(starts[-1] + timing.window + hold)
+    for length, hold in zip(lengths, holds(run, timing)):
+        starts.append(starts[-1] + length + hold)
     return starts
 
 
@@ -202,16 +215,18 @@ def source(levels, changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def reference_edges(run_starts, timing, stop):
+def reference_edges(run_starts, timing, stop, lengths=None):
     """Times of the fref_d source edges, rising first.
 
     Edges fall in the settling time and at the start of full holds, never inside a window,
     because the sampler's kickback moves the DCO's phase for a cycle or two and a short
     window reads that as a frequency error. They are at least half a reference period apart.
     """
+    if lengths is None:
+        lengths = [timing.window] * len(run_starts)
     candidates = [timing.settle / 2] + [start - timing.hold + REFERENCE_EDGE
-                                         for previous, start in zip(run_starts, run_starts[1:])
-                                         if start - previous - timing.window >= timing.hold * (1 - 1e-9)]
+                                         for previous, start, length in zip(run_starts, run_starts[1:], lengths)
+                                         if start - previous - length >= timing.hold * (1 - 1e-9)]
     if timing.hold <= 0:
         candidates = list(np.arange(timing.settle / 2, stop, REFERENCE_PERIOD / 2))
     edges = []
@@ -256,9 +271,10 @@ Cw_ckout ckout 0 {{wire_cap}}
 
 def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting=NOMINAL):
     names = ports()
+    lengths = window_lengths(run, timing)
     starts = windows(run, timing)
     changes = [starts[0] - timing.hold] + [start - hold for start, hold in zip(starts[1:], holds(run, timing))]
-    stop = starts[-1] + timing.window
+    stop = starts[-1] + lengths[-1]
     levels = [input_levels(point, vdd) for point in run]
     offsets = list(setting.dvdd) if isinstance(setting.dvdd, (tuple, list)) else [setting.dvdd] * len(run)
     if len(offsets) != len(run):
@@ -295,7 +311,7 @@ def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting
         "Nvbn_load bias_en vbn 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-7 pdej=1.36e-7",
         "Xdco vdd 0 en vbp " + " ".join(names) + " ckv ckvb dco",
         "",
-        LOADS.format(ramp=LOAD_RAMP, reference=reference_source(reference_edges(starts, timing, stop), vdd), output=OUTPUT_LOAD,
+        LOADS.format(ramp=LOAD_RAMP, reference=reference_source(reference_edges(starts, timing, stop, lengths), vdd), output=OUTPUT_LOAD,
                      logic=LOGIC_LOAD, counts=counts),
     ]
     if enable is None:
@@ -366,14 +382,15 @@ def run_deck(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL, 
         handle.write(deck_text(header, netlist, run, timing, vdd, data, setting=setting))
     ngrun.run(deck, DcoCharError)
     time, ckv, ckvb, current, ring = read_data(os.path.join(workdir, data))
+    lengths = window_lengths(run, timing)
     starts = windows(run, timing)
-    if time[-1] < (starts[-1] + timing.window) * (1 - 1e-6):
+    if time[-1] < (starts[-1] + lengths[-1]) * (1 - 1e-6):
         raise DcoCharError(f"{stem}: data ends at {time[-1]:.4e} s, before the last window")
     edges = edge_lists(time, ckv, ckvb, ring, vdd)
     results = []
-    for start in starts:
+    for start, length in zip(starts, lengths):
         try:
-            results.append(window_result(time, current, edges, start, timing.window))
+            results.append(window_result(time, current, edges, start, length))
         except DcoCharError:
             if not tolerant:
                 raise

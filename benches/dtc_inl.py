@@ -17,8 +17,6 @@ LONGEST = 200e-12
 SPARE_CODES = 16
 # cycle timing from the delay of code 0: typical delay of a code over that of code 0, and margins
 SLOPE_PER_DELAY0 = 0.0048
-TIMING_MARGIN = 1.15
-TIMING_SLACK = 0.04e-9
 
 
 class BenchError(Exception):
@@ -83,7 +81,7 @@ def main():
     probe = dtcchar.simulate(header, netlist, str(folder / "probe"), [0], max_step=step)
     delay0 = probe.delays[0]
     slope = SLOPE_PER_DELAY0 * delay0
-    timing = dtcchar.Timing(TIMING_MARGIN * delay0, TIMING_MARGIN * slope, TIMING_SLACK)
+    timing = dtcchar.fitted_timing(delay0, slope)
     top = min(511, math.ceil(LONGEST / slope) + SPARE_CODES)
     probe_cpu = cpu_seconds() - start
 

@@ -47,6 +47,17 @@ class DtcCharError(EdgeError):
 Timing = namedtuple("Timing", "base slope margin")
 DEFAULT_TIMING = Timing(DELAY_BASE, DELAY_SLOPE, MARGIN)
 
+# cycles fitted to a measured code 0 delay and gain, 15% and 40 ps over them
+FIT_MARGIN = 1.15
+FIT_SLACK = 0.04e-9
+
+
+def fitted_timing(delay0, slope):
+    """Cycle timing from a measured delay at code 0 and a gain (both in seconds)."""
+    if not (delay0 > 0 and slope > 0 and np.isfinite(delay0) and np.isfinite(slope)):
+        raise DtcCharError(f"cycle timing needs a positive delay and gain, not {delay0!r} and {slope!r}")
+    return Timing(FIT_MARGIN * delay0, FIT_MARGIN * slope, FIT_SLACK)
+
 
 def supply_from_header(header):
     return ngrun.supply_from_header(header, DtcCharError)

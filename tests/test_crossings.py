@@ -39,3 +39,23 @@ def test_table_keeps_last_value_and_marks_a_failed_run():
     assert lines[dtc + 1] == "     - 410"
     assert lines[dtc + 2] == "     - failed"
     assert lines[dco + 2] == "     - 9.5"
+
+
+def test_bench_log_is_the_deck_or_the_command_log(tmp_path):
+    deck = tmp_path / "deck"
+    deck.mkdir()
+    (deck / "run.log").write_text("a = 1\n")
+    assert crossings.bench_log(deck) == deck / "run.log"
+    command = tmp_path / "command"
+    command.mkdir()
+    (command / "command.log").write_text("a = 1\n")
+    assert crossings.bench_log(command) == command / "command.log"
+
+
+def test_bench_log_refuses_none_or_both(tmp_path):
+    with pytest.raises(crossings.CrossingError):
+        crossings.bench_log(tmp_path)
+    (tmp_path / "run.log").write_text("a = 1\n")
+    (tmp_path / "command.log").write_text("a = 2\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.bench_log(tmp_path)

@@ -323,7 +323,7 @@ def fake_run(tmp_path, monkeypatch, run, timing, broken_window=None):
     """Points a run_deck at a data file of a 5 GHz ring, with one window's oscillation stopped."""
     vdd = 0.7
     starts = dcochar.windows(run, timing)
-    stop = starts[-1] + timing.window
+    stop = starts[-1] + dcochar.window_lengths(run, timing)[-1]
     time = np.arange(0, stop + 50e-12, 1e-12)
     phase = 5e9 * time
     if broken_window is not None:
@@ -366,3 +366,41 @@ def test_run_deck_fails_a_broken_window_unless_tolerant(tmp_path, monkeypatch):
     results = dcochar.run_deck("h", "n", str(tmp_path), run, timing, vdd, "fake", tolerant=True)
     assert np.isnan(results[1].frequency)
     assert results[0].frequency == pytest.approx(5e9, rel=1e-5)
+
+
+def test_windows_of_their_own_length_for_each_point():
+    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 8191, 0, 0)]
+    timing = dcochar.Timing(settle=1e-9, window=[0.6e-9, 0.2e-9, 0.4e-9], hold=0.3e-9, fine_hold=0.05e-9)
+    assert dcochar.windows(run, timing) == pytest.approx([1e-9, 1.9e-9, 2.15e-9])
+    deck = dcochar.deck_text("h", "n", run, timing, 0.7, "d")
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran")).split()
+    assert float(tran[2]) == pytest.approx(2.55e-9)
+
+
+def test_reference_edges_stay_out_of_windows_of_unequal_length():
+    run = [dcochar.Point(band, 0, 0, 0) for band in range(8)]
+    lengths = [0.6e-9, 0.2e-9] * 4
+    timing = dcochar.Timing(settle=2e-9, window=lengths, hold=0.3e-9)
+    starts = dcochar.windows(run, timing)
+    edges = dcochar.reference_edges(starts, timing, starts[-1] + lengths[-1], lengths)
+    assert len(edges) >= 2
+    for moment in edges:
+        for start, length in zip(starts, lengths):
+            ramp = (moment - dcochar.REFERENCE_EDGE / 2, moment + dcochar.REFERENCE_EDGE / 2)
+            assert ramp[1] < start or ramp[0] > start + length
+
+
+@pytest.mark.parametrize("lengths", [[0.5e-9, 0.5e-9], [0.5e-9, 0.0, 0.5e-9], [0.5e-9, float("nan"), 0.5e-9]])
+def test_window_lengths_must_match_the_points_and_be_positive(lengths):
+    run = [dcochar.Point(0, 0, 0, 0)] * 3
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.windows(run, dcochar.Timing(settle=1e-9, window=lengths, hold=0.3e-9))
+
+
+def test_run_deck_measures_windows_of_unequal_length(tmp_path, monkeypatch):
+    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 8191, 0, 0)]
+    timing = dcochar.Timing(settle=1e-9, window=[0.7e-9, 0.4e-9, 0.5e-9], hold=0.3e-9, fine_hold=0.05e-9)
+    vdd = fake_run(tmp_path, monkeypatch, run, timing)
+    results = dcochar.run_deck("h", "n", str(tmp_path), run, timing, vdd, "fake")
+    assert [r.frequency for r in results] == pytest.approx([5e9] * 3, rel=1e-5)
+    assert [r.cycles for r in results] == pytest.approx([3.5, 2.0, 2.5], rel=1e-3)

@@ -411,3 +411,24 @@ def test_dco_edges_stop_while_fref_is_high(positive):
     assert np.ptp(wave[low]) == pytest.approx(VDD)
     starts = points[1:-1:2, 0]
     assert np.all(np.abs(starts / dtcchar.GRID - np.round(starts / dtcchar.GRID)) < 1e-6)
+
+
+def test_fitted_timing_scales_the_measured_delay_and_gain():
+    timing = dtcchar.fitted_timing(150e-12, 0.8e-12)
+    assert timing.base == pytest.approx(172.5e-12)
+    assert timing.slope == pytest.approx(0.92e-12)
+    assert timing.margin == pytest.approx(40e-12)
+
+
+def test_fitted_timing_cycles_hold_the_longer_code_longer():
+    timing = dtcchar.fitted_timing(150e-12, 0.8e-12)
+    rises, falls, _ = dtcchar.cycle_times([0, 255], timing)
+    highs = falls - rises
+    assert highs[-1] > highs[-2] + 150e-12
+    assert highs[-1] >= 150e-12 + 255 * 0.8e-12
+
+
+@pytest.mark.parametrize("delay0, slope", [(0.0, 1e-12), (150e-12, -1e-12), (float("nan"), 1e-12), (1e-10, None)])
+def test_fitted_timing_refuses_a_garbled_measurement(delay0, slope):
+    with pytest.raises((dtcchar.DtcCharError, TypeError)):
+        dtcchar.fitted_timing(delay0, slope)
