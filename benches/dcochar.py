@@ -464,6 +464,32 @@ def split(items, parts):
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
+def search_band(header, netlist, workdir, target, fine):
+    """Binary search over the band bits at one fine code, then the nearer of the two bands that
+    bracket the target, each band in a run of its own with the coarse timing."""
+    def frequency_of(band):
+        return measure(header, netlist, workdir, [Point(band, fine, 0, 0)])[0]
+
+    low, high = 0, BANDS - 1
+    measured = {}
+    for _ in range(BAND_BITS):
+        if high - low <= 1:
+            break
+        middle = (low + high) // 2
+        measured[middle] = frequency_of(middle)
+        if measured[middle] < target:
+            low = middle
+        else:
+            high = middle
+    for band in (low, high):
+        if band not in measured:
+            measured[band] = frequency_of(band)
+    if not measured[low] <= target <= measured[high]:
+        raise DcoCharError(f"target {target / 1e9:.4f} GHz lies outside the bands "
+                           f"({measured[low] / 1e9:.4f} to {measured[high] / 1e9:.4f} GHz)")
+    return low if target - measured[low] <= measured[high] - target else high
+
+
 def measure(header, netlist, workdir, points, jobs=1, precise=False):
     """Frequency in Hz of each operating point (band, fine 0 to 8191, prop code 0 to 127, pb).
 

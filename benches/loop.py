@@ -280,31 +280,6 @@ OutputStage = namedtuple("OutputStage", "skew edge")
 CounterTiming = namedtuple("CounterTiming", "ckv8_delay cnt_delay")
 
 
-def search_band(corner, work, target):
-    """Binary search of the band at the centre fine code, then the nearer of the two bracketing bands."""
-    import dcochar
-
-    def centre(band):
-        return dcochar.measure(corner.header, corner.netlist, work, [dcochar.Point(band, FINE_CENTRE, 0, 0)])[0]
-
-    low, high = 0, 127
-    measured = {}
-    while high - low > 1:
-        middle = (low + high) // 2
-        measured[middle] = centre(middle)
-        if measured[middle] < target:
-            low = middle
-        else:
-            high = middle
-    for band in (low, high):
-        if band not in measured:
-            measured[band] = centre(band)
-    if not measured[low] <= target <= measured[high]:
-        raise BenchError(f"target {target / 1e9:.4f} GHz is outside the bands "
-                         f"({measured[low] / 1e9:.4f} to {measured[high] / 1e9:.4f} GHz)")
-    return low if target - measured[low] <= measured[high] - target else high
-
-
 def dco_table(corner, work, band, max_step, jobs=2):
     """Frequency at two fine codes and the pb swing of one prop unit at each, at the loop's own step.
 
@@ -434,10 +409,14 @@ class Presets:
 
 def characterise(corner, target, max_step, jobs=2):
     """Band, DCO table at that band, and DTC step at this corner, each on the block's own bench deck."""
+    import dcochar
     import dtcchar
     work = corner.folder / "characterise"
     work.mkdir(exist_ok=True)
-    band = search_band(corner, work, target)
+    try:
+        band = dcochar.search_band(corner.header, corner.netlist, work, target, FINE_CENTRE)
+    except dcochar.DcoCharError as error:
+        raise BenchError(str(error)) from None
     table = dco_table(corner, work, band, max_step, jobs)
     codes = [0, 128, 256, 384, 511]
     delays = dtcchar.measure(corner.header, corner.netlist, work, codes, max_step=max_step)

@@ -130,31 +130,6 @@ def step_label(step):
     return f"{step * 1e12:g}ps".replace(".", "p")
 
 
-def search_band(header, netlist, workdir):
-    """Binary search over the band bits at the centre code with dcochar's own timing, then the nearer band."""
-    def centre(band):
-        return dcochar.measure(header, netlist, workdir, [dcochar.Point(band, CENTRE_CODE, 0, 0)])[0]
-
-    low, high = 0, dcochar.BANDS - 1
-    measured = {}
-    for _ in range(dcochar.BAND_BITS):
-        if high - low <= 1:
-            break
-        middle = (low + high) // 2
-        measured[middle] = centre(middle)
-        if measured[middle] < TARGET_HZ:
-            low = middle
-        else:
-            high = middle
-    for band in (low, high):
-        if band not in measured:
-            measured[band] = centre(band)
-    if not measured[low] <= TARGET_HZ <= measured[high]:
-        raise TimestepError(f"{TARGET_HZ / 1e9:.2f} GHz lies outside the bands "
-                            f"({measured[low] / 1e9:.4f} to {measured[high] / 1e9:.4f} GHz)")
-    return low if TARGET_HZ - measured[low] <= measured[high] - TARGET_HZ else high
-
-
 def measure_dco(header, netlist, workdir, step, band):
     points = [dcochar.Point(band, code, 0, 0) for code in (KFINE_CODES[0], CENTRE_CODE, KFINE_CODES[1])]
     # dcochar keeps its step in one module constant, restored after this run
@@ -291,7 +266,10 @@ def bench():
     sources = netlist_sources()
 
     search_before = children_cpu()
-    band = search_band(header, netlist, os.path.join(folder, "band_search"))
+    try:
+        band = dcochar.search_band(header, netlist, os.path.join(folder, "band_search"), TARGET_HZ, CENTRE_CODE)
+    except dcochar.DcoCharError as error:
+        raise TimestepError(str(error)) from None
     search_cpu = children_cpu() - search_before
     print(f"# corner {corner}: band {band} is nearest {TARGET_HZ / 1e9:.1f} GHz at fine {CENTRE_CODE}")
 

@@ -404,3 +404,26 @@ def test_run_deck_measures_windows_of_unequal_length(tmp_path, monkeypatch):
     results = dcochar.run_deck("h", "n", str(tmp_path), run, timing, vdd, "fake")
     assert [r.frequency for r in results] == pytest.approx([5e9] * 3, rel=1e-5)
     assert [r.cycles for r in results] == pytest.approx([3.5, 2.0, 2.5], rel=1e-3)
+
+
+def band_table(monkeypatch, calls):
+    """A DCO whose band b runs at 3 GHz + 40 MHz b, whatever the fine code."""
+    def measure(header, netlist, workdir, points, jobs=1, precise=False):
+        calls.extend(p.band for p in points)
+        return [3e9 + 40e6 * p.band for p in points]
+    monkeypatch.setattr(dcochar, "measure", measure)
+
+
+@pytest.mark.parametrize("target, band", [(5.0e9 + 10e6, 50), (5.0e9 + 30e6, 51), (3.0e9 + 40e6 * 127 - 5e6, 127)])
+def test_search_band_takes_the_nearer_bracketing_band(monkeypatch, target, band):
+    calls = []
+    band_table(monkeypatch, calls)
+    assert dcochar.search_band("h", "n", "w", target, 4096) == band
+    assert len(calls) <= dcochar.BAND_BITS + 2
+
+
+@pytest.mark.parametrize("target", [2.9e9, 8.2e9])
+def test_search_band_refuses_a_target_outside_the_bands(monkeypatch, target):
+    band_table(monkeypatch, [])
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.search_band("h", "n", "w", target, 4096)
