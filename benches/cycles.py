@@ -43,15 +43,14 @@ def main():
     # one free run gives the fine code, the phase and the decision point
     fine, error, skew, offset, logic = loop.free_run(corner, {}, presets, target, max_step, print, runs=1)
     shift = loop.start_shift(error, presets, offset + START_OFFSET)
-    has_lor = loop.LOR_NODE in logic[2]
+    if loop.LOR_NODE not in logic[2]:
+        raise BenchError(f"the logic ({loop.LOGIC_TOP}) has no {loop.LOR_NODE} output")
 
     # the reference runs through the alignment cycle and ten more, then stops
     count = ALIGN_CYCLE + CYCLES + 1
     edges = loop.reference_edges(FIRST_EDGE_AT + shift, count)
-    wait = LOR_WAIT if has_lor else 1
-    stop = edges[-1] + wait * REFERENCE_PERIOD
-    names = ["ckv", "ckvb", "fref", "fref_d", "ckr", "q", "ckout", *loop.bus("cnt", 6)] + ([loop.LOR_NODE] if has_lor
-                                                                                         else [])
+    stop = edges[-1] + LOR_WAIT * REFERENCE_PERIOD
+    names = ["ckv", "ckvb", "fref", "fref_d", "ckr", "q", "ckout", *loop.bus("cnt", 6), loop.LOR_NODE]
     deck = loop.deck_text(corner, {}, logic, edges, stop, max_step, names)
     loop.run_ngspice(deck, corner.folder, "cycles", minutes=60)
     time, vectors = loop.read_run(corner.folder, "cycles", names)
@@ -104,13 +103,9 @@ def main():
     # loss of reference and the output gate
     period = 1 / waveform.frequency(dco[(dco > FIRST_EDGE_AT) & (dco < reference[-1])])
     last = waveform.crossings(time, wave("fref"), level)[-1]
-    if has_lor:
-        flag = looptiming.flag_time(time, wave(loop.LOR_NODE), vdd, last)
-        gate = looptiming.gate_time(time, wave("ckout"), vdd, last, QUIET_PERIODS * period)
-        print(f"lor_cycles = {looptiming.lor_cycles(last, flag, gate, REFERENCE_PERIOD):.3f}")
-    else:
-        print(f"# lor_cycles not printed: the logic ({loop.LOGIC_TOP}) has no {loop.LOR_NODE} output, "
-              "so the reference was stopped for one period only")
+    flag = looptiming.flag_time(time, wave(loop.LOR_NODE), vdd, last)
+    gate = looptiming.gate_time(time, wave("ckout"), vdd, last, QUIET_PERIODS * period)
+    print(f"lor_cycles = {looptiming.lor_cycles(last, flag, gate, REFERENCE_PERIOD):.3f}")
     powered = time > loop.SUPPLY_RAMP
     print(f"min_pulse_pct = {looptiming.min_pulse_pct(time[powered], wave('ckout')[powered], vdd, period):.2f}")
     print(f"# CPU of the bench {clock.minutes():.1f} minutes")
