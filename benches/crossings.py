@@ -78,6 +78,20 @@ def rst_table(rows):
     return "\n".join(lines) + "\n"
 
 
+def kept_rows(table, benches):
+    """Rows of an earlier table for the benches not run again."""
+    if not table.is_file():
+        raise CrossingError(f"{table} is missing")
+    with open(table, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or not {"bench", "corner", "figure", "value"} <= set(rows[0]):
+        raise CrossingError(f"{table} is not a crossings table")
+    try:
+        return [{**row, "value": float(row["value"])} for row in rows if row["bench"] not in benches]
+    except ValueError as error:
+        raise CrossingError(f"{table}: {error}") from None
+
+
 def run(copy, bench, corner, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
     result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
@@ -94,6 +108,7 @@ def main():
     parser.add_argument("--work", default=str(ROOT / "build" / "crossings"))
     parser.add_argument("--table", default=str(ROOT / "build" / "crossings" / "crossings.csv"))
     parser.add_argument("--doc", default="", help="also write the figures as an RST table here")
+    parser.add_argument("--keep", default="", help="an earlier table whose rows of other benches are kept")
     arguments = parser.parse_args()
     benches = [name for name in arguments.benches.split(",") if name]
     work = Path(arguments.work)
@@ -112,6 +127,8 @@ def main():
             except CrossingError as error:
                 failures.append(str(error))
 
+    if arguments.keep:
+        rows = kept_rows(Path(arguments.keep), benches) + rows
     keys = sorted({key for row in rows for key in row})
     with open(arguments.table, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=keys)

@@ -95,8 +95,9 @@ Cw_ckvb ckvb 0 {wire_cap}
 Cw_fref_d fref_d 0 {wire_cap}
 
 .control
-* a first run finds a settled rising ckv edge (the 16th) and the DCO period
-tran 0.5p 6n 0 2.5p uic
+* a first run finds a settled rising ckv edge (the 16th) and the DCO period; 9 ns holds
+* the 26th edge with band 84 down to 3 GHz, below the slowest corner crossing
+tran 0.5p 9n 0 2.5p uic
 let vh = v(vdd)[0]/2
 meas tran tca when v(ckv)=$&vh rise=16
 meas tran tcb when v(ckv)=$&vh rise=26

@@ -59,3 +59,20 @@ def test_bench_log_refuses_none_or_both(tmp_path):
     (tmp_path / "command.log").write_text("a = 2\n")
     with pytest.raises(crossings.CrossingError):
         crossings.bench_log(tmp_path)
+
+
+def test_kept_rows_leave_out_the_benches_run_again(tmp_path):
+    table = tmp_path / "old.csv"
+    table.write_text("bench,corner,figure,value\ndco,ss_0p665v_m40c,fmin_ghz,1.9\nsampler,ss_0p665v_m40c,offset_ps,1.5\n")
+    rows = crossings.kept_rows(table, ["sampler"])
+    assert rows == [{"bench": "dco", "corner": "ss_0p665v_m40c", "figure": "fmin_ghz", "value": 1.9}]
+
+
+@pytest.mark.parametrize("text", ["", "bench,figure\ndco,x\n", "bench,corner,figure,value\ndco,a,b,oops\n"])
+def test_kept_rows_refuse_a_missing_or_garbled_table(tmp_path, text):
+    with pytest.raises(crossings.CrossingError):
+        crossings.kept_rows(tmp_path / "missing.csv", [])
+    table = tmp_path / "bad.csv"
+    table.write_text(text)
+    with pytest.raises(crossings.CrossingError):
+        crossings.kept_rows(table, [])
