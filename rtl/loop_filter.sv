@@ -16,7 +16,7 @@ module loop_filter #(
   input  logic signed [5:0] e_int,
   input  logic [9:0]        kp,           // fine LSB per DCO cycle of e_I
   input  logic [7:0]        ki,           // 1/8 fine LSB per DCO cycle of e_I
-  input  logic [11:0]       rho,          // 1/256 fine LSB
+  input  logic [16:0]       rho,          // 1/256 fine LSB
   output logic              pb,
   output logic [12:0]       fine,
   output logic [20:0]       acc,          // 13.8
@@ -60,8 +60,8 @@ module loop_filter #(
 
     // bang-bang integral
     if (mode == MODE_PHASE || mode == MODE_TRACK) begin
-      if (early) step = step - $signed({12'd0, rho});
-      else       step = step + $signed({12'd0, rho});
+      if (early) step = step - $signed({7'd0, rho});
+      else       step = step + $signed({7'd0, rho});
     end
 
     sum = $signed({3'd0, acc}) + step;

@@ -12,8 +12,8 @@ module regs #(
   parameter int K_RESET     = 300 * 1024,
   parameter int MU_RESET    = 14,
   parameter int RHO_RESET   = 8,
-  parameter int ACQ_RESET   = 32'h0008_01A0,
-  parameter int KICK_RESET  = 6346
+  parameter int ACQ_RESET   = 32'h1028_01A0,
+  parameter int KICK_RESET  = 4002
 ) (
   input  logic        pclk,
   input  logic        rst_n,
@@ -22,7 +22,7 @@ module regs #(
   input  logic        pwrite,
   input  logic [7:0]  paddr,
   /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [31:0] pwdata,       // bits 31:20 unused
+  input  logic [31:0] pwdata,       // bits 31:29 unused
   /* verilator lint_on UNUSEDSIGNAL */
   output logic [31:0] prdata,
   output logic        pready,
@@ -39,6 +39,8 @@ module regs #(
   output logic [11:0] rho,
   output logic [9:0]  kp,
   output logic [7:0]  ki,
+  output logic [1:0]  gear,
+  output logic [4:0]  reversals,
   output logic [15:0] kick,
   output logic        settings_toggle,
 
@@ -47,7 +49,7 @@ module regs #(
   input  logic [4:0]  sticky,          // gain error, fine clamp, LMS saturated, lost lock, lor
   output logic [4:0]  sticky_clear,    // toggles
   input  logic        snapshot_toggle,
-  input  logic [94:0] snapshot
+  input  logic [95:0] snapshot
 );
 
   localparam logic [7:0] ADDR_CTRL     = 8'h00;
@@ -75,7 +77,7 @@ module regs #(
   logic [4:0]  sticky_sync;
   logic        snapshot_sync;
   logic        snapshot_seen;
-  logic [94:0] status;
+  logic [95:0] status;
   logic        fresh;
   logic [4:0]  wait_count;
 
@@ -97,6 +99,7 @@ module regs #(
   logic [18:0]        status_k;
   logic [24:0]        status_kfine;
   logic [20:0]        status_residual;
+  logic               status_gear;
 
   logic [31:0]        residual_word;
 
@@ -107,6 +110,7 @@ module regs #(
   assign status_k        = status[48:30];
   assign status_kfine    = status[73:49];
   assign status_residual = status[94:74];
+  assign status_gear     = status[95];
   assign residual_word = 32'(signed'(status_residual));
 
   reset_synchronizer bus_reset (.clk(pclk), .rst_n, .sync_rst_n(bus_rst_n));
@@ -147,6 +151,8 @@ module regs #(
       rho             <= 12'(RHO_RESET);
       kp              <= ACQ_RESET[9:0];
       ki              <= ACQ_RESET[19:12];
+      gear            <= ACQ_RESET[21:20];
+      reversals       <= ACQ_RESET[28:24];
       kick            <= 16'(KICK_RESET);
       settings_toggle <= 1'b0;
       sticky_clear    <= '0;
@@ -179,8 +185,10 @@ module regs #(
           ADDR_MU:    mu   <= pwdata[4:0];
           ADDR_RHO:   rho  <= pwdata[11:0];
           ADDR_ACQ: begin
-            kp <= pwdata[9:0];
-            ki <= pwdata[19:12];
+            kp        <= pwdata[9:0];
+            ki        <= pwdata[19:12];
+            gear      <= pwdata[21:20];
+            reversals <= pwdata[28:24];
           end
           ADDR_KICK:  kick <= pwdata[15:0];
           // a flag is cleared by its source when the toggle arrives
@@ -205,9 +213,9 @@ module regs #(
         ADDR_DTC_K:    prdata = {13'd0, k};
         ADDR_MU:       prdata = {27'd0, mu};
         ADDR_RHO:      prdata = {20'd0, rho};
-        ADDR_ACQ:      prdata = {12'd0, ki, 2'd0, kp};
+        ADDR_ACQ:      prdata = {3'd0, reversals, 2'd0, gear, ki, 2'd0, kp};
         ADDR_KICK:     prdata = {16'd0, kick};
-        ADDR_STATUS:   prdata = {24'd0, levels_sync, 1'b0, status_state};
+        ADDR_STATUS:   prdata = {24'd0, levels_sync, status_gear, status_state};
         ADDR_FLAGS:    prdata = {27'd0, sticky_sync};
         ADDR_KFINE:    prdata = {7'd0, status_kfine};
         ADDR_K_USED:   prdata = {13'd0, status_k};

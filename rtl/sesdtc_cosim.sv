@@ -13,8 +13,8 @@ module sesdtc_cosim #(
   parameter int K_RESET      = 300 * 1024,
   parameter int MU_RESET     = 14,
   parameter int RHO_RESET    = 8,
-  parameter int ACQ_RESET    = 32'h0008_01A0,
-  parameter int KICK_RESET   = 6346,
+  parameter int ACQ_RESET    = 32'h1028_01A0,
+  parameter int KICK_RESET   = 4002,
   parameter int PHASE_RESET  = 0
 ) (
   input  logic [10:0] din,        // ckv8, fref, rst_n, q, ckr, cnt[5:0]

@@ -12,8 +12,8 @@ module sesdtc_logic #(
   parameter int K_RESET      = 300 * 1024,     // 9.10
   parameter int MU_RESET     = 14,
   parameter int RHO_RESET    = 8,              // 1/256 fine LSB
-  parameter int ACQ_RESET    = 32'h0008_01A0,  // ki 1/8 LSB, kp LSB
-  parameter int KICK_RESET   = 6346,           // alpha K_fine / f_DCO, 2^-28
+  parameter int ACQ_RESET    = 32'h1028_01A0,  // reversals, gear, ki 1/8 LSB, kp LSB
+  parameter int KICK_RESET   = 4002,           // alpha K_fine / f_DCO, 2^-28
   parameter int PHASE_RESET  = 0               // preset R_R, 1/1024
 ) (
   input  logic        rst_n,
@@ -61,12 +61,14 @@ module sesdtc_logic #(
   logic [11:0] reg_rho;
   logic [9:0]  reg_kp;
   logic [7:0]  reg_ki;
+  logic [1:0]  reg_gear;
+  logic [4:0]  reg_reversals;
   logic [15:0] reg_kick;
   logic        settings_toggle;
   logic [4:0]  sticky;
   logic [4:0]  sticky_clear;
   logic        snapshot_toggle;
-  logic [94:0] snapshot;
+  logic [95:0] snapshot;
   logic        fine_at_clamp;
   logic        k_saturated;
 
@@ -78,7 +80,8 @@ module sesdtc_logic #(
   ) registers (
     .pclk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .ctrl, .fcw(reg_fcw), .band(reg_band), .fine(reg_fine), .prop(reg_prop), .k(reg_k),
-    .mu(reg_mu), .rho(reg_rho), .kp(reg_kp), .ki(reg_ki), .kick(reg_kick), .settings_toggle,
+    .mu(reg_mu), .rho(reg_rho), .kp(reg_kp), .ki(reg_ki), .gear(reg_gear),
+    .reversals(reg_reversals), .kick(reg_kick), .settings_toggle,
     .levels({fine_at_clamp, k_saturated, lor, locked}), .sticky, .sticky_clear,
     .snapshot_toggle, .snapshot
   );
@@ -133,6 +136,8 @@ module sesdtc_logic #(
   logic [11:0] rho;
   logic [9:0]  kp;
   logic [7:0]  ki;
+  logic [1:0]  gear;
+  logic [4:0]  reversals;
   logic [15:0] kick;
   logic        take_settings;
   logic        fcw_changed;
@@ -152,6 +157,8 @@ module sesdtc_logic #(
       rho           <= 12'(RHO_RESET);
       kp            <= ACQ_RESET[9:0];
       ki            <= ACQ_RESET[19:12];
+      gear          <= ACQ_RESET[21:20];
+      reversals     <= ACQ_RESET[28:24];
       kick          <= 16'(KICK_RESET);
     end else if (take_settings) begin
       settings_seen <= settings_sync;
@@ -160,6 +167,8 @@ module sesdtc_logic #(
       rho           <= reg_rho;
       kp            <= reg_kp;
       ki            <= reg_ki;
+      gear          <= reg_gear;
+      reversals     <= reg_reversals;
       kick          <= reg_kick;
     end
   end
@@ -186,6 +195,9 @@ module sesdtc_logic #(
   logic               lost;
   logic signed [20:0] residual;
   logic [1:0]         mode;
+  logic [6:0]         search_prop;
+  logic [16:0]        gear_rho;
+  logic               gear_engaged;
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic [15:0]        r_r;
@@ -211,7 +223,7 @@ module sesdtc_logic #(
     .clk(ckr), .rst_n(loop_rst_n),
     .enable(!hold && (band_start || state == BAND || state == GAIN)), .start(band_start),
     .preset_load, .preset_band(reg_band), .preset_prop(reg_prop), .fcw, .kick, .cnt,
-    .band, .prop, .fine_load(search_fine_load), .fine_code(search_fine),
+    .band, .prop(search_prop), .fine_load(search_fine_load), .fine_code(search_fine),
     .band_done, .gain_done, .gain_error, .lock_fine, .kfine
   );
 
@@ -224,16 +236,24 @@ module sesdtc_logic #(
     endcase
   end
 
+  // Higher bang-bang gain while the phase is acquired, also from a preset
+  // start, and the tracking gain once the decisions reverse
+  acquisition_gear gear_change (
+    .clk(ckr), .rst_n(loop_rst_n), .arm(state != PHASE_ACQ && state != TRACK), .update(valid && mode[1]),
+    .early(q), .setting(gear), .reversals, .prop_in(search_prop), .rho_in(rho),
+    .engaged(gear_engaged), .prop, .rho(gear_rho)
+  );
+
   loop_filter #(.FINE0(FINE_RESET)) filter (
     .clk(ckr), .rst_n(loop_rst_n),
     .load(preset_load || search_fine_load), .load_fine(preset_load ? reg_fine : search_fine),
-    .mode, .update(valid), .early(q), .e_int, .kp, .ki, .rho,
+    .mode, .update(valid), .early(q), .e_int, .kp, .ki, .rho(gear_rho),
     .pb, .fine, .acc, .at_clamp(fine_at_clamp)
   );
 
   dtc_lms #(.K0(K_RESET)) lms (
     .clk(ckr), .rst_n(loop_rst_n), .load(state == RESET), .k_init(reg_k),
-    .enable(lms_en && state == TRACK), .update(valid),
+    .enable(lms_en && (state == TRACK || (state == PHASE_ACQ && !searching))), .update(valid),
     .early(q), .x, .mu_shift(mu), .k, .k_round, .saturated(k_saturated)
   );
 
@@ -273,7 +293,7 @@ module sesdtc_logic #(
 
       snapshot_timer <= snapshot_timer + 4'd1;
       if (snapshot_timer == 4'hF) begin
-        snapshot        <= {residual, kfine, k_round, prop, fine, band, state};
+        snapshot        <= {gear_engaged, residual, kfine, k_round, prop, fine, band, state};
         snapshot_toggle <= !snapshot_toggle;
       end
 

@@ -144,6 +144,8 @@ constexpr uint32_t kProp = 0x10;
 constexpr uint32_t kDtcK = 0x14;
 constexpr uint32_t kMu = 0x18;
 constexpr uint32_t kRho = 0x1C;
+constexpr uint32_t kAcq = 0x20;
+constexpr uint32_t kKick = 0x24;
 constexpr uint32_t kStatus = 0x28;
 constexpr uint32_t kKFine = 0x30;  // snapshot of the measured K_fine, f_R / 2^27 an LSB
 constexpr uint32_t kKUsed = 0x34;  // snapshot of the K in use, 9.10
@@ -151,6 +153,9 @@ constexpr uint32_t kDcoEn = 1u << 0;
 constexpr uint32_t kLmsEn = 1u << 1;
 constexpr uint32_t kOutEn = 1u << 2;
 constexpr uint32_t kPreset = 1u << 3;
+constexpr uint32_t kGearShift = 20;     // ACQ field of the acquisition gear, 2 bits
+constexpr uint32_t kGearMask = 3u << kGearShift;
+constexpr uint32_t kGearEngaged = 1u << 3;  // STATUS
 }  // namespace reg
 
 // Event-driven loop
@@ -244,6 +249,7 @@ struct Preset {
   double k_codes = 0;   // exact DTC gain, T_V / LSB
   uint32_t k_word = 0;  // 9.10 as written
   int mu_shift = 14;
+  int gear = -1;        // acquisition gear shift written to ACQ, -1 keeps the reset value
 };
 
 // Codes that start the loop in lock at fcw; k_scale multiplies the DTC gain.
@@ -317,6 +323,8 @@ struct StepOptions {
   int64_t step_at = 200;  // cycle from the first reference edge
   int64_t cycles = 300;
   double settle_band_s = 1e-12;
+  double start_band_s = 5e-12;  // settling from the start error
+  int gear = -1;                // acquisition gear shift, -1 keeps the logic's reset value
 };
 
 struct StepResult {
@@ -324,6 +332,7 @@ struct StepResult {
   std::vector<CycleRecord> records;  // the same cycles
   double offset_s = 0;               // mean error over the 32 cycles before the step
   int64_t settle_cycles = -1;        // after the step, -1 if never
+  int64_t start_settle_cycles = -1;  // from the first tracked cycle to within start_band_s of offset_s
 };
 
 StepResult run_step(const Params &params, const StepOptions &options);

@@ -16,7 +16,7 @@ const char *kUsage =
     "usage: sesdtc_model report --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S]\n"
     "                           [--fast-cycles N] [--settle-cycles N] [--log2-measure N] [--quiet SOURCE]...\n"
     "       sesdtc_model step --params FILE [--out DIR] [--seed N] [--fcw X] [--start-error-ps E]\n"
-    "                         [--step-ps S] [--frequency-step-hz H] [--step-at N] [--cycles N] [--noise]\n"
+    "                         [--step-ps S] [--frequency-step-hz H] [--step-at N] [--cycles N] [--gear G] [--noise]\n"
     "       sesdtc_model cold --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S] [--cycles N] [--noise]\n"
     "       sesdtc_model check --params FILE\n"
     "--parameters is the same as --params. Step cycles count from the first reference edge after reset.\n"
@@ -162,7 +162,8 @@ int report_command(const Arguments &arguments) {
 
 int step_command(const Arguments &arguments) {
   check_options(arguments,
-                {"params", "out", "seed", "fcw", "start-error-ps", "step-ps", "frequency-step-hz", "step-at", "cycles"});
+                {"params", "out", "seed", "fcw", "start-error-ps", "step-ps", "frequency-step-hz", "step-at", "cycles",
+                 "gear"});
   Params params = load(arguments);
   StepOptions options;
   options.seed = integer(arguments, "seed", 1);
@@ -172,6 +173,8 @@ int step_command(const Arguments &arguments) {
   options.frequency_step_hz = number(arguments, "frequency-step-hz", 0);
   options.step_at = integer(arguments, "step-at", 200);
   options.cycles = integer(arguments, "cycles", 300);
+  options.gear = static_cast<int>(integer(arguments, "gear", -1));
+  if (options.gear < -1 || options.gear > 3) throw std::invalid_argument("--gear takes 0 (off) to 3");
   if (arguments.noise) options.noise = NoiseSources();
 
   std::printf("# loop model (event-driven, Verilated logic), corner %s, wire_cap %g, max_step %g s\n",
@@ -211,8 +214,15 @@ int step_command(const Arguments &arguments) {
               kFirstTrackCycle);
   std::printf("# settling: error back within %.1f ps of its mean over the 32 cycles before the step, for good\n",
               options.settle_band_s * 1e12);
+  std::printf("# settle_cycles: error within %.1f ps of that mean for good before the step, counted from cycle %d\n",
+              options.start_band_s * 1e12, kFirstTrackCycle);
   std::printf("start_error_ps = %.4f\n", result.timing_error.at(kFirstTrackCycle) * 1e12);
   std::printf("step_offset_ps = %.4f\n", result.offset_s * 1e12);
+  if (result.start_settle_cycles < 0) {
+    std::fprintf(stderr, "sesdtc_model: the error did not settle from its start before the step\n");
+    return 1;
+  }
+  std::printf("settle_cycles = %lld\n", (long long)result.start_settle_cycles);
   if (result.settle_cycles < 0) {
     std::fprintf(stderr, "sesdtc_model: the error did not settle after the step\n");
     return 1;

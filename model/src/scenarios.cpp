@@ -11,8 +11,8 @@ namespace sesdtc {
 
 namespace {
 
-// alpha K_fine = 130 kHz x FCW / 22, the kick of one decision
-constexpr double kKickHz = 130e3;
+// alpha K_fine = 82 kHz x FCW / 22, the kick of one decision
+constexpr double kKickHz = 82e3;
 constexpr double kKickFcw = 22.0;
 
 void say(const std::function<void(const std::string &)> &log, const std::string &text) {
@@ -87,6 +87,10 @@ void start_in_preset(Loop &loop, const Preset &preset) {
   loop.write_register(reg::kProp, preset.prop);
   loop.write_register(reg::kDtcK, preset.k_word);
   loop.write_register(reg::kMu, preset.mu_shift);
+  if (preset.gear >= 0) {
+    uint32_t acq = loop.read_register(reg::kAcq) & ~reg::kGearMask;
+    loop.write_register(reg::kAcq, acq | (static_cast<uint32_t>(preset.gear) << reg::kGearShift));
+  }
   loop.write_register(reg::kCtrl, reg::kDcoEn | reg::kLmsEn | reg::kOutEn | reg::kPreset);
 }
 
@@ -290,7 +294,9 @@ StepResult run_step(const Params &params, const StepOptions &options) {
     loop.set_reset(true);
     loop.set_reset(false);
     int mu = static_cast<int>(loop.read_register(reg::kMu) & 31);
-    start_in_preset(loop, preset_for(params, options.fcw, 1.0, mu));
+    Preset preset = preset_for(params, options.fcw, 1.0, mu);
+    preset.gear = options.gear;
+    start_in_preset(loop, preset);
     bool unlisted = false;
     loop.set_observer([&](const CycleRecord &record) {
       if (record.cycle >= kFirstTrackCycle) unlisted |= record.unlisted_band;
@@ -332,6 +338,8 @@ StepResult run_step(const Params &params, const StepOptions &options) {
   for (int64_t i = options.step_at - 32; i < options.step_at; i++) sum += result.timing_error[i];
   result.offset_s = sum / 32;
   result.settle_cycles = settle_cycles(result.timing_error, options.step_at, result.offset_s, options.settle_band_s);
+  std::vector<double> before_step(result.timing_error.begin(), result.timing_error.begin() + options.step_at);
+  result.start_settle_cycles = settle_cycles(before_step, kFirstTrackCycle, result.offset_s, options.start_band_s);
   return result;
 }
 

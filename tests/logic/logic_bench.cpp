@@ -66,7 +66,7 @@ constexpr uint32_t kStatusLor = 1u << 5;
 constexpr uint32_t kStatusSaturated = 1u << 6;
 constexpr int kFineLow = 819;    // 10% of the fine range
 constexpr int kFineHigh = 7372;  // 90%
-constexpr double kKickHz = 130e3;
+constexpr double kKickHz = 82e3;
 constexpr int kRelockLimit = 3000;
 
 Params load(const std::string &corner) { return read_params("tests/cases/logic_" + corner + ".params"); }

@@ -2,7 +2,7 @@
 ROOT    := $(abspath ../..)
 RTL     := $(ROOT)/rtl
 BUILD   ?= $(ROOT)/build/rtl
-TESTS   := dtc_lms phase_tracker loop_filter band_search sequencer lor_detector regs acquisition \
+TESTS   := dtc_lms phase_tracker loop_filter band_search sequencer lor_detector regs acquisition acquisition_gear \
            closed_loop system cosim reset reset_planted
 
 VERILATOR ?= verilator
@@ -16,7 +16,8 @@ VFLAGS    := --cc --exe --build -j 2 -Wall -Wno-fatal --x-initial-edge \
 
 SOURCES := $(RTL)/synchronizer.sv $(RTL)/reset_synchronizer.sv $(RTL)/phase_tracker.sv \
            $(RTL)/loop_filter.sv $(RTL)/dtc_lms.sv $(RTL)/band_search.sv $(RTL)/sequencer.sv \
-           $(RTL)/phase_monitor.sv $(RTL)/lor_detector.sv $(RTL)/regs.sv $(RTL)/sesdtc_logic.sv
+           $(RTL)/phase_monitor.sv $(RTL)/acquisition_gear.sv $(RTL)/lor_detector.sv $(RTL)/regs.sv \
+           $(RTL)/sesdtc_logic.sv
 
 # Preset start for the closed loop and the d_cosim library: the preset bit is
 # set in CTRL, so the loop goes straight to TRACK from these codes.
@@ -29,7 +30,7 @@ K_RESET     ?= 308603
 MU_RESET    ?= 14
 RHO_RESET   ?= 8
 ACQ_RESET   ?= 524704
-KICK_RESET  ?= 6346
+KICK_RESET  ?= 4002
 PHASE_RESET ?= 0
 PARAMS  := CTRL_RESET FCW_RESET BAND_RESET FINE_RESET PROP_RESET K_RESET MU_RESET RHO_RESET \
            ACQ_RESET KICK_RESET PHASE_RESET
@@ -63,6 +64,10 @@ $(BUILD)/lor_detector/Vlor_detector: $(RTL)/lor_detector.sv $(RTL)/synchronizer.
 $(BUILD)/regs/Vregs: $(RTL)/regs.sv $(RTL)/synchronizer.sv $(RTL)/reset_synchronizer.sv regs_test.cpp check.h
 	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module regs $(RTL)/regs.sv $(RTL)/synchronizer.sv \
 	  $(RTL)/reset_synchronizer.sv $(CURDIR)/regs_test.cpp
+
+$(BUILD)/acquisition_gear/Vacquisition_gear: $(RTL)/acquisition_gear.sv acquisition_gear_test.cpp check.h
+	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module acquisition_gear $(RTL)/acquisition_gear.sv \
+	  $(CURDIR)/acquisition_gear_test.cpp
 
 ACQ_SOURCES := $(RTL)/phase_tracker.sv $(RTL)/loop_filter.sv $(CURDIR)/acquisition_top.sv
 
@@ -122,7 +127,8 @@ $(BUILD)/reset_planted/reset.vvp: $(SOURCES) reset_tb.sv reset_planted.patch
 BINARIES := $(BUILD)/dtc_lms/Vdtc_lms $(BUILD)/phase_tracker/Vphase_tracker \
             $(BUILD)/loop_filter/Vloop_filter $(BUILD)/band_search/Vband_search \
             $(BUILD)/sequencer/Vsequencer $(BUILD)/lor_detector/Vlor_detector $(BUILD)/regs/Vregs \
-            $(BUILD)/acquisition/Vacquisition_top $(BUILD)/closed_loop/Vsesdtc_logic \
+            $(BUILD)/acquisition/Vacquisition_top $(BUILD)/acquisition_gear/Vacquisition_gear \
+            $(BUILD)/closed_loop/Vsesdtc_logic \
             $(BUILD)/system/Vsesdtc_logic $(BUILD)/cosim_check/cosim_check
 
 build: $(BINARIES) cosim $(BUILD)/reset/reset.vvp
@@ -149,6 +155,8 @@ run-lor_detector: $(BUILD)/lor_detector/Vlor_detector
 run-regs: $(BUILD)/regs/Vregs
 	$<
 run-acquisition: $(BUILD)/acquisition/Vacquisition_top
+	$<
+run-acquisition_gear: $(BUILD)/acquisition_gear/Vacquisition_gear
 	$<
 run-closed_loop: $(BUILD)/closed_loop/Vsesdtc_logic
 	$<

@@ -30,7 +30,7 @@ module acquisition_top (
 
   loop_filter #(.FINE0(4096)) filter (
     .clk, .rst_n, .load(1'b0), .load_fine('0), .mode, .update(valid), .early, .e_int,
-    .kp, .ki, .rho, .pb, .fine, .acc, .at_clamp
+    .kp, .ki, .rho(17'(rho)), .pb, .fine, .acc, .at_clamp
   );
 
 endmodule

@@ -1,0 +1,77 @@
+// Acquisition gear of the bang-bang path. While the loop acquires phase, and
+// after a preset start, the prop code is multiplied by a factor m of 2 to 4
+// and rho by m squared, which keeps the loop's damping and divides its time
+// constant by m. The gear steps down to the tracking gain once the decisions
+// have reversed sign a set number of times, so a preset start that is taken
+// as locked still gets it. It is armed again in every state outside
+// PHASE_ACQ and TRACK.
+module acquisition_gear (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        arm,
+  input  logic        update,       // a decision that steps the bang-bang path
+  input  logic        early,
+  input  logic [1:0]  setting,      // factor m - 1, 0 turns the gear off
+  input  logic [4:0]  reversals,
+  input  logic [6:0]  prop_in,
+  input  logic [11:0] rho_in,
+  output logic        engaged,
+  output logic [6:0]  prop,
+  output logic [16:0] rho
+);
+
+  logic [4:0]  reversal_count;
+  logic        last_early;
+  logic        first;
+  logic [2:0]  factor;
+  logic [9:0]  prop_times_2;
+  logic [9:0]  prop_times_3;
+  logic [9:0]  prop_times_4;
+  logic [4:0]  square;
+
+  // The factor drops to the largest one whose prop code still fits in 7 bits,
+  // because a prop code clipped at 127 under a full rho would lose damping.
+  assign prop_times_2 = {3'd0, prop_in} << 1;
+  assign prop_times_3 = prop_times_2 + {3'd0, prop_in};
+  assign prop_times_4 = {3'd0, prop_in} << 2;
+
+  always_comb begin
+    factor = 3'd1;
+    if (engaged) begin
+      if      (setting == 2'd3 && prop_times_4 <= 10'd127) factor = 3'd4;
+      else if (setting >= 2'd2 && prop_times_3 <= 10'd127) factor = 3'd3;
+      else if (setting >= 2'd1 && prop_times_2 <= 10'd127) factor = 3'd2;
+    end
+    case (factor)
+      3'd2:    prop = prop_times_2[6:0];
+      3'd3:    prop = prop_times_3[6:0];
+      3'd4:    prop = prop_times_4[6:0];
+      default: prop = prop_in;
+    endcase
+  end
+
+  assign square = {2'd0, factor} * {2'd0, factor};
+  assign rho    = {5'd0, rho_in} * {12'd0, square};
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      engaged        <= 1'b1;
+      reversal_count <= '0;
+      last_early     <= 1'b0;
+      first          <= 1'b1;
+    end else if (arm) begin
+      engaged        <= 1'b1;
+      reversal_count <= '0;
+      first          <= 1'b1;
+    end else if (update && engaged) begin
+      last_early <= early;
+      first      <= 1'b0;
+      if (!first && early != last_early) begin
+        reversal_count <= reversal_count + 5'd1;
+        if (reversal_count + 5'd1 >= reversals) engaged <= 1'b0;
+      end
+      if (setting == 2'd0) engaged <= 1'b0;
+    end
+  end
+
+endmodule

@@ -1,0 +1,150 @@
+// acquisition_gear: factors and their limit at 127, step-down on reversals, re-arming
+#include <cstdint>
+
+#include "Vacquisition_gear.h"
+#include "check.h"
+#include "verilated.h"
+
+namespace {
+
+struct Bench {
+  VerilatedContext context;
+  Vacquisition_gear top{&context};
+
+  explicit Bench(int setting, int reversals = 16) {
+    top.clk = 1;
+    top.rst_n = 0;
+    top.arm = 0;
+    top.update = 0;
+    top.early = 0;
+    top.setting = setting;
+    top.reversals = reversals;
+    top.prop_in = 41;
+    top.rho_in = 8;
+    top.eval();
+    top.rst_n = 1;
+    top.eval();
+  }
+
+  // one falling edge with the inputs as set
+  void edge() {
+    top.clk = 0;
+    top.eval();
+    top.clk = 1;
+    top.eval();
+  }
+
+  void decide(bool early, bool update = true) {
+    top.update = update;
+    top.early = early;
+    edge();
+    top.update = 0;
+  }
+
+  void arm() {
+    top.arm = 1;
+    edge();
+    top.arm = 0;
+  }
+
+  // prop and rho out for a prop code in
+  void gains(int prop_in, int &prop, int &rho) {
+    top.prop_in = prop_in;
+    top.eval();
+    prop = top.prop;
+    rho = static_cast<int>(top.rho);
+  }
+};
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  if (argc > 1) {
+    std::fprintf(stderr, "%s takes no arguments\n", argv[0]);
+    return 2;
+  }
+
+  // factor m on prop and m^2 on rho, dropping to the largest m whose prop fits
+  {
+    Bench b(3);
+    struct Case {
+      int prop_in, prop, rho;
+    } cases[] = {{20, 80, 128}, {31, 124, 128}, {32, 96, 72}, {42, 126, 72}, {43, 86, 32}, {63, 126, 32},
+                 {64, 64, 8},   {127, 127, 8}};
+    bool ok = b.top.engaged;
+    char detail[256] = "";
+    for (const auto &c : cases) {
+      int prop, rho;
+      b.gains(c.prop_in, prop, rho);
+      if (prop != c.prop || rho != c.rho) {
+        ok = false;
+        std::snprintf(detail, sizeof detail, ", prop %d gave %d and rho %d (expected %d and %d)", c.prop_in, prop, rho,
+                      c.prop, c.rho);
+      }
+    }
+    check::report(ok, "factor", "engaged %d after reset, prop 20 to 127 with rho 8 at setting 3%s", b.top.engaged,
+                  detail);
+  }
+  {
+    Bench b(1);
+    int prop, rho;
+    b.gains(20, prop, rho);
+    check::report(prop == 40 && rho == 32, "setting", "setting 1 gives prop %d and rho %d from 20 and 8", prop, rho);
+  }
+
+  // Decisions of one sign leave the gear in, so does a strobe-free edge. The
+  // first decision after arming is no reversal, the 16th reversal steps down.
+  {
+    Bench b(3);
+    for (int i = 0; i < 200; i++) b.decide(true);
+    for (int i = 0; i < 50; i++) b.decide(i % 2, false);
+    bool held = b.top.engaged && b.top.prop == 123;
+    int reversals = 0;
+    bool early = true;
+    while (b.top.engaged && reversals < 40) {
+      early = !early;
+      b.decide(early);
+      reversals++;
+      b.decide(early);
+    }
+    check::report(held && reversals == 16 && b.top.prop == 41 && b.top.rho == 8, "step down",
+                  "engaged %d after 200 early decisions and 50 edges without update; stepped down after %d reversals to "
+                  "prop %d, rho %d",
+                  held, reversals, b.top.prop, static_cast<int>(b.top.rho));
+
+    // it stays down on further decisions, and arming puts it back with a fresh count
+    for (int i = 0; i < 40; i++) b.decide(i % 2);
+    bool stayed = !b.top.engaged;
+    b.arm();
+    bool armed = b.top.engaged && b.top.prop == 123;
+    int count = 0;
+    for (int i = 0; i < 40 && b.top.engaged; i++) {
+      b.decide(i % 2);
+      count = i;
+    }
+    check::report(stayed && armed && count == 16, "re-arm",
+                  "down %d after 40 more decisions, engaged %d after arming, down again on decision %d of an alternating "
+                  "run (expected 16, the first is no reversal)",
+                  stayed, armed, count);
+  }
+  {
+    Bench b(3, 4);
+    int count = 0;
+    for (int i = 0; i < 40 && b.top.engaged; i++) {
+      b.decide(i % 2);
+      count = i;
+    }
+    check::report(count == 4, "reversal setting", "4 reversals set, down on decision %d of an alternating run", count);
+  }
+
+  // setting 0 is the tracking gain at once
+  {
+    Bench b(0);
+    int prop, rho;
+    b.gains(20, prop, rho);
+    b.decide(true);
+    check::report(prop == 20 && rho == 8 && !b.top.engaged, "off", "setting 0: prop %d, rho %d, engaged %d", prop, rho,
+                  b.top.engaged);
+  }
+  return check::finish("acquisition_gear_test");
+}
