@@ -26,7 +26,7 @@ FCW_CODE = 22 * 1024 + 128
 FCW = FCW_CODE / 1024
 
 # loop settings
-TARGET_KICK_HZ = 82e3
+TARGET_KICK_HZ = 84e3
 RHO = 8
 MU_SHIFT = 12
 

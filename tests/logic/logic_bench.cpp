@@ -66,7 +66,7 @@ constexpr uint32_t kStatusLor = 1u << 5;
 constexpr uint32_t kStatusSaturated = 1u << 6;
 constexpr int kFineLow = 819;    // 10% of the fine range
 constexpr int kFineHigh = 7372;  // 90%
-constexpr double kKickHz = 82e3;
+constexpr double kKickHz = 84e3;
 constexpr int kRelockLimit = 3000;
 
 Params load(const std::string &corner) { return read_params("tests/cases/logic_" + corner + ".params"); }
@@ -322,15 +322,17 @@ void lms_exact_updates() {
       run.loop.run(kFirstTrackCycle + 1);
       double start = run.k_used();
       double worst = 0;
+      std::string trace;
       for (int chunk = 0; chunk < 10; chunk++) {
         run.loop.run(100000);
         worst = std::max(worst, std::abs(run.k_used() - exact));
+        trace += format(" %.3f", run.k_used());
       }
       double end = run.k_used();
       check(name, worst < 0.1,
             format("K %.4f at the start, %.4f after 10^6 cycles at mu 2^-14, exact %.4f, largest distance %.4f codes "
-                   "(limit 0.1)",
-                   start, end, exact, worst));
+                   "(limit 0.1), every 100000 cycles:%s",
+                   start, end, exact, worst, trace.c_str()));
     });
   }
 }

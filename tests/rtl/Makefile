@@ -30,7 +30,7 @@ K_RESET     ?= 308603
 MU_RESET    ?= 14
 RHO_RESET   ?= 8
 ACQ_RESET   ?= 524704
-KICK_RESET  ?= 4002
+KICK_RESET  ?= 4100
 PHASE_RESET ?= 0
 PARAMS  := CTRL_RESET FCW_RESET BAND_RESET FINE_RESET PROP_RESET K_RESET MU_RESET RHO_RESET \
            ACQ_RESET KICK_RESET PHASE_RESET

@@ -10,7 +10,7 @@
 
 namespace {
 
-constexpr int kKick = 4002;  // 82 kHz / 5.5 GHz in 2^-28
+constexpr int kKick = 4100;  // 84 kHz / 5.5 GHz in 2^-28
 
 struct Result {
   int band, prop, lock_fine, cycles, band_cycles;
@@ -132,7 +132,7 @@ void run(const char *name, const plant::Dco &dco, int fcw) {
   check::report(std::abs(gain_error) < 0.005, name, "K_fine %.1f Hz measured around code %d, secant %.1f Hz (%+.3f%%)",
                 measured, r.lock_fine, secant, 100 * gain_error);
 
-  // alpha K_fine at the lock code against 82 kHz x FCW/22
+  // alpha K_fine at the lock code against 84 kHz x FCW/22
   double lock_code = 4096;
   for (int i = 0; i < 60; i++)
     lock_code -= (dco.centre[r.band] + dco.fine_offset(lock_code) - target) / dco.slope(lock_code);
