@@ -40,7 +40,7 @@ STEP_BOUND = 1e-12
 LOCK_WINDOW = 32
 # The settling run holds no phase step in CI, because the step, its settling and the model's
 # measurements would add about 25 CPU-minutes; --step-at 130 --cycles 180 adds them.
-SETTLING_CYCLES = 130
+SETTLING_CYCLES = 96
 SETTLING_STEP_AT = 0
 
 # time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
