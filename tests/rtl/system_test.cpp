@@ -22,6 +22,7 @@ struct System {
   std::vector<int> states;        // state on every reference cycle
   std::vector<double> errors;     // timing error, 0 when ckr did not run
   std::vector<int> out_en, locked, lor;
+  std::vector<int> prop, tracking_prop, gear;  // prop out, prop before the gear, gear engaged
 
   explicit System(const plant::Dco &table)
       : dco(table),
@@ -38,6 +39,9 @@ struct System {
       out_en.push_back(bench.top.out_en);
       locked.push_back(bench.top.locked);
       lor.push_back(bench.top.lor);
+      prop.push_back(bench.top.prop);
+      tracking_prop.push_back(bench.top.rootp->sesdtc_logic__DOT__search_prop);
+      gear.push_back(bench.top.rootp->sesdtc_logic__DOT__gear_engaged);
     }
   }
 
@@ -103,6 +107,23 @@ int main(int argc, char **argv) {
     }
     check::report(first_out > first_track && first_track > 0, "output enable",
                   "out_en first high on cycle %d, TRACK from cycle %d", first_out, first_track);
+
+    // The gear multiplies prop in PHASE_ACQ by the largest factor up to 3 (the
+    // reset setting) that fits 7 bits, and steps down before the output opens.
+    int geared = -1, expected = -1, stepped_down = -1;
+    for (size_t i = 0; i < s.states.size(); i++) {
+      if (geared < 0 && s.states[i] == kPhase && s.gear[i] && s.prop[i] != s.tracking_prop[i]) {
+        geared = s.prop[i];
+        int tracking = s.tracking_prop[i];
+        expected = tracking * 3 <= 127 ? tracking * 3 : tracking * 2 <= 127 ? tracking * 2 : tracking;
+      }
+      if (geared >= 0 && stepped_down < 0 && !s.gear[i]) stepped_down = static_cast<int>(i);
+    }
+    bool tracking_gain = !s.gear.back() && s.prop.back() == s.tracking_prop.back();
+    check::report(geared == expected && geared > 0 && stepped_down > 0 && stepped_down < first_out && tracking_gain,
+                  "acquisition gear", "prop %d in PHASE_ACQ (expected %d), down on cycle %d before the output on "
+                  "cycle %d, prop %d of %d and gear %d at the end", geared, expected, stepped_down, first_out,
+                  s.prop.back(), s.tracking_prop.back(), s.gear.back());
 
     // status through APB
     uint32_t status = s.bench.read(kStatus);
