@@ -69,7 +69,7 @@ Starting a run
 
 The loop sees CTRL through a synchroniser whose reset value is CTRL_RESET, and it chooses between a preset start and band search on the first ckr edge after reset, before a preset bit written over APB has come through. So the model verilates the logic twice: once with its own reset values (a cold start with band search) and once with CTRL_RESET = 0xF (preset mode at reset). A preset start releases reset, writes FCW, BAND, FINE, PROP, DTC_K and MU over APB at time zero, and then lets the reference run. Cycles count from the first reference edge after reset.
 
-The preset codes are computed from the parameter file. K is T_V divided by the least-squares slope of the DTC table over the codes a DCO period spans, fine is the code of the band's table nearest to FCW f_R, and prop is round(130 kHz x (FCW/22) / dco_prop_step_hz).
+The preset codes are computed from the parameter file. K is T_V divided by the least-squares slope of the DTC table over the codes a DCO period spans, fine is the code of the band's table nearest to FCW f_R, and prop is round(84 kHz x (FCW/22) / dco_prop_step_hz).
 
 The logic keeps its reset codes through two falling ckr edges (cycles 0 and 1), and on the third (cycle 2) it loads the preset codes and aligns R_R. The DTC code it computes on that edge still uses K_RESET, because the LMS loads DTC_K on the same edge, so cycle 3 carries a stale DTC code. Cycle 4 is the first whose DTC and DCO codes all come from the preset registers, and the step response places its start error there. It does so by a few short trial runs that move the DCO's starting phase. The reset cycles run on the logic's reset codes, and where one of their ckr edges slips by a DCO period the error of cycle 4 jumps by a fraction of a picosecond, so the start error can miss by up to that jump (0.6 ps on the ss parameter file). start_error_ps gives the error reached. The one decision taken on cycle 3 moves the error of the next cycles by about 0.1 ps.
 
@@ -192,14 +192,14 @@ Running the model
      - Prints
    * - ``sesdtc_model report --params FILE --out DIR``
      - spur_dbc, jitter_ps, bw_mhz, sigma_e_ps and locked, and writes DIR/phase_noise.csv
-   * - ``sesdtc_model step --params FILE --out DIR --fcw X --start-error-ps E --step-ps S --step-at N --cycles M``
-     - start_error_ps, step_offset_ps and step_settle_cycles, and writes DIR/step_response.csv (cycle, timing_error_ps) and DIR/step_cycles.csv (the codes as well)
+   * - ``sesdtc_model step --params FILE --out DIR --fcw X --start-error-ps E --step-ps S --step-at N --cycles M --gear G``
+     - start_error_ps, step_offset_ps, settle_cycles and step_settle_cycles, and writes DIR/step_response.csv (cycle, timing_error_ps) and DIR/step_cycles.csv (the codes as well)
    * - ``sesdtc_model cold --params FILE --out DIR --fcw X --cycles N``
      - band, fine, prop and lock_cycles of a start from reset with band search, and writes DIR/cold_start.csv
    * - ``sesdtc_model check --params FILE``
      - nothing but a summary, after reading the file
 
-FCW is given as a number or as A+B/C. ``--frequency-step-hz H`` adds a DCO frequency step at the same cycle as the phase step (give ``--step-ps 0`` for a frequency step alone). step_settle_cycles counts from the step cycle until the error stays within 1 ps of its mean over the 32 cycles before the step. A step or cold run has no noise unless ``--noise`` is given, and its parameter file may then leave out the five noise keys of the sampler, the DCO and the DTC (all of them or none). The report exits non-zero when the DCO phase error spans more than half a cycle while measured, because the loop has then slipped.
+FCW is given as a number or as A+B/C. ``--frequency-step-hz H`` adds a DCO frequency step at the same cycle as the phase step (give ``--step-ps 0`` for a frequency step alone). step_settle_cycles counts from the step cycle until the error stays within 1 ps of its mean over the 32 cycles before the step. settle_cycles counts from cycle 4, where the start error is placed, until the error stays within 5 ps of that same mean up to the step, which is how the settling run on transistors counts. ``--gear G`` writes the acquisition gear field of ACQ before the preset start (0 turns the gear off), and without it the logic's reset value acts. A step or cold run has no noise unless ``--noise`` is given, and its parameter file may then leave out the five noise keys of the sampler, the DCO and the DTC (all of them or none). The report exits non-zero when the DCO phase error spans more than half a cycle while measured, because the loop has then slipped.
 
 Tests
 -----
@@ -226,20 +226,22 @@ Tests
    * - DCO noise
      - the free-running DCO reads back L(1 MHz) within 0.5 dB
    * - step
-     - start error placed exactly, a later reference pulls e down by the step, settling within 80 cycles, and a DCO frequency step is taken out
+     - start error placed exactly, a later reference pulls e down by the step, settling within 80 cycles, and a +200 kHz DCO frequency step is taken out within 400 cycles
    * - cold start and reference stop
      - band search on the full table locks on the right band with K_fine read back within 2%, and a stopped reference is flagged within 4 cycles and relocks
    * - transfer
-     - |H| at 4 MHz from a reference phase modulation within 1 dB of the linearised loop
+     - |H| at 2.29 MHz, the bandwidth of the sample file, from a reference phase modulation within 1 dB of the linearised loop. Both cases are listed misses (see Results)
    * - spur
-     - the R10 case above, within 0.5 dB
+     - the R10 case above with 1.0 ps of INL, within 0.5 dB
 
 Results
 -------
 
-tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.7, jitter_ps 0.684, bw_mhz 4.32 and sigma_e_ps 0.866 (model, sample parameters, about 10 s of CPU). The bandwidth is above the 3 MHz of the plan because sigma_e is lower than its 1 ps, which raises the sampler's gain.
+tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.4, jitter_ps 0.983, bw_mhz 2.49 and sigma_e_ps 1.12 (model, sample parameters, 84 kHz kick, about 10 s of CPU).
 
-model/params/ holds the parameter files that the model bench wrote on the repaired blocks at the three corners (schematic netlists, wire_cap 1.5e-16, the DCO and sampler at a 3.6 ps maximum step and the DTC at 2 ps, except the ss file, whose DTC delays are at 3.6 ps). Each starts with a line naming the run. The model bench's own report runs on them, seed 1, gave the figures below (model, on those block parameters). doc/img/phase_noise.png is drawn from the typical-corner run (make plots after make).
+The linearisation holds near the bandwidth only where sigma_e is mostly fast noise. A 0.3 ps reference modulation at the bandwidth comes out within 0.2 dB of the linearised |H| on the tt and ff files (3.3 and 4.0 MHz), but about 3.4 dB above it on the ss file and on the sample file (2.3 MHz), whose sigma_e is mostly slow DCO wander that the sampler's gain for a fast signal does not see. bw_mhz therefore understates the simulated loop's bandwidth at ss, which is on the safe side of the 2.0 MHz limit. The model test lists this as a miss.
+
+model/params/ holds the parameter files that the model bench wrote on the repaired blocks at the three corners (schematic netlists, wire_cap 1.5e-16, the DCO and sampler at a 3.6 ps maximum step and the DTC at 2 ps, except the ss file, whose DTC delays are at 3.6 ps). Each starts with a line naming the run. ``sesdtc_model report --params model/params/CORNER.params`` (seed 1, the run the model bench makes) gave the figures below with the tracking kick of 84 kHz x FCW/22 (model, on those block parameters, about 9 s of CPU each). The figures with the former 130 kHz kick are in brackets. doc/img/phase_noise.png is drawn from the typical-corner run (make plots after make).
 
 .. list-table::
    :header-rows: 1
@@ -250,26 +252,55 @@ model/params/ holds the parameter files that the model bench wrote on the repair
      - ff_0p735v_m40c
      - Limit
    * - spur_dbc
-     - -58.5 dBc
-     - -51.9 dBc
-     - -54.4 dBc
+     - -58.7 dBc (-58.5)
+     - -49.0 dBc (-51.9)
+     - -54.6 dBc (-54.4)
      - at most -35 dBc (-40 stretch)
    * - jitter_ps (estimate from simulated device noise and sensitivities)
-     - 0.494 ps
-     - 0.716 ps
-     - 0.307 ps
+     - 0.604 ps (0.494)
+     - 0.945 ps (0.716)
+     - 0.366 ps (0.307)
      - at most 5 ps
    * - bw_mhz (sampler gain sqrt(2/pi)/sigma_e)
-     - 5.37 MHz
-     - 3.83 MHz
-     - 6.63 MHz
+     - 3.25 MHz (5.37)
+     - 2.35 MHz (3.83)
+     - 4.10 MHz (6.63)
      - 2.0 to 4.5 MHz
    * - sigma_e_ps
-     - 0.688 ps
-     - 0.942 ps
-     - 0.565 ps
+     - 0.765 ps (0.688)
+     - 1.115 ps (0.942)
+     - 0.599 ps (0.565)
+     -
+   * - closed-loop peaking
+     - 1.04 dB
+     - 1.41 dB
+     - 0.90 dB
      -
 
-The bandwidth misses its window at tt and ff because sigma_e is below the 1 ps that the kick was planned for.
+The kick was planned for a sigma_e of 1 ps, and at 130 kHz the bandwidth missed its window at tt and ff. Lowering the kick also raises sigma_e, because the loop then leaves more DCO noise in the error, so the bandwidth falls faster than the kick. At 84 kHz the margins are 17% above 2.0 MHz at ss and 10% below 4.5 MHz at ff. 82 kHz would balance them at 13% and 14%, but it leaves K drifting 0.11 code in 10^6 cycles in the logic bench's hold case at FCW 21+1/256 (limit 0.1 code), where 84 kHz gives 0.09. The bench runs that case without noise, and the drift grows as the kick falls (0.195 code at 76 kHz, 0.050 at 88 kHz, 0.027 at 130 kHz). Changing rho from 8 to 4 or 16 left it within 0.015 code of the same.
 
 In earlier report runs on parameter files of the first DCO at tt and ss, the LMS took K from 5% high to within 0.2% of T_V / LSB in about a million cycles, and the logic reported lock in every measured cycle. A phase step run on the typical-corner file (FCW 21+1/256, 15 ps at cycle 4, 4 ps at cycle 200, no noise) settled in 39 cycles.
+
+Settling from a 15 ps start at FCW 21+1/256 (``sesdtc_model step --params model/params/CORNER.params --fcw 21+1/256 --start-error-ps 15``, model, no noise unless noted) takes the cycles below, with the acquisition gear at its reset setting and with ``--gear 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - prop in the gear
+     - settle_cycles with the gear
+     - without the gear
+   * - tt_0p70v_25c
+     - 126 (42 x 3)
+     - 39 (35 with noise)
+     - 134 (141 with noise)
+   * - ss_0p665v_125c
+     - 88 (44 x 2)
+     - 74 (73 with noise)
+     - 73 (73 with noise)
+   * - ff_0p735v_m40c
+     - 126 (42 x 3)
+     - 39 (35 with noise)
+     - 132 (141 with noise)
+
+At ss the logic reports a loss of lock on cycle 7 with or without the gear. The reset cycles run on band 64, far below the ss band 110, and cycle 2, where the preset codes take over, is also the edge where the counter offset is captured. The loop then goes back through FREQ_ACQ (64 cycles) and the phase search, which brings the error within 5 ps by cycle 77. A transistor run presets its codes as reset values, so its reset cycles already run on the preset band.
