@@ -107,7 +107,7 @@ writes of loop settings must be at least three reference cycles apart.
      - ACQ
      - kp
      - 9:0
-     - 416 (ACQ_RESET)
+     - 416 (ACQ_RESET 0x102801A0)
      - RW
      - proportional gain on e_I in FREQ_ACQ, fine LSB per DCO cycle (a quarter of it in PHASE_ACQ)
    * - 0x20
@@ -117,20 +117,34 @@ writes of loop settings must be at least three reference cycles apart.
      - 128 (ACQ_RESET)
      - RW
      - integral gain on e_I in FREQ_ACQ, 1/8 fine LSB per DCO cycle (a sixteenth of it in PHASE_ACQ)
+   * - 0x20
+     - ACQ
+     - gear
+     - 21:20
+     - 2 (ACQ_RESET)
+     - RW
+     - acquisition gear: prop times m and rho times m^2 in PHASE_ACQ, and in TRACK after a preset start, until it steps down. m is gear + 1, lowered until the prop code fits 127. 0 turns the gear off
+   * - 0x20
+     - ACQ
+     - reversals
+     - 28:24
+     - 16 (ACQ_RESET)
+     - RW
+     - sign reversals of q after which the gear steps down to the tracking gain
    * - 0x24
      - KICK
      - kick
      - 15:0
-     - 6346 (KICK_RESET)
+     - 4100 (KICK_RESET)
      - RW
-     - target alpha K_fine / f_DCO in units of 2^-28 (6346 is 130 kHz at 5.5 GHz)
+     - target alpha K_fine / f_DCO in units of 2^-28 (4100 is 84 kHz at 5.5 GHz)
 
 Status
 ------
 
 STATUS and FLAGS take two wait states, so that their synchronisers hold fresh
-values. The snapshot registers (KFINE, K_USED, RESIDUAL, CODES and the state
-field of STATUS) are refreshed by the loop every 16 ckr cycles. A read of one
+values. The snapshot registers (KFINE, K_USED, RESIDUAL, CODES and the state and
+gear fields of STATUS) are refreshed by the loop every 16 ckr cycles. A read of one
 of them holds PREADY low until a fresh snapshot has arrived. When none arrives
 within 31 wait states (ckr stopped or the loop held in reset), STATUS returns
 its last state field without error and the other snapshot registers complete
@@ -153,6 +167,13 @@ with PSLVERR.
      - 0
      - RO
      - sequencer state: 0 RESET, 1 BAND, 2 GAIN, 3 FREQ_ACQ, 4 PHASE_ACQ, 5 TRACK, 6 HOLD
+   * - 0x28
+     - STATUS
+     - gear
+     - 3
+     - 0
+     - RO
+     - acquisition gear engaged
    * - 0x28
      - STATUS
      - locked

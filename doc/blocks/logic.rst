@@ -24,7 +24,7 @@ asynchronously and released through two flops in each domain.
      - Contents
    * - loop
      - falling edge of ckr (250 MHz)
-     - phase_tracker, loop_filter, dtc_lms, band_search, sequencer, phase_monitor, settings copy, status snapshot
+     - phase_tracker, loop_filter, acquisition_gear, dtc_lms, band_search, sequencer, phase_monitor, settings copy, status snapshot
    * - ckv8
      - rising edge of ckv8 (DCO/8)
      - lor_detector, out_en
@@ -64,7 +64,8 @@ the reference edge. At edge k the logic does the following:
 2. The decision is b = +1 when q = 1 (the DCO edge came before FREF_D, so the
    DCO is early) and b = -1 when q = 0.
 3. The filter steps its integral and sets its outputs as described below.
-4. In TRACK the LMS moves K by -mu b x, with x = (1 - frac(R_R[k])) - 1/2.
+4. In TRACK, and in PHASE_ACQ after the phase search, the LMS moves K by
+   -mu b x, with x = (1 - frac(R_R[k])) - 1/2.
 5. R_R advances by FCW and the next code is computed from R_R[k+1] and the
    current K_r.
 
@@ -145,7 +146,7 @@ zeta = g (K_p + K_i) / (2 omega_n). A frequency step of d leaves a phase
 excursion of about 0.46 d / omega_n at zeta = 0.7, which must stay within a few
 DCO cycles because e_I is an integer of 6 bits. We chose K_p = 416 fine LSB and
 K_i = 16 fine LSB per DCO cycle of e_I. The register fields are K_p in whole
-LSB and K_i in 1/8 LSB (ACQ reset value 0x801A0).
+LSB and K_i in 1/8 LSB (ACQ bits 19:0 reset to 0x801A0).
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +182,8 @@ Hand-over to the bang-bang path
 
 At the hand-over the fractional phase is anywhere within half a DCO period,
 and the integral still carries a residual of up to about K_i fine LSB. A kick
-of 130 kHz moves the edge by only 0.1 ps a cycle, so slewing up to 90 ps on the
-bang-bang path alone took 400 to 800 cycles. PHASE_ACQ therefore begins with a
+of 84 kHz moves the edge by only 0.06 ps a cycle, so slewing up to 90 ps on the
+bang-bang path alone would take several hundred cycles. PHASE_ACQ therefore begins with a
 phase search of nine edges, during which the filter idles. On each edge R_R
 moves by 1/4, 1/8 and so on down to 1/1024 of a cycle, forward when the DCO was
 early (FREF_D too late, so the DTC delay must shrink) and back when it was
@@ -192,11 +193,42 @@ the reference, which nothing in the loop depends on before lock.
 
 After the search the bang-bang path steps the integral by rho and drives pb,
 while the linear path stays on at a quarter of its bandwidth (K_p/4, K_i/16)
-so that a slipped cycle is pulled back instead of being lost. Once the monitor
+so that a slipped cycle is pulled back instead of being lost. The LMS runs as
+well, because with K far off at a slowly moving fraction (FCW 21+1/256) the
+decisions of a quarter window lean one way, the monitor never declares lock,
+and K would never be corrected if the LMS waited for TRACK. Once the monitor
 reports lock the sequencer moves to TRACK, where only the bang-bang path and
-the LMS remain. We tried four times rho during PHASE_ACQ as well, but at
-K_fine 33 kHz with the kick left at 99 kHz the loop then rang with slips, so
-rho is the same in both states.
+the LMS remain.
+
+Acquisition gear
+~~~~~~~~~~~~~~~~
+
+The tracking kick is set for the loop bandwidth, and at 84 kHz it slews a
+15 ps error in about 130 cycles. While the phase is acquired,
+acquisition_gear therefore multiplies the prop code by m and rho by m^2. This
+keeps the ratio of the integral step to the square of the kick, which sets the
+loop's damping, and divides its time constant by m. m is the ACQ gear field
+plus one (3 at reset), lowered to the largest factor whose prop code still fits
+127. Clipping prop at 127 under the full m^2 rho would lose damping, so the
+factor steps down instead. At a tracking prop of 42 (84 kHz at 1.92 kHz a prop
+unit) the geared prop is 126 and rho 72/256 LSB. At 44 it is 88 with rho
+32/256.
+
+The gear is armed in every state other than PHASE_ACQ and TRACK, so it acts
+after a band search, after loss of lock and after HOLD, and also after a preset
+start, which goes from RESET straight to TRACK with lock presumed. It steps
+down to the tracking gain once q has changed sign a set number of times (ACQ
+reversals, 16 at reset), counted on the decisions that update the bang-bang
+path. A slew gives no reversals, so the gear stays in until the error has
+crossed zero and the decisions dither about it. No timer is involved. STATUS
+bit 3 shows the gear engaged.
+
+With the model on the measured tt and ff parameter files, a preset start 15 ps
+from lock settles within 5 ps in 39 cycles with the gear and in 134 and 132
+without it (model, no noise). The gear also shortens phase acquisition after a
+band search. With the ss table of the logic bench, an FCW write from 20.0 to
+24.0 relocked in 3,350 cycles before, of which phase acquisition took 960, and
+relocks in 2,832 now.
 
 Band search and fine gain
 -------------------------
@@ -219,7 +251,7 @@ waits 16 cycles after a code change before it counts.
    plus a span S, and K_fine follows from the difference.
 6. prop = round(KICK x FCW / (128 KFINE)) by a restoring division, clamped to
    1 to 127. Because KICK is alpha K_fine / f_DCO, alpha K_fine T_V stays
-   constant and alpha K_fine follows 130 kHz x FCW/22.
+   constant and alpha K_fine follows 84 kHz x FCW/22.
 
 The band search takes 722 cycles and the gain measurement about 1,590.
 
@@ -276,7 +308,7 @@ Sequencer
      - linear path on e_I
    * - PHASE_ACQ
      - 4
-     - phase search, then the bang-bang path with the linear path at a quarter bandwidth
+     - phase search, then the bang-bang path with the linear path at a quarter bandwidth, and the LMS
    * - TRACK
      - 5
      - bang-bang path and LMS (when lms_en is set)
@@ -517,10 +549,10 @@ Top-level ports
      - 8
      - RHO
    * - ACQ_RESET
-     - 0x801A0 (K_p 416, K_i 16)
+     - 0x102801A0 (K_p 416, K_i 16, gear 2, 16 reversals)
      - ACQ
    * - KICK_RESET
-     - 6346 (2.364e-5)
+     - 4100 (1.527e-5, 84 kHz at 5.5 GHz)
      - KICK
    * - PHASE_RESET
      - 0
@@ -618,7 +650,7 @@ counter, from that run.
      - exact steps (e_I = +2 in FREQ_ACQ with K_p 384 moves acc by 32 LSB and sets fine to acc + 768)
    * - band_search
      - band table with 0.87% steps at 43.5 kHz, 1.17% at 33 kHz and 0.87% at 52 kHz, FCW 20 to 24 in steps of 1/64
-     - nearer band (within f_R/32) at all 771 points, K_fine within 0.22% of the secant, alpha K_fine within 1.4% of 130 kHz x FCW/22
+     - nearer band (within f_R/32) at all 771 points, K_fine within 0.22% of the secant, alpha K_fine within 2.1% of 84 kHz x FCW/22
    * - band_search
      - target 0.25 and 0.75 of a band step above band 74
      - band 74 and band 75 chosen
@@ -631,21 +663,24 @@ counter, from that run.
    * - regs
      - reset values, masks, address errors, sticky toggles, snapshot waits and timeout
      - all as in the register map
+   * - acquisition_gear
+     - prop codes 20 to 127 at setting 3, setting 1, 200 decisions of one sign, alternating decisions, re-arming, 4 reversals, setting 0
+     - factors 4, 3, 2 and 1 as prop fits 127 with rho times the square, down on the 16th reversal and not before, the first decision after arming no reversal
    * - acquisition
      - FREQ_ACQ from +-44, +11 and -2 MHz at K_fine 33, 43.5 and 52 kHz, then PHASE_ACQ and TRACK
      - e_I peak 2 cycles, overshoot at most 1 cycle, below 0.5 ps over the last 500 cycles
    * - closed_loop
-     - preset start, +-15 ps, prop 48 at 40 kHz a fine LSB
+     - preset start, +-15 ps, prop 48 at 40 kHz a fine LSB, gear off (ACQ_RESET 0x801A0, as for cosim)
      - below 3 ps from cycles 100 and 90 (slew estimates 98 and 91), at most 0.49 ps over cycles 200 to 232
    * - system
      - cold start at FCW 22.0 with the typical table
-     - TRACK after 2,706 cycles, nearer band, out_en only after lock
+     - TRACK after 2,642 cycles, nearer band, out_en only after lock, prop 93 (31 x 3) in PHASE_ACQ, gear down on cycle 2,440 and prop back to 31
    * - system
      - cold starts with the slow and fast tables at FCW 20 and 24
-     - TRACK after 2,685 to 3,085 cycles, nearer band, no loss of reference
+     - TRACK after 2,637 to 2,701 cycles, nearer band, no loss of reference
    * - system
      - FCW writes 22.0 to 22.5, 20.0 to 24.0 and 24.0 to 20.0 while locked
-     - BAND on the next edge, TRACK again after 2,638 to 2,766 cycles, fine code within 10% to 90%
+     - BAND on the next edge, TRACK again after 2,638 to 2,702 cycles, fine code within 10% to 90%
    * - system
      - FREF stopped for 1 us while locked
      - lor, out_en low and locked low during it, HOLD on the first edge back, TRACK after 323 cycles, out_en after that
@@ -662,6 +697,6 @@ counter, from that run.
      - the same on a copy where pb has no reset value
      - reset_unknowns = 1
 
-Relock after an FCW write takes 2,638 to 2,766 cycles in these runs, of which
+Relock after an FCW write takes 2,638 to 2,702 cycles in these runs, of which
 about 2,310 are the band search and gain measurement. Without the phase search
 it took 3,300 to 3,700.

@@ -20,7 +20,9 @@ SOURCES := $(RTL)/synchronizer.sv $(RTL)/reset_synchronizer.sv $(RTL)/phase_trac
            $(RTL)/sesdtc_logic.sv
 
 # Preset start for the closed loop and the d_cosim library: the preset bit is
-# set in CTRL, so the loop goes straight to TRACK from these codes.
+# set in CTRL, so the loop goes straight to TRACK from these codes. ACQ leaves
+# the acquisition gear off, because the slew estimate and the cycle model of
+# these two tests have fixed gains.
 CTRL_RESET  ?= 15
 FCW_RESET   ?= 22656
 BAND_RESET  ?= 64
