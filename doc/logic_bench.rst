@@ -23,7 +23,7 @@ A failed build, a crash of either test, a time-out, a missing summary line or a 
 Corner tables
 -------------
 
-The cases need the band and fine tables of each corner. Until the model bench writes measured ones, tests/cases/logic_tt.params, logic_ss.params and logic_ff.params are hand-written by tests/logic/make_tables.py from the dco and dtc figures of the README, and their header says so. They list all 128 bands from fmin to fmax, with the README's band step between 4.6 and 6.6 GHz and smaller steps outside. The fine LSB is the README's K_fine at 5.5 GHz, scaled with f squared, and its slope changes by 12% from the centre code to either end, so that K_fine measured near the lock code differs from the one at the centre. The DTC lists every code at the README's LSB. Supply and temperature sensitivities (3 GHz/V, -1.5 MHz/K) are those of the model's sample input. The results below are therefore the logic's behaviour on plausible tables, and they must be run again on measured ones.
+The cases need the band and fine tables of each corner. Until the model bench writes measured ones, tests/cases/logic_tt.params, logic_ss.params and logic_ff.params are hand-written by tests/logic/make_tables.py from the dco and dtc figures of the README, and their header says so. They list all 128 bands from fmin to fmax, with the README's band step between 4.6 and 6.6 GHz and smaller steps outside. The fine LSB is the README's K_fine at 5.5 GHz, scaled with f squared, and its slope changes by 12% from the centre code to either end, so that K_fine measured near the lock code differs from the one at the centre. The DTC lists every code at the README's LSB. Supply and temperature sensitivities (3 GHz/V, -1.5 MHz/K) are those of the model's sample input. The results below are therefore the logic's behaviour on plausible tables, and they must be run again on measured ones. tests/cases/logic_tt_measured.params and logic_ss_measured.params are copies of the model bench's parameter files at tt and ss on the 13-bit DCO (model/params/ as committed), with a first line that says so. They list three bands around 5.25 GHz with fine codes to 8191.
 
 The model holds one proportional step for the whole table (dco_prop_step_hz), while the DCO's proportional cells scale with the fine LSB where the loop sits. The bench judges alpha K_fine as prop/16 times the table's fine slope at the lock code, which is what the DCO does.
 
@@ -42,7 +42,7 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
      - preset start at tt, FCW 22.2998, K 20% and 10% low and high, mu 2^-12, 1 million cycles, and K 10% high again with noise on (seed 1)
      - K_USED within 0.5% of T_V / LSB of the table
    * - r1_fcw_21_1_256_TABLE_k_low_10, _high_10
-     - the same at FCW 21+1/256, the design review's case, with K 10% low and high, 2.4 million cycles, on the typical table and on the model bench's measured tables at tt and ss (tests/cases/logic_tt_measured.params and logic_ss_measured.params, copies of the model bench's parameter files, which list three bands around 5.25 GHz and fine codes to 4095)
+     - the same at FCW 21+1/256, the design review's case, with K 10% low and high, 2.4 million cycles, on the typical table and on the model bench's measured tables at tt and ss (tests/cases/logic_tt_measured.params and logic_ss_measured.params)
      - K_USED within 0.5% of T_V / LSB of the table
    * - r2_updates_cancel
      - preset start at tt, FCW 22.0, mu 2^-12. The DCO drifts up 40 MHz over 200,000 cycles and back, so the decisions lean one way and then the other. At an integer FCW x is the same on every edge, and the first half gives it
@@ -52,7 +52,7 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
      - K within 0.1 code of T_V / LSB at every 100,000 cycles
    * - r3_kick_CORNER_fcw_N
      - cold start with band search at each corner and FCW 20, 22 and 24, 6,000 cycles
-     - lock, and alpha K_fine within 4% of 130 kHz x FCW/22
+     - lock, and alpha K_fine within 4% of 84 kHz x FCW/22
    * - r5_cold_0p9_step_ss, r5_cold_0p9_step_ff
      - cold start with the target 0.9 band step above the centre of the band nearest 5.5 GHz
      - lock within 3,000 cycles on the nearer band, fine code between 819 and 7372
@@ -72,7 +72,7 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
      - locked at tt, FREF stopped for 100 ns and returning
      - out_en low within 4 cycles of the last edge, and high again only after the loop reports lock
    * - c3_drift_SETUP_slower, c3_drift_SETUP_faster
-     - supply and temperature ramped together while locked (10 mV and 20 K a unit, both moving the DCO the same way) up to 2 units, at a quarter of the fastest slew of the bang-bang integral, with the sensitivities the model bench measured (tt 7.48 GHz/V and -4.61 MHz/K, 167 MHz a unit; ss 7.37 GHz/V and -3.02 MHz/K, 134 MHz a unit). Each corner runs a cold start at FCW 22.0 on its hand-written 13-bit table (tt, ss) and a preset start on the measured table, whose fine bank ends at code 4095 (tt_measured_table, ss_measured_table)
+     - supply and temperature ramped together while locked (10 mV and 20 K a unit, both moving the DCO the same way) up to 2 units, at a quarter of the fastest slew of the bang-bang integral, with the sensitivities the model bench measured (tt 7.39 GHz/V and -4.52 MHz/K, 164 MHz a unit; ss 7.21 GHz/V and -3.02 MHz/K, 132 MHz a unit). Each corner runs a cold start at FCW 22.0 on its hand-written 13-bit table (tt, ss) and a preset start on the measured table (tt_measured_table, ss_measured_table)
      - lock and band held, and the fine code inside the table, for at least one unit. The largest drift held both ways is printed
    * - r11_no_lor_ff_fcw_N, r11_no_lor_ff_search_top
      - the cold starts at ff, and a search with the largest FCW word (31.999, 8.0 GHz)
@@ -86,7 +86,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree as merged at the time of writing (the logic bench with the Verilated RTL inside the model, hand-written tables, noise off but in one R1 run). The run took 152 s of CPU, of which the two verilations and the build are about 60 s. Of its 50 checks 9 failed, so it gave failures = 9, and reset_unknowns = 0.
+The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the acquisition gear, the LMS running in PHASE_ACQ and the tracking kick of 84 kHz x FCW/22 (the logic bench with the Verilated RTL inside the model, noise off but in one R1 run). The run took 159 s of CPU, including the two verilations and the build. Of its 50 checks 4 failed, so it gave failures = 4, and reset_unknowns = 0. The same bench on the tree before these changes gave failures = 9.
 
 .. list-table::
    :header-rows: 1
@@ -94,35 +94,35 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - Case
      - Result
    * - R1, K from 20% and 10% low and high
-     - 249.065 codes against 249.130 (-0.026%) without noise, settled within 800,000 cycles, and 249.116 (-0.006%) with noise
+     - 249.104 to 249.114 codes against 249.130 (-0.010% to -0.006%) without noise, settled within 800,000 cycles, and 249.114 (-0.006%) with noise
    * - R1 at FCW 21+1/256
-     - typical table -0.449% and +0.202%, measured tt table -0.203% and +0.083% after 2.4 million cycles, still moving. Measured ss table: from 10% low the loop stays in PHASE_ACQ and K never moves (fails), and from 10% high K settles at -0.61% (fails)
+     - typical table -0.349% and -0.060%, still moving after 2.4 million cycles. Measured tt table -0.013% and +0.015%, measured ss table +0.319% and +0.317%, both ends in TRACK
    * - R2, updates of both signs
-     - 31,469 net early decisions moved K by -3.5938 codes (x = 0.4678), and 31,451 net late ones moved it back by +3.5918, exactly as counted
+     - 31,475 net late decisions moved K by -3.3096 codes (x = 0.4307), and 31,461 net early ones moved it back by +3.3076, exactly as counted
    * - R2, K held over 10^6 cycles
-     - at most 0.064 codes away at FCW 22.2998 and 0.070 at FCW 21+1/256
+     - at most 0.027 codes away at FCW 22.2998 and 0.090 at FCW 21+1/256, where K drifts down steadily by about 0.01 code every 100,000 cycles
    * - R3 and L5, alpha K_fine
-     - within 2.1% of target at every corner and FCW (largest at tt and FCW 22, -2.06%)
+     - within 2.1% of target at every corner and FCW (largest at tt and FCW 20, -2.04%)
    * - R5, cold start 0.9 step off
      - nearer band, lock from cycle 2,640 (ss) and 2,704 (ff)
    * - R5, FCW writes
-     - relock 2,640 (ss, 22.0 to 22.5), 2,960 (ff, 22.0 to 22.5), 3,350 (ss, 20.0 to 24.0, fails) and 3,088 cycles (ff, 20.0 to 24.0, fails)
+     - relock 2,640 (ss, 22.0 to 22.5), 2,640 (ff, 22.0 to 22.5), 2,832 (ss, 20.0 to 24.0) and 2,704 cycles (ff, 20.0 to 24.0)
    * - L1, half a band step off
-     - the phase fell 2.28, 1.61 and 0.77 DCO cycles at tt, ss and ff and came back with no overshoot (0.00 cycles) in each
+     - the phase fell 2.28, 1.59 and 0.76 DCO cycles at tt, ss and ff and came back with no overshoot (0.00 cycles) in each
    * - R9 and C2
-     - output gated 2 cycles after the last edge, relock 326 cycles after a 1 us or 100 ns stop, output back 3 cycles later
+     - output gated 2 cycles after the last edge, relock 326 cycles after a 1 us stop and 325 after a 100 ns stop, output back 3 cycles later
    * - C3
-     - held both ways on the 13-bit hand-written tables: 9.3 mV and 18.6 K at tt (fails toward a faster DCO at 0.93 units, 155 MHz) and 12.3 mV and 24.6 K at ss. On the measured 12-bit tables only 3.5 mV and 7.0 K at tt and 5.6 mV and 11.2 K at ss (all four fail)
+     - held both ways 9.4 mV and 18.9 K at tt (fails toward a faster DCO at 0.94 units, 155 MHz) and 12.5 mV and 24.9 K at ss on the hand-written tables. On the measured 13-bit tables 7.5 mV and 15.1 K at tt (fails both ways) and 8.4 mV and 16.8 K at ss (fails toward a slower DCO)
    * - Calibration that cannot succeed
-     - K at 511.999, STATUS 0x55, FLAGS 0x04, no loss of reference, DCO 2.2 kHz from target
+     - K at 511.999, STATUS 0x55, FLAGS 0x04, no loss of reference, DCO 1.3 kHz from target
    * - R11
      - no loss of reference, searches up to 9.59 GHz (ckv8 at 1.20 GHz)
 
-Two of the failures are relocks after the FCW write from 20.0 to 24.0, with the ss and ff tables, which take 3,350 and 3,088 cycles against 3,000. Band search and the K_fine measurement take 2,320 cycles of every relock, so about 700 are left for acquisition. In the ss case frequency acquisition hands over with the fine code 9 LSB (370 kHz) short of the lock code, because 64 cycles of zero e_I cannot resolve a smaller error. The bang-bang integral (rho of 8/256 LSB) then slews one LSB every 32 cycles, the timing error grows to 32 ps and overshoots by 5 LSB before it settles, and phase acquisition takes 960 cycles instead of the usual 270.
+The relocks after an FCW write from 20.0 to 24.0 failed before, at 3,350 (ss) and 3,088 cycles (ff) against 3,000. Band search and the K_fine measurement take about 2,320 cycles of every relock. In the ss case frequency acquisition hands over with the fine code 9 LSB (370 kHz) short of the lock code, and with the tracking gain the bang-bang integral took 960 cycles to take that up. The acquisition gear multiplies rho by 4 or 9 until the decisions reverse, and that relock now takes about 190 cycles more than the others, against about 700 before.
 
-Two more are the LMS at FCW 21+1/256 on the measured ss table. The preset start drops lock (see Cases) and acquires again, and with K 10% low the phase monitor never finds four balanced quarters in a row. The fraction moves by 1/256 a cycle, so the timing error left by the wrong K ramps slowly across each 256-cycle window and the decisions of a quarter lean one way. The loop then stays in PHASE_ACQ, where the LMS is off, and K can never be corrected. From 10% high the loop does reach TRACK, and K settles 0.61% below the least-squares T_V / LSB of the measured table.
+The LMS at FCW 21+1/256 on the measured ss table failed before from 10% low. The preset start drops lock (see Cases) and acquires again, and with K 10% low the phase monitor never found four balanced quarters in a row, because the timing error left by the wrong K ramps slowly across each 256-cycle window. The loop stayed in PHASE_ACQ, where the LMS was off, so K was never corrected. The LMS now runs in PHASE_ACQ after the phase search, K converges, the monitor declares lock and the loop reaches TRACK. From both sides K now ends 0.32% above the least-squares T_V / LSB of the measured 13-bit table (on the former 12-bit table it ended 0.61% below from 10% high). The measured DTC table has INL, and the LMS settles where the decisions balance, which need not be the least-squares slope.
 
-The last five are drift cases. At the measured sensitivities one unit is 167 MHz at tt, about 4,000 fine LSB, which is the whole half range of the 13-bit bank. The cold start at tt locks at fine code 3995, so the loop holds only 0.93 units toward a faster DCO before the fine code reaches 0 and a band search starts. The measured tables have a 12-bit fine bank (about 160 MHz in all) with the lock code at 1601 (tt) and 1926 (ss), and they hold 0.35 to 0.67 units. The copies of the measured tables in tests/cases must be renewed when the model bench measures the DCO again.
+The four failures left are drift cases, and they stay failing because the fine bank has too little room. At the measured sensitivities one unit is 164 MHz at tt, about 4,800 fine LSB of 34 kHz, which is more than the half range of the 13-bit bank. The cold start at tt locks at fine code 3994, so the loop holds only 0.94 units toward a faster DCO before the fine code reaches 0 and a band search starts. The measured tables lock at fine codes 4368 (tt) and 4858 (ss) and hold 0.75 to 1.12 units.
 
 Listed misses
 -------------
