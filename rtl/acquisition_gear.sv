@@ -4,11 +4,12 @@
 // constant by m. The gear steps down to the tracking gain once the decisions
 // have reversed sign a set number of times, so a preset start that is taken
 // as locked still gets it. It is armed again in every state outside
-// PHASE_ACQ and TRACK.
+// PHASE_ACQ and TRACK, and the factor only acts while the bang-bang path runs.
 module acquisition_gear (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        arm,
+  input  logic        active,       // the bang-bang path runs: PHASE_ACQ after the search, or TRACK
   input  logic        update,       // a decision that steps the bang-bang path
   input  logic        early,
   input  logic [1:0]  setting,      // factor m - 1, 0 turns the gear off
@@ -31,13 +32,15 @@ module acquisition_gear (
 
   // The factor drops to the largest one whose prop code still fits in 7 bits,
   // because a prop code clipped at 127 under a full rho would lose damping.
+  // In reset the prop code stays the preset one, because a transistor bench
+  // measures the free-running DCO at the preset prop with the logic held there.
   assign prop_times_2 = {3'd0, prop_in} << 1;
   assign prop_times_3 = prop_times_2 + {3'd0, prop_in};
   assign prop_times_4 = {3'd0, prop_in} << 2;
 
   always_comb begin
     factor = 3'd1;
-    if (engaged) begin
+    if (engaged && active) begin
       if      (setting == 2'd3 && prop_times_4 <= 10'd127) factor = 3'd4;
       else if (setting >= 2'd2 && prop_times_3 <= 10'd127) factor = 3'd3;
       else if (setting >= 2'd1 && prop_times_2 <= 10'd127) factor = 3'd2;

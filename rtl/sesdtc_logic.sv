@@ -239,7 +239,8 @@ module sesdtc_logic #(
   // Higher bang-bang gain while the phase is acquired, also from a preset
   // start, and the tracking gain once the decisions reverse
   acquisition_gear gear_change (
-    .clk(ckr), .rst_n(loop_rst_n), .arm(state != PHASE_ACQ && state != TRACK), .update(valid && mode[1]),
+    .clk(ckr), .rst_n(loop_rst_n), .arm(state != PHASE_ACQ && state != TRACK), .active(mode[1]),
+    .update(valid && mode[1]),
     .early(q), .setting(gear), .reversals, .prop_in(search_prop), .rho_in(rho),
     .engaged(gear_engaged), .prop, .rho(gear_rho)
   );

@@ -1,4 +1,4 @@
-// acquisition_gear: factors and their limit at 127, step-down on reversals, re-arming
+// acquisition_gear: factors and their limit at 127, step-down on reversals, re-arming, idle
 #include <cstdint>
 
 #include "Vacquisition_gear.h"
@@ -15,6 +15,7 @@ struct Bench {
     top.clk = 1;
     top.rst_n = 0;
     top.arm = 0;
+    top.active = 1;
     top.update = 0;
     top.early = 0;
     top.setting = setting;
@@ -135,6 +136,20 @@ int main(int argc, char **argv) {
       count = i;
     }
     check::report(count == 4, "reversal setting", "4 reversals set, down on decision %d of an alternating run", count);
+  }
+
+  // no factor while the bang-bang path is idle, as in reset
+  {
+    Bench b(3);
+    b.top.active = 0;
+    int prop, rho;
+    b.gains(20, prop, rho);
+    b.top.active = 1;
+    int active_prop, active_rho;
+    b.gains(20, active_prop, active_rho);
+    check::report(prop == 20 && rho == 8 && active_prop == 80 && active_rho == 128 && b.top.engaged, "idle",
+                  "engaged %d: prop %d and rho %d while idle, %d and %d while active", b.top.engaged, prop, rho,
+                  active_prop, active_rho);
   }
 
   // setting 0 is the tracking gain at once
