@@ -252,32 +252,32 @@ model/params/ holds the parameter files that the model bench wrote on the repair
      - ff_0p735v_m40c
      - Limit
    * - spur_dbc
-     - -58.7 dBc (-58.5)
-     - -49.0 dBc (-51.9)
+     - -57.5 dBc (-58.5)
+     - -49.5 dBc (-51.9)
      - -54.6 dBc (-54.4)
      - at most -35 dBc (-40 stretch)
    * - jitter_ps (estimate from simulated device noise and sensitivities)
-     - 0.604 ps (0.494)
-     - 0.945 ps (0.716)
-     - 0.366 ps (0.307)
+     - 0.608 ps (0.494)
+     - 0.949 ps (0.716)
+     - 0.368 ps (0.307)
      - at most 5 ps
    * - bw_mhz (sampler gain sqrt(2/pi)/sigma_e)
-     - 3.25 MHz (5.37)
-     - 2.35 MHz (3.83)
+     - 3.24 MHz (5.37)
+     - 2.36 MHz (3.83)
      - 4.10 MHz (6.63)
      - 2.0 to 4.5 MHz
    * - sigma_e_ps
-     - 0.765 ps (0.688)
-     - 1.115 ps (0.942)
-     - 0.599 ps (0.565)
+     - 0.769 ps (0.688)
+     - 1.108 ps (0.942)
+     - 0.598 ps (0.565)
      -
    * - closed-loop peaking
-     - 1.04 dB
+     - 1.05 dB
      - 1.41 dB
      - 0.90 dB
      -
 
-The kick was planned for a sigma_e of 1 ps, and at 130 kHz the bandwidth missed its window at tt and ff. Lowering the kick also raises sigma_e, because the loop then leaves more DCO noise in the error, so the bandwidth falls faster than the kick. At 84 kHz the margins are 17% above 2.0 MHz at ss and 10% below 4.5 MHz at ff. 82 kHz would balance them at 13% and 14%, but it leaves K drifting 0.11 code in 10^6 cycles in the logic bench's hold case at FCW 21+1/256 (limit 0.1 code), where 84 kHz gives 0.09. The bench runs that case without noise, and the drift grows as the kick falls (0.195 code at 76 kHz, 0.050 at 88 kHz, 0.027 at 130 kHz). Changing rho from 8 to 4 or 16 left it within 0.015 code of the same.
+The kick was planned for a sigma_e of 1 ps, and at 130 kHz the bandwidth missed its window at tt and ff. Lowering the kick also raises sigma_e, because the loop then leaves more DCO noise in the error, so the bandwidth falls faster than the kick. At 84 kHz the margins are 18% above 2.0 MHz at ss and 10% below 4.5 MHz at ff. 82 kHz would balance them at 13% and 14%, but it leaves K drifting 0.11 code in 10^6 cycles in the logic bench's hold case at FCW 21+1/256 (limit 0.1 code), where 84 kHz gives 0.09. The bench runs that case without noise, and the drift grows as the kick falls (0.195 code at 76 kHz, 0.050 at 88 kHz, 0.027 at 130 kHz). Changing rho from 8 to 4 or 16 left it within 0.015 code of the same.
 
 In earlier report runs on parameter files of the first DCO at tt and ss, the LMS took K from 5% high to within 0.2% of T_V / LSB in about a million cycles, and the logic reported lock in every measured cycle. A phase step run on the typical-corner file (FCW 21+1/256, 15 ps at cycle 4, 4 ps at cycle 200, no noise) settled in 39 cycles.
 

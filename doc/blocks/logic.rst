@@ -223,6 +223,12 @@ path. A slew gives no reversals, so the gear stays in until the error has
 crossed zero and the decisions dither about it. No timer is involved. STATUS
 bit 3 shows the gear engaged.
 
+The factor acts only while the bang-bang path runs, so in reset, during the
+phase search and in HOLD the prop code is the tracking one. This matters to
+the settling run on transistors, which measures the free-running DCO at pb 0
+with the logic held in reset and sets the fine code from that frequency and
+the preset prop code.
+
 With the model on the measured tt and ff parameter files, a preset start 15 ps
 from lock settles within 5 ps in 39 cycles with the gear and in 134 and 132
 without it (model, no noise). The gear also shortens phase acquisition after a
