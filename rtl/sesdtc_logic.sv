@@ -196,6 +196,7 @@ module sesdtc_logic #(
   logic signed [20:0] residual;
   logic [1:0]         mode;
   logic [6:0]         search_prop;
+  logic [6:0]         geared_prop;
   logic [16:0]        gear_rho;
   logic               gear_engaged;
 
@@ -242,8 +243,13 @@ module sesdtc_logic #(
     .clk(ckr), .rst_n(loop_rst_n), .arm(state != PHASE_ACQ && state != TRACK), .active(mode[1]),
     .update(valid && mode[1]),
     .early(q), .setting(gear), .reversals, .prop_in(search_prop), .rho_in(rho),
-    .engaged(gear_engaged), .prop, .rho(gear_rho)
+    .engaged(gear_engaged), .prop(geared_prop), .rho(gear_rho)
   );
+
+  always_ff @(negedge ckr or negedge loop_rst_n) begin
+    if (!loop_rst_n) prop <= 7'(PROP_RESET);
+    else             prop <= geared_prop;
+  end
 
   loop_filter #(.FINE0(FINE_RESET)) filter (
     .clk(ckr), .rst_n(loop_rst_n),
