@@ -252,32 +252,34 @@ model/params/ holds the parameter files that the model bench wrote on the repair
      - ff_0p735v_m40c
      - Limit
    * - spur_dbc
-     - -57.5 dBc (-58.5)
-     - -49.5 dBc (-51.9)
-     - -54.6 dBc (-54.4)
+     - -57.9 dBc (-58.5)
+     - -49.1 dBc (-51.9)
+     - -54.9 dBc (-54.4)
      - at most -35 dBc (-40 stretch)
    * - jitter_ps (estimate from simulated device noise and sensitivities)
-     - 0.608 ps (0.494)
-     - 0.949 ps (0.716)
-     - 0.368 ps (0.307)
+     - 0.609 ps (0.494)
+     - 0.954 ps (0.716)
+     - 0.369 ps (0.307)
      - at most 5 ps
    * - bw_mhz (sampler gain sqrt(2/pi)/sigma_e)
      - 3.24 MHz (5.37)
-     - 2.36 MHz (3.83)
-     - 4.10 MHz (6.63)
+     - 2.33 MHz (3.83)
+     - 4.09 MHz (6.63)
      - 2.0 to 4.5 MHz
    * - sigma_e_ps
      - 0.769 ps (0.688)
-     - 1.108 ps (0.942)
-     - 0.598 ps (0.565)
+     - 1.124 ps (0.942)
+     - 0.601 ps (0.565)
      -
    * - closed-loop peaking
      - 1.05 dB
-     - 1.41 dB
+     - 1.42 dB
      - 0.90 dB
      -
 
-The kick was planned for a sigma_e of 1 ps, and at 130 kHz the bandwidth missed its window at tt and ff. Lowering the kick also raises sigma_e, because the loop then leaves more DCO noise in the error, so the bandwidth falls faster than the kick. At 84 kHz the margins are 18% above 2.0 MHz at ss and 10% below 4.5 MHz at ff. 82 kHz would balance them at 13% and 14%, but it leaves K drifting 0.11 code in 10^6 cycles in the logic bench's hold case at FCW 21+1/256 (limit 0.1 code), where 84 kHz gives 0.09. The bench runs that case without noise, and the drift grows as the kick falls (0.195 code at 76 kHz, 0.050 at 88 kHz, 0.027 at 130 kHz). Changing rho from 8 to 4 or 16 left it within 0.015 code of the same.
+Small changes of the logic move these figures a little, because the start of the run changes: over three versions of the logic with the same kick, bw_mhz ranged over 2.33 to 2.36 MHz at ss and 4.09 to 4.10 MHz at ff.
+
+The kick was planned for a sigma_e of 1 ps, and at 130 kHz the bandwidth missed its window at tt and ff. Lowering the kick also raises sigma_e, because the loop then leaves more DCO noise in the error, so the bandwidth falls faster than the kick. At 84 kHz the margins are 17% above 2.0 MHz at ss and 10% below 4.5 MHz at ff. 82 kHz would balance them at 13% and 14%, but it leaves K drifting 0.11 code in 10^6 cycles in the logic bench's hold case at FCW 21+1/256 (limit 0.1 code), where 84 kHz gives 0.09. The bench runs that case without noise, and the drift grows as the kick falls (0.195 code at 76 kHz, 0.050 at 88 kHz, 0.027 at 130 kHz). Changing rho from 8 to 4 or 16 left it within 0.015 code of the same.
 
 In earlier report runs on parameter files of the first DCO at tt and ss, the LMS took K from 5% high to within 0.2% of T_V / LSB in about a million cycles, and the logic reported lock in every measured cycle. A phase step run on the typical-corner file (FCW 21+1/256, 15 ps at cycle 4, 4 ps at cycle 200, no noise) settled in 39 cycles.
 
