@@ -86,7 +86,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the acquisition gear, the LMS running in PHASE_ACQ and the tracking kick of 84 kHz x FCW/22 (the logic bench with the Verilated RTL inside the model, noise off but in one R1 run). The run took 167 s of CPU, including the two verilations and the build. Of its 50 checks 4 failed, so it gave failures = 4, and reset_unknowns = 0. The same bench on the tree before these changes gave failures = 9.
+The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the acquisition gear, the LMS running in PHASE_ACQ and the tracking kick of 84 kHz x FCW/22 (the logic bench with the Verilated RTL inside the model, noise off but in one R1 run). The run took 161 s of CPU, including the two verilations and the build. Of its 50 checks 4 failed, so it gave failures = 4, and reset_unknowns = 0. The same bench on the tree before these changes gave failures = 9.
 
 .. list-table::
    :header-rows: 1
@@ -94,21 +94,21 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - Case
      - Result
    * - R1, K from 20% and 10% low and high
-     - 249.103 to 249.106 codes against 249.130 (-0.011% to -0.010%) without noise, settled within 800,000 cycles, and 249.102 (-0.012%) with noise
+     - 249.102 to 249.107 codes against 249.130 (-0.012% to -0.009%) without noise, settled within 800,000 cycles, and 249.111 (-0.008%) with noise
    * - R1 at FCW 21+1/256
-     - typical table -0.348% and -0.059%, still moving after 2.4 million cycles. Measured tt table -0.012% and -0.001%, measured ss table +0.318% and +0.317%, every run in TRACK at the end
+     - typical table -0.343% and -0.052%, still moving after 2.4 million cycles. Measured tt table -0.013% and +0.030%, measured ss table +0.316% and +0.318%, every run in TRACK at the end
    * - R2, updates of both signs
-     - 31,481 net late decisions moved K by -3.6855 codes (x = 0.4795), and 31,463 net early ones moved it back by +3.6836, exactly as counted
+     - 31,477 net late decisions moved K by -3.6846 codes (x = 0.4795), and 31,463 net early ones moved it back by +3.6826, exactly as counted
    * - R2, K held over 10^6 cycles
-     - at most 0.028 codes away at FCW 22.2998 and 0.095 at FCW 21+1/256, where K drifts down steadily by about 0.01 code every 100,000 cycles (see below)
+     - at most 0.028 codes away at FCW 22.2998 and 0.087 at FCW 21+1/256, where K drifts down steadily by about 0.01 code every 100,000 cycles (see below)
    * - R3 and L5, alpha K_fine
      - within 1.9% of target at every corner and FCW (largest at ss and FCW 24, -1.81%)
    * - R5, cold start 0.9 step off
      - nearer band, lock from cycle 2,640 (ss and ff)
    * - R5, FCW writes
-     - relock 2,640 (ss, 22.0 to 22.5), 2,736 (ff, 22.0 to 22.5), 2,704 (ss, 20.0 to 24.0) and 2,640 cycles (ff, 20.0 to 24.0)
+     - relock 2,640 (ss, 22.0 to 22.5), 2,736 (ff, 22.0 to 22.5), 2,640 (ss, 20.0 to 24.0) and 2,640 cycles (ff, 20.0 to 24.0)
    * - L1, half a band step off
-     - the phase fell 2.27, 1.61 and 0.77 DCO cycles at tt, ss and ff and came back with at most 0.01 cycles of overshoot
+     - the phase fell 2.28, 1.61 and 0.77 DCO cycles at tt, ss and ff and came back with at most 0.01 cycles of overshoot
    * - R9 and C2
      - output gated 2 cycles after the last edge, relock 326 cycles after a 1 us or 100 ns stop, output back 3 cycles later
    * - C3
@@ -118,11 +118,11 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - R11
      - no loss of reference, searches up to 9.59 GHz (ckv8 at 1.20 GHz)
 
-The relocks after an FCW write from 20.0 to 24.0 failed before, at 3,350 (ss) and 3,088 cycles (ff) against 3,000. Band search and the K_fine measurement take about 2,320 cycles of every relock. In the ss case frequency acquisition hands over with the fine code 9 LSB (370 kHz) short of the lock code, and with the tracking gain the bang-bang integral took 960 cycles to take that up. The acquisition gear multiplies rho by 4 or 9 until the decisions reverse, and that relock now takes 2,704 cycles, about as long as the others.
+The relocks after an FCW write from 20.0 to 24.0 failed before, at 3,350 (ss) and 3,088 cycles (ff) against 3,000. Band search and the K_fine measurement take about 2,320 cycles of every relock. In the ss case frequency acquisition hands over with the fine code 9 LSB (370 kHz) short of the lock code, and with the tracking gain the bang-bang integral took 960 cycles to take that up. The acquisition gear multiplies rho by 4 or 9 until the decisions reverse, and that relock now takes 2,640 cycles, as long as the others.
 
 The LMS at FCW 21+1/256 on the measured ss table failed before from 10% low. The preset start drops lock (see Cases) and acquires again, and with K 10% low the phase monitor never found four balanced quarters in a row, because the timing error left by the wrong K ramps slowly across each 256-cycle window. The loop stayed in PHASE_ACQ, where the LMS was off, so K was never corrected. The LMS now runs in PHASE_ACQ after the phase search, K converges, the monitor declares lock and the loop reaches TRACK. From both sides K now ends 0.32% above the least-squares T_V / LSB of the measured 13-bit table (on the former 12-bit table it ended 0.61% below from 10% high). The measured DTC table has INL, and the LMS settles where the decisions balance, which need not be the least-squares slope.
 
-The hold of an exact K at FCW 21+1/256 passes with little margin. Without noise K drifts down by about 0.01 code every 100,000 cycles and ends 0.095 code low (limit 0.1). The drift depends on the fraction of T_V / LSB, which sets the DTC code's rounding pattern over the slow fraction ramp: with the DTC LSB scaled so that T_V / LSB is 264.0, 264.25 and 264.5, it ended 0.030, 0.125 and 0.095 code low. It also grows as the kick falls (0.114 code at 82 kHz, 0.050 at 88 kHz), which is why the kick is 84 kHz and not 82. With every noise source of the table on it ended 0.105 code low. The R1 runs at this FCW on the same table end 0.35% and 0.06% low from either side, so the LMS settles somewhat below T_V / LSB there.
+The hold of an exact K at FCW 21+1/256 passes with little margin. Without noise K drifts down by about 0.01 code every 100,000 cycles and ends 0.087 code low (limit 0.1), and small changes of the logic have moved that between 0.087 and 0.095. The drift depends on the fraction of T_V / LSB, which sets the DTC code's rounding pattern over the slow fraction ramp: with the DTC LSB scaled so that T_V / LSB is 264.0, 264.25 and 264.5, it ended 0.030, 0.125 and 0.095 code low. It also grows as the kick falls (0.114 code at 82 kHz, 0.050 at 88 kHz), which is why the kick is 84 kHz and not 82. With every noise source of the table on it ended 0.105 code low. The R1 runs at this FCW on the same table end 0.34% and 0.05% low from either side, so the LMS settles somewhat below T_V / LSB there.
 
 The four failures left are drift cases, and they stay failing because the fine bank has too little room. At the measured sensitivities one unit is 164 MHz at tt, about 4,800 fine LSB of 34 kHz, which is more than the half range of the 13-bit bank. The cold start at tt locks at fine code 3994, so the loop holds only 0.94 units toward a faster DCO before the fine code reaches 0 and a band search starts. The measured tables lock at fine codes 4368 (tt) and 4858 (ss) and hold 0.75 to 1.12 units.
 

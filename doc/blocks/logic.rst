@@ -234,7 +234,7 @@ from lock settles within 5 ps in 39 cycles with the gear and in 134 and 132
 without it (model, no noise). The gear also shortens phase acquisition after a
 band search. With the ss table of the logic bench, an FCW write from 20.0 to
 24.0 relocked in 3,350 cycles before, of which phase acquisition took 960, and
-relocks in 2,704 now.
+relocks in 2,640 now.
 
 Band search and fine gain
 -------------------------
