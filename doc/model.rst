@@ -232,7 +232,7 @@ Tests
    * - transfer
      - |H| at 2.29 MHz, the bandwidth of the sample file, from a reference phase modulation within 1 dB of the linearised loop. Both cases are listed misses (see Results)
    * - spur
-     - the R10 case above with 1.0 ps of INL, within 0.5 dB
+     - the R10 case above with the DCO's noise off, within 0.5 dB
 
 Results
 -------

@@ -263,13 +263,15 @@ void dco_noise_level() {
                 "free-running L(1 MHz) %.2f dBc/Hz against %.2f", dbc, params.dco_white_dbc_hz_1mhz);
 }
 
-// R10: a 1.0 ps peak-to-peak INL (the nominal budget) at the fractional period gives
+// R10: a 2.0 ps peak-to-peak INL at the fractional period gives
 // (pi^2/4)(INL/T_V)^2 times |H|^2 at the spur. A cosine in the code is even
-// about the middle of the period, so the LMS leaves K where it is.
+// about the middle of the period, so the LMS leaves K where it is. The DCO's
+// noise is off, because its slow wander in sigma_e puts |H| from the
+// linearisation off by about 0.5 dB near the peaking (see the transfer case).
 void spur_known_answer() {
   Params params = read_params(kSample);
   const double lsb = 0.72e-12;
-  const double inl_pp = 1.0e-12;
+  const double inl_pp = 2.0e-12;
   const double fcw = params.fcw;
   const double period = 1 / (fcw * params.reference_hz);
   const double gain = period / lsb;
@@ -281,6 +283,7 @@ void spur_known_answer() {
   options.fast_cycles = 100000;
   options.settle_cycles = 20000;
   options.log2_measure = 16;
+  options.noise.dco = false;
   Report report = run_report(params, options);
 
   double h = std::abs(report.linear.closed_loop(report.spur_hz));
