@@ -134,4 +134,4 @@ A check may be printed as ``miss: NAME (reason)`` and left out of failures only 
 Fault
 -----
 
-tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``python3 benches/logic.py`` in a patched copy of the tree with the acquisition gear gave failures = 18 (159 s of CPU), against 4 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself. The fault can only become a sign-off fault entry once the bench passes on the clean tree, which waits for the drift cases.
+tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``python3 benches/logic.py`` in a patched copy of the tree with the acquisition gear gave failures = 18 (153 s of CPU), against 4 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself. The fault can only become a sign-off fault entry once the bench passes on the clean tree, which waits for the drift cases.

@@ -298,7 +298,7 @@ Settling from a 15 ps start at FCW 21+1/256 (``sesdtc_model step --params model/
      - 134 (141 with noise)
    * - ss_0p665v_125c
      - 88 (44 x 2)
-     - 74 (73 with noise)
+     - 73 (73 with noise)
      - 73 (73 with noise)
    * - ff_0p735v_m40c
      - 126 (42 x 3)
