@@ -215,25 +215,18 @@ def source(levels, changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def reference_edges(run_starts, timing, stop, lengths=None):
+def reference_edges(run_starts, timing, stop):
     """Times of the fref_d source edges, rising first.
 
-    Edges fall in the settling time and at the start of full holds, never inside a window,
-    because the sampler's kickback moves the DCO's phase for a cycle or two and a short
-    window reads that as a frequency error. They are at least half a reference period apart.
+    A run of points with holds has one rising edge in its settling time, so the sampler
+    decides once and then holds every window in the same state. Its input load differs by
+    about 13 ppm of f between fref_d high and low, and windows that alternated between the
+    two moved a step B - (A1 + A2)/2 by about 60 kHz. A single window (no hold) has edges
+    every half reference period from the middle of the settling time on.
     """
-    if lengths is None:
-        lengths = [timing.window] * len(run_starts)
-    candidates = [timing.settle / 2] + [start - timing.hold + REFERENCE_EDGE
-                                         for previous, start, length in zip(run_starts, run_starts[1:], lengths)
-                                         if start - previous - length >= timing.hold * (1 - 1e-9)]
-    if timing.hold <= 0:
-        candidates = list(np.arange(timing.settle / 2, stop, REFERENCE_PERIOD / 2))
-    edges = []
-    for moment in candidates:
-        if not edges or moment - edges[-1] >= REFERENCE_PERIOD / 2:
-            edges.append(moment)
-    return edges
+    if timing.hold > 0:
+        return [timing.settle / 2]
+    return list(np.arange(timing.settle / 2, stop, REFERENCE_PERIOD / 2))
 
 
 def reference_source(edges, vdd):
@@ -311,7 +304,7 @@ def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting
         "Nvbn_load bias_en vbn 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-7 pdej=1.36e-7",
         "Xdco vdd 0 en vbp " + " ".join(names) + " ckv ckvb dco",
         "",
-        LOADS.format(ramp=LOAD_RAMP, reference=reference_source(reference_edges(starts, timing, stop, lengths), vdd), output=OUTPUT_LOAD,
+        LOADS.format(ramp=LOAD_RAMP, reference=reference_source(reference_edges(starts, timing, stop), vdd), output=OUTPUT_LOAD,
                      logic=LOGIC_LOAD, counts=counts),
     ]
     if enable is None:

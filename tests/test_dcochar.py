@@ -281,18 +281,21 @@ def test_supply_offsets_and_temperature():
         dcochar.deck_text("h", "n", run, timing, 0.7, "d", setting=dcochar.Setting((0.0,), None))
 
 
-def test_reference_edges_stay_out_of_the_windows():
+def test_reference_edges_leave_every_window_in_the_same_state():
     timing = dcochar.Timing(settle=2e-9, window=0.6e-9, hold=0.3e-9, fine_hold=0.05e-9)
     run = [dcochar.Point(band, fine, 0, 0) for band in range(6) for fine in (0, 8191)]
     starts = dcochar.windows(run, timing)
-    stop = starts[-1] + timing.window
-    edges = dcochar.reference_edges(starts, timing, stop)
-    assert len(edges) >= 3
-    assert np.all(np.diff(edges) >= dcochar.REFERENCE_PERIOD / 2)
-    for moment in edges:
-        for start in starts:
-            ramp = (moment - dcochar.REFERENCE_EDGE / 2, moment + dcochar.REFERENCE_EDGE / 2)
-            assert ramp[1] < start or ramp[0] > start + timing.window
+    edges = dcochar.reference_edges(starts, timing, starts[-1] + timing.window)
+    assert edges == [1e-9]
+    assert edges[0] + dcochar.REFERENCE_EDGE / 2 < starts[0]
+
+
+def test_single_window_run_has_a_running_reference():
+    timing = dcochar.Timing(settle=0.3e-9, window=4.2e-9, hold=0.0)
+    edges = dcochar.reference_edges([0.3e-9], timing, 4.5e-9)
+    assert edges[0] == pytest.approx(0.15e-9)
+    assert np.allclose(np.diff(edges), dcochar.REFERENCE_PERIOD / 2)
+    assert len(edges) == 3
 
 
 def test_measure_refuses_bad_arguments(tmp_path):
@@ -375,19 +378,6 @@ def test_windows_of_their_own_length_for_each_point():
     deck = dcochar.deck_text("h", "n", run, timing, 0.7, "d")
     tran = next(line for line in deck.splitlines() if line.startswith(".tran")).split()
     assert float(tran[2]) == pytest.approx(2.55e-9)
-
-
-def test_reference_edges_stay_out_of_windows_of_unequal_length():
-    run = [dcochar.Point(band, 0, 0, 0) for band in range(8)]
-    lengths = [0.6e-9, 0.2e-9] * 4
-    timing = dcochar.Timing(settle=2e-9, window=lengths, hold=0.3e-9)
-    starts = dcochar.windows(run, timing)
-    edges = dcochar.reference_edges(starts, timing, starts[-1] + lengths[-1], lengths)
-    assert len(edges) >= 2
-    for moment in edges:
-        for start, length in zip(starts, lengths):
-            ramp = (moment - dcochar.REFERENCE_EDGE / 2, moment + dcochar.REFERENCE_EDGE / 2)
-            assert ramp[1] < start or ramp[0] > start + length
 
 
 @pytest.mark.parametrize("lengths", [[0.5e-9, 0.5e-9], [0.5e-9, 0.0, 0.5e-9], [0.5e-9, float("nan"), 0.5e-9]])
