@@ -54,6 +54,10 @@ RESET_RELEASE_AT = 8e-9
 FIRST_EDGE_AT = 12e-9
 FREQUENCY_FROM = 8e-9
 PRERUNS = 4
+# A transistor DCO's frequency read from one free run wanders by about 40 kHz from window to
+# window, so the preset is accepted within 3 fine LSB (about 0.07 ps of phase a reference
+# cycle, which the integral path takes up).
+FREE_RUN_LSB = 3
 
 BRIDGE_DELAY = 10e-12
 DRIVE_OHMS = 1000
@@ -473,7 +477,7 @@ def prerun(corner, stand_ins, presets, fine, stem, max_step):
 
 
 def free_run(corner, stand_ins, presets, target, max_step, log, runs=PRERUNS):
-    """Fine code from free runs of the whole deck, until within one LSB of the target.
+    """Fine code from free runs of the whole deck, until within FREE_RUN_LSB of the target.
 
     When the last allowed run is still off, its correction is applied without another run,
     and the phase it would have moved by is taken off the timing error.
@@ -486,13 +490,13 @@ def free_run(corner, stand_ins, presets, target, max_step, log, runs=PRERUNS):
         log(f"# free running at fine {fine}, pb 0: {frequency / 1e9:.6f} GHz, "
             f"{(frequency - target) / 1e3:+.1f} kHz from the target, skew {skew * 1e12:.2f} ps, "
             f"decision point {offset * 1e12:.2f} ps")
-        if abs(correction) <= 1:
+        if abs(correction) <= FREE_RUN_LSB:
             return fine, error, skew, offset, logic
         fine += correction
         if not 0 <= fine <= FINE_TOP:
             raise BenchError(f"fine code {fine} for the target is outside the bank")
     if runs == PRERUNS:
-        raise BenchError(f"the free-running frequency is not within one fine LSB after {PRERUNS} runs")
+        raise BenchError(f"the free-running frequency is not within {FREE_RUN_LSB} fine LSB after {PRERUNS} runs")
     error -= (FIRST_EDGE_AT - ENABLE_AT) * correction * presets.k_fine / frequency
     log(f"# fine code set to {fine} from the last free run, timing error at the first edge {error * 1e12:.2f} ps")
     logic = build_logic(corner.folder, "corrected_logic", presets.generics(fine))

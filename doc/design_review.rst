@@ -21,7 +21,7 @@ Findings on the plan
      - serious
      - With K 10% high at FCW 21+1/256, the loop centres the mean error, so the reference lands late for x > 0 and early for x < 0. The decision b is +1 and -1 there, b x is positive both ways, and an update K += mu b x runs K into its clamp (about -26 dBc with K 5% high).
      - The LMS update is K -= mu b x, with b = +1 when the DCO edge comes before FREF_D.
-     - Logic unit test dtc_lms (K preset 10% high and low converges). Pending: the logic bench around the model (10% and 20% both ways), cycles.sign_errors on transistors.
+     - Logic unit test dtc_lms. Logic bench around the model: K from 10% and 20% both ways at FCW 22.2998, and from 10% both ways at FCW 21+1/256 on the typical and the measured tt and ss tables, all within 0.35%. The LMS also runs in PHASE_ACQ after the phase search, so a wrong K that keeps the monitor from declaring lock is still corrected. Pending: cycles.sign_errors on transistors.
    * - R2
      - serious
      - With K held in 9.10 fixed point, one update (mu x, at most 2^-13) is below one LSB. Rounded, K never moves. Truncated, it drifts down one code every 2,000 cycles whatever the error.
@@ -30,8 +30,8 @@ Findings on the plan
    * - R3
      - serious
      - The bandwidth is proportional to alpha K_fine T_V / sigma_e, which leaves alpha K_fine a window of about 6%. Alpha in whole fine LSBs gives 1.98 MHz or 5.3 MHz at the ends of the sigma_e range.
-     - A proportional bank of 24 identical cells sets alpha in quarter LSBs. The band search measures K_fine and sets alpha for alpha K_fine = 130 kHz x FCW/22.
-     - The closed-loop bench sets alpha from the K_fine it measures. Pending: model bw_mhz at every corner, the band search in the logic.
+     - A proportional bank sets alpha in fine steps. The band search measures K_fine and sets alpha for alpha K_fine = 84 kHz x FCW/22, lowered from the plan's 130 kHz because the measured sigma_e is 0.6 to 1.1 ps rather than 1 ps.
+     - Model bench bw_mhz at every corner (row bandwidth). The band search in the logic and the closed-loop bench set alpha from the K_fine they measure.
    * - R4
      - serious
      - Six band bits need a 1.9% step, which grows to 2.55% at the slow corner against a 2.5% fine span. Adjacent bands no longer overlap.
@@ -41,7 +41,7 @@ Findings on the plan
      - serious
      - At the slow corner and FCW 24.0 the search keeps the band above the target, whose fine range misses it. FREQ_ACQ never ends. An FCW write while locked hangs the same way.
      - The search takes the nearer of the two bracketing bands, and the sequencer returns to BAND after an FCW write or a fine code at its clamp for 64 cycles.
-     - Logic testbench: band search over FCW 20 to 24 with three band tables, FCW writes and the fine clamp in the system testbench. Logic bench around the model: cold start 0.9 band step off and FCW writes while locked.
+     - Logic testbench: band search over FCW 20 to 24 with three band tables, FCW writes and the fine clamp in the system testbench. Logic bench around the model: cold start 0.9 band step off and FCW writes while locked, which relock in 2,640 to 2,736 cycles (limit 3,000) with the acquisition gear.
    * - R6
      - major
      - The counter's staggered samples change 20 to 95 ps after ckr while the logic captures on the same edge, so reads mix two cycles and lock is never declared.
@@ -95,7 +95,7 @@ Cases from the second reading
    * - C3
      - With a 2.5% fine span the nearer band can leave only about 0.4% of span on one side, so a few mV of supply drift or a change of temperature after lock drives the fine code to its clamp and the sequencer back to BAND.
      - Widen the fine bank for half a band step plus the drift after lock, and add a case that drifts supply and temperature while locked.
-     - Still open, listed as pending. The 13-bit bank spans 5.1% at typical (dco bench), but half a band step plus 10 mV and 20 K of drift needs 3.9% each side, so it needs a 14th bit or a 52 kHz LSB. The logic bench drifts a locked loop at the measured sensitivities and gives the largest drift held.
+     - Still open, listed as pending. The 13-bit bank spans 5.0% at typical (dco bench), but half a band step plus 10 mV and 20 K of drift needs 3.8% each side, so it needs a 14th bit or a 52 kHz LSB. The logic bench drifts a locked loop at the measured sensitivities: the bank holds 0.94 units of 10 mV and 20 K at tt on the hand-written table and 0.75 to 0.84 units on the measured 13-bit tt and ss tables, and four drift cases fail.
    * - C4
      - The transistor lock rows started 5 ps from lock against a 10 ps limit, so a loop whose decisions never reach the DCO would still pass.
      - The closed-loop run starts 15 ps from lock, above the limit, and the bench checks that the error at the first cycle the loop acts on is within 3 ps of that.
@@ -119,7 +119,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - The integer error only stepped the integral, and the counter already integrates frequency, so acquisition was an undamped double integrator. At ss a start half a band step off rang with a 240-cycle period that never decayed.
      - A linear proportional-integral path on e_I during frequency acquisition (damping 0.62 to 0.78 over K_fine 33 to 52 kHz), handed over to the bang-bang path through a phase search.
-     - Logic testbench (acquisition from plus and minus 44 MHz at K_fine 33, 43.5 and 52 kHz, overshoot at most one cycle of e_I) and the logic bench around the model (start half a band step off).
+     - Logic testbench (acquisition from plus and minus 44 MHz at K_fine 33, 43.5 and 52 kHz, overshoot at most one cycle of e_I) and the logic bench around the model (start half a band step off). After the hand-over the acquisition gear raises prop by m and rho by m squared until q has reversed 16 times, with an overshoot of at most 0.01 cycle in the logic bench.
    * - L2
      - serious
      - Fine bits, proportional cells and DTC trims had fractions of a fin, which cannot be drawn.
@@ -139,7 +139,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - Alpha in quarter LSBs rounds by up to 4.5%, and K_fine measured at the centre code with 512-cycle counts adds more, up to 9% in all.
      - A 7-bit binary prop code in 1/16 fine LSB, and K_fine measured around the lock code with split-window counts.
-     - Logic testbench (alpha K_fine within 1.4% over FCW 20 to 24 on three tables) and logic bench. Pending: the prop unit is 1.057 of a sixteenth of an LSB at ss (dco bench), 5 to 6% high.
+     - Logic testbench (alpha K_fine within 2.1% of 84 kHz x FCW/22 over FCW 20 to 24 on three tables) and logic bench (within 1.9%). Pending: the prop unit is 1.057 of a sixteenth of an LSB at ss (dco bench), 5 to 6% high.
    * - L6
      - serious
      - The DTC's INL was not measured, and its fine span did not track one tap (0.997 to 1.071 of a tap).

@@ -141,6 +141,9 @@ Frequency scatter from ckv
 Reference edges inside the measurement windows
    Sampler kickback at each fref_d edge shortens one DCO period and lengthens the next by about 2e-4. The fref_d edges of the characterisation decks are now kept out of the windows.
 
+Steps between windows moved with the sampler's state
+   The characterisation decks toggled fref_d in every full hold, so successive windows alternated between the sampler latched and the sampler in reset, whose input loads differ by about 13 ppm of f. A step B - (A1 + A2)/2 then carried about 60 kHz, which is 1.8 fine LSB of DNL and about 10% of the pb swing at prop 127, and the swing per prop unit read 9.3 kHz at prop 16 and 4.8 kHz at prop 127 at band 85 at tt. The decks now have one reference edge in the settling time. The frequency with nothing changed still wanders by about 40 kHz with a period near 20 ns (24 ns run at tt), which the A-B-A order takes out only where it is linear, so single-step figures (DNL, the pb swing at one prop code) are good to about 1 LSB and 10% until the windows are lengthened.
+
 Slow top band bits
    A 2-fin inverter drives band bits 5 and 6, whose plates then settle through the plate resistor, so with a 0.2 ns hold band 96 read 4.30 GHz in place of 5.99 GHz. Points after those bits change are now repeated and only the repeated point counts.
 
@@ -193,10 +196,22 @@ Logic around the model
 ----------------------
 
 Relock after an FCW write of 20.0 to 24.0 takes more than 3,000 cycles
-   Band search and the K_fine measurement take 2,320 cycles of every relock. At ss, frequency acquisition hands over with the fine code 9 LSB short, because 64 cycles of zero e_I cannot resolve less, and phase acquisition then takes 960 cycles instead of about 270. Doubling rho in PHASE_ACQ alone gave 3,030 (ss) and 2,640 (ff) cycles. Not fixed yet.
+   Band search and the K_fine measurement take 2,320 cycles of every relock. At ss, frequency acquisition hands over with the fine code 9 LSB short, because 64 cycles of zero e_I cannot resolve less, and phase acquisition then takes 960 cycles instead of about 270. Doubling rho in PHASE_ACQ alone gave 3,030 (ss) and 2,640 (ff) cycles. An acquisition gear now multiplies prop by m and rho by m squared in phase acquisition until q has reversed 16 times, and the relock takes 2,640 cycles at ss and ff.
 
 Lock and LMS deadlock at FCW 21+1/256
-   With K 10% off, the timing error ramps slowly over each 256-cycle window, so no 64-cycle quarter is balanced, the loop stays in PHASE_ACQ where the LMS is off, and K is never corrected. It happens on the measured ss table with K 10% low. The LMS should run in PHASE_ACQ, or the balance test should wait while the LMS works. Not fixed yet.
+   With K 10% off, the timing error ramps slowly over each 256-cycle window, so no 64-cycle quarter is balanced, the loop stays in PHASE_ACQ where the LMS is off, and K is never corrected. It happens on the measured ss table with K 10% low. The LMS now runs in PHASE_ACQ after the phase search. K converges, the monitor declares lock and the loop reaches TRACK, 0.32% above T_V / LSB of the measured 13-bit ss table.
 
 Preset starts in the model drop lock
    The DCO runs on the logic's reset codes until the falling ckr edge of cycle 2, the same edge that captures the counter offset, so the next count comes one short and lock is lost by cycle 4 to 6 on some tables. Not fixed yet; the model's step figures must be checked for it before step_match rests on them.
+
+Bandwidth above its window with the planned kick
+   With the 130 kHz kick the model gave 5.37 and 6.63 MHz at tt and ff, because the simulated sigma_e (0.56 to 0.94 ps) is below the planned 1 ps. Lowering the kick also raises sigma_e, since the loop then leaves more DCO noise in the error, so the bandwidth falls faster than the kick. The kick is now 84 kHz x FCW/22, which gives 3.24, 2.33 and 4.09 MHz on the committed parameter files.
+
+The lower kick slowed settling from 15 ps to about 134 cycles
+   At 84 kHz the bang-bang path slews about 0.06 ps a cycle. The acquisition gear (a factor of up to 3, limited so that prop fits in 127) brings the settling back to 39 cycles at tt and ff in the model.
+
+The gear's factor in reset would have mis-set the settling run's fine code
+   The settling run measures the free-running DCO with the logic held in reset and assumes the preset prop. The first gear applied its factor in reset, which would have set the fine code about 4.7 LSB high. The factor now acts only while the bang-bang path runs, and the prop output is registered.
+
+K drift at FCW 21+1/256 grows as the kick falls
+   In the noise-free logic bench an exact K drifts down 0.114 code in 10^6 cycles at 82 kHz (limit 0.1), depending on the DTC code's rounding pattern, while 84 kHz gives 0.087 to 0.095 code. The cause in the loop is not removed, so the kick was set at 84 kHz rather than the 82 kHz that would balance the bandwidth margins.

@@ -44,7 +44,7 @@ Ports
 
 Every code input drives one inverter (or, for prop and pb, the gates of its bit), so the logic sees a gate load only. The output stage is its own subcircuit, ``dco_outstage vdd vss r ckv ckvb``, which the sampler bench can also drive from a ring node of its own.
 
-With pb toggling, the DCO moves by plus or minus prop/16 fine LSB about its mean, so a decision kicks it by prop/16 LSB. The loop picks prop = round(16 x 130 kHz x (FCW/22) / K_fine). One unit is about 2.1 kHz, so rounding alone costs at most 1% of the target.
+With pb toggling, the DCO moves by plus or minus prop/16 fine LSB about its mean, so a decision kicks it by prop/16 LSB. The loop picks prop = round(16 x 84 kHz x (FCW/22) / K_fine). One unit is about 2.1 kHz, so rounding alone costs at most 1.3% of the target.
 
 Ring and header
 ---------------
@@ -257,7 +257,7 @@ The figures come from ``signoff sim`` of the dco bench at each corner on the sch
 
 The chosen band is 84 at the typical corner (lock code 4370), 114 at the slow corner (3152) and 32 at the fast corner (3502). The coverage margins are 8% at ff (fmin 4.59 GHz) and 14% at ss (fmax 6.86 GHz).
 
-With prop = round(16 x 130 kHz x (FCW/22) / K_fine), the kick per decision lands 1.0 to 2.0% under the target at the typical corner and 1.5 to 2.5% under it at the fast corner for FCW 20, 22 and 24. At the slow corner prop_ratio is 1.057, and the kick lands 4.9 to 6.0% over the target, outside the 4% we need.
+With prop = round(16 x 130 kHz x (FCW/22) / K_fine), the kick the plan first set, the kick per decision lands 1.0 to 2.0% under the target at the typical corner and 1.5 to 2.5% under it at the fast corner for FCW 20, 22 and 24. The loop now uses 84 kHz, for which the logic bench finds alpha K_fine within 1.9% of the target on its tables. At the slow corner prop_ratio is 1.057, and the kick lands 4.9 to 6.0% over the target, outside the 4% we need.
 
 Sizing the fine bank
 --------------------
