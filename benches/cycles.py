@@ -1,6 +1,7 @@
 """Ten reference cycles of the whole transistor deck from lock, then the reference stops."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -20,6 +21,15 @@ MARGIN = 1e-12
 LOR_WAIT = 5
 # the output counts as gated once it has been still for this many DCO periods
 QUIET_PERIODS = 8
+GEAR_BITS = 0x3 << 20
+
+
+def tracking_acq(source):
+    """The logic's ACQ reset value with the acquisition gear field cleared."""
+    match = re.search(r"parameter\s+int\s+ACQ_RESET\s*=\s*32'h([0-9A-Fa-f_]+)", source)
+    if not match:
+        raise BenchError("no ACQ_RESET parameter in the logic top")
+    return int(match.group(1).replace("_", ""), 16) & ~GEAR_BITS
 
 
 def main():
@@ -37,6 +47,8 @@ def main():
     max_step = loop.loop_step()
 
     presets = loop.characterise(corner, target, max_step)
+    # started in lock, so the loop runs at its tracking gain from the first cycle
+    presets.extra = {"ACQ_RESET": tracking_acq((loop.ROOT / "rtl" / "sesdtc_logic.sv").read_text())}
     print(presets.describe())
     print(f"# CPU of the measurements {clock.minutes():.1f} minutes")
 

@@ -361,6 +361,7 @@ class Presets:
     """Codes and gains the loop starts from, with the measurements behind them."""
 
     def __init__(self, table, dtc_lsb, period):
+        self.extra = {}
         self.table = table
         self.period = period
         self.dtc_lsb = dtc_lsb
@@ -389,7 +390,8 @@ class Presets:
         """Register reset values of the logic: a preset start (CTRL dco_en, lms_en, out_en and preset)."""
         return {"CTRL_RESET": 15, "FCW_RESET": FCW_CODE, "BAND_RESET": self.band,
                 "FINE_RESET": self.fine if fine is None else fine, "PROP_RESET": self.alpha,
-                "K_RESET": round(self.k * 1024), "RHO_RESET": RHO, "MU_RESET": MU_SHIFT, "PHASE_RESET": 0}
+                "K_RESET": round(self.k * 1024), "RHO_RESET": RHO, "MU_RESET": MU_SHIFT, "PHASE_RESET": 0,
+                **self.extra}
 
     def codes(self, fine=None):
         """Level (0 or 1) of every code node at the preset, pb low and the DTC at code 0."""
