@@ -96,9 +96,13 @@ def run(copy, bench, corner, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
     result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CrossingError(f"{bench} at {corner} failed; see {out.parent / (out.name + '.log')}")
-    return read_figures(bench_log(out / "spec" / bench / corner))
+    # signoff sim also exits non-zero when a row is missed, and the table keeps those figures;
+    # a bench that printed none fails
+    try:
+        return read_figures(bench_log(out / "spec" / bench / corner))
+    except CrossingError as error:
+        raise CrossingError(f"{bench} at {corner} failed (exit {result.returncode}): {error}; "
+                            f"see {out.parent / (out.name + '.log')}") from None
 
 
 def main():
