@@ -582,7 +582,7 @@ def main():
     corner = Corner()
     if settling and corner.process != "tt" and not arguments.every_corner:
         raise BenchError(f"no settling run at {corner.name} in CI: with the 477-transistor DTC it costs about "
-                         "40 CPU-minutes a corner, so CI runs it at the typical corner only "
+                         "50 CPU-minutes a corner, so CI runs it at the typical corner only "
                          "(make loop-settling CORNER=... runs it here)")
     target = FCW * REFERENCE_HZ
     max_step = loop_step()
