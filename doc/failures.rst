@@ -141,8 +141,8 @@ Frequency scatter from ckv
 Reference edges inside the measurement windows
    Sampler kickback at each fref_d edge shortens one DCO period and lengthens the next by about 2e-4. The fref_d edges of the characterisation decks are now kept out of the windows.
 
-Steps between windows moved with the sampler's state
-   The characterisation decks toggled fref_d in every full hold, so successive windows alternated between the sampler latched and the sampler in reset, whose input loads differ by about 13 ppm of f. A step B - (A1 + A2)/2 then carried about 60 kHz, which is 1.8 fine LSB of DNL and about 10% of the pb swing at prop 127, and the swing per prop unit read 9.3 kHz at prop 16 and 4.8 kHz at prop 127 at band 85 at tt. The decks now have one reference edge in the settling time. The frequency with nothing changed still wanders by about 40 kHz with a period near 20 ns (24 ns run at tt), which the A-B-A order takes out only where it is linear, so single-step figures (DNL, the pb swing at one prop code) are good to about 1 LSB and 10% until the windows are lengthened.
+Steps between windows of the DCO characterisation are not clean
+   A step B - (A1 + A2)/2 between windows of one run is taken as free of drift, but the frequency read with nothing changed moves from window to window. In a run at band 85 and fine 4096 at tt (five equal points, 2.5 ns holds) the windows read -47, +182, +107, +160 and +108 kHz about 5.5357 GHz, alternating with fref_d, which the decks toggled in every full hold and which switches the sampler's input load between latched and reset. With one reference edge in the settling time, as the decks now have, the same run read -47, +146, +169, +136 and +95 kHz, and a 24 ns run wandered between +87 and +178 kHz with a period near 20 ns whose source is not found yet. The pb swing per prop unit at band 85 read 9.3 kHz at prop 16 and 4.8 kHz at prop 127 before the change and 8.7 and 4.75 kHz after it, against a slope of about 4.2 kHz a unit over the codes. Steps of one window against its neighbours (the DNL at one code, the pb swing at one prop code, the loop bench's table at prop 48) are therefore good to about 40 to 60 kHz, which is more than one fine LSB, until the windows are lengthened or the source of the wander is removed.
 
 Slow top band bits
    A 2-fin inverter drives band bits 5 and 6, whose plates then settle through the plate resistor, so with a 0.2 ns hold band 96 read 4.30 GHz in place of 5.99 GHz. Points after those bits change are now repeated and only the repeated point counts.
@@ -215,3 +215,6 @@ The gear's factor in reset would have mis-set the settling run's fine code
 
 K drift at FCW 21+1/256 grows as the kick falls
    In the noise-free logic bench an exact K drifts down 0.114 code in 10^6 cycles at 82 kHz (limit 0.1), depending on the DTC code's rounding pattern, while 84 kHz gives 0.087 to 0.095 code. The cause in the loop is not removed, so the kick was set at 84 kHz rather than the 82 kHz that would balance the bandwidth margins.
+
+The gear left a 6 ps overshoot in the settling run on transistors
+   In the settling run at tt (loop.py, schematic and Verilated RTL, 96 cycles) the error fell from 15.6 ps through the decision point at cycle 40, overshot to about -7 ps by cycle 73 and came back at only about 0.06 ps a cycle, so the last 32 cycles averaged -6.38 ps against a decision point of -0.20 ps and lock_error_ps was 7.21 ps, within the 10 ps limit but with less margin than the 3.63 ps of the 130 kHz loop without the gear. The model on the tt parameter file overshoots to 1.8 ps beyond its lock point. The slow return is the tracking kick's slew, so the gear stepped down before the phase came back. Not fixed yet; a step-down that waits for the reversals to come close together is the next thing to try in the model.
