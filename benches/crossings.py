@@ -115,7 +115,7 @@ def main():
     parser.add_argument("--keep", default="", help="an earlier table whose rows of other benches are kept")
     arguments = parser.parse_args()
     benches = [name for name in arguments.benches.split(",") if name]
-    work = Path(arguments.work)
+    work = Path(arguments.work).resolve()
     copy = work / "project"
     scratch_copy(copy)
 
