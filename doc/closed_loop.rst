@@ -94,6 +94,17 @@ The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv a
 
 After the tenth cycle the reference stops, and the bench runs five more reference periods and prints lor_cycles from the logic's lor output and the output buffer, which out_en of the logic gates.
 
+Results on the repaired blocks
+------------------------------
+
+Every figure in this section is from schematic netlists (transistors with estimated wire loads of 0.15 fF, nothing extracted) and the Verilated logic with the acquisition gear and the 84 kHz tracking kick, at the loop's maximum step of 3.6 ps.
+
+The settling run at tt_0p70v_25c (``signoff sim signoff/sesdtc.toml loop --corner tt_0p70v_25c``, 96 cycles, 50.3 CPU-minutes on the shared machine) measured band 85, K_fine 34.11 kHz, a pb swing of 5.49 kHz a prop unit, prop 31, DTC LSB 0.792 ps and K 228.26. The free run at fine 3958 was 69 kHz below the target with the decision point at -0.20 ps. The run gave start_error_ps 15.57, lock_error_ps 7.21 (limit 10 ps) and lock_mean_ps -6.38. The error fell through the decision point at cycle 40, overshot to about -7 ps by cycle 73 and then came back at about 0.06 ps a cycle, so the loop had not settled when the run ended. settle_cycles (41) counts from the start to within 5 ps of the window's own mean, which here is not the lock point, so it overstates how well the run settled. The design failures describe the overshoot.
+
+The cycles bench at tt (``make cycles CORNER=tt_0p70v_25c``) gave count_errors = 0 and stopped before its other figures, because a cycle came within 1 ps of the decision point. Its one free run at fine 3958 read 1.41 MHz below the target, although the DCO table at that band put it on the target less half the kick, and the fine code was set to 3997 from that run alone. In the ten cycles the error then fell by about 1 ps a cycle from 2.35 ps at the alignment cycle through the decision point, which is what a DCO about 1.4 MHz fast would give, the size of the correction made from the free run. The first attempt, with the acquisition gear on, stopped the same way. Neither cause is found yet.
+
+The whole transistor loop at tt (``make loop-transistors CORNER=tt_0p70v_25c``) first stopped in its free runs, which alternated between fine 3994 (185 kHz low) and 3997 (6 kHz high) without settling within one fine LSB, because the transistor DCO's frequency wanders by about 40 kHz between windows. The bench now accepts a preset within 3 fine LSB.
+
 Results
 -------
 

@@ -72,6 +72,9 @@ Late enable at 7 GHz at the slow corner
 Sampler and counter
 -------------------
 
+The sampler bench looks for a q edge that need not come
+   The bench's sign run measures q_lead from q's rising edge after the fourth decision, but q holds its level through the retiming flop, so when the second decision is also 1 there is no edge and the measure fails. The bench stopped so at tt, at ss and at three crossings (signoff sim sampler, 9 ns first run). Not fixed yet; the decisions of that run must alternate for the measure to have an edge.
+
 The first sampler decided 13 ps off the ckv edge
    The StrongARM latch integrates for about 13 ps after its clock edge. Two inverters on ckv and ckvb delay the inputs by the same amount.
 
