@@ -43,7 +43,7 @@ The DTC's range is 291.6 to 561.3 ps (at least 240), with no glitches. Its INL o
 
 The counter counts without error and delivers ckv8 at every crossing. The constant-gm bias starts at all four (61 to 120 uA). The output buffer gates cleanly, with a duty cycle of 49.6 to 49.8%.
 
-The sampler bench passes at ff_0p735v_m40c_rc1p2 (offset -1.38 ps, skew 0.46 ps, no metastable run) and fails at the other three. There q_ok is 0: the q output did not rise after the decision with the reference 2 ps late of ckv (the measurement tq4 found no edge in its window). This is not understood yet and stands on the pending list under crossings.
+The sampler bench passes at ff_0p735v_m40c_rc1p2 (offset -1.38 ps, skew 0.46 ps, no metastable run) and fails at the other three. There q_ok is 0 because the measurement of q's rising edge after the fourth decision (tq4) found none. The same happens at tt and ss, so it is a fault of the bench rather than of the crossings: q holds its level through the retiming flop, and when the second decision has the same sign there is no edge to find. It stands on the pending list.
 
 The whole table, one row for each printed figure and the last value a bench printed under each name, is in the file below. It was written by the table function of benches/crossings.py from three invocations: the first over every bench, whose dtc figures it read again once the script kept the figures of a bench that misses a row, and a second over the sampler alone.
 
