@@ -99,7 +99,7 @@ Results on the repaired blocks
 
 Every figure in this section is from schematic netlists (transistors with estimated wire loads of 0.15 fF, nothing extracted) and the Verilated logic with the acquisition gear and the 84 kHz tracking kick, at the loop's maximum step of 3.6 ps.
 
-The settling run at tt_0p70v_25c (``signoff sim signoff/sesdtc.toml loop --corner tt_0p70v_25c``, 96 cycles, 50.3 CPU-minutes on the shared machine) measured band 85, K_fine 34.11 kHz, a pb swing of 5.49 kHz a prop unit, prop 31, DTC LSB 0.792 ps and K 228.26. The free run at fine 3958 was 69 kHz below the target with the decision point at -0.20 ps. The run gave start_error_ps 15.57, lock_error_ps 7.21 (limit 10 ps) and lock_mean_ps -6.38. The error fell through the decision point at cycle 40, overshot to about -7 ps by cycle 73 and then came back at about 0.06 ps a cycle, so the loop had not settled when the run ended. settle_cycles (41) counts from the start to within 5 ps of the window's own mean, which here is not the lock point, so it overstates how well the run settled. The design failures describe the overshoot.
+The settling run at tt_0p70v_25c (``signoff sim signoff/sesdtc.toml loop --corner tt_0p70v_25c``, 96 cycles, 50.3 CPU-minutes on the shared machine) measured band 85, K_fine 34.11 kHz, a pb swing of 5.49 kHz a prop unit, prop 31, DTC LSB 0.792 ps and K 228.26. The free run at fine 3958 was 69 kHz below the target with the decision point at -0.20 ps. The run gave start_error_ps 15.57, lock_error_ps 7.21 (limit 10 ps) and lock_mean_ps -6.38. The error fell through the decision point at cycle 40, overshot to about -7 ps by cycle 73 and then came back at about 0.06 ps a cycle, so the loop had not settled when the run ended. settle_cycles (41) counts from the start to within 5 ps of the window's own mean, which here is not the lock point, so it overstates how well the run settled. The design failures describe the overshoot. In the clean-clone CI run on commit f20930d the same bench, whose DCO table then read a pb swing of 5.515 kHz a unit, gave start_error_ps 15.57, lock_error_ps 6.33 and lock_mean_ps -5.60 in 55.1 CPU-minutes.
 
 The cycles bench at tt (``make cycles CORNER=tt_0p70v_25c``) gave count_errors = 0 and stopped before its other figures, because a cycle came within 1 ps of the decision point. Its one free run at fine 3958 read 1.41 MHz below the target, although the DCO table at that band put it on the target less half the kick, and the fine code was set to 3997 from that run alone. In the ten cycles the error then fell by about 1 ps a cycle from 2.35 ps at the alignment cycle through the decision point, which is what a DCO about 1.4 MHz fast would give, the size of the correction made from the free run. The first attempt, with the acquisition gear on, stopped the same way. Neither cause is found yet.
 
@@ -184,6 +184,52 @@ CPU times below are user plus system time of the bench and its children, taken w
      - 27.1 s a reference cycle (217.8 s for 32.1 ns, ``loop.py --time-only 20``, load average about 7), after 12.4 minutes of measurements
 
 A settling run of 140 cycles is therefore about 46 minutes of closed loop on this machine and 23 minutes on a quiet one, plus the measurements. That is well over the 15 minutes a corner that the CI budget of 180 CPU-minutes leaves for this bench, and the cycles bench is likewise over its 6 minutes. The loop needs about 60 cycles to settle from 15 ps and about 40 after the step, so the run cannot be made much shorter without changing the start. The options are a CI machine of its own for the loop benches, fewer measurements shared between the loop, cycles and model benches (each repeats the same band search and DCO table today), or a shorter start error. With the repaired DTC (477 transistors) a 130-cycle settling run costs about 60 minutes of closed loop, so CI runs it at the typical corner only and without the phase step.
+
+CI budget
+---------
+
+The clean-clone run of .ci/run on commit f20930d (8 cores, with other simulations sharing the machine) took 4236 s of wall time and 201.7 CPU-minutes, against the budget of 180. The one before it, on commit da38f00, took 267.6. The parts below are the ngspice CPU each bench printed, except the loop, whose figure includes its logic builds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+     - Sum
+   * - dco bench
+     - 22.7
+     - 25.4
+     - 22.3
+     - 70.4
+   * - dtc bench, single and doubled wire loads
+     - 4.3 and 5.1
+     - 4.9 and 5.5
+     - 4.0 and 4.3
+     - 28.1
+   * - model bench
+     - 13.1
+     - 12.9
+     - 12.8
+     - 38.7
+   * - settling run (loop), 96 cycles
+     - 55.1
+     - stops at once
+     - stops at once
+     - 55.1
+   * - logic bench
+     - 2.6
+     -
+     -
+     - 2.6
+   * - build, tests and the rest
+     -
+     -
+     -
+     - about 7
+
+The cuts since da38f00 are the acquisition gear, which let the settling run drop from 130 to 96 cycles, DCO windows sized to each point's own band in the dco bench, DTC cycles fitted to the measured delay and the dco bench's precise timing in the model bench. The settling run at ss and ff would add about 110 CPU-minutes and the cycles bench about 20 a corner, so the two-run scheme at every corner does not fit the budget with the 477-transistor DTC, which sets the cost of every loop run. The remaining 22 minutes over the budget are on the pending list.
 
 Earlier result of the whole transistor loop
 -------------------------------------------

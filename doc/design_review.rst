@@ -51,7 +51,7 @@ Findings on the plan
      - serious
      - A bang-bang loop slews about 0.09 ps a cycle, so a 20 ps start, a 32-cycle window and a 20 ps step need about 500 cycles, and the transistor run would take 28 to 100 minutes a corner.
      - A shorter run plan, timing of the first 20 ns before the long run, and the two-run scheme where the projection exceeds 30 minutes.
-     - The closed-loop bench prints the cycles to settle after the start and after the step. The CPU figures are in the datasheet.
+     - The closed-loop bench prints the cycles to settle after the start and after the step, and the acquisition gear shortens the slew from a 15 ps start. The CPU figures are in Closed loop in ngspice, section CI budget.
    * - R8
      - major
      - A fine LSB of 7 ppm is 13 aF on the ring, far below one fin's gate and the wire load on a switched net. Bits built apart make the 2047 to 2048 carry about 50 LSB.
@@ -129,7 +129,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - ckvb passed two inverters and ckv three, and only ckv carried the counter and output buffer, so the sampler decided about 8 ps from ckv's mid-swing crossing (the 7.75 ps lock offset).
      - dco_outstage gives both outputs matched paths, cross-coupled pairs and a dummy load on ckvb.
-     - dco bench skew_ps (0.37 to 0.53 ps at three corners); sampler bench and model bench offset through the DCO's output stage; the decision point in the loop bench's free run. Pending: the lock offset on the whole transistor deck (cycles bench, outside CI).
+     - dco bench skew_ps (0.37 to 0.53 ps at three corners); sampler bench and model bench offset through the DCO's output stage; the decision point in the loop bench's free run (-0.20 ps at tt). Pending: the lock offset on the whole transistor deck, because the cycles bench at tt stopped before it (Closed loop in ngspice, section Results on the repaired blocks).
    * - L4
      - serious
      - Benches used 0.25 to 4 ps and the loop 3.6 ps, while the DTC gain moved 1.7% and the DCO frequency 0.1% between 1 and 3.6 ps.
@@ -149,7 +149,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - CI took 88 minutes on 8 cores for the typical corner alone.
      - The two-run scheme, with the whole transistor loop as a make target.
-     - .ci/run prints wall and CPU time. Pending: the settling run costs about 40 CPU-minutes a corner, so CI runs it at tt only, and the cycles bench runs outside CI.
+     - .ci/run prints wall and CPU time: 201.7 CPU-minutes in the clean-clone run on commit f20930d, down from 267.6 (Closed loop in ngspice, section CI budget). Pending: that is still over 180, the settling run costs about 55 CPU-minutes a corner, so CI runs it at tt only, and the cycles bench runs outside CI.
    * - L8
      - minor
      - The fine stage of the DTC came before the coarse taps.
