@@ -103,7 +103,7 @@ The settling run at tt_0p70v_25c (``signoff sim signoff/sesdtc.toml loop --corne
 
 The cycles bench at tt (``make cycles CORNER=tt_0p70v_25c``) gave count_errors = 0 and stopped before its other figures, because a cycle came within 1 ps of the decision point. Its one free run at fine 3958 read 1.41 MHz below the target, although the DCO table at that band put it on the target less half the kick, and the fine code was set to 3997 from that run alone. In the ten cycles the error then fell by about 1 ps a cycle from 2.35 ps at the alignment cycle through the decision point, which is what a DCO about 1.4 MHz fast would give, the size of the correction made from the free run. The first attempt, with the acquisition gear on, stopped the same way. Neither cause is found yet.
 
-The whole transistor loop at tt (``make loop-transistors CORNER=tt_0p70v_25c``) first stopped in its free runs, which alternated between fine 3994 (185 kHz low) and 3997 (6 kHz high) without settling within one fine LSB, because the transistor DCO's frequency wanders by about 40 kHz between windows. The bench now accepts a preset within 3 fine LSB.
+The whole transistor loop at tt (``make loop-transistors CORNER=tt_0p70v_25c``) first stopped in its free runs, which alternated between fine 3994 (185 kHz low) and 3997 (6 kHz high) without settling within one fine LSB, because the transistor DCO's frequency wanders by about 40 kHz between windows. The bench now accepts a preset within 3 fine LSB. The second attempt got past its free runs (fine 3997, 6 kHz above the target), but its run folder was deleted while its closed loop was running, so it gave no figures. A third attempt was started and had not finished when this was written.
 
 Results
 -------
