@@ -49,7 +49,7 @@ Block figures come from the clean-clone run of .ci/run on commit f20930d, whose 
 | Outputs unknown after reset (reset_unknowns) | 0 | 0 | logic (Icarus) | RTL |
 | Failed checks of the logic bench (failures) | 0 | 4 of 50 | logic | Verilated RTL in the model |
 
-The DTC has 477 transistors, every one with whole fins, and its INL meets 1.0 ps at the typical corner only. The DCO's skew repair removed the static lock offset of the first loop: the decision point in the settling run's free run at tt is -0.20 ps, against 7.75 ps before. The DNL and prop_ratio figures are steps between neighbouring measurement windows, and the transistor DCO's frequency wanders by about 40 kHz from window to window, so they are good to about one fine LSB and 10%. Known misses of these blocks (DTC INL at ss and ff, the fine bank's room for drift, the prop unit at ss, the DNL at code 4096 at ss) are in doc/failures.rst and on the pending list. The four failures of the logic bench are all drift cases that need a wider fine bank.
+The DTC has 477 transistors, every one with whole fins, and its INL meets 1.0 ps at the typical corner only. The DCO's skew repair removed the static lock offset of the first loop: the decision point in the settling run's free run at tt is -0.20 ps, against 7.75 ps before. The DNL and prop_ratio figures are steps between neighbouring measurement windows, and the transistor DCO's frequency wanders by about 40 kHz from window to window, so they are good to about one fine LSB and 10%. Known misses of these blocks (DTC INL at ss and ff, the fine bank's room for drift, the prop unit at ss, the DNL at code 4096 at ss) are in the design failures notes and on the pending list. The four failures of the logic bench are all drift cases that need a wider fine bank.
 
 The loop model runs the Verilated logic against block parameters that the model bench measures at each corner (DCO and sampler at a 3.6 ps step, DTC at 2 ps). Jitter is an estimate from simulated device noise (BSIM-CMG's default noise parameters, because the kit's cards carry none) and simulated sensitivities. The figures below are from the same clean-clone CI run. The parameter files committed in model/params/ come from earlier design runs of the same bench (`signoff sim signoff/sesdtc.toml model --corner C`), on which the model gives bandwidths within 3% of these.
 
@@ -67,13 +67,13 @@ The tracking kick is 84 kHz x FCW/22. The plan's 130 kHz assumed a sigma_e of 1 
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
-The closed loop runs by the specification's two-run scheme. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 96 reference cycles, and lock_error_ps is the largest timing error over the last 32. An acquisition gear in the logic raises the bang-bang gains until q has reversed 16 times. CI runs the settling run at the typical corner only, because it costs about 55 CPU-minutes a corner. In the clean-clone CI run on commit f20930d (schematic and Verilated RTL, 3.6 ps step) it started 15.57 ps late and gave lock_error_ps 6.33 (limit 10 ps) and lock_mean_ps -5.60 over cycles 64 to 95, in 55.1 CPU-minutes. The error crossed the decision point at about cycle 40 and overshot, and it was still returning at the tracking gain when the run ended, so the row is met with less margin than before (3.63 ps). That CI run took 4236 s of wall time and 201.7 CPU-minutes on 8 cores, over the budget of 180, and ended SIGNOFF OPEN. The cycles bench (ten cycles of the whole transistor deck, then the reference stops) runs outside CI. doc/closed_loop.rst describes both, with the CPU time of each part.
+The closed loop runs by the specification's two-run scheme. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 96 reference cycles, and lock_error_ps is the largest timing error over the last 32. An acquisition gear in the logic raises the bang-bang gains until q has reversed 16 times. CI runs the settling run at the typical corner only, because it costs about 55 CPU-minutes a corner. In the clean-clone CI run on commit f20930d (schematic and Verilated RTL, 3.6 ps step) it started 15.57 ps late and gave lock_error_ps 6.33 (limit 10 ps) and lock_mean_ps -5.60 over cycles 64 to 95, in 55.1 CPU-minutes. The error crossed the decision point at about cycle 40 and overshot, and it was still returning at the tracking gain when the run ended, so the row is met with less margin than before (3.63 ps). That CI run took 4236 s of wall time and 201.7 CPU-minutes on 8 cores, over the budget of 180, and ended SIGNOFF OPEN. The cycles bench (ten cycles of the whole transistor deck, then the reference stops) runs outside CI. The notes Closed loop in ngspice describe both, with the CPU time of each part (section CI budget).
 
-The block benches also ran once at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). The DCO, the DTC range, the counter, the bias and the output buffer hold there. The DTC INL misses at three of them, as at ss and ff, and the sampler bench stops there as it does at tt and ss, because it looks for a q edge that need not come. doc/crossings.rst has the table.
+The block benches also ran once at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). The DCO, the DTC range, the counter, the bias and the output buffer hold there. The DTC INL misses at three of them, as at ss and ff, and the sampler bench stops there as it does at tt and ss, because it looks for a q edge that need not come. The notes Corner crossings hold the table.
 
 ## Maximum time step
 
-The kit's BSIM-CMG model gives ngspice no truncation error, so the maximum step alone sets accuracy. `make timestep` halves it until no block figure moves by a tenth of its budget, and finds 1 ps at tt and ss (doc/timestep.rst, schematic). The benches do not use it yet: the dco bench and the loop run at 3.6 ps and the DTC at 2 ps, because 1 ps would cost about three times the CI budget. Between 3.6 and 1 ps the DCO frequency moves about 0.15% and the DTC gain about 2.7%, which the loop's own fine code and the LMS take up, and the DTC INL about 0.1 ps.
+The kit's BSIM-CMG model gives ngspice no truncation error, so the maximum step alone sets accuracy. `make timestep` halves it until no block figure moves by a tenth of its budget, and finds 1 ps at tt and ss (the generated time-step notes, schematic). The benches do not use it yet: the dco bench and the loop run at 3.6 ps and the DTC at 2 ps, because 1 ps would cost about three times the CI budget. Between 3.6 and 1 ps the DCO frequency moves about 0.15% and the DTC gain about 2.7%, which the loop's own fine code and the LMS take up, and the DTC INL about 0.1 ps.
 
 ## Tools
 
