@@ -139,7 +139,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - Alpha in quarter LSBs rounds by up to 4.5%, and K_fine measured at the centre code with 512-cycle counts adds more, up to 9% in all.
      - A 7-bit binary prop code in 1/16 fine LSB, and K_fine measured around the lock code with split-window counts.
-     - Logic testbench (alpha K_fine within 2.1% of 84 kHz x FCW/22 over FCW 20 to 24 on three tables) and logic bench (within 1.9%). Pending: the prop unit is 1.057 of a sixteenth of an LSB at ss (dco bench), 5 to 6% high.
+     - Logic testbench (alpha K_fine within 2.1% of 84 kHz x FCW/22 over FCW 20 to 24 on three tables) and logic bench (within 1.9%). Pending: the prop unit reads 1.053 of a sixteenth of an LSB at ss (dco bench in the clean-clone CI run), about 5% high, a one-window step that carries the DCO characterisation wander.
    * - L6
      - serious
      - The DTC's INL was not measured, and its fine span did not track one tap (0.997 to 1.071 of a tap).
