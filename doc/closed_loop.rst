@@ -229,7 +229,7 @@ The clean-clone run of .ci/run on commit f20930d (8 cores, with other simulation
      -
      - about 7
 
-The cuts since da38f00 are the acquisition gear, which let the settling run drop from 130 to 96 cycles, DCO windows sized to each point's own band in the dco bench, DTC cycles fitted to the measured delay and the dco bench's precise timing in the model bench. The settling run at ss and ff would add about 110 CPU-minutes and the cycles bench about 20 a corner, so the two-run scheme at every corner does not fit the budget with the 477-transistor DTC, which sets the cost of every loop run. The remaining 22 minutes over the budget are on the pending list.
+The cuts since da38f00 are the acquisition gear, which let the settling run drop from 130 to 96 cycles, DCO windows sized to each point's own band in the dco bench, DTC cycles fitted to the measured delay and the dco bench's precise timing in the model bench. The settling run at ss and ff would add about 110 CPU-minutes and the cycles bench about 20 a corner, so the two-run scheme at every corner does not fit the budget with the 477-transistor DTC, which sets the cost of every loop run. The remaining 22 minutes over the budget are on the pending list. A rerun on commit 0697dcc, whose benches are the same, gave the same figures in 5312 s of wall time and 230.6 CPU-minutes while a whole transistor loop ran beside it on the same machine.
 
 Earlier result of the whole transistor loop
 -------------------------------------------
