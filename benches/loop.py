@@ -40,7 +40,7 @@ STEP_BOUND = 1e-12
 LOCK_WINDOW = 32
 # The settling run holds no phase step in CI, because the step, its settling and the model's
 # measurements would add about 25 CPU-minutes; --step-at 130 --cycles 180 adds them.
-SETTLING_CYCLES = 96
+SETTLING_CYCLES = 96  # also the whole transistor loop: the acquisition gear locks it in about 50 cycles
 SETTLING_STEP_AT = 0
 
 # time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
@@ -574,7 +574,7 @@ def main():
     if models and arguments.transistors:
         raise BenchError("--models and --transistors exclude each other")
     settling = not models and not arguments.transistors
-    cycles = arguments.cycles or (SETTLING_CYCLES if settling else 140)
+    cycles = arguments.cycles or SETTLING_CYCLES
     step_at = arguments.step_at if arguments.step_at >= 0 else (SETTLING_STEP_AT if settling else 0)
     lock_end = step_at or cycles
     if not ALIGN_CYCLE + LOCK_WINDOW <= lock_end <= cycles:
