@@ -147,6 +147,9 @@ Reference edges inside the measurement windows
 Steps between windows of the DCO characterisation are not clean
    A step B - (A1 + A2)/2 between windows of one run is taken as free of drift, but the frequency read with nothing changed moves from window to window. In a run at band 85 and fine 4096 at tt (five equal points, 2.5 ns holds) the windows read -47, +182, +107, +160 and +108 kHz about 5.5357 GHz, alternating with fref_d, which the decks toggled in every full hold and which switches the sampler's input load between latched and reset. With one reference edge in the settling time, as the decks now have, the same run read -47, +146, +169, +136 and +95 kHz, and a 24 ns run wandered between +87 and +178 kHz with a period near 20 ns whose source is not found yet. The pb swing per prop unit at band 85 read 9.3 kHz at prop 16 and 4.8 kHz at prop 127 before the change and 8.7 and 4.75 kHz after it, against a slope of about 4.2 kHz a unit over the codes. Steps of one window against its neighbours (the DNL at one code, the pb swing at one prop code, the loop bench's table at prop 48) are therefore good to about 40 to 60 kHz, which is more than one fine LSB, until the windows are lengthened or the source of the wander is removed.
 
+Shorter band table holds moved the band table
+   To save CI time the band sweep of the dco bench was tried at tt with the hold after a band change cut from 0.3 to 0.15 ns and the hold after the fine code swings from 0 to the top from 0.2 to 0.1 ns (17.1 CPU-minutes against 23.1). Points after a change of band bit 0, 1 or 2 moved by 48 to 130 ppm rms, after bit 3 or 4 by up to 4,500 ppm, and after the fine swing by about 600 ppm rms, so overlap_pct fell from 78.76 to 70.11 and band_step_pct rose from 1.222 to 1.346. The holds stay as they were. The fine bank's sub-node is biased through 300 Ω against the 12 pF series capacitor, a time constant of about 3.6 ns, so a large fine step leaves the bank settling well after the 0.2 ns hold as well. This is a candidate source of the window-to-window wander above and is not yet removed.
+
 Slow top band bits
    A 2-fin inverter drives band bits 5 and 6, whose plates then settle through the plate resistor, so with a 0.2 ns hold band 96 read 4.30 GHz in place of 5.99 GHz. Points after those bits change are now repeated and only the repeated point counts.
 
