@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import looptiming  # noqa: E402
 import waveform  # noqa: E402
-from loop import BenchError, REFERENCE_PERIOD, FIRST_EDGE_AT, ALIGN_CYCLE  # noqa: E402
+from loop import BenchError, REFERENCE_PERIOD, ALIGN_CYCLE  # noqa: E402
 
 CYCLES = 10
 # the start sits this far late of the decision point, and a cycle nearer than MARGIN to it is ambiguous
@@ -60,7 +60,8 @@ def main():
 
     # the reference runs through the alignment cycle and ten more, then stops
     count = ALIGN_CYCLE + CYCLES + 1
-    edges = loop.reference_edges(FIRST_EDGE_AT + shift, count)
+    first_edge = loop.time_plan({}).first_edge
+    edges = loop.reference_edges(first_edge + shift, count)
     stop = edges[-1] + LOR_WAIT * REFERENCE_PERIOD
     names = ["ckv", "ckvb", "fref", "fref_d", "ckr", "q", "ckout", *loop.bus("cnt", 6), loop.LOR_NODE]
     deck = loop.deck_text(corner, {}, logic, edges, stop, max_step, names)
@@ -78,7 +79,7 @@ def main():
     if reference.size != count:
         raise BenchError(f"{reference.size} DTC output edges for {count} reference edges")
     errors = looptiming.timing_errors(reference, dco)
-    late = time > FIRST_EDGE_AT
+    late = time > first_edge
     points = looptiming.decision_offsets(time[late], wave("ckv")[late], wave("ckvb")[late], vdd)
     rising = waveform.crossings(time[late], wave("ckv")[late], level)[1:-1]
     offsets = points[np.searchsorted(rising, looptiming.nearest(rising, reference))]
@@ -113,7 +114,7 @@ def main():
     print(f"mean_error_ps = {np.mean(errors[judged]) * 1e12:.3f}")
 
     # loss of reference and the output gate
-    period = 1 / waveform.frequency(dco[(dco > FIRST_EDGE_AT) & (dco < reference[-1])])
+    period = 1 / waveform.frequency(dco[(dco > first_edge) & (dco < reference[-1])])
     last = waveform.crossings(time, wave("fref"), level)[-1]
     flag = looptiming.flag_time(time, wave(loop.LOR_NODE), vdd, last)
     gate = looptiming.gate_time(time, wave("ckout"), vdd, last, QUIET_PERIODS * period)

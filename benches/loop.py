@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 from collections import namedtuple
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -44,15 +45,18 @@ SETTLING_CYCLES = 96  # also the whole transistor loop: the acquisition gear loc
 SETTLING_STEP_AT = 0
 
 # time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
-# the dynamic nodes of the counter and sampler have no operating point. The DCO's coupled
-# sub-nodes settle with a time constant of about 1.2 ns, so the reference starts at 12 ns.
-# The sampler's retiming flops power up with ckr high and drop it at about 1.2 ns, so the logic
-# leaves reset only at 8 ns, when ckr has been low for several ns.
+# the dynamic nodes of the counter and sampler have no operating point. The sampler's retiming
+# flops power up with ckr high and drop it at about 1.2 ns, so the logic leaves reset only at
+# 8 ns, when ckr has been low for several ns.
 SUPPLY_RAMP = 200e-12
 ENABLE_AT = 400e-12
 RESET_RELEASE_AT = 8e-9
 FIRST_EDGE_AT = 12e-9
 FREQUENCY_FROM = 8e-9
+# A transistor DCO starts with its first fine sub-node about 0.2 V high, which decays through
+# Rsub and Cser with a time constant near 4 ns and holds the ring about 1 MHz slow at 10 ns
+# (7 MHz at ss). Runs with the DCO on transistors wait this much longer before every step.
+DCO_SETTLE = 16e-9
 PRERUNS = 4
 # A transistor DCO's frequency read from one free run wanders by about 40 kHz from window to
 # window, so the preset is accepted within 3 fine LSB (about 0.07 ps of phase a reference
@@ -76,6 +80,19 @@ CLOCK_INPUT_LOAD = 0.25e-15
 
 class BenchError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class TimePlan:
+    reset_release: float
+    frequency_from: float
+    first_edge: float
+
+
+def time_plan(stand_ins):
+    """Reset release, start of the frequency window and first reference edge of a run."""
+    extra = 0.0 if "dco" in stand_ins else DCO_SETTLE
+    return TimePlan(RESET_RELEASE_AT + extra, FREQUENCY_FROM + extra, FIRST_EDGE_AT + extra)
 
 
 def bus(name, width):
@@ -208,7 +225,8 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
               f"Ven en_source 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 20e-12} {vdd})", "Ren en_source en 200"]
     # d_cosim updates its outputs only on an input event, so reset is asserted by an edge
     # at 10 ps, which makes the logic drive its presets before the ring is enabled
-    release = f" {RESET_RELEASE_AT} 0 {RESET_RELEASE_AT + 20e-12} {vdd}" if release_reset else ""
+    release_at = time_plan(stand_ins).reset_release
+    release = f" {release_at:.6g} 0 {release_at + 20e-12:.6g} {vdd}" if release_reset else ""
     lines += [f"Vrst rst_source 0 pwl(0 {vdd} 5e-12 {vdd} 15e-12 0{release})"]
     lines += ["Rrst rst_source rst_n 200"]
     if logic is None:
@@ -452,26 +470,28 @@ def counter_stand_in(timing, edge):
 
 
 def prerun(corner, stand_ins, presets, fine, stem, max_step):
-    """Free-running DCO with the logic held in reset; the reference starts once at FIRST_EDGE_AT.
+    """Free-running DCO with the logic held in reset; the reference starts once, at the time
+    plan's first edge.
 
     Returns the frequency, the timing error at that edge, the skew at the sampler's inputs,
     the decision point (ckv's vdd/2 crossing less the ckv and ckvb crossing) and the logic.
     """
+    plan = time_plan(stand_ins)
     logic = build_logic(corner.folder, stem + "_logic", presets.generics(fine))
-    stop = FIRST_EDGE_AT + 0.8e-9
+    stop = plan.first_edge + 0.8e-9
     # same maximum step as the closed loop, whose DCO frequency depends on it by about 1e-3
-    deck = deck_text(corner, stand_ins, logic, [FIRST_EDGE_AT], stop, max_step, ["ckv", "ckvb", "fref_d"],
+    deck = deck_text(corner, stand_ins, logic, [plan.first_edge], stop, max_step, ["ckv", "ckvb", "fref_d"],
                      release_reset=False)
     run_ngspice(deck, corner.folder, stem, minutes=20)
     time, vectors = read_run(corner.folder, stem, ["ckv", "ckvb", "fref_d"])
     level = corner.vdd / 2
     dco = waveform.crossings(time, vectors["v(ckv)"], level)
-    frequency = waveform.frequency(dco[(dco > FREQUENCY_FROM) & (dco < FIRST_EDGE_AT)])
+    frequency = waveform.frequency(dco[(dco > plan.frequency_from) & (dco < plan.first_edge)])
     reference = waveform.crossings(time, vectors["v(fref_d)"], level)
     if reference.size != 1:
         raise BenchError(f"{stem}: {reference.size} DTC output edges where one was sent")
     error = looptiming.timing_errors(reference, dco)[0]
-    late = time > FREQUENCY_FROM
+    late = time > plan.frequency_from
     skew = looptiming.output_skew(time[late], vectors["v(ckv)"][late], vectors["v(ckvb)"][late], corner.vdd)
     offset = np.mean(looptiming.decision_offsets(time[late], vectors["v(ckv)"][late], vectors["v(ckvb)"][late],
                                                  corner.vdd))
@@ -499,7 +519,7 @@ def free_run(corner, stand_ins, presets, target, max_step, log, runs=PRERUNS):
             raise BenchError(f"fine code {fine} for the target is outside the bank")
     if runs == PRERUNS:
         raise BenchError(f"the free-running frequency is not within {FREE_RUN_LSB} fine LSB after {PRERUNS} runs")
-    error -= (FIRST_EDGE_AT - ENABLE_AT) * correction * presets.k_fine / frequency
+    error -= (time_plan(stand_ins).first_edge - ENABLE_AT) * correction * presets.k_fine / frequency
     log(f"# fine code set to {fine} from the last free run, timing error at the first edge {error * 1e12:.2f} ps")
     logic = build_logic(corner.folder, "corrected_logic", presets.generics(fine))
     return fine, error, skew, offset, logic
@@ -512,15 +532,16 @@ def start_shift(error, presets, start_error):
 
 
 def time_only(corner, stand_ins, logic, shift, nanoseconds, cycles, max_step, target):
-    stop = FIRST_EDGE_AT + shift + nanoseconds * 1e-9
-    edges = reference_edges(FIRST_EDGE_AT + shift, int(nanoseconds * 1e-9 / REFERENCE_PERIOD) + 1)
+    first_edge = time_plan(stand_ins).first_edge
+    stop = first_edge + shift + nanoseconds * 1e-9
+    edges = reference_edges(first_edge + shift, int(nanoseconds * 1e-9 / REFERENCE_PERIOD) + 1)
     deck = deck_text(corner, stand_ins, logic, edges, stop, max_step, ["ckv", "fref_d"])
     began = CpuClock.now()
     run_ngspice(deck, corner.folder, "timing", minutes=100)
     seconds = CpuClock.now() - began
     per_cycle = seconds / (stop * REFERENCE_HZ)
     print(f"# CPU {seconds:.1f} s for {stop * 1e9:.1f} ns: {per_cycle:.2f} s a reference cycle, "
-          f"{per_cycle * (FIRST_EDGE_AT / REFERENCE_PERIOD + cycles) / 60:.1f} minutes for {cycles} reference cycles")
+          f"{per_cycle * (first_edge / REFERENCE_PERIOD + cycles) / 60:.1f} minutes for {cycles} reference cycles")
 
 
 MODEL_BINARY = ROOT / "build" / "model" / "sesdtc_model"
@@ -617,7 +638,8 @@ def main():
         return
 
     # closed loop
-    edges = reference_edges(FIRST_EDGE_AT + shift, cycles, step_at or None)
+    plan = time_plan(stand_ins)
+    edges = reference_edges(plan.first_edge + shift, cycles, step_at or None)
     stop = edges[-1] + REFERENCE_PERIOD / 2
     names = ["ckv", "ckvb", "fref_d", "ckr"]
     deck = deck_text(corner, stand_ins, logic, edges, stop, max_step, names)
@@ -629,7 +651,7 @@ def main():
     if reference.size != cycles:
         raise BenchError(f"{reference.size} DTC output edges for {cycles} reference edges")
     falling = waveform.crossings(time, vectors["v(ckr)"], level, rising=False)
-    early = falling[(falling > RESET_RELEASE_AT) & (falling < reference[0])]
+    early = falling[(falling > plan.reset_release) & (falling < reference[0])]
     if early.size:
         raise BenchError(f"ckr fell at {early[0] * 1e9:.3f} ns, after reset release and before the first "
                          "reference edge, so the logic would align on the wrong cycle")
@@ -640,7 +662,7 @@ def main():
         raise BenchError(f"timing error at the alignment cycle is {errors[ALIGN_CYCLE] * 1e12:.2f} ps, "
                          f"not the planned {START_ERROR * 1e12:.0f} ps")
     if settling:
-        late = time > FIRST_EDGE_AT
+        late = time > plan.first_edge
         skew = looptiming.output_skew(time[late], vectors["v(ckv)"][late], vectors["v(ckvb)"][late], corner.vdd)
         print(f"# skew at the sampler's inputs in the closed loop {skew * 1e12:.3f} ps")
         if abs(skew - stage.skew) > 0.5e-12:
