@@ -151,7 +151,7 @@ Shorter band table holds moved the band table
    To save CI time the band sweep of the dco bench was tried at tt with the hold after a band change cut from 0.3 to 0.15 ns and the hold after the fine code swings from 0 to the top from 0.2 to 0.1 ns (17.1 CPU-minutes against 23.1). Points after a change of band bit 0, 1 or 2 moved by 48 to 130 ppm rms, after bit 3 or 4 by up to 4,500 ppm, and after the fine swing by about 600 ppm rms, so overlap_pct fell from 78.76 to 70.11 and band_step_pct rose from 1.222 to 1.346. The holds stay as they were. The fine bank's sub-node is biased through 300 Ω against the 12 pF series capacitor, a time constant of about 3.6 ns, so a large fine step leaves the bank settling well after the 0.2 ns hold as well. This is a candidate source of the window-to-window wander above and is not yet removed.
 
 Free runs read a DCO still settling from start-up
-   In the whole transistor deck the ring starts from zero, and the first fine sub-node comes up about 0.22 V high, because r1 rises with the ring supply and Cser carries the step. It decays through Rsub and Cser with a time constant near 4 ns, and the ring's frequency follows: at tt, band 85, fine 3958 and prop 31 it read 5.5252 GHz at 4 ns, 5.5304 GHz at 8 ns and 5.5311 GHz at 11 ns (ring node r1, 1 ns windows, a copy of the loop bench's free-run deck). The characterisation decks start from a DC operating point, or kick the ring with an initial condition, so their sub-node starts near 0 V and they read 5.53112 GHz from 6 ns on for the same codes. The loop and cycles benches measured their free runs from 8 to 12 ns, so the whole-transistor free runs read 1.41 MHz low at tt and 7.15 MHz low at ss, and the fine code set from them left the DCO that much fast once settled. This is the 1 ps a cycle drift that stopped the cycles bench at tt. Runs with the DCO on transistors now release reset, start the frequency window and send the first reference edge 16 ns later (at 24, 24 and 28 ns), when the sub-node is within about 1 mV. The DCO itself still takes about 15 ns after enable to settle within one fine LSB. A smaller Rsub is not a cure, because at 5.5 GHz Cser is nearly a short and Rsub loads r1 directly: with 30 Ω in place of 300 Ω the same codes ran at 6.0 GHz.
+   In the whole transistor deck the ring starts from zero, and the first fine sub-node comes up about 0.22 V high, because r1 rises with the ring supply and Cser carries the step. It decays through Rsub and Cser with a time constant near 4 ns, and the ring's frequency follows: at tt, band 85, fine 3958 and prop 31 it read 5.5252 GHz at 4 ns, 5.5304 GHz at 8 ns and 5.5311 GHz at 11 ns (ring node r1, 1 ns windows, a copy of the loop bench's free-run deck). The characterisation decks start from a DC operating point, or kick the ring with an initial condition, so their sub-node starts near 0 V and they read 5.53112 GHz from 6 ns on for the same codes. The loop and cycles benches measured their free runs from 8 to 12 ns, so the whole-transistor free runs read 1.41 MHz low at tt and 7.15 MHz low at ss, and the fine code set from them left the DCO that much fast once settled. This is the 1 ps a cycle drift that stopped the cycles bench at tt. Runs with the DCO on transistors now release reset, start the frequency window and send the first reference edge 16 ns later (at 24, 24 and 28 ns), when the sub-node is within about 1 mV. The DCO itself still takes about 15 ns after enable to settle within one fine LSB. A smaller Rsub is not a simple cure: with 30 Ω in place of 300 Ω the same codes ran at 6.0 GHz, so Rsub takes part in the bank's loading of r1 at the oscillation frequency and cannot be changed without a new trim.
 
 Slow top band bits
    A 2-fin inverter drives band bits 5 and 6, whose plates then settle through the plate resistor, so with a 0.2 ns hold band 96 read 4.30 GHz in place of 5.99 GHz. Points after those bits change are now repeated and only the repeated point counts.
