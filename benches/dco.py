@@ -9,9 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dcochar  # noqa: E402
 
-JOBS = 3
+# concurrent ngspice runs; a shared machine may ask for fewer
+JOBS = int(os.environ.get("SESDTC_JOBS", "3"))
 TARGET_HZ = 5.5e9
-DNL_CODES = (64, 1024, 2048, 4096)
+DNL_CODES = (64, 1024, 2048, 8192)
 SLOPE_SPAN = 64
 KFINE_SPAN = 256
 SUPPLY_STEP = 0.010

@@ -10,11 +10,12 @@ import ngrun
 from waveform import EdgeError, crossings, frequency  # noqa: F401
 
 BAND_BITS = 7
-FINE_BITS = 13
+FINE_BITS = 14
 PROP_BITS = 7
 BANDS = 2 ** BAND_BITS
 FINE_TOP = 2 ** FINE_BITS - 1
 PROP_TOP = 2 ** PROP_BITS - 1
+FINE_CENTRE = 2 ** (FINE_BITS - 1)
 
 # the one largest time step of every deck
 MAX_STEP = 3.6e-12
@@ -392,7 +393,7 @@ def run_deck(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL, 
     return results
 
 
-def enable_check(header, netlist, workdir, point=Point(64, 4096, 0, 0)):
+def enable_check(header, netlist, workdir, point=Point(64, FINE_CENTRE, 0, 0)):
     """Start and stop on en: time from en rising to the first ckv edge, ckv edges later than
     half a nanosecond after en falls, the shortest ckv pulse around the stop as a share of
     the running period, and the ckv level at the end as a share of vdd."""
@@ -484,7 +485,7 @@ def search_band(header, netlist, workdir, target, fine):
 
 
 def measure(header, netlist, workdir, points, jobs=1, precise=False):
-    """Frequency in Hz of each operating point (band, fine 0 to 8191, prop code 0 to 127, pb).
+    """Frequency in Hz of each operating point (band, fine 0 to 16383, prop code 0 to 127, pb).
 
     Points are shared among at most jobs runs, coarse or precise timing.
     """

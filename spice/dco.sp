@@ -90,7 +90,7 @@ Cw_dummy dummy vss {wire_cap}
 .ends dco_outstage
 
 .subckt dco vdd vss en vbp band0 band1 band2 band3 band4 band5 band6
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
 + prop0 prop1 prop2 prop3 prop4 prop5 prop6 pb ckv ckvb
 .param aj=9.2e-16 pj=6.8e-8
 * ring devices: about 4 mW at 5.5 GHz typical
@@ -138,7 +138,7 @@ Cser2 sub sub2 {cser2*cap_scale}
 Cfix2 sub2 vss {cfix2*cap_scale}
 Rsub2 sub2 vss {rsub2*res_scale}
 
-* fine bits 2 to 12 on the first sub-node
+* fine bits 2 to 13 on the first sub-node
 Xf2 fine2 sub vdd vss dco_fine wc=1 wd=1
 Xf3 fine3 sub vdd vss dco_fine wc=2 wd=2
 Xf4 fine4 sub vdd vss dco_fine wc=4 wd=4
@@ -150,6 +150,7 @@ Xf9 fine9 sub vdd vss dco_fine wc=128 wd=128
 Xf10 fine10 sub vdd vss dco_fine wc=256 wd=256
 Xf11 fine11 sub vdd vss dco_fine wc=512 wd=512
 Xf12 fine12 sub vdd vss dco_fine wc=1024 wd=1024
+Xf13 fine13 sub vdd vss dco_fine wc=2048 wd=2048
 
 * fine bits 0 and 1 on the second sub-node
 Xf0 fine0 sub2 vdd vss dco_fine wc=8 wd=8

@@ -59,9 +59,11 @@ def test_chosen_band_is_the_nearest_centre_in_either_order():
 
 
 def test_lock_code_from_the_band_ends():
-    span = 8191 * 40e3
+    span = dcochar.FINE_TOP * 40e3
     low = 5.5e9 - 3000 * 40e3
     assert dco.lock_code(low, low + span) == 3000
+    low = 5.5e9 - 12000 * 40e3
+    assert dco.lock_code(low, low + span) == 12000
     # kept clear of both ends
     assert dco.lock_code(5.6e9, 5.6e9 + span) == dco.KFINE_SPAN
     assert dco.lock_code(5.0e9, 5.4e9) == dcochar.FINE_TOP - dco.KFINE_SPAN

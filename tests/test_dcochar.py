@@ -215,7 +215,7 @@ def test_pooled_frequency_of_six_groups_in_a_short_window():
 def test_holds_are_short_only_where_the_fine_code_alone_changed():
     timing = dcochar.Timing(settle=2e-9, window=0.5e-9, hold=0.3e-9, fine_hold=0.05e-9)
     P = dcochar.Point
-    run = [P(0, 0, 0, 0), P(0, 8191, 0, 0), P(1, 8191, 0, 0), P(1, 8191, 3, 0), P(1, 0, 3, 0)]
+    run = [P(0, 0, 0, 0), P(0, 16383, 0, 0), P(1, 16383, 0, 0), P(1, 16383, 3, 0), P(1, 0, 3, 0)]
     assert dcochar.holds(run, timing) == [0.05e-9, 0.3e-9, 0.3e-9, 0.05e-9]
     assert dcochar.windows(run, timing) == pytest.approx([2e-9, 2.55e-9, 3.35e-9, 4.15e-9, 4.7e-9])
     plain = dcochar.Timing(settle=2e-9, window=0.5e-9, hold=0.3e-9)
@@ -235,19 +235,20 @@ def test_skew_refuses_outputs_that_are_not_complementary():
 # points and decks
 
 def test_points_outside_the_codes_are_refused():
-    for point in [(128, 0, 0, 0), (0, 8192, 0, 0), (0, 0, 128, 0), (0, 0, 0, 2), (-1, 0, 0, 0), (0, 0, 0)]:
+    for point in [(128, 0, 0, 0), (0, 16384, 0, 0), (0, 0, 128, 0), (0, 0, 0, 2), (-1, 0, 0, 0), (0, 0, 0)]:
         with pytest.raises(dcochar.DcoCharError):
             dcochar.check_point(point)
-    assert dcochar.check_point((127, 8191, 127, 1)) == dcochar.Point(127, 8191, 127, 1)
+    assert dcochar.check_point((127, 16383, 127, 1)) == dcochar.Point(127, 16383, 127, 1)
+    assert dcochar.FINE_TOP == 16383 and dcochar.FINE_CENTRE == 8192
 
 
 def test_input_levels_follow_the_codes():
-    levels = dcochar.input_levels(dcochar.Point(5, 4096 + 2, 0b1000101, 1), 0.7)
+    levels = dcochar.input_levels(dcochar.Point(5, 8192 + 2, 0b1000101, 1), 0.7)
     assert [levels[f"band{b}"] for b in range(3)] == [0.7, 0.0, 0.7]
-    assert levels["fine12"] == 0.7 and levels["fine11"] == 0.0 and levels["fine1"] == 0.7
+    assert levels["fine13"] == 0.7 and levels["fine12"] == 0.0 and levels["fine1"] == 0.7
     assert [levels[f"prop{b}"] for b in range(7)] == [0.7, 0.0, 0.7, 0.0, 0.0, 0.0, 0.7]
     assert levels["pb"] == 0.7
-    assert len(levels) == 7 + 13 + 7 + 1
+    assert len(levels) == 7 + 14 + 7 + 1
 
 
 def test_deck_changes_codes_a_hold_before_each_window():
@@ -304,7 +305,7 @@ def test_measure_refuses_bad_arguments(tmp_path):
     with pytest.raises(dcochar.DcoCharError):
         dcochar.measure_runs("h", "n", str(tmp_path), [])
     with pytest.raises(dcochar.DcoCharError):
-        dcochar.measure("h", "n", str(tmp_path), [(0, 9000, 0, 0)])
+        dcochar.measure("h", "n", str(tmp_path), [(0, 16384, 0, 0)])
 
 
 def test_read_data_refuses_missing_or_garbled_tables(tmp_path):
@@ -350,7 +351,7 @@ def fake_run(tmp_path, monkeypatch, run, timing, broken_window=None):
 
 
 def test_run_deck_measures_every_window(tmp_path, monkeypatch):
-    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 8191, 0, 0)]
+    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 16383, 0, 0)]
     timing = dcochar.Timing(settle=1e-9, window=0.5e-9, hold=0.3e-9, fine_hold=0.05e-9)
     vdd = fake_run(tmp_path, monkeypatch, run, timing)
     results = dcochar.run_deck("h", "n", str(tmp_path), run, timing, vdd, "fake")
@@ -360,7 +361,7 @@ def test_run_deck_measures_every_window(tmp_path, monkeypatch):
 
 
 def test_run_deck_fails_a_broken_window_unless_tolerant(tmp_path, monkeypatch):
-    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 8191, 0, 0)]
+    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 16383, 0, 0)]
     timing = dcochar.Timing(settle=1e-9, window=0.5e-9, hold=0.3e-9, fine_hold=0.05e-9)
     vdd = fake_run(tmp_path, monkeypatch, run, timing, broken_window=1)
     with pytest.raises(dcochar.DcoCharError):
@@ -372,7 +373,7 @@ def test_run_deck_fails_a_broken_window_unless_tolerant(tmp_path, monkeypatch):
 
 
 def test_windows_of_their_own_length_for_each_point():
-    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 8191, 0, 0)]
+    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 16383, 0, 0)]
     timing = dcochar.Timing(settle=1e-9, window=[0.6e-9, 0.2e-9, 0.4e-9], hold=0.3e-9, fine_hold=0.05e-9)
     assert dcochar.windows(run, timing) == pytest.approx([1e-9, 1.9e-9, 2.15e-9])
     deck = dcochar.deck_text("h", "n", run, timing, 0.7, "d")
@@ -388,7 +389,7 @@ def test_window_lengths_must_match_the_points_and_be_positive(lengths):
 
 
 def test_run_deck_measures_windows_of_unequal_length(tmp_path, monkeypatch):
-    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 8191, 0, 0)]
+    run = [dcochar.Point(0, 0, 0, 0), dcochar.Point(1, 0, 0, 0), dcochar.Point(1, 16383, 0, 0)]
     timing = dcochar.Timing(settle=1e-9, window=[0.7e-9, 0.4e-9, 0.5e-9], hold=0.3e-9, fine_hold=0.05e-9)
     vdd = fake_run(tmp_path, monkeypatch, run, timing)
     results = dcochar.run_deck("h", "n", str(tmp_path), run, timing, vdd, "fake")
@@ -408,7 +409,7 @@ def band_table(monkeypatch, calls):
 def test_search_band_takes_the_nearer_bracketing_band(monkeypatch, target, band):
     calls = []
     band_table(monkeypatch, calls)
-    assert dcochar.search_band("h", "n", "w", target, 4096) == band
+    assert dcochar.search_band("h", "n", "w", target, 8192) == band
     assert len(calls) <= dcochar.BAND_BITS + 2
 
 
@@ -416,4 +417,4 @@ def test_search_band_takes_the_nearer_bracketing_band(monkeypatch, target, band)
 def test_search_band_refuses_a_target_outside_the_bands(monkeypatch, target):
     band_table(monkeypatch, [])
     with pytest.raises(dcochar.DcoCharError):
-        dcochar.search_band("h", "n", "w", target, 4096)
+        dcochar.search_band("h", "n", "w", target, 8192)
