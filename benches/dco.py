@@ -158,7 +158,7 @@ def main():
     P = dcochar.Point
     with ThreadPoolExecutor(max_workers=2) as pool:
         probe_job = pool.submit(dcochar.measure_runs, header, netlist, workdir,
-                                [[P(0, 0, 0, 0)], [P(dcochar.BANDS - 1, 0, 0, 0)]], 2, PROBE, "probe")
+                                [[P(0, 0, 0, 0)], [P(dcochar.BANDS - 1, 0, 0, 0)]], min(2, max(1, JOBS - 1)), PROBE, "probe")
         enable_job = pool.submit(dcochar.enable_check, header, netlist, workdir)
         probe = [run[0].frequency for run in probe_job.result()]
         start, late_edges, shortest, rest_level = enable_job.result()

@@ -21,18 +21,19 @@ module band_search #(
   output logic [6:0]  band,
   output logic [6:0]  prop,
   output logic        fine_load,
-  output logic [12:0] fine_code,
+  output logic [13:0] fine_code,
   output logic        band_done,
   output logic        gain_done,
   output logic        gain_error,
-  output logic [12:0] lock_fine,
+  output logic [13:0] lock_fine,
   output logic [24:0] kfine         // f_R / 2^27 an LSB
 );
 
   localparam int SETTLE_CYCLES = 16;
   localparam int BAND_CYCLES   = 64;
   localparam int GAIN_CYCLES   = 512;
-  localparam logic [12:0] FINE_CENTRE = 13'd4096;
+  localparam logic [13:0] FINE_CENTRE = 14'd8192;
+  localparam logic [13:0] FINE_MAX    = 14'd16383;
 
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, CHOOSE, DIVIDE_START, DIVIDE, FINISH} phase_t;
 
@@ -71,14 +72,14 @@ module band_search #(
   logic               take_high;
   logic signed [17:0] lock_error;
   logic signed [23:0] lock_estimate;
-  logic [12:0]        lock_code;
+  logic [13:0]        lock_code;
   logic signed [25:0] gain_delta;
   logic [39:0]        shifted;
   logic [9:0]         fcw_fraction;
-  logic [12:0]        span;
+  logic [13:0]        span;
   logic signed [31:0] refine_error;
   logic signed [31:0] refined;
-  logic [12:0]        refined_code;
+  logic [13:0]        refined_code;
   logic signed [25:0] kfine_measured;
 
   // CKV count, unwrapped from the 6-bit counter sample. cnt is registered
@@ -104,16 +105,16 @@ module band_search #(
   // fine LSB (45/8 codes per 1/1024 count a cycle), clamped so that both
   // gain points stay inside the bank.
   assign lock_error    = take_high ? -error_high : -error_low;
-  assign lock_estimate = 24'sd4096 + ((24'(lock_error) * 24'sd45) >>> 3);
-  assign lock_code     = lock_estimate < 24'sd0 ? 13'd0 :
-                         lock_estimate > 24'sd8191 ? 13'd8191 : lock_estimate[12:0];
+  assign lock_estimate = 24'sd8192 + ((24'(lock_error) * 24'sd45) >>> 3);
+  assign lock_code     = lock_estimate < 24'sd0 ? 14'd0 :
+                         lock_estimate > 24'sd16383 ? FINE_MAX : lock_estimate[13:0];
 
   // The lock code is refined from the split-window count at the estimate
   // (45/512 codes per 1/65536 count a cycle).
   assign refine_error = $signed({11'd0, fcw, 6'd0}) - 32'(split_next);
-  assign refined      = $signed({19'd0, lock_fine}) + ((refine_error * 32'sd45) >>> 9);
-  assign refined_code = refined < $signed({19'd0, span}) ? span :
-                        refined > $signed({19'd0, 13'd8191 - span}) ? 13'd8191 - span : refined[12:0];
+  assign refined      = $signed({18'd0, lock_fine}) + ((refine_error * 32'sd45) >>> 9);
+  assign refined_code = refined < $signed({18'd0, span}) ? span :
+                        refined > $signed({18'd0, FINE_MAX - span}) ? FINE_MAX - span : refined[13:0];
 
   // A count cannot resolve a frequency within 1/N of a whole number of CKV
   // edges a cycle, so the span either side of the lock code is chosen from
@@ -122,19 +123,19 @@ module band_search #(
   assign fcw_fraction = fcw[9:0];
   always_comb begin
     if ((fcw_fraction >= 10'd102 && fcw_fraction < 10'd140) || (fcw_fraction > 10'd884 && fcw_fraction <= 10'd922))
-      span = 13'd1536;
+      span = 14'd1536;
     else if ((fcw_fraction >= 10'd140 && fcw_fraction < 10'd256) || (fcw_fraction > 10'd768 && fcw_fraction <= 10'd884))
-      span = 13'd512;
+      span = 14'd512;
     else
-      span = 13'd1024;
+      span = 14'd1024;
   end
 
   // K_fine scaled to a span of 2048 codes
   assign gain_delta = split_next - sum_low;
   always_comb begin
     case (span)
-      13'd512:  kfine_measured = gain_delta <<< 1;
-      13'd1536: kfine_measured = 26'((44'(gain_delta) * 44'sd43691) >>> 16);
+      14'd512:  kfine_measured = gain_delta <<< 1;
+      14'd1536: kfine_measured = 26'((44'(gain_delta) * 44'sd43691) >>> 16);
       default:  kfine_measured = gain_delta;
     endcase
   end

@@ -4,12 +4,12 @@
 // while the linear path stays on at a quarter of its bandwidth to catch a
 // slipped cycle. In tracking only the bang-bang path is left.
 module loop_filter #(
-  parameter int FINE0 = 4096
+  parameter int FINE0 = 8192
 ) (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              load,
-  input  logic [12:0]       load_fine,
+  input  logic [13:0]       load_fine,
   input  logic [1:0]        mode,         // idle, freq, phase, track
   input  logic              update,
   input  logic              early,        // sampler q: DCO edge before FREF_D
@@ -18,8 +18,8 @@ module loop_filter #(
   input  logic [7:0]        ki,           // 1/8 fine LSB per DCO cycle of e_I
   input  logic [16:0]       rho,          // 1/256 fine LSB
   output logic              pb,
-  output logic [12:0]       fine,
-  output logic [20:0]       acc,          // 13.8
+  output logic [13:0]       fine,
+  output logic [21:0]       acc,          // 14.8
   output logic              at_clamp
 );
 
@@ -27,17 +27,17 @@ module loop_filter #(
   localparam logic [1:0] MODE_PHASE = 2'd2;
   localparam logic [1:0] MODE_TRACK = 2'd3;
 
-  localparam logic [20:0] ACC_MAX  = 21'h1FFFFF;
-  localparam logic [12:0] FINE_MAX = 13'h1FFF;
+  localparam logic [21:0] ACC_MAX  = 22'h3FFFFF;
+  localparam logic [13:0] FINE_MAX = 14'h3FFF;
 
   logic signed [17:0] proportional_full;
   logic signed [19:0] integral_full;
   logic signed [17:0] proportional;
   logic signed [23:0] step;
   logic signed [23:0] sum;
-  logic [20:0]        acc_next;
+  logic [21:0]        acc_next;
   logic signed [18:0] fine_sum;
-  logic [12:0]        fine_next;
+  logic [13:0]        fine_next;
 
   // linear path in fine LSB and 1/256 fine LSB
   assign proportional_full = $signed({8'd0, kp}) * 18'(e_int);
@@ -64,17 +64,17 @@ module loop_filter #(
       else       step = step + $signed({7'd0, rho});
     end
 
-    sum = $signed({3'd0, acc}) + step;
+    sum = $signed({2'd0, acc}) + step;
   end
 
-  assign acc_next  = (sum < 0) ? '0 : (sum > $signed({3'd0, ACC_MAX})) ? ACC_MAX : sum[20:0];
-  assign fine_sum  = $signed({6'd0, acc_next[20:8]}) + 19'(proportional);
-  assign fine_next = (fine_sum < 0) ? '0 : (fine_sum > $signed({6'd0, FINE_MAX})) ? FINE_MAX : fine_sum[12:0];
+  assign acc_next  = (sum < 0) ? '0 : (sum > $signed({2'd0, ACC_MAX})) ? ACC_MAX : sum[21:0];
+  assign fine_sum  = $signed({5'd0, acc_next[21:8]}) + 19'(proportional);
+  assign fine_next = (fine_sum < 0) ? '0 : (fine_sum > $signed({5'd0, FINE_MAX})) ? FINE_MAX : fine_sum[13:0];
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc  <= {13'(FINE0), 8'd0};
-      fine <= 13'(FINE0);
+      acc  <= {14'(FINE0), 8'd0};
+      fine <= 14'(FINE0);
       pb   <= 1'b0;
     end else if (load) begin
       acc  <= {load_fine, 8'd0};

@@ -7,7 +7,7 @@ module regs #(
   parameter int CTRL_RESET  = 32'h7,
   parameter int FCW_RESET   = 22 * 1024,
   parameter int BAND_RESET  = 64,
-  parameter int FINE_RESET  = 4096,
+  parameter int FINE_RESET  = 8192,
   parameter int PROP_RESET  = 52,
   parameter int K_RESET     = 300 * 1024,
   parameter int MU_RESET    = 14,
@@ -32,7 +32,7 @@ module regs #(
   output logic [3:0]  ctrl,
   output logic [14:0] fcw,
   output logic [6:0]  band,
-  output logic [12:0] fine,
+  output logic [13:0] fine,
   output logic [6:0]  prop,
   output logic [18:0] k,
   output logic [4:0]  mu,
@@ -49,7 +49,7 @@ module regs #(
   input  logic [4:0]  sticky,          // gain error, fine clamp, LMS saturated, lost lock, lor
   output logic [4:0]  sticky_clear,    // toggles
   input  logic        snapshot_toggle,
-  input  logic [95:0] snapshot
+  input  logic [96:0] snapshot
 );
 
   localparam logic [7:0] ADDR_CTRL     = 8'h00;
@@ -77,7 +77,7 @@ module regs #(
   logic [4:0]  sticky_sync;
   logic        snapshot_sync;
   logic        snapshot_seen;
-  logic [95:0] status;
+  logic [96:0] status;
   logic        fresh;
   logic [4:0]  wait_count;
 
@@ -94,7 +94,7 @@ module regs #(
   // status fields
   logic [2:0]         status_state;
   logic [6:0]         status_band;
-  logic [12:0]        status_fine;
+  logic [13:0]        status_fine;
   logic [6:0]         status_prop;
   logic [18:0]        status_k;
   logic [24:0]        status_kfine;
@@ -105,12 +105,12 @@ module regs #(
 
   assign status_state    = status[2:0];
   assign status_band     = status[9:3];
-  assign status_fine     = status[22:10];
-  assign status_prop     = status[29:23];
-  assign status_k        = status[48:30];
-  assign status_kfine    = status[73:49];
-  assign status_residual = status[94:74];
-  assign status_gear     = status[95];
+  assign status_fine     = status[23:10];
+  assign status_prop     = status[30:24];
+  assign status_k        = status[49:31];
+  assign status_kfine    = status[74:50];
+  assign status_residual = status[95:75];
+  assign status_gear     = status[96];
   assign residual_word = 32'(signed'(status_residual));
 
   reset_synchronizer bus_reset (.clk(pclk), .rst_n, .sync_rst_n(bus_rst_n));
@@ -144,7 +144,7 @@ module regs #(
       ctrl            <= 4'(CTRL_RESET);
       fcw             <= 15'(FCW_RESET);
       band            <= 7'(BAND_RESET);
-      fine            <= 13'(FINE_RESET);
+      fine            <= 14'(FINE_RESET);
       prop            <= 7'(PROP_RESET);
       k               <= 19'(K_RESET);
       mu              <= 5'(MU_RESET);
@@ -179,7 +179,7 @@ module regs #(
           ADDR_CTRL:  ctrl <= pwdata[3:0];
           ADDR_FCW:   fcw  <= pwdata[14:0];
           ADDR_BAND:  band <= pwdata[6:0];
-          ADDR_FINE:  fine <= pwdata[12:0];
+          ADDR_FINE:  fine <= pwdata[13:0];
           ADDR_PROP:  prop <= pwdata[6:0];
           ADDR_DTC_K: k    <= pwdata[18:0];
           ADDR_MU:    mu   <= pwdata[4:0];
@@ -208,7 +208,7 @@ module regs #(
         ADDR_CTRL:     prdata = {28'd0, ctrl};
         ADDR_FCW:      prdata = {17'd0, fcw};
         ADDR_BAND:     prdata = {25'd0, band};
-        ADDR_FINE:     prdata = {19'd0, fine};
+        ADDR_FINE:     prdata = {18'd0, fine};
         ADDR_PROP:     prdata = {25'd0, prop};
         ADDR_DTC_K:    prdata = {13'd0, k};
         ADDR_MU:       prdata = {27'd0, mu};
@@ -220,7 +220,7 @@ module regs #(
         ADDR_KFINE:    prdata = {7'd0, status_kfine};
         ADDR_K_USED:   prdata = {13'd0, status_k};
         ADDR_RESIDUAL: prdata = residual_word;
-        ADDR_CODES:    prdata = {3'd0, status_fine, 1'b0, status_prop, 1'b0, status_band};
+        ADDR_CODES:    prdata = {2'd0, status_fine, 1'b0, status_prop, 1'b0, status_band};
         default: ;
       endcase
     end

@@ -8,7 +8,7 @@ module sesdtc_cosim #(
   parameter int CTRL_RESET   = 32'h7,
   parameter int FCW_RESET    = 22 * 1024,
   parameter int BAND_RESET   = 64,
-  parameter int FINE_RESET   = 4096,
+  parameter int FINE_RESET   = 8192,
   parameter int PROP_RESET   = 52,
   parameter int K_RESET      = 300 * 1024,
   parameter int MU_RESET     = 14,
@@ -19,7 +19,7 @@ module sesdtc_cosim #(
 ) (
   input  logic [10:0] din,        // ckv8, fref, rst_n, q, ckr, cnt[5:0]
   output logic [8:0]  code,
-  output logic [12:0] fine,
+  output logic [13:0] fine,
   output logic [6:0]  prop,
   output logic        pb,
   output logic [6:0]  band,

@@ -7,7 +7,7 @@ module sesdtc_logic #(
   parameter int CTRL_RESET   = 32'h7,          // dco_en, lms_en, out_en
   parameter int FCW_RESET    = 22 * 1024,      // 5.10
   parameter int BAND_RESET   = 64,
-  parameter int FINE_RESET   = 4096,
+  parameter int FINE_RESET   = 8192,
   parameter int PROP_RESET   = 52,             // 1/16 fine LSB
   parameter int K_RESET      = 300 * 1024,     // 9.10
   parameter int MU_RESET     = 14,
@@ -33,7 +33,7 @@ module sesdtc_logic #(
   output logic        pslverr,
   output logic        dco_en,
   output logic [6:0]  band,
-  output logic [12:0] fine,
+  output logic [13:0] fine,
   output logic [6:0]  prop,
   output logic        pb,
   output logic [8:0]  code,
@@ -54,7 +54,7 @@ module sesdtc_logic #(
   logic [3:0]  ctrl;
   logic [14:0] reg_fcw;
   logic [6:0]  reg_band;
-  logic [12:0] reg_fine;
+  logic [13:0] reg_fine;
   logic [6:0]  reg_prop;
   logic [18:0] reg_k;
   logic [4:0]  reg_mu;
@@ -68,7 +68,7 @@ module sesdtc_logic #(
   logic [4:0]  sticky;
   logic [4:0]  sticky_clear;
   logic        snapshot_toggle;
-  logic [95:0] snapshot;
+  logic [96:0] snapshot;
   logic        fine_at_clamp;
   logic        k_saturated;
 
@@ -189,7 +189,7 @@ module sesdtc_logic #(
   logic               gain_done;
   logic               gain_error;
   logic               search_fine_load;
-  logic [12:0]        search_fine;
+  logic [13:0]        search_fine;
   logic [24:0]        kfine;
   logic               monitor_locked;
   logic               lost;
@@ -203,8 +203,8 @@ module sesdtc_logic #(
   /* verilator lint_off UNUSEDSIGNAL */
   logic [15:0]        r_r;
   logic [34:0]        k;
-  logic [20:0]        acc;
-  logic [12:0]        lock_fine;
+  logic [21:0]        acc;
+  logic [13:0]        lock_fine;
   /* verilator lint_on UNUSEDSIGNAL */
 
   assign valid = tracker_valid && !hold;

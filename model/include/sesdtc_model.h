@@ -13,6 +13,10 @@
 
 namespace sesdtc {
 
+// Fine bank of the DCO
+constexpr int kFineCodes = 1 << 14;
+constexpr int kFineCentre = kFineCodes / 2;
+
 // Parameter file
 
 struct ParamError : std::runtime_error {

@@ -87,6 +87,7 @@ Params parse_params(const std::string &text, const std::string &source) {
       int fine = to_integer(fields[2], context);
       double hz = to_number(fields[3], context);
       if (hz <= 0) throw ParamError(context + "dco_point frequency must be positive");
+      if (fine < 0 || fine >= kFineCodes) throw ParamError(context + "dco_point fine code outside the bank");
       params.dco_points[band].emplace_back(fine, hz);
       seen.insert(key);
       continue;
@@ -211,7 +212,7 @@ double Params::fine_gain_hz(int band, double fine) const {
 int Params::fine_for_frequency(int band, double hz) const {
   int best = 0;
   double best_error = 1e300;
-  for (int fine = 0; fine < 8192; fine++) {
+  for (int fine = 0; fine < kFineCodes; fine++) {
     double error = std::abs(dco_frequency(band, fine) - hz);
     if (error < best_error) {
       best_error = error;

@@ -46,7 +46,7 @@ int band_for(const Params &params, double fcw) {
   for (const auto &[band, points] : params.dco_points) {
     int fine = params.fine_for_frequency(band, target);
     double miss = std::abs(params.dco_frequency(band, fine) - target);
-    double distance = std::abs(fine - 4096) + (miss > params.fine_gain_hz(band, fine) ? 1e6 : 0);
+    double distance = std::abs(fine - kFineCentre) + (miss > params.fine_gain_hz(band, fine) ? 1e6 : 0);
     if (distance < best_distance) {
       best_distance = distance;
       best = band;

@@ -85,6 +85,9 @@ void parameter_reader() {
                 "params garbled number", "dtc_noise_rms_s 0.2e-1x2 is refused");
   check::report(rejected(edited("dtc_delay", "dtc_delay 0 4.0e-11 7"), "takes CODE S"),
                 "params garbled table line", "a dtc_delay line with three values is refused");
+  check::report(rejected(sample_text() + "dco_point 81 16384 5.6e9\n", "outside the bank") &&
+                    rejected(sample_text() + "dco_point 81 -1 4.8e9\n", "outside the bank"),
+                "params fine code outside the bank", "fine codes 16384 and -1 are refused");
   check::report(rejected(sample_text() + "dco_band 80\n", "given twice"), "params repeated key",
                 "a second dco_band is refused");
   check::report(rejected(edited("dco_band", "dco_band 90"), "no dco_point"), "params band not listed",

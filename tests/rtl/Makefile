@@ -26,7 +26,7 @@ SOURCES := $(RTL)/synchronizer.sv $(RTL)/reset_synchronizer.sv $(RTL)/phase_trac
 CTRL_RESET  ?= 15
 FCW_RESET   ?= 22656
 BAND_RESET  ?= 64
-FINE_RESET  ?= 4096
+FINE_RESET  ?= 8192
 PROP_RESET  ?= 48
 K_RESET     ?= 308603
 MU_RESET    ?= 14
@@ -51,7 +51,7 @@ $(BUILD)/phase_tracker/Vphase_tracker: $(RTL)/phase_tracker.sv phase_tracker_tes
 	  --Mdir $(@D) --top-module phase_tracker $(RTL)/phase_tracker.sv $(CURDIR)/phase_tracker_test.cpp
 
 $(BUILD)/loop_filter/Vloop_filter: $(RTL)/loop_filter.sv loop_filter_test.cpp check.h
-	$(VERILATOR) $(VFLAGS) -GFINE0=4096 --Mdir $(@D) --top-module loop_filter $(RTL)/loop_filter.sv $(CURDIR)/loop_filter_test.cpp
+	$(VERILATOR) $(VFLAGS) -GFINE0=8192 --Mdir $(@D) --top-module loop_filter $(RTL)/loop_filter.sv $(CURDIR)/loop_filter_test.cpp
 
 $(BUILD)/band_search/Vband_search: $(RTL)/band_search.sv band_search_test.cpp check.h plant.h
 	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module band_search $(RTL)/band_search.sv $(CURDIR)/band_search_test.cpp

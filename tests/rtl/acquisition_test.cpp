@@ -26,7 +26,7 @@ struct Trace {
   int phase_from = -1;
 };
 
-// The DCO starts offset Hz away from the target at fine 4096 and moves
+// The DCO starts offset Hz away from the target at fine 8192 and moves
 // k_fine a fine LSB. The mode follows the sequencer: FREQ_ACQ until e_I has
 // been zero for 64 edges, then PHASE_ACQ for 512 edges, then TRACK.
 Trace run(double k_fine, double offset) {
@@ -47,7 +47,7 @@ Trace run(double k_fine, double offset) {
   const double target = kFcw / 1024.0 * 250e6;
   const double lsb = 1 / target / kTrueGain;
   auto frequency = [&] {
-    return target + offset + k_fine * (top.fine - 4096.0) + (top.pb ? 1 : -1) * kProp / 16.0 * k_fine;
+    return target + offset + k_fine * (top.fine - 8192.0) + (top.pb ? 1 : -1) * kProp / 16.0 * k_fine;
   };
 
   Trace trace;

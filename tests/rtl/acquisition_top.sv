@@ -13,14 +13,14 @@ module acquisition_top (
   output logic [8:0]        code,
   output logic signed [5:0] e_int,
   output logic              valid,
-  output logic [12:0]       fine,
+  output logic [13:0]       fine,
   output logic              pb
 );
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic signed [10:0] x;
   logic [15:0]        r_r;
-  logic [20:0]        acc;
+  logic [21:0]        acc;
   logic               at_clamp;
   /* verilator lint_on UNUSEDSIGNAL */
 
@@ -28,7 +28,7 @@ module acquisition_top (
     .clk, .rst_n, .align(1'b0), .shift('0), .fcw, .cnt, .k_round, .e_int, .valid, .x, .code, .r_r
   );
 
-  loop_filter #(.FINE0(4096)) filter (
+  loop_filter #(.FINE0(8192)) filter (
     .clk, .rst_n, .load(1'b0), .load_fine('0), .mode, .update(valid), .early, .e_int,
     .kp, .ki, .rho(17'(rho)), .pb, .fine, .acc, .at_clamp
   );

@@ -35,7 +35,7 @@ Result search(const plant::Dco &dco, int fcw) {
   top.eval();
 
   double phase = 0.3;
-  int fine = 4096;
+  int fine = plant::kFineCentre;
   Result result{};
   for (int cycle = 0; cycle < 4000; cycle++) {
     top.start = cycle == 0;
@@ -81,7 +81,7 @@ Errors measure(const plant::Dco &dco, int fcw, Result *out) {
              : (frac >= 140 && frac < 256) || (frac > 768 && frac <= 884) ? 512 : 1024;
   double secant = (dco.fine_offset(r.lock_fine + span) - dco.fine_offset(r.lock_fine - span)) / (2 * span);
   errors.gain = r.kfine * plant::kRefHz / std::ldexp(1.0, 27) / secant - 1;
-  double lock_code = 4096;
+  double lock_code = plant::kFineCentre;
   for (int i = 0; i < 60; i++)
     lock_code -= (dco.centre[r.band] + dco.fine_offset(lock_code) - target) / dco.slope(lock_code);
   errors.kick = r.prop / 16.0 * dco.slope(lock_code) / (kKick * std::ldexp(1.0, -28) * target) - 1;
@@ -133,7 +133,7 @@ void run(const char *name, const plant::Dco &dco, int fcw) {
                 measured, r.lock_fine, secant, 100 * gain_error);
 
   // alpha K_fine at the lock code against 84 kHz x FCW/22
-  double lock_code = 4096;
+  double lock_code = plant::kFineCentre;
   for (int i = 0; i < 60; i++)
     lock_code -= (dco.centre[r.band] + dco.fine_offset(lock_code) - target) / dco.slope(lock_code);
   double kick = r.prop / 16.0 * dco.slope(lock_code);

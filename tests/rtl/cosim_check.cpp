@@ -62,7 +62,7 @@ struct Dump {
 
   bool outputs(int64_t time, Outputs *out) const {
     bool complete = port("code", 9, time, &out->code);
-    complete &= port("fine", 13, time, &out->fine);
+    complete &= port("fine", 14, time, &out->fine);
     complete &= port("prop", 7, time, &out->prop);
     complete &= port("pb", 1, time, &out->pb);
     complete &= port("band", 7, time, &out->band);
@@ -151,7 +151,7 @@ struct Model {
         int error = (integer - cnt - offset) & 63;
         slips += error != 0;
         acc += early ? -p.rho : p.rho;
-        acc = std::min<int64_t>(std::max<int64_t>(acc, 0), 0x1FFFFF);
+        acc = std::min<int64_t>(std::max<int64_t>(acc, 0), 0x3FFFFF);
         pb = !early;
         if (p.ctrl & 2) {
           int64_t step = (512 - (r_r & 1023)) << (16 - p.mu_shift);

@@ -47,8 +47,8 @@ aadc [ckv8 fref rst q ckr c5 c4 c3 c2 c1 c0] [dckv8 dfref drst dq dckr dc5 dc4 d
 .tran 10p 100n
 .control
 run
-eprvcd drst dq dckr dfref dckv8 dc5 dc4 dc3 dc2 dc1 dc0 code8 code7 code6 code5 code4 code3 code2 code1 code0 fine12 fine11
-+ fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 prop6 prop5 prop4 prop3 prop2
+eprvcd drst dq dckr dfref dckv8 dc5 dc4 dc3 dc2 dc1 dc0 code8 code7 code6 code5 code4 code3 code2 code1 code0 fine13 fine12
++ fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 prop6 prop5 prop4 prop3 prop2
 + prop1 prop0 pb band6 band5 band4 band3 band2 band1 band0 dco_en out_en lor locked > cosim_check.vcd
 .endc
 .end

@@ -16,7 +16,7 @@ def bus(name, width):
 
 # deck nodes of every port, bit 0 first
 INPUTS = {"din": ["dc0", "dc1", "dc2", "dc3", "dc4", "dc5", "dckr", "dq", "drst", "dfref", "dckv8"]}
-OUTPUTS = {"code": bus("code", 9), "fine": bus("fine", 13), "prop": bus("prop", 7), "pb": ["pb"],
+OUTPUTS = {"code": bus("code", 9), "fine": bus("fine", 14), "prop": bus("prop", 7), "pb": ["pb"],
            "band": bus("band", 7), "dco_en": ["dco_en"], "out_en": ["out_en"], "lor": ["lor"],
            "locked": ["locked"]}
 

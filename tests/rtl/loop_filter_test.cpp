@@ -57,7 +57,7 @@ int main(int argc, char **argv) {
   }
   Bench bench;
   auto &top = bench.top;
-  check::report(top.acc == 4096u << 8 && top.fine == 4096 && top.pb == 0, "reset",
+  check::report(top.acc == 8192u << 8 && top.fine == 8192 && top.pb == 0, "reset",
                 "acc %u/256, fine %u, pb %d", top.acc, top.fine, top.pb);
 
   // tracking: early lowers f (pb 0, acc - rho), late raises it
@@ -66,7 +66,7 @@ int main(int argc, char **argv) {
   bool early_ok = top.pb == 0 && top.acc == before - 8;
   bench.step(false, 0);
   bench.step(false, 0);
-  bool late_ok = top.pb == 1 && top.acc == before + 8 && top.fine == 4096;
+  bool late_ok = top.pb == 1 && top.acc == before + 8 && top.fine == 8192;
   check::report(early_ok && late_ok, "bang-bang", "early: pb 0, acc - 8/256; late: pb 1, acc + 8/256 (%s)",
                 early_ok && late_ok ? "as expected" : "wrong");
 
@@ -111,7 +111,7 @@ int main(int argc, char **argv) {
   top.update = 1;
   check::report(idle && held, "hold", "acc and pb unchanged when idle (%d) and with update low (%d)", idle, held);
 
-  // clamps at 0 and 8191 + 255/256; at_clamp follows the fine code
+  // clamps at 0 and 16383 + 255/256; at_clamp follows the fine code
   top.mode = kFreq;
   top.kp = 1023;
   top.ki = 255;
@@ -121,16 +121,16 @@ int main(int argc, char **argv) {
   bench.step(false, 0);
   bool off_low = top.acc == 8 && top.fine == 0 && top.at_clamp;
   top.mode = kFreq;
-  for (int i = 0; i < 10; i++) bench.step(false, 31);
-  bool high = top.acc == 0x1FFFFF && top.fine == 8191 && top.at_clamp;
+  for (int i = 0; i < 20; i++) bench.step(false, 31);
+  bool high = top.acc == 0x3FFFFF && top.fine == 16383 && top.at_clamp;
   top.mode = kTrack;
   bench.step(true, 0);
-  bool off_high = top.acc == 0x1FFFFF - 8 && top.fine == 8191 && top.at_clamp;
-  bench.load(8190);
+  bool off_high = top.acc == 0x3FFFFF - 8 && top.fine == 16383 && top.at_clamp;
+  bench.load(16382);
   bool released = !top.at_clamp;
   check::report(low && off_low && high && off_high && released, "clamps",
                 "acc saturates low %d and high %d, steps off both (%d, %d) while fine stays at the clamp, "
-                "fine 8190 is off it %d", low, high, off_low, off_high, released);
+                "fine 16382 is off it %d", low, high, off_low, off_high, released);
 
   // the proportional term alone can hold fine at a clamp
   bench.load(100);

@@ -9,12 +9,14 @@ namespace plant {
 constexpr double kRefHz = 250e6;
 constexpr double kRefPeriod = 1 / kRefHz;
 
+constexpr int kFineCentre = 8192;
+
 // Bands rise geometrically from f_low, as the DCO bench shows them; the fine
 // slope at the centre code is k_fine and varies by +-12% across the bank.
 struct Dco {
-  std::vector<double> centre;  // Hz at fine 4096, prop mean
-  double k_fine = 43.5e3;      // Hz per fine LSB at code 4096
-  double curvature = 0.12;     // relative slope change from code 4096 to either end
+  std::vector<double> centre;  // Hz at the centre fine code, prop mean
+  double k_fine = 43.5e3;      // Hz per fine LSB at the centre code
+  double curvature = 0.12;     // relative slope change from the centre code to either end
 
   static Dco corner(double f_low, double step, double k_fine) {
     Dco dco;
@@ -23,12 +25,12 @@ struct Dco {
     return dco;
   }
 
-  // frequency change from code 4096 to fine, the integral of the slope
+  // frequency change from the centre code to fine, the integral of the slope
   double fine_offset(double fine) const {
-    double u = fine - 4096;
-    return k_fine * (u + curvature * u * u / (2 * 4096));
+    double u = fine - kFineCentre;
+    return k_fine * (u + curvature * u * u / (2 * kFineCentre));
   }
-  double slope(double fine) const { return k_fine * (1 + curvature * (fine - 4096) / 4096); }
+  double slope(double fine) const { return k_fine * (1 + curvature * (fine - kFineCentre) / kFineCentre); }
 
   double frequency(int band, int fine, int prop, int pb) const {
     return centre[band] + fine_offset(fine) + (pb ? 1 : -1) * prop / 16.0 * slope(fine);

@@ -81,7 +81,7 @@ int main(int argc, char **argv) {
     uint32_t reset, mask;
     const char *name;
   } registers[] = {{0x00, 7, 0xF, "CTRL"},         {0x04, 22528, 0x7FFF, "FCW"},
-                   {0x08, 64, 0x7F, "BAND"},       {0x0C, 4096, 0x1FFF, "FINE"},
+                   {0x08, 64, 0x7F, "BAND"},       {0x0C, 8192, 0x3FFF, "FINE"},
                    {0x10, 52, 0x7F, "PROP"},       {0x14, 307200, 0x7FFFF, "DTC_K"},
                    {0x18, 14, 0x1F, "MU"},         {0x1C, 8, 0xFFF, "RHO"},
                    {0x20, 0x102801A0, 0x1F3FF3FF, "ACQ"}, {0x24, 4100, 0xFFFF, "KICK"}};
@@ -142,9 +142,10 @@ int main(int argc, char **argv) {
 
   // snapshot registers wait for a fresh snapshot and time out without one
   uint64_t k_used = 301234;
-  b.top.snapshot[0] = 5 | 70u << 3 | 4100u << 10 | 48u << 23 | static_cast<uint32_t>(k_used << 30);
-  b.top.snapshot[1] = static_cast<uint32_t>(k_used >> 2) | 23300u << 17;
-  b.top.snapshot[2] = static_cast<uint32_t>(23300u >> 15) | static_cast<uint32_t>(-1000 & 0x1FFFFF) << 10;
+  b.top.snapshot[0] = 5 | 70u << 3 | 12345u << 10 | 48u << 24 | static_cast<uint32_t>(k_used << 31);
+  b.top.snapshot[1] = static_cast<uint32_t>(k_used >> 1) | 23300u << 18;
+  b.top.snapshot[2] = static_cast<uint32_t>(23300u >> 14) | static_cast<uint32_t>(-1000 & 0x1FFFFF) << 11;
+  b.top.snapshot[3] = 0;
   uint32_t stale = b.read(0x34);
   int timeout_waits = b.waits;
   bool timed_out = b.error && timeout_waits >= 31;
@@ -164,7 +165,7 @@ int main(int argc, char **argv) {
   int status_waits = b.waits;
   check::report(stale == 0 && timed_out && k_ok, "snapshot wait",
                 "without a snapshot: error after %d wait states; with one: K %u", timeout_waits, k);
-  check::report(codes == (70u | 48u << 8 | 4100u << 16) && kfine == 23300 &&
+  check::report(codes == (70u | 48u << 8 | 12345u << 16) && kfine == 23300 &&
                     static_cast<int32_t>(residual) == -1000 && state == 5 && status_waits < 31,
                 "snapshot fields", "CODES 0x%08x, KFINE %u, RESIDUAL %d, state %u after %d wait states", codes, kfine,
                 static_cast<int32_t>(residual), state, status_waits);

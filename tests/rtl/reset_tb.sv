@@ -20,7 +20,7 @@ module reset_tb;
   logic        pslverr;
   logic        dco_en;
   logic [6:0]  band;
-  logic [12:0] fine;
+  logic [13:0] fine;
   logic [6:0]  prop;
   logic        pb;
   logic [8:0]  code;
@@ -39,7 +39,7 @@ module reset_tb;
   always #727 ckv8 = !ckv8;
   always @(posedge ckr) cnt <= cnt + 6'd22;
 
-  localparam int WIDTH = 32 + 1 + 1 + 1 + 7 + 13 + 7 + 1 + 9 + 1 + 1 + 1;
+  localparam int WIDTH = 32 + 1 + 1 + 1 + 7 + 14 + 7 + 1 + 9 + 1 + 1 + 1;
 
   logic [WIDTH-1:0] outputs;
   assign outputs = {prdata, pready, pslverr, dco_en, band, fine, prop, pb, code, out_en, lor, locked};

@@ -61,7 +61,7 @@ struct System {
   }
 
   // the fine code inside 10% to 90% of its range
-  bool fine_centred() const { return bench.top.fine >= 819 && bench.top.fine <= 7372; }
+  bool fine_centred() const { return bench.top.fine >= 1638 && bench.top.fine <= 14745; }
 
   double target(int fcw) const { return fcw / 1024.0 * plant::kRefHz; }
 };
@@ -241,12 +241,12 @@ int main(int argc, char **argv) {
                   restart, relock);
   }
 
-  // a 3% drift of the whole table pushes the fine code to a clamp
+  // an 8% drift of the whole table pushes the fine code to a clamp
   {
     System s(typical());
     cold_start(s, 12000);
     s.bench.write(kFlags, 0x1F);
-    s.shift = 1.03;
+    s.shift = 1.08;
     int to_band = s.until(kBand, 2000);
     int relock = s.until(kTrack, 12000);
     s.run(300);
