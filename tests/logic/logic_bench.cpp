@@ -64,8 +64,8 @@ constexpr uint32_t kFlags = 0x2C;
 constexpr uint32_t kStatusLocked = 1u << 4;
 constexpr uint32_t kStatusLor = 1u << 5;
 constexpr uint32_t kStatusSaturated = 1u << 6;
-constexpr int kFineLow = 819;    // 10% of the fine range
-constexpr int kFineHigh = 7372;  // 90%
+constexpr int kFineLow = kFineCodes / 10;       // 10% of the fine range
+constexpr int kFineHigh = kFineCodes * 9 / 10;  // 90%
 constexpr double kKickHz = 84e3;
 constexpr int kRelockLimit = 3000;
 
@@ -73,7 +73,7 @@ Params load(const std::string &corner) { return read_params("tests/cases/logic_"
 
 uint32_t fcw_word(double fcw) { return static_cast<uint32_t>(std::lround(fcw * 1024)); }
 
-double centre_hz(const Params &params, int band) { return params.dco_frequency(band, 4096); }
+double centre_hz(const Params &params, int band) { return params.dco_frequency(band, kFineCentre); }
 
 // one reference cycle as the bench keeps it
 struct Cycle {
@@ -459,7 +459,7 @@ void acquisition() {
       double fcw = std::round(centre_hz(params, band) * (1 + 0.5 * step) / params.reference_hz * 1024) / 1024;
       Preset preset = preset_for(params, fcw, 1.0, 14);
       preset.band = band;
-      preset.fine = 4096;  // the band centre, half a step below the target
+      preset.fine = kFineCentre;  // the band centre, half a step below the target
       Run run(params, true);
       start_in_preset(run.loop, preset);
 
@@ -589,8 +589,9 @@ void enable_and_reference() {
 
 // C3: supply and temperature drift while locked, at the sensitivities the
 // model bench measured at tt and ss. Each corner runs once on its
-// hand-written 13-bit table and once on the measured table itself, whose
-// fine bank has 12 bits.
+// hand-written table and once on the measured table itself. The ramp goes on
+// until the loop lets go or kDriftLimit units are reached, so the log also
+// gives the largest drift each table holds.
 
 void drift() {
   struct Setup {
@@ -613,11 +614,12 @@ void drift() {
   // (rho, 8/256 LSB a decision), so that the loop tracks it and only the
   // room of the fine bank ends the case.
   const double unit_v = 0.010, unit_k = 20;
-  const double units = 2;
+  const double kDriftLimit = 4;
   const int64_t cycles_a_step = 100;
   for (const auto &setup : setups) {
     const Params &params = setup.params;
-    double held_both = INFINITY;
+    double held_way[2] = {NAN, NAN};
+    double unit_hz = std::abs(params.dco_kvdd_hz_per_v) * unit_v + std::abs(params.dco_ktemp_hz_per_k) * unit_k;
     for (int direction : {-1, 1}) {
       std::string name = format("c3_drift_%s_%s", setup.name.c_str(), direction < 0 ? "slower" : "faster");
       run_case(name, [&] {
@@ -633,15 +635,16 @@ void drift() {
         run.loop.run(6000);
         LogicOutputs start = run.loop.outputs();
         bool broken = !start.locked;
+        bool searched = false;
         // the model carries a table on past its last fine point, where the DCO has no code
         int top_fine = params.dco_points.at(start.band).back().first;
         run.loop.set_observer([&](const CycleRecord &record) {
-          if (record.logic.band != start.band || !record.logic.locked || record.logic.fine > top_fine) broken = true;
+          searched |= record.logic.band != start.band;
+          if (searched || !record.logic.locked || record.logic.fine > top_fine) broken = true;
         });
-        double unit_hz = std::abs(params.dco_kvdd_hz_per_v) * unit_v + std::abs(params.dco_ktemp_hz_per_k) * unit_k;
         double slew_hz = 8 / 256.0 * params.fine_gain_hz(start.band, start.fine);
         double units_a_step = 0.25 * slew_hz * cycles_a_step / unit_hz;
-        int steps = static_cast<int>(std::ceil(units / units_a_step));
+        int steps = static_cast<int>(std::ceil(kDriftLimit / units_a_step));
         double held = 0;
         for (int step = 1; step <= steps && !broken; step++) {
           double level = direction * step * units_a_step;
@@ -651,18 +654,23 @@ void drift() {
           if (!broken) held = step * units_a_step;
         }
         LogicOutputs out = run.loop.outputs();
-        held_both = std::min(held_both, held);
+        held_way[direction > 0] = held;
         check(name, held >= 1,
               format("held %.2f units (%.1f mV and %.1f K, %.1f MHz at %.0f MHz a unit) on band %d, fine %d at the "
                      "start and %d at the end (codes to %d)%s",
                      held, held * unit_v * 1e3, held * unit_k, held * unit_hz / 1e6, unit_hz / 1e6, start.band,
                      start.fine, out.fine, top_fine,
-                     broken ? ", then lost lock, left the band or passed the last fine code" : ", the end of the ramp"));
+                     !broken     ? ", the end of the ramp"
+                     : searched ? ", then a band search started"
+                                : ", then lost lock or passed the last fine code"));
       });
     }
-    if (std::isfinite(held_both))
-      std::printf("# %s: largest drift held both ways %.1f mV and %.1f K\n", setup.name.c_str(), held_both * unit_v * 1e3,
-                  held_both * unit_k);
+    if (std::isfinite(held_way[0]) && std::isfinite(held_way[1])) {
+      double both = std::min(held_way[0], held_way[1]);
+      std::printf("# c3 %s: largest drift held %.2f units toward a slower DCO and %.2f toward a faster one (a unit is "
+                  "10 mV and 20 K, %.0f MHz); both ways %.1f mV and %.1f K\n",
+                  setup.name.c_str(), held_way[0], held_way[1], unit_hz / 1e6, both * unit_v * 1e3, both * unit_k);
+    }
   }
 }
 
@@ -685,7 +693,7 @@ void calibration_impossible() {
       if (record.cycle < kFirstTrackCycle) return;
       lor += record.logic.lor;
       band_moves += record.logic.band != preset.band;
-      bad_codes += record.logic.code > 511 || record.logic.fine > 8191;
+      bad_codes += record.logic.code > 511 || record.logic.fine >= kFineCodes;
       if (record.cycle >= 390000) {
         hz_sum += record.dco_hz;
         late_cycles++;

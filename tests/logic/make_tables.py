@@ -14,9 +14,11 @@ CORNERS = {
 
 CENTRE_HZ = 5.5e9
 BANDS = 128
-FINE_CENTRE = 4096
-FINE_POINTS = list(range(0, 8192, 1024)) + [8191]
+FINE_CENTRE = 8192
+FINE_POINTS = list(range(0, 16384, 1024)) + [16383]
+# relative change of the fine slope over 4096 codes, as on the 13-bit bank
 CURVATURE = 0.12
+CURVATURE_CODES = 4096
 
 
 def band_curve(fmin, fmax, step):
@@ -42,10 +44,10 @@ def band_curve(fmin, fmax, step):
 
 
 def fine_frequency(centre, kfine, fine):
-    # the fine LSB scales with f^2 from 5.5 GHz, and its slope changes by 12% from the centre to either end
+    # the fine LSB scales with f^2 from 5.5 GHz, and its slope changes by 12% over 4096 codes either side
     gain = kfine * (centre / CENTRE_HZ) ** 2
     u = fine - FINE_CENTRE
-    return centre + gain * (u + CURVATURE * u * u / (2 * FINE_CENTRE))
+    return centre + gain * (u + CURVATURE * u * u / (2 * CURVATURE_CODES))
 
 
 def write(name, figures):
@@ -59,8 +61,8 @@ def write(name, figures):
         f"# fmin {figures['fmin'] / 1e9:.2f} GHz, fmax {figures['fmax'] / 1e9:.2f} GHz, band step "
         f"{100 * figures['step']:.2f}% at 5.5 GHz, K_fine {figures['kfine'] / 1e3:.1f} kHz at 5.5 GHz, "
         f"DTC LSB {figures['lsb'] * 1e12:.2f} ps.",
-        "# ln f is piecewise linear in band (the band step above from 4.6 to 6.6 GHz, smaller outside), the fine LSB scales with f^2 and its slope changes by 12% from the centre "
-        "code to either end.",
+        "# ln f is piecewise linear in band (the band step above from 4.6 to 6.6 GHz, smaller outside), the fine LSB scales with f^2 and its slope changes by 12% for every "
+        "4096 codes from the centre code (24% at either end of the 14-bit bank).",
         f"# Band steps between 5 and 6 GHz: {100 * min(near):.2f} to {100 * max(near):.2f}%; over all bands "
         f"{100 * min(steps):.2f} to {100 * max(steps):.2f}%.",
         "# Supply and temperature sensitivities, sampler and noise figures are those of the model's sample input.",
