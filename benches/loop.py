@@ -63,9 +63,9 @@ BRIDGE_DELAY = 10e-12
 DRIVE_OHMS = 1000
 
 # DCO characterisation: fine codes of the table, and the prop code that measures the pb swing
-FINE_CENTRE = 4096
-FINE_LOW, FINE_HIGH = 3584, 4608
-FINE_TOP = 8191
+FINE_CENTRE = 8192
+FINE_LOW, FINE_HIGH = 7680, 8704
+FINE_TOP = 16383
 PROP_SWING = 48
 PROP_TOP = 127
 
@@ -85,7 +85,7 @@ def bus(name, width):
 # Block ports and logic nodes. The DCO runs from the bench's enable, so the logic's dco_en
 # drives only a node of its own.
 BLOCK_PORTS = {
-    "dco": ["vdd", "0", "en", "vbp", *bus("band", 7), *bus("fine", 13), *bus("prop", 7), "pb", "ckv", "ckvb"],
+    "dco": ["vdd", "0", "en", "vbp", *bus("band", 7), *bus("fine", 14), *bus("prop", 7), "pb", "ckv", "ckvb"],
     "dtc": ["vdd", "0", "fref", *bus("code", 9), "fref_d"],
     "sampler": ["vdd", "0", "ckv", "ckvb", "fref_d", "q", "ckr"],
     "counter": ["vdd", "0", "ckv", "ckr", "rst_n", *bus("cnt", 6), "ckv8"],
@@ -93,10 +93,10 @@ BLOCK_PORTS = {
     "cgm_bias": ["vdd", "0", "en", "vbp", "vbn"],
 }
 BLOCKS = tuple(BLOCK_PORTS)
-CODE_NODES = [*bus("band", 7), *bus("fine", 13), *bus("prop", 7), "pb", *bus("code", 9)]
+CODE_NODES = [*bus("band", 7), *bus("fine", 14), *bus("prop", 7), "pb", *bus("code", 9)]
 LOGIC_TOP = "sesdtc_cosim"
 LOGIC_NODES = {"din": [*bus("cnt", 6), "ckr", "q", "rst_n", "fref", "ckv8"], "code": bus("code", 9),
-               "fine": bus("fine", 13), "prop": bus("prop", 7), "pb": ["pb"], "band": bus("band", 7),
+               "fine": bus("fine", 14), "prop": bus("prop", 7), "pb": ["pb"], "band": bus("band", 7),
                "dco_en": ["dco_en_logic"], "out_en": ["out_en"], "lor": ["lor"], "locked": ["locked"]}
 # logic outputs that the deck takes from elsewhere when it runs without the logic
 STAND_INS = {"out_en": "en"}
@@ -397,7 +397,7 @@ class Presets:
         """Level (0 or 1) of every code node at the preset, pb low and the DTC at code 0."""
         fine = self.fine if fine is None else fine
         levels = {f"band{bit}": (self.band >> bit) & 1 for bit in range(7)}
-        levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(13)})
+        levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(14)})
         levels.update({f"prop{bit}": (self.alpha >> bit) & 1 for bit in range(7)})
         levels.update({f"code{bit}": 0 for bit in range(9)})
         levels["pb"] = 0

@@ -31,8 +31,8 @@ JOBS = 2
 
 # DCO: the band nearest the target at the centre code, K_fine over the dco bench's codes
 TARGET_HZ = 5.5e9
-CENTRE_CODE = 4096
-KFINE_CODES = (3584, 4608)
+CENTRE_CODE = 8192
+KFINE_CODES = (7680, 8704)
 
 # DTC: every 16th code, and fine codes inside a tap and across segment boundaries
 DTC_CODES = tuple(sorted(set(range(0, 305, 16)) | {8, 15, 136, 143, 271}))

@@ -51,14 +51,16 @@ def test_presets_refuse_a_swing_of_the_wrong_sign_or_a_code_off_the_bank():
     with pytest.raises(loop.BenchError):
         loop.Presets(table(), 0.2e-12, 1 / 5.53125e9)
     with pytest.raises(loop.BenchError):
-        loop.Presets(table(), 0.733e-12, 1 / 5.9e9)
+        loop.Presets(table(), 0.733e-12, 1 / 6.4e9)
+    with pytest.raises(loop.BenchError):
+        loop.Presets(table(), 0.733e-12, 1 / 5.4e9)
 
 
 def test_codes_follow_the_presets():
     presets = loop.Presets(table(), 0.733e-12, 1 / 5.53125e9)
     codes = presets.codes()
     assert sum(codes[f"band{bit}"] << bit for bit in range(7)) == 81
-    assert sum(codes[f"fine{bit}"] << bit for bit in range(13)) == presets.fine
+    assert sum(codes[f"fine{bit}"] << bit for bit in range(14)) == presets.fine
     assert sum(codes[f"prop{bit}"] << bit for bit in range(7)) == presets.alpha
     assert set(codes) == set(loop.CODE_NODES)
 

@@ -16,7 +16,7 @@ def sample_params():
         "fcw": 21 + 1 / 256,
         "reference_hz": 250e6,
         "dco_band": 81,
-        "dco_point": [(80, 0, 5.21e9), (80, 8191, 5.38e9), (81, 0, 5.24e9), (81, 4096, 5.32e9)],
+        "dco_point": [(80, 0, 5.21e9), (80, 16383, 5.55e9), (81, 0, 5.24e9), (81, 8192, 5.41e9)],
         "dco_prop_step_hz": 2.6e3,
         "dco_skew_s": -1.3e-12,
         "dco_kvdd_hz_per_v": 6.1e9,
@@ -37,7 +37,7 @@ def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "tt.params"
     text = paramfile.write(path, params, ["a comment"])
     assert text.startswith("# a comment\ncorner tt_0p70v_25c\n")
-    assert "\ndco_point 81 4096 5320000000.0\n" in text
+    assert "\ndco_point 81 8192 5410000000.0\n" in text
     back = paramfile.read(path)
     assert set(back) == set(params)
     for key, value in params.items():
@@ -68,7 +68,7 @@ def test_the_loop_bench_may_leave_out_the_noise(tmp_path):
     assert "sampler_offset_s" in paramfile.read(tmp_path / "loop.params", required=required)
 
 
-@pytest.mark.parametrize("line", ["dco_gain 4e4", "dco_point 81 4096", "dco_band 8l", "fcw nan",
+@pytest.mark.parametrize("line", ["dco_gain 4e4", "dco_point 81 8192", "dco_band 8l", "fcw nan",
                                   "sampler_offset_s 1e-12\nsampler_offset_s 2e-12"])
 def test_garbled_unknown_or_doubled_items_fail(tmp_path, line):
     path = tmp_path / "bad.params"

@@ -110,7 +110,7 @@ def test_a_failed_part_is_recorded_and_the_rest_goes_on(monkeypatch, tmp_path):
 # measurements from their parts
 
 def test_dco_figures_from_three_points(monkeypatch, tmp_path):
-    frequencies = {3584: 5.48e9, 4096: 5.50e9, 4608: 5.52e9}
+    frequencies = {7680: 5.48e9, 8192: 5.50e9, 8704: 5.52e9}
 
     def fake(header, netlist, workdir, runs, jobs, timing, prefix):
         assert dcochar.MAX_STEP == 0.5e-12

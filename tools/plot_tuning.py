@@ -1,4 +1,4 @@
-"""Generates doc/img/dco_tuning.png, DCO frequency against band code at fine 0 and 8191, from the dco bench's CSV."""
+"""Generates doc/img/dco_tuning.png, DCO frequency against band code at fine 0 and 16383, from the dco bench's CSV."""
 
 import argparse
 import csv
@@ -33,7 +33,7 @@ def main():
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.fill_between(bands, low, high, color="tab:blue", alpha=0.25, linewidth=0)
     axes.plot(bands, low, color="tab:blue", linewidth=1, label="fine 0")
-    axes.plot(bands, high, color="tab:red", linewidth=1, label="fine 8191")
+    axes.plot(bands, high, color="tab:red", linewidth=1, label="fine 16383")
     axes.axhspan(5.0, 6.0, color="0.85", zorder=0, label="5.0 to 6.0 GHz")
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz)")

@@ -1,15 +1,15 @@
 * Behavioural DCO fitted at one band: phase integrator, complementary outputs with skew
 .subckt oscillator vdd vss en vbp band0 band1 band2 band3 band4 band5 band6
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
 + prop0 prop1 prop2 prop3 prop4 prop5 prop6
 + pb ckv ckvb
-+ params: band=64 fine_a=3584 freq_a=5.5e9 fine_b=4608 freq_b=5.54e9 prop_step=2.5e3
++ params: band=64 fine_a=7680 freq_a=5.5e9 fine_b=8704 freq_b=5.54e9 prop_step=2.5e3
 + skew=0 edge=15e-12 rout=200 cload=1e-15
 
 * codes as numbers
 Bband band_code 0 V={(v(band0)+2*v(band1)+4*v(band2)+8*v(band3)+16*v(band4)+32*v(band5)+64*v(band6))/vdd}
 Bfine fine_code 0 V={(v(fine0)+2*v(fine1)+4*v(fine2)+8*v(fine3)+16*v(fine4)+32*v(fine5)+64*v(fine6)
-+ +128*v(fine7)+256*v(fine8)+512*v(fine9)+1024*v(fine10)+2048*v(fine11)+4096*v(fine12))/vdd}
++ +128*v(fine7)+256*v(fine8)+512*v(fine9)+1024*v(fine10)+2048*v(fine11)+4096*v(fine12)+8192*v(fine13))/vdd}
 Bprop prop_code 0 V={(v(prop0)+2*v(prop1)+4*v(prop2)+8*v(prop3)+16*v(prop4)+32*v(prop5)+64*v(prop6))/vdd*v(pb)/vdd}
 
 * frequency in GHz, straight through the two measured fine points
