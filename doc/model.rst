@@ -237,7 +237,7 @@ Tests
 Results
 -------
 
-tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.4, jitter_ps 0.983, bw_mhz 2.49 and sigma_e_ps 1.12 (model, sample parameters, 84 kHz kick, about 10 s of CPU).
+tests/cases/model_sample.params is a hand-written test input with figures rounded from the README at the typical corner (band 81, K_fine 41.3 kHz, prop step 2.58 kHz, DTC LSB 0.72 ps with no INL, sampler offset 0 with 0.3 ps noise, -95 dBc/Hz at 1 MHz and a 1 MHz flicker corner). It is not a measurement, and its figures only show that the model works. One report run with seed 1 gave spur_dbc -55.3, jitter_ps 0.985, bw_mhz 2.49 and sigma_e_ps 1.12 (model, sample parameters on the 14-bit fine bank, 84 kHz kick, about 10 s of CPU).
 
 The linearisation holds near the bandwidth only where sigma_e is mostly fast noise. A 0.3 ps reference modulation at the bandwidth comes out within 0.2 dB of the linearised |H| on the tt and ff files (3.3 and 4.0 MHz), but about 3.4 dB above it on the ss file and on the sample file (2.3 MHz), whose sigma_e is mostly slow DCO wander that the sampler's gain for a fast signal does not see. bw_mhz therefore understates the simulated loop's bandwidth at ss, which is on the safe side of the 2.0 MHz limit. The model test lists this as a miss.
 

@@ -71,8 +71,8 @@ writes of loop settings must be at least three reference cycles apart.
    * - 0x0C
      - FINE
      - fine
-     - 12:0
-     - 4096 (FINE_RESET)
+     - 13:0
+     - 8192 (FINE_RESET)
      - RW
      - preset fine code
    * - 0x10
@@ -201,7 +201,7 @@ with PSLVERR.
      - 7
      - 0
      - RO
-     - fine code at 0 or 8191
+     - fine code at 0 or 16383
    * - 0x2C
      - FLAGS
      - lor
@@ -275,7 +275,7 @@ with PSLVERR.
    * - 0x3C
      - CODES
      - fine
-     - 28:16
+     - 29:16
      - 0
      - RO
      - fine code in use

@@ -91,9 +91,9 @@ suppression in all-digital phase-locked loops" (Chen, Huang, Staszewski, ISCAS
 Loop filter
 -----------
 
-The integral acc holds the fine code with 8 fraction bits (13.8), and the fine
+The integral acc holds the fine code with 8 fraction bits (14.8), and the fine
 output is its integer part plus the proportional term of the linear path,
-clamped to 0 to 8191. The filter has four modes, set by the sequencer.
+clamped to 0 to 16383. The filter has four modes, set by the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,7 @@ band_search runs in BAND and GAIN. It counts CKV by unwrapping the 6-bit
 counter sample on every edge (about 22 counts a cycle), and every measurement
 waits 16 cycles after a code change before it counts.
 
-1. A binary search over the seven band bits, MSB first, at fine code 4096. Each
+1. A binary search over the seven band bits, MSB first, at fine code 8192. Each
    trial counts over 64 cycles and keeps its bit when 16 x count <= FCW, that
    is when the band is not above the target. Frequency rises with the band code.
 2. The two bands that bracket the target, b and b + 1, are counted again and
@@ -289,7 +289,7 @@ cycle of the target.
      - x 1
 
 KFINE is scaled to a span of 2,048 codes, so K_fine = KFINE x f_R / 2^27
-(1.863 Hz an LSB at 250 MHz). The refined lock code is clamped to S .. 8191 - S.
+(1.863 Hz an LSB at 250 MHz). The refined lock code is clamped to S .. 16383 - S.
 
 Sequencer
 ---------
@@ -351,7 +351,7 @@ Sequencer
      - loss of lock, R_R re-aligned
    * - FREQ_ACQ, PHASE_ACQ, TRACK
      - BAND
-     - fine code at 0 or 8191 for 64 edges in a row
+     - fine code at 0 or 16383 for 64 edges in a row
    * - any but RESET
      - BAND
      - FCW changed
@@ -497,7 +497,7 @@ Top-level ports
      - DCO band code
    * - fine
      - out
-     - 13
+     - 14
      - DCO fine code
    * - prop
      - out
@@ -540,7 +540,7 @@ Top-level ports
      - 64
      - BAND, and the band code in reset
    * - FINE_RESET
-     - 4096
+     - 8192
      - FINE, and the fine code in reset
    * - PROP_RESET
      - 52
@@ -589,7 +589,7 @@ stays a top module when every file in rtl/ is read together.
      - din[5:0] = cnt, din[6] = ckr, din[7] = q, din[8] = rst_n, din[9] = fref, din[10] = ckv8
    * - code, fine, prop, pb, band, dco_en, out_en, lor, locked
      - out
-     - 9, 13, 7, 1, 7, 1, 1, 1, 1
+     - 9, 14, 7, 1, 7, 1, 1, 1, 1
      - as on sesdtc_logic
 
 The library is built by ``make -C tests/rtl cosim``, which writes
@@ -680,18 +680,18 @@ counter, from that run.
      - below 3 ps from cycles 100 and 90 (slew estimates 98 and 91), at most 0.49 ps over cycles 200 to 232
    * - system
      - cold start at FCW 22.0 with the typical table
-     - TRACK after 2,642 cycles, nearer band, out_en only after lock, prop 93 (31 x 3) in PHASE_ACQ, gear down on cycle 2,440 and prop back to 31
+     - TRACK after 2,642 cycles, nearer band, out_en only after lock, prop 93 (31 x 3) in PHASE_ACQ, gear down on cycle 2,436 and prop back to 31
    * - system
      - cold starts with the slow and fast tables at FCW 20 and 24
-     - TRACK after 2,637 to 2,701 cycles, nearer band, no loss of reference
+     - TRACK after 2,637 to 2,765 cycles, nearer band, no loss of reference
    * - system
      - FCW writes 22.0 to 22.5, 20.0 to 24.0 and 24.0 to 20.0 while locked
-     - BAND on the next edge, TRACK again after 2,638 to 2,702 cycles, fine code within 10% to 90%
+     - BAND on the next edge, TRACK again after 2,638 cycles, fine code within 10% to 90%
    * - system
      - FREF stopped for 1 us while locked
      - lor, out_en low and locked low during it, HOLD on the first edge back, TRACK after 323 cycles, out_en after that
    * - system
-     - dco_en written 0 then 1, a 3% drift of the whole table
+     - dco_en written 0 then 1, a 7% step of the whole table
      - restart from RESET and relock. Fine clamp, a new band search and relock
    * - cosim
      - sesdtc_cosim.so in ngspice, 24 ckr cycles, preset start
@@ -703,6 +703,6 @@ counter, from that run.
      - the same on a copy where pb has no reset value
      - reset_unknowns = 1
 
-Relock after an FCW write takes 2,638 to 2,702 cycles in these runs, of which
+Relock after an FCW write takes 2,638 cycles in these runs, of which
 about 2,310 are the band search and gain measurement. Without the phase search
 it took 3,300 to 3,700.

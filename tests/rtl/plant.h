@@ -10,13 +10,15 @@ constexpr double kRefHz = 250e6;
 constexpr double kRefPeriod = 1 / kRefHz;
 
 constexpr int kFineCentre = 8192;
+constexpr int kCurvatureCodes = 4096;
 
 // Bands rise geometrically from f_low, as the DCO bench shows them; the fine
-// slope at the centre code is k_fine and varies by +-12% across the bank.
+// slope at the centre code is k_fine and changes by 12% every 4096 codes, as on
+// the 13-bit bank, so by 24% at either end of the 14-bit bank.
 struct Dco {
   std::vector<double> centre;  // Hz at the centre fine code, prop mean
   double k_fine = 43.5e3;      // Hz per fine LSB at the centre code
-  double curvature = 0.12;     // relative slope change from the centre code to either end
+  double curvature = 0.12;     // relative slope change over kCurvatureCodes
 
   static Dco corner(double f_low, double step, double k_fine) {
     Dco dco;
@@ -28,9 +30,9 @@ struct Dco {
   // frequency change from the centre code to fine, the integral of the slope
   double fine_offset(double fine) const {
     double u = fine - kFineCentre;
-    return k_fine * (u + curvature * u * u / (2 * kFineCentre));
+    return k_fine * (u + curvature * u * u / (2 * kCurvatureCodes));
   }
-  double slope(double fine) const { return k_fine * (1 + curvature * (fine - kFineCentre) / kFineCentre); }
+  double slope(double fine) const { return k_fine * (1 + curvature * (fine - kFineCentre) / kCurvatureCodes); }
 
   double frequency(int band, int fine, int prop, int pb) const {
     return centre[band] + fine_offset(fine) + (pb ? 1 : -1) * prop / 16.0 * slope(fine);

@@ -241,12 +241,12 @@ int main(int argc, char **argv) {
                   restart, relock);
   }
 
-  // an 8% drift of the whole table pushes the fine code to a clamp
+  // a 7% step of the whole table pushes the fine code to a clamp
   {
     System s(typical());
     cold_start(s, 12000);
     s.bench.write(kFlags, 0x1F);
-    s.shift = 1.08;
+    s.shift = 1.07;
     int to_band = s.until(kBand, 2000);
     int relock = s.until(kTrack, 12000);
     s.run(300);
