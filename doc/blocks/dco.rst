@@ -1,12 +1,12 @@
 dco
 ===
 
-The DCO is a three-stage inverter ring fed through a light PMOS header. Seven binary band bits switch ideal capacitors on every ring node. The 13-bit fine bank and the 7-bit proportional bank switch PMOS capacitors on two sub-nodes that hang in series from the first ring node, and an output stage takes complementary ckv and ckvb from the third node. Frequency rises with the band code, with the fine code and with pb.
+The DCO is a three-stage inverter ring fed through a light PMOS header. Seven binary band bits switch ideal capacitors on every ring node. The 14-bit fine bank and the 7-bit proportional bank switch PMOS capacitors on two sub-nodes that hang in series from the first ring node, and an output stage takes complementary ckv and ckvb from the third node. Frequency rises with the band code, with the fine code and with pb.
 
 Every device has a whole number of fins. The small steps come from capacitive division: one fin on the first sub-node is four fine LSBs, and one fin on the second is an eighth of an LSB.
 
 .. image:: ../img/dco_tuning.png
-   :alt: DCO frequency against band code at fine codes 0 and 8191, typical corner
+   :alt: DCO frequency against band code at the lowest and highest fine code, typical corner
 
 Ports
 -----
@@ -29,9 +29,9 @@ Ports
    * - band0 to band6
      - input
      - band code, binary, band0 is the LSB, static
-   * - fine0 to fine12
+   * - fine0 to fine13
      - input
-     - fine code, binary, fine0 is the LSB
+     - fine code, binary, fine0 is the LSB, centre code 8192
    * - prop0 to prop6
      - input
      - proportional code, binary, in units of 1/16 fine LSB
@@ -61,7 +61,7 @@ Band bit k puts 2^k x 5.2 fF (times cap_scale) on each ring node through an slvt
 Fine and proportional banks
 ---------------------------
 
-The first sub-node (sub) couples to the first ring node through a 12 pF series capacitor and is held at ground by 300 Ohm. Fine bits 2 to 12 sit there as single pmos_rvt capacitors of 2^(k-2) fins, gate on the sub-node and source and drain driven by the bit's inverter of the same number of fins, so every bit sees the same drive RC. A bit at 1 pulls its source and drain to ground, which turns the capacitor off and raises f. One fin there is four LSBs. That is the largest whole step we can get, because even a 12 pF series capacitor passes only about 90% of a fin's capacitance change to the ring. It is why the LSB came out near 34 kHz instead of 40 kHz.
+The first sub-node (sub) couples to the first ring node through a 12 pF series capacitor and is held at ground by 300 Ohm. Fine bits 2 to 13 sit there as single pmos_rvt capacitors of 2^(k-2) fins, gate on the sub-node and source and drain driven by the bit's inverter of the same number of fins, so every bit sees the same drive RC. A bit at 1 pulls its source and drain to ground, which turns the capacitor off and raises f. One fin there is four LSBs. That is the largest whole step we can get, because even a 12 pF series capacitor passes only about 90% of a fin's capacitance change to the ring. It is why the LSB came out near 34 kHz instead of 40 kHz.
 
 The second sub-node (sub2) hangs from the first through 41.7 fF and carries 200 fF to ground and 2 kOhm to ground for its bias. The two ideal capacitors divide sub's swing by about six, so a fin on sub2 has 1/32 of the effect of a fin on sub, an eighth of an LSB. Fine bits 0 and 1 are 8 and 16 fins there. Because the division is the ratio of two capacitors that both follow cap_scale, it moves with the corner only through the MOS capacitance on sub2, which is about 5% of that node.
 
@@ -100,7 +100,7 @@ Device sizes
    * - band switches, 21
      - nmos_slvt, 2^k x 6 fins
      - same RC for every bit
-   * - fine bits 2 to 12, 33
+   * - fine bits 2 to 13, 36
      - pmos_rvt capacitor and inverter, 2^(k-2) fins
      - four LSBs a fin on sub
    * - fine bits 0 and 1, 6
@@ -116,7 +116,7 @@ Device sizes
      - chains of 4, 8 and 16 fins, 2-fin transmission gate, 1- and 2-fin pairs
      - matched ckv and ckvb
 
-The cell has 165 transistors.
+The cell has 168 transistors.
 
 Characterisation
 ----------------
@@ -142,103 +142,130 @@ The skew is the mean over ckv's rising crossings of vdd/2 of ckvb's nearest fall
      - 2.5 ns, 0.8 ns, 0.3 ns (0.15 ns)
      - DNL, K_fine, prop swing, supply and temperature steps
 
-The band table visits the bands in Gray order and each band at fine 0 and 8191, entering each band at the fine code the last one ended on, so one switch or the fine code moves between points. Bits 0 to 4 settle within a cycle of a change. Bits 5 and 6 are slow, because a 2-fin inverter drives their switch gates and their plates then settle through the plate resistor: after bit 6 changed the frequency was still 1e-3 off 1.5 ns later. A point after bit 5 changes is therefore measured three times and after bit 6 six times, and the last result is kept. The windows come from a probe of bands 0 and 127, with 1/f taken as linear in the band code.
+The band table visits the bands in Gray order and each band at fine 0 and 16383, entering each band at the fine code the last one ended on, so one switch or the fine code moves between points. Bits 0 to 4 settle within a cycle of a change. Bits 5 and 6 are slow, because a 2-fin inverter drives their switch gates and their plates then settle through the plate resistor: after bit 6 changed the frequency was still 1e-3 off 1.5 ns later. A point after bit 5 changes is therefore measured three times and after bit 6 six times, and the last result is kept. The windows come from a probe of bands 0 and 127, with 1/f taken as linear in the band code.
 
 In precise mode the step B - (A1 + A2)/2 of a run A, B, A cancels any drift that is linear in time. DNL at code c uses the local LSB from c - 64 and c + 64. K_fine is taken from the lock code plus and minus 256, where the lock code is the fine code at 5.5 GHz on the band's straight line. The supply steps of plus and minus 10 mV are made in the same run on the DCO's supply, and the two temperatures of plus and minus 10 K are runs of their own with ``.temp`` after the corner's header.
 
 Results
 -------
 
-The figures come from ``signoff sim`` of the dco bench at each corner on the schematic netlists (transistors, wire_cap 1.5e-16, MAX_STEP 3.6 ps), with the sampler, counter and output buffer as loads. fmin and fmax are the lowest and highest frequencies over all bands, overlap is the smallest over the 127 adjacent pairs sorted by frequency, and the other figures are at the band whose centre is closest to 5.5 GHz. DNL uses the local LSB from the codes 64 above and below. prop_step_khz is one prop unit per decision (half the pb swing at prop 127, divided by 127), and prop_ratio is 16 prop_step over K_fine, which the loop's formula takes as 1. kvdd and ktemp are at the lock code, from supply steps of plus and minus 10 mV and temperatures of plus and minus 10 K. drift_pct is the move for 10 mV and 20 K together, and fine_room_pct is half the span less half the largest band step and that drift.
+The figures come from ``signoff sim`` of the dco bench on the schematic netlists (transistors, wire_cap 1.5e-16, MAX_STEP 3.6 ps), with the sampler, counter and output buffer as loads. The 14-bit bank has run at the typical corner only (22.4 minutes of ngspice CPU). The other three columns are the runs of the 13-bit bank before fine13 was added, kept for comparison, and the slow and fast corners must be run again on the 14-bit bank. fmin and fmax are the lowest and highest frequencies over all bands, overlap is the smallest over the 127 adjacent pairs sorted by frequency, and the other figures are at the band whose centre is closest to 5.5 GHz. DNL uses the local LSB from the codes 64 above and below, and the largest carry is at 8192 on the 14-bit bank and at 4096 on the 13-bit bank. prop_step_khz is one prop unit per decision (half the pb swing at prop 127, divided by 127), and prop_ratio is 16 prop_step over K_fine, which the loop's formula takes as 1. kvdd and ktemp are at the lock code, from supply steps of plus and minus 10 mV and temperatures of plus and minus 10 K. drift_pct is the move for 10 mV and 20 K together, and fine_room_pct is half the span less half the largest band step and that drift.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - ff_0p735v_m40c
+     - tt, 14 bits
+     - tt, 13 bits
+     - ss, 13 bits
+     - ff, 13 bits
    * - fmin_ghz
+     - 2.8771
      - 2.9962
      - 1.9136
      - 4.5904
    * - fmax_ghz
+     - 8.6365
      - 8.9828
      - 6.8576
      - 11.2151
    * - overlap_pct
+     - 88.64
      - 71.91
      - 62.87
      - 73.36
    * - band_step_pct
+     - 1.198
      - 1.351
      - 1.542
      - 1.478
    * - kfine_khz
+     - 30.415
      - 34.066
      - 33.854
      - 33.222
    * - span_pct
+     - 9.031
      - 5.115
      - 5.179
      - 4.892
    * - dnl64_lsb
+     - -0.027
      - -0.582
      - -0.643
      - -0.263
    * - dnl1024_lsb
+     - 0.229
      - -0.384
      - 0.182
      - 0.331
    * - dnl2048_lsb
+     - -0.050
      - -0.128
      - -0.105
      - 0.263
    * - dnl4096_lsb
+     - -
      - -0.662
      - 1.483
      - -0.182
+   * - dnl8192_lsb
+     - -8.585
+     - -
+     - -
+     - -
    * - prop_step_khz
+     - 1.9933
      - 2.0886
      - 2.2361
      - 2.0325
    * - prop_ratio
+     - 1.0486
      - 0.9810
      - 1.0568
      - 0.9789
    * - skew_ps
+     - 0.454
      - 0.527
      - 0.368
      - 0.484
    * - skew_spread_ps
+     - 0.233
      - 0.116
      - 0.180
      - 0.130
    * - kvdd_hz_per_v
+     - 7.46971e+09
      - 7.57354e+09
      - 7.25679e+09
      - 6.93406e+09
    * - ktemp_hz_per_k
+     - -4.93316e+06
      - -4.97450e+06
      - -3.32482e+06
      - -6.43346e+06
    * - half_band_step_pct
+     - 0.599
      - 0.675
      - 0.771
      - 0.739
    * - drift_pct
+     - 3.165
      - 3.188
      - 2.531
      - 3.606
    * - fine_room_pct
+     - 0.752
      - -1.306
      - -0.712
      - -1.899
    * - power_mw
+     - 4.015
      - 3.993
      - 2.623
      - 6.087
    * - start_ns
+     - 0.829
      - 0.817
      - 1.387
      - 0.626
@@ -246,7 +273,9 @@ The figures come from ``signoff sim`` of the dco bench at each corner on the sch
      - 0
      - 0
      - 0
+     - 0
    * - min_pulse_pct
+     - 40.3
      - 38.2
      - 32.9
      - 41.4
@@ -254,15 +283,20 @@ The figures come from ``signoff sim`` of the dco bench at each corner on the sch
      - 1.000
      - 1.000
      - 1.000
+     - 1.000
 
-The chosen band is 84 at the typical corner (lock code 4370), 114 at the slow corner (3152) and 32 at the fast corner (3502). The coverage margins are 8% at ff (fmin 4.59 GHz) and 14% at ss (fmax 6.86 GHz).
+On the 14-bit bank the chosen band at the typical corner is 89 with lock code 8575 (5.478 GHz). On the 13-bit bank it was 84 at the typical corner (lock code 4370), 114 at the slow corner (3152) and 32 at the fast corner (3502). The new cell's fixed capacitance moved every band down by about 4% (fmin 3.00 to 2.88 GHz, fmax 8.98 to 8.64 GHz at tt), which leaves wide margins at tt. On the 13-bit bank the coverage margins were 8% at ff (fmin 4.59 GHz) and 14% at ss (fmax 6.86 GHz), and the same shift would leave about 12% at ff and 10% at ss, which the slow and fast runs must confirm.
 
-With prop = round(16 x 130 kHz x (FCW/22) / K_fine), the kick the plan first set, the kick per decision lands 1.0 to 2.0% under the target at the typical corner and 1.5 to 2.5% under it at the fast corner for FCW 20, 22 and 24. The loop now uses 84 kHz, for which the logic bench finds alpha K_fine within 1.9% of the target on its tables. At the slow corner prop_ratio is 1.057, and the kick lands 4.9 to 6.0% over the target, outside the 4% we need.
+The fine LSB at the lock code is 30.4 kHz, about 11% below the 34 kHz of the 13-bit bank. The 2048 fins of fine13 add their capacitance to the first sub-node, so the 12 pF series capacitor passes a smaller share of each fin's change to the ring, and the lock code now sits in the middle of a larger bank where more of the capacitors are on. The loop measures K_fine and sets prop from it, so it needs no change, but 16 prop units now give 1.049 of one LSB at tt (prop_ratio), where the loop assumes 1 within 4%. It is a one-window step that carries the characterisation wander, as the failure notes describe, so it is good to about 10%.
+
+With prop = round(16 x 130 kHz x (FCW/22) / K_fine), the kick the plan first set, the kick per decision landed 1.0 to 2.0% under the target at the typical corner and 1.5 to 2.5% under it at the fast corner for FCW 20, 22 and 24 on the 13-bit bank. The loop now uses 84 kHz, for which the logic bench finds alpha K_fine within 1.9% of the target on its tables. At the slow corner prop_ratio was 1.057, and the kick landed 4.9 to 6.0% over the target, outside the 4% we need.
 
 Sizing the fine bank
 --------------------
 
-The loop must be able to hold lock after a band search that can leave it half a band step from the centre of the bank, and then follow the supply and temperature drift of a locked loop. With 13 bits at 34 kHz the bank spans about 5.1% at 5.5 GHz, so each side of the centre holds about 2.55%. At the typical corner half the largest band step is 0.68%, and 10 mV with 20 K moves the DCO by 3.19% (1.38% from the supply, 1.81% from the temperature), so each side would need 3.86%. The bank falls short by 1.3% of f at the typical corner, 0.7% at the slow corner and 1.9% at the fast corner (fine_room_pct). A bank that covers it needs a span of about 7.7%, which is about 12,500 codes of today's LSB (14 bits) or an LSB of about 52 kHz with 13 bits. The supply term is large because the header drops only about 60 mV, so the ring follows vdd almost one for one.
+The loop must be able to hold lock after a band search that can leave it half a band step from the centre of the bank, and then follow the supply and temperature drift of a locked loop. 10 mV with 20 K moves the DCO by 3.17% at the typical corner (kvdd 7.47 GHz/V, ktemp -4.93 MHz/K), and half the largest band step is 0.60%, so each side of the lock code needs about 3.8%. The 13-bit bank spanned 5.1% and fell short by 1.3% of f at tt, 0.7% at ss and 1.9% at ff. The 14-bit bank spans 9.03% at tt, 4.32% below the lock code and 4.71% above it, which leaves 0.75% of f to spare (fine_room_pct). The fast corner needed the most on the 13-bit bank (3.61% of drift and a 0.74% half step). If its span grows as the typical one did, from 4.89% to about 8.6%, the room there comes out near zero, so the fast corner is the one to run next. The supply term is large because the header drops only about 60 mV, so the ring follows vdd almost one for one.
+
+In the logic bench the loop now holds at least 10 mV and 20 K both ways on every table, and the log gives the largest drift held (see the logic bench notes).
 
 Open points
 -----------
@@ -271,13 +305,15 @@ The largest band step at the typical corner is 1.35%, over the 1.3% we aimed for
 
 The typical and fast corners were run with a hold of 0.05 ns after a change of the fine code alone in the band table, and the slow corner with 0.2 ns. At the fast corner the fmin of band 8, taken 0.05 ns after the fine code fell from 8191, read 0.2% above band 9, so band_step_pct there (1.48% from band 7 to 8) is overstated. The bench now uses 0.2 ns. The same two runs also took both probes in one run and stopped the enable run at 2.3 ns, which the slow corner showed to be too early, so their start_ns, stop_edges and min_pulse_pct come from a shorter run than the slow corner's.
 
-The DNL at code 4096 is 1.48 LSB at the slow corner, outside the 1 LSB we need, while every other carry at every corner is within 0.7 LSB, with signs that change from corner to corner. A carry flips fine bits 0 and 1 on sub2 as well, and their 24 fins kick sub2 by a few mV, which then decays through the 2 kOhm bias resistor (about 0.7 ns at the slow corner, where res_scale and cap_scale are both 1.2). A few mV on the gates of sub2's 151 fins is of the order of an LSB, and the precise runs measure B only 0.15 ns after a change of the fine code, so this transient may be what we read. We have not tested it. A run with holds of several ns, or a smaller bias resistor on sub2, would tell.
+The DNL at the 8191 to 8192 carry reads -8.6 LSB at tt, where every other carry is within 0.25 LSB. Most of it is settling. At that carry every fine cell switches, and the precise runs measure B only 0.15 ns after a change of the fine code alone. A separate run of the same points at band 89 (dcochar at tt, 3.6 ps step, not the bench) read 9.5 LSB with the bench's timing and 0.67 LSB with 3 ns holds, and with the short holds the three windows after the carry moved by up to 330 kHz. The first sub-node settles through 300 Ohm against the 12 pF series capacitor, about 3.6 ns, and we have not found what kicks it when the charges of the cells nearly cancel. The dco bench should give the 8192 carry holds of several ns. If a carry in the loop kicks the DCO as much, 330 kHz decaying over 3.6 ns moves its phase by about 0.2 ps.
 
-prop_ratio is 0.981 at tt and 0.979 at ff but 1.057 at ss. The gate swing on sub is nearly the ring's full swing and on sub2 a sixth of it, so the two nodes see different parts of the capacitor's C(V) curve, and at 125 C that difference is larger. The same sub2 kick as above follows every pb edge and may also play a part.
+On the 13-bit bank the DNL at code 4096 was 1.48 LSB at the slow corner, while every other carry at every corner was within 0.7 LSB. A carry flips fine bits 0 and 1 on sub2 as well, and their 24 fins kick sub2 by a few mV, which then decays through the 2 kOhm bias resistor (about 0.7 ns at the slow corner, where res_scale and cap_scale are both 1.2), so that figure may be settling too.
+
+On the 13-bit bank prop_ratio was 0.981 at tt and 0.979 at ff but 1.057 at ss. The gate swing on sub is nearly the ring's full swing and on sub2 a sixth of it, so the two nodes see different parts of the capacitor's C(V) curve, and at 125 C that difference is larger. The same sub2 kick as above follows every pb edge and may also play a part.
 
 The shortest ckv pulse when en falls (min_pulse_pct) is 38% of a period at the typical corner. It matters only if ckout is still enabled when the DCO stops, which we have not checked.
 
 CPU time
 --------
 
-One bench run costs 27.2 (tt), 34.7 (ss) and 25.9 (ff) minutes of ngspice CPU, against a goal of 8 minutes a corner. The real loads triple the cost of a nanosecond: the DCO and bias alone take about 3.2 s of CPU a simulated ns at 2.5 ps, and with the sampler, counter and output buffer about 10 s (about 7.7 s at 3.6 ps). The band table holds 256 points and 9 repeats, about 170 ns in all, and that alone is about 22 minutes. The precise runs add about 42 ns and the probes and the enable run about 10 ns.
+The run of the 14-bit bank at tt cost 22.4 minutes of ngspice CPU, on two concurrent runs. On the 13-bit bank one bench run cost 27.2 (tt), 34.7 (ss) and 25.9 (ff) minutes, against a goal of 8 minutes a corner. The real loads triple the cost of a nanosecond: the DCO and bias alone take about 3.2 s of CPU a simulated ns at 2.5 ps, and with the sampler, counter and output buffer about 10 s (about 7.7 s at 3.6 ps). The band table holds 256 points and 9 repeats, about 170 ns in all, and that alone is about 22 minutes. The precise runs add about 42 ns and the probes and the enable run about 10 ns.
