@@ -23,7 +23,7 @@ A failed build, a crash of either test, a time-out, a missing summary line or a 
 Corner tables
 -------------
 
-The cases need the band and fine tables of each corner. Until the model bench writes measured ones, tests/cases/logic_tt.params, logic_ss.params and logic_ff.params are hand-written by tests/logic/make_tables.py from the dco and dtc figures of the README, and their header says so. They list all 128 bands from fmin to fmax, with the README's band step between 4.6 and 6.6 GHz and smaller steps outside. The fine LSB is the README's K_fine at 5.5 GHz, scaled with f squared, and its slope changes by 12% from the centre code to either end, so that K_fine measured near the lock code differs from the one at the centre. The DTC lists every code at the README's LSB. Supply and temperature sensitivities (3 GHz/V, -1.5 MHz/K) are those of the model's sample input. The results below are therefore the logic's behaviour on plausible tables, and they must be run again on measured ones. tests/cases/logic_tt_measured.params and logic_ss_measured.params are copies of the model bench's parameter files at tt and ss on the 13-bit DCO (model/params/ as committed), with a first line that says so. They list three bands around 5.25 GHz with fine codes to 8191.
+The cases need the band and fine tables of each corner. Until the model bench writes measured ones, tests/cases/logic_tt.params, logic_ss.params and logic_ff.params are hand-written by tests/logic/make_tables.py from the dco and dtc figures of the README, and their header says so. They list all 128 bands from fmin to fmax, with the README's band step between 4.6 and 6.6 GHz and smaller steps outside. The fine bank has 14 bits with its centre at code 8192. The fine LSB is the README's K_fine at 5.5 GHz, scaled with f squared, and its slope changes by 12% for every 4096 codes from the centre (24% at either end), as it did on the 13-bit tables, so that K_fine measured near the lock code differs from the one at the centre. The DTC lists every code at the README's LSB. Supply and temperature sensitivities (3 GHz/V, -1.5 MHz/K) are those of the model's sample input. The results below are therefore the logic's behaviour on plausible tables, and they must be run again on measured ones. tests/cases/logic_tt_measured.params and logic_ss_measured.params are copies of the model bench's parameter files at tt and ss on the 14-bit DCO (model/params/ as committed), with a first line that says so. They list three bands around 5.25 GHz with fine codes to 16383. The measured bank is curved more than the hand-written one: at tt its LSB is about 26 kHz below the centre code and 31 kHz above it.
 
 The model holds one proportional step for the whole table (dco_prop_step_hz), while the DCO's proportional cells scale with the fine LSB where the loop sits. The bench judges alpha K_fine as prop/16 times the table's fine slope at the lock code, which is what the DCO does.
 
@@ -55,10 +55,10 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
      - lock, and alpha K_fine within 4% of 84 kHz x FCW/22
    * - r5_cold_0p9_step_ss, r5_cold_0p9_step_ff
      - cold start with the target 0.9 band step above the centre of the band nearest 5.5 GHz
-     - lock within 3,000 cycles on the nearer band, fine code between 819 and 7372
+     - lock within 3,000 cycles on the nearer band, fine code between 1638 and 14745 (10% and 90% of the bank)
    * - r5_fcw_CORNER_A_to_B
      - at ss and ff, locked at FCW 22.0 and 20.0, then FCW written to 22.5 and 24.0
-     - lock drops, returns within 3,000 cycles of the write and holds, fine code between 819 and 7372, STATUS in TRACK
+     - lock drops, returns within 3,000 cycles of the write and holds, fine code between 1638 and 14745, STATUS in TRACK
    * - l1_half_step_tt, _ss, _ff
      - preset start on the centre of the band nearest 5.5 GHz with the target half a band step above, so the loop loses lock and acquires frequency from there
      - lock, and the DCO phase, once it has fallen behind, comes back to where frequency acquisition hands over to phase acquisition without passing it by more than one DCO cycle. The hand-over is found by reading STATUS, to within about 20 cycles
@@ -72,8 +72,8 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
      - locked at tt, FREF stopped for 100 ns and returning
      - out_en low within 4 cycles of the last edge, and high again only after the loop reports lock
    * - c3_drift_SETUP_slower, c3_drift_SETUP_faster
-     - supply and temperature ramped together while locked (10 mV and 20 K a unit, both moving the DCO the same way) up to 2 units, at a quarter of the fastest slew of the bang-bang integral, with the sensitivities the model bench measured (tt 7.39 GHz/V and -4.52 MHz/K, 164 MHz a unit; ss 7.21 GHz/V and -3.02 MHz/K, 132 MHz a unit). Each corner runs a cold start at FCW 22.0 on its hand-written 13-bit table (tt, ss) and a preset start on the measured table (tt_measured_table, ss_measured_table)
-     - lock and band held, and the fine code inside the table, for at least one unit. The largest drift held both ways is printed
+     - supply and temperature ramped together while locked (10 mV and 20 K a unit, both moving the DCO the same way), at a quarter of the fastest slew of the bang-bang integral, until the loop lets go or 4 units are reached, with the sensitivities the model bench measured on the 14-bit DCO (tt 7.28 GHz/V and -4.49 MHz/K, 163 MHz a unit; ss 7.06 GHz/V and -3.07 MHz/K, 132 MHz a unit). Each corner runs a cold start at FCW 22.0 on its hand-written table (tt, ss) and a preset start on the measured table (tt_measured_table, ss_measured_table)
+     - lock and band held, with no band search, and the fine code inside the table, for at least one unit. The largest drift held each way is printed in the log
    * - r11_no_lor_ff_fcw_N, r11_no_lor_ff_search_top
      - the cold starts at ff, and a search with the largest FCW word (31.999, 8.0 GHz)
      - no loss of reference at any time, and the last search reaches above 9 GHz
@@ -86,7 +86,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the acquisition gear, the LMS running in PHASE_ACQ and the tracking kick of 84 kHz x FCW/22 (the logic bench with the Verilated RTL inside the model, noise off but in one R1 run). The run took 161 s of CPU, including the two verilations and the build. Of its 50 checks 4 failed, so it gave failures = 4, and reset_unknowns = 0. The same bench on the tree before these changes gave failures = 9.
+The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the 14-bit fine bank (the logic bench with the Verilated RTL inside the model, noise off but in one R1 run). The run took 186 s of CPU, including the two verilations and the build. All 50 checks passed, so it gave failures = 0, and reset_unknowns = 0. The same bench on the 13-bit bank gave failures = 4, all of them drift cases.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - R1, K from 20% and 10% low and high
      - 249.102 to 249.107 codes against 249.130 (-0.012% to -0.009%) without noise, settled within 800,000 cycles, and 249.111 (-0.008%) with noise
    * - R1 at FCW 21+1/256
-     - typical table -0.343% and -0.052%, still moving after 2.4 million cycles. Measured tt table -0.013% and +0.030%, measured ss table +0.316% and +0.318%, every run in TRACK at the end
+     - typical table -0.343% and -0.052%, still moving after 2.4 million cycles. Measured tt table -0.013% and -0.004%, measured ss table -0.038% from both sides, every run in TRACK at the end
    * - R2, updates of both signs
      - 31,477 net late decisions moved K by -3.6846 codes (x = 0.4795), and 31,463 net early ones moved it back by +3.6826, exactly as counted
    * - R2, K held over 10^6 cycles
@@ -112,19 +112,50 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - R9 and C2
      - output gated 2 cycles after the last edge, relock 326 cycles after a 1 us or 100 ns stop, output back 3 cycles later
    * - C3
-     - held both ways 9.4 mV and 18.9 K at tt (fails toward a faster DCO at 0.94 units, 155 MHz) and 12.5 mV and 24.9 K at ss on the hand-written tables. On the measured 13-bit tables 7.5 mV and 15.1 K at tt (fails both ways) and 8.4 mV and 16.8 K at ss (fails toward a slower DCO)
+     - every drift case holds more than one unit, and each ends in a band search when the fine code reaches the end of the bank (table below)
    * - Calibration that cannot succeed
-     - K at 511.999, STATUS 0x55, FLAGS 0x04, no loss of reference, DCO 1.3 kHz from target
+     - K at 511.999, STATUS 0x55, FLAGS 0x04, no loss of reference, DCO 1.4 kHz from target
    * - R11
      - no loss of reference, searches up to 9.59 GHz (ckv8 at 1.20 GHz)
 
+The largest drift each table holds, in units of 10 mV and 20 K together, is the figure for the datasheet. The hand-written tables lock near the centre code and have a bank of 41.3 kHz at 5.5 GHz, wider than the measured one, so the measured tables are the ones that count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Lock code
+     - Toward a slower DCO
+     - Toward a faster DCO
+     - Both ways
+   * - tt, hand-written
+     - 8090
+     - 2.36 units
+     - 1.81 units
+     - 18.1 mV and 36.1 K
+   * - tt, measured
+     - 7398
+     - 1.68 units
+     - 1.17 units
+     - 11.7 mV and 23.3 K
+   * - ss, hand-written
+     - 8704
+     - 2.83 units
+     - 2.52 units
+     - 25.2 mV and 50.5 K
+   * - ss, measured
+     - 9153
+     - 1.68 units
+     - 1.80 units
+     - 16.8 mV and 33.5 K
+
+On the measured tt table the loop locks below the centre code, where the curved bank has its smaller LSB (about 26 kHz), so the room toward a faster DCO, which the loop meets by lowering the fine code, is the smaller. It is 190 MHz, 3.6% of 5.25 GHz. On the 13-bit tables the loop held 0.94 units at tt on the hand-written table and 0.75 to 1.12 units on the measured ones.
+
 The relocks after an FCW write from 20.0 to 24.0 failed before, at 3,350 (ss) and 3,088 cycles (ff) against 3,000. Band search and the K_fine measurement take about 2,320 cycles of every relock. In the ss case frequency acquisition hands over with the fine code 9 LSB (370 kHz) short of the lock code, and with the tracking gain the bang-bang integral took 960 cycles to take that up. The acquisition gear multiplies rho by 4 or 9 until the decisions reverse, and that relock now takes 2,640 cycles, as long as the others.
 
-The LMS at FCW 21+1/256 on the measured ss table failed before from 10% low. The preset start drops lock (see Cases) and acquires again, and with K 10% low the phase monitor never found four balanced quarters in a row, because the timing error left by the wrong K ramps slowly across each 256-cycle window. The loop stayed in PHASE_ACQ, where the LMS was off, so K was never corrected. The LMS now runs in PHASE_ACQ after the phase search, K converges, the monitor declares lock and the loop reaches TRACK. From both sides K now ends 0.32% above the least-squares T_V / LSB of the measured 13-bit table (on the former 12-bit table it ended 0.61% below from 10% high). The measured DTC table has INL, and the LMS settles where the decisions balance, which need not be the least-squares slope.
+The LMS at FCW 21+1/256 on the measured ss table failed before from 10% low. The preset start drops lock (see Cases) and acquires again, and with K 10% low the phase monitor never found four balanced quarters in a row, because the timing error left by the wrong K ramps slowly across each 256-cycle window. The loop stayed in PHASE_ACQ, where the LMS was off, so K was never corrected. The LMS now runs in PHASE_ACQ after the phase search, K converges, the monitor declares lock and the loop reaches TRACK. From both sides K now ends 0.04% below the least-squares T_V / LSB of the measured ss table of the 14-bit DCO (0.32% above it on the 13-bit table). The measured DTC table has INL, and the LMS settles where the decisions balance, which need not be the least-squares slope.
 
-The hold of an exact K at FCW 21+1/256 passes with little margin. Without noise K drifts down by about 0.01 code every 100,000 cycles and ends 0.087 code low (limit 0.1), and small changes of the logic have moved that between 0.087 and 0.095. The drift depends on the fraction of T_V / LSB, which sets the DTC code's rounding pattern over the slow fraction ramp: with the DTC LSB scaled so that T_V / LSB is 264.0, 264.25 and 264.5, it ended 0.030, 0.125 and 0.095 code low. It also grows as the kick falls (0.114 code at 82 kHz, 0.050 at 88 kHz), which is why the kick is 84 kHz and not 82. With every noise source of the table on it ended 0.105 code low. The R1 runs at this FCW on the same table end 0.34% and 0.05% low from either side, so the LMS settles somewhat below T_V / LSB there.
-
-The four failures left are drift cases, and they stay failing because the fine bank has too little room. At the measured sensitivities one unit is 164 MHz at tt, about 4,800 fine LSB of 34 kHz, which is more than the half range of the 13-bit bank. The cold start at tt locks at fine code 3994, so the loop holds only 0.94 units toward a faster DCO before the fine code reaches 0 and a band search starts. The measured tables lock at fine codes 4368 (tt) and 4858 (ss) and hold 0.75 to 1.12 units.
+The hold of an exact K at FCW 21+1/256 passes with little margin. Without noise K drifts down by about 0.01 code every 100,000 cycles and ends 0.087 code low (limit 0.1), and small changes of the logic have moved that between 0.087 and 0.095. The drift depends on the fraction of T_V / LSB, which sets the DTC code's rounding pattern over the slow fraction ramp: with the DTC LSB scaled so that T_V / LSB is 264.0, 264.25 and 264.5, it ended 0.030, 0.125 and 0.095 code low. It also grows as the kick falls (0.114 code at 82 kHz, 0.050 at 88 kHz), which is why the kick is 84 kHz and not 82. It depends on the fine slope at the lock code as well: on a 14-bit table whose slope changed by 12% over the whole half bank instead of over 4096 codes, K ended 0.306 code low. With every noise source of the table on it ended 0.105 code low. The R1 runs at this FCW on the same table end 0.34% and 0.05% low from either side, so the LMS settles somewhat below T_V / LSB there.
 
 Listed misses
 -------------
@@ -134,4 +165,4 @@ A check may be printed as ``miss: NAME (reason)`` and left out of failures only 
 Fault
 -----
 
-tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``python3 benches/logic.py`` in a patched copy of the tree with the acquisition gear gave failures = 18 (153 s of CPU), against 4 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself. The fault can only become a sign-off fault entry once the bench passes on the clean tree, which waits for the drift cases.
+tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``python3 benches/logic.py`` in a patched copy of the tree with the 14-bit fine bank gave failures = 14 (187 s of CPU), against 0 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself. On the 13-bit tree the same patch gave 18, which included the four drift cases that failed there anyway. Since the bench now passes on the clean tree, the patch is a sign-off fault of the logic_bench row.
