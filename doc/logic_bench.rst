@@ -165,4 +165,4 @@ A check may be printed as ``miss: NAME (reason)`` and left out of failures only 
 Fault
 -----
 
-tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``python3 benches/logic.py`` in a patched copy of the tree with the 14-bit fine bank gave failures = 14 (187 s of CPU), against 0 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself. On the 13-bit tree the same patch gave 18, which included the four drift cases that failed there anyway. Since the bench now passes on the clean tree, the patch is a sign-off fault of the logic_bench row.
+tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``python3 benches/logic.py`` in a patched copy of the tree with the 14-bit fine bank gave failures = 14 (187 s of CPU), against 0 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself. On the 13-bit tree the same patch gave 18, which included the four drift cases that failed there anyway. Since the bench now passes on the clean tree, the patch can stand as a sign-off fault of the logic_bench row.
