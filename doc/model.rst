@@ -241,7 +241,7 @@ tests/cases/model_sample.params is a hand-written test input with figures rounde
 
 The linearisation holds near the bandwidth only where sigma_e is mostly fast noise. A 0.3 ps reference modulation at the bandwidth comes out within 0.2 dB of the linearised |H| on the tt and ff files (3.3 and 4.0 MHz), but about 3.4 dB above it on the ss file and on the sample file (2.3 MHz), whose sigma_e is mostly slow DCO wander that the sampler's gain for a fast signal does not see. bw_mhz therefore understates the simulated loop's bandwidth at ss, which is on the safe side of the 2.0 MHz limit. The model test lists this as a miss.
 
-model/params/ holds the parameter files that the model bench wrote on the repaired blocks at the three corners (schematic netlists, wire_cap 1.5e-16, the DCO and sampler at a 3.6 ps maximum step and the DTC at 2 ps, except the ss file, whose DTC delays are at 3.6 ps). Each starts with a line naming the run. ``sesdtc_model report --params model/params/CORNER.params`` (seed 1, the run the model bench makes) gave the figures below with the tracking kick of 84 kHz x FCW/22 (model, on those block parameters, about 9 s of CPU each). The figures with the former 130 kHz kick are in brackets. doc/img/phase_noise.png is drawn from the typical-corner run (make plots after make).
+model/params/ holds the parameter files that the model bench wrote on the DCO with the 14-bit fine bank at the three corners (schematic netlists, wire_cap 1.5e-16, the DCO and sampler at a 3.6 ps maximum step and the DTC at 2 ps, 13.2, 12.9 and 13.4 minutes of ngspice CPU at tt, ss and ff). Each starts with a line naming the run. ``sesdtc_model report --params model/params/CORNER.params`` (seed 1, the run the model bench makes) gave the figures below with the tracking kick of 84 kHz x FCW/22 (model, on those block parameters, about 9 s of CPU each). The figures of the 13-bit DCO are in brackets. doc/img/phase_noise.png is drawn from the typical-corner run (make plots after make).
 
 .. list-table::
    :header-rows: 1
@@ -252,34 +252,44 @@ model/params/ holds the parameter files that the model bench wrote on the repair
      - ff_0p735v_m40c
      - Limit
    * - spur_dbc
-     - -57.9 dBc (-58.5)
-     - -49.1 dBc (-51.9)
-     - -54.9 dBc (-54.4)
+     - -59.9 dBc (-57.9)
+     - -50.4 dBc (-49.1)
+     - -55.0 dBc (-54.9)
      - at most -35 dBc (-40 stretch)
    * - jitter_ps (estimate from simulated device noise and sensitivities)
-     - 0.609 ps (0.494)
-     - 0.954 ps (0.716)
-     - 0.369 ps (0.307)
+     - 0.590 ps (0.609)
+     - 0.928 ps (0.954)
+     - 0.365 ps (0.369)
      - at most 5 ps
    * - bw_mhz (sampler gain sqrt(2/pi)/sigma_e)
-     - 3.24 MHz (5.37)
-     - 2.33 MHz (3.83)
-     - 4.09 MHz (6.63)
+     - 3.25 MHz (3.24)
+     - 2.27 MHz (2.33)
+     - 4.12 MHz (4.09)
      - 2.0 to 4.5 MHz
    * - sigma_e_ps
-     - 0.769 ps (0.688)
-     - 1.124 ps (0.942)
-     - 0.601 ps (0.565)
+     - 0.749 ps (0.769)
+     - 1.111 ps (1.124)
+     - 0.593 ps (0.601)
      -
    * - closed-loop peaking
-     - 1.05 dB
-     - 1.42 dB
-     - 0.90 dB
+     - 0.94 dB (1.05)
+     - 1.31 dB (1.42)
+     - 0.89 dB (0.90)
+     -
+   * - band and lock code at FCW 21+1/256
+     - 85, 7399 (79, 4370)
+     - 114, 9153 (110, 4867)
+     - 31, 8218 (23, 4160)
+     -
+   * - dco_prop_step_hz
+     - 1636 (1916)
+     - 2042
+     - 1727
      -
 
 Small changes of the logic move these figures a little, because the start of the run changes: over three versions of the logic with the same kick, bw_mhz ranged over 2.33 to 2.36 MHz at ss and 4.09 to 4.10 MHz at ff.
 
-The kick was planned for a sigma_e of 1 ps, and at 130 kHz the bandwidth missed its window at tt and ff. Lowering the kick also raises sigma_e, because the loop then leaves more DCO noise in the error, so the bandwidth falls faster than the kick. At 84 kHz the margins are 17% above 2.0 MHz at ss and 10% below 4.5 MHz at ff. 82 kHz would balance them at 13% and 14%, but it leaves K drifting 0.11 code in 10^6 cycles in the logic bench's hold case at FCW 21+1/256 (limit 0.1 code), where 84 kHz gives 0.09. The bench runs that case without noise, and the drift grows as the kick falls (0.195 code at 76 kHz, 0.050 at 88 kHz, 0.027 at 130 kHz). Changing rho from 8 to 4 or 16 left it within 0.015 code of the same.
+The kick was planned for a sigma_e of 1 ps, and at 130 kHz the bandwidth missed its window at tt and ff. Lowering the kick also raises sigma_e, because the loop then leaves more DCO noise in the error, so the bandwidth falls faster than the kick. At 84 kHz the margins on the 14-bit DCO are 14% above 2.0 MHz at ss and 9% below 4.5 MHz at ff (17% and 10% on the 13-bit DCO). 82 kHz would balance them at 13% and 14%, but it leaves K drifting 0.11 code in 10^6 cycles in the logic bench's hold case at FCW 21+1/256 (limit 0.1 code), where 84 kHz gives 0.09. The bench runs that case without noise, and the drift grows as the kick falls (0.195 code at 76 kHz, 0.050 at 88 kHz, 0.027 at 130 kHz). Changing rho from 8 to 4 or 16 left it within 0.015 code of the same.
 
 In earlier report runs on parameter files of the first DCO at tt and ss, the LMS took K from 5% high to within 0.2% of T_V / LSB in about a million cycles, and the logic reported lock in every measured cycle. A phase step run on the typical-corner file (FCW 21+1/256, 15 ps at cycle 4, 4 ps at cycle 200, no noise) settled in 39 cycles.
 
@@ -293,16 +303,18 @@ Settling from a 15 ps start at FCW 21+1/256 (``sesdtc_model step --params model/
      - settle_cycles with the gear
      - without the gear
    * - tt_0p70v_25c
-     - 126 (42 x 3)
-     - 39 (35 with noise)
-     - 134 (141 with noise)
+     - 98 (49 x 2)
+     - 62 (65 with noise)
+     - 132 (143 with noise)
    * - ss_0p665v_125c
-     - 88 (44 x 2)
+     - 117 (39 x 3)
      - 73 (73 with noise)
-     - 73 (73 with noise)
+     - 75 (73 with noise)
    * - ff_0p735v_m40c
-     - 126 (42 x 3)
-     - 39 (35 with noise)
-     - 132 (141 with noise)
+     - 92 (46 x 2)
+     - 55 (52 with noise)
+     - 116 (123 with noise)
 
-At ss the logic reports a loss of lock on cycle 7 with or without the gear. The reset cycles run on band 64, far below the ss band 110, and cycle 2, where the preset codes take over, is also the edge where the counter offset is captured. The loop then goes back through FREQ_ACQ (64 cycles) and the phase search, which brings the error within 5 ps by cycle 77. A transistor run presets its codes as reset values, so its reset cycles already run on the preset band.
+On the 13-bit DCO the same runs settled in 39, 73 and 39 cycles with the gear and in 134, 73 and 132 without it. The prop unit fell with the fine LSB on the 14-bit bank, so the kick of 84 kHz x FCW/22 now takes prop 49 at tt and 46 at ff, where it took 42. The gear multiplies prop by gear + 1 only while the product fits 127, so at tt and ff it now doubles prop instead of tripling it, and the settling with the gear is slower.
+
+At ss the logic reports a loss of lock on cycle 7 with or without the gear. The reset cycles run on band 64, far below the ss band 114, and cycle 2, where the preset codes take over, is also the edge where the counter offset is captured. The loop then goes back through FREQ_ACQ (64 cycles) and the phase search, which brings the error within 5 ps by cycle 77. A transistor run presets its codes as reset values, so its reset cycles already run on the preset band.
