@@ -61,7 +61,7 @@ Band bit k puts 2^k x 5.2 fF (times cap_scale) on each ring node through an slvt
 Fine and proportional banks
 ---------------------------
 
-The first sub-node (sub) couples to the first ring node through a 12 pF series capacitor and is held at ground by 300 Ohm. Fine bits 2 to 13 sit there as single pmos_rvt capacitors of 2^(k-2) fins, gate on the sub-node and source and drain driven by the bit's inverter of the same number of fins, so every bit sees the same drive RC. A bit at 1 pulls its source and drain to ground, which turns the capacitor off and raises f. One fin there is four LSBs. That is the largest whole step we can get, because even a 12 pF series capacitor passes only about 90% of a fin's capacitance change to the ring. It is why the LSB came out near 34 kHz instead of 40 kHz.
+The first sub-node (sub) couples to the first ring node through a 12 pF series capacitor and is held at ground by 300 Ohm. Fine bits 2 to 13 sit there as single pmos_rvt capacitors of 2^(k-2) fins, gate on the sub-node and source and drain driven by the bit's inverter of the same number of fins, so every bit sees the same drive RC. A bit at 1 pulls its source and drain to ground, which turns the capacitor off and raises f. One fin there is four LSBs. That is the largest whole step we can get, because even a 12 pF series capacitor passes only about 90% of a fin's capacitance change to the ring. It is why the LSB came out near 34 kHz instead of 40 kHz on the 13-bit bank, and fine13's 2048 fins on the same node take it to about 30 kHz (see Results). Fine13 is the same cell as the others at 2048 fins for both the capacitor and its inverter, so it keeps their drive RC.
 
 The second sub-node (sub2) hangs from the first through 41.7 fF and carries 200 fF to ground and 2 kOhm to ground for its bias. The two ideal capacitors divide sub's swing by about six, so a fin on sub2 has 1/32 of the effect of a fin on sub, an eighth of an LSB. Fine bits 0 and 1 are 8 and 16 fins there. Because the division is the ratio of two capacitors that both follow cap_scale, it moves with the corner only through the MOS capacitance on sub2, which is about 5% of that node.
 

@@ -706,3 +706,9 @@ counter, from that run.
 Relock after an FCW write takes 2,638 cycles in these runs, of which
 about 2,310 are the band search and gain measurement. Without the phase search
 it took 3,300 to 3,700.
+
+The clamp case steps the whole table by 7%, beyond the 14-bit bank. With a
+step of 8% or 10% the loop lost lock and never reached TRACK again within
+14,000 cycles, and the fine clamp flag was never set, so no band search
+started. We have not looked into it further. A slow drift reaches the clamp
+and starts a band search, as the drift cases of the logic bench show.
