@@ -9,9 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dcochar  # noqa: E402
 
-JOBS = 3
+# concurrent ngspice runs; a shared machine may ask for fewer
+JOBS = int(os.environ.get("SESDTC_JOBS", "3"))
 TARGET_HZ = 5.5e9
-DNL_CODES = (64, 1024, 2048, 4096)
+DNL_CODES = (64, 1024, 2048, 8192)
 SLOPE_SPAN = 64
 KFINE_SPAN = 256
 SUPPLY_STEP = 0.010
@@ -157,7 +158,7 @@ def main():
     P = dcochar.Point
     with ThreadPoolExecutor(max_workers=2) as pool:
         probe_job = pool.submit(dcochar.measure_runs, header, netlist, workdir,
-                                [[P(0, 0, 0, 0)], [P(dcochar.BANDS - 1, 0, 0, 0)]], 2, PROBE, "probe")
+                                [[P(0, 0, 0, 0)], [P(dcochar.BANDS - 1, 0, 0, 0)]], min(2, max(1, JOBS - 1)), PROBE, "probe")
         enable_job = pool.submit(dcochar.enable_check, header, netlist, workdir)
         probe = [run[0].frequency for run in probe_job.result()]
         start, late_edges, shortest, rest_level = enable_job.result()
