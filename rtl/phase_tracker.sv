@@ -1,8 +1,9 @@
 // Reference phase accumulator, integer phase error and DTC code. R_R advances
 // by FCW on every falling ckr edge, and its integer part is compared with the
-// counter sample. The first edge after reset or align only records the offset
-// between the two, so e_I starts at zero and that edge's decision is not used.
-// The shift input moves R_R by a fraction of a DCO cycle, which moves FREF_D.
+// counter sample. The edge after align, and the second edge after reset, only
+// record the offset between the two, so e_I starts at zero and that edge's
+// decision is not used. The shift input moves R_R by a fraction of a DCO
+// cycle, which moves FREF_D.
 module phase_tracker #(
   parameter int R_R0 = 0,           // initial R_R in 1/1024
   parameter int K0   = 256 * 1024   // DTC gain at reset, 9.10
@@ -34,6 +35,7 @@ module phase_tracker #(
   localparam logic [8:0]  CODE_RESET = dtc_code(19'(K0), R_R_RESET[9:0]);
 
   logic [5:0]  offset;
+  logic        started;
   logic        aligned;
   logic [15:0] r_r_next;
 
@@ -50,12 +52,19 @@ module phase_tracker #(
       r_r     <= R_R_RESET;
       code    <= CODE_RESET;
       offset  <= '0;
+      started <= 1'b0;
       aligned <= 1'b0;
     end else begin
       // registered so the DTC sees one change a cycle
-      r_r  <= r_r_next;
-      code <= dtc_code(k_round, r_r_next[9:0]);
-      if (!aligned || align) begin
+      r_r     <= r_r_next;
+      code    <= dtc_code(k_round, r_r_next[9:0]);
+      started <= 1'b1;
+
+      // The first edge after reset samples FREF_D at the code of K's reset
+      // value, with the DCO still on the reset codes, so the counter can name
+      // another DCO edge than the one the prediction follows from then on.
+      // Its offset is not taken.
+      if (started && (!aligned || align)) begin
         offset  <= r_r[15:10] - cnt;
         aligned <= 1'b1;
       end

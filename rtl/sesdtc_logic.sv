@@ -209,9 +209,15 @@ module sesdtc_logic #(
 
   assign valid = tracker_valid && !hold;
 
+  // The LMS takes the K register on the edge that leaves RESET, and the
+  // tracker needs it on that edge already for the code of the next one.
+  logic [18:0] k_used;
+
+  assign k_used = state == RESET ? reg_k : k_round;
+
   phase_tracker #(.R_R0(PHASE_RESET), .K0(K_RESET)) tracker (
     .clk(ckr), .rst_n(loop_rst_n), .align, .shift, .fcw(fcw_used), .cnt,
-    .k_round, .e_int, .valid(tracker_valid), .x, .code, .r_r
+    .k_round(k_used), .e_int, .valid(tracker_valid), .x, .code, .r_r
   );
 
   sequencer control (
@@ -241,6 +247,7 @@ module sesdtc_logic #(
   // start, and the tracking gain once the decisions reverse
   acquisition_gear gear_change (
     .clk(ckr), .rst_n(loop_rst_n), .arm(state != PHASE_ACQ && state != TRACK), .active(mode[1]),
+    .track(mode == 2'd3),
     .update(valid && mode[1]),
     .early(q), .setting(gear), .reversals, .prop_in(search_prop), .rho_in(rho),
     .engaged(gear_engaged), .prop(geared_prop), .rho(gear_rho)

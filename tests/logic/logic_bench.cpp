@@ -155,9 +155,7 @@ struct Run {
 double k_exact(const Params &params, double fcw) { return preset_for(params, fcw, 1.0, 14).k_codes; }
 
 // DCO start phase that puts the first tracked edge on the reference edge,
-// found by short trial runs as the model's step scenario does. Note that the
-// logic still drops lock a few cycles into most preset starts and acquires
-// again, which the long cases below leave behind them.
+// found by short trial runs as the model's step scenario does.
 double start_phase_for(const Params &params, const Preset &preset) {
   double shift = 0;
   for (int trial = 0; trial < 8; trial++) {

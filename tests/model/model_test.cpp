@@ -1,4 +1,5 @@
 // Tests of the loop model, run from the project root
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -436,6 +437,46 @@ void step_settling() {
                 (long long)frequency.settle_cycles);
 }
 
+// Preset starts on the committed parameter files at FCW 21+1/256. The loop
+// must keep lock from any start phase, and the lock window of the settling
+// run (cycles 64 to 95) must sit on the sampler's decision point, which the
+// gear's integral windup missed by 1.4 to 1.6 ps.
+void preset_start() {
+  for (const char *corner : {"tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c"}) {
+    Params params = read_params(std::string("model/params/") + corner + ".params");
+    StepOptions options;
+    options.fcw = parse_fcw("21+1/256");
+    options.step_s = 0;
+    options.step_at = 96;
+    options.cycles = 100;
+
+    int lost = 0, starts = 0;
+    for (double start = -70e-12; start <= 70e-12; start += 20e-12, starts++) {
+      options.start_error_s = start;
+      StepResult result = run_step(params, options);
+      for (int64_t i = kFirstTrackCycle; i < options.cycles; i++)
+        if (!result.records[i].logic.locked) {
+          lost++;
+          break;
+        }
+    }
+    check::report(lost == 0, "preset start phases", "%s: lock lost from %d of %d start errors, -70 to +70 ps",
+                  corner, lost, starts);
+
+    options.start_error_s = 15e-12;
+    StepResult result = run_step(params, options);
+    double mean = 0, worst = 0;
+    for (int64_t i = 64; i < 96; i++) {
+      mean += result.timing_error[i] / 32;
+      worst = std::max(worst, std::abs(result.timing_error[i]));
+    }
+    check::report(std::abs(mean - params.sampler_offset_s) < 0.5e-12 && worst < 10e-12, "preset start window",
+                  "%s from 15 ps: cycles 64 to 95 average %.2f ps against a decision point of %.2f ps, largest |e| "
+                  "%.2f ps",
+                  corner, mean * 1e12, params.sampler_offset_s * 1e12, worst * 1e12);
+  }
+}
+
 }  // namespace
 
 int main() {
@@ -447,6 +488,7 @@ int main() {
   seeds();
   dco_noise_level();
   step_settling();
+  preset_start();
   cold_start();
   reference_stop();
   transfer_near_bandwidth(0.05e-12);

@@ -1,4 +1,4 @@
-// acquisition_gear: factors and their limit at 127, step-down on reversals, re-arming, idle
+// acquisition_gear: factors and their limit at 127, step-down on reversals, re-arming, idle, slew take-back
 #include <cstdint>
 
 #include "Vacquisition_gear.h"
@@ -16,6 +16,7 @@ struct Bench {
     top.rst_n = 0;
     top.arm = 0;
     top.active = 1;
+    top.track = 1;
     top.update = 0;
     top.early = 0;
     top.setting = setting;
@@ -46,6 +47,17 @@ struct Bench {
     top.arm = 1;
     edge();
     top.arm = 0;
+  }
+
+  // rho that a decision steps the integral by, then its edge
+  int step(bool early) {
+    top.update = 1;
+    top.early = early;
+    top.eval();
+    int rho = static_cast<int>(top.rho);
+    edge();
+    top.update = 0;
+    return rho;
   }
 
   // prop and rho out for a prop code in
@@ -136,6 +148,49 @@ int main(int argc, char **argv) {
       count = i;
     }
     check::report(count == 4, "reversal setting", "4 reversals set, down on decision %d of an alternating run", count);
+  }
+
+  // In TRACK the first run of 8 equal decisions after arming is a slew: rho
+  // steps four times as fast from the 9th on, and the reversal takes back all
+  // that the factor added in the run. A later long run keeps m squared rho.
+  // Prop 41 gives m = 3, rho 72 and 288 in a slew.
+  {
+    Bench b(3);
+    int run[20];
+    for (int &rho : run) rho = b.step(true);
+    int reversal = b.step(false);
+    int after = b.step(false);
+    bool ramp = true;
+    for (int i = 0; i < 20; i++) ramp &= run[i] == (i < 8 ? 72 : 288);
+    int added = 8 * (72 - 8) + 12 * (288 - 8);
+    check::report(ramp && reversal == 72 + added && after == 72, "slew take-back",
+                  "rho %d on decision 1, %d on 8, %d on 9 and %d on 20 of a run; %d on the reversal (expected %d), %d "
+                  "after it",
+                  run[0], run[7], run[8], run[19], reversal, 72 + added, after);
+
+    bool plain = true;
+    for (int i = 0; i < 20; i++) plain &= b.step(false) == 72;
+    int second = b.step(true);
+    b.arm();
+    for (int i = 0; i < 20; i++) b.step(true);
+    int rearmed = b.step(false);
+    check::report(plain && second == 72 && rearmed == 72 + added, "one slew",
+                  "rho 72 through a second run of 21 and on its reversal (%d); after arming again the reversal of a "
+                  "run of 20 gives %d",
+                  second, rearmed);
+  }
+  {
+    Bench b(3);
+    bool plain = true;
+    for (int i = 0; i < 7; i++) plain &= b.step(true) == 72;
+    int reversal = b.step(false);
+    b.top.track = 0;
+    for (int i = 0; i < 20; i++) plain &= b.step(true) == 72;
+    int phase_reversal = b.step(false);
+    check::report(plain && reversal == 72 && phase_reversal == 72, "dither and PHASE_ACQ",
+                  "rho 72 throughout a run of 7 and on its reversal (%d), and in a run of 20 outside TRACK and on its "
+                  "reversal (%d)",
+                  reversal, phase_reversal);
   }
 
   // no factor while the bang-bang path is idle, as in reset

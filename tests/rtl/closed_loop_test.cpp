@@ -37,7 +37,7 @@ Run run(double start_error) {
   Run result{{}, bench.top.code, bench.top.fine, bench.top.pb, bench.top.band, bench.top.prop,
              bench.top.out_en, bench.top.lor, bench.top.locked, bench.top.dco_en};
 
-  // two synchroniser edges, then the alignment edge as cycle 0
+  // two synchroniser edges, then the preset edge as cycle 0 and the alignment edge as cycle 1
   bench.run(2);
   for (int cycle = 0; cycle < kCycles; cycle++) {
     if (cycle == 0) {
@@ -56,8 +56,8 @@ Run run(double start_error) {
 // First cycle below 3 ps if every decision pushes the same way, from the
 // preset offset, the proportional step and the integral ramping by rho per
 // update, of which the DCO sees the integer part. The preset pb holds until
-// the first update, which is on cycle 1 because cycle 0 aligns, and each
-// update lands at the falling ckr edge.
+// the first update, which is on cycle 2 because cycle 0 loads the presets and
+// cycle 1 aligns, and each update lands at the falling ckr edge.
 int predicted_settling(double start_error) {
   double late = start_error > 0 ? 1 : -1;
   double dco_period = 1.0 / kTarget;
@@ -70,8 +70,8 @@ int predicted_settling(double start_error) {
   double error = start_error;
   for (int cycle = 0; cycle < kCycles; cycle++) {
     if (std::abs(error) < 3e-12) return cycle;
-    int before = std::max(cycle - 1, 0);
-    double mean = landing * offset(before) + (1 - landing) * offset(cycle);
+    int before = std::max(cycle - 2, 0);
+    double mean = landing * offset(before) + (1 - landing) * offset(std::max(cycle - 1, 0));
     error -= mean / kTarget * plant::kRefPeriod;
   }
   return -1;

@@ -109,12 +109,12 @@ int dtc_code(int64_t k_round, int64_t r_r) {
 }
 
 // sesdtc_cosim in preset mode, one falling ckr edge at a time: two
-// synchroniser edges, the alignment edge that loads the presets and enters
-// TRACK, then bang-bang tracking with the LMS
+// synchroniser edges, the edge that loads the presets and enters TRACK, the
+// alignment edge, then bang-bang tracking with the LMS
 struct Model {
   Params p;
   int sync = 0;
-  bool aligned = false, locked = false;
+  bool started = false, aligned = false, locked = false;
   int64_t r_r, acc, k;
   int offset = 0, pb = 0, code, slips = 0;
 
@@ -122,6 +122,7 @@ struct Model {
 
   void reset() {
     sync = 0;
+    started = false;
     aligned = false;
     locked = false;
     r_r = p.phase & 0xFFFF;
@@ -141,12 +142,14 @@ struct Model {
     if (sync >= 2) {
       int integer = static_cast<int>(r_r >> 10);
       int64_t gain = k_round();
-      if (!aligned) {
-        offset = (integer - cnt) & 63;
-        aligned = true;
+      if (!started) {
+        started = true;
         locked = true;
         acc = p.fine << 8;
         k = p.k << 16;
+      } else if (!aligned) {
+        offset = (integer - cnt) & 63;
+        aligned = true;
       } else {
         int error = (integer - cnt - offset) & 63;
         slips += error != 0;

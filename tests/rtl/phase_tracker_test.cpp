@@ -56,11 +56,14 @@ int main(int argc, char **argv) {
   top.rst_n = 1;
   top.eval();
 
-  // glitches of the counter sample: cycle and edges missed (-) or extra (+)
+  // Glitches of the counter sample: cycle and edges missed (-) or extra (+).
+  // The first edge samples FREF_D at the reset code, which can put it nearer
+  // another DCO edge than the one the loop then follows, and no offset may be
+  // taken there.
   struct Glitch {
     int cycle, edges;
   };
-  const Glitch glitches[] = {{40, -1}, {41, +1}, {50, -31}, {51, +32}, {52, +33}};
+  const Glitch glitches[] = {{0, +1}, {40, -1}, {41, +1}, {50, -31}, {51, +32}, {52, +33}};
   const int align_cycle = 700;
   const int cycles = 1000;
 
@@ -80,7 +83,7 @@ int main(int argc, char **argv) {
     top.eval();
 
     // the edge being sampled
-    bool valid_expected = cycle != 0 && cycle != align_cycle;
+    bool valid_expected = cycle > 1 && cycle != align_cycle;
     int error_expected = valid_expected ? wrap6(-edges) : 0;
     int error = static_cast<int8_t>(top.e_int << 2) >> 2;
     if (top.valid != valid_expected) valid_misses++;
@@ -118,9 +121,9 @@ int main(int argc, char **argv) {
     }
   }
 
-  check::report(error_misses == 0 && nonzero == 5, "e_I zero",
+  check::report(error_misses == 0 && nonzero == 6, "e_I zero",
                 "%d cycles (R_R wrapped mod 64 %d times): %d wrong e_I", cycles, wraps, error_misses);
-  check::report(valid_misses == 0, "valid", "low exactly on the reset and align edges, %d misses",
+  check::report(valid_misses == 0, "valid", "low exactly on the two edges after reset and on the align edge, %d misses",
                 valid_misses);
   check::report(model_misses == 0, "code models", "integer and real rounding differ on %d cycles",
                 model_misses);
