@@ -15,19 +15,19 @@ Vdd vdd 0 dc {vdd}
 Vdrv vdrv 0 dc {vdd}
 
 * the DCO itself drives ckv and ckvb through its own output stage
-* Band 84 at the centre fine code runs near 5.5 GHz at the typical corner. The DCO, its bias
+* Band 89 at the centre fine code runs near 5.5 GHz at the typical corner. The DCO, its bias
 * and the other loads have their own supply, so the power below is the sampler's.
 Vload vload 0 dc {vdd}
 Ren vload en 200
 Xbias vload 0 en vbp vbn cgm_bias
 Xdco vload 0 en vbp band0 band1 band2 band3 band4 band5 band6
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
 + prop0 prop1 prop2 prop3 prop4 prop5 prop6
 + pb ckv ckvb dco
-Rband0 0 band0 200
+Rband0 vload band0 200
 Rband1 0 band1 200
-Rband2 vload band2 200
-Rband3 0 band3 200
+Rband2 0 band2 200
+Rband3 vload band3 200
 Rband4 vload band4 200
 Rband5 0 band5 200
 Rband6 vload band6 200
@@ -43,7 +43,8 @@ Rfine8 0 fine8 200
 Rfine9 0 fine9 200
 Rfine10 0 fine10 200
 Rfine11 0 fine11 200
-Rfine12 vload fine12 200
+Rfine12 0 fine12 200
+Rfine13 vload fine13 200
 Rprop0 0 prop0 200
 Rprop1 0 prop1 200
 Rprop2 0 prop2 200
@@ -96,7 +97,7 @@ Cw_fref_d fref_d 0 {wire_cap}
 
 .control
 * a first run finds a settled rising ckv edge (the 16th) and the DCO period; 9 ns holds
-* the 26th edge with band 84 down to 3 GHz, below the slowest corner crossing
+* the 26th edge with band 89 down to 3 GHz, below the slowest corner crossing
 tran 0.5p 9n 0 2.5p uic
 let vh = v(vdd)[0]/2
 meas tran tca when v(ckv)=$&vh rise=16
