@@ -32,8 +32,9 @@ RHO = 8
 MU_SHIFT = 12
 
 # run plan, in reference cycles; the logic holds its preset code through two cycles of
-# reset synchronisation and aligns on the third, so the start error is set there
-ALIGN_CYCLE = 2
+# reset synchronisation, leaves RESET on the third and aligns on the fourth, so the start
+# error is set there
+ALIGN_CYCLE = 3
 START_ERROR = 15e-12
 STEP = 4e-12
 SETTLE_BOUND = 5e-12
