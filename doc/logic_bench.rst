@@ -30,7 +30,7 @@ The model holds one proportional step for the whole table (dco_prop_step_hz), wh
 Cases
 -----
 
-Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/1024, a fraction that visits many values of x. A preset start places the DCO so that the first tracked edge meets the reference, by a few short trial runs. The logic still drops lock a few cycles into most preset starts and acquires again within a few hundred cycles, because the DCO runs on the logic's reset codes until the falling ckr edge of cycle 2, which is also the edge where the counter offset is captured. The preset cases run long enough to leave this behind them.
+Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/1024, a fraction that visits many values of x. A preset start places the DCO so that the first tracked edge meets the reference, by a few short trial runs.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ On the measured tt table the loop locks below the centre code, where the curved 
 
 The relocks after an FCW write from 20.0 to 24.0 failed before, at 3,350 (ss) and 3,088 cycles (ff) against 3,000. Band search and the K_fine measurement take about 2,320 cycles of every relock. In the ss case frequency acquisition hands over with the fine code 9 LSB (370 kHz) short of the lock code, and with the tracking gain the bang-bang integral took 960 cycles to take that up. The acquisition gear multiplies rho by 4 or 9 until the decisions reverse, and that relock now takes 2,640 cycles, as long as the others.
 
-The LMS at FCW 21+1/256 on the measured ss table failed before from 10% low. The preset start drops lock (see Cases) and acquires again, and with K 10% low the phase monitor never found four balanced quarters in a row, because the timing error left by the wrong K ramps slowly across each 256-cycle window. The loop stayed in PHASE_ACQ, where the LMS was off, so K was never corrected. The LMS now runs in PHASE_ACQ after the phase search, K converges, the monitor declares lock and the loop reaches TRACK. From both sides K now ends 0.04% below the least-squares T_V / LSB of the measured ss table of the 14-bit DCO (0.32% above it on the 13-bit table). The measured DTC table has INL, and the LMS settles where the decisions balance, which need not be the least-squares slope.
+The LMS at FCW 21+1/256 on the measured ss table failed before from 10% low. With K 10% low the phase monitor never found four balanced quarters in a row, because the timing error left by the wrong K ramps slowly across each 256-cycle window. The loop stayed in PHASE_ACQ, where the LMS was off, so K was never corrected. The LMS now runs in PHASE_ACQ after the phase search, K converges, the monitor declares lock and the loop reaches TRACK. From both sides K now ends 0.04% below the least-squares T_V / LSB of the measured ss table of the 14-bit DCO (0.32% above it on the 13-bit table). The measured DTC table has INL, and the LMS settles where the decisions balance, which need not be the least-squares slope.
 
 The hold of an exact K at FCW 21+1/256 passes with little margin. Without noise K drifts down by about 0.01 code every 100,000 cycles and ends 0.087 code low (limit 0.1), and small changes of the logic have moved that between 0.087 and 0.095. The drift depends on the fraction of T_V / LSB, which sets the DTC code's rounding pattern over the slow fraction ramp: with the DTC LSB scaled so that T_V / LSB is 264.0, 264.25 and 264.5, it ended 0.030, 0.125 and 0.095 code low. It also grows as the kick falls (0.114 code at 82 kHz, 0.050 at 88 kHz), which is why the kick is 84 kHz and not 82. It depends on the fine slope at the lock code as well: on a 14-bit table whose slope changed by 12% over the whole half bank instead of over 4096 codes, K ended 0.306 code low. With every noise source of the table on it ended 0.105 code low. The R1 runs at this FCW on the same table end 0.34% and 0.05% low from either side, so the LMS settles somewhat below T_V / LSB there.
 

@@ -71,7 +71,7 @@ The loop sees CTRL through a synchroniser whose reset value is CTRL_RESET, and i
 
 The preset codes are computed from the parameter file. K is T_V divided by the least-squares slope of the DTC table over the codes a DCO period spans, fine is the code of the band's table nearest to FCW f_R, and prop is round(84 kHz x (FCW/22) / dco_prop_step_hz).
 
-The logic keeps its reset codes through two falling ckr edges (cycles 0 and 1), and on the third (cycle 2) it loads the preset codes and aligns R_R. The DTC code it computes on that edge still uses K_RESET, because the LMS loads DTC_K on the same edge, so cycle 3 carries a stale DTC code. Cycle 4 is the first whose DTC and DCO codes all come from the preset registers, and the step response places its start error there. It does so by a few short trial runs that move the DCO's starting phase. The reset cycles run on the logic's reset codes, and where one of their ckr edges slips by a DCO period the error of cycle 4 jumps by a fraction of a picosecond, so the start error can miss by up to that jump (0.6 ps on the ss parameter file). start_error_ps gives the error reached. The one decision taken on cycle 3 moves the error of the next cycles by about 0.1 ps.
+The logic keeps its reset codes through two falling ckr edges (cycles 0 and 1). On the third (cycle 2) it loads the preset codes and R_R, with the DTC code taken from the K register, on the fourth (cycle 3) it captures the counter offset, and the first decision is on cycle 4. The step response places its start error on cycle 4. It does so by a few short trial runs that move the DCO's starting phase. The reset cycles run on the logic's reset codes, and where one of their ckr edges slips by a DCO period the error of cycle 4 jumps by a fraction of a picosecond, so the start error can miss by up to that jump (0.6 ps on the ss parameter file). start_error_ps gives the error reached.
 
 A cold start uses the other build, writes FCW and DTC_K at time zero and lets the band search run. It needs every band the search may visit in the parameter file (tests/cases/model_all_bands.params is such a file), and it locks in about 2,800 cycles on that file.
 
@@ -293,7 +293,7 @@ The kick was planned for a sigma_e of 1 ps, and at 130 kHz the bandwidth missed 
 
 In earlier report runs on parameter files of the first DCO at tt and ss, the LMS took K from 5% high to within 0.2% of T_V / LSB in about a million cycles, and the logic reported lock in every measured cycle. A phase step run on the typical-corner file (FCW 21+1/256, 15 ps at cycle 4, 4 ps at cycle 200, no noise) settled in 39 cycles.
 
-Settling from a 15 ps start at FCW 21+1/256 (``sesdtc_model step --params model/params/CORNER.params --fcw 21+1/256 --start-error-ps 15``, model, no noise unless noted) takes the cycles below, with the acquisition gear at its reset setting and with ``--gear 0``.
+Settling from a 15 ps start at FCW 21+1/256 (``sesdtc_model step --params model/params/CORNER.params --fcw 21+1/256 --start-error-ps 15 --cycles 200 --step-at 160``, model on the committed parameter files of the 14-bit DCO, no noise unless noted) takes the cycles below, with the acquisition gear at its reset setting and with ``--gear 0``. The mean is taken over cycles 64 to 95, the settling run's lock window, against the sampler's decision point in the same file.
 
 .. list-table::
    :header-rows: 1
@@ -302,19 +302,25 @@ Settling from a 15 ps start at FCW 21+1/256 (``sesdtc_model step --params model/
      - prop in the gear
      - settle_cycles with the gear
      - without the gear
+     - mean over cycles 64 to 95 with the gear
+     - decision point
    * - tt_0p70v_25c
      - 98 (49 x 2)
-     - 62 (65 with noise)
-     - 132 (143 with noise)
+     - 42 (39 with noise, seed 1)
+     - 103 (104)
+     - -1.53 ps (-1.16)
+     - -1.45 ps
    * - ss_0p665v_125c
      - 117 (39 x 3)
-     - 73 (73 with noise)
-     - 75 (73 with noise)
+     - 30 (27)
+     - 107 (110)
+     - -0.86 ps (-1.20)
+     - -1.01 ps
    * - ff_0p735v_m40c
      - 92 (46 x 2)
-     - 55 (52 with noise)
-     - 116 (123 with noise)
+     - 39 (35)
+     - 107 (108)
+     - -1.88 ps (-1.77)
+     - -1.62 ps
 
-On the 13-bit DCO the same runs settled in 39, 73 and 39 cycles with the gear and in 134, 73 and 132 without it. The prop unit fell with the fine LSB on the 14-bit bank, so the kick of 84 kHz x FCW/22 now takes prop 49 at tt and 46 at ff, where it took 42. The gear multiplies prop by gear + 1 only while the product fits 127, so at tt and ff it now doubles prop instead of tripling it, and the settling with the gear is slower.
-
-At ss the logic reports a loss of lock on cycle 7 with or without the gear. The reset cycles run on band 64, far below the ss band 114, and cycle 2, where the preset codes take over, is also the edge where the counter offset is captured. The loop then goes back through FREQ_ACQ (64 cycles) and the phase search, which brings the error within 5 ps by cycle 77. A transistor run presets its codes as reset values, so its reset cycles already run on the preset band.
+The prop unit fell with the fine LSB on the 14-bit bank, so the kick of 84 kHz x FCW/22 now takes prop 49 at tt and 46 at ff, where it took 42. The gear multiplies prop by gear + 1 only while the product fits 127, so at tt and ff it doubles prop instead of tripling it. What keeps the settling short is the take-back of the first slew described in the logic's description: before it, the integral wound up during the slew and held the error 1.4 to 1.6 ps beyond the decision point through the lock window (tt and ff on the 13-bit files), and at ss every preset start lost lock on cycle 7, because the tracker took its counter offset on an edge whose DTC code came from K_RESET. Over start errors from -76 to +76 ps in 4 ps steps no preset start now loses lock at any corner.

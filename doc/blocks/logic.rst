@@ -70,8 +70,9 @@ the reference edge. At edge k the logic does the following:
    current K_r.
 
 An alignment edge records offset = floor(R_R) - R_V instead, so e_I starts at
-zero, and neither the filter nor the LMS updates on it. The first edge after
-the loop leaves reset is one, and the sequencer asks for another whenever it
+zero, and neither the filter nor the LMS updates on it. The second edge after
+the loop leaves reset is one (the first only loads R_R and the code, with K
+taken from the K register), and the sequencer asks for another whenever it
 enters FREQ_ACQ, which re-aligns R_R to R_V after a band search, after loss of
 lock and on leaving HOLD.
 
@@ -223,15 +224,25 @@ path. A slew gives no reversals, so the gear stays in until the error has
 crossed zero and the decisions dither about it. No timer is involved. STATUS
 bit 3 shows the gear engaged.
 
+A slew winds up the integral, because every decision of it steps rho the same
+way, and scaling rho by m^2 keeps that windup at the same share of the kick as
+the tracking gain has. So in TRACK the first run of 8 equal decisions after the
+gear is armed is taken as the phase slew: from its ninth decision rho steps at
+4 m^2 rho, and the decision that ends the run steps back everything the gear
+added, so the run leaves only N rho in the integral. Later runs, PHASE_ACQ and
+the tracking gains are unchanged, and the largest single step saturates at
+512 LSB.
+
 The factor acts only while the bang-bang path runs, so in reset, during the
 phase search and in HOLD the prop code is the tracking one. This matters to
 the settling run on transistors, which measures the free-running DCO at pb 0
 with the logic held in reset and sets the fine code from that frequency and
 the preset prop code.
 
-With the model on the measured tt and ff parameter files, a preset start 15 ps
-from lock settles within 5 ps in 39 cycles with the gear and in 134 and 132
-without it (model, no noise). The gear also shortens phase acquisition after a
+With the model on the measured parameter files of the 14-bit DCO, a preset
+start 15 ps from lock settles within 5 ps in 42, 30 and 39 cycles at tt, ss and
+ff with the gear and in 103 to 107 without it (model, no noise), and the error
+averages within 0.3 ps of the decision point over cycles 64 to 95. The gear also shortens phase acquisition after a
 band search. With the ss table of the logic bench, an FCW write from 20.0 to
 24.0 relocked in 3,350 cycles before, of which phase acquisition took 960, and
 relocks in 2,640 now.
@@ -371,10 +382,13 @@ Preset start
 With CTRL bit 3 set (the parameter CTRL_RESET sets its reset value), the loop
 skips BAND and GAIN and starts from the BAND, FINE, PROP and DTC_K registers.
 After rst_n rises the outputs hold the preset codes through the two falling ckr
-edges of reset synchronisation. The third edge is the alignment edge, on which
-the state goes from RESET to TRACK, and the first update is on the fourth.
-The transistor benches set their start phase for that third edge, so the
-count must not change. A preset start is presumed locked, so out_en
+edges of reset synchronisation. On the third edge the state goes from RESET to
+TRACK and the code is computed from the K register, the fourth is the
+alignment edge, and the first update is on the fifth. The counter offset must
+not be taken on the third edge, because that edge's reference was delayed by
+the code of K's reset value, and a start programmed over APB (with K_RESET
+unchanged) would then name a neighbouring DCO edge. The transistor benches set
+their start phase for the fourth edge, so the count must not change. A preset start is presumed locked, so out_en
 opens as soon as the lock flag has crossed into ckv8, and the monitor clears it
 on the first loss of lock.
 
