@@ -157,7 +157,13 @@ Slow top band bits
    A 2-fin inverter drives band bits 5 and 6, whose plates then settle through the plate resistor, so with a 0.2 ns hold band 96 read 4.30 GHz in place of 5.99 GHz. Points after those bits change are now repeated and only the repeated point counts.
 
 Fine bank too short for drift after lock
-   With 13 bits at 34 kHz the bank spans 5.1% at typical, but half a band step plus the drift of 10 mV and 20 K needs 3.9% on each side (kvdd 7.6 GHz/V, ktemp -5 MHz/K, dco bench at tt). The supply term is large because the header drops only about 60 mV. A 14-bit bank, or a 52 kHz LSB with 13 bits, is needed. Not fixed yet.
+   With 13 bits at 34 kHz the bank spanned 5.1% at typical, but half a band step plus the drift of 10 mV and 20 K needs 3.8% on each side (kvdd 7.5 GHz/V, ktemp -4.9 MHz/K, dco bench at tt). The supply term is large because the header drops only about 60 mV. A 14th bit, fine13, adds a 2048-fin cell of the same kind on the first sub-node. The bank now spans 9.03% at tt with 0.75% of f to spare (dco bench at tt, schematic), and the logic bench holds 1.17 to 1.80 units of that drift on the measured tt and ss tables.
+
+The fourteenth bit lowered the fine LSB
+   fine13's 2048 fins add their capacitance to the first sub-node, so the 12 pF series capacitor passes a smaller share of each fin's change to the ring. K_fine at the lock code fell from 33.9 to 30.4 kHz at tt (dco bench), and the prop unit with it. The loop measures K_fine and needs no change, but the 84 kHz kick now takes prop 49 at tt, and the acquisition gear only doubles it.
+
+The fine code's top carry read -8.6 LSB
+   The dco bench measures DNL 0.15 ns after a change of the fine code. At the 8191 to 8192 carry every fine cell switches, and the first sub-node settles through 300 Ω against 12 pF (about 3.6 ns). A run of the same points with 3 ns holds read 0.67 LSB against 9.5 LSB with the bench's timing. The DNL runs need longer holds at the large carries. Not changed yet.
 
 Loop model
 ----------
@@ -210,8 +216,8 @@ Relock after an FCW write of 20.0 to 24.0 takes more than 3,000 cycles
 Lock and LMS deadlock at FCW 21+1/256
    With K 10% off, the timing error ramps slowly over each 256-cycle window, so no 64-cycle quarter is balanced, the loop stays in PHASE_ACQ where the LMS is off, and K is never corrected. It happens on the measured ss table with K 10% low. The LMS now runs in PHASE_ACQ after the phase search. K converges, the monitor declares lock and the loop reaches TRACK, 0.32% above T_V / LSB of the measured 13-bit ss table.
 
-Preset starts in the model drop lock
-   The DCO runs on the logic's reset codes until the falling ckr edge of cycle 2, the same edge that captures the counter offset, so the next count comes one short and lock is lost by cycle 4 to 6 on some tables. Not fixed yet; the model's step figures must be checked for it before step_match rests on them.
+Preset starts dropped lock when K's reset value differed from the preset
+   The tracker took the counter offset on the first loop edge after reset, whose reference came from the code of K_RESET (300) with the DCO still on the reset band, while every later code came from the preset K (172 codes at ss, 140 ps less delay). The counter then named a neighbouring DCO edge, e_I was nonzero from cycle 4 and lock was lost on cycle 7 from every start phase at ss, and from 11 and 4 of 39 at tt and ff (model, -76 to +76 ps). A start programmed over APB behaves the same, because K_RESET is fixed. The tracker now takes its code from the K register in RESET and the offset on the second loop edge, and no start phase loses lock at any corner.
 
 Bandwidth above its window with the planned kick
    With the 130 kHz kick the model gave 5.37 and 6.63 MHz at tt and ff, because the simulated sigma_e (0.56 to 0.94 ps) is below the planned 1 ps. Lowering the kick also raises sigma_e, since the loop then leaves more DCO noise in the error, so the bandwidth falls faster than the kick. The kick is now 84 kHz x FCW/22, which gives 3.24, 2.33 and 4.09 MHz on the committed parameter files.
@@ -223,7 +229,10 @@ The gear's factor in reset would have mis-set the settling run's fine code
    The settling run measures the free-running DCO with the logic held in reset and assumes the preset prop. The first gear applied its factor in reset, which would have set the fine code about 4.7 LSB high. The factor now acts only while the bang-bang path runs, and the prop output is registered.
 
 K drift at FCW 21+1/256 grows as the kick falls
-   In the noise-free logic bench an exact K drifts down 0.114 code in 10^6 cycles at 82 kHz (limit 0.1), depending on the DTC code's rounding pattern, while 84 kHz gives 0.087 to 0.095 code. The cause in the loop is not removed, so the kick was set at 84 kHz rather than the 82 kHz that would balance the bandwidth margins.
+   In the noise-free logic bench an exact K drifts down 0.114 code in 10^6 cycles at 82 kHz (limit 0.1), depending on the DTC code's rounding pattern, while 84 kHz gives 0.087 to 0.095 code. The cause in the loop is not removed, so the kick was set at 84 kHz rather than the 82 kHz that would balance the bandwidth margins. A clean preset start leaves R_R's fraction at 0 and the drift at 0.134 code in 10^6 cycles (0.372 code the other way from 137/1024). The 0.087 code before came from the fraction the phase search left after the preset start had dropped lock, so the logic bench check r2_k_holds_fcw_21.0039 fails since the preset start was repaired.
 
 The gear left a 6 ps overshoot in the settling run on transistors
-   In the settling run at tt (loop.py, schematic and Verilated RTL, 96 cycles) the error fell from 15.6 ps through the decision point at cycle 40, overshot to about -7 ps by cycle 73 and came back at only about 0.06 ps a cycle, so the last 32 cycles averaged -6.38 ps against a decision point of -0.20 ps and lock_error_ps was 7.21 ps, within the 10 ps limit but with less margin than the 3.63 ps of the 130 kHz loop without the gear. The model on the tt parameter file overshoots to 1.8 ps beyond its lock point. The slow return is the tracking kick's slew, so the gear stepped down before the phase came back. Not fixed yet; a step-down that waits for the reversals to come close together is the next thing to try in the model.
+   In the settling run at tt (loop.py, schematic and Verilated RTL, 96 cycles) the error fell from 15.6 ps through the decision point at cycle 40, overshot to about -7 ps by cycle 73 and came back at only about 0.06 ps a cycle, so the last 32 cycles averaged -6.38 ps against a decision point of -0.20 ps. The gear had wound up the integral during the slew. Every decision of the slew steps the integral the same way, and from 15 ps it reached about 1.8 times the geared kick by the crossing (model, tt and ff), and rho times m squared keeps that ratio as it is at the tracking gain. In TRACK the first run of 8 equal decisions after arming now steps the integral four times faster and its reversal takes back all that the gear added, while later runs and PHASE_ACQ keep m squared rho. The model's lock window now averages within 0.3 ps of the decision point at every corner (14-bit parameter files, noise off; within 0.4 ps over 20 seeds on the 13-bit files).
+
+A large step of the table left the loop unlocked
+   In the system testbench (tests/rtl, RTL against a plant) a sudden 8% or 10% step of the whole table left the loop unlocked for 14,000 cycles, and the fine clamp flag was never set, so no band search started. A 7% step, and slow drift in the logic bench, reach the clamp and search again. Not investigated yet.
