@@ -26,7 +26,7 @@ Findings on the plan
      - serious
      - With K held in 9.10 fixed point, one update (mu x, at most 2^-13) is below one LSB. Rounded, K never moves. Truncated, it drifts down one code every 2,000 cycles whatever the error.
      - K is held in 9.26 and the DTC multiplier takes K rounded to 9.10.
-     - Logic unit test dtc_lms (equal updates of both signs cancel, K at its exact value stays within 0.1 code over 10^6 cycles).
+     - Logic unit test dtc_lms (equal updates of both signs cancel, K at its exact value stays within 0.1 code over 10^6 cycles). Pending: in the logic bench from a clean preset start at FCW 21+1/256 an exact K drifts 0.134 code in 10^6 cycles without noise.
    * - R3
      - serious
      - The bandwidth is proportional to alpha K_fine T_V / sigma_e, which leaves alpha K_fine a window of about 6%. Alpha in whole fine LSBs gives 1.98 MHz or 5.3 MHz at the ends of the sigma_e range.
@@ -51,7 +51,7 @@ Findings on the plan
      - serious
      - A bang-bang loop slews about 0.09 ps a cycle, so a 20 ps start, a 32-cycle window and a 20 ps step need about 500 cycles, and the transistor run would take 28 to 100 minutes a corner.
      - A shorter run plan, timing of the first 20 ns before the long run, and the two-run scheme where the projection exceeds 30 minutes.
-     - The closed-loop bench prints the cycles to settle after the start and after the step, and the acquisition gear shortens the slew from a 15 ps start. The CPU figures are in Closed loop in ngspice, section CI budget.
+     - The closed-loop bench prints the cycles to settle after the start and after the step, and the acquisition gear shortens the slew from a 15 ps start and takes back the integral of that first slew, so the model settles within 5 ps in 42, 30 and 39 cycles and averages within 0.3 ps of the decision point over cycles 64 to 95 at tt, ss and ff. The CPU figures are in Closed loop in ngspice, section CI budget.
    * - R8
      - major
      - A fine LSB of 7 ppm is 13 aF on the ring, far below one fin's gate and the wire load on a switched net. Bits built apart make the 2047 to 2048 carry about 50 LSB.
@@ -95,7 +95,7 @@ Cases from the second reading
    * - C3
      - With a 2.5% fine span the nearer band can leave only about 0.4% of span on one side, so a few mV of supply drift or a change of temperature after lock drives the fine code to its clamp and the sequencer back to BAND.
      - Widen the fine bank for half a band step plus the drift after lock, and add a case that drifts supply and temperature while locked.
-     - Still open, listed as pending. The 13-bit bank spans 5.0% at typical (dco bench), but half a band step plus 10 mV and 20 K of drift needs 3.8% each side, so it needs a 14th bit or a 52 kHz LSB. The logic bench drifts a locked loop at the measured sensitivities: the bank holds 0.94 units of 10 mV and 20 K at tt on the hand-written table and 0.75 to 0.84 units on the measured 13-bit tt and ss tables, and four drift cases fail.
+     - Fixed with a 14th fine bit (fine13, 2048 fins on the first sub-node, centre code 8192). The bank spans 9.03% at typical (dco bench, schematic), 4.32% below the lock code and 4.71% above it, against the 3.8% needed (fine_room_pct 0.75). The logic bench ramps supply and temperature while locked until the loop lets go. On the measured tables it holds 1.68 and 1.17 units of 10 mV and 20 K toward a slower and a faster DCO at tt, and 1.68 and 1.80 at ss; on the hand-written tables 2.36 and 1.81 at tt and 2.83 and 2.52 at ss. Every drift case passes. The slow and fast corners of the dco bench are still to be run on the 14-bit bank outside CI.
    * - C4
      - The transistor lock rows started 5 ps from lock against a 10 ps limit, so a loop whose decisions never reach the DCO would still pass.
      - The closed-loop run starts 15 ps from lock, above the limit, and the bench checks that the error at the first cycle the loop acts on is within 3 ps of that.
@@ -119,7 +119,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - The integer error only stepped the integral, and the counter already integrates frequency, so acquisition was an undamped double integrator. At ss a start half a band step off rang with a 240-cycle period that never decayed.
      - A linear proportional-integral path on e_I during frequency acquisition (damping 0.62 to 0.78 over K_fine 33 to 52 kHz), handed over to the bang-bang path through a phase search.
-     - Logic testbench (acquisition from plus and minus 44 MHz at K_fine 33, 43.5 and 52 kHz, overshoot at most one cycle of e_I) and the logic bench around the model (start half a band step off). After the hand-over the acquisition gear raises prop by m and rho by m squared until q has reversed 16 times, with an overshoot of at most 0.01 cycle in the logic bench.
+     - Logic testbench (acquisition from plus and minus 44 MHz at K_fine 33, 43.5 and 52 kHz, overshoot at most one cycle of e_I) and the logic bench around the model (start half a band step off). After the hand-over the acquisition gear raises prop by m and rho by m squared until q has reversed 16 times, with an overshoot of at most 0.01 cycle in the logic bench. The take-back of the first slew acts in TRACK only, so this hand-over is unchanged.
    * - L2
      - serious
      - Fine bits, proportional cells and DTC trims had fractions of a fin, which cannot be drawn.
