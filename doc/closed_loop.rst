@@ -28,8 +28,8 @@ Measurements at the corner
 
 Both benches start by measuring the blocks at the corner, each on its own bench deck and at the loop's maximum step, which is the DCO characterisation's 3.6 ps (``dcochar.MAX_STEP``), because the simulated frequency and delays move with the step.
 
-1. Band search at the centre fine code 4096 (binary search over the seven band bits, then the nearer of the two bracketing bands).
-2. At that band, two runs of the DCO at fine codes 3584 and 4608, each holding pb at 0, 1 and 0 at prop code 48. The mean of the two pb 0 windows gives the frequency table, and the pb 1 window less that mean, divided by 48, gives the pb swing of one prop unit, free of linear drift. The frequency of the transistor DCO wanders by about 40 kHz from window to window (see the design failures), so this swing read 5.39 to 5.49 kHz a unit at tt, about 29% above the 4.2 kHz that the slope over prop codes 16 to 127 gives. The settling run's oscillator takes the same figure for its kick, so the kick in that run is the 84 kHz the prop code was chosen for, but a transistor DCO at that prop code kicks about 22% less.
+1. Band search at the centre fine code 8192 (binary search over the seven band bits, then the nearer of the two bracketing bands).
+2. At that band, two runs of the DCO at fine codes 7680 and 8704, each holding pb at 0, 1 and 0 at prop code 48. The mean of the two pb 0 windows gives the frequency table, and the pb 1 window less that mean, divided by 48, gives the pb swing of one prop unit, free of linear drift. The frequency of the transistor DCO wanders by about 40 kHz from window to window (see the design failures), so this swing read 5.39 to 5.49 kHz a unit at tt, about 29% above the 4.2 kHz that the slope over prop codes 16 to 127 gives. The settling run's oscillator takes the same figure for its kick, so the kick in that run is the 84 kHz the prop code was chosen for, but a transistor DCO at that prop code kicks about 22% less.
 3. The DTC step from codes 0, 128, 256, 384 and 511 in one transient, and K = T_V / LSB.
 
 From these the presets follow. The prop code is the number of units whose kick (half the pb swing) adds up to 84 kHz x FCW/22, and the fine code is the table's code for the target less half the pb swing of that code, because pb is high about half the time in lock. The logic (sesdtc_cosim) is built with these as its register reset values and the preset bit set, so it holds the preset codes through two falling ckr edges, goes straight to TRACK on the third and aligns on the fourth.

@@ -10,7 +10,7 @@ sesdtc is a fractional-N clock IP that gives a SerDes transmitter its 5.0 to 6.0
              |  loop_filter:   pb = !q, fine += -rho b (+ P-I on e_I in acquisition)   dtc_lms: K -= mu b x  |
              |  band_search, sequencer, lor_detector (ckv8), phase_monitor, regs (APB on pclk)              |
              +-----+-----------------------------+---------------------------+---------------+---------+--+
-                   | code[8:0]                   | fine[12:0] prop[6:0] pb   | band[6:0]     ^ q, cnt  | out_en
+                   | code[8:0]                   | fine[13:0] prop[6:0] pb   | band[6:0]     ^ q, cnt  | out_en
                    v                             v                           v               | ckr,ckv8|
   FREF ----> [ dtc ] --- fref_d ---> [ sampler ] <---- ckv/ckvb ---- [ dco ] <--- vbp --- [ cgm_bias ]  |
                                         |  q, ckr                       |                              v
