@@ -101,7 +101,34 @@ Every figure in this section is from schematic netlists (transistors with estima
 
 The settling run at tt_0p70v_25c (``signoff sim signoff/sesdtc.toml loop --corner tt_0p70v_25c``, 96 cycles, 50.3 CPU-minutes on the shared machine) measured band 85, K_fine 34.11 kHz, a pb swing of 5.49 kHz a prop unit, prop 31, DTC LSB 0.792 ps and K 228.26. The free run at fine 3958 was 69 kHz below the target with the decision point at -0.20 ps. The run gave start_error_ps 15.57, lock_error_ps 7.21 (limit 10 ps) and lock_mean_ps -6.38. The error fell through the decision point at cycle 40, overshot to about -7 ps by cycle 73 and then came back at about 0.06 ps a cycle, so the loop had not settled when the run ended. settle_cycles (41) counts from the start to within 5 ps of the window's own mean, which here is not the lock point, so it overstates how well the run settled. The design failures describe the overshoot. In the clean-clone CI run on commit f20930d the same bench, whose DCO table then read a pb swing of 5.515 kHz a unit, gave start_error_ps 15.57, lock_error_ps 6.33 and lock_mean_ps -5.60 in 55.1 CPU-minutes.
 
-The cycles bench at tt (``make cycles CORNER=tt_0p70v_25c``) gave count_errors = 0 and stopped before its other figures, because a cycle came within 1 ps of the decision point. Its one free run at fine 3958 read 1.41 MHz below the target, although the DCO table at that band put it on the target less half the kick, and the fine code was set to 3997 from that run alone. In the ten cycles the error then fell by about 1 ps a cycle from 2.35 ps at the alignment cycle through the decision point, which is what a DCO about 1.4 MHz fast would give, the size of the correction made from the free run. The first attempt, with the acquisition gear on, stopped the same way. Neither cause is found yet.
+The cycles bench at tt (``make cycles CORNER=tt_0p70v_25c`` on commit ea90d82, the 13-bit DCO and the logic before the repair of the preset start, schematic and Verilated RTL, 3.6 ps step, 30.7 CPU-minutes on the shared machine) gave the figures below. Its free run at fine 3958 read 114.7 kHz above the target and set the fine code to 3952. The alignment cycle started 3.84 ps late, and over the ten cycles the error stayed between 2.52 and 3.87 ps with q = 0 (DCO late) every time, while the decision point stayed between -0.31 and -0.16 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - Limit
+   * - count_errors
+     - 0
+     - 0
+   * - sign_errors
+     - 0
+     - 0
+   * - lock_offset_ps (decision point, mean of the ten cycles)
+     - -0.222
+     -
+   * - mean_error_ps
+     - 3.404
+     -
+   * - lor_cycles
+     - 2.826
+     - at most 4
+   * - min_pulse_pct
+     - 44.25
+     - at least 40
+
+The two attempts before it stopped after count_errors = 0, because the error fell by about 1 ps a cycle through the decision point. Their free runs had read the DCO between 8 and 12 ns after start-up, while the first fine sub-node was still settling (see the design failures), so the fine code set from them left the DCO about 1.4 MHz fast. Runs with the DCO on transistors now wait 16 ns longer before the free-run window and the first reference edge. The lock offset on transistors at tt is thus -0.22 ps, the sampler's decision point against ckv's vdd/2 crossing on the whole deck, under the 2 ps that finding L3 asks for.
 
 The whole transistor loop at tt (``make loop-transistors CORNER=tt_0p70v_25c``) first stopped in its free runs, which alternated between fine 3994 (185 kHz low) and 3997 (6 kHz high) without settling within one fine LSB, because the transistor DCO's frequency wanders by about 40 kHz between windows. The bench now accepts a preset within 3 fine LSB. The second attempt got past its free runs (fine 3997, 6 kHz above the target), but its run folder was deleted while its closed loop was running, so it gave no figures. A third attempt was started and had not finished when this was written.
 
