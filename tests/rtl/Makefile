@@ -2,7 +2,7 @@
 ROOT    := $(abspath ../..)
 RTL     := $(ROOT)/rtl
 BUILD   ?= $(ROOT)/build/rtl
-TESTS   := dtc_lms phase_tracker loop_filter band_search sequencer lor_detector regs acquisition acquisition_gear \
+TESTS   := dtc_lms dtc_lms_regressor phase_tracker loop_filter band_search sequencer lor_detector regs acquisition acquisition_gear \
            closed_loop system cosim reset reset_planted
 
 VERILATOR ?= verilator
@@ -43,8 +43,11 @@ DFLAGS  := $(foreach p,$(PARAMS),-CFLAGS -DP_$(p)=$($(p)))
 all: check
 
 # unit testbenches
-$(BUILD)/dtc_lms/Vdtc_lms: $(RTL)/dtc_lms.sv dtc_lms_test.cpp check.h
+$(BUILD)/dtc_lms/Vdtc_lms: $(RTL)/dtc_lms.sv dtc_lms_test.cpp check.h lms_reference.h
 	$(VERILATOR) $(VFLAGS) -GK0=307200 --Mdir $(@D) --top-module dtc_lms $(RTL)/dtc_lms.sv $(CURDIR)/dtc_lms_test.cpp
+
+$(BUILD)/dtc_lms_regressor/Vdtc_lms: $(RTL)/dtc_lms.sv dtc_lms_regressor_test.cpp check.h lms_reference.h
+	$(VERILATOR) $(VFLAGS) -GK0=307200 --Mdir $(@D) --top-module dtc_lms $(RTL)/dtc_lms.sv $(CURDIR)/dtc_lms_regressor_test.cpp
 
 $(BUILD)/phase_tracker/Vphase_tracker: $(RTL)/phase_tracker.sv phase_tracker_test.cpp check.h
 	$(VERILATOR) $(VFLAGS) -GR_R0=5504 -GK0=307583 -CFLAGS -DP_R_R0=5504 -CFLAGS -DP_K0=307583 \
@@ -126,7 +129,7 @@ $(BUILD)/reset_planted/reset.vvp: $(SOURCES) reset_tb.sv reset_planted.patch
 	cd $(@D) && patch -p1 --quiet < $(CURDIR)/reset_planted.patch
 	$(IVERILOG) -g2012 -o $@ -s reset_tb $(addprefix $(@D)/rtl/,$(notdir $(SOURCES))) reset_tb.sv
 
-BINARIES := $(BUILD)/dtc_lms/Vdtc_lms $(BUILD)/phase_tracker/Vphase_tracker \
+BINARIES := $(BUILD)/dtc_lms/Vdtc_lms $(BUILD)/dtc_lms_regressor/Vdtc_lms $(BUILD)/phase_tracker/Vphase_tracker \
             $(BUILD)/loop_filter/Vloop_filter $(BUILD)/band_search/Vband_search \
             $(BUILD)/sequencer/Vsequencer $(BUILD)/lor_detector/Vlor_detector $(BUILD)/regs/Vregs \
             $(BUILD)/acquisition/Vacquisition_top $(BUILD)/acquisition_gear/Vacquisition_gear \
@@ -143,6 +146,8 @@ $(BUILD):
 # One run target a bench, so that a build failure fails only its own bench
 .PHONY: $(addprefix run-,$(TESTS))
 run-dtc_lms: $(BUILD)/dtc_lms/Vdtc_lms
+	$<
+run-dtc_lms_regressor: $(BUILD)/dtc_lms_regressor/Vdtc_lms
 	$<
 run-phase_tracker: $(BUILD)/phase_tracker/Vphase_tracker
 	$<

@@ -6,6 +6,7 @@
 
 #include "Vdtc_lms.h"
 #include "check.h"
+#include "lms_reference.h"
 #include "verilated.h"
 
 namespace {
@@ -209,25 +210,33 @@ void convergence() {
 }
 
 void balance() {
-  // equal and opposite decisions at equal |x| must cancel exactly
+  // Equal and opposite decisions cancel exactly when their regressors are
+  // equal. Once the gear is fine, the two updates of a pair at one x see
+  // different means, so K must move by exactly mu times the sum of b z of
+  // the model, and stay close.
   {
     Bench bench;
     const int64_t start = bench.k();
+    LmsReference reference;
+    int64_t sum = 0;
     DecisionModel model{300.0, 0.0};
     double worst = 0;
     for (long n = 0; n < 500000; n++) {
       int x = model.next_x();
+      sum += reference.update(x, true);
       bench.update(x, true);
       worst = std::max(worst, std::abs(bench.k() - start) / kUnit);
+      sum += reference.update(x, false);
       bench.update(x, false);
       worst = std::max(worst, std::abs(bench.k() - start) / kUnit);
     }
-    for (int n = 0; n < 1000; n++) bench.update(333, true);
-    for (int n = 0; n < 1000; n++) bench.update(-333, true);
-    bool ok = bench.k() == start && worst < 0.1;
+    for (int n = 0; n < 1000; n++) sum += reference.update(333, true), bench.update(333, true);
+    for (int n = 0; n < 1000; n++) sum += reference.update(-333, true), bench.update(-333, true);
+    bool ok = bench.k() - start == -sum * 16 && worst < 0.1;
     check::report(ok, "balanced updates",
-                  "10^6 paired updates plus 1000 at x = +-333/1024: net %lld (2^-26 code), worst %.5f code",
-                  static_cast<long long>(bench.k() - start), worst);
+                  "10^6 paired updates plus 1000 at x = +-333/1024: net %lld (2^-26 code) against %lld from the "
+                  "model, worst %.5f code",
+                  static_cast<long long>(bench.k() - start), static_cast<long long>(-sum * 16), worst);
   }
 
   // K at its exact value with decisions from the loop model
