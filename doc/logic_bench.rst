@@ -86,7 +86,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the 14-bit fine bank (the logic bench with the Verilated RTL inside the model, noise off but in one R1 run). The run took 186 s of CPU, including the two verilations and the build. All 50 checks passed, so it gave failures = 0, and reset_unknowns = 0. The same bench on the 13-bit bank gave failures = 4, all of them drift cases.
+The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the 14-bit fine bank and the LMS that takes the fast part of x (the logic bench with the Verilated RTL inside the model, noise off but in one R1 run). The run took 167 s of CPU, including the two verilations and the build. All 50 checks passed, so it gave failures = 0, and reset_unknowns = 0. The same bench on the same tree with the LMS on x itself gave failures = 1 (r2_k_holds_fcw_21.0039, see below) in 167 s, and every other case but the R1 and R2 ones gave the same figures in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -94,13 +94,13 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - Case
      - Result
    * - R1, K from 20% and 10% low and high
-     - 249.102 to 249.107 codes against 249.130 (-0.012% to -0.009%) without noise, settled within 800,000 cycles, and 249.111 (-0.008%) with noise
+     - 249.102 to 249.107 codes against 249.130 (-0.012% to -0.009%) without noise, settled within 800,000 cycles, and 249.104 (-0.011%) with noise. With x itself -0.010% to -0.006%, and -0.003% with noise
    * - R1 at FCW 21+1/256
-     - typical table -0.343% and -0.052%, still moving after 2.4 million cycles. Measured tt table -0.013% and -0.004%, measured ss table -0.038% from both sides, every run in TRACK at the end
+     - typical table +0.012% and +0.013%, settled within 1.6 million cycles. Measured tt table -0.036% and -0.037%, measured ss table -0.103% and -0.101%, every run in TRACK at the end. With x itself -0.354% and -0.078% on the typical table (still moving after 2.4 million cycles), -0.015% and -0.008% on the measured tt table and -0.173% and -0.177% on the measured ss table
    * - R2, updates of both signs
-     - 31,477 net late decisions moved K by -3.6846 codes (x = 0.4795), and 31,463 net early ones moved it back by +3.6826, exactly as counted
+     - 31,477 net late decisions moved K by -3.8428 codes (x = 0.5000), and 31,463 net early ones moved it back by +3.8408 against +3.8407 counted, the same with x itself
    * - R2, K held over 10^6 cycles
-     - at most 0.028 codes away at FCW 22.2998 and 0.087 at FCW 21+1/256, where K drifts down steadily by about 0.01 code every 100,000 cycles (see below)
+     - at most 0.028 codes away at FCW 22.2998 and 0.033 at FCW 21+1/256, where K settles 0.033 code high within 300,000 cycles. With x itself 0.027 and 0.134 (failed), where K walked down by 0.013 code every 100,000 cycles (see below)
    * - R3 and L5, alpha K_fine
      - within 1.9% of target at every corner and FCW (largest at ss and FCW 24, -1.81%)
    * - R5, cold start 0.9 step off
@@ -155,7 +155,11 @@ The relocks after an FCW write from 20.0 to 24.0 failed before, at 3,350 (ss) an
 
 The LMS at FCW 21+1/256 on the measured ss table failed before from 10% low. With K 10% low the phase monitor never found four balanced quarters in a row, because the timing error left by the wrong K ramps slowly across each 256-cycle window. The loop stayed in PHASE_ACQ, where the LMS was off, so K was never corrected. The LMS now runs in PHASE_ACQ after the phase search, K converges, the monitor declares lock and the loop reaches TRACK. From both sides K now ends 0.04% below the least-squares T_V / LSB of the measured ss table of the 14-bit DCO (0.32% above it on the 13-bit table). The measured DTC table has INL, and the LMS settles where the decisions balance, which need not be the least-squares slope.
 
-The hold of an exact K at FCW 21+1/256 passes with little margin. Without noise K drifts down by about 0.01 code every 100,000 cycles and ends 0.087 code low (limit 0.1), and small changes of the logic have moved that between 0.087 and 0.095. The drift depends on the fraction of T_V / LSB, which sets the DTC code's rounding pattern over the slow fraction ramp: with the DTC LSB scaled so that T_V / LSB is 264.0, 264.25 and 264.5, it ended 0.030, 0.125 and 0.095 code low. It also grows as the kick falls (0.114 code at 82 kHz, 0.050 at 88 kHz), which is why the kick is 84 kHz and not 82. It depends on the fine slope at the lock code as well: on a 14-bit table whose slope changed by 12% over the whole half bank instead of over 4096 codes, K ended 0.306 code low. With every noise source of the table on it ended 0.105 code low. The R1 runs at this FCW on the same table end 0.34% and 0.05% low from either side, so the LMS settles somewhat below T_V / LSB there.
+The hold of an exact K at FCW 21+1/256 failed with the LMS on x itself once the preset start no longer dropped lock. K walked down by 0.013 code every 100,000 cycles and ended 0.134 code low (limit 0.1). A model run of the same case that records every decision shows where the walk comes from. The drift per cycle, -1.34e-7 code, equals -mu times the mean of b x over the run (2.19e-3), and the mean of b is -6e-6, so the part mu E[b] E[x] (E[x] = 1/512 at this FCW) is 7e-13 code a cycle and the mean of x plays no part. The walk is the covariance of b and x. Binned over the 256 edges of the fraction pattern, b runs in bursts of late decisions after each step of the DTC code's rounding (about 8.5 per pattern, each a jump of 0.7 ps that the loop takes 8 edges to pull back) and leans early in between, and the bursts fall unevenly along the ramp of x. Rounding the code with a uniform dither instead of half up (a trial in a copy of the tracker) left the walk as it was (-0.158 code), with a pattern of period 32 edges, the integral path's 256/rho, in its place. Both are the loop's own response to a slow x, which the loop follows, so the LMS now correlates b with the fast part of x only (the section on the LMS in the loop logic notes).
+
+The model run also measured how K would be pulled back with the LMS off and K held off its exact value: the mean of b x is -3.5e-3 at 1 code low, about 2e-3 from 0.5 code low to exact, and 6.0e-3 and 1.07e-2 at 0.5 and 1 code high, so with x itself K settles about 0.7 code low. Taken over the same recorded decisions, the fast part (alpha = 2^-3) gives -4.2e-3 at 0.25 code low, -1.2e-3 at exact and +1.39e-2 at 0.25 code high, so K settles within 0.05 code and is held about six times as firmly. A mean over 2^10 edges in place of 2^3 gives the same figures as x itself.
+
+The fraction of T_V / LSB still moves the result, because it sets where the rounding steps fall against the wrap of the fraction. In model runs of 10^6 cycles from an exact K with the DTC LSB scaled so that T_V / LSB runs from 263.55 to 266.3 in twelve steps, K moved between +0.03 and -0.29 code without noise (x itself: -0.04 to -0.36), and between -0.03 and -0.15 code with every noise source on, which is no better than x itself (-0.07 to -0.12). The runs that move most have T_V / LSB within 0.2 code of a whole number. With the dithered code rounding and the fast part together, the same runs moved +0.01 to -0.12 code without noise and -0.007 to -0.023 code with noise, so the rest of the walk is the rounding of the code, which the LMS cannot reach.
 
 Listed misses
 -------------
@@ -165,4 +169,4 @@ A check may be printed as ``miss: NAME (reason)`` and left out of failures only 
 Fault
 -----
 
-tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b x), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``python3 benches/logic.py`` in a patched copy of the tree with the 14-bit fine bank gave failures = 14 (187 s of CPU), against 0 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself. On the 13-bit tree the same patch gave 18, which included the four drift cases that failed there anyway. Since the bench now passes on the clean tree, the patch can stand as a sign-off fault of the logic_bench row.
+tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b z), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` in a patched copy of the tree with the LMS on the fast part of x gave failures = 14 (174 s of CPU), against 0 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself.

@@ -65,7 +65,8 @@ the reference edge. At edge k the logic does the following:
    DCO is early) and b = -1 when q = 0.
 3. The filter steps its integral and sets its outputs as described below.
 4. In TRACK, and in PHASE_ACQ after the phase search, the LMS moves K by
-   -mu b x, with x = (1 - frac(R_R[k])) - 1/2.
+   -mu b z, where z is x = (1 - frac(R_R[k])) - 1/2 or its fast part (see
+   below).
 5. R_R advances by FCW and the next code is computed from R_R[k+1] and the
    current K_r.
 
@@ -83,11 +84,38 @@ factor (1 - frac) is 1.0, so the code is K_r rounded (301), not 0.
 When K is too large, FREF_D lands late for x > 0, the sampler finds the DCO
 early (b = +1) and b x is positive, so K must move by -mu b x. One update is at
 most mu/2 (2^-13 of a code at mu = 2^-12), far below the 2^-10 step of K_r, so
-K keeps 26 fraction bits. The update mu x is x shifted left by 16 - MU_SHIFT
+K keeps 26 fraction bits. The update mu z is z shifted left by 16 - MU_SHIFT
 in units of 2^-26, which is exact, so equal updates of opposite sign cancel
 and K cannot ratchet. The LMS follows section IV of "Fractional spur
 suppression in all-digital phase-locked loops" (Chen, Huang, Staszewski, ISCAS
 2015).
+
+Near the right K the LMS does not correlate b with x itself. When the
+fraction moves slowly (FCW 21 + 1/256 steps it by 1/256 an edge), the loop
+follows the slow ramp of x with its integral path, and the decisions along
+the ramp carry the loop's own pattern instead: the bursts after each rounding
+step of the DTC code and the limit cycle of the truncated integral, which
+repeat with the 256-edge pattern. With noise off they held b x at a mean of
+2.2e-3 with K exact, so K walked down by 0.13 code in 10^6 cycles at mu
+2^-14. The mean of x (1/512 at this FCW) is not the cause, because the mean
+of b is below 1e-5. The LMS therefore takes the fast part of x, the part the
+loop cannot follow:
+
+   z = x - m_fast + m_slow
+
+where m_fast is a running mean of x over about 8 edges (alpha = 2^-3, close
+to the loop's tracking time at 3 MHz) and m_slow one over about 1,024 edges.
+The fast part is large for a few edges after the fraction wraps and a small
+constant lag along the ramp, so the decisions along the ramp no longer move
+K. m_slow puts the long-run mean back, so at an integer FCW z is x exactly
+and each decision still moves K by mu x. Both means run on every valid edge
+and start from the first x after reset.
+
+Far from the right K the loop cannot follow the error, and x itself carries
+the most information. The LMS sums b x over windows of 1,024 updates, and
+takes x itself for the next window when the sum reaches 32 (either sign,
+about 3 codes of K error at FCW 21 + 1/256), and the fast part otherwise. It
+starts with x itself after reset and after K is loaded.
 
 Loop filter
 -----------
@@ -444,7 +472,9 @@ The locked output is also cleared at once by loss of reference.
 
 The residual DTC gain error is the sum of b x over 1,024 decisions in TRACK, in
 units of 1/1024 (the RESIDUAL register). It is positive when K is too large
-and averages zero when the LMS has converged.
+and near zero when the LMS has converged. The LMS itself balances b z, so
+the residual of a converged loop at a slowly moving fraction need not average
+exactly zero.
 
 Status and flags
 ----------------
@@ -661,7 +691,10 @@ counter, from that run.
      - Result
    * - dtc_lms
      - single updates, convergence from 10% high and low, paired updates, rounding
-     - unchanged from the first loop, 22 checks
+     - 22 checks. Paired updates now move K by exactly mu times the sum of b z of a bit-exact model of the regressor
+   * - dtc_lms_regressor
+     - the regressor against the bit-exact model over 300,000 updates, a constant x, the 21 + 1/256 pattern, update signs in both orders, the window gear
+     - every step equal to -mu b z; z = x at a constant x, so pairs cancel; over one pattern the fast part sums to 478/1024 with every decision early (the sum of x is 512) and to 8,248/1024 with decisions that follow the ramp (65,536 with x itself)
    * - phase_tracker
      - counter model at two FCWs, slips of 1 to 33 edges
      - e_I and every code as computed in C++
