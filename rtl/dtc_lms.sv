@@ -11,7 +11,7 @@
 // to 10 fraction bits.
 module dtc_lms #(
   parameter int K0         = 256 * 1024,   // 9.10
-  parameter int FAST_SHIFT = 3,
+  parameter int FAST_SHIFT = 4,
   parameter int SLOW_SHIFT = 10,
   parameter int COARSE_SUM = 32 * 1024  // |sum of b x| over a window, 1/1024
 ) (

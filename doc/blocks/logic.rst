@@ -103,8 +103,12 @@ loop cannot follow:
 
    z = x - m_fast + m_slow
 
-where m_fast is a running mean of x over about 8 edges (alpha = 2^-3, close
-to the loop's tracking time at 3 MHz) and m_slow one over about 1,024 edges.
+where m_fast is a running mean of x over about 16 edges (alpha = 2^-4, near
+the loop's tracking time at 3 MHz) and m_slow one over about 1,024 edges.
+Along a ramp of x the fast part is the lag of m_fast, -4/alpha in 1/1024 at
+FCW 21 + 1/256. An alpha of 2^-3 held K as well in the logic bench, but it
+settled K 0.10% high on the measured ff table and the model's spur there
+came out 1.3 dB higher.
 The fast part is large for a few edges after the fraction wraps and a small
 constant lag along the ramp, so the decisions along the ramp no longer move
 K. m_slow puts the long-run mean back, so at an integer FCW z is x exactly
@@ -694,7 +698,7 @@ counter, from that run.
      - 22 checks. Paired updates now move K by exactly mu times the sum of b z of a bit-exact model of the regressor
    * - dtc_lms_regressor
      - the regressor against the bit-exact model over 300,000 updates, a constant x, the 21 + 1/256 pattern, update signs in both orders, the window gear
-     - every step equal to -mu b z; z = x at a constant x, so pairs cancel; over one pattern the fast part sums to 478/1024 with every decision early (the sum of x is 512) and to 8,248/1024 with decisions that follow the ramp (65,536 with x itself)
+     - every step equal to -mu b z; z = x at a constant x, so pairs cancel; over one pattern the fast part sums to 488/1024 with every decision early (the sum of x is 512) and to 16,434/1024 with decisions that follow the ramp (16,384 expected, 65,536 with x itself)
    * - phase_tracker
      - counter model at two FCWs, slips of 1 to 33 edges
      - e_I and every code as computed in C++

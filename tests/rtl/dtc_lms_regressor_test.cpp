@@ -105,11 +105,11 @@ void constant_x() {
 void ramp_fast_part() {
   // Over one 256-edge pattern of FCW 21+1/256 the fast part of x sums to
   // zero, so with every decision early K moves by mu times the sum of x
-  // (512/1024). Decisions that follow the slow ramp (early while x > 0) give
-  // sum |x| = 65,536/1024 with x itself, and about 1/alpha times the jump
-  // of 1020 at the wrap, 8,160/1024, with the fast part. The means round
-  // down, which leaves the slow one up to 1/4096 low, so the first sum may
-  // come out up to 64/1024 short.
+  // (512/1024). Along the ramp the fast part is the lag of the fast mean,
+  // -4/alpha, so decisions that follow the slow ramp (early while x > 0) give
+  // 2 x 128 x 4/alpha, against sum |x| = 65,536/1024 with x itself. The means
+  // round down, which leaves the slow one up to 1/4096 low, so the first sum
+  // may come out up to 64/1024 short.
   Bench bench;
   long n = 0;
   settle_fine(bench, n);
@@ -122,17 +122,20 @@ void ramp_fast_part() {
     follow += -bench.update(x, x > 0) >> 4;
     follow_raw += std::abs(x);
   }
+  const int64_t expected = 1024LL << LmsReference::kFastShift;
   bool fine = !bench.reference.coarse;
-  bool ok = fine && std::abs(all_early - 512) <= 64 && follow_raw == 65536 && std::abs(follow - 8160) < 816;
+  bool ok = fine && std::abs(all_early - 512) <= 64 && follow_raw == 65536 && std::abs(follow - expected) < expected / 20;
   check::report(ok, "ramp fast part",
-                "all early: K moved %lld/1024 x mu (sum of x 512); following the ramp: %lld (expected about 8160, "
+                "all early: K moved %lld/1024 x mu (sum of x 512); following the ramp: %lld (expected about %lld, "
                 "x itself %lld)",
-                static_cast<long long>(all_early), static_cast<long long>(follow), static_cast<long long>(follow_raw));
+                static_cast<long long>(all_early), static_cast<long long>(follow), static_cast<long long>(expected),
+                static_cast<long long>(follow_raw));
 }
 
 void update_signs() {
-  // Just after the wrap the fast part is large and positive, and 64 edges
-  // later it is the small negative lag of the ramp (about -28/1024). Early
+  // Just after the wrap the fast part is large and positive, and 120 edges
+  // later it is the small negative lag of the ramp (-4/alpha, less the ripple
+  // of the slow mean over the pattern, about 16/1024 either way). Early
   // lowers K where z > 0 and raises it where z < 0, in either order.
   for (bool early_first : {true, false}) {
     Bench bench;
@@ -143,12 +146,13 @@ void update_signs() {
     int64_t z_wrap = bench.reference.regressor(ramp_x(n));
     int64_t wrap_first = bench.update(ramp_x(n++), early_first);
     int64_t wrap_second = bench.update(ramp_x(n++), !early_first);
-    while (ramp_x(n) != 512 - 4 * 70) bench.update(ramp_x(n), (n & 1) == 0), n++;
+    while (ramp_x(n) != 512 - 4 * 120) bench.update(ramp_x(n), (n & 1) == 0), n++;
     int64_t z_ramp = bench.reference.regressor(ramp_x(n));
     int64_t ramp_first = bench.update(ramp_x(n++), early_first);
     int64_t ramp_second = bench.update(ramp_x(n++), !early_first);
     int sign = early_first ? 1 : -1;
-    bool ok = !bench.reference.coarse && z_wrap > 800 && z_ramp < -20 && z_ramp > -40 &&
+    const int64_t lag = 4 << LmsReference::kFastShift;
+    bool ok = !bench.reference.coarse && z_wrap > 800 && z_ramp < -lag * 6 / 10 && z_ramp > -lag * 5 / 4 &&
               sign * wrap_first < 0 && sign * wrap_second > 0 && sign * ramp_first > 0 && sign * ramp_second < 0;
     check::report(ok, "update signs",
                   "%s first: after the wrap z %lld/1024 gave %+lld then %+lld, on the ramp z %lld/1024 gave %+lld "

@@ -5,7 +5,7 @@
 
 struct LmsReference {
   static constexpr int kFraction = 12;
-  static constexpr int kFastShift = 3;
+  static constexpr int kFastShift = 4;
   static constexpr int kSlowShift = 10;
   static constexpr int64_t kCoarseSum = 32 * 1024;
 
