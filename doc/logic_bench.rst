@@ -96,7 +96,7 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - R1, K from 20% and 10% low and high
      - 249.106 to 249.111 codes against 249.130 (-0.010% to -0.008%) without noise, settled within 800,000 cycles, and 249.100 (-0.012%) with noise. With x itself -0.010% to -0.006%, and -0.003% with noise
    * - R1 at FCW 21+1/256
-     - typical table -0.052% and -0.026%, within 0.5% after 0.8 million cycles. Measured tt table -0.030% and -0.036%, measured ss table -0.080% and -0.083%, every run in TRACK at the end. With x itself -0.354% and -0.078% on the typical table (still moving after 2.4 million cycles), -0.015% and -0.008% on the measured tt table and -0.173% and -0.177% on the measured ss table
+     - typical table -0.052% and -0.026%, within 0.5% after 1.2 million cycles. Measured tt table -0.030% and -0.036%, measured ss table -0.080% and -0.083%, every run in TRACK at the end. With x itself -0.354% and -0.078% on the typical table (still moving after 2.4 million cycles), -0.015% and -0.008% on the measured tt table and -0.173% and -0.177% on the measured ss table
    * - R2, updates of both signs
      - 31,477 net late decisions moved K by -3.8428 codes (x = 0.5000), and 31,463 net early ones moved it back by +3.8408 against +3.8407 counted, the same with x itself
    * - R2, K held over 10^6 cycles
@@ -157,7 +157,7 @@ The LMS at FCW 21+1/256 on the measured ss table failed before from 10% low. Wit
 
 The hold of an exact K at FCW 21+1/256 failed with the LMS on x itself once the preset start no longer dropped lock. K walked down by 0.013 code every 100,000 cycles and ended 0.134 code low (limit 0.1). A model run of the same case that records every decision shows where the walk comes from. The drift per cycle, -1.34e-7 code, equals -mu times the mean of b x over the run (2.19e-3), and the mean of b is -6e-6, so the part mu E[b] E[x] (E[x] = 1/512 at this FCW) is 7e-13 code a cycle and the mean of x plays no part. The walk is the covariance of b and x. Binned over the 256 edges of the fraction pattern, b runs in bursts of late decisions after each step of the DTC code's rounding (about 8.5 per pattern, each a jump of 0.7 ps that the loop takes 8 edges to pull back) and leans early in between, and the bursts fall unevenly along the ramp of x. Rounding the code with a uniform dither instead of half up (a trial in a copy of the tracker) left the walk as it was (-0.158 code), with a pattern of period 32 edges, the integral path's 256/rho, in its place. Both are the loop's own response to a slow x, which the loop follows, so the LMS now correlates b with the fast part of x only (the section on the LMS in the loop logic notes).
 
-The model run also measured how K would be pulled back with the LMS off and K held off its exact value: the mean of b x is -3.5e-3 at 1 code low, about 2e-3 from 0.5 code low to exact, and 6.0e-3 and 1.07e-2 at 0.5 and 1 code high, so with x itself K settles about 0.7 code low. Taken over the same recorded decisions, the fast part with alpha = 2^-3 gives -4.2e-3 at 0.25 code low, -1.2e-3 at exact and +1.39e-2 at 0.25 code high, so K settles within 0.05 code and is held about six times as firmly. With alpha = 2^-4 (the design) it gives -1.2e-3, +1.6e-3 and +1.2e-2, so K settles about 0.1 code low. A mean over 2^10 edges gives the same figures as x itself.
+The model run also measured how K would be pulled back with the LMS off and K held off its exact value: the mean of b x is -3.5e-3 at 1 code low, about 2e-3 from 0.5 code low to exact, and 6.0e-3 and 1.07e-2 at 0.5 and 1 code high, so with x itself K settles about 0.7 code low. Taken over the same recorded decisions, the fast part with alpha = 2^-3 gives -4.2e-3 at 0.25 code low, -1.2e-3 at exact and +1.39e-2 at 0.25 code high, so K settles within 0.05 code and is held about six times as firmly. With alpha = 2^-4 (the design) it gives -1.2e-3, +1.7e-3 and +1.2e-2, so K would settle about 0.15 code low, past the 0.1 of the check, but at mu 2^-14 it creeps there slowly (0.057 code low after 3 million cycles in a model run). A mean over 2^10 edges gives the same figures as x itself.
 
 The fraction of T_V / LSB still moves the result, because it sets where the rounding steps fall against the wrap of the fraction. In model runs of 10^6 cycles from an exact K with the DTC LSB scaled so that T_V / LSB runs from 263.55 to 266.3 in twelve steps, K moved between -0.02 and -0.27 code without noise (x itself: -0.04 to -0.36), and between -0.05 and -0.14 code with every noise source on, which is no better than x itself (-0.07 to -0.12). The runs that move most have T_V / LSB within 0.2 code of a whole number. With the dithered code rounding and the fast part (alpha = 2^-3) together, the same runs moved +0.01 to -0.12 code without noise and -0.007 to -0.023 code with noise, so the rest of the walk is the rounding of the code, which the LMS cannot reach.
 
