@@ -169,4 +169,4 @@ A check may be printed as ``miss: NAME (reason)`` and left out of failures only 
 Fault
 -----
 
-tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b z), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` in a patched copy of the tree with the LMS on the fast part of x (alpha = 2^-3) gave failures = 14 (174 s of CPU), against 0 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself.
+tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b z), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` in a patched copy of the tree with the LMS on the fast part of x gave failures = 14 (185 s of CPU), against 0 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself.
