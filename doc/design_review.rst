@@ -26,7 +26,7 @@ Findings on the plan
      - serious
      - With K held in 9.10 fixed point, one update (mu x, at most 2^-13) is below one LSB. Rounded, K never moves. Truncated, it drifts down one code every 2,000 cycles whatever the error.
      - K is held in 9.26 and the DTC multiplier takes K rounded to 9.10.
-     - Logic unit test dtc_lms (equal updates of both signs cancel, K at its exact value stays within 0.1 code over 10^6 cycles). Pending: in the logic bench from a clean preset start at FCW 21+1/256 an exact K drifts 0.134 code in 10^6 cycles without noise.
+     - Logic unit test dtc_lms (equal updates of both signs cancel, K at its exact value stays within 0.1 code over 10^6 cycles). The logic bench holds an exact K within 0.028 code at FCW 22.2998 and 0.027 code at FCW 21+1/256 over 10^6 cycles at mu 2^-14, with the LMS correlating b with the fast part of x, because the slow part carried the loop's own limit-cycle pattern and walked K 0.134 code. Pending: K still creeps toward a balance point about 0.15 code low at FCW 21+1/256, and the dependence on the fraction of T_V / LSB (up to 0.27 code in model runs) is left to the DTC code rounding.
    * - R3
      - serious
      - The bandwidth is proportional to alpha K_fine T_V / sigma_e, which leaves alpha K_fine a window of about 6%. Alpha in whole fine LSBs gives 1.98 MHz or 5.3 MHz at the ends of the sigma_e range.

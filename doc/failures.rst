@@ -231,6 +231,9 @@ The gear's factor in reset would have mis-set the settling run's fine code
 K drift at FCW 21+1/256 grows as the kick falls
    In the noise-free logic bench an exact K drifts down 0.114 code in 10^6 cycles at 82 kHz (limit 0.1), depending on the DTC code's rounding pattern, while 84 kHz gives 0.087 to 0.095 code. The cause in the loop is not removed, so the kick was set at 84 kHz rather than the 82 kHz that would balance the bandwidth margins. A clean preset start leaves R_R's fraction at 0 and the drift at 0.134 code in 10^6 cycles (0.372 code the other way from 137/1024). The 0.087 code before came from the fraction the phase search left after the preset start had dropped lock, so the logic bench check r2_k_holds_fcw_21.0039 fails since the preset start was repaired.
 
+An exact DTC gain walked at FCW 21+1/256 once the preset start kept lock
+   With the preset start repaired, K walked down 0.134 code in 10^6 cycles from its exact value (logic bench, noise off, limit 0.1 code). The walk was the covariance of the decisions with x, not the mean of x (E[b] was 6e-6). It came from the loop's own response to the slowly moving fraction: bursts of late decisions after each rounding step of the DTC code, and the integral's limit cycle locked to the 256-edge pattern. The LMS now correlates the decisions with the fast part of x (x less its mean over 16 edges, plus its mean over 1,024), and with x itself while b x summed over 1,024 updates exceeds 32. The hold now ends 0.027 code low. It still creeps, 0.057 code low after 3 x 10^6 cycles in a model run, toward a balance point about 0.15 code low, so the check passes at its 10^6 cycles but not at equilibrium. In model runs with T_V / LSB moved over 263.6 to 266.3 codes an exact K still walked 0.02 to 0.27 code (noise off), which comes from the rounding of the DTC code; a dithered rounding in the phase tracker removed most of it in a trial of the analysis program and is not built yet. The spur moved by at most 0.8 dB (ss, model).
+
 The gear left a 6 ps overshoot in the settling run on transistors
    In the settling run at tt (loop.py, schematic and Verilated RTL, 96 cycles) the error fell from 15.6 ps through the decision point at cycle 40, overshot to about -7 ps by cycle 73 and came back at only about 0.06 ps a cycle, so the last 32 cycles averaged -6.38 ps against a decision point of -0.20 ps. The gear had wound up the integral during the slew. Every decision of the slew steps the integral the same way, and from 15 ps it reached about 1.8 times the geared kick by the crossing (model, tt and ff), and rho times m squared keeps that ratio as it is at the tracking gain. In TRACK the first run of 8 equal decisions after arming now steps the integral four times faster and its reversal takes back all that the gear added, while later runs and PHASE_ACQ keep m squared rho. The model's lock window now averages within 0.3 ps of the decision point at every corner (14-bit parameter files, noise off; within 0.4 ps over 20 seeds on the 13-bit files).
 
