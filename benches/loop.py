@@ -42,7 +42,7 @@ STEP_BOUND = 1e-12
 LOCK_WINDOW = 32
 # The settling run holds no phase step in CI, because the step, its settling and the model's
 # measurements would add about 25 CPU-minutes; --step-at 130 --cycles 180 adds them.
-SETTLING_CYCLES = 96  # also the whole transistor loop: the acquisition gear locks it in about 50 cycles
+SETTLING_CYCLES = 80  # also the whole transistor loop: it settles within 5 ps in about 30 to 40 cycles
 SETTLING_STEP_AT = 0
 
 # time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
