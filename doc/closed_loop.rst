@@ -99,7 +99,9 @@ Results on the repaired blocks
 
 Every figure in this section is from schematic netlists (transistors with estimated wire loads of 0.15 fF, nothing extracted) and the Verilated logic with the acquisition gear and the 84 kHz tracking kick, at the loop's maximum step of 3.6 ps.
 
-The settling run at tt_0p70v_25c (``signoff sim signoff/sesdtc.toml loop --corner tt_0p70v_25c``, 96 cycles, 50.3 CPU-minutes on the shared machine) measured band 85, K_fine 34.11 kHz, a pb swing of 5.49 kHz a prop unit, prop 31, DTC LSB 0.792 ps and K 228.26. The free run at fine 3958 was 69 kHz below the target with the decision point at -0.20 ps. The run gave start_error_ps 15.57, lock_error_ps 7.21 (limit 10 ps) and lock_mean_ps -6.38. The error fell through the decision point at cycle 40, overshot to about -7 ps by cycle 73 and then came back at about 0.06 ps a cycle, so the loop had not settled when the run ended. settle_cycles (41) counts from the start to within 5 ps of the window's own mean, which here is not the lock point, so it overstates how well the run settled. The design failures describe the overshoot. In the clean-clone CI run on commit f20930d the same bench, whose DCO table then read a pb swing of 5.515 kHz a unit, gave start_error_ps 15.57, lock_error_ps 6.33 and lock_mean_ps -5.60 in 55.1 CPU-minutes.
+The settling run at tt_0p70v_25c on the 14-bit DCO with the repaired preset start and gear (``signoff sim signoff/sesdtc.toml loop --corner tt_0p70v_25c``, a tree whose circuits, logic and benches equal commit 7dcb030, 96 cycles, 58.4 CPU-minutes on the shared machine) measured band 90, fine 8669, K_fine 30.47 kHz, a pb swing of 4.93 kHz a prop unit, prop 34, DTC LSB 0.792 ps and K 228.26. The free run was 55 kHz below the target with the decision point at -0.16 ps. The run gave start_error_ps 15.56, lock_error_ps 2.64 (limit 10 ps), lock_mean_ps -1.94 and settle_cycles 28. The error crossed zero at cycle 33, overshot to -3.6 ps at cycle 37 and then held between -1.2 and -3.0 ps through cycle 95. The loop locks where the StrongARM decides 50/50, which the model bench measures through the DCO's output stage at -1.45 ps at tt, about 1.3 ps from the geometric decision point of the free run (the crossing of ckv and ckvb), so the static offset of the loop at tt is -1.9 ps.
+
+Before the repairs of the preset start and the gear, on the 13-bit DCO, the same bench (96 cycles, 50.3 CPU-minutes) gave start_error_ps 15.57, lock_error_ps 7.21 and lock_mean_ps -6.38, because the error overshot to about -7 ps by cycle 73 and came back at the tracking slew. The clean-clone CI run on commit f20930d gave lock_error_ps 6.33 and lock_mean_ps -5.60 in 55.1 CPU-minutes.
 
 The cycles bench at tt (``make cycles CORNER=tt_0p70v_25c`` on commit ea90d82, the 13-bit DCO and the logic before the repair of the preset start, schematic and Verilated RTL, 3.6 ps step, 30.7 CPU-minutes on the shared machine) gave the figures below. Its free run at fine 3958 read 114.7 kHz above the target and set the fine code to 3952. The alignment cycle started 3.84 ps late, and over the ten cycles the error stayed between 2.52 and 3.87 ps with q = 0 (DCO late) every time, while the decision point stayed between -0.31 and -0.16 ps.
 
