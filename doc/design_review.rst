@@ -129,7 +129,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - ckvb passed two inverters and ckv three, and only ckv carried the counter and output buffer, so the sampler decided about 8 ps from ckv's mid-swing crossing (the 7.75 ps lock offset).
      - dco_outstage gives both outputs matched paths, cross-coupled pairs and a dummy load on ckvb.
-     - dco bench skew_ps (0.37 to 0.53 ps at three corners); sampler bench and model bench offset through the DCO's output stage; the decision point in the loop bench's free run (-0.20 ps at tt). The cycles bench on the whole transistor deck at tt gives a lock offset of -0.22 ps (the decision point against ckv's vdd/2 crossing, mean of ten cycles, outside CI; Closed loop in ngspice, section Results on the repaired blocks). Pending: the sampler bench's own offset figure (its q edge measure fails) and the slow and fast corners.
+     - dco bench skew_ps (0.37 to 0.53 ps at three corners); sampler bench and model bench offset through the DCO's output stage; the decision point in the loop bench's free run (-0.20 ps at tt). The settling run at tt on the 14-bit DCO locks at a mean of -1.94 ps over its last 32 cycles, where the StrongARM decides 50/50 (-1.45 ps through the DCO's output stage on the model bench), and the cycles bench on the whole transistor deck at tt gives a geometric decision point of -0.22 ps (the decision point against ckv's vdd/2 crossing, mean of ten cycles, outside CI; Closed loop in ngspice, section Results on the repaired blocks). Pending: the sampler bench's own offset figure (its q edge measure fails) and the slow and fast corners.
    * - L4
      - serious
      - Benches used 0.25 to 4 ps and the loop 3.6 ps, while the DTC gain moved 1.7% and the DCO frequency 0.1% between 1 and 3.6 ps.
