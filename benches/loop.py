@@ -31,10 +31,11 @@ TARGET_KICK_HZ = 84e3
 RHO = 8
 MU_SHIFT = 12
 
-# run plan, in reference cycles; the logic holds its preset code through two cycles of
-# reset synchronisation, leaves RESET on the third and aligns on the fourth, so the start
-# error is set there
-ALIGN_CYCLE = 3
+# run plan, in reference cycles. The logic holds its reset FCW through two cycles of reset
+# synchronisation, so the DTC code steps by the reset fraction there. From the third cycle
+# the code follows the preset FCW and K (the logic leaves RESET on it and aligns on the
+# fourth), so the start error is set on the third.
+ALIGN_CYCLE = 2
 START_ERROR = 15e-12
 STEP = 4e-12
 SETTLE_BOUND = 5e-12
