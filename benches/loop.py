@@ -31,10 +31,10 @@ TARGET_KICK_HZ = 84e3
 RHO = 8
 MU_SHIFT = 12
 
-# run plan, in reference cycles. The logic holds its reset FCW through two cycles of reset
-# synchronisation, so the DTC code steps by the reset fraction there. From the third cycle
-# the code follows the preset FCW and K (the logic leaves RESET on it and aligns on the
-# fourth), so the start error is set on the third.
+# run plan, in reference cycles. The error of the two cycles of reset synchronisation still
+# moves by about 22 ps a cycle, and from the third on it holds until the loop acts (the logic
+# leaves RESET on the third and aligns on the fourth), so the start error is set on the third.
+# Setting it on the fourth left 37.6 ps there at ss and ff.
 ALIGN_CYCLE = 2
 START_ERROR = 15e-12
 STEP = 4e-12
