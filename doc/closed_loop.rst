@@ -43,7 +43,7 @@ The oscillator is a phase integrator whose frequency is a straight line through 
 
 The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 delay (ckv rising to ckv8) and cnt delay (ckr rising to the last cnt bit) are measured on the transistor counter at the target frequency in a 6.5 ns run. ckr always rises half a DCO period from a rising ckv edge, so sampling the ripple at ckr itself gives the same count as the replica-delayed sampling of the transistor counter.
 
-The run itself works as before. One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the alignment cycle (the fourth falling ckr edge) starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. In CI it runs 80 reference cycles with no phase step, so the lock window is cycles 48 to 79. With the acquisition gear of the logic, which takes back the integral of the first slew, a 15 ps start settles within 5 ps in 42, 30 and 39 cycles in the model at tt, ss and ff, and in 103 to 107 with the tracking gain alone. ``--step-at`` and ``--cycles`` add a 4 ps reference phase step and the model's comparison, which costs about 25 CPU-minutes more.
+The run itself works as before. One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late (the logic leaves RESET on the third falling ckr edge and aligns on the fourth). The bench fails if the error there is more than 3 ps from the plan. In CI it runs 80 reference cycles with no phase step, so the lock window is cycles 48 to 79. With the acquisition gear of the logic, which takes back the integral of the first slew, a 15 ps start settles within 5 ps in 42, 30 and 39 cycles in the model at tt, ss and ff, and in 103 to 107 with the tracking gain alone. ``--step-at`` and ``--cycles`` add a 4 ps reference phase step and the model's comparison, which costs about 25 CPU-minutes more.
 
 .. list-table::
    :header-rows: 1
