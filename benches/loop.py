@@ -645,7 +645,9 @@ def main():
     stop = edges[-1] + REFERENCE_PERIOD / 2
     names = ["ckv", "ckvb", "fref_d", "ckr"]
     deck = deck_text(corner, stand_ins, logic, edges, stop, max_step, names)
-    run_ngspice(deck, corner.folder, "loop", minutes=100)
+    # the whole transistor loop takes about 100 minutes on a shared machine, so it gets the
+    # bench's own limit less the measurements
+    run_ngspice(deck, corner.folder, "loop", minutes=210 if arguments.transistors else 100)
     time, vectors = read_run(corner.folder, "loop", names)
     level = corner.vdd / 2
     dco = waveform.crossings(time, vectors["v(ckv)"], level)
