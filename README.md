@@ -22,22 +22,24 @@ sesdtc is a fractional-N clock IP that gives a SerDes transmitter its 5.0 to 6.0
 
 Every figure names the run that made it and its level: schematic (transistor netlists with junction areas and estimated wire loads, nothing is extracted), Verilated RTL, or model (the event-driven loop model on block parameters measured from the schematic). Figures not listed are not measured yet and stand in `signoff/pending`, with every row that is still missed. The three values are at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c.
 
-Block figures come from the clean-clone run of .ci/run on commit f20930d, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The logic figures come from the logic bench in the same run.
+Block figures come from the clean-clone run of .ci/run on commit 7419edf, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The logic figures come from the logic bench in the same run. The CPU times were taken while five other simulations shared the 8 cores.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
-| Lowest DCO frequency (fmin_ghz) | at most 5.0 GHz | 3.00 / 1.91 / 4.59 GHz | dco, 3.6 ps step | schematic |
-| Highest DCO frequency (fmax_ghz) | at least 6.0 GHz | 8.98 / 6.86 / 11.22 GHz | dco | schematic |
-| Smallest band overlap (overlap_pct) | at least 10% | 78.8 / 62.0 / 87.4% | dco | schematic |
-| Largest band step (band_step_pct) | at most 1.3% at tt | 1.22 / 1.56 / 0.98% | dco | schematic |
-| Fine LSB near 5.5 GHz (kfine_khz) | about 40 kHz | 33.9 / 33.9 / 33.8 kHz | dco | schematic |
-| Fine span, 13 bits (span_pct) | half a band step plus drift each side | 5.02 / 5.18 / 4.91% | dco | schematic |
-| Fine DNL at codes 64, 1024, 2048, 4096 | within 1 LSB | at most 0.66 / 1.48 / 0.76 LSB | dco | schematic |
-| Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 1.020 / 1.053 / 0.965 | dco | schematic |
-| ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.53 / 0.37 / 0.49 ps | dco | schematic |
-| Supply and temperature sensitivity | | 7.6 GHz/V, -5.0 MHz/K at tt | dco | schematic |
-| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.00 / 2.62 / 6.08 mW | dco | schematic |
-| CPU time of the dco bench | | 22.7 / 25.4 / 22.3 minutes | dco | |
+| Lowest DCO frequency (fmin_ghz) | at most 5.0 GHz | 2.88 / 1.85 / 4.36 GHz | dco, 3.6 ps step | schematic |
+| Highest DCO frequency (fmax_ghz) | at least 6.0 GHz | 8.64 / 6.59 / 10.80 GHz | dco | schematic |
+| Smallest band overlap (overlap_pct) | at least 10% | 88.6 / 79.6 / 93.2% | dco | schematic |
+| Largest band step (band_step_pct) | at most 1.3% at tt | 1.20 / 1.58 / 0.88% | dco | schematic |
+| Fine LSB near 5.5 GHz (kfine_khz) | | 30.4 / 29.4 / 30.0 kHz | dco | schematic |
+| Fine span, 14 bits (span_pct) | half a band step plus drift each side | 9.03 / 9.16 / 8.99% | dco | schematic |
+| Room left after half a band step and 10 mV plus 20 K (fine_room_pct) | at least 0 | 0.75 / 1.27 / 0.48% | dco | schematic |
+| Fine DNL at codes 64, 1024, 2048 | within 1 LSB | at most 0.23 / 0.88 / 0.25 LSB | dco | schematic |
+| Fine DNL at code 8192, 0.15 ns after the code changes | within 1 LSB | -8.6 / 16.7 / 1.6 LSB (0.67 at tt with 3 ns holds) | dco | schematic |
+| Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 1.049 / 1.118 / 0.980 | dco | schematic |
+| ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.45 / 0.24 / 0.45 ps | dco | schematic |
+| Supply and temperature sensitivity | | 7.5 / 7.1 / 6.9 GHz/V, -4.9 / -3.4 / -6.4 MHz/K | dco | schematic |
+| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.02 / 2.64 / 6.11 mW | dco | schematic |
+| CPU time of the dco bench | | 27.1 / 30.5 / 26.5 minutes | dco | |
 | DTC range (range_ps) | at least 240 ps | 399.8 / 561.3 / 291.6 ps | dtc, 2 ps step | schematic |
 | DTC range, wire loads doubled | at least 240 ps | 494.8 / 703.0 / 356.1 ps | dtc at wire_cap 3e-16 | schematic |
 | DTC LSB (lsb_ps) | 0.5 to 0.8 ps | 0.783 / 1.098 / 0.570 ps | dtc | schematic |
@@ -45,29 +47,27 @@ Block figures come from the clean-clone run of .ci/run on commit f20930d, whose 
 | DTC INL, wire loads doubled | at most 1.0 ps | 1.54 / 1.92 / 1.65 ps | dtc at wire_cap 3e-16 | schematic |
 | DTC fine span against a tap (fine_span_ratio) | 1 within 2% | 1.018 / 1.030 / 1.026 | dtc | schematic |
 | Extra fref_d edges (glitches) | 0 | 0 / 0 / 0 | dtc | schematic |
-| CPU time of the dtc bench, single and doubled wire loads | | 4.3 and 5.1 / 4.9 and 5.5 / 4.0 and 4.3 minutes | dtc | |
+| CPU time of the dtc bench, single and doubled wire loads | | 4.8 and 5.7 / 5.9 and 5.8 / 4.6 and 4.5 minutes | dtc | |
 | Outputs unknown after reset (reset_unknowns) | 0 | 0 | logic (Icarus) | RTL |
-| Failed checks of the logic bench (failures) | 0 | 4 of 50 | logic | Verilated RTL in the model |
+| Failed checks of the logic bench (failures) | 0 | 0 of 50 | logic | Verilated RTL in the model |
+| Logic bench with the LMS sign fault planted | more than 0 | caught | faults | Verilated RTL in the model |
 
-The DTC has 477 transistors, every one with whole fins, and its INL meets 1.0 ps at the typical corner only. The DCO's skew repair removed the static lock offset of the first loop: the decision point in the settling run's free run at tt is -0.20 ps, against 7.75 ps before. The DNL and prop_ratio figures are steps between neighbouring measurement windows, and the transistor DCO's frequency wanders by about 40 kHz from window to window, so they are good to about one fine LSB and 10%. Known misses of these blocks (DTC INL at ss and ff, the fine bank's room for drift, the prop unit at ss, the DNL at code 4096 at ss) are in the design failures notes and on the pending list. The four failures of the logic bench are all drift cases that need a wider fine bank.
+The DTC has 477 transistors, every one with whole fins, and its INL meets 1.0 ps at the typical corner only. The fine bank has 14 bits, so a locked loop holds 10 mV and 20 K of drift beside half a band step at every corner (fine_room_pct), and the logic bench holds 1.17 to 1.80 units of that drift on the measured tables. The DNL at code 8192 is read 0.15 ns after every fine cell has switched, while the first sub-node still settles (about 4 ns), so it is a measurement that needs longer holds rather than the bank's DNL. The DNL and prop_ratio figures are steps between neighbouring measurement windows, which scatter by tens of kHz, so they are good to about one fine LSB and 10%. Known misses of these blocks (DTC INL at ss and ff, the prop unit at ss, the DNL readings at code 8192) are in the design failures notes and on the pending list.
 
-The loop model runs the Verilated logic against block parameters that the model bench measures at each corner (DCO and sampler at a 3.6 ps step, DTC at 2 ps). Jitter is an estimate from simulated device noise (BSIM-CMG's default noise parameters, because the kit's cards carry none) and simulated sensitivities. The figures below are from the same clean-clone CI run. The parameter files committed in model/params/ come from earlier design runs of the same bench (`signoff sim signoff/sesdtc.toml model --corner C`), on which the model gives bandwidths within 3% of these.
+The loop model runs the Verilated logic against block parameters that the model bench measures at each corner (DCO and sampler at a 3.6 ps step, DTC at 2 ps). Jitter is an estimate from simulated device noise (BSIM-CMG's default noise parameters, because the kit's cards carry none) and simulated sensitivities. The figures below are from the same clean-clone CI run. The parameter files committed in model/params/ come from design runs of the same bench on the 14-bit DCO (`signoff sim signoff/sesdtc.toml model --corner C`).
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
-| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -56.3 / -51.3 / -54.6 dBc | model | model on schematic parameters |
-| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.61 / 0.95 / 0.36 ps | model | model on schematic parameters |
-| Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.23 / 2.32 / 4.19 MHz | model | model on schematic parameters |
-| rms timing error at the sampler (sigma_e_ps) | | 0.77 / 1.13 / 0.59 ps | model | model on schematic parameters |
-| Sampler decision point through the DCO's output stage | | -1.45 / -1.01 / -1.62 ps | model | schematic |
-| DCO phase noise from white FM at 1 MHz, estimate | | -97.1 / -93.7 / -100.1 dBc/Hz | model | schematic, BSIM-CMG default noise |
-| CPU time of the bench | | 13.1 / 12.9 / 12.8 minutes | model | |
+| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -59.2 / -54.4 / -55.0 dBc | model | model on schematic parameters |
+| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.59 / 0.93 / 0.37 ps | model | model on schematic parameters |
+| Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.27 / 2.28 / 4.11 MHz | model | model on schematic parameters |
+| CPU time of the bench | | 14.1 / 14.3 / 14.4 minutes | model | |
 
-The tracking kick is 84 kHz x FCW/22. The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. At 84 kHz it is inside its window at all three corners, with 16% margin at ss and 7% at ff.
+The tracking kick is 84 kHz x FCW/22. The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. At 84 kHz it is inside its window at all three corners, with 14% margin at ss and 9% at ff.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
-The closed loop runs by the specification's two-run scheme. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 96 reference cycles, and lock_error_ps is the largest timing error over the last 32. An acquisition gear in the logic raises the bang-bang gains until q has reversed 16 times. CI runs the settling run at the typical corner only, because it costs about 55 CPU-minutes a corner. In the clean-clone CI run on commit f20930d (schematic and Verilated RTL, 3.6 ps step) it started 15.57 ps late and gave lock_error_ps 6.33 (limit 10 ps) and lock_mean_ps -5.60 over cycles 64 to 95, in 55.1 CPU-minutes. The error crossed the decision point at about cycle 40 and overshot, and it was still returning at the tracking gain when the run ended, so the row is met with less margin than before (3.63 ps). That CI run took 4236 s of wall time and 201.7 CPU-minutes on 8 cores, over the budget of 180, and ended SIGNOFF OPEN. The cycles bench (ten cycles of the whole transistor deck, then the reference stops) runs outside CI. The notes Closed loop in ngspice describe both, with the CPU time of each part (section CI budget).
+The closed loop runs by the specification's two-run scheme. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 80 reference cycles, and lock_error_ps is the largest timing error over the last 32. An acquisition gear in the logic raises the bang-bang gains while the phase is acquired and takes back what the first slew wound into the integral. CI runs the settling run at the typical corner only, because it costs about 55 CPU-minutes a corner. In the clean-clone CI run on commit 7419edf (schematic and Verilated RTL, 3.6 ps step) it started 15.56 ps late and gave lock_error_ps 2.88 (limit 10 ps) and lock_mean_ps -1.96 over cycles 48 to 79, settling within 5 ps in 28 cycles. The loop locks where the StrongARM decides 50/50, which the model bench puts at -1.45 ps through the DCO's output stage. Outside CI the same bench at ss and ff (commit 7419edf) gave lock_error_ps 2.96 and 3.09 and lock_mean_ps -2.19 and -1.94. The cycles bench (ten cycles of the whole transistor deck, then the reference stops) runs outside CI, and at tt it gave count_errors 0, sign_errors 0, lor_cycles 2.83 (limit 4) and min_pulse_pct 44.25 (limit 40) on the 13-bit DCO. The CI run took 4875 s of wall time and 227.7 CPU-minutes, over the budget of 180, while five other simulations shared the machine, and ended SIGNOFF OPEN. The notes Closed loop in ngspice describe both benches, with the CPU time of each part (section CI budget).
 
 The block benches also ran once at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). The DCO, the DTC range, the counter, the bias and the output buffer hold there. The DTC INL misses at three of them, as at ss and ff, and the sampler bench stops there as it does at tt and ss, because it looks for a q edge that need not come. The notes Corner crossings hold the table.
 
