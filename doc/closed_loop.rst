@@ -101,6 +101,8 @@ Every figure in this section is from schematic netlists (transistors with estima
 
 The settling run at tt_0p70v_25c on the 14-bit DCO with the repaired preset start and gear (``signoff sim signoff/sesdtc.toml loop --corner tt_0p70v_25c``, a tree whose circuits, logic and benches equal commit 7dcb030, 96 cycles, 58.4 CPU-minutes on the shared machine) measured band 90, fine 8669, K_fine 30.47 kHz, a pb swing of 4.93 kHz a prop unit, prop 34, DTC LSB 0.792 ps and K 228.26. The free run was 55 kHz below the target with the decision point at -0.16 ps. The run gave start_error_ps 15.56, lock_error_ps 2.64 (limit 10 ps), lock_mean_ps -1.94 and settle_cycles 28. The error crossed zero at cycle 33, overshot to -3.6 ps at cycle 37 and then held between -1.2 and -3.0 ps through cycle 95. The loop locks where the StrongARM decides 50/50, which the model bench measures through the DCO's output stage at -1.45 ps at tt, about 1.3 ps from the geometric decision point of the free run (the crossing of ckv and ckvb), so the static offset of the loop at tt is -1.9 ps.
 
+The same bench at ss and ff (``make loop-settling CORNER=...``, commit 7419edf, 80 cycles, 55.8 and 57.3 CPU-minutes on the shared machine) gave start_error_ps 15.01 and 15.00, lock_error_ps 2.96 and 3.09 (limit 10 ps), lock_mean_ps -2.19 and -1.94 and settle_cycles 41 and 28. A first pair of these runs set the start error on the fourth cycle, which left 37.6 ps there, and stopped at the bench's check of the start; the loop still locked from there and ended near -2 ps. In the clean-clone CI run on commit 7419edf the bench at tt (80 cycles) gave start_error_ps 15.56, lock_error_ps 2.88, lock_mean_ps -1.96 and settle_cycles 28 in 55.0 CPU-minutes.
+
 Before the repairs of the preset start and the gear, on the 13-bit DCO, the same bench (96 cycles, 50.3 CPU-minutes) gave start_error_ps 15.57, lock_error_ps 7.21 and lock_mean_ps -6.38, because the error overshot to about -7 ps by cycle 73 and came back at the tracking slew. The clean-clone CI run on commit f20930d gave lock_error_ps 6.33 and lock_mean_ps -5.60 in 55.1 CPU-minutes.
 
 The cycles bench at tt (``make cycles CORNER=tt_0p70v_25c`` on commit ea90d82, the 13-bit DCO and the logic before the repair of the preset start, schematic and Verilated RTL, 3.6 ps step, 30.7 CPU-minutes on the shared machine) gave the figures below. Its free run at fine 3958 read 114.7 kHz above the target and set the fine code to 3952. The alignment cycle started 3.84 ps late, and over the ten cycles the error stayed between 2.52 and 3.87 ps with q = 0 (DCO late) every time, while the decision point stayed between -0.31 and -0.16 ps.
@@ -217,7 +219,7 @@ A settling run of 140 cycles is therefore about 46 minutes of closed loop on thi
 CI budget
 ---------
 
-The clean-clone run of .ci/run on commit f20930d (8 cores, with other simulations sharing the machine) took 4236 s of wall time and 201.7 CPU-minutes, against the budget of 180. The one before it, on commit da38f00, took 267.6. The parts below are the ngspice CPU each bench printed, except the loop, whose figure includes its logic builds.
+The clean-clone run of .ci/run on commit 7419edf took 4875 s of wall time and 227.7 CPU-minutes, against the budget of 180, while five other simulations shared the 8 cores (load average up to 20, so every figure below is inflated by the contention). The run on commit f20930d, with less load, took 201.7, and the one on da38f00 267.6. The parts below are the ngspice CPU each bench printed on 7419edf, except the loop, whose figure includes its logic builds.
 
 .. list-table::
    :header-rows: 1
@@ -228,37 +230,37 @@ The clean-clone run of .ci/run on commit f20930d (8 cores, with other simulation
      - ff_0p735v_m40c
      - Sum
    * - dco bench
-     - 22.7
-     - 25.4
-     - 22.3
-     - 70.4
+     - 27.1
+     - 30.5
+     - 26.5
+     - 84.1
    * - dtc bench, single and doubled wire loads
-     - 4.3 and 5.1
-     - 4.9 and 5.5
-     - 4.0 and 4.3
-     - 28.1
+     - 4.8 and 5.7
+     - 5.9 and 5.8
+     - 4.6 and 4.5
+     - 31.3
    * - model bench
-     - 13.1
-     - 12.9
-     - 12.8
-     - 38.7
-   * - settling run (loop), 96 cycles
-     - 55.1
+     - 14.1
+     - 14.3
+     - 14.4
+     - 42.8
+   * - settling run (loop), 80 cycles
+     - 55.0
      - stops at once
      - stops at once
-     - 55.1
-   * - logic bench
-     - 2.6
+     - 55.0
+   * - logic bench, and again with the logic fault planted
+     - 3.1 and 2.8
      -
      -
-     - 2.6
+     - 5.9
    * - build, tests and the rest
      -
      -
      -
-     - about 7
+     - about 9
 
-The cuts since da38f00 are the acquisition gear, which let the settling run drop from 130 to 96 cycles, DCO windows sized to each point's own band in the dco bench, DTC cycles fitted to the measured delay and the dco bench's precise timing in the model bench. The settling run at ss and ff would add about 110 CPU-minutes and the cycles bench about 20 a corner, so the two-run scheme at every corner does not fit the budget with the 477-transistor DTC, which sets the cost of every loop run. The remaining 22 minutes over the budget are on the pending list. A rerun on commit 0697dcc, whose benches are the same, gave the same figures in 5312 s of wall time and 230.6 CPU-minutes while a whole transistor loop ran beside it on the same machine.
+On f20930d, with less load, the same parts took 70.4, 28.1, 38.7, 55.1 (96 cycles) and 2.6 minutes. The settling run is now 80 cycles, which should save about 7 CPU-minutes at equal load, but its figure did not fall because of the contention. Shorter holds in the dco bench's band table were tried and dropped because they moved the table (design failures). The settling run at ss and ff would add about 110 CPU-minutes and the cycles bench about 30 a corner, so the two-run scheme at every corner does not fit the budget with the 477-transistor DTC, which sets the cost of every loop run.
 
 Earlier result of the whole transistor loop
 -------------------------------------------
