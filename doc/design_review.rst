@@ -95,7 +95,7 @@ Cases from the second reading
    * - C3
      - With a 2.5% fine span the nearer band can leave only about 0.4% of span on one side, so a few mV of supply drift or a change of temperature after lock drives the fine code to its clamp and the sequencer back to BAND.
      - Widen the fine bank for half a band step plus the drift after lock, and add a case that drifts supply and temperature while locked.
-     - Fixed with a 14th fine bit (fine13, 2048 fins on the first sub-node, centre code 8192). The bank spans 9.03% at typical (dco bench, schematic), 4.32% below the lock code and 4.71% above it, against the 3.8% needed (fine_room_pct 0.75). The logic bench ramps supply and temperature while locked until the loop lets go. On the measured tables it holds 1.68 and 1.17 units of 10 mV and 20 K toward a slower and a faster DCO at tt, and 1.68 and 1.80 at ss; on the hand-written tables 2.36 and 1.81 at tt and 2.83 and 2.52 at ss. Every drift case passes. The slow and fast corners of the dco bench are still to be run on the 14-bit bank outside CI.
+     - Fixed with a 14th fine bit (fine13, 2048 fins on the first sub-node, centre code 8192). The bank spans 9.03% at typical (dco bench, schematic), 4.32% below the lock code and 4.71% above it, against the 3.8% needed (fine_room_pct 0.75). The logic bench ramps supply and temperature while locked until the loop lets go. On the measured tables it holds 1.68 and 1.17 units of 10 mV and 20 K toward a slower and a faster DCO at tt, and 1.68 and 1.80 at ss; on the hand-written tables 2.36 and 1.81 at tt and 2.83 and 2.52 at ss. Every drift case passes. In the clean-clone CI run on commit 7419edf the dco bench gives fine_room_pct 0.75, 1.27 and 0.48% at tt, ss and ff.
    * - C4
      - The transistor lock rows started 5 ps from lock against a 10 ps limit, so a loop whose decisions never reach the DCO would still pass.
      - The closed-loop run starts 15 ps from lock, above the limit, and the bench checks that the error at the first cycle the loop acts on is within 3 ps of that.
