@@ -149,152 +149,122 @@ In precise mode the step B - (A1 + A2)/2 of a run A, B, A cancels any drift that
 Results
 -------
 
-The figures come from ``signoff sim`` of the dco bench on the schematic netlists (transistors, wire_cap 1.5e-16, MAX_STEP 3.6 ps), with the sampler, counter and output buffer as loads. The 14-bit bank has run at the typical corner only (22.4 minutes of ngspice CPU). The other three columns are the runs of the 13-bit bank before fine13 was added, kept for comparison, and the slow and fast corners must be run again on the 14-bit bank. fmin and fmax are the lowest and highest frequencies over all bands, overlap is the smallest over the 127 adjacent pairs sorted by frequency, and the other figures are at the band whose centre is closest to 5.5 GHz. DNL uses the local LSB from the codes 64 above and below, and the largest carry is at 8192 on the 14-bit bank and at 4096 on the 13-bit bank. prop_step_khz is one prop unit per decision (half the pb swing at prop 127, divided by 127), and prop_ratio is 16 prop_step over K_fine, which the loop's formula takes as 1. kvdd and ktemp are at the lock code, from supply steps of plus and minus 10 mV and temperatures of plus and minus 10 K. drift_pct is the move for 10 mV and 20 K together, and fine_room_pct is half the span less half the largest band step and that drift.
+The figures come from ``signoff sim`` of the dco bench on the schematic netlists (transistors, wire_cap 1.5e-16, MAX_STEP 3.6 ps), with the sampler, counter and output buffer as loads. They are from the clean-clone CI run on commit 7419edf, on the 14-bit bank. fmin and fmax are the lowest and highest frequencies over all bands, overlap is the smallest over the 127 adjacent pairs sorted by frequency, and the other figures are at the band whose centre is closest to 5.5 GHz. DNL uses the local LSB from the codes 64 above and below, and the largest carry is at 8192. prop_step_khz is one prop unit per decision (half the pb swing at prop 127, divided by 127), and prop_ratio is 16 prop_step over K_fine, which the loop's formula takes as 1. kvdd and ktemp are at the lock code, from supply steps of plus and minus 10 mV and temperatures of plus and minus 10 K. drift_pct is the move for 10 mV and 20 K together, and fine_room_pct is half the span less half the largest band step and that drift.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, 14 bits
-     - tt, 13 bits
-     - ss, 13 bits
-     - ff, 13 bits
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
    * - fmin_ghz
      - 2.8771
-     - 2.9962
-     - 1.9136
-     - 4.5904
+     - 1.8533
+     - 4.3579
    * - fmax_ghz
      - 8.6365
-     - 8.9828
-     - 6.8576
-     - 11.2151
+     - 6.5874
+     - 10.8007
    * - overlap_pct
      - 88.64
-     - 71.91
-     - 62.87
-     - 73.36
+     - 79.55
+     - 93.16
    * - band_step_pct
      - 1.198
-     - 1.351
-     - 1.542
-     - 1.478
+     - 1.581
+     - 0.882
    * - kfine_khz
      - 30.415
-     - 34.066
-     - 33.854
-     - 33.222
+     - 29.364
+     - 30.039
    * - span_pct
      - 9.031
-     - 5.115
-     - 5.179
-     - 4.892
+     - 9.156
+     - 8.993
    * - dnl64_lsb
      - -0.027
-     - -0.582
-     - -0.643
-     - -0.263
+     - -0.879
+     - -0.122
    * - dnl1024_lsb
      - 0.229
-     - -0.384
-     - 0.182
-     - 0.331
+     - 0.274
+     - -0.217
    * - dnl2048_lsb
      - -0.050
-     - -0.128
-     - -0.105
-     - 0.263
-   * - dnl4096_lsb
-     - -
-     - -0.662
-     - 1.483
-     - -0.182
+     - 0.449
+     - 0.251
    * - dnl8192_lsb
      - -8.585
-     - -
-     - -
-     - -
+     - 16.699
+     - 1.648
    * - prop_step_khz
      - 1.9933
-     - 2.0886
-     - 2.2361
-     - 2.0325
+     - 2.0522
+     - 1.8404
    * - prop_ratio
      - 1.0486
-     - 0.9810
-     - 1.0568
-     - 0.9789
+     - 1.1182
+     - 0.9803
    * - skew_ps
      - 0.454
-     - 0.527
-     - 0.368
-     - 0.484
+     - 0.238
+     - 0.448
    * - skew_spread_ps
      - 0.233
-     - 0.116
-     - 0.180
-     - 0.130
+     - 0.194
+     - 0.080
    * - kvdd_hz_per_v
      - 7.46971e+09
-     - 7.57354e+09
-     - 7.25679e+09
-     - 6.93406e+09
+     - 7.10384e+09
+     - 6.87324e+09
    * - ktemp_hz_per_k
      - -4.93316e+06
-     - -4.97450e+06
-     - -3.32482e+06
-     - -6.43346e+06
+     - -3.36209e+06
+     - -6.36694e+06
    * - half_band_step_pct
      - 0.599
-     - 0.675
-     - 0.771
-     - 0.739
+     - 0.790
+     - 0.441
    * - drift_pct
      - 3.165
-     - 3.188
-     - 2.531
-     - 3.606
+     - 2.523
+     - 3.580
    * - fine_room_pct
      - 0.752
-     - -1.306
-     - -0.712
-     - -1.899
+     - 1.265
+     - 0.475
    * - power_mw
      - 4.015
-     - 3.993
-     - 2.623
-     - 6.087
+     - 2.636
+     - 6.110
    * - start_ns
      - 0.829
-     - 0.817
-     - 1.387
-     - 0.626
+     - 1.413
+     - 0.637
    * - stop_edges
-     - 0
      - 0
      - 0
      - 0
    * - min_pulse_pct
      - 40.3
-     - 38.2
-     - 32.9
-     - 41.4
+     - 35.8
+     - 42.8
    * - stop_level
      - 1.000
      - 1.000
      - 1.000
-     - 1.000
 
-On the 14-bit bank the chosen band at the typical corner is 89 with lock code 8575 (5.478 GHz). On the 13-bit bank it was 84 at the typical corner (lock code 4370), 114 at the slow corner (3152) and 32 at the fast corner (3502). The new cell's fixed capacitance moved every band down by about 4% (fmin 3.00 to 2.88 GHz, fmax 8.98 to 8.64 GHz at tt), which leaves wide margins at tt. On the 13-bit bank the coverage margins were 8% at ff (fmin 4.59 GHz) and 14% at ss (fmax 6.86 GHz), and the same shift would leave about 12% at ff and 10% at ss, which the slow and fast runs must confirm.
+On the 14-bit bank the chosen band at the typical corner is 89 with lock code 8575 (5.478 GHz). On the 13-bit bank it was 84 at the typical corner (lock code 4370), 114 at the slow corner (3152) and 32 at the fast corner (3502). The new cell's fixed capacitance moved every band down by about 4% (fmin 3.00 to 2.88 GHz, fmax 8.98 to 8.64 GHz at tt), which leaves wide margins at tt. On the 14-bit bank the coverage margins are 13% at ff (fmin 4.36 GHz) and 10% at ss (fmax 6.59 GHz).
 
 The fine LSB at the lock code is 30.4 kHz, about 11% below the 34 kHz of the 13-bit bank. The 2048 fins of fine13 add their capacitance to the first sub-node, so the 12 pF series capacitor passes a smaller share of each fin's change to the ring, and the lock code now sits in the middle of a larger bank where more of the capacitors are on. The loop measures K_fine and sets prop from it, so it needs no change, but 16 prop units now give 1.049 of one LSB at tt (prop_ratio), where the loop assumes 1 within 4%. It is a one-window step that carries the characterisation wander, as the failure notes describe, so it is good to about 10%.
 
-With prop = round(16 x 130 kHz x (FCW/22) / K_fine), the kick the plan first set, the kick per decision landed 1.0 to 2.0% under the target at the typical corner and 1.5 to 2.5% under it at the fast corner for FCW 20, 22 and 24 on the 13-bit bank. The loop now uses 84 kHz, for which the logic bench finds alpha K_fine within 1.9% of the target on its tables. At the slow corner prop_ratio was 1.057, and the kick landed 4.9 to 6.0% over the target, outside the 4% we need.
+With prop = round(16 x 130 kHz x (FCW/22) / K_fine), the kick the plan first set, the kick per decision landed 1.0 to 2.0% under the target at the typical corner and 1.5 to 2.5% under it at the fast corner for FCW 20, 22 and 24 on the 13-bit bank. The loop now uses 84 kHz, for which the logic bench finds alpha K_fine within 1.9% of the target on its tables. At the slow corner prop_ratio was 1.057 on the 13-bit bank and is 1.118 on the 14-bit bank, so the kick lands outside the 4% we need there, within the scatter of a one-window step.
 
 Sizing the fine bank
 --------------------
 
-The loop must be able to hold lock after a band search that can leave it half a band step from the centre of the bank, and then follow the supply and temperature drift of a locked loop. 10 mV with 20 K moves the DCO by 3.17% at the typical corner (kvdd 7.47 GHz/V, ktemp -4.93 MHz/K), and half the largest band step is 0.60%, so each side of the lock code needs about 3.8%. The 13-bit bank spanned 5.1% and fell short by 1.3% of f at tt, 0.7% at ss and 1.9% at ff. The 14-bit bank spans 9.03% at tt, 4.32% below the lock code and 4.71% above it, which leaves 0.75% of f to spare (fine_room_pct). The fast corner needed the most on the 13-bit bank (3.61% of drift and a 0.74% half step). If its span grows as the typical one did, from 4.89% to about 8.6%, the room there comes out near zero, so the fast corner is the one to run next. The supply term is large because the header drops only about 60 mV, so the ring follows vdd almost one for one.
+The loop must be able to hold lock after a band search that can leave it half a band step from the centre of the bank, and then follow the supply and temperature drift of a locked loop. 10 mV with 20 K moves the DCO by 3.17% at the typical corner (kvdd 7.47 GHz/V, ktemp -4.93 MHz/K), and half the largest band step is 0.60%, so each side of the lock code needs about 3.8%. The 13-bit bank spanned 5.1% and fell short by 1.3% of f at tt, 0.7% at ss and 1.9% at ff. The 14-bit bank spans 9.03% at tt, 4.32% below the lock code and 4.71% above it, which leaves 0.75% of f to spare (fine_room_pct). At the slow and fast corners the 14-bit bank leaves 1.27% and 0.48% to spare (CI run on commit 7419edf), so the fast corner has the least room. The supply term is large because the header drops only about 60 mV, so the ring follows vdd almost one for one.
 
 In the logic bench the loop now holds at least 10 mV and 20 K both ways on every table, and the log gives the largest drift held (see the logic bench notes).
 
