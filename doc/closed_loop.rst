@@ -134,7 +134,7 @@ The cycles bench at tt (``make cycles CORNER=tt_0p70v_25c`` on commit ea90d82, t
 
 The two attempts before it stopped after count_errors = 0, because the error fell by about 1 ps a cycle through the decision point. Their free runs had read the DCO between 8 and 12 ns after start-up, while the first fine sub-node was still settling (see the design failures), so the fine code set from them left the DCO about 1.4 MHz fast. Runs with the DCO on transistors now wait 16 ns longer before the free-run window and the first reference edge. The lock offset on transistors at tt is thus -0.22 ps, the sampler's decision point against ckv's vdd/2 crossing on the whole deck, under the 2 ps that finding L3 asks for.
 
-The whole transistor loop (``make loop-transistors CORNER=...``) has not yet given figures on the repaired blocks. The first attempt at tt stopped in its free runs, which alternated between fine 3994 (185 kHz low) and 3997 (6 kHz high) without settling within one fine LSB, and the bench now accepts a preset within 3 fine LSB. The second attempt's run folder was deleted while its closed loop ran, and the third was stopped before it finished. A fourth run at tt, ss and ff (commit 220ccf5, 13-bit DCO) was stopped by hand once its free runs showed the start-up error described in the design failures (first free runs 1.41 MHz low at tt, 7.15 MHz low at ss and 0.99 MHz high at ff). The fifth (commit ea90d82, 13-bit DCO, the logic before the repair of the preset start, 96 cycles) waited the 16 ns for the sub-node, and its free runs then came within 115 kHz at tt (fine 3958, then 3952 at 88 kHz below the target), 515 kHz at ss (fine 4236, then 4248 at 84 kHz below) and 1.14 MHz at ff (fine 3857, then 3821 at 27 kHz below). Its three closed loops were stopped by the bench's own 100-minute limit on the ngspice run, while the machine also ran a clean-clone CI and two settling runs (load average up to 20), so they gave no figures either. The limit for the whole transistor loop is now 210 minutes. In a sixth run on the 14-bit DCO with the repaired logic and LMS (commit f65fe4f, 80 cycles) the free runs at tt read +631 kHz at fine 8669, -262 kHz at 8646, +85 kHz at 8652 and -262 kHz at 8646 again, so they did not come within 3 fine LSB (about 90 kHz) in four runs and the bench stopped. Six codes moving the frequency by 348 kHz, about twice K_fine, points to a scatter of the free-run figure of the order of 100 kHz. At ss and ff the free runs settled in two runs (fine 8669 at 95 kHz below the target, fine 7826 at 96 kHz below), and their closed loops were still running when this was written.
+The whole transistor loop (``make loop-transistors CORNER=...``) has not yet given figures on the repaired blocks. The first attempt at tt stopped in its free runs, which alternated between fine 3994 (185 kHz low) and 3997 (6 kHz high) without settling within one fine LSB, and the bench now accepts a preset within 3 fine LSB. The second attempt's run folder was deleted while its closed loop ran, and the third was stopped before it finished. A fourth run at tt, ss and ff (commit 220ccf5, 13-bit DCO) was stopped by hand once its free runs showed the start-up error described in the design failures (first free runs 1.41 MHz low at tt, 7.15 MHz low at ss and 0.99 MHz high at ff). The fifth (commit ea90d82, 13-bit DCO, the logic before the repair of the preset start, 96 cycles) waited the 16 ns for the sub-node, and its free runs then came within 115 kHz at tt (fine 3958, then 3952 at 88 kHz below the target), 515 kHz at ss (fine 4236, then 4248 at 84 kHz below) and 1.14 MHz at ff (fine 3857, then 3821 at 27 kHz below). Its three closed loops were stopped by the bench's own 100-minute limit on the ngspice run, while the machine also ran a clean-clone CI and two settling runs (load average up to 20), so they gave no figures either. The limit for the whole transistor loop is now 210 minutes. In a sixth run on the 14-bit DCO with the repaired logic and LMS (commit f65fe4f, 80 cycles) the free runs at tt read +631 kHz at fine 8669, -262 kHz at 8646, +85 kHz at 8652 and -262 kHz at 8646 again, so they did not come within 3 fine LSB (about 90 kHz) in four runs and the bench stopped. Six codes moving the frequency by 348 kHz, about twice K_fine, points to a scatter of the free-run figure of the order of 100 kHz. At ss and ff the free runs settled in two runs (fine 8669 at 95 kHz below the target, fine 7826 at 96 kHz below). The whole transistor loop at ss (band 118, schematic and Verilated RTL, 3.6 ps step, 99.7 CPU-minutes on the shared machine) gave start_error_ps 15.16, lock_error_ps 3.19 (limit 10 ps), lock_mean_ps -2.36 and settle_cycles 36, the first figures of the whole transistor loop on the repaired blocks. The run at ff was still running when this was written.
 
 Results
 -------
