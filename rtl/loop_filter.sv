@@ -2,9 +2,13 @@
 // phase error e_I drives a linear proportional-integral path. In phase
 // acquisition the bang-bang decision steps the integral by rho and sets pb,
 // while the linear path stays on at a quarter of its bandwidth to catch a
-// slipped cycle. In tracking only the bang-bang path is left.
+// slipped cycle. In tracking only the bang-bang path is left. The
+// proportional bank only adds frequency while pb is high, so a change of its
+// code moves the DCO's mean by half the change of the swing; the integral
+// takes that back on the same decision.
 module loop_filter #(
-  parameter int FINE0 = 8192
+  parameter int FINE0 = 8192,
+  parameter int PROP0 = 16
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -17,6 +21,7 @@ module loop_filter #(
   input  logic [9:0]        kp,           // fine LSB per DCO cycle of e_I
   input  logic [7:0]        ki,           // 1/8 fine LSB per DCO cycle of e_I
   input  logic [16:0]       rho,          // 1/256 fine LSB
+  input  logic [6:0]        prop,         // 1/16 fine LSB a decision, as it acts on this update
   output logic              pb,
   output logic [13:0]       fine,
   output logic [21:0]       acc,          // 14.8
@@ -38,6 +43,13 @@ module loop_filter #(
   logic [21:0]        acc_next;
   logic signed [18:0] fine_sum;
   logic [13:0]        fine_next;
+  logic [6:0]         prop_last;
+  logic signed [11:0] prop_difference;
+  logic signed [23:0] prop_change;
+
+  // half the swing of one prop unit is 1/16 fine LSB, 16 in 1/256 fine LSB
+  assign prop_difference = $signed({5'd0, prop}) - $signed({5'd0, prop_last});
+  assign prop_change     = 24'(prop_difference) <<< 4;
 
   // linear path in fine LSB and 1/256 fine LSB
   assign proportional_full = $signed({8'd0, kp}) * 18'(e_int);
@@ -58,10 +70,11 @@ module loop_filter #(
       default: ;
     endcase
 
-    // bang-bang integral
+    // bang-bang integral, and the mean of a new prop code taken back
     if (mode == MODE_PHASE || mode == MODE_TRACK) begin
       if (early) step = step - $signed({7'd0, rho});
       else       step = step + $signed({7'd0, rho});
+      step = step - prop_change;
     end
 
     sum = $signed({2'd0, acc}) + step;
@@ -73,15 +86,18 @@ module loop_filter #(
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc  <= {14'(FINE0), 8'd0};
-      fine <= 14'(FINE0);
-      pb   <= 1'b0;
+      acc       <= {14'(FINE0), 8'd0};
+      fine      <= 14'(FINE0);
+      pb        <= 1'b0;
+      prop_last <= 7'(PROP0);
     end else if (load) begin
-      acc  <= {load_fine, 8'd0};
-      fine <= load_fine;
+      acc       <= {load_fine, 8'd0};
+      fine      <= load_fine;
+      prop_last <= prop;
     end else if (update && mode != 2'd0) begin
-      acc  <= acc_next;
-      fine <= fine_next;
+      acc       <= acc_next;
+      fine      <= fine_next;
+      prop_last <= prop;
       if (mode != MODE_FREQ) pb <= !early;
     end
   end

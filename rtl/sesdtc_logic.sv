@@ -258,10 +258,10 @@ module sesdtc_logic #(
     else             prop <= geared_prop;
   end
 
-  loop_filter #(.FINE0(FINE_RESET)) filter (
+  loop_filter #(.FINE0(FINE_RESET), .PROP0(PROP_RESET)) filter (
     .clk(ckr), .rst_n(loop_rst_n),
     .load(preset_load || search_fine_load), .load_fine(preset_load ? reg_fine : search_fine),
-    .mode, .update(valid), .early(q), .e_int, .kp, .ki, .rho(gear_rho),
+    .mode, .update(valid), .early(q), .e_int, .kp, .ki, .rho(gear_rho), .prop(geared_prop),
     .pb, .fine, .acc, .at_clamp(fine_at_clamp)
   );
 

@@ -223,8 +223,9 @@ struct Loop::Impl {
     int band = *logic->band;
     unlisted_band = !params.dco_points.count(band);
     if (unlisted_band) band = nearest_band(band);
-    static_hz = params.dco_frequency(band, *logic->fine) +
-                *logic->prop * params.dco_prop_step_hz * (*logic->pb ? 1 : -1) + drift_hz + offset_hz;
+    // pb switches the selected proportional cells on, so the kick is one-sided like the bank's own
+    static_hz = params.dco_frequency(band, *logic->fine) + (*logic->pb ? 2 * *logic->prop * params.dco_prop_step_hz : 0) +
+                drift_hz + offset_hz;
     set_frequency(static_hz + noise_hz);
   }
 
@@ -458,6 +459,8 @@ void Loop::set_reference_running(bool running) { impl_->reference_running = runn
 void Loop::add_reference_step(double seconds) { impl_->add_step(seconds); }
 
 void Loop::set_drift(double supply_v, double temperature_k) {
+  if (!impl_->params.has_drift && (supply_v != 0 || temperature_k != 0))
+    throw ParamError("the parameter file gives no supply or temperature sensitivity, and this run drifts");
   impl_->drift_hz = supply_v * impl_->params.dco_kvdd_hz_per_v + temperature_k * impl_->params.dco_ktemp_hz_per_k;
   impl_->update_dco();
 }

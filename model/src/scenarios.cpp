@@ -71,9 +71,10 @@ Preset preset_for(const Params &params, double fcw, double k_scale, int mu_shift
   preset.k_word = static_cast<uint32_t>(std::lround(k * k_scale * 1024));
 
   preset.band = band_for(params, fcw);
-  preset.fine = params.fine_for_frequency(preset.band, dco_hz);
   long prop = std::lround(kKickHz * fcw / kKickFcw / params.dco_prop_step_hz);
   preset.prop = static_cast<int>(std::clamp(prop, 0L, 127L));
+  // pb is high about half the time in lock, so the table sits half the swing below the target
+  preset.fine = params.fine_for_frequency(preset.band, dco_hz - preset.prop * params.dco_prop_step_hz);
   preset.mu_shift = mu_shift;
   return preset;
 }
@@ -296,6 +297,10 @@ StepResult run_step(const Params &params, const StepOptions &options) {
     int mu = static_cast<int>(loop.read_register(reg::kMu) & 31);
     Preset preset = preset_for(params, options.fcw, 1.0, mu);
     preset.gear = options.gear;
+    if (options.band >= 0) preset.band = options.band;
+    if (options.fine >= 0) preset.fine = options.fine;
+    if (options.prop >= 0) preset.prop = options.prop;
+    if (options.k_word >= 0) preset.k_word = static_cast<uint32_t>(options.k_word);
     start_in_preset(loop, preset);
     bool unlisted = false;
     loop.set_observer([&](const CycleRecord &record) {

@@ -47,7 +47,7 @@ Trace run(double k_fine, double offset) {
   const double target = kFcw / 1024.0 * 250e6;
   const double lsb = 1 / target / kTrueGain;
   auto frequency = [&] {
-    return target + offset + k_fine * (top.fine - 8192.0) + (top.pb ? 1 : -1) * kProp / 16.0 * k_fine;
+    return target + offset + k_fine * (top.fine - 8192.0) + (top.pb ? 2 : 0) * kProp / 16.0 * k_fine;
   };
 
   Trace trace;

@@ -19,8 +19,9 @@ const double kTarget = P_FCW_RESET / 1024.0 * 250e6;
 const double kCentre = kTarget - kFineStep * P_FINE_RESET + kPresetOffset;
 const double kKick = P_PROP_RESET / 16.0 * kFineStep;
 
+// the proportional bank adds its swing only while pb is high, so the preset sits half a swing below
 double frequency(const Vsesdtc_logic &top) {
-  return kCentre + kFineStep * top.fine + (top.pb ? 1 : -1) * top.prop / 16.0 * kFineStep;
+  return kCentre - kKick + kFineStep * top.fine + (top.pb ? 2 : 0) * top.prop / 16.0 * kFineStep;
 }
 
 struct Run {

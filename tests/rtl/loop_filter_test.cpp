@@ -26,6 +26,7 @@ struct Bench {
     top.kp = 384;
     top.ki = 128;
     top.rho = 8;
+    top.prop = 16;
     top.eval();
     top.rst_n = 1;
     top.eval();
@@ -69,6 +70,22 @@ int main(int argc, char **argv) {
   bool late_ok = top.pb == 1 && top.acc == before + 8 && top.fine == 8192;
   check::report(early_ok && late_ok, "bang-bang", "early: pb 0, acc - 8/256; late: pb 1, acc + 8/256 (%s)",
                 early_ok && late_ok ? "as expected" : "wrong");
+
+  // a prop code 16 up moves the one-sided kick's mean up by a fine LSB, which the integral takes
+  // back with the decision; 8 down gives back half of it
+  before = top.acc;
+  top.prop = 32;
+  bench.step(false, 0);
+  int up = static_cast<int>(top.acc - before);
+  before = top.acc;
+  top.prop = 24;
+  bench.step(true, 0);
+  int down = static_cast<int>(top.acc - before);
+  top.prop = 16;
+  bench.step(false, 0);
+  check::report(up == 8 - 256 && down == -8 + 128, "prop change",
+                "prop 16 to 32 late moved acc by %d/256 (expected -248), 32 to 24 early by %d/256 (expected 120)",
+                up, down);
 
   // tracking ignores e_I
   before = top.acc;

@@ -35,7 +35,7 @@ struct Dco {
   double slope(double fine) const { return k_fine * (1 + curvature * (fine - kFineCentre) / kCurvatureCodes); }
 
   double frequency(int band, int fine, int prop, int pb) const {
-    return centre[band] + fine_offset(fine) + (pb ? 1 : -1) * prop / 16.0 * slope(fine);
+    return centre[band] + fine_offset(fine) + (pb ? 2 : 0) * prop / 16.0 * slope(fine);
   }
 
   // the band whose centre lies nearest to f among the two that bracket it
