@@ -44,6 +44,7 @@ struct Params {
   double dtc_noise_rms_s = 0;
   double reference_floor_dbc_hz = 0;
   bool has_noise = false;  // every noise key given
+  bool has_drift = false;  // both supply and temperature sensitivities given
 
   // DCO frequency at prop 0, linear in fine between listed points
   double dco_frequency(int band, double fine) const;
@@ -329,6 +330,11 @@ struct StepOptions {
   double settle_band_s = 1e-12;
   double start_band_s = 5e-12;  // settling from the start error
   int gear = -1;                // acquisition gear shift, -1 keeps the logic's reset value
+  // codes of a given start in place of preset_for's, -1 keeps preset_for's
+  int band = -1;
+  int fine = -1;
+  int prop = -1;
+  int64_t k_word = -1;
 };
 
 struct StepResult {

@@ -17,6 +17,7 @@ const char *kUsage =
     "                           [--fast-cycles N] [--settle-cycles N] [--log2-measure N] [--quiet SOURCE]...\n"
     "       sesdtc_model step --params FILE [--out DIR] [--seed N] [--fcw X] [--start-error-ps E]\n"
     "                         [--step-ps S] [--frequency-step-hz H] [--step-at N] [--cycles N] [--gear G] [--noise]\n"
+    "                         [--band B] [--fine F] [--prop P] [--k-word W]\n"
     "       sesdtc_model cold --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S] [--cycles N] [--noise]\n"
     "       sesdtc_model check --params FILE\n"
     "--parameters is the same as --params. Step cycles count from the first reference edge after reset.\n"
@@ -163,7 +164,7 @@ int report_command(const Arguments &arguments) {
 int step_command(const Arguments &arguments) {
   check_options(arguments,
                 {"params", "out", "seed", "fcw", "start-error-ps", "step-ps", "frequency-step-hz", "step-at", "cycles",
-                 "gear"});
+                 "gear", "band", "fine", "prop", "k-word"});
   Params params = load(arguments);
   StepOptions options;
   options.seed = integer(arguments, "seed", 1);
@@ -175,6 +176,13 @@ int step_command(const Arguments &arguments) {
   options.cycles = integer(arguments, "cycles", 300);
   options.gear = static_cast<int>(integer(arguments, "gear", -1));
   if (options.gear < -1 || options.gear > 3) throw std::invalid_argument("--gear takes 0 (off) to 3");
+  options.band = static_cast<int>(integer(arguments, "band", -1));
+  options.fine = static_cast<int>(integer(arguments, "fine", -1));
+  options.prop = static_cast<int>(integer(arguments, "prop", -1));
+  options.k_word = integer(arguments, "k-word", -1);
+  if (options.band < -1 || options.band > 127 || options.fine < -1 || options.fine > 16383 || options.prop < -1 ||
+      options.prop > 127 || options.k_word < -1 || options.k_word >= (int64_t(512) << 10))
+    throw std::invalid_argument("--band, --fine, --prop and --k-word take the logic's code widths");
   if (arguments.noise) options.noise = NoiseSources();
 
   std::printf("# loop model (event-driven, Verilated logic), corner %s, wire_cap %g, max_step %g s\n",

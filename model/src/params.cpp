@@ -42,6 +42,9 @@ const std::set<std::string> kScalarKeys = {
     "dco_white_dbc_hz_1mhz", "dco_flicker_corner_hz", "dtc_noise_rms_s",
     "reference_floor_dbc_hz"};
 
+// the step run of the loop bench has no drift to apply, so it may leave both out
+const std::set<std::string> kDriftKeys = {"dco_kvdd_hz_per_v", "dco_ktemp_hz_per_k"};
+
 const std::set<std::string> kNoiseKeys = {
     "sampler_noise_rms_s", "sampler_metastable_s", "dco_white_dbc_hz_1mhz",
     "dco_flicker_corner_hz", "dtc_noise_rms_s"};
@@ -130,8 +133,12 @@ Params parse_params(const std::string &text, const std::string &source) {
   size_t noise_given = 0;
   for (const auto &key : kNoiseKeys) noise_given += seen.count(key);
   params.has_noise = noise_given == kNoiseKeys.size();
+  size_t drift_given = 0;
+  for (const auto &key : kDriftKeys) drift_given += seen.count(key);
+  params.has_drift = drift_given == kDriftKeys.size();
   for (const auto &key : kScalarKeys)
-    if (!seen.count(key) && (noise_given > 0 || !kNoiseKeys.count(key))) missing.push_back(key);
+    if (!seen.count(key) && (noise_given > 0 || !kNoiseKeys.count(key)) && (drift_given > 0 || !kDriftKeys.count(key)))
+      missing.push_back(key);
   for (const char *key : {"dco_point", "dtc_delay"})
     if (!seen.count(key)) missing.push_back(key);
   if (!missing.empty()) {

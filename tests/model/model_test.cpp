@@ -39,6 +39,15 @@ std::string edited(const std::string &key, const std::string &replacement) {
   return out;
 }
 
+// the text with every line of one key removed
+std::string without(const std::string &text, const std::string &key) {
+  std::istringstream input(text);
+  std::string line, out;
+  while (std::getline(input, line))
+    if (line.rfind(key + " ", 0) != 0) out += line + "\n";
+  return out;
+}
+
 bool rejected(const std::string &text, const std::string &expected) {
   try {
     parse_params(text, "edited");
@@ -80,6 +89,20 @@ void parameter_reader() {
     refused = std::string(error.what()).find("no noise") != std::string::npos;
   }
   check::report(refused, "params without noise", "read, and refused by the noisy report");
+
+  // the drift sensitivities go together, and a drift needs them
+  Params still = parse_params(without(without(sample_text(), "dco_kvdd_hz_per_v"), "dco_ktemp_hz_per_k"), "driftless");
+  bool drift_refused = false;
+  try {
+    Loop loop(still, LoopOptions());
+    loop.set_drift(0.01, 0);
+  } catch (const ParamError &error) {
+    drift_refused = std::string(error.what()).find("sensitivity") != std::string::npos;
+  }
+  check::report(!still.has_drift && params.has_drift && drift_refused, "params without drift",
+                "read without both sensitivities, and a 10 mV drift is refused");
+  check::report(rejected(edited("dco_kvdd_hz_per_v", ""), "missing key(s): dco_kvdd_hz_per_v"),
+                "params half the drift", "a file with ktemp but no kvdd is refused");
   check::report(rejected(sample_text() + "dco_jitter_s 1e-12\n", "unknown key 'dco_jitter_s'"),
                 "params unknown key", "a file with dco_jitter_s is refused");
   check::report(rejected(edited("dtc_noise_rms_s", "dtc_noise_rms_s 0.2e-1x2"), "not a number"),
@@ -424,6 +447,20 @@ void step_settling() {
                 "a 4 ps later reference moves e by %.3f ps (DCO now early)", step * 1e12);
   check::report(result.settle_cycles > 20 && result.settle_cycles < 80, "step settles",
                 "back within 1 ps in %lld cycles", (long long)result.settle_cycles);
+
+  // a given start: the codes of the first tracked cycle are the ones asked for (gear off, so prop is
+  // not multiplied)
+  StepOptions given = options;
+  given.gear = 0;
+  Preset preset = preset_for(params, options.fcw, 1.0, 14);
+  given.fine = preset.fine - 40;
+  given.prop = preset.prop + 3;
+  given.k_word = preset.k_word + 2048;
+  StepResult moved = run_step(params, given);
+  const LogicOutputs &at = moved.records[kFirstTrackCycle].logic;
+  check::report(at.prop == preset.prop + 3 && std::abs(at.fine - (preset.fine - 40)) <= 2 && at.band == preset.band,
+                "step given codes", "prop %d (asked %d), fine %d (asked %d), band %d", at.prop, preset.prop + 3,
+                at.fine, preset.fine - 40, at.band);
 
   // a DCO frequency step of +200 kHz makes the DCO early, and the integral takes it out
   options.step_s = 0;
