@@ -3,9 +3,8 @@
 CORNER ?= tt_0p70v_25c
 CONFIG := signoff/sesdtc.toml
 RTL := $(sort $(wildcard rtl/*.sv))
-BEHAVIOURAL := dco,dtc,sampler,counter
 
-.PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural loop-settling loop-transistors \
+.PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural loop-transistors \
         cycles model-wire2 logic-bench bench signoff plots clean timestep crossings
 
 all: build model-run
@@ -42,12 +41,9 @@ loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 loop-behavioural:
-	signoff sim $(CONFIG) loop --corner $(CORNER) -D models=$(BEHAVIOURAL)
+	signoff sim $(CONFIG) loop_behavioural --corner $(CORNER) --out build/loop-behavioural/$(CORNER)
 
-# runs that do not fit the CI budget: the settling run at any corner, the whole transistor loop,
-# the ten transistor cycles and the model at doubled wire loads
-loop-settling:
-	signoff sim $(CONFIG) loop_settling --corner $(CORNER) --out build/loop-settling/$(CORNER)
+# runs that do not fit the CI budget: the whole transistor loop and the model at doubled wire loads
 
 loop-transistors:
 	signoff sim $(CONFIG) loop_transistors --corner $(CORNER) --out build/loop-transistors/$(CORNER)

@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
 import looptiming  # noqa: E402
+import stepmatch  # noqa: E402
 import ngrun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,10 +42,9 @@ STEP = 4e-12
 SETTLE_BOUND = 5e-12
 STEP_BOUND = 1e-12
 LOCK_WINDOW = 32
-# The settling run holds no phase step in CI, because the step, its settling and the model's
-# measurements would add about 25 CPU-minutes; --step-at 130 --cycles 180 adds them.
-SETTLING_CYCLES = 80  # also the whole transistor loop: it settles within 5 ps in about 30 to 40 cycles
-SETTLING_STEP_AT = 0
+# The settling from the start error is the step the model is compared on, so no second step runs;
+# --step-at adds one outside CI. It settles within 5 ps in about 30 to 40 cycles.
+SETTLING_CYCLES = 80
 
 # time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
 # the dynamic nodes of the counter and sampler have no operating point. The sampler's retiming
@@ -78,6 +78,11 @@ PROP_TOP = 127
 # oscillator output stage stand-in, and the gate load of a behavioural block's clock input
 OSCILLATOR_OHMS = 200
 CLOCK_INPUT_LOAD = 0.25e-15
+
+# A bridge input has no capacitance, so every net the logic reads carries a flip-flop input and its
+# wire, as in the block benches. 1 fF covers the kit's DFFHQNx1 at tt (D 0.56 fF, CLK 0.47 fF).
+LOGIC_INPUT_LOAD = 1e-15
+READ_NODES = ["q", "ckr", *[f"cnt{bit}" for bit in range(6)], "ckv8"]
 
 
 class BenchError(Exception):
@@ -137,6 +142,7 @@ class Corner:
             raise BenchError("run this bench through signoff: SIGNOFF_CORNER, _HEADER, _NETLIST or _DIR is unset")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.process = os.environ.get("SIGNOFF_PROCESS", "")
+        self.wire_cap = float(os.environ.get("SIGNOFF_WIRE_CAP", "nan"))
 
 
 class CpuClock:
@@ -213,11 +219,13 @@ def pwl_clock(edges, vdd, high=REFERENCE_PERIOD / 2, edge=20e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, release_reset=True, codes=None):
+def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, release_reset=True, codes=None,
+              without_dtc=False):
     """The whole loop: six blocks, the logic through bridges, and a reference with real edges.
 
     stand_ins maps a block to the behavioural subcircuit and its parameters that replace it.
     Without logic, codes gives the level of every code node, each driven through DRIVE_OHMS.
+    without_dtc leaves the DTC out and holds the sampler's clock low, for runs that only look at the DCO.
     """
     vdd = corner.vdd
     lines = ["* sesdtc closed loop", f".include {corner.header}", f".include {corner.netlist}"]
@@ -239,18 +247,22 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
 
     lines += ["", "* blocks"]
     for block, ports in BLOCK_PORTS.items():
-        if block in stand_ins:
+        if block == "dtc" and without_dtc:
+            lines.append("Vfref_d_held fref_d 0 0")
+        elif block in stand_ins:
             name, parameters = stand_ins[block]
             extra = " ".join(f"{key}={value:.12g}" for key, value in parameters.items())
             lines.append(f"X{block} {' '.join(ports)} {name} {extra}".rstrip())
         else:
             lines.append(f"X{block} {' '.join(ports)} {block}")
 
+    lines += ["", "* logic inputs"]
+    lines += [f"Cin_{node} {node} 0 {{{LOGIC_INPUT_LOAD:.4g}+wire_cap}}" for node in READ_NODES]
+
     if logic is None:
         lines += ["", "* codes held"]
         for node in CODE_NODES:
             lines += [f"Vl_{node} l_{node} 0 {codes[node] * vdd:.4g}", f"Rl_{node} l_{node} {node} {DRIVE_OHMS}"]
-        lines += ["Cq q 0 1e-15"] + [f"Ccnt{bit} cnt{bit} 0 1e-15" for bit in range(6)]
     else:
         library, inputs, outputs = logic
         digital_in = ["d_" + node for node in inputs]
@@ -329,7 +341,8 @@ def output_stage(corner, presets, max_step):
     """ckv and ckvb at the sampler's inputs on the transistor DCO with every load of the loop."""
     codes = presets.codes()
     stop = 6e-9
-    deck = deck_text(corner, {}, None, [], stop, max_step, ["ckv", "ckvb"], codes=codes)
+    # the DTC loads neither output and would cost four fifths of the run
+    deck = deck_text(corner, {}, None, [], stop, max_step, ["ckv", "ckvb"], codes=codes, without_dtc=True)
     run_ngspice(deck, corner.folder, "outstage", minutes=20)
     time, vectors = read_run(corner.folder, "outstage", ["ckv", "ckvb"])
     ckv, ckvb = vectors["v(ckv)"], vectors["v(ckvb)"]
@@ -380,11 +393,12 @@ def counter_timing(corner, target, max_step):
 class Presets:
     """Codes and gains the loop starts from, with the measurements behind them."""
 
-    def __init__(self, table, dtc_lsb, period):
+    def __init__(self, table, dtc_lsb, period, dtc_delays=()):
         self.extra = {}
         self.table = table
         self.period = period
         self.dtc_lsb = dtc_lsb
+        self.dtc_delays = list(dtc_delays)
         self.k_fine = (table.freq_b - table.freq_a) / (table.fine_b - table.fine_a)
         target = 1 / period
         fine = table.fine_a + (target - table.freq_a) / self.k_fine
@@ -447,7 +461,7 @@ def characterise(corner, target, max_step, jobs=2):
     codes = [0, 128, 256, 384, 511]
     delays = dtcchar.measure(corner.header, corner.netlist, work, codes, max_step=max_step)
     lsb = np.polyfit(codes, delays, 1)[0]
-    return Presets(table, lsb, 1 / target)
+    return Presets(table, lsb, 1 / target, zip(codes, delays))
 
 
 def generic_presets(target):
@@ -503,26 +517,31 @@ def prerun(corner, stand_ins, presets, fine, stem, max_step):
 def free_run(corner, stand_ins, presets, target, max_step, log, runs=PRERUNS):
     """Fine code from free runs of the whole deck, until within FREE_RUN_LSB of the target.
 
-    When the last allowed run is still off, its correction is applied without another run,
-    and the phase it would have moved by is taken off the timing error.
+    Each run's frequency carries the simulator's grid scatter, so the table's offset is the mean
+    over every run so far at the measured K_fine. When the last allowed run is still off, its
+    correction is applied without another run, and the phase it would have moved by is taken off
+    the timing error.
     """
     fine = presets.fine
+    kick = presets.alpha * presets.prop_step / 2
+    measured = []
     for attempt in range(runs):
         frequency, error, skew, offset, logic = prerun(corner, stand_ins, presets, fine, f"prerun{attempt}", max_step)
-        kick = presets.alpha * presets.prop_step / 2
-        correction = round((target - kick - frequency) / presets.k_fine)
+        measured.append(frequency - presets.k_fine * fine)
+        wanted = round((target - kick - np.mean(measured)) / presets.k_fine)
+        correction = wanted - fine
         log(f"# free running at fine {fine}, pb 0: {frequency / 1e9:.6f} GHz, "
             f"{(frequency - target) / 1e3:+.1f} kHz from the target, skew {skew * 1e12:.2f} ps, "
-            f"decision point {offset * 1e12:.2f} ps")
+            f"decision point {offset * 1e12:.2f} ps; fine {wanted} from the mean of {len(measured)} run(s)")
         if abs(correction) <= FREE_RUN_LSB:
             return fine, error, skew, offset, logic
-        fine += correction
-        if not 0 <= fine <= FINE_TOP:
-            raise BenchError(f"fine code {fine} for the target is outside the bank")
-    if runs == PRERUNS:
-        raise BenchError(f"the free-running frequency is not within {FREE_RUN_LSB} fine LSB after {PRERUNS} runs")
+        if not 0 <= wanted <= FINE_TOP:
+            raise BenchError(f"fine code {wanted} for the target is outside the bank")
+        if attempt + 1 < runs:
+            fine = wanted
+    fine = wanted
     error -= (time_plan(stand_ins).first_edge - ENABLE_AT) * correction * presets.k_fine / frequency
-    log(f"# fine code set to {fine} from the last free run, timing error at the first edge {error * 1e12:.2f} ps")
+    log(f"# fine code set to {fine} from the free runs, timing error at the first edge {error * 1e12:.2f} ps")
     logic = build_logic(corner.folder, "corrected_logic", presets.generics(fine))
     return fine, error, skew, offset, logic
 
@@ -550,42 +569,68 @@ MODEL_BINARY = ROOT / "build" / "model" / "sesdtc_model"
 # The model counts cycles from the first reference edge after reset and places its start error on
 # cycle 4, two after this bench's alignment cycle, so its cycles are shifted by two.
 MODEL_LEAD = 2
+# cycles the model runs past the lock window, with a step of zero, so that its own check of the
+# settling after a step has something to read
+MODEL_TAIL = 16
 
 
-def model_step_errors(corner, start_error, cycles, step_at):
-    """Timing error of every cycle of this run from the event-driven model, on block parameters
-    measured at this corner by the model bench's own functions (no noise)."""
-    import blockparams
+def model_params(corner, presets, skew, decision_point):
+    """The loop model's parameter file from this run's own measurements, without noise.
+
+    The DCO table is the oscillator's, the proportional kick half its pb swing, and the sampler
+    decides where this run locked, so the model starts from the same state and distance to lock.
+    """
+    import paramfile
+    table = presets.table
+    params = {
+        "corner": corner.name, "wire_cap": corner.wire_cap, "max_step_s": loop_step(), "fcw": FCW,
+        "reference_hz": REFERENCE_HZ, "dco_band": table.band,
+        "dco_point": [(table.band, table.fine_a, table.freq_a), (table.band, table.fine_b, table.freq_b)],
+        "dco_prop_step_hz": presets.prop_step / 2, "dco_skew_s": skew,
+        "dtc_delay": presets.dtc_delays, "sampler_offset_s": decision_point,
+        "reference_floor_dbc_hz": -150.0,
+    }
+    drift = ("dco_kvdd_hz_per_v", "dco_ktemp_hz_per_k")
+    required = [key for key in paramfile.required(noise=False) if key not in drift]
+    path = corner.folder / "model_settling.params"
+    paramfile.write(path, params, ["loop model parameters from the settling run's own measurements, no noise"],
+                    required)
+    return path
+
+
+def model_errors(corner, presets, fine, skew, decision_point, start_error, cycles, step_at=0):
+    """Timing error of every cycle of this run from the event-driven model started in the same state."""
     if not MODEL_BINARY.exists():
         raise BenchError(f"{MODEL_BINARY.relative_to(ROOT)} is not built (make model)")
-    blocks_corner = blockparams.Corner.from_environment()
-    blocks = blockparams.measure_blocks(blocks_corner, FCW, noise=False)
-    path = corner.folder / "model_step.params"
-    blockparams.write_params(blocks_corner, blocks, path, noise=False)
-    out = corner.folder / "model_step"
+    path = model_params(corner, presets, skew, decision_point)
+    out = corner.folder / "model_settling"
     out.mkdir(exist_ok=True)
+    length = cycles + MODEL_LEAD + (0 if step_at else MODEL_TAIL)
+    step = STEP if step_at else 0.0
+    step_cycle = (step_at or cycles) + MODEL_LEAD
     command = [str(MODEL_BINARY), "step", "--params", str(path), "--fcw", f"{FCW:.10g}",
-               "--start-error-ps", f"{start_error * 1e12:.4f}", "--step-ps", f"{STEP * 1e12:g}",
-               "--step-at", str(step_at + MODEL_LEAD), "--cycles", str(cycles + MODEL_LEAD), "--out", str(out)]
+               "--start-error-ps", f"{start_error * 1e12:.4f}", "--step-ps", f"{step * 1e12:g}",
+               "--step-at", str(step_cycle), "--cycles", str(length), "--out", str(out),
+               "--band", str(presets.band), "--fine", str(fine), "--prop", str(presets.alpha),
+               "--k-word", str(round(presets.k * 1024))]
+    (corner.folder / "model_settling.cmd").write_text(" ".join(command) + "\n")
     result = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=600)
-    (corner.folder / "model_step.log").write_text(result.stdout + result.stderr)
+    (corner.folder / "model_settling.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"model step run failed; see {corner.folder / 'model_step.log'}")
-    errors = looptiming.read_cycle_errors((out / "step_response.csv").read_text(), cycles + MODEL_LEAD)
-    return errors[MODEL_LEAD:]
+        raise BenchError(f"model run failed; see {corner.folder / 'model_settling.log'}")
+    errors = looptiming.read_cycle_errors((out / "step_response.csv").read_text(), length)
+    return errors[MODEL_LEAD:MODEL_LEAD + cycles]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--transistors", action="store_true",
-                        help="every block on transistors (the whole loop, about an hour a corner)")
+                        help="every block on transistors (the whole loop, about two hours a corner)")
     parser.add_argument("--models", default="",
-                        help="blocks to run as fixed behavioural models, with commas (development only)")
+                        help="blocks to run as fixed behavioural models, with commas (development only, no rows)")
     parser.add_argument("--cycles", type=int, default=0)
-    parser.add_argument("--step-at", type=int, default=-1, help="reference cycle of a 4 ps phase step, 0 for none")
+    parser.add_argument("--step-at", type=int, default=0, help="reference cycle of a 4 ps phase step, 0 for none")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once while measuring the DCO")
-    parser.add_argument("--every-corner", action="store_true",
-                        help="run the settling run at a corner other than typical (outside CI)")
     parser.add_argument("--time-only", type=float, default=0,
                         help="run only this many ns of the closed loop and print the CPU time per reference cycle")
     arguments = parser.parse_args()
@@ -598,15 +643,11 @@ def main():
         raise BenchError("--models and --transistors exclude each other")
     settling = not models and not arguments.transistors
     cycles = arguments.cycles or SETTLING_CYCLES
-    step_at = arguments.step_at if arguments.step_at >= 0 else (SETTLING_STEP_AT if settling else 0)
+    step_at = arguments.step_at
     lock_end = step_at or cycles
     if not ALIGN_CYCLE + LOCK_WINDOW <= lock_end <= cycles:
         raise BenchError("the lock window must follow the alignment cycle and end before the step")
     corner = Corner()
-    if settling and corner.process != "tt" and not arguments.every_corner:
-        raise BenchError(f"no settling run at {corner.name} in CI: with the 477-transistor DTC it costs about "
-                         "50 CPU-minutes a corner, so CI runs it at the typical corner only "
-                         "(make loop-settling CORNER=... runs it here)")
     target = FCW * REFERENCE_HZ
     max_step = loop_step()
 
@@ -616,6 +657,7 @@ def main():
     else:
         presets = characterise(corner, target, max_step, arguments.jobs)
     print(presets.describe())
+    print(f"# CPU of the measurements {clock.minutes():.1f} minutes")
     stand_ins = {block: (GENERIC[block], {}) for block in models}
     if settling:
         stage = output_stage(corner, presets, max_step)
@@ -633,6 +675,7 @@ def main():
         stand_ins["dco"] = oscillator_stand_in(presets, stage, source_skew)
         print(f"# oscillator source skew {source_skew * 1e12:.3f} ps for {stage.skew * 1e12:.3f} ps at the sampler")
     shift = start_shift(error, presets, START_ERROR)
+    print(f"# CPU before the closed loop {clock.minutes():.1f} minutes")
 
     if arguments.time_only:
         time_only(corner, stand_ins, logic, shift, arguments.time_only, cycles, max_step, target)
@@ -677,30 +720,35 @@ def main():
     print(f"start_error_ps = {errors[ALIGN_CYCLE] * 1e12:.3f}")
     print(f"lock_error_ps = {looptiming.worst_abs(errors, lock_end - LOCK_WINDOW, lock_end) * 1e12:.3f}")
     print(f"lock_mean_ps = {lock_mean * 1e12:.3f}")
-    settle = looptiming.settle_cycle(errors - lock_mean, ALIGN_CYCLE, lock_end, SETTLE_BOUND)
+    settle = stepmatch.settling_cycles(errors, ALIGN_CYCLE, lock_end, LOCK_WINDOW, SETTLE_BOUND)
     if settle is None:
         print("# settle_cycles: the timing error was still outside 5 ps of its lock mean before the window")
     else:
         print(f"settle_cycles = {settle}")
     if step_at:
         step_settle = looptiming.step_settle_cycles(errors, step_at, LOCK_WINDOW, STEP_BOUND)
-        if step_settle is None:
-            print("# step_settle_cycles: the timing error was still outside 1 ps of its lock mean at the end")
-        else:
-            print(f"step_settle_cycles = {step_settle}")
-        # the lock figures are printed above; a comparison that cannot run leaves step_error_pct
-        # out, so its row fails rather than reading as met
-        import blockparams
-        import paramfile
-        try:
-            model_errors = model_step_errors(corner, errors[ALIGN_CYCLE], cycles, step_at)
-        except (BenchError, blockparams.BlockError, paramfile.ParamFileError, waveform.EdgeError, OSError,
-                subprocess.SubprocessError) as failure:
-            print(f"# step_error_pct not printed, so the step_match row fails: the model comparison stopped "
-                  f"({failure})")
-        else:
-            print(f"step_error_pct = "
-                  f"{looptiming.step_error_pct(errors, model_errors, step_at, LOCK_WINDOW, STEP_BOUND):.2f}")
+        print(f"# step_settle_cycles: {step_settle} (None: still outside 1 ps of the lock mean at the end)")
+    print(f"# CPU of the closed loop and the rest {clock.minutes():.1f} minutes")
+
+    # The settling from the start error is the step the model is compared on. The model starts from
+    # this run's codes, DCO table and start error, with its sampler deciding at this run's lock mean.
+    # A comparison that cannot run leaves step_error_pct out, so its row fails rather than reading as met.
+    if not settling:
+        return
+    import paramfile
+    try:
+        model = model_errors(corner, presets, fine, stage.skew, lock_mean, errors[ALIGN_CYCLE], cycles, step_at)
+        np.savetxt(corner.folder / "model_timing_error.csv", np.column_stack([np.arange(cycles), model * 1e12]),
+                   delimiter=",", header="cycle,timing_error_ps", comments="", fmt=["%d", "%.4f"])
+        pct, run_cycles, model_cycles = stepmatch.settling_error_pct(errors, model, ALIGN_CYCLE, lock_end,
+                                                                     LOCK_WINDOW, SETTLE_BOUND)
+    except (BenchError, paramfile.ParamFileError, waveform.EdgeError, OSError, subprocess.SubprocessError) as failure:
+        print(f"# step_error_pct not printed, so the step_match row fails: the model comparison stopped ({failure})")
+    else:
+        print(f"# settling within {SETTLE_BOUND * 1e12:.0f} ps of the lock mean: {run_cycles} cycles in this run, "
+              f"{model_cycles} in the model from the same state")
+        print(f"model_settle_cycles = {model_cycles}")
+        print(f"step_error_pct = {pct:.2f}")
     print(f"# CPU of the bench {clock.minutes():.1f} minutes")
 
 
