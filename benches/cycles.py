@@ -1,4 +1,4 @@
-"""Ten reference cycles of the whole transistor deck from lock, then the reference stops."""
+"""Twenty reference cycles of the whole transistor deck from lock, late and then early, then the reference stops."""
 
 import argparse
 import re
@@ -14,14 +14,31 @@ import waveform  # noqa: E402
 from loop import BenchError, REFERENCE_PERIOD, ALIGN_CYCLE  # noqa: E402
 
 CYCLES = 10
-# the start sits this far late of the decision point, and a cycle nearer than MARGIN to it is ambiguous
+# each start sits this far from the decision point, and a cycle nearer than MARGIN to it is ambiguous
 START_OFFSET = 4e-12
 MARGIN = 1e-12
+# After the late start's cycles the reference steps this much later, which puts the error as
+# far early of the decision point as it started late, less what the loop corrected meanwhile.
+PHASE_STEP = 2 * START_OFFSET
+# A change of timing error under this is undecided. Grid noise on one edge is at most about
+# 0.01 ps, and a right correction moves the error by about 0.5 ps over eight cycles.
+CHANGE_MARGIN = 0.1e-12
 # reference periods simulated after the last edge, one more than the specification's 4
 LOR_WAIT = 5
 # the output counts as gated once it has been still for this many DCO periods
 QUIET_PERIODS = 8
 GEAR_BITS = 0x3 << 20
+
+# The first fine sub-node of the DCO jumps by about 0.4 vdd when the ring starts and decays
+# through Rsub and Cser with about 4 ns. Starting it that far below ground lands it near its
+# running level, so the run keeps the behavioural DCO's time plan instead of waiting 16 ns more.
+SUB_NODE = "xdco.sub"
+SUB_START = -0.4
+PLAN = loop.TimePlan(loop.RESET_RELEASE_AT, loop.FREQUENCY_FROM, loop.FIRST_EDGE_AT)
+FREE_RUN_END = 0.8e-9
+
+RESET_LINE = re.compile(r"^Vrst rst_source 0 pwl\(.*\)$", re.M)
+TRAN_LINE = re.compile(r"^\.tran .*$", re.M)
 
 
 def tracking_acq(source):
@@ -32,15 +49,66 @@ def tracking_acq(source):
     return int(match.group(1).replace("_", ""), 16) & ~GEAR_BITS
 
 
+def early_start(deck, vdd, release_at):
+    """The loop deck with the first sub-node started near its running level and reset released
+    at release_at (held throughout when None)."""
+    if len(RESET_LINE.findall(deck)) != 1 or len(TRAN_LINE.findall(deck)) != 1:
+        raise BenchError("the loop deck has no single reset source and .tran line to set the start on")
+    release = "" if release_at is None else f" {release_at:.6g} 0 {release_at + 20e-12:.6g} {vdd}"
+    reset = f"Vrst rst_source 0 pwl(0 {vdd} 5e-12 {vdd} 15e-12 0{release})"
+    deck = RESET_LINE.sub(lambda _: reset, deck)
+    return TRAN_LINE.sub(lambda line: f".ic v({SUB_NODE})={SUB_START * vdd:.4g}\n{line.group(0)}", deck)
+
+
+def reference_plan(first, step_at, count):
+    """Rising reference edges, every edge from step_at on moved later by PHASE_STEP."""
+    edges = first + REFERENCE_PERIOD * np.arange(count)
+    edges[step_at:] += PHASE_STEP
+    return edges
+
+
+def free_run(corner, presets, target, max_step):
+    """Fine code, timing error at the first edge and decision point from one free run of the
+    whole deck with the codes held at the preset and reset held.
+
+    The fine code is corrected to the nearest LSB from this run alone, and the phase is moved
+    by what the corrected frequency would have given since the enable.
+    """
+    names = ["ckv", "ckvb", "fref_d", SUB_NODE]
+    stop = PLAN.first_edge + FREE_RUN_END
+    deck = loop.deck_text(corner, {}, None, [PLAN.first_edge], stop, max_step, names, codes=presets.codes())
+    loop.run_ngspice(early_start(deck, corner.vdd, None), corner.folder, "freerun", minutes=20)
+    time, vectors = loop.read_run(corner.folder, "freerun", names)
+    level = corner.vdd / 2
+    ckv, ckvb = vectors["v(ckv)"], vectors["v(ckvb)"]
+
+    window = (time > PLAN.frequency_from) & (time < PLAN.first_edge)
+    sub = float(np.mean(vectors[f"v({SUB_NODE})"][window]))
+    dco = waveform.crossings(time, ckv, level)
+    frequency = waveform.frequency(dco[(dco > PLAN.frequency_from) & (dco < PLAN.first_edge)])
+    reference = waveform.crossings(time, vectors["v(fref_d)"], level)
+    if reference.size != 1:
+        raise BenchError(f"free run: {reference.size} DTC output edges where one was sent")
+    error = looptiming.timing_errors(reference, dco)[0]
+    late = time > PLAN.frequency_from
+    offset = float(np.mean(looptiming.decision_offsets(time[late], ckv[late], ckvb[late], corner.vdd)))
+
+    kick = presets.alpha * presets.prop_step / 2
+    correction = round((target - kick - frequency) / presets.k_fine)
+    fine = presets.fine + correction
+    if not 0 <= fine <= loop.FINE_TOP:
+        raise BenchError(f"fine code {fine} for the target is outside the bank")
+    error -= (PLAN.first_edge - loop.ENABLE_AT) * correction * presets.k_fine / frequency
+    print(f"# free run at fine {presets.fine}, pb 0: {frequency / 1e9:.6f} GHz, {(frequency - target) / 1e3:+.1f} kHz "
+          f"from the target, sub-node {sub * 1e3:+.2f} mV, decision point {offset * 1e12:.2f} ps; fine set to {fine}, "
+          f"timing error at the first edge {error * 1e12:.2f} ps")
+    return fine, error, offset
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--outside-ci", action="store_true",
-                        help="run the bench (about 20 CPU-minutes a corner, outside the CI budget)")
-    arguments = parser.parse_args()
-    if not arguments.outside_ci:
-        raise BenchError("not run in CI: ten cycles of the whole transistor deck with its measurements cost about "
-                         "20 CPU-minutes a corner, which the CI budget does not hold yet (make cycles CORNER=... "
-                         "runs it)")
+    parser.add_argument("--outside-ci", action="store_true", help="accepted for older make targets; changes nothing")
+    parser.parse_args()
     clock = loop.CpuClock()
     corner = loop.Corner()
     target = loop.FCW * loop.REFERENCE_HZ
@@ -52,20 +120,21 @@ def main():
     print(presets.describe())
     print(f"# CPU of the measurements {clock.minutes():.1f} minutes")
 
-    # one free run gives the fine code, the phase and the decision point
-    fine, error, skew, offset, logic = loop.free_run(corner, {}, presets, target, max_step, print, runs=1)
+    fine, error, offset = free_run(corner, presets, target, max_step)
     shift = loop.start_shift(error, presets, offset + START_OFFSET)
+    logic = loop.build_logic(corner.folder, "cycles_logic", presets.generics(fine))
     if loop.LOR_NODE not in logic[2]:
         raise BenchError(f"the logic ({loop.LOGIC_TOP}) has no {loop.LOR_NODE} output")
 
-    # the reference runs through the alignment cycle and ten more, then stops
-    count = ALIGN_CYCLE + CYCLES + 1
-    first_edge = loop.time_plan({}).first_edge
-    edges = loop.reference_edges(first_edge + shift, count)
+    # alignment, ten cycles late, a phase step, ten cycles early, then the reference stops
+    step_at = ALIGN_CYCLE + CYCLES
+    count = step_at + CYCLES
+    edges = reference_plan(PLAN.first_edge + shift, step_at, count)
     stop = edges[-1] + LOR_WAIT * REFERENCE_PERIOD
-    names = ["ckv", "ckvb", "fref", "fref_d", "ckr", "q", "ckout", *loop.bus("cnt", 6), loop.LOR_NODE]
+    names = ["ckv", "ckvb", "fref", "fref_d", "ckr", "q", "ckout", *loop.bus("cnt", 6), *loop.bus("code", 9),
+             loop.LOR_NODE]
     deck = loop.deck_text(corner, {}, logic, edges, stop, max_step, names)
-    loop.run_ngspice(deck, corner.folder, "cycles", minutes=60)
+    loop.run_ngspice(early_start(deck, corner.vdd, PLAN.reset_release), corner.folder, "cycles", minutes=60)
     time, vectors = loop.read_run(corner.folder, "cycles", names)
     vdd = corner.vdd
     level = vdd / 2
@@ -73,17 +142,20 @@ def main():
     def wave(name):
         return vectors[f"v({name})"]
 
-    # timing error and decision point of every cycle
+    # timing error, decision point and DTC code of every cycle
     dco = waveform.crossings(time, wave("ckv"), level)
     reference = waveform.crossings(time, wave("fref_d"), level)
     if reference.size != count:
         raise BenchError(f"{reference.size} DTC output edges for {count} reference edges")
     errors = looptiming.timing_errors(reference, dco)
-    late = time > first_edge
+    late = time > PLAN.first_edge
     points = looptiming.decision_offsets(time[late], wave("ckv")[late], wave("ckvb")[late], vdd)
     rising = waveform.crossings(time[late], wave("ckv")[late], level)[1:-1]
     offsets = points[np.searchsorted(rising, looptiming.nearest(rising, reference))]
-    judged = slice(ALIGN_CYCLE, ALIGN_CYCLE + CYCLES)
+    sent = waveform.crossings(time, wave("fref"), level)
+    if sent.size != count:
+        raise BenchError(f"{sent.size} reference edges at the DTC input where {count} were sent")
+    codes = sum(looptiming.levels_at(time, wave(f"code{bit}"), sent, vdd) << bit for bit in range(9))
 
     # decisions, taken by the logic on the falling ckr edge after each reference edge
     falling = waveform.crossings(time, wave("ckr"), level, rising=False)
@@ -94,7 +166,7 @@ def main():
     captures = falling[after]
     decisions = looptiming.levels_at(time, wave("q"), captures, vdd)
 
-    # counter samples against the DCO edges between the ckr edges that take them
+    # counter samples against the DCO edges between the ckr edges that take them, late start
     ckr_rising = waveform.crossings(time, wave("ckr"), level)
     ckr_rising = ckr_rising[np.searchsorted(ckr_rising, reference)]
     bits = [looptiming.levels_at(time, wave(f"cnt{bit}"), captures, vdd) for bit in range(6)]
@@ -104,21 +176,41 @@ def main():
     counted = looptiming.dco_edges_between(dco, ckr_rising[window])
 
     np.savetxt(corner.folder / "cycles.csv",
-               np.column_stack([np.arange(count), errors * 1e12, offsets * 1e12, decisions, counts]),
-               delimiter=",", header="cycle,timing_error_ps,decision_point_ps,q,cnt", comments="",
-               fmt=["%d", "%.4f", "%.4f", "%d", "%d"])
+               np.column_stack([np.arange(count), errors * 1e12, offsets * 1e12, decisions, counts, codes]),
+               delimiter=",", header="cycle,timing_error_ps,decision_point_ps,q,cnt,code", comments="",
+               fmt=["%d", "%.4f", "%.4f", "%d", "%d", "%d"])
+
+    # both starts: decisions against the decision point, and the correction's sign
+    starts = {"late": slice(ALIGN_CYCLE, step_at), "early": slice(step_at, count)}
+    distance = errors - offsets
+    if not (distance[starts["late"]][0] > MARGIN and distance[starts["early"]][0] < -MARGIN):
+        raise BenchError(f"the starts are {distance[starts['late']][0] * 1e12:+.2f} and "
+                         f"{distance[starts['early']][0] * 1e12:+.2f} ps from the decision point, not on both sides")
+    span = looptiming.fraction_period(loop.FCW_CODE)
+    wrong = 0
+    changes = {}
+    for name, cycles in starts.items():
+        wrong += looptiming.sign_errors(errors[cycles], decisions[cycles], offsets[cycles], MARGIN)
+        wrong += looptiming.correction_sign_errors(errors[cycles], decisions[cycles], codes[cycles], span,
+                                                   CHANGE_MARGIN)
+        changes[name] = looptiming.correction_change(errors[cycles], codes[cycles], span)
+        print(f"# {name} start {distance[cycles][0] * 1e12:+.2f} ps from the decision point, q "
+              f"{''.join(map(str, decisions[cycles]))}, error moved {changes[name] * 1e12:+.3f} ps over {span} cycles")
+    correction, drift = looptiming.correction_split(changes["late"], changes["early"])
+    hertz = target * loop.REFERENCE_HZ / span
+    print(f"# correction {correction * 1e12:+.3f} ps over {span} cycles ({correction * hertz / 1e3:+.1f} kHz), "
+          f"common drift {drift * 1e12:+.3f} ps ({-drift * hertz / 1e3:+.1f} kHz of residual DCO frequency)")
 
     print(f"count_errors = {looptiming.count_errors(increments, counted, loop.FCW)}")
-    print(f"sign_errors = {looptiming.sign_errors(errors[judged], decisions[judged], offsets[judged], MARGIN)}")
-    print(f"lock_offset_ps = {np.mean(offsets[judged]) * 1e12:.3f}")
-    print(f"mean_error_ps = {np.mean(errors[judged]) * 1e12:.3f}")
+    print(f"sign_errors = {wrong}")
+    print(f"lock_offset_ps = {np.mean(offsets[starts['late']]) * 1e12:.3f}")
+    print(f"mean_error_ps = {np.mean(errors[starts['late']]) * 1e12:.3f}")
 
     # loss of reference and the output gate
-    period = 1 / waveform.frequency(dco[(dco > first_edge) & (dco < reference[-1])])
-    last = waveform.crossings(time, wave("fref"), level)[-1]
-    flag = looptiming.flag_time(time, wave(loop.LOR_NODE), vdd, last)
-    gate = looptiming.gate_time(time, wave("ckout"), vdd, last, QUIET_PERIODS * period)
-    print(f"lor_cycles = {looptiming.lor_cycles(last, flag, gate, REFERENCE_PERIOD):.3f}")
+    period = 1 / waveform.frequency(dco[(dco > PLAN.first_edge) & (dco < reference[-1])])
+    flag = looptiming.flag_time(time, wave(loop.LOR_NODE), vdd, sent[-1])
+    gate = looptiming.gate_time(time, wave("ckout"), vdd, sent[-1], QUIET_PERIODS * period)
+    print(f"lor_cycles = {looptiming.lor_cycles(sent[-1], flag, gate, REFERENCE_PERIOD):.3f}")
     powered = time > loop.SUPPLY_RAMP
     print(f"min_pulse_pct = {looptiming.min_pulse_pct(time[powered], wave('ckout')[powered], vdd, period):.2f}")
     print(f"# CPU of the bench {clock.minutes():.1f} minutes")

@@ -229,6 +229,81 @@ def sign_errors(errors, decisions, offsets, margin):
     return int(np.sum(decisions != (distance < 0)))
 
 
+def fraction_period(fcw_code, fraction_bits=10):
+    """Reference cycles after which the FCW's fraction, and so the DTC code, repeats."""
+    if fcw_code <= 0 or fraction_bits < 0:
+        raise EdgeError(f"FCW code {fcw_code} with {fraction_bits} fraction bits is not a frequency control word")
+    whole = 1 << fraction_bits
+    return int(whole // np.gcd(int(fcw_code) % whole, whole))
+
+
+def same_code_pairs(codes, span):
+    """First cycles k of the pairs (k, k + span) that hold the same DTC code."""
+    try:
+        codes = np.asarray(codes, float)
+    except (TypeError, ValueError):
+        raise EdgeError("a DTC code is not a number") from None
+    if codes.ndim != 1 or not 0 < span < codes.size:
+        raise EdgeError(f"a span of {span} cycles does not fit {codes.size} cycles")
+    if not np.all(np.isfinite(codes)) or not np.all((codes >= 0) & (codes <= 511) & (codes == np.round(codes))):
+        raise EdgeError("a DTC code is not a whole number from 0 to 511")
+    same = np.nonzero(codes[span:] == codes[:-span])[0]
+    if same.size == 0:
+        raise EdgeError(f"no two cycles {span} apart hold the same DTC code")
+    return same
+
+
+def correction_change(errors, codes, span):
+    """Mean change of timing error over span cycles, from every pair of cycles span apart
+    that holds the same DTC code.
+
+    Both ends of a pair see the DTC at one code, so its INL and gain error drop out, and the
+    change is what the DCO's frequency made of the phase over the span.
+    """
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or np.shape(codes) != errors.shape or not np.all(np.isfinite(errors)):
+        raise EdgeError("need one finite timing error and one DTC code for each cycle")
+    same = same_code_pairs(codes, span)
+    return float(np.mean(errors[same + span] - errors[same]))
+
+
+def correction_sign_errors(errors, decisions, codes, span, margin):
+    """1 when the timing error of one start moved against what its decisions asked, else 0.
+
+    q = 0 (DCO late) asks for a faster DCO and so a falling error, q = 1 for a rising one. The
+    change is correction_change, and the ask is the net of the decisions that act on it: for
+    each pair (k, k + span), those of cycles k to k + span - 1. A change within margin of zero,
+    or decisions that ask for nothing on balance, leave the sign undecided, which is an error.
+    """
+    errors = np.asarray(errors, float)
+    decisions = np.asarray(decisions)
+    if decisions.shape != errors.shape:
+        raise EdgeError("need one decision for each timing error")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise EdgeError("a decision is not 0 or 1")
+    change = correction_change(errors, codes, span)
+    signs = 2 * decisions.astype(int) - 1
+    ask = int(sum(np.sum(signs[first:first + span]) for first in same_code_pairs(codes, span)))
+    if ask == 0:
+        raise EdgeError("the decisions ask for no correction on balance")
+    if abs(change) < margin:
+        raise EdgeError(f"the timing error moved {change * 1e12:+.3f} ps over {span} cycles, within "
+                        f"{margin * 1e12:.2f} ps of none, so the sign of the correction is undecided")
+    return int((change > 0) != (ask > 0))
+
+
+def correction_split(late_change, early_change):
+    """Correction and common drift from the changes of a late and an early start.
+
+    A right correction makes the late start's error fall and the early start's rise by the same
+    amount, while a residual frequency error moves both the same way, so half the difference is
+    the correction (positive when its sign is right) and half the sum the drift.
+    """
+    if not (np.isfinite(late_change) and np.isfinite(early_change)):
+        raise EdgeError("the changes of both starts must be finite")
+    return (early_change - late_change) / 2, (early_change + late_change) / 2
+
+
 def transitions(time, value, level):
     """Every crossing of level in either direction, by linear interpolation, in time order."""
     time = np.asarray(time, float)

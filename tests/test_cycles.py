@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -58,6 +59,121 @@ def test_sign_errors_refuses_ambiguous_or_garbled_decisions():
         lt.sign_errors(np.array([11.5, 3.0]) * 1e-12, [0, 2], 7.75e-12, 1e-12)
     with pytest.raises(waveform.EdgeError):
         lt.sign_errors(errors, [0], 7.75e-12, 1e-12)
+
+
+def test_fraction_period_of_the_fcw():
+    assert lt.fraction_period(22 * 1024 + 128) == 8
+    assert lt.fraction_period(21 * 1024 + 4) == 256
+    assert lt.fraction_period(22 * 1024) == 1
+    assert lt.fraction_period(22 * 1024 + 512) == 2
+    with pytest.raises(waveform.EdgeError):
+        lt.fraction_period(0)
+
+
+# The DTC code cycles with period 8 at FCW 22.125; its INL gives each code its own delay.
+CODES = np.array([0, 29, 57, 86, 114, 143, 171, 200, 0, 29])
+INL = np.array([0.0, 0.6, -0.3, 0.2, -0.45, 0.35, 0.1, -0.2]) * 1e-12
+
+
+def start(first, slope, codes=CODES):
+    """Timing errors from first, moving by slope a cycle, with the DTC's delay at each code on top."""
+    pattern = INL[np.searchsorted(np.unique(CODES), codes) % INL.size]
+    return first + slope * np.arange(codes.size) + pattern
+
+
+def test_same_code_pairs():
+    assert lt.same_code_pairs(CODES, 8).tolist() == [0, 1]
+    assert lt.same_code_pairs([5, 7, 5, 7, 6], 2).tolist() == [0, 1]
+    assert lt.same_code_pairs([7, 5, 7, 6, 6], 2).tolist() == [0]
+    with pytest.raises(waveform.EdgeError):
+        lt.same_code_pairs([5, 6, 7, 8], 2)
+    with pytest.raises(waveform.EdgeError):
+        lt.same_code_pairs(["5", "x", "5"], 2)
+    with pytest.raises(waveform.EdgeError):
+        lt.same_code_pairs([5.5, 6, 5.5], 2)
+
+
+def test_correction_change_takes_pairs_at_one_code():
+    errors = start(4e-12, -0.06e-12)
+    assert lt.correction_change(errors, CODES, 8) == pytest.approx(-0.48e-12, abs=1e-17)
+    # first to last alone would read the INL, here a rise for a falling error
+    assert errors[-1] - errors[0] > 0
+    # a pair whose code moved is left out
+    moved = CODES.copy()
+    moved[9] = 30
+    assert lt.correction_change(errors, moved, 8) == pytest.approx(errors[8] - errors[0])
+
+
+def test_correction_change_refuses_garbled_codes_or_errors():
+    errors = start(4e-12, -0.06e-12)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_change(errors, np.arange(10) * 40, 8)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_change(errors[:9], CODES, 8)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_change(errors, CODES, 10)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_change(errors, np.where(CODES == 29, 512, CODES), 8)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_change(np.where(CODES == 57, np.nan, errors), CODES, 8)
+
+
+def test_correction_sign_errors_late_and_early_in_both_polarities():
+    late, early = np.zeros(10, int), np.ones(10, int)
+    # right: late with q = 0 gets earlier, early with q = 1 gets later
+    assert lt.correction_sign_errors(start(4e-12, -0.06e-12), late, CODES, 8, 0.1e-12) == 0
+    assert lt.correction_sign_errors(start(-4e-12, 0.06e-12), early, CODES, 8, 0.1e-12) == 0
+    # pb inverted: late with q = 0 and the error growing, early with q = 1 and it falling
+    assert lt.correction_sign_errors(start(4e-12, 0.06e-12), late, CODES, 8, 0.1e-12) == 1
+    assert lt.correction_sign_errors(start(-4e-12, -0.06e-12), early, CODES, 8, 0.1e-12) == 1
+
+
+def test_correction_sign_errors_nets_the_acting_decisions():
+    falling = start(4e-12, -0.06e-12)
+    # one wrong decision in eight still asks for a falling error on balance
+    mostly_late = np.array([0, 0, 1, 0, 0, 0, 0, 0, 0, 1])
+    assert lt.correction_sign_errors(falling, mostly_late, CODES, 8, 0.1e-12) == 0
+    # the last decision acts on no pair, so flipping it changes nothing
+    assert lt.correction_sign_errors(falling, np.r_[np.zeros(9, int), 1], CODES, 8, 0.1e-12) == 0
+    # decisions of the pairs' cycles four each way ask for nothing
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_sign_errors(falling, np.array([0, 1, 0, 1, 0, 1, 0, 1, 0, 1]), CODES, 8, 0.1e-12)
+
+
+def test_correction_sign_errors_refuses_an_undecided_change_or_garbled_decisions():
+    flat = start(4e-12, -0.005e-12)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_sign_errors(flat, np.zeros(10, int), CODES, 8, 0.1e-12)
+    falling = start(4e-12, -0.06e-12)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_sign_errors(falling, np.full(10, 2), CODES, 8, 0.1e-12)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_sign_errors(falling, np.zeros(9, int), CODES, 8, 0.1e-12)
+
+
+def test_two_starts_with_a_residual_frequency_error():
+    # a residual of half the kick's phase rate moves both starts the same way
+    residual, kick = 0.03e-12, 0.06e-12
+    late, early = np.zeros(10, int), np.ones(10, int)
+    right = [start(4e-12, residual - kick), start(-4e-12, residual + kick)]
+    assert lt.correction_sign_errors(right[0], late, CODES, 8, 0.1e-12) == 0
+    assert lt.correction_sign_errors(right[1], early, CODES, 8, 0.1e-12) == 0
+    inverted = [start(4e-12, residual + kick), start(-4e-12, residual - kick)]
+    assert lt.correction_sign_errors(inverted[0], late, CODES, 8, 0.1e-12) == 1
+    assert lt.correction_sign_errors(inverted[1], early, CODES, 8, 0.1e-12) == 1
+    # a residual larger than the kick reads one start wrong either way, never none
+    large = [start(4e-12, 2 * kick - kick), start(-4e-12, 2 * kick + kick)]
+    assert lt.correction_sign_errors(large[0], late, CODES, 8, 0.1e-12) == 1
+    assert lt.correction_sign_errors(large[1], early, CODES, 8, 0.1e-12) == 0
+
+
+def test_correction_split_in_both_orders():
+    correction, drift = lt.correction_split(-0.24e-12, 0.72e-12)
+    assert correction == pytest.approx(0.48e-12) and drift == pytest.approx(0.24e-12)
+    correction, drift = lt.correction_split(0.72e-12, -0.24e-12)
+    assert correction == pytest.approx(-0.48e-12) and drift == pytest.approx(0.24e-12)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_split(float("nan"), 0.5e-12)
 
 
 def test_levels_at():
@@ -137,3 +253,38 @@ def test_tracking_acq_of_the_logic_top_keeps_the_gains():
 def test_tracking_acq_refuses_a_logic_without_the_parameter():
     with pytest.raises(cycles.BenchError):
         cycles.tracking_acq("module x; endmodule\n")
+
+
+def loop_deck(release_reset=True):
+    corner = SimpleNamespace(vdd=VDD, header="header.sp", netlist="cells.sp")
+    codes = {node: 0 for node in cycles.loop.CODE_NODES}
+    return cycles.loop.deck_text(corner, {}, None, [12e-9], 20e-9, 3.6e-12, ["ckv"], release_reset=release_reset,
+                                 codes=codes)
+
+
+def test_early_start_sets_the_sub_node_and_the_reset_release():
+    deck = cycles.early_start(loop_deck(), VDD, 8e-9)
+    lines = deck.splitlines()
+    reset = [line for line in lines if line.startswith("Vrst ")]
+    assert reset == [f"Vrst rst_source 0 pwl(0 {VDD} 5e-12 {VDD} 15e-12 0 8e-09 0 8.02e-09 {VDD})"]
+    ic = lines.index(f".ic v(xdco.sub)={cycles.SUB_START * VDD:.4g}")
+    assert lines[ic + 1].startswith(".tran ")
+    assert "2.4e-08" not in deck and lines.count(lines[ic]) == 1
+    held = [line for line in cycles.early_start(loop_deck(False), VDD, None).splitlines() if line.startswith("Vrst ")]
+    assert held == [f"Vrst rst_source 0 pwl(0 {VDD} 5e-12 {VDD} 15e-12 0)"]
+
+
+def test_early_start_refuses_a_deck_it_cannot_set():
+    deck = loop_deck()
+    with pytest.raises(cycles.BenchError):
+        cycles.early_start(deck.replace("Vrst ", "Vreset "), VDD, 8e-9)
+    with pytest.raises(cycles.BenchError):
+        cycles.early_start(deck + deck, VDD, 8e-9)
+
+
+def test_reference_plan_steps_later_from_the_step():
+    edges = cycles.reference_plan(12e-9, 12, 22)
+    assert edges.size == 22
+    assert np.diff(edges)[:11] == pytest.approx(np.full(11, 4e-9), abs=1e-18)
+    assert edges[12] - edges[11] == pytest.approx(4e-9 + cycles.PHASE_STEP, abs=1e-18)
+    assert edges[21] - edges[12] == pytest.approx(9 * 4e-9, abs=1e-18)
