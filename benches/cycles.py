@@ -187,22 +187,16 @@ def main():
         raise BenchError(f"the starts are {distance[starts['late']][0] * 1e12:+.2f} and "
                          f"{distance[starts['early']][0] * 1e12:+.2f} ps from the decision point, not on both sides")
     span = looptiming.fraction_period(loop.FCW_CODE)
-    wrong = 0
     changes = {}
-    for name, cycles in starts.items():
-        wrong += looptiming.sign_errors(errors[cycles], decisions[cycles], offsets[cycles], MARGIN)
-        wrong += looptiming.correction_sign_errors(errors[cycles], decisions[cycles], codes[cycles], span,
-                                                   CHANGE_MARGIN)
-        changes[name] = looptiming.correction_change(errors[cycles], codes[cycles], span)
-        print(f"# {name} start {distance[cycles][0] * 1e12:+.2f} ps from the decision point, q "
-              f"{''.join(map(str, decisions[cycles]))}, error moved {changes[name] * 1e12:+.3f} ps over {span} cycles")
+    for name, part in starts.items():
+        changes[name] = looptiming.correction_change(errors[part], codes[part], span)
+        print(f"# {name} start {distance[part][0] * 1e12:+.2f} ps from the decision point, q "
+              f"{''.join(map(str, decisions[part]))}, error moved {changes[name] * 1e12:+.3f} ps over {span} cycles")
     correction, drift = looptiming.correction_split(changes["late"], changes["early"])
     hertz = target * loop.REFERENCE_HZ / span
     print(f"# correction {correction * 1e12:+.3f} ps over {span} cycles ({correction * hertz / 1e3:+.1f} kHz), "
           f"common drift {drift * 1e12:+.3f} ps ({-drift * hertz / 1e3:+.1f} kHz of residual DCO frequency)")
-
     print(f"count_errors = {looptiming.count_errors(increments, counted, loop.FCW)}")
-    print(f"sign_errors = {wrong}")
     print(f"lock_offset_ps = {np.mean(offsets[starts['late']]) * 1e12:.3f}")
     print(f"mean_error_ps = {np.mean(errors[starts['late']]) * 1e12:.3f}")
 
@@ -213,6 +207,13 @@ def main():
     print(f"lor_cycles = {looptiming.lor_cycles(sent[-1], flag, gate, REFERENCE_PERIOD):.3f}")
     powered = time > loop.SUPPLY_RAMP
     print(f"min_pulse_pct = {looptiming.min_pulse_pct(time[powered], wave('ckout')[powered], vdd, period):.2f}")
+
+    # last, because a cycle too near the decision point or an undecided change stops the bench
+    wrong = 0
+    for part in starts.values():
+        wrong += looptiming.sign_errors(errors[part], decisions[part], offsets[part], MARGIN)
+        wrong += looptiming.correction_sign_errors(errors[part], decisions[part], codes[part], span, CHANGE_MARGIN)
+    print(f"sign_errors = {wrong}")
     print(f"# CPU of the bench {clock.minutes():.1f} minutes")
 
 
