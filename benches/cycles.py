@@ -69,14 +69,17 @@ def reference_plan(first, step_at, count):
 
 def free_run(corner, presets, target, max_step):
     """Fine code, timing error at the first edge and decision point from one free run of the
-    whole deck with the codes held at the preset and reset held.
+    whole deck with the logic held in reset.
 
     The fine code is corrected to the nearest LSB from this run alone, and the phase is moved
     by what the corrected frequency would have given since the enable.
     """
+    # The logic and its bridges stay in, because their events add time points and the DCO's
+    # frequency moves with the time grid: held codes in their place read 0.55 MHz slower at tt.
+    logic = loop.build_logic(corner.folder, "freerun_logic", presets.generics())
     names = ["ckv", "ckvb", "fref_d", SUB_NODE]
     stop = PLAN.first_edge + FREE_RUN_END
-    deck = loop.deck_text(corner, {}, None, [PLAN.first_edge], stop, max_step, names, codes=presets.codes())
+    deck = loop.deck_text(corner, {}, logic, [PLAN.first_edge], stop, max_step, names, release_reset=False)
     loop.run_ngspice(early_start(deck, corner.vdd, None), corner.folder, "freerun", minutes=20)
     time, vectors = loop.read_run(corner.folder, "freerun", names)
     level = corner.vdd / 2
