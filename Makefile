@@ -49,7 +49,7 @@ loop-transistors:
 	signoff sim $(CONFIG) loop_transistors --corner $(CORNER) --out build/loop-transistors/$(CORNER)
 
 cycles:
-	signoff sim $(CONFIG) cycles_run --corner $(CORNER) --out build/cycles/$(CORNER)
+	signoff sim $(CONFIG) cycles --corner $(CORNER) --out build/cycles/$(CORNER)
 
 model-wire2:
 	signoff sim $(CONFIG) model_any --corner $(CORNER) --at wire_cap=3e-16 --out build/model-wire2/$(CORNER)

@@ -109,9 +109,7 @@ def free_run(corner, presets, target, max_step):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--outside-ci", action="store_true", help="accepted for older make targets; changes nothing")
-    parser.parse_args()
+    argparse.ArgumentParser(description=__doc__).parse_args()
     clock = loop.CpuClock()
     corner = loop.Corner()
     target = loop.FCW * loop.REFERENCE_HZ
