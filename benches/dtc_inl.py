@@ -13,10 +13,9 @@ import dtcchar  # noqa: E402
 
 # longest delay the loop asks for, one DCO period at 5.0 GHz
 LONGEST = 200e-12
-# codes measured past the estimate of K, since the fitted gain differs from the estimate
-SPARE_CODES = 16
-# cycle timing from the delay of code 0: typical delay of a code over that of code 0, and margins
+# cycle timing from the delay of code 0: typical delay of a code over that of code 0
 SLOPE_PER_DELAY0 = 0.0048
+FULL_SCALE = 2 ** dtcchar.BITS - 1
 
 
 class BenchError(Exception):
@@ -80,30 +79,26 @@ def main():
     # code 0 alone, to scale the cycles to the corner
     probe = dtcchar.simulate(header, netlist, str(folder / "probe"), [0], max_step=step)
     delay0 = probe.delays[0]
-    slope = SLOPE_PER_DELAY0 * delay0
-    timing = dtcchar.fitted_timing(delay0, slope)
-    top = min(511, math.ceil(LONGEST / slope) + SPARE_CODES)
+    timing = dtcchar.fitted_timing(delay0, SLOPE_PER_DELAY0 * delay0)
     probe_cpu = cpu_seconds() - start
 
-    # paths, coarse bits and checks, then a step from the last check to 0
-    codes = list(range(top + 1))
-    result = dtcchar.characterise(header, netlist, str(folder / "codes"), codes, timing=timing, max_step=step,
-                                  extra=[0])
+    # one code on every tap, codes 0 and 511 among them, then the table of every code
+    codes = list(range(FULL_SCALE + 1))
+    result = dtcchar.characterise(header, netlist, str(folder / "codes"), codes, timing=timing, max_step=step)
     cpu = cpu_seconds() - start
-    first, back = result.run.delays[0], result.run.delays[-1]
-    full = dtcchar.parts_delay(511, result.parts) - dtcchar.parts_delay(0, result.parts)
+    run, parts = result.run, result.parts
+    first = run.delays[run.codes.index(0)]
+    full = run.delays[run.codes.index(FULL_SCALE)] - first
 
     last, gain = loop_codes(codes, result.delays)
     used = slice(0, last + 1)
     residual = dtcchar.inl(codes[used], result.delays[used])
     write_table(folder / "dtc_inl.csv", codes[used], result.delays[used], residual)
-    parts = result.parts
     ratio, tap = fine_span_ratio(parts.arrival, parts.path, range(last // dtcchar.FINE_STEPS + 1))
-    split = max(parts.split_error, abs(back - first))
 
-    cycles = len(result.run.codes) + len(probe.codes) + 2 * dtcchar.WARMUP_CYCLES
-    print(f"# {cycles} cycles in two runs, codes 0 to {top} from tap arrivals and paths, "
-          f"K = {LONGEST / gain:.2f} codes at 5.0 GHz")
+    cycles = len(run.codes) + len(probe.codes) + 2 * dtcchar.WARMUP_CYCLES
+    print(f"# {cycles} cycles in two runs, one code on every tap, K = {LONGEST / gain:.2f} codes at 5.0 GHz")
+    print(f"# largest split error at code {parts.worst}")
     print(f"# CPU time {cpu:.1f} s ({probe_cpu:.1f} s code 0, {cpu - probe_cpu:.1f} s codes)")
     figures = {
         "delay0_ps": first * 1e12,
@@ -113,9 +108,9 @@ def main():
         "inl_pp_ps": (residual.max() - residual.min()) * 1e12,
         "fine_span_ratio": ratio,
         "tap_ps": tap * 1e12,
-        "split_error_ps": split * 1e12,
+        "split_error_ps": parts.split_error * 1e12,
         "line_spread_ps": parts.line_spread * 1e12,
-        "glitches": probe.glitches + result.run.glitches,
+        "glitches": probe.glitches + run.glitches,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -33,10 +33,11 @@ DELAY_SLOPE = 1.5e-12
 MARGIN = 0.1e-9
 
 TAPS = 32
+TREE_NODE = "v(xdut.c)"
 
 # longer lists than this are measured as tap arrivals and paths
 DIRECT_MAX = 24
-# largest gap allowed between a check code and the sum of its parts; the fast corner shows 0.47 ps
+# largest gap allowed between a check code and the sum of its parts
 SPLIT_LIMIT = 0.5e-12
 
 
@@ -155,7 +156,7 @@ def code_pwl(bits, vdd, falls):
 def vectors(taps):
     names = ["v(fref)", "v(fref_d)"]
     if taps:
-        names += [f"v(xdut.t{j})" for j in range(TAPS)]
+        names += [f"v(xdut.t{j})" for j in range(TAPS)] + [TREE_NODE]
     return names
 
 
@@ -265,7 +266,8 @@ def run_deck(deck):
 
 
 def read_waveforms(path, taps=False):
-    """Table written by the deck; returns time, fref, fref_d and the tap nodes (or None)."""
+    """Table written by the deck; returns time, fref, fref_d, the tap nodes and the tree
+    output (the last two None without taps)."""
     names = vectors(taps)
     try:
         time, columns = read_wrdata(path, names)
@@ -274,7 +276,9 @@ def read_waveforms(path, taps=False):
     values = np.array([columns[name] for name in names])
     if not np.all(np.isfinite(values)):
         raise DtcCharError(f"waveform file {path} holds non-finite values")
-    return time, values[0], values[1], (values[2:] if taps else None)
+    if not taps:
+        return time, values[0], values[1], None, None
+    return time, values[0], values[1], values[2:2 + TAPS], values[2 + TAPS]
 
 
 def judged_edges(time, fref, fref_d, vdd, rises):
@@ -347,102 +351,124 @@ def tap_arrivals(time, taps, vdd, rises, cycles=None):
     return arrivals
 
 
-Run = namedtuple("Run", "codes delays glitches arrivals")
+Run = namedtuple("Run", "codes delays glitches arrivals tree")
 
 
 def simulate(header, netlist, workdir, codes, timing=DEFAULT_TIMING, period=None, max_step=MAX_STEP, vdd=None,
              options="", taps=0):
     """One transient with one code a cycle: delays in seconds, glitch count and, for the first
-    taps cycles, the arrival of the edge at every tap node."""
+    taps cycles, the arrival of the edge at every tap node and at the tree output."""
     codes = check_codes(codes)
     if vdd is None:
         vdd = supply_from_header(header)
     deck = write_deck(header, netlist, workdir, codes, timing, period, max_step, vdd, options, taps)
     out = run_deck(deck)
-    time, fref, fref_d, nodes = read_waveforms(out, bool(taps))
+    time, fref, fref_d, nodes, tree = read_waveforms(out, bool(taps))
     rises, falls, _ = cycle_times(codes, timing, period)
     extra = glitches(time, fref, fref_d, vdd, rises, falls)
     if extra:
         raise DtcCharError(f"{extra} glitches on fref_d in {deck}")
     delays = delays_from_waveforms(time, fref, fref_d, vdd, rises, falls)
-    arrivals = tap_arrivals(time, nodes, vdd, rises, taps) if taps else None
-    return Run(codes, delays, extra, arrivals)
+    if not taps:
+        return Run(codes, delays, extra, None, None)
+    arrivals = tap_arrivals(time, nodes, vdd, rises, taps)
+    return Run(codes, delays, extra, arrivals, tree_arrivals(time, tree, vdd, rises, delays[:taps]))
 
 
 # Tap arrivals and paths
 # Every tap node carries the edge in every cycle whatever the code, and the buffers keep the
-# select tree off the line, so one cycle gives the arrival at all 32 taps. The delay of coarse
-# c and fine f is then the arrival at tap c, the path of fine f through the tree and the fine
-# stage from tap 0, and a small change of the tree's path for each coarse bit that is set. We
-# measure the 16 paths from tap 0, each coarse bit alone, and a few codes to check the sum.
+# select tree off the line, so one cycle gives the arrival at all 32 taps. The tree output c
+# splits a code's delay in two: the coarse part, from fref to c through the line and the tree,
+# and the fine path of its fine code, from c to fref_d. We run one code on every tap, with
+# every fine code on two taps, so each part is measured at the corner and each fine path is
+# checked against the same fine code on another tap.
 
 COARSE_BITS = BITS - FINE_BITS
 
 
-def split_plan(codes, checks=3):
-    """Cycle codes: every fine code on tap 0, each coarse bit alone, then checks."""
-    codes = sorted(set(check_codes(codes)))
-    if not codes:
-        raise DtcCharError("no codes given")
-    sequence = list(range(FINE_STEPS)) + [FINE_STEPS << k for k in range(COARSE_BITS)]
-    rest = [c for c in codes if c not in sequence] or [codes[-1]]
-    picks = np.linspace(0, len(rest) - 1, min(checks, len(rest))).round().astype(int)
-    return sequence + [rest[i] for i in sorted(set(picks))]
+def split_plan():
+    """Cycle codes: fine code c mod 16 on every tap c, which holds codes 0 and 511, then
+    fine 15 on tap 0 and a step back to 0, which check the coarse part of tap 0."""
+    return [FINE_STEPS * c + c % FINE_STEPS for c in range(TAPS)] + [FINE_STEPS - 1, 0]
 
 
-Parts = namedtuple("Parts", "arrival path bit split_error line_spread")
+def tree_arrivals(time, wave, vdd, rises, delays):
+    """Rising crossing of the tree output in each measured cycle, from the reference rise;
+    it must rise exactly once between the reference and fref_d."""
+    rises = np.asarray(rises)[WARMUP_CYCLES:]
+    delays = np.asarray(delays)
+    if len(delays) > len(rises):
+        raise DtcCharError(f"{len(delays)} delays for {len(rises)} cycles")
+    ups = crossings(time, wave, vdd / 2, True)
+    arrivals = np.empty(len(delays))
+    for k, (start, delay) in enumerate(zip(rises, delays)):
+        inside = ups[(ups > start) & (ups < start + delay)]
+        if len(inside) != 1:
+            raise DtcCharError(f"the tree output rises {len(inside)} times before fref_d in cycle {k}")
+        arrivals[k] = inside[0] - start
+    return arrivals
 
 
-def decompose(sequence, delays, arrivals):
-    """Mean tap arrivals, the path of each fine code from tap 0, the change of each coarse bit,
-    the largest miss of a later cycle against the sum of its parts, and the largest spread of
-    one tap's arrival over the cycles."""
-    sequence = check_codes(sequence)
-    arrivals = np.asarray(arrivals)
-    if arrivals.shape != (len(sequence), TAPS) or len(delays) != len(sequence):
-        raise DtcCharError("arrivals, delays and codes do not match")
-    through = {}
-    for k, code in enumerate(sequence):
-        through.setdefault(code, delays[k] - arrivals[k, code // FINE_STEPS])
-    missing = [f for f in range(FINE_STEPS) if f not in through]
+Parts = namedtuple("Parts", "arrival coarse path split_error worst line_spread")
+
+
+def left_out(values, groups, k):
+    """Mean of the values of k's group without k itself, or k's own value when it is alone."""
+    others = groups == groups[k]
+    others[k] = False
+    return values[others].mean() if np.any(others) else values[k]
+
+
+def decompose(sequence, delays, arrivals, tree):
+    """Mean tap arrivals, the coarse part of each tap (fref to the tree output), the fine path
+    of each fine code (tree output to fref_d), the largest miss of a cycle against its code
+    rebuilt from the other cycles, and the largest spread of one tap's arrival over the cycles."""
+    sequence = np.array(check_codes(sequence), dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    arrivals = np.asarray(arrivals, dtype=float)
+    tree = np.asarray(tree, dtype=float)
+    count = len(sequence)
+    if count < 2 or arrivals.shape != (count, TAPS) or delays.shape != (count,) or tree.shape != (count,):
+        raise DtcCharError("arrivals, tree output edges, delays and codes do not match")
+    if not (np.all(np.isfinite(arrivals)) and np.all(np.isfinite(delays)) and np.all(np.isfinite(tree))):
+        raise DtcCharError("non-finite arrival or delay")
+    coarse, fine = sequence // FINE_STEPS, sequence % FINE_STEPS
+    through_fine = delays - tree
+    if np.any(tree <= arrivals[np.arange(count), coarse]) or np.any(through_fine <= 0):
+        raise DtcCharError("the tree output does not rise between the tap and fref_d")
+    missing = [c for c in range(TAPS) if c not in coarse] + [f"fine {f}" for f in range(FINE_STEPS) if f not in fine]
     if missing:
-        raise DtcCharError(f"no cycle measured fine codes {missing} on tap 0")
-    path = {f: through[f] for f in range(FINE_STEPS)}
-    bit = {k: through[FINE_STEPS << k] - path[0] for k in range(COARSE_BITS) if FINE_STEPS << k in through}
-    parts = Parts(arrivals.mean(axis=0), path, bit, 0.0, float(np.max(np.ptp(arrivals, axis=0))))
-    miss = 0.0
-    for k, code in enumerate(sequence):
-        miss = max(miss, abs(delays[k] - arrivals[k, code // FINE_STEPS] - path_delay(code, parts)))
-    return parts._replace(split_error=miss)
+        raise DtcCharError(f"no cycle measured taps or fine codes {missing}")
 
+    # parts
+    coarse_part = {c: tree[coarse == c].mean() for c in range(TAPS)}
+    fine_path = {f: through_fine[fine == f].mean() for f in range(FINE_STEPS)}
 
-def path_delay(code, parts):
-    c, f = divmod(int(code), FINE_STEPS)
-    total = parts.path[f]
-    for k in range(COARSE_BITS):
-        if c >> k & 1:
-            if k not in parts.bit:
-                raise DtcCharError(f"code {code} needs coarse bit {k}, which was not measured")
-            total += parts.bit[k]
-    return total
+    # each cycle against its parts from the other cycles
+    misses = np.array([abs(delays[k] - left_out(tree, coarse, k) - left_out(through_fine, fine, k))
+                       for k in range(count)])
+    worst = int(np.argmax(misses))
+    return Parts(arrivals.mean(axis=0), coarse_part, fine_path, float(misses[worst]), int(sequence[worst]),
+                 float(np.max(np.ptp(arrivals, axis=0))))
 
 
 def parts_delay(code, parts):
-    return parts.arrival[int(code) // FINE_STEPS] + path_delay(code, parts)
+    c, f = divmod(int(code), FINE_STEPS)
+    return parts.coarse[c] + parts.path[f]
 
 
 Result = namedtuple("Result", "codes delays parts run")
 
 
 def characterise(header, netlist, workdir, codes, timing=DEFAULT_TIMING, max_step=MAX_STEP, vdd=None, options="",
-                 checks=3, extra=()):
+                 extra=()):
     """Delays of every listed code from tap arrivals and paths, in one transient. Extra codes
-    run after the checks and are measured directly only."""
+    run after the plan and are measured directly only."""
     codes = check_codes(codes)
-    sequence = split_plan(codes, checks)
+    sequence = split_plan()
     run = simulate(header, netlist, workdir, sequence + list(extra), timing, None, max_step, vdd, options,
                    len(sequence))
-    parts = decompose(sequence, run.delays[:len(sequence)], run.arrivals)
+    parts = decompose(sequence, run.delays[:len(sequence)], run.arrivals, run.tree)
     delays = np.array([parts_delay(c, parts) for c in codes])
     return Result(codes, delays, parts, run)
 
@@ -452,8 +478,9 @@ def measure(header, netlist, workdir, codes, period=None, max_step=MAX_STEP, vdd
     """Rising-edge delay in seconds for each code, from one ngspice transient.
 
     A period gives equal cycles, half high. Without one each cycle is as long as its code
-    needs. Lists longer than DIRECT_MAX are measured as tap arrivals and paths unless direct is
-    set, and the run fails when a check code misses the sum of its parts by SPLIT_LIMIT.
+    needs. Lists longer than DIRECT_MAX are built from tap arrivals and paths unless direct is
+    set, and the run fails when a cycle misses its code rebuilt from the other cycles by more
+    than SPLIT_LIMIT.
     """
     codes = check_codes(codes)
     if not codes:

@@ -200,6 +200,11 @@ def test_garbled_waveform_file_raises(tmp_path):
     write_table(path, ["v(fref)", "v(fref_d)"], [[k * 1e-12, 0.1, 0.2] for k in range(20)])
     with pytest.raises(dtcchar.DtcCharError):
         dtcchar.read_waveforms(str(path), taps=True)
+    # every tap but no tree output
+    names = dtcchar.vectors(True)[:-1]
+    write_table(path, names, [[k * 1e-12] + [0.1] * len(names) for k in range(20)])
+    with pytest.raises(dtcchar.DtcCharError, match="xdut.c"):
+        dtcchar.read_waveforms(str(path), taps=True)
 
 
 def test_missing_waveform_file_raises(tmp_path):
@@ -210,13 +215,14 @@ def test_missing_waveform_file_raises(tmp_path):
 def test_waveform_file_round_trip(tmp_path):
     path = tmp_path / "edges.txt"
     names = dtcchar.vectors(True)
-    rows = [[k * 1e-12, 0.1 * k, 0.2 * k] + [0.01 * j for j in range(dtcchar.TAPS)] for k in range(20)]
+    rows = [[k * 1e-12, 0.1 * k, 0.2 * k] + [0.01 * j for j in range(dtcchar.TAPS)] + [0.5] for k in range(20)]
     write_table(path, names, rows)
-    time, fref, fref_d, taps = dtcchar.read_waveforms(str(path), taps=True)
+    time, fref, fref_d, taps, tree = dtcchar.read_waveforms(str(path), taps=True)
     assert fref_d == pytest.approx(2 * fref)
     assert taps.shape == (dtcchar.TAPS, 20)
     assert taps[5] == pytest.approx(0.05)
-    assert dtcchar.read_waveforms(str(path))[3] is None
+    assert tree == pytest.approx([0.5] * 20)
+    assert dtcchar.read_waveforms(str(path))[3:] == (None, None)
 
 
 @pytest.mark.parametrize("log", [
@@ -288,74 +294,172 @@ def test_deck_needs_the_sampler(tmp_path):
 # tap arrivals and paths
 
 TAP = 12e-12
+TREE = 50e-12
 
 
-def line(codes, tap=TAP, path0=60e-12, span=1.0, bits=(0, 0, 0, 0, 0), wobble=None):
-    """Arrivals of a uniform line and delays of codes whose path is path0 plus fine * span * tap / 16
-    plus a change for each coarse bit that is set."""
+def known_tree(c):
+    # odd taps 0.4 ps slower and a bow over the line, which no sum of coarse bits gives
+    return TREE + 0.4e-12 * (c % 2) + 0.02e-12 * c * (31 - c) / 31
+
+
+def known_fine(f):
+    # steps that grow along the group, 0.6 to 0.9 ps
+    return 60e-12 + f * 0.6e-12 + 0.01e-12 * f * f
+
+
+def known_delay(code, tap=TAP):
+    return 20e-12 + code // 16 * tap + known_tree(code // 16) + known_fine(code % 16)
+
+
+def line(codes, tap=TAP, fine_error=None, tree_error=None, late=None):
+    """Arrivals, tree output edges and delays of a known DTC; the errors add to one cycle's fine
+    path or tree path by its index, and late delays one cycle's whole edge."""
     codes = np.asarray(codes)
-    arrivals = 20e-12 + tap * np.tile(np.arange(dtcchar.TAPS), (len(codes), 1))
-    delays = arrivals[np.arange(len(codes)), codes // 16] + path0 + codes % 16 * span * tap / 16
-    for k, change in enumerate(bits):
-        delays = delays + (codes // 16 >> k & 1) * change
-    if wobble is not None:
-        delays = delays + wobble(codes)
-    return delays, arrivals
+    count = len(codes)
+    arrivals = 20e-12 + tap * np.tile(np.arange(dtcchar.TAPS), (count, 1))
+    tree = arrivals[np.arange(count), codes // 16] + np.array([known_tree(c) for c in codes // 16])
+    fine = np.array([known_fine(f) for f in codes % 16])
+    for index, error in (tree_error or {}).items():
+        tree[index] += error
+    for index, error in (fine_error or {}).items():
+        fine[index] += error
+    if late is not None:
+        index, shift = late
+        arrivals[index] += shift
+        tree[index] += shift
+    return tree + fine, arrivals, tree
 
 
-def test_split_plan_covers_every_fine_code_and_coarse_bit():
-    sequence = dtcchar.split_plan(range(301))
-    assert sequence[:16] == list(range(16))
-    assert sequence[16:21] == [16, 32, 64, 128, 256]
-    # three checks spread over the rest, up to the top code
-    assert sequence[21:] == [17, 160, 300]
-    assert dtcchar.split_plan(range(20))[21:] == [17, 18, 19]
+def test_split_plan_puts_a_code_on_every_tap():
+    sequence = dtcchar.split_plan()
+    assert len(sequence) == 34
+    assert [c // 16 for c in sequence[:32]] == list(range(32))
+    assert sequence[0] == 0 and sequence[31] == 511
+    assert sequence[1] == 17 and sequence[16] == 256 and sequence[20] == 324
+    # every fine code on two taps, and tap 0 again with fine 15 and 0
+    assert sorted(c % 16 for c in sequence[:32]) == sorted(list(range(16)) * 2)
+    assert sequence[32:] == [15, 0]
 
 
-def test_parts_rebuild_a_uniform_line_with_bit_changes():
-    bits = (0.1e-12, -0.2e-12, 0.35e-12, 0.3e-12, 0.0)
-    sequence = dtcchar.split_plan(range(301))
-    delays, arrivals = line(sequence, span=0.97, bits=bits)
-    parts = dtcchar.decompose(sequence, delays, arrivals)
+def test_parts_rebuild_every_code_of_a_known_dtc():
+    sequence = dtcchar.split_plan()
+    delays, arrivals, tree = line(sequence)
+    parts = dtcchar.decompose(sequence, delays, arrivals, tree)
     rebuilt = np.array([dtcchar.parts_delay(c, parts) for c in range(512)])
-    assert rebuilt == pytest.approx(line(np.arange(512), span=0.97, bits=bits)[0], abs=1e-18)
+    assert rebuilt * 1e12 == pytest.approx([known_delay(c) * 1e12 for c in range(512)], abs=1e-6)
     assert parts.split_error < 1e-18 and parts.line_spread < 1e-18
-    assert (parts.path[15] - parts.path[0]) * 1e12 == pytest.approx(15 * 0.97 * 12 / 16)
-    assert parts.bit[2] * 1e12 == pytest.approx(0.35)
+    # odd taps keep their own 0.4 ps, and the fine path its own steps
+    assert (parts.coarse[7] - parts.coarse[6]) * 1e12 == pytest.approx(12 + 0.4 + 0.02 * (7 * 24 - 6 * 25) / 31)
+    assert (parts.path[15] - parts.path[0]) * 1e12 == pytest.approx(15 * 0.6 + 2.25)
+    assert parts.coarse[2] * 1e12 == pytest.approx((20e-12 + 2 * TAP + known_tree(2)) * 1e12)
+    assert dtcchar.parts_delay(37, parts) * 1e12 == pytest.approx(known_delay(37) * 1e12)
+    assert dtcchar.parts_delay(511, parts) - dtcchar.parts_delay(0, parts) == pytest.approx(
+        known_delay(511) - known_delay(0), abs=1e-18)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_split_error_sees_bits_that_do_not_add(sign):
-    # 0.2 ps more or less when coarse bits 1 and 3 are set together must show in the checks
-    sequence = dtcchar.split_plan(range(301))
-    both = lambda c: sign * np.where((c // 16 & 10) == 10, 0.2e-12, 0.0)
-    delays, arrivals = line(sequence, wobble=both)
-    parts = dtcchar.decompose(sequence, delays, arrivals)
-    assert parts.split_error * 1e12 == pytest.approx(0.2)
+@pytest.mark.parametrize("first, second, worst", [(0.15e-12, -0.3e-12, {119, 375}), (-0.3e-12, 0.15e-12, {68, 324})])
+def test_split_error_picks_the_fine_path_farthest_from_its_other_tap(first, second, worst):
+    # cycle 20 is code 324 (tap 20, fine 4) and cycle 7 is code 119 (tap 7, fine 7); each miss
+    # shows on both taps of its fine code
+    sequence = dtcchar.split_plan()
+    delays, arrivals, tree = line(sequence, fine_error={20: first, 7: second})
+    parts = dtcchar.decompose(sequence, delays, arrivals, tree)
+    assert parts.split_error * 1e12 == pytest.approx(0.3)
+    assert parts.worst in worst
+    # the table holds the mean of the two taps
+    assert (parts.path[7] - known_fine(7)) * 1e12 == pytest.approx(second * 1e12 / 2)
 
 
-def test_line_spread_is_the_largest_change_of_one_tap():
-    sequence = dtcchar.split_plan(range(100))
-    delays, arrivals = line(sequence)
-    arrivals[3, 10] += 0.3e-12
-    arrivals[5, 20] -= 0.1e-12
-    parts = dtcchar.decompose(sequence, delays, arrivals)
+def test_split_error_sees_a_tree_path_that_moves_with_the_fine_code():
+    sequence = dtcchar.split_plan()
+    delays, arrivals, tree = line(sequence, tree_error={32: 0.12e-12})
+    parts = dtcchar.decompose(sequence, delays, arrivals, tree)
+    assert parts.split_error * 1e12 == pytest.approx(0.12)
+    assert parts.worst == 15
+
+
+def test_split_error_sees_a_late_edge_and_the_line_spread():
+    # the step back to 0 comes 0.3 ps late, through the line and the tree
+    sequence = dtcchar.split_plan()
+    delays, arrivals, tree = line(sequence, late=(33, 0.3e-12))
+    parts = dtcchar.decompose(sequence, delays, arrivals, tree)
+    assert parts.split_error * 1e12 == pytest.approx(0.3)
+    assert parts.worst == 0
+    assert parts.line_spread * 1e12 == pytest.approx(0.3)
+    # a tap measured once carries its own coarse part, so only the line spread shows it
+    delays, arrivals, tree = line(sequence, late=(5, 0.3e-12))
+    parts = dtcchar.decompose(sequence, delays, arrivals, tree)
+    assert parts.split_error < 1e-18
     assert parts.line_spread * 1e12 == pytest.approx(0.3)
 
 
 def test_decompose_rejects_missing_or_mismatched_input():
-    sequence = dtcchar.split_plan(range(100))
-    delays, arrivals = line(sequence)
-    with pytest.raises(dtcchar.DtcCharError, match="fine codes"):
-        dtcchar.decompose(sequence[1:], delays[1:], arrivals[1:])
+    sequence = dtcchar.split_plan()
+    delays, arrivals, tree = line(sequence)
+    keep = [k for k in range(len(sequence)) if k != 7]
+    with pytest.raises(dtcchar.DtcCharError, match="taps or fine codes"):
+        dtcchar.decompose([sequence[k] for k in keep], delays[keep], arrivals[keep], tree[keep])
+    keep = [k for k, c in enumerate(sequence) if c % 16 != 3]
+    with pytest.raises(dtcchar.DtcCharError, match="fine 3"):
+        dtcchar.decompose([sequence[k] for k in keep], delays[keep], arrivals[keep], tree[keep])
     with pytest.raises(dtcchar.DtcCharError):
-        dtcchar.decompose(sequence, delays[:-1], arrivals)
+        dtcchar.decompose(sequence, delays[:-1], arrivals, tree)
     with pytest.raises(dtcchar.DtcCharError):
-        dtcchar.decompose(sequence, delays, arrivals[:, :20])
-    parts = dtcchar.decompose(sequence[:18], delays[:18], arrivals[:18])
-    assert dtcchar.parts_delay(47, parts) > 0
-    with pytest.raises(dtcchar.DtcCharError, match="coarse bit 2"):
-        dtcchar.parts_delay(64, parts)
+        dtcchar.decompose(sequence, delays, arrivals[:, :20], tree)
+    with pytest.raises(dtcchar.DtcCharError):
+        dtcchar.decompose(sequence, delays, arrivals, tree[:-1])
+    with pytest.raises(dtcchar.DtcCharError, match="non-finite"):
+        dtcchar.decompose(sequence, delays, arrivals, np.where(np.arange(34) == 3, np.nan, tree))
+    # a tree output edge after fref_d, or before its own tap
+    late = tree.copy()
+    late[4] = delays[4] + 1e-12
+    with pytest.raises(dtcchar.DtcCharError, match="does not rise between"):
+        dtcchar.decompose(sequence, delays, arrivals, late)
+    early = tree.copy()
+    early[9] = arrivals[9, 9] - 1e-12
+    with pytest.raises(dtcchar.DtcCharError, match="does not rise between"):
+        dtcchar.decompose(sequence, delays, arrivals, early)
+
+
+def tree_wave(time, rises, falls, arrivals, pulse=None):
+    wave = np.zeros_like(time)
+    for rise, fall, arrival in zip(rises, falls, arrivals):
+        wave += ramp(time, rise + arrival - 5e-12, 10e-12) - ramp(time, fall + arrival, 10e-12)
+    if pulse is not None:
+        wave += ramp(time, pulse, 10e-12) - ramp(time, pulse + 40e-12, 10e-12)
+    return VDD * wave
+
+
+def test_tree_arrivals_from_waveforms():
+    codes = [0, 40, 300]
+    rises, falls, stop = dtcchar.cycle_times(codes)
+    time = np.arange(0, stop, 0.5e-12)
+    arrivals = [100e-12, 100e-12, 133.3e-12, 171.1e-12, 402.25e-12]
+    delays = np.array([200e-12, 250e-12, 500e-12])
+    # a pulse in a low phase, as when a code change selects a tap the falling edge has not reached
+    pulse = falls[dtcchar.WARMUP_CYCLES] + 0.1e-9
+    wave = tree_wave(time, rises, falls, arrivals, pulse)
+    got = dtcchar.tree_arrivals(time, wave, VDD, rises, delays)
+    assert got * 1e12 == pytest.approx([133.3, 171.1, 402.25], abs=0.01)
+    assert dtcchar.tree_arrivals(time, wave, VDD, rises, delays[:2]) * 1e12 == pytest.approx([133.3, 171.1], abs=0.01)
+
+
+def test_tree_arrivals_refuse_a_missing_or_doubled_edge():
+    codes = [0, 40]
+    rises, falls, stop = dtcchar.cycle_times(codes)
+    time = np.arange(0, stop, 0.5e-12)
+    arrivals = [100e-12, 100e-12, 130e-12, 170e-12]
+    delays = np.array([200e-12, 250e-12])
+    # the tree output rises after fref_d in the last cycle
+    wave = tree_wave(time, rises, falls, arrivals[:3] + [260e-12])
+    with pytest.raises(dtcchar.DtcCharError, match="rises 0 times"):
+        dtcchar.tree_arrivals(time, wave, VDD, rises, delays)
+    # a second rise before fref_d
+    wave = tree_wave(time, rises, falls, arrivals, rises[2] + 60e-12)
+    with pytest.raises(dtcchar.DtcCharError, match="rises 2 times"):
+        dtcchar.tree_arrivals(time, wave, VDD, rises, delays)
+    with pytest.raises(dtcchar.DtcCharError):
+        dtcchar.tree_arrivals(time, tree_wave(time, rises, falls, arrivals), VDD, rises, np.ones(3) * 1e-10)
 
 
 def test_tap_arrivals_from_waveforms():
