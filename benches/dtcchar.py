@@ -33,7 +33,8 @@ DELAY_SLOPE = 1.5e-12
 MARGIN = 0.1e-9
 
 TAPS = 32
-TREE_NODE = "v(xdut.c)"
+# fine stage pre-driver output, which falls as fref_d rises
+SPLIT_NODE = "v(xdut.p)"
 
 # longer lists than this are measured as tap arrivals and paths
 DIRECT_MAX = 24
@@ -156,7 +157,7 @@ def code_pwl(bits, vdd, falls):
 def vectors(taps):
     names = ["v(fref)", "v(fref_d)"]
     if taps:
-        names += [f"v(xdut.t{j})" for j in range(TAPS)] + [TREE_NODE]
+        names += [f"v(xdut.t{j})" for j in range(TAPS)] + [SPLIT_NODE]
     return names
 
 
@@ -266,8 +267,8 @@ def run_deck(deck):
 
 
 def read_waveforms(path, taps=False):
-    """Table written by the deck; returns time, fref, fref_d, the tap nodes and the tree
-    output (the last two None without taps)."""
+    """Table written by the deck; returns time, fref, fref_d, the tap nodes and the split
+    node (the last two None without taps)."""
     names = vectors(taps)
     try:
         time, columns = read_wrdata(path, names)
@@ -351,19 +352,19 @@ def tap_arrivals(time, taps, vdd, rises, cycles=None):
     return arrivals
 
 
-Run = namedtuple("Run", "codes delays glitches arrivals tree")
+Run = namedtuple("Run", "codes delays glitches arrivals split")
 
 
 def simulate(header, netlist, workdir, codes, timing=DEFAULT_TIMING, period=None, max_step=MAX_STEP, vdd=None,
              options="", taps=0):
     """One transient with one code a cycle: delays in seconds, glitch count and, for the first
-    taps cycles, the arrival of the edge at every tap node and at the tree output."""
+    taps cycles, the arrival of the edge at every tap node and at the split node."""
     codes = check_codes(codes)
     if vdd is None:
         vdd = supply_from_header(header)
     deck = write_deck(header, netlist, workdir, codes, timing, period, max_step, vdd, options, taps)
     out = run_deck(deck)
-    time, fref, fref_d, nodes, tree = read_waveforms(out, bool(taps))
+    time, fref, fref_d, nodes, split = read_waveforms(out, bool(taps))
     rises, falls, _ = cycle_times(codes, timing, period)
     extra = glitches(time, fref, fref_d, vdd, rises, falls)
     if extra:
@@ -372,39 +373,44 @@ def simulate(header, netlist, workdir, codes, timing=DEFAULT_TIMING, period=None
     if not taps:
         return Run(codes, delays, extra, None, None)
     arrivals = tap_arrivals(time, nodes, vdd, rises, taps)
-    return Run(codes, delays, extra, arrivals, tree_arrivals(time, tree, vdd, rises, delays[:taps]))
+    return Run(codes, delays, extra, arrivals, split_arrivals(time, split, vdd, rises, delays[:taps]))
 
 
 # Tap arrivals and paths
 # Every tap node carries the edge in every cycle whatever the code, and the buffers keep the
-# select tree off the line, so one cycle gives the arrival at all 32 taps. The tree output c
-# splits a code's delay in two: the coarse part, from fref to c through the line and the tree,
-# and the fine path of its fine code, from c to fref_d. We run one code on every tap, with
-# every fine code on two taps, so each part is measured at the corner and each fine path is
-# checked against the same fine code on another tap.
-
-COARSE_BITS = BITS - FINE_BITS
+# select tree off the line, so one cycle gives the arrival at all 32 taps. The fine stage's
+# pre-driver output p, the last node before the fine loads, splits a code's delay in two: the
+# coarse part, from fref through the line, the tree and the pre-driver, and the fine path of its
+# fine code, from p to fref_d. We run one code on every tap, so every coarse part is measured,
+# and every fine code on two taps whose lower coarse bits differ in all four places, so each
+# fine path is checked across the tree.
 
 
 def split_plan():
-    """Cycle codes: fine code c mod 16 on every tap c, which holds codes 0 and 511, then
-    fine 15 on tap 0 and a step back to 0, which check the coarse part of tap 0."""
-    return [FINE_STEPS * c + c % FINE_STEPS for c in range(TAPS)] + [FINE_STEPS - 1, 0]
+    """Cycle codes: fine f on taps f and 31 - f, then fine 15 on tap 0 after the long code 496,
+    code 0 again, and code 511 (fine 15 on the tap of code 496).
+
+    Code 511 comes last because its high phase is the only one long enough for the edge to
+    reach every tap before the run ends."""
+    half = TAPS // 2
+    taps = [FINE_STEPS * c + c for c in range(half)]
+    taps += [FINE_STEPS * (half + j) + FINE_STEPS - 1 - j for j in range(half)]
+    return taps + [FINE_STEPS - 1, 0, 2 ** BITS - 1]
 
 
-def tree_arrivals(time, wave, vdd, rises, delays):
-    """Rising crossing of the tree output in each measured cycle, from the reference rise;
-    it must rise exactly once between the reference and fref_d."""
+def split_arrivals(time, wave, vdd, rises, delays, rising=False):
+    """Crossing of the split node in each measured cycle, from the reference rise; it must
+    cross exactly once between the reference and fref_d."""
     rises = np.asarray(rises)[WARMUP_CYCLES:]
     delays = np.asarray(delays)
     if len(delays) > len(rises):
         raise DtcCharError(f"{len(delays)} delays for {len(rises)} cycles")
-    ups = crossings(time, wave, vdd / 2, True)
+    edges = crossings(time, wave, vdd / 2, rising)
     arrivals = np.empty(len(delays))
     for k, (start, delay) in enumerate(zip(rises, delays)):
-        inside = ups[(ups > start) & (ups < start + delay)]
+        inside = edges[(edges > start) & (edges < start + delay)]
         if len(inside) != 1:
-            raise DtcCharError(f"the tree output rises {len(inside)} times before fref_d in cycle {k}")
+            raise DtcCharError(f"the split node switches {len(inside)} times before fref_d in cycle {k}")
         arrivals[k] = inside[0] - start
     return arrivals
 
@@ -419,33 +425,33 @@ def left_out(values, groups, k):
     return values[others].mean() if np.any(others) else values[k]
 
 
-def decompose(sequence, delays, arrivals, tree):
-    """Mean tap arrivals, the coarse part of each tap (fref to the tree output), the fine path
-    of each fine code (tree output to fref_d), the largest miss of a cycle against its code
+def decompose(sequence, delays, arrivals, split):
+    """Mean tap arrivals, the coarse part of each tap (fref to the split node), the fine path
+    of each fine code (split node to fref_d), the largest miss of a cycle against its code
     rebuilt from the other cycles, and the largest spread of one tap's arrival over the cycles."""
     sequence = np.array(check_codes(sequence), dtype=int)
     delays = np.asarray(delays, dtype=float)
     arrivals = np.asarray(arrivals, dtype=float)
-    tree = np.asarray(tree, dtype=float)
+    split = np.asarray(split, dtype=float)
     count = len(sequence)
-    if count < 2 or arrivals.shape != (count, TAPS) or delays.shape != (count,) or tree.shape != (count,):
-        raise DtcCharError("arrivals, tree output edges, delays and codes do not match")
-    if not (np.all(np.isfinite(arrivals)) and np.all(np.isfinite(delays)) and np.all(np.isfinite(tree))):
+    if count < 2 or arrivals.shape != (count, TAPS) or delays.shape != (count,) or split.shape != (count,):
+        raise DtcCharError("arrivals, split node edges, delays and codes do not match")
+    if not (np.all(np.isfinite(arrivals)) and np.all(np.isfinite(delays)) and np.all(np.isfinite(split))):
         raise DtcCharError("non-finite arrival or delay")
     coarse, fine = sequence // FINE_STEPS, sequence % FINE_STEPS
-    through_fine = delays - tree
-    if np.any(tree <= arrivals[np.arange(count), coarse]) or np.any(through_fine <= 0):
-        raise DtcCharError("the tree output does not rise between the tap and fref_d")
+    through_fine = delays - split
+    if np.any(split <= arrivals[np.arange(count), coarse]) or np.any(through_fine <= 0):
+        raise DtcCharError("the split node does not switch between the tap and fref_d")
     missing = [c for c in range(TAPS) if c not in coarse] + [f"fine {f}" for f in range(FINE_STEPS) if f not in fine]
     if missing:
         raise DtcCharError(f"no cycle measured taps or fine codes {missing}")
 
     # parts
-    coarse_part = {c: tree[coarse == c].mean() for c in range(TAPS)}
+    coarse_part = {c: split[coarse == c].mean() for c in range(TAPS)}
     fine_path = {f: through_fine[fine == f].mean() for f in range(FINE_STEPS)}
 
     # each cycle against its parts from the other cycles
-    misses = np.array([abs(delays[k] - left_out(tree, coarse, k) - left_out(through_fine, fine, k))
+    misses = np.array([abs(delays[k] - left_out(split, coarse, k) - left_out(through_fine, fine, k))
                        for k in range(count)])
     worst = int(np.argmax(misses))
     return Parts(arrivals.mean(axis=0), coarse_part, fine_path, float(misses[worst]), int(sequence[worst]),
@@ -468,7 +474,7 @@ def characterise(header, netlist, workdir, codes, timing=DEFAULT_TIMING, max_ste
     sequence = split_plan()
     run = simulate(header, netlist, workdir, sequence + list(extra), timing, None, max_step, vdd, options,
                    len(sequence))
-    parts = decompose(sequence, run.delays[:len(sequence)], run.arrivals, run.tree)
+    parts = decompose(sequence, run.delays[:len(sequence)], run.arrivals, run.split)
     delays = np.array([parts_delay(c, parts) for c in codes])
     return Result(codes, delays, parts, run)
 

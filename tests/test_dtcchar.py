@@ -200,10 +200,10 @@ def test_garbled_waveform_file_raises(tmp_path):
     write_table(path, ["v(fref)", "v(fref_d)"], [[k * 1e-12, 0.1, 0.2] for k in range(20)])
     with pytest.raises(dtcchar.DtcCharError):
         dtcchar.read_waveforms(str(path), taps=True)
-    # every tap but no tree output
-    names = dtcchar.vectors(True)[:-1]
+    # every tap but no split node
+    names = dtcchar.vectors(True)[:2 + dtcchar.TAPS]
     write_table(path, names, [[k * 1e-12] + [0.1] * len(names) for k in range(20)])
-    with pytest.raises(dtcchar.DtcCharError, match="xdut.c"):
+    with pytest.raises(dtcchar.DtcCharError, match="xdut.p"):
         dtcchar.read_waveforms(str(path), taps=True)
 
 
@@ -312,8 +312,8 @@ def known_delay(code, tap=TAP):
 
 
 def line(codes, tap=TAP, fine_error=None, tree_error=None, late=None):
-    """Arrivals, tree output edges and delays of a known DTC; the errors add to one cycle's fine
-    path or tree path by its index, and late delays one cycle's whole edge."""
+    """Arrivals, split node edges and delays of a known DTC; the errors add to one cycle's fine
+    path or coarse part by its index, and late delays one cycle's whole edge."""
     codes = np.asarray(codes)
     count = len(codes)
     arrivals = 20e-12 + tap * np.tile(np.arange(dtcchar.TAPS), (count, 1))
@@ -332,13 +332,15 @@ def line(codes, tap=TAP, fine_error=None, tree_error=None, late=None):
 
 def test_split_plan_puts_a_code_on_every_tap():
     sequence = dtcchar.split_plan()
-    assert len(sequence) == 34
+    assert len(sequence) == 35
     assert [c // 16 for c in sequence[:32]] == list(range(32))
-    assert sequence[0] == 0 and sequence[31] == 511
-    assert sequence[1] == 17 and sequence[16] == 256 and sequence[20] == 324
-    # every fine code on two taps, and tap 0 again with fine 15 and 0
-    assert sorted(c % 16 for c in sequence[:32]) == sorted(list(range(16)) * 2)
-    assert sequence[32:] == [15, 0]
+    assert sequence[:3] == [0, 17, 34] and sequence[15:18] == [255, 271, 286] and sequence[31] == 496
+    # fine f on taps f and 31 - f, whose lower coarse bits are complements
+    for f in range(16):
+        taps = [c // 16 for c in sequence[:32] if c % 16 == f]
+        assert taps == [f, 31 - f]
+        assert (taps[0] ^ taps[1]) & 15 == 15
+    assert sequence[32:] == [15, 0, 511]
 
 
 def test_parts_rebuild_every_code_of_a_known_dtc():
@@ -357,9 +359,9 @@ def test_parts_rebuild_every_code_of_a_known_dtc():
         known_delay(511) - known_delay(0), abs=1e-18)
 
 
-@pytest.mark.parametrize("first, second, worst", [(0.15e-12, -0.3e-12, {119, 375}), (-0.3e-12, 0.15e-12, {68, 324})])
+@pytest.mark.parametrize("first, second, worst", [(0.15e-12, -0.3e-12, {119, 391}), (-0.3e-12, 0.15e-12, {187, 331})])
 def test_split_error_picks_the_fine_path_farthest_from_its_other_tap(first, second, worst):
-    # cycle 20 is code 324 (tap 20, fine 4) and cycle 7 is code 119 (tap 7, fine 7); each miss
+    # cycle 20 is code 331 (tap 20, fine 11) and cycle 7 is code 119 (tap 7, fine 7); each miss
     # shows on both taps of its fine code
     sequence = dtcchar.split_plan()
     delays, arrivals, tree = line(sequence, fine_error={20: first, 7: second})
@@ -368,14 +370,17 @@ def test_split_error_picks_the_fine_path_farthest_from_its_other_tap(first, seco
     assert parts.worst in worst
     # the table holds the mean of the two taps
     assert (parts.path[7] - known_fine(7)) * 1e12 == pytest.approx(second * 1e12 / 2)
+    assert (parts.path[11] - known_fine(11)) * 1e12 == pytest.approx(first * 1e12 / 2)
 
 
-def test_split_error_sees_a_tree_path_that_moves_with_the_fine_code():
+@pytest.mark.parametrize("cycle, code", [(32, 15), (34, 511)])
+def test_split_error_sees_a_coarse_part_that_moves_with_the_fine_code(cycle, code):
+    # code 15 on tap 0 (with codes 0 and 0), or code 511 on tap 31 (with code 496), 0.12 ps late
     sequence = dtcchar.split_plan()
-    delays, arrivals, tree = line(sequence, tree_error={32: 0.12e-12})
+    delays, arrivals, tree = line(sequence, tree_error={cycle: 0.12e-12})
     parts = dtcchar.decompose(sequence, delays, arrivals, tree)
     assert parts.split_error * 1e12 == pytest.approx(0.12)
-    assert parts.worst == 15
+    assert parts.worst == code
 
 
 def test_split_error_sees_a_late_edge_and_the_line_spread():
@@ -391,6 +396,16 @@ def test_split_error_sees_a_late_edge_and_the_line_spread():
     parts = dtcchar.decompose(sequence, delays, arrivals, tree)
     assert parts.split_error < 1e-18
     assert parts.line_spread * 1e12 == pytest.approx(0.3)
+
+
+def test_left_out_mean_of_the_rest_of_a_group():
+    values = np.array([1.0, 2.0, 4.0, 8.0, 16.0])
+    groups = np.array([0, 1, 0, 0, 2])
+    assert dtcchar.left_out(values, groups, 0) == pytest.approx(6.0)
+    assert dtcchar.left_out(values, groups, 3) == pytest.approx(2.5)
+    # alone in its group, a value stands for itself
+    assert dtcchar.left_out(values, groups, 1) == pytest.approx(2.0)
+    assert dtcchar.left_out(values, groups, 4) == pytest.approx(16.0)
 
 
 def test_decompose_rejects_missing_or_mismatched_input():
@@ -409,28 +424,29 @@ def test_decompose_rejects_missing_or_mismatched_input():
     with pytest.raises(dtcchar.DtcCharError):
         dtcchar.decompose(sequence, delays, arrivals, tree[:-1])
     with pytest.raises(dtcchar.DtcCharError, match="non-finite"):
-        dtcchar.decompose(sequence, delays, arrivals, np.where(np.arange(34) == 3, np.nan, tree))
-    # a tree output edge after fref_d, or before its own tap
+        dtcchar.decompose(sequence, delays, arrivals, np.where(np.arange(35) == 3, np.nan, tree))
+    # a split node edge after fref_d, or before its own tap
     late = tree.copy()
     late[4] = delays[4] + 1e-12
-    with pytest.raises(dtcchar.DtcCharError, match="does not rise between"):
+    with pytest.raises(dtcchar.DtcCharError, match="does not switch between"):
         dtcchar.decompose(sequence, delays, arrivals, late)
     early = tree.copy()
     early[9] = arrivals[9, 9] - 1e-12
-    with pytest.raises(dtcchar.DtcCharError, match="does not rise between"):
+    with pytest.raises(dtcchar.DtcCharError, match="does not switch between"):
         dtcchar.decompose(sequence, delays, arrivals, early)
 
 
-def tree_wave(time, rises, falls, arrivals, pulse=None):
-    wave = np.zeros_like(time)
+def split_wave(time, rises, falls, arrivals, pulse=None):
+    """The pre-driver output: high while fref is low, falling at each arrival."""
+    wave = np.ones_like(time)
     for rise, fall, arrival in zip(rises, falls, arrivals):
-        wave += ramp(time, rise + arrival - 5e-12, 10e-12) - ramp(time, fall + arrival, 10e-12)
+        wave -= ramp(time, rise + arrival - 5e-12, 10e-12) - ramp(time, fall + arrival, 10e-12)
     if pulse is not None:
-        wave += ramp(time, pulse, 10e-12) - ramp(time, pulse + 40e-12, 10e-12)
+        wave -= ramp(time, pulse, 10e-12) - ramp(time, pulse + 40e-12, 10e-12)
     return VDD * wave
 
 
-def test_tree_arrivals_from_waveforms():
+def test_split_arrivals_from_waveforms():
     codes = [0, 40, 300]
     rises, falls, stop = dtcchar.cycle_times(codes)
     time = np.arange(0, stop, 0.5e-12)
@@ -438,28 +454,34 @@ def test_tree_arrivals_from_waveforms():
     delays = np.array([200e-12, 250e-12, 500e-12])
     # a pulse in a low phase, as when a code change selects a tap the falling edge has not reached
     pulse = falls[dtcchar.WARMUP_CYCLES] + 0.1e-9
-    wave = tree_wave(time, rises, falls, arrivals, pulse)
-    got = dtcchar.tree_arrivals(time, wave, VDD, rises, delays)
+    wave = split_wave(time, rises, falls, arrivals, pulse)
+    got = dtcchar.split_arrivals(time, wave, VDD, rises, delays)
     assert got * 1e12 == pytest.approx([133.3, 171.1, 402.25], abs=0.01)
-    assert dtcchar.tree_arrivals(time, wave, VDD, rises, delays[:2]) * 1e12 == pytest.approx([133.3, 171.1], abs=0.01)
+    assert dtcchar.split_arrivals(time, wave, VDD, rises, delays[:2]) * 1e12 == pytest.approx([133.3, 171.1], abs=0.01)
+    # the rising edges are the ends of the pulses, 5 ps after fref falls plus the arrival
+    rising = dtcchar.split_arrivals(time, VDD - wave, VDD, rises, delays, rising=True)
+    assert rising * 1e12 == pytest.approx([133.3, 171.1, 402.25], abs=0.01)
 
 
-def test_tree_arrivals_refuse_a_missing_or_doubled_edge():
+def test_split_arrivals_refuse_a_missing_or_doubled_edge():
     codes = [0, 40]
     rises, falls, stop = dtcchar.cycle_times(codes)
     time = np.arange(0, stop, 0.5e-12)
     arrivals = [100e-12, 100e-12, 130e-12, 170e-12]
     delays = np.array([200e-12, 250e-12])
-    # the tree output rises after fref_d in the last cycle
-    wave = tree_wave(time, rises, falls, arrivals[:3] + [260e-12])
-    with pytest.raises(dtcchar.DtcCharError, match="rises 0 times"):
-        dtcchar.tree_arrivals(time, wave, VDD, rises, delays)
-    # a second rise before fref_d
-    wave = tree_wave(time, rises, falls, arrivals, rises[2] + 60e-12)
-    with pytest.raises(dtcchar.DtcCharError, match="rises 2 times"):
-        dtcchar.tree_arrivals(time, wave, VDD, rises, delays)
+    # the split node falls after fref_d in the last cycle
+    wave = split_wave(time, rises, falls, arrivals[:3] + [260e-12])
+    with pytest.raises(dtcchar.DtcCharError, match="switches 0 times"):
+        dtcchar.split_arrivals(time, wave, VDD, rises, delays)
+    # a second fall before fref_d
+    wave = split_wave(time, rises, falls, arrivals, rises[2] + 60e-12)
+    with pytest.raises(dtcchar.DtcCharError, match="switches 2 times"):
+        dtcchar.split_arrivals(time, wave, VDD, rises, delays)
+    # the wrong sense
+    with pytest.raises(dtcchar.DtcCharError, match="switches 0 times"):
+        dtcchar.split_arrivals(time, VDD - split_wave(time, rises, falls, arrivals), VDD, rises, delays)
     with pytest.raises(dtcchar.DtcCharError):
-        dtcchar.tree_arrivals(time, tree_wave(time, rises, falls, arrivals), VDD, rises, np.ones(3) * 1e-10)
+        dtcchar.split_arrivals(time, split_wave(time, rises, falls, arrivals), VDD, rises, np.ones(3) * 1e-10)
 
 
 def test_tap_arrivals_from_waveforms():
