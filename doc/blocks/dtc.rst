@@ -136,18 +136,26 @@ with fref_d. Holding them still gives every code the same load. The supply ramps
 without an operating point, because ngspice does not find one for the line at
 the fast corner.
 
-Measuring 300 codes one per cycle would cost far more than the bench may
-spend, so the bench uses the line's own structure. Every tap node carries the
-edge in every cycle, so one cycle gives the arrival at all 32 taps. The delay
-of coarse c and fine f is the arrival at tap c, plus the path of fine f
-through the tree and the fine stage from tap 0, plus a small change of the
-tree's path for each coarse bit that is set. The bench runs two transients:
+Measuring 512 codes one per cycle would cost far more than the bench may
+spend, so the bench uses the cell's own structure. Every tap node carries the
+edge in every cycle, so one cycle gives the arrival at all 32 taps. The output
+p of the fine stage's pre-driver, the last node before the fine loads, splits
+the delay of a code in two: the coarse part, from fref through the line, the
+tree and the pre-driver to p, and the fine path, from p through the fine
+stage to fref_d. The bench runs two transients:
 
 #. Code 0 alone, whose delay scales the cycle lengths of the second run to
    the corner.
-#. Codes 0 to 15 (the 16 paths from tap 0), then 16, 32, 64, 128 and 256 (each
-   coarse bit alone), three check codes spread over the rest, and a step back
-   to 0.
+#. One code on every tap, fine code f on taps f and 31 - f (codes 0, 17, 34
+   and so on to 255, then 271, 286 and so on to 496), then code 15, code 0
+   again and code 511.
+
+Codes 0 and 511 are simulated directly in the second run, and the range is
+the difference of their delays. Every tap's coarse part is measured, and every
+fine path on two taps whose lower four coarse bits are complements, so the two
+edges take different paths through every level of the tree but the last.
+Code 511 comes last, because the run ends soon after the last rising edge and
+only the longest code lets the edge reach every tap before then.
 
 Each cycle is high for the expected delay of its code and low for that of the
 next code, each with a margin, in whole steps of half the ckv period. Every
@@ -155,30 +163,43 @@ source corner then falls on the same grid, and the time steps sit the same way
 around every reference edge. With arbitrary edge times, single delays moved
 by up to 0.3 ps at 2 ps steps.
 
-The delay of every code from 0 to ceil(200 ps / LSB) + 16 is then the sum of
-its parts, with the arrivals averaged over the cycles. The bench fits a
-straight line through codes 0 to ceil(K), with K = 200 ps over the fitted
-gain, and reports the INL against that line. The check codes and the second
-code 0 are measured directly and must agree with the sum of their parts. The
-range is the sum of the parts of code 511 less those of code 0.
+The table gives every code the coarse part of its tap plus the fine path of
+its fine code, each averaged over the cycles that measured it. For example,
+code 37 is the coarse part of tap 2 (from code 34) plus the fine path of fine
+5 (the mean of codes 85 and 421). The bench fits a straight line through codes
+0 to ceil(K) of this table, with K = 200 ps over the fitted gain, and reports
+the INL against that line. The model bench builds its table of the DTC the
+same way.
+
+Every cycle is also checked against its own code rebuilt from the other
+cycles. The fine path then comes from the same fine code on the other tap, and
+the coarse part from the other cycles on the same tap where there are any
+(codes 0, 15 and 0 on tap 0, codes 496 and 511 on tap 31). split_error_ps is
+the largest miss over the 35 cycles. A table entry is an average of two taps,
+so at a code that was not simulated it is off by about as much as one tap's
+fine path is off from another's, which is what the check measures. The coarse
+part of taps 1 to 30 is measured once and is exact for the code that measured
+it. Codes 15 and 511 check that the coarse part does not move with the fine
+code, and code 15 also follows the long code 496.
 
 The maximum time step is ``MAX_STEP`` in ``benches/dtcchar.py``, 2 ps, and
-the log prints it with the CPU time of the run. The table of delays and INL
-is left in ``dtc_inl.csv`` in the run folder.
+the log prints it with the CPU time of the run and the code of the largest
+split error. The table of delays and INL is left in ``dtc_inl.csv`` in the
+run folder.
 
 ================  ==========================================================
 Figure            Meaning
 ================  ==========================================================
 delay0_ps         delay of the rising edge at code 0, fref pin to fref_d
-range_ps          delay of code 511 less that of code 0, from their parts
+range_ps          delay of code 511 less that of code 0, both simulated
 lsb_ps            gain of the best-fit line over codes 0 to ceil(K)
 k_codes           K = 200 ps / lsb_ps
 inl_pp_ps         peak-to-peak residual from that line over codes 0 to ceil(K)
 fine_span_ratio   16 fine steps over a tap, the one farthest from 1 among the
                   taps of codes 0 to ceil(K)
 tap_ps            smallest of those taps
-split_error_ps    largest miss of a measured code against the sum of its
-                  parts, and of the two delays of code 0 against each other
+split_error_ps    largest miss of a cycle against its code rebuilt from the
+                  other cycles, at most 0.1 ps (row dtc_split)
 line_spread_ps    largest change of one tap's arrival over the cycles
 glitches          fref_d edges after the warm-up beyond one rise and one fall
                   a cycle, plus low phases in which fref_d rises above 10% of
@@ -188,26 +209,27 @@ glitches          fref_d edges after the warm-up beyond one rise and one fall
 Results
 -------
 
-Figures from ``signoff sim build/dtc/sesdtc.toml dtc --corner NAME --at
-wire_cap=W``, a copy of the project's configuration with the dtc bench as a
-command bench, at a 2 ps maximum step. They are schematic figures, the DTC's
-477 transistors with the sampler as its load. The project's rows dtc_inl and
-dtc_inl_wire2 hold inl_pp_ps to 1.0 ps.
+Figures from ``signoff sim signoff/sesdtc.toml dtc --corner NAME`` on
+commit b617def, at a 2 ps maximum step. Each run covers nominal and doubled
+wire loads (wire_cap = 3e-16). They are schematic figures, the DTC's 477
+transistors with the sampler as its load. The project's rows hold range_ps to
+at least 240 ps, inl_pp_ps to 1.0 ps and split_error_ps to 0.1 ps at both wire
+loads.
 
 ================  ============  ==============  ==============
 Figure            tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
 ================  ============  ==============  ==============
 delay0_ps         170.0         237.9           123.0
-range_ps          399.8         561.3           291.6
-lsb_ps            0.783         1.098           0.570
-k_codes           255.6         182.2           350.8
-inl_pp_ps         0.92          1.37            1.33
-fine_span_ratio   1.018         1.030           1.026
-tap_ps            12.47         17.52           9.06
-split_error_ps    0.18          0.11            0.47
-line_spread_ps    0.12          0.08            0.24
+range_ps          399.4         561.0           291.3
+lsb_ps            0.782         1.098           0.569
+k_codes           255.9         182.1           351.2
+inl_pp_ps         0.82          1.43            0.62
+fine_span_ratio   1.018         1.028           1.036
+tap_ps            12.48         17.54           9.07
+split_error_ps    0.110         0.028           0.185
+line_spread_ps    0.15          0.12            0.22
 glitches          0             0               0
-CPU time          293 s         341 s           283 s
+CPU time          395 s         696 s           479 s
 ================  ============  ==============  ==============
 
 With doubled wire loads (wire_cap = 3e-16):
@@ -216,63 +238,77 @@ With doubled wire loads (wire_cap = 3e-16):
 Figure            tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
 ================  ============  ==============  ==============
 delay0_ps         207.1         291.9           147.8
-range_ps          494.8         703.0           356.1
-lsb_ps            0.971         1.378           0.697
-k_codes           206.0         145.1           286.8
-inl_pp_ps         1.54          1.92            1.65
-fine_span_ratio   0.930         0.943           0.950
-tap_ps            15.50         22.01           11.09
-split_error_ps    0.14          0.01            0.37
-line_spread_ps    0.14          0.08            0.06
+range_ps          494.8         702.7           354.9
+lsb_ps            0.971         1.379           0.696
+k_codes           206.1         145.1           287.4
+inl_pp_ps         1.42          1.94            1.08
+fine_span_ratio   0.934         0.943           0.939
+tap_ps            15.51         22.02           11.10
+split_error_ps    0.095         0.022           0.165
+line_spread_ps    0.13          0.09            0.07
 glitches          0             0               0
-CPU time          361 s         403 s           314 s
+CPU time          443 s         782 s           536 s
 ================  ============  ==============  ==============
 
 The range holds 240 ps at every corner, 21% above it at the fast corner, and
 grows by about 23% when the wire loads double. The LSB is 1.1 ps at the slow
-corner, above the 0.8 ps the plan asks for, as it was before. The taps are
-uniform to within 0.1 ps, and the coarse codes alone (fine 0) lie
-within 0.3 ps of a straight line at the typical and slow corners. The fine
-span tracks one tap within 3% at every corner at nominal wire loads, but
-falls by 7 to 9% of a tap when they double. A unit carries a 4-fin gate and
-its switch's channel where a tap node has a 2-fin and a 1-fin gate, so a wire
-load is a smaller share of a unit than of a tap node.
+corner, above the 0.8 ps the plan asks for, as it was before. The coarse parts
+of the 32 taps lie within 0.17 ps peak to peak of a straight line at every
+corner. The fine span tracks one tap within 4% at every corner at nominal
+wire loads, but falls by 6 to 7% of a tap when they double. A unit carries a
+4-fin gate and its switch's channel where a tap node has a 2-fin and a 1-fin
+gate, so a wire load is a smaller share of a unit than of a tap node.
 
-The INL meets 1.0 ps only at the typical corner with nominal wire loads. At the slow corner the fine
-stage sets it. Its steps grow by about 25% from the first to the last code of
-a group of 16, and the single unit of bit 0 on the middle node weighs about
-25% more than the units of bit 1 on f1 and f3, so the INL repeats a 1.3 ps
-pattern in every group of 16 codes. At the fast corner the unit of bit 0
-weighs 30% less than the mean instead, and the odd coarse codes are 0.4 ps
-slower than the even ones. This goes with the first level of the select
-tree, whose two inputs are one tap apart, and its cause is not found yet. It
-does not add up with the
-other coarse bits (split_error_ps is 0.47 ps, at code 187), so the INL at the
-fast corner is known only to about 0.5 ps. Sizing the control lines by the
-number of units they switch changed the INL by less than 0.05 ps. With the
-wire loads doubled, the short fine span adds a step back at every 16th code,
-and the INL is 1.5 to 1.9 ps.
+The INL meets 1.0 ps at nominal wire loads at the typical and fast corners.
+At the fast corner it was 1.33 ps with the earlier table, which took the fine
+paths from tap 0 and gave every odd tap the change that code 16 alone showed.
+At this step the path from tap 1 to fref_d at code 16 is 0.39 ps longer than
+the path from tap 0 at code 0, nearly all of it in the fine stage (a scratch
+run at ff of the bench's deck on commit c0b0689 with codes 0 to 15, 16, 32,
+64, 128, 256 and a code on every tap, schematic), so every odd coarse code
+looked 0.4 ps slow. With every tap's coarse part measured, the odd and even
+taps differ by 0.02 ps or less at every corner. At the slow corner the fine
+stage sets the INL, as before. The unit of bit 0 weighs about 27% more than
+half of bit 1, and the steps grow by about 35% along each group of 16, so the
+INL repeats a pattern of about 1.4 ps in every group. With the wire loads
+doubled, the short fine span adds a step back at every 16th code, and the INL
+is 1.1 to 1.9 ps.
 
-The same bench at a 1 ps maximum step, the step the project found converged,
-gives at the typical corner inl_pp_ps 0.99, fine_span_ratio 1.033, lsb_ps
-0.779, split_error_ps 0.01 and line_spread_ps 0.05, for 483 s of CPU (run by
-hand with the bench's code and MAX_STEP at 1 ps, on the netlists of the
-signoff run). So the INL moves by 0.07 ps between the two steps, and most of
-the split error at 2 ps is the step's own.
+The split error meets 0.1 ps at the slow corner and at the typical corner
+with doubled wire loads. It misses at the typical corner with nominal wire
+loads (0.110 ps) and at the fast corner (0.185 and 0.165 ps). What limits it
+is how the fine path of one fine code moves from tap to tap at a 2 ps step. At
+the fast corner the same fine code differs by up to 0.2 ps between its two
+taps, while codes that share the fine code and the lower four coarse bits
+(such as 255 and 511) agree within 0.02 ps. At the slow corner, whose edges
+are the slowest against the fixed step, the same check gives 0.02 to 0.03 ps.
+Moving the split from the tree output c to the pre-driver output p changed the
+split error at the fast corner by less than 0.015 ps, so the spread does not
+come from the edge that each path through the tree leaves at c. A table entry
+at a code that was not simulated is off by about as much as the check shows,
+so the table is known to about 0.2 ps at the fast corner.
 
-Each run at 2 ps costs about 5 to 7 minutes of CPU on a loaded machine, of
-which the code 0 run is 45 s, and about twice that at 1 ps. That is above the
-4 minutes a run that the CI budget allows.
+The same bench at a 1 ps maximum step gives at the fast corner split_error_ps
+0.048, inl_pp_ps 0.68, range_ps 288.8 and line_spread_ps 0.05, for 780 s of
+CPU (run by hand with a scratch copy of the configuration whose bench sets
+MAX_STEP to 1 ps, on commit b617def, nominal wire loads). So most of the split
+error at 2 ps is the step's own, and the table meets 0.1 ps at the fast corner
+only at the smaller step, which costs about 1.6 times as much.
+
+Each run costs 6.6 to 13 minutes of CPU on the shared machine (the CPU time
+above), of which the code 0 run is 42 to 53 s. That is above the 4 minutes a
+run that the CI budget allows.
 
 Characterisation module
 -----------------------
 
 ``benches/dtcchar.py`` measures the delay of any list of codes in one
 transient, with the sampler as the load. ``measure`` runs a list of up to 24
-codes directly, one a cycle, and a longer list as tap arrivals and paths as
-the bench does. It fails when a check code misses the sum of its parts by
-more than 0.5 ps. A fixed ``period`` gives equal cycles at 50% duty, as the
+codes directly, one a cycle, and takes a longer list from the table that the
+bench builds. It fails when a cycle misses its code rebuilt from the other
+cycles by more than 0.5 ps, a guard against a broken table, and the bench's
+row holds the same figure to 0.1 ps. A fixed ``period`` gives equal cycles at 50% duty, as the
 loop runs them. It raises when ngspice fails or stops early, when the number
 or order of fref_d edges is wrong, and on any glitch. ``fit_gain`` and ``inl``
-give the best-fit line and the residuals. Codes 0 to 300 cost about 4 to 6
-minutes of CPU at a 2 ps step, the second run of the bench.
+give the best-fit line and the residuals. The table costs 6 to 12 minutes of
+CPU at a 2 ps step, the second run of the bench.
