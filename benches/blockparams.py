@@ -24,8 +24,7 @@ MAX_STEP = getattr(dcochar, "MAX_STEP", 2.5e-12)
 JOBS = int(os.environ.get("SESDTC_JOBS", "3"))
 
 # DCO codes and nodes. The prop code is binary in units of 1/16 fine LSB, and the kick is
-# measured at PROP_LARGE.
-PROP_LARGE = 96
+# dcochar's slope over its prop codes.
 PROP_UNITS = 1
 BAND_TOP = dcochar.BANDS - 1
 FINE_TOP = dcochar.FINE_TOP
@@ -211,10 +210,15 @@ def band_points(band):
 
 
 def lock_points(band, lock):
-    """The codes around lock, then lock with a large proportional setting at both values of pb."""
     return [dcochar.Point(band, lock - LOCK_SPAN, 0, 0), dcochar.Point(band, lock, 0, 0),
-            dcochar.Point(band, lock + LOCK_SPAN, 0, 0), dcochar.Point(band, lock, PROP_LARGE, 0),
-            dcochar.Point(band, lock, PROP_LARGE, 1)]
+            dcochar.Point(band, lock + LOCK_SPAN, 0, 0)]
+
+
+def dco_kick(corner, folder, band, fine):
+    try:
+        return dcochar.kick_slope(corner.header, corner.netlist, str(folder), band, fine)
+    except waveform.EdgeError as error:
+        raise BlockError(f"DCO kick failed: {error}") from None
 
 
 def measure_dco(corner, target, folder, cpu, sensitivity=True):
@@ -265,12 +269,13 @@ def measure_dco(corner, target, folder, cpu, sensitivity=True):
     k_fine = (plain[lock + LOCK_SPAN] - plain[lock - LOCK_SPAN]) / (2 * LOCK_SPAN)
     if k_fine <= 0:
         raise BlockError(f"fine gain {k_fine:.1f} Hz at band {band} is not positive")
-    kicked = {p.pb: f for p, f in tables[band] if p.prop == PROP_LARGE}
-    prop_step = (kicked[1] - kicked[0]) / 2 / (PROP_LARGE * PROP_UNITS)
+    kick = cpu.measure("dco kick", dco_kick, corner, folder, band, lock)
+    prop_step = kick.swing_per_unit / 2 / PROP_UNITS
     log(f"DCO band {band}: K_fine {k_fine / 1e3:.3f} kHz between codes {lock - LOCK_SPAN} and "
         f"{lock + LOCK_SPAN}, lock near code {lock + (target - plain[lock]) / k_fine:.0f}, "
-        f"pb swing {kicked[1] - kicked[0]:.0f} Hz at prop {PROP_LARGE}, so {prop_step:.1f} Hz a decision "
-        f"for each prop unit of 1/16 LSB ({prop_step * 16 / k_fine:.3f} of the nominal)")
+        f"pb swing {kick.swing_per_unit:.1f} Hz a prop unit over prop codes {kick.props} "
+        f"(intercept {kick.intercept:.0f} Hz, rms residual {kick.residual:.0f} Hz), so {prop_step:.1f} Hz "
+        f"a decision for each prop unit of 1/16 LSB ({prop_step * 16 / k_fine:.3f} of the nominal)")
     points = []
     for b in sorted(tables):
         if abs(b - band) <= 1:

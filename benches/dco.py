@@ -1,5 +1,6 @@
-"""DCO bench: band table, fine gain and DNL, proportional step, output skew, drift and power at one corner."""
+"""DCO bench: band table, fine gain, proportional kick, output skew, drift and power at one corner, and the DNL at the large carries with --dnl."""
 
+import argparse
 import csv
 import os
 import resource
@@ -32,6 +33,9 @@ BAND_HOLD = 0.3e-9
 FINE_HOLD = 0.2e-9
 BAND_SETTLE = 2e-9
 PROBE = dcochar.Timing(settle=2e-9, window=1.2e-9, hold=0.0)
+# The first sub-node settles through 300 Ohm against the 12 pF series capacitor, about 3.6 ns,
+# and a large carry switches most of the fine bank, so the DNL points are held 3 ns.
+DNL_TIMING = dcochar.Timing(settle=2.5e-9, window=0.8e-9, hold=3e-9, fine_hold=3e-9)
 
 
 def gray(count):
@@ -104,47 +108,51 @@ def lock_code(low, high):
 
 
 def characterise_band(header, netlist, workdir, band, lock):
-    """Runs at the chosen band: DNL at each carry, then K_fine, the proportional swing and the
-    supply steps at the lock code, and the two temperatures."""
+    """K_fine, the supply steps and the power at the lock code, the two temperatures, and the
+    proportional kick as a slope over the prop codes."""
     P = dcochar.Point
-    dnl_runs = []
-    for code in DNL_CODES:
-        dnl_runs.append([P(band, code - SLOPE_SPAN, 0, 0), P(band, code + SLOPE_SPAN, 0, 0),
-                         P(band, code - 1, 0, 0), P(band, code, 0, 0), P(band, code - 1, 0, 0)])
-    pairs = [dnl_runs[0] + dnl_runs[1], dnl_runs[2] + dnl_runs[3]]
     lock_run = [P(band, lock - KFINE_SPAN, 0, 0), P(band, lock + KFINE_SPAN, 0, 0), P(band, lock, 0, 0),
-                P(band, lock, dcochar.PROP_TOP, 0), P(band, lock, dcochar.PROP_TOP, 1), P(band, lock, dcochar.PROP_TOP, 0),
                 P(band, lock, 0, 0), P(band, lock, 0, 0)]
-    offsets = (0, 0, 0, 0, 0, 0, SUPPLY_STEP, -SUPPLY_STEP)
+    offsets = (0, 0, 0, SUPPLY_STEP, -SUPPLY_STEP)
     hot = [P(band, lock, 0, 0)]
-    runs = pairs + [lock_run, hot, hot]
     corner_temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if corner_temperature != corner_temperature:
         raise dcochar.DcoCharError("SIGNOFF_TEMP is not set")
-    settings = [dcochar.NOMINAL, dcochar.NOMINAL, dcochar.Setting(offsets, None),
-                dcochar.Setting(0.0, corner_temperature + TEMPERATURE_STEP),
+    settings = [dcochar.Setting(offsets, None), dcochar.Setting(0.0, corner_temperature + TEMPERATURE_STEP),
                 dcochar.Setting(0.0, corner_temperature - TEMPERATURE_STEP)]
-    results = dcochar.measure_runs(header, netlist, workdir, runs, JOBS, dcochar.PRECISE, "precise", settings)
 
-    dnl = {}
-    for k, code in enumerate(DNL_CODES):
-        run = results[k // 2][5 * (k % 2):5 * (k % 2) + 5]
-        below, above, a1, b, a2 = (r.frequency for r in run)
-        local = (above - below) / (2 * SLOPE_SPAN)
-        dnl[code] = dcochar.dnl_lsb(b, (a1 + a2) / 2, local)
-    low, high, centre, p1, pb, p2, up, down = results[2]
-    k_fine = (high.frequency - low.frequency) / (2 * KFINE_SPAN)
-    swing = pb.frequency - (p1.frequency + p2.frequency) / 2
+    # The kick is one run beside the others, because each run of it settles for 9 ns first.
+    with ThreadPoolExecutor(max_workers=2 if JOBS > 1 else 1) as pool:
+        kick_job = pool.submit(dcochar.kick_slope, header, netlist, workdir, band, lock)
+        results = dcochar.measure_runs(header, netlist, workdir, [lock_run, hot, hot], max(1, JOBS - 1),
+                                       dcochar.PRECISE, "precise", settings)
+        kick = kick_job.result()
+
+    low, high, centre, up, down = results[0]
     return {
-        "dnl": dnl, "k_fine": k_fine, "centre": centre,
-        "prop_step": swing / 2 / dcochar.PROP_TOP,
+        "k_fine": (high.frequency - low.frequency) / (2 * KFINE_SPAN), "centre": centre, "kick": kick,
+        "prop_step": kick.swing_per_unit / 2,
         "kvdd": (up.frequency - down.frequency) / (2 * SUPPLY_STEP),
-        "ktemp": (results[3][0].frequency - results[4][0].frequency) / (2 * TEMPERATURE_STEP),
-        "skew": [r.skew for run in results[:3] for r in run],
+        "ktemp": (results[1][0].frequency - results[2][0].frequency) / (2 * TEMPERATURE_STEP),
+        "skew": [r.skew for r in results[0]],
     }
 
 
-def main():
+def measure_dnl(header, netlist, workdir, band):
+    """DNL at each carry in mean LSBs, from the step B - (A1 + A2)/2 of a run A, B, A with the
+    local LSB from the codes SLOPE_SPAN either side, each point after a long hold."""
+    P = dcochar.Point
+    runs = [[P(band, code - SLOPE_SPAN, 0, 0), P(band, code + SLOPE_SPAN, 0, 0),
+             P(band, code - 1, 0, 0), P(band, code, 0, 0), P(band, code - 1, 0, 0)] for code in DNL_CODES]
+    results = dcochar.measure_runs(header, netlist, workdir, runs, JOBS, DNL_TIMING, "dnl")
+    dnl = {}
+    for code, run in zip(DNL_CODES, results):
+        below, above, a1, b, a2 = (r.frequency for r in run)
+        dnl[code] = dcochar.dnl_lsb(b, (a1 + a2) / 2, (above - below) / (2 * SLOPE_SPAN))
+    return dnl
+
+
+def main(dnl=False):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = os.environ["SIGNOFF_DIR"]
@@ -189,8 +197,10 @@ def main():
     print(f"band_step_pct = {step_pct:.3f}")
     print(f"kfine_khz = {found['k_fine'] / 1e3:.3f}")
     print(f"span_pct = {span_pct:.3f}")
-    for code in DNL_CODES:
-        print(f"dnl{code}_lsb = {found['dnl'][code]:.3f}")
+    kick = found["kick"]
+    print(f"# pb swing {kick.swing_per_unit:.1f} Hz a prop unit, the slope over prop codes "
+          + ", ".join(f"{prop} ({swing / 1e3:.2f} kHz)" for prop, swing in zip(kick.props, kick.swings))
+          + f"; intercept {kick.intercept / 1e3:.2f} kHz, rms residual {kick.residual / 1e3:.2f} kHz")
     print(f"prop_step_khz = {found['prop_step'] / 1e3:.4f}")
     print(f"prop_ratio = {16 * found['prop_step'] / found['k_fine']:.4f}")
     print(f"skew_ps = {1e12 * sum(skews) / len(skews):.3f}")
@@ -205,13 +215,20 @@ def main():
     print(f"stop_edges = {late_edges}")
     print(f"min_pulse_pct = {100 * shortest:.1f}")
     print(f"stop_level = {rest_level:.3f}")
+    if dnl:
+        found_dnl = measure_dnl(header, netlist, workdir, band)
+        for code in DNL_CODES:
+            print(f"dnl{code}_lsb = {found_dnl[code]:.3f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ngspice CPU time {used.ru_utime / 60:.2f} min (user, all runs of this bench)")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dnl", action="store_true", help="also measure the DNL at the large carries")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.dnl)
     except (dcochar.DcoCharError, KeyError, OSError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

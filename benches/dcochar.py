@@ -122,6 +122,104 @@ def pooled_frequency(groups):
     return 1.0 / period
 
 
+GridFit = namedtuple("GridFit", "frequency harmonics residual")
+
+# The grid-phase terms are dropped, highest first, where they would widen the period's
+# confidence by more than GRID_INFLATION or leave fewer than GRID_SPARE edges a term.
+GRID_HARMONICS = 2
+GRID_INFLATION = 3.0
+GRID_SPARE = 2
+
+
+def grid_phase(edges, step=None, time=None):
+    """Where each edge falls between two time points (0 to 1), from the run's own time axis,
+    or from a rigid grid of the given step whose origin need not be known."""
+    edges = np.asarray(edges, float)
+    if time is not None:
+        time = np.asarray(time, float)
+        if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+            raise DcoCharError("the time axis must increase")
+        after = np.searchsorted(time, edges, side="right")
+        if np.any(after < 1) or np.any(after >= time.size):
+            raise DcoCharError("an edge lies outside the time axis")
+        return (edges - time[after - 1]) / (time[after] - time[after - 1])
+    if step is None or not np.isfinite(step) or step <= 0:
+        raise DcoCharError("grid phase needs a positive step or the time axis")
+    return np.mod(edges / step, 1.0)
+
+
+def checked_groups(groups):
+    groups = [np.asarray(edges, float) for edges in groups]
+    if any(g.ndim != 1 for g in groups) or any(not np.all(np.isfinite(g)) for g in groups):
+        raise DcoCharError("edges must be finite 1-D lists")
+    used = [g for g in groups if g.size >= 2]
+    if sum(g.size - 1 for g in used) < 2:
+        raise DcoCharError("frequency needs two periods in all")
+    if any(np.any(np.diff(g) <= 0) for g in used):
+        raise DcoCharError("edge times do not increase")
+    periods = np.concatenate([np.diff(g) for g in used])
+    if periods.max() > 1.5 * periods.min():
+        raise DcoCharError("edge spacing varies by more than half a period (missed edge or no steady oscillation)")
+    return used
+
+
+def grid_fit(groups, step=None, time=None, harmonics=GRID_HARMONICS, alternating=False):
+    """Frequency from lists of edges of one period, each list with its own offset and its own
+    error as a Fourier series in the edges' grid phase.
+
+    With no truncation error ngspice steps on a rigid grid, and a crossing read from it is off
+    by a few fs that depend on where it falls between two points. The ring's period slides
+    against the grid, so that error beats with it and moves a plain fit over a short window.
+    A list whose phases do not spread (a beat longer than the window) cannot separate the
+    terms from the period, and they are dropped, so that its beat error stays in. With
+    alternating, each list also takes a term that changes sign every edge, for ckv, whose
+    edges the counter's first stage moves one way and then the other on alternate cycles.
+    """
+    used = checked_groups(groups)
+    phases = [grid_phase(g, step, time) for g in used]
+    rows = sum(g.size for g in used)
+    origin = used[0][0]
+    values = np.concatenate([g - origin for g in used])
+    index = np.concatenate([np.arange(g.size) - (g.size - 1) / 2 for g in used])
+    offsets = np.zeros((rows, len(used)))
+    start = 0
+    for column, g in enumerate(used):
+        offsets[start:start + g.size, column] = 1.0
+        start += g.size
+    if alternating:
+        signs = np.concatenate([(-1.0) ** np.arange(g.size) for g in used])
+        offsets = np.hstack([offsets, offsets * signs[:, None]])
+
+    for order in range(harmonics, -1, -1):
+        terms = [offsets]
+        lists = offsets[:, :len(used)]
+        for m in range(1, order + 1):
+            for wave in (np.cos, np.sin):
+                terms.append(lists * wave(2 * np.pi * m * np.concatenate(phases))[:, None])
+        others = np.hstack(terms)
+        if order and rows < GRID_SPARE * (others.shape[1] + 1):
+            continue
+        scale = np.linalg.norm(others, axis=0)
+        scale[scale == 0] = 1.0
+        fitted, *_ = np.linalg.lstsq(others / scale, index, rcond=1e-9)
+        left = index - (others / scale) @ fitted
+        if order and np.dot(left, left) * GRID_INFLATION ** 2 < np.dot(index, index):
+            continue
+        design = np.column_stack([index, others / scale])
+        solution, *_ = np.linalg.lstsq(design, values, rcond=1e-9)
+        period = solution[0]
+        residual = values - design @ solution
+        return GridFit(1.0 / period, order, float(np.sqrt(np.mean(residual ** 2))))
+    raise DcoCharError("no fit of the period")
+
+
+def free_run_frequency(ckv_rising, step=MAX_STEP, time=None):
+    """Frequency from one list of ckv's rising edges, with the grid-phase terms and the
+    alternate-cycle term fitted. Give the run's time axis where breakpoints (source edges)
+    fall inside the window, because each one moves the grid's origin."""
+    return grid_fit([ckv_rising], step=None if time is not None else step, time=time, alternating=True).frequency
+
+
 def skew(ckv_rising, ckvb_falling, period):
     """Mean over ckv's rising crossings of the nearest falling crossing of ckvb less that edge."""
     rising = np.asarray(ckv_rising, float)
@@ -343,6 +441,9 @@ def read_data(path):
         raise DcoCharError(f"{path}: unexpected columns {header}")
     if rows.shape[0] < 100:
         raise DcoCharError(f"{path}: only {rows.shape[0]} rows")
+    # ngspice repeats the last point when the stop time falls on the time grid
+    repeated = np.diff(rows[:, 0]) == 0
+    rows = rows[np.concatenate([~repeated, [True]])]
     return rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4:].T
 
 
@@ -369,17 +470,26 @@ def window_result(time, current, edges, start, window):
     return Result(f, supply, window * f, between)
 
 
-def run_deck(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL, tolerant=False):
+def simulate(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL):
+    """One run's waveforms (time, ckv, ckvb, supply current, ring nodes), its data file removed."""
     deck = os.path.join(workdir, f"{stem}.sp")
     data = f"{stem}.data"
     with open(deck, "w") as handle:
         handle.write(deck_text(header, netlist, run, timing, vdd, data, setting=setting))
     ngrun.run(deck, DcoCharError)
-    time, ckv, ckvb, current, ring = read_data(os.path.join(workdir, data))
+    waveforms = read_data(os.path.join(workdir, data))
     lengths = window_lengths(run, timing)
     starts = windows(run, timing)
-    if time[-1] < (starts[-1] + lengths[-1]) * (1 - 1e-6):
-        raise DcoCharError(f"{stem}: data ends at {time[-1]:.4e} s, before the last window")
+    if waveforms[0][-1] < (starts[-1] + lengths[-1]) * (1 - 1e-6):
+        raise DcoCharError(f"{stem}: data ends at {waveforms[0][-1]:.4e} s, before the last window")
+    os.remove(os.path.join(workdir, data))
+    return waveforms
+
+
+def run_deck(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL, tolerant=False):
+    time, ckv, ckvb, current, ring = simulate(header, netlist, workdir, run, timing, vdd, stem, setting)
+    lengths = window_lengths(run, timing)
+    starts = windows(run, timing)
     edges = edge_lists(time, ckv, ckvb, ring, vdd)
     results = []
     for start, length in zip(starts, lengths):
@@ -389,7 +499,6 @@ def run_deck(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL, 
             if not tolerant:
                 raise
             results.append(Result(float("nan"), float("nan"), 0.0, float("nan")))
-    os.remove(os.path.join(workdir, data))
     return results
 
 
@@ -451,6 +560,93 @@ def measure_runs(header, netlist, workdir, runs, jobs=1, timing=COARSE, prefix="
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, enumerate(runs)))
+
+
+Kick = namedtuple("Kick", "swing_per_unit intercept residual frequency current props swings")
+
+# Proportional codes of the kick and their timing. From its start the ring settles by about
+# 150 kHz between 3 and 10 ns at tt, which the mean of two pb 0 windows follows only where it
+# is nearly linear, so the first window starts at 9 ns. The first pb 1 window is still the
+# most exposed, so it takes a middle code, which moves the slope least. The swing read 2% high
+# 0.5 ns after a pb edge and 0.5% high after 1.1 ns at tt, so the holds are 1.5 ns.
+KICK_PROPS = (96, 32, PROP_TOP, 64)
+KICK = Timing(settle=9e-9, window=1.5e-9, hold=1.5e-9)
+
+
+def kick_fit(props, swings):
+    """Least-squares line of the pb swing against the prop code: slope, intercept, rms residual."""
+    props = np.asarray(props, float)
+    swings = np.asarray(swings, float)
+    if props.ndim != 1 or props.shape != swings.shape or np.unique(props).size < 3:
+        raise DcoCharError("a kick slope needs swings at three or more prop codes")
+    if not np.all(np.isfinite(swings)):
+        raise DcoCharError("a pb swing is not finite")
+    slope, intercept = np.polyfit(props, swings, 1)
+    residual = swings - (intercept + slope * props)
+    return slope, intercept, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def kick_sequence(band, fine, props):
+    """pb 0, then each prop code at pb 1 followed by pb 0 again."""
+    run = [Point(band, fine, 0, 0)]
+    for prop in props:
+        run += [Point(band, fine, prop, 1), Point(band, fine, 0, 0)]
+    return [check_point(point) for point in run]
+
+
+def kick_windows(header, netlist, workdir, run, timing, vdd, stem, setting):
+    time, _, _, current, ring = simulate(header, netlist, workdir, run, timing, vdd, stem, setting)
+    groups = [crossings(time, node, RING_LEVEL * vdd, rising=rising) for node in ring for rising in (True, False)]
+    results = []
+    for start, length in zip(windows(run, timing), window_lengths(run, timing)):
+        inside = [g[(g >= start) & (g <= start + length)] for g in groups]
+        try:
+            fit = grid_fit(inside, time=time)
+        except DcoCharError as error:
+            raise DcoCharError(f"{stem}, window at {start:.4e} s: {error}") from None
+        span = (time >= start) & (time <= start + length)
+        supply = -np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0])
+        results.append((fit.frequency, supply))
+    return results
+
+
+def kick_slope(header, netlist, workdir, band, fine, props=KICK_PROPS, jobs=1, prefix="kick", timing=KICK,
+               setting=NOMINAL):
+    """pb swing for one prop unit at (band, fine), as the slope of the swing over the prop codes.
+
+    Each code's swing is its pb 1 window less the mean of the pb 0 windows either side, and
+    the codes are shared among at most jobs runs. Returns the slope (Hz of pb 0 to 1 swing a
+    unit), the line's intercept and rms residual (Hz), and the mean frequency and supply
+    current of the pb 0 windows.
+    """
+    props = [int(prop) for prop in props]
+    if len(set(props)) < 3 or not all(1 <= prop <= PROP_TOP for prop in props):
+        raise DcoCharError(f"kick codes {props} are not three or more distinct codes from 1 to {PROP_TOP}")
+    if jobs < 1:
+        raise DcoCharError("jobs must be at least 1")
+    os.makedirs(workdir, exist_ok=True)
+    vdd = supply_from_header(header)
+    parts = split(props, min(jobs, len(props)))
+    runs = [kick_sequence(band, fine, part) for part in parts]
+
+    def one(item):
+        index, run = item
+        return kick_windows(header, netlist, workdir, run, timing, vdd, f"{prefix}{index:03d}", setting)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        measured = list(pool.map(one, enumerate(runs)))
+    swings, plain, currents = [], [], []
+    for part, run, results in zip(parts, runs, measured):
+        frequencies = [frequency for frequency, _ in results]
+        if not np.all(np.isfinite(frequencies)):
+            raise DcoCharError("a kick window gave no frequency")
+        plain += frequencies[0::2]
+        currents += [supply for _, supply in results[0::2]]
+        for k in range(len(part)):
+            swings.append(frequencies[2 * k + 1] - (frequencies[2 * k] + frequencies[2 * k + 2]) / 2)
+    slope, intercept, residual = kick_fit(props, swings)
+    return Kick(slope, intercept, residual, float(np.mean(plain)), float(np.mean(currents)), tuple(props),
+                tuple(swings))
 
 
 def split(items, parts):

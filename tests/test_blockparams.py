@@ -333,12 +333,22 @@ def test_isf_from_a_synthetic_ring_waveform():
 def synthetic_dco(step=0.0096, gain=7.3e-6, kick=10e3):
     def frequency(point):
         f = 3.0e9 * (1 + step) ** point.band * (1 + gain * (point.fine - blockparams.FINE_CENTRE))
-        return f + (1 if point.pb else -1) * kick * point.prop
+        # pb 0 leaves the proportional bank off whatever the prop code, and a decision is half the swing
+        return f + 2 * kick * point.prop * point.pb
 
     def runs(corner, folder, runs, timing, prefix, header=None):
         return [[frequency(p) for p in run] for run in runs]
 
     return frequency, runs
+
+
+def synthetic_kick(monkeypatch, frequency):
+    """dcochar's kick windows read from the synthetic DCO, with a drift of 1 MHz a microsecond."""
+    def windows(header, netlist, workdir, run, timing, vdd, stem, setting):
+        starts = blockparams.dcochar.windows(run, timing)
+        return [(frequency(point) + 1e15 * start, 4e-3) for point, start in zip(run, starts)]
+
+    monkeypatch.setattr(blockparams.dcochar, "kick_windows", windows)
 
 
 @pytest.mark.parametrize("offset", [0.3, 0.7])
@@ -348,7 +358,10 @@ def test_band_search_takes_the_nearer_band_and_its_neighbours(monkeypatch, tmp_p
     centre = blockparams.dcochar.Point
     band_f = [frequency(centre(b, blockparams.FINE_CENTRE, 0, 0)) for b in range(128)]
     target = band_f[70] + offset * (band_f[71] - band_f[70])
-    corner = blockparams.Corner("tt", "h", "n", tmp_path, 0.7, 1.5e-16)
+    synthetic_kick(monkeypatch, frequency)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    corner = blockparams.Corner("tt", header, "n", tmp_path, 0.7, 1.5e-16)
     result = blockparams.measure_dco(corner, target, tmp_path, blockparams.Cpu(), sensitivity=False)
     assert result["band"] == (70 if offset < 0.5 else 71)
     assert {band for band, _, _ in result["points"]} == {result["band"] - 1, result["band"], result["band"] + 1}

@@ -418,3 +418,209 @@ def test_search_band_refuses_a_target_outside_the_bands(monkeypatch, target):
     band_table(monkeypatch, [])
     with pytest.raises(dcochar.DcoCharError):
         dcochar.search_band("h", "n", "w", target, 8192)
+
+
+# frequency on a rigid time grid and the kick slope
+
+GRID = 3.6e-12
+
+
+def grid_edges(frequencies, changes, stop, origin=0.0, scale=1.0):
+    """Six lists of ring edges whose frequency steps at the given times, each crossing off by a
+    few fs that depend on where it falls between two points of a rigid 3.6 ps grid."""
+    amplitudes = scale * np.array([5.8, 2.5, 1.1, 4.8, 2.3, 0.8]) * 1e-15
+    groups = []
+    for group, amplitude in enumerate(amplitudes):
+        edges, moment = [], changes[0] + group / 6 / frequencies[0]
+        while moment < stop:
+            edges.append(moment)
+            moment += 1 / frequencies[np.searchsorted(changes, moment, side="right") - 1]
+        edges = np.array(edges)
+        phase = 2 * np.pi * np.mod((edges - origin) / GRID, 1.0)
+        groups.append(edges + amplitude * (np.sin(phase + group) + 0.2 * np.sin(2 * phase + 2 * group)))
+    return groups
+
+
+def window(groups, start, length):
+    return [g[(g >= start) & (g <= start + length)] for g in groups]
+
+
+@pytest.mark.parametrize("origin", np.linspace(0, GRID, 5, endpoint=False))
+def test_grid_fit_recovers_a_small_step_that_the_plain_fit_misses(origin):
+    # 40 kHz is about ten prop units of pb swing; a plain 2 ns window is off by several percent
+    low, step = 5.478e9, 40e3
+    groups = grid_edges([low, low + step], [0.0, 10e-9], 20e-9, origin)
+    before, after = window(groups, 4e-9, 2e-9), window(groups, 14e-9, 2e-9)
+    fitted = dcochar.grid_fit(after, step=GRID).frequency - dcochar.grid_fit(before, step=GRID).frequency
+    assert fitted == pytest.approx(step, rel=0.01)
+    assert dcochar.grid_fit(before, step=GRID).frequency == pytest.approx(low, abs=500)
+
+
+def test_plain_fit_of_the_same_windows_carries_the_grid_error():
+    low, step = 5.478e9, 40e3
+    worst = 0.0
+    for origin in np.linspace(0, GRID, 5, endpoint=False):
+        groups = grid_edges([low, low + step], [0.0, 10e-9], 20e-9, origin)
+        plain = (dcochar.pooled_frequency(window(groups, 14e-9, 2e-9))
+                 - dcochar.pooled_frequency(window(groups, 4e-9, 2e-9)))
+        worst = max(worst, abs(plain / step - 1))
+    assert worst > 0.03
+
+
+def test_grid_phase_from_the_time_axis_matches_the_rigid_grid():
+    time = 0.7e-12 + GRID * np.arange(3000)
+    low = 5.478e9
+    groups = grid_edges([low], [0.0], 10e-9, origin=0.7e-12)
+    part = window(groups, 2e-9, 2e-9)
+    from_axis = dcochar.grid_fit(part, time=time)
+    from_step = dcochar.grid_fit(part, step=GRID)
+    assert from_axis.frequency == pytest.approx(from_step.frequency, rel=1e-9)
+    assert from_axis.harmonics == dcochar.GRID_HARMONICS
+    assert from_axis.residual < 0.05e-15
+    assert dcochar.grid_phase([time[10] + 0.25 * GRID], time=time) == pytest.approx([0.25])
+
+
+def test_grid_fit_without_grid_error_is_the_pooled_fit():
+    low = 5.5e9
+    groups = grid_edges([low], [0.0], 6e-9, scale=0.0)
+    assert dcochar.grid_fit(window(groups, 1e-9, 2e-9), step=GRID).frequency == pytest.approx(low, rel=1e-9)
+
+
+def test_grid_fit_drops_the_terms_where_the_phases_do_not_spread():
+    # a period of 50.01 grid steps moves each list's phase by a tenth of a step over 2 ns,
+    # so the terms cannot be told from the period and the plain fit is kept
+    frequency = 1 / (50.01 * GRID)
+    part = window(grid_edges([frequency], [0.0], 6e-9), 1e-9, 2e-9)
+    fit = dcochar.grid_fit(part, step=GRID)
+    assert fit.harmonics == 0
+    assert fit.frequency == pytest.approx(dcochar.pooled_frequency(part), rel=1e-12)
+
+
+def test_grid_fit_keeps_the_terms_where_every_edge_has_one_phase():
+    frequency = 1 / (50 * GRID)
+    part = window(grid_edges([frequency], [0.0], 6e-9), 1e-9, 2e-9)
+    assert dcochar.grid_fit(part, step=GRID).frequency == pytest.approx(frequency, rel=1e-9)
+
+
+@pytest.mark.parametrize("broken", ["nan", "missing", "empty", "reversed"])
+def test_grid_fit_refuses_garbled_or_missing_edges(broken):
+    groups = window(grid_edges([5.478e9], [0.0], 6e-9), 1e-9, 2e-9)
+    if broken == "nan":
+        groups[2] = groups[2].copy()
+        groups[2][3] = np.nan
+    elif broken == "missing":
+        groups[1] = np.delete(groups[1], 4)
+    elif broken == "empty":
+        groups = [np.array([]) for _ in groups]
+    else:
+        groups[0] = groups[0][::-1]
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.grid_fit(groups, step=GRID)
+
+
+@pytest.mark.parametrize("step, time", [(None, None), (0.0, None), (float("nan"), None),
+                                        (None, np.array([0.0, 1e-12, 1e-12]))])
+def test_grid_phase_needs_a_step_or_a_time_axis(step, time):
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.grid_phase([0.5e-12], step, time)
+
+
+def test_grid_phase_refuses_an_edge_off_the_time_axis():
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.grid_phase([5e-12], time=np.arange(4) * 1e-12)
+
+
+def synthetic_kick(tmp_path, monkeypatch, per_unit=4.2e3, intercept=0.0, drift=2e15, broken=None, settling=0.0):
+    """kick windows of a DCO at 5.478 GHz whose pb swing is per_unit Hz a prop code, drifting
+    by drift Hz/s and settling from its start by settling Hz at t = 0 with a 3 ns time
+    constant; returns the header and the list of runs asked for."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    asked = []
+
+    def windows(header, netlist, workdir, run, timing, vdd, stem, setting):
+        asked.append(run)
+        starts = dcochar.windows(run, timing)
+        middles = np.array(starts) + timing.window / 2
+        found = [(5.478e9 + drift * middle - settling * np.exp(-middle / 3e-9)
+                  + point.pb * (intercept + per_unit * point.prop), 4e-3 + point.pb * 1e-3)
+                 for point, middle in zip(run, middles)]
+        if broken is not None:
+            found[broken] = (float("nan"), 4e-3)
+        return found
+
+    monkeypatch.setattr(dcochar, "kick_windows", windows)
+    return str(header), asked
+
+
+@pytest.mark.parametrize("props", [(32, 64, 96, 127), (127, 96, 64, 32), (16, 127, 40)])
+def test_kick_slope_recovers_the_swing_a_unit_in_either_order(tmp_path, monkeypatch, props):
+    header, asked = synthetic_kick(tmp_path, monkeypatch, per_unit=4.2e3, intercept=1.5e3)
+    kick = dcochar.kick_slope(header, "n", str(tmp_path), 89, 8575, props)
+    assert kick.swing_per_unit == pytest.approx(4.2e3, rel=1e-6)
+    assert kick.intercept == pytest.approx(1.5e3, abs=1.0)
+    assert kick.residual < 1.0
+    assert kick.current == pytest.approx(4e-3)
+    assert kick.props == tuple(props)
+    run = asked[0]
+    assert [p.pb for p in run] == [0, 1] * len(props) + [0]
+    assert [p.prop for p in run[1::2]] == list(props) and all(p.prop == 0 for p in run[0::2])
+
+
+def test_kick_slope_shares_the_codes_among_runs(tmp_path, monkeypatch):
+    header, asked = synthetic_kick(tmp_path, monkeypatch, per_unit=3.9e3)
+    kick = dcochar.kick_slope(header, "n", str(tmp_path), 89, 8575, jobs=2)
+    assert len(asked) == 2 and sorted(p.prop for run in asked for p in run if p.pb) == sorted(dcochar.KICK_PROPS)
+    assert kick.swing_per_unit == pytest.approx(3.9e3, rel=1e-6)
+    assert kick.frequency > 5.478e9
+
+
+def test_kick_fit_is_a_least_squares_line():
+    slope, intercept, residual = dcochar.kick_fit([32, 64, 96, 128], [130e3, 270e3, 400e3, 540e3])
+    assert slope == pytest.approx(4250.0)
+    assert intercept == pytest.approx(-5e3)
+    assert residual == pytest.approx(np.sqrt((1 + 9 + 9 + 1) / 4) * 1e3)
+
+
+@pytest.mark.parametrize("props", [(32, 64), (32, 32, 64), (0, 64, 127), (32, 64, 128)])
+def test_kick_slope_refuses_too_few_or_bad_codes(tmp_path, monkeypatch, props):
+    header, _ = synthetic_kick(tmp_path, monkeypatch)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.kick_slope(header, "n", str(tmp_path), 89, 8575, props)
+
+
+@pytest.mark.parametrize("broken", [0, 3, 8])
+def test_kick_slope_fails_on_a_window_with_no_frequency(tmp_path, monkeypatch, broken):
+    header, _ = synthetic_kick(tmp_path, monkeypatch, broken=broken)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.kick_slope(header, "n", str(tmp_path), 89, 8575)
+
+
+def test_kick_slope_needs_the_supply_from_the_header(tmp_path, monkeypatch):
+    synthetic_kick(tmp_path, monkeypatch)
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no parameters\n")
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.kick_slope(str(empty), "n", str(tmp_path), 89, 8575)
+
+
+@pytest.mark.parametrize("start", [8e-9, 8.1e-9, 8.25e-9])
+def test_free_run_of_one_ckv_list_with_alternate_cycles(start):
+    # one list in a 4 ns window, 18 fs one way and the other on alternate edges, over the grid error
+    frequency = 5.4713e9
+    worst = 0.0
+    for origin in np.linspace(0, GRID, 5, endpoint=False):
+        edges = grid_edges([frequency], [0.0], 20e-9, origin)[0]
+        edges = edges + 18e-15 * (-1.0) ** np.arange(edges.size)
+        part = edges[(edges >= start) & (edges <= start + 4e-9)]
+        assert dcochar.free_run_frequency(part, step=GRID) == pytest.approx(frequency, abs=500)
+        worst = max(worst, abs(dcochar.frequency(part) - frequency))
+    assert worst > 3e3
+
+
+def test_kick_slope_outlasts_the_settling_from_the_start(tmp_path, monkeypatch):
+    # 0.4 MHz at t = 0 with 3 ns is about 150 kHz at 3 ns, as the ring settles on the kit's model
+    header, _ = synthetic_kick(tmp_path, monkeypatch, per_unit=3.7e3, drift=0.0, settling=0.4e6)
+    kick = dcochar.kick_slope(header, "n", str(tmp_path), 89, 8575)
+    assert kick.swing_per_unit == pytest.approx(3.7e3, rel=0.002)
+    assert abs(kick.intercept) < 0.5e3
