@@ -43,8 +43,9 @@ SETTLE_BOUND = 5e-12
 STEP_BOUND = 1e-12
 LOCK_WINDOW = 32
 # The settling from the start error is the step the model is compared on, so no second step runs;
-# --step-at adds one outside CI. It settles within 5 ps in about 30 to 40 cycles.
-SETTLING_CYCLES = 80
+# --step-at adds one outside CI. It settles within 5 ps in about 30 cycles at tt, so the lock
+# window of cycles 38 to 69 starts after it.
+SETTLING_CYCLES = 70
 
 # time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
 # the dynamic nodes of the counter and sampler have no operating point. The sampler's retiming
@@ -68,11 +69,11 @@ FREE_RUN_LSB = 3
 BRIDGE_DELAY = 10e-12
 DRIVE_OHMS = 1000
 
-# DCO characterisation: fine codes of the table, and the prop code that measures the pb swing
+# DCO characterisation: fine codes of K_fine, and the second point of the oscillator's line
 FINE_CENTRE = 8192
 FINE_LOW, FINE_HIGH = 7680, 8704
 FINE_TOP = 16383
-PROP_SWING = 48
+KICK_SPAN = 512
 PROP_TOP = 127
 
 # oscillator output stage stand-in, and the gate load of a behavioural block's clock input
@@ -316,25 +317,28 @@ OutputStage = namedtuple("OutputStage", "skew edge")
 CounterTiming = namedtuple("CounterTiming", "ckv8_delay cnt_delay")
 
 
-def dco_table(corner, work, band, max_step, jobs=2):
-    """Frequency at two fine codes and the pb swing of one prop unit at each, at the loop's own step.
+def dco_table(corner, work, band, target, max_step):
+    """Frequency table and proportional kick at the searched band, at the loop's own step.
 
-    Each run holds pb 0, 1, 0 at prop PROP_SWING, so drift cancels from the swing.
+    K_fine comes from two fine codes in one run. The kick is the slope of the pb swing over
+    four prop codes at the code the loop will lock at, whose pb 0 windows also give the table's
+    frequency there; a single window's step carries the simulator's grid scatter.
     """
     import dcochar
     if abs(dcochar.MAX_STEP - max_step) > 1e-15:
         raise BenchError(f"the DCO table is measured at {dcochar.MAX_STEP * 1e12:.2f} ps, "
                          f"not the loop's step of {max_step * 1e12:.2f} ps")
-    runs = [[dcochar.Point(band, fine, PROP_SWING, pb) for pb in (0, 1, 0)] for fine in (FINE_LOW, FINE_HIGH)]
-    results = dcochar.measure_runs(corner.header, corner.netlist, work, runs, jobs=jobs, timing=dcochar.PRECISE,
-                                   prefix="table")
-    frequency, swing = [], []
-    for first, toggled, last in results:
-        frequency.append((first.frequency + last.frequency) / 2)
-        swing.append((toggled.frequency - frequency[-1]) / PROP_SWING)
-    if frequency[1] <= frequency[0]:
-        raise BenchError(f"fine gain at band {band} is not positive ({frequency[0]:.6e} to {frequency[1]:.6e} Hz)")
-    return DcoTable(band, FINE_LOW, frequency[0], FINE_HIGH, frequency[1], swing[0], swing[1])
+    ends = dcochar.measure_runs(corner.header, corner.netlist, work,
+                                [[dcochar.Point(band, FINE_LOW, 0, 0), dcochar.Point(band, FINE_HIGH, 0, 0)]],
+                                timing=dcochar.PRECISE, prefix="table")[0]
+    k_fine = (ends[1].frequency - ends[0].frequency) / (FINE_HIGH - FINE_LOW)
+    if k_fine <= 0:
+        raise BenchError(f"fine gain at band {band} is not positive ({k_fine:.1f} Hz a code)")
+    lock = int(np.clip(round(FINE_LOW + (target - ends[0].frequency) / k_fine), 0, FINE_TOP))
+    kick = dcochar.kick_slope(corner.header, corner.netlist, work, band, lock)
+    other = lock - KICK_SPAN if lock + KICK_SPAN > FINE_TOP else lock + KICK_SPAN
+    return DcoTable(band, lock, kick.frequency, other, kick.frequency + (other - lock) * k_fine,
+                    kick.swing_per_unit, kick.swing_per_unit)
 
 
 def output_stage(corner, presets, max_step):
@@ -447,7 +451,7 @@ class Presets:
                 f"{table.swing_b / 1e3:.3f} kHz a unit")
 
 
-def characterise(corner, target, max_step, jobs=2):
+def characterise(corner, target, max_step):
     """Band, DCO table at that band, and DTC step at this corner, each on the block's own bench deck."""
     import dcochar
     import dtcchar
@@ -457,7 +461,7 @@ def characterise(corner, target, max_step, jobs=2):
         band = dcochar.search_band(corner.header, corner.netlist, work, target, FINE_CENTRE)
     except dcochar.DcoCharError as error:
         raise BenchError(str(error)) from None
-    table = dco_table(corner, work, band, max_step, jobs)
+    table = dco_table(corner, work, band, target, max_step)
     codes = [0, 128, 256, 384, 511]
     delays = dtcchar.measure(corner.header, corner.netlist, work, codes, max_step=max_step)
     lsb = np.polyfit(codes, delays, 1)[0]
@@ -630,7 +634,6 @@ def main():
                         help="blocks to run as fixed behavioural models, with commas (development only, no rows)")
     parser.add_argument("--cycles", type=int, default=0)
     parser.add_argument("--step-at", type=int, default=0, help="reference cycle of a 4 ps phase step, 0 for none")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once while measuring the DCO")
     parser.add_argument("--time-only", type=float, default=0,
                         help="run only this many ns of the closed loop and print the CPU time per reference cycle")
     arguments = parser.parse_args()
@@ -655,7 +658,7 @@ def main():
     if models:
         presets = generic_presets(target)
     else:
-        presets = characterise(corner, target, max_step, arguments.jobs)
+        presets = characterise(corner, target, max_step)
     print(presets.describe())
     print(f"# CPU of the measurements {clock.minutes():.1f} minutes")
     stand_ins = {block: (GENERIC[block], {}) for block in models}
