@@ -140,16 +140,35 @@ The skew is the mean over ckv's rising crossings of vdd/2 of ckvb's nearest fall
      - fmin and fmax of every band
    * - precise
      - 2.5 ns, 0.8 ns, 0.3 ns (0.15 ns)
-     - DNL, K_fine, prop swing, supply and temperature steps
+     - K_fine, power, supply and temperature steps
+   * - kick
+     - 9 ns, 1.5 ns, 1.5 ns
+     - pb swing at four prop codes
+   * - DNL (``--dnl`` only)
+     - 2.5 ns, 0.8 ns, 3 ns
+     - DNL at the large carries
 
 The band table visits the bands in Gray order and each band at fine 0 and 16383, entering each band at the fine code the last one ended on, so one switch or the fine code moves between points. Bits 0 to 4 settle within a cycle of a change. Bits 5 and 6 are slow, because a 2-fin inverter drives their switch gates and their plates then settle through the plate resistor: after bit 6 changed the frequency was still 1e-3 off 1.5 ns later. A point after bit 5 changes is therefore measured three times and after bit 6 six times, and the last result is kept. The windows come from a probe of bands 0 and 127, with 1/f taken as linear in the band code.
 
-In precise mode the step B - (A1 + A2)/2 of a run A, B, A cancels any drift that is linear in time. DNL at code c uses the local LSB from c - 64 and c + 64. K_fine is taken from the lock code plus and minus 256, where the lock code is the fine code at 5.5 GHz on the band's straight line. The supply steps of plus and minus 10 mV are made in the same run on the DCO's supply, and the two temperatures of plus and minus 10 K are runs of their own with ``.temp`` after the corner's header.
+In precise mode K_fine is taken from the lock code plus and minus 256, where the lock code is the fine code at 5.5 GHz on the band's straight line. The supply steps of plus and minus 10 mV are made in the same run on the DCO's supply, and the two temperatures of plus and minus 10 K are runs of their own with ``.temp`` after the corner's header.
+
+The DNL is measured only when the bench is called with ``--dnl``, because no sign-off figure uses it. It takes the step B - (A1 + A2)/2 of a run A, B, A across each carry (64, 1024, 2048 and 8192), which cancels any drift that is linear in time, in units of the local LSB from the codes 64 above and below. Every point is held 3 ns, because a large carry switches most of the fine bank and the first sub-node then settles through 300 Ohm against the 12 pF series capacitor (about 3.6 ns).
+
+Proportional kick
+~~~~~~~~~~~~~~~~~
+
+The kick is a small step, 3 to 4 kHz of pb swing a prop unit, and one window cannot resolve it on this simulator. The kit's model gives ngspice no truncation error, so every deck runs on a rigid 3.6 ps grid, and the ring's period slides against it. A crossing read from the grid is off by a few fs (up to 6 fs on the ring nodes at tt) depending on where it falls between two points, so that error beats with the period, and 0.8 ns windows at a steady code scattered by 35 kHz peak to peak (band 89, fine 8575, 10 to 18.5 ns, dcochar at tt on the schematic). In trial runs of the kick at the same codes (dcochar at tt, not the bench) the ring was still settling from its start, by about 150 kHz between 3 and 10 ns, and the swing read about 2% high 0.5 ns after a pb edge and 0.5% high after 1.1 ns.
+
+``dcochar.kick_slope`` therefore measures the pb 0 to 1 swing at four prop codes (96, 32, 127 and 64, in that order) in one run at the lock code. The run is pb 0, then each code at pb 1 followed by pb 0 again, and each code's swing is its pb 1 window less the mean of the pb 0 windows either side. The first window starts at 9 ns, every window is 1.5 ns (about 8 periods, several beats) and every hold 1.5 ns. The kick per unit is the least-squares slope of the swing over the codes, and the fit's intercept and rms residual are printed with it. The first pb 1 window is the one most exposed to what is left of the start-up, so it takes a middle code, which moves the slope least.
+
+Each window's frequency comes from ``dcochar.grid_fit``, the least-squares period over the six edge lists with, for each list, an offset and two harmonics of the grid phase (where each crossing falls between its two time points). On a synthetic ring with the grid error measured here it takes a 40 kHz step between two 2 ns windows to within 1%, where the plain fit misses by several percent. Where a list's phases do not spread over the window (a beat longer than the window), the terms cannot be told from the period and are dropped. On the transistor runs at tt the grid terms moved a code's swing per unit by up to 3% (at prop 32, 1.5 ns windows), less than the settling did.
+
+The dco bench prints prop_step_khz, the kick of one decision for one prop unit (half the swing slope), and prop_ratio, 16 prop_step_khz over kfine_khz. The model bench takes its dco_prop_step_hz from the same function.
 
 Results
 -------
 
-The figures come from ``signoff sim`` of the dco bench on the schematic netlists (transistors, wire_cap 1.5e-16, MAX_STEP 3.6 ps), with the sampler, counter and output buffer as loads. They are from the clean-clone CI run on commit 7419edf, on the 14-bit bank. fmin and fmax are the lowest and highest frequencies over all bands, overlap is the smallest over the 127 adjacent pairs sorted by frequency, and the other figures are at the band whose centre is closest to 5.5 GHz. DNL uses the local LSB from the codes 64 above and below, and the largest carry is at 8192. prop_step_khz is one prop unit per decision (half the pb swing at prop 127, divided by 127), and prop_ratio is 16 prop_step over K_fine, which the loop's formula takes as 1. kvdd and ktemp are at the lock code, from supply steps of plus and minus 10 mV and temperatures of plus and minus 10 K. drift_pct is the move for 10 mV and 20 K together, and fine_room_pct is half the span less half the largest band step and that drift.
+The figures come from ``signoff sim`` of the dco bench on the schematic netlists (transistors, wire_cap 1.5e-16, MAX_STEP 3.6 ps), with the sampler, counter and output buffer as loads. They are from the clean-clone CI run on commit 7419edf, on the 14-bit bank. fmin and fmax are the lowest and highest frequencies over all bands, overlap is the smallest over the 127 adjacent pairs sorted by frequency, and the other figures are at the band whose centre is closest to 5.5 GHz. That run predates the kick slope and the ``--dnl`` option. Its DNL rows used 0.15 ns holds and the local LSB from the codes 64 above and below, and its prop_step_khz was half the pb swing of one 0.8 ns window at prop 127, divided by 127. The kick slope that replaces it is in the next table. prop_ratio is 16 prop_step over K_fine, which the loop's formula takes as 1. kvdd and ktemp are at the lock code, from supply steps of plus and minus 10 mV and temperatures of plus and minus 10 K. drift_pct is the move for 10 mV and 20 K together, and fine_room_pct is half the span less half the largest band step and that drift.
 
 .. list-table::
    :header-rows: 1
@@ -255,11 +274,55 @@ The figures come from ``signoff sim`` of the dco bench on the schematic netlists
      - 1.000
      - 1.000
 
+The kick slope comes from ``signoff sim signoff/sesdtc.toml dco --corner CORNER`` on commit 7e3e608 (schematic, transistors, MAX_STEP 3.6 ps, two concurrent runs). The swing is per prop unit from pb 0 to 1, and the residual is the rms of the four codes about the line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - band, lock code
+     - 89, 8575
+     - 118, 6978
+     - 39, 8093
+   * - swing a prop unit (Hz)
+     - 3732.1
+     - 3756.5
+     - 3559.1
+   * - intercept, residual (kHz)
+     - -0.05, 0.23
+     - 3.94, 2.57
+     - -1.13, 3.71
+   * - kfine_khz
+     - 30.415
+     - 29.364
+     - 30.039
+   * - prop_step_khz
+     - 1.8661
+     - 1.8783
+     - 1.7795
+   * - prop_ratio
+     - 0.9816
+     - 1.0234
+     - 0.9479
+   * - ngspice CPU (min)
+     - 27.97
+     - 27.30
+     - 25.00
+
+At tt the swing over the code reads from 3727 Hz a unit at code 64 to 3738 Hz a unit at code 32, so the bank is linear to 0.3% and the slope is known to a few tenths of a percent. The one-window figure of the run on 7419edf, reproduced with the same deck here, was 3987 Hz a unit, 6.8% above the slope, and gave prop_ratio 1.049 where the slope gives 0.982. A reference run with 6 ns windows and 2 ns holds (dcochar at tt, band 89, fine 8575, codes 64, 96 and 127, not the bench) gave a slope of 3744 Hz a unit, 0.3% above the bench's.
+
+At ss the line fits less well (residual 2.57 kHz, intercept 3.94 kHz), and the swing over the code reads 3767 to 3878 Hz a unit, so the slope there is good to about 1%. The second sub-node settles more slowly at 125 C (about 0.7 ns), which the 1.5 ns holds may not fully cover. The one-window figure of 7419edf was 4104 Hz a unit at ss, 9.3% above the slope, and its prop_ratio 1.118 is 1.023 from the slope.
+
+At ff the first code (96) reads 3483 Hz a unit against 3556 to 3579 Hz a unit at the other three, which looks like settling from the start that is slower at -40 C, and the residual is 3.71 kHz. Without code 96 the slope would be about 1% higher. The one-window figure of 7419edf was 3681 Hz a unit at ff, 3.4% above the slope, with prop_ratio 0.980 where the slope gives 0.948, so the loop's assumption of 1 within 4% is not met at ff.
+
 On the 14-bit bank the chosen band at the typical corner is 89 with lock code 8575 (5.478 GHz). On the 13-bit bank it was 84 at the typical corner (lock code 4370), 114 at the slow corner (3152) and 32 at the fast corner (3502). The new cell's fixed capacitance moved every band down by about 4% (fmin 3.00 to 2.88 GHz, fmax 8.98 to 8.64 GHz at tt), which leaves wide margins at tt. On the 14-bit bank the coverage margins are 13% at ff (fmin 4.36 GHz) and 10% at ss (fmax 6.59 GHz).
 
-The fine LSB at the lock code is 30.4 kHz, about 11% below the 34 kHz of the 13-bit bank. The 2048 fins of fine13 add their capacitance to the first sub-node, so the 12 pF series capacitor passes a smaller share of each fin's change to the ring, and the lock code now sits in the middle of a larger bank where more of the capacitors are on. The loop measures K_fine and sets prop from it, so it needs no change, but 16 prop units now give 1.049 of one LSB at tt (prop_ratio), where the loop assumes 1 within 4%. It is a one-window step that carries the characterisation wander, as the failure notes describe, so it is good to about 10%.
+The fine LSB at the lock code is 30.4 kHz, about 11% below the 34 kHz of the 13-bit bank. The 2048 fins of fine13 add their capacitance to the first sub-node, so the 12 pF series capacitor passes a smaller share of each fin's change to the ring, and the lock code now sits in the middle of a larger bank where more of the capacitors are on. The loop measures K_fine and sets prop from it, so it needs no change. 16 prop units give 0.982 of one LSB at tt (prop_ratio from the kick slope), within the 4% the loop assumes. The one-window step had read 1.049.
 
-With prop = round(16 x 130 kHz x (FCW/22) / K_fine), the kick the plan first set, the kick per decision landed 1.0 to 2.0% under the target at the typical corner and 1.5 to 2.5% under it at the fast corner for FCW 20, 22 and 24 on the 13-bit bank. The loop now uses 84 kHz, for which the logic bench finds alpha K_fine within 1.9% of the target on its tables. At the slow corner prop_ratio was 1.057 on the 13-bit bank and is 1.118 on the 14-bit bank, so the kick lands outside the 4% we need there, within the scatter of a one-window step.
+With prop = round(16 x 130 kHz x (FCW/22) / K_fine), the kick the plan first set, the kick per decision landed 1.0 to 2.0% under the target at the typical corner and 1.5 to 2.5% under it at the fast corner for FCW 20, 22 and 24 on the 13-bit bank. The loop now uses 84 kHz, for which the logic bench finds alpha K_fine within 1.9% of the target on its tables. At the slow corner prop_ratio was 1.057 on the 13-bit bank and read 1.118 on the 14-bit bank from one window. The kick slopes at the other corners are in the table above.
 
 Sizing the fine bank
 --------------------
@@ -275,7 +338,7 @@ The largest band step at the typical corner is 1.35%, over the 1.3% we aimed for
 
 The typical and fast corners were run with a hold of 0.05 ns after a change of the fine code alone in the band table, and the slow corner with 0.2 ns. At the fast corner the fmin of band 8, taken 0.05 ns after the fine code fell from 8191, read 0.2% above band 9, so band_step_pct there (1.48% from band 7 to 8) is overstated. The bench now uses 0.2 ns. The same two runs also took both probes in one run and stopped the enable run at 2.3 ns, which the slow corner showed to be too early, so their start_ns, stop_edges and min_pulse_pct come from a shorter run than the slow corner's.
 
-The DNL at the 8191 to 8192 carry reads -8.6 LSB at tt, where every other carry is within 0.25 LSB. Most of it is settling. At that carry every fine cell switches, and the precise runs measure B only 0.15 ns after a change of the fine code alone. A separate run of the same points at band 89 (dcochar at tt, 3.6 ps step, not the bench) read 9.5 LSB with the bench's timing and 0.67 LSB with 3 ns holds, and with the short holds the three windows after the carry moved by up to 330 kHz. The first sub-node settles through 300 Ohm against the 12 pF series capacitor, about 3.6 ns, and we have not found what kicks it when the charges of the cells nearly cancel. The dco bench should give the 8192 carry holds of several ns. If a carry in the loop kicks the DCO as much, 330 kHz decaying over 3.6 ns moves its phase by about 0.2 ps.
+The DNL at the 8191 to 8192 carry read -8.6 LSB at tt on 7419edf, where every other carry was within 0.25 LSB. Most of it is settling. At that carry every fine cell switches, and those runs measured B only 0.15 ns after a change of the fine code alone. A separate run of the same points at band 89 (dcochar at tt, 3.6 ps step, not the bench) read 9.5 LSB with the bench's timing and 0.67 LSB with 3 ns holds, and with the short holds the three windows after the carry moved by up to 330 kHz. The first sub-node settles through 300 Ohm against the 12 pF series capacitor, about 3.6 ns, and we have not found what kicks it when the charges of the cells nearly cancel. ``python3 benches/dco.py --dnl`` now holds every DNL point 3 ns, and it has not been run yet. If a carry in the loop kicks the DCO as much, 330 kHz decaying over 3.6 ns moves its phase by about 0.2 ps.
 
 On the 13-bit bank the DNL at code 4096 was 1.48 LSB at the slow corner, while every other carry at every corner was within 0.7 LSB. A carry flips fine bits 0 and 1 on sub2 as well, and their 24 fins kick sub2 by a few mV, which then decays through the 2 kOhm bias resistor (about 0.7 ns at the slow corner, where res_scale and cap_scale are both 1.2), so that figure may be settling too.
 
@@ -286,4 +349,6 @@ The shortest ckv pulse when en falls (min_pulse_pct) is 38% of a period at the t
 CPU time
 --------
 
-The run of the 14-bit bank at tt cost 22.4 minutes of ngspice CPU, on two concurrent runs. On the 13-bit bank one bench run cost 27.2 (tt), 34.7 (ss) and 25.9 (ff) minutes, against a goal of 8 minutes a corner. The real loads triple the cost of a nanosecond: the DCO and bias alone take about 3.2 s of CPU a simulated ns at 2.5 ps, and with the sampler, counter and output buffer about 10 s (about 7.7 s at 3.6 ps). The band table holds 256 points and 9 repeats, about 170 ns in all, and that alone is about 22 minutes. The precise runs add about 42 ns and the probes and the enable run about 10 ns.
+The bench on commit 7e3e608 cost 27.97 (tt), 27.30 (ss) and 25.00 (ff) minutes of ngspice CPU on two concurrent runs, while the machine ran 8 to 10 ngspice runs on 8 cores, so a nanosecond cost about 7.3 s. At tt it simulates 231 ns: the band table 172 ns (three runs), the kick 34.5 ns, the precise runs 13.7 ns, and the probes and the enable run 10.9 ns. Before the kick slope it simulated about 224 ns, of which the DNL runs were 23.7 ns and the one-window kick 3.3 ns. The run of the 14-bit bank at tt on the earlier bench cost 22.4 minutes, and CI on 7419edf took 27 to 31 minutes a corner with three corners side by side. On the 13-bit bank one bench run cost 27.2 (tt), 34.7 (ss) and 25.9 (ff) minutes.
+
+The real loads triple the cost of a nanosecond: the DCO and bias alone take about 3.2 s of CPU a simulated ns at 2.5 ps, and with the sampler, counter and output buffer about 10 s (about 7.7 s at 3.6 ps). The band table is three quarters of the cost, and its holds cannot be cut (see the failure notes). Most of the kick's cost is its 9 ns of settling, which the precise lock-code points could share if they moved into the kick's run.
