@@ -51,9 +51,9 @@ The DCO phase in cycles is
 .. math::
 
    \phi(t) = \phi(t_0) + f\,(t - t_0), \qquad
-   f = f_\mathrm{table}(\mathrm{band}, \mathrm{fine}) \pm \mathrm{prop} \cdot \Delta f_\mathrm{prop} + \delta f_\mathrm{noise} + \delta f_\mathrm{drift}
+   f = f_\mathrm{table}(\mathrm{band}, \mathrm{fine}) + 2\,\mathrm{pb} \cdot \mathrm{prop} \cdot \Delta f_\mathrm{prop} + \delta f_\mathrm{noise} + \delta f_\mathrm{drift}
 
-where f_table is interpolated linearly in fine between the dco_point lines of the band, Δf_prop is dco_prop_step_hz and the sign is + while pb is 1. The drift term is supply and temperature times dco_kvdd_hz_per_v and dco_ktemp_hz_per_k, and it is zero unless a scenario sets it. A band that the file does not list runs at the nearest listed band, and every cycle that sees one is flagged. This only happens in the reset cycles of a preset start, where the logic still drives its reset band. Scenarios refuse a run that flags a band after that. While dco_en is low the phase stands still.
+where f_table is interpolated linearly in fine between the dco_point lines of the band and Δf_prop is dco_prop_step_hz. The kick is one-sided, as in the DCO, whose proportional cells are switched in by pb: the table holds pb 0, and pb 1 adds the whole swing. Around a balanced mean this is a kick of prop Δf_prop either way. The drift term is supply and temperature times dco_kvdd_hz_per_v and dco_ktemp_hz_per_k, and it is zero unless a scenario sets it. A band that the file does not list runs at the nearest listed band, and every cycle that sees one is flagged. This only happens in the reset cycles of a preset start, where the logic still drives its reset band. Scenarios refuse a run that flags a band after that. While dco_en is low the phase stands still.
 
 DTC, sampler and counter
 ------------------------
@@ -69,7 +69,7 @@ Starting a run
 
 The loop sees CTRL through a synchroniser whose reset value is CTRL_RESET, and it chooses between a preset start and band search on the first ckr edge after reset, before a preset bit written over APB has come through. So the model verilates the logic twice: once with its own reset values (a cold start with band search) and once with CTRL_RESET = 0xF (preset mode at reset). A preset start releases reset, writes FCW, BAND, FINE, PROP, DTC_K and MU over APB at time zero, and then lets the reference run. Cycles count from the first reference edge after reset.
 
-The preset codes are computed from the parameter file. K is T_V divided by the least-squares slope of the DTC table over the codes a DCO period spans, fine is the code of the band's table nearest to FCW f_R, and prop is round(84 kHz x (FCW/22) / dco_prop_step_hz).
+The preset codes are computed from the parameter file. K is T_V divided by the least-squares slope of the DTC table over the codes a DCO period spans, prop is round(84 kHz x (FCW/22) / dco_prop_step_hz), and fine is the code of the band's table nearest to FCW f_R less prop Δf_prop, because pb is high about half the time in lock.
 
 The logic keeps its reset codes through two falling ckr edges (cycles 0 and 1). On the third (cycle 2) it loads the preset codes and R_R, with the DTC code taken from the K register, on the fourth (cycle 3) it captures the counter offset, and the first decision is on cycle 4. The step response places its start error on cycle 4. It does so by a few short trial runs that move the DCO's starting phase. The reset cycles run on the logic's reset codes, and where one of their ckr edges slips by a DCO period the error of cycle 4 jumps by a fraction of a picosecond, so the start error can miss by up to that jump (0.6 ps on the ss parameter file). start_error_ps gives the error reached.
 
@@ -162,7 +162,7 @@ The model bench measures every parameter on the schematic netlists at the run's 
    * - dco_band, dco_point
      - band search at the fine bank's centre, then the frequency of several fine codes (ends, centre and either side of the lock code) in the searched band and its neighbours
    * - dco_prop_step_hz
-     - half the frequency swing when pb toggles at a large prop code, divided by the code
+     - half the slope of the pb swing over prop codes 32, 64, 96 and 127 at the lock code, each swing a pb 1 window less the mean of the pb 0 windows either side, with the simulator's grid-phase terms fitted in every window (dcochar.kick_slope)
    * - dco_kvdd_hz_per_v, dco_ktemp_hz_per_k
      - the frequency at one point with the supply and the temperature moved
    * - dtc_delay
@@ -192,8 +192,8 @@ Running the model
      - Prints
    * - ``sesdtc_model report --params FILE --out DIR``
      - spur_dbc, jitter_ps, bw_mhz, sigma_e_ps and locked, and writes DIR/phase_noise.csv
-   * - ``sesdtc_model step --params FILE --out DIR --fcw X --start-error-ps E --step-ps S --step-at N --cycles M --gear G``
-     - start_error_ps, step_offset_ps, settle_cycles and step_settle_cycles, and writes DIR/step_response.csv (cycle, timing_error_ps) and DIR/step_cycles.csv (the codes as well)
+   * - ``sesdtc_model step --params FILE --out DIR --fcw X --start-error-ps E --step-ps S --step-at N --cycles M --gear G [--band B --fine F --prop P --k-word W]``
+     - start_error_ps, step_offset_ps, settle_cycles and step_settle_cycles, and writes DIR/step_response.csv (cycle, timing_error_ps) and DIR/step_cycles.csv (the codes as well). The optional codes replace the preset that the model would compute, so the settling run's own start can be repeated. A file without dco_kvdd_hz_per_v and dco_ktemp_hz_per_k is read, and a drift on it fails.
    * - ``sesdtc_model cold --params FILE --out DIR --fcw X --cycles N``
      - band, fine, prop and lock_cycles of a start from reset with band search, and writes DIR/cold_start.csv
    * - ``sesdtc_model check --params FILE``

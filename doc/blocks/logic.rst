@@ -152,9 +152,16 @@ clamped to 0 to 16383. The filter has four modes, set by the sequencer.
      - acc
      - 1 when b = -1
 
-pb raises the DCO by prop/16 fine LSB when it is 1 and lowers it by the same
-amount when it is 0, so the kick of one decision is alpha K_fine with
-alpha = prop/16.
+pb switches the selected proportional cells in, so it raises the DCO by
+prop/8 fine LSB while it is 1 and adds nothing while it is 0. About the mean
+of a loop whose decisions balance, the kick of one decision is alpha K_fine
+with alpha = prop/16. A change of the prop code therefore moves the mean
+frequency by half the change of the swing, for example when the acquisition
+gear steps down from 3 alpha to alpha. The filter takes that back from the
+integral on the same decision (16 in 1/256 fine LSB for every prop unit), so
+the mean stays where the integral had it. Before this, the gear's step-down
+left the DCO 2 alpha K_fine slow, which the integral took up only at the
+tracking rho.
 
 Frequency acquisition
 ~~~~~~~~~~~~~~~~~~~~~
