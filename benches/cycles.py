@@ -27,7 +27,6 @@ CHANGE_MARGIN = 0.1e-12
 LOR_WAIT = 5
 # the output counts as gated once it has been still for this many DCO periods
 QUIET_PERIODS = 8
-GEAR_BITS = 0x3 << 20
 
 # The first fine sub-node of the DCO jumps by about 0.4 vdd when the ring starts and decays
 # through Rsub and Cser with about 4 ns. Starting it that far below ground lands it near its
@@ -40,13 +39,6 @@ FREE_RUN_END = 0.8e-9
 RESET_LINE = re.compile(r"^Vrst rst_source 0 pwl\(.*\)$", re.M)
 TRAN_LINE = re.compile(r"^\.tran .*$", re.M)
 
-
-def tracking_acq(source):
-    """The logic's ACQ reset value with the acquisition gear field cleared."""
-    match = re.search(r"parameter\s+int\s+ACQ_RESET\s*=\s*32'h([0-9A-Fa-f_]+)", source)
-    if not match:
-        raise BenchError("no ACQ_RESET parameter in the logic top")
-    return int(match.group(1).replace("_", ""), 16) & ~GEAR_BITS
 
 
 def early_start(deck, vdd, release_at):
@@ -115,9 +107,10 @@ def main():
     target = loop.FCW * loop.REFERENCE_HZ
     max_step = loop.loop_step()
 
+    # The logic keeps its acquisition gear, as after any preset start: with every decision of one
+    # sign the gear never steps down, so each start's correction is the geared kick and the slewing
+    # integral, which the DCO's drift after start-up (about 140 kHz at tt) cannot outweigh.
     presets = loop.characterise(corner, target, max_step)
-    # started in lock, so the loop runs at its tracking gain from the first cycle
-    presets.extra = {"ACQ_RESET": tracking_acq((loop.ROOT / "rtl" / "sesdtc_logic.sv").read_text())}
     print(presets.describe())
     print(f"# CPU of the measurements {clock.minutes():.1f} minutes")
 

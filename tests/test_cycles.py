@@ -239,22 +239,6 @@ def test_flag_and_gate_on_a_synthetic_stop():
     assert lt.flag_time(time, VDD - lor, VDD, last) is None
 
 
-def test_tracking_acq_clears_only_the_gear_field():
-    source = "  parameter int ACQ_RESET    = 32'h1028_01A0,  // reversals, gear, ki, kp\n"
-    assert cycles.tracking_acq(source) == 0x100801A0
-
-
-def test_tracking_acq_of_the_logic_top_keeps_the_gains():
-    text = (Path(__file__).resolve().parents[1] / "rtl" / "sesdtc_logic.sv").read_text()
-    value = cycles.tracking_acq(text)
-    assert (value >> 20) & 3 == 0 and value & 0x3FF != 0
-
-
-def test_tracking_acq_refuses_a_logic_without_the_parameter():
-    with pytest.raises(cycles.BenchError):
-        cycles.tracking_acq("module x; endmodule\n")
-
-
 def loop_deck(release_reset=True):
     corner = SimpleNamespace(vdd=VDD, header="header.sp", netlist="cells.sp")
     codes = {node: 0 for node in cycles.loop.CODE_NODES}
