@@ -2,8 +2,8 @@ sampler bench: decision offset, resolution of small timing differences and ckr d
 
 .param tv={1/5.5e9} tc2=3n tedge=15p td=0
 .param aj=9.2e-16 pj=6.8e-8
-* source offset that brings fref_d close to the flip (about 7 ps ahead of ckv through today's
-* output stage); the bisection covers 30 ps either side and the runs measure the rest
+* source offset that brings fref_d within a few ps of the ckv edge; the search measures where
+* the pins cross and spans 10 ps either side of that
 .param talign=-31p
 
 .subckt drv_inv vdd vss a y n=4
@@ -63,11 +63,13 @@ Cckout ckout 0 30f
 
 * fref_d through inverters sized like the DTC's output stage, inverted source
 * tc2 is a rising ckv edge after the DCO has settled and tv its period, both from a first run.
-* Pulses 1 and 3 preset the decision to 1 and 0, pulses 2 and 4 sit td from rising ckv edges.
+* Pulses 1 and 3 preset the decision to 1 and 0 a quarter period after and before a ckv edge,
+* pulses 2 and 4 sit td from rising ckv edges. talign shifts all four, so fref_d itself keeps
+* the quarter period whatever its inverters' delay.
 Vfref fref_src 0 pwl(0 {vdd}
-+ {tc2-4.75*tv} {vdd} {tc2-4.75*tv+tedge} 0 {tc2-2.25*tv} 0 {tc2-2.25*tv+tedge} {vdd}
++ {tc2-4.75*tv+talign} {vdd} {tc2-4.75*tv+talign+tedge} 0 {tc2-2.25*tv} 0 {tc2-2.25*tv+tedge} {vdd}
 + {tc2+talign+td} {vdd} {tc2+talign+td+tedge} 0 {tc2+2.5*tv} 0 {tc2+2.5*tv+tedge} {vdd}
-+ {tc2+5.75*tv} {vdd} {tc2+5.75*tv+tedge} 0 {tc2+8.25*tv} 0 {tc2+8.25*tv+tedge} {vdd}
++ {tc2+5.75*tv+talign} {vdd} {tc2+5.75*tv+talign+tedge} 0 {tc2+8.25*tv} 0 {tc2+8.25*tv+tedge} {vdd}
 + {tc2+10*tv+talign+td} {vdd} {tc2+10*tv+talign+td+tedge} 0 {tc2+12.5*tv} 0 {tc2+12.5*tv+tedge} {vdd})
 Rfref fref_src fref_r 200
 Xfref1 vdrv 0 fref_r fref_1 drv_inv n=2
@@ -100,8 +102,14 @@ Cw_fref_d fref_d 0 {wire_cap}
 * the 26th edge with band 89 down to 3 GHz, below the slowest corner crossing
 tran 0.5p 9n 0 2.5p uic
 let vh = v(vdd)[0]/2
+let tca = -1
+let tcb = -1
 meas tran tca when v(ckv)=$&vh rise=16
 meas tran tcb when v(ckv)=$&vh rise=26
+if tca lt 0 or tcb lt tca
+  echo "Error: sampler bench: the first run holds no 26 rising ckv edges"
+  quit
+end
 setplot const
 let tc2 = tran1.tca
 let tv = (tran1.tcb - tran1.tca)/10
@@ -118,35 +126,30 @@ let tr4 = tc2 + 12.5*tv
 * results live in the const plot, every run's own plot is destroyed
 let fails = 0
 let meta_runs = 0
-let lo = -30e-12
-let hi = 30e-12
-let dec_lo = -1
-let dec_hi = -1
+let runs = 1
+let lo = 0
+let hi = 0
+let lo_seen = 0
+let hi_seen = 0
 let delta_lo = 0
 let delta_hi = 0
-let pin_skew = 0
 let q_ok = 1
 let ckr_delay = 0
-let q_lead = 0
+let q_lead = -1
 let power = 0
 let skew = 0
+let delta_minus = 0
+let delta_plus = 0
 
-* decision after the preset to 0 (pulse 4), also checked after the preset to 1 (pulse 2)
-* bisection from +-30 ps: two end runs, then 10 halvings to 0.06 ps
+* decision after the preset to 0 (pulse 4): a run at td = 0 finds where the pins cross, then
+* 7 halvings of 10 ps either side of that crossing; an end counts only once a run decided there
 let step = 0
-while step lt 12
-  if step eq 0
-    let tdv = lo
-  else
-    if step eq 1
-      let tdv = hi
-    else
-      let tdv = (lo + hi)/2
-    end
-  end
+let tdv = 0
+while step lt 8
   alterparam td = $&tdv
   reset
   tran 0.5p $&tstop 0 2.5p uic
+  let runs = runs + 1
   let vh = v(vdd)[0]/2
   let q2 = -1
   let q4 = -1
@@ -165,66 +168,53 @@ while step lt 12
   let delta4 = tf4 - tc4
   let dq4 = q4 gt vh
   if step eq 0
-    let dec_lo = dq4
-    let delta_lo = delta4
-    let pin_skew = delta4 - tdv
-  else
-    if step eq 1
-      let dec_hi = dq4
+    let lo = tdv - delta4 - 10e-12
+    let hi = tdv - delta4 + 10e-12
+  end
+  if tdv ge lo and tdv le hi
+    if dq4 gt 0.5
+      let hi = tdv
+      let hi_seen = 1
       let delta_hi = delta4
     else
-      if dq4 gt 0.5
-        let hi = tdv
-        let delta_hi = delta4
-      else
-        let lo = tdv
-        let delta_lo = delta4
-      end
+      let lo = tdv
+      let lo_seen = 1
+      let delta_lo = delta4
     end
   end
   destroy all
+  let tdv = (lo + hi)/2
   let step = step + 1
 end
 
-* decisions at +-2 ps at the pins, after both presets
+* decisions 2 ps either side of the bisected flip, after both presets; q must also hold
+* each preset up to its test edge
+let td_flip = (lo + hi)/2
 let sgn = -1
 while sgn lt 2
-  let tdv = sgn*2e-12 - pin_skew
+  let tdv = td_flip + sgn*2e-12
   alterparam td = $&tdv
   reset
   tran 0.5p $&tstop 0 2.5p uic
+  let runs = runs + 1
   let vh = v(vdd)[0]/2
   let q2 = -1
   let q4 = -1
+  let p2 = -1
+  let p4 = -1
   let tf2 = -1
   let tck2 = -1
-  let tq4 = -1
-  let tck4 = -1
+  let tf4 = -1
+  let tc4 = -1
   meas tran q2 find v(q) when v(ckr)=$&vh fall=1 td=$&tr2
   meas tran q4 find v(q) when v(ckr)=$&vh fall=1 td=$&tr4
+  meas tran p2 find v(q) at=$&tw2
+  meas tran p4 find v(q) at=$&tw4
   meas tran tf2 when v(fref_d)=$&vh rise=1 td=$&tw2
   meas tran tck2 when v(ckr)=$&vh rise=1 td=$&tw2
-  if sgn gt 0
-    meas tran tq4 when v(q)=$&vh rise=1 td=$&tw4
-    meas tran tck4 when v(ckr)=$&vh rise=1 td=$&tw4
-    let tv4 = -1
-    let tvb4 = -1
-    meas tran tv4 when v(ckv)=$&vh rise=1 td=$&tw4
-    let tvb_from = tv4 - tv/4
-    meas tran tvb4 when v(ckvb)=$&vh fall=1 td=$&tvb_from
-    if tq4 lt 0 or tck4 lt 0 or tv4 lt 0 or tvb4 lt 0
-      let fails = fails + 1
-    end
-    let skew = tvb4 - tv4
-    let q_lead = tck4 - tq4
-    let ivdd = 1
-    meas tran ivdd avg i(vdd) from=$&tw2 to=$&tstop
-    if ivdd gt 0
-      let fails = fails + 1
-    end
-    let power = -ivdd*2*vh
-  end
-  if q2 lt -0.5 or q4 lt -0.5 or tf2 lt 0 or tck2 lt 0
+  meas tran tf4 when v(fref_d)=$&vh rise=1 td=$&tw4
+  meas tran tc4 when v(ckv)=$&vh rise=1 td=$&tw4
+  if q2 lt -0.5 or q4 lt -0.5 or p2 lt -0.5 or p4 lt -0.5 or tf2 lt 0 or tck2 lt 0 or tf4 lt 0 or tc4 lt 0
     let fails = fails + 1
   end
   let want = sgn gt 0
@@ -234,28 +224,74 @@ while sgn lt 2
   if abs(q2 - vh) lt 0.8*vh or abs(q4 - vh) lt 0.8*vh
     let q_ok = 0
   end
-  if sgn gt 0
+  if p2 lt 1.8*vh or p4 gt 0.2*vh
+    let q_ok = 0
+  end
+  if sgn lt 0
+    let delta_minus = tf4 - tc4
+  else
+    let delta_plus = tf4 - tc4
     let ckr_delay = tck2 - tf2
+
+    * q rises after the fourth decision only when that decision is 1 and the preset held,
+    * so the edge is sought only then; otherwise q_ok is already 0
+    if q4 gt 1.8*vh and p4 lt 0.2*vh
+      let tq4 = -1
+      let tck4 = -1
+      meas tran tq4 when v(q)=$&vh rise=1 td=$&tw4
+      meas tran tck4 when v(ckr)=$&vh rise=1 td=$&tw4
+      if tq4 lt 0 or tck4 lt 0
+        let fails = fails + 1
+      else
+        let q_lead = tck4 - tq4
+      end
+    end
+
+    let tv4 = -1
+    let tvb4 = -1
+    meas tran tv4 when v(ckv)=$&vh rise=1 td=$&tw4
+    let tvb_from = tv4 - tv/4
+    meas tran tvb4 when v(ckvb)=$&vh fall=1 td=$&tvb_from
+    if tv4 lt 0 or tvb4 lt 0
+      let fails = fails + 1
+    end
+    let skew = tvb4 - tv4
+    let ivdd = 1
+    meas tran ivdd avg i(vdd) from=$&tw2 to=$&tstop
+    if ivdd gt 0
+      let fails = fails + 1
+    end
+    let power = -ivdd*2*vh
   end
   destroy all
   let sgn = sgn + 2
 end
 
-* figures only when every measurement worked and the ends straddle the flip
-if fails eq 0 and dec_lo eq 0 and dec_hi eq 1
-  let offset_ps = -0.5*(delta_lo + delta_hi)*1e12
-  let resolved_ps = 0.5*(delta_hi - delta_lo)*1e12
-  let ckr_delay_ps = ckr_delay*1e12
-  let q_lead_ps = q_lead*1e12
-  let power_uw = power*1e6
-  let skew_ps = skew*1e12
+* figures only when every measurement worked and runs decided 0 and 1 at the two ends
+if fails gt 0 or lo_seen eq 0 or hi_seen eq 0
+  echo "Error: sampler bench: $&fails measurements failed, or no run decided at one end of the search"
+  quit
 end
+echo "# offset budget: |offset_ps| at most 2 ps (the flip against the pin crossing)"
+let offset_ps = -0.5*(delta_lo + delta_hi)*1e12
+let offset_ok = abs(offset_ps) le 2
+let resolved_ps = 0.5*(delta_hi - delta_lo)*1e12
+let check_span_ps = (delta_plus - delta_minus)*1e12
+let ckr_delay_ps = ckr_delay*1e12
+let power_uw = power*1e6
+let skew_ps = skew*1e12
 print offset_ps
+print offset_ok
 print resolved_ps
+print check_span_ps
 print meta_runs
+print runs
 print q_ok
 print ckr_delay_ps
-print q_lead_ps
+if q_lead gt 0
+  let q_lead_ps = q_lead*1e12
+  print q_lead_ps
+end
 print power_uw
 print skew_ps
 .endc

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -61,11 +62,26 @@ def test_bench_log_refuses_none_or_both(tmp_path):
         crossings.bench_log(tmp_path)
 
 
-def test_kept_rows_leave_out_the_benches_run_again(tmp_path):
+def test_kept_rows_leave_out_the_runs_made_again(tmp_path):
     table = tmp_path / "old.csv"
-    table.write_text("bench,corner,figure,value\ndco,ss_0p665v_m40c,fmin_ghz,1.9\nsampler,ss_0p665v_m40c,offset_ps,1.5\n")
-    rows = crossings.kept_rows(table, ["sampler"])
-    assert rows == [{"bench": "dco", "corner": "ss_0p665v_m40c", "figure": "fmin_ghz", "value": 1.9}]
+    table.write_text("bench,corner,figure,value\ndco,ss_0p665v_m40c,fmin_ghz,1.9\nsampler,ss_0p665v_m40c,offset_ps,1.5\n"
+                     "sampler,ff_0p665v_125c,offset_ps,-0.5\n")
+    rows = crossings.kept_rows(table, {("sampler", "ss_0p665v_m40c")})
+    assert rows == [{"bench": "dco", "corner": "ss_0p665v_m40c", "figure": "fmin_ghz", "value": 1.9},
+                    {"bench": "sampler", "corner": "ff_0p665v_125c", "figure": "offset_ps", "value": -0.5}]
+    rows = crossings.kept_rows(table, {("sampler", "ff_0p665v_125c"), ("dco", "ss_0p665v_m40c")})
+    assert rows == [{"bench": "sampler", "corner": "ss_0p665v_m40c", "figure": "offset_ps", "value": 1.5}]
+
+
+def test_table_has_a_column_only_for_crossings_with_figures():
+    rows = [{"bench": "dco", "corner": "ff_0p735v_m40c_rc1p2", "figure": "fmin_ghz", "value": 3.5},
+            {"bench": "dco", "corner": "ss_0p665v_m40c", "figure": "fmin_ghz", "value": 2.2}]
+    lines = crossings.rst_table(rows).splitlines()
+    header = lines.index("   * - Figure")
+    assert lines[header + 1:header + 3] == ["     - ss_0p665v_m40c", "     - ff_0p735v_m40c_rc1p2"]
+    dco = lines.index("   * - dco.fmin_ghz")
+    assert lines[dco + 1:dco + 3] == ["     - 2.2", "     - 3.5"]
+    assert len(lines) == dco + 3
 
 
 @pytest.mark.parametrize("text", ["", "bench,figure\ndco,x\n", "bench,corner,figure,value\ndco,a,b,oops\n"])
@@ -76,3 +92,13 @@ def test_kept_rows_refuse_a_missing_or_garbled_table(tmp_path, text):
     table.write_text(text)
     with pytest.raises(crossings.CrossingError):
         crossings.kept_rows(table, [])
+
+
+@pytest.mark.parametrize("option", [["--corners", "tt_nocorner"], ["--benches", "dco,nobench"]])
+def test_unknown_crossing_or_bench_is_refused(tmp_path, option):
+    script = Path(__file__).resolve().parents[1] / "benches" / "crossings.py"
+    result = subprocess.run([sys.executable, str(script), "--work", str(tmp_path / "work"), *option],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "unknown bench or crossing" in result.stderr
+    assert not (tmp_path / "work").exists()
