@@ -31,7 +31,8 @@ def test_missing_log_fails(tmp_path):
 def test_table_keeps_last_value_and_marks_a_failed_run():
     rows = [{"bench": "dtc", "corner": "ss_0p665v_m40c", "figure": "range_ps", "value": 400.0},
             {"bench": "dtc", "corner": "ss_0p665v_m40c", "figure": "range_ps", "value": 410.0},
-            {"bench": "dco", "corner": "ff_0p665v_125c", "figure": "fmax_ghz", "value": 9.5}]
+            {"bench": "dco", "corner": "ff_0p665v_125c", "figure": "fmax_ghz", "value": 9.5},
+            {"bench": "dtc", "corner": "ff_0p665v_125c", "figure": "lsb_ps", "value": 0.75}]
     text = crossings.rst_table(rows)
     lines = text.splitlines()
     dco = lines.index("   * - dco.fmax_ghz")
@@ -102,3 +103,15 @@ def test_unknown_crossing_or_bench_is_refused(tmp_path, option):
     assert result.returncode == 2
     assert "unknown bench or crossing" in result.stderr
     assert not (tmp_path / "work").exists()
+
+
+def test_table_tells_a_bench_not_run_from_a_figure_that_failed():
+    rows = [{"bench": "dco", "corner": "ss_0p665v_m40c", "figure": "fmin_ghz", "value": 2.1},
+            {"bench": "dco", "corner": "ss_0p665v_m40c", "figure": "fine_room_pct", "value": -0.5},
+            {"bench": "dco", "corner": "ff_0p665v_125c", "figure": "fmin_ghz", "value": 3.7},
+            {"bench": "sampler", "corner": "ss_0p665v_m40c", "figure": "offset_ps", "value": -2.7}]
+    lines = crossings.rst_table(rows).splitlines()
+    room = lines.index("   * - dco.fine_room_pct")
+    assert lines[room + 1:room + 3] == ["     - -0.5", "     - failed"]
+    offset = lines.index("   * - sampler.offset_ps")
+    assert lines[offset + 1:offset + 3] == ["     - -2.7", "     - not run"]
