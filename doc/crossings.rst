@@ -32,19 +32,132 @@ The three corners of the specification pair slow devices with low supply and hig
      - -40 C
      - 1.2
 
-Every figure below is from schematic netlists (transistors with estimated wire loads of 0.15 fF, nothing extracted), at the benches' own maximum steps (3.6 ps for the DCO, 2 ps for the DTC, 1 ps for the counter and 2.5 ps for the sampler deck). The dco, dtc, counter, cgm_bias and outbuf runs were made on the tree of the DCO with its single-edge reference change not yet in, so their DNL and prop_ratio figures carry the window-to-window error described in the design failures (about one fine LSB and 10%). The sampler runs were made after its first transient was lengthened to 9 ns, because at ss_0p665v_m40c the 6 ns run held fewer than the 26 DCO edges it measures.
+Every figure here is schematic level (transistors with estimated wire loads of 0.15 fF, nothing extracted), at each bench's own maximum step (3.6 ps for the DCO, 2 ps for the DTC, 1 ps for the counter and 2.5 ps for the sampler deck).
+
+Runs
+----
+
+``make crossings`` runs every bench at all four crossings, four at a time. On a machine shared with other simulations we ran the same script a crossing and a few benches at a time, with at most three simulations at once, on the blocks and benches of commit ffce3eb (the 14-bit DCO):
+
+.. code-block:: sh
+
+   SESDTC_JOBS=2 python3 benches/crossings.py --jobs 1 --benches dco,dtc,counter,cgm_bias,outbuf --corners ss_0p665v_m40c
+   SESDTC_JOBS=2 python3 benches/crossings.py --jobs 1 --benches sampler --corners ss_0p665v_m40c
+   SESDTC_JOBS=2 python3 benches/crossings.py --jobs 1 --benches dco --corners ff_0p735v_m40c_rc1p2
+   SESDTC_JOBS=2 python3 benches/crossings.py --jobs 1 --benches sampler --corners ff_0p735v_m40c_rc1p2
+   SESDTC_JOBS=2 python3 benches/crossings.py --jobs 1 --benches sampler --corners ff_0p665v_125c
+
+Each wrote its own figure table (``--work`` and ``--table`` in a folder of its own), and ``--benches "" --keep`` on the five tables with ``--doc`` wrote the generated table at the end of this note. The time for this rerun ran out before the dco bench could run at ff_0p665v_125c and ss_0p665v_125c_rc0p8 and the sampler bench at ss_0p665v_125c_rc0p8. The DTC, counter, bias and output buffer ran again at ss_0p665v_m40c only.
+
+Their netlists and benches have not changed since the earlier crossings run recorded on commit 2be3a42 (only the DCO and its bench have), and at ss_0p665v_m40c the rerun printed every one of their figures as that run did, digit for digit. For these four blocks at the other three crossings the summary below therefore quotes the earlier run, and says so. Its DCO figures came from the 13-bit fine bank and no longer apply.
 
 Results
 -------
 
-The DCO covers the range with margin at every crossing. fmin is 2.19 to 3.66 GHz (limit at most 5.0), fmax 7.19 to 10.81 GHz (at least 6.0) and the smallest band overlap 67 to 86% (at least 10%). The fine bank's room for half a band step plus 10 mV and 20 K of drift is negative at every crossing, as at the three corners (C3 of the design review).
+The table below judges each figure against its limit at each crossing. A limit is the specification's where it has one and the project's own otherwise, as the README lists them, and the sampler's offset is judged against its testbench's own budget. "Earlier run" marks a figure of the run recorded on commit 2be3a42, and "not run" a bench that did not run there on the current blocks.
 
-The DTC's range is 291.6 to 561.3 ps (at least 240), with no glitches. Its INL over the codes the loop uses is 0.79 ps at ss_0p665v_m40c and 1.32 to 1.37 ps at the other three, the same miss as at ss and ff. At ss_0p665v_m40c the LSB is 0.96 ps, so 208 codes span a 200 ps DCO period.
+.. list-table::
+   :header-rows: 1
 
-The counter counts without error and delivers ckv8 at every crossing. The constant-gm bias starts at all four (61 to 120 uA). The output buffer gates cleanly, with a duty cycle of 49.6 to 49.8%.
+   * - Figure and limit
+     - ss_0p665v_m40c
+     - ff_0p665v_125c
+     - ss_0p665v_125c_rc0p8
+     - ff_0p735v_m40c_rc1p2
+   * - DCO lowest frequency (fmin_ghz), at most 5.0 GHz
+     - 2.12, holds
+     - not run
+     - not run
+     - 3.37, holds
+   * - DCO highest frequency (fmax_ghz), at least 6.0 GHz
+     - 7.75, holds
+     - not run
+     - not run
+     - 10.43, holds
+   * - DCO band overlap (overlap_pct), at least 10%
+     - 83.2, holds
+     - not run
+     - not run
+     - 90.7, holds
+   * - DCO fine room (fine_room_pct), at least 0
+     - -0.53, misses
+     - not run
+     - not run
+     - 0.44, holds
+   * - DCO DNL at codes 64, 1024 and 2048, within 1 LSB
+     - 0.90 at most, holds
+     - not run
+     - not run
+     - 0.98 at most, holds
+   * - DCO prop unit (prop_ratio), 1 within 4%
+     - 1.061, misses
+     - not run
+     - not run
+     - 0.921, misses
+   * - ckvb against ckv (dco.skew_ps), under 1 ps
+     - 0.44, holds
+     - not run
+     - not run
+     - 0.46, holds
+   * - DTC range (range_ps), at least 240 ps
+     - 491.0, holds
+     - 384.5, holds (earlier run)
+     - 561.3, holds (earlier run)
+     - 291.6, holds (earlier run)
+   * - DTC INL (inl_pp_ps), at most 1.0 ps
+     - 0.79, holds
+     - 1.32, misses (earlier run)
+     - 1.37, misses (earlier run)
+     - 1.33, misses (earlier run)
+   * - DTC LSB (lsb_ps), 0.5 to 0.8 ps
+     - 0.96, misses
+     - 0.75, holds (earlier run)
+     - 1.10, misses (earlier run)
+     - 0.57, holds (earlier run)
+   * - DTC fine span against a tap (fine_span_ratio), 1 within 2%
+     - 1.002, holds
+     - 1.060, misses (earlier run)
+     - 1.030, misses (earlier run)
+     - 1.026, misses (earlier run)
+   * - DTC extra fref_d edges (glitches), 0
+     - 0, holds
+     - 0, holds (earlier run)
+     - 0, holds (earlier run)
+     - 0, holds (earlier run)
+   * - Counter errors (count_errors) and ckv8 (ckv8_ok)
+     - 0 and 1, holds
+     - 0 and 1, holds (earlier run)
+     - 0 and 1, holds (earlier run)
+     - 0 and 1, holds (earlier run)
+   * - Bias start-up (startup_ok)
+     - 1, holds
+     - 1, holds (earlier run)
+     - 1, holds (earlier run)
+     - 1, holds (earlier run)
+   * - Output buffer gating (gate_ok)
+     - 1, holds
+     - 1, holds (earlier run)
+     - 1, holds (earlier run)
+     - 1, holds (earlier run)
+   * - Sampler offset (offset_ps), within its own 2 ps
+     - -2.67, misses
+     - -1.98, holds
+     - not run
+     - -1.40, holds
+   * - Sampler decisions 2 ps either side of the flip (q_ok)
+     - 1, holds
+     - 1, holds
+     - not run
+     - 1, holds
 
-The sampler bench passes at ff_0p735v_m40c_rc1p2 (offset -1.38 ps, skew 0.46 ps, no metastable run) and fails at the other three. There q_ok is 0 because the measurement of q's rising edge after the fourth decision (tq4) found none. The same happens at tt and ss, so it is a fault of the bench rather than of the crossings: q holds its level through the retiming flop, and when the second decision has the same sign there is no edge to find. It stands on the pending list.
+At ss_0p665v_m40c the 14-bit fine bank still has too little room. Its span of 9.27% leaves 4.64% either side of the centre, while half a band step (0.76%) and 10 mV and 20 K of drift (4.40%) need 5.16%, so fine_room_pct is -0.53%. The drift is 1.71% from the supply (9.35 GHz/V) and 2.69% from the temperature (-7.37 MHz/K), both at the lock code near 5.48 GHz. At ff_0p735v_m40c_rc1p2 the room is 0.44%, with 3.62% of drift. The two crossings where the dco bench has not run on the 14-bit bank, ff_0p665v_125c and ss_0p665v_125c_rc0p8, had the smallest misses on the 13-bit bank (-0.10 and -0.62%), but no figure of the current bank stands for them.
 
-The whole table, one row for each printed figure and the last value a bench printed under each name, is in the file below. It was written by the table function of benches/crossings.py from three invocations: the first over every bench, whose dtc figures it read again once the script kept the figures of a bench that misses a row, and a second over the sampler alone.
+The prop unit misses its 4% window at both crossings that ran (1.061 and 0.921). It is a step between neighbouring measurement windows, so it carries the window-to-window scatter of about 10% described in the notes Design failures. The DNL at code 8192 read 7.7 and 7.5 LSB, the reading 0.15 ns after the code changes that the README describes, and is not the bank's DNL. Every other DCO figure holds at both.
+
+The DTC's range holds at every crossing. Its INL holds at ss_0p665v_m40c (0.79 ps) and misses at the other three (1.32 to 1.37 ps), as it does at ss and ff. Its LSB leaves the 0.5 to 0.8 ps window where the devices are slow and the supply low (0.96 and 1.10 ps), and its fine span misses 1 within 2% at the three crossings other than ss_0p665v_m40c. The counter, the bias and the output buffer hold at every crossing.
+
+The sampler bench ran to the end at the three crossings where it ran. Its decisions were right 2 ps either side of the flip after both presets, and q held each preset. The offset misses its 2 ps budget at ss_0p665v_m40c (-2.67 ps, the DCO at 4.42 GHz on band 89) and holds at ff_0p665v_125c (-1.98 ps) and ff_0p735v_m40c_rc1p2 (-1.40 ps).
+
+The whole table, one row for each printed figure and the last value a bench printed under each name, is in the file below. It holds the runs of this rerun only.
 
 .. include:: crossings_table.rst

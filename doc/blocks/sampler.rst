@@ -110,7 +110,7 @@ Testbench
 The sampler decides where ckv and ckvb cross, so its offset depends on the
 DCO's output stage as much as on the latch. The testbench (``sampler``)
 therefore drives the sampler from the DCO itself, through the DCO's own output
-stage, at band 81 and the centre fine code (about 5.5 GHz at the typical
+stage, at band 89 and the centre fine code (about 5.5 GHz at the typical
 corner), with its bias from ``cgm_bias``. ckv carries the rest of the loop's
 load: the counter (with rst_n released) and the output buffer (enabled,
 driving 30 fF). fref_d comes from three kit inverters of 2, 2 and 5 fins, as
@@ -126,41 +126,56 @@ and the period over the next ten cycles, and the fref_d pulses of the later
 runs are placed from these.
 
 Each run has four fref_d pulses. The first and third preset the decision to 1
-and to 0 with fref_d a quarter period away from any ckv edge, and the second
-and fourth come a time td after a fixed source time near the measured ckv
-edge and the one ten periods later. The timing error is measured at the pins
+and to 0 with fref_d about a quarter period after and before a ckv edge, and
+the second and fourth come a time td after a fixed source time near the
+measured ckv edge and the one ten periods later. The timing error is measured at the pins
 as in the rest of the project, e = t(ckv rising through vdd/2) - t(fref_d
 rising through vdd/2), so positive e means the DCO edge is late. The decision
 is read from q at the falling edge of ckr, where the logic reads it, and must
 be within 10% of a rail.
 
-A bisection on td, from -30 ps to +30 ps in 10 halvings, finds where the
-decision after the preset to 0 flips. Two more runs at e = -2 ps and +2 ps
-check the decision after both presets, and measure ckr's delay, q's lead on
-ckr and the skew between the inputs. The testbench prints these figures:
+A bisection on td finds where the decision after the preset to 0 flips. Its
+first run, at td = 0, measures where the pins cross (e = 0), and seven halvings
+then narrow an interval of 10 ps either side of that crossing. An end of the
+interval counts only once a run has decided there, so the search fails unless
+it has seen both decisions. The flip is the middle of the last interval. Two
+more runs place both test edges 2 ps either side of the flip and check the
+decision after both presets. They also check that q held each preset up to
+its test edge, and measure ckr's delay, q's lead on ckr and the skew between
+the inputs. The testbench prints these figures:
 
 =============  =============================================================
 Figure         Meaning
 =============  =============================================================
-offset_ps      timing error e at which the decision flips; the loop holds e
-               here in lock, and the loop model takes it as
-               sampler_offset_s
+offset_ps      timing error e at which the decision flips, that is the flip
+               against the pin crossing; the loop holds e here in lock, and
+               the loop model takes it as sampler_offset_s
+offset_ok      1 when offset_ps is within its budget of 2 ps either way
 resolved_ps    half the final bisection interval, the smallest timing
-               difference from the flip point that was decided
+               difference from the flip that was decided
+check_span_ps  e of the early check run minus e of the late one, 4 ps when
+               the check runs sit where they should
 meta_runs      decisions that were not within 10% of a rail at the read-out,
                over the bisection
-q_ok           1 when q is correct and at a full level at +-2 ps after both
-               presets
-ckr_delay_ps   fref_d rising to ckr rising, with e = -2 ps
-q_lead_ps      q rising to ckr rising in the same run
+runs           transient runs, the first one included
+q_ok           1 when q is correct and at a full level 2 ps either side of
+               the flip after both presets, and held each preset
+ckr_delay_ps   fref_d rising to ckr rising, with fref_d 2 ps after the flip
+q_lead_ps      q rising to ckr rising after the fourth decision in the same
+               run, printed only when q rose there
 power_uw       mean supply power of the sampler over that run, with four
                decisions in 4 ns rather than one
 skew_ps        ckvb falling through vdd/2 minus ckv rising through vdd/2 at
                the sampler's inputs
 =============  =============================================================
 
-No figure is printed if any measurement fails or the bisection's end runs do
-not straddle the flip. The maximum time step is 2.5 ps, the same as the model
+No row of the configuration uses this testbench. It judges offset_ps against
+a budget of its own, 2 ps either way, and prints that budget as a comment line
+beside the figures. No figure is printed if any measurement fails or the
+search has not decided at both ends of its interval. The testbench then
+prints an error line, so the run fails. Every measurement that later lines use
+is set to an impossible value first, because a failed measurement in ngspice
+keeps its old value. The maximum time step is 2.5 ps, the same as the model
 bench's measurements.
 
 The model bench measures the same offset in a cheaper way, described in
@@ -172,37 +187,47 @@ interval around the flip to 0.1 ps.
 Results
 -------
 
-Through today's DCO output stage ckvb falls several ps before ckv rises, and
-the sampler flips with the ckv edge that much late. The figures below are all
-schematic level. The deck figures come from ``signoff sim ... sampler --corner
-tt_0p70v_25c`` (2.5 ps maximum step, DCO at band 81, 5.51 GHz), and the model
-bench figures from its own offset search at 5.25 GHz (the model bench runs at
-tt and ss, and the same code run on its own at ff), with the output stage
-driven by a ring-like pulse.
+The figures below come from ``signoff sim signoff/sesdtc.toml sampler --corner
+CORNER --out build/sampler-CORNER`` on commit ffce3eb, at schematic level with
+a 2.5 ps maximum step. The testbench holds band 89 at the centre fine code
+rather than a frequency, so the DCO runs at 5.47 GHz at tt, 3.85 GHz at ss and
+7.47 GHz at ff. The CPU time is the user time of the whole run, on a machine
+that other simulations shared.
 
-=================================  ============  ==============  ==============
-Figure                             tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
-=================================  ============  ==============  ==============
-offset_ps (deck)                   6.549
-skew_ps (deck)                     -8.67
-resolved_ps (deck)                 0.028
-meta_runs (deck)                   0
-q_ok (deck)                        0
-ckr_delay_ps (deck)                300.5
-q_lead_ps (deck)                   182.1
-power_uw (deck)                    9.56
-sampler_offset_s (model bench)     6.86 ps       8.96 ps         5.96 ps
-dco_skew_s (model bench)           -8.52 ps      -11.28 ps       -6.83 ps
-=================================  ============  ==============  ==============
+==============  ============  ==============  ==============
+Figure          tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
+==============  ============  ==============  ==============
+offset_ps       -2.32         -3.10           -1.23
+offset_ok       0             0               1
+resolved_ps     0.050         0.056           0.056
+check_span_ps   4.05          3.99            4.14
+meta_runs       0             0               0
+runs            11            11              11
+q_ok            1             1               1
+ckr_delay_ps    312.9         449.9           227.2
+q_lead_ps       183.1         260.5           134.0
+power_uw        9.43          5.89            14.93
+skew_ps         0.62          1.13            0.18
+CPU minutes     11.3          12.6            8.1
+==============  ============  ==============  ==============
 
-q_ok is 0 because the flip lies 6.5 ps from the ckv edge. With fref_d 2 ps
-after the ckv edge at the pins the decision is still 1 (DCO early), so the
-loop would hold the DCO edge 6.5 ps late, which is the static lock offset the
-first closed loop showed. A DCO output stage whose ckv and ckvb cross at ckv's
-mid-swing removes it. Near the flip the StrongARM stalls, with oa and ob a
-quarter of the supply apart, until the next ckv transition ends the decision
-110 to 130 ps after fref_d (see "Device noise and the loop model's block
-parameters"). q was still at a full level at every read-out.
+The decision flips with fref_d 2.32 ps after the ckv edge at tt, 3.10 ps after
+it at ss and 1.23 ps after it at ff. The offset therefore meets its 2 ps budget
+at ff only and misses it at tt and ss. In lock the loop holds the DCO edge that
+much early. The decisions 2 ps either side of the flip were right after both
+presets at every corner, at a full level, and q held each preset, so q_ok is 1
+throughout. check_span_ps shows that the two check runs sat 4 ps apart at the
+pins, as intended. q leads ckr by one DCO period, so q changes on the first
+falling edge after fref_d.
+
+The model bench finds the same flip in its own way (see "Device noise and the
+loop model's block parameters") and its parameter files give
+sampler_offset_s = -1.45, -1.01 and -1.62 ps at tt, ss and ff. It drives the
+DCO's output stage with a ring-like pulse near 5.25 GHz at every corner. The
+testbench here is driven by the DCO itself at band 89, whose frequency and
+edge rate follow the corner (3.85 GHz at ss, 7.47 GHz at ff). We have not
+separated how much of the difference between the two benches comes from the
+frequency and how much from the drive.
 
 With the sampler driven through two identical four-fin inverters, as the
 testbench did before, the latch alone flipped within 0.16 ps of the ckv edge
@@ -224,6 +249,6 @@ every corner, so q changes on the first falling edge after fref_d, and ckr
 rises 1.5 DCO periods plus 18 to 38 ps after fref_d. The counter note gives
 which ckv edges the count includes with this delay.
 
-The whole testbench (15 runs, each with the DCO in it) took 18 minutes of wall
-time at the typical corner on a shared machine. It needs more than the 30
-minutes a deck gets by default when the machine is busy.
+The whole testbench (11 runs, each with the DCO in it) took 19 minutes of wall
+time at tt and at ss and 14 at ff on a shared machine. It needs more than the 30 minutes a
+deck gets by default when the machine is busy.
