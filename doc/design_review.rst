@@ -129,7 +129,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - ckvb passed two inverters and ckv three, and only ckv carried the counter and output buffer, so the sampler decided about 8 ps from ckv's mid-swing crossing (the 7.75 ps lock offset).
      - dco_outstage gives both outputs matched paths, cross-coupled pairs and a dummy load on ckvb.
-     - dco bench skew_ps (0.37 to 0.53 ps at three corners); sampler bench and model bench offset through the DCO's output stage; the decision point in the loop bench's free run (-0.20 ps at tt). The settling run at tt on the 14-bit DCO locks at a mean of -1.94 ps over its last 32 cycles, where the StrongARM decides 50/50 (-1.45 ps through the DCO's output stage on the model bench), and the cycles bench on the whole transistor deck at tt gives a geometric decision point of -0.22 ps (the decision point against ckv's vdd/2 crossing, mean of ten cycles, outside CI; Closed loop in ngspice, section Results on the repaired blocks). Pending: the sampler bench's own offset figure (its q edge measure fails) and the slow and fast corners.
+     - dco bench skew_ps (0.37 to 0.53 ps at three corners); sampler bench and model bench offset through the DCO's output stage; the decision point in the loop bench's free run (-0.20 ps at tt). The settling run at tt on the 14-bit DCO locks at a mean of -1.94 ps over its last 32 cycles, where the StrongARM decides 50/50 (-1.45 ps through the DCO's output stage on the model bench), and the cycles bench on the whole transistor deck at tt gives a geometric decision point of -0.22 ps (the decision point against ckv's vdd/2 crossing, mean of ten cycles, outside CI; Closed loop in ngspice, section Results on the repaired blocks). The sampler bench now bisects its flip through the DCO's output stage and gives -2.32, -3.10 and -1.23 ps at tt, ss and ff (M13). Pending: the lock offset on transistors at ss and ff.
    * - L4
      - serious
      - Benches used 0.25 to 4 ps and the loop 3.6 ps, while the DTC gain moved 1.7% and the DCO frequency 0.1% between 1 and 3.6 ps.
@@ -139,7 +139,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - Alpha in quarter LSBs rounds by up to 4.5%, and K_fine measured at the centre code with 512-cycle counts adds more, up to 9% in all.
      - A 7-bit binary prop code in 1/16 fine LSB, and K_fine measured around the lock code with split-window counts.
-     - Logic testbench (alpha K_fine within 2.1% of 84 kHz x FCW/22 over FCW 20 to 24 on three tables) and logic bench (within 1.9%). Pending: the prop unit reads 1.053 of a sixteenth of an LSB at ss (dco bench in the clean-clone CI run), about 5% high, a one-window step that carries the DCO characterisation wander.
+     - Logic testbench (alpha K_fine within 2.1% of 84 kHz x FCW/22 over FCW 20 to 24 on three tables) and logic bench (within 1.9%). The prop unit is now read as a slope over four prop codes (M3): 0.982, 1.023 and 0.948 of a sixteenth of an LSB at tt, ss and ff, and the presets take the measured kick, so alpha K_fine does not depend on it. Pending: 0.948 at ff is outside 4%.
    * - L6
      - serious
      - The DTC's INL was not measured, and its fine span did not track one tap (0.997 to 1.071 of a tap).
@@ -149,9 +149,119 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - CI took 88 minutes on 8 cores for the typical corner alone.
      - The two-run scheme, with the whole transistor loop as a make target.
-     - .ci/run prints wall and CPU time: 201.7 CPU-minutes in the clean-clone run on commit f20930d, down from 267.6 (Closed loop in ngspice, section CI budget). Pending: that is still over 180, the settling run costs about 55 CPU-minutes a corner, so CI runs it at tt only, and the cycles bench runs outside CI.
+     - The budget was replaced by M14. CI now runs the settling run and the cycles bench at every corner; .ci/run prints nproc, wall and CPU time.
    * - L8
      - minor
      - The fine stage of the DTC came before the coarse taps.
      - Reordered: taps first, fine stage after the select tree.
      - dtc bench.
+
+Findings on the logic, model and corners
+----------------------------------------
+
+The design with its logic and model in place (spur, jitter and bandwidth at FCW 21+1/256 at three corners, lock at tt) was read again as a design review of the subcircuits, the benches and their measurement code, the logic, the model and the documents, with the model run at other FCWs, gains and noise levels. A reader given only the specification and the revised plan then hunted faults in the bandwidth control and the CI budget (P1 to P5). Findings M1, M2, M5, M6, M11, M12 and P1, P2, P5 belong to the bandwidth control and the logic's failure modes, which are not built yet; they stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - serious
+     - The bandwidth row is judged at FCW 21+1/256 only. At an integer FCW sigma_e falls, and the model gives 5.47 MHz at ff at FCW 22.
+     - A bandwidth control in TRACK that measures the loop gain and sets alpha.
+     - Pending (bandwidth-control).
+   * - M2
+     - serious
+     - With 3 dB more DCO noise than the estimate the model gives 1.54 MHz at ss.
+     - The bandwidth control, and a list of every noise source the estimate leaves out.
+     - Pending (bandwidth-control).
+   * - M3
+     - serious
+     - The proportional kick was read as one window's step. ngspice takes a rigid grid on this kit, the ring period beats with it, and sub-nanosecond windows scatter by tens of kHz, so the kick of the settling run, the model and prop_ratio carried up to 32% error.
+     - dcochar.kick_slope: the slope of the pb swing over prop codes 32, 64, 96 and 127, each pb 1 window less the mean of the pb 0 windows either side, 1.5 ns windows with the grid-phase terms fitted (grid_fit). The dco bench, the model bench and the loop benches' presets take it.
+     - tests/test_dcochar.py (grid_fit on synthetic edges with a known grid error recovers a small step within 1%, where the plain fit is off by more than 3%; kick_slope in both orders; garbled and missing edges). dco bench at three corners: 3732, 3757 and 3559 Hz of swing a unit, prop_ratio 0.982, 1.023 and 0.948, against 1.049, 1.118 and 0.980 from one window. Pending: prop_ratio at ff is 5% low.
+   * - M4
+     - serious
+     - The model settled a 15 ps start in 42, 30 and 39 cycles and the settling run in 28, 41 and 28.
+     - The model now starts from the settling run's own codes, oscillator table, DTC delays and start error, with its sampler deciding at the run's lock mean. The cause of the gap was found on the way: the proportional bank adds its swing only while pb is high, but the model's kick was symmetric, so when the acquisition gear stepped down from 3 alpha to alpha the transistor DCO fell 2 alpha K_fine below the model's. The model's kick is now one-sided, and the loop filter takes the mean of a prop change back from the integral.
+     - step_match at every corner in CI (the settling run's step_error_pct). At tt (loop bench, schematic, before the kick slope): 31 cycles in the run and 29 in the model, 6.5%, with no overshoot past the lock mean.
+   * - M5
+     - serious
+     - A DCO table step of 8% or more leaves the loop in FREQ_ACQ for 30,000 cycles with e_I wrapping.
+     - A saturating e_I, a clamp judged over a window, and a watchdog back to band search.
+     - Pending (logic-failure-modes).
+   * - M6
+     - serious
+     - With calibration failed (K saturated) lock and out_en stay high while the error spans 78 ps.
+     - Lock withheld and the output gated while the LMS is saturated.
+     - Pending (logic-failure-modes).
+   * - M7
+     - serious
+     - track_sign compared q with the timing error only, so a correction of the wrong sign (pb inverted) passed, and the run started on one side only.
+     - The cycles bench starts 4 ps late of the decision point for ten cycles, then a reference step of 8 ps puts it early for ten more. Over each start the change of timing error between cycles eight apart, at the same DTC code, must have the sign the decisions ask for. The logic keeps its acquisition gear, so the correction is the geared kick.
+     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py, with a run whose correction has the wrong sign (late, q = 0, error growing), which counts.
+   * - M8
+     - major
+     - range_ps came from code 511, which was never simulated, and the table's split into tap arrivals and fine paths was checked at three codes against an unenforced 0.5 ps.
+     - Codes 0 and 511 simulated directly, one code on every tap, each fine code on two taps, and every simulated code checked against the table rebuilt from the other cycles.
+     - Rows dtc_split and dtc_split_wire2 (split_error_ps at most 0.1 ps). tests/test_dtcchar.py. Pending: 0.110 ps at tt and 0.185 ps at ff at the bench's 2 ps step (0.048 ps at ff at 1 ps).
+   * - M9
+     - major
+     - q, cnt, ckv8 and ckr drove bridge inputs with no capacitance in the loop decks, and a configuration variable could put behavioural blocks under the lock rows.
+     - Every net the logic reads carries 1 fF (the kit's DFFHQNx1 has 0.56 fF on D and 0.47 fF on CLK at tt) and its wire load. The judged loop bench has no behavioural blocks; make loop-behavioural runs them with no rows.
+     - Reading of benches/loop.py (deck_text) and signoff/sesdtc.toml.
+   * - M10
+     - major
+     - The corner crossings ran on the 13-bit DCO, whose fine room was negative, while the README said every DCO figure held there.
+     - Crossings rerun on the 14-bit DCO and the claims corrected.
+     - make crossings (Corner crossings): the fine room misses at ss_0p665v_m40c (-0.53%) and holds at ff_0p735v_m40c_rc1p2 (0.44%). Pending: the dco bench at the other two crossings.
+   * - M11
+     - major
+     - Open band plates and the fine bank's oxides see up to 40% over the supply.
+     - Bias the plates and the sub-node within the supply plus 10%.
+     - Pending (oxide).
+   * - M12
+     - major
+     - The model's files hold three bands, so it cannot run over the FCW range.
+     - The model bench measures every band that FCW 20 to 24 can need.
+     - Pending (model-fcw-range).
+   * - M13
+     - major
+     - The sampler bench checked its decision 2 ps either side of the pin crossing rather than of the flip.
+     - The bench bisects the flip and checks the decision 2 ps either side of it, and prints offset_ps.
+     - sampler bench at three corners: the decision holds at every corner, and the offset is -2.32, -3.10 and -1.23 ps against its own 2 ps budget. Pending: the offset at tt and ss (sampler-offset).
+   * - M14
+     - serious
+     - CI at 180 CPU-minutes could not hold every row at every corner.
+     - CI on the 8-core machine within 75 minutes of wall time and 420 CPU-minutes, no bench run over 45; the settling from the start error is the compared step; a measured cost table.
+     - .ci/run prints nproc, wall and CPU time; the cost table in Closed loop in ngspice, section CI budget.
+   * - P1
+     - serious
+     - A control that holds the rate of equal decisions mistakes white sampler noise for gain.
+     - The control correlates a known perturbation with the decisions.
+     - Pending (bandwidth-control).
+   * - P2
+     - serious
+     - With K 10% high the control raises alpha and slows the LMS ninefold.
+     - The control starts after the LMS has converged and freezes when it rises.
+     - Pending (bandwidth-control).
+   * - P3
+     - serious
+     - A settling run plus a separate step cost at least 57 CPU-minutes a corner.
+     - The settling from the start error is the step the model is compared on.
+     - loop bench: no second step in CI, step_error_pct from the settling.
+   * - P4
+     - serious
+     - The CI totals did not add up.
+     - A per-bench, per-corner cost table measured in CI.
+     - Closed loop in ngspice, section CI budget.
+   * - P5
+     - major
+     - rho following alpha squared changes the damping when alpha compensates a gain.
+     - rho follows alpha in proportion under the bandwidth control.
+     - Pending (bandwidth-control).
