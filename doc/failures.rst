@@ -73,7 +73,7 @@ Sampler and counter
 -------------------
 
 The sampler bench looks for a q edge that need not come
-   The bench's sign run measures q_lead from q's rising edge after the fourth decision, but q holds its level through the retiming flop, so when the second decision is also 1 there is no edge and the measure fails. The bench stopped so at tt, at ss and at three crossings (signoff sim sampler, 9 ns first run). Not fixed yet; the decisions of that run must alternate for the measure to have an edge.
+   The bench's sign run measures q_lead from q's rising edge after the fourth decision, but q holds its level through the retiming flop, so when the second decision is also 1 there is no edge and the measure fails. The bench stopped so at tt, at ss and at three crossings (signoff sim sampler, 9 ns first run). The edge is now looked for only when that decision is 1 and the preset held, and the bench bisects its flip and checks the decision 2 ps either side of it (finding M13). It runs to the end at tt, ss and ff.
 
 The first sampler decided 13 ps off the ckv edge
    The StrongARM latch integrates for about 13 ps after its clock edge. Two inverters on ckv and ckvb delay the inputs by the same amount.
@@ -205,7 +205,28 @@ alpha came from an assumed cell step
    The pb swing of one cell was 27.70 kHz at tt when measured at the loop's step, against the quarter LSB assumed before, so alpha fell from 13 to 9 cells for the same kick. The loop bench now sets the prop code from the measured swing.
 
 The settling run costs about twice the estimate
-   The 335-transistor settling deck cost 19.4 s of CPU a reference cycle on the shared machine, and with the 477-transistor DTC 27 s, against the 10 s estimated. A 140-cycle run with its measurements takes about 75 CPU-minutes, so CI runs it at the typical corner only, without the phase step.
+   The 335-transistor settling deck cost 19.4 s of CPU a reference cycle on the shared machine, and with the 477-transistor DTC 27 s, against the 10 s estimated. Four fifths of it is the DTC: the same 16 ns without the DTC cost 21.9 s of CPU against 105.9 s, and without the output buffer 96.7 s (4,542 time points each). The run is now 70 cycles, the output-stage run leaves out the DTC, and the settling from the start error is the step compared with the model.
+
+The proportional kick read up to 32% high from one window
+   The loop benches took the kick as one window's step at prop 48, 4.93 kHz a unit at tt, and the dco bench at prop 127, 3.99 kHz. ngspice takes a rigid grid on this kit, and sub-nanosecond windows scatter by tens of kHz as the ring period beats with it. The kick is now the slope of the pb swing over four prop codes, with 1.5 ns windows whose grid-phase terms are fitted: 3.73 kHz a unit at tt, within 0.3% of a 6 ns-window reference. The presets now take prop 45 at tt where they took 34.
+
+The settling run overshot when the gear stepped down
+   The proportional bank adds its swing only while pb is high, so a prop code of 3 alpha holds the mean 2 alpha K_fine above a code of alpha. The model's kick was symmetric about the table, so it did not see that the gear's step-down left the transistor DCO 168 kHz slow at tt, which the integral took up only at the tracking rho. The settling run overshot to -3.6 ps at cycle 37, and the model and the settling run settled in 42 and 28 cycles. The loop filter now takes the mean of a prop change back from the integral on the same decision, the model's kick is one-sided, and the model starts from the settling run's own state: 31 cycles in the run and 29 in the model at tt, with no overshoot past the lock mean (before the kick slope). With the one-sided model the logic bench's relock after FCW 22.0 to 22.5 at ff had taken 3,103 cycles (limit 3,000) until the filter's take-back was added.
+
+The whole transistor loop's free runs did not settle at tt
+   Four free runs at tt read +631, -262, +85 and -262 kHz for fine codes six apart, because a 4 ns window's frequency carries the grid scatter. The free runs now take the table's offset as the mean over every run so far, and after four runs apply the last correction without another run. At tt, ss and ff the free runs then settled in two runs.
+
+The DCO in the whole deck runs at another frequency than on its own bench
+   With the codes held by ideal sources in place of the logic, the free run of the whole deck at tt read about 0.5 MHz slower than the closed loop did at the same codes. The bridges' events add time points, and on the rigid grid the DCO's frequency follows them. The cycles bench's free run keeps the logic, held in reset. The settling run's oscillator is fitted on the dco bench's deck, which has no logic, so its table can differ from the whole deck's by this much, which the loop's integral takes up.
+
+The cycles bench read a right correction as wrong at tt
+   The first run of the two-start cycles bench left the DCO 140 kHz fast of its free run's figure, because the DCO still drifts after start-up, and that outweighed the tracking kick (then 63 kHz). The early start's error fell where its decisions asked for a rise, and sign_errors was 1 although the correction itself (+0.17 ps over eight cycles) had the right sign. The logic now keeps its acquisition gear in the bench, as after any preset start, so the correction is the geared kick and the slewing integral.
+
+The DTC table's split error misses 0.1 ps at the 2 ps step
+   With one code on every tap and each fine code on two taps, a code rebuilt from the other cycles misses its direct simulation by up to 0.110 ps at tt and 0.185 ps at ff (0.095 and 0.165 ps with doubled wire loads), where ss gives 0.028 ps. The same fine code differs by up to 0.2 ps between its two taps at ff, an effect of where the edge falls on the 2 ps grid: at 1 ps the miss at ff is 0.048 ps, at about 1.6 times the CPU. The old table gave every odd tap the change measured at code 16 alone, which made odd coarse codes read 0.4 ps slow at ff, so inl_pp_ps at ff fell from 1.33 to 0.62 ps with the new table.
+
+A first circuit fault stopped the model bench instead of moving its rows
+   A slip feeding tap stage 4 of the DTC from t2 gave -26.6 dBc at tt, but at ss and ff the model bench stopped on the DTC table's check of the sum of its parts, which counts as no catch. The planted fault now skips tap 12, which the model bench measures and turns into -27.1 dBc at tt.
 
 Logic around the model
 ----------------------
