@@ -43,9 +43,10 @@ SETTLE_BOUND = 5e-12
 STEP_BOUND = 1e-12
 LOCK_WINDOW = 32
 # The settling from the start error is the step the model is compared on, so no second step runs;
-# --step-at adds one outside CI. It settles within 5 ps in about 30 cycles at tt, so the lock
-# window of cycles 38 to 69 starts after it.
-SETTLING_CYCLES = 70
+# --step-at adds one outside CI. With the measured kick the gear can only double prop (three
+# times 44 to 46 does not fit 127), and the error reaches the decision point at about cycle 55 at
+# ss and ff, so the lock window is cycles 54 to 85.
+SETTLING_CYCLES = 86
 
 # time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
 # the dynamic nodes of the counter and sampler have no operating point. The sampler's retiming
