@@ -220,7 +220,7 @@ The DCO in the whole deck runs at another frequency than on its own bench
    With the codes held by ideal sources in place of the logic, the free run of the whole deck at tt read about 0.5 MHz slower than the closed loop did at the same codes. The bridges' events add time points, and on the rigid grid the DCO's frequency follows them. The cycles bench's free run keeps the logic, held in reset. The settling run's oscillator is fitted on the dco bench's deck, which has no logic, so its table can differ from the whole deck's by this much, which the loop's integral takes up.
 
 The cycles bench read a right correction as wrong at tt
-   The first run of the two-start cycles bench left the DCO 140 kHz fast of its free run's figure, because the DCO still drifts after start-up, and that outweighed the tracking kick (then 63 kHz). The early start's error fell where its decisions asked for a rise, and sign_errors was 1 although the correction itself (+0.17 ps over eight cycles) had the right sign. The logic now keeps its acquisition gear in the bench, as after any preset start, so the correction is the geared kick and the slewing integral.
+   The first run of the two-start cycles bench left the DCO 140 kHz fast of its free run's figure, because the DCO still drifts after start-up, and that outweighed the tracking kick (then 63 kHz). The early start's error fell where its decisions asked for a rise, and sign_errors was 1 although the correction itself (+0.17 ps over eight cycles) had the right sign. The logic now keeps its acquisition gear in the bench, as after any preset start, so the correction is the geared kick and the slewing integral, and tt gives sign_errors 0 with a correction of 113 kHz against 88 kHz of drift. At ss the drift is 196 kHz against a correction of 156 kHz, and the early start still reads as a sign error (attempt 2 of 3). The DCO there goes on settling well past the sub-node's 4 ns: with the DCO and bias alone at ss it rose about 0.5 MHz from 10 to 30 ns. Finding the slow node and starting it with .ic, or a later first edge, is the next attempt.
 
 The DTC table's split error misses 0.1 ps at the 2 ps step
    With one code on every tap and each fine code on two taps, a code rebuilt from the other cycles misses its direct simulation by up to 0.110 ps at tt and 0.185 ps at ff (0.095 and 0.165 ps with doubled wire loads), where ss gives 0.028 ps. The same fine code differs by up to 0.2 ps between its two taps at ff, an effect of where the edge falls on the 2 ps grid: at 1 ps the miss at ff is 0.048 ps, at about 1.6 times the CPU. The old table gave every odd tap the change measured at code 16 alone, which made odd coarse codes read 0.4 ps slow at ff, so inl_pp_ps at ff fell from 1.33 to 0.62 ps with the new table.
