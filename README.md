@@ -93,7 +93,7 @@ Pass the tests (the command CI calls):
 make build && make test
 ```
 
-`make bench BENCH=dco` runs one block bench at the typical corner (`CORNER=` picks another), and `make loop` the settling run of the closed loop. Runs that do not fit the CI budget are make targets whose results are recorded in doc/: `make loop-settling CORNER=...` (the settling run at ss and ff), `make loop-transistors CORNER=...` (the whole transistor loop), `make cycles CORNER=...` (ten cycles of the whole transistor deck, then the reference stops), `make model-wire2 CORNER=...`, `make logic-bench`, `make timestep` and `make crossings`.
+`make bench BENCH=dco` runs one block bench at the typical corner (`CORNER=` picks another), `make loop` the settling run of the closed loop and `make cycles` the cycles bench, both of which CI runs at every corner. Runs that do not fit the CI budget are make targets whose results are recorded in doc/: `make loop-transistors CORNER=...` (the whole transistor loop), `make loop-behavioural CORNER=...` (the loop on fixed behavioural blocks, no rows), `make dco-dnl CORNER=...` (the fine DNL at the large carries), `make model-wire2 CORNER=...`, `make logic-bench`, `make timestep` and `make crossings`.
 
 ## Layout of the project
 
