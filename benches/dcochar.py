@@ -102,23 +102,12 @@ def pooled_frequency(groups):
     period and a half holds about three periods in all, where the rising edges of one
     node would need a window of three periods.
     """
-    groups = [np.asarray(edges, float) for edges in groups]
-    if any(g.ndim != 1 for g in groups) or any(not np.all(np.isfinite(g)) for g in groups):
-        raise DcoCharError("edges must be finite 1-D lists")
-    used = [g for g in groups if g.size >= 2]
-    if sum(g.size - 1 for g in used) < 2:
-        raise DcoCharError("pooled frequency needs two periods in all")
     numerator = denominator = 0.0
-    for g in used:
-        if np.any(np.diff(g) <= 0):
-            raise DcoCharError("edge times do not increase")
+    for g in checked_groups(groups):
         index = np.arange(g.size) - (g.size - 1) / 2
         numerator += np.dot(index, g - g.mean())
         denominator += np.dot(index, index)
     period = numerator / denominator
-    periods = np.concatenate([np.diff(g) for g in used])
-    if periods.max() > 1.5 * periods.min():
-        raise DcoCharError("edge spacing varies by more than half a period (missed edge or no steady oscillation)")
     return 1.0 / period
 
 
