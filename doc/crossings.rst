@@ -47,7 +47,7 @@ Runs
    SESDTC_JOBS=2 python3 benches/crossings.py --jobs 1 --benches sampler --corners ff_0p735v_m40c_rc1p2
    SESDTC_JOBS=2 python3 benches/crossings.py --jobs 1 --benches sampler --corners ff_0p665v_125c
 
-Each wrote its own figure table (``--work`` and ``--table`` in a folder of its own), and ``--benches "" --keep`` on the five tables with ``--doc`` wrote the generated table at the end of this note. The time for this rerun ran out before the dco bench could run at ff_0p665v_125c and ss_0p665v_125c_rc0p8 and the sampler bench at ss_0p665v_125c_rc0p8. The DTC, counter, bias and output buffer ran again at ss_0p665v_m40c only.
+Each wrote its own figure table (``--work`` and ``--table`` in a folder of its own), and ``--benches "" --keep`` on the five tables with ``--doc`` wrote the generated table at the end of this note. The dco bench then ran at ff_0p665v_125c and ss_0p665v_125c_rc0p8 on commit fa8a33a, whose dco bench reads the prop unit as a slope over four prop codes and leaves the DNL at the large carries to make dco-dnl (``SESDTC_JOBS=1 python3 benches/crossings.py --jobs 1 --benches dco --corners C``, one run a crossing, merged with ``--keep``). The prop units at the other two crossings are one-window figures of the older bench, marked "one window". The sampler bench has not run at ss_0p665v_125c_rc0p8. The DTC, counter, bias and output buffer ran again at ss_0p665v_m40c only.
 
 Their netlists and benches have not changed since the earlier crossings run recorded on commit 2be3a42 (only the DCO and its bench have), and at ss_0p665v_m40c the rerun printed every one of their figures as that run did, digit for digit. For these four blocks at the other three crossings the summary below therefore quotes the earlier run, and says so. Its DCO figures came from the 13-bit fine bank and no longer apply.
 
@@ -66,38 +66,38 @@ The table below judges each figure against its limit at each crossing. A limit i
      - ff_0p735v_m40c_rc1p2
    * - DCO lowest frequency (fmin_ghz), at most 5.0 GHz
      - 2.12, holds
-     - not run
-     - not run
+     - 3.48, holds
+     - 2.46, holds
      - 3.37, holds
    * - DCO highest frequency (fmax_ghz), at least 6.0 GHz
      - 7.75, holds
-     - not run
-     - not run
+     - 8.69, holds
+     - 6.90, holds
      - 10.43, holds
    * - DCO band overlap (overlap_pct), at least 10%
      - 83.2, holds
-     - not run
-     - not run
+     - 92.2, holds
+     - 85.8, holds
      - 90.7, holds
    * - DCO fine room (fine_room_pct), at least 0
      - -0.53, misses
-     - not run
-     - not run
+     - 2.07, holds
+     - 1.41, holds
      - 0.44, holds
    * - DCO DNL at codes 64, 1024 and 2048, within 1 LSB
      - 0.90 at most, holds
-     - not run
-     - not run
+     - not run (make dco-dnl)
+     - not run (make dco-dnl)
      - 0.98 at most, holds
    * - DCO prop unit (prop_ratio), 1 within 4%
-     - 1.061, misses
-     - not run
-     - not run
-     - 0.921, misses
+     - 1.061, misses (one window)
+     - 0.996, holds (slope)
+     - 1.007, holds (slope)
+     - 0.921, misses (one window)
    * - ckvb against ckv (dco.skew_ps), under 1 ps
      - 0.44, holds
-     - not run
-     - not run
+     - 0.60, holds
+     - 0.33, holds
      - 0.46, holds
    * - DTC range (range_ps), at least 240 ps
      - 491.0, holds
@@ -150,14 +150,14 @@ The table below judges each figure against its limit at each crossing. A limit i
      - not run
      - 1, holds
 
-At ss_0p665v_m40c the 14-bit fine bank still has too little room. Its span of 9.27% leaves 4.64% either side of the centre, while half a band step (0.76%) and 10 mV and 20 K of drift (4.40%) need 5.16%, so fine_room_pct is -0.53%. The drift is 1.71% from the supply (9.35 GHz/V) and 2.69% from the temperature (-7.37 MHz/K), both at the lock code near 5.48 GHz. At ff_0p735v_m40c_rc1p2 the room is 0.44%, with 3.62% of drift. The two crossings where the dco bench has not run on the 14-bit bank, ff_0p665v_125c and ss_0p665v_125c_rc0p8, had the smallest misses on the 13-bit bank (-0.10 and -0.62%), but no figure of the current bank stands for them.
+At ss_0p665v_m40c the 14-bit fine bank still has too little room. Its span of 9.27% leaves 4.64% either side of the centre, while half a band step (0.76%) and 10 mV and 20 K of drift (4.40%) need 5.16%, so fine_room_pct is -0.53%. The drift is 1.71% from the supply (9.35 GHz/V) and 2.69% from the temperature (-7.37 MHz/K), both at the lock code near 5.48 GHz. At ff_0p735v_m40c_rc1p2 the room is 0.44%, with 3.62% of drift, at ff_0p665v_125c 2.07% and at ss_0p665v_125c_rc0p8 1.41%.
 
-The prop unit misses its 4% window at both crossings that ran (1.061 and 0.921). It is a step between neighbouring measurement windows, so it carries the window-to-window scatter of about 10% described in the notes Design failures. The DNL at code 8192 read 7.7 and 7.5 LSB, the reading 0.15 ns after the code changes that the README describes, and is not the bank's DNL. Every other DCO figure holds at both.
+The prop unit misses its 4% window at ss_0p665v_m40c and ff_0p735v_m40c_rc1p2 (1.061 and 0.921), read there by the older bench as a step between neighbouring measurement windows, which carries their scatter (design failures). Read as a slope over four prop codes it holds at ff_0p665v_125c and ss_0p665v_125c_rc0p8 (0.996 and 1.007). The DNL at code 8192 read 7.7 and 7.5 LSB, the reading 0.15 ns after the code changes that the README describes, and is not the bank's DNL. Every other DCO figure holds at both.
 
 The DTC's range holds at every crossing. Its INL holds at ss_0p665v_m40c (0.79 ps) and misses at the other three (1.32 to 1.37 ps), as it does at ss and ff. Its LSB leaves the 0.5 to 0.8 ps window where the devices are slow and the supply low (0.96 and 1.10 ps), and its fine span misses 1 within 2% at the three crossings other than ss_0p665v_m40c. The counter, the bias and the output buffer hold at every crossing.
 
 The sampler bench ran to the end at the three crossings where it ran. Its decisions were right 2 ps either side of the flip after both presets, and q held each preset. The offset misses its 2 ps budget at ss_0p665v_m40c (-2.67 ps, the DCO at 4.42 GHz on band 89) and holds at ff_0p665v_125c (-1.98 ps) and ff_0p735v_m40c_rc1p2 (-1.40 ps).
 
-The whole table, one row for each printed figure and the last value a bench printed under each name, is in the file below. It holds the runs of this rerun only.
+The whole table, one row for each printed figure and the last value a bench printed under each name, is in the file below. It holds the runs of this rerun and the two later dco runs.
 
 .. include:: crossings_table.rst
