@@ -27,7 +27,10 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 FCW_CODE = 22 * 1024 + 128
 FCW = FCW_CODE / 1024
 
-# loop settings
+# Loop settings. The logic's own KICK reset value and the model give 78 kHz x FCW/22, which keeps
+# the model's bandwidth inside its window at ff; the loop benches still preset prop for 84 kHz,
+# the kick they were checked at, because at 78 kHz the cycles bench's early start at tt would
+# move only about 0.1 ps over eight cycles, its threshold of a decided sign.
 TARGET_KICK_HZ = 84e3
 RHO = 8
 MU_SHIFT = 12

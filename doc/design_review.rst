@@ -30,7 +30,7 @@ Findings on the plan
    * - R3
      - serious
      - The bandwidth is proportional to alpha K_fine T_V / sigma_e, which leaves alpha K_fine a window of about 6%. Alpha in whole fine LSBs gives 1.98 MHz or 5.3 MHz at the ends of the sigma_e range.
-     - A proportional bank sets alpha in fine steps. The band search measures K_fine and sets alpha for alpha K_fine = 84 kHz x FCW/22, lowered from the plan's 130 kHz because the measured sigma_e is 0.6 to 1.1 ps rather than 1 ps.
+     - A proportional bank sets alpha in fine steps. The band search measures K_fine and sets alpha for alpha K_fine = 78 kHz x FCW/22, lowered from the plan's 130 kHz because the measured sigma_e is 0.5 to 1.1 ps rather than 1 ps.
      - Model bench bw_mhz at every corner (row bandwidth). The band search in the logic and the closed-loop bench set alpha from the K_fine they measure.
    * - R4
      - serious

@@ -225,6 +225,9 @@ The cycles bench read a right correction as wrong at tt
 The DTC table's split error misses 0.1 ps at the 2 ps step
    With one code on every tap and each fine code on two taps, a code rebuilt from the other cycles misses its direct simulation by up to 0.110 ps at tt and 0.185 ps at ff (0.095 and 0.165 ps with doubled wire loads), where ss gives 0.028 ps. The same fine code differs by up to 0.2 ps between its two taps at ff, an effect of where the edge falls on the 2 ps grid: at 1 ps the miss at ff is 0.048 ps, at about 1.6 times the CPU. The old table gave every odd tap the change measured at code 16 alone, which made odd coarse codes read 0.4 ps slow at ff, so inl_pp_ps at ff fell from 1.33 to 0.62 ps with the new table.
 
+The bandwidth at ff rose over its window with the true DTC table
+   With the DTC table built from every tap, the INL at ff fell from 1.33 to 0.62 ps, sigma_e from 0.56 to 0.52 ps, and the model's bandwidth at ff rose from 4.11 to 4.73 MHz (model bench, design run), over the 4.5 MHz limit, at the 84 kHz kick. The logic's KICK reset value and the model's presets now aim at 78 kHz x FCW/22, which gives 3.04, 2.11 and 4.33 MHz at tt, ss and ff on the same parameter files. The margins left (5.6% at ss, 3.8% at ff) show that a fixed kick barely holds the window, as finding M1 says.
+
 A first circuit fault stopped the model bench instead of moving its rows
    A slip feeding tap stage 4 of the DTC from t2 gave -26.6 dBc at tt, but at ss and ff the model bench stopped on the DTC table's check of the sum of its parts, which counts as no catch. The planted fault now skips tap 12, which the model bench measures and turns into -27.1 dBc at tt.
 

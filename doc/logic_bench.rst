@@ -52,7 +52,7 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
      - K within 0.1 code of T_V / LSB at every 100,000 cycles
    * - r3_kick_CORNER_fcw_N
      - cold start with band search at each corner and FCW 20, 22 and 24, 6,000 cycles
-     - lock, and alpha K_fine within 4% of 84 kHz x FCW/22
+     - lock, and alpha K_fine within 4% of 78 kHz x FCW/22
    * - r5_cold_0p9_step_ss, r5_cold_0p9_step_ff
      - cold start with the target 0.9 band step above the centre of the band nearest 5.5 GHz
      - lock within 3,000 cycles on the nearer band, fine code between 1638 and 14745 (10% and 90% of the bank)

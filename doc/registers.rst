@@ -135,9 +135,9 @@ writes of loop settings must be at least three reference cycles apart.
      - KICK
      - kick
      - 15:0
-     - 4100 (KICK_RESET)
+     - 3807 (KICK_RESET)
      - RW
-     - target alpha K_fine / f_DCO in units of 2^-28 (4100 is 84 kHz at 5.5 GHz)
+     - target alpha K_fine / f_DCO in units of 2^-28 (3807 is 78 kHz at 5.5 GHz)
 
 Status
 ------

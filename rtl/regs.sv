@@ -13,7 +13,7 @@ module regs #(
   parameter int MU_RESET    = 14,
   parameter int RHO_RESET   = 8,
   parameter int ACQ_RESET   = 32'h1028_01A0,
-  parameter int KICK_RESET  = 4100
+  parameter int KICK_RESET  = 3807
 ) (
   input  logic        pclk,
   input  logic        rst_n,

@@ -13,7 +13,7 @@ module sesdtc_logic #(
   parameter int MU_RESET     = 14,
   parameter int RHO_RESET    = 8,              // 1/256 fine LSB
   parameter int ACQ_RESET    = 32'h1028_01A0,  // reversals, gear, ki 1/8 LSB, kp LSB
-  parameter int KICK_RESET   = 4100,           // alpha K_fine / f_DCO, 2^-28
+  parameter int KICK_RESET   = 3807,           // alpha K_fine / f_DCO, 2^-28
   parameter int PHASE_RESET  = 0               // preset R_R, 1/1024
 ) (
   input  logic        rst_n,

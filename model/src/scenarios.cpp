@@ -11,8 +11,8 @@ namespace sesdtc {
 
 namespace {
 
-// alpha K_fine = 84 kHz x FCW / 22, the kick of one decision
-constexpr double kKickHz = 84e3;
+// alpha K_fine = 78 kHz x FCW / 22, the kick of one decision
+constexpr double kKickHz = 78e3;
 constexpr double kKickFcw = 22.0;
 
 void say(const std::function<void(const std::string &)> &log, const std::string &text) {

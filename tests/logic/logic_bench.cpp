@@ -66,7 +66,7 @@ constexpr uint32_t kStatusLor = 1u << 5;
 constexpr uint32_t kStatusSaturated = 1u << 6;
 constexpr int kFineLow = kFineCodes / 10;       // 10% of the fine range
 constexpr int kFineHigh = kFineCodes * 9 / 10;  // 90%
-constexpr double kKickHz = 84e3;
+constexpr double kKickHz = 78e3;
 constexpr int kRelockLimit = 3000;
 
 Params load(const std::string &corner) { return read_params("tests/cases/logic_" + corner + ".params"); }

@@ -63,7 +63,7 @@ The loop model runs the Verilated logic against block parameters that the model 
 | Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.27 / 2.28 / 4.11 MHz | model | model on schematic parameters |
 | CPU time of the bench | | 14.1 / 14.3 / 14.4 minutes | model | |
 
-The tracking kick is 84 kHz x FCW/22. The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. At 84 kHz it is inside its window at all three corners, with 14% margin at ss and 9% at ff.
+The tracking kick is 78 kHz x FCW/22 (the logic's KICK reset value and the model's presets). The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. 84 kHz held the window until the DTC table stopped reading its odd taps 0.4 ps slow at ff: with the true INL sigma_e at ff fell to 0.52 ps and the bandwidth rose to 4.73 MHz. At 78 kHz the model gives 3.04, 2.11 and 4.33 MHz on the parameter files of design runs of the model bench (margins of 5.6% at ss and 3.8% at ff). No fixed kick leaves much more, which is why the plan adds a bandwidth control (pending). The loop benches still preset prop for 84 kHz, the kick they were checked at.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
