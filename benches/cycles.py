@@ -128,7 +128,8 @@ def main():
     names = ["ckv", "ckvb", "fref", "fref_d", "ckr", "q", "ckout", *loop.bus("cnt", 6), *loop.bus("code", 9),
              loop.LOR_NODE]
     deck = loop.deck_text(corner, {}, logic, edges, stop, max_step, names)
-    loop.run_ngspice(early_start(deck, corner.vdd, PLAN.reset_release), corner.folder, "cycles", minutes=60)
+    # the closed loop takes about 40 CPU-minutes at ff, and longer on a loaded machine
+    loop.run_ngspice(early_start(deck, corner.vdd, PLAN.reset_release), corner.folder, "cycles", minutes=100)
     time, vectors = loop.read_run(corner.folder, "cycles", names)
     vdd = corner.vdd
     level = vdd / 2
