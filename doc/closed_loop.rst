@@ -1,9 +1,9 @@
 Closed loop in ngspice
 ======================
 
-The whole loop runs in one ngspice transient. The blocks are the subcircuits of spice/, and the loop logic is the RTL of rtl/, built by Verilator into a d_cosim library with the run's presets as parameters. Bridges between the logic and the blocks have 10 ps of delay, and every logic output drives its block's input inverter through 1 kΩ.
+The whole loop runs in one ngspice transient. The blocks are the subcircuits of spice/, and the loop logic is the RTL of rtl/, built by Verilator into a d_cosim library with the run's presets as parameters. Bridges between the logic and the blocks have 10 ps of delay, every logic output drives its block's input inverter through 1 kΩ, and every net the logic reads (q, cnt, ckv8 and ckr) carries 1 fF and its wire load, because a bridge input has no capacitance. The kit's DFFHQNx1 has 0.56 fF on D and 0.47 fF on CLK at tt.
 
-The whole deck on transistors costs well over 1.1 s of CPU a DCO cycle with the repaired blocks, so a run that settles from a phase error, holds lock for 32 cycles and then takes a phase step needs more than an hour a corner. The specification allows the two-run scheme wherever the transistor loop takes over 30 minutes a corner, so two benches serve in its place. Even these do not fit the CI budget at every corner yet: CI runs the settling run at the typical corner only and stops at once at ss and ff, and the cycles bench runs outside CI (make loop-settling and make cycles). Both gaps are on the pending list.
+The whole deck on transistors costs about 1.1 s of CPU a DCO cycle, so a run that settles from a phase error and holds lock for 32 cycles takes well over an hour a corner. The specification allows the two-run scheme wherever the transistor loop takes over 30 minutes a corner, and CI runs both benches at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -15,35 +15,40 @@ The whole deck on transistors costs well over 1.1 s of CPU a DCO cycle with the 
    * - loop (settling run)
      - fitted behavioural oscillator and counter, every other block on transistors, Verilated logic
      - preset codes, 15 ps late at the alignment cycle
-     - settling, lock error, step response against the model
+     - settling, lock error, settling against the model from the same state
    * - cycles
      - every block on transistors, Verilated logic
-     - in lock, 4 ps late of the sampler's decision point
-     - counter increments, decision signs, lock offset, loss of reference, output pulses
+     - in lock, 4 ps late of the sampler's decision point, then 4.7 ps early
+     - counter increments, decision and correction signs, lock offset, loss of reference, output pulses
 
 The whole transistor loop from a phase error stays available as ``make loop-transistors CORNER=...`` (``python3 benches/loop.py --transistors`` under signoff), with ``--cycles`` and ``--step-at`` to set its length.
 
 Measurements at the corner
 --------------------------
 
-Both benches start by measuring the blocks at the corner, each on its own bench deck and at the loop's maximum step, which is the DCO characterisation's 3.6 ps (``dcochar.MAX_STEP``), because the simulated frequency and delays move with the step.
+Both benches start by measuring the blocks at the corner, each on its own bench deck and at the loop's maximum step, the DCO characterisation's 3.6 ps (``dcochar.MAX_STEP``), because the simulated frequency and delays move with the step.
 
 1. Band search at the centre fine code 8192 (binary search over the seven band bits, then the nearer of the two bracketing bands).
-2. At that band, two runs of the DCO at fine codes 7680 and 8704, each holding pb at 0, 1 and 0 at prop code 48. The mean of the two pb 0 windows gives the frequency table, and the pb 1 window less that mean, divided by 48, gives the pb swing of one prop unit, free of linear drift. The frequency of the transistor DCO wanders by about 40 kHz from window to window (see the design failures), so this swing read 5.39 to 5.49 kHz a unit at tt, about 29% above the 4.2 kHz that the slope over prop codes 16 to 127 gives. The settling run's oscillator takes the same figure for its kick, so the kick in that run is the 84 kHz the prop code was chosen for, but a transistor DCO at that prop code kicks about 22% less.
-3. The DTC step from codes 0, 128, 256, 384 and 511 in one transient, and K = T_V / LSB.
+2. K_fine from fine codes 7680 and 8704 in one run of the DCO bench's deck.
+3. The proportional kick as a slope: at the fine code the loop will lock at, one run holds pb at 0, then 1 and 0 again at prop codes 96, 32, 127 and 64, with 1.5 ns windows and 1.5 ns holds from 9 ns on, and each window's frequency is fitted with the simulator's grid-phase terms (``dcochar.kick_slope``). The swing of a code is its pb 1 window less the mean of the pb 0 windows either side, and the kick is the slope of the swing over the four codes. The mean of the pb 0 windows is also the table's frequency at that code. A one-window step at prop 48 read 4.93 kHz a unit at tt, 32% above the slope's 3.80 kHz, because single windows scatter by tens of kHz on the rigid time grid (finding M3).
+4. The DTC step from codes 0, 128, 256, 384 and 511 in one transient, and K = T_V / LSB.
 
-From these the presets follow. The prop code is the number of units whose kick (half the pb swing) adds up to 84 kHz x FCW/22, and the fine code is the table's code for the target less half the pb swing of that code, because pb is high about half the time in lock. The logic (sesdtc_cosim) is built with these as its register reset values and the preset bit set, so it holds the preset codes through two falling ckr edges, goes straight to TRACK on the third and aligns on the fourth.
+From these the presets follow. The prop code is the number of units whose kick (half the pb swing) adds up to 84 kHz x FCW/22, the kick these benches were checked at (the logic's KICK reset value and the model now aim at 78 kHz, which keeps the model's bandwidth inside its window at ff), and the fine code is the table's code for the target less half the pb swing of that code, because pb is high about half the time in lock. The logic (sesdtc_cosim) is built with these as its register reset values and the preset bit set, so it holds the preset codes through two falling ckr edges, goes straight to TRACK on the third and aligns on the fourth.
+
+The proportional bank adds its swing only while pb is high. A change of the prop code therefore moves the DCO's mean by half the change of the swing, and the loop filter takes that back from the integral on the same decision. Before it did, the acquisition gear's step from 2 or 3 alpha back to alpha left the DCO up to 2 alpha K_fine slow, and the settling run overshot to -3.6 ps at tt before coming back at the tracking slew.
 
 Settling run
 ------------
 
-The settling run (bench loop) replaces the DCO by the oscillator of benches/behavioural/oscillator.sp and the counter by benches/behavioural/counter_model.sp. The DTC, sampler, output buffer and constant-gm bias stay on transistors. That leaves about 600 transistors, 477 of them in the DTC.
+The settling run (bench loop) replaces the DCO by the oscillator of benches/behavioural/oscillator.sp and the counter by benches/behavioural/counter_model.sp. The DTC, sampler, output buffer and constant-gm bias stay on transistors. That leaves about 600 transistors, 477 of them in the DTC, which costs four fifths of the run's time.
 
-The oscillator is a phase integrator whose frequency is a straight line through the two table points in fine, plus the measured pb swing of one unit times the prop code while pb is high. It is fitted at the searched band only and stops when the band code leaves that band, so a wrong band shows as a failed run. Its outputs are tanh edges with the 20-80% time of the transistor DCO's ckv, driven through 200 Ω. ckvb is shifted so that its skew at the sampler's inputs matches the transistor DCO. Before the settling run, the bench runs the transistor DCO with every load of the loop (sampler, counter, output buffer) for 6 ns and measures ckv's edge and the skew, which is ckvb's falling vdd/2 crossing less ckv's rising one. The free run with the oscillator then measures the skew it gives and corrects the source skew once, and the closed loop fails if its skew is more than 0.5 ps from the transistor figure.
+The oscillator is a phase integrator whose frequency is a straight line through the two table points in fine, plus the measured pb swing of one unit times the prop code while pb is high. It is fitted at the searched band only and stops when the band code leaves that band, so a wrong band shows as a failed run. Its outputs are tanh edges with the 20-80% time of the transistor DCO's ckv, driven through 200 Ω. ckvb is shifted so that its skew at the sampler's inputs matches the transistor DCO. Before the settling run, the bench runs the transistor DCO with every load of the loop (sampler, counter, output buffer, with the DTC left out and the sampler's clock held low) for 6 ns and measures ckv's edge and the skew, which is ckvb's falling vdd/2 crossing less ckv's rising one. The free run with the oscillator then measures the skew it gives and corrects the source skew once, and the closed loop fails if its skew is more than 0.5 ps from the transistor figure.
 
-The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 delay (ckv rising to ckv8) and cnt delay (ckr rising to the last cnt bit) are measured on the transistor counter at the target frequency in a 6.5 ns run. ckr always rises half a DCO period from a rising ckv edge, so sampling the ripple at ckr itself gives the same count as the replica-delayed sampling of the transistor counter.
+The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 delay (ckv rising to ckv8) and cnt delay (ckr rising to the last cnt bit) are measured on the transistor counter at the target frequency in a 6.5 ns run.
 
-The run itself works as before. One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late (the logic leaves RESET on the third falling ckr edge and aligns on the fourth). The bench fails if the error there is more than 3 ps from the plan. In CI it runs 80 reference cycles with no phase step, so the lock window is cycles 48 to 79. With the acquisition gear of the logic, which takes back the integral of the first slew, a 15 ps start settles within 5 ps in 42, 30 and 39 cycles in the model at tt, ss and ff, and in 103 to 107 with the tracking gain alone. ``--step-at`` and ``--cycles`` add a 4 ps reference phase step and the model's comparison, which costs about 25 CPU-minutes more.
+One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. It runs 86 reference cycles with no phase step, so the lock window is cycles 54 to 85. With the measured kick the tracking prop code is 44 to 46, so the acquisition gear can only double it (three times would not fit 127), and the error reaches the decision point at about cycle 55 at ss and ff.
+
+The settling from the 15 ps start is the step response the model is compared on. The bench writes a parameter file from its own measurements (the oscillator's table and kick, the five DTC delays, the skew) with the sampler deciding at this run's lock mean, runs ``sesdtc_model step`` from this run's codes and start error with no noise, and compares the cycles each takes to settle within 5 ps of its own lock mean. The model counts two more cycles before its start error, which the bench takes off.
 
 .. list-table::
    :header-rows: 1
@@ -53,26 +58,28 @@ The run itself works as before. One free run with the logic held in reset gives 
    * - start_error_ps
      - timing error at the alignment cycle
    * - lock_error_ps
-     - largest absolute timing error over the 32 cycles before the step
+     - largest absolute timing error over the 32 cycles of the lock window
    * - lock_mean_ps
      - mean timing error over the same cycles
    * - settle_cycles
-     - cycles from the alignment cycle until the error stays within 5 ps of lock_mean_ps
-   * - step_settle_cycles
-     - cycles from the step until the error stays within 1 ps of lock_mean_ps to the end of the run
+     - cycles from the alignment cycle until the error stays within 5 ps of lock_mean_ps up to the end of the window
+   * - model_settle_cycles
+     - the same count for the loop model started from this run's state
    * - step_error_pct
-     - 100 x abs(n_model - n) / n, where n is step_settle_cycles of this run and n_model the same count from the loop model's own step response at this corner
+     - 100 x abs(model_settle_cycles - settle_cycles) / settle_cycles
 
-The timing error of a cycle is the nearest rising ckv edge minus the rising fref_d edge, both taken at vdd/2 at the sampler's inputs. Positive means the DCO is late. The step moves every later reference edge 4 ps later, so the error first jumps by -4 ps.
-
-With a step, the bench measures the model's block parameters at the corner with the model bench's own functions (blockparams.measure_blocks, no noise), runs ``sesdtc_model step`` with this run's start error, the same step and cycle count (shifted by the two cycles the model counts before its start error) and FCW 22.125, and compares the settling after the step. A comparison that cannot run leaves step_error_pct out, so its row fails rather than reading as met.
+The timing error of a cycle is the nearest rising ckv edge minus the rising fref_d edge, both taken at vdd/2 at the sampler's inputs. Positive means the DCO is late. A comparison that cannot run leaves step_error_pct out, so its row fails rather than reading as met.
 
 Cycles bench
 ------------
 
-The cycles bench (benches/cycles.py) runs the whole deck on transistors for ten reference cycles from lock. It takes the same measurements and presets, then one free run of the whole deck gives the DCO frequency, the phase at the first reference edge and the sampler's decision point. When the frequency is more than one fine LSB off, the fine code is corrected from that run alone, and the phase is moved by what the corrected frequency would have given over the free run. The reference is placed so that the alignment cycle starts 4 ps late of the decision point. The loop corrects by about 0.1 ps a cycle, so every decision of the ten cycles is clear of the decision point.
+The cycles bench (benches/cycles.py) runs the whole deck on transistors from lock, with one start late of the sampler's decision point and one early, and then stops the reference. It takes the same measurements and presets as the settling run. One free run of the whole deck with the logic held in reset gives the DCO frequency, the phase at the first reference edge and the decision point. The logic stays in because its bridges' events add time points, and the DCO's frequency follows the time grid: held codes in its place read about 0.5 MHz slower at tt. The fine code is corrected to the nearest LSB from that run, and the phase is moved by what the corrected frequency would have given since the enable. The reference is placed so that the alignment cycle starts 4 ps late of the decision point. After ten cycles it steps 8 ps later, which leaves the error about 4.7 ps early, and ten more cycles follow. The reference then stops and the run goes on for five reference periods.
 
-The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv and ckvb nearest to it, because the StrongARM compares the two. It is taken from the same run, on every cycle. The sampler's own offset (0.012 ps at tt on the sampler bench) is left out.
+The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and decays through Rsub and Cser with about 4 ns. The bench starts it at -0.4 vdd with an .ic line, so both runs keep the behavioural DCO's time plan (reset released at 8 ns, first edge at 12 ns). The DCO still drifts after that: at tt the first run of the bench left it 140 kHz fast of the free run's figure, more than the tracking kick of 84 kHz. The logic therefore keeps its acquisition gear, as after any preset start. Every decision of a start has one sign, so the gear never steps down, and each start's correction is the geared kick and the slewing integral.
+
+The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv and ckvb nearest to it, taken from the same run on every cycle. The sampler's own offset is left out.
+
+A correction is judged by the change of timing error between cycles eight apart, the period of the FCW's fraction at 22.125. There the DTC is back at the same code, so its INL and gain error drop out. The bench reads the code at every reference edge and uses only pairs whose codes match. The decisions of the eight cycles from the first of a pair ask for a sign: q = 0 asks for a falling error, q = 1 for a rising one. A change under 0.1 ps makes the bench fail, since its sign is undecided. A residual frequency error moves both starts the same way, while the correction moves them in opposite directions, so a correction of the wrong sign cannot pass at both starts. The bench prints half the difference of the two changes (the correction, positive when right) and half their sum (the common drift).
 
 .. list-table::
    :header-rows: 1
@@ -80,64 +87,104 @@ The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv a
    * - Figure
      - Meaning
    * - count_errors
-     - cycles whose counter increment (cnt read at the falling ckr edge, less the previous one, modulo 64) differs from the rising ckv edges counted between the two rising ckr edges. In lock these counts are the integer parts the FCW predicts, 22 or 23 at FCW 22.125, and the bench fails when they are not, because the loop is then not in lock.
+     - cycles of the late start whose counter increment differs from the ckv edges counted between the rising ckr edges (the bench fails when the counts are not 22 or 23)
    * - sign_errors
-     - decisions (q at the falling ckr edge) whose sign disagrees with the timing error against the decision point. q = 1 is right when the error is below the decision point. A cycle within 1 ps of the decision point makes the bench fail, since its sign is ambiguous.
-   * - lock_offset_ps
-     - mean decision point over the ten cycles, which is the timing error the loop holds in lock
-   * - mean_error_ps
-     - mean timing error over the ten cycles
+     - decisions whose sign disagrees with the timing error against the decision point over the twenty cycles, plus one for each start whose change of timing error has the wrong sign. A cycle within 1 ps of the decision point, a change under 0.1 ps or starts not on both sides make the bench fail
+   * - lock_offset_ps, mean_error_ps
+     - mean decision point and mean timing error over the late start's ten cycles
    * - lor_cycles
      - reference periods from the last rising FREF edge to the later of the loss-of-reference flag rising and the output gate (the last ckout edge, after which ckout stays still for 8 DCO periods)
    * - min_pulse_pct
      - shortest time between consecutive vdd/2 crossings of ckout, high or low, over the whole run after the supply ramp, as a share of the DCO period
 
-After the tenth cycle the reference stops, and the bench runs five more reference periods and prints lor_cycles from the logic's lor output and the output buffer, which out_en of the logic gates.
+Whole transistor loop
+---------------------
 
-Results on the repaired blocks
-------------------------------
+``make loop-transistors`` takes the same measurements and presets as the settling run, then free runs of the whole deck set the fine code. Each free run's frequency carries the simulator's grid scatter, which at tt moved six fine codes' worth (348 kHz) between runs, so the table's offset is taken as the mean over every free run so far at the measured K_fine, and after four runs the last correction is applied without another run. The closed loop then runs from 15 ps late for as many cycles as the settling run.
 
-Every figure in this section is from schematic netlists (transistors with estimated wire loads of 0.15 fF, nothing extracted) and the Verilated logic with the acquisition gear and the 84 kHz tracking kick, at the loop's maximum step of 3.6 ps.
+Design runs on the repaired blocks
+----------------------------------
 
-The settling run at tt_0p70v_25c on the 14-bit DCO with the repaired preset start and gear (``signoff sim signoff/sesdtc.toml loop --corner tt_0p70v_25c``, a tree whose circuits, logic and benches equal commit 7dcb030, 96 cycles, 58.4 CPU-minutes on the shared machine) measured band 90, fine 8669, K_fine 30.47 kHz, a pb swing of 4.93 kHz a prop unit, prop 34, DTC LSB 0.792 ps and K 228.26. The free run was 55 kHz below the target with the decision point at -0.16 ps. The run gave start_error_ps 15.56, lock_error_ps 2.64 (limit 10 ps), lock_mean_ps -1.94 and settle_cycles 28. The error crossed zero at cycle 33, overshot to -3.6 ps at cycle 37 and then held between -1.2 and -3.0 ps through cycle 95. The loop locks where the StrongARM decides 50/50, which the model bench measures through the DCO's output stage at -1.45 ps at tt, about 1.3 ps from the geometric decision point of the free run (the crossing of ckv and ckvb), so the static offset of the loop at tt is -1.9 ps.
+Every figure in this section is from schematic netlists (transistors with estimated wire loads of 0.15 fF, nothing extracted) and the Verilated logic, at the loop's maximum step of 3.6 ps, run with ``signoff sim signoff/sesdtc.toml BENCH --corner C`` on a machine shared with six to twelve other simulations, so the CPU minutes are high. The figures that CI gives are in the README.
 
-The same bench at ss and ff (``make loop-settling CORNER=...``, commit 7419edf, 80 cycles, 55.8 and 57.3 CPU-minutes on the shared machine) gave start_error_ps 15.01 and 15.00, lock_error_ps 2.96 and 3.09 (limit 10 ps), lock_mean_ps -2.19 and -1.94 and settle_cycles 41 and 28. A first pair of these runs set the start error on the fourth cycle, which left 37.6 ps there, and stopped at the bench's check of the start; the loop still locked from there and ended near -2 ps. In the clean-clone CI run on commit 7419edf the bench at tt (80 cycles) gave start_error_ps 15.56, lock_error_ps 2.88, lock_mean_ps -1.96 and settle_cycles 28 in 55.0 CPU-minutes.
+The settling run at tt before the kick slope (commit 033a7c7, one-window kick of 4.93 kHz a unit, prop 34, so the gear tripled prop; 80 cycles, 50.4 CPU-minutes) started 15.57 ps late and gave lock_error_ps 2.56 and lock_mean_ps -1.94. It settled within 5 ps in 31 cycles, and the model from the same state in 29 (step_error_pct 6.45). The error fell from 15.6 ps at cycle 2 to 0.3 ps at cycle 36 and never went below -2.7 ps, where the model's error stayed within 0.4 ps of it through the slew.
 
-Before the repairs of the preset start and the gear, on the 13-bit DCO, the same bench (96 cycles, 50.3 CPU-minutes) gave start_error_ps 15.57, lock_error_ps 7.21 and lock_mean_ps -6.38, because the error overshot to about -7 ps by cycle 73 and came back at the tracking slew. The clean-clone CI run on commit f20930d gave lock_error_ps 6.33 and lock_mean_ps -5.60 in 55.1 CPU-minutes.
+With the kick slope (commit da7f845, prop 44 and 46 at ss and ff, so the gear only doubles prop) and 70 cycles, the settling runs at ss and ff (41.4 and 44.4 CPU-minutes) slewed from 15.0 and 15.3 ps to the decision point by about cycle 55 and then held near -2.6 ps, so their lock windows (cycles 38 to 69) still held the slew: lock_error_ps 7.46 and 8.01, lock_mean_ps 1.03 and 0.55. The model, whose sampler decided at those biased means, led the runs by one to three cycles through the slew, and step_error_pct read 10.0 and 37.9 against the biased means. The run is now 86 cycles.
 
-The cycles bench at tt (``make cycles CORNER=tt_0p70v_25c`` on commit ea90d82, the 13-bit DCO and the logic before the repair of the preset start, schematic and Verilated RTL, 3.6 ps step, 30.7 CPU-minutes on the shared machine) gave the figures below. Its free run at fine 3958 read 114.7 kHz above the target and set the fine code to 3952. The alignment cycle started 3.84 ps late, and over the ten cycles the error stayed between 2.52 and 3.87 ps with q = 0 (DCO late) every time, while the decision point stayed between -0.31 and -0.16 ps.
+The cycles bench with the gear kept (commit b858033, about 37 CPU-minutes) gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt_0p70v_25c
+     - ss_0p665v_125c
      - Limit
    * - count_errors
      - 0
      - 0
+     - 0
    * - sign_errors
      - 0
+     - 1
      - 0
-   * - lock_offset_ps (decision point, mean of the ten cycles)
-     - -0.222
+   * - correction over 8 cycles
+     - +0.652 ps (+112.7 kHz)
+     - +0.901 ps (+155.8 kHz)
      -
-   * - mean_error_ps
-     - 3.404
+   * - common drift over 8 cycles
+     - -0.506 ps (87.5 kHz fast)
+     - -1.135 ps (196.2 kHz fast)
+     -
+   * - lock_offset_ps
+     - -0.209
+     - -0.081
      -
    * - lor_cycles
-     - 2.826
+     - 2.864
+     - 3.833
      - at most 4
    * - min_pulse_pct
-     - 44.25
+     - 44.02
+     - 41.55
      - at least 40
 
-The two attempts before it stopped after count_errors = 0, because the error fell by about 1 ps a cycle through the decision point. Their free runs had read the DCO between 8 and 12 ns after start-up, while the first fine sub-node was still settling (see the design failures), so the fine code set from them left the DCO about 1.4 MHz fast. Runs with the DCO on transistors now wait 16 ns longer before the free-run window and the first reference edge. The lock offset on transistors at tt is thus -0.22 ps, the sampler's decision point against ckv's vdd/2 crossing on the whole deck, under the 2 ps that finding L3 asks for.
+Every decision at both corners had the right sign, and so did the correction. At ss the DCO drifted 196 kHz fast of its free run's figure, more than the correction, so the early start's error fell by 0.23 ps over eight cycles where its decisions asked for a rise, and the bench counts that start as a sign error. The drift is the DCO settling after start-up, which at ss goes on well past the sub-node's 4 ns (design failures).
 
-The whole transistor loop (``make loop-transistors CORNER=...``) has not yet given figures on the repaired blocks. The first attempt at tt stopped in its free runs, which alternated between fine 3994 (185 kHz low) and 3997 (6 kHz high) without settling within one fine LSB, and the bench now accepts a preset within 3 fine LSB. The second attempt's run folder was deleted while its closed loop ran, and the third was stopped before it finished. A fourth run at tt, ss and ff (commit 220ccf5, 13-bit DCO) was stopped by hand once its free runs showed the start-up error described in the design failures (first free runs 1.41 MHz low at tt, 7.15 MHz low at ss and 0.99 MHz high at ff). The fifth (commit ea90d82, 13-bit DCO, the logic before the repair of the preset start, 96 cycles) waited the 16 ns for the sub-node, and its free runs then came within 115 kHz at tt (fine 3958, then 3952 at 88 kHz below the target), 515 kHz at ss (fine 4236, then 4248 at 84 kHz below) and 1.14 MHz at ff (fine 3857, then 3821 at 27 kHz below). Its three closed loops were stopped by the bench's own 100-minute limit on the ngspice run, while the machine also ran a clean-clone CI and two settling runs (load average up to 20), so they gave no figures either. The limit for the whole transistor loop is now 210 minutes. In a sixth run on the 14-bit DCO with the repaired logic and LMS (commit f65fe4f, 80 cycles) the free runs at tt read +631 kHz at fine 8669, -262 kHz at 8646, +85 kHz at 8652 and -262 kHz at 8646 again, so they did not come within 3 fine LSB (about 90 kHz) in four runs and the bench stopped. Six codes moving the frequency by 348 kHz, about twice K_fine, points to a scatter of the free-run figure of the order of 100 kHz. At ss and ff the free runs settled in two runs (fine 8669 at 95 kHz below the target, fine 7826 at 96 kHz below). The whole transistor loop at ss (band 118, schematic and Verilated RTL, 3.6 ps step, 99.7 CPU-minutes on the shared machine) gave start_error_ps 15.16, lock_error_ps 3.19 (limit 10 ps), lock_mean_ps -2.36 and settle_cycles 36, the first figures of the whole transistor loop on the repaired blocks. The run at ff was still running when this was written.
+The whole transistor loop (``make loop-transistors``, 70 cycles, started before the run was lengthened) set its fine code from two free runs at every corner: at tt from +342 kHz at fine 8663 to -1 kHz at 8649 (8648 from the mean), at ss from -193 kHz to -66 kHz, and at ff from +1.26 MHz at fine 7869 to -70 kHz at 7825.
 
-Results
--------
+The closed loops then ran 70 cycles from 15 ps late (commit da7f845, with the kick slope, the one-sided kick's take-back in the filter and the logic inputs loaded; schematic and Verilated RTL, 3.6 ps step, on the shared machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - start_error_ps
+     - 15.69
+     - 15.11
+     - 15.59
+   * - lock_error_ps (cycles 38 to 69)
+     - 4.24
+     - 8.40
+     - 2.87
+   * - lock_mean_ps (cycles 38 to 69)
+     - -0.72
+     - 5.30
+     - -1.88
+   * - CPU of the bench
+     - 87.9 minutes
+     - 80.2 minutes
+     - 110.6 minutes
+
+At tt the error slewed from 15.7 ps to the decision point by cycle 45 and then held between -1.9 and -2.8 ps, the lock offset on transistors, so the window's mean of -0.72 ps still holds the end of the slew. At ss the whole transistor loop slews more slowly than the settling run, about 0.18 ps a cycle, and it was still 3.3 ps late at cycle 69: the run was too short for ss, and its lock figures are those of the slew (within the 10 ps limit, but not a settled lock). At ff the loop crossed the decision point by cycle 41 and held between -1.5 and -2.7 ps, while the settling run at ff (fitted oscillator) took until about cycle 55, so on the whole deck the loop slewed about a third faster than on the fitted oscillator. A kick or K_fine on the whole deck that differs from the dco bench deck's would do this (the grid dependence of the DCO's frequency is one candidate), and it is not explained yet (pending loop-long).
+
+
+
+Runs on the first DCO
+---------------------
 
 The runs below were made on the first DCO (12 fine bits, 24 proportional cells, unmatched outputs) and the first logic (loop_cosim), before the repairs, and are kept as the record of the method. Every figure comes from schematic netlists (transistors with estimated wire loads, no extraction) and the Verilated logic, at wire_cap 0.15 fF and the loop's maximum step of T_V/50 (3.62 ps at tt). None of them has been repeated on the repaired blocks except the settling run at tt in CI, given at the end.
 
@@ -192,75 +239,6 @@ The settling run has not locked yet. Three runs were made with the first counter
 In all three the error held near 15 ps for 5 to 17 cycles, fell through the decision point and kept falling faster, slipping a whole DCO period every 30 to 50 cycles, so lock_error_ps only shows the slips. The slope grew by about 0.1 ps a cycle every cycle, which is a frequency ramp of about 3 fine LSB a reference cycle, the size of the acquisition path (ACQ_GAIN 4) acting on a standing integer error of one. The likely cause is the counter model: a carry took up to 6 x 39 ps to ripple, longer than the half DCO period between a rising ckv edge and ckr, so a count sampled during a carry was wrong. One wrong count at the alignment cycle leaves a permanent offset in the phase tracker. The model now ripples at 1 ps a stage and delays ckv8 on its own, and a behavioural check (oscillator and counter model, 60 ns) counted every cycle right except where ckr came within 6 ps of a ckv edge, which never happens in the loop. The settling runs have not been repeated with it.
 
 The oscillator itself matched its table and the transistor DCO's skew. At tt the free run gave 5.531113 GHz at fine 2533, which is the table's value, and the skew at the sampler's inputs was -8.979 ps in the closed loop against -8.868 ps on the transistor DCO. The measured skews were -8.87 ps at tt, -11.89 ps at ss and -6.93 ps at ff.
-
-CPU time
---------
-
-CPU times below are user plus system time of the bench and its children, taken while other simulations shared the 8 cores (load average 12 to 14). On this machine a BSIM-CMG device cost about 50 us a time point rather than the 27 us measured earlier on a quieter machine, so the figures are about twice what CI on an unshared machine should see.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - tt_0p70v_25c
-   * - measurements (band search, DCO table, DTC step)
-     - 5.5 minutes
-   * - output stage, counter timing, logic build and one free run (settling run only)
-     - 3.3 minutes
-   * - settling run, closed loop with 335 transistors
-     - 19.4 s a reference cycle (155.7 s for 32.1 ns, ``loop.py --time-only 20``)
-   * - cycles bench, whole bench
-     - 21.1 minutes
-   * - settling run on the repaired blocks, closed loop with about 600 transistors
-     - 27.1 s a reference cycle (217.8 s for 32.1 ns, ``loop.py --time-only 20``, load average about 7), after 12.4 minutes of measurements
-
-A settling run of 140 cycles is therefore about 46 minutes of closed loop on this machine and 23 minutes on a quiet one, plus the measurements. That is well over the 15 minutes a corner that the CI budget of 180 CPU-minutes leaves for this bench, and the cycles bench is likewise over its 6 minutes. The loop needs about 60 cycles to settle from 15 ps and about 40 after the step, so the run cannot be made much shorter without changing the start. The options are a CI machine of its own for the loop benches, fewer measurements shared between the loop, cycles and model benches (each repeats the same band search and DCO table today), or a shorter start error. With the repaired DTC (477 transistors) a 130-cycle settling run costs about 60 minutes of closed loop, so CI runs it at the typical corner only and without the phase step.
-
-CI budget
----------
-
-The clean-clone run of .ci/run on commit 7419edf took 4875 s of wall time and 227.7 CPU-minutes, against the budget of 180, while five other simulations shared the 8 cores (load average up to 20, so every figure below is inflated by the contention). The run on commit f20930d, with less load, took 201.7, and the one on da38f00 267.6. The parts below are the ngspice CPU each bench printed on 7419edf, except the loop, whose figure includes its logic builds.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - ff_0p735v_m40c
-     - Sum
-   * - dco bench
-     - 27.1
-     - 30.5
-     - 26.5
-     - 84.1
-   * - dtc bench, single and doubled wire loads
-     - 4.8 and 5.7
-     - 5.9 and 5.8
-     - 4.6 and 4.5
-     - 31.3
-   * - model bench
-     - 14.1
-     - 14.3
-     - 14.4
-     - 42.8
-   * - settling run (loop), 80 cycles
-     - 55.0
-     - stops at once
-     - stops at once
-     - 55.0
-   * - logic bench, and again with the logic fault planted
-     - 3.1 and 2.8
-     -
-     -
-     - 5.9
-   * - build, tests and the rest
-     -
-     -
-     -
-     - about 9
-
-On f20930d, with less load, the same parts took 70.4, 28.1, 38.7, 55.1 (96 cycles) and 2.6 minutes. The settling run is now 80 cycles, which should save about 7 CPU-minutes at equal load, but its figure did not fall because of the contention. Shorter holds in the dco bench's band table were tried and dropped because they moved the table (design failures). The settling run at ss and ff would add about 110 CPU-minutes and the cycles bench about 30 a corner, so the two-run scheme at every corner does not fit the budget with the 477-transistor DTC, which sets the cost of every loop run.
 
 Earlier result of the whole transistor loop
 -------------------------------------------
