@@ -183,6 +183,52 @@ At tt the error slewed from 15.7 ps to the decision point by cycle 45 and then h
 
 
 
+CI budget
+---------
+
+CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. The clean-clone run of .ci/run on commit eaf2357 took 5,379 s for the rows after about 6 minutes of build and tests of wall time and 474 (benches alone, before the faults) CPU-minutes. The CPU minutes below are those each bench printed in that run (ngspice and the bench's own process), with up to eight benches and their own parallel runs sharing the cores, so they are higher than on a quiet machine. They add up to 474.1 CPU-minutes; the rest is the build, the tests, the logic bench and the faults, which rerun the logic bench and the model bench at every corner on patched copies after every row has run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+     - Sum
+   * - dco
+     - 28.2
+     - 32.3
+     - 27.8
+     - 88.3
+   * - dtc
+     - 9.5
+     - no figure
+     - 7.9
+     - 17.4
+   * - dtc, wire loads doubled
+     - 10.3
+     - 12.3
+     - 8.4
+     - 31.0
+   * - model
+     - 22.8
+     - 24.1
+     - 22.3
+     - 69.3
+   * - loop (settling run)
+     - 61.4
+     - 61.1
+     - 64.9
+     - 187.4
+   * - cycles
+     - 41.5
+     - 39.2
+     - no figure
+     - 80.7
+
+The dtc bench at ss gave no figure because it passed its 20-minute limit of wall time on the loaded machine (now 60 minutes), and the cycles bench at ff stopped on a cycle within 1 ps of the decision point. The settling run costs 61 to 65 CPU-minutes a corner at 86 cycles and the cycles bench about 40, so the per-bench limit of 45 is missed by the settling run, and the total of 474 CPU-minutes before the faults is over 420. The faults run after every row; the circuit fault's three model runs would add about 25 minutes of wall time, so it is left out of the CI configuration.
+
 Runs on the first DCO
 ---------------------
 

@@ -22,54 +22,75 @@ sesdtc is a fractional-N clock IP that gives a SerDes transmitter its 5.0 to 6.0
 
 Every figure names the run that made it and its level: schematic (transistor netlists with junction areas and estimated wire loads, nothing is extracted), Verilated RTL, or model (the event-driven loop model on block parameters measured from the schematic). Figures not listed are not measured yet and stand in `signoff/pending`, with every row that is still missed. The three values are at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c.
 
-Block figures come from the clean-clone run of .ci/run on commit 7419edf, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The logic figures come from the logic bench in the same run. The CPU times were taken while five other simulations shared the 8 cores.
+Block, model and loop figures come from the clean-clone run of .ci/run on commit eaf2357, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The logic figures come from the logic bench in the same run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
 | Lowest DCO frequency (fmin_ghz) | at most 5.0 GHz | 2.88 / 1.85 / 4.36 GHz | dco, 3.6 ps step | schematic |
 | Highest DCO frequency (fmax_ghz) | at least 6.0 GHz | 8.64 / 6.59 / 10.80 GHz | dco | schematic |
-| Smallest band overlap (overlap_pct) | at least 10% | 88.6 / 79.6 / 93.2% | dco | schematic |
+| Smallest band overlap (overlap_pct) | at least 10% | 88.6 / 79.5 / 93.2% | dco | schematic |
 | Largest band step (band_step_pct) | at most 1.3% at tt | 1.20 / 1.58 / 0.88% | dco | schematic |
-| Fine LSB near 5.5 GHz (kfine_khz) | | 30.4 / 29.4 / 30.0 kHz | dco | schematic |
+| Fine LSB near 5.5 GHz (kfine_khz) |  | 30.4 / 29.4 / 30.0 kHz | dco | schematic |
 | Fine span, 14 bits (span_pct) | half a band step plus drift each side | 9.03 / 9.16 / 8.99% | dco | schematic |
-| Room left after half a band step and 10 mV plus 20 K (fine_room_pct) | at least 0 | 0.75 / 1.27 / 0.48% | dco | schematic |
-| Fine DNL at codes 64, 1024, 2048 | within 1 LSB | at most 0.23 / 0.88 / 0.25 LSB | dco | schematic |
-| Fine DNL at code 8192, 0.15 ns after the code changes | within 1 LSB | -8.6 / 16.7 / 1.6 LSB (0.67 at tt with 3 ns holds) | dco | schematic |
-| Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 1.049 / 1.118 / 0.980 | dco | schematic |
-| ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.45 / 0.24 / 0.45 ps | dco | schematic |
-| Supply and temperature sensitivity | | 7.5 / 7.1 / 6.9 GHz/V, -4.9 / -3.4 / -6.4 MHz/K | dco | schematic |
-| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.02 / 2.64 / 6.11 mW | dco | schematic |
-| CPU time of the dco bench | | 27.1 / 30.5 / 26.5 minutes | dco | |
-| DTC range (range_ps) | at least 240 ps | 399.8 / 561.3 / 291.6 ps | dtc, 2 ps step | schematic |
-| DTC range, wire loads doubled | at least 240 ps | 494.8 / 703.0 / 356.1 ps | dtc at wire_cap 3e-16 | schematic |
-| DTC LSB (lsb_ps) | 0.5 to 0.8 ps | 0.783 / 1.098 / 0.570 ps | dtc | schematic |
-| DTC INL over the codes the loop uses (inl_pp_ps) | at most 1.0 ps | 0.92 / 1.37 / 1.33 ps | dtc | schematic |
-| DTC INL, wire loads doubled | at most 1.0 ps | 1.54 / 1.92 / 1.65 ps | dtc at wire_cap 3e-16 | schematic |
-| DTC fine span against a tap (fine_span_ratio) | 1 within 2% | 1.018 / 1.030 / 1.026 | dtc | schematic |
-| Extra fref_d edges (glitches) | 0 | 0 / 0 / 0 | dtc | schematic |
-| CPU time of the dtc bench, single and doubled wire loads | | 4.8 and 5.7 / 5.9 and 5.8 / 4.6 and 4.5 minutes | dtc | |
+| Room left after half a band step and 10 mV plus 20 K (fine_room_pct) | at least 0 | 0.75 / 1.27 / 0.47% | dco | schematic |
+| Kick of one prop unit, slope over four prop codes (prop_step_khz) |  | 1.866 / 1.878 / 1.780 kHz | dco | schematic |
+| Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 0.982 / 1.023 / 0.948 | dco | schematic |
+| ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.48 / 0.22 / 0.45 ps | dco | schematic |
+| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.01 / 2.64 / 6.11 mW | dco | schematic |
+| CPU time of the dco bench |  | 28.2 / 32.3 / 27.8 minutes | dco |  |
+| DTC range, codes 0 and 511 simulated (range_ps) | at least 240 ps | 399.4 / - / 291.3 ps | dtc, 2 ps step | schematic |
+| DTC range, wire loads doubled | at least 240 ps | 494.8 / 702.7 / 354.9 ps | dtc at wire_cap 3e-16 | schematic |
+| DTC LSB (lsb_ps) | 0.5 to 0.8 ps | 0.782 / - / 0.569 ps | dtc | schematic |
+| DTC INL over the codes the loop uses (inl_pp_ps) | at most 1.0 ps | 0.82 / - / 0.62 ps | dtc | schematic |
+| DTC INL, wire loads doubled | at most 1.0 ps | 1.42 / 1.94 / 1.08 ps | dtc at wire_cap 3e-16 | schematic |
+| DTC table against codes on every tap (split_error_ps) | at most 0.1 ps | 0.110 / - / 0.185 ps | dtc | schematic |
+| DTC split error, wire loads doubled | at most 0.1 ps | 0.095 / 0.022 / 0.165 ps | dtc at wire_cap 3e-16 | schematic |
+| DTC fine span against a tap (fine_span_ratio) | 1 within 2% | 1.017 / - / 1.036 | dtc | schematic |
+| Extra fref_d edges (glitches) | 0 | 0 / - / 0 | dtc | schematic |
+| CPU time of the dtc bench, single and doubled wire loads |  | 9.5 and 10.3 / nan and 12.3 / 7.9 and 8.4 minutes | dtc |  |
 | Outputs unknown after reset (reset_unknowns) | 0 | 0 | logic (Icarus) | RTL |
 | Failed checks of the logic bench (failures) | 0 | 0 of 50 | logic | Verilated RTL in the model |
 | Logic bench with the LMS sign fault planted | more than 0 | caught | faults | Verilated RTL in the model |
+| Spur with a DTC tap stage fed from the wrong node planted | over -35 dBc | -27.1 dBc at tt (design run of the model bench, not in CI) | model | model on schematic parameters |
 
-The DTC has 477 transistors, every one with whole fins, and its INL meets 1.0 ps at the typical corner only. The fine bank has 14 bits, so a locked loop holds 10 mV and 20 K of drift beside half a band step at every corner (fine_room_pct), and the logic bench holds 1.17 to 1.80 units of that drift on the measured tables. The DNL at code 8192 is read 0.15 ns after every fine cell has switched, while the first sub-node still settles (about 4 ns), so it is a measurement that needs longer holds rather than the bank's DNL. The DNL and prop_ratio figures are steps between neighbouring measurement windows, which scatter by tens of kHz, so they are good to about one fine LSB and 10%. Known misses of these blocks (DTC INL at ss and ff, the prop unit at ss, the DNL readings at code 8192) are in the design failures notes and on the pending list.
+The DTC has 477 transistors, every one with whole fins. Its bench simulates one code on every tap, codes 0 and 511 among them, and builds every code's delay from the coarse part of its tap and the fine path of its fine code, each fine code measured on two taps. Every simulated code is checked against the table rebuilt from the other cycles, and split_error_ps, the largest miss, is held to 0.1 ps at every corner and wire load; it misses at tt and ff at the bench's 2 ps step (0.048 ps at ff at 1 ps). With that table the INL meets 1.0 ps at tt and ff and misses at ss. The fine bank has 14 bits, so a locked loop holds 10 mV and 20 K of drift beside half a band step at every corner (fine_room_pct), and the logic bench holds 1.17 to 1.80 units of that drift on the measured tables. The proportional kick is the slope of the pb swing over four prop codes with the simulator's grid-phase terms fitted, because single windows scatter by tens of kHz on the kit's rigid time grid; the one-window figure it replaces read up to 32% high. The DNL at the large carries is a make target now (`make dco-dnl`). Known misses of these blocks are in the design failures notes and on the pending list.
 
-The loop model runs the Verilated logic against block parameters that the model bench measures at each corner (DCO and sampler at a 3.6 ps step, DTC at 2 ps). Jitter is an estimate from simulated device noise (BSIM-CMG's default noise parameters, because the kit's cards carry none) and simulated sensitivities. The figures below are from the same clean-clone CI run. The parameter files committed in model/params/ come from design runs of the same bench on the 14-bit DCO (`signoff sim signoff/sesdtc.toml model --corner C`).
+The loop model runs the Verilated logic against block parameters that the model bench measures at each corner (DCO and sampler at a 3.6 ps step, DTC at 2 ps). Jitter is an estimate from simulated device noise (BSIM-CMG's default noise parameters, because the kit's cards carry none) and simulated sensitivities. The figures below are from the same clean-clone CI run. The parameter files committed in model/params/ come from design runs of the same bench (`signoff sim signoff/sesdtc.toml model --corner C`).
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
-| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -59.2 / -54.4 / -55.0 dBc | model | model on schematic parameters |
-| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.59 / 0.93 / 0.37 ps | model | model on schematic parameters |
-| Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.27 / 2.28 / 4.11 MHz | model | model on schematic parameters |
-| CPU time of the bench | | 14.1 / 14.3 / 14.4 minutes | model | |
+| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -60.0 / -53.6 / -64.7 dBc | model | model on schematic parameters |
+| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.61 / 0.97 / 0.36 ps | model | model on schematic parameters |
+| Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.04 / 2.11 / 4.33 MHz | model | model on schematic parameters |
+| CPU time of the bench |  | 22.8 / 24.1 / 22.3 minutes | model |  |
 
-The tracking kick is 78 kHz x FCW/22 (the logic's KICK reset value and the model's presets). The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. 84 kHz held the window until the DTC table stopped reading its odd taps 0.4 ps slow at ff: with the true INL sigma_e at ff fell to 0.52 ps and the bandwidth rose to 4.73 MHz. At 78 kHz the model gives 3.04, 2.11 and 4.33 MHz on the parameter files of design runs of the model bench (margins of 5.6% at ss and 3.8% at ff). No fixed kick leaves much more, which is why the plan adds a bandwidth control (pending). The loop benches still preset prop for 84 kHz, the kick they were checked at.
+The tracking kick is 78 kHz x FCW/22 (the logic's KICK reset value and the model's presets). The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. 84 kHz held the window until the DTC table stopped reading its odd taps 0.4 ps slow at ff: with the true INL sigma_e at ff fell to 0.52 ps and the bandwidth rose to 4.73 MHz. No fixed kick leaves much margin at both ss and ff, which is why the plan adds a bandwidth control (pending). The loop benches still preset prop for 84 kHz, the kick they were checked at.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
-The closed loop runs by the specification's two-run scheme. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 80 reference cycles, and lock_error_ps is the largest timing error over the last 32. An acquisition gear in the logic raises the bang-bang gains while the phase is acquired and takes back what the first slew wound into the integral. CI runs the settling run at the typical corner only, because it costs about 55 CPU-minutes a corner. In the clean-clone CI run on commit 7419edf (schematic and Verilated RTL, 3.6 ps step) it started 15.56 ps late and gave lock_error_ps 2.88 (limit 10 ps) and lock_mean_ps -1.96 over cycles 48 to 79, settling within 5 ps in 28 cycles. The loop locks where the StrongARM decides 50/50, which the model bench puts at -1.45 ps through the DCO's output stage. Outside CI the same bench at ss and ff (commit 7419edf) gave lock_error_ps 2.96 and 3.09 and lock_mean_ps -2.19 and -1.94. The cycles bench (ten cycles of the whole transistor deck, then the reference stops) runs outside CI, and at tt it gave count_errors 0, sign_errors 0, lor_cycles 2.83 (limit 4) and min_pulse_pct 44.25 (limit 40) on the 13-bit DCO. The CI run took 4875 s of wall time and 227.7 CPU-minutes, over the budget of 180, while five other simulations shared the machine, and ended SIGNOFF OPEN. The notes Closed loop in ngspice describe both benches, with the CPU time of each part (section CI budget).
+The closed loop runs by the specification's two-run scheme at every corner. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 86 reference cycles, and lock_error_ps is the largest timing error over the last 32. The loop model then runs from the settling run's own codes, oscillator table and start error, and step_error_pct compares how many cycles each takes to settle within 5 ps of its lock mean. The cycles bench runs the whole deck on transistors from lock, ten cycles 4 ps late of the sampler's decision point and ten cycles about 4.7 ps early, and then stops the reference. Every net the logic reads carries a flip-flop input and its wire in both decks. The whole transistor loop from a 15 ps start (make loop-transistors, 70 cycles) gave lock_error_ps 4.24, 8.40 and 2.87 at tt, ss and ff; at ss it was still slewing at the end of the run. The notes Closed loop in ngspice describe the benches and the runs.
 
-The block benches also ran once at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). The DCO, the DTC range, the counter, the bias and the output buffer hold there. The DTC INL misses at three of them, as at ss and ff, and the sampler bench stops there as it does at tt and ss, because it looks for a q edge that need not come. The notes Corner crossings hold the table.
+| Figure | Limit | tt / ss / ff | Bench | Level |
+|---|---|---|---|---|
+| Timing error at the alignment cycle (start_error_ps) | 15 ps within 3 ps | 15.60 / 15.03 / 15.29 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Largest timing error over cycles 54 to 85 (lock_error_ps) | at most 10 ps | 3.07 / 3.45 / 5.13 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Mean timing error over the same cycles (lock_mean_ps) |  | -2.03 / -2.15 / -2.31 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Cycles to settle within 5 ps of the lock mean (settle_cycles) |  | 46 / 48 / 46 | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| The same in the model from the run's own state (model_settle_cycles) |  | 43 / 44 / 44 | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Model against the settling run (step_error_pct) | at most 20% | 6.5 / 8.3 / 4.3% | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| CPU time of the settling run |  | 61.4 / 61.1 / 64.9 minutes | loop |  |
+| Counter increments wrong (count_errors) | 0 | 0 / 0 / 0 | cycles | schematic and Verilated RTL |
+| Decisions or corrections of the wrong sign (sign_errors) | 0 | 0 / 1 / - | cycles | schematic and Verilated RTL |
+| Lock offset on transistors, mean decision point (lock_offset_ps) |  | -0.21 / -0.08 / -0.17 ps | cycles | schematic and Verilated RTL |
+| Loss of reference flagged and output gated (lor_cycles) | at most 4 cycles | 2.86 / 3.83 / 2.80 | cycles | schematic and Verilated RTL |
+| Shortest output pulse (min_pulse_pct) | at least 40% | 44.02 / 41.55 / 45.55% | cycles | schematic and Verilated RTL |
+| CPU time of the cycles bench |  | 41.5 / 39.2 / - minutes | cycles |  |
+
+At ff the cycles bench printed the counts, lor_cycles and min_pulse_pct above and then stopped, because a cycle of its late start came within 1 ps of the decision point after the DCO drifted 181 kHz fast, so signoff took none of its figures there. A dash is a figure that run did not give (the dtc bench at ss passed its wall-time limit).
+
+The CI run took over 110 minutes of wall time and at least 474 CPU-minutes on 8 cores and ended with the rows judged OPEN except dtc_range at ss, where the dtc bench passed its 20-minute wall-time limit (now 60), and the cycles rows at ff, where the bench stopped (both now on the pending list or mended); its faults were still running when these notes were written. The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
+
+The block benches also ran at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). On the 14-bit DCO the range and band overlap hold at all four, and the fine room misses at ss_0p665v_m40c (-0.53%) and holds at the other three. The DTC range, the counter, the bias and the output buffer hold at all four; the DTC INL misses at three of them and the DTC LSB is over 0.8 ps at the two slow ones. The sampler's decisions are right 2 ps either side of its flip at the three crossings where it ran, and its offset misses its own 2 ps budget at ss_0p665v_m40c (-2.67 ps), as it does at tt and ss. The notes Corner crossings hold the table.
 
 ## Maximum time step
 
