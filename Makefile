@@ -5,7 +5,7 @@ CONFIG := signoff/sesdtc.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural loop-transistors \
-        cycles model-wire2 logic-bench bench dco-dnl signoff plots clean timestep crossings
+        cycles model-wire2 logic-bench bench dco-char dco-dnl signoff plots clean timestep crossings
 
 all: build model-run
 
@@ -56,6 +56,10 @@ model-wire2:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the DCO's band nearest the target (fine gain, kick, drift, fine room, power), outside CI
+dco-char:
+	signoff sim $(CONFIG) dco_char --corner $(CORNER) --out build/dco-char/$(CORNER)
 
 # the fine DNL at the large carries with long holds, outside CI
 dco-dnl:

@@ -20,6 +20,8 @@ CROSSINGS = {
     "ff_0p735v_m40c_rc1p2": ("ff", 0.735, -40, 1.2),
 }
 BENCHES = ("dco", "dtc", "sampler", "counter", "cgm_bias", "outbuf")
+# the configuration's bench that gives a block's figures: the dco row bench measures the band table alone
+CONFIG_BENCH = {"dco": "dco_char"}
 
 
 class CrossingError(Exception):
@@ -101,13 +103,14 @@ def kept_rows(table, runs):
 
 
 def run(copy, bench, corner, out):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    name = CONFIG_BENCH.get(bench, bench)
+    command = ["signoff", "sim", CONFIG, name, "--corner", corner, "--out", str(out)]
     result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
     # signoff sim also exits non-zero when a row is missed, and the table keeps those figures;
     # a bench that printed none fails
     try:
-        return read_figures(bench_log(out / "spec" / bench / corner))
+        return read_figures(bench_log(out / "spec" / name / corner))
     except CrossingError as error:
         raise CrossingError(f"{bench} at {corner} failed (exit {result.returncode}): {error}; "
                             f"see {out.parent / (out.name + '.log')}") from None

@@ -1,7 +1,6 @@
 """Twenty reference cycles of the whole transistor deck from lock, late and then early, then the reference stops."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -35,21 +34,16 @@ SUB_NODE = "xdco.sub"
 SUB_START = -0.4
 PLAN = loop.TimePlan(loop.RESET_RELEASE_AT, loop.FREQUENCY_FROM, loop.FIRST_EDGE_AT)
 FREE_RUN_END = 0.8e-9
+# The free run's frequency is read where the DCO has settled: from this start the whole deck
+# with the logic held in reset ran 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on
+# at tt, ss and ff, and from 16 to 120 ns its 8 ns windows stayed within 30 kHz. The early window
+# of 8 to 12 ns left the DCO up to 196 kHz fast of the free run's figure in the closed loop at ss.
+FREQUENCY_WINDOW = (16e-9, 24e-9)
 
-RESET_LINE = re.compile(r"^Vrst rst_source 0 pwl\(.*\)$", re.M)
-TRAN_LINE = re.compile(r"^\.tran .*$", re.M)
 
-
-
-def early_start(deck, vdd, release_at):
-    """The loop deck with the first sub-node started near its running level and reset released
-    at release_at (held throughout when None)."""
-    if len(RESET_LINE.findall(deck)) != 1 or len(TRAN_LINE.findall(deck)) != 1:
-        raise BenchError("the loop deck has no single reset source and .tran line to set the start on")
-    release = "" if release_at is None else f" {release_at:.6g} 0 {release_at + 20e-12:.6g} {vdd}"
-    reset = f"Vrst rst_source 0 pwl(0 {vdd} 5e-12 {vdd} 15e-12 0{release})"
-    deck = RESET_LINE.sub(lambda _: reset, deck)
-    return TRAN_LINE.sub(lambda line: f".ic v({SUB_NODE})={SUB_START * vdd:.4g}\n{line.group(0)}", deck)
+def start_levels(vdd):
+    """Inner nodes started near their running level, so the DCO keeps the behavioural time plan."""
+    return {SUB_NODE: SUB_START * vdd}
 
 
 def reference_plan(first, step_at, count):
@@ -70,23 +64,14 @@ def free_run(corner, presets, target, max_step):
     # frequency moves with the time grid: held codes in their place read 0.55 MHz slower at tt.
     logic = loop.build_logic(corner.folder, "freerun_logic", presets.generics())
     names = ["ckv", "ckvb", "fref_d", SUB_NODE]
-    stop = PLAN.first_edge + FREE_RUN_END
-    deck = loop.deck_text(corner, {}, logic, [PLAN.first_edge], stop, max_step, names, release_reset=False)
-    loop.run_ngspice(early_start(deck, corner.vdd, None), corner.folder, "freerun", minutes=20)
-    time, vectors = loop.read_run(corner.folder, "freerun", names)
-    level = corner.vdd / 2
-    ckv, ckvb = vectors["v(ckv)"], vectors["v(ckvb)"]
-
-    window = (time > PLAN.frequency_from) & (time < PLAN.first_edge)
+    stop = max(PLAN.first_edge + FREE_RUN_END, FREQUENCY_WINDOW[1])
+    deck = loop.deck_text(corner, {}, logic, [PLAN.first_edge], stop, max_step, names, release_reset=False,
+                          initial=start_levels(corner.vdd))
+    loop.run_ngspice(deck, corner.folder, "freerun", minutes=20)
+    time, vectors, frequency, error, offset = loop.read_free_run(corner, "freerun", names, FREQUENCY_WINDOW,
+                                                                 PLAN.frequency_from)
+    window = (time > FREQUENCY_WINDOW[0]) & (time < FREQUENCY_WINDOW[1])
     sub = float(np.mean(vectors[f"v({SUB_NODE})"][window]))
-    dco = waveform.crossings(time, ckv, level)
-    frequency = waveform.frequency(dco[(dco > PLAN.frequency_from) & (dco < PLAN.first_edge)])
-    reference = waveform.crossings(time, vectors["v(fref_d)"], level)
-    if reference.size != 1:
-        raise BenchError(f"free run: {reference.size} DTC output edges where one was sent")
-    error = looptiming.timing_errors(reference, dco)[0]
-    late = time > PLAN.frequency_from
-    offset = float(np.mean(looptiming.decision_offsets(time[late], ckv[late], ckvb[late], corner.vdd)))
 
     kick = presets.alpha * presets.prop_step / 2
     correction = round((target - kick - frequency) / presets.k_fine)
@@ -109,7 +94,7 @@ def main():
 
     # The logic keeps its acquisition gear, as after any preset start: with every decision of one
     # sign the gear never steps down, so each start's correction is the geared kick and the slewing
-    # integral, which the DCO's drift after start-up (about 140 kHz at tt) cannot outweigh.
+    # integral, and a residual error of the free run's frequency must stay below it.
     presets = loop.characterise(corner, target, max_step)
     print(presets.describe())
     print(f"# CPU of the measurements {clock.minutes():.1f} minutes")
@@ -126,10 +111,11 @@ def main():
     edges = reference_plan(PLAN.first_edge + shift, step_at, count)
     stop = edges[-1] + LOR_WAIT * REFERENCE_PERIOD
     names = ["ckv", "ckvb", "fref", "fref_d", "ckr", "q", "ckout", *loop.bus("cnt", 6), *loop.bus("code", 9),
-             loop.LOR_NODE]
-    deck = loop.deck_text(corner, {}, logic, edges, stop, max_step, names)
+             *loop.bus("fine", 14), *loop.bus("prop", 7), "pb", loop.LOR_NODE]
+    deck = loop.deck_text(corner, {}, logic, edges, stop, max_step, names, release_at=PLAN.reset_release,
+                          initial=start_levels(corner.vdd))
     # the closed loop takes about 40 CPU-minutes at ff, and longer on a loaded machine
-    loop.run_ngspice(early_start(deck, corner.vdd, PLAN.reset_release), corner.folder, "cycles", minutes=100)
+    loop.run_ngspice(deck, corner.folder, "cycles", minutes=100)
     time, vectors = loop.read_run(corner.folder, "cycles", names)
     vdd = corner.vdd
     level = vdd / 2
@@ -151,6 +137,10 @@ def main():
     if sent.size != count:
         raise BenchError(f"{sent.size} reference edges at the DTC input where {count} were sent")
     codes = sum(looptiming.levels_at(time, wave(f"code{bit}"), sent, vdd) << bit for bit in range(9))
+    # the DCO's codes at each reference edge, for the log of the run
+    fines = sum(looptiming.levels_at(time, wave(f"fine{bit}"), sent, vdd) << bit for bit in range(14))
+    props = sum(looptiming.levels_at(time, wave(f"prop{bit}"), sent, vdd) << bit for bit in range(7))
+    pbs = looptiming.levels_at(time, wave("pb"), sent, vdd)
 
     # decisions, taken by the logic on the falling ckr edge after each reference edge
     falling = waveform.crossings(time, wave("ckr"), level, rising=False)
@@ -161,19 +151,20 @@ def main():
     captures = falling[after]
     decisions = looptiming.levels_at(time, wave("q"), captures, vdd)
 
-    # counter samples against the DCO edges between the ckr edges that take them, late start
+    # counter samples against the DCO edges between the ckr edges that take them, over both starts
     ckr_rising = waveform.crossings(time, wave("ckr"), level)
     ckr_rising = ckr_rising[np.searchsorted(ckr_rising, reference)]
     bits = [looptiming.levels_at(time, wave(f"cnt{bit}"), captures, vdd) for bit in range(6)]
     counts = sum(bit << index for index, bit in enumerate(bits))
-    window = slice(ALIGN_CYCLE, ALIGN_CYCLE + CYCLES + 1)
+    window = slice(ALIGN_CYCLE, count)
     increments = looptiming.count_increments(counts[window])
     counted = looptiming.dco_edges_between(dco, ckr_rising[window])
 
     np.savetxt(corner.folder / "cycles.csv",
-               np.column_stack([np.arange(count), errors * 1e12, offsets * 1e12, decisions, counts, codes]),
-               delimiter=",", header="cycle,timing_error_ps,decision_point_ps,q,cnt,code", comments="",
-               fmt=["%d", "%.4f", "%.4f", "%d", "%d", "%d"])
+               np.column_stack([np.arange(count), errors * 1e12, offsets * 1e12, decisions, counts, codes, fines, props,
+                                pbs]),
+               delimiter=",", header="cycle,timing_error_ps,decision_point_ps,q,cnt,code,fine,prop,pb", comments="",
+               fmt=["%d", "%.4f", "%.4f", "%d", "%d", "%d", "%d", "%d", "%d"])
 
     # both starts: decisions against the decision point, and the correction's sign
     starts = {"late": slice(ALIGN_CYCLE, step_at), "early": slice(step_at, count)}

@@ -1,4 +1,5 @@
-"""DCO bench: band table, fine gain, proportional kick, output skew, drift and power at one corner, and the DNL at the large carries with --dnl."""
+"""DCO bench: the band table that the rows judge at one corner; with --characterise also the fine gain,
+proportional kick, output skew, drift, power and enable, and with --dnl also the DNL at the large carries."""
 
 import argparse
 import csv
@@ -152,7 +153,7 @@ def measure_dnl(header, netlist, workdir, band):
     return dnl
 
 
-def main(dnl=False):
+def main(characterise=False, dnl=False):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = os.environ["SIGNOFF_DIR"]
@@ -162,14 +163,10 @@ def main(dnl=False):
           f"max step {dcochar.MAX_STEP:.2e} s, schematic (transistors) with the sampler, counter and output buffer as loads")
 
     # probes of the lowest and highest band, each a run of its own because bits 5 and 6 are
-    # slow to switch, beside the enable run
+    # slow to switch
     P = dcochar.Point
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        probe_job = pool.submit(dcochar.measure_runs, header, netlist, workdir,
-                                [[P(0, 0, 0, 0)], [P(dcochar.BANDS - 1, 0, 0, 0)]], min(2, max(1, JOBS - 1)), PROBE, "probe")
-        enable_job = pool.submit(dcochar.enable_check, header, netlist, workdir)
-        probe = [run[0].frequency for run in probe_job.result()]
-        start, late_edges, shortest, rest_level = enable_job.result()
+    probe = [run[0].frequency for run in dcochar.measure_runs(
+        header, netlist, workdir, [[P(0, 0, 0, 0)], [P(dcochar.BANDS - 1, 0, 0, 0)]], min(2, JOBS), PROBE, "probe")]
 
     fmin, fmax = sweep_bands(header, netlist, workdir, band_estimate(probe))
     with open(os.path.join(workdir, "dco_bands.csv"), "w", newline="") as handle:
@@ -177,24 +174,41 @@ def main(dnl=False):
         writer.writerow(["corner", "band", "fmin_hz", "fmax_hz"])
         for band in range(dcochar.BANDS):
             writer.writerow([corner, band, f"{fmin[band]:.6e}", f"{fmax[band]:.6e}"])
-
-    band = chosen_band(fmin, fmax)
-    lock = lock_code(fmin[band], fmax[band])
-    found = characterise_band(header, netlist, workdir, band, lock)
-    centre = found["centre"]
-    span_pct = 100 * (fmax[band] - fmin[band]) / centre.frequency
     step_pct = dcochar.band_step_pct(fmin)
-    drift_pct = 100 * (abs(found["kvdd"]) * DRIFT_SUPPLY + abs(found["ktemp"]) * DRIFT_TEMPERATURE) / centre.frequency
-    below = 100 * (centre.frequency - fmin[band]) / centre.frequency
-    above = 100 * (fmax[band] - centre.frequency) / centre.frequency
-    skews = found["skew"]
-
-    print(f"# band {band} is closest to {TARGET_HZ / 1e9:.1f} GHz, lock code {lock} "
-          f"({centre.frequency / 1e9:.4f} GHz); room below {below:.2f}% and above {above:.2f}%")
     print(f"fmin_ghz = {min(fmin) / 1e9:.4f}")
     print(f"fmax_ghz = {max(fmax) / 1e9:.4f}")
     print(f"overlap_pct = {dcochar.overlap_pct(fmin, fmax):.2f}")
     print(f"band_step_pct = {step_pct:.3f}")
+
+    if characterise or dnl:
+        band = chosen_band(fmin, fmax)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            enable_job = pool.submit(dcochar.enable_check, header, netlist, workdir)
+            found = characterise_band(header, netlist, workdir, band, lock_code(fmin[band], fmax[band]))
+            start, late_edges, shortest, rest_level = enable_job.result()
+        describe_band(band, found, fmin, fmax, step_pct, vdd)
+        print(f"start_ns = {start * 1e9:.3f}")
+        print(f"stop_edges = {late_edges}")
+        print(f"min_pulse_pct = {100 * shortest:.1f}")
+        print(f"stop_level = {rest_level:.3f}")
+    if dnl:
+        found_dnl = measure_dnl(header, netlist, workdir, band)
+        for code in DNL_CODES:
+            print(f"dnl{code}_lsb = {found_dnl[code]:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice CPU time {used.ru_utime / 60:.2f} min (user, all runs of this bench)")
+
+
+def describe_band(band, found, fmin, fmax, step_pct, vdd):
+    """The figures of the band nearest the target: fine gain, kick, skew, drift, fine room and power."""
+    centre = found["centre"]
+    span_pct = 100 * (fmax[band] - fmin[band]) / centre.frequency
+    drift_pct = 100 * (abs(found["kvdd"]) * DRIFT_SUPPLY + abs(found["ktemp"]) * DRIFT_TEMPERATURE) / centre.frequency
+    below = 100 * (centre.frequency - fmin[band]) / centre.frequency
+    above = 100 * (fmax[band] - centre.frequency) / centre.frequency
+    skews = found["skew"]
+    print(f"# band {band} is closest to {TARGET_HZ / 1e9:.1f} GHz, lock code {lock_code(fmin[band], fmax[band])} "
+          f"({centre.frequency / 1e9:.4f} GHz); room below {below:.2f}% and above {above:.2f}%")
     print(f"kfine_khz = {found['k_fine'] / 1e3:.3f}")
     print(f"span_pct = {span_pct:.3f}")
     kick = found["kick"]
@@ -211,24 +225,16 @@ def main(dnl=False):
     print(f"drift_pct = {drift_pct:.3f}")
     print(f"fine_room_pct = {span_pct / 2 - step_pct / 2 - drift_pct:.3f}")
     print(f"power_mw = {centre.current * vdd * 1e3:.3f}")
-    print(f"start_ns = {start * 1e9:.3f}")
-    print(f"stop_edges = {late_edges}")
-    print(f"min_pulse_pct = {100 * shortest:.1f}")
-    print(f"stop_level = {rest_level:.3f}")
-    if dnl:
-        found_dnl = measure_dnl(header, netlist, workdir, band)
-        for code in DNL_CODES:
-            print(f"dnl{code}_lsb = {found_dnl[code]:.3f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice CPU time {used.ru_utime / 60:.2f} min (user, all runs of this bench)")
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dnl", action="store_true", help="also measure the DNL at the large carries")
+    parser.add_argument("--characterise", action="store_true",
+                        help="also measure the band nearest the target: fine gain, kick, skew, drift, power and enable")
+    parser.add_argument("--dnl", action="store_true", help="also characterise and measure the DNL at the large carries")
     arguments = parser.parse_args()
     try:
-        main(arguments.dnl)
+        main(arguments.characterise, arguments.dnl)
     except (dcochar.DcoCharError, KeyError, OSError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -27,11 +27,9 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 FCW_CODE = 22 * 1024 + 128
 FCW = FCW_CODE / 1024
 
-# Loop settings. The logic's own KICK reset value and the model give 78 kHz x FCW/22, which keeps
-# the model's bandwidth inside its window at ff; the loop benches still preset prop for 84 kHz,
-# the kick they were checked at, because at 78 kHz the cycles bench's early start at tt would
-# move only about 0.1 ps over eight cycles, its threshold of a decided sign.
-TARGET_KICK_HZ = 84e3
+# Loop settings: the tracking kick of the logic's own KICK reset value and of the model,
+# 78 kHz x FCW/22, which keeps the model's bandwidth inside its window at ff.
+TARGET_KICK_HZ = 78e3
 RHO = 8
 MU_SHIFT = 12
 
@@ -225,12 +223,14 @@ def pwl_clock(edges, vdd, high=REFERENCE_PERIOD / 2, edge=20e-12):
 
 
 def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, release_reset=True, codes=None,
-              without_dtc=False):
+              without_dtc=False, release_at=None, initial=None):
     """The whole loop: six blocks, the logic through bridges, and a reference with real edges.
 
     stand_ins maps a block to the behavioural subcircuit and its parameters that replace it.
     Without logic, codes gives the level of every code node, each driven through DRIVE_OHMS.
     without_dtc leaves the DTC out and holds the sampler's clock low, for runs that only look at the DCO.
+    Reset is released at release_at, by default the time plan's, or held throughout without
+    release_reset; initial maps an inner node to the voltage it starts at (.ic).
     """
     vdd = corner.vdd
     lines = ["* sesdtc closed loop", f".include {corner.header}", f".include {corner.netlist}"]
@@ -240,7 +240,8 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
               f"Ven en_source 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 20e-12} {vdd})", "Ren en_source en 200"]
     # d_cosim updates its outputs only on an input event, so reset is asserted by an edge
     # at 10 ps, which makes the logic drive its presets before the ring is enabled
-    release_at = time_plan(stand_ins).reset_release
+    if release_at is None:
+        release_at = time_plan(stand_ins).reset_release
     release = f" {release_at:.6g} 0 {release_at + 20e-12:.6g} {vdd}" if release_reset else ""
     lines += [f"Vrst rst_source 0 pwl(0 {vdd} 5e-12 {vdd} 15e-12 0{release})"]
     lines += ["Rrst rst_source rst_n 200"]
@@ -284,7 +285,8 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
                   f".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12 "
                   "input_load=1e-15)"]
 
-    lines += ["", f".tran 1e-12 {stop:.6g} 0 {max_step:.4g} uic",
+    lines += [""] + [f".ic v({node})={level:.4g}" for node, level in (initial or {}).items()]
+    lines += [f".tran 1e-12 {stop:.6g} 0 {max_step:.4g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               "save " + " ".join(f"v({node})" for node in save),
               "run",
@@ -493,32 +495,42 @@ def counter_stand_in(timing, edge):
                               "cload": CLOCK_INPUT_LOAD})
 
 
+def read_free_run(corner, stem, names, window, late_from):
+    """A free run's time, vectors, DCO frequency over window (start, end), timing error at its
+    one DTC output edge, and the mean decision point (ckv's vdd/2 crossing less the ckv and ckvb
+    crossing) from late_from on."""
+    time, vectors = read_run(corner.folder, stem, names)
+    level = corner.vdd / 2
+    dco = waveform.crossings(time, vectors["v(ckv)"], level)
+    frequency = waveform.frequency(dco[(dco > window[0]) & (dco < window[1])])
+    reference = waveform.crossings(time, vectors["v(fref_d)"], level)
+    if reference.size != 1:
+        raise BenchError(f"{stem}: {reference.size} DTC output edges where one was sent")
+    error = looptiming.timing_errors(reference, dco)[0]
+    late = time > late_from
+    offset = float(np.mean(looptiming.decision_offsets(time[late], vectors["v(ckv)"][late],
+                                                       vectors["v(ckvb)"][late], corner.vdd)))
+    return time, vectors, frequency, error, offset
+
+
 def prerun(corner, stand_ins, presets, fine, stem, max_step):
     """Free-running DCO with the logic held in reset; the reference starts once, at the time
     plan's first edge.
 
     Returns the frequency, the timing error at that edge, the skew at the sampler's inputs,
-    the decision point (ckv's vdd/2 crossing less the ckv and ckvb crossing) and the logic.
+    the decision point and the logic.
     """
     plan = time_plan(stand_ins)
     logic = build_logic(corner.folder, stem + "_logic", presets.generics(fine))
     stop = plan.first_edge + 0.8e-9
+    names = ["ckv", "ckvb", "fref_d"]
     # same maximum step as the closed loop, whose DCO frequency depends on it by about 1e-3
-    deck = deck_text(corner, stand_ins, logic, [plan.first_edge], stop, max_step, ["ckv", "ckvb", "fref_d"],
-                     release_reset=False)
+    deck = deck_text(corner, stand_ins, logic, [plan.first_edge], stop, max_step, names, release_reset=False)
     run_ngspice(deck, corner.folder, stem, minutes=20)
-    time, vectors = read_run(corner.folder, stem, ["ckv", "ckvb", "fref_d"])
-    level = corner.vdd / 2
-    dco = waveform.crossings(time, vectors["v(ckv)"], level)
-    frequency = waveform.frequency(dco[(dco > plan.frequency_from) & (dco < plan.first_edge)])
-    reference = waveform.crossings(time, vectors["v(fref_d)"], level)
-    if reference.size != 1:
-        raise BenchError(f"{stem}: {reference.size} DTC output edges where one was sent")
-    error = looptiming.timing_errors(reference, dco)[0]
+    time, vectors, frequency, error, offset = read_free_run(corner, stem, names,
+                                                            (plan.frequency_from, plan.first_edge), plan.frequency_from)
     late = time > plan.frequency_from
     skew = looptiming.output_skew(time[late], vectors["v(ckv)"][late], vectors["v(ckvb)"][late], corner.vdd)
-    offset = np.mean(looptiming.decision_offsets(time[late], vectors["v(ckv)"][late], vectors["v(ckvb)"][late],
-                                                 corner.vdd))
     return frequency, error, skew, offset, logic
 
 

@@ -33,7 +33,7 @@ Both benches start by measuring the blocks at the corner, each on its own bench 
 3. The proportional kick as a slope: at the fine code the loop will lock at, one run holds pb at 0, then 1 and 0 again at prop codes 96, 32, 127 and 64, with 1.5 ns windows and 1.5 ns holds from 9 ns on, and each window's frequency is fitted with the simulator's grid-phase terms (``dcochar.kick_slope``). The swing of a code is its pb 1 window less the mean of the pb 0 windows either side, and the kick is the slope of the swing over the four codes. The mean of the pb 0 windows is also the table's frequency at that code. A one-window step at prop 48 read 4.93 kHz a unit at tt, 32% above the slope's 3.80 kHz, because single windows scatter by tens of kHz on the rigid time grid (finding M3).
 4. The DTC step from codes 0, 128, 256, 384 and 511 in one transient, and K = T_V / LSB.
 
-From these the presets follow. The prop code is the number of units whose kick (half the pb swing) adds up to 84 kHz x FCW/22, the kick these benches were checked at (the logic's KICK reset value and the model now aim at 78 kHz, which keeps the model's bandwidth inside its window at ff), and the fine code is the table's code for the target less half the pb swing of that code, because pb is high about half the time in lock. The logic (sesdtc_cosim) is built with these as its register reset values and the preset bit set, so it holds the preset codes through two falling ckr edges, goes straight to TRACK on the third and aligns on the fourth.
+From these the presets follow. The prop code is the number of units whose kick (half the pb swing) adds up to 78 kHz x FCW/22, the tracking kick of the logic's KICK reset value and of the model, which keeps the model's bandwidth inside its window at ff, and the fine code is the table's code for the target less half the pb swing of that code, because pb is high about half the time in lock. The logic (sesdtc_cosim) is built with these as its register reset values and the preset bit set, so it holds the preset codes through two falling ckr edges, goes straight to TRACK on the third and aligns on the fourth.
 
 The proportional bank adds its swing only while pb is high. A change of the prop code therefore moves the DCO's mean by half the change of the swing, and the loop filter takes that back from the integral on the same decision. Before it did, the acquisition gear's step from 2 or 3 alpha back to alpha left the DCO up to 2 alpha K_fine slow, and the settling run overshot to -3.6 ps at tt before coming back at the tracking slew.
 
@@ -46,7 +46,7 @@ The oscillator is a phase integrator whose frequency is a straight line through 
 
 The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 delay (ckv rising to ckv8) and cnt delay (ckr rising to the last cnt bit) are measured on the transistor counter at the target frequency in a 6.5 ns run.
 
-One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. It runs 86 reference cycles with no phase step, so the lock window is cycles 54 to 85. With the measured kick the tracking prop code is 44 to 46, so the acquisition gear can only double it (three times would not fit 127), and the error reaches the decision point at about cycle 55 at ss and ff.
+One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. It runs 86 reference cycles with no phase step, so the lock window is cycles 54 to 85. With the measured kick the tracking prop code is 41 to 43, so the acquisition gear can only double it (three times would not fit 127), and the error reaches the decision point at about cycle 55 at ss and ff.
 
 The settling from the 15 ps start is the step response the model is compared on. The bench writes a parameter file from its own measurements (the oscillator's table and kick, the five DTC delays, the skew) with the sampler deciding at this run's lock mean, runs ``sesdtc_model step`` from this run's codes and start error with no noise, and compares the cycles each takes to settle within 5 ps of its own lock mean. The model counts two more cycles before its start error, which the bench takes off.
 
@@ -75,7 +75,7 @@ Cycles bench
 
 The cycles bench (benches/cycles.py) runs the whole deck on transistors from lock, with one start late of the sampler's decision point and one early, and then stops the reference. It takes the same measurements and presets as the settling run. One free run of the whole deck with the logic held in reset gives the DCO frequency, the phase at the first reference edge and the decision point. The logic stays in because its bridges' events add time points, and the DCO's frequency follows the time grid: held codes in its place read about 0.5 MHz slower at tt. The fine code is corrected to the nearest LSB from that run, and the phase is moved by what the corrected frequency would have given since the enable. The reference is placed so that the alignment cycle starts 4 ps late of the decision point. After ten cycles it steps 8 ps later, which leaves the error about 4.7 ps early, and ten more cycles follow. The reference then stops and the run goes on for five reference periods.
 
-The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and decays through Rsub and Cser with about 4 ns. The bench starts it at -0.4 vdd with an .ic line, so both runs keep the behavioural DCO's time plan (reset released at 8 ns, first edge at 12 ns). The DCO still drifts after that: at tt the first run of the bench left it 140 kHz fast of the free run's figure, more than the tracking kick of 84 kHz. The logic therefore keeps its acquisition gear, as after any preset start. Every decision of a start has one sign, so the gear never steps down, and each start's correction is the geared kick and the slewing integral.
+The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and decays through Rsub and Cser with about 4 ns. The bench starts it at -0.4 vdd with an .ic line, so both runs keep the behavioural DCO's time plan (reset released at 8 ns, first edge at 12 ns). The free run's frequency is read from 16 to 24 ns. Runs of the whole deck from this start with the logic held in reset for 120 ns (copies of the bench's free-run deck, not the bench) read 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on at tt, ss and ff, and from 16 ns on their 8 ns windows stayed within 30 kHz. With the earlier window of 8 to 12 ns the closed loop ran up to 196 kHz fast of the free run's figure at ss. The logic keeps its acquisition gear, as after any preset start. Every decision of a start has one sign, so the gear never steps down, and each start's correction is the geared kick and the slewing integral.
 
 The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv and ckvb nearest to it, taken from the same run on every cycle. The sampler's own offset is left out.
 
@@ -87,7 +87,7 @@ A correction is judged by the change of timing error between cycles eight apart,
    * - Figure
      - Meaning
    * - count_errors
-     - cycles of the late start whose counter increment differs from the ckv edges counted between the rising ckr edges (the bench fails when the counts are not 22 or 23)
+     - cycles of both starts whose counter increment differs from the ckv edges counted between the rising ckr edges (the bench fails when the counts are not 22 or 23)
    * - sign_errors
      - decisions whose sign disagrees with the timing error against the decision point over the twenty cycles, plus one for each start whose change of timing error has the wrong sign. A cycle within 1 ps of the decision point, a change under 0.1 ps or starts not on both sides make the bench fail
    * - lock_offset_ps, mean_error_ps

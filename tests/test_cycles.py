@@ -239,31 +239,33 @@ def test_flag_and_gate_on_a_synthetic_stop():
     assert lt.flag_time(time, VDD - lor, VDD, last) is None
 
 
-def loop_deck(release_reset=True):
+def loop_deck(**options):
     corner = SimpleNamespace(vdd=VDD, header="header.sp", netlist="cells.sp")
     codes = {node: 0 for node in cycles.loop.CODE_NODES}
-    return cycles.loop.deck_text(corner, {}, None, [12e-9], 20e-9, 3.6e-12, ["ckv"], release_reset=release_reset,
-                                 codes=codes)
+    return cycles.loop.deck_text(corner, {}, None, [12e-9], 20e-9, 3.6e-12, ["ckv"], codes=codes, **options)
 
 
-def test_early_start_sets_the_sub_node_and_the_reset_release():
-    deck = cycles.early_start(loop_deck(), VDD, 8e-9)
+def test_deck_starts_the_sub_node_and_releases_reset_when_asked():
+    deck = loop_deck(release_at=8e-9, initial=cycles.start_levels(VDD))
     lines = deck.splitlines()
     reset = [line for line in lines if line.startswith("Vrst ")]
     assert reset == [f"Vrst rst_source 0 pwl(0 {VDD} 5e-12 {VDD} 15e-12 0 8e-09 0 8.02e-09 {VDD})"]
     ic = lines.index(f".ic v(xdco.sub)={cycles.SUB_START * VDD:.4g}")
     assert lines[ic + 1].startswith(".tran ")
     assert "2.4e-08" not in deck and lines.count(lines[ic]) == 1
-    held = [line for line in cycles.early_start(loop_deck(False), VDD, None).splitlines() if line.startswith("Vrst ")]
+    held = [line for line in loop_deck(release_reset=False, initial=cycles.start_levels(VDD)).splitlines()
+            if line.startswith("Vrst ")]
     assert held == [f"Vrst rst_source 0 pwl(0 {VDD} 5e-12 {VDD} 15e-12 0)"]
 
 
-def test_early_start_refuses_a_deck_it_cannot_set():
+def test_deck_without_start_levels_has_no_ic_and_the_plan_release():
     deck = loop_deck()
-    with pytest.raises(cycles.BenchError):
-        cycles.early_start(deck.replace("Vrst ", "Vreset "), VDD, 8e-9)
-    with pytest.raises(cycles.BenchError):
-        cycles.early_start(deck + deck, VDD, 8e-9)
+    assert ".ic " not in deck
+    assert " 2.4e-08 0 2.402e-08 " in deck.split("Vrst")[1].split("\n")[0]
+
+
+def test_free_run_window_starts_after_the_first_edge_and_settling():
+    assert cycles.PLAN.first_edge <= cycles.FREQUENCY_WINDOW[0] < cycles.FREQUENCY_WINDOW[1]
 
 
 def test_reference_plan_steps_later_from_the_step():

@@ -38,9 +38,9 @@ def test_presets_from_the_table():
     presets = loop.Presets(table(), 0.733e-12, 1 / 5.53125e9)
     assert presets.k_fine == pytest.approx(41.16e3)
     assert presets.prop_step == pytest.approx(2.77e3)
-    # kick of one prop unit is half its swing: 84 kHz x 22.125/22 / 1.385 kHz = 61.0 units
-    assert presets.alpha == 61
-    # half the swing of 61 units, 84.5 kHz, is 2.05 codes below the target's code
+    # kick of one prop unit is half its swing: 78 kHz x 22.125/22 / 1.385 kHz = 56.6 units
+    assert presets.alpha == 57
+    # half the swing of 57 units, 78.9 kHz, is 1.92 codes below the target's code
     assert presets.fine == 2536 - 2
     assert presets.k == pytest.approx(1 / 5.53125e9 / 0.733e-12)
 

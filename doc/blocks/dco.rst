@@ -338,7 +338,7 @@ The largest band step at the typical corner is 1.35%, over the 1.3% we aimed for
 
 The typical and fast corners were run with a hold of 0.05 ns after a change of the fine code alone in the band table, and the slow corner with 0.2 ns. At the fast corner the fmin of band 8, taken 0.05 ns after the fine code fell from 8191, read 0.2% above band 9, so band_step_pct there (1.48% from band 7 to 8) is overstated. The bench now uses 0.2 ns. The same two runs also took both probes in one run and stopped the enable run at 2.3 ns, which the slow corner showed to be too early, so their start_ns, stop_edges and min_pulse_pct come from a shorter run than the slow corner's.
 
-The DNL at the 8191 to 8192 carry read -8.6 LSB at tt on 7419edf, where every other carry was within 0.25 LSB. Most of it is settling. At that carry every fine cell switches, and those runs measured B only 0.15 ns after a change of the fine code alone. A separate run of the same points at band 89 (dcochar at tt, 3.6 ps step, not the bench) read 9.5 LSB with the bench's timing and 0.67 LSB with 3 ns holds, and with the short holds the three windows after the carry moved by up to 330 kHz. The first sub-node settles through 300 Ohm against the 12 pF series capacitor, about 3.6 ns, and we have not found what kicks it when the charges of the cells nearly cancel. ``python3 benches/dco.py --dnl`` now holds every DNL point 3 ns, and it has not been run yet. If a carry in the loop kicks the DCO as much, 330 kHz decaying over 3.6 ns moves its phase by about 0.2 ps.
+The DNL at the 8191 to 8192 carry read -8.6 LSB at tt on 7419edf, where every other carry was within 0.25 LSB. Most of it is settling. At that carry every fine cell switches, and those runs measured B only 0.15 ns after a change of the fine code alone. A separate run of the same points at band 89 (dcochar at tt, 3.6 ps step, not the bench) read 9.5 LSB with the bench's timing and 0.67 LSB with 3 ns holds, and with the short holds the three windows after the carry moved by up to 330 kHz. The first sub-node settles through 300 Ohm against the 12 pF series capacitor, about 3.6 ns, and we have not found what kicks it when the charges of the cells nearly cancel. ``python3 benches/dco.py --dnl`` now holds every DNL point 3 ns; ``make dco-dnl`` at tt (commit fa8a33a, schematic) gave 0.370, -0.103, 0.657 and 0.665 LSB at codes 64, 1024, 2048 and 8192, and it has not run at ss or ff. If a carry in the loop kicks the DCO as much, 330 kHz decaying over 3.6 ns moves its phase by about 0.2 ps.
 
 On the 13-bit bank the DNL at code 4096 was 1.48 LSB at the slow corner, while every other carry at every corner was within 0.7 LSB. A carry flips fine bits 0 and 1 on sub2 as well, and their 24 fins kick sub2 by a few mV, which then decays through the 2 kOhm bias resistor (about 0.7 ns at the slow corner, where res_scale and cap_scale are both 1.2), so that figure may be settling too.
 
@@ -350,5 +350,7 @@ CPU time
 --------
 
 The bench on commit 7e3e608 cost 27.97 (tt), 27.30 (ss) and 25.00 (ff) minutes of ngspice CPU on two concurrent runs, while the machine ran 8 to 10 ngspice runs on 8 cores, so a nanosecond cost about 7.3 s. At tt it simulates 231 ns: the band table 172 ns (three runs), the kick 34.5 ns, the precise runs 13.7 ns, and the probes and the enable run 10.9 ns. Before the kick slope it simulated about 224 ns, of which the DNL runs were 23.7 ns and the one-window kick 3.3 ns. The run of the 14-bit bank at tt on the earlier bench cost 22.4 minutes, and CI on 7419edf took 27 to 31 minutes a corner with three corners side by side. On the 13-bit bank one bench run cost 27.2 (tt), 34.7 (ss) and 25.9 (ff) minutes.
+
+The rows judge only fmin_ghz, fmax_ghz and overlap_pct, so the dco bench that CI runs now measures the probes and the band table alone (about 175 ns at tt). The band nearest 5.5 GHz (K_fine, the kick slope, skew, kvdd, ktemp, fine room and power) and the enable run are the bench dco_char (``make dco-char CORNER=...``, ``benches/dco.py --characterise``), and the DNL is ``make dco-dnl``, which includes them. The figures of the band in this page come from runs of the whole bench before the split, each named where it is given.
 
 The real loads triple the cost of a nanosecond: the DCO and bias alone take about 3.2 s of CPU a simulated ns at 2.5 ps, and with the sampler, counter and output buffer about 10 s (about 7.7 s at 3.6 ps). The band table is three quarters of the cost, and its holds cannot be cut (see the failure notes). Most of the kick's cost is its 9 ns of settling, which the precise lock-code points could share if they moved into the kick's run.
