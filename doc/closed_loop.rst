@@ -46,7 +46,7 @@ The oscillator is a phase integrator whose frequency is a straight line through 
 
 The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 delay (ckv rising to ckv8) and cnt delay (ckr rising to the last cnt bit) are measured on the transistor counter at the target frequency in a 6.5 ns run.
 
-One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. It runs 86 reference cycles with no phase step, so the lock window is cycles 54 to 85. With the measured kick the tracking prop code is 41 to 43, so the acquisition gear can only double it (three times would not fit 127), and the error reaches the decision point at about cycle 55 at ss and ff.
+One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. It runs 86 reference cycles with no phase step, so the lock window is cycles 54 to 85. With the measured kick the tracking prop code is 41 to 43, so the acquisition gear triples it at tt and ss and doubles it at ff (three times 43 would not fit 127), and in the clean-clone CI run on af626bf the settling runs came within 5 ps of their lock means in 33, 32 and 47 cycles.
 
 The settling from the 15 ps start is the step response the model is compared on. The bench writes a parameter file from its own measurements (the oscillator's table and kick, the five DTC delays, the skew) with the sampler deciding at this run's lock mean, runs ``sesdtc_model step`` from this run's codes and start error with no noise, and compares the cycles each takes to settle within 5 ps of its own lock mean. The model counts two more cycles before its start error, which the bench takes off.
 
@@ -151,6 +151,50 @@ The cycles bench with the gear kept (commit b858033, about 37 CPU-minutes) gave:
 
 Every decision at both corners had the right sign, and so did the correction. At ss the DCO drifted 196 kHz fast of its free run's figure, more than the correction, so the early start's error fell by 0.23 ps over eight cycles where its decisions asked for a rise, and the bench counts that start as a sign error. The drift is the DCO settling after start-up, which at ss goes on well past the sub-node's 4 ns (design failures).
 
+The free run now reads its frequency from 16 to 24 ns, and the benches preset the 78 kHz kick. The cycles bench in the clean-clone CI run on af626bf gave the figures below; design runs at ss and ff before that commit gave the same figures, and the codes at ff come from one of them, which logged them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - prop, and with the gear
+     - 41, 123
+     - 41, 123
+     - 43, 86
+   * - late and early start against the decision point
+     - +4.21 and -6.13 ps
+     - +4.11 and -6.20 ps
+     - +2.88 and -6.96 ps
+   * - error moved over 8 cycles, late and early
+     - -1.219 and +0.722 ps
+     - -1.553 and +1.174 ps
+     - -2.000 and -0.722 ps
+   * - correction and common drift over 8 cycles
+     - +0.971 ps (167.8 kHz) and -0.249 ps (43.0 kHz fast)
+     - +1.364 ps (235.7 kHz) and -0.190 ps (32.8 kHz fast)
+     - +0.639 ps and -1.361 ps (about 235 kHz fast)
+   * - count_errors
+     - 0 over both starts
+     - 2 over both starts (0 over the late start)
+     - 0 over both starts (printed before the stop)
+   * - sign_errors
+     - 0
+     - 0
+     - the bench stopped: the late start's tenth cycle came 0.12 ps from the decision point
+   * - lor_cycles, min_pulse_pct
+     - 2.864, 44.04
+     - 3.833, 41.52
+     - 2.803, 45.57 (printed before the stop)
+   * - CPU of the bench
+     - 42.7 minutes
+     - 40.2 minutes
+     - not printed (the bench stopped)
+
+At tt and ss the residual is 43 and 33 kHz, and the early start's sign error at ss is gone. The two wrong increments at ss are a sample of the counter that read 31 for 63 (design failures, Sampler and counter). At ff the codes the logic drove were as planned, but the DCO ran fast of the free run's figure by 110 kHz once reset was released and by about 300 kHz once the gear had doubled prop, in both pb states (design failures, The cycles bench read a right correction as wrong at tt). The whole transistor loop at ff also slewed about a third faster than the settling run, which a kick that grows on the whole deck would explain; neither is explained yet.
+
 The whole transistor loop (``make loop-transistors``, 70 cycles, started before the run was lengthened) set its fine code from two free runs at every corner: at tt from +342 kHz at fine 8663 to -1 kHz at 8649 (8648 from the mean), at ss from -193 kHz to -66 kHz, and at ff from +1.26 MHz at fine 7869 to -70 kHz at 7825.
 
 The closed loops then ran 70 cycles from 15 ps late (commit da7f845, with the kick slope, the one-sided kick's take-back in the filter and the logic inputs loaded; schematic and Verilated RTL, 3.6 ps step, on the shared machine):
@@ -186,7 +230,7 @@ At tt the error slewed from 15.7 ps to the decision point by cycle 45 and then h
 CI budget
 ---------
 
-CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. The clean-clone run of .ci/run on commit eaf2357 took 5,379 s for the rows after about 6 minutes of build and tests of wall time and 474 (benches alone, before the faults) CPU-minutes. The CPU minutes below are those each bench printed in that run (ngspice and the bench's own process), with up to eight benches and their own parallel runs sharing the cores, so they are higher than on a quiet machine. They add up to 474.1 CPU-minutes; the rest is the build, the tests, the logic bench and the faults, which rerun the logic bench and the model bench at every corner on patched copies after every row has run.
+CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. The clean-clone run of .ci/run on commit af626bf took 5,149 s of wall time and 503.2 CPU-minutes: about 6 minutes of build and tests, 4,752 s for the rows and 143 s for the logic fault. signoff runs one bench a core, and .ci/run now has each bench run its own ngspice runs one at a time (SESDTC_JOBS=1), so the cores were not oversubscribed; the dco bench in CI now measures the probes and the band table alone. The CPU minutes below are those each bench printed in that run (for the dco and model benches, their ngspice runs alone), with eight benches sharing the cores, so they are higher than on a quiet machine.
 
 .. list-table::
    :header-rows: 1
@@ -196,38 +240,38 @@ CI runs every row at every corner on the 8-core machine. The budget is 75 minute
      - ss_0p665v_125c
      - ff_0p735v_m40c
      - Sum
-   * - dco
-     - 28.2
-     - 32.3
-     - 27.8
-     - 88.3
+   * - dco (probes and band table, ngspice)
+     - 19.5
+     - 23.1
+     - 18.9
+     - 61.5
    * - dtc
-     - 9.5
-     - no figure
-     - 7.9
-     - 17.4
+     - 8.9
+     - 10.5
+     - 7.7
+     - 27.1
    * - dtc, wire loads doubled
-     - 10.3
-     - 12.3
-     - 8.4
-     - 31.0
-   * - model
-     - 22.8
-     - 24.1
-     - 22.3
-     - 69.3
+     - 10.2
+     - 12.6
+     - 8.6
+     - 31.4
+   * - model (ngspice)
+     - 20.6
+     - 22.4
+     - 20.4
+     - 63.4
    * - loop (settling run)
-     - 61.4
-     - 61.1
-     - 64.9
-     - 187.4
+     - 57.4
+     - 57.5
+     - 58.3
+     - 173.2
    * - cycles
-     - 41.5
-     - 39.2
-     - no figure
-     - 80.7
+     - 42.7
+     - 40.2
+     - not printed (the bench stopped)
+     - 82.9
 
-The dtc bench at ss gave no figure because it passed its 20-minute limit of wall time on the loaded machine (now 60 minutes), and the cycles bench at ff stopped on a cycle within 1 ps of the decision point. The settling run costs 61 to 65 CPU-minutes a corner at 86 cycles and the cycles bench about 40, so the per-bench limit of 45 is missed by the settling run, and the total of 474 CPU-minutes before the faults is over 420. The faults run after every row; the circuit fault's three model runs would add about 25 minutes of wall time, so it is left out of the CI configuration.
+These add up to 439.5 CPU-minutes with the cycles bench at ff missing (about 40 more); the rest of the 503.2 is the model runs of the model bench, the logic bench, the build, the tests and the logic fault. The run misses the budget three ways: 85.8 minutes of wall time against 75, 503.2 CPU-minutes against 420, and the settling run's 57 to 58 CPU-minutes a corner against 45. The settling run spends four fifths of its time in the 477-transistor DTC, on a rigid 3.6 ps grid, over 86 reference cycles that the settling from 15 ps and the 32-cycle window need; a cheaper settling run needs a smaller DTC netlist or fewer time points, and neither is built. The faults run after every row; the circuit fault's three model runs would add about 25 minutes of wall time, so it is left out of the CI configuration.
 
 Runs on the first DCO
 ---------------------

@@ -204,7 +204,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - serious
      - track_sign compared q with the timing error only, so a correction of the wrong sign (pb inverted) passed, and the run started on one side only.
      - The cycles bench starts 4 ps late of the decision point for ten cycles, then a reference step of 8 ps puts it early for ten more. Over each start the change of timing error between cycles eight apart, at the same DTC code, must have the sign the decisions ask for. The logic keeps its acquisition gear, so the correction is the geared kick.
-     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py, with a run whose correction has the wrong sign (late, q = 0, error growing), which counts.
+     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py, with a run whose correction has the wrong sign (late, q = 0, error growing), which counts. Design runs: 0 at tt (commit b858033) and ss (free run read from 16 to 24 ns); pending at ff, where the whole-deck DCO runs fast of its free run once the logic acts (track_sign). The count, now checked over both starts, found a sample of the counter that read 31 for 63 at ss (pending, track_count).
    * - M8
      - major
      - range_ps came from code 511, which was never simulated, and the table's split into tap arrivals and fine paths was checked at three codes against an unenforced 0.5 ps.
@@ -239,7 +239,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - serious
      - CI at 180 CPU-minutes could not hold every row at every corner.
      - CI on the 8-core machine within 75 minutes of wall time and 420 CPU-minutes, no bench run over 45; the settling from the start error is the compared step; a measured cost table.
-     - .ci/run prints nproc, wall and CPU time; the cost table in Closed loop in ngspice, section CI budget.
+     - .ci/run prints nproc, wall and CPU time; the cost table in Closed loop in ngspice, section CI budget. Pending (ci-budget): the clean-clone run on af626bf took 85.8 minutes and 503.2 CPU-minutes, and the settling run 57 to 58 CPU-minutes a corner.
    * - P1
      - serious
      - A control that holds the rate of equal decisions mistakes white sampler noise for gain.

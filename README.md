@@ -22,32 +22,32 @@ sesdtc is a fractional-N clock IP that gives a SerDes transmitter its 5.0 to 6.0
 
 Every figure names the run that made it and its level: schematic (transistor netlists with junction areas and estimated wire loads, nothing is extracted), Verilated RTL, or model (the event-driven loop model on block parameters measured from the schematic). Figures not listed are not measured yet and stand in `signoff/pending`, with every row that is still missed. The three values are at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c.
 
-Block, model and loop figures come from the clean-clone run of .ci/run on commit eaf2357, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The logic figures come from the logic bench in the same run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores.
+Block, model and loop figures come from the clean-clone run of .ci/run on commit af626bf, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The figures of the DCO's band nearest 5.5 GHz come from the clean-clone run on eaf2357, when the dco bench still measured them; they are now `make dco-char`. The logic figures come from the logic bench in the af626bf run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
 | Lowest DCO frequency (fmin_ghz) | at most 5.0 GHz | 2.88 / 1.85 / 4.36 GHz | dco, 3.6 ps step | schematic |
 | Highest DCO frequency (fmax_ghz) | at least 6.0 GHz | 8.64 / 6.59 / 10.80 GHz | dco | schematic |
-| Smallest band overlap (overlap_pct) | at least 10% | 88.6 / 79.5 / 93.2% | dco | schematic |
+| Smallest band overlap (overlap_pct) | at least 10% | 88.6 / 79.6 / 93.2% | dco | schematic |
 | Largest band step (band_step_pct) | at most 1.3% at tt | 1.20 / 1.58 / 0.88% | dco | schematic |
-| Fine LSB near 5.5 GHz (kfine_khz) |  | 30.4 / 29.4 / 30.0 kHz | dco | schematic |
-| Fine span, 14 bits (span_pct) | half a band step plus drift each side | 9.03 / 9.16 / 8.99% | dco | schematic |
-| Room left after half a band step and 10 mV plus 20 K (fine_room_pct) | at least 0 | 0.75 / 1.27 / 0.47% | dco | schematic |
-| Kick of one prop unit, slope over four prop codes (prop_step_khz) |  | 1.866 / 1.878 / 1.780 kHz | dco | schematic |
-| Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 0.982 / 1.023 / 0.948 | dco | schematic |
-| ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.48 / 0.22 / 0.45 ps | dco | schematic |
-| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.01 / 2.64 / 6.11 mW | dco | schematic |
-| CPU time of the dco bench |  | 28.2 / 32.3 / 27.8 minutes | dco |  |
-| DTC range, codes 0 and 511 simulated (range_ps) | at least 240 ps | 399.4 / - / 291.3 ps | dtc, 2 ps step | schematic |
+| Fine LSB near 5.5 GHz (kfine_khz) |  | 30.4 / 29.4 / 30.0 kHz | dco on eaf2357 (now dco_char) | schematic |
+| Fine span, 14 bits (span_pct) | half a band step plus drift each side | 9.03 / 9.16 / 8.99% | dco on eaf2357 (now dco_char) | schematic |
+| Room left after half a band step and 10 mV plus 20 K (fine_room_pct) | at least 0 | 0.75 / 1.27 / 0.47% | dco on eaf2357 (now dco_char) | schematic |
+| Kick of one prop unit, slope over four prop codes (prop_step_khz) |  | 1.866 / 1.878 / 1.780 kHz | dco on eaf2357 (now dco_char) | schematic |
+| Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 0.982 / 1.023 / 0.948 | dco on eaf2357 (now dco_char) | schematic |
+| ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.48 / 0.22 / 0.45 ps | dco on eaf2357 (now dco_char) | schematic |
+| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.01 / 2.64 / 6.11 mW | dco on eaf2357 (now dco_char) | schematic |
+| CPU time of the dco bench (ngspice, probes and band table) |  | 19.5 / 23.1 / 18.9 minutes | dco |  |
+| DTC range, codes 0 and 511 simulated (range_ps) | at least 240 ps | 399.4 / 561.0 / 291.3 ps | dtc, 2 ps step | schematic |
 | DTC range, wire loads doubled | at least 240 ps | 494.8 / 702.7 / 354.9 ps | dtc at wire_cap 3e-16 | schematic |
-| DTC LSB (lsb_ps) | 0.5 to 0.8 ps | 0.782 / - / 0.569 ps | dtc | schematic |
-| DTC INL over the codes the loop uses (inl_pp_ps) | at most 1.0 ps | 0.82 / - / 0.62 ps | dtc | schematic |
+| DTC LSB (lsb_ps) | 0.5 to 0.8 ps | 0.782 / 1.098 / 0.569 ps | dtc | schematic |
+| DTC INL over the codes the loop uses (inl_pp_ps) | at most 1.0 ps | 0.82 / 1.43 / 0.62 ps | dtc | schematic |
 | DTC INL, wire loads doubled | at most 1.0 ps | 1.42 / 1.94 / 1.08 ps | dtc at wire_cap 3e-16 | schematic |
-| DTC table against codes on every tap (split_error_ps) | at most 0.1 ps | 0.110 / - / 0.185 ps | dtc | schematic |
+| DTC table against codes on every tap (split_error_ps) | at most 0.1 ps | 0.110 / 0.028 / 0.185 ps | dtc | schematic |
 | DTC split error, wire loads doubled | at most 0.1 ps | 0.095 / 0.022 / 0.165 ps | dtc at wire_cap 3e-16 | schematic |
-| DTC fine span against a tap (fine_span_ratio) | 1 within 2% | 1.017 / - / 1.036 | dtc | schematic |
-| Extra fref_d edges (glitches) | 0 | 0 / - / 0 | dtc | schematic |
-| CPU time of the dtc bench, single and doubled wire loads |  | 9.5 and 10.3 / nan and 12.3 / 7.9 and 8.4 minutes | dtc |  |
+| DTC fine span against a tap (fine_span_ratio) | 1 within 2% | 1.017 / 1.028 / 1.036 | dtc | schematic |
+| Extra fref_d edges (glitches) | 0 | 0 / 0 / 0 | dtc | schematic |
+| CPU time of the dtc bench, single and doubled wire loads |  | 8.9 and 10.2 / 10.5 and 12.6 / 7.7 and 8.6 minutes | dtc |  |
 | Outputs unknown after reset (reset_unknowns) | 0 | 0 | logic (Icarus) | RTL |
 | Failed checks of the logic bench (failures) | 0 | 0 of 50 | logic | Verilated RTL in the model |
 | Logic bench with the LMS sign fault planted | more than 0 | caught | faults | Verilated RTL in the model |
@@ -62,9 +62,9 @@ The loop model runs the Verilated logic against block parameters that the model 
 | Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -60.0 / -53.6 / -64.7 dBc | model | model on schematic parameters |
 | Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.61 / 0.97 / 0.36 ps | model | model on schematic parameters |
 | Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.04 / 2.11 / 4.33 MHz | model | model on schematic parameters |
-| CPU time of the bench |  | 22.8 / 24.1 / 22.3 minutes | model |  |
+| CPU time of the bench's ngspice runs |  | 20.6 / 22.4 / 20.4 minutes | model |  |
 
-The tracking kick is 78 kHz x FCW/22 (the logic's KICK reset value and the model's presets). The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. 84 kHz held the window until the DTC table stopped reading its odd taps 0.4 ps slow at ff: with the true INL sigma_e at ff fell to 0.52 ps and the bandwidth rose to 4.73 MHz. No fixed kick leaves much margin at both ss and ff, which is why the plan adds a bandwidth control (pending). The loop benches still preset prop for 84 kHz, the kick they were checked at.
+The tracking kick is 78 kHz x FCW/22 (the logic's KICK reset value and the model's presets). The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. 84 kHz held the window until the DTC table stopped reading its odd taps 0.4 ps slow at ff: with the true INL sigma_e at ff fell to 0.52 ps and the bandwidth rose to 4.73 MHz. No fixed kick leaves much margin at both ss and ff, which is why the plan adds a bandwidth control (pending). The loop benches preset prop for the same 78 kHz.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
@@ -72,23 +72,23 @@ The closed loop runs by the specification's two-run scheme at every corner. The 
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
-| Timing error at the alignment cycle (start_error_ps) | 15 ps within 3 ps | 15.60 / 15.03 / 15.29 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| Largest timing error over cycles 54 to 85 (lock_error_ps) | at most 10 ps | 3.07 / 3.45 / 5.13 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| Mean timing error over the same cycles (lock_mean_ps) |  | -2.03 / -2.15 / -2.31 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| Cycles to settle within 5 ps of the lock mean (settle_cycles) |  | 46 / 48 / 46 | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| The same in the model from the run's own state (model_settle_cycles) |  | 43 / 44 / 44 | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| Model against the settling run (step_error_pct) | at most 20% | 6.5 / 8.3 / 4.3% | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| CPU time of the settling run |  | 61.4 / 61.1 / 64.9 minutes | loop |  |
-| Counter increments wrong (count_errors) | 0 | 0 / 0 / 0 | cycles | schematic and Verilated RTL |
-| Decisions or corrections of the wrong sign (sign_errors) | 0 | 0 / 1 / - | cycles | schematic and Verilated RTL |
-| Lock offset on transistors, mean decision point (lock_offset_ps) |  | -0.21 / -0.08 / -0.17 ps | cycles | schematic and Verilated RTL |
-| Loss of reference flagged and output gated (lor_cycles) | at most 4 cycles | 2.86 / 3.83 / 2.80 | cycles | schematic and Verilated RTL |
-| Shortest output pulse (min_pulse_pct) | at least 40% | 44.02 / 41.55 / 45.55% | cycles | schematic and Verilated RTL |
-| CPU time of the cycles bench |  | 41.5 / 39.2 / - minutes | cycles |  |
+| Timing error at the alignment cycle (start_error_ps) | 15 ps within 3 ps | 15.60 / 14.99 / 15.29 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Largest timing error over cycles 54 to 85 (lock_error_ps) | at most 10 ps | 2.62 / 2.72 / 2.84 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Mean timing error over the same cycles (lock_mean_ps) |  | -2.01 / -2.02 / -1.76 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Cycles to settle within 5 ps of the lock mean (settle_cycles) |  | 33 / 32 / 47 | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| The same in the model from the run's own state (model_settle_cycles) |  | 31 / 30 / 44 | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Model against the settling run (step_error_pct) | at most 20% | 6.06 / 6.25 / 6.38% | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| CPU time of the settling run |  | 57.4 / 57.5 / 58.3 minutes | loop |  |
+| Counter increments wrong over both starts (count_errors) | 0 | 0 / 2 / - | cycles | schematic and Verilated RTL |
+| Decisions or corrections of the wrong sign (sign_errors) | 0 | 0 / 0 / - | cycles | schematic and Verilated RTL |
+| Lock offset on transistors, mean decision point (lock_offset_ps) |  | -0.21 / -0.08 / - ps | cycles | schematic and Verilated RTL |
+| Loss of reference flagged and output gated (lor_cycles) | at most 4 cycles | 2.86 / 3.83 / - | cycles | schematic and Verilated RTL |
+| Shortest output pulse (min_pulse_pct) | at least 40% | 44.04 / 41.52 / -% | cycles | schematic and Verilated RTL |
+| CPU time of the cycles bench |  | 42.7 / 40.2 / - minutes | cycles |  |
 
-At ff the cycles bench printed the counts, lor_cycles and min_pulse_pct above and then stopped, because a cycle of its late start came within 1 ps of the decision point after the DCO drifted 181 kHz fast, so signoff took none of its figures there. A dash is a figure that run did not give (the dtc bench at ss passed its wall-time limit).
+At ff the cycles bench printed count_errors 0, lock_offset_ps -0.17, lor_cycles 2.80 and min_pulse_pct 45.57 and then stopped, because the last cycle of its late start came within 1 ps of the decision point: once the logic acts, the whole-deck DCO there runs 110 to 340 kHz fast of what its free run and the kick slope predict, which is not explained yet. signoff took none of its figures, and a dash marks them. The free run now reads the DCO from 16 to 24 ns, after the ring has settled, which took the residual at ss from 196 to 33 kHz and its sign error away. The count is now checked over both starts, and at ss the counter's sample read 31 for 63 once, in the early start (design failures, Sampler and counter).
 
-The CI run took over 110 minutes of wall time and at least 474 CPU-minutes on 8 cores and ended with the rows judged OPEN except dtc_range at ss, where the dtc bench passed its 20-minute wall-time limit (now 60), and the cycles rows at ff, where the bench stopped (both now on the pending list or mended); its faults were still running when these notes were written. The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
+The CI run took 5,149 s of wall time and 503.2 CPU-minutes on 8 cores (build, tests, rows and the logic fault) and ended SIGNOFF OPEN with every failing row on the pending list. That is over the budget of 75 minutes and 420 CPU-minutes, and the settling run, at 57 to 58 CPU-minutes a corner, is over the 45 a bench run may take (pending ci-budget). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
 
 The block benches also ran at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). On the 14-bit DCO the range and band overlap hold at all four, and the fine room misses at ss_0p665v_m40c (-0.53%) and holds at the other three. The DTC range, the counter, the bias and the output buffer hold at all four; the DTC INL misses at three of them and the DTC LSB is over 0.8 ps at the two slow ones. The sampler's decisions are right 2 ps either side of its flip at the three crossings where it ran, and its offset misses its own 2 ps budget at ss_0p665v_m40c (-2.67 ps), as it does at tt and ss. The notes Corner crossings hold the table.
 
@@ -114,7 +114,7 @@ Pass the tests (the command CI calls):
 make build && make test
 ```
 
-`make bench BENCH=dco` runs one block bench at the typical corner (`CORNER=` picks another), `make loop` the settling run of the closed loop and `make cycles` the cycles bench, both of which CI runs at every corner. Runs that do not fit the CI budget are make targets whose results are recorded in doc/: `make loop-transistors CORNER=...` (the whole transistor loop), `make loop-behavioural CORNER=...` (the loop on fixed behavioural blocks, no rows), `make dco-dnl CORNER=...` (the fine DNL at the large carries), `make model-wire2 CORNER=...`, `make logic-bench`, `make timestep` and `make crossings`.
+`make bench BENCH=dco` runs one block bench at the typical corner (`CORNER=` picks another), `make loop` the settling run of the closed loop and `make cycles` the cycles bench, both of which CI runs at every corner. Runs that do not fit the CI budget are make targets whose results are recorded in doc/: `make loop-transistors CORNER=...` (the whole transistor loop), `make loop-behavioural CORNER=...` (the loop on fixed behavioural blocks, no rows), `make dco-char CORNER=...` (the DCO's band nearest 5.5 GHz: fine gain, kick slope, skew, drift, fine room and power, which the dco bench in CI no longer measures), `make dco-dnl CORNER=...` (the same with the fine DNL at the large carries), `make model-wire2 CORNER=...`, `make logic-bench`, `make timestep` and `make crossings`.
 
 ## Layout of the project
 
