@@ -123,6 +123,10 @@ def main():
     def wave(name):
         return vectors[f"v({name})"]
 
+    def bus_at(name, width, instants):
+        """Value of a bus, bit 0 first, at each instant."""
+        return sum(looptiming.levels_at(time, wave(f"{name}{bit}"), instants, vdd) << bit for bit in range(width))
+
     # timing error, decision point and DTC code of every cycle
     dco = waveform.crossings(time, wave("ckv"), level)
     reference = waveform.crossings(time, wave("fref_d"), level)
@@ -136,10 +140,10 @@ def main():
     sent = waveform.crossings(time, wave("fref"), level)
     if sent.size != count:
         raise BenchError(f"{sent.size} reference edges at the DTC input where {count} were sent")
-    codes = sum(looptiming.levels_at(time, wave(f"code{bit}"), sent, vdd) << bit for bit in range(9))
+    codes = bus_at("code", 9, sent)
     # the DCO's codes at each reference edge, for the log of the run
-    fines = sum(looptiming.levels_at(time, wave(f"fine{bit}"), sent, vdd) << bit for bit in range(14))
-    props = sum(looptiming.levels_at(time, wave(f"prop{bit}"), sent, vdd) << bit for bit in range(7))
+    fines = bus_at("fine", 14, sent)
+    props = bus_at("prop", 7, sent)
     pbs = looptiming.levels_at(time, wave("pb"), sent, vdd)
 
     # decisions, taken by the logic on the falling ckr edge after each reference edge
@@ -154,8 +158,7 @@ def main():
     # counter samples against the DCO edges between the ckr edges that take them, over both starts
     ckr_rising = waveform.crossings(time, wave("ckr"), level)
     ckr_rising = ckr_rising[np.searchsorted(ckr_rising, reference)]
-    bits = [looptiming.levels_at(time, wave(f"cnt{bit}"), captures, vdd) for bit in range(6)]
-    counts = sum(bit << index for index, bit in enumerate(bits))
+    counts = bus_at("cnt", 6, captures)
     window = slice(ALIGN_CYCLE, count)
     increments = looptiming.count_increments(counts[window])
     counted = looptiming.dco_edges_between(dco, ckr_rising[window])
