@@ -1,4 +1,4 @@
-counter bench: increments against counted ckv edges at 5.5 and 7 GHz, stagger and ckv8
+counter bench: increments against counted ckv edges at 5.5 GHz (ckr early and late in the period) and 7 GHz, stagger and ckv8
 
 .param tv={1/5.5e9} tph=1n tedge=15p
 .param aj=9.2e-16 pj=6.8e-8
@@ -16,13 +16,19 @@ Vckv ckv_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tv/2-tedge} {tv})
 Xckv vdrv 0 ckv_src ckv drv_inv n=4
 
 * ckr from the sampler's output inverter
-* At 5.5 GHz ckr rises 26 ps after a falling ckv edge, as the sampler retimes it. At 7 GHz the
-* phase is arbitrary.
+* At 5.5 GHz ckr rises 26 ps after a falling ckv edge in the first run, about as the sampler
+* retimes it at tt, and 66 ps after it in the second, later than the sampler retimes it at ss
+* (about 41 ps on this bench's edges, 58 ps on the DCO's in the whole deck), 25 ps before the
+* next rising edge. The second run's first ckr edge comes 19 ckv edges after reset, so with 22
+* edges a cycle its third ckr edge samples 63 just before the wrap to 0, the edge whose ripple
+* reaches every bit. At 7 GHz the phase is arbitrary.
 Vckr ckr_src 0 pulse({vdd} 0 {tph} {tedge} {tedge} {2n-tedge} 4n)
 Xckr vdrv 0 ckr_src ckr drv_inv n=2
 
-* reset released at 0.25 ns, clear of ckv edges at both frequencies
-Vrst rst_src 0 pwl(0 {vdd} 0.25n {vdd} {0.25n+tedge} 0)
+* reset released while the ripple's delayed clock is low at every corner (0.34 ns at 5.5 GHz,
+* 0.42 ns at 7 GHz), so the first count is that of the first rising edge after release
+.param trst=0.335n
+Vrst rst_src 0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0)
 Xrst vdrv 0 rst_src rst_n drv_inv n=1
 
 Xdut vdd 0 ckv ckr rst_n cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckv8 counter
@@ -52,16 +58,25 @@ let edge_lag = 0
 let power = 0
 
 let run = 0
-while run lt 2
+while run lt 3
   if run eq 0
     let tvv = 1/5.5e9
     let tphv = 1.026e-9
-  else
+    let trstv = 0.335e-9
+  end
+  if run eq 1
+    let tvv = 1/5.5e9
+    let tphv = 3.793e-9
+    let trstv = 0.335e-9
+  end
+  if run eq 2
     let tvv = 1/7e9
     let tphv = 1.05e-9
+    let trstv = 0.415e-9
   end
   alterparam tv = $&tvv
   alterparam tph = $&tphv
+  alterparam trst = $&trstv
   reset
   let tstop = tphv + 4e-9*(ncyc - 1) + 2.5e-9
   tran 0.5p $&tstop 0 1p uic
@@ -141,6 +156,8 @@ while run lt 2
     let held[k] = value_late
     let k = k + 1
   end
+  echo counts of run $&run:
+  print cnt
 
 * increments against edges counted between rising ckr edges
   let k = 1
@@ -156,7 +173,7 @@ while run lt 2
     if abs(inc - nck) gt 0.5 or abs(held[k] - cnt[k]) gt 0.5
       let count_errors = count_errors + 1
     end
-    if run eq 0
+    if run lt 2
       let edges_5g5 = nck
     else
       let edges_7g = nck

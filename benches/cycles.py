@@ -197,12 +197,18 @@ def main():
     powered = time > loop.SUPPLY_RAMP
     print(f"min_pulse_pct = {looptiming.min_pulse_pct(time[powered], wave('ckout')[powered], vdd, period):.2f}")
 
-    # last, because a cycle too near the decision point or an undecided change stops the bench
+    # Last: a cycle too near the decision point or an undecided change gives no sign_errors, so the
+    # track_sign row fails, while the figures above, which do not depend on it, stand.
     wrong = 0
-    for part in starts.values():
-        wrong += looptiming.sign_errors(errors[part], decisions[part], offsets[part], MARGIN)
-        wrong += looptiming.correction_sign_errors(errors[part], decisions[part], codes[part], span, CHANGE_MARGIN)
-    print(f"sign_errors = {wrong}")
+    try:
+        for part in starts.values():
+            wrong += looptiming.sign_errors(errors[part], decisions[part], offsets[part], MARGIN)
+            wrong += looptiming.correction_sign_errors(errors[part], decisions[part], codes[part], span,
+                                                       CHANGE_MARGIN)
+    except waveform.EdgeError as failure:
+        print(f"# sign_errors not printed, so the track_sign row fails: {failure}")
+    else:
+        print(f"sign_errors = {wrong}")
     print(f"# CPU of the bench {clock.minutes():.1f} minutes")
 
 

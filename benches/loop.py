@@ -46,8 +46,12 @@ LOCK_WINDOW = 32
 # The settling from the start error is the step the model is compared on, so no second step runs;
 # --step-at adds one outside CI. With the measured kick the gear can only double prop (three
 # times 44 to 46 does not fit 127), and the error reaches the decision point at about cycle 55 at
-# ss and ff, so the lock window is cycles 54 to 85.
+# ss and ff, so a run of SETTLING_CYCLES has its lock window on cycles 54 to 85. The settling run
+# is that long at most: it runs as many cycles as the model, started from the same state, takes
+# to settle, SETTLE_ROOM more of them, and the lock window. A run that settles over 20% slower
+# than the model misses step_match anyway, and one up to 30% slower still settles before its window.
 SETTLING_CYCLES = 86
+SETTLE_ROOM = 0.3
 
 # time plan of every run, in seconds. Every run starts from zero with the supply ramped, because
 # the dynamic nodes of the counter and sampler have no operating point. The sampler's retiming
@@ -594,7 +598,7 @@ MODEL_LEAD = 2
 MODEL_TAIL = 16
 
 
-def model_params(corner, presets, skew, decision_point):
+def model_params(corner, presets, skew, decision_point, stem="model_settling"):
     """The loop model's parameter file from this run's own measurements, without noise.
 
     The DCO table is the oscillator's, the proportional kick half its pb swing, and the sampler
@@ -612,18 +616,18 @@ def model_params(corner, presets, skew, decision_point):
     }
     drift = ("dco_kvdd_hz_per_v", "dco_ktemp_hz_per_k")
     required = [key for key in paramfile.required(noise=False) if key not in drift]
-    path = corner.folder / "model_settling.params"
+    path = corner.folder / f"{stem}.params"
     paramfile.write(path, params, ["loop model parameters from the settling run's own measurements, no noise"],
                     required)
     return path
 
 
-def model_errors(corner, presets, fine, skew, decision_point, start_error, cycles, step_at=0):
+def model_errors(corner, presets, fine, skew, decision_point, start_error, cycles, step_at=0, stem="model_settling"):
     """Timing error of every cycle of this run from the event-driven model started in the same state."""
     if not MODEL_BINARY.exists():
         raise BenchError(f"{MODEL_BINARY.relative_to(ROOT)} is not built (make model)")
-    path = model_params(corner, presets, skew, decision_point)
-    out = corner.folder / "model_settling"
+    path = model_params(corner, presets, skew, decision_point, stem)
+    out = corner.folder / stem
     out.mkdir(exist_ok=True)
     length = cycles + MODEL_LEAD + (0 if step_at else MODEL_TAIL)
     step = STEP if step_at else 0.0
@@ -633,13 +637,29 @@ def model_errors(corner, presets, fine, skew, decision_point, start_error, cycle
                "--step-at", str(step_cycle), "--cycles", str(length), "--out", str(out),
                "--band", str(presets.band), "--fine", str(fine), "--prop", str(presets.alpha),
                "--k-word", str(round(presets.k * 1024))]
-    (corner.folder / "model_settling.cmd").write_text(" ".join(command) + "\n")
+    (corner.folder / f"{stem}.cmd").write_text(" ".join(command) + "\n")
     result = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=600)
-    (corner.folder / "model_settling.log").write_text(result.stdout + result.stderr)
+    (corner.folder / f"{stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"model run failed; see {corner.folder / 'model_settling.log'}")
+        raise BenchError(f"model run failed; see {corner.folder / f'{stem}.log'}")
     errors = looptiming.read_cycle_errors((out / "step_response.csv").read_text(), length)
     return errors[MODEL_LEAD:MODEL_LEAD + cycles]
+
+
+def planned_cycles(corner, presets, fine, skew, decision_point):
+    """Length of the settling run from the model's settling from the same preset state, start error
+    and the free run's decision point."""
+    import paramfile
+    try:
+        plan = model_errors(corner, presets, fine, skew, decision_point, START_ERROR, SETTLING_CYCLES,
+                            stem="model_plan")
+        settle = stepmatch.settling_cycles(plan, ALIGN_CYCLE, SETTLING_CYCLES, LOCK_WINDOW, SETTLE_BOUND)
+    except (BenchError, paramfile.ParamFileError, waveform.EdgeError, OSError, subprocess.SubprocessError) as failure:
+        print(f"# the model gave no settling to plan the run on ({failure}), so it has {SETTLING_CYCLES} cycles")
+        return SETTLING_CYCLES
+    cycles = stepmatch.run_length(settle, ALIGN_CYCLE, LOCK_WINDOW, SETTLE_ROOM, SETTLING_CYCLES)
+    print(f"# the model settles in {settle} cycles from the same state, so the run has {cycles} reference cycles")
+    return cycles
 
 
 def main():
@@ -694,6 +714,9 @@ def main():
         stand_ins["dco"] = oscillator_stand_in(presets, stage, source_skew)
         print(f"# oscillator source skew {source_skew * 1e12:.3f} ps for {stage.skew * 1e12:.3f} ps at the sampler")
     shift = start_shift(error, presets, START_ERROR)
+    if settling and not arguments.cycles and not step_at:
+        cycles = planned_cycles(corner, presets, fine, stage.skew, offset)
+        lock_end = cycles
     print(f"# CPU before the closed loop {clock.minutes():.1f} minutes")
 
     if arguments.time_only:

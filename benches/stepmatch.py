@@ -1,5 +1,7 @@
 """Settling from the start error, compared between the loop model and the settling run."""
 
+import math
+
 import numpy as np
 
 from waveform import EdgeError
@@ -31,3 +33,14 @@ def settling_error_pct(run_errors, model_errors, start, end, window, bound):
     if run == 0:
         raise EdgeError("the settling run started inside the bound, so there is no settling to compare")
     return 100.0 * abs(model - run) / run, run, model
+
+
+def run_length(model_settle, start, window, room, longest):
+    """Cycles a settling run needs: up to start, the model's settling and that much again times
+    room (a run slower than the model by less than room still settles before its window), then
+    the lock window; never more than longest, and longest when the model did not settle."""
+    if model_settle is None:
+        return longest
+    if model_settle < 0 or start < 0 or window < 1 or room < 0:
+        raise EdgeError(f"no run length for settling {model_settle} from cycle {start} with a {window}-cycle window")
+    return min(longest, start + model_settle + math.ceil(room * model_settle) + window)

@@ -46,7 +46,7 @@ The oscillator is a phase integrator whose frequency is a straight line through 
 
 The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 delay (ckv rising to ckv8) and cnt delay (ckr rising to the last cnt bit) are measured on the transistor counter at the target frequency in a 6.5 ns run.
 
-One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. It runs 86 reference cycles with no phase step, so the lock window is cycles 54 to 85. With the measured kick the tracking prop code is 41 to 43, so the acquisition gear triples it at tt and ss and doubles it at ff (three times 43 would not fit 127), and in the clean-clone CI run on af626bf the settling runs came within 5 ps of their lock means in 33, 32 and 47 cycles.
+One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. Before the closed loop it runs the loop model from the same preset state and 15 ps start, with the sampler deciding at the free run's decision point, and runs as many reference cycles as the model takes to settle within 5 ps of its lock mean, 30% more of them and the 32-cycle lock window, at most 86 (stepmatch.run_length; the model's trace is kept as model_plan). A run that settles over 20% slower than the model misses step_match in any case, and one up to 30% slower still settles before its window. With the measured kick the tracking prop code is 41 to 43, so the acquisition gear triples it at tt and ss and doubles it at ff (three times 43 would not fit 127), and in the clean-clone CI run on af626bf the settling runs came within 5 ps of their lock means in 33, 32 and 47 cycles.
 
 The settling from the 15 ps start is the step response the model is compared on. The bench writes a parameter file from its own measurements (the oscillator's table and kick, the five DTC delays, the skew) with the sampler deciding at this run's lock mean, runs ``sesdtc_model step`` from this run's codes and start error with no noise, and compares the cycles each takes to settle within 5 ps of its own lock mean. The model counts two more cycles before its start error, which the bench takes off.
 
@@ -79,7 +79,7 @@ The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and de
 
 The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv and ckvb nearest to it, taken from the same run on every cycle. The sampler's own offset is left out.
 
-A correction is judged by the change of timing error between cycles eight apart, the period of the FCW's fraction at 22.125. There the DTC is back at the same code, so its INL and gain error drop out. The bench reads the code at every reference edge and uses only pairs whose codes match. The decisions of the eight cycles from the first of a pair ask for a sign: q = 0 asks for a falling error, q = 1 for a rising one. A change under 0.1 ps makes the bench fail, since its sign is undecided. A residual frequency error moves both starts the same way, while the correction moves them in opposite directions, so a correction of the wrong sign cannot pass at both starts. The bench prints half the difference of the two changes (the correction, positive when right) and half their sum (the common drift).
+A correction is judged by the change of timing error between cycles eight apart, the period of the FCW's fraction at 22.125. There the DTC is back at the same code, so its INL and gain error drop out. The bench reads the code at every reference edge and uses only pairs whose codes match. The decisions of the eight cycles from the first of a pair ask for a sign: q = 0 asks for a falling error, q = 1 for a rising one. A change under 0.1 ps has an undecided sign, so sign_errors is not printed. A residual frequency error moves both starts the same way, while the correction moves them in opposite directions, so a correction of the wrong sign cannot pass at both starts. The bench prints half the difference of the two changes (the correction, positive when right) and half their sum (the common drift).
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,7 @@ A correction is judged by the change of timing error between cycles eight apart,
    * - count_errors
      - cycles of both starts whose counter increment differs from the ckv edges counted between the rising ckr edges (the bench fails when the counts are not 22 or 23)
    * - sign_errors
-     - decisions whose sign disagrees with the timing error against the decision point over the twenty cycles, plus one for each start whose change of timing error has the wrong sign. A cycle within 1 ps of the decision point, a change under 0.1 ps or starts not on both sides make the bench fail
+     - decisions whose sign disagrees with the timing error against the decision point over the twenty cycles, plus one for each start whose change of timing error has the wrong sign. A cycle within 1 ps of the decision point or a change under 0.1 ps leaves sign_errors unprinted, so the track_sign row fails while the bench's other figures stand; starts not on both sides make the bench fail
    * - lock_offset_ps, mean_error_ps
      - mean decision point and mean timing error over the late start's ten cycles
    * - lor_cycles
@@ -271,7 +271,18 @@ CI runs every row at every corner on the 8-core machine. The budget is 75 minute
      - not printed (the bench stopped)
      - 82.9
 
-These add up to 439.5 CPU-minutes with the cycles bench at ff missing (about 40 more); the rest of the 503.2 is the model runs of the model bench, the logic bench, the build, the tests and the logic fault. The run misses the budget three ways: 85.8 minutes of wall time against 75, 503.2 CPU-minutes against 420, and the settling run's 57 to 58 CPU-minutes a corner against 45. The settling run spends four fifths of its time in the 477-transistor DTC, on a rigid 3.6 ps grid, over 86 reference cycles that the settling from 15 ps and the 32-cycle window need; a cheaper settling run needs a smaller DTC netlist or fewer time points, and neither is built. The faults run after every row; the circuit fault's three model runs would add about 25 minutes of wall time, so it is left out of the CI configuration.
+These add up to 439.5 CPU-minutes with the cycles bench at ff missing (about 40 more); the rest of the 503.2 is the model runs of the model bench, the logic bench, the build, the tests and the logic fault. The run missed the budget three ways: 85.8 minutes of wall time against 75, 503.2 CPU-minutes against 420, and the settling run's 57 to 58 CPU-minutes a corner against 45. The faults run after every row; the circuit fault's three model runs would add about 25 minutes of wall time, so it is left out of the CI configuration.
+
+Profile of the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design runs at tt on commit 4b7705b (schematic, one ngspice run a core):
+
+- The whole bench took 35.8 CPU-minutes with one to eight other ngspice runs beside it at different times: 6.0 for the measurements and the free run, and 29.8 for the closed loop's 89 reference cycles (86 and three before the first edge), about 20 s a cycle. In the clean-clone CI run it printed 57.4. One run's CPU time grows with the others' on the shared cores: six copies of a 40 ns slice of the deck beside two other benches took 209 to 258 s each against 171 s alone, and the measurements of the loop and cycles benches took 6.7 to 7.5 CPU-minutes each with nine runs on the eight cores against 4.5 with fewer.
+- Where the time goes, from 40 ns slices of the closed-loop deck (10 reference cycles, 11,522 time points, 3.3 Newton iterations a point): 171 s for the whole deck, 31 s with the DTC replaced by an ideal follower of fref, and 149 s with the output buffer removed. The DTC's 477 transistors take 82% of the run, the output buffer's 56 take 13%, and the oscillator, counter model, bridges, logic, sampler and bias 5%. Device evaluation (matrix load) is 90% of the time; the solver 5%. Without the behavioural counter the deck took 6% fewer iterations, and with a 10 ps oscillator edge in place of the fitted 4.4 ps, 7% more.
+- The step is rigid because the devices give no truncation error. A 10 ps maximum step with trtol 1, to let the wire capacitors' truncation error set the step, took 4,221 time points for 40 ns of the DTC alone against 11,214 at 3.62 ps, but moved a DTC delay by 23 ps, so the rigid 3.6 ps grid stays.
+
+The run therefore costs about 20 s of CPU a reference cycle, whatever the cycle holds, and can only be shortened in cycles. It now runs as many as the model takes to settle from the same preset state, 30% more and the 32-cycle window, at most 86 (section Settling run). At ff the acquisition gear can only double prop (three times 43 exceeds 127), so the run settles in about 47 cycles and needs about 85; with the measurements that is about 35 CPU-minutes on a quiet machine and over 50 with eight benches sharing the cores, above the 45 of one bench run. A cheaper settling run at ff needs a DTC with fewer transistors at the same range and INL (its range at ff is 291 ps against 240) or a faster acquisition at ff, and neither is built.
 
 Runs on the first DCO
 ---------------------

@@ -204,7 +204,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - serious
      - track_sign compared q with the timing error only, so a correction of the wrong sign (pb inverted) passed, and the run started on one side only.
      - The cycles bench starts 4 ps late of the decision point for ten cycles, then a reference step of 8 ps puts it early for ten more. Over each start the change of timing error between cycles eight apart, at the same DTC code, must have the sign the decisions ask for. The logic keeps its acquisition gear, so the correction is the geared kick.
-     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py, with a run whose correction has the wrong sign (late, q = 0, error growing), which counts. Design runs: 0 at tt (commit b858033) and ss (free run read from 16 to 24 ns); pending at ff, where the whole-deck DCO runs fast of its free run once the logic acts (track_sign). The count, now checked over both starts, found a sample of the counter that read 31 for 63 at ss (pending, track_count).
+     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py, with a run whose correction has the wrong sign (late, q = 0, error growing), which counts. Design runs: 0 at tt (commit b858033) and ss (free run read from 16 to 24 ns); pending at ff, where the whole-deck DCO runs fast of its free run once the logic acts (track_sign). A cycle within 1 ps of the decision point or an undecided change now leaves sign_errors unprinted, so track_sign fails there while the bench's count, loss-of-reference and pulse figures stand. The count, now checked over both starts, found a sample of the counter that read 31 for 63 at ss; the ripple is now clocked through the same two gates by which ckr lags the falling ckv edge, the counter bench samples 63 just before the wrap with ckr late in the period (count_errors 0 at tt, ss and ff, 8 at ss before the fix), and the cycles bench gave count_errors 0 at tt and ss (design runs).
    * - M8
      - major
      - range_ps came from code 511, which was never simulated, and the table's split into tap arrivals and fine paths was checked at three codes against an unenforced 0.5 ps.

@@ -81,8 +81,21 @@ N2 rst rst_n vss vss nmos_rvt l=20n nfin=1 asej={aj} adej={aj} psej={pj} pdej={p
 N3 rn rst vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ twelve reset gates
 N4 rn rst vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ twelve reset gates
 
+* ripple clock
+* ckr rises a C2MOS stage and an inverter after a falling ckv edge, where the sampler retimes
+* the reference. The ripple is clocked through the same two gates after a rising edge, so each
+* staggered sample sits about half a DCO period from the ripple of the rising edges either
+* side of it, whatever the corner. Without them the next edge's ripple overtook the sample of
+* bit 5 at ss.
+N7 k1 ckv vdd vdd pmos_rvt l=20n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ stack of two, as the C2MOS stage
+N8 ckd vss k1 vdd pmos_rvt l=20n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ always on, the stage's clock device
+N9 ckd vdd k2 vss nmos_rvt l=20n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ always on, the stage's clock device
+N10 k2 ckv vss vss nmos_rvt l=20n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ stack of two, as the C2MOS stage
+N11 ckc ckd vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ as the sampler's ckr inverter
+N12 ckc ckd vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ as the sampler's ckr inverter
+
 * ripple, each stage clocked when the bit below falls
-X0 vdd vss ckv rn o0 counter_stage
+X0 vdd vss ckc rn o0 counter_stage
 X1 vdd vss o0 rn o1 counter_stage
 X2 vdd vss o1 rn o2 counter_stage
 X3 vdd vss o2 rn o3 counter_stage
@@ -120,6 +133,10 @@ XL5 vdd vss sf sfb b5 cnt5 counter_latch
 
 Cw_rst rst vss {wire_cap}
 Cw_rn rn vss {wire_cap}
+Cw_k1 k1 vss {wire_cap}
+Cw_k2 k2 vss {wire_cap}
+Cw_ckd ckd vss {wire_cap}
+Cw_ckc ckc vss {wire_cap}
 Cw_o0 o0 vss {wire_cap}
 Cw_o1 o1 vss {wire_cap}
 Cw_o2 o2 vss {wire_cap}

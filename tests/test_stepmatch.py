@@ -63,3 +63,19 @@ def test_error_pct_fails_when_a_run_never_settles_or_never_left():
         stepmatch.settling_error_pct(settling(15, -2, 0.5), unsettled, 2, 80, 32, 5e-12)
     with pytest.raises(waveform.EdgeError):
         stepmatch.settling_error_pct(settling(-1, -2, 0.5), settling(15, -2, 0.5), 2, 80, 32, 5e-12)
+
+
+def test_run_length_is_the_model_settling_with_room_and_the_window():
+    # 31 cycles from cycle 2, 30% room (10 cycles) and a 32-cycle window: 75 cycles
+    assert stepmatch.run_length(31, 2, 32, 0.3, 86) == 75
+    # a slower model settling is capped at the longest run
+    assert stepmatch.run_length(44, 2, 32, 0.3, 86) == 86
+    # a model that did not settle gets the longest run
+    assert stepmatch.run_length(None, 2, 32, 0.3, 86) == 86
+
+
+@pytest.mark.parametrize("settle, start, window, room", [(-1, 2, 32, 0.3), (31, -1, 32, 0.3), (31, 2, 0, 0.3),
+                                                         (31, 2, 32, -0.1)])
+def test_run_length_rejects_garbled_inputs(settle, start, window, room):
+    with pytest.raises(waveform.EdgeError):
+        stepmatch.run_length(settle, start, window, room, 86)
