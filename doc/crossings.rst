@@ -47,7 +47,7 @@ Runs
    SESDTC_JOBS=2 python3 benches/crossings.py --jobs 1 --benches sampler --corners ff_0p735v_m40c_rc1p2
    SESDTC_JOBS=2 python3 benches/crossings.py --jobs 1 --benches sampler --corners ff_0p665v_125c
 
-Each wrote its own figure table (``--work`` and ``--table`` in a folder of its own), and ``--benches "" --keep`` on the five tables with ``--doc`` wrote the generated table at the end of this note. The dco bench then ran at ff_0p665v_125c and ss_0p665v_125c_rc0p8 on commit fa8a33a, whose dco bench reads the prop unit as a slope over four prop codes and leaves the DNL at the large carries to make dco-dnl (``SESDTC_JOBS=1 python3 benches/crossings.py --jobs 1 --benches dco --corners C``, one run a crossing, merged with ``--keep``). The prop units at the other two crossings are one-window figures of the older bench, marked "one window". The sampler bench has not run at ss_0p665v_125c_rc0p8. The DTC, counter, bias and output buffer ran again at ss_0p665v_m40c only.
+Each wrote its own figure table (``--work`` and ``--table`` in a folder of its own), and ``--benches "" --keep`` on the five tables with ``--doc`` wrote the generated table at the end of this note. The dco bench then ran at ff_0p665v_125c and ss_0p665v_125c_rc0p8 on commit fa8a33a, whose dco bench reads the prop unit as a slope over four prop codes and leaves the DNL at the large carries to make dco-dnl (``SESDTC_JOBS=1 python3 benches/crossings.py --jobs 1 --benches dco --corners C``, one run a crossing, merged with ``--keep``). The prop units at the other two crossings are one-window figures of the older bench, marked "one window". The DTC, counter, bias and output buffer ran again at ss_0p665v_m40c only. After the counter's ripple clock came in (commit 4865243), the counter bench ran again at all four crossings and the sampler bench at ss_0p665v_125c_rc0p8 (``SESDTC_JOBS=1 python3 benches/crossings.py --jobs 5 --benches counter`` and ``--jobs 1 --benches sampler --corners ss_0p665v_125c_rc0p8``, each with a table of its own); their figures are in the text below, and the generated table keeps the earlier counter's.
 
 Their netlists and benches have not changed since the earlier crossings run recorded on commit 2be3a42 (only the DCO and its bench have), and at ss_0p665v_m40c the rerun printed every one of their figures as that run did, digit for digit. For these four blocks at the other three crossings the summary below therefore quotes the earlier run, and says so. Its DCO figures came from the 13-bit fine bank and no longer apply.
 
@@ -154,9 +154,9 @@ At ss_0p665v_m40c the 14-bit fine bank still has too little room. Its span of 9.
 
 The prop unit misses its 4% window at ss_0p665v_m40c and ff_0p735v_m40c_rc1p2 (1.061 and 0.921), read there by the older bench as a step between neighbouring measurement windows, which carries their scatter (design failures). Read as a slope over four prop codes it holds at ff_0p665v_125c and ss_0p665v_125c_rc0p8 (0.996 and 1.007). The DNL at code 8192 read 7.7 and 7.5 LSB, the reading 0.15 ns after the code changes that the README describes, and is not the bank's DNL. Every other DCO figure holds at both.
 
-The DTC's range holds at every crossing. Its INL holds at ss_0p665v_m40c (0.79 ps) and misses at the other three (1.32 to 1.37 ps), as it does at ss and ff. Its LSB leaves the 0.5 to 0.8 ps window where the devices are slow and the supply low (0.96 and 1.10 ps), and its fine span misses 1 within 2% at the three crossings other than ss_0p665v_m40c. The counter, the bias and the output buffer hold at every crossing.
+The DTC's range holds at every crossing. Its INL holds at ss_0p665v_m40c (0.79 ps) and misses at the other three (1.32 to 1.37 ps), as it does at ss and ff. Its LSB leaves the 0.5 to 0.8 ps window where the devices are slow and the supply low (0.96 and 1.10 ps), and its fine span misses 1 within 2% at the three crossings other than ss_0p665v_m40c. The counter, the bias and the output buffer hold at every crossing. With the ripple clock the counter bench gave count_errors 0 and ckv8_ok 1 at all four crossings, its late run included, with stagger_ps 287.4, 227.7, 337.9 and 166.8, edge_lag_ps 125.7, 123.6, 127.6 and 122.1 and power_uw 9.74, 11.59, 10.40 and 13.56 at ss_0p665v_m40c, ff_0p665v_125c, ss_0p665v_125c_rc0p8 and ff_0p735v_m40c_rc1p2.
 
-The sampler bench ran to the end at the three crossings where it ran. Its decisions were right 2 ps either side of the flip after both presets, and q held each preset. The offset misses its 2 ps budget at ss_0p665v_m40c (-2.67 ps, the DCO at 4.42 GHz on band 89) and holds at ff_0p665v_125c (-1.98 ps) and ff_0p735v_m40c_rc1p2 (-1.40 ps).
+The sampler bench ran to the end at all four crossings. Its decisions were right 2 ps either side of the flip after both presets, and q held each preset. The offset misses its 2 ps budget at ss_0p665v_m40c (-2.67 ps, the DCO at 4.42 GHz on band 89) and at ss_0p665v_125c_rc0p8 (-2.83 ps), and holds at ff_0p665v_125c (-1.98 ps) and ff_0p735v_m40c_rc1p2 (-1.40 ps).
 
 The whole table, one row for each printed figure and the last value a bench printed under each name, is in the file below. It holds the runs of this rerun and the two later dco runs.
 

@@ -90,7 +90,7 @@ At ff the cycles bench printed count_errors 0, lock_offset_ps -0.17, lor_cycles 
 
 The CI run took 5,149 s of wall time and 503.2 CPU-minutes on 8 cores (build, tests, rows and the logic fault) and ended SIGNOFF OPEN with every failing row on the pending list. That is over the budget of 75 minutes and 420 CPU-minutes, and the settling run, at 57 to 58 CPU-minutes a corner, is over the 45 a bench run may take (pending ci-budget). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
 
-The block benches also ran at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). On the 14-bit DCO the range and band overlap hold at all four, and the fine room misses at ss_0p665v_m40c (-0.53%) and holds at the other three. The DTC range, the counter, the bias and the output buffer hold at all four; the DTC INL misses at three of them and the DTC LSB is over 0.8 ps at the two slow ones. The sampler's decisions are right 2 ps either side of its flip at the three crossings where it ran, and its offset misses its own 2 ps budget at ss_0p665v_m40c (-2.67 ps), as it does at tt and ss. The notes Corner crossings hold the table.
+The block benches also ran at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). On the 14-bit DCO the range and band overlap hold at all four, and the fine room misses at ss_0p665v_m40c (-0.53%) and holds at the other three. The DTC range, the counter (rerun at all four with its ripple clock), the bias and the output buffer hold at all four; the DTC INL misses at three of them and the DTC LSB is over 0.8 ps at the two slow ones. The sampler's decisions are right 2 ps either side of its flip at all four crossings, and its offset misses its own 2 ps budget at the two slow ones (-2.67 and -2.83 ps), as it does at tt and ss. The notes Corner crossings hold the table.
 
 ## Maximum time step
 
