@@ -46,7 +46,7 @@ The oscillator is a phase integrator whose frequency is a straight line through 
 
 The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 delay (ckv rising to ckv8) and cnt delay (ckr rising to the last cnt bit) are measured on the transistor counter at the target frequency in a 6.5 ns run.
 
-One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. Before the closed loop it runs the loop model from the same preset state and 15 ps start, with the sampler deciding at the free run's decision point, and runs as many reference cycles as the model takes to settle within 5 ps of its lock mean, 30% more of them and the 32-cycle lock window, at most 86 (stepmatch.run_length; the model's trace is kept as model_plan). A run that settles over 20% slower than the model misses step_match in any case, and one up to 30% slower still settles before its window. With the measured kick the tracking prop code is 41 to 43, so the acquisition gear triples it at tt and ss and doubles it at ff (three times 43 would not fit 127), and in the clean-clone CI run on af626bf the settling runs came within 5 ps of their lock means in 33, 32 and 47 cycles.
+One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. Before the closed loop it runs the loop model from the same preset state and 15 ps start, with the sampler deciding at the free run's decision point, and runs as many reference cycles as the model takes to settle within 5 ps of its lock mean, 30% more of them and the 32-cycle lock window, at most 86 (stepmatch.run_length; the model's trace is kept as model_plan). A run that settles over 20% slower than the model misses step_match in any case, and one up to 30% slower still settles before its window. With the measured kick the tracking prop code is 41 to 43, so the acquisition gear triples it at tt and ss and doubles it at ff (three times 43 would not fit 127), and in the clean-clone CI run on af626bf the settling runs came within 5 ps of their lock means in 33, 32 and 47 cycles of 86. In the run on 88f5625 the model planned 27, 28 and 39 cycles of settling from the free run's decision point, so the runs had 70, 71 and 85 cycles, and they settled in 33, 33 and 47 (31, 31 and 44 in the model from each run's own lock mean).
 
 The settling from the 15 ps start is the step response the model is compared on. The bench writes a parameter file from its own measurements (the oscillator's table and kick, the five DTC delays, the skew) with the sampler deciding at this run's lock mean, runs ``sesdtc_model step`` from this run's codes and start error with no noise, and compares the cycles each takes to settle within 5 ps of its own lock mean. The model counts two more cycles before its start error, which the bench takes off.
 
@@ -109,7 +109,7 @@ Every figure in this section is from schematic netlists (transistors with estima
 
 The settling run at tt before the kick slope (commit 033a7c7, one-window kick of 4.93 kHz a unit, prop 34, so the gear tripled prop; 80 cycles, 50.4 CPU-minutes) started 15.57 ps late and gave lock_error_ps 2.56 and lock_mean_ps -1.94. It settled within 5 ps in 31 cycles, and the model from the same state in 29 (step_error_pct 6.45). The error fell from 15.6 ps at cycle 2 to 0.3 ps at cycle 36 and never went below -2.7 ps, where the model's error stayed within 0.4 ps of it through the slew.
 
-With the kick slope (commit da7f845, prop 44 and 46 at ss and ff, so the gear only doubles prop) and 70 cycles, the settling runs at ss and ff (41.4 and 44.4 CPU-minutes) slewed from 15.0 and 15.3 ps to the decision point by about cycle 55 and then held near -2.6 ps, so their lock windows (cycles 38 to 69) still held the slew: lock_error_ps 7.46 and 8.01, lock_mean_ps 1.03 and 0.55. The model, whose sampler decided at those biased means, led the runs by one to three cycles through the slew, and step_error_pct read 10.0 and 37.9 against the biased means. The run is now 86 cycles.
+With the kick slope (commit da7f845, prop 44 and 46 at ss and ff, so the gear only doubles prop) and 70 cycles, the settling runs at ss and ff (41.4 and 44.4 CPU-minutes) slewed from 15.0 and 15.3 ps to the decision point by about cycle 55 and then held near -2.6 ps, so their lock windows (cycles 38 to 69) still held the slew: lock_error_ps 7.46 and 8.01, lock_mean_ps 1.03 and 0.55. The model, whose sampler decided at those biased means, led the runs by one to three cycles through the slew, and step_error_pct read 10.0 and 37.9 against the biased means. The run was then lengthened to 86 cycles, and it now has as many as its settling needs, at most 86.
 
 The cycles bench with the gear kept (commit b858033, about 37 CPU-minutes) gave:
 
@@ -195,6 +195,50 @@ The free run now reads its frequency from 16 to 24 ns, and the benches preset th
 
 At tt and ss the residual is 43 and 33 kHz, and the early start's sign error at ss is gone. The two wrong increments at ss are a sample of the counter that read 31 for 63 (design failures, Sampler and counter). At ff the codes the logic drove were as planned, but the DCO ran fast of the free run's figure by 110 kHz once reset was released and by about 300 kHz once the gear had doubled prop, in both pb states (design failures, The cycles bench read a right correction as wrong at tt). The whole transistor loop at ff also slewed about a third faster than the settling run, which a kick that grows on the whole deck would explain; neither is explained yet.
 
+With the counter's ripple clock, and sign_errors left unprinted rather than stopping the bench when a cycle comes within 1 ps of the decision point, the cycles bench in the clean-clone CI run on 88f5625 gave the figures below (design runs of the same netlists and benches gave the same figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - prop
+     - 41
+     - 40
+     - 43
+   * - late and early start against the decision point
+     - +4.18 and -5.98 ps
+     - +4.09 and -6.12 ps
+     - +4.53 and -6.45 ps
+   * - error moved over 8 cycles, late and early
+     - -1.182 and +0.894 ps
+     - -1.452 and +1.137 ps
+     - -1.134 and -0.222 ps
+   * - correction and common drift over 8 cycles
+     - +1.038 ps (179.4 kHz) and -0.144 ps (24.9 kHz fast)
+     - +1.294 ps (223.7 kHz) and -0.157 ps (27.2 kHz fast)
+     - +0.456 ps (78.8 kHz) and -0.678 ps (117.2 kHz fast)
+   * - count_errors
+     - 0
+     - 0
+     - 0
+   * - sign_errors
+     - 0
+     - 0
+     - 1 (the early start's change)
+   * - lor_cycles, min_pulse_pct
+     - 2.864, 44.07
+     - 2.841, 41.50
+     - 2.803, 45.55
+   * - CPU of the bench
+     - 35.0 minutes
+     - 30.8 minutes
+     - 40.2 minutes
+
+The count is right over both starts at every corner. At ff the common drift is again larger than the correction, so the early start's error fell where its decisions asked for a rise (pending track_sign).
+
 The whole transistor loop (``make loop-transistors``, 70 cycles, started before the run was lengthened) set its fine code from two free runs at every corner: at tt from +342 kHz at fine 8663 to -1 kHz at 8649 (8648 from the mean), at ss from -193 kHz to -66 kHz, and at ff from +1.26 MHz at fine 7869 to -70 kHz at 7825.
 
 The closed loops then ran 70 cycles from 15 ps late (commit da7f845, with the kick slope, the one-sided kick's take-back in the filter and the logic inputs loaded; schematic and Verilated RTL, 3.6 ps step, on the shared machine):
@@ -230,7 +274,7 @@ At tt the error slewed from 15.7 ps to the decision point by cycle 45 and then h
 CI budget
 ---------
 
-CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. The clean-clone run of .ci/run on commit af626bf took 5,149 s of wall time and 503.2 CPU-minutes: about 6 minutes of build and tests, 4,752 s for the rows and 143 s for the logic fault. signoff runs one bench a core, and .ci/run now has each bench run its own ngspice runs one at a time (SESDTC_JOBS=1), so the cores were not oversubscribed; the dco bench in CI now measures the probes and the band table alone. The CPU minutes below are those each bench printed in that run (for the dco and model benches, their ngspice runs alone), with eight benches sharing the cores, so they are higher than on a quiet machine.
+CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. The clean-clone run of .ci/run on commit 88f5625 took 3,853 s of wall time and 387.9 CPU-minutes, within the budget: about 2 minutes of build and tests, 3,585 s for the rows and 98 s for the logic fault. signoff runs one bench a core, and .ci/run has each bench run its own ngspice runs one at a time (SESDTC_JOBS=1), so the cores are not oversubscribed. The CPU minutes below are those each bench printed in that run (for the dco and model benches, their ngspice runs alone), with up to eight benches sharing the cores, so they are higher than on a quiet machine. The longest bench run is the settling run at ff, at 43.8 CPU-minutes, the only one within a tenth of the 45.
 
 .. list-table::
    :header-rows: 1
@@ -241,37 +285,39 @@ CI runs every row at every corner on the 8-core machine. The budget is 75 minute
      - ff_0p735v_m40c
      - Sum
    * - dco (probes and band table, ngspice)
-     - 19.5
-     - 23.1
-     - 18.9
-     - 61.5
+     - 15.7
+     - 19.0
+     - 16.3
+     - 51.0
    * - dtc
-     - 8.9
-     - 10.5
-     - 7.7
-     - 27.1
+     - 7.4
+     - 8.4
+     - 6.3
+     - 22.1
    * - dtc, wire loads doubled
-     - 10.2
-     - 12.6
-     - 8.6
-     - 31.4
+     - 7.2
+     - 11.6
+     - 5.8
+     - 24.5
    * - model (ngspice)
-     - 20.6
-     - 22.4
-     - 20.4
-     - 63.4
-   * - loop (settling run)
-     - 57.4
-     - 57.5
-     - 58.3
-     - 173.2
+     - 17.0
+     - 16.8
+     - 17.0
+     - 50.8
+   * - loop (settling run; 70, 71 and 85 reference cycles)
+     - 40.1
+     - 39.9
+     - 43.8
+     - 123.8
    * - cycles
-     - 42.7
+     - 35.0
+     - 30.8
      - 40.2
-     - not printed (the bench stopped)
-     - 82.9
+     - 106.0
 
-These add up to 439.5 CPU-minutes with the cycles bench at ff missing (about 40 more); the rest of the 503.2 is the model runs of the model bench, the logic bench, the build, the tests and the logic fault. The run missed the budget three ways: 85.8 minutes of wall time against 75, 503.2 CPU-minutes against 420, and the settling run's 57 to 58 CPU-minutes a corner against 45. The faults run after every row; the circuit fault's three model runs would add about 25 minutes of wall time, so it is left out of the CI configuration.
+These add up to 378.2 CPU-minutes; the rest of the 387.9 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The faults run after every row; the circuit fault's three model runs would add about 15 to 20 minutes of wall time after the rows and about 50 CPU-minutes, past both budgets, so it stays out of the CI configuration.
+
+The run before, on commit af626bf, took 5,149 s and 503.2 CPU-minutes, with a settling run of 86 cycles at every corner (57.4, 57.5 and 58.3 CPU-minutes) and the cycles bench at 42.7 and 40.2 at tt and ss. The settling run now has as many cycles as its settling needs (section Settling run), which took 16 cycles off at tt and 15 at ss, about 10 CPU-minutes each at that run's rate. Most of the rest of the difference is the load on the shared cores, which differed between the two runs: benches whose work did not change took 10 to 25% less CPU (the dco bench 2.6 to 4.1 minutes a corner less, the model bench's ngspice runs 3.4 to 5.6, the cycles bench 7.7 and 9.4 at tt and ss, the settling run at ff 14.5 for one cycle less). The budget is therefore met with little room where the load is heavier: the settling run at ff is 1.2 CPU-minutes under its 45.
 
 Profile of the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -282,7 +328,7 @@ Design runs at tt on commit 4b7705b (schematic, one ngspice run a core):
 - Where the time goes, from 40 ns slices of the closed-loop deck (10 reference cycles, 11,522 time points, 3.3 Newton iterations a point): 171 s for the whole deck, 31 s with the DTC replaced by an ideal follower of fref, and 149 s with the output buffer removed. The DTC's 477 transistors take 82% of the run, the output buffer's 56 take 13%, and the oscillator, counter model, bridges, logic, sampler and bias 5%. Device evaluation (matrix load) is 90% of the time; the solver 5%. Without the behavioural counter the deck took 6% fewer iterations, and with a 10 ps oscillator edge in place of the fitted 4.4 ps, 7% more.
 - The step is rigid because the devices give no truncation error. A 10 ps maximum step with trtol 1, to let the wire capacitors' truncation error set the step, took 4,221 time points for 40 ns of the DTC alone against 11,214 at 3.62 ps, but moved a DTC delay by 23 ps, so the rigid 3.6 ps grid stays.
 
-The run therefore costs about 20 s of CPU a reference cycle, whatever the cycle holds, and can only be shortened in cycles. It now runs as many as the model takes to settle from the same preset state, 30% more and the 32-cycle window, at most 86 (section Settling run). At ff the acquisition gear can only double prop (three times 43 exceeds 127), so the run settles in about 47 cycles and needs about 85; with the measurements that is about 35 CPU-minutes on a quiet machine and over 50 with eight benches sharing the cores, above the 45 of one bench run. A cheaper settling run at ff needs a DTC with fewer transistors at the same range and INL (its range at ff is 291 ps against 240) or a faster acquisition at ff, and neither is built.
+The run therefore costs about 20 s of CPU a reference cycle, whatever the cycle holds, and can only be shortened in cycles. It now runs as many as the model takes to settle from the same preset state, 30% more and the 32-cycle window, at most 86 (section Settling run). At ff the acquisition gear can only double prop (three times 43 exceeds 127), so the run settles in about 47 cycles and needs 85; with the measurements that took 47.8 CPU-minutes in a design run beside five to eight other runs and 43.8 in the clean-clone CI run on 88f5625, just under the 45 of one bench run. A cheaper settling run at ff needs a DTC with fewer transistors at the same range and INL (its range at ff is 291 ps against 240) or a faster acquisition at ff, and neither is built.
 
 Runs on the first DCO
 ---------------------

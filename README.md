@@ -22,7 +22,7 @@ sesdtc is a fractional-N clock IP that gives a SerDes transmitter its 5.0 to 6.0
 
 Every figure names the run that made it and its level: schematic (transistor netlists with junction areas and estimated wire loads, nothing is extracted), Verilated RTL, or model (the event-driven loop model on block parameters measured from the schematic). Figures not listed are not measured yet and stand in `signoff/pending`, with every row that is still missed. The three values are at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c.
 
-Block, model and loop figures come from the clean-clone run of .ci/run on commit af626bf, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The figures of the DCO's band nearest 5.5 GHz come from the clean-clone run on eaf2357, when the dco bench still measured them; they are now `make dco-char`. The logic figures come from the logic bench in the af626bf run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores.
+Block, model and loop figures come from the clean-clone run of .ci/run on commit 88f5625, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The figures of the DCO's band nearest 5.5 GHz come from the clean-clone run on eaf2357, when the dco bench still measured them; they are now `make dco-char`. The logic figures come from the logic bench in the 88f5625 run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Block, model and loop figures come from the clean-clone run of .ci/run on commit
 | Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 0.982 / 1.023 / 0.948 | dco on eaf2357 (now dco_char) | schematic |
 | ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.48 / 0.22 / 0.45 ps | dco on eaf2357 (now dco_char) | schematic |
 | DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.01 / 2.64 / 6.11 mW | dco on eaf2357 (now dco_char) | schematic |
-| CPU time of the dco bench (ngspice, probes and band table) |  | 19.5 / 23.1 / 18.9 minutes | dco |  |
+| CPU time of the dco bench (ngspice, probes and band table) |  | 15.7 / 19.0 / 16.3 minutes | dco |  |
 | DTC range, codes 0 and 511 simulated (range_ps) | at least 240 ps | 399.4 / 561.0 / 291.3 ps | dtc, 2 ps step | schematic |
 | DTC range, wire loads doubled | at least 240 ps | 494.8 / 702.7 / 354.9 ps | dtc at wire_cap 3e-16 | schematic |
 | DTC LSB (lsb_ps) | 0.5 to 0.8 ps | 0.782 / 1.098 / 0.569 ps | dtc | schematic |
@@ -47,7 +47,7 @@ Block, model and loop figures come from the clean-clone run of .ci/run on commit
 | DTC split error, wire loads doubled | at most 0.1 ps | 0.095 / 0.022 / 0.165 ps | dtc at wire_cap 3e-16 | schematic |
 | DTC fine span against a tap (fine_span_ratio) | 1 within 2% | 1.017 / 1.028 / 1.036 | dtc | schematic |
 | Extra fref_d edges (glitches) | 0 | 0 / 0 / 0 | dtc | schematic |
-| CPU time of the dtc bench, single and doubled wire loads |  | 8.9 and 10.2 / 10.5 and 12.6 / 7.7 and 8.6 minutes | dtc |  |
+| CPU time of the dtc bench, single and doubled wire loads |  | 7.4 and 7.2 / 8.4 and 11.6 / 6.3 and 5.8 minutes | dtc |  |
 | Outputs unknown after reset (reset_unknowns) | 0 | 0 | logic (Icarus) | RTL |
 | Failed checks of the logic bench (failures) | 0 | 0 of 50 | logic | Verilated RTL in the model |
 | Logic bench with the LMS sign fault planted | more than 0 | caught | faults | Verilated RTL in the model |
@@ -59,36 +59,36 @@ The loop model runs the Verilated logic against block parameters that the model 
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
-| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -60.0 / -53.6 / -64.7 dBc | model | model on schematic parameters |
-| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.61 / 0.97 / 0.36 ps | model | model on schematic parameters |
-| Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.04 / 2.11 / 4.33 MHz | model | model on schematic parameters |
-| CPU time of the bench's ngspice runs |  | 20.6 / 22.4 / 20.4 minutes | model |  |
+| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -60.3 / -53.1 / -65.4 dBc | model | model on schematic parameters |
+| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.61 / 0.98 / 0.36 ps | model | model on schematic parameters |
+| Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.03 / 2.10 / 4.30 MHz | model | model on schematic parameters |
+| CPU time of the bench's ngspice runs |  | 17.0 / 16.8 / 17.0 minutes | model |  |
 
 The tracking kick is 78 kHz x FCW/22 (the logic's KICK reset value and the model's presets). The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. 84 kHz held the window until the DTC table stopped reading its odd taps 0.4 ps slow at ff: with the true INL sigma_e at ff fell to 0.52 ps and the bandwidth rose to 4.73 MHz. No fixed kick leaves much margin at both ss and ff, which is why the plan adds a bandwidth control (pending). The loop benches preset prop for the same 78 kHz.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
-The closed loop runs by the specification's two-run scheme at every corner. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs 86 reference cycles, and lock_error_ps is the largest timing error over the last 32. The loop model then runs from the settling run's own codes, oscillator table and start error, and step_error_pct compares how many cycles each takes to settle within 5 ps of its lock mean. The cycles bench runs the whole deck on transistors from lock, ten cycles 4 ps late of the sampler's decision point and ten cycles about 4.7 ps early, and then stops the reference. Every net the logic reads carries a flip-flop input and its wire in both decks. The whole transistor loop from a 15 ps start (make loop-transistors, 70 cycles) gave lock_error_ps 4.24, 8.40 and 2.87 at tt, ss and ff; at ss it was still slewing at the end of the run. The notes Closed loop in ngspice describe the benches and the runs.
+The closed loop runs by the specification's two-run scheme at every corner. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs as many reference cycles as the loop model takes to settle from the same state, 30% more and the 32-cycle window (at most 86: 70, 71 and 85 at tt, ss and ff), and lock_error_ps is the largest timing error over the last 32. The loop model then runs from the settling run's own codes, oscillator table and start error, and step_error_pct compares how many cycles each takes to settle within 5 ps of its lock mean. The cycles bench runs the whole deck on transistors from lock, ten cycles 4 ps late of the sampler's decision point and ten cycles about 4.7 ps early, and then stops the reference. Every net the logic reads carries a flip-flop input and its wire in both decks. The whole transistor loop from a 15 ps start (make loop-transistors, 70 cycles) gave lock_error_ps 4.24, 8.40 and 2.87 at tt, ss and ff; at ss it was still slewing at the end of the run. The notes Closed loop in ngspice describe the benches and the runs.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
-| Timing error at the alignment cycle (start_error_ps) | 15 ps within 3 ps | 15.60 / 14.99 / 15.29 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| Largest timing error over cycles 54 to 85 (lock_error_ps) | at most 10 ps | 2.62 / 2.72 / 2.84 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| Mean timing error over the same cycles (lock_mean_ps) |  | -2.01 / -2.02 / -1.76 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| Cycles to settle within 5 ps of the lock mean (settle_cycles) |  | 33 / 32 / 47 | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| The same in the model from the run's own state (model_settle_cycles) |  | 31 / 30 / 44 | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| Model against the settling run (step_error_pct) | at most 20% | 6.06 / 6.25 / 6.38% | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| CPU time of the settling run |  | 57.4 / 57.5 / 58.3 minutes | loop |  |
-| Counter increments wrong over both starts (count_errors) | 0 | 0 / 2 / - | cycles | schematic and Verilated RTL |
-| Decisions or corrections of the wrong sign (sign_errors) | 0 | 0 / 0 / - | cycles | schematic and Verilated RTL |
-| Lock offset on transistors, mean decision point (lock_offset_ps) |  | -0.21 / -0.08 / - ps | cycles | schematic and Verilated RTL |
-| Loss of reference flagged and output gated (lor_cycles) | at most 4 cycles | 2.86 / 3.83 / - | cycles | schematic and Verilated RTL |
-| Shortest output pulse (min_pulse_pct) | at least 40% | 44.04 / 41.52 / -% | cycles | schematic and Verilated RTL |
-| CPU time of the cycles bench |  | 42.7 / 40.2 / - minutes | cycles |  |
+| Timing error at the alignment cycle (start_error_ps) | 15 ps within 3 ps | 15.48 / 15.23 / 15.63 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Largest timing error over the last 32 cycles (lock_error_ps) | at most 10 ps | 3.33 / 4.34 / 3.09 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Mean timing error over the same cycles (lock_mean_ps) |  | -2.04 / -2.43 / -1.83 ps | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Cycles to settle within 5 ps of the lock mean (settle_cycles) |  | 33 / 33 / 47 | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| The same in the model from the run's own state (model_settle_cycles) |  | 31 / 31 / 44 | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| Model against the settling run (step_error_pct) | at most 20% | 6.06 / 6.06 / 6.38% | loop | schematic and Verilated RTL, fitted oscillator and counter |
+| CPU time of the settling run |  | 40.1 / 39.9 / 43.8 minutes | loop |  |
+| Counter increments wrong over both starts (count_errors) | 0 | 0 / 0 / 0 | cycles | schematic and Verilated RTL |
+| Decisions or corrections of the wrong sign (sign_errors) | 0 | 0 / 0 / 1 | cycles | schematic and Verilated RTL |
+| Lock offset on transistors, mean decision point (lock_offset_ps) |  | -0.24 / -0.13 / -0.19 ps | cycles | schematic and Verilated RTL |
+| Loss of reference flagged and output gated (lor_cycles) | at most 4 cycles | 2.86 / 2.84 / 2.80 | cycles | schematic and Verilated RTL |
+| Shortest output pulse (min_pulse_pct) | at least 40% | 44.07 / 41.50 / 45.55% | cycles | schematic and Verilated RTL |
+| CPU time of the cycles bench |  | 35.0 / 30.8 / 40.2 minutes | cycles |  |
 
-At ff the cycles bench printed count_errors 0, lock_offset_ps -0.17, lor_cycles 2.80 and min_pulse_pct 45.57 and then stopped, because the last cycle of its late start came within 1 ps of the decision point: once the logic acts, the whole-deck DCO there runs 110 to 340 kHz fast of what its free run and the kick slope predict, which is not explained yet. signoff took none of its figures, and a dash marks them. The free run now reads the DCO from 16 to 24 ns, after the ring has settled, which took the residual at ss from 196 to 33 kHz and its sign error away. The count is now checked over both starts, and at ss the counter's sample read 31 for 63 once, in the early start (design failures, Sampler and counter).
+At ff the early start's error fell 0.22 ps over eight cycles where its decisions asked for a rise, so sign_errors is 1 there: both starts drifted -0.68 ps (117 kHz of residual DCO frequency) against a correction of +0.46 ps. Once the logic acts, the whole-deck DCO at ff runs 110 to 340 kHz fast of what its free run and the kick slope predict, which is not explained yet (pending track_sign). A cycle within 1 ps of the decision point, as the late start gave in the clean-clone run on af626bf, now leaves sign_errors unprinted while the bench's other figures stand. The counter's ripple is now clocked through the same two gates by which ckr lags the falling ckv edge, so each sample sits about half a DCO period from the ripple on either side; before, at ss, the sample of bit 5 caught the wrap from 63 to 0 (design failures, Sampler and counter).
 
-The CI run took 5,149 s of wall time and 503.2 CPU-minutes on 8 cores (build, tests, rows and the logic fault) and ended SIGNOFF OPEN with every failing row on the pending list. That is over the budget of 75 minutes and 420 CPU-minutes, and the settling run, at 57 to 58 CPU-minutes a corner, is over the 45 a bench run may take (pending ci-budget). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
+The CI run took 3,853 s of wall time and 387.9 CPU-minutes on 8 cores (build, tests, rows and the logic fault), within the budget of 75 minutes and 420 CPU-minutes, and no bench run took over 45 CPU-minutes (the settling run at ff took 43.8). It ended SIGNOFF OPEN with every failing row on the pending list. The circuit fault's three model runs would add about 15 to 20 minutes of wall time after the rows, so it stays out of the CI configuration (pending fault-circuit). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
 
 The block benches also ran at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). On the 14-bit DCO the range and band overlap hold at all four, and the fine room misses at ss_0p665v_m40c (-0.53%) and holds at the other three. The DTC range, the counter (rerun at all four with its ripple clock), the bias and the output buffer hold at all four; the DTC INL misses at three of them and the DTC LSB is over 0.8 ps at the two slow ones. The sampler's decisions are right 2 ps either side of its flip at all four crossings, and its offset misses its own 2 ps budget at the two slow ones (-2.67 and -2.83 ps), as it does at tt and ss. The notes Corner crossings hold the table.
 
