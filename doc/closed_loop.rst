@@ -317,7 +317,7 @@ CI runs every row at every corner on the 8-core machine. The budget is 75 minute
 
 These add up to 378.2 CPU-minutes; the rest of the 387.9 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The faults run after every row; the circuit fault's three model runs would add about 15 to 20 minutes of wall time after the rows and about 50 CPU-minutes, past both budgets, so it stays out of the CI configuration.
 
-The run before, on commit af626bf, took 5,149 s and 503.2 CPU-minutes, with a settling run of 86 cycles at every corner (57.4, 57.5 and 58.3 CPU-minutes) and the cycles bench at 42.7 and 40.2 at tt and ss. The settling run now has as many cycles as its settling needs (section Settling run), which took 16 cycles off at tt and 15 at ss, about 10 CPU-minutes each at that run's rate. Most of the rest of the difference is the load on the shared cores, which differed between the two runs: benches whose work did not change took 10 to 25% less CPU (the dco bench 2.6 to 4.1 minutes a corner less, the model bench's ngspice runs 3.4 to 5.6, the cycles bench 7.7 and 9.4 at tt and ss, the settling run at ff 14.5 for one cycle less). The budget is therefore met with little room where the load is heavier: the settling run at ff is 1.2 CPU-minutes under its 45.
+The run before, on commit af626bf, took 5,149 s and 503.2 CPU-minutes, with a settling run of 86 cycles at every corner (57.4, 57.5 and 58.3 CPU-minutes) and the cycles bench at 42.7 and 40.2 at tt and ss. The settling run now has as many cycles as its settling needs (section Settling run), which took 16 cycles off at tt and 15 at ss, about 10 CPU-minutes each at that run's rate. Most of the rest of the difference is the load on the shared cores, which differed between the two runs: benches whose work did not change took 10 to 25% less CPU (the dco bench 2.6 to 4.1 minutes a corner less, the model bench's ngspice runs 3.4 to 5.6, the cycles bench 7.7 and 9.4 at tt and ss, the settling run at ff 14.5 for one cycle less). The budget is therefore met with little room where the load is heavier: the settling run at ff is 1.2 CPU-minutes under its 45. A second clean-clone run on 73be02f (documents only since 88f5625) printed every figure as the first did, but took 4,199 s of wall time and 417.7 CPU-minutes, with the settling runs at 42.3, 44.9 and 48.7 CPU-minutes, the cycles bench at 37.3, 33.8 and 43.4, the dco bench at 17.0, 21.0 and 16.8 and the model bench's ngspice runs at 17.5, 18.2 and 18.9: the settling run at ff went over its 45 (pending ci-budget).
 
 Profile of the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -328,7 +328,7 @@ Design runs at tt on commit 4b7705b (schematic, one ngspice run a core):
 - Where the time goes, from 40 ns slices of the closed-loop deck (10 reference cycles, 11,522 time points, 3.3 Newton iterations a point): 171 s for the whole deck, 31 s with the DTC replaced by an ideal follower of fref, and 149 s with the output buffer removed. The DTC's 477 transistors take 82% of the run, the output buffer's 56 take 13%, and the oscillator, counter model, bridges, logic, sampler and bias 5%. Device evaluation (matrix load) is 90% of the time; the solver 5%. Without the behavioural counter the deck took 6% fewer iterations, and with a 10 ps oscillator edge in place of the fitted 4.4 ps, 7% more.
 - The step is rigid because the devices give no truncation error. A 10 ps maximum step with trtol 1, to let the wire capacitors' truncation error set the step, took 4,221 time points for 40 ns of the DTC alone against 11,214 at 3.62 ps, but moved a DTC delay by 23 ps, so the rigid 3.6 ps grid stays.
 
-The run therefore costs about 20 s of CPU a reference cycle, whatever the cycle holds, and can only be shortened in cycles. It now runs as many as the model takes to settle from the same preset state, 30% more and the 32-cycle window, at most 86 (section Settling run). At ff the acquisition gear can only double prop (three times 43 exceeds 127), so the run settles in about 47 cycles and needs 85; with the measurements that took 47.8 CPU-minutes in a design run beside five to eight other runs and 43.8 in the clean-clone CI run on 88f5625, just under the 45 of one bench run. A cheaper settling run at ff needs a DTC with fewer transistors at the same range and INL (its range at ff is 291 ps against 240) or a faster acquisition at ff, and neither is built.
+The run therefore costs about 20 s of CPU a reference cycle, whatever the cycle holds, and can only be shortened in cycles. It now runs as many as the model takes to settle from the same preset state, 30% more and the 32-cycle window, at most 86 (section Settling run). At ff the acquisition gear can only double prop (three times 43 exceeds 127), so the run settles in about 47 cycles and needs 85; with the measurements that took 47.8 CPU-minutes in a design run beside five to eight other runs, 43.8 in the clean-clone CI run on 88f5625, just under the 45 of one bench run, and 48.7 in the second clean-clone run, over it. A cheaper settling run at ff needs a DTC with fewer transistors at the same range and INL (its range at ff is 291 ps against 240) or a faster acquisition at ff, and neither is built.
 
 Runs on the first DCO
 ---------------------
