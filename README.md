@@ -88,7 +88,7 @@ The closed loop runs by the specification's two-run scheme at every corner. The 
 
 At ff the early start's error fell 0.22 ps over eight cycles where its decisions asked for a rise, so sign_errors is 1 there: both starts drifted -0.68 ps (117 kHz of residual DCO frequency) against a correction of +0.46 ps. Once the logic acts, the whole-deck DCO at ff runs 110 to 340 kHz fast of what its free run and the kick slope predict, which is not explained yet (pending track_sign). A cycle within 1 ps of the decision point, as the late start gave in the clean-clone run on af626bf, now leaves sign_errors unprinted while the bench's other figures stand. The counter's ripple is now clocked through the same two gates by which ckr lags the falling ckv edge, so each sample sits about half a DCO period from the ripple on either side; before, at ss, the sample of bit 5 caught the wrap from 63 to 0 (design failures, Sampler and counter).
 
-The CI run took 3,853 s of wall time and 387.9 CPU-minutes on 8 cores (build, tests, rows and the logic fault), within the budget of 75 minutes and 420 CPU-minutes, and no bench run took over 45 CPU-minutes (the settling run at ff took 43.8). It ended SIGNOFF OPEN with every failing row on the pending list. A second clean-clone run on 73be02f (documents only since 88f5625) gave the same figures in 4,199 s and 417.7 CPU-minutes, and its settling run at ff took 48.7 CPU-minutes, over the 45: the CPU of a run moves by about a tenth with the load on the shared cores, and the settling run at ff has no room for it (pending ci-budget). The circuit fault's three model runs would add about 15 to 20 minutes of wall time after the rows, so it stays out of the CI configuration (pending fault-circuit). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
+The CI run took 3,853 s of wall time and 387.9 CPU-minutes on 8 cores (build, tests, rows and the logic fault), within the budget of 75 minutes and 420 CPU-minutes, and no bench run took over 45 CPU-minutes (the settling run at ff took 43.8). It ended SIGNOFF OPEN with every failing row on the pending list. A second clean-clone run on 73be02f (only documents and pending reasons changed since 88f5625) gave the same figures in 4,199 s and 417.7 CPU-minutes, and its settling run at ff took 48.7 CPU-minutes, over the 45: the CPU of a run moves by about a tenth with the load on the shared cores, and the settling run at ff has no room for it (pending ci-budget). The circuit fault's three model runs would add about 15 to 20 minutes of wall time after the rows, so it stays out of the CI configuration (pending fault-circuit). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
 
 The block benches also ran at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). On the 14-bit DCO the range and band overlap hold at all four, and the fine room misses at ss_0p665v_m40c (-0.53%) and holds at the other three. The DTC range, the counter (rerun at all four with its ripple clock), the bias and the output buffer hold at all four; the DTC INL misses at three of them and the DTC LSB is over 0.8 ps at the two slow ones. The sampler's decisions are right 2 ps either side of its flip at all four crossings, and its offset misses its own 2 ps budget at the two slow ones (-2.67 and -2.83 ps), as it does at tt and ss. The notes Corner crossings hold the table.
 
