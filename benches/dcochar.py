@@ -643,30 +643,66 @@ def split(items, parts):
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
-def search_band(header, netlist, workdir, target, fine):
-    """Binary search over the band bits at one fine code, then the nearer of the two bands that
-    bracket the target, each band in a run of its own with the coarse timing."""
-    def frequency_of(band):
-        return measure(header, netlist, workdir, [Point(band, fine, 0, 0)])[0]
+# Bands whose frequencies start the band search. The period is nearly linear in the band code,
+# so the guess interpolated between them lands within a band or two of the target at every corner.
+SEARCH_PROBES = (32, 96)
 
-    low, high = 0, BANDS - 1
+
+def search_band(header, netlist, workdir, target, fine):
+    """Band nearest the target at one fine code, each band in a run of its own with the coarse timing.
+
+    Two probe bands start it; each next band is interpolated in period between the nearest
+    measured bands on either side of the target (or extrapolated from the two nearest, while
+    the target lies beyond them), until two adjacent bands bracket it. The frequency rises
+    with the band code.
+    """
     measured = {}
-    for _ in range(BAND_BITS):
-        if high - low <= 1:
-            break
-        middle = (low + high) // 2
-        measured[middle] = frequency_of(middle)
-        if measured[middle] < target:
-            low = middle
-        else:
-            high = middle
-    for band in (low, high):
+
+    def frequency_of(band):
         if band not in measured:
-            measured[band] = frequency_of(band)
-    if not measured[low] <= target <= measured[high]:
-        raise DcoCharError(f"target {target / 1e9:.4f} GHz lies outside the bands "
-                           f"({measured[low] / 1e9:.4f} to {measured[high] / 1e9:.4f} GHz)")
-    return low if target - measured[low] <= measured[high] - target else high
+            measured[band] = measure(header, netlist, workdir, [Point(band, fine, 0, 0)])[0]
+        return measured[band]
+
+    def guess(a, b):
+        """Band where the period, linear between bands a and b, equals the target's."""
+        pa, pb = 1 / frequency_of(a), 1 / frequency_of(b)
+        if pa == pb:
+            raise DcoCharError(f"bands {a} and {b} run at the same frequency")
+        return a + (1 / target - pa) * (b - a) / (pb - pa)
+
+    for band in SEARCH_PROBES:
+        frequency_of(band)
+    for _ in range(BANDS):
+        below = [b for b in measured if measured[b] < target]
+        above = [b for b in measured if measured[b] >= target]
+        if below and above:
+            low, high = max(below), min(above)
+            if high < low:
+                raise DcoCharError(f"the band table is not monotonic: band {high} runs at "
+                                   f"{measured[high] / 1e9:.4f} GHz, band {low} at {measured[low] / 1e9:.4f} GHz")
+            if high - low <= 1:
+                return low if target - measured[low] <= measured[high] - target else high
+            # strictly inside the bracket, so every step narrows it
+            nxt = int(np.clip(round(guess(low, high)), low + 1, high - 1))
+        elif above:
+            # every measured band is above the target
+            low = min(above)
+            if low == 0:
+                raise DcoCharError(f"target {target / 1e9:.4f} GHz lies below band 0 "
+                                   f"({measured[0] / 1e9:.4f} GHz)")
+            second = min(b for b in above if b != low) if len(above) > 1 else low
+            estimate = guess(low, second) if second != low else low - 1
+            nxt = int(np.clip(np.floor(estimate), 0, low - 1))
+        else:
+            high = max(below)
+            if high == BANDS - 1:
+                raise DcoCharError(f"target {target / 1e9:.4f} GHz lies above band {BANDS - 1} "
+                                   f"({measured[high] / 1e9:.4f} GHz)")
+            second = max(b for b in below if b != high) if len(below) > 1 else high
+            estimate = guess(second, high) if second != high else high + 1
+            nxt = int(np.clip(np.ceil(estimate), high + 1, BANDS - 1))
+        frequency_of(nxt)
+    raise DcoCharError("the band search did not converge")
 
 
 def measure(header, netlist, workdir, points, jobs=1, precise=False):

@@ -1,7 +1,7 @@
 // Acquisition gear of the bang-bang path. While the loop acquires phase, and
-// after a preset start, the prop code is multiplied by a factor m of 2 to 4
-// and rho by m squared, which keeps the loop's damping and divides its time
-// constant by m. The gear steps down to the tracking gain once the decisions
+// after a preset start, the prop code is multiplied by a factor m of 2, 2.5,
+// 3 or 4 and rho by m squared, which keeps the loop's damping and divides its
+// time constant by m. The gear steps down to the tracking gain once the decisions
 // have reversed sign a set number of times, so a preset start that is taken
 // as locked still gets it. It is armed again in every state outside
 // PHASE_ACQ and TRACK, and the factor only acts while the bang-bang path runs.
@@ -31,11 +31,18 @@ module acquisition_gear #(
   logic [4:0]  reversal_count;
   logic        last_early;
   logic        first;
-  logic [2:0]  factor;
-  logic [9:0]  prop_times_2;
-  logic [9:0]  prop_times_3;
-  logic [9:0]  prop_times_4;
-  logic [4:0]  square;
+  logic [3:0]  halves;          // factor m in halves: 2, 4, 5, 6 or 8
+  // prop_halves drops its bit 0 (rounding down) and its top bits, which are zero
+  // for any factor that is chosen; rho_quarters drops the quarters
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [10:0] prop_halves;
+  logic [10:0] prop_times_2;
+  logic [10:0] prop_times_5_2;
+  logic [10:0] prop_times_3;
+  logic [10:0] prop_times_4;
+  logic [6:0]  square;
+  logic [18:0] rho_quarters;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [16:0] geared_rho;
 
   logic [4:0]  run_length;
@@ -52,29 +59,31 @@ module acquisition_gear #(
 
   // The factor drops to the largest one whose prop code still fits in 7 bits,
   // because a prop code clipped at 127 under a full rho would lose damping.
+  // Between 3 and 2 it drops to 2.5 (prop times 5/2, rounded down, and rho
+  // times 25/4), so that a prop code of 43 to 51, which three times would not
+  // fit, is still geared by more than 2.
   // In reset the prop code stays the preset one, because a transistor bench
   // measures the free-running DCO at the preset prop with the logic held there.
-  assign prop_times_2 = {3'd0, prop_in} << 1;
-  assign prop_times_3 = prop_times_2 + {3'd0, prop_in};
-  assign prop_times_4 = {3'd0, prop_in} << 2;
+  assign prop_times_2   = {4'd0, prop_in} << 1;
+  assign prop_times_3   = prop_times_2 + {4'd0, prop_in};
+  assign prop_times_4   = {4'd0, prop_in} << 2;
+  assign prop_times_5_2 = (prop_times_4 + {4'd0, prop_in}) >> 1;
 
   always_comb begin
-    factor = 3'd1;
+    halves = 4'd2;
     if (engaged && active) begin
-      if      (setting == 2'd3 && prop_times_4 <= 10'd127) factor = 3'd4;
-      else if (setting >= 2'd2 && prop_times_3 <= 10'd127) factor = 3'd3;
-      else if (setting >= 2'd1 && prop_times_2 <= 10'd127) factor = 3'd2;
+      if      (setting == 2'd3 && prop_times_4 <= 11'd127)   halves = 4'd8;
+      else if (setting >= 2'd2 && prop_times_3 <= 11'd127)   halves = 4'd6;
+      else if (setting >= 2'd2 && prop_times_5_2 <= 11'd127) halves = 4'd5;
+      else if (setting >= 2'd1 && prop_times_2 <= 11'd127)   halves = 4'd4;
     end
-    case (factor)
-      3'd2:    prop = prop_times_2[6:0];
-      3'd3:    prop = prop_times_3[6:0];
-      3'd4:    prop = prop_times_4[6:0];
-      default: prop = prop_in;
-    endcase
+    prop_halves = {4'd0, prop_in} * {7'd0, halves};
+    prop = prop_halves[7:1];
   end
 
-  assign square     = {2'd0, factor} * {2'd0, factor};
-  assign geared_rho = {5'd0, rho_in} * {12'd0, square};
+  assign square       = {3'd0, halves} * {3'd0, halves};
+  assign rho_quarters = {7'd0, rho_in} * {12'd0, square};
+  assign geared_rho   = rho_quarters[18:2];
 
   // A slew ends with the integral still pushing the way the error went, and
   // left in place it carries the error well past the decision point. Only

@@ -413,6 +413,39 @@ def test_search_band_takes_the_nearer_bracketing_band(monkeypatch, target, band)
     assert len(calls) <= dcochar.BAND_BITS + 2
 
 
+def curved_table(monkeypatch, calls, low, high, bow):
+    """A DCO whose period falls from 1/low at band 0 to 1/high at band 127, bowed by bow of a
+    period at mid-range, as the measured band tables are."""
+    def frequency(band):
+        x = band / 127
+        period = 1 / low + (1 / high - 1 / low) * x + bow / low * x * (1 - x)
+        return 1 / period
+
+    def measure(header, netlist, workdir, points, jobs=1, precise=False):
+        calls.extend(p.band for p in points)
+        return [frequency(p.band) for p in points]
+    monkeypatch.setattr(dcochar, "measure", measure)
+    return frequency
+
+
+@pytest.mark.parametrize("low, high, bow", [(2.88e9, 8.64e9, 0.05), (1.85e9, 6.59e9, -0.05), (4.36e9, 10.8e9, 0.08)])
+def test_search_band_finds_the_nearest_band_in_a_few_runs(monkeypatch, low, high, bow):
+    calls = []
+    frequency = curved_table(monkeypatch, calls, low, high, bow)
+    band = dcochar.search_band("h", "n", "w", 5.5e9, 8192)
+    nearest = min(range(dcochar.BANDS), key=lambda b: abs(frequency(b) - 5.5e9))
+    assert band == nearest
+    assert len(calls) == len(set(calls)) <= 5
+
+
+def test_search_band_refuses_a_table_that_falls(monkeypatch):
+    def measure(header, netlist, workdir, points, jobs=1, precise=False):
+        return [{32: 5.6e9, 96: 5.2e9}.get(p.band, 5.4e9) for p in points]
+    monkeypatch.setattr(dcochar, "measure", measure)
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.search_band("h", "n", "w", 5.5e9, 8192)
+
+
 @pytest.mark.parametrize("target", [2.9e9, 8.2e9])
 def test_search_band_refuses_a_target_outside_the_bands(monkeypatch, target):
     band_table(monkeypatch, [])

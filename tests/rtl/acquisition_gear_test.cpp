@@ -77,13 +77,14 @@ int main(int argc, char **argv) {
     return 2;
   }
 
-  // factor m on prop and m^2 on rho, dropping to the largest m whose prop fits
+  // factor m on prop and m^2 on rho, dropping to the largest m whose prop fits:
+  // 4, 3, 2.5 (prop times 5/2 rounded down, rho times 25/4) or 2
   {
     Bench b(3);
     struct Case {
       int prop_in, prop, rho;
-    } cases[] = {{20, 80, 128}, {31, 124, 128}, {32, 96, 72}, {42, 126, 72}, {43, 86, 32}, {63, 126, 32},
-                 {64, 64, 8},   {127, 127, 8}};
+    } cases[] = {{20, 80, 128}, {31, 124, 128}, {32, 96, 72}, {42, 126, 72}, {43, 107, 50}, {50, 125, 50},
+                 {51, 127, 50}, {52, 104, 32}, {63, 126, 32}, {64, 64, 8}, {127, 127, 8}};
     bool ok = b.top.engaged;
     char detail[256] = "";
     for (const auto &c : cases) {
@@ -103,6 +104,22 @@ int main(int argc, char **argv) {
     int prop, rho;
     b.gains(20, prop, rho);
     check::report(prop == 40 && rho == 32, "setting", "setting 1 gives prop %d and rho %d from 20 and 8", prop, rho);
+    // setting 1 asks for 2, never 2.5
+    int prop43, rho43;
+    b.gains(43, prop43, rho43);
+    check::report(prop43 == 86 && rho43 == 32, "setting 1 at 43", "setting 1 gives prop %d and rho %d from 43 and 8",
+                  prop43, rho43);
+  }
+  {
+    // setting 2 asks for 3 and takes 2.5 where 3 does not fit; rho 9 times 25/4 rounds down to 56
+    Bench b(2);
+    b.top.rho_in = 9;
+    int prop42, rho42, prop43, rho43;
+    b.gains(42, prop42, rho42);
+    b.gains(43, prop43, rho43);
+    check::report(prop42 == 126 && rho42 == 81 && prop43 == 107 && rho43 == 56, "setting 2",
+                  "setting 2 gives prop %d and rho %d from 42, prop %d and rho %d from 43, rho 9", prop42, rho42,
+                  prop43, rho43);
   }
 
   // Decisions of one sign leave the gear in, so does a strobe-free edge. The
