@@ -1,4 +1,5 @@
 // phase_tracker: integer error against a counter model, DTC code sequence
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -59,11 +60,12 @@ int main(int argc, char **argv) {
   // Glitches of the counter sample: cycle and edges missed (-) or extra (+).
   // The first edge samples FREF_D at the reset code, which can put it nearer
   // another DCO edge than the one the loop then follows, and no offset may be
-  // taken there.
+  // taken there. A read off by 32 or more cannot be told from one off the
+  // other way, so the largest here are 31 and -31, each on its own.
   struct Glitch {
     int cycle, edges;
   };
-  const Glitch glitches[] = {{0, +1}, {40, -1}, {41, +1}, {50, -31}, {51, +32}, {52, +33}};
+  const Glitch glitches[] = {{0, +1}, {40, -1}, {41, +1}, {50, -31}, {52, +31}, {54, -20}};
   const int align_cycle = 700;
   const int cycles = 1000;
 
@@ -131,5 +133,45 @@ int main(int argc, char **argv) {
                 "%d cycles, %d of them at frac = 0 (code = K_r): %d wrong", cycles, wrap_checks,
                 code_misses);
   check::report(x_misses == 0, "LMS x", "x = 1/2 - frac wrong on %d cycles", x_misses);
+
+  // A frequency error ramps the true error t by one cycle an edge to 100
+  // cycles and back, either way. e_I must be t held to -32..31, where the
+  // 6-bit difference alone wraps every 64 cycles.
+  for (int sign : {+1, -1}) {
+    top.rst_n = 0;
+    top.eval();
+    top.rst_n = 1;
+    top.align = 0;
+    top.fcw = fcw_first;
+    top.eval();
+    r_r = P_R_R0 & 0xFFFF;
+    int misses = 0, wrapped_misses = 0, low = 0, high = 0, edge = 0;
+    for (int cycle = 0; cycle < 240; cycle++) {
+      int t = cycle < 20 ? 0 : cycle < 120 ? cycle - 20 : cycle < 220 ? 220 - cycle : 0;
+      t *= sign;
+      top.cnt = ((r_r >> 10) + counter_offset - t) & 63;
+      top.eval();
+      if (top.valid) {
+        int error = static_cast<int8_t>(top.e_int << 2) >> 2;
+        int expected = std::max(-32, std::min(31, t));
+        misses += error != expected;
+        wrapped_misses += error != wrap6(t);
+        low = std::min(low, error);
+        high = std::max(high, error);
+        if (misses == 1 && error != expected && edge++ == 0)
+          std::printf("cycle %d: e_I %d, expected %d\n", cycle, error, expected);
+      }
+      top.clk = 0;
+      top.eval();
+      top.clk = 1;
+      top.eval();
+      r_r = (r_r + top.fcw) & 0xFFFF;
+    }
+    char name[32];
+    std::snprintf(name, sizeof name, "saturation %s", sign > 0 ? "high" : "low");
+    check::report(misses == 0 && wrapped_misses > 0 && low == (sign > 0 ? 0 : -32) && high == (sign > 0 ? 31 : 0),
+                  name, "error ramped to %+d cycles and back: e_I from %d to %d, %d edges off the held error, %d "
+                  "edges where it differs from the 6-bit wrap", 100 * sign, low, high, misses, wrapped_misses);
+  }
   return check::finish("phase_tracker_test");
 }
