@@ -12,7 +12,7 @@ enum State { kReset = 0, kBand, kGain, kFreq, kPhase, kTrack, kHold };
 struct Bench {
   VerilatedContext context;
   Vsequencer top{&context};
-  bool align = false, band_start = false, preset_load = false, clamp_search = false;
+  bool align = false, band_start = false, preset_load = false, clamp_search = false, watchdog_search = false;
 
   explicit Bench(bool preset) {
     top.clk = 1;
@@ -39,6 +39,7 @@ struct Bench {
     band_start = top.band_start;
     preset_load = top.preset_load;
     clamp_search = top.clamp_search;
+    watchdog_search = top.watchdog_search;
     top.clk = 0;
     top.eval();
     top.clk = 1;
@@ -125,40 +126,100 @@ int main(int argc, char **argv) {
   b.top.lost = 0;
   check::report(b.top.state == kFreq && b.align, "loss of lock", "state %d, align %d", b.top.state, b.align);
 
-  // the fine code at a clamp for 64 edges restarts the band search
-  b.top.fine_at_clamp = 1;
-  edges = b.until_change(200);
-  bool clamp = b.top.state == kBand && edges == 64 && b.band_start && b.clamp_search;
-  b.top.fine_at_clamp = 0;
-  check::report(clamp, "fine clamp", "BAND after %d edges at the clamp (expected 64), band_start %d", edges,
-                b.band_start);
-
-  // 63 edges at the clamp, one off, 63 again: no search
-  b.top.band_done = 1;
-  b.edge();
-  b.top.band_done = 0;
-  b.top.gain_done = 1;
-  b.edge();
-  b.top.gain_done = 0;
-  int searches = 0;
-  for (int run = 0; run < 2; run++) {
-    for (int i = 0; i < 63; i++) {
-      b.top.fine_at_clamp = 1;
-      b.edge();
-      searches += b.band_start;
-    }
-    b.top.fine_at_clamp = 0;
+  // Frequency acquisition started afresh through BAND and GAIN, with the
+  // clamp window and the watchdog at zero
+  auto restart = [&] {
+    b.top.fcw_changed = 1;
     b.edge();
-    searches += b.band_start;
+    b.top.fcw_changed = 0;
+    b.top.band_done = 1;
+    b.edge();
+    b.top.band_done = 0;
+    b.top.gain_done = 1;
+    b.edge();
+    b.top.gain_done = 0;
+    return b.top.state == kFreq;
+  };
+
+  // edges of a pattern until a band search starts, -1 if none
+  int watchdog_searches = 0;
+  auto search_after = [&](int limit, auto clamp, auto error) {
+    for (int count = 1; count <= limit; count++) {
+      b.top.fine_at_clamp = clamp(count);
+      b.top.e_int = error(count);
+      b.edge();
+      watchdog_searches += b.watchdog_search;
+      if (b.band_start) return count;
+    }
+    return -1;
+  };
+  auto never = [](int) { return 0; };
+
+  // the fine code held at a clamp starts a band search on its 64th edge
+  bool fresh = restart();
+  edges = search_after(300, [](int) { return 1; }, never);
+  check::report(fresh && edges == 64 && b.clamp_search && b.top.state == kBand, "fine clamp",
+                "BAND after %d edges at the clamp (expected 64), clamp_search %d", edges, b.clamp_search);
+
+  // At the clamp on every other edge, 64 of the first 128 edges. The first
+  // order reaches 64 on edge 127, the second on the window's last edge.
+  int alternate[2];
+  bool alternate_fresh = true;
+  for (int order = 0; order < 2; order++) {
+    alternate_fresh &= restart();
+    alternate[order] = search_after(300, [order](int n) { return (n + order) % 2; }, never);
   }
-  check::report(searches == 0 && b.top.state != kBand, "clamp count",
-                "two runs of 63 edges at the clamp: %d band searches, state %d", searches, b.top.state);
+  check::report(alternate_fresh && alternate[0] == 127 && alternate[1] == 128 && b.clamp_search, "clamp window",
+                "at the clamp on odd edges BAND after %d (expected 127), on even edges after %d (expected 128)",
+                alternate[0], alternate[1]);
+
+  // 63 edges at the clamp in every window, at its start or at its end: no search
+  int short_searches[2];
+  bool short_fresh = true;
+  for (int order = 0; order < 2; order++) {
+    short_fresh &= restart();
+    short_searches[order] = search_after(512, [order](int n) {
+      int position = (n - 1) % 128;
+      return order == 0 ? position < 63 : position >= 65;
+    }, never);
+  }
+  b.top.fine_at_clamp = 0;
+  check::report(short_fresh && short_searches[0] < 0 && short_searches[1] < 0, "clamp below half",
+                "63 edges at the clamp in each of four windows, first or last: band search on edge %d and %d "
+                "(expected none)", short_searches[0], short_searches[1]);
+
+  // Frequency acquisition that never settles returns to BAND on its 4096th
+  // edge. One that hands over on edge 4095 is left alone, and PHASE_ACQ
+  // without lock is not timed.
+  bool watchdog_fresh = restart();
+  int watchdog_before = watchdog_searches;
+  edges = search_after(5000, never, [](int) { return 1; });
+  bool watchdog_fired = b.watchdog_search && watchdog_searches == watchdog_before + 1 && b.top.state == kBand;
+  check::report(watchdog_fresh && edges == 4096 && watchdog_fired && !b.clamp_search, "watchdog",
+                "BAND after %d edges of e_I 1 (expected 4096), watchdog_search %d, clamp_search %d", edges,
+                b.watchdog_search, b.clamp_search);
+
+  bool late_fresh = restart();
+  watchdog_before = watchdog_searches;
+  int handover = -1;
+  for (int count = 1; count <= 4200; count++) {
+    b.top.e_int = count <= 4031 ? 1 : 0;
+    b.edge();
+    if (handover < 0 && b.top.state == kPhase) handover = count;
+  }
+  b.top.e_int = 0;
+  int phase_edges = b.until_change(6000);
+  check::report(late_fresh && handover == 4095 && watchdog_searches == watchdog_before && phase_edges < 0 &&
+                    b.top.state == kPhase,
+                "watchdog spares a hand-over",
+                "PHASE_ACQ on edge %d (expected 4095), %d watchdog searches, then 6000 edges in state %d without "
+                "lock", handover, watchdog_searches - watchdog_before, b.top.state);
 
   // an FCW write restarts the band search from any running state
   b.top.fcw_changed = 1;
   b.edge();
   b.top.fcw_changed = 0;
-  check::report(b.top.state == kBand && b.band_start, "FCW write", "FREQ_ACQ to state %d, band_start %d",
+  check::report(b.top.state == kBand && b.band_start, "FCW write", "PHASE_ACQ to state %d, band_start %d",
                 b.top.state, b.band_start);
 
   // loss of reference in TRACK: HOLD, then FREQ_ACQ with align when it clears
