@@ -45,9 +45,10 @@ module regs #(
   output logic        settings_toggle,
 
   // status, asynchronous
-  input  logic [3:0]  levels,          // fine at clamp, LMS saturated, lor, locked
-  input  logic [4:0]  sticky,          // gain error, fine clamp, LMS saturated, lost lock, lor
-  output logic [4:0]  sticky_clear,    // toggles
+  input  logic [4:0]  levels,          // calibration fault, fine at clamp, LMS saturated, lor, locked
+  input  logic [6:0]  sticky,          // calibration fault, watchdog, gain error, fine clamp, LMS saturated,
+                                       // lost lock, lor
+  output logic [6:0]  sticky_clear,    // toggles
   input  logic        snapshot_toggle,
   input  logic [96:0] snapshot
 );
@@ -73,8 +74,8 @@ module regs #(
   localparam int LEVEL_WAITS      = 2;
 
   logic        bus_rst_n;
-  logic [3:0]  levels_sync;
-  logic [4:0]  sticky_sync;
+  logic [4:0]  levels_sync;
+  logic [6:0]  sticky_sync;
   logic        snapshot_sync;
   logic        snapshot_seen;
   logic [96:0] status;
@@ -115,7 +116,7 @@ module regs #(
 
   reset_synchronizer bus_reset (.clk(pclk), .rst_n, .sync_rst_n(bus_rst_n));
 
-  synchronizer #(.WIDTH(10)) status_sync (
+  synchronizer #(.WIDTH(13)) status_sync (
     .clk(pclk), .rst_n(bus_rst_n),
     .d({levels, sticky, snapshot_toggle}),
     .q({levels_sync, sticky_sync, snapshot_sync})
@@ -192,7 +193,7 @@ module regs #(
           end
           ADDR_KICK:  kick <= pwdata[15:0];
           // a flag is cleared by its source when the toggle arrives
-          ADDR_FLAGS: sticky_clear <= sticky_clear ^ pwdata[4:0];
+          ADDR_FLAGS: sticky_clear <= sticky_clear ^ pwdata[6:0];
           default: ;
         endcase
       end
@@ -215,8 +216,8 @@ module regs #(
         ADDR_RHO:      prdata = {20'd0, rho};
         ADDR_ACQ:      prdata = {3'd0, reversals, 2'd0, gear, ki, 2'd0, kp};
         ADDR_KICK:     prdata = {16'd0, kick};
-        ADDR_STATUS:   prdata = {24'd0, levels_sync, status_gear, status_state};
-        ADDR_FLAGS:    prdata = {27'd0, sticky_sync};
+        ADDR_STATUS:   prdata = {23'd0, levels_sync, status_gear, status_state};
+        ADDR_FLAGS:    prdata = {25'd0, sticky_sync};
         ADDR_KFINE:    prdata = {7'd0, status_kfine};
         ADDR_K_USED:   prdata = {13'd0, status_k};
         ADDR_RESIDUAL: prdata = residual_word;

@@ -65,12 +65,13 @@ module sesdtc_logic #(
   logic [4:0]  reg_reversals;
   logic [15:0] reg_kick;
   logic        settings_toggle;
-  logic [4:0]  sticky;
-  logic [4:0]  sticky_clear;
+  logic [6:0]  sticky;
+  logic [6:0]  sticky_clear;
   logic        snapshot_toggle;
   logic [96:0] snapshot;
   logic        fine_at_clamp;
   logic        k_saturated;
+  logic        calibration_fault;
 
   regs #(
     .CTRL_RESET(CTRL_RESET), .FCW_RESET(FCW_RESET), .BAND_RESET(BAND_RESET),
@@ -82,7 +83,7 @@ module sesdtc_logic #(
     .ctrl, .fcw(reg_fcw), .band(reg_band), .fine(reg_fine), .prop(reg_prop), .k(reg_k),
     .mu(reg_mu), .rho(reg_rho), .kp(reg_kp), .ki(reg_ki), .gear(reg_gear),
     .reversals(reg_reversals), .kick(reg_kick), .settings_toggle,
-    .levels({fine_at_clamp, k_saturated, lor, locked}), .sticky, .sticky_clear,
+    .levels({calibration_fault, fine_at_clamp, k_saturated, lor, locked}), .sticky, .sticky_clear,
     .snapshot_toggle, .snapshot
   );
 
@@ -185,6 +186,7 @@ module sesdtc_logic #(
   logic               preset_load;
   logic               band_start;
   logic               clamp_search;
+  logic               watchdog_search;
   logic               band_done;
   logic               gain_done;
   logic               gain_error;
@@ -223,7 +225,7 @@ module sesdtc_logic #(
   sequencer control (
     .clk(ckr), .rst_n(loop_rst_n), .hold, .preset, .fcw_changed, .band_done, .gain_done,
     .valid, .early(q), .e_int, .fine_at_clamp, .locked(monitor_locked), .lost,
-    .state, .align, .searching, .shift, .preset_load, .band_start, .clamp_search
+    .state, .align, .searching, .shift, .preset_load, .band_start, .clamp_search, .watchdog_search
   );
 
   band_search #(.BAND0(BAND_RESET), .PROP0(PROP_RESET)) search (
@@ -274,22 +276,22 @@ module sesdtc_logic #(
   phase_monitor monitor (
     .clk(ckr), .rst_n(loop_rst_n),
     .active(!hold && (state == PHASE_ACQ || state == TRACK)), .track(!hold && state == TRACK),
-    .presume(preset_load), .valid, .early(q), .e_int, .x,
-    .locked(monitor_locked), .lost, .residual
+    .presume(preset_load), .valid, .early(q), .e_int, .x, .k_at_rail(k_round == '0 || k_round == '1),
+    .locked(monitor_locked), .calibration_fault, .lost, .residual
   );
 
-  assign locked = monitor_locked && !hold;
+  assign locked = monitor_locked && !hold && !calibration_fault;
 
   // flags for ckv8, status snapshot and sticky flags
   logic       frequency_locked;
   logic       track_locked;
   logic [3:0] snapshot_timer;
-  logic [3:0] loop_sticky;
-  logic [3:0] loop_clear;
-  logic [3:0] loop_clear_seen;
+  logic [5:0] loop_sticky;
+  logic [5:0] loop_clear;
+  logic [5:0] loop_clear_seen;
 
-  synchronizer #(.WIDTH(4)) clear_sync (
-    .clk(!ckr), .rst_n(loop_rst_n), .d(sticky_clear[4:1]), .q(loop_clear)
+  synchronizer #(.WIDTH(6)) clear_sync (
+    .clk(!ckr), .rst_n(loop_rst_n), .d(sticky_clear[6:1]), .q(loop_clear)
   );
 
   always_ff @(negedge ckr or negedge loop_rst_n) begin
@@ -303,7 +305,7 @@ module sesdtc_logic #(
       loop_clear_seen  <= '0;
     end else begin
       frequency_locked <= state == PHASE_ACQ || state == TRACK;
-      track_locked     <= monitor_locked && state == TRACK && !hold;
+      track_locked     <= monitor_locked && state == TRACK && !hold && !calibration_fault;
 
       snapshot_timer <= snapshot_timer + 4'd1;
       if (snapshot_timer == 4'hF) begin
@@ -312,7 +314,8 @@ module sesdtc_logic #(
       end
 
       loop_clear_seen <= loop_clear;
-      loop_sticky     <= {gain_error, clamp_search, k_saturated, lost} | (loop_sticky & ~(loop_clear ^ loop_clear_seen));
+      loop_sticky     <= {calibration_fault, watchdog_search, gain_error, clamp_search, k_saturated, lost} |
+                         (loop_sticky & ~(loop_clear ^ loop_clear_seen));
     end
   end
 

@@ -2,7 +2,7 @@
 ROOT    := $(abspath ../..)
 RTL     := $(ROOT)/rtl
 BUILD   ?= $(ROOT)/build/rtl
-TESTS   := dtc_lms dtc_lms_regressor phase_tracker loop_filter band_search sequencer lor_detector regs acquisition acquisition_gear \
+TESTS   := dtc_lms dtc_lms_regressor phase_tracker phase_monitor loop_filter band_search sequencer lor_detector regs acquisition acquisition_gear \
            closed_loop system cosim reset reset_planted
 
 VERILATOR ?= verilator
@@ -52,6 +52,9 @@ $(BUILD)/dtc_lms_regressor/Vdtc_lms: $(RTL)/dtc_lms.sv dtc_lms_regressor_test.cp
 $(BUILD)/phase_tracker/Vphase_tracker: $(RTL)/phase_tracker.sv phase_tracker_test.cpp check.h
 	$(VERILATOR) $(VFLAGS) -GR_R0=5504 -GK0=307583 -CFLAGS -DP_R_R0=5504 -CFLAGS -DP_K0=307583 \
 	  --Mdir $(@D) --top-module phase_tracker $(RTL)/phase_tracker.sv $(CURDIR)/phase_tracker_test.cpp
+
+$(BUILD)/phase_monitor/Vphase_monitor: $(RTL)/phase_monitor.sv phase_monitor_test.cpp check.h
+	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module phase_monitor $(RTL)/phase_monitor.sv $(CURDIR)/phase_monitor_test.cpp
 
 $(BUILD)/loop_filter/Vloop_filter: $(RTL)/loop_filter.sv loop_filter_test.cpp check.h
 	$(VERILATOR) $(VFLAGS) -GFINE0=8192 --Mdir $(@D) --top-module loop_filter $(RTL)/loop_filter.sv $(CURDIR)/loop_filter_test.cpp
@@ -130,6 +133,7 @@ $(BUILD)/reset_planted/reset.vvp: $(SOURCES) reset_tb.sv reset_planted.patch
 	$(IVERILOG) -g2012 -o $@ -s reset_tb $(addprefix $(@D)/rtl/,$(notdir $(SOURCES))) reset_tb.sv
 
 BINARIES := $(BUILD)/dtc_lms/Vdtc_lms $(BUILD)/dtc_lms_regressor/Vdtc_lms $(BUILD)/phase_tracker/Vphase_tracker \
+            $(BUILD)/phase_monitor/Vphase_monitor \
             $(BUILD)/loop_filter/Vloop_filter $(BUILD)/band_search/Vband_search \
             $(BUILD)/sequencer/Vsequencer $(BUILD)/lor_detector/Vlor_detector $(BUILD)/regs/Vregs \
             $(BUILD)/acquisition/Vacquisition_top $(BUILD)/acquisition_gear/Vacquisition_gear \
@@ -150,6 +154,8 @@ run-dtc_lms: $(BUILD)/dtc_lms/Vdtc_lms
 run-dtc_lms_regressor: $(BUILD)/dtc_lms_regressor/Vdtc_lms
 	$<
 run-phase_tracker: $(BUILD)/phase_tracker/Vphase_tracker
+	$<
+run-phase_monitor: $(BUILD)/phase_monitor/Vphase_monitor
 	$<
 run-loop_filter: $(BUILD)/loop_filter/Vloop_filter
 	$<

@@ -116,28 +116,28 @@ int main(int argc, char **argv) {
                 "0x40 error %d, 0x05 error %d, 0x00 error %d", unmapped_error, misaligned_error, b.error);
 
   // status levels through two flops
-  b.top.levels = 0b0101;
+  b.top.levels = 0b10101;
   b.cycle();
   b.cycle();
   uint32_t status = b.read(0x28);
-  check::report(((status >> 4) & 0xF) == 0b0101 && b.waits == 31 && !b.error, "status",
+  check::report(((status >> 4) & 0x1F) == 0b10101 && b.waits == 31 && !b.error, "status",
                 "STATUS 0x%02x without a snapshot after %d wait states, error %d", status, b.waits, b.error);
 
   // sticky flags: writing 1 flips that flag's clear toggle
-  b.top.sticky = 0b10011;
+  b.top.sticky = 0b1010011;
   b.cycle();
   b.cycle();
   uint32_t flags = b.read(0x2C);
-  b.write(0x2C, 0b00010);
-  bool first = b.top.sticky_clear == 0b00010;
-  b.write(0x2C, 0b10010);
-  bool second = b.top.sticky_clear == 0b10000;
-  b.top.sticky = 0b00001;
+  b.write(0x2C, 0b0100010);
+  bool first = b.top.sticky_clear == 0b0100010;
+  b.write(0x2C, 0b1010010);
+  bool second = b.top.sticky_clear == 0b1110000;
+  b.top.sticky = 0b0100001;
   b.cycle();
   b.cycle();
   uint32_t after = b.read(0x2C);
-  check::report(flags == 0b10011 && first && second && after == 0b00001, "sticky clear",
-                "FLAGS 0x%02x, toggles after writing 0x02 %d and then 0x12 %d, FLAGS then 0x%02x", flags, first,
+  check::report(flags == 0b1010011 && first && second && after == 0b0100001, "sticky clear",
+                "FLAGS 0x%02x, toggles after writing 0x22 %d and then 0x52 %d, FLAGS then 0x%02x", flags, first,
                 second, after);
 
   // snapshot registers wait for a fresh snapshot and time out without one

@@ -13,7 +13,16 @@
 namespace {
 
 enum State { kReset = 0, kBand, kGain, kFreq, kPhase, kTrack, kHold };
-enum Address { kCtrl = 0x00, kFcw = 0x04, kStatus = 0x28, kFlags = 0x2C, kKfine = 0x30, kKUsed = 0x34, kCodes = 0x3C };
+enum Address {
+  kCtrl = 0x00,
+  kFcw = 0x04,
+  kAcq = 0x20,
+  kStatus = 0x28,
+  kFlags = 0x2C,
+  kKfine = 0x30,
+  kKUsed = 0x34,
+  kCodes = 0x3C
+};
 
 struct System {
   plant::Dco dco;
@@ -254,6 +263,71 @@ int main(int argc, char **argv) {
     check::report(to_band > 64 && relock > 0 && (flags & 0x8) && s.fine_centred() && s.bench.top.locked,
                   "fine clamp", "BAND %d cycles after the drift, TRACK after %d more, FLAGS 0x%02x, fine %d", to_band,
                   relock, flags, s.bench.top.fine);
+  }
+  // Frequency acquisition with its gains written to 0 cannot follow a 0.2%
+  // step of the table, so the watchdog sends it back to BAND after 4096
+  // cycles, with no fine clamp, and sets its sticky flag until written 1.
+  {
+    System s(typical());
+    cold_start(s, 12000);
+    s.bench.write(kAcq, 0x10200000);
+    s.bench.write(kFlags, 0x7F);
+    size_t from = s.states.size();
+    s.shift = 1.002;
+    int freq = s.until(kFreq, 2000);
+    size_t entered = s.states.size() - 1;
+    int band = s.until(kBand, 6000);
+    int acquired = static_cast<int>(s.states.size() - 1 - entered);
+    bool stayed = true;
+    for (size_t i = entered; i + 1 < s.states.size(); i++) stayed &= s.states[i] == kFreq;
+    uint32_t flags = s.bench.read(kFlags);
+    s.bench.write(kFlags, 0x20);
+    uint32_t cleared = s.bench.read(kFlags);
+    check::report(freq >= 0 && band >= 0 && stayed && acquired == 4096 && (flags & 0x20) && !(flags & 0x08) &&
+                      !(cleared & 0x20) && from > 0,
+                  "watchdog", "FREQ_ACQ %d cycles after the step, BAND %d cycles after that (expected 4096, in "
+                  "FREQ_ACQ throughout %d), FLAGS 0x%02x, 0x%02x after writing 0x20", freq, acquired, stayed, flags,
+                  cleared);
+  }
+
+  // A DTC too short for the period holds K at its top. Lock and the output
+  // are withheld within two LMS windows, and both return once K is back in
+  // range for a window.
+  {
+    System s(typical());
+    cold_start(s, 12000);
+    bool open = s.bench.top.locked && s.bench.top.out_en;
+    double lsb = s.bench.dtc_lsb;
+    s.bench.write(kFlags, 0x7F);
+    size_t from = s.states.size();
+    s.bench.dtc_lsb = 1 / 5.5e9 / 700;
+    s.bench.top.rootp->sesdtc_logic__DOT__lms__DOT__k = (uint64_t(1) << 35) - 1;
+    s.run(3000);
+    int gated = -1, reopened = 0;
+    for (size_t i = from; i < s.out_en.size(); i++) {
+      if (gated < 0 && !s.out_en[i]) gated = static_cast<int>(i - from);
+      if (gated >= 0 && (s.out_en[i] || s.locked[i])) reopened++;
+    }
+    uint32_t status = s.bench.read(kStatus);
+    uint32_t flags = s.bench.read(kFlags);
+    check::report(open && gated > 0 && gated <= 2048 + 8 && reopened == 0 && (status & 0x100) &&
+                      !(status & 0x10) && (flags & 0x40) && (flags & 0x04) && (status & 7) == kTrack,
+                  "calibration fault", "out_en %d before; K at its top, out_en and locked low %d cycles later "
+                  "(limit 2056) and high again on %d cycles, STATUS 0x%03x, FLAGS 0x%02x", open, gated, reopened,
+                  status, flags);
+
+    s.bench.dtc_lsb = lsb;
+    s.bench.top.rootp->sesdtc_logic__DOT__lms__DOT__k = static_cast<uint64_t>(std::lround(1 / s.target(22 * 1024) /
+                                                                                          lsb * 1024)) << 16;
+    from = s.states.size();
+    s.run(3000);
+    int back = -1;
+    for (size_t i = from; i < s.out_en.size(); i++)
+      if (back < 0 && s.out_en[i] && s.locked[i]) back = static_cast<int>(i - from);
+    status = s.bench.read(kStatus);
+    check::report(back > 0 && back <= 2048 + 8 && s.bench.top.out_en && s.bench.top.locked && !(status & 0x100),
+                  "calibration fault clears", "K back in range, lock and out_en again %d cycles later (limit "
+                  "2056), STATUS 0x%03x", back, status);
   }
   return check::finish("system_test");
 }
