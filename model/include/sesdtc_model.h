@@ -226,6 +226,7 @@ class Loop {
   void add_reference_step(double seconds);
   void set_drift(double supply_v, double temperature_k);  // DCO shift by kvdd and ktemp
   void add_dco_offset(double hz);                          // a frequency step of the DCO
+  void set_table_scale(double factor);                     // every band, fine and prop frequency times factor
   void set_dtc_delay_table(const std::vector<std::pair<int, double>> &table);
 
   // advance by whole reference periods

@@ -105,6 +105,7 @@ struct Loop::Impl {
   double noise_hz = 0;
   double drift_hz = 0;
   double offset_hz = 0;
+  double table_scale = 1;
 
   // reference
   bool reference_running = true;
@@ -224,7 +225,8 @@ struct Loop::Impl {
     unlisted_band = !params.dco_points.count(band);
     if (unlisted_band) band = nearest_band(band);
     // pb switches the selected proportional cells on, so the kick is one-sided like the bank's own
-    static_hz = params.dco_frequency(band, *logic->fine) + (*logic->pb ? 2 * *logic->prop * params.dco_prop_step_hz : 0) +
+    static_hz = table_scale * (params.dco_frequency(band, *logic->fine) +
+                               (*logic->pb ? 2 * *logic->prop * params.dco_prop_step_hz : 0)) +
                 drift_hz + offset_hz;
     set_frequency(static_hz + noise_hz);
   }
@@ -467,6 +469,11 @@ void Loop::set_drift(double supply_v, double temperature_k) {
 
 void Loop::add_dco_offset(double hz) {
   impl_->offset_hz += hz;
+  impl_->update_dco();
+}
+
+void Loop::set_table_scale(double factor) {
+  impl_->table_scale = factor;
   impl_->update_dco();
 }
 
