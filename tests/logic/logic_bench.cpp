@@ -64,10 +64,19 @@ constexpr uint32_t kFlags = 0x2C;
 constexpr uint32_t kStatusLocked = 1u << 4;
 constexpr uint32_t kStatusLor = 1u << 5;
 constexpr uint32_t kStatusSaturated = 1u << 6;
+constexpr uint32_t kStatusCalibrationFault = 1u << 8;
+constexpr uint32_t kFlagsSaturated = 1u << 2;
+constexpr uint32_t kFlagsClamp = 1u << 3;
+constexpr uint32_t kFlagsWatchdog = 1u << 5;
+constexpr uint32_t kFlagsCalibrationFault = 1u << 6;
+constexpr uint32_t kFlagsAll = 0x7F;
 constexpr int kFineLow = kFineCodes / 10;       // 10% of the fine range
 constexpr int kFineHigh = kFineCodes * 9 / 10;  // 90%
 constexpr double kKickHz = 78e3;
 constexpr int kRelockLimit = 3000;
+// An FCW write's relock plus the longest the fine clamp can take to be seen
+// (63 edges short of half of one 128-edge window, then 64 of the next)
+constexpr int kTableStepRelockLimit = kRelockLimit + 191;
 
 Params load(const std::string &corner) { return read_params("tests/cases/logic_" + corner + ".params"); }
 
@@ -672,7 +681,11 @@ void drift() {
   }
 }
 
-// A DTC whose whole range is shorter than a DCO period: calibration cannot succeed
+// A DTC whose whole range is shorter than a DCO period: calibration cannot
+// succeed. K climbs to its top, and from two windows of 1,024 decisions after
+// it gets there lock and the output must stay withheld, while the loop still
+// holds the DCO on frequency with the timing error inside the part of the
+// period the DTC cannot reach.
 
 void calibration_impossible() {
   run_case("cal_dtc_too_short", [&] {
@@ -685,33 +698,143 @@ void calibration_impossible() {
     auto started = preset_run(params, preset);
     Run &run = *started;
     run.keep = false;
-    int64_t lor = 0, band_moves = 0, bad_codes = 0, cycles = 0, late_cycles = 0;
-    double hz_sum = 0;
+    const int64_t total = 400000, late_from = 300000;
+    const int rail_run_limit = 8;
+    int64_t lor = 0, band_moves = 0, open_late = 0, locked_late = 0, late_cycles = 0, gate_cycle = -1, cycle = 0;
+    int64_t code_run = 0, code_run_longest = 0, fine_run = 0, fine_run_longest = 0;
+    double hz_sum = 0, worst_late = 0, low_late = 0, high_late = 0, error_sum = 0;
+    int64_t edges_late = 0;
     run.loop.set_observer([&](const CycleRecord &record) {
+      cycle = record.cycle;
       if (record.cycle < kFirstTrackCycle) return;
       lor += record.logic.lor;
       band_moves += record.logic.band != preset.band;
-      bad_codes += record.logic.code > 511 || record.logic.fine >= kFineCodes;
-      if (record.cycle >= 390000) {
+      bool code_rail = record.logic.code == 0 || record.logic.code == 511;
+      bool fine_rail = record.logic.fine == 0 || record.logic.fine == kFineCodes - 1;
+      code_run = code_rail ? code_run + 1 : 0;
+      fine_run = fine_rail ? fine_run + 1 : 0;
+      code_run_longest = std::max(code_run_longest, code_run);
+      fine_run_longest = std::max(fine_run_longest, fine_run);
+      if (record.logic.out_en) gate_cycle = -1;
+      else if (gate_cycle < 0) gate_cycle = record.cycle;
+      if (record.cycle >= late_from) {
         hz_sum += record.dco_hz;
+        open_late += record.logic.out_en;
+        locked_late += record.logic.locked;
+        if (record.reference_edge) {
+          worst_late = std::max(worst_late, std::abs(record.timing_error));
+          low_late = std::min(low_late, record.timing_error);
+          high_late = std::max(high_late, record.timing_error);
+          error_sum += record.timing_error;
+          edges_late++;
+        }
         late_cycles++;
       }
-      cycles++;
     });
-    run.loop.run(400000);
+
+    // K read every 256 cycles until it first reads its top
+    int64_t rail_cycle = -1;
+    while (cycle < total) {
+      run.loop.run(256);
+      if (rail_cycle < 0 && run.loop.read_register(reg::kKUsed) == 0x7FFFF) rail_cycle = cycle;
+    }
     uint32_t status = run.loop.read_register(reg::kStatus);
     uint32_t flags = run.loop.read_register(kFlags);
+    LogicOutputs out = run.loop.outputs();
     double k = run.k_used();
     double target = fcw * params.reference_hz;
     double mean_hz = hz_sum / late_cycles;
-    bool ok = (status & kStatusSaturated) && (flags & 4) && k > 511.99 && lor == 0 && band_moves == 0 &&
-              bad_codes == 0 && (status & 7) == kTrack && std::abs(mean_hz / target - 1) < 1e-4;
-    check("cal_dtc_too_short", ok,
-          format("DTC range %.0f ps against T_V %.0f ps: K %.3f, STATUS 0x%02x, FLAGS 0x%02x, loss of reference on "
-                 "%lld cycles, %lld cycles off the band, %lld codes out of range, mean DCO %.1f kHz from the target",
-                 511 * lsb * 1e12, 1e12 / target, k, status, flags, (long long)lor, (long long)band_moves,
-                 (long long)bad_codes, (mean_hz - target) / 1e3));
+    double period = 1 / target;
+    double range = 511 * lsb;
+    double bound = (period - range) / 2 + 5e-12;
+    int64_t gate_delay = gate_cycle < 0 || rail_cycle < 0 ? -1 : gate_cycle - rail_cycle;
+    bool gated = gate_cycle >= 0 && rail_cycle >= 0 && gate_delay <= 2 * 1024 + 256 && open_late == 0 &&
+                 locked_late == 0 && !out.out_en && !out.locked;
+    check("cal_dtc_too_short_gated", gated,
+          format("K first read its top on cycle %lld, out_en low for good from cycle %lld (%lld later, limit 2304, "
+                 "two windows and the 256-cycle read), out_en high on %lld and locked on %lld of the last %lld cycles",
+                 (long long)rail_cycle, (long long)gate_cycle, (long long)gate_delay, (long long)open_late,
+                 (long long)locked_late, (long long)late_cycles));
+    check("cal_dtc_too_short_status",
+          (status & kStatusCalibrationFault) && !(status & kStatusLocked) && (flags & kFlagsSaturated) &&
+              (flags & kFlagsCalibrationFault) && !(flags & (kFlagsClamp | kFlagsWatchdog)) && (status & 7) == kTrack,
+          format("STATUS 0x%03x (calibration fault 0x100 set, locked 0x10 clear, state TRACK), FLAGS 0x%02x (LMS "
+                 "saturated 0x04 and calibration fault 0x40 set, no fine clamp or watchdog)",
+                 status, flags));
+    check("cal_dtc_too_short_tracking",
+          k > 511.99 && lor == 0 && band_moves == 0 && code_run_longest <= rail_run_limit && fine_run_longest == 0 &&
+              std::abs(mean_hz / target - 1) < 1e-4,
+          format("DTC range %.0f ps against T_V %.0f ps: K %.3f, loss of reference on %lld cycles, %lld cycles off "
+                 "the band, longest run of the DTC code at 0 or 511 %lld cycles (limit %d) and of the fine code at a "
+                 "rail %lld (limit 0), mean DCO %.1f kHz from the target",
+                 range * 1e12, period * 1e12, k, (long long)lor, (long long)band_moves, (long long)code_run_longest,
+                 rail_run_limit, (long long)fine_run_longest, (mean_hz - target) / 1e3));
+    check("cal_dtc_too_short_error_bound", worst_late < bound,
+          format("over the last %lld cycles e from %.1f to %.1f ps with mean %.2f ps, largest |e| %.1f ps (limit "
+                 "%.1f, half of the %.1f ps of the period the DTC cannot reach, and 5 ps)",
+                 (long long)(total - late_from), low_late * 1e12, high_late * 1e12,
+                 error_sum / std::max<int64_t>(edges_late, 1) * 1e12, worst_late * 1e12, bound * 1e12,
+                 (period - range) * 1e12),
+          "the bang-bang path adds its own wander to the uncovered span while the output is gated");
   });
+
+  // A preset start with K in range opens the output at once and keeps it,
+  // which the transistor benches rely on
+  run_case("cal_preset_output_open", [&] {
+    Params params = load("tt");
+    const double fcw = 22 + 307.0 / 1024;
+    auto started = preset_run(params, preset_for(params, fcw, 1.0, 14));
+    Run &run = *started;
+    run.loop.run(20000);
+    int64_t open = run.first_where(0, [](const Cycle &c) { return c.logic.out_en; });
+    int64_t closed = run.count_where(open < 0 ? 0 : open, [](const Cycle &c) { return !c.logic.out_en || !c.logic.locked; });
+    uint32_t flags = run.loop.read_register(kFlags);
+    check("cal_preset_output_open", open >= 0 && open <= 20 && closed == 0 &&
+                                        !(flags & (kFlagsCalibrationFault | kFlagsWatchdog)),
+          format("out_en from cycle %lld (limit 20), then low or unlocked on %lld of 20000 cycles, FLAGS 0x%02x",
+                 (long long)open, (long long)closed, flags));
+  });
+}
+
+// M5: the whole DCO table steps by 8, 10 and 20% either way while locked
+
+void table_step() {
+  Params params = load("tt");
+  const double fcw = 22 + 307.0 / 1024;
+  for (int percent : {8, 10, 20}) {
+    for (int sign : {+1, -1}) {
+      std::string name = format("m5_table_step_%s_%d", sign > 0 ? "up" : "down", percent);
+      run_case(name, [&] {
+        auto started = preset_run(params, preset_for(params, fcw, 1.0, 14));
+        Run &run = *started;
+        run.loop.run(3000);
+        bool locked = run.loop.outputs().locked;
+        int band = run.loop.outputs().band;
+        run.loop.write_register(kFlags, kFlagsAll);
+        int64_t step = int64_t(run.cycles.size());
+        run.loop.set_table_scale(1 + sign * percent / 100.0);
+        run.loop.run(kTableStepRelockLimit + 1000);
+        int64_t dropped = run.first_where(step, [](const Cycle &c) { return !c.logic.locked; });
+        int64_t relock = run.locked_from(step);
+        int64_t gated = run.first_where(step, [](const Cycle &c) { return !c.logic.out_en; });
+        int64_t reopened = run.first_where(gated < 0 ? step : gated, [](const Cycle &c) { return c.logic.out_en; });
+        LogicOutputs out = run.loop.outputs();
+        uint32_t flags = run.loop.read_register(kFlags);
+        int state = run.state();
+        bool ok = locked && dropped >= 0 && relock > 0 && relock - step <= kTableStepRelockLimit &&
+                  gated >= 0 && gated - dropped <= 4 && reopened >= relock && out.fine >= kFineLow && out.fine <= kFineHigh && state == kTrack &&
+                  (flags & kFlagsClamp) && run.worst_error(300) < 5e-12;
+        check(name, ok,
+              format("band %d before, lock dropped %lld cycles after the step and out_en %lld cycles after that "
+                     "(limit 4), lock back %lld cycles after the step (limit %d) and out_en %lld, band %d, fine %d, "
+                     "state %d, FLAGS 0x%02x, largest |e| over the last 300 cycles %.2f ps",
+                     band, (long long)(dropped - step), (long long)(gated < 0 ? -1 : gated - dropped),
+                     (long long)(relock < 0 ? -1 : relock - step), kTableStepRelockLimit,
+                     (long long)(reopened < 0 ? -1 : reopened - step), out.band, out.fine, state, flags,
+                     run.worst_error(300) * 1e12));
+      });
+    }
+  }
 }
 
 }  // namespace
@@ -727,7 +850,8 @@ int main(int argc, char **argv) {
       {"lms_convergence", lms_convergence}, {"lms_slow_fraction", lms_convergence_slow_fraction},
       {"lms_exact_updates", lms_exact_updates}, {"gain_setting", gain_setting},
       {"band_choice", band_choice},         {"acquisition", acquisition},             {"enable_and_reference", enable_and_reference},
-      {"drift", drift},                     {"calibration_impossible", calibration_impossible}};
+      {"drift", drift},                     {"calibration_impossible", calibration_impossible},
+      {"table_step", table_step}};
   std::printf("# logic bench: sesdtc_logic verilated inside the loop model, hand-written corner tables, noise off except where a check says so\n");
   for (const auto &[name, group] : groups)
     if (std::string(name).find(only) != std::string::npos) group();
