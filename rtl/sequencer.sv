@@ -7,6 +7,9 @@
 // window, or frequency acquisition that has not handed over within the
 // watchdog time, sends the loop back to the band search.
 module sequencer #(
+  // The longest frequency acquisition in the model is about 200 cycles (half
+  // a band step off at ff). A false restart costs a band search of 2,300, so
+  // we leave a wide margin.
   parameter int WATCHDOG = 4096
 ) (
   input  logic              clk,
