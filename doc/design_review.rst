@@ -159,7 +159,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
 Findings on the logic, model and corners
 ----------------------------------------
 
-The design with its logic and model in place (spur, jitter and bandwidth at FCW 21+1/256 at three corners, lock at tt) was read again as a design review of the subcircuits, the benches and their measurement code, the logic, the model and the documents, with the model run at other FCWs, gains and noise levels. A reader given only the specification and the revised plan then hunted faults in the bandwidth control and the CI budget (P1 to P5). Findings M1, M2, M5, M6, M11, M12 and P1, P2, P5 belong to the bandwidth control and the logic's failure modes, which are not built yet; they stand in signoff/pending.
+The design with its logic and model in place (spur, jitter and bandwidth at FCW 21+1/256 at three corners, lock at tt) was read again as a design review of the subcircuits, the benches and their measurement code, the logic, the model and the documents, with the model run at other FCWs, gains and noise levels. A reader given only the specification and the revised plan then hunted faults in the bandwidth control and the CI budget (P1 to P5). Findings M1, M2, M11, M12 and P1, P2, P5 belong to the bandwidth control and other work not built yet; they stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -193,13 +193,13 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
    * - M5
      - serious
      - A DCO table step of 8% or more leaves the loop in FREQ_ACQ for 30,000 cycles with e_I wrapping.
-     - A saturating e_I, a clamp judged over a window, and a watchdog back to band search.
-     - Pending (logic-failure-modes).
+     - e_I is unwrapped from edge to edge and held to -32 .. 31. The fine clamp starts a band search when the code sits at 0 or 16383 on 64 edges of a 128-edge window. A watchdog sends FREQ_ACQ back to BAND after 4,096 reference cycles without the hand-over to PHASE_ACQ, about 20 times the longest acquisition in the model, and sets FLAGS bit 5 until it is written 1 (or rst_n or dco_en 0). After a loss of lock the loop keeps the prop code of its last gain measurement (alpha = prop/16 fine LSB), geared by the acquisition gear in PHASE_ACQ. K keeps its value, and only reset loads it from DTC_K (reset value 300.0).
+     - Logic bench m5_table_step_up_8 to m5_table_step_down_20: relock within 3,191 cycles (2,710 to 2,902 in the model with the Verilated RTL). tests/rtl phase_tracker (saturation both ways), sequencer (clamp window, watchdog), system (watchdog flag).
    * - M6
      - serious
      - With calibration failed (K saturated) lock and out_en stay high while the error spans 78 ps.
-     - Lock withheld and the output gated while the LMS is saturated.
-     - Pending (logic-failure-modes).
+     - The phase monitor sets a calibration fault when K rounded to 9.10 sits at 0 or 511.999 on 512 of a window of 1,024 decisions, and clears it after a window with fewer. The fault holds locked and out_en low and is read in STATUS bit 8 and FLAGS bit 6. A preset start with K in range is untouched. The residual b x is not used, because at an integer FCW it measures a frequency drift rather than the gain.
+     - Logic bench cal_dtc_too_short_gated, _status, _tracking and the listed miss _error_bound, and cal_preset_output_open. tests/rtl phase_monitor and system (calibration fault and its clearing).
    * - M7
      - serious
      - track_sign compared q with the timing error only, so a correction of the wrong sign (pb inverted) passed, and the run started on one side only.

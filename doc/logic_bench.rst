@@ -77,16 +77,22 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
    * - r11_no_lor_ff_fcw_N, r11_no_lor_ff_search_top
      - the cold starts at ff, and a search with the largest FCW word (31.999, 8.0 GHz)
      - no loss of reference at any time, and the last search reaches above 9 GHz
-   * - cal_dtc_too_short
-     - preset start at tt with a DTC of 0.2 ps an LSB (102 ps in all, against a 179 ps DCO period), K started at 500, mu 2^-12, 400,000 cycles
-     - K at its maximum, lms_saturated set in STATUS and in FLAGS, no loss of reference, the band held, every code in range, STATUS in TRACK, and the DCO within 10^-4 of the target
+   * - cal_dtc_too_short_gated, _status, _tracking, _error_bound
+     - preset start at tt with a DTC of 0.2 ps an LSB (102 ps in all, against a 179 ps DCO period), K started at 500, mu 2^-12, 400,000 cycles, K_USED read every 256 cycles
+     - out_en low for good no later than 2,304 cycles (two windows of 1,024 decisions and the read interval) after K first reads 511.999, and out_en and locked low on every one of the last 100,000 cycles. STATUS with the calibration fault (0x100) set, locked clear and state TRACK, FLAGS with LMS saturated (0x04) and calibration fault (0x40) set and neither fine clamp nor watchdog. K above 511.99, no loss of reference, the band held, the DTC code at 0 or 511 for at most 8 cycles in a row and the fine code never at a rail, the DCO within 10^-4 of the target. The largest \|e\| over the last 100,000 cycles below half of the part of the period the DTC cannot reach plus 5 ps (43.6 ps)
+   * - cal_preset_output_open
+     - preset start at tt with K at T_V / LSB, 20,000 cycles
+     - out_en from cycle 20 at the latest, then out_en and locked high on every cycle, FLAGS without the calibration fault or the watchdog
+   * - m5_table_step_DIRECTION_PERCENT
+     - preset start at tt, FCW 22.2998, locked for 3,000 cycles, then every frequency of the DCO table scaled by 1.08, 0.92, 1.10, 0.90, 1.20 and 0.80 at once
+     - lock drops and out_en follows within 4 cycles, lock returns within 3,191 cycles of the step (the 3,000 of an FCW write and the 191 the clamp window can take) and holds, out_en only after it, fine code between 1638 and 14745, STATUS in TRACK, the fine clamp flag set, \|e\| below 5 ps over the last 300 cycles
 
 Note that the band search tries band 64 first and only goes higher when band 64 is below the target. Even the largest FCW word takes it no higher than band 96 of the ff table (9.6 GHz), so no search visits the top bands near 11.6 GHz. The verilated logic is two-state, so unknowns are left to the Icarus reset test.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the 14-bit fine bank and the LMS that takes the fast part of x (the logic bench with the Verilated RTL inside the model, noise off but in one R1 run). The run took 194 s of CPU, including the two verilations and the build. All 50 checks passed, so it gave failures = 0, and reset_unknowns = 0. The same bench on the same tree with the LMS on x itself gave failures = 1 (r2_k_holds_fcw_21.0039, see below) in 167 s, and every other case but the R1 and R2 ones gave the same figures in both runs.
+The figures below come from ``SESDTC_JOBS=1 signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the saturating e_I, the clamp window, the watchdog and the calibration fault (commit 3e740fa), that is the logic bench with the Verilated RTL inside the model, noise off but in one R1 run. The run took 151 s of CPU, including the two verilations and the build. Of its 60 checks 59 passed and one is a listed miss, so it gave failures = 0, and reset_unknowns = 0.
 
 .. list-table::
    :header-rows: 1
@@ -94,29 +100,35 @@ The figures below come from ``signoff sim signoff/sesdtc.toml logic --corner tt_
    * - Case
      - Result
    * - R1, K from 20% and 10% low and high
-     - 249.106 to 249.111 codes against 249.130 (-0.010% to -0.008%) without noise, settled within 800,000 cycles, and 249.100 (-0.012%) with noise. With x itself -0.010% to -0.006%, and -0.003% with noise
+     - 249.127 to 249.131 codes against 249.130 (-0.001% to +0.000%) without noise, settled within 800,000 cycles, and 249.120 (-0.004%) with noise
    * - R1 at FCW 21+1/256
-     - typical table -0.052% and -0.026%, within 0.5% after 1.2 million cycles. Measured tt table -0.030% and -0.036%, measured ss table -0.080% and -0.083%, every run in TRACK at the end. With x itself -0.354% and -0.078% on the typical table (still moving after 2.4 million cycles), -0.015% and -0.008% on the measured tt table and -0.173% and -0.177% on the measured ss table
+     - typical table -0.063% and -0.048%, measured tt table -0.024% and -0.037%, measured ss table -0.100% and -0.101%, every run in TRACK at the end
    * - R2, updates of both signs
-     - 31,477 net late decisions moved K by -3.8428 codes (x = 0.5000), and 31,463 net early ones moved it back by +3.8408 against +3.8407 counted, the same with x itself
+     - 31,479 net late decisions moved K by -3.8418 codes (x = 0.5000), and 31,471 net early ones moved it back by +3.8408 against +3.8417 counted
    * - R2, K held over 10^6 cycles
-     - at most 0.028 codes away at FCW 22.2998 and 0.027 at FCW 21+1/256, where K still creeps down by about 0.003 code every 100,000 cycles (0.057 code low after 3 million cycles in a model run). With x itself 0.027 and 0.134 (failed), where K walked down by 0.013 code every 100,000 cycles (see below)
+     - at most 0.0023 codes away at FCW 22.2998 and 0.051 at FCW 21+1/256, where K still creeps down (see below)
    * - R3 and L5, alpha K_fine
-     - within 1.9% of target at every corner and FCW (largest at ss and FCW 24, -1.81%)
+     - within 2.1% of target at every corner and FCW (largest at tt and FCW 22, -2.06%)
    * - R5, cold start 0.9 step off
      - nearer band, lock from cycle 2,640 (ss and ff)
    * - R5, FCW writes
-     - relock 2,640 (ss, 22.0 to 22.5), 2,736 (ff, 22.0 to 22.5), 2,640 (ss, 20.0 to 24.0) and 2,640 cycles (ff, 20.0 to 24.0)
+     - relock 2,640 (ss, 22.0 to 22.5), 2,640 (ff, 22.0 to 22.5), 2,704 (ss, 20.0 to 24.0) and 2,640 cycles (ff, 20.0 to 24.0)
    * - L1, half a band step off
-     - the phase fell 2.28, 1.61 and 0.77 DCO cycles at tt, ss and ff and came back with at most 0.01 cycles of overshoot
+     - the phase fell 2.27, 3.60 and 1.74 DCO cycles at tt, ss and ff and came back with at most 0.01 cycles of overshoot. Frequency acquisition handed over by cycles 135, 152 and 200
    * - R9 and C2
      - output gated 2 cycles after the last edge, relock 326 cycles after a 1 us or 100 ns stop, output back 3 cycles later
    * - C3
      - every drift case holds more than one unit, and each ends in a band search when the fine code reaches the end of the bank (table below)
    * - Calibration that cannot succeed
-     - K at 511.999, STATUS 0x55, FLAGS 0x04, no loss of reference, DCO 1.4 kHz from target
+     - K first read 511.999 on cycle 197,462 and out_en closed for good 1,199 cycles later. STATUS 0x145, FLAGS 0x44, no loss of reference, DTC code at 0 or 511 for at most 1 cycle in a row, fine code never at a rail, DCO 1.1 kHz from target. The timing error spans -46.2 to +42.1 ps (mean -0.22 ps) against a bound of 43.6 ps (listed miss)
+   * - Preset start, output
+     - out_en from cycle 5 and held with lock for 20,000 cycles, FLAGS 0x00
+   * - M5, table steps
+     - lock dropped 1 cycle after every step and out_en 2 or 3 cycles after that. Relock 2,776 (8% up), 2,776 (8% down), 2,840 (10% up), 2,776 (10% down), 2,710 (20% up) and 2,902 cycles (20% down), each through a fine clamp (FLAGS 0x0a) and a new band search
    * - R11
      - no loss of reference, searches up to 9.59 GHz (ckv8 at 1.20 GHz)
+
+Every case that the bench had before gives the same figures as a run of it on the logic of commit 1913b73, before these changes, except that c3_drift_tt_faster held one more ramp step (294.0 against 293.9 MHz, 1.81 units in both). The new bench run on that older logic fails five of the six table steps. The loop stays in FREQ_ACQ on the old band with the fine code at 0 or near 16383 and FLAGS 0x02 (lost lock, no fine clamp), and only the 8% step down relocks, in 2,794 cycles.
 
 The largest drift each table holds, in units of 10 mV and 20 K together, is the figure for the datasheet. The hand-written tables lock near the centre code and have a bank of 41.3 kHz at 5.5 GHz, wider than the measured one, so the measured tables are the ones that count.
 
@@ -134,8 +146,8 @@ The largest drift each table holds, in units of 10 mV and 20 K together, is the 
      - 1.81 units
      - 18.1 mV and 36.1 K
    * - tt, measured
-     - 7398
-     - 1.68 units
+     - 7396
+     - 1.69 units
      - 1.17 units
      - 11.7 mV and 23.3 K
    * - ss, hand-written
@@ -164,9 +176,11 @@ The fraction of T_V / LSB still moves the result, because it sets where the roun
 Listed misses
 -------------
 
-A check may be printed as ``miss: NAME (reason)`` and left out of failures only when its failure is a recorded design limitation named here. None is listed at present.
+A check may be printed as ``miss: NAME (reason)`` and left out of failures only when its failure is a recorded design limitation named here.
+
+cal_dtc_too_short_error_bound. When the DTC cannot reach 77.2 ps of the 179 ps period, the timing error can at best span that much, centred on the decision point, so we bound \|e\| by half of it and 5 ps. The loop spans 88.3 ps instead (-46.2 to +42.1 ps), because its decisions follow the sign of x almost every time, and the bang-bang path then moves the DCO phase with the fraction pattern, on top of the uncovered span. The output is gated all that time, so nothing downstream sees it, but the DCO is not held as close as the DTC would allow.
 
 Fault
 -----
 
-tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b z), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and the calibration case. One run of ``signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` in a patched copy of the tree with the LMS on the fast part of x gave failures = 14 (185 s of CPU), against 0 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself.
+tests/faults/logic_lms_sign.patch flips the sign of the LMS update in rtl/dtc_lms.sv (K += mu b z), the slip of finding R1 of the design review. Applied to a copy of the project, it makes the bench fail every R1 case, both R2 holding cases and three of the calibration checks, because K never reaches its top and the output stays open. One run of ``SESDTC_JOBS=1 signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` in a patched copy of the tree at commit 3e740fa gave failures = 16 (141 s of CPU), against 0 on the same tree without the patch. The R2 case of exact updates still passes, because it takes the step of one decision from the run itself.

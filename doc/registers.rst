@@ -46,7 +46,7 @@ writes of loop settings must be at least three reference cycles apart.
      - 2
      - 1 (CTRL_RESET)
      - RW
-     - output enabled once the loop is locked in TRACK
+     - output enabled once the loop is locked in TRACK and while no calibration fault is set
    * - 0x00
      - CTRL
      - preset
@@ -202,6 +202,13 @@ with PSLVERR.
      - 0
      - RO
      - fine code at 0 or 16383
+   * - 0x28
+     - STATUS
+     - calibration_fault
+     - 8
+     - 0
+     - RO
+     - K sat at 0 or 511.999 on at least 512 of the last window of 1,024 decisions, so locked and the output enable are held low
    * - 0x2C
      - FLAGS
      - lor
@@ -229,7 +236,7 @@ with PSLVERR.
      - 3
      - 0
      - W1C
-     - a fine code held at a clamp for 64 cycles started a band search
+     - a fine code at a clamp on 64 edges of a 128-edge window started a band search
    * - 0x2C
      - FLAGS
      - gain_error
@@ -237,6 +244,20 @@ with PSLVERR.
      - 0
      - W1C
      - the last K_fine measurement gave prop outside 1 to 127 (prop clamped) or no gain at all (prop kept)
+   * - 0x2C
+     - FLAGS
+     - watchdog
+     - 5
+     - 0
+     - W1C
+     - frequency acquisition ran 4,096 reference cycles without handing over to phase acquisition and a band search started
+   * - 0x2C
+     - FLAGS
+     - calibration_fault
+     - 6
+     - 0
+     - W1C
+     - the calibration fault was set since the last clear
    * - 0x30
      - KFINE
      - kfine
@@ -281,7 +302,8 @@ with PSLVERR.
      - fine code in use
 
 A flag is set in the domain where its event happens and stays set while pclk
-is stopped. Writing 1 to a flag flips its clear toggle, and the flag is
+is stopped. Every flag is also cleared by rst_n and by dco_en written 0, which
+holds the loop and ckv8 logic in reset. Writing 1 to a flag flips its clear toggle, and the flag is
 cleared when its own clock next runs, so a flag whose condition still holds
 (lor during an outage, for example) reads 1 again at once. The snapshot
 registers read 0 until the first snapshot after reset.

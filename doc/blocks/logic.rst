@@ -59,8 +59,13 @@ cycle before it, phase_tracker holds R_R[k] and the DTC has been set to
 round(K_r (1 - frac(R_R[k]))), which places FREF_D on the DCO edge that follows
 the reference edge. At edge k the logic does the following:
 
-1. The integer error is e_I = (floor(R_R[k]) - R_V[k] - offset) mod 64, read
-   as a signed 6-bit number, where R_V[k] is the captured cnt.
+1. The integer error is unwrapped from d = (floor(R_R[k]) - R_V[k] - offset)
+   mod 64, where R_V[k] is the captured cnt. The change of d from the last
+   edge, read as a signed 6-bit number, is added to an 11-bit sum, and e_I is
+   that sum held to -32 .. 31. A frequency error of 8% moves d by about 1.8
+   cycles an edge, so d alone wrapped every few dozen edges and swung the fine code
+   across the bank. A change of 32 cycles or more in one edge cannot be told
+   from one the other way, which no DCO can do.
 2. The decision is b = +1 when q = 1 (the DCO edge came before FREF_D, so the
    DCO is early) and b = -1 when q = 0.
 3. The filter steps its integral and sets its outputs as described below.
@@ -401,7 +406,10 @@ Sequencer
      - loss of lock, R_R re-aligned
    * - FREQ_ACQ, PHASE_ACQ, TRACK
      - BAND
-     - fine code at 0 or 16383 for 64 edges in a row
+     - fine code at 0 or 16383 on 64 edges of one window of 128 (windows start when the loop enters FREQ_ACQ)
+   * - FREQ_ACQ
+     - BAND
+     - watchdog: 4,096 edges in FREQ_ACQ without the hand-over to PHASE_ACQ
    * - any but RESET
      - BAND
      - FCW changed
@@ -480,6 +488,20 @@ window only would accept a slew through zero, which also gives half early
 decisions, and that is what happened at FCW 22.5 before the quarters were
 added. Lock is lost when |e_I| reaches 2 or e_I is nonzero on 4 edges in a row.
 The locked output is also cleared at once by loss of reference.
+
+When the DTC cannot span a DCO period, the LMS runs K to its top (511.999)
+and the timing error spans tens of ps while e_I stays zero, so the lock
+detector alone would keep lock and the output. The monitor therefore counts
+the decisions in PHASE_ACQ and TRACK on which K rounded to 9.10 sits at 0 or
+at 511.999, over windows of 1,024. A window with 512 or more sets the
+calibration fault, and a window with fewer clears it. While it is set the
+locked output and the output enable are low, and the sequencer keeps
+tracking, so the DCO stays on frequency. A preset start with K in range never
+touches the rail, and no fault can act before the first 1,024 decisions, so
+the transistor benches see lock and the output as before. We do not judge the
+residual b x for this, because at an integer FCW x is constant and b x then
+measures the mean decision, which a slow frequency drift moves (the R2 and C3
+cases of the logic bench lean by up to 0.16 and 0.25) while K is exact.
 
 The residual DTC gain error is the sum of b x over 1,024 decisions in TRACK, in
 units of 1/1024 (the RESIDUAL register). It is positive when K is too large
@@ -707,8 +729,8 @@ counter, from that run.
      - the regressor against the bit-exact model over 300,000 updates, a constant x, the 21 + 1/256 pattern, update signs in both orders, the window gear
      - every step equal to -mu b z; z = x at a constant x, so pairs cancel; over one pattern the fast part sums to 488/1024 with every decision early (the sum of x is 512) and to 16,434/1024 with decisions that follow the ramp (16,384 expected, 65,536 with x itself)
    * - phase_tracker
-     - counter model at two FCWs, slips of 1 to 33 edges
-     - e_I and every code as computed in C++
+     - counter model at two FCWs, single slips of 1 to 31 edges, an error ramped to +100 and -100 cycles and back
+     - e_I and every code as computed in C++, e_I held at 31 and -32 and back to the error without a wrap
    * - loop_filter
      - every mode, gears, load, clamps
      - exact steps (e_I = +2 in FREQ_ACQ with K_p 384 moves acc by 32 LSB and sets fine to acc + 768)
@@ -719,8 +741,11 @@ counter, from that run.
      - target 0.25 and 0.75 of a band step above band 74
      - band 74 and band 75 chosen
    * - sequencer
-     - every transition, clamp counts of 63 and 64, FCW write in HOLD, phase search
-     - as in the transition table, shifts of 256 down to 1 (1/1024) with the decision's sign
+     - every transition, the fine clamp held, on every other edge in both orders, and on 63 edges of each window at its start or end, the watchdog, a hand-over on edge 4,095, FCW write in HOLD, phase search
+     - as in the transition table, BAND on edges 64, 127 and 128 and never for 63 a window, BAND on edge 4,096 of FREQ_ACQ, no watchdog after the hand-over, shifts of 256 down to 1 (1/1024) with the decision's sign
+   * - phase_monitor
+     - K at a rail on 0, 511, 512 and 1,024 decisions of a window, at its start or end, a window cut by a state outside PHASE_ACQ and TRACK
+     - the fault on the last edge of the window with 512 or more and not with 511, cleared by a window off the rail, none for K in range
    * - lor_detector
      - last FREF edge at 16 phases, ckv8 at 1.5, 1.75, 5/8 and 6/8 GHz, FREF starting 100 ns after ckv8
      - flag and gate on edge 8 after lock and 11 before, none at 1.5 GHz. The 5-cycle limit flags at 1.75 GHz, the 8-cycle limit does not
@@ -750,7 +775,13 @@ counter, from that run.
      - lor, out_en low and locked low during it, HOLD on the first edge back, TRACK after 323 cycles, out_en after that
    * - system
      - dco_en written 0 then 1, a 7% step of the whole table
-     - restart from RESET and relock. Fine clamp, a new band search and relock
+     - restart from RESET and relock. Fine clamp, a new band search 132 cycles after the step and relock
+   * - system
+     - ACQ gains written 0, then a 0.2% step of the table
+     - BAND exactly 4,096 cycles after FREQ_ACQ is entered, FLAGS watchdog set and fine clamp clear, cleared by writing 1
+   * - system
+     - the DTC made too short for the period and K set to its top while locked, then both put back
+     - locked and out_en low 1,288 cycles later and not again, STATUS calibration fault, FLAGS 0x44; lock and out_en back 1,331 cycles after K returns
    * - cosim
      - sesdtc_cosim.so in ngspice, 24 ckr cycles, preset start
      - presets during reset, every output equal to a cycle model 50 ps after every falling edge, out_en rises at 27.5 ns
@@ -766,7 +797,9 @@ about 2,310 are the band search and gain measurement. Without the phase search
 it took 3,300 to 3,700.
 
 The clamp case steps the whole table by 7%, beyond the 14-bit bank. With a
-step of 8% or 10% the loop lost lock and never reached TRACK again within
-14,000 cycles, and the fine clamp flag was never set, so no band search
-started. We have not looked into it further. A slow drift reaches the clamp
-and starts a band search, as the drift cases of the logic bench show.
+step of 8% or 10% the loop used to lose lock and never reach TRACK again
+within 14,000 cycles, because e_I wrapped and threw the fine code across the
+bank, which reset the run of clamped edges. With e_I held and the clamp judged
+over a window, the logic bench relocks from steps of 8, 10 and 20% either
+way within 2,902 cycles. A slow drift reaches the clamp and starts a band
+search, as the drift cases of the logic bench show.
