@@ -134,6 +134,50 @@ corner's supply moved by plus and minus 10 mV and its temperature by +10 K.
 The DTC's delay is measured for every code from 0 to ceil(K) + 16 in one
 transient.
 
+What the estimate leaves out
+----------------------------
+
+The jitter estimate carries the DCO's ring stages, the DTC, the sampler and a
+white floor on the reference. Every other source is left out, and the table
+says why. Each of them can only add jitter, so leaving it out makes the
+estimate optimistic. The DTC's part errs the other way, because its figure is
+a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - Source
+     - Where it acts
+     - Why it is left out
+   * - DCO header device, band switches, fine-bank switches, and the sub-node and plate resistors
+     - frequency noise of the ring through its supply node and the switched capacitance
+     - Only the ring stage's own devices have a noise current weighted by the ISF. The others act through a voltage on vring or on a plate, and their transfer to frequency is not measured yet.
+   * - Constant-gm bias
+     - frequency noise through the header's gate (vbp)
+     - The DCO's sensitivity to vbp and the bias's output noise at its operating point are not measured yet.
+   * - Supply and ground noise
+     - frequency noise through the DCO's supply sensitivity, timing noise in the DTC and sampler
+     - The specification gives no supply noise spectrum. The measured supply sensitivity (dco_kvdd_hz_per_v) is used for drift only.
+   * - Reference flicker noise and the reference buffer
+     - edge jitter of FREF before the DTC
+     - The reference is not part of the IP. A white phase floor of -150 dBc/Hz stands in for it (reference_floor_dbc_hz).
+   * - DTC select tree, tap buffers and fine-stage switches as noise sources of their own
+     - edge jitter of fref_d
+     - The DTC's figure scales one inverter stage's noise by the number of stages the edge passes, so these parts enter only through that count.
+   * - Flicker noise below 100 kHz
+     - close-in phase noise
+     - It lies below the integration band of the jitter row (100 kHz to 50 MHz), and the loop tracks it.
+   * - Counter and retiming flip-flops
+     - the integer count and the decision's read-out
+     - Their timing picks a count or reads a settled decision, with about half a DCO period of margin, so it does not reach the phase while the count is right (count_errors).
+   * - Output buffer
+     - edge jitter of ckout
+     - It sits after ckv and outside the loop. Its own jitter adds to the output clock's but not to the loop's, and it is not estimated yet.
+   * - Digital supply noise of the loop logic
+     - coupling into the analog supply
+     - The logic's supply is not modelled. The blocks share one ideal supply in every bench.
+
 Results
 -------
 
