@@ -323,4 +323,4 @@ Settling from a 15 ps start at FCW 21+1/256 (``sesdtc_model step --params model/
      - -1.88 ps (-1.77)
      - -1.62 ps
 
-The prop unit fell with the fine LSB on the 14-bit bank, so the kick of 84 kHz x FCW/22 now takes prop 49 at tt and 46 at ff, where it took 42. The gear multiplied prop by gear + 1 only while the product fitted 127, so at tt and ff it doubled prop instead of tripling it. With the measured kick slope the tracking prop code is now 41, 40 and 43 at tt, ss and ff, and where three times it does not fit, as at ff, the gear now takes 2.5. What keeps the settling short is the take-back of the first slew described in the logic's description: before it, the integral wound up during the slew and held the error 1.4 to 1.6 ps beyond the decision point through the lock window (tt and ff on the 13-bit files), and at ss every preset start lost lock on cycle 7, because the tracker took its counter offset on an edge whose DTC code came from K_RESET. Over start errors from -76 to +76 ps in 4 ps steps no preset start now loses lock at any corner.
+The prop unit fell with the fine LSB on the 14-bit bank, so the kick of 84 kHz x FCW/22 now takes prop 49 at tt and 46 at ff, where it took 42. The gear multiplied prop by gear + 1 only while the product fitted 127, so at tt and ff it doubled prop instead of tripling it. With the measured kick slope the tracking prop code is now 41, 40 and 43 at tt, ss and ff, and three times 43 at ff is clipped to 127. What keeps the settling short is the take-back of the first slew described in the logic's description: before it, the integral wound up during the slew and held the error 1.4 to 1.6 ps beyond the decision point through the lock window (tt and ff on the 13-bit files), and at ss every preset start lost lock on cycle 7, because the tracker took its counter offset on an edge whose DTC code came from K_RESET. Over start errors from -76 to +76 ps in 4 ps steps no preset start now loses lock at any corner.

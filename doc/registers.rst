@@ -123,7 +123,7 @@ writes of loop settings must be at least three reference cycles apart.
      - 21:20
      - 2 (ACQ_RESET)
      - RW
-     - acquisition gear: prop times m and rho times m^2 in PHASE_ACQ, and in TRACK after a preset start, until it steps down. m is gear + 1, lowered until the prop code fits 127, with 2.5 (prop times 5/2 rounded down, rho times 25/4) between 3 and 2. In TRACK the first run of 8 equal decisions after arming steps rho four times as fast and its end takes back what the gear added. 0 turns the gear off
+     - acquisition gear: prop times m and rho times m^2 in PHASE_ACQ, and in TRACK after a preset start, until it steps down. m is gear + 1, lowered until the prop code fits 127 (3 with prop clipped at 127 for prop codes of 43 to 45), with 2.5 (prop times 5/2 rounded down, rho times 25/4) between 3 and 2. In TRACK the first run of 8 equal decisions after arming steps rho eight times as fast and its end takes back what the gear added. 0 turns the gear off
    * - 0x20
      - ACQ
      - reversals

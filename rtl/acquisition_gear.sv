@@ -6,7 +6,7 @@
 // as locked still gets it. It is armed again in every state outside
 // PHASE_ACQ and TRACK, and the factor only acts while the bang-bang path runs.
 // In TRACK, where a preset start acquires its phase, the first long run of
-// equal decisions after arming is that phase slew. Its integral steps four
+// equal decisions after arming is that phase slew. Its integral steps eight
 // times faster, and all but the tracking rho's share of it is taken back on
 // the decision that ends the run.
 module acquisition_gear #(
@@ -32,8 +32,7 @@ module acquisition_gear #(
   logic        last_early;
   logic        first;
   logic [3:0]  halves;          // factor m in halves: 2, 4, 5, 6 or 8
-  // prop_halves drops its bit 0 (rounding down) and its top bits, which are zero
-  // for any factor that is chosen; rho_quarters drops the quarters
+  // prop_halves drops its bit 0 (rounding down), rho_quarters its quarters
   /* verilator lint_off UNUSEDSIGNAL */
   logic [10:0] prop_halves;
   logic [10:0] prop_times_2;
@@ -57,11 +56,12 @@ module acquisition_gear #(
   logic [19:0] rho_sum;
   logic [19:0] run_extra_next;
 
-  // The factor drops to the largest one whose prop code still fits in 7 bits,
-  // because a prop code clipped at 127 under a full rho would lose damping.
-  // Between 3 and 2 it drops to 2.5 (prop times 5/2, rounded down, and rho
-  // times 25/4), so that a prop code of 43 to 51, which three times would not
-  // fit, is still geared by more than 2.
+  // The factor drops to the largest one whose prop code fits in 7 bits,
+  // because a prop code clipped at 127 under a full rho loses damping. Three
+  // times a prop code of 43 to 45 is clipped to 127, at most 6% short, which
+  // lowers the damping by as much. Between 3 and 2 the factor drops to 2.5
+  // (prop times 5/2, rounded down, and rho times 25/4), so that a prop code
+  // of 46 to 51 is still geared by more than 2.
   // In reset the prop code stays the preset one, because a transistor bench
   // measures the free-running DCO at the preset prop with the logic held there.
   assign prop_times_2   = {4'd0, prop_in} << 1;
@@ -73,12 +73,12 @@ module acquisition_gear #(
     halves = 4'd2;
     if (engaged && active) begin
       if      (setting == 2'd3 && prop_times_4 <= 11'd127)   halves = 4'd8;
-      else if (setting >= 2'd2 && prop_times_3 <= 11'd127)   halves = 4'd6;
+      else if (setting >= 2'd2 && prop_times_3 <= 11'd135)   halves = 4'd6;
       else if (setting >= 2'd2 && prop_times_5_2 <= 11'd127) halves = 4'd5;
       else if (setting >= 2'd1 && prop_times_2 <= 11'd127)   halves = 4'd4;
     end
     prop_halves = {4'd0, prop_in} * {7'd0, halves};
-    prop = prop_halves[7:1];
+    prop = (prop_halves[10:1] > 10'd127) ? 7'd127 : prop_halves[7:1];
   end
 
   assign square       = {3'd0, halves} * {3'd0, halves};
@@ -96,7 +96,7 @@ module acquisition_gear #(
   assign slewing      = slew_control && !first && !reversal && run_length >= 5'(LONG_RUN);
   assign take_back    = slew_control && reversal && run_length >= 5'(LONG_RUN);
 
-  assign run_rho = slewing ? {geared_rho, 2'd0} : {2'd0, geared_rho};
+  assign run_rho = slewing ? {geared_rho[15:0], 3'd0} : {2'd0, geared_rho};
   assign extra   = run_rho - {7'd0, rho_in};
   assign rho_sum = {1'b0, run_rho} + (take_back ? {3'd0, run_extra} : 20'd0);
   assign rho     = (rho_sum > 20'h1FFFF) ? 17'h1FFFF : rho_sum[16:0];

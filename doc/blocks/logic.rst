@@ -254,10 +254,13 @@ acquisition_gear therefore multiplies the prop code by m and rho by m^2. This
 keeps the ratio of the integral step to the square of the kick, which sets the
 loop's damping, and divides its time constant by m. m is the ACQ gear field
 plus one (3 at reset), lowered to the largest factor whose prop code still fits
-127. Clipping prop at 127 under the full m^2 rho would lose damping, so the
-factor steps down instead. At a tracking prop of 42 (84 kHz at 1.92 kHz a prop
-unit) the geared prop is 126 and rho 72/256 LSB. At 44 it is 88 with rho
-32/256.
+127. Clipping prop at 127 under the full m^2 rho loses damping, so the factor
+steps down instead, except that three times a prop code of 43 to 45 is clipped
+to 127, which lowers the damping by at most 6%. Between 3 and 2 the factor
+takes 2.5 (prop times 5/2 rounded down, rho times 25/4) for prop codes of 46 to
+51. At a tracking prop of 42 the geared prop is 126 and rho 72/256 LSB (rho 8
+at reset). At 43, the fast corner's code with the measured kick, it is 127 with
+rho 72/256, and at 48 it is 120 with rho 50/256.
 
 The gear is armed in every state other than PHASE_ACQ and TRACK, so it acts
 after a band search, after loss of lock and after HOLD, and also after a preset
@@ -272,7 +275,7 @@ A slew winds up the integral, because every decision of it steps rho the same
 way, and scaling rho by m^2 keeps that windup at the same share of the kick as
 the tracking gain has. So in TRACK the first run of 8 equal decisions after the
 gear is armed is taken as the phase slew: from its ninth decision rho steps at
-4 m^2 rho, and the decision that ends the run steps back everything the gear
+8 m^2 rho, and the decision that ends the run steps back everything the gear
 added, so the run leaves only N rho in the integral. Later runs, PHASE_ACQ and
 the tracking gains are unchanged, and the largest single step saturates at
 512 LSB.

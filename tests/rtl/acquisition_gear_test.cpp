@@ -78,13 +78,14 @@ int main(int argc, char **argv) {
   }
 
   // factor m on prop and m^2 on rho, dropping to the largest m whose prop fits:
-  // 4, 3, 2.5 (prop times 5/2 rounded down, rho times 25/4) or 2
+  // 4, 3 (prop clipped at 127 up to 3 x 45), 2.5 (prop times 5/2 rounded down,
+  // rho times 25/4) or 2
   {
     Bench b(3);
     struct Case {
       int prop_in, prop, rho;
-    } cases[] = {{20, 80, 128}, {31, 124, 128}, {32, 96, 72}, {42, 126, 72}, {43, 107, 50}, {50, 125, 50},
-                 {51, 127, 50}, {52, 104, 32}, {63, 126, 32}, {64, 64, 8}, {127, 127, 8}};
+    } cases[] = {{20, 80, 128}, {31, 124, 128}, {32, 96, 72},  {42, 126, 72}, {43, 127, 72}, {45, 127, 72},
+                 {46, 115, 50}, {51, 127, 50},  {52, 104, 32}, {63, 126, 32}, {64, 64, 8},   {127, 127, 8}};
     bool ok = b.top.engaged;
     char detail[256] = "";
     for (const auto &c : cases) {
@@ -111,15 +112,15 @@ int main(int argc, char **argv) {
                   prop43, rho43);
   }
   {
-    // setting 2 asks for 3 and takes 2.5 where 3 does not fit; rho 9 times 25/4 rounds down to 56
+    // setting 2 asks for 3, clipped at 127 up to 45, and takes 2.5 above; rho 9 times 25/4 rounds down to 56
     Bench b(2);
     b.top.rho_in = 9;
-    int prop42, rho42, prop43, rho43;
-    b.gains(42, prop42, rho42);
-    b.gains(43, prop43, rho43);
-    check::report(prop42 == 126 && rho42 == 81 && prop43 == 107 && rho43 == 56, "setting 2",
-                  "setting 2 gives prop %d and rho %d from 42, prop %d and rho %d from 43, rho 9", prop42, rho42,
-                  prop43, rho43);
+    int prop45, rho45, prop46, rho46;
+    b.gains(45, prop45, rho45);
+    b.gains(46, prop46, rho46);
+    check::report(prop45 == 127 && rho45 == 81 && prop46 == 115 && rho46 == 56, "setting 2",
+                  "setting 2 gives prop %d and rho %d from 45, prop %d and rho %d from 46, rho 9", prop45, rho45,
+                  prop46, rho46);
   }
 
   // Decisions of one sign leave the gear in, so does a strobe-free edge. The
@@ -168,9 +169,9 @@ int main(int argc, char **argv) {
   }
 
   // In TRACK the first run of 8 equal decisions after arming is a slew: rho
-  // steps four times as fast from the 9th on, and the reversal takes back all
+  // steps eight times as fast from the 9th on, and the reversal takes back all
   // that the factor added in the run. A later long run keeps m squared rho.
-  // Prop 41 gives m = 3, rho 72 and 288 in a slew.
+  // Prop 41 gives m = 3, rho 72 and 576 in a slew.
   {
     Bench b(3);
     int run[20];
@@ -178,8 +179,8 @@ int main(int argc, char **argv) {
     int reversal = b.step(false);
     int after = b.step(false);
     bool ramp = true;
-    for (int i = 0; i < 20; i++) ramp &= run[i] == (i < 8 ? 72 : 288);
-    int added = 8 * (72 - 8) + 12 * (288 - 8);
+    for (int i = 0; i < 20; i++) ramp &= run[i] == (i < 8 ? 72 : 576);
+    int added = 8 * (72 - 8) + 12 * (576 - 8);
     check::report(ramp && reversal == 72 + added && after == 72, "slew take-back",
                   "rho %d on decision 1, %d on 8, %d on 9 and %d on 20 of a run; %d on the reversal (expected %d), %d "
                   "after it",
