@@ -92,7 +92,7 @@ Note that the band search tries band 64 first and only goes higher when band 64 
 Results
 -------
 
-The figures below come from ``SESDTC_JOBS=1 signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the saturating e_I, the clamp window, the watchdog and the calibration fault (commit 3e740fa), that is the logic bench with the Verilated RTL inside the model, noise off but in one R1 run. The run took 151 s of CPU, including the two verilations and the build. Of its 60 checks 59 passed and one is a listed miss, so it gave failures = 0, and reset_unknowns = 0.
+The figures below come from ``SESDTC_JOBS=1 signoff sim signoff/sesdtc.toml logic --corner tt_0p70v_25c`` on the tree with the saturating e_I, the clamp window, the watchdog, the calibration fault and the acquisition gear's clipped factor of 3 and eightfold slew (commit a0dad54), that is the logic bench with the Verilated RTL inside the model, noise off but in one R1 run. The run took 177 s of CPU, including the two verilations and the build. The same bench on commit 3e740fa, before the gear's change, gave the same figures except the measured tables' R1 ends (-0.024% at tt and -0.100% at ss). Of its 60 checks 59 passed and one is a listed miss, so it gave failures = 0, and reset_unknowns = 0.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ The figures below come from ``SESDTC_JOBS=1 signoff sim signoff/sesdtc.toml logi
    * - R1, K from 20% and 10% low and high
      - 249.127 to 249.131 codes against 249.130 (-0.001% to +0.000%) without noise, settled within 800,000 cycles, and 249.120 (-0.004%) with noise
    * - R1 at FCW 21+1/256
-     - typical table -0.063% and -0.048%, measured tt table -0.024% and -0.037%, measured ss table -0.100% and -0.101%, every run in TRACK at the end
+     - typical table -0.063% and -0.048%, measured tt table -0.040% and -0.037%, measured ss table -0.101% and -0.101%, every run in TRACK at the end
    * - R2, updates of both signs
      - 31,479 net late decisions moved K by -3.8418 codes (x = 0.5000), and 31,471 net early ones moved it back by +3.8408 against +3.8417 counted
    * - R2, K held over 10^6 cycles
