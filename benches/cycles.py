@@ -13,8 +13,10 @@ import waveform  # noqa: E402
 from loop import BenchError, REFERENCE_PERIOD, ALIGN_CYCLE  # noqa: E402
 
 CYCLES = 10
-# each start sits this far from the decision point, and a cycle nearer than MARGIN to it is ambiguous
-START_OFFSET = 4e-12
+# Each start sits this far from the decision point, and a cycle nearer than MARGIN to it is
+# ambiguous. The geared kick and the first slew's eightfold integral move the late start by up to
+# about 3.6 ps over its ten cycles (ff), so it starts 6 ps out to stay clear of the margin.
+START_OFFSET = 6e-12
 MARGIN = 1e-12
 # After the late start's cycles the reference steps this much later, which puts the error as
 # far early of the decision point as it started late, less what the loop corrected meanwhile.
