@@ -58,6 +58,55 @@ def predict_band(frequencies, target, top):
     return band, 1.0 / periods[band]
 
 
+# bands of the FCW range
+
+def widened_range(low_hz, high_hz, drift_share):
+    """The range the fine banks must reach: the output range widened by the drift after lock."""
+    if not 0 < low_hz < high_hz:
+        raise MeasureError(f"range {low_hz:.6g} to {high_hz:.6g} Hz is not a positive interval")
+    if not math.isfinite(drift_share) or not 0 <= drift_share < 0.5:
+        raise MeasureError(f"drift share {drift_share!r} is not between 0 and 0.5")
+    return low_hz * (1 - drift_share), high_hz * (1 + drift_share)
+
+
+def band_ends_estimate(centres, low_share, high_share, top):
+    """(fmin, fmax) of every band from 0 to top: the centre with the period piecewise linear
+    between the measured centres, and the ends as shares of the centre."""
+    bands = sorted(centres)
+    if len(bands) < 2 or bands[0] > 0 or bands[-1] < top:
+        raise MeasureError("centres of band 0, the top band and one more are needed")
+    values = np.array([centres[b] for b in bands], float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("band centre is not a positive number")
+    if not 0 < low_share < 1 < high_share:
+        raise MeasureError(f"fine range shares {low_share!r} and {high_share!r} do not straddle the centre")
+    centre = 1.0 / np.interp(np.arange(top + 1), bands, 1.0 / values)
+    return {b: (low_share * centre[b], high_share * centre[b]) for b in range(top + 1)}
+
+
+def reaching_bands(ends, low_hz, high_hz):
+    """Bands whose fine range (fmin, fmax) reaches into low_hz to high_hz."""
+    return sorted(b for b, (fmin, fmax) in ends.items() if fmax >= low_hz and fmin <= high_hz)
+
+
+def open_ends(ends, low_hz, high_hz, top):
+    """Bands past the measured ones that may still reach into the range: the band below the
+    lowest and above the highest, where that band is not already known to be clear of it.
+    The frequency rises with the band code, so a measured band clear of the range closes its side."""
+    bands = sorted(ends)
+    if not bands:
+        raise MeasureError("no measured bands")
+    for band, (fmin, fmax) in ends.items():
+        if not (math.isfinite(fmin) and math.isfinite(fmax) and 0 < fmin < fmax):
+            raise MeasureError(f"band {band}: fine range {fmin!r} to {fmax!r} Hz is not a rising pair")
+    more = []
+    if bands[0] > 0 and ends[bands[0]][1] >= low_hz:
+        more.append(bands[0] - 1)
+    if bands[-1] < top and ends[bands[-1]][0] <= high_hz:
+        more.append(bands[-1] + 1)
+    return more
+
+
 # sampler offset
 
 def decision_bracket(errors, decisions, tolerance=0.0):

@@ -12,6 +12,7 @@ import numpy as np
 
 import blockmath
 import dcochar
+import dco as dcobench
 import dtcchar
 import ngrun
 import paramfile
@@ -31,6 +32,11 @@ FINE_TOP = dcochar.FINE_TOP
 FINE_CENTRE = (FINE_TOP + 1) // 2
 LOCK_SPAN = 512
 FIRST_BANDS = (0, BAND_TOP // 2, BAND_TOP)
+# output range of FCW 20 to 24, and the codes and runs of its band sweep
+RANGE_HZ = (20 * REFERENCE_HZ, 24 * REFERENCE_HZ)
+RANGE_CODES = (0, FINE_CENTRE, FINE_TOP)
+RANGE_RUNS = 3
+RANGE_ROUNDS = 3
 DCO_SUBCKT = "dco"
 RING_NODES = ("r1", "r2", "r3")
 # ring stage X1 drives r1 from r3 under the header node vring
@@ -282,10 +288,134 @@ def measure_dco(corner, target, folder, cpu, sensitivity=True):
             rows = sorted({p.fine: f for p, f in tables[b] if p.prop == 0}.items())
             points += [(b, fine, f) for fine, f in rows]
     result = {"band": band, "lock": lock, "k_fine": k_fine, "prop_step": prop_step, "points": points,
-              "lock_hz": plain[lock]}
+              "lock_hz": plain[lock], "centres": dict(centres)}
     if sensitivity:
         result.update(measure_sensitivity(corner, folder, band, lock, cpu))
     return result
+
+
+# DCO bands of the whole FCW range
+
+def gray_rank(band):
+    """Place of a band in the Gray sequence of the band code."""
+    rank, shifted = band, band >> 1
+    while shifted:
+        rank ^= shifted
+        shifted >>= 1
+    return rank
+
+
+def range_sequence(bands, codes=RANGE_CODES):
+    """The bands at each of the codes, in Gray order of the band code, each band entered at
+    the code the last one ended on. A point after band bit 5 or 6 changes is repeated as in
+    the dco bench's sweep. Returns the points and, for each (band, fine), the index kept."""
+    order = sorted(set(bands), key=gray_rank)
+    points, keep = [], {}
+    for index, band in enumerate(order):
+        fines = codes if index % 2 == 0 else codes[::-1]
+        changed = order[index - 1] ^ band if index else 0
+        repeats = max([count for bit, count in dcobench.SLOW_REPEATS.items() if changed >> bit & 1], default=0)
+        for place, fine in enumerate(fines):
+            points += [dcochar.Point(band, fine, 0, 0)] * (1 + (repeats if place == 0 else 0))
+            keep[band, fine] = len(points) - 1
+    return points, keep
+
+
+def range_runs(corner, folder, bands, ends, prefix):
+    """Frequencies of the bands at RANGE_CODES, from a few runs of the dco bench's band timing."""
+    estimate = {b: math.sqrt(low * high) for b, (low, high) in ends.items()}
+    points, keep = range_sequence(bands)
+    runs = dcobench.balanced(points, estimate, RANGE_RUNS)
+    timings = [dcochar.Timing(settle=dcobench.BAND_SETTLE, window=[dcobench.WINDOW_PERIODS / estimate[p.band] for p in run],
+                              hold=dcobench.BAND_HOLD, fine_hold=dcobench.FINE_HOLD) for run in runs]
+    try:
+        # the repeated points after a slow bit may catch the switch still moving, so only the
+        # kept points must give a frequency
+        results = dcochar.measure_runs(corner.header, corner.netlist, str(folder), runs, JOBS, timings, prefix,
+                                       tolerant=True)
+    except waveform.EdgeError as error:
+        raise BlockError(f"DCO range run failed: {error}") from None
+    flat = [result.frequency for run in results for result in run]
+    tables = {}
+    for (band, fine), index in keep.items():
+        tables.setdefault(band, {})[fine] = flat[index]
+    for band, table in tables.items():
+        values = [table[code] for code in RANGE_CODES]
+        if not all(math.isfinite(f) and f > 0 for f in values) or any(b <= a for a, b in zip(values, values[1:])):
+            raise BlockError(f"band {band}: frequencies {values} at fine codes {RANGE_CODES} do not rise")
+    return tables
+
+
+def range_extension(ends, measured, edge, low, high):
+    """Bands to sweep past an open end, from the estimate scaled to the last band measured
+    there: those predicted to reach the range, and one more."""
+    below = edge < min(measured)
+    last = edge + 1 if below else edge - 1
+    scale = measured[last][0] / ends[last][0]
+    scaled = {b: (fmin * scale, fmax * scale) for b, (fmin, fmax) in ends.items()
+              if (b <= edge if below else b >= edge)}
+    reach = blockmath.reaching_bands(scaled, low, high)
+    far = (min(reach, default=edge) - 1) if below else (max(reach, default=edge) + 1)
+    return [b for b in range(min(edge, far), max(edge, far) + 1) if 0 <= b <= BAND_TOP]
+
+
+def measure_range(corner, folder, dco_result, cpu):
+    """Every band whose fine range reaches into the output range, widened by the drift that the
+    fine bank keeps room for, at fine codes 0, centre and top.
+
+    The bands are predicted from the searched centres and the lock band's span, swept with one
+    band more at each end, and the sweep goes on past an end until a measured band is clear of
+    the range there. Bands that the table runs measured keep those figures.
+    """
+    folder = Path(folder)
+    drift = (abs(dco_result["kvdd"]) * dcobench.DRIFT_SUPPLY
+             + abs(dco_result["ktemp"]) * dcobench.DRIFT_TEMPERATURE) / dco_result["lock_hz"]
+    low, high = blockmath.widened_range(RANGE_HZ[0], RANGE_HZ[1], drift)
+    log(f"DCO range: {RANGE_HZ[0] / 1e9:.3f} to {RANGE_HZ[1] / 1e9:.3f} GHz widened by {100 * drift:.2f}% of drift "
+        f"({dcobench.DRIFT_SUPPLY * 1e3:.0f} mV, {dcobench.DRIFT_TEMPERATURE:.0f} K) to {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+
+    table = {}
+    for band, fine, f in dco_result["points"]:
+        table.setdefault(band, {})[fine] = f
+    lock_table = table[dco_result["band"]]
+    centres = dict(dco_result["centres"])
+    for band, rows in table.items():
+        centres[band] = rows[FINE_CENTRE]
+    ends = blockmath.band_ends_estimate(centres, lock_table[0] / lock_table[FINE_CENTRE],
+                                        lock_table[FINE_TOP] / lock_table[FINE_CENTRE], BAND_TOP)
+    wanted = blockmath.reaching_bands(ends, low, high)
+    if not wanted:
+        raise BlockError(f"no band is predicted to reach {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    bands = list(range(max(0, wanted[0] - 1), min(BAND_TOP, wanted[-1] + 1) + 1))
+
+    # the table's bands close the range as well, but are not measured again
+    known = {b: (rows[0], rows[FINE_TOP]) for b, rows in table.items()}
+    swept = {}
+    for attempt in range(RANGE_ROUNDS):
+        bands = [b for b in bands if b not in known and b not in swept]
+        if bands:
+            log(f"DCO range run {attempt}: {len(bands)} bands from {bands[0]} to {bands[-1]}")
+            swept.update(cpu.measure("dco range", range_runs, corner, folder, bands, ends, f"range{attempt}_"))
+        measured = {**known, **{b: (rows[0], rows[FINE_TOP]) for b, rows in swept.items()}}
+        more = blockmath.open_ends(measured, low, high, BAND_TOP)
+        if not more:
+            break
+        bands = sorted({b for edge in more for b in range_extension(ends, measured, edge, low, high)})
+    else:
+        raise BlockError(f"the DCO range did not close in {RANGE_ROUNDS} rounds of bands")
+
+    needed = blockmath.reaching_bands(measured, low, high)
+    if not needed:
+        raise BlockError(f"no measured band reaches into {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    extra = [(b, code, swept[b][code]) for b in sorted(swept) for code in RANGE_CODES]
+    if needed[0] == 0 and measured[0][0] > low:
+        log(f"DCO band 0 starts at {measured[0][0] / 1e9:.4f} GHz, above the widened range")
+    if needed[-1] == BAND_TOP and measured[BAND_TOP][1] < high:
+        log(f"DCO band {BAND_TOP} ends at {measured[BAND_TOP][1] / 1e9:.4f} GHz, below the widened range")
+    log(f"DCO range: bands {needed[0]} to {needed[-1]} reach into it ({len(needed)} bands); bands "
+        f"{min(measured)} to {max(measured)} listed, {len(swept)} of them from the range runs")
+    return {"low": low, "high": high, "drift": drift, "needed": needed, "listed": sorted(measured),
+            "points": extra}
 
 
 def measure_sensitivity(corner, folder, band, fine, cpu):
@@ -840,6 +970,7 @@ def measure_blocks(corner, fcw, noise=True, cpu=None):
     log(f"target {target / 1e9:.6f} GHz (fcw {fcw:.6f}), maximum step {MAX_STEP * 1e12:.2f} ps for every transient")
 
     dco = measure_dco(corner, target, work / "dco", cpu)
+    dco["range"] = measure_range(corner, work / "dco", dco, cpu)
     sampler = measure_sampler(corner, work / "sampler", target, cpu)
     blocks = {"target": target, "fcw": fcw, "dco": dco, "sampler": sampler}
     if noise:
@@ -863,7 +994,7 @@ def model_params(corner, blocks, noise=True):
         "fcw": blocks["fcw"],
         "reference_hz": REFERENCE_HZ,
         "dco_band": dco["band"],
-        "dco_point": [(band, fine, f) for band, fine, f in dco["points"]],
+        "dco_point": sorted([(band, fine, f) for band, fine, f in dco["points"]] + dco.get("range", {}).get("points", [])),
         "dco_prop_step_hz": dco["prop_step"],
         "dco_skew_s": sampler["skew"],
         "dtc_delay": list(zip(dtc["codes"], dtc["delays"])),

@@ -207,6 +207,7 @@ struct LoopOptions {
   bool preset_start = true;  // logic leaves reset in preset mode
   NoiseSources noise;
   double start_phase_cycles = 0;  // DCO phase at t = 0
+  bool reset_on_table_band = false;  // reset cycles run on the band of dco_band's table nearest the logic's
 };
 
 class Loop {
@@ -269,6 +270,7 @@ void start_in_preset(Loop &loop, const Preset &preset);
 // computed on that edge still uses K_RESET, because the LMS loads the DTC_K
 // register on the same edge. So cycle 3 carries a stale code and cycle 4 is
 // the first one the model places the start error on.
+constexpr int kPresetCycle = 2;      // first falling ckr edge whose codes are the preset ones
 constexpr int kFirstTrackCycle = 4;
 
 struct NoiseReport {

@@ -106,6 +106,7 @@ struct Loop::Impl {
   double drift_hz = 0;
   double offset_hz = 0;
   double table_scale = 1;
+  bool reset_codes = true;  // the logic still drives its reset codes
 
   // reference
   bool reference_running = true;
@@ -215,6 +216,14 @@ struct Loop::Impl {
     return best;
   }
 
+  // The bands of dco_band's own table, where the file was measured
+  int table_band(int band) const {
+    int best = params.dco_band;
+    for (int listed : {params.dco_band - 1, params.dco_band + 1})
+      if (params.dco_points.count(listed) && std::abs(listed - band) < std::abs(best - band)) best = listed;
+    return best;
+  }
+
   void update_dco() {
     if (!*logic->dco_en) {
       static_hz = 0;
@@ -223,7 +232,10 @@ struct Loop::Impl {
     }
     int band = *logic->band;
     unlisted_band = !params.dco_points.count(band);
-    if (unlisted_band) band = nearest_band(band);
+    // The reset cycles of a report run stay on the table of dco_band whatever else the file
+    // lists, so that bands added for other FCWs leave its start, and its figures, as they were.
+    if (options.reset_on_table_band && reset_codes) band = table_band(band);
+    else if (unlisted_band) band = nearest_band(band);
     // pb switches the selected proportional cells on, so the kick is one-sided like the bank's own
     static_hz = table_scale * (params.dco_frequency(band, *logic->fine) +
                                (*logic->pb ? 2 * *logic->prop * params.dco_prop_step_hz : 0)) +
@@ -296,6 +308,7 @@ struct Loop::Impl {
         break;
       case Event::CkrFall:
         *logic->ckr = 0;
+        if (cycle >= kPresetCycle) reset_codes = false;
         evaluate();
         record.logic = outputs();
         record.dco_hz = static_hz;

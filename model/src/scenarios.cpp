@@ -114,6 +114,7 @@ Report run_report(const Params &params, const ReportOptions &options) {
   LoopOptions loop_options;
   loop_options.seed = options.seed;
   loop_options.noise = options.noise;
+  loop_options.reset_on_table_band = true;
   Loop loop(params, loop_options);
 
   // operating mu is the logic's own reset value

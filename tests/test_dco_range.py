@@ -1,0 +1,161 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import blockmath  # noqa: E402
+import blockparams  # noqa: E402
+import dcochar  # noqa: E402
+from blockmath import MeasureError  # noqa: E402
+
+TOP = blockparams.FINE_TOP
+CENTRE = blockparams.FINE_CENTRE
+
+
+def band_frequency(band, fine, step=0.009, span=0.09):
+    """A DCO whose period falls linearly with the band code, with a 9% fine range."""
+    centre = 1 / (1 / 3.0e9 - band * step / 3.0e9 / (1 + 60 * step))
+    return centre * (1 + span * (fine - CENTRE) / (TOP + 1))
+
+
+def synthetic_runs(monkeypatch, calls, garble=None):
+    def measure_runs(header, netlist, workdir, runs, jobs, timing, prefix, tolerant=False):
+        calls.append([p.band for run in runs for p in run])
+        results = []
+        for run in runs:
+            rows = []
+            for point in run:
+                f = band_frequency(point.band, point.fine)
+                if garble and (point.band, point.fine) == garble:
+                    f = band_frequency(point.band, 0) * 0.99
+                rows.append(dcochar.Result(f, 1e-3, 10.0, 0.0))
+            results.append(rows)
+        return results
+
+    monkeypatch.setattr(blockparams.dcochar, "measure_runs", measure_runs)
+
+
+def table_result(band, centres):
+    points = [(b, code, band_frequency(b, code)) for b in (band - 1, band, band + 1)
+              for code in (0, CENTRE, TOP)]
+    f = band_frequency(band, CENTRE)
+    # 10 mV and 20 K move this DCO by 3% of f
+    return {"band": band, "points": points, "centres": centres, "lock_hz": f,
+            "kvdd": 0.015 * f / 0.01, "ktemp": -0.015 * f / 20}
+
+
+def corner(tmp_path):
+    return blockparams.Corner("tt", tmp_path / "h", tmp_path / "n", tmp_path, 0.7, 1.5e-16)
+
+
+def expected_bands(low, high):
+    return [b for b in range(128) if band_frequency(b, TOP) >= low and band_frequency(b, 0) <= high]
+
+
+@pytest.mark.parametrize("bias", [1.0, 0.97, 1.03])
+def test_range_holds_every_band_that_reaches_the_widened_range(monkeypatch, tmp_path, bias):
+    calls = []
+    synthetic_runs(monkeypatch, calls)
+    # search centres off by bias, so that a wrong prediction must be extended
+    centres = {b: bias * band_frequency(b, CENTRE) for b in (0, 63, 127)}
+    result = blockparams.measure_range(corner(tmp_path), tmp_path, table_result(70, centres), blockparams.Cpu())
+    assert result["drift"] == pytest.approx(0.03, rel=1e-9)
+    low, high = 5e9 * 0.97, 6e9 * 1.03
+    assert (result["low"], result["high"]) == pytest.approx((low, high))
+    needed = expected_bands(low, high)
+    assert result["needed"] == needed
+    listed = result["listed"]
+    assert listed == list(range(listed[0], listed[-1] + 1))
+    assert listed[0] < needed[0] and listed[-1] > needed[-1]
+    written = {b for b, _, _ in result["points"]}
+    assert written == set(listed) - {69, 70, 71}
+    # the table's bands are not measured again
+    assert not {69, 70, 71} & {b for call in calls for b in call}
+    for band, code, f in result["points"]:
+        assert code in (0, CENTRE, TOP) and f == band_frequency(band, code)
+    if bias == 1.0:
+        assert len(calls) == 1 and len(listed) == len(needed) + 2
+    else:
+        assert len(calls) > 1
+
+
+def test_range_at_a_known_corner_of_the_table():
+    ends = {b: (band_frequency(b, 0), band_frequency(b, TOP)) for b in range(128)}
+    low, high = blockmath.widened_range(5e9, 6e9, 0.02)
+    assert (low, high) == pytest.approx((4.9e9, 6.12e9))
+    bands = blockmath.reaching_bands(ends, low, high)
+    assert bands == expected_bands(low, high)
+    assert ends[bands[0]][1] >= low > ends[bands[0] - 1][1]
+    assert ends[bands[-1]][0] <= high < ends[bands[-1] + 1][0]
+    assert blockmath.open_ends({b: ends[b] for b in bands}, low, high, 127) == [bands[0] - 1, bands[-1] + 1]
+    closed = {b: ends[b] for b in range(bands[0] - 1, bands[-1] + 2)}
+    assert blockmath.open_ends(closed, low, high, 127) == []
+
+
+def test_estimate_of_the_band_ends_is_exact_for_a_linear_period():
+    centres = {b: band_frequency(b, CENTRE) for b in (0, 63, 127)}
+    ends = blockmath.band_ends_estimate(centres, 0.955, 1.045, 127)
+    for band in (5, 70, 100):
+        assert ends[band][0] == pytest.approx(0.955 * band_frequency(band, CENTRE), rel=1e-12)
+        assert ends[band][1] == pytest.approx(1.045 * band_frequency(band, CENTRE), rel=1e-12)
+
+
+@pytest.mark.parametrize("centres, low, high", [
+    ({0: 3e9, 127: 8e9}, 1.05, 0.95),
+    ({0: 3e9, 60: 5e9}, 0.95, 1.05),
+    ({0: 3e9, 127: float("nan")}, 0.95, 1.05),
+])
+def test_garbled_centres_or_shares_fail(centres, low, high):
+    with pytest.raises(MeasureError):
+        blockmath.band_ends_estimate(centres, low, high, 127)
+
+
+def test_garbled_range_inputs_fail():
+    with pytest.raises(MeasureError):
+        blockmath.widened_range(6e9, 5e9, 0.03)
+    with pytest.raises(MeasureError):
+        blockmath.widened_range(5e9, 6e9, float("nan"))
+    with pytest.raises(MeasureError):
+        blockmath.open_ends({10: (5.1e9, 5.0e9)}, 4.9e9, 6.1e9, 127)
+
+
+def test_a_band_that_does_not_rise_with_the_fine_code_fails(monkeypatch, tmp_path):
+    synthetic_runs(monkeypatch, [], garble=(80, TOP))
+    centres = {b: band_frequency(b, CENTRE) for b in (0, 63, 127)}
+    with pytest.raises(blockparams.BlockError, match="band 80"):
+        blockparams.measure_range(corner(tmp_path), tmp_path, table_result(70, centres), blockparams.Cpu())
+
+
+def test_a_failed_run_fails(monkeypatch, tmp_path):
+    def measure_runs(*args, **kwargs):
+        raise dcochar.DcoCharError("no steady oscillation")
+
+    monkeypatch.setattr(blockparams.dcochar, "measure_runs", measure_runs)
+    centres = {b: band_frequency(b, CENTRE) for b in (0, 63, 127)}
+    with pytest.raises(blockparams.BlockError, match="range run failed"):
+        blockparams.measure_range(corner(tmp_path), tmp_path, table_result(70, centres), blockparams.Cpu())
+
+
+def test_range_sequence_is_gray_ordered_with_slow_repeats():
+    bands = list(range(20, 70))
+    points, keep = blockparams.range_sequence(bands)
+    assert set(keep) == {(b, code) for b in bands for code in (0, CENTRE, TOP)}
+    for (band, code), index in keep.items():
+        assert points[index] == dcochar.Point(band, code, 0, 0)
+    order = []
+    for point in points:
+        if not order or order[-1] != point.band:
+            order.append(point.band)
+    assert order == sorted(bands, key=blockparams.gray_rank)
+    assert [blockparams.gray_rank(b) ^ (blockparams.gray_rank(b) >> 1) for b in bands] == bands
+    # each band is entered at the code the last one ended on
+    for before, after in zip(points, points[1:]):
+        if before.band != after.band:
+            assert before.fine == after.fine
+    repeated = sum(1 for a, b in zip(points, points[1:]) if a == b)
+    slow = sum(max([n for bit, n in blockparams.dcobench.SLOW_REPEATS.items() if (a ^ b) >> bit & 1], default=0)
+               for a, b in zip(order, order[1:]))
+    assert repeated == slow > 0
+    assert len(points) == 3 * len(bands) + slow
+
