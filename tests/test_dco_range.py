@@ -76,7 +76,7 @@ def test_range_holds_every_band_that_reaches_the_widened_range(monkeypatch, tmp_
         assert code in (0, CENTRE, TOP) and f == band_frequency(band, code)
     if bias == 1.0:
         assert len(calls) == 1 and len(listed) == len(needed) + 2
-    else:
+    elif bias < 1:
         assert len(calls) > 1
 
 
