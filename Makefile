@@ -5,7 +5,8 @@ CONFIG := signoff/sesdtc.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural loop-transistors \
-        cycles model-wire2 logic-bench bench dco-char dco-dnl signoff plots clean timestep crossings
+        cycles model-wire2 logic-bench bench dco-char dco-dnl signoff plots clean timestep crossings \
+        spur-sweep spur-sweep-all spur-plot
 
 all: build model-run
 
@@ -35,6 +36,19 @@ test:
 	$(MAKE) -C tests/rtl
 	$(MAKE) -C model test
 	python3 -m pytest -q tests
+
+# fractional spur of the model over FCW 20 to 24 on a corner's committed parameter file
+CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+
+spur-sweep: model
+	python3 tools/spur_sweep.py model/params/$(CORNER).params build/spur-sweep/$(CORNER)
+
+spur-sweep-all: model
+	$(foreach corner,$(CORNERS),python3 tools/spur_sweep.py model/params/$(corner).params build/spur-sweep/$(corner) &&) true
+
+spur-plot:
+	python3 tools/plot_spur.py doc/img/spur_sweep.png "loop model on schematic block parameters, FCW 20 to 24, seed 1" \
+	  $(foreach corner,$(CORNERS),$(corner)=build/spur-sweep/$(corner)/spur.csv)
 
 # benches, one corner at a time
 loop:

@@ -156,6 +156,10 @@ Params parse_params(const std::string &text, const std::string &source) {
                          std::to_string(points[i].first) + " given twice");
     if (points.size() < 2)
       throw ParamError(source + ": band " + std::to_string(band) + " needs at least two dco_point lines");
+    for (size_t i = 1; i < points.size(); i++)
+      if (points[i].second <= points[i - 1].second)
+        throw ParamError(source + ": band " + std::to_string(band) + " does not rise with the fine code at fine " +
+                         std::to_string(points[i].first));
   }
   std::sort(params.dtc_delay.begin(), params.dtc_delay.end());
   for (size_t i = 1; i < params.dtc_delay.size(); i++)

@@ -41,17 +41,21 @@ double tone_spacing(double fcw, double reference_hz) {
 int band_for(const Params &params, double fcw) {
   double target = fcw * params.reference_hz;
   if (std::abs(fcw - params.fcw) < 1e-9) return params.dco_band;
-  int best = params.dco_band;
-  double best_distance = 1e300;
+  // the band whose fine range holds the target nearest its centre code
+  int best = -1;
+  int best_distance = 0;
   for (const auto &[band, points] : params.dco_points) {
-    int fine = params.fine_for_frequency(band, target);
-    double miss = std::abs(params.dco_frequency(band, fine) - target);
-    double distance = std::abs(fine - kFineCentre) + (miss > params.fine_gain_hz(band, fine) ? 1e6 : 0);
-    if (distance < best_distance) {
+    if (target < points.front().second || target > points.back().second) continue;
+    int distance = std::abs(params.fine_for_frequency(band, target) - kFineCentre);
+    if (best < 0 || distance < best_distance) {
       best_distance = distance;
       best = band;
     }
   }
+  if (best < 0)
+    throw ParamError(format("FCW %.6f needs %.4f GHz, which no band of the parameter file reaches (bands %d to %d)",
+                            fcw, target / 1e9, params.dco_points.begin()->first,
+                            params.dco_points.rbegin()->first));
   return best;
 }
 

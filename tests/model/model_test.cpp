@@ -117,6 +117,30 @@ void parameter_reader() {
   check::report(rejected(edited("dco_band", "dco_band 90"), "no dco_point"), "params band not listed",
                 "dco_band 90 without its table is refused");
 
+  check::report(rejected(edited("dco_point 81 4096", "dco_point 81 4096 4.9e9"), "does not rise"),
+                "params band not rising", "band 81 with fine 4096 below fine 2048 is refused");
+
+  // band and fine code of a preset start: the band whose range holds the target nearest its centre
+  Preset low = preset_for(params, 20.5, 1.0, 14);
+  Preset high = preset_for(params, 22.5, 1.0, 14);
+  double low_hz = 20.5 * params.reference_hz - low.prop * params.dco_prop_step_hz;
+  double high_hz = 22.5 * params.reference_hz - high.prop * params.dco_prop_step_hz;
+  bool outside = true;
+  for (double fcw : {19.0, 23.0}) {
+    try {
+      preset_for(params, fcw, 1.0, 14);
+      outside = false;
+    } catch (const ParamError &error) {
+      outside = outside && std::string(error.what()).find("no band") != std::string::npos;
+    }
+  }
+  check::report(low.band == 80 && std::abs(params.dco_frequency(80, low.fine) - low_hz) < 30e3 &&
+                    high.band == 82 && std::abs(params.dco_frequency(82, high.fine) - high_hz) < 30e3 &&
+                    std::abs(low.fine - 6879) <= 1 && std::abs(high.fine - 15570) <= 1 && outside,
+                "params band for an FCW",
+                "FCW 20.5 on band %d fine %d, 22.5 on band %d fine %d, FCW 19 and 23 beyond every band refused",
+                low.band, low.fine, high.band, high.fine);
+
   // interpolation between listed points
   double middle = params.dco_frequency(81, 3072);
   double ends = 0.5 * (params.dco_frequency(81, 2048) + params.dco_frequency(81, 4096));

@@ -1,0 +1,74 @@
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import spur_sweep  # noqa: E402
+
+
+def table_file(tmp_path, lines):
+    path = tmp_path / "corner.params"
+    path.write_text("# test\nreference_hz 250000000.0\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+def linear_table(tmp_path, lsb=0.8e-12, codes=300):
+    return table_file(tmp_path, [f"dtc_delay {c} {10e-12 + c * lsb!r}" for c in range(codes + 1)])
+
+
+def test_codes_per_period_of_a_linear_dtc(tmp_path):
+    reference, codes, delays = spur_sweep.read_table(linear_table(tmp_path))
+    assert spur_sweep.dtc_codes_per_period(20, reference, codes, delays) == pytest.approx(250.0, rel=1e-9)
+    assert spur_sweep.dtc_codes_per_period(25, reference, codes, delays) == pytest.approx(200.0, rel=1e-9)
+
+
+def test_folds_of_a_fifteen_code_pattern():
+    folds = spur_sweep.fold_fcws(lambda fcw: 240.0)
+    assert len(folds) == 4 * 14
+    assert folds[Fraction(20) + Fraction(68, 1024)] == "20+1/15"
+    assert folds[Fraction(23) + Fraction(956, 1024)] == "23+14/15"
+    assert all(spur_sweep.LOW < fcw < spur_sweep.HIGH for fcw in folds)
+
+
+def test_folds_follow_k_across_the_range():
+    # K falls with the FCW, so the pattern's count falls from 16 at FCW 20 to 14 at FCW 22 and 23
+    folds = spur_sweep.fold_fcws(lambda fcw: 5120.0 / fcw)
+    counts = {int(fcw): label.split("/")[1] for fcw, label in folds.items()}
+    assert counts == {20: "16", 21: "15", 22: "14", 23: "14"}
+
+
+def test_sweep_list_holds_the_folds_the_ends_and_at_least_64():
+    fcws = dict(spur_sweep.sweep_list(lambda fcw: 160.0))
+    assert len(fcws) >= spur_sweep.SMALLEST
+    for fcw in spur_sweep.OTHERS:
+        assert fcw in fcws
+    assert fcws[Fraction(20) + Fraction(102, 1024)] == "20+1/10"
+    assert [f for f in fcws if f.denominator > 1024] == []
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["dtc_delay 0 1e-11", "dtc_delay 1 x"], "garbled"),
+    (["dtc_delay 0 1e-11"], "fewer than two"),
+    (["dtc_delay 0 1e-11", "dtc_delay 2 1.2e-11"], "not consecutive"),
+])
+def test_garbled_or_missing_tables_fail(tmp_path, lines, message):
+    with pytest.raises(spur_sweep.SweepError, match=message):
+        spur_sweep.read_table(table_file(tmp_path, lines))
+
+
+def test_falling_delays_fail(tmp_path):
+    reference, codes, delays = spur_sweep.read_table(linear_table(tmp_path, lsb=-0.8e-12))
+    with pytest.raises(spur_sweep.SweepError):
+        spur_sweep.dtc_codes_per_period(20, reference, codes, delays)
+
+
+def test_worst_spur_skips_unlocked_runs():
+    rows = [{"fcw": "20+1/2", "fcw_value": "20.5", "spur_dbc": -40.0, "locked": 0},
+            {"fcw": "21+1/15", "fcw_value": "21.06", "spur_dbc": -52.0, "locked": 1},
+            {"fcw": "22+1/4", "fcw_value": "22.25", "spur_dbc": -61.0, "locked": 1},
+            {"fcw": "23+1/2", "fcw_value": "23.5", "spur_dbc": "", "locked": 0}]
+    assert spur_sweep.worst(rows)["fcw"] == "21+1/15"
+    with pytest.raises(spur_sweep.SweepError):
+        spur_sweep.worst([rows[0], rows[3]])
