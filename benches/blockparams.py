@@ -37,6 +37,8 @@ RANGE_HZ = (20 * REFERENCE_HZ, 24 * REFERENCE_HZ)
 RANGE_CODES = (0, FINE_CENTRE, FINE_TOP)
 RANGE_RUNS = 3
 RANGE_ROUNDS = 3
+# a round of a few bands goes in fewer runs, each of which settles for 2 ns first
+RANGE_BANDS_A_RUN = 6
 DCO_SUBCKT = "dco"
 RING_NODES = ("r1", "r2", "r3")
 # ring stage X1 drives r1 from r3 under the header node vring
@@ -325,7 +327,7 @@ def range_runs(corner, folder, bands, ends, prefix):
     """Frequencies of the bands at RANGE_CODES, from a few runs of the dco bench's band timing."""
     estimate = {b: math.sqrt(low * high) for b, (low, high) in ends.items()}
     points, keep = range_sequence(bands)
-    runs = dcobench.balanced(points, estimate, RANGE_RUNS)
+    runs = dcobench.balanced(points, estimate, min(RANGE_RUNS, max(1, len(set(bands)) // RANGE_BANDS_A_RUN)))
     timings = [dcochar.Timing(settle=dcobench.BAND_SETTLE, window=[dcobench.WINDOW_PERIODS / estimate[p.band] for p in run],
                               hold=dcobench.BAND_HOLD, fine_hold=dcobench.FINE_HOLD) for run in runs]
     try:

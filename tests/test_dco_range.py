@@ -19,9 +19,12 @@ def band_frequency(band, fine, step=0.009, span=0.09):
     return centre * (1 + span * (fine - CENTRE) / (TOP + 1))
 
 
-def synthetic_runs(monkeypatch, calls, garble=None):
+def synthetic_runs(monkeypatch, calls, garble=None, counts=None):
+    counts = [] if counts is None else counts
+
     def measure_runs(header, netlist, workdir, runs, jobs, timing, prefix, tolerant=False):
         calls.append([p.band for run in runs for p in run])
+        counts.append(len(runs))
         results = []
         for run in runs:
             rows = []
@@ -55,8 +58,8 @@ def expected_bands(low, high):
 
 @pytest.mark.parametrize("bias", [1.0, 0.97, 1.03])
 def test_range_holds_every_band_that_reaches_the_widened_range(monkeypatch, tmp_path, bias):
-    calls = []
-    synthetic_runs(monkeypatch, calls)
+    calls, counts = [], []
+    synthetic_runs(monkeypatch, calls, counts=counts)
     # search centres off by bias, so that a wrong prediction must be extended
     centres = {b: bias * band_frequency(b, CENTRE) for b in (0, 63, 127)}
     result = blockparams.measure_range(corner(tmp_path), tmp_path, table_result(70, centres), blockparams.Cpu())
@@ -78,6 +81,9 @@ def test_range_holds_every_band_that_reaches_the_widened_range(monkeypatch, tmp_
         assert len(calls) == 1 and len(listed) == len(needed) + 2
     elif bias < 1:
         assert len(calls) > 1
+    # a round of a few bands goes in one run
+    assert counts[0] == blockparams.RANGE_RUNS
+    assert all(count == 1 for call, count in zip(calls, counts) if len(set(call)) < blockparams.RANGE_BANDS_A_RUN)
 
 
 def test_range_at_a_known_corner_of_the_table():
