@@ -72,3 +72,17 @@ def test_worst_spur_skips_unlocked_runs():
     assert spur_sweep.worst(rows)["fcw"] == "21+1/15"
     with pytest.raises(spur_sweep.SweepError):
         spur_sweep.worst([rows[0], rows[3]])
+
+
+def test_report_figures_with_and_without_a_tone():
+    text = "# log\nlocked = 1\nsigma_e_ps = 0.7\nspur_dbc = -48.72\njitter_ps = 0.61\nbw_mhz = 3.1\n"
+    assert spur_sweep.figures_of(text)["spur_dbc"] == -48.72
+    assert spur_sweep.figures_of(text.replace("-48.72", "-inf"))["spur_dbc"] == float("-inf")
+
+
+@pytest.mark.parametrize("old, new", [("-48.72", "nan"), ("-48.72", "inf"), ("0.61", "-inf"),
+                                      ("bw_mhz = 3.1\n", ""), ("0.61", "0.6x")])
+def test_garbled_or_missing_report_figures_fail(old, new):
+    text = "locked = 1\nspur_dbc = -48.72\njitter_ps = 0.61\nbw_mhz = 3.1\n"
+    with pytest.raises(spur_sweep.SweepError):
+        spur_sweep.figures_of(text.replace(old, new))

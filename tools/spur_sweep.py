@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +21,8 @@ LOW, HIGH = 20, 24
 PATTERN_CODES = 16
 SEED = 1
 SMALLEST = 64
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)$", re.M)
+NEEDED = ("locked", "spur_dbc", "jitter_ps", "bw_mhz")
 # a few FCWs beside the folds: both ends, the spur row's FCW and the middle of each integer
 OTHERS = [Fraction(20) + Fraction(1, 1024), Fraction(21) + Fraction(1, 256), Fraction(23) + Fraction(1023, 1024)] + \
          [Fraction(n) + Fraction(1, 2) for n in range(LOW, HIGH)]
@@ -118,6 +121,26 @@ def fcw_text(fcw):
     return f"{whole}" if fraction == 0 else f"{whole}+{fraction.numerator}/{fraction.denominator}"
 
 
+def figures_of(text):
+    """The report's figures. spur_dbc is -inf where the FCW has no fractional tone below f_R/2
+    (a whole FCW, or a half, whose tone sits at f_R/2); every other figure must be finite."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in found:
+            raise SweepError(f"the model printed {name} twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SweepError(f"the model's {name} is not a number: {value}") from None
+    for name in NEEDED:
+        if name not in found:
+            raise SweepError(f"the model printed no {name}")
+        if found[name] != found[name] or (abs(found[name]) == math.inf and found[name] != -math.inf) or \
+                (name != "spur_dbc" and abs(found[name]) == math.inf):
+            raise SweepError(f"the model's {name} is not a number")
+    return found
+
+
 def run_one(params, folder, fcw):
     out = folder / f"fcw_{int(fcw * 2 ** FCW_BITS)}"
     out.mkdir(parents=True, exist_ok=True)
@@ -128,14 +151,13 @@ def run_one(params, folder, fcw):
     if result.returncode != 0:
         return None, f"exit code {result.returncode}: {(result.stderr.strip().splitlines() or [''])[-1]}"
     try:
-        figures = model.model_figures(result.stdout)
-    except model.BenchError as error:
+        return figures_of(result.stdout), ""
+    except SweepError as error:
         return None, str(error)
-    return figures, ""
 
 
 def worst(rows):
-    measured = [row for row in rows if row["spur_dbc"] != "" and row["locked"] == 1]
+    measured = [row for row in rows if row["spur_dbc"] not in ("", -math.inf) and row["locked"] == 1]
     if not measured:
         raise SweepError("no FCW gave a spur")
     return max(measured, key=lambda row: row["spur_dbc"])
