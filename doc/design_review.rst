@@ -159,7 +159,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
 Findings on the logic, model and corners
 ----------------------------------------
 
-The design with its logic and model in place (spur, jitter and bandwidth at FCW 21+1/256 at three corners, lock at tt) was read again as a design review of the subcircuits, the benches and their measurement code, the logic, the model and the documents, with the model run at other FCWs, gains and noise levels. A reader given only the specification and the revised plan then hunted faults in the bandwidth control and the CI budget (P1 to P5). Findings M1, M2, M11, M12 and P1, P2, P5 belong to the bandwidth control and other work not built yet; they stand in signoff/pending.
+The design with its logic and model in place (spur, jitter and bandwidth at FCW 21+1/256 at three corners, lock at tt) was read again as a design review of the subcircuits, the benches and their measurement code, the logic, the model and the documents, with the model run at other FCWs, gains and noise levels. A reader given only the specification and the revised plan then hunted faults in the bandwidth control and the CI budget (P1 to P5). Findings M1, M2, M11 and P1, P2, P5 belong to the bandwidth control and other work not built yet; they stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - major
      - The model's files hold three bands, so it cannot run over the FCW range.
      - The model bench measures every band that FCW 20 to 24 can need.
-     - Pending (model-fcw-range).
+     - Fixed. The model bench measures every band whose fine range reaches into 5.0 to 6.0 GHz widened by the drift of 10 mV and 20 K, at fine codes 0, 8192 and 16383 (bands 69 to 107 at tt, 105 to 127 at ss and 4 to 70 at ff). The model locks at FCW 20, 22 and 24 and at 20+3/1024 and 23+1/512 at every corner, and ``make spur-sweep-all`` records the fractional spur over the range (Loop model, sections FCW range and Fractional spur over the range).
    * - M13
      - major
      - The sampler bench checked its decision 2 ps either side of the pin crossing rather than of the flip.

@@ -53,7 +53,7 @@ The DCO phase in cycles is
    \phi(t) = \phi(t_0) + f\,(t - t_0), \qquad
    f = f_\mathrm{table}(\mathrm{band}, \mathrm{fine}) + 2\,\mathrm{pb} \cdot \mathrm{prop} \cdot \Delta f_\mathrm{prop} + \delta f_\mathrm{noise} + \delta f_\mathrm{drift}
 
-where f_table is interpolated linearly in fine between the dco_point lines of the band and Δf_prop is dco_prop_step_hz. The kick is one-sided, as in the DCO, whose proportional cells are switched in by pb: the table holds pb 0, and pb 1 adds the whole swing. Around a balanced mean this is a kick of prop Δf_prop either way. The drift term is supply and temperature times dco_kvdd_hz_per_v and dco_ktemp_hz_per_k, and it is zero unless a scenario sets it. A band that the file does not list runs at the nearest listed band, and every cycle that sees one is flagged. This only happens in the reset cycles of a preset start, where the logic still drives its reset band. Scenarios refuse a run that flags a band after that. While dco_en is low the phase stands still.
+where f_table is interpolated linearly in fine between the dco_point lines of the band and Δf_prop is dco_prop_step_hz. The kick is one-sided, as in the DCO, whose proportional cells are switched in by pb: the table holds pb 0, and pb 1 adds the whole swing. Around a balanced mean this is a kick of prop Δf_prop either way. The drift term is supply and temperature times dco_kvdd_hz_per_v and dco_ktemp_hz_per_k, and it is zero unless a scenario sets it. A band that the file does not list runs at the nearest listed band, and every cycle that sees one is flagged. This only happens in the reset cycles of a preset start, where the logic still drives its reset band. Scenarios refuse a run that flags a band after that. In a report run the reset cycles always run on the table the file was measured around, the listed band nearest the reset band among dco_band and its two neighbours, even where the file lists the reset band itself. The start of the run, and so its figures at the bench's FCW, then do not depend on how many other bands the file lists. While dco_en is low the phase stands still.
 
 DTC, sampler and counter
 ------------------------
@@ -69,7 +69,7 @@ Starting a run
 
 The loop sees CTRL through a synchroniser whose reset value is CTRL_RESET, and it chooses between a preset start and band search on the first ckr edge after reset, before a preset bit written over APB has come through. So the model verilates the logic twice: once with its own reset values (a cold start with band search) and once with CTRL_RESET = 0xF (preset mode at reset). A preset start releases reset, writes FCW, BAND, FINE, PROP, DTC_K and MU over APB at time zero, and then lets the reference run. Cycles count from the first reference edge after reset.
 
-The preset codes are computed from the parameter file. K is T_V divided by the least-squares slope of the DTC table over the codes a DCO period spans, prop is round(84 kHz x (FCW/22) / dco_prop_step_hz), and fine is the code of the band's table nearest to FCW f_R less prop Δf_prop, because pb is high about half the time in lock.
+The preset codes are computed from the parameter file. K is T_V divided by the least-squares slope of the DTC table over the codes a DCO period spans, prop is round(84 kHz x (FCW/22) / dco_prop_step_hz), and fine is the code of the band's table nearest to FCW f_R less prop Δf_prop, because pb is high about half the time in lock. At the bench's own FCW the band is dco_band. At any other FCW it is the listed band whose fine range holds FCW f_R nearest its centre code, and an FCW that no listed band reaches is refused.
 
 The logic keeps its reset codes through two falling ckr edges (cycles 0 and 1). On the third (cycle 2) it loads the preset codes and R_R, with the DTC code taken from the K register, on the fourth (cycle 3) it captures the counter offset, and the first decision is on cycle 4. The step response places its start error on cycle 4. It does so by a few short trial runs that move the DCO's starting phase. The reset cycles run on the logic's reset codes, and where one of their ckr edges slips by a DCO period the error of cycle 4 jumps by a fraction of a picosecond, so the start error can miss by up to that jump (0.6 ps on the ss parameter file). start_error_ps gives the error reached.
 
@@ -160,7 +160,7 @@ The model bench measures every parameter on the schematic netlists at the run's 
    * - Parameter
      - Measurement
    * - dco_band, dco_point
-     - band search at the fine bank's centre, then the frequency of several fine codes (ends, centre and either side of the lock code) in the searched band and its neighbours
+     - band search at the fine bank's centre, then the frequency of several fine codes (ends, centre and either side of the lock code) in the searched band and its neighbours. Every other band whose fine range reaches into 5.0 to 6.0 GHz, widened by the drift of 10 mV and 20 K at the lock code, is measured at fine codes 0, 8192 and 16383 (section FCW range)
    * - dco_prop_step_hz
      - half the slope of the pb swing over prop codes 32, 64, 96 and 127 at the lock code, each swing a pb 1 window less the mean of the pb 0 windows either side, with the simulator's grid-phase terms fitted in every window (dcochar.kick_slope)
    * - dco_kvdd_hz_per_v, dco_ktemp_hz_per_k
@@ -179,6 +179,78 @@ The model bench measures every parameter on the schematic netlists at the run's 
      - -150 dBc/Hz, the plan's reference
 
 The kit's model cards carry no noise parameters, so every noise figure rests on BSIM-CMG's default noise parameters.
+
+FCW range
+---------
+
+The model runs at any FCW from 20.0 to 24.0 (5.0 to 6.0 GHz) on a parameter file that lists every band such an FCW can need. After lock the loop keeps its band and follows supply and temperature with the fine code, and only a fine code at a clamp sends it back to band search. So a file must list every band whose fine range (codes 0 to 16383) reaches into 5.0 to 6.0 GHz widened by the drift that the fine bank keeps room for, 10 mV and 20 K at the lock code, with kvdd and ktemp from the same run. At tt that is 3.1% of f, so the range is 4.845 to 6.186 GHz.
+
+The model bench predicts these bands from the band search's centres (bands 0, 63 and 127) and the table's bands, with the period linear in the band code between measured centres and the lock band's span as a share of its centre. It measures them with one band more at each end, and where a band at an end still reaches the range it measures on past it until a band lies clear. The frequency rises with the band code, so that band closes its side. Each band is measured at fine codes 0, 8192 and 16383 in the style of the dco bench's band table: three runs in Gray order of the band code, each band entered at the fine code the last one ended on, the first point after band bit 5 or 6 changes repeated (two and five times) because those switches settle slowly, windows of 1.6 periods, and holds of 0.3 ns after a band change and 0.2 ns after a fine change. A round of fewer than six bands goes in one run. The bands of the table runs are not measured again and keep their lines, so the file's existing lines and the figures at FCW 21+1/256 are exactly those of the bench without these runs. In a design run of bands 84 to 86 at tt with the range timing, on the same netlists, the three codes came within 0.72 MHz (1.4e-4 of f) of the table runs' 0.8 ns windows.
+
+The runs below are ``signoff sim signoff/sesdtc.toml model --corner C --out build/runs/model_C`` with SESDTC_JOBS=1, at tt and ss on commit 3e1b492 and at ff on eebf0d7 (which only puts a round of fewer than six bands in one run, so tt and ss would run alike), schematic netlists, beside up to eight other simulations on the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Widened range (drift)
+     - Bands that reach it
+     - Bands listed
+     - CPU of the range runs
+   * - tt_0p70v_25c
+     - 4.845 to 6.186 GHz (3.10%)
+     - 70 to 106 (37)
+     - 69 to 107
+     - 6.1 minutes
+   * - ss_0p665v_125c
+     - 4.874 to 6.151 GHz (2.51%)
+     - 106 to 127 (22)
+     - 105 to 127
+     - 3.6 minutes
+   * - ff_0p735v_m40c
+     - 4.825 to 6.210 GHz (3.50%)
+     - 6 to 68 (63)
+     - 4 to 70
+     - 11.5 minutes (bands 69 and 70 in a second round)
+
+At ss the top band still reaches the range, so nothing is left above it. The range runs add 6.1, 3.6 and 11.5 CPU-minutes at tt, ss and ff, more than the 3 minutes a corner that the bench was meant to grow by. At ff the band step is about 0.55% against a 9% fine span, so 63 bands reach the widened range, and each band's three windows and holds cost about 1.5 ns of simulation, about 10 s of CPU.
+
+Fractional spur over the range
+------------------------------
+
+The DTC's fine stage repeats its error every 16 codes (design review, finding L6). The code steps by frac(FCW) K a reference cycle and falls back by K when the phase wraps, where K is the number of DTC codes in a DCO period. The pattern's tones therefore lie at multiples of frac(FCW) f_R, folded about f_R, and the strongest is at n frac(FCW) f_R, where n is the whole number nearest K/16. When n frac(FCW) lies within about 1% of a whole number, this tone falls below about 3 MHz, inside the loop bandwidth, and the loop passes it to the output. The folding fractions are m/n, for m from 1 to n - 1. K falls as the FCW rises and differs between corners (256 to 213 codes from FCW 20 to 24 at tt, 182 to 152 at ss and 351 to 293 at ff), so n is 16, 15, 14 and 14 for whole parts 20 to 23 at tt, 11, 11, 10 and 10 at ss, and 21, 20, 20 and 19 at ff. For example FCW 21+1/15, rounded to 21+68/1024, puts the tone at 15 x 68/1024 = 0.996 of f_R, 0.98 MHz from the carrier.
+
+``make spur-sweep CORNER=C`` runs the report scenario at each of these FCWs (the fractions rounded to the FCW's 1/1024 step) on model/params/C.params, with FCW 20+1/1024, 21+1/256, 23+1023/1024 and the halves beside them, filled up to 64 FCWs from the eighths where the folds are fewer (tools/spur_sweep.py). Each run is the spur row's: seed 1, K preset 5% high, two million cycles at mu 2^-12, then the operating mu. It writes build/spur-sweep/C/spur.csv and prints the worst spur and its FCW. ``make spur-sweep-all`` runs the three corners, and ``make spur-plot`` draws doc/img/spur_sweep.png from the three tables with tools/plot_spur.py.
+
+The sweeps below ran on commit 77c1b6d with the parameter files of commit 7835184 (model on schematic parameters, seed 1, make spur-sweep at each corner, build/spur-sweep/CORNER).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FCWs, all locked
+     - Worst spur and its FCW
+     - Worst in between the ends
+     - At 20+1/1024 and 23+1023/1024
+   * - tt_0p70v_25c
+     - 64
+     - -31.47 dBc at 20+1/1024
+     - -45.76 dBc at 22+183/512 (fold 22+5/14)
+     - -31.47 and -32.79 dBc
+   * - ss_0p665v_125c
+     - 64
+     - -35.12 dBc at 20+1/1024
+     - -40.23 dBc at 22+461/512 (fold 22+9/10)
+     - -35.12 and -37.38 dBc
+   * - ff_0p735v_m40c
+     - 81
+     - -29.31 dBc at 20+1/1024
+     - -47.43 dBc at 23+81/512 (fold 23+3/19)
+     - -29.31 and -30.45 dBc
+
+Between the ends, the worst spur of every corner sits on a fold. At tt and ss the folds (median -49 and -43 dBc) lie far above the other fractions of the sweep (median -83 and -75 dBc), and at ff every FCW between the ends but the spur row's and the halves is a fold. At FCW 20 at tt, K is close to 256, a whole multiple of 16, so the pattern hardly jumps at the wrap and the folds m/16 stay below -66 dBc. The worst spurs of the sweep are at the two ends, where the fraction is 1/1024 and its tone (244 kHz) lies deep inside the loop bandwidth. There the LMS still leaves K 1.2 to 3.3% high after its two million cycles at mu 2^-12, because the sawtooth that a wrong K leaves has the same 244 kHz period, which the loop tracks, so the LMS sees little of it (section Spur). At every other FCW K ends between 0.55% low and 1.04% high. These runs miss the -35 dBc limit at tt and ff, and at ss they come within 0.12 dB of it. FCW n+1/2 has its only fractional tone at f_R/2, which the report does not search, so it reads no tone.
+
+.. image:: img/spur_sweep.png
 
 Running the model
 -----------------
@@ -212,7 +284,9 @@ Tests
    * - Test
      - Known answer
    * - parameter reader
-     - a missing key, an unknown key, a garbled number, a garbled table line, a repeated key and an unlisted band are refused, and a file without noise is read but refused by the report
+     - a missing key, an unknown key, a garbled number, a garbled table line, a repeated key, an unlisted band and a band whose frequency does not rise with the fine code are refused, and a file without noise is read but refused by the report
+   * - band for an FCW
+     - on the sample file FCW 20.5 takes band 80 at fine 6879 and 22.5 band 82 at fine 15570, and FCW 19 and 23, which no band reaches, are refused
    * - tone
      - a 0.02 rad sine on and off a bin reads -40.00 dBc, and the largest of three tones is picked
    * - jitter integral
@@ -241,7 +315,7 @@ tests/cases/model_sample.params is a hand-written test input with figures rounde
 
 The linearisation holds near the bandwidth only where sigma_e is mostly fast noise. A 0.3 ps reference modulation at the bandwidth comes out within 0.2 dB of the linearised |H| on the tt and ff files (3.3 and 4.0 MHz), but about 3.4 dB above it on the ss file and on the sample file (2.3 MHz), whose sigma_e is mostly slow DCO wander that the sampler's gain for a fast signal does not see. bw_mhz therefore understates the simulated loop's bandwidth at ss, which is on the safe side of the 2.0 MHz limit. The model test lists this as a miss.
 
-model/params/ holds the parameter files that the model bench wrote on the DCO with the 14-bit fine bank at the three corners (schematic netlists, wire_cap 1.5e-16, the DCO and sampler at a 3.6 ps maximum step and the DTC at 2 ps, 13.2, 12.9 and 13.4 minutes of ngspice CPU at tt, ss and ff). Each starts with a line naming the run. ``sesdtc_model report --params model/params/CORNER.params`` (seed 1, the run the model bench makes) gave the figures below with the tracking kick of 84 kHz x FCW/22 (model, on those block parameters, about 9 s of CPU each). The figures of the 13-bit DCO are in brackets. doc/img/phase_noise.png is drawn from the typical-corner run (make plots after make).
+model/params/ holds the parameter files that the model bench wrote on the DCO with the 14-bit fine bank at the three corners (schematic netlists, wire_cap 1.5e-16, the DCO and sampler at a 3.6 ps maximum step and the DTC at 2 ps). They are the runs of section FCW range, build/runs/model_tt and model_ss on commit 3e1b492 and build/runs/model_ff on eebf0d7, and they list every band of FCW 20 to 24. Each starts with a line naming the run. ``sesdtc_model report --params model/params/CORNER.params`` (seed 1, the run the model bench makes) gave the figures below with the tracking kick of 78 kHz x FCW/22 (model, on those block parameters, about 9 s of CPU each). The same files with only the lines of the table runs gave exactly the same figures. doc/img/phase_noise.png is drawn from the typical-corner run (make plots after make).
 
 .. list-table::
    :header-rows: 1
@@ -252,40 +326,72 @@ model/params/ holds the parameter files that the model bench wrote on the DCO wi
      - ff_0p735v_m40c
      - Limit
    * - spur_dbc
-     - -59.9 dBc (-57.9)
-     - -50.4 dBc (-49.1)
-     - -55.0 dBc (-54.9)
+     - -60.50 dBc
+     - -53.12 dBc
+     - -65.40 dBc
      - at most -35 dBc (-40 stretch)
    * - jitter_ps (estimate from simulated device noise and sensitivities)
-     - 0.590 ps (0.609)
-     - 0.928 ps (0.954)
-     - 0.365 ps (0.369)
+     - 0.615 ps
+     - 0.979 ps
+     - 0.357 ps
      - at most 5 ps
    * - bw_mhz (sampler gain sqrt(2/pi)/sigma_e)
-     - 3.25 MHz (3.24)
-     - 2.27 MHz (2.33)
-     - 4.12 MHz (4.09)
+     - 3.03 MHz
+     - 2.10 MHz
+     - 4.30 MHz
      - 2.0 to 4.5 MHz
    * - sigma_e_ps
-     - 0.749 ps (0.769)
-     - 1.111 ps (1.124)
-     - 0.593 ps (0.601)
+     - 0.762 ps
+     - 1.152 ps
+     - 0.532 ps
      -
    * - closed-loop peaking
-     - 0.94 dB (1.05)
-     - 1.31 dB (1.42)
-     - 0.89 dB (0.90)
+     - 1.06 dB
+     - 1.50 dB
+     - 0.93 dB
      -
    * - band and lock code at FCW 21+1/256
-     - 85, 7399 (79, 4370)
-     - 114, 9153 (110, 4867)
-     - 31, 8218 (23, 4160)
+     - 85, 7399
+     - 114, 9153
+     - 31, 8218
      -
    * - dco_prop_step_hz
-     - 1636 (1916)
-     - 2042
-     - 1727
+     - 1699
+     - 1802
+     - 1799
      -
+
+At the other FCWs the model runs on the same files. A report run at FCW 20, 22 and 24, and at 20+3/1024 and 23+1/512, which stopped on an unlisted band or never locked on the files of three bands, locks at every corner (model on schematic parameters, seed 1, commit eebf0d7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - FCW
+     - tt_0p70v_25c band, spur, bw_mhz
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - 20
+     - 79, no tone, 3.16
+     - 111, no tone, 2.17
+     - 21, no tone, 4.64
+   * - 20+3/1024
+     - 79, -50.7 dBc, 2.88
+     - 111, -51.9 dBc, 1.94
+     - 21, -58.2 dBc, 4.05
+   * - 22
+     - 90, no tone, 3.41
+     - 118, no tone, 2.48
+     - 40, no tone, 4.87
+   * - 23+1/512
+     - 94, -53.2 dBc, 3.30
+     - 121, -50.8 dBc, 2.26
+     - 48, -45.8 dBc, 4.16
+   * - 24
+     - 99, no tone, 3.65
+     - 124, no tone, 2.77
+     - 55, no tone, 5.26
+
+bw_mhz leaves its 2.0 to 4.5 MHz window at several of these FCWs, as the design review found (finding M1); the bench judges it at 21+1/256 only until the bandwidth control is built. At ff and FCW 20 the DTC table ends at code 351 and K is 351.2, so the model extends the last step by a fraction of a code.
 
 Small changes of the logic move these figures a little, because the start of the run changes: over three versions of the logic with the same kick, bw_mhz ranged over 2.33 to 2.36 MHz at ss and 4.09 to 4.10 MHz at ff.
 

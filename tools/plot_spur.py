@@ -48,7 +48,7 @@ def main():
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
-    figure.savefig(arguments.output, dpi=110)
+    figure.savefig(arguments.output, dpi=90)
 
 
 if __name__ == "__main__":
