@@ -317,7 +317,7 @@ CI runs every row at every corner on the 8-core machine. The budget is 75 minute
 
 These add up to 378.2 CPU-minutes; the rest of the 387.9 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The faults run after every row; the circuit fault's three model runs would add about 15 to 20 minutes of wall time after the rows and about 50 CPU-minutes, past both budgets, so it stays out of the CI configuration.
 
-The model bench now also measures every band that FCW 20 to 24 can need (Loop model, section FCW range). In design runs with SESDTC_JOBS=1 beside up to eight other simulations (build/runs/model_tt and model_ss on commit 3e1b492, build/runs/model_ff on eebf0d7), its ngspice runs took 24.4, 23.8 and 29.3 CPU-minutes at tt, ss and ff, against 17.0, 16.8 and 17.0 in the clean-clone CI run on 88f5625. The range runs are 6.1, 3.6 and 11.5 minutes of that, and the measurements the bench made before took 0.8 to 3.4 minutes more than in the CI run under the day's load. With the range runs the CI run on 88f5625 would have taken about 409 CPU-minutes and the one on 73be02f about 439, over the 420. The model bench at ff stays well inside the 45 minutes of one bench run.
+The model bench can also measure every band that FCW 20 to 24 can need (Loop model, section FCW range). In design runs with SESDTC_JOBS=1 beside up to eight other simulations (build/runs/model_tt and model_ss on commit 3e1b492, build/runs/model_ff on eebf0d7), its ngspice runs took 24.4, 23.8 and 29.3 CPU-minutes at tt, ss and ff, against 17.0, 16.8 and 17.0 in the clean-clone CI run on 88f5625. The range runs are 6.1, 3.6 and 11.5 minutes of that, and the measurements the bench made before took 0.8 to 3.4 minutes more than in the CI run under the day's load. With the range runs the CI run on 88f5625 would have taken about 409 CPU-minutes and the one on 73be02f about 439, over the 420. The model bench at ff would stay well inside the 45 minutes of one bench run, but the range runs would also start the cycles bench at ff, which waits for a free core behind the model benches, about 7 minutes later and bring the wall time near 75 minutes. CI therefore runs the model bench without the range runs, and the model_range bench (make model-range) writes the committed parameter files with them.
 
 The run before, on commit af626bf, took 5,149 s and 503.2 CPU-minutes, with a settling run of 86 cycles at every corner (57.4, 57.5 and 58.3 CPU-minutes) and the cycles bench at 42.7 and 40.2 at tt and ss. The settling run now has as many cycles as its settling needs (section Settling run), which took 16 cycles off at tt and 15 at ss, about 10 CPU-minutes each at that run's rate. Most of the rest of the difference is the load on the shared cores, which differed between the two runs: benches whose work did not change took 10 to 25% less CPU (the dco bench 2.6 to 4.1 minutes a corner less, the model bench's ngspice runs 3.4 to 5.6, the cycles bench 7.7 and 9.4 at tt and ss, the settling run at ff 14.5 for one cycle less). The budget is therefore met with little room where the load is heavier: the settling run at ff is 1.2 CPU-minutes under its 45. A second clean-clone run on 73be02f (only documents and pending reasons changed since 88f5625) printed every figure as the first did, but took 4,199 s of wall time and 417.7 CPU-minutes, with the settling runs at 42.3, 44.9 and 48.7 CPU-minutes, the cycles bench at 37.3, 33.8 and 43.4, the dco bench at 17.0, 21.0 and 16.8 and the model bench's ngspice runs at 17.5, 18.2 and 18.9: the settling run at ff went over its 45 (pending ci-budget).
 

@@ -229,7 +229,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - major
      - The model's files hold three bands, so it cannot run over the FCW range.
      - The model bench measures every band that FCW 20 to 24 can need.
-     - Fixed. The model bench measures every band whose fine range reaches into 5.0 to 6.0 GHz widened by the drift of 10 mV and 20 K, at fine codes 0, 8192 and 16383 (bands 69 to 107 at tt, 105 to 127 at ss and 4 to 70 at ff). The model locks at FCW 20, 22 and 24 and at 20+3/1024 and 23+1/512 at every corner, and ``make spur-sweep-all`` records the fractional spur over the range (Loop model, sections FCW range and Fractional spur over the range).
+     - Fixed outside CI. The model bench with --range (the model_range bench, make model-range) measures every band whose fine range reaches into 5.0 to 6.0 GHz widened by the drift of 10 mV and 20 K, at fine codes 0, 8192 and 16383 (bands 69 to 107 at tt, 105 to 127 at ss and 4 to 70 at ff). The model locks at FCW 20, 22 and 24 and at 20+3/1024 and 23+1/512 at every corner, and ``make spur-sweep-all`` records the fractional spur over the range (Loop model, sections FCW range and Fractional spur over the range). CI's model bench measures three bands, because the range runs do not fit the CI budget (pending model-fcw-range).
    * - M13
      - major
      - The sampler bench checked its decision 2 ps either side of the pin crossing rather than of the flip.

@@ -64,7 +64,7 @@ The loop model runs the Verilated logic against block parameters that the model 
 | Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.03 / 2.10 / 4.30 MHz | model | model on schematic parameters |
 | CPU time of the bench's ngspice runs |  | 17.0 / 16.8 / 17.0 minutes | model |  |
 
-The committed parameter files list every band that FCW 20 to 24 can need, and the model locks at FCW 20, 22 and 24 at every corner. Over FCW 20 to 24 (`make spur-sweep-all`, 64 to 81 FCWs a corner) the worst fractional spur is -31.5, -35.1 and -29.3 dBc at tt, ss and ff, each at FCW 20+1/1024, where the LMS has not converged after the spur row's two million cycles. Between the ends it is -45.8, -40.2 and -47.4 dBc, at fractions that fold the DTC's 16-code pattern into the loop bandwidth (model on schematic parameters, notes Loop model, section Fractional spur over the range). With the range runs the model bench's ngspice took 24.4, 23.8 and 29.3 CPU-minutes in design runs.
+The committed parameter files, written by the model bench with its range runs (`make model-range`, outside CI for its CPU), list every band that FCW 20 to 24 can need, and the model locks at FCW 20, 22 and 24 at every corner. Over FCW 20 to 24 (`make spur-sweep-all`, 64 to 81 FCWs a corner) the worst fractional spur is -31.5, -35.1 and -29.3 dBc at tt, ss and ff, each at FCW 20+1/1024, where the LMS has not converged after the spur row's two million cycles. Between the ends it is -45.8, -40.2 and -47.4 dBc, at fractions that fold the DTC's 16-code pattern into the loop bandwidth (model on schematic parameters, notes Loop model, section Fractional spur over the range). With the range runs the model bench's ngspice took 24.4, 23.8 and 29.3 CPU-minutes in design runs, and CI runs it without them.
 
 The tracking kick is 78 kHz x FCW/22 (the logic's KICK reset value and the model's presets). The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. 84 kHz held the window until the DTC table stopped reading its odd taps 0.4 ps slow at ff: with the true INL sigma_e at ff fell to 0.52 ps and the bandwidth rose to 4.73 MHz. No fixed kick leaves much margin at both ss and ff, which is why the plan adds a bandwidth control (pending). The loop benches preset prop for the same 78 kHz.
 
