@@ -268,3 +268,7 @@ The gear left a 6 ps overshoot in the settling run on transistors
 
 A large step of the table left the loop unlocked
    In the system testbench (tests/rtl, RTL against a plant) a sudden 8% or 10% step of the whole table left the loop unlocked for 14,000 cycles, and the fine clamp flag was never set, so no band search started. A 7% step, and slow drift in the logic bench, reach the clamp and search again. Not investigated yet.
+
+A first bandwidth control held the window but not its target
+   A control that dithers the DTC code by one code on one edge in eight and correlates the decisions that follow with the dither was tried in the logic and the model (FCW 21+1/256, the committed parameter files, seed 1). Its first estimator measured the sampler's gain alone and took alpha K_fine from the KICK register, so it could not see a prop code that disagrees with KICK, and with noise off it read the dither-led decisions as a high gain, cut the kick and let an exact K walk 0.43 code in the logic bench (limit 0.1). A second estimator, from how far the seven decisions after each dithered one lean back, fixed both and kept every case of the model inside 2.0 to 4.5 MHz (2.22 to 4.12 MHz with the DCO noise 3 dB either way and up to 0.4 ps of white sampler noise). But its estimate wanders by about 20%, and it moved the typical corner from 3.05 to 4.12 MHz against a 3.0 MHz aim and the slow corner to 2.22 MHz, so it would leave less margin than the fixed kick at tt. It is not in the design. A longer estimation window, or an estimator with less variance, is the next step (pending bandwidth-control).
+
