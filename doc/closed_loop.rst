@@ -18,7 +18,7 @@ The whole deck on transistors costs about 1.1 s of CPU a DCO cycle, so a run tha
      - settling, lock error, settling against the model from the same state
    * - cycles
      - every block on transistors, Verilated logic
-     - in lock, 4 ps late of the sampler's decision point, then 4.7 ps early
+     - in lock, 6 ps late of the sampler's decision point, then about 6 ps early
      - counter increments, decision and correction signs, lock offset, loss of reference, output pulses
 
 The whole transistor loop from a phase error stays available as ``make loop-transistors CORNER=...`` (``python3 benches/loop.py --transistors`` under signoff), with ``--cycles`` and ``--step-at`` to set its length.
@@ -48,6 +48,38 @@ The counter model is a ripple of ideal toggle flops sampled on ckr. Its ckv8 del
 
 One free run with the logic held in reset gives the phase of the DCO at the first reference edge, and the reference is moved so that the third cycle, the first whose error holds until the loop acts, starts 15 ps late. The bench fails if the error there is more than 3 ps from the plan. Before the closed loop it runs the loop model from the same preset state and 15 ps start, with the sampler deciding at the free run's decision point, and runs as many reference cycles as the model takes to settle within 5 ps of its lock mean, 30% more of them and the 32-cycle lock window, at most 86 (stepmatch.run_length; the model's trace is kept as model_plan). A run that settles over 20% slower than the model misses step_match in any case, and one up to 30% slower still settles before its window. With the measured kick the tracking prop code is 41 to 43, so the acquisition gear triples it at tt and ss and doubles it at ff (three times 43 would not fit 127), and in the clean-clone CI run on af626bf the settling runs came within 5 ps of their lock means in 33, 32 and 47 cycles of 86. In the run on 88f5625 the model planned 27, 28 and 39 cycles of settling from the free run's decision point, so the runs had 70, 71 and 85 cycles, and they settled in 33, 33 and 47 (31, 31 and 44 in the model from each run's own lock mean).
 
+The gear now triples prop at ff too, with the prop code clipped at 127 (three times 43 is 129), and the first slew's integral steps eight times faster instead of four. The model then plans 23 cycles of settling at every corner, so the runs have 64 cycles. Design runs (``signoff sim signoff/sesdtc.toml loop --corner C``, SESDTC_JOBS=1, schematic and Verilated RTL, five to eight simulations on the eight cores) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - commit
+     - 9118a79
+     - 9118a79
+     - a0dad54
+   * - settle_cycles (model from the run's own state)
+     - 27 (26)
+     - 28 (26)
+     - 29 (26)
+   * - lock_error_ps, lock_mean_ps
+     - 3.644, -2.103
+     - 3.709, -2.221
+     - 3.594, -1.803
+   * - step_error_pct
+     - 3.7
+     - 7.14
+     - 10.34
+   * - CPU of the bench (before the closed loop)
+     - 35.8 (8.5) minutes
+     - 36.0 (8.4) minutes
+     - 38.4 (8.9) minutes
+
+With the factor of 2.5 at ff and the fourfold slew (commit 1913b73) the run at ff had 76 cycles, settled in 39 (36 in the model) with lock_error_ps 4.151 and step_error_pct 7.69, and took 42.2 CPU-minutes.
+
 The settling from the 15 ps start is the step response the model is compared on. The bench writes a parameter file from its own measurements (the oscillator's table and kick, the five DTC delays, the skew) with the sampler deciding at this run's lock mean, runs ``sesdtc_model step`` from this run's codes and start error with no noise, and compares the cycles each takes to settle within 5 ps of its own lock mean. The model counts two more cycles before its start error, which the bench takes off.
 
 .. list-table::
@@ -73,7 +105,7 @@ The timing error of a cycle is the nearest rising ckv edge minus the rising fref
 Cycles bench
 ------------
 
-The cycles bench (benches/cycles.py) runs the whole deck on transistors from lock, with one start late of the sampler's decision point and one early, and then stops the reference. It takes the same measurements and presets as the settling run. One free run of the whole deck with the logic held in reset gives the DCO frequency, the phase at the first reference edge and the decision point. The logic stays in because its bridges' events add time points, and the DCO's frequency follows the time grid: held codes in its place read about 0.5 MHz slower at tt. The fine code is corrected to the nearest LSB from that run, and the phase is moved by what the corrected frequency would have given since the enable. The reference is placed so that the alignment cycle starts 4 ps late of the decision point. After ten cycles it steps 8 ps later, which leaves the error about 4.7 ps early, and ten more cycles follow. The reference then stops and the run goes on for five reference periods.
+The cycles bench (benches/cycles.py) runs the whole deck on transistors from lock, with one start late of the sampler's decision point and one early, and then stops the reference. It takes the same measurements and presets as the settling run. One free run of the whole deck with the logic held in reset gives the DCO frequency, the phase at the first reference edge and the decision point. The logic stays in because its bridges' events add time points, and the DCO's frequency follows the time grid: held codes in its place read about 0.5 MHz slower at tt. The fine code is corrected to the nearest LSB from that run, and the phase is moved by what the corrected frequency would have given since the enable. The reference is placed so that the alignment cycle starts 6 ps late of the decision point. After ten cycles it steps 12 ps later, which leaves the error about 6 ps early less what the loop corrected, and ten more cycles follow. The starts were 4 ps out until the gear's clipped factor of 3 and eightfold first slew moved the late start at ff from 4.53 ps to within 1 ps of the decision point by its tenth cycle (design run on a0dad54), where a cycle's sign is ambiguous. The reference then stops and the run goes on for five reference periods.
 
 The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and decays through Rsub and Cser with about 4 ns. The bench starts it at -0.4 vdd with an .ic line, so both runs keep the behavioural DCO's time plan (reset released at 8 ns, first edge at 12 ns). The free run's frequency is read from 16 to 24 ns. Runs of the whole deck from this start with the logic held in reset for 120 ns (copies of the bench's free-run deck, not the bench) read 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on at tt, ss and ff, and from 16 ns on their 8 ns windows stayed within 30 kHz. With the earlier window of 8 to 12 ns the closed loop ran up to 196 kHz fast of the free run's figure at ss. The logic keeps its acquisition gear, as after any preset start. Every decision of a start has one sign, so the gear never steps down, and each start's correction is the geared kick and the slewing integral.
 
@@ -330,7 +362,7 @@ Design runs at tt on commit 4b7705b (schematic, one ngspice run a core):
 - Where the time goes, from 40 ns slices of the closed-loop deck (10 reference cycles, 11,522 time points, 3.3 Newton iterations a point): 171 s for the whole deck, 31 s with the DTC replaced by an ideal follower of fref, and 149 s with the output buffer removed. The DTC's 477 transistors take 82% of the run, the output buffer's 56 take 13%, and the oscillator, counter model, bridges, logic, sampler and bias 5%. Device evaluation (matrix load) is 90% of the time; the solver 5%. Without the behavioural counter the deck took 6% fewer iterations, and with a 10 ps oscillator edge in place of the fitted 4.4 ps, 7% more.
 - The step is rigid because the devices give no truncation error. A 10 ps maximum step with trtol 1, to let the wire capacitors' truncation error set the step, took 4,221 time points for 40 ns of the DTC alone against 11,214 at 3.62 ps, but moved a DTC delay by 23 ps, so the rigid 3.6 ps grid stays.
 
-The run therefore costs about 20 s of CPU a reference cycle, whatever the cycle holds, and can only be shortened in cycles. It now runs as many as the model takes to settle from the same preset state, 30% more and the 32-cycle window, at most 86 (section Settling run). At ff the acquisition gear can only double prop (three times 43 exceeds 127), so the run settles in about 47 cycles and needs 85; with the measurements that took 47.8 CPU-minutes in a design run beside five to eight other runs, 43.8 in the clean-clone CI run on 88f5625, just under the 45 of one bench run, and 48.7 in the second clean-clone run, over it. A cheaper settling run at ff needs a DTC with fewer transistors at the same range and INL (its range at ff is 291 ps against 240) or a faster acquisition at ff, and neither is built.
+The run therefore costs 20 to 28 s of CPU a reference cycle, whatever the cycle holds, depending on the load of the shared cores, and can only be shortened in cycles. It runs as many as the model takes to settle from the same preset state, 30% more and the 32-cycle window, at most 86 (section Settling run). At ff the acquisition gear could only double prop (three times 43 exceeds 127), so the run settled in about 47 cycles and needed 85; with the measurements that took 47.8 CPU-minutes in a design run beside five to eight other runs, 43.8 in the clean-clone CI run on 88f5625, just under the 45 of one bench run, and 48.7 in the second clean-clone run, over it. The gear now triples prop at ff with the code clipped at 127, and the first slew steps its integral eight times faster, so the run at every corner settles in under 30 cycles and has 64, which took 35.8 to 38.4 CPU-minutes in design runs (section Settling run). The band search of the measurements now interpolates the band from two probes in period and takes four or five runs in place of seven, about 1 CPU-minute less in each loop and cycles bench.
 
 Runs on the first DCO
 ---------------------
