@@ -271,6 +271,46 @@ With the counter's ripple clock, and sign_errors left unprinted rather than stop
 
 The count is right over both starts at every corner. At ff the common drift is again larger than the correction, so the early start's error fell where its decisions asked for a rise (pending track_sign).
 
+With the gear tripling prop at ff (code clipped at 127), the eightfold first slew and the starts 6 ps out, the clean-clone CI run on 3ef0e8f gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - late and early start against the decision point
+     - +6.27 and -7.73 ps
+     - +6.10 and -8.14 ps
+     - +5.67 and -8.17 ps
+   * - error moved over 8 cycles, late and early
+     - -1.749 and +0.913 ps
+     - -1.413 and +1.086 ps
+     - -1.632 and -0.483 ps
+   * - correction and common drift over 8 cycles
+     - +1.331 ps (230.0 kHz) and -0.418 ps (72.2 kHz fast)
+     - +1.250 ps (216.0 kHz) and -0.163 ps (28.2 kHz fast)
+     - +0.574 ps (99.3 kHz) and -1.058 ps (182.8 kHz fast)
+   * - count_errors, sign_errors
+     - 0, 0
+     - 0, 0
+     - 0, 1 (the early start's change)
+   * - lock_offset_ps
+     - -0.219
+     - -0.122
+     - -0.195
+   * - lor_cycles, min_pulse_pct
+     - 2.864, 44.01
+     - 2.841, 41.48
+     - 2.803, 45.54
+   * - CPU of the bench
+     - 33.9 minutes
+     - 32.5 minutes
+     - 39.2 minutes
+
+The geared correction at ff grew by a quarter, and the drift with it, so the early start's error still fell (pending track_sign).
+
 The whole transistor loop (``make loop-transistors``, 70 cycles, started before the run was lengthened) set its fine code from two free runs at every corner: at tt from +342 kHz at fine 8663 to -1 kHz at 8649 (8648 from the mean), at ss from -193 kHz to -66 kHz, and at ff from +1.26 MHz at fine 7869 to -70 kHz at 7825.
 
 The closed loops then ran 70 cycles from 15 ps late (commit da7f845, with the kick slope, the one-sided kick's take-back in the filter and the logic inputs loaded; schematic and Verilated RTL, 3.6 ps step, on the shared machine):
@@ -306,7 +346,7 @@ At tt the error slewed from 15.7 ps to the decision point by cycle 45 and then h
 CI budget
 ---------
 
-CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. The clean-clone run of .ci/run on commit 88f5625 took 3,853 s of wall time and 387.9 CPU-minutes, within the budget: about 2 minutes of build and tests, 3,585 s for the rows and 98 s for the logic fault. signoff runs one bench a core, and .ci/run has each bench run its own ngspice runs one at a time (SESDTC_JOBS=1), so the cores are not oversubscribed. The CPU minutes below are those each bench printed in that run (for the dco and model benches, their ngspice runs alone), with up to eight benches sharing the cores, so they are higher than on a quiet machine. The longest bench run is the settling run at ff, at 43.8 CPU-minutes, the only one within a tenth of the 45.
+CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. The clean-clone run of .ci/run on commit 3ef0e8f took 3,836 s of wall time and 389.1 CPU-minutes, within the budget, and its longest bench run, the cycles bench at ff, took 39.2 CPU-minutes. signoff runs one bench a core, and .ci/run has each bench run its own ngspice runs one at a time (SESDTC_JOBS=1), so the cores are not oversubscribed. The CPU minutes below are those each bench printed in that run (for the dco and model benches, their ngspice runs alone), with up to eight benches sharing the cores, so they are higher than on a quiet machine. The run on 88f5625, before the gear's change and the band search by interpolation, is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -316,40 +356,49 @@ CI runs every row at every corner on the 8-core machine. The budget is 75 minute
      - ss_0p665v_125c
      - ff_0p735v_m40c
      - Sum
+     - Sum on 88f5625
    * - dco (probes and band table, ngspice)
      - 15.7
-     - 19.0
-     - 16.3
+     - 19.4
+     - 17.4
+     - 52.5
      - 51.0
    * - dtc
-     - 7.4
-     - 8.4
-     - 6.3
+     - 6.9
+     - 8.6
+     - 6.4
+     - 21.9
      - 22.1
    * - dtc, wire loads doubled
-     - 7.2
-     - 11.6
-     - 5.8
+     - 7.4
+     - 10.4
+     - 7.5
+     - 25.3
      - 24.5
    * - model (ngspice)
-     - 17.0
-     - 16.8
-     - 17.0
+     - 17.8
+     - 19.7
+     - 19.5
+     - 57.0
      - 50.8
-   * - loop (settling run; 70, 71 and 85 reference cycles)
-     - 40.1
-     - 39.9
-     - 43.8
+   * - loop (settling run; 64 reference cycles at every corner, 70, 71 and 85 on 88f5625)
+     - 38.8
+     - 38.0
+     - 39.0
+     - 115.8
      - 123.8
    * - cycles
-     - 35.0
-     - 30.8
-     - 40.2
+     - 33.9
+     - 32.5
+     - 39.2
+     - 105.6
      - 106.0
 
-These add up to 378.2 CPU-minutes; the rest of the 387.9 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The faults run after every row; the circuit fault's three model runs would add about 15 to 20 minutes of wall time after the rows and about 50 CPU-minutes, past both budgets, so it stays out of the CI configuration.
+These add up to 378.1 CPU-minutes; the rest of the 389.1 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault (125 s). The settling runs took 8 fewer CPU-minutes in all for 28 fewer cycles, and the model bench's ngspice runs 6 more for the same work, because the load on the shared cores differs from run to run. The room left is 31 CPU-minutes (7%), about what the load moved the same benches between the two runs on 88f5625 and 73be02f (387.9 and 417.7 CPU-minutes), so a run on a busier machine could still go over the 420 (pending ci-budget). The faults run after every row, and the circuit fault's three model runs would add about 20 minutes of wall time and about 57 CPU-minutes, past both budgets, so it stays out of the CI configuration (pending fault-circuit).
 
-The model bench can also measure every band that FCW 20 to 24 can need (Loop model, section FCW range). In design runs with SESDTC_JOBS=1 beside up to eight other simulations (build/runs/model_tt and model_ss on commit 3e1b492, build/runs/model_ff on eebf0d7), its ngspice runs took 24.4, 23.8 and 29.3 CPU-minutes at tt, ss and ff, against 17.0, 16.8 and 17.0 in the clean-clone CI run on 88f5625. The range runs are 6.1, 3.6 and 11.5 minutes of that, and the measurements the bench made before took 0.8 to 3.4 minutes more than in the CI run under the day's load. With the range runs the CI run on 88f5625 would have taken about 409 CPU-minutes and the one on 73be02f about 439, over the 420. The model bench at ff would stay well inside the 45 minutes of one bench run, but the range runs would also start the cycles bench at ff, which waits for a free core behind the model benches, about 7 minutes later and bring the wall time near 75 minutes. CI therefore runs the model bench without the range runs, and the model_range bench (make model-range) writes the committed parameter files with them.
+In the run on 88f5625 (3,853 s, 387.9 CPU-minutes) the benches added up to 378.2 CPU-minutes, and the settling run at ff, then 85 cycles, took 43.8.
+
+The model bench can also measure every band that FCW 20 to 24 can need (Loop model, section FCW range). In design runs with SESDTC_JOBS=1 beside up to eight other simulations (build/runs/model_tt and model_ss on commit 3e1b492, build/runs/model_ff on eebf0d7), its ngspice runs took 24.4, 23.8 and 29.3 CPU-minutes at tt, ss and ff, against 17.0, 16.8 and 17.0 in the clean-clone CI run on 88f5625. The range runs are 6.1, 3.6 and 11.5 minutes of that, and the measurements the bench made before took 0.8 to 3.4 minutes more than in the CI run under the day's load. With the range runs the CI run on 88f5625 would have taken about 409 CPU-minutes and the one on 73be02f about 439, over the 420. The model bench at ff would stay well inside the 45 minutes of one bench run, but the range runs would add about 21 CPU-minutes to a CI run that has 31 to spare (run on 3ef0e8f above) and whose use moves by about as much with the load. CI therefore runs the model bench without the range runs, and the model_range bench (make model-range) writes the committed parameter files with them.
 
 The run before, on commit af626bf, took 5,149 s and 503.2 CPU-minutes, with a settling run of 86 cycles at every corner (57.4, 57.5 and 58.3 CPU-minutes) and the cycles bench at 42.7 and 40.2 at tt and ss. The settling run now has as many cycles as its settling needs (section Settling run), which took 16 cycles off at tt and 15 at ss, about 10 CPU-minutes each at that run's rate. Most of the rest of the difference is the load on the shared cores, which differed between the two runs: benches whose work did not change took 10 to 25% less CPU (the dco bench 2.6 to 4.1 minutes a corner less, the model bench's ngspice runs 3.4 to 5.6, the cycles bench 7.7 and 9.4 at tt and ss, the settling run at ff 14.5 for one cycle less). The budget is therefore met with little room where the load is heavier: the settling run at ff is 1.2 CPU-minutes under its 45. A second clean-clone run on 73be02f (only documents and pending reasons changed since 88f5625) printed every figure as the first did, but took 4,199 s of wall time and 417.7 CPU-minutes, with the settling runs at 42.3, 44.9 and 48.7 CPU-minutes, the cycles bench at 37.3, 33.8 and 43.4, the dco bench at 17.0, 21.0 and 16.8 and the model bench's ngspice runs at 17.5, 18.2 and 18.9: the settling run at ff went over its 45 (pending ci-budget).
 

@@ -239,7 +239,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - serious
      - CI at 180 CPU-minutes could not hold every row at every corner.
      - CI on the 8-core machine within 75 minutes of wall time and 420 CPU-minutes, no bench run over 45; the settling from the start error is the compared step; a measured cost table.
-     - .ci/run prints nproc, wall and CPU time; the cost table in Closed loop in ngspice, section CI budget. The clean-clone run on 88f5625 took 64.2 minutes and 387.9 CPU-minutes, and its longest bench run, the settling run at ff, 43.8 CPU-minutes; a second run on 73be02f, same figures, took 70.0 minutes and 417.7 CPU-minutes, and its settling run at ff 48.7 (pending ci-budget). The settling run has as many cycles as the model's settling from the same state needs (stepmatch.run_length, tests/test_stepmatch.py). The circuit fault stays out of CI for time (pending fault-circuit).
+     - .ci/run prints nproc, wall and CPU time; the cost table in Closed loop in ngspice, section CI budget. The clean-clone run on 88f5625 took 64.2 minutes and 387.9 CPU-minutes, and its longest bench run, the settling run at ff, 43.8 CPU-minutes; a second run on 73be02f, same figures, took 70.0 minutes and 417.7 CPU-minutes, and its settling run at ff 48.7. With the gear tripling prop at ff and the eightfold first slew the settling runs have 64 cycles, and the run on 3ef0e8f took 63.9 minutes and 389.1 CPU-minutes, its longest bench run (the cycles bench at ff) 39.2; the CPU room is about the spread between runs (pending ci-budget). The settling run has as many cycles as the model's settling from the same state needs (stepmatch.run_length, tests/test_stepmatch.py). The circuit fault stays out of CI for time (pending fault-circuit).
    * - P1
      - serious
      - A control that holds the rate of equal decisions mistakes white sampler noise for gain.
