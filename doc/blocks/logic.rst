@@ -65,7 +65,8 @@ the reference edge. At edge k the logic does the following:
    that sum held to -32 .. 31. A frequency error of 8% moves d by about 1.8
    cycles an edge, so d alone wrapped every few dozen edges and swung the fine code
    across the bank. A change of 32 cycles or more in one edge cannot be told
-   from one the other way, which no DCO can do.
+   from one the other way, but that needs 8 GHz of frequency error, beyond
+   the DCO's whole range.
 2. The decision is b = +1 when q = 1 (the DCO edge came before FREF_D, so the
    DCO is early) and b = -1 when q = 0.
 3. The filter steps its integral and sets its outputs as described below.
