@@ -298,29 +298,12 @@ def measure_dco(corner, target, folder, cpu, sensitivity=True):
 
 # DCO bands of the whole FCW range
 
-def gray_rank(band):
-    """Place of a band in the Gray sequence of the band code."""
-    rank, shifted = band, band >> 1
-    while shifted:
-        rank ^= shifted
-        shifted >>= 1
-    return rank
+gray_rank = dcobench.gray_rank
 
 
 def range_sequence(bands, codes=RANGE_CODES):
-    """The bands at each of the codes, in Gray order of the band code, each band entered at
-    the code the last one ended on. A point after band bit 5 or 6 changes is repeated as in
-    the dco bench's sweep. Returns the points and, for each (band, fine), the index kept."""
-    order = sorted(set(bands), key=gray_rank)
-    points, keep = [], {}
-    for index, band in enumerate(order):
-        fines = codes if index % 2 == 0 else codes[::-1]
-        changed = order[index - 1] ^ band if index else 0
-        repeats = max([count for bit, count in dcobench.SLOW_REPEATS.items() if changed >> bit & 1], default=0)
-        for place, fine in enumerate(fines):
-            points += [dcochar.Point(band, fine, 0, 0)] * (1 + (repeats if place == 0 else 0))
-            keep[band, fine] = len(points) - 1
-    return points, keep
+    """The bands at each of the codes in the dco bench's Gray order, with its slow-bit repeats."""
+    return dcobench.gray_sequence(bands, codes)
 
 
 def range_runs(corner, folder, bands, ends, prefix):

@@ -39,24 +39,35 @@ PROBE = dcochar.Timing(settle=2e-9, window=1.2e-9, hold=0.0)
 DNL_TIMING = dcochar.Timing(settle=2.5e-9, window=0.8e-9, hold=3e-9, fine_hold=3e-9)
 
 
-def gray(count):
-    return [k ^ (k >> 1) for k in range(count)]
+def gray_rank(band):
+    """Place of a band in the Gray sequence of the band code."""
+    rank, shifted = band, band >> 1
+    while shifted:
+        rank ^= shifted
+        shifted >>= 1
+    return rank
+
+
+def gray_sequence(bands, codes):
+    """The bands at each of the fine codes, in Gray order of the band code, each band entered
+    at the code the last one ended on. The first point after band bit 5 or 6 changes is
+    repeated (SLOW_REPEATS). Returns the points and, for each (band, fine), the index kept."""
+    order = sorted(set(bands), key=gray_rank)
+    points, keep = [], {}
+    for index, band in enumerate(order):
+        fines = codes if index % 2 == 0 else codes[::-1]
+        changed = order[index - 1] ^ band if index else 0
+        repeats = max([count for bit, count in SLOW_REPEATS.items() if changed >> bit & 1], default=0)
+        for place, fine in enumerate(fines):
+            points += [dcochar.Point(band, fine, 0, 0)] * (1 + (repeats if place == 0 else 0))
+            keep[band, fine] = len(points) - 1
+    return points, keep
 
 
 def band_sequence():
     """Every band at fine 0 and at the top fine code, in Gray order so that one band switch
-    moves at a time; the fine code alternates so that each band is entered at the code the
-    last one ended on. Returns the points and, for each (band, fine), the index kept."""
-    order = gray(dcochar.BANDS)
-    points, keep = [], {}
-    for index, band in enumerate(order):
-        codes = (0, dcochar.FINE_TOP) if index % 2 == 0 else (dcochar.FINE_TOP, 0)
-        changed = (order[index - 1] ^ band).bit_length() - 1 if index else 0
-        for place, fine in enumerate(codes):
-            repeats = SLOW_REPEATS.get(changed, 0) if place == 0 else 0
-            points += [dcochar.Point(band, fine, 0, 0)] * (1 + repeats)
-            keep[band, fine] = len(points) - 1
-    return points, keep
+    moves at a time."""
+    return gray_sequence(range(dcochar.BANDS), (0, dcochar.FINE_TOP))
 
 
 def band_estimate(probe):

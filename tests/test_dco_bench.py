@@ -26,7 +26,7 @@ def test_band_sequence_moves_one_switch_or_the_fine_code_at_a_time():
 
 def test_band_sequence_repeats_a_point_after_a_slow_bit_changes():
     points, keep = dco.band_sequence()
-    order = dco.gray(dcochar.BANDS)
+    order = [k ^ (k >> 1) for k in range(dcochar.BANDS)]
     # bit 6 changes once (63 to 64 in the sequence), bit 5 twice, each way
     entering = keep[order[64], dcochar.FINE_TOP if 64 % 2 else 0]
     assert points[entering - dco.SLOW_REPEATS[6]:entering + 1] == [points[entering]] * (1 + dco.SLOW_REPEATS[6])
