@@ -44,11 +44,10 @@ SETTLE_BOUND = 5e-12
 STEP_BOUND = 1e-12
 LOCK_WINDOW = 32
 # The settling from the start error is the step the model is compared on, so no second step runs;
-# --step-at adds one outside CI. Where three times the preset prop code does not fit 127 (43 at
-# ff), the gear multiplies it by 2.5. A run of SETTLING_CYCLES has its lock window on cycles 54 to
-# 85. The settling run
-# is that long at most: it runs as many cycles as the model, started from the same state, takes
-# to settle, SETTLE_ROOM more of them, and the lock window. A run that settles over 20% slower
+# --step-at adds one outside CI. A run of SETTLING_CYCLES would have its lock window on cycles 54
+# to 85; with the gear tripling prop at every corner the model settles in about 23 cycles, so the
+# runs have 64. The settling run is that long at most: it runs as many cycles as the model,
+# started from the same state, takes to settle, SETTLE_ROOM more of them, and the lock window. A run that settles over 20% slower
 # than the model misses step_match anyway, and one up to 30% slower still settles before its window.
 SETTLING_CYCLES = 86
 SETTLE_ROOM = 0.3
