@@ -1,4 +1,4 @@
-"""Twenty reference cycles of the whole transistor deck from lock, late and then early, then the reference stops."""
+"""Reference cycles of the whole transistor deck from lock, late and then early, then the reference stops."""
 
 import argparse
 import sys
@@ -13,6 +13,11 @@ import waveform  # noqa: E402
 from loop import BenchError, REFERENCE_PERIOD, ALIGN_CYCLE  # noqa: E402
 
 CYCLES = 10
+# Cycles before each start's ten that its change leaves out. The late start holds the preset prop
+# and pb low until the gear and the first decision act (three cycles after alignment), and the
+# early start's first cycle still runs at the late start's pb.
+LATE_LEAD = 3
+EARLY_LEAD = 1
 # Each start sits this far from the decision point, and a cycle nearer than MARGIN to it is
 # ambiguous. The geared kick and the first slew's eightfold integral move the late start by up to
 # about 3.6 ps over its ten cycles (ff), so it starts 6 ps out to stay clear of the margin.
@@ -21,8 +26,9 @@ MARGIN = 1e-12
 # After the late start's cycles the reference steps this much later, which puts the error as
 # far early of the decision point as it started late, less what the loop corrected meanwhile.
 PHASE_STEP = 2 * START_OFFSET
-# A change of timing error under this is undecided. Grid noise on one edge is at most about
-# 0.01 ps, and a right correction moves the error by about 0.5 ps over eight cycles.
+# A change of timing error, or a difference of the two starts' changes, under this is undecided.
+# Grid noise on one edge is at most about 0.01 ps, and a right correction moves each start by
+# about 0.5 ps over eight cycles.
 CHANGE_MARGIN = 0.1e-12
 # reference periods simulated after the last edge, one more than the specification's 4
 LOR_WAIT = 5
@@ -41,6 +47,15 @@ FREE_RUN_END = 0.8e-9
 # at tt, ss and ff, and from 16 to 120 ns its 8 ns windows stayed within 30 kHz. The early window
 # of 8 to 12 ns left the DCO up to 196 kHz fast of the free run's figure in the closed loop at ss.
 FREQUENCY_WINDOW = (16e-9, 24e-9)
+# The second free run lets the logic act from the late start with its integral step at zero, so
+# the DCO runs with the closed loop's time points and its geared prop code. It reads the frequency
+# over the cycles after alignment whose codes held.
+ACTING_CYCLES = 7
+
+
+def shifted_error(error, correction, presets, frequency):
+    """Timing error at the first edge after the fine code moved by correction since the enable."""
+    return error - (PLAN.first_edge - loop.ENABLE_AT) * correction * presets.k_fine / frequency
 
 
 def start_levels(vdd):
@@ -56,12 +71,8 @@ def reference_plan(first, step_at, count):
 
 
 def free_run(corner, presets, target, max_step):
-    """Fine code, timing error at the first edge and decision point from one free run of the
-    whole deck with the logic held in reset.
-
-    The fine code is corrected to the nearest LSB from this run alone, and the phase is moved
-    by what the corrected frequency would have given since the enable.
-    """
+    """Fine code, timing error at the first edge, decision point and frequency from one free run
+    of the whole deck with the logic held in reset."""
     # The logic and its bridges stay in, because their events add time points and the DCO's
     # frequency moves with the time grid: held codes in their place read 0.55 MHz slower at tt.
     logic = loop.build_logic(corner.folder, "freerun_logic", presets.generics())
@@ -74,17 +85,62 @@ def free_run(corner, presets, target, max_step):
                                                                  PLAN.frequency_from)
     window = (time > FREQUENCY_WINDOW[0]) & (time < FREQUENCY_WINDOW[1])
     sub = float(np.mean(vectors[f"v({SUB_NODE})"][window]))
+    fine = corrected_fine(presets, frequency - presets.k_fine * presets.fine, target)
+    print(f"# free run at fine {presets.fine}, pb 0, logic in reset: {frequency / 1e9:.6f} GHz, "
+          f"{(frequency - target) / 1e3:+.1f} kHz from the target, sub-node {sub * 1e3:+.2f} mV, decision point "
+          f"{offset * 1e12:.2f} ps; fine set to {fine}")
+    return fine, error, offset, frequency
 
+
+def corrected_fine(presets, base, target):
+    """Fine code that puts the DCO a kick below the target with pb low, from its frequency
+    base at fine code 0 with pb low."""
     kick = presets.alpha * presets.prop_step / 2
-    correction = round((target - kick - frequency) / presets.k_fine)
-    fine = presets.fine + correction
-    if not 0 <= fine <= loop.FINE_TOP:
-        raise BenchError(f"fine code {fine} for the target is outside the bank")
-    error -= (PLAN.first_edge - loop.ENABLE_AT) * correction * presets.k_fine / frequency
-    print(f"# free run at fine {presets.fine}, pb 0: {frequency / 1e9:.6f} GHz, {(frequency - target) / 1e3:+.1f} kHz "
-          f"from the target, sub-node {sub * 1e3:+.2f} mV, decision point {offset * 1e12:.2f} ps; fine set to {fine}, "
-          f"timing error at the first edge {error * 1e12:.2f} ps")
-    return fine, error, offset
+    wanted = round((target - kick - base) / presets.k_fine)
+    if not 0 <= wanted <= loop.FINE_TOP:
+        raise BenchError(f"fine code {wanted} for the target is outside the bank")
+    return wanted
+
+
+def acting_run(corner, presets, fine, shift, target, max_step):
+    """Fine code from a free run with the logic acting from the late start and its codes held.
+
+    The integral step is zero, so the fine code stays but for the gear's take-back, prop takes
+    the gear's code as in the closed loop, and pb follows decisions that all ask one way. The
+    DCO then runs with every bridge event of the closed loop, and the frequency over the cycles
+    whose codes held, less their fine code and pb swing, sets the fine code.
+    """
+    presets.extra["RHO_RESET"] = 0
+    try:
+        logic = loop.build_logic(corner.folder, "acting_logic", presets.generics(fine))
+    finally:
+        del presets.extra["RHO_RESET"]
+    count = ALIGN_CYCLE + ACTING_CYCLES + 1
+    edges = reference_plan(PLAN.first_edge + shift, count, count)
+    names = ["ckv", "fref", *loop.bus("fine", 14), *loop.bus("prop", 7), "pb"]
+    deck = loop.deck_text(corner, {}, logic, edges, edges[-1] + 0.2e-9, max_step, names,
+                          release_at=PLAN.reset_release, initial=start_levels(corner.vdd))
+    loop.run_ngspice(deck, corner.folder, "acting", minutes=30)
+    time, vectors = loop.read_run(corner.folder, "acting", names)
+    vdd = corner.vdd
+    sent = waveform.crossings(time, vectors["v(fref)"], vdd / 2)
+    if sent.size != count:
+        raise BenchError(f"{sent.size} reference edges at the DTC input where {count} were sent")
+    sent = sent[ALIGN_CYCLE:]
+
+    def bus_at(name, width):
+        return sum(looptiming.levels_at(time, vectors[f"v({name}{bit})"], sent, vdd) << bit for bit in range(width))
+
+    dco = waveform.crossings(time, vectors["v(ckv)"], vdd / 2)
+    base, first, last, (held, prop, pb) = looptiming.held_frequency(
+        sent, dco, bus_at("fine", 14), bus_at("prop", 7), looptiming.levels_at(time, vectors["v(pb)"], sent, vdd),
+        presets.k_fine, presets.prop_step)
+    wanted = corrected_fine(presets, base, target)
+    aim = target - presets.alpha * presets.prop_step / 2
+    print(f"# free run with the logic acting and rho 0 from fine {fine}, cycles {first + ALIGN_CYCLE} to "
+          f"{last + ALIGN_CYCLE} at fine {held}, prop {prop}, pb {pb}: {(base + presets.k_fine * fine - aim) / 1e3:+.1f} "
+          f"kHz from the aim at fine {fine} and pb 0; fine set to {wanted}")
+    return wanted
 
 
 def main():
@@ -101,15 +157,21 @@ def main():
     print(presets.describe())
     print(f"# CPU of the measurements {clock.minutes():.1f} minutes")
 
-    fine, error, offset = free_run(corner, presets, target, max_step)
+    # the free run in reset gives the phase and a first fine code, the acting run the final one
+    first_fine, error, offset, frequency = free_run(corner, presets, target, max_step)
+    shift = loop.start_shift(shifted_error(error, first_fine - presets.fine, presets, frequency), presets,
+                             offset + START_OFFSET)
+    fine = acting_run(corner, presets, first_fine, shift, target, max_step)
+    error = shifted_error(error, fine - presets.fine, presets, frequency)
+    print(f"# timing error at the first edge {error * 1e12:.2f} ps at fine {fine}")
     shift = loop.start_shift(error, presets, offset + START_OFFSET)
     logic = loop.build_logic(corner.folder, "cycles_logic", presets.generics(fine))
     if loop.LOR_NODE not in logic[2]:
         raise BenchError(f"the logic ({loop.LOGIC_TOP}) has no {loop.LOR_NODE} output")
 
-    # alignment, ten cycles late, a phase step, ten cycles early, then the reference stops
-    step_at = ALIGN_CYCLE + CYCLES
-    count = step_at + CYCLES
+    # alignment, the late start, a phase step, the early start, then the reference stops
+    step_at = ALIGN_CYCLE + LATE_LEAD + CYCLES
+    count = step_at + EARLY_LEAD + CYCLES
     edges = reference_plan(PLAN.first_edge + shift, step_at, count)
     stop = edges[-1] + LOR_WAIT * REFERENCE_PERIOD
     names = ["ckv", "ckvb", "fref", "fref_d", "ckr", "q", "ckout", *loop.bus("cnt", 6), *loop.bus("code", 9),
@@ -172,21 +234,30 @@ def main():
                fmt=["%d", "%.4f", "%.4f", "%d", "%d", "%d", "%d", "%d", "%d"])
 
     # both starts: decisions against the decision point, and the correction's sign
+    # each start whole, and the ten cycles of it whose change is judged
     starts = {"late": slice(ALIGN_CYCLE, step_at), "early": slice(step_at, count)}
+    judged = {"late": slice(ALIGN_CYCLE + LATE_LEAD, step_at), "early": slice(step_at + EARLY_LEAD, count)}
     distance = errors - offsets
     if not (distance[starts["late"]][0] > MARGIN and distance[starts["early"]][0] < -MARGIN):
         raise BenchError(f"the starts are {distance[starts['late']][0] * 1e12:+.2f} and "
                          f"{distance[starts['early']][0] * 1e12:+.2f} ps from the decision point, not on both sides")
     span = looptiming.fraction_period(loop.FCW_CODE)
-    changes = {}
-    for name, part in starts.items():
+    changes, predicted = {}, {}
+    for name, part in judged.items():
         changes[name] = looptiming.correction_change(errors[part], codes[part], span)
-        print(f"# {name} start {distance[part][0] * 1e12:+.2f} ps from the decision point, q "
-              f"{''.join(map(str, decisions[part]))}, error moved {changes[name] * 1e12:+.3f} ps over {span} cycles")
+        predicted[name] = looptiming.predicted_change(fines[part], props[part], pbs[part], codes[part], span,
+                                                      presets.k_fine, presets.prop_step, target, REFERENCE_PERIOD)
+        whole = starts[name]
+        print(f"# {name} start {distance[whole][0] * 1e12:+.2f} ps from the decision point, q "
+              f"{''.join(map(str, decisions[whole]))}, error moved {changes[name] * 1e12:+.3f} ps over {span} cycles "
+              f"from cycle {part.start}")
     correction, drift = looptiming.correction_split(changes["late"], changes["early"])
     hertz = target * loop.REFERENCE_HZ / span
     print(f"# correction {correction * 1e12:+.3f} ps over {span} cycles ({correction * hertz / 1e3:+.1f} kHz), "
           f"common drift {drift * 1e12:+.3f} ps ({-drift * hertz / 1e3:+.1f} kHz of residual DCO frequency)")
+    print(f"# late start's change less the early start's {(changes['late'] - changes['early']) * 1e12:+.3f} ps, "
+          f"against {(predicted['late'] - predicted['early']) * 1e12:+.3f} ps from the logged codes "
+          f"(2 x {span} kicks and the integral)")
     print(f"count_errors = {looptiming.count_errors(increments, counted, loop.FCW)}")
     print(f"lock_offset_ps = {np.mean(offsets[starts['late']]) * 1e12:.3f}")
     print(f"mean_error_ps = {np.mean(errors[starts['late']]) * 1e12:.3f}")
@@ -199,14 +270,25 @@ def main():
     powered = time > loop.SUPPLY_RAMP
     print(f"min_pulse_pct = {looptiming.min_pulse_pct(time[powered], wave('ckout')[powered], vdd, period):.2f}")
 
-    # Last: a cycle too near the decision point or an undecided change gives no sign_errors, so the
-    # track_sign row fails, while the figures above, which do not depend on it, stand.
+    # Last: a start that leaves its side of the decision point, or an undecided correction, gives no
+    # sign_errors, so the track_sign row fails, while the figures above, which do not depend on it, stand.
+    # The correction is judged on the difference of the two starts, which the common drift leaves
+    # alone; a start whose own change goes against its decisions is only reported.
     wrong = 0
+    asks = {}
     try:
-        for part in starts.values():
+        for name, part in starts.items():
+            crossed = looptiming.side_crossings(distance[part], name == "late", MARGIN)
+            if crossed.size:
+                raise waveform.EdgeError(f"the {name} start left its side of the decision point (within "
+                                         f"{MARGIN * 1e12:.0f} ps) at cycle {crossed[0] + part.start}")
             wrong += looptiming.sign_errors(errors[part], decisions[part], offsets[part], MARGIN)
-            wrong += looptiming.correction_sign_errors(errors[part], decisions[part], codes[part], span,
-                                                       CHANGE_MARGIN)
+            asks[name] = looptiming.correction_ask(decisions[judged[name]], codes[judged[name]], span)
+            if asks[name] != 0 and (changes[name] > 0) != (asks[name] > 0):
+                print(f"# the {name} start's own change ({changes[name] * 1e12:+.3f} ps) goes against what its "
+                      "decisions asked")
+        wrong += looptiming.correction_difference_errors(changes["late"], changes["early"], asks["late"],
+                                                         asks["early"], CHANGE_MARGIN)
     except waveform.EdgeError as failure:
         print(f"# sign_errors not printed, so the track_sign row fails: {failure}")
     else:

@@ -267,29 +267,58 @@ def correction_change(errors, codes, span):
     return float(np.mean(errors[same + span] - errors[same]))
 
 
+def correction_ask(decisions, codes, span):
+    """Net sign the decisions ask of the pairs' changes: q = 0 (DCO late) asks for a falling
+    error and q = 1 for a rising one, and each pair (k, k + span) is acted on by the decisions
+    of cycles k to k + span - 1. Positive asks for a rise, negative for a fall, 0 for nothing."""
+    decisions = np.asarray(decisions)
+    if decisions.shape != np.shape(codes):
+        raise EdgeError("need one decision for each cycle")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise EdgeError("a decision is not 0 or 1")
+    signs = 2 * decisions.astype(int) - 1
+    return int(sum(np.sum(signs[first:first + span]) for first in same_code_pairs(codes, span)))
+
+
 def correction_sign_errors(errors, decisions, codes, span, margin):
     """1 when the timing error of one start moved against what its decisions asked, else 0.
 
-    q = 0 (DCO late) asks for a faster DCO and so a falling error, q = 1 for a rising one. The
-    change is correction_change, and the ask is the net of the decisions that act on it: for
-    each pair (k, k + span), those of cycles k to k + span - 1. A change within margin of zero,
-    or decisions that ask for nothing on balance, leave the sign undecided, which is an error.
+    The change is correction_change and the ask correction_ask. A change within margin of
+    zero, or decisions that ask for nothing on balance, leave the sign undecided, which is an
+    error. A residual frequency error of the DCO moves the change too, so this judges one start
+    alone, which correction_difference_errors does not.
     """
     errors = np.asarray(errors, float)
-    decisions = np.asarray(decisions)
-    if decisions.shape != errors.shape:
+    if np.shape(decisions) != errors.shape:
         raise EdgeError("need one decision for each timing error")
-    if not np.all(np.isin(decisions, (0, 1))):
-        raise EdgeError("a decision is not 0 or 1")
     change = correction_change(errors, codes, span)
-    signs = 2 * decisions.astype(int) - 1
-    ask = int(sum(np.sum(signs[first:first + span]) for first in same_code_pairs(codes, span)))
+    ask = correction_ask(decisions, codes, span)
     if ask == 0:
         raise EdgeError("the decisions ask for no correction on balance")
     if abs(change) < margin:
         raise EdgeError(f"the timing error moved {change * 1e12:+.3f} ps over {span} cycles, within "
                         f"{margin * 1e12:.2f} ps of none, so the sign of the correction is undecided")
     return int((change > 0) != (ask > 0))
+
+
+def correction_difference_errors(late_change, early_change, late_ask, early_ask, margin):
+    """1 when the late start's change less the early start's has the wrong sign, else 0.
+
+    The late start's decisions must ask for a fall and the early start's for a rise, and the
+    loop's correction then makes the difference negative. A residual frequency error moves
+    both starts alike and drops out of the difference, however large it is. A difference
+    within margin of zero is undecided, which is an error.
+    """
+    if not (np.isfinite(late_change) and np.isfinite(early_change)):
+        raise EdgeError("the changes of both starts must be finite")
+    if not (late_ask < 0 < early_ask):
+        raise EdgeError(f"the late start's decisions ask {late_ask:+d} and the early start's {early_ask:+d}, "
+                        "not a fall and a rise")
+    difference = late_change - early_change
+    if abs(difference) < margin:
+        raise EdgeError(f"the late start's change less the early start's is {difference * 1e12:+.3f} ps, within "
+                        f"{margin * 1e12:.2f} ps of none, so the sign of the correction is undecided")
+    return int(difference > 0)
 
 
 def correction_split(late_change, early_change):
@@ -302,6 +331,73 @@ def correction_split(late_change, early_change):
     if not (np.isfinite(late_change) and np.isfinite(early_change)):
         raise EdgeError("the changes of both starts must be finite")
     return (early_change - late_change) / 2, (early_change + late_change) / 2
+
+
+def side_crossings(distance, late, margin):
+    """Cycles of one start that are not at least margin on its own side of the decision point
+    (late: distance above margin, early: below -margin)."""
+    distance = np.asarray(distance, float)
+    if distance.ndim != 1 or distance.size == 0 or not np.all(np.isfinite(distance)):
+        raise EdgeError("need a finite distance from the decision point for each cycle")
+    wrong = distance <= margin if late else distance >= -margin
+    return np.nonzero(wrong)[0]
+
+
+def dco_offsets(fines, props, pbs, k_fine, prop_step):
+    """DCO frequency of each cycle's codes, against fine code 0 with pb low: K_fine a fine code
+    and, while pb is high, the pb swing of each prop unit."""
+    fines, props, pbs = (np.asarray(values, float) for values in (fines, props, pbs))
+    if not (fines.shape == props.shape == pbs.shape) or fines.ndim != 1:
+        raise EdgeError("need one fine code, prop code and pb for each cycle")
+    if not np.all(np.isin(pbs, (0, 1))):
+        raise EdgeError("a pb level is not 0 or 1")
+    if not (k_fine > 0 and prop_step > 0):
+        raise EdgeError("K_fine and the pb swing must be positive")
+    return k_fine * fines + prop_step * props * pbs
+
+
+def predicted_change(fines, props, pbs, codes, span, k_fine, prop_step, frequency, period):
+    """Change of timing error over span cycles that the logged codes predict, from the same
+    pairs as correction_change, less the change at fine code 0 with pb low.
+
+    The codes are read at each reference edge and change once a cycle, about half-way between
+    edges, so a cycle runs at the mean of the codes read at its two ends. A DCO faster by df
+    makes the error fall by df period / frequency a cycle.
+    """
+    offsets = dco_offsets(fines, props, pbs, k_fine, prop_step)
+    if not (frequency > 0 and period > 0):
+        raise EdgeError("the DCO frequency and the reference period must be positive")
+    per_cycle = -(offsets[:-1] + offsets[1:]) / 2 * period / frequency
+    same = same_code_pairs(codes, span)
+    return float(np.mean([np.sum(per_cycle[first:first + span]) for first in same]))
+
+
+def held_frequency(sent, dco_edges, fines, props, pbs, k_fine, prop_step, least=2):
+    """DCO frequency at fine code 0 with pb low, from the longest run of reference cycles over
+    which the codes read at every reference edge stayed the same.
+
+    Returns that frequency, the first and last edge of the run and its codes. A run shorter
+    than least cycles is an error, because a window under a few nanoseconds carries the
+    simulator's grid scatter.
+    """
+    sent = np.asarray(sent, float)
+    if sent.ndim != 1 or any(np.shape(values) != sent.shape for values in (fines, props, pbs)):
+        raise EdgeError("need the codes at each reference edge")
+    codes = np.column_stack([np.asarray(values) for values in (fines, props, pbs)])
+    best, start = (0, 0), 0
+    for index in range(1, sent.size + 1):
+        if index == sent.size or np.any(codes[index] != codes[start]):
+            if index - 1 - start > best[1] - best[0]:
+                best = (start, index - 1)
+            start = index
+    first, last = best
+    if last - first < least:
+        raise EdgeError(f"the codes held for {last - first} reference cycles at most, {least} needed")
+    dco_edges = np.asarray(dco_edges, float)
+    frequency = waveform.frequency(dco_edges[(dco_edges > sent[first]) & (dco_edges < sent[last])])
+    fine, prop, pb = codes[first]
+    offset = dco_offsets([fine], [prop], [pb], k_fine, prop_step)[0]
+    return frequency - offset, first, last, (int(fine), int(prop), int(pb))
 
 
 def transitions(time, value, level):

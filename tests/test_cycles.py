@@ -274,3 +274,116 @@ def test_reference_plan_steps_later_from_the_step():
     assert np.diff(edges)[:11] == pytest.approx(np.full(11, 4e-9), abs=1e-18)
     assert edges[12] - edges[11] == pytest.approx(4e-9 + cycles.PHASE_STEP, abs=1e-18)
     assert edges[21] - edges[12] == pytest.approx(9 * 4e-9, abs=1e-18)
+
+
+def test_correction_difference_with_a_drift_larger_than_the_correction():
+    # both starts drift -1.06 ps over eight cycles, the correction moves them 0.57 ps apart each way
+    drift, correction = -1.06e-12, 0.57e-12
+    late, early = drift - correction, drift + correction
+    assert early < 0  # the early start's own change goes against its decisions
+    assert lt.correction_difference_errors(late, early, -8, 8, 0.1e-12) == 0
+    # the same drift with the correction inverted must count
+    assert lt.correction_difference_errors(drift + correction, drift - correction, -8, 8, 0.1e-12) == 1
+    # and so with the drift the other way
+    assert lt.correction_difference_errors(1.06e-12 - correction, 1.06e-12 + correction, -8, 8, 0.1e-12) == 0
+    assert lt.correction_difference_errors(1.06e-12 + correction, 1.06e-12 - correction, -8, 8, 0.1e-12) == 1
+
+
+def test_correction_difference_from_the_logged_errors():
+    late_q, early_q = np.zeros(10, int), np.ones(10, int)
+    residual, kick = -0.13e-12, 0.07e-12
+    late = start(6e-12, residual - kick)
+    early = start(-6e-12, residual + kick)
+    changes = [lt.correction_change(errors, CODES, 8) for errors in (late, early)]
+    asks = [lt.correction_ask(q, CODES, 8) for q in (late_q, early_q)]
+    assert asks == [-16, 16]
+    assert lt.correction_difference_errors(*changes, *asks, 0.1e-12) == 0
+    # each start alone: the early one reads wrong, as the old judgement did
+    assert lt.correction_sign_errors(early, early_q, CODES, 8, 0.1e-12) == 1
+    inverted = [lt.correction_change(start(6e-12, residual + kick), CODES, 8),
+                lt.correction_change(start(-6e-12, residual - kick), CODES, 8)]
+    assert lt.correction_difference_errors(*inverted, *asks, 0.1e-12) == 1
+
+
+def test_correction_difference_refuses_undecided_or_garbled_input():
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_difference_errors(-1.0e-12, -0.95e-12, -8, 8, 0.1e-12)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_difference_errors(float("nan"), 0.5e-12, -8, 8, 0.1e-12)
+    # starts whose decisions do not ask a fall and a rise
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_difference_errors(-1e-12, 1e-12, 8, -8, 0.1e-12)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_difference_errors(-1e-12, 1e-12, 0, 8, 0.1e-12)
+    with pytest.raises(waveform.EdgeError):
+        lt.correction_ask([0, 1, 2, 0, 1, 0, 1, 0, 1, 0], CODES, 8)
+
+
+def test_side_crossings_of_each_start():
+    distance = np.array([6.0, 4.1, 2.2, 1.3, 0.4, -0.5]) * 1e-12
+    assert lt.side_crossings(distance, True, 1e-12).tolist() == [4, 5]
+    assert lt.side_crossings(-distance, False, 1e-12).tolist() == [4, 5]
+    assert lt.side_crossings(distance[:4], True, 1e-12).size == 0
+    # a late start judged as an early one is wrong on every cycle
+    assert lt.side_crossings(distance, False, 1e-12).tolist() == [0, 1, 2, 3, 4, 5]
+    with pytest.raises(waveform.EdgeError):
+        lt.side_crossings([1e-12, float("nan")], True, 1e-12)
+
+
+def test_predicted_change_from_the_codes():
+    # fine steps of 10 kHz, pb swing 2 kHz a prop unit, prop 100 with pb high: 200 kHz over fine 7000
+    fines = np.full(10, 7000)
+    props = np.full(10, 100)
+    late = lt.predicted_change(fines, props, np.ones(10, int), CODES, 8, 10e3, 2e3, 5.5e9, 4e-9)
+    early = lt.predicted_change(fines, props, np.zeros(10, int), CODES, 8, 10e3, 2e3, 5.5e9, 4e-9)
+    # 200 kHz faster for eight 4 ns cycles: 8 x 200e3 x 4e-9 / 5.5e9 = 1.164 ps earlier
+    assert late - early == pytest.approx(-8 * 200e3 * 4e-9 / 5.5e9, rel=1e-9)
+    # a fine code one higher from the fifth cycle on counts half in the cycle where it changes
+    ramp = fines + (np.arange(10) >= 4)
+    change = lt.predicted_change(ramp, props, np.zeros(10, int), CODES, 8, 10e3, 2e3, 5.5e9, 4e-9)
+    assert change - early == pytest.approx(-(3.5 + 4.5) / 2 * 10e3 * 4e-9 / 5.5e9, rel=1e-9)
+    with pytest.raises(waveform.EdgeError):
+        lt.predicted_change(fines, props, np.full(10, 2), CODES, 8, 10e3, 2e3, 5.5e9, 4e-9)
+    with pytest.raises(waveform.EdgeError):
+        lt.predicted_change(fines[:9], props, np.zeros(10), CODES, 8, 10e3, 2e3, 5.5e9, 4e-9)
+
+
+def held_run(frequency, sent, start=0.0):
+    return start + np.arange(0, sent[-1] * frequency + 2) / frequency
+
+
+def test_held_frequency_takes_the_longest_run_of_held_codes():
+    sent = 12e-9 + 4e-9 * np.arange(7)
+    fines = np.array([7000, 7001, 7001, 7001, 7001, 7002, 7002])
+    props = np.full(7, 100)
+    pbs = np.array([0, 1, 1, 1, 1, 1, 1])
+    # 5.5 GHz at fine 0 with pb low, 10 kHz a fine code, 2 kHz a prop unit with pb high
+    dco = held_run(5.5e9 + 7001 * 10e3 + 100 * 2e3, sent)
+    base, first, last, held = lt.held_frequency(sent, dco, fines, props, pbs, 10e3, 2e3)
+    assert (first, last, held) == (1, 4, (7001, 100, 1))
+    assert base == pytest.approx(5.5e9, abs=1)
+    # with pb low the swing is not taken off
+    dco = held_run(5.5e9 + 7001 * 10e3, sent)
+    base, *_ = lt.held_frequency(sent, dco, fines, props, 1 - pbs, 10e3, 2e3)
+    assert base == pytest.approx(5.5e9, abs=1)
+
+
+def test_held_frequency_refuses_short_runs_or_garbled_codes():
+    sent = 12e-9 + 4e-9 * np.arange(5)
+    dco = held_run(5.5e9, sent)
+    with pytest.raises(waveform.EdgeError):
+        lt.held_frequency(sent, dco, [1, 2, 3, 3, 4], np.zeros(5), np.zeros(5), 10e3, 2e3)
+    with pytest.raises(waveform.EdgeError):
+        lt.held_frequency(sent, dco, np.ones(4), np.zeros(5), np.zeros(5), 10e3, 2e3)
+    with pytest.raises(waveform.EdgeError):
+        lt.held_frequency(sent, dco, np.ones(5), np.zeros(5), np.full(5, 3), 10e3, 2e3)
+    with pytest.raises(waveform.EdgeError):
+        lt.held_frequency(sent, dco, np.ones(5), np.zeros(5), np.zeros(5), -10e3, 2e3)
+
+
+def test_shifted_error_follows_the_fine_correction():
+    presets = SimpleNamespace(k_fine=10e3)
+    # three codes faster from the enable to the first edge: the DCO edge comes earlier
+    moved = cycles.shifted_error(2e-12, 3, presets, 5.5e9)
+    assert moved == pytest.approx(2e-12 - (cycles.PLAN.first_edge - cycles.loop.ENABLE_AT) * 30e3 / 5.5e9)
+    assert cycles.shifted_error(2e-12, 0, presets, 5.5e9) == 2e-12
