@@ -5,7 +5,7 @@ CONFIG := signoff/sesdtc.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural loop-transistors \
-        cycles model-wire2 model-range logic-bench bench dco-char dco-dnl signoff plots clean timestep crossings \
+        cycles model-wire2 model-params logic-bench bench dco-char dco-dnl signoff plots clean timestep crossings \
         spur-sweep spur-sweep-all spur-plot
 
 all: build model-run
@@ -68,9 +68,9 @@ cycles:
 model-wire2:
 	signoff sim $(CONFIG) model_any --corner $(CORNER) --at wire_cap=3e-16 --out build/model-wire2/$(CORNER)
 
-# model bench with every band of FCW 20 to 24, which writes the committed parameter files
-model-range:
-	signoff sim $(CONFIG) model_range --corner $(CORNER) --out build/model-range/$(CORNER)
+# model bench, whose parameter file at each corner is committed in model/params
+model-params:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-params/$(CORNER)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -69,15 +69,13 @@ def main():
     parser.add_argument("--fcw", type=fcw_value, default=FCW, help="target FCW, a number or A+B/C")
     parser.add_argument("--any-wire-load", action="store_true",
                         help="run at a doubled wire load too (the wire-load study, outside CI)")
-    parser.add_argument("--range", action="store_true",
-                        help="measure every band of FCW 20 to 24 as well (make model-range, outside CI)")
     arguments = parser.parse_args()
     corner = blockparams.Corner.from_environment()
     if corner.wire_cap > NOMINAL_WIRE_CAP * 1.01 and not arguments.any_wire_load:
         raise BenchError(f"not run at wire_cap {corner.wire_cap:g}: the model at doubled wire loads belongs to "
                          "the wire-load study, which CI does not run yet (make model-wire2 runs it)")
     cpu = blockparams.Cpu()
-    blocks = blockparams.measure_blocks(corner, arguments.fcw, noise=True, cpu=cpu, whole_range=arguments.range)
+    blocks = blockparams.measure_blocks(corner, arguments.fcw, noise=True, cpu=cpu, whole_range=True)
 
     path = corner.folder / f"{corner.name}.params"
     text = blockparams.write_params(corner, blocks, path)

@@ -160,7 +160,7 @@ The model bench measures every parameter on the schematic netlists at the run's 
    * - Parameter
      - Measurement
    * - dco_band, dco_point
-     - band search at the fine bank's centre, then the frequency of several fine codes (ends, centre and either side of the lock code) in the searched band and its neighbours. With --range (the model_range bench, make model-range, outside CI) every other band whose fine range reaches into 5.0 to 6.0 GHz, widened by the drift of 10 mV and 20 K at the lock code, is measured at fine codes 0, 8192 and 16383 (section FCW range)
+     - band search at the fine bank's centre, then the frequency of several fine codes (ends, centre and either side of the lock code) in the searched band and its neighbours. Then every other band whose fine range reaches into 5.0 to 6.0 GHz, widened by the drift of 10 mV and 20 K at the lock code, is measured at fine codes 0, 8192 and 16383 (section FCW range)
    * - dco_prop_step_hz
      - half the slope of the pb swing over prop codes 32, 64, 96 and 127 at the lock code, each swing a pb 1 window less the mean of the pb 0 windows either side, with the simulator's grid-phase terms fitted in every window (dcochar.kick_slope)
    * - dco_kvdd_hz_per_v, dco_ktemp_hz_per_k
@@ -185,9 +185,9 @@ FCW range
 
 The model runs at any FCW from 20.0 to 24.0 (5.0 to 6.0 GHz) on a parameter file that lists every band such an FCW can need. After lock the loop keeps its band and follows supply and temperature with the fine code, and only a fine code at a clamp sends it back to band search. So a file must list every band whose fine range (codes 0 to 16383) reaches into 5.0 to 6.0 GHz widened by the drift that the fine bank keeps room for, 10 mV and 20 K at the lock code, with kvdd and ktemp from the same run. At tt that is 3.1% of f, so the range is 4.845 to 6.186 GHz.
 
-The model bench measures them when run with --range, as the model_range bench (``make model-range CORNER=C``), which writes the committed parameter files. CI runs the model bench without it, because the range runs do not fit the CI budget (notes Closed loop in ngspice, section CI budget), so the files that CI writes list only the searched band and its neighbours. The bench predicts the bands from the band search's centres (bands 0, 63 and 127) and the table's bands, with the period linear in the band code between measured centres and the lock band's span as a share of its centre. It measures them with one band more at each end, and where a band at an end still reaches the range it measures on past it until a band lies clear. The frequency rises with the band code, so that band closes its side. Each band is measured at fine codes 0, 8192 and 16383 in the style of the dco bench's band table: three runs in Gray order of the band code, each band entered at the fine code the last one ended on, the first point after band bit 5 or 6 changes repeated (two and five times) because those switches settle slowly, windows of 1.6 periods, and holds of 0.3 ns after a band change and 0.2 ns after a fine change. A round of fewer than 18 bands takes one run for every six bands, at least one, because each run first settles for 2 ns. The bands of the table runs are not measured again and keep their lines, so the file's existing lines and the figures at FCW 21+1/256 are exactly those of the bench without these runs. In a design run of bands 84 to 86 at tt with the range timing, on the same netlists, the three codes came within 0.72 MHz (1.4e-4 of f) of the table runs' 0.8 ns windows.
+The model bench measures them in CI at every corner, and its parameter files (``make model-params CORNER=C``) are the committed ones. The bench predicts the bands from the band search's centres (bands 0, 63 and 127) and the table's bands, with the period linear in the band code between measured centres and the lock band's span as a share of its centre. It measures them with one band more at each end, and where a band at an end still reaches the range it measures on past it until a band lies clear. The frequency rises with the band code, so that band closes its side. Each band is measured at fine codes 0, 8192 and 16383 in the style of the dco bench's band table: three runs in Gray order of the band code, each band entered at the fine code the last one ended on, the first point after band bit 5 or 6 changes repeated (two and five times) because those switches settle slowly, windows of 1.6 periods, and holds of 0.3 ns after a band change and 0.2 ns after a fine change. A round of fewer than 18 bands takes one run for every six bands, at least one, because each run first settles for 2 ns. The bands of the table runs are not measured again and keep their lines, so the file's existing lines and the figures at FCW 21+1/256 are exactly those of the bench without these runs. In a design run of bands 84 to 86 at tt with the range timing, on the same netlists, the three codes came within 0.72 MHz (1.4e-4 of f) of the table runs' 0.8 ns windows.
 
-The runs below are ``signoff sim signoff/sesdtc.toml model --corner C --out build/runs/model_C`` with SESDTC_JOBS=1 on the bench as it then measured the range on every run (now the model_range bench), at tt and ss on commit 3e1b492 and at ff on eebf0d7 (which only puts a later round of a few bands in fewer runs, a round that tt and ss did not need, so they would run alike), schematic netlists, beside up to eight other simulations on the eight cores.
+The runs below are ``signoff sim signoff/sesdtc.toml model --corner C --out build/runs/model_C`` with SESDTC_JOBS=1 on the bench as it then measured the range, at tt and ss on commit 3e1b492 and at ff on eebf0d7 (which only puts a later round of a few bands in fewer runs, a round that tt and ss did not need, so they would run alike), schematic netlists, beside up to eight other simulations on the eight cores.
 
 .. list-table::
    :header-rows: 1
