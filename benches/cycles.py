@@ -42,15 +42,14 @@ SUB_NODE = "xdco.sub"
 SUB_START = -0.4
 PLAN = loop.TimePlan(loop.RESET_RELEASE_AT, loop.FREQUENCY_FROM, loop.FIRST_EDGE_AT)
 FREE_RUN_END = 0.8e-9
-# The free run's frequency is read where the DCO has settled: from this start the whole deck
-# with the logic held in reset ran 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on
-# at tt, ss and ff, and from 16 to 120 ns its 8 ns windows stayed within 30 kHz. The early window
-# of 8 to 12 ns left the DCO up to 196 kHz fast of the free run's figure in the closed loop at ss.
-FREQUENCY_WINDOW = (16e-9, 24e-9)
+# The first free run's frequency only places the second: from this start the whole deck with
+# the logic held in reset reads 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on at
+# tt, ss and ff, well inside what the second run corrects.
+FREQUENCY_WINDOW = (PLAN.frequency_from, PLAN.first_edge)
 # The second free run lets the logic act from the late start with its integral step at zero, so
-# the DCO runs with the closed loop's time points and its geared prop code. It reads the frequency
-# over the cycles after alignment whose codes held.
-ACTING_CYCLES = 7
+# the DCO runs with the closed loop's time points and its geared prop code. Its codes hold from
+# the third cycle after alignment, and it reads the frequency over the two cycles after that.
+ACTING_CYCLES = 5
 
 
 def shifted_error(error, correction, presets, frequency):
@@ -77,7 +76,7 @@ def free_run(corner, presets, target, max_step):
     # frequency moves with the time grid: held codes in their place read 0.55 MHz slower at tt.
     logic = loop.build_logic(corner.folder, "freerun_logic", presets.generics())
     names = ["ckv", "ckvb", "fref_d", SUB_NODE]
-    stop = max(PLAN.first_edge + FREE_RUN_END, FREQUENCY_WINDOW[1])
+    stop = PLAN.first_edge + FREE_RUN_END
     deck = loop.deck_text(corner, {}, logic, [PLAN.first_edge], stop, max_step, names, release_reset=False,
                           initial=start_levels(corner.vdd))
     loop.run_ngspice(deck, corner.folder, "freerun", minutes=20)

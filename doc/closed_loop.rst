@@ -105,13 +105,17 @@ The timing error of a cycle is the nearest rising ckv edge minus the rising fref
 Cycles bench
 ------------
 
-The cycles bench (benches/cycles.py) runs the whole deck on transistors from lock, with one start late of the sampler's decision point and one early, and then stops the reference. It takes the same measurements and presets as the settling run. One free run of the whole deck with the logic held in reset gives the DCO frequency, the phase at the first reference edge and the decision point. The logic stays in because its bridges' events add time points, and the DCO's frequency follows the time grid: held codes in its place read about 0.5 MHz slower at tt. The fine code is corrected to the nearest LSB from that run, and the phase is moved by what the corrected frequency would have given since the enable. The reference is placed so that the alignment cycle starts 6 ps late of the decision point. After ten cycles it steps 12 ps later, which leaves the error about 6 ps early less what the loop corrected, and ten more cycles follow. The starts were 4 ps out until the gear's clipped factor of 3 and eightfold first slew moved the late start at ff from 4.53 ps to within 1 ps of the decision point by its tenth cycle (design run on a0dad54), where a cycle's sign is ambiguous. The reference then stops and the run goes on for five reference periods.
+The cycles bench (benches/cycles.py) runs the whole deck on transistors from lock, with one start late of the sampler's decision point and one early, and then stops the reference. It takes the same measurements and presets as the settling run, then sets the start from two free runs of the whole deck.
 
-The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and decays through Rsub and Cser with about 4 ns. The bench starts it at -0.4 vdd with an .ic line, so both runs keep the behavioural DCO's time plan (reset released at 8 ns, first edge at 12 ns). The free run's frequency is read from 16 to 24 ns. Runs of the whole deck from this start with the logic held in reset for 120 ns (copies of the bench's free-run deck, not the bench) read 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on at tt, ss and ff, and from 16 ns on their 8 ns windows stayed within 30 kHz. With the earlier window of 8 to 12 ns the closed loop ran up to 196 kHz fast of the free run's figure at ss. The logic keeps its acquisition gear, as after any preset start. Every decision of a start has one sign, so the gear never steps down, and each start's correction is the geared kick and the slewing integral.
+The first free run holds the logic in reset and sends one reference edge. It gives the phase at that edge, the decision point and a first fine code. The logic stays in because its bridges' events add time points, and the DCO's frequency follows the time grid: held codes in its place read about 0.5 MHz slower at tt. The second free run releases the logic from the late start, as the closed loop does, with the integral step (RHO) at zero. The fine code then stays where the gear's take-back leaves it, prop takes the gear's code, and pb follows decisions that all ask one way. From the third cycle after alignment the codes hold, and the DCO's frequency over the longest run of cycles whose codes held (four cycles, 16 ns), less their fine code and pb swing, sets the fine code. This run is needed because once the logic acts the DCO runs fast of the first free run, by about 310 kHz at ff with the gear's prop of 127 (design failures, The cycles bench read a right correction as wrong at tt). The phase at the first edge is then moved by what the final fine code would have given since the enable.
+
+The reference is placed so that the alignment cycle starts 6 ps late of the decision point. The late start runs thirteen cycles. In its first three the logic still holds the preset prop code and pb low, until the gear triples prop and the first decision reaches pb, so its change is judged over the ten cycles after them. The reference then steps 12 ps later, which leaves the error about 6 ps early less what the loop corrected, and eleven more cycles follow, the first of which still runs at the late start's pb. The reference then stops and the run goes on for five reference periods. Each start must stay at least 1 ps on its own side of the decision point over all its cycles, because two starts that swap sides every cycle end where they began and would read a correct loop as wrong.
+
+The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and decays through Rsub and Cser with about 4 ns. The bench starts it at -0.4 vdd with an .ic line, so every run keeps the behavioural DCO's time plan (reset released at 8 ns, first edge at 12 ns). The first free run's frequency is read from 16 to 24 ns, because from this start the DCO with the logic in reset read 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on at tt, ss and ff. The logic keeps its acquisition gear, as after any preset start. Every decision of a start has one sign, so the gear never steps down, and each start's correction is the geared kick and the slewing integral.
 
 The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv and ckvb nearest to it, taken from the same run on every cycle. The sampler's own offset is left out.
 
-A correction is judged by the change of timing error between cycles eight apart, the period of the FCW's fraction at 22.125. There the DTC is back at the same code, so its INL and gain error drop out. The bench reads the code at every reference edge and uses only pairs whose codes match. The decisions of the eight cycles from the first of a pair ask for a sign: q = 0 asks for a falling error, q = 1 for a rising one. A change under 0.1 ps has an undecided sign, so sign_errors is not printed. A residual frequency error moves both starts the same way, while the correction moves them in opposite directions, so a correction of the wrong sign cannot pass at both starts. The bench prints half the difference of the two changes (the correction, positive when right) and half their sum (the common drift).
+A start's change is the change of timing error between cycles eight apart, the period of the FCW's fraction at 22.125. There the DTC is back at the same code, so its INL and gain error drop out. The bench reads the code at every reference edge and uses only pairs whose codes match. The decisions of the eight cycles from the first of a pair ask for a sign: q = 0 asks for a falling error, q = 1 for a rising one. A residual frequency error of the DCO moves both starts the same way, while the correction moves them in opposite directions, so the correction is judged on the late start's change less the early start's, which must be negative. The common drift drops out of that difference however large it is. A difference under 0.1 ps is undecided. The bench prints half the difference (the correction, positive when right), half the sum (the common drift), and the difference beside the one that the logged fine, prop and pb codes predict from K_fine and the pb swing (the 2N geared kicks and the integral's slew). A start whose own change goes against its decisions is reported in the log and not counted.
 
 .. list-table::
    :header-rows: 1
@@ -121,9 +125,9 @@ A correction is judged by the change of timing error between cycles eight apart,
    * - count_errors
      - cycles of both starts whose counter increment differs from the ckv edges counted between the rising ckr edges (the bench fails when the counts are not 22 or 23)
    * - sign_errors
-     - decisions whose sign disagrees with the timing error against the decision point over the twenty cycles, plus one for each start whose change of timing error has the wrong sign. A cycle within 1 ps of the decision point or a change under 0.1 ps leaves sign_errors unprinted, so the track_sign row fails while the bench's other figures stand; starts not on both sides make the bench fail
+     - decisions whose sign disagrees with the timing error against the decision point over the twenty cycles, plus one when the late start's change less the early start's is not negative. A start that comes within 1 ps of the decision point or crosses it, or a difference under 0.1 ps, leaves sign_errors unprinted, so the track_sign row fails while the bench's other figures stand; starts that do not begin on both sides make the bench fail
    * - lock_offset_ps, mean_error_ps
-     - mean decision point and mean timing error over the late start's ten cycles
+     - mean decision point and mean timing error over the late start's thirteen cycles
    * - lor_cycles
      - reference periods from the last rising FREF edge to the later of the loss-of-reference flag rising and the output gate (the last ckout edge, after which ckout stays still for 8 DCO periods)
    * - min_pulse_pct

@@ -265,3 +265,73 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - rho following alpha squared changes the damping when alpha compensates a gain.
      - rho follows alpha in proportion under the bandwidth control.
      - Pending (bandwidth-control).
+
+Findings after the corners in CI
+--------------------------------
+
+With every corner's loop rows in CI (a clean-clone run on a quiet machine took 32 minutes and 184 CPU-minutes), the cycles bench, the CI budget, the bandwidth and the spur over the FCW range were read again (N1 to N6), and a reader given only the specification and the plan's second revision hunted faults in the fixes (Q1 to Q5). N3, N4, N6 and Q1 to Q3 belong to the bandwidth control, the LMS near a whole FCW and the wire-load study, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - serious
+     - track_sign read 1 at ff although the loop corrected the right way: the correction between the starts was +0.57 ps over eight cycles, but both drifted -1.06 ps, so the early start's own change had the wrong sign. The preset came from a free run with the logic in reset, 1,204 kHz fast of the target.
+     - The correction is the late start's change less the early start's, which must be negative, and a start whose own change goes against its decisions is only reported. The common drift is printed, and the difference beside the one the logged codes predict. A second free run lets the logic act from the late start with rho 0 and sets the fine code. The late start's first three cycles, before the gear and the first decision act, and the early start's first are left out of the change.
+     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py: a common drift of -1.06 ps with a correction of 0.57 ps each way does not count, the same drift with the correction inverted counts, both with the drift of either sign; undecided differences, starts whose decisions do not ask a fall and a rise, and garbled decisions fail; side_crossings, predicted_change and held_frequency on synthetic runs. Design runs at tt, ss and ff with a four-cycle window in the second free run (schematic and Verilated RTL, otherwise the bench as committed with this table): sign_errors 0 at every corner, corrections of +1.57, +1.58 and +1.66 ps over eight cycles, common drifts of +0.10, +0.01 and +0.61 ps (17, 1 and 105 kHz slow), and differences of -3.14, -3.16 and -3.33 ps against -3.26, -3.22 and -3.27 ps from the codes. The same runs with the old free run alone had left the DCO 183 kHz fast at ff.
+   * - N2
+     - serious
+     - The circuit fault and the model's FCW range were kept out of CI for a budget that they fit, because the cost table was measured beside other simulations.
+     - The circuit fault dtc_tap_skip is a [[fault]] of the CI configuration, aimed at the spur row, and the model bench measures every band of FCW 20 to 24 in CI.
+     - Clean-clone .ci/run with nothing else running. The cost of that run is pending (ci-budget).
+   * - N3
+     - serious
+     - The model gives 4.62, 4.87 and 5.25 MHz at ff at FCW 20, 22 and 24, over 4.5 MHz.
+     - The kick's aim scaled with the DTC's LSB, then the correlation trim.
+     - Pending (bandwidth-control).
+   * - N4
+     - serious
+     - Near a whole FCW the LMS has not converged after two million cycles, and the spur sweep gives -31.5, -35.1 and -29.3 dBc at FCW 20+1/1024.
+     - The LMS keeps its coarse step until its correlation balances over at least 16 wraps of the fraction.
+     - Pending (spur-range).
+   * - N5
+     - minor
+     - After the slew the error stays 1.6 to 2.0 ps below the decision point through cycles 32 to 64, in the transistors and the model alike.
+     - Find whether the first slew's integral take-back leaves it, and print the model's mean over a later window.
+     - Pending (lock-tail).
+   * - N6
+     - major
+     - The DTC INL is 1.43 ps at ss and 1.08 to 1.94 ps with doubled wire loads, against the 1.0 ps the spur budget assumes.
+     - The wire-load study re-trims the fine stage at doubled loads, and the mismatch bench judges the spur with it.
+     - Pending (dtc_inl, dtc_inl_wire2, wire-load-study, mismatch).
+   * - Q1
+     - serious
+     - At a whole FCW the LMS learns nothing, so a kick scaled by K cannot tell ff from tt there.
+     - K kept and rescaled across FCW writes, and calibration at FCW + 1/8 when no calibrated K is held.
+     - Pending (bandwidth-control).
+   * - Q2
+     - serious
+     - A one-period balance window reads a -35 dBc residue as balanced half the time.
+     - Balance judged over at least 16 wraps of the fraction.
+     - Pending (spur-range).
+   * - Q3
+     - serious
+     - The DTC's LSB rises with its own wire load while the ring's jitter does not, so the scaled kick rises 11 to 16% with doubled loads.
+     - The control comes before the wire-load study, and its trim absorbs the shift.
+     - Pending (bandwidth-control, wire-load-study).
+   * - Q4
+     - minor
+     - Two starts within one kick of the decision point swap sides every cycle and end where they began, so a correct loop reads as a sign error.
+     - Each start stays at least 1 ps on its side over all its cycles, or sign_errors is not printed, and the difference is printed beside the predicted one.
+     - cycles bench (side_crossings); tests/test_cycles.py.
+   * - Q5
+     - minor
+     - The specification's 30-minute aim is missed by the clean run, and the 75-minute budget would let it grow.
+     - None to the budget. .ci/run prints its wall time against the aim.
+     - .ci/run.

@@ -264,8 +264,9 @@ def test_deck_without_start_levels_has_no_ic_and_the_plan_release():
     assert " 2.4e-08 0 2.402e-08 " in deck.split("Vrst")[1].split("\n")[0]
 
 
-def test_free_run_window_starts_after_the_first_edge_and_settling():
-    assert cycles.PLAN.first_edge <= cycles.FREQUENCY_WINDOW[0] < cycles.FREQUENCY_WINDOW[1]
+def test_free_run_window_lies_between_reset_release_and_the_first_edge():
+    assert cycles.PLAN.reset_release <= cycles.FREQUENCY_WINDOW[0] < cycles.FREQUENCY_WINDOW[1]
+    assert cycles.FREQUENCY_WINDOW[1] <= cycles.PLAN.first_edge < cycles.PLAN.first_edge + cycles.FREE_RUN_END
 
 
 def test_reference_plan_steps_later_from_the_step():
