@@ -107,11 +107,11 @@ Cycles bench
 
 The cycles bench (benches/cycles.py) runs the whole deck on transistors from lock, with one start late of the sampler's decision point and one early, and then stops the reference. It takes the same measurements and presets as the settling run, then sets the start from two free runs of the whole deck.
 
-The first free run holds the logic in reset and sends one reference edge. It gives the phase at that edge, the decision point and a first fine code. The logic stays in because its bridges' events add time points, and the DCO's frequency follows the time grid: held codes in its place read about 0.5 MHz slower at tt. The second free run releases the logic from the late start, as the closed loop does, with the integral step (RHO) at zero. The fine code then stays where the gear's take-back leaves it, prop takes the gear's code, and pb follows decisions that all ask one way. From the third cycle after alignment the codes hold, and the DCO's frequency over the longest run of cycles whose codes held (four cycles, 16 ns), less their fine code and pb swing, sets the fine code. This run is needed because once the logic acts the DCO runs fast of the first free run, by about 310 kHz at ff with the gear's prop of 127 (design failures, The cycles bench read a right correction as wrong at tt). The phase at the first edge is then moved by what the final fine code would have given since the enable.
+The first free run holds the logic in reset and sends one reference edge. It gives the phase at that edge, the decision point and a first fine code. The logic stays in because its bridges' events add time points, and the DCO's frequency follows the time grid: held codes in its place read about 0.5 MHz slower at tt. The second free run releases the logic from the late start, as the closed loop does, with the integral step (RHO) at zero. The fine code then stays where the gear's take-back leaves it, prop takes the gear's code, and pb follows decisions that all ask one way. From the third cycle after alignment the codes hold, and the DCO's frequency over the two cycles after that (8 ns), less their fine code and pb swing, sets the fine code. This run is needed because once the logic acts the DCO runs fast of the first free run, by about 300 kHz at ff with the gear's prop of 127 and by 20 to 70 kHz at tt and ss (design failures, The cycles bench read a right correction as wrong at tt). The phase at the first edge is then moved by what the final fine code would have given since the enable.
 
 The reference is placed so that the alignment cycle starts 6 ps late of the decision point. The late start runs thirteen cycles. In its first three the logic still holds the preset prop code and pb low, until the gear triples prop and the first decision reaches pb, so its change is judged over the ten cycles after them. The reference then steps 12 ps later, which leaves the error about 6 ps early less what the loop corrected, and eleven more cycles follow, the first of which still runs at the late start's pb. The reference then stops and the run goes on for five reference periods. Each start must stay at least 1 ps on its own side of the decision point over all its cycles, because two starts that swap sides every cycle end where they began and would read a correct loop as wrong.
 
-The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and decays through Rsub and Cser with about 4 ns. The bench starts it at -0.4 vdd with an .ic line, so every run keeps the behavioural DCO's time plan (reset released at 8 ns, first edge at 12 ns). The first free run's frequency is read from 16 to 24 ns, because from this start the DCO with the logic in reset read 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on at tt, ss and ff. The logic keeps its acquisition gear, as after any preset start. Every decision of a start has one sign, so the gear never steps down, and each start's correction is the geared kick and the slewing integral.
+The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and decays through Rsub and Cser with about 4 ns. The bench starts it at -0.4 vdd with an .ic line, so every run keeps the behavioural DCO's time plan (reset released at 8 ns, first edge at 12 ns). The first free run stops 0.8 ns after its one reference edge and reads the frequency from 8 to 12 ns. From this start the DCO with the logic in reset reads 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on at tt, ss and ff, which only moves where the second free run starts. The logic keeps its acquisition gear, as after any preset start. Every decision of a start has one sign, so the gear never steps down, and each start's correction is the geared kick and the slewing integral.
 
 The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv and ckvb nearest to it, taken from the same run on every cycle. The sampler's own offset is left out.
 
@@ -315,6 +315,90 @@ With the gear tripling prop at ff (code clipped at 127), the eightfold first sle
 
 The geared correction at ff grew by a quarter, and the drift with it, so the early start's error still fell (pending track_sign).
 
+The cycles bench that judges the correction on the difference of the two starts and sets its fine code from a second free run with the logic acting gave the figures below in design runs at tt, ss and ff (``signoff sim signoff/sesdtc.toml cycles --corner C``, three runs side by side on the otherwise idle machine, schematic and Verilated RTL). The second free run then read four held cycles instead of the two it reads now, and the first ran to 24 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - second free run against the aim at the first fine code
+     - +65.4 kHz
+     - +61.2 kHz
+     - +292.0 kHz
+   * - late and early start against the decision point
+     - +6.37 and -8.10 ps
+     - +6.20 and -7.85 ps
+     - +6.54 and -6.73 ps
+   * - late and early change over 8 cycles
+     - -1.470 and +1.670 ps
+     - -1.574 and +1.586 ps
+     - -1.059 and +2.269 ps
+   * - correction, common drift
+     - +1.570 ps, +0.100 ps (17 kHz slow)
+     - +1.580 ps, +0.006 ps (1 kHz slow)
+     - +1.664 ps, +0.605 ps (105 kHz slow)
+   * - difference, and from the logged codes
+     - -3.140, -3.256 ps
+     - -3.160, -3.219 ps
+     - -3.328, -3.267 ps
+   * - count_errors, sign_errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - lor_cycles, min_pulse_pct
+     - 2.841, 44.01
+     - 2.818, 41.49
+     - 2.781, 45.55
+   * - CPU of the bench
+     - 43.4 minutes
+     - 40.4 minutes
+     - 51.7 minutes
+
+Every start stayed at least 3.5 ps on its own side of the decision point. The difference of the two starts' changes is what the codes predict within 0.12 ps, so the pb swing and the integral act on the whole deck as the dco bench's kick slope and K_fine say. At ff the residual that is left (105 kHz slow) is a third of the 300 kHz by which the second free run moved the fine code.
+
+With the second free run reading two held cycles and the first stopping after its edge (commit c7982c1), the clean-clone CI run gave sign_errors 0 at tt, ss and ff, with the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - second free run against the aim at the first fine code
+     - +122.8 kHz
+     - +204.8 kHz
+     - +263.7 kHz
+   * - correction, common drift over 8 cycles
+     - +1.500 ps, +0.062 ps (11 kHz slow)
+     - +1.580 ps, +0.006 ps (1 kHz slow)
+     - +1.289 ps, +0.287 ps (50 kHz slow)
+   * - difference, and from the logged codes
+     - -3.000, -3.256 ps
+     - -3.159, -3.219 ps
+     - -2.578, -3.267 ps
+   * - count_errors, sign_errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - lock_offset_ps
+     - -0.227
+     - -0.123
+     - -0.196
+   * - lor_cycles, min_pulse_pct
+     - 2.841, 44.01
+     - 2.818, 41.49
+     - 2.781, 45.54
+   * - CPU of the bench
+     - 41.8 minutes
+     - 38.2 minutes
+     - 45.2 minutes
+
+The first free run now reads its frequency before the DCO has settled, so the second moves the fine code further (at ss by 7 codes back to where the design run had it). At ff the fine code came out one code higher than in the design run, and the difference of the two starts fell 0.69 ps short of what the codes predict, where the design run came within 0.06 ps. Why one fine code moves the whole deck's response this much is not known; it is of the size of the grid effects on the DCO's frequency (pending dco-grid).
+
 The whole transistor loop (``make loop-transistors``, 70 cycles, started before the run was lengthened) set its fine code from two free runs at every corner: at tt from +342 kHz at fine 8663 to -1 kHz at 8649 (8648 from the mean), at ss from -193 kHz to -66 kHz, and at ff from +1.26 MHz at fine 7869 to -70 kHz at 7825.
 
 The closed loops then ran 70 cycles from 15 ps late (commit da7f845, with the kick slope, the one-sided kick's take-back in the filter and the logic inputs loaded; schematic and Verilated RTL, 3.6 ps step, on the shared machine):
@@ -350,7 +434,7 @@ At tt the error slewed from 15.7 ps to the decision point by cycle 45 and then h
 CI budget
 ---------
 
-CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. The clean-clone run of .ci/run on commit 3ef0e8f took 3,836 s of wall time and 389.1 CPU-minutes, within the budget, and its longest bench run, the cycles bench at ff, took 39.2 CPU-minutes. signoff runs one bench a core, and .ci/run has each bench run its own ngspice runs one at a time (SESDTC_JOBS=1), so the cores are not oversubscribed. The CPU minutes below are those each bench printed in that run (for the dco and model benches, their ngspice runs alone), with up to eight benches sharing the cores, so they are higher than on a quiet machine. The run on 88f5625, before the gear's change and the band search by interpolation, is given beside it.
+CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. signoff runs one bench a core, and .ci/run has each bench run its own ngspice runs one at a time (SESDTC_JOBS=1), so the cores are not oversubscribed. The clean-clone run of .ci/run on commit c7982c1, with nothing else running on the machine, took 5,566 s (92.8 minutes) of wall time and 477.5 CPU-minutes, over the budget (pending ci-budget). It is the first run with the circuit fault in CI, the model bench's range runs and the cycles bench's second free run and lead cycles. The CPU minutes below are those each bench printed in that run (for the dco and model benches, their ngspice runs alone).
 
 .. list-table::
    :header-rows: 1
@@ -360,51 +444,55 @@ CI runs every row at every corner on the 8-core machine. The budget is 75 minute
      - ss_0p665v_125c
      - ff_0p735v_m40c
      - Sum
-     - Sum on 88f5625
+     - Sum on 3ef0e8f
    * - dco (probes and band table, ngspice)
-     - 15.7
-     - 19.4
-     - 17.4
+     - 17.2
+     - 20.9
+     - 16.3
+     - 54.4
      - 52.5
-     - 51.0
    * - dtc
-     - 6.9
-     - 8.6
-     - 6.4
+     - 6.7
+     - 8.9
+     - 5.7
+     - 21.3
      - 21.9
-     - 22.1
    * - dtc, wire loads doubled
-     - 7.4
-     - 10.4
-     - 7.5
-     - 25.3
+     - 8.6
+     - 9.8
+     - 6.0
      - 24.5
-   * - model (ngspice)
-     - 17.8
-     - 19.7
-     - 19.5
+     - 25.3
+   * - model (ngspice, now with every band of FCW 20 to 24)
+     - 23.7
+     - 22.3
+     - 30.1
+     - 76.1
      - 57.0
-     - 50.8
-   * - loop (settling run; 64 reference cycles at every corner, 70, 71 and 85 on 88f5625)
-     - 38.8
-     - 38.0
-     - 39.0
+   * - loop (settling run, 64 reference cycles)
+     - 35.6
+     - 37.0
+     - 37.0
+     - 109.6
      - 115.8
-     - 123.8
-   * - cycles
-     - 33.9
-     - 32.5
-     - 39.2
+   * - cycles (now with the second free run and four lead cycles)
+     - 41.8
+     - 38.2
+     - 45.2
+     - 125.2
      - 105.6
-     - 106.0
+   * - fault dtc_tap_skip (model bench, ngspice)
+     - 17.2
+     - 16.3
+     - 21.5
+     - 55.0
+     - not in CI
 
-These add up to 378.1 CPU-minutes; the rest of the 389.1 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault (125 s). The settling runs took 8 fewer CPU-minutes in all for 28 fewer cycles, and the model bench's ngspice runs 6 more for the same work, because the load on the shared cores differs from run to run. The room left is 31 CPU-minutes (7%), about what the load moved the same benches between the two runs on 88f5625 and 73be02f (387.9 and 417.7 CPU-minutes), so a run on a busier machine could still go over the 420 (pending ci-budget). The faults run after every row, and the circuit fault's three model runs would add about 20 minutes of wall time and about 57 CPU-minutes, past both budgets, so it stays out of the CI configuration (pending fault-circuit).
+These add up to 466.1 CPU-minutes; the rest of the 477.5 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The cycles bench at ff took 45.2 CPU-minutes, just over the 45 of one bench run. The range runs of the model bench took 6.2, 3.5 and 12.5 CPU-minutes (the ff range is bands 4 to 70). The same benches took about a third less CPU when fewer shared the cores: the model bench's ngspice runs in the fault, with three benches running, took 17.2, 16.3 and 21.5 minutes against 23.7, 22.3 and 30.1 in the rows beside seven others.
 
-In the run on 88f5625 (3,853 s, 387.9 CPU-minutes) the benches added up to 378.2 CPU-minutes, and the settling run at ff, then 85 cycles, took 43.8.
+The wall time splits into about 3 minutes of build and tests, 68 minutes of rows and 22 minutes of faults. signoff starts the benches in the order of the rows, so the cycles bench at ff, the longest, starts about 23 minutes in and ends the rows phase. The faults run after every row, and the circuit fault's three model benches, run side by side, take most of that phase. Both the wall time and the CPU are over the budget, so ci-budget stays pending, and the specification's 30-minute aim is missed by three times (finding Q5). The bench measurements that the loop and cycles benches repeat at every corner (band search, DCO table, kick slope and DTC step, 5.7 to 7.1 CPU-minutes a bench) and the model bench's range runs at ff are the first candidates to shorten.
 
-The model bench can also measure every band that FCW 20 to 24 can need (Loop model, section FCW range). In design runs with SESDTC_JOBS=1 beside up to eight other simulations (build/runs/model_tt and model_ss on commit 3e1b492, build/runs/model_ff on eebf0d7), its ngspice runs took 24.4, 23.8 and 29.3 CPU-minutes at tt, ss and ff, against 17.0, 16.8 and 17.0 in the clean-clone CI run on 88f5625. The range runs are 6.1, 3.6 and 11.5 minutes of that, and the measurements the bench made before took 0.8 to 3.4 minutes more than in the CI run under the day's load. With the range runs the CI run on 88f5625 would have taken about 409 CPU-minutes and the one on 73be02f about 439, over the 420. The model bench at ff would stay well inside the 45 minutes of one bench run, but the range runs would add about 21 CPU-minutes to a CI run that has 31 to spare (run on 3ef0e8f above) and whose use moves by about as much with the load. CI therefore runs the model bench without the range runs, and the model_range bench (make model-range) writes the committed parameter files with them.
-
-The run before, on commit af626bf, took 5,149 s and 503.2 CPU-minutes, with a settling run of 86 cycles at every corner (57.4, 57.5 and 58.3 CPU-minutes) and the cycles bench at 42.7 and 40.2 at tt and ss. The settling run now has as many cycles as its settling needs (section Settling run), which took 16 cycles off at tt and 15 at ss, about 10 CPU-minutes each at that run's rate. Most of the rest of the difference is the load on the shared cores, which differed between the two runs: benches whose work did not change took 10 to 25% less CPU (the dco bench 2.6 to 4.1 minutes a corner less, the model bench's ngspice runs 3.4 to 5.6, the cycles bench 7.7 and 9.4 at tt and ss, the settling run at ff 14.5 for one cycle less). The budget is therefore met with little room where the load is heavier: the settling run at ff is 1.2 CPU-minutes under its 45. A second clean-clone run on 73be02f (only documents and pending reasons changed since 88f5625) printed every figure as the first did, but took 4,199 s of wall time and 417.7 CPU-minutes, with the settling runs at 42.3, 44.9 and 48.7 CPU-minutes, the cycles bench at 37.3, 33.8 and 43.4, the dco bench at 17.0, 21.0 and 16.8 and the model bench's ngspice runs at 17.5, 18.2 and 18.9: the settling run at ff went over its 45 (pending ci-budget).
+A clean-clone run on a253461 by the same benches without the circuit fault, the range runs and the cycles bench's second free run took 1,948 s and 183.6 CPU-minutes on another machine with nothing else running. The earlier clean-clone runs on this machine took 3,836 s and 389.1 CPU-minutes on 3ef0e8f (column above), 3,853 s and 387.9 on 88f5625, and 4,199 s and 417.7 on 73be02f, each with other simulations beside it. The benches of the run on c7982c1 whose work did not change (dco, dtc, loop) took about as much CPU as on 3ef0e8f, so on this machine a run with nothing else beside it costs what the earlier runs cost. Why the run on a253461 took half as much is not known here.
 
 Profile of the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

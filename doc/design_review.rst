@@ -204,7 +204,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - serious
      - track_sign compared q with the timing error only, so a correction of the wrong sign (pb inverted) passed, and the run started on one side only.
      - The cycles bench starts 4 ps late of the decision point for ten cycles, then a reference step of 8 ps puts it early for ten more. Over each start the change of timing error between cycles eight apart, at the same DTC code, must have the sign the decisions ask for. The logic keeps its acquisition gear, so the correction is the geared kick.
-     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py, with a run whose correction has the wrong sign (late, q = 0, error growing), which counts. Design runs: 0 at tt (commit b858033) and ss (free run read from 16 to 24 ns); pending at ff, where the whole-deck DCO runs fast of its free run once the logic acts (track_sign). A cycle within 1 ps of the decision point or an undecided change now leaves sign_errors unprinted, so track_sign fails there while the bench's count, loss-of-reference and pulse figures stand. The count, now checked over both starts, found a sample of the counter that read 31 for 63 at ss; the ripple is now clocked through the same two gates by which ckr lags the falling ckv edge, the counter bench samples 63 just before the wrap with ckr late in the period (count_errors 0 at tt, ss and ff, 8 at ss before the fix), and the cycles bench gave count_errors 0 at tt and ss (design runs).
+     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py, with a run whose correction has the wrong sign (late, q = 0, error growing), which counts. Design runs: 0 at tt (commit b858033) and ss (free run read from 16 to 24 ns), and 1 at ff, where the whole-deck DCO runs fast of its free run once the logic acts; the correction is now judged on the difference of the two starts (N1). A cycle within 1 ps of the decision point or an undecided change now leaves sign_errors unprinted, so track_sign fails there while the bench's count, loss-of-reference and pulse figures stand. The count, now checked over both starts, found a sample of the counter that read 31 for 63 at ss; the ripple is now clocked through the same two gates by which ckr lags the falling ckv edge, the counter bench samples 63 just before the wrap with ckr late in the period (count_errors 0 at tt, ss and ff, 8 at ss before the fix), and the cycles bench gave count_errors 0 at tt and ss (design runs).
    * - M8
      - major
      - range_ps came from code 511, which was never simulated, and the table's split into tap arrivals and fine paths was checked at three codes against an unenforced 0.5 ps.
@@ -229,7 +229,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - major
      - The model's files hold three bands, so it cannot run over the FCW range.
      - The model bench measures every band that FCW 20 to 24 can need.
-     - Fixed outside CI. The model bench with --range (the model_range bench, make model-range) measures every band whose fine range reaches into 5.0 to 6.0 GHz widened by the drift of 10 mV and 20 K, at fine codes 0, 8192 and 16383 (bands 69 to 107 at tt, 105 to 127 at ss and 4 to 70 at ff). The model locks at FCW 20, 22 and 24 and at 20+3/1024 and 23+1/512 at every corner, and ``make spur-sweep-all`` records the fractional spur over the range (Loop model, sections FCW range and Fractional spur over the range). CI's model bench measures three bands, because the range runs do not fit the CI budget (pending model-fcw-range).
+     - The model bench measures every band whose fine range reaches into 5.0 to 6.0 GHz widened by the drift of 10 mV and 20 K, at fine codes 0, 8192 and 16383 (bands 69 to 107 at tt, 105 to 127 at ss and 4 to 70 at ff). The model locks at FCW 20, 22 and 24 and at 20+3/1024 and 23+1/512 at every corner, and ``make spur-sweep-all`` records the fractional spur over the range (Loop model, sections FCW range and Fractional spur over the range). Since N2 the model bench in CI measures them, and its parameter files are the committed ones (make model-params).
    * - M13
      - major
      - The sampler bench checked its decision 2 ps either side of the pin crossing rather than of the flip.
@@ -239,7 +239,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - serious
      - CI at 180 CPU-minutes could not hold every row at every corner.
      - CI on the 8-core machine within 75 minutes of wall time and 420 CPU-minutes, no bench run over 45; the settling from the start error is the compared step; a measured cost table.
-     - .ci/run prints nproc, wall and CPU time; the cost table in Closed loop in ngspice, section CI budget. The clean-clone run on 88f5625 took 64.2 minutes and 387.9 CPU-minutes, and its longest bench run, the settling run at ff, 43.8 CPU-minutes; a second run on 73be02f, same figures, took 70.0 minutes and 417.7 CPU-minutes, and its settling run at ff 48.7. With the gear tripling prop at ff and the eightfold first slew the settling runs have 64 cycles, and the run on 3ef0e8f took 63.9 minutes and 389.1 CPU-minutes, its longest bench run (the cycles bench at ff) 39.2; the CPU room is about the spread between runs (pending ci-budget). The settling run has as many cycles as the model's settling from the same state needs (stepmatch.run_length, tests/test_stepmatch.py). The circuit fault stays out of CI for time (pending fault-circuit).
+     - .ci/run prints nproc, wall and CPU time; the cost table in Closed loop in ngspice, section CI budget. The clean-clone run on 88f5625 took 64.2 minutes and 387.9 CPU-minutes, and its longest bench run, the settling run at ff, 43.8 CPU-minutes; a second run on 73be02f, same figures, took 70.0 minutes and 417.7 CPU-minutes, and its settling run at ff 48.7. With the gear tripling prop at ff and the eightfold first slew the settling runs have 64 cycles, and the run on 3ef0e8f took 63.9 minutes and 389.1 CPU-minutes, its longest bench run (the cycles bench at ff) 39.2; the CPU room is about the spread between runs (pending ci-budget). The settling run has as many cycles as the model's settling from the same state needs (stepmatch.run_length, tests/test_stepmatch.py). The run on c7982c1, with the circuit fault, the model's range runs and the cycles bench's second free run, took 92.8 minutes and 477.5 CPU-minutes with nothing else running, and its cycles bench at ff 45.2 (pending ci-budget).
    * - P1
      - serious
      - A control that holds the rate of equal decisions mistakes white sampler noise for gain.
@@ -284,12 +284,12 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - serious
      - track_sign read 1 at ff although the loop corrected the right way: the correction between the starts was +0.57 ps over eight cycles, but both drifted -1.06 ps, so the early start's own change had the wrong sign. The preset came from a free run with the logic in reset, 1,204 kHz fast of the target.
      - The correction is the late start's change less the early start's, which must be negative, and a start whose own change goes against its decisions is only reported. The common drift is printed, and the difference beside the one the logged codes predict. A second free run lets the logic act from the late start with rho 0 and sets the fine code. The late start's first three cycles, before the gear and the first decision act, and the early start's first are left out of the change.
-     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py: a common drift of -1.06 ps with a correction of 0.57 ps each way does not count, the same drift with the correction inverted counts, both with the drift of either sign; undecided differences, starts whose decisions do not ask a fall and a rise, and garbled decisions fail; side_crossings, predicted_change and held_frequency on synthetic runs. Design runs at tt, ss and ff with a four-cycle window in the second free run (schematic and Verilated RTL, otherwise the bench as committed with this table): sign_errors 0 at every corner, corrections of +1.57, +1.58 and +1.66 ps over eight cycles, common drifts of +0.10, +0.01 and +0.61 ps (17, 1 and 105 kHz slow), and differences of -3.14, -3.16 and -3.33 ps against -3.26, -3.22 and -3.27 ps from the codes. The same runs with the old free run alone had left the DCO 183 kHz fast at ff.
+     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py: a common drift of -1.06 ps with a correction of 0.57 ps each way does not count, the same drift with the correction inverted counts, both with the drift of either sign; undecided differences, starts whose decisions do not ask a fall and a rise, and garbled decisions fail; side_crossings, predicted_change and held_frequency on synthetic runs. Clean-clone CI run on c7982c1: sign_errors 0 at tt, ss and ff, corrections of +1.50, +1.58 and +1.29 ps over eight cycles, common drifts of +0.06, +0.01 and +0.29 ps (11, 1 and 50 kHz slow), differences of -3.00, -3.16 and -2.58 ps against -3.26, -3.22 and -3.27 ps from the codes. Design runs at tt, ss and ff with a four-cycle window in the second free run (schematic and Verilated RTL, otherwise the bench as committed with this table): sign_errors 0 at every corner, corrections of +1.57, +1.58 and +1.66 ps over eight cycles, common drifts of +0.10, +0.01 and +0.61 ps (17, 1 and 105 kHz slow), and differences of -3.14, -3.16 and -3.33 ps against -3.26, -3.22 and -3.27 ps from the codes. With the free run in reset alone the DCO had run 183 kHz fast at ff (design run on 9118a79).
    * - N2
      - serious
      - The circuit fault and the model's FCW range were kept out of CI for a budget that they fit, because the cost table was measured beside other simulations.
      - The circuit fault dtc_tap_skip is a [[fault]] of the CI configuration, aimed at the spur row, and the model bench measures every band of FCW 20 to 24 in CI.
-     - Clean-clone .ci/run with nothing else running. The cost of that run is pending (ci-budget).
+     - Clean-clone .ci/run with nothing else running. The run on c7982c1 caught the circuit fault (spur -27.75 and -30.03 dBc at tt and ff, -40.56 dBc at ss, where the loop uses codes below the skipped tap only), and its model bench listed every band of the range, but it took 92.8 minutes and 477.5 CPU-minutes on this machine, over the budget (pending ci-budget).
    * - N3
      - serious
      - The model gives 4.62, 4.87 and 5.25 MHz at ff at FCW 20, 22 and 24, over 4.5 MHz.
@@ -334,4 +334,4 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - minor
      - The specification's 30-minute aim is missed by the clean run, and the 75-minute budget would let it grow.
      - None to the budget. .ci/run prints its wall time against the aim.
-     - .ci/run.
+     - .ci/run prints its wall time against the aim: 92.8 minutes on c7982c1 (pending ci-budget).
