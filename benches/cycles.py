@@ -283,7 +283,7 @@ def main():
                                          f"{MARGIN * 1e12:.0f} ps) at cycle {crossed[0] + part.start}")
             wrong += looptiming.sign_errors(errors[part], decisions[part], offsets[part], MARGIN)
             asks[name] = looptiming.correction_ask(decisions[judged[name]], codes[judged[name]], span)
-            if asks[name] != 0 and (changes[name] > 0) != (asks[name] > 0):
+            if looptiming.against_decisions(changes[name], asks[name]):
                 print(f"# the {name} start's own change ({changes[name] * 1e12:+.3f} ps) goes against what its "
                       "decisions asked")
         wrong += looptiming.correction_difference_errors(changes["late"], changes["early"], asks["late"],

@@ -280,25 +280,15 @@ def correction_ask(decisions, codes, span):
     return int(sum(np.sum(signs[first:first + span]) for first in same_code_pairs(codes, span)))
 
 
-def correction_sign_errors(errors, decisions, codes, span, margin):
-    """1 when the timing error of one start moved against what its decisions asked, else 0.
+def against_decisions(change, ask):
+    """Whether one start's change went against what its decisions asked (correction_ask).
 
-    The change is correction_change and the ask correction_ask. A change within margin of
-    zero, or decisions that ask for nothing on balance, leave the sign undecided, which is an
-    error. A residual frequency error of the DCO moves the change too, so this judges one start
-    alone, which correction_difference_errors does not.
+    A residual frequency error of the DCO moves the change too, so this reports on one start
+    alone and judges nothing, which correction_difference_errors does.
     """
-    errors = np.asarray(errors, float)
-    if np.shape(decisions) != errors.shape:
-        raise EdgeError("need one decision for each timing error")
-    change = correction_change(errors, codes, span)
-    ask = correction_ask(decisions, codes, span)
-    if ask == 0:
-        raise EdgeError("the decisions ask for no correction on balance")
-    if abs(change) < margin:
-        raise EdgeError(f"the timing error moved {change * 1e12:+.3f} ps over {span} cycles, within "
-                        f"{margin * 1e12:.2f} ps of none, so the sign of the correction is undecided")
-    return int((change > 0) != (ask > 0))
+    if not np.isfinite(change):
+        raise EdgeError("the change must be finite")
+    return ask != 0 and (change > 0) != (ask > 0)
 
 
 def correction_difference_errors(late_change, early_change, late_ask, early_ask, margin):

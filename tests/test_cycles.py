@@ -118,53 +118,55 @@ def test_correction_change_refuses_garbled_codes_or_errors():
         lt.correction_change(np.where(CODES == 57, np.nan, errors), CODES, 8)
 
 
-def test_correction_sign_errors_late_and_early_in_both_polarities():
+def test_correction_difference_in_both_polarities():
     late, early = np.zeros(10, int), np.ones(10, int)
+    asks = [lt.correction_ask(q, CODES, 8) for q in (late, early)]
     # right: late with q = 0 gets earlier, early with q = 1 gets later
-    assert lt.correction_sign_errors(start(4e-12, -0.06e-12), late, CODES, 8, 0.1e-12) == 0
-    assert lt.correction_sign_errors(start(-4e-12, 0.06e-12), early, CODES, 8, 0.1e-12) == 0
+    right = [lt.correction_change(start(4e-12, -0.06e-12), CODES, 8),
+             lt.correction_change(start(-4e-12, 0.06e-12), CODES, 8)]
+    assert lt.correction_difference_errors(*right, *asks, 0.1e-12) == 0
     # pb inverted: late with q = 0 and the error growing, early with q = 1 and it falling
-    assert lt.correction_sign_errors(start(4e-12, 0.06e-12), late, CODES, 8, 0.1e-12) == 1
-    assert lt.correction_sign_errors(start(-4e-12, -0.06e-12), early, CODES, 8, 0.1e-12) == 1
+    inverted = [lt.correction_change(start(4e-12, 0.06e-12), CODES, 8),
+                lt.correction_change(start(-4e-12, -0.06e-12), CODES, 8)]
+    assert lt.correction_difference_errors(*inverted, *asks, 0.1e-12) == 1
 
 
-def test_correction_sign_errors_nets_the_acting_decisions():
-    falling = start(4e-12, -0.06e-12)
+def test_correction_ask_nets_the_acting_decisions():
     # one wrong decision in eight still asks for a falling error on balance
-    mostly_late = np.array([0, 0, 1, 0, 0, 0, 0, 0, 0, 1])
-    assert lt.correction_sign_errors(falling, mostly_late, CODES, 8, 0.1e-12) == 0
+    assert lt.correction_ask(np.array([0, 0, 1, 0, 0, 0, 0, 0, 0, 1]), CODES, 8) < 0
     # the last decision acts on no pair, so flipping it changes nothing
-    assert lt.correction_sign_errors(falling, np.r_[np.zeros(9, int), 1], CODES, 8, 0.1e-12) == 0
+    assert lt.correction_ask(np.r_[np.zeros(9, int), 1], CODES, 8) == lt.correction_ask(np.zeros(10, int), CODES, 8)
     # decisions of the pairs' cycles four each way ask for nothing
+    assert lt.correction_ask(np.array([0, 1, 0, 1, 0, 1, 0, 1, 0, 1]), CODES, 8) == 0
     with pytest.raises(waveform.EdgeError):
-        lt.correction_sign_errors(falling, np.array([0, 1, 0, 1, 0, 1, 0, 1, 0, 1]), CODES, 8, 0.1e-12)
+        lt.correction_ask(np.zeros(9, int), CODES, 8)
 
 
-def test_correction_sign_errors_refuses_an_undecided_change_or_garbled_decisions():
-    flat = start(4e-12, -0.005e-12)
+def test_against_decisions_reports_one_start():
+    assert lt.against_decisions(-0.5e-12, -16) is False
+    assert lt.against_decisions(0.5e-12, -16) is True
+    assert lt.against_decisions(-0.5e-12, 16) is True
+    assert lt.against_decisions(0.5e-12, 16) is False
+    assert lt.against_decisions(0.5e-12, 0) is False
     with pytest.raises(waveform.EdgeError):
-        lt.correction_sign_errors(flat, np.zeros(10, int), CODES, 8, 0.1e-12)
-    falling = start(4e-12, -0.06e-12)
-    with pytest.raises(waveform.EdgeError):
-        lt.correction_sign_errors(falling, np.full(10, 2), CODES, 8, 0.1e-12)
-    with pytest.raises(waveform.EdgeError):
-        lt.correction_sign_errors(falling, np.zeros(9, int), CODES, 8, 0.1e-12)
+        lt.against_decisions(float("nan"), 16)
 
 
 def test_two_starts_with_a_residual_frequency_error():
-    # a residual of half the kick's phase rate moves both starts the same way
     residual, kick = 0.03e-12, 0.06e-12
-    late, early = np.zeros(10, int), np.ones(10, int)
-    right = [start(4e-12, residual - kick), start(-4e-12, residual + kick)]
-    assert lt.correction_sign_errors(right[0], late, CODES, 8, 0.1e-12) == 0
-    assert lt.correction_sign_errors(right[1], early, CODES, 8, 0.1e-12) == 0
-    inverted = [start(4e-12, residual + kick), start(-4e-12, residual - kick)]
-    assert lt.correction_sign_errors(inverted[0], late, CODES, 8, 0.1e-12) == 1
-    assert lt.correction_sign_errors(inverted[1], early, CODES, 8, 0.1e-12) == 1
-    # a residual larger than the kick reads one start wrong either way, never none
-    large = [start(4e-12, 2 * kick - kick), start(-4e-12, 2 * kick + kick)]
-    assert lt.correction_sign_errors(large[0], late, CODES, 8, 0.1e-12) == 1
-    assert lt.correction_sign_errors(large[1], early, CODES, 8, 0.1e-12) == 0
+    asks = [lt.correction_ask(q, CODES, 8) for q in (np.zeros(10, int), np.ones(10, int))]
+
+    def changes(late_slope, early_slope):
+        return [lt.correction_change(start(4e-12, late_slope), CODES, 8),
+                lt.correction_change(start(-4e-12, early_slope), CODES, 8)]
+
+    # a residual of half the kick's phase rate moves both starts the same way
+    assert lt.correction_difference_errors(*changes(residual - kick, residual + kick), *asks, 0.1e-12) == 0
+    assert lt.correction_difference_errors(*changes(residual + kick, residual - kick), *asks, 0.1e-12) == 1
+    # a residual larger than the kick turns one start's own change, and the difference stays right
+    large = changes(2 * kick - kick, 2 * kick + kick)
+    assert lt.against_decisions(large[0], asks[0]) and not lt.against_decisions(large[1], asks[1])
+    assert lt.correction_difference_errors(*large, *asks, 0.1e-12) == 0
 
 
 def test_correction_split_in_both_orders():
@@ -299,8 +301,8 @@ def test_correction_difference_from_the_logged_errors():
     asks = [lt.correction_ask(q, CODES, 8) for q in (late_q, early_q)]
     assert asks == [-16, 16]
     assert lt.correction_difference_errors(*changes, *asks, 0.1e-12) == 0
-    # each start alone: the early one reads wrong, as the old judgement did
-    assert lt.correction_sign_errors(early, early_q, CODES, 8, 0.1e-12) == 1
+    # the early start alone goes against its decisions
+    assert lt.against_decisions(changes[1], asks[1])
     inverted = [lt.correction_change(start(6e-12, residual + kick), CODES, 8),
                 lt.correction_change(start(-6e-12, residual - kick), CODES, 8)]
     assert lt.correction_difference_errors(*inverted, *asks, 0.1e-12) == 1
