@@ -284,7 +284,7 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - serious
      - track_sign read 1 at ff although the loop corrected the right way: the correction between the starts was +0.57 ps over eight cycles, but both drifted -1.06 ps, so the early start's own change had the wrong sign. The preset came from a free run with the logic in reset, 1,204 kHz fast of the target.
      - The correction is the late start's change less the early start's, which must be negative, and a start whose own change goes against its decisions is only reported. The common drift is printed, and the difference beside the one the logged codes predict. A second free run lets the logic act from the late start with rho 0 and sets the fine code. The late start's first three cycles, before the gear and the first decision act, and the early start's first are left out of the change.
-     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py: a common drift of -1.06 ps with a correction of 0.57 ps each way does not count, the same drift with the correction inverted counts, both with the drift of either sign; undecided differences, starts whose decisions do not ask a fall and a rise, and garbled decisions fail; side_crossings, predicted_change and held_frequency on synthetic runs. Clean-clone CI run on c7982c1: sign_errors 0 at tt, ss and ff, corrections of +1.50, +1.58 and +1.29 ps over eight cycles, common drifts of +0.06, +0.01 and +0.29 ps (11, 1 and 50 kHz slow), differences of -3.00, -3.16 and -2.58 ps against -3.26, -3.22 and -3.27 ps from the codes. Design runs at tt, ss and ff with a four-cycle window in the second free run (schematic and Verilated RTL, otherwise the bench as committed with this table): sign_errors 0 at every corner, corrections of +1.57, +1.58 and +1.66 ps over eight cycles, common drifts of +0.10, +0.01 and +0.61 ps (17, 1 and 105 kHz slow), and differences of -3.14, -3.16 and -3.33 ps against -3.26, -3.22 and -3.27 ps from the codes. With the free run in reset alone the DCO had run 183 kHz fast at ff (design run on 9118a79).
+     - cycles bench at every corner in CI (row track_sign). tests/test_cycles.py: a common drift of -1.06 ps with a correction of 0.57 ps each way does not count, the same drift with the correction inverted counts, both with the drift of either sign; undecided differences, starts whose decisions do not ask a fall and a rise, and garbled decisions fail; side_crossings, predicted_change and held_frequency on synthetic runs. Clean-clone CI run on c7982c1: sign_errors 0 at tt, ss and ff, corrections of +1.50, +1.58 and +1.29 ps over eight cycles, common drifts of +0.06, +0.01 and +0.29 ps (11, 1 and 50 kHz slow), differences of -3.00, -3.16 and -2.58 ps against -3.26, -3.22 and -3.27 ps from the codes. Design runs at tt, ss and ff with a four-cycle window in the second free run (schematic and Verilated RTL, and a first free run to 24 ns, otherwise as on c7982c1): sign_errors 0 at every corner, corrections of +1.57, +1.58 and +1.66 ps over eight cycles, common drifts of +0.10, +0.01 and +0.61 ps (17, 1 and 105 kHz slow), and differences of -3.14, -3.16 and -3.33 ps against -3.26, -3.22 and -3.27 ps from the codes. With the free run in reset alone the DCO had run 183 kHz fast at ff (design run on 9118a79).
    * - N2
      - serious
      - The circuit fault and the model's FCW range were kept out of CI for a budget that they fit, because the cost table was measured beside other simulations.

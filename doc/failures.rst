@@ -227,7 +227,7 @@ The cycles bench read a right correction as wrong at tt
 
    Attempt 3: runs of the bench's free-run deck for 120 ns with the logic held in reset found no slow node. The sub-node, sub2, vbp, vbn, the ring supply and the header's mid node were steady from 16 ns, and 8 ns windows of the DCO stayed within 30 kHz from 16 to 120 ns at tt, ss and ff. Over 8 to 16 ns the DCO read 36, 76 and 17 kHz slower, and the bench's free run read its frequency over 8 to 12 ns, 166 kHz below the settled figure at ss. The window is now 16 to 24 ns. At ss the residual fell to 33 kHz against a correction of 236 kHz and sign_errors is 0 (design run, prop 41, so the gear triples it). At ff the fine code the free run sets is right: a free run at that code read within 17 kHz of the aim, pb 0 with prop codes 0, 43, 86 and 127 read within 14 kHz of each other (dco bench deck), and a free run with a reference edge in every cycle read 23 kHz from the one-edge run. Yet in the closed loop the DCO ran fast of what those runs predict, by more as prop grew. Per reference cycle (ckv edges fitted between reference edges, same codes as logged by the bench): with pb 0, prop 43 and fine 7827, after reset was released, it ran 110 kHz fast of the free run at that code; with pb 1, prop 86 and fine 7824 to 7825, about 340 kHz fast of the free run plus the kick slope; with pb 0, prop 86 and fine 7823 to 7824, about 300 kHz fast. The logic's codes were as planned (the gear's take-back moved fine by -3). So the late start crossed the decision point in its tenth cycle and the bench stopped, and the early start's error fell 0.72 ps where its decisions asked for a rise. What differs from the free run is the logic acting: its outputs switch through the bridges every cycle, and on the kit's rigid 3.6 ps grid the DCO's frequency follows the time points (it read 1.25 MHz faster in the whole deck than on the dco bench's deck at ff). That the offset grows with prop at pb 0 is not explained. The cause at ff is not found; track_sign stays pending. A later design run at ff with the counter's ripple clock (which moves the DCO's load) ran to the end: the late start moved 1.13 ps toward the decision point without reaching it, the early start's error fell 0.22 ps where its decisions asked for a rise, and the common drift of the two was -0.68 ps over eight cycles (117 kHz fast) against a correction of +0.46 ps, so sign_errors read 1. With the gear tripling prop at ff (code clipped at 127), the first slew's eightfold integral and starts 6 ps out (design run on 9118a79), the correction grew to +0.57 ps but the drift to -1.06 ps (183 kHz fast), and sign_errors still read 1; at tt and ss it read 0 with drifts of 28 and 72 kHz.
 
-   Attempt 4 changed how the correction is judged, following the review after the corners in CI. A start's own change carries the DCO's residual frequency error, so the correction is now the late start's change less the early start's, which the common drift leaves alone, and a start whose own change goes against its decisions is only reported. The fine code now comes from a second free run in which the logic acts from the late start with rho 0. At ff it read the DCO 314 kHz fast of the aim where the run with the logic in reset had set the fine code, so the DCO's offset once the logic acts is real and comes with the gear's prop of 127: the per-cycle frequencies of that run and of the closed loop at pb 1 agreed within 30 kHz on average once the nine fine codes between them were taken off. The first design run (schematic and Verilated RTL, ten cycles a start) gave sign_errors 0 at tt and ff, but its common drift at ff read +1.07 ps (186 kHz slow) where the DCO's steady frequencies at pb 1 and pb 0 averaged about 50 kHz slow. The late start's first three cycles still run at the preset prop and pb low until the gear and the first decision act, and the early start's first at the late start's pb, and those cycles biased both starts' changes. They are now left out of the change. The design runs with that bench gave sign_errors 0 at tt, ss and ff, common drifts of +0.10, +0.01 and +0.61 ps (17, 1 and 105 kHz slow) against corrections of +1.57, +1.58 and +1.66 ps, and differences within 0.12 ps of what the logged codes predict. Those runs took 43.4, 40.4 and 51.7 CPU-minutes, over the 45 of one bench run at ff, so the first free run now stops after the first edge and the second reads two held cycles instead of four.
+   Attempt 4 changed how the correction is judged, following the review after the corners in CI. A start's own change carries the DCO's residual frequency error, so the correction is now the late start's change less the early start's, which the common drift leaves alone, and a start whose own change goes against its decisions is only reported. The fine code now comes from a second free run in which the logic acts from the late start with rho 0. At ff it read the DCO 314 kHz fast of the aim where the run with the logic in reset had set the fine code, so the DCO's offset once the logic acts is real and comes with the gear's prop of 127: the per-cycle frequencies of that run and of the closed loop at pb 1 agreed within 30 kHz on average once the nine fine codes between them were taken off. The first design run (schematic and Verilated RTL, ten cycles a start) gave sign_errors 0 at tt and ff, but its common drift at ff read +1.07 ps (186 kHz slow) where the DCO's steady frequencies at pb 1 and pb 0 averaged about 50 kHz slow. The late start's first three cycles still run at the preset prop and pb low until the gear and the first decision act, and the early start's first at the late start's pb, and those cycles biased both starts' changes. They are now left out of the change. The design runs with that bench gave sign_errors 0 at tt, ss and ff, common drifts of +0.10, +0.01 and +0.61 ps (17, 1 and 105 kHz slow) against corrections of +1.57, +1.58 and +1.66 ps, and differences within 0.12 ps of what the logged codes predict. Those runs took 43.4, 40.4 and 51.7 CPU-minutes, over the 45 of one bench run at ff, so the first free run now stops after the first edge and the second reads two held cycles instead of four. In the clean-clone CI run on c7982c1 the bench gave sign_errors 0 at tt, ss and ff and took 41.8, 38.2 and 45.2 CPU-minutes, still just over the 45 at ff (pending ci-budget).
 
 The DTC table's split error misses 0.1 ps at the 2 ps step
    With one code on every tap and each fine code on two taps, a code rebuilt from the other cycles misses its direct simulation by up to 0.110 ps at tt and 0.185 ps at ff (0.095 and 0.165 ps with doubled wire loads), where ss gives 0.028 ps. The same fine code differs by up to 0.2 ps between its two taps at ff, an effect of where the edge falls on the 2 ps grid: at 1 ps the miss at ff is 0.048 ps, at about 1.6 times the CPU. The old table gave every odd tap the change measured at code 16 alone, which made odd coarse codes read 0.4 ps slow at ff, so inl_pp_ps at ff fell from 1.33 to 0.62 ps with the new table.
