@@ -86,7 +86,7 @@ The closed loop runs by the specification's two-run scheme at every corner. The 
 | Counter increments wrong over both starts (count_errors) | 0 | 0 / 0 / 0 | cycles | schematic and Verilated RTL |
 | Decisions of the wrong sign, and a difference of the two starts' changes of the wrong sign (sign_errors) | 0 | 0 / 0 / 0 | cycles | schematic and Verilated RTL |
 | Correction over eight cycles, half the difference of the starts |  | +1.50 / +1.58 / +1.29 ps | cycles | schematic and Verilated RTL |
-| Common drift over eight cycles, half their sum |  | +0.06 / +0.01 / +0.29 ps | cycles | schematic and Verilated RTL |
+| Common drift over eight cycles, half their sum (positive: the DCO slow) |  | +0.06 / +0.01 / +0.29 ps | cycles | schematic and Verilated RTL |
 | Lock offset on transistors, mean decision point (lock_offset_ps) |  | -0.23 / -0.12 / -0.20 ps | cycles | schematic and Verilated RTL |
 | Loss of reference flagged and output gated (lor_cycles) | at most 4 cycles | 2.84 / 2.82 / 2.78 | cycles | schematic and Verilated RTL |
 | Shortest output pulse (min_pulse_pct) | at least 40% | 44.01 / 41.49 / 45.54% | cycles | schematic and Verilated RTL |
