@@ -943,11 +943,11 @@ def measure_dtc_noise(corner, folder, dtc, target, cpu, fins=2):
 
 # all blocks
 
-def measure_blocks(corner, fcw, noise=True, cpu=None, whole_range=False):
-    """Every parameter of the loop model at this corner for the target fcw * 250 MHz.
+def measure_blocks(corner, fcw, noise=True, cpu=None):
+    """Every parameter of the loop model at this corner for the target fcw * 250 MHz, with every
+    band of FCW 20 to 24.
 
-    Without noise the kicks and the noise decks are left out, and with whole_range every band
-    of FCW 20 to 24 is measured as well.
+    Without noise the kicks and the noise decks are left out.
     """
     cpu = cpu or Cpu()
     target = fcw * REFERENCE_HZ
@@ -956,8 +956,7 @@ def measure_blocks(corner, fcw, noise=True, cpu=None, whole_range=False):
     log(f"target {target / 1e9:.6f} GHz (fcw {fcw:.6f}), maximum step {MAX_STEP * 1e12:.2f} ps for every transient")
 
     dco = measure_dco(corner, target, work / "dco", cpu)
-    if whole_range:
-        dco["range"] = measure_range(corner, work / "dco", dco, cpu)
+    dco["range"] = measure_range(corner, work / "dco", dco, cpu)
     sampler = measure_sampler(corner, work / "sampler", target, cpu)
     blocks = {"target": target, "fcw": fcw, "dco": dco, "sampler": sampler}
     if noise:

@@ -91,11 +91,15 @@ def free_run(corner, presets, target, max_step):
     return fine, error, offset, frequency
 
 
+def pb_low_aim(presets, target):
+    """DCO frequency wanted with pb low: a tracking kick below the target."""
+    return target - presets.alpha * presets.prop_step / 2
+
+
 def corrected_fine(presets, base, target):
     """Fine code that puts the DCO a kick below the target with pb low, from its frequency
     base at fine code 0 with pb low."""
-    kick = presets.alpha * presets.prop_step / 2
-    wanted = round((target - kick - base) / presets.k_fine)
+    wanted = round((pb_low_aim(presets, target) - base) / presets.k_fine)
     if not 0 <= wanted <= loop.FINE_TOP:
         raise BenchError(f"fine code {wanted} for the target is outside the bank")
     return wanted
@@ -127,18 +131,18 @@ def acting_run(corner, presets, fine, shift, target, max_step):
         raise BenchError(f"{sent.size} reference edges at the DTC input where {count} were sent")
     sent = sent[ALIGN_CYCLE:]
 
-    def bus_at(name, width):
-        return sum(looptiming.levels_at(time, vectors[f"v({name}{bit})"], sent, vdd) << bit for bit in range(width))
-
     dco = waveform.crossings(time, vectors["v(ckv)"], vdd / 2)
-    base, first, last, (held, prop, pb) = looptiming.held_frequency(
-        sent, dco, bus_at("fine", 14), bus_at("prop", 7), looptiming.levels_at(time, vectors["v(pb)"], sent, vdd),
-        presets.k_fine, presets.prop_step)
+    fines = looptiming.bus_levels(time, vectors, "fine", 14, sent, vdd)
+    props = looptiming.bus_levels(time, vectors, "prop", 7, sent, vdd)
+    pbs = looptiming.levels_at(time, vectors["v(pb)"], sent, vdd)
+    base, first, last, (held, prop, pb) = looptiming.held_frequency(sent, dco, fines, props, pbs, presets.k_fine,
+                                                                    presets.prop_step)
     wanted = corrected_fine(presets, base, target)
-    aim = target - presets.alpha * presets.prop_step / 2
+    aim = pb_low_aim(presets, target)
     print(f"# free run with the logic acting and rho 0 from fine {fine}, cycles {first + ALIGN_CYCLE} to "
-          f"{last + ALIGN_CYCLE} at fine {held}, prop {prop}, pb {pb}: {(base + presets.k_fine * fine - aim) / 1e3:+.1f} "
-          f"kHz from the aim at fine {fine} and pb 0; fine set to {wanted}")
+          f"{last + ALIGN_CYCLE} at fine {held}, prop {prop}, pb {pb}: "
+          f"{(base + presets.k_fine * fine - aim) / 1e3:+.1f} kHz from the aim at fine {fine} and pb 0; "
+          f"fine set to {wanted}")
     return wanted
 
 
@@ -186,10 +190,6 @@ def main():
     def wave(name):
         return vectors[f"v({name})"]
 
-    def bus_at(name, width, instants):
-        """Value of a bus, bit 0 first, at each instant."""
-        return sum(looptiming.levels_at(time, wave(f"{name}{bit}"), instants, vdd) << bit for bit in range(width))
-
     # timing error, decision point and DTC code of every cycle
     dco = waveform.crossings(time, wave("ckv"), level)
     reference = waveform.crossings(time, wave("fref_d"), level)
@@ -203,10 +203,10 @@ def main():
     sent = waveform.crossings(time, wave("fref"), level)
     if sent.size != count:
         raise BenchError(f"{sent.size} reference edges at the DTC input where {count} were sent")
-    codes = bus_at("code", 9, sent)
+    codes = looptiming.bus_levels(time, vectors, "code", 9, sent, vdd)
     # the DCO's codes at each reference edge, for the log of the run
-    fines = bus_at("fine", 14, sent)
-    props = bus_at("prop", 7, sent)
+    fines = looptiming.bus_levels(time, vectors, "fine", 14, sent, vdd)
+    props = looptiming.bus_levels(time, vectors, "prop", 7, sent, vdd)
     pbs = looptiming.levels_at(time, wave("pb"), sent, vdd)
 
     # decisions, taken by the logic on the falling ckr edge after each reference edge
@@ -221,7 +221,7 @@ def main():
     # counter samples against the DCO edges between the ckr edges that take them, over both starts
     ckr_rising = waveform.crossings(time, wave("ckr"), level)
     ckr_rising = ckr_rising[np.searchsorted(ckr_rising, reference)]
-    counts = bus_at("cnt", 6, captures)
+    counts = looptiming.bus_levels(time, vectors, "cnt", 6, captures, vdd)
     window = slice(ALIGN_CYCLE, count)
     increments = looptiming.count_increments(counts[window])
     counted = looptiming.dco_edges_between(dco, ckr_rising[window])

@@ -178,6 +178,12 @@ def levels_at(time, value, instants, vdd):
     return (np.interp(instants, time, value) > vdd / 2).astype(int)
 
 
+def bus_levels(time, vectors, name, width, instants, vdd):
+    """Value of the bus name0 .. name{width-1}, bit 0 first, at each instant, from wrdata
+    vectors keyed v(node)."""
+    return sum(levels_at(time, vectors[f"v({name}{bit})"], instants, vdd) << bit for bit in range(width))
+
+
 def count_increments(counts, width=6):
     """Increment of the counter between consecutive samples, modulo 2^width."""
     counts = np.asarray(counts, int)

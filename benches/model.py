@@ -75,7 +75,7 @@ def main():
         raise BenchError(f"not run at wire_cap {corner.wire_cap:g}: the model at doubled wire loads belongs to "
                          "the wire-load study, which CI does not run yet (make model-wire2 runs it)")
     cpu = blockparams.Cpu()
-    blocks = blockparams.measure_blocks(corner, arguments.fcw, noise=True, cpu=cpu, whole_range=True)
+    blocks = blockparams.measure_blocks(corner, arguments.fcw, noise=True, cpu=cpu)
 
     path = corner.folder / f"{corner.name}.params"
     text = blockparams.write_params(corner, blocks, path)

@@ -390,3 +390,14 @@ def test_shifted_error_follows_the_fine_correction():
     moved = cycles.shifted_error(2e-12, 3, presets, 5.5e9)
     assert moved == pytest.approx(2e-12 - (cycles.PLAN.first_edge - cycles.loop.ENABLE_AT) * 30e3 / 5.5e9)
     assert cycles.shifted_error(2e-12, 0, presets, 5.5e9) == 2e-12
+
+
+def test_bus_levels_bit_zero_first():
+    time = np.array([0, 1, 2, 3.0])
+    vectors = {"v(code0)": np.array([0, 0.7, 0.7, 0]), "v(code1)": np.array([0.7, 0.7, 0, 0]),
+               "v(code2)": np.zeros(4)}
+    assert lt.bus_levels(time, vectors, "code", 3, [0.25, 0.9, 2.9], VDD).tolist() == [2, 3, 0]
+    with pytest.raises(KeyError):
+        lt.bus_levels(time, vectors, "code", 4, [0.25], VDD)
+    with pytest.raises(waveform.EdgeError):
+        lt.bus_levels(time, vectors, "code", 3, [4.0], VDD)
