@@ -1,11 +1,11 @@
 """Block measurements at one corner for the loop model: DCO table, DTC delays, sampler, device noise."""
 
+import contextvars
 import math
 import os
 import re
-import resource
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -138,27 +138,64 @@ class Corner:
 
 
 class Cpu:
-    """ngspice user time by part, from the children's resource usage."""
+    """ngspice user time by part, from each run's own resource usage, so that parts measured side
+    by side are told apart."""
 
     def __init__(self):
         self.parts = {}
+        self._lock = threading.Lock()
 
     def measure(self, name, function, *args, **kwargs):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         began = time.time()
-        try:
-            return function(*args, **kwargs)
-        finally:
-            used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-            self.parts[name] = self.parts.get(name, 0.0) + used
-            log(f"CPU {name}: {used:.1f} s of ngspice user time, {time.time() - began:.1f} s wall")
+        with ngrun.meter() as runs:
+            try:
+                return function(*args, **kwargs)
+            finally:
+                used = sum(runs)
+                with self._lock:
+                    self.parts[name] = self.parts.get(name, 0.0) + used
+                log(f"CPU {name}: {used:.1f} s of ngspice user time, {time.time() - began:.1f} s wall")
 
     def total(self):
         return sum(self.parts.values())
 
 
+# The blocks are measured in three branches side by side (DCO, sampler, DTC), each logging into a
+# list of its own, which is printed whole in that order once every branch has ended.
+_log_buffer = contextvars.ContextVar("block_log", default=None)
+
+
 def log(text):
-    print(f"# {text}", flush=True)
+    buffer = _log_buffer.get()
+    if buffer is None:
+        print(f"# {text}", flush=True)
+    else:
+        buffer.append(f"# {text}")
+
+
+def logged_branch(function):
+    """function() in a log buffer of its own: its result and its log lines, or its error and them."""
+    lines = []
+    token = _log_buffer.set(lines)
+    try:
+        return function(), None, lines
+    except Exception as error:  # noqa: BLE001 - handed back to be raised once the branches end
+        return None, error, lines
+    finally:
+        _log_buffer.reset(token)
+
+
+def branches(functions):
+    """Results of functions run side by side, their logs printed in the order given. The first
+    error, in that order, is raised once all have ended."""
+    outcomes = ngrun.map_runs(lambda function: logged_branch(function), list(functions), len(functions))
+    for _, _, lines in outcomes:
+        for line in lines:
+            print(line, flush=True)
+    for _, error, _ in outcomes:
+        if error is not None:
+            raise error
+    return [result for result, _, _ in outcomes]
 
 
 def run_deck(path, text, minutes=30):
@@ -414,8 +451,7 @@ def measure_sensitivity(corner, folder, band, fine, cpu):
         return dco_runs(corner, folder, point, SENSITIVITY, f"sense{index}_", headers[index])[0][0]
 
     def all_three():
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            return list(pool.map(one, range(3)))
+        return ngrun.map_runs(one, range(3), JOBS)
 
     high, low, hot = cpu.measure("dco sensitivity", all_three)
     kvdd = (high - low) / (2 * SUPPLY_STEP)
@@ -955,17 +991,33 @@ def measure_blocks(corner, fcw, noise=True, cpu=None):
     work.mkdir(parents=True, exist_ok=True)
     log(f"target {target / 1e9:.6f} GHz (fcw {fcw:.6f}), maximum step {MAX_STEP * 1e12:.2f} ps for every transient")
 
-    dco = measure_dco(corner, target, work / "dco", cpu)
-    dco["range"] = measure_range(corner, work / "dco", dco, cpu)
-    sampler = measure_sampler(corner, work / "sampler", target, cpu)
-    blocks = {"target": target, "fcw": fcw, "dco": dco, "sampler": sampler}
-    if noise:
-        isf = measure_isf(corner, work / "kicks", dco["band"], dco["lock"], 1.0 / dco["lock_hz"], cpu)
-        blocks["ring"] = measure_ring_noise(corner, work / "kicks", isf, cpu)
-        blocks["sampler_noise"] = measure_sampler_noise(corner, work / "sampler", sampler, cpu)
-    blocks["dtc"] = measure_dtc(corner, target, work / "dtc", cpu)
-    if noise:
-        blocks["dtc_noise"] = measure_dtc_noise(corner, work / "dtc", blocks["dtc"], target, cpu)
+    def dco_branch():
+        dco = measure_dco(corner, target, work / "dco", cpu)
+        dco["range"] = measure_range(corner, work / "dco", dco, cpu)
+        found = {"dco": dco}
+        if noise:
+            isf = measure_isf(corner, work / "kicks", dco["band"], dco["lock"], 1.0 / dco["lock_hz"], cpu)
+            found["ring"] = measure_ring_noise(corner, work / "kicks", isf, cpu)
+        return found
+
+    def sampler_branch():
+        sampler = measure_sampler(corner, work / "sampler", target, cpu)
+        found = {"sampler": sampler}
+        if noise:
+            found["sampler_noise"] = measure_sampler_noise(corner, work / "sampler", sampler, cpu)
+        return found
+
+    def dtc_branch():
+        dtc = measure_dtc(corner, target, work / "dtc", cpu)
+        found = {"dtc": dtc}
+        if noise:
+            found["dtc_noise"] = measure_dtc_noise(corner, work / "dtc", dtc, target, cpu)
+        return found
+
+    # the three blocks' measurements do not depend on each other
+    blocks = {"target": target, "fcw": fcw}
+    for found in branches([dco_branch, sampler_branch, dtc_branch]):
+        blocks.update(found)
     blocks["cpu"] = dict(cpu.parts)
     return blocks
 

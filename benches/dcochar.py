@@ -2,7 +2,6 @@
 
 import os
 from collections import namedtuple
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -547,8 +546,7 @@ def measure_runs(header, netlist, workdir, runs, jobs=1, timing=COARSE, prefix="
         return run_deck(header, netlist, workdir, run, timings[index], vdd, f"{prefix}{index:03d}", settings[index],
                         tolerant)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(one, enumerate(runs)))
+    return ngrun.map_runs(one, list(enumerate(runs)), jobs)
 
 
 Kick = namedtuple("Kick", "swing_per_unit intercept residual frequency current props swings")
@@ -622,8 +620,7 @@ def kick_slope(header, netlist, workdir, band, fine, props=KICK_PROPS, jobs=1, p
         index, run = item
         return kick_windows(header, netlist, workdir, run, timing, vdd, f"{prefix}{index:03d}", setting)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        measured = list(pool.map(one, enumerate(runs)))
+    measured = ngrun.map_runs(one, list(enumerate(runs)), jobs)
     swings, plain, currents = [], [], []
     for part, run, results in zip(parts, runs, measured):
         frequencies = [frequency for frequency, _ in results]

@@ -370,3 +370,54 @@ def test_band_search_takes_the_nearer_band_and_its_neighbours(monkeypatch, tmp_p
     assert result["prop_step"] == pytest.approx(10e3 / blockparams.PROP_UNITS, rel=1e-9)
     assert abs(result["lock"] + (target - result["lock_hz"]) / k_fine - blockparams.FINE_CENTRE
                - (target / band_f[result["band"]] - 1) / 7.3e-6) < 1
+
+
+def test_branches_print_their_logs_in_the_order_given(capsys):
+    import threading
+    first_may_end = threading.Event()
+
+    def slow():
+        blockparams.log("dco one")
+        first_may_end.wait(5)
+        blockparams.log("dco two")
+        return "dco"
+
+    def quick():
+        blockparams.log("sampler one")
+        first_may_end.set()
+        return "sampler"
+
+    assert blockparams.branches([slow, quick]) == ["dco", "sampler"]
+    assert capsys.readouterr().out.splitlines() == ["# dco one", "# dco two", "# sampler one"]
+
+
+def test_a_failed_branch_raises_once_every_branch_has_ended(capsys):
+    ended = []
+
+    def failing():
+        blockparams.log("dtc starts")
+        raise blockparams.BlockError("DTC run failed")
+
+    def other():
+        ended.append(True)
+        return 1
+
+    with pytest.raises(blockparams.BlockError, match="DTC run failed"):
+        blockparams.branches([other, failing])
+    assert ended == [True]
+    assert capsys.readouterr().out.splitlines() == ["# dtc starts"]
+
+
+def test_cpu_parts_side_by_side_are_told_apart(monkeypatch):
+    cpu = blockparams.Cpu()
+
+    def runs(seconds):
+        def part():
+            for each in seconds:
+                for meter in blockparams.ngrun._meters.get():
+                    meter.append(each)
+        return part
+
+    blockparams.branches([lambda: cpu.measure("dco", runs([2.0, 3.0])), lambda: cpu.measure("dtc", runs([7.0]))])
+    assert cpu.parts == {"dco": 5.0, "dtc": 7.0}
+    assert cpu.total() == 12.0

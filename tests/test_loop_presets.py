@@ -74,3 +74,58 @@ def test_start_shift_puts_the_error_on_the_alignment_cycle():
     # delaying the reference by shift lowers the error by shift, modulo a DCO period
     assert (20e-12 - drift - shift - 15e-12) % period == pytest.approx(0, abs=1e-18) or \
         (20e-12 - drift - shift - 15e-12) % period == pytest.approx(period, abs=1e-18)
+
+
+class StoreCorner:
+    def __init__(self, folder, netlist_text, name="tt_0p70v_25c"):
+        self.name = name
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text("* tt_0p70v_25c\n.param vdd=0.7\n")
+        self.netlist.write_text(netlist_text)
+
+
+def test_presets_are_measured_once_and_read_back_alike(tmp_path, monkeypatch):
+    measured = []
+
+    def measure(corner, target, max_step):
+        measured.append(corner.folder)
+        return loop.Presets(table(), 0.733e-12, 1 / 5.53125e9, [(0, 170.1e-12), (511, 569.7e-12)])
+
+    monkeypatch.setattr(loop, "measure_presets", measure)
+    store = tmp_path / "store"
+    first_folder, second_folder = tmp_path / "loop", tmp_path / "cycles"
+    first_folder.mkdir()
+    second_folder.mkdir()
+    # the two benches' netlists differ in their comment line alone
+    first = loop.characterise(StoreCorner(first_folder, "* The cells of bench loop\n.subckt dtc a b\n.ends\n"),
+                              5.53125e9, 3.6e-12, store)
+    second = loop.characterise(StoreCorner(second_folder, "* The cells of bench cycles\n.subckt dtc a b\n.ends\n"),
+                               5.53125e9, 3.6e-12, store)
+    assert measured == [first_folder]
+    assert second.table == first.table and type(second.table.band) is int
+    assert (second.dtc_lsb, second.period, second.dtc_delays) == (first.dtc_lsb, first.period, first.dtc_delays)
+    assert (second.fine, second.alpha, second.k) == (first.fine, first.alpha, first.k)
+
+
+@pytest.mark.parametrize("change", ["netlist", "target", "step", "corner"])
+def test_presets_are_measured_again_when_what_they_depend_on_changes(tmp_path, monkeypatch, change):
+    measured = []
+
+    def measure(corner, target, max_step):
+        measured.append((corner.name, target, max_step))
+        return loop.Presets(table(), 0.733e-12, 1 / 5.53125e9)
+
+    monkeypatch.setattr(loop, "measure_presets", measure)
+    store = tmp_path / "store"
+    base = tmp_path / "a"
+    base.mkdir()
+    loop.characterise(StoreCorner(base, ".subckt dtc a b\n.ends\n"), 5.53125e9, 3.6e-12, store)
+    other = tmp_path / "b"
+    other.mkdir()
+    netlist = ".subckt dtc a b\nN1 a b 0 0 nmos_rvt nfin=2\n.ends\n" if change == "netlist" else ".subckt dtc a b\n.ends\n"
+    corner = StoreCorner(other, netlist, "ff_0p735v_m40c" if change == "corner" else "tt_0p70v_25c")
+    loop.characterise(corner, 5.5e9 if change == "target" else 5.53125e9, 2e-12 if change == "step" else 3.6e-12,
+                      store)
+    assert len(measured) == 2
