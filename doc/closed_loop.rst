@@ -434,7 +434,13 @@ At tt the error slewed from 15.7 ps to the decision point by cycle 45 and then h
 CI budget
 ---------
 
-CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. signoff runs one bench a core, and .ci/run has each bench run its own ngspice runs one at a time (SESDTC_JOBS=1), so the cores are not oversubscribed. The clean-clone run of .ci/run on commit c7982c1, with nothing else running on the machine, took 5,566 s (92.8 minutes) of wall time and 477.5 CPU-minutes, over the budget (pending ci-budget). It is the first run with the circuit fault in CI, the model bench's range runs and the cycles bench's second free run and lead cycles. The CPU minutes below are those each bench printed in that run (for the dco and model benches, their ngspice runs alone).
+CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. signoff runs one bench a core. The clean-clone run of .ci/run on commit 77108a2, with nothing else running on the machine, took 4,801 s (80.0 minutes) of wall time and 468.7 CPU-minutes, over the budget (pending ci-budget); the run on c7982c1 had taken 5,566 s and 477.5. Every figure of the two runs is the same, the tap-skip fault's spur included. Three changes came between them, none of which moves a figure:
+
+- The loop and cycles benches of one corner start from the same measurements (band search, DCO table, kick slope and DTC step). The first bench to need them measures them and keeps them in build/presets under a digest of the header, the netlist without its comment lines, the target, the step and the measuring code; the other waits for it and reads them (loop.characterise, tests/test_loop_presets.py). In the run the cycles benches read them and printed 0.0 CPU-minutes of measurements.
+- The model bench measures the DCO, the sampler and the DTC in three branches side by side, since none needs another's result, and prints each branch's log whole in that order (blockparams.branches). Each part's CPU is the user time of its own ngspice runs (os.wait4), so parts run side by side are told apart (tests/test_blockparams.py).
+- A bench's first ngspice run starts at once, and a further one side by side with it only once the kernel's count of runnable tasks has shown an idle core three times a second apart (benches/ngrun.py, tests/test_ngrun.py). .ci/run lets each bench use up to three runs that way (SESDTC_JOBS=3), so that the faults' model benches and the last rows use the cores that the others have left. The circuit fault's phase took 693 s where it had taken 1,301 s.
+
+The CPU minutes below are those each bench printed in the run on 77108a2 (for the dco and model benches, their ngspice runs alone).
 
 .. list-table::
    :header-rows: 1
@@ -444,55 +450,55 @@ CI runs every row at every corner on the 8-core machine. The budget is 75 minute
      - ss_0p665v_125c
      - ff_0p735v_m40c
      - Sum
-     - Sum on 3ef0e8f
+     - Sum on c7982c1
    * - dco (probes and band table, ngspice)
-     - 17.2
-     - 20.9
-     - 16.3
+     - 16.9
+     - 18.7
+     - 16.1
+     - 51.7
      - 54.4
-     - 52.5
    * - dtc
-     - 6.7
-     - 8.9
-     - 5.7
+     - 7.2
+     - 9.2
+     - 5.4
+     - 21.8
      - 21.3
-     - 21.9
    * - dtc, wire loads doubled
-     - 8.6
-     - 9.8
-     - 6.0
-     - 24.5
-     - 25.3
-   * - model (ngspice, now with every band of FCW 20 to 24)
+     - 9.1
+     - 8.7
+     - 5.9
      - 23.7
-     - 22.3
-     - 30.1
+     - 24.5
+   * - model (ngspice, with every band of FCW 20 to 24)
+     - 23.4
+     - 22.0
+     - 29.1
+     - 74.4
      - 76.1
-     - 57.0
-   * - loop (settling run, 64 reference cycles)
-     - 35.6
-     - 37.0
-     - 37.0
+   * - loop (settling run, 64 reference cycles, with the measurements)
+     - 36.5
+     - 36.2
+     - 37.3
+     - 110.0
      - 109.6
-     - 115.8
-   * - cycles (now with the second free run and four lead cycles)
-     - 41.8
-     - 38.2
-     - 45.2
+   * - cycles (measurements read from the loop bench's)
+     - 36.5
+     - 34.4
+     - 41.7
+     - 112.6
      - 125.2
-     - 105.6
    * - fault dtc_tap_skip (model bench, ngspice)
-     - 17.2
-     - 16.3
-     - 21.5
+     - 19.9
+     - 18.2
+     - 23.3
+     - 61.4
      - 55.0
-     - not in CI
 
-These add up to 466.1 CPU-minutes; the rest of the 477.5 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The cycles bench at ff took 45.2 CPU-minutes, just over the 45 of one bench run. The range runs of the model bench took 6.2, 3.5 and 12.5 CPU-minutes (the ff range is bands 4 to 70). The same benches took about a third less CPU when fewer shared the cores: the model bench's ngspice runs in the fault, with three benches running, took 17.2, 16.3 and 21.5 minutes against 23.7, 22.3 and 30.1 in the rows beside seven others.
+These add up to 455.6 CPU-minutes; the rest of the 468.7 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The longest bench run is now the cycles bench at ff, 41.7 CPU-minutes, inside the 45 of one bench run. The wall time splits into about 4 minutes of build and tests, 64.3 minutes of rows (3,859 s) and 11.6 minutes of faults (693 s). signoff starts the benches in the order of the rows, so the cycles bench at ff still starts about 22.5 minutes in, when the model bench at ss ends, and ends the rows phase about 42 minutes later.
 
-The wall time splits into about 3 minutes of build and tests, 68 minutes of rows and 22 minutes of faults. signoff starts the benches in the order of the rows, so the cycles bench at ff, the longest, starts about 23 minutes in and ends the rows phase. The faults run after every row, and the circuit fault's three model benches, run side by side, take most of that phase. Both the wall time and the CPU are over the budget, so ci-budget stays pending, and the specification's 30-minute aim is missed by three times (finding Q5). The bench measurements that the loop and cycles benches repeat at every corner (band search, DCO table, kick slope and DTC step, 5.7 to 7.1 CPU-minutes a bench) and the model bench's range runs at ff are the first candidates to shorten.
+The measurements the cycles benches no longer repeat saved 12.6 CPU-minutes. The circuit fault's model benches, now run three branches each on the free cores, took 6.4 CPU-minutes more than when they ran one ngspice run at a time: a run costs more CPU the more runs share the machine. Design runs here on 2026-12-22, with nothing else running, measured that on copies of one deck (the cycles bench's first free run at ff from the run on c7982c1, cut to 2 ns, schematic): one copy alone took 17.7 s of user time, four side by side 17.4 to 18.3 s, six 18.3 to 21.6 s, and eight 18.8 to 27.7 s and, again, 19.4 to 26.3 s (22.2 and 22.3 s on average). With all eight cores busy a run costs about a quarter more CPU than with four, and some runs half as much again, so the cores do not run alike when all are loaded. The same shows in whole benches: the design runs at tt on 77108a2 (three benches on the machine) took 16.7 CPU-minutes for the model bench's ngspice runs, 25.6 for the loop bench and 26.9 for the cycles bench, against 23.4, 36.5 and 36.5 in CI beside seven others, with the same figures to the last digit printed.
 
-A clean-clone run on a253461 by the same benches without the circuit fault, the range runs and the cycles bench's second free run took 1,948 s and 183.6 CPU-minutes on another machine with nothing else running. The earlier clean-clone runs on this machine took 3,836 s and 389.1 CPU-minutes on 3ef0e8f (column above), 3,853 s and 387.9 on 88f5625, and 4,199 s and 417.7 on 73be02f, each with other simulations beside it. The benches of the run on c7982c1 whose work did not change (dco, dtc, loop) took about as much CPU as on 3ef0e8f, so on this machine a run with nothing else beside it costs what the earlier runs cost. Why the run on a253461 took half as much is not known here.
+Both the wall time and the CPU are still over the budget on this machine, so ci-budget stays pending, and the specification's 30-minute aim is missed by 2.7 times (finding Q5). What is left is the work the rows need, run eight at a time: the settling run spends 82% of its time in the DTC's 477 transistors (profile on 4b7705b, section Profile of the settling run), and the dco bench and the model bench's range runs measure every band they need at the kit's 3.6 ps grid. A clean-clone run on a253461 by the same benches without the circuit fault, the range runs and the cycles bench's second free run took 1,948 s and 183.6 CPU-minutes on another machine with nothing else running; the earlier clean-clone runs on this machine took 3,836 s and 389.1 CPU-minutes on 3ef0e8f, 3,853 s and 387.9 on 88f5625, and 4,199 s and 417.7 on 73be02f, each with other simulations beside it. Why the run on a253461 took half as much is not known here.
 
 Profile of the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -152,7 +152,7 @@ phase_noise.csv gives, beside the simulated L(f), each source through the linear
 How the parameters are measured
 -------------------------------
 
-The model bench measures every parameter on the schematic netlists at the run's corner and wire load, with the bench's one maximum time step.
+The model bench measures every parameter on the schematic netlists at the run's corner and wire load, with the bench's one maximum time step. It measures the DCO (band search, table, kick, sensitivities, the bands of the range, the kicks of the ring and its noise), the sampler (offset search and noise) and the DTC (delays and noise) in three branches side by side, since none needs another's result, and prints each branch's log whole in that order; on commit 77108a2 a design run at tt and the clean-clone CI run at every corner gave the same parameter files (comment lines aside) and figures as the bench that measured them one after another (CI run on c7982c1).
 
 .. list-table::
    :header-rows: 1
