@@ -188,7 +188,7 @@ def logged_branch(function):
 def branches(functions):
     """Results of functions run side by side, their logs printed in the order given. The first
     error, in that order, is raised once all have ended."""
-    outcomes = ngrun.map_runs(lambda function: logged_branch(function), list(functions), len(functions))
+    outcomes = ngrun.map_runs(logged_branch, list(functions), len(functions))
     for _, _, lines in outcomes:
         for line in lines:
             print(line, flush=True)
