@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+import blockcache
 import blockmath
 import dcochar
 import dco as dcobench
@@ -979,11 +980,28 @@ def measure_dtc_noise(corner, folder, dtc, target, cpu, fins=2):
 
 # all blocks
 
-def measure_blocks(corner, fcw, noise=True, cpu=None):
+# The DCO and sampler branches simulate no DTC, so their keys leave it out (blockcache).
+CACHED_BRANCHES = {"DCO": ("dco", "kicks"), "sampler": ("sampler",)}
+CACHE_LEAVES_OUT = ("dtc",)
+
+
+def kept_branch(corner, store, name, function, folders, values):
+    """function, a branch, measured or read from store under the key of what it simulates."""
+    try:
+        key, kept = blockcache.branch_key(name, Path(corner.header).read_text(), Path(corner.netlist).read_text(),
+                                          CACHE_LEAVES_OUT, values)
+        return blockcache.cached(store, corner.name, name, key, kept, function, folders, log,
+                                 blockcache.logged_lines_of(_log_buffer))
+    except blockcache.CacheError as error:
+        raise BlockError(f"{name} branch: {error}") from None
+
+
+def measure_blocks(corner, fcw, noise=True, cpu=None, store=None):
     """Every parameter of the loop model at this corner for the target fcw * 250 MHz, with every
     band of FCW 20 to 24.
 
-    Without noise the kicks and the noise decks are left out.
+    Without noise the kicks and the noise decks are left out. With a store, the DCO and sampler
+    branches are kept there and read back for the same header, subcircuits, target and code.
     """
     cpu = cpu or Cpu()
     target = fcw * REFERENCE_HZ
@@ -1015,8 +1033,15 @@ def measure_blocks(corner, fcw, noise=True, cpu=None):
         return found
 
     # the three blocks' measurements do not depend on each other
+    measured = [dco_branch, sampler_branch, dtc_branch]
+    if store is not None:
+        values = (float(target), bool(noise), corner.vdd, corner.wire_cap)
+        measured[:2] = [
+            (lambda name=name, function=function: kept_branch(
+                corner, store, name, function, [work / folder for folder in CACHED_BRANCHES[name]], values))
+            for name, function in (("DCO", dco_branch), ("sampler", sampler_branch))]
     blocks = {"target": target, "fcw": fcw}
-    for found in branches([dco_branch, sampler_branch, dtc_branch]):
+    for found in branches(measured):
         blocks.update(found)
     blocks["cpu"] = dict(cpu.parts)
     return blocks

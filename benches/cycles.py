@@ -30,8 +30,9 @@ PHASE_STEP = 2 * START_OFFSET
 # Grid noise on one edge is at most about 0.01 ps, and a right correction moves each start by
 # about 0.5 ps over eight cycles.
 CHANGE_MARGIN = 0.1e-12
-# reference periods simulated after the last edge, one more than the specification's 4
-LOR_WAIT = 5
+# Reference periods simulated after the last edge: the specification's 4 for the flag and the
+# gate, and half a period more for the QUIET_PERIODS of stillness that confirm a gate at 4.
+LOR_WAIT = 4.5
 # the output counts as gated once it has been still for this many DCO periods
 QUIET_PERIODS = 8
 

@@ -14,6 +14,8 @@ from blockmath import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "sesdtc_model"
+# the DCO and sampler measurements, kept under a digest of what they simulate (blockcache)
+BLOCK_STORE = ROOT / "build" / "blocks"
 FCW = 21 + 1 / 256
 FIGURES = ("spur_dbc", "jitter_ps", "bw_mhz")
 LOGGED = ("sigma_e_ps",)
@@ -75,7 +77,7 @@ def main():
         raise BenchError(f"not run at wire_cap {corner.wire_cap:g}: the model at doubled wire loads belongs to "
                          "the wire-load study, which CI does not run yet (make model-wire2 runs it)")
     cpu = blockparams.Cpu()
-    blocks = blockparams.measure_blocks(corner, arguments.fcw, noise=True, cpu=cpu)
+    blocks = blockparams.measure_blocks(corner, arguments.fcw, noise=True, cpu=cpu, store=BLOCK_STORE)
 
     path = corner.folder / f"{corner.name}.params"
     text = blockparams.write_params(corner, blocks, path)
