@@ -109,9 +109,9 @@ The cycles bench (benches/cycles.py) runs the whole deck on transistors from loc
 
 The first free run holds the logic in reset and sends one reference edge. It gives the phase at that edge, the decision point and a first fine code. The logic stays in because its bridges' events add time points, and the DCO's frequency follows the time grid: held codes in its place read about 0.5 MHz slower at tt. The second free run releases the logic from the late start, as the closed loop does, with the integral step (RHO) at zero. The fine code then stays where the gear's take-back leaves it, prop takes the gear's code, and pb follows decisions that all ask one way. From the third cycle after alignment the codes hold, and the DCO's frequency over the two cycles after that (8 ns), less their fine code and pb swing, sets the fine code. This run is needed because once the logic acts the DCO runs fast of the first free run, by about 300 kHz at ff with the gear's prop of 127 and by 20 to 70 kHz at tt and ss (design failures, The cycles bench read a right correction as wrong at tt). The phase at the first edge is then moved by what the final fine code would have given since the enable.
 
-The reference is placed so that the alignment cycle starts 6 ps late of the decision point. The late start runs thirteen cycles. In its first three the logic still holds the preset prop code and pb low, until the gear triples prop and the first decision reaches pb, so its change is judged over the ten cycles after them. The reference then steps 12 ps later, which leaves the error about 6 ps early less what the loop corrected, and eleven more cycles follow, the first of which still runs at the late start's pb. The reference then stops and the run goes on for five reference periods. Each start must stay at least 1 ps on its own side of the decision point over all its cycles, because two starts that swap sides every cycle end where they began and would read a correct loop as wrong.
+The reference is placed so that the alignment cycle starts 6 ps late of the decision point. The late start runs thirteen cycles. In its first three the logic still holds the preset prop code and pb low, until the gear triples prop and the first decision reaches pb, so its change is judged over the ten cycles after them. The reference then steps 12 ps later, which leaves the error about 6 ps early less what the loop corrected, and eleven more cycles follow, the first of which still runs at the late start's pb. The reference then stops and the run goes on for 4.5 reference periods: the specification's 4 for the flag and the gate, and half a period for the eight still DCO periods that confirm a gate at 4 (five before commit c29e5d8; the run ends earlier and nothing before its end moves, so every figure stayed the same). Each start must stay at least 1 ps on its own side of the decision point over all its cycles, because two starts that swap sides every cycle end where they began and would read a correct loop as wrong.
 
-The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and decays through Rsub and Cser with about 4 ns. The bench starts it at -0.4 vdd with an .ic line, so every run keeps the behavioural DCO's time plan (reset released at 8 ns, first edge at 12 ns). The first free run stops 0.8 ns after its one reference edge and reads the frequency from 8 to 12 ns. From this start the DCO with the logic in reset reads 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on at tt, ss and ff, which only moves where the second free run starts. The logic keeps its acquisition gear, as after any preset start. Every decision of a start has one sign, so the gear never steps down, and each start's correction is the geared kick and the slewing integral.
+The DCO's first fine sub-node jumps by about 0.4 vdd when the ring starts and decays through Rsub and Cser with about 4 ns. The bench starts it at -0.4 vdd with an .ic line, so every run keeps the behavioural DCO's time plan (reset released at 8 ns, first edge at 12 ns). A shorter plan was tried for the CI budget and not taken: free runs of the whole deck with the logic in reset to 20 ns (the cycles bench's deck, schematic, design runs on 2026-12-22 on 77108a2 at tt and on e4794a3 at ss and ff, the same netlists) read the DCO 0.48, 0.80 and 0.01 MHz slow over 4 to 8 ns and 2.6, 4.5 and 0.5 MHz slow over 3 to 7 ns against 12 to 20 ns at tt, ss and ff, because the bias's vbp starts near the supply and reaches its level only after about 5 ns. Starting vbp, vbn and the bias's inner nodes at their operating point with .ic lines did not change it (vbp was back at 0.45 V at 1 ns, since the enable holds it at the supply until 0.4 ns), and neither did the supply and enable high from the first point (0.35 to 0.40 V at 1 ns, 1.3, 1.5 and 0.2 MHz slow over 3 to 7 ns). What lifts vbp at the start in every case tried (the ring's start coupling into it through the headers is one guess) was not found here, so the first edge stays at 12 ns. The first free run stops 0.8 ns after its one reference edge and reads the frequency from 8 to 12 ns. From this start the DCO with the logic in reset reads 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on at tt, ss and ff, which only moves where the second free run starts. The logic keeps its acquisition gear, as after any preset start. Every decision of a start has one sign, so the gear never steps down, and each start's correction is the geared kick and the slewing integral.
 
 The decision point of a cycle is ckv's vdd/2 crossing less the crossing of ckv and ckvb nearest to it, taken from the same run on every cycle. The sampler's own offset is left out.
 
@@ -434,13 +434,17 @@ At tt the error slewed from 15.7 ps to the decision point by cycle 45 and then h
 CI budget
 ---------
 
-CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. signoff runs one bench a core. The clean-clone run of .ci/run on commit 77108a2, with nothing else running on the machine, took 4,801 s (80.0 minutes) of wall time and 468.7 CPU-minutes, over the budget (pending ci-budget); the run on c7982c1 had taken 5,566 s and 477.5. Every figure of the two runs is the same, the tap-skip fault's spur included. Three changes came between them, none of which moves a figure:
+CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. signoff runs one bench a core. The clean-clone run of .ci/run on commit c29e5d8, with nothing else running on the machine, took 4,273 s (71.2 minutes) of wall time, inside the budget, and 424.6 CPU-minutes, 4.6 over it (pending ci-budget). Its longest bench run, the cycles bench at ff, took 39.6 CPU-minutes. Every figure is the same as in the runs on 77108a2 and c7982c1, and the model parameter files are the same at all three corners, comment lines aside; the run adds the row spur_tt (-58.25 dBc) and caught both faults, the tap skip at -27.75 dBc. The runs before it took 4,801 s and 468.7 CPU-minutes on 77108a2, and 5,566 s and 477.5 on c7982c1.
 
-- The loop and cycles benches of one corner start from the same measurements (band search, DCO table, kick slope and DTC step). The first bench to need them measures them and keeps them in build/presets under a digest of the header, the netlist without its comment lines, the target, the step and the measuring code; the other waits for it and reads them (loop.characterise, tests/test_loop_presets.py). In the run the cycles benches read them and printed 0.0 CPU-minutes of measurements.
-- The model bench measures the DCO, the sampler and the DTC in three branches side by side, since none needs another's result, and prints each branch's log whole in that order (blockparams.branches). Each part's CPU is the user time of its own ngspice runs (os.wait4), so parts run side by side are told apart (tests/test_blockparams.py).
-- A bench's first ngspice run starts at once, and a further one side by side with it only once the kernel's count of runnable tasks has shown an idle core three times a second apart (benches/ngrun.py, tests/test_ngrun.py). .ci/run lets each bench use up to three runs that way (SESDTC_JOBS=3), so that the faults' model benches and the last rows use the cores that the others have left. The circuit fault's phase took 693 s where it had taken 1,301 s.
+The changes that took the cost down, none of which moves a figure:
 
-The CPU minutes below are those each bench printed in the run on 77108a2 (for the dco and model benches, their ngspice runs alone).
+- On 77108a2: the loop and cycles benches of one corner start from the same measurements (band search, DCO table, kick slope and DTC step). The first bench to need them measures them and keeps them in build/presets under a digest of the header, the netlist without its comment lines, the target, the step and the measuring code; the other waits for it and reads them (loop.characterise, tests/test_loop_presets.py).
+- On 77108a2: the model bench measures the DCO, the sampler and the DTC in three branches side by side, since none needs another's result, and prints each branch's log whole in that order (blockparams.branches). Each part's CPU is the user time of its own ngspice runs (os.wait4), so parts run side by side are told apart (tests/test_blockparams.py).
+- On 77108a2: a bench's first ngspice run starts at once, and a further one side by side with it only once the kernel's count of runnable tasks has shown an idle core three times a second apart (benches/ngrun.py, tests/test_ngrun.py). .ci/run lets each bench use up to three runs that way (SESDTC_JOBS=3).
+- On c29e5d8: the tap-skip fault is judged on the spur at tt (row spur_tt), the corner where it moves the spur most, so the faults' phase runs one model bench in place of three. The model bench keeps its DCO and sampler branches, which simulate no DTC, in build/blocks under a digest of the header, the subcircuits their decks can reach (every cell but the DTC and the subcircuits only it uses), the target and the measuring code, and checks every deck such a branch wrote against that key (benches/blockcache.py, tests/test_blockcache.py). The faulty copy, which signoff makes with the build folder, then read both branches and measured only its DTC: 4.8 CPU-minutes, and 299 s for the faults' phase where it took 693 s.
+- On c29e5d8: the cycles bench stops 4.5 reference periods after its last edge in place of five, and .ci/run builds with make -j (1.3 minutes of build and tests, about 4 before).
+
+The CPU minutes below are those each bench printed in the run on c29e5d8 (for the dco and model benches, their ngspice runs alone).
 
 .. list-table::
    :header-rows: 1
@@ -450,55 +454,55 @@ The CPU minutes below are those each bench printed in the run on 77108a2 (for th
      - ss_0p665v_125c
      - ff_0p735v_m40c
      - Sum
-     - Sum on c7982c1
+     - Sum on 77108a2
    * - dco (probes and band table, ngspice)
-     - 16.9
-     - 18.7
-     - 16.1
-     - 51.7
-     - 54.4
-   * - dtc
-     - 7.2
-     - 9.2
-     - 5.4
-     - 21.8
-     - 21.3
-   * - dtc, wire loads doubled
-     - 9.1
-     - 8.7
-     - 5.9
-     - 23.7
-     - 24.5
-   * - model (ngspice, with every band of FCW 20 to 24)
-     - 23.4
-     - 22.0
-     - 29.1
-     - 74.4
-     - 76.1
-   * - loop (settling run, 64 reference cycles, with the measurements)
-     - 36.5
-     - 36.2
-     - 37.3
-     - 110.0
-     - 109.6
-   * - cycles (measurements read from the loop bench's)
-     - 36.5
-     - 34.4
-     - 41.7
-     - 112.6
-     - 125.2
-   * - fault dtc_tap_skip (model bench, ngspice)
-     - 19.9
      - 18.2
-     - 23.3
-     - 61.4
-     - 55.0
+     - 21.2
+     - 17.7
+     - 57.1
+     - 51.7
+   * - dtc
+     - 7.8
+     - 9.8
+     - 6.8
+     - 24.4
+     - 21.8
+   * - dtc, wire loads doubled
+     - 8.3
+     - 9.5
+     - 7.2
+     - 25.0
+     - 23.7
+   * - model (ngspice, with every band of FCW 20 to 24)
+     - 26.2
+     - 23.8
+     - 29.6
+     - 79.6
+     - 74.4
+   * - loop (settling run, 64 reference cycles, with the measurements)
+     - 38.5
+     - 37.6
+     - 38.0
+     - 114.1
+     - 110.0
+   * - cycles (measurements read from the loop bench's)
+     - 35.3
+     - 32.1
+     - 39.6
+     - 107.0
+     - 112.6
+   * - fault dtc_tap_skip (model bench, ngspice; DCO and sampler read)
+     - 4.8
+     -
+     -
+     - 4.8
+     - 61.4 (three corners, every branch)
 
-These add up to 455.6 CPU-minutes; the rest of the 468.7 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The longest bench run is now the cycles bench at ff, 41.7 CPU-minutes, inside the 45 of one bench run. The wall time splits into about 4 minutes of build and tests, 64.3 minutes of rows (3,859 s) and 11.6 minutes of faults (693 s). signoff starts the benches in the order of the rows, so the cycles bench at ff still starts about 22.5 minutes in, when the model bench at ss ends, and ends the rows phase about 42 minutes later.
+These add up to 412.0 CPU-minutes; the rest of the 424.6 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The wall time splits into 1.3 minutes of build and tests, 65.0 minutes of rows (3,898 s) and 5.0 minutes of faults (299 s). signoff starts the benches in the order of the rows, so the cycles bench at ff started 24.3 minutes in, when the model bench at ss ended, and ended the rows phase 40.7 minutes later.
 
-The measurements the cycles benches no longer repeat saved 12.6 CPU-minutes. The circuit fault's model benches, now run three branches each on the free cores, took 6.4 CPU-minutes more than when they ran one ngspice run at a time: a run costs more CPU the more runs share the machine. Design runs here on 2026-12-22, with nothing else running, measured that on copies of one deck (the cycles bench's first free run at ff from the run on c7982c1, cut to 2 ns, schematic): one copy alone took 17.7 s of user time, four side by side 17.4 to 18.3 s, six 18.3 to 21.6 s, and eight 18.8 to 27.7 s and, again, 19.4 to 26.3 s (22.2 and 22.3 s on average). With all eight cores busy a run costs about a quarter more CPU than with four, and some runs half as much again, so the cores do not run alike when all are loaded. The same shows in whole benches: the design runs at tt on 77108a2 (three benches on the machine) took 16.7 CPU-minutes for the model bench's ngspice runs, 25.6 for the loop bench and 26.9 for the cycles bench, against 23.4, 36.5 and 36.5 in CI beside seven others, with the same figures to the last digit printed.
+The fault's 56.6 CPU-minutes less and the cycles bench's shorter tail are offset in part by a slower machine: the benches that ran as before took 4 to 12% more CPU than in the run on 77108a2, summed over the corners (the loop bench 114.1 minutes against 110.0, the dco bench 57.1 against 51.7; one bench run from 9% less to 26% more), although each printed the same figures. A run costs more CPU the more runs share the machine. Design runs here on 2026-12-22, with nothing else running, measured that on copies of one deck (the cycles bench's first free run at ff from the run on c7982c1, cut to 2 ns, schematic): one copy alone took 17.7 s of user time, four side by side 17.4 to 18.3 s, six 18.3 to 21.6 s, and eight 18.8 to 27.7 s and, again, 19.4 to 26.3 s (22.2 and 22.3 s on average). Later that day, before the CI run on c29e5d8, eight copies took 19.2 to 26.3 s (23.6 s on average), and eight each pinned to a core of its own 18.6 to 27.4 s (23.1 s), those on cores 3, 4 and 7 near 18.7 s and the other five near 25 s, so pinning does not help; five took 19.4 to 20.4 s, six 19.4 to 26.0 s and seven 20.3 to 24.9 s. With all eight cores busy a run costs about a quarter more CPU than alone, and how much more varies from run to run. The design runs at tt on 77108a2 (three benches on the machine) took 16.7 CPU-minutes for the model bench's ngspice runs, 25.6 for the loop bench and 26.9 for the cycles bench, against 26.2, 38.5 and 35.3 in this CI run beside seven others, with the same figures to the last digit.
 
-Both the wall time and the CPU are still over the budget on this machine, so ci-budget stays pending, and the specification's 30-minute aim is missed by 2.7 times (finding Q5). What is left is the work the rows need, run eight at a time: the settling run spends 82% of its time in the DTC's 477 transistors (profile on 4b7705b, section Profile of the settling run), and the dco bench and the model bench's range runs measure every band they need at the kit's 3.6 ps grid. A clean-clone run on a253461 by the same benches without the circuit fault, the range runs and the cycles bench's second free run took 1,948 s and 183.6 CPU-minutes on another machine with nothing else running; the earlier clean-clone runs on this machine took 3,836 s and 389.1 CPU-minutes on 3ef0e8f, 3,853 s and 387.9 on 88f5625, and 4,199 s and 417.7 on 73be02f, each with other simulations beside it. Why the run on a253461 took half as much is not known here.
+The wall time is inside the budget; the CPU is 1.1% over it, and this was the third recorded attempt (Design failures, CI over its budget on this machine), so ci-budget stays pending with this run's figures. What is left is the work that the rows need, run eight at a time: the settling run spends 82% of its time in the DTC's 477 transistors (profile on 4b7705b, section Profile of the settling run), and the dco bench and the model bench's range runs measure every band they need at the kit's 3.6 ps grid. The specification's 30-minute aim is missed by 2.4 times (finding Q5).
 
 Profile of the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

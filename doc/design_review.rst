@@ -239,7 +239,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - serious
      - CI at 180 CPU-minutes could not hold every row at every corner.
      - CI on the 8-core machine within 75 minutes of wall time and 420 CPU-minutes, no bench run over 45; the settling from the start error is the compared step; a measured cost table.
-     - .ci/run prints nproc, wall and CPU time; the cost table in Closed loop in ngspice, section CI budget. The clean-clone run on 88f5625 took 64.2 minutes and 387.9 CPU-minutes, and its longest bench run, the settling run at ff, 43.8 CPU-minutes; a second run on 73be02f, same figures, took 70.0 minutes and 417.7 CPU-minutes, and its settling run at ff 48.7. With the gear tripling prop at ff and the eightfold first slew the settling runs have 64 cycles, and the run on 3ef0e8f took 63.9 minutes and 389.1 CPU-minutes, its longest bench run (the cycles bench at ff) 39.2; the CPU room is about the spread between runs (pending ci-budget). The settling run has as many cycles as the model's settling from the same state needs (stepmatch.run_length, tests/test_stepmatch.py). The run on c7982c1, with the circuit fault, the model's range runs and the cycles bench's second free run, took 92.8 minutes and 477.5 CPU-minutes with nothing else running, and its cycles bench at ff 45.2. The run on 77108a2, where the loop and cycles benches share their preset measurements, the model bench measures its blocks side by side and a bench uses idle cores for more runs, gave the same figures in 80.0 minutes and 468.7 CPU-minutes, its cycles bench at ff 41.7, still over the budget (pending ci-budget).
+     - .ci/run prints nproc, wall and CPU time; the cost table in Closed loop in ngspice, section CI budget. The clean-clone run on 88f5625 took 64.2 minutes and 387.9 CPU-minutes, and its longest bench run, the settling run at ff, 43.8 CPU-minutes; a second run on 73be02f, same figures, took 70.0 minutes and 417.7 CPU-minutes, and its settling run at ff 48.7. With the gear tripling prop at ff and the eightfold first slew the settling runs have 64 cycles, and the run on 3ef0e8f took 63.9 minutes and 389.1 CPU-minutes, its longest bench run (the cycles bench at ff) 39.2; the CPU room is about the spread between runs (pending ci-budget). The settling run has as many cycles as the model's settling from the same state needs (stepmatch.run_length, tests/test_stepmatch.py). The run on c7982c1, with the circuit fault, the model's range runs and the cycles bench's second free run, took 92.8 minutes and 477.5 CPU-minutes with nothing else running, and its cycles bench at ff 45.2. The run on 77108a2, where the loop and cycles benches share their preset measurements, the model bench measures its blocks side by side and a bench uses idle cores for more runs, gave the same figures in 80.0 minutes and 468.7 CPU-minutes, its cycles bench at ff 41.7. The run on c29e5d8, where the tap-skip fault is judged at tt and measures only its DTC again, gave the same figures in 71.2 minutes, inside the budget, and 424.6 CPU-minutes, 4.6 over it, its cycles bench at ff 39.6; after three attempts the CPU stays pending (ci-budget).
    * - P1
      - serious
      - A control that holds the rate of equal decisions mistakes white sampler noise for gain.
@@ -288,8 +288,8 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
    * - N2
      - serious
      - The circuit fault and the model's FCW range were kept out of CI for a budget that they fit, because the cost table was measured beside other simulations.
-     - The circuit fault dtc_tap_skip is a [[fault]] of the CI configuration, aimed at the spur row, and the model bench measures every band of FCW 20 to 24 in CI.
-     - Clean-clone .ci/run with nothing else running. The run on c7982c1 caught the circuit fault (spur -27.75 and -30.03 dBc at tt and ff, -40.56 dBc at ss, where the loop uses codes below the skipped tap only), and its model bench listed every band of the range, but it took 92.8 minutes and 477.5 CPU-minutes on this machine, over the budget. The run on 77108a2 gave the same figures and caught both faults in 80.0 minutes and 468.7 CPU-minutes, the circuit fault's phase in 11.6 minutes where it took 22, still over the budget (pending ci-budget).
+     - The circuit fault dtc_tap_skip is a [[fault]] of the CI configuration, judged on the spur at tt (row spur_tt, the corner where it moves the spur most; the spur row holds every corner), and the model bench measures every band of FCW 20 to 24 in CI. The model bench keeps its DCO and sampler measurements under a digest of what they simulate, so the faulty copy measures only its DTC again.
+     - Clean-clone .ci/run with nothing else running. The run on c7982c1 caught the circuit fault (spur -27.75 and -30.03 dBc at tt and ff, -40.56 dBc at ss, where the loop uses codes below the skipped tap only), and its model bench listed every band of the range, but it took 92.8 minutes and 477.5 CPU-minutes on this machine, over the budget. The run on 77108a2 gave the same figures and caught both faults in 80.0 minutes and 468.7 CPU-minutes, the circuit fault's phase in 11.6 minutes where it took 22. The run on c29e5d8 gave the same figures, caught the tap skip on spur_tt at -27.75 dBc with the DCO and sampler branches read and the DTC measured again (4.8 CPU-minutes), and took 71.2 minutes, inside the budget, and 424.6 CPU-minutes, 4.6 over it after three attempts (pending ci-budget).
    * - N3
      - serious
      - The model gives 4.62, 4.87 and 5.25 MHz at ff at FCW 20, 22 and 24, over 4.5 MHz.
@@ -334,4 +334,4 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - minor
      - The specification's 30-minute aim is missed by the clean run, and the 75-minute budget would let it grow.
      - None to the budget. .ci/run prints its wall time against the aim.
-     - .ci/run prints its wall time against the aim: 92.8 minutes on c7982c1 and 80.0 on 77108a2 (pending ci-budget).
+     - .ci/run prints its wall time against the aim: 92.8 minutes on c7982c1, 80.0 on 77108a2 and 71.2 on c29e5d8 (pending ci-budget).

@@ -152,7 +152,7 @@ phase_noise.csv gives, beside the simulated L(f), each source through the linear
 How the parameters are measured
 -------------------------------
 
-The model bench measures every parameter on the schematic netlists at the run's corner and wire load, with the bench's one maximum time step. It measures the DCO (band search, table, kick, sensitivities, the bands of the range, the kicks of the ring and its noise), the sampler (offset search and noise) and the DTC (delays and noise) in three branches side by side, since none needs another's result, and prints each branch's log whole in that order; on commit 77108a2 a design run at tt and the clean-clone CI run at every corner gave the same parameter files (comment lines aside) and figures as the bench that measured them one after another (CI run on c7982c1). The DCO and sampler branches simulate no DTC, so the bench keeps their results in build/blocks under a digest of the header, the subcircuits that their decks can reach (every cell of the netlist but the DTC and the subcircuits only it uses), the target and the measuring code, and reads them back when all of these are the same (benches/blockcache.py). After a branch has measured, each deck it wrote must instantiate only subcircuits of its key or of the deck itself, or the bench fails. A change to the DTC alone, such as the tap-skip fault, then measures only the DTC again. tests/test_blockcache.py covers the key (the DTC and comments left out, every other cell, the header and the target in), garbled netlists, the deck check and the store.
+The model bench measures every parameter on the schematic netlists at the run's corner and wire load, with the bench's one maximum time step. It measures the DCO (band search, table, kick, sensitivities, the bands of the range, the kicks of the ring and its noise), the sampler (offset search and noise) and the DTC (delays and noise) in three branches side by side, since none needs another's result, and prints each branch's log whole in that order; on commit 77108a2 a design run at tt and the clean-clone CI run at every corner gave the same parameter files (comment lines aside) and figures as the bench that measured them one after another (CI run on c7982c1). The DCO and sampler branches simulate no DTC, so the bench keeps their results in build/blocks under a digest of the header, the subcircuits that their decks can reach (every cell of the netlist but the DTC and the subcircuits only it uses), the target and the measuring code, and reads them back when all of these are the same (benches/blockcache.py). After a branch has measured, each deck it wrote must instantiate only subcircuits of its key or of the deck itself, or the bench fails. A change to the DTC alone, such as the tap-skip fault, then measures only the DTC again. tests/test_blockcache.py covers the key (the DTC and comments left out, every other cell, the header and the target in), garbled netlists, the deck check and the store. Design runs at tt on the code of commit c29e5d8 (schematic, nothing else running beside them but each other): the first measured every branch and gave the parameter file of the run on 77108a2 (comment lines aside) and its figures, spur -58.25 dBc, jitter 0.6156 ps and bandwidth 3.021 MHz, with 16.8 CPU-minutes of ngspice; a second read the DCO and sampler branches and gave the same file and figures with 6.0 CPU-minutes and 6.1 minutes of wall time; a copy with the tap-skip fault read them too and gave -27.75 dBc, as the CI run on c7982c1 that measured every branch of the faulty copy. In the clean-clone CI run on c29e5d8 the faulty copy that signoff made read both branches from the rows' model bench at tt and measured its DTC in 4.8 CPU-minutes, giving -27.75 dBc again.
 
 .. list-table::
    :header-rows: 1

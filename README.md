@@ -22,7 +22,7 @@ sesdtc is a fractional-N clock IP that gives a SerDes transmitter its 5.0 to 6.0
 
 Every figure names the run that made it and its level: schematic (transistor netlists with junction areas and estimated wire loads, nothing is extracted), Verilated RTL, or model (the event-driven loop model on block parameters measured from the schematic). Figures not listed are not measured yet and stand in `signoff/pending`, with every row that is still missed. The three values are at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c.
 
-Block, model and loop figures come from the clean-clone run of .ci/run on commit 77108a2, with nothing else running on the machine (every figure the same as in the run on c7982c1), whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The figures of the DCO's band nearest 5.5 GHz come from the clean-clone run on eaf2357, when the dco bench still measured them; they are now `make dco-char`. The logic figures come from the logic bench in the 77108a2 run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores.
+Block, model and loop figures come from the clean-clone run of .ci/run on commit c29e5d8, with nothing else running on the machine (every figure the same as in the runs on 77108a2 and c7982c1), whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The figures of the DCO's band nearest 5.5 GHz come from the clean-clone run on eaf2357, when the dco bench still measured them; they are now `make dco-char`. The logic figures come from the logic bench in the c29e5d8 run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Block, model and loop figures come from the clean-clone run of .ci/run on commit
 | Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 0.982 / 1.023 / 0.948 | dco on eaf2357 (now dco_char) | schematic |
 | ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.48 / 0.22 / 0.45 ps | dco on eaf2357 (now dco_char) | schematic |
 | DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.01 / 2.64 / 6.11 mW | dco on eaf2357 (now dco_char) | schematic |
-| CPU time of the dco bench (ngspice, probes and band table) |  | 16.9 / 18.7 / 16.1 minutes | dco |  |
+| CPU time of the dco bench (ngspice, probes and band table) |  | 18.2 / 21.2 / 17.7 minutes | dco |  |
 | DTC range, codes 0 and 511 simulated (range_ps) | at least 240 ps | 399.4 / 561.0 / 291.3 ps | dtc, 2 ps step | schematic |
 | DTC range, wire loads doubled | at least 240 ps | 494.8 / 702.7 / 354.9 ps | dtc at wire_cap 3e-16 | schematic |
 | DTC LSB (lsb_ps) | 0.5 to 0.8 ps | 0.782 / 1.098 / 0.569 ps | dtc | schematic |
@@ -47,11 +47,11 @@ Block, model and loop figures come from the clean-clone run of .ci/run on commit
 | DTC split error, wire loads doubled | at most 0.1 ps | 0.095 / 0.022 / 0.165 ps | dtc at wire_cap 3e-16 | schematic |
 | DTC fine span against a tap (fine_span_ratio) | 1 within 2% | 1.017 / 1.028 / 1.036 | dtc | schematic |
 | Extra fref_d edges (glitches) | 0 | 0 / 0 / 0 | dtc | schematic |
-| CPU time of the dtc bench, single and doubled wire loads |  | 7.2 and 9.1 / 9.2 and 8.7 / 5.4 and 5.9 minutes | dtc |  |
+| CPU time of the dtc bench, single and doubled wire loads |  | 7.8 and 8.3 / 9.8 and 9.5 / 6.8 and 7.2 minutes | dtc |  |
 | Outputs unknown after reset (reset_unknowns) | 0 | 0 | logic (Icarus) | RTL |
 | Failed checks of the logic bench (failures) | 0 | 0 of 60, one of them a listed miss | logic | Verilated RTL in the model |
 | Logic bench with the LMS sign fault planted | more than 0 | caught | faults | Verilated RTL in the model |
-| Spur with a DTC tap stage fed from the wrong node planted | over -35 dBc | -27.75 / -40.56 / -30.03 dBc, caught | faults (model bench) | model on schematic parameters |
+| Spur with a DTC tap stage fed from the wrong node planted, judged at tt (row spur_tt) | over -35 dBc | -27.75 dBc at tt, caught (-40.56 and -30.03 dBc at ss and ff in the run on c7982c1) | faults (model bench, DTC measured again) | model on schematic parameters |
 
 The DTC has 477 transistors, every one with whole fins. Its bench simulates one code on every tap, codes 0 and 511 among them, and builds every code's delay from the coarse part of its tap and the fine path of its fine code, each fine code measured on two taps. Every simulated code is checked against the table rebuilt from the other cycles, and split_error_ps, the largest miss, is held to 0.1 ps at every corner and wire load; it misses at tt and ff at the bench's 2 ps step (0.048 ps at ff at 1 ps). With that table the INL meets 1.0 ps at tt and ff and misses at ss. The fine bank has 14 bits, so a locked loop holds 10 mV and 20 K of drift beside half a band step at every corner (fine_room_pct), and the logic bench holds 1.17 to 1.80 units of that drift on the measured tables. The proportional kick is the slope of the pb swing over four prop codes with the simulator's grid-phase terms fitted, because single windows scatter by tens of kHz on the kit's rigid time grid; the one-window figure it replaces read up to 32% high. The DNL at the large carries is a make target now (`make dco-dnl`). Known misses of these blocks are in the design failures notes and on the pending list.
 
@@ -64,7 +64,7 @@ The loop model runs the Verilated logic against block parameters that the model 
 | Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -58.3 / -54.2 / -65.0 dBc | model | model on schematic parameters |
 | Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.62 / 0.98 / 0.36 ps | model | model on schematic parameters |
 | Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.02 / 2.10 / 4.31 MHz | model | model on schematic parameters |
-| CPU time of the bench's ngspice runs, every band of FCW 20 to 24 included |  | 23.4 / 22.0 / 29.1 minutes | model |  |
+| CPU time of the bench's ngspice runs, every band of FCW 20 to 24 included |  | 26.2 / 23.8 / 29.6 minutes | model |  |
 
 The model bench measures every band that FCW 20 to 24 can need at its corner, in CI too, and the committed parameter files are its files from design runs (`make model-params CORNER=...`). The model locks at FCW 20, 22 and 24 at every corner. Over FCW 20 to 24 (`make spur-sweep-all`, 64 to 81 FCWs a corner) the worst fractional spur is -31.5, -35.1 and -29.3 dBc at tt, ss and ff, each at FCW 20+1/1024, where the LMS has not converged after the spur row's two million cycles. Between the ends it is -45.8, -40.2 and -47.4 dBc, at fractions that fold the DTC's 16-code pattern into the loop bandwidth (model on schematic parameters, notes Loop model, section Fractional spur over the range).
 
@@ -82,7 +82,7 @@ The closed loop runs by the specification's two-run scheme at every corner. The 
 | Cycles to settle within 5 ps of the lock mean (settle_cycles) |  | 27 / 28 / 29 | loop | schematic and Verilated RTL, fitted oscillator and counter |
 | The same in the model from the run's own state (model_settle_cycles) |  | 26 / 26 / 26 | loop | schematic and Verilated RTL, fitted oscillator and counter |
 | Model against the settling run (step_error_pct) | at most 20% | 3.70 / 7.14 / 10.34% | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| CPU time of the loop bench (measurements and settling run) |  | 36.5 / 36.2 / 37.3 minutes | loop |  |
+| CPU time of the loop bench (measurements and settling run) |  | 38.5 / 37.6 / 38.0 minutes | loop |  |
 | Counter increments wrong over both starts (count_errors) | 0 | 0 / 0 / 0 | cycles | schematic and Verilated RTL |
 | Decisions of the wrong sign, and a difference of the two starts' changes of the wrong sign (sign_errors) | 0 | 0 / 0 / 0 | cycles | schematic and Verilated RTL |
 | Correction over eight cycles, half the difference of the starts |  | +1.50 / +1.58 / +1.29 ps | cycles | schematic and Verilated RTL |
@@ -90,11 +90,11 @@ The closed loop runs by the specification's two-run scheme at every corner. The 
 | Lock offset on transistors, mean decision point (lock_offset_ps) |  | -0.23 / -0.12 / -0.20 ps | cycles | schematic and Verilated RTL |
 | Loss of reference flagged and output gated (lor_cycles) | at most 4 cycles | 2.84 / 2.82 / 2.78 | cycles | schematic and Verilated RTL |
 | Shortest output pulse (min_pulse_pct) | at least 40% | 44.01 / 41.49 / 45.54% | cycles | schematic and Verilated RTL |
-| CPU time of the cycles bench (measurements read from the loop bench's) |  | 36.5 / 34.4 / 41.7 minutes | cycles |  |
+| CPU time of the cycles bench (measurements read from the loop bench's) |  | 35.3 / 32.1 / 39.6 minutes | cycles |  |
 
 The cycles bench judges the loop's correction on the late start's change of timing error less the early start's, which must be negative. A residual frequency error of the DCO moves both starts alike and drops out of that difference, so it is printed beside it as the common drift, and a start whose own change goes against its decisions is only reported. Each start must stay at least 1 ps on its own side of the decision point, and the late start's first three cycles (before the gear and the first decision act) and the early start's first are left out of the change. The fine code comes from a second free run in which the logic acts from the late start with its integral step at zero, because once the logic acts at the gear's prop the whole-deck DCO runs about 300 kHz fast at ff of the free run with the logic in reset. Before this, the early start at ff read as a sign error although the correction was right (design failures, The cycles bench read a right correction as wrong at tt). The counter's ripple is clocked through the same two gates by which ckr lags the falling ckv edge, so each sample sits about half a DCO period from the ripple on either side; before, at ss, the sample of bit 5 caught the wrap from 63 to 0 (design failures, Sampler and counter).
 
-The acquisition gear triples prop at every corner (at ff with the code clipped at 127) and steps the first slew's integral eight times faster, so the settling runs settle in 27 to 29 cycles and need 64. The CI run took 4,801 s of wall time and 468.7 CPU-minutes on 8 cores with nothing else running (build, tests, rows, the logic fault and the circuit fault), over the budget of 75 minutes and 420 CPU-minutes (pending ci-budget); its longest bench run, the cycles bench at ff, took 41.7 CPU-minutes, inside the 45 of one bench run. It ended SIGNOFF OPEN with every failing row on the pending list and both faults caught. The loop and cycles benches of a corner share one set of preset measurements, the model bench measures its three blocks side by side, and a bench runs a second ngspice run only on an idle core, so the circuit fault's phase after the rows took 11.6 minutes where it took 22 on c7982c1 (5,566 s and 477.5 CPU-minutes in all). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
+The acquisition gear triples prop at every corner (at ff with the code clipped at 127) and steps the first slew's integral eight times faster, so the settling runs settle in 27 to 29 cycles and need 64. The CI run took 4,273 s (71.2 minutes) of wall time on 8 cores with nothing else running (build, tests, rows, the logic fault and the circuit fault), inside the budget of 75 minutes, and 424.6 CPU-minutes, 4.6 over the 420 after three attempts (pending ci-budget); its longest bench run, the cycles bench at ff, took 39.6 CPU-minutes, inside the 45 of one bench run. It ended SIGNOFF OPEN with every failing row on the pending list and both faults caught. The loop and cycles benches of a corner share one set of preset measurements, the model bench measures its three blocks side by side and keeps its DCO and sampler measurements under a digest of what they simulate, and a bench runs a second ngspice run only on an idle core. The tap-skip fault is judged on the spur at tt, and its copy measured only its DTC again, so the faults' phase took 5.0 minutes where it took 11.6 on 77108a2 (4,801 s and 468.7 CPU-minutes in all). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
 
 The block benches also ran at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). On the 14-bit DCO the range and band overlap hold at all four, and the fine room misses at ss_0p665v_m40c (-0.53%) and holds at the other three. The DTC range, the counter (rerun at all four with its ripple clock), the bias and the output buffer hold at all four; the DTC INL misses at three of them and the DTC LSB is over 0.8 ps at the two slow ones. The sampler's decisions are right 2 ps either side of its flip at all four crossings, and its offset misses its own 2 ps budget at the two slow ones (-2.67 and -2.83 ps), as it does at tt and ss. The notes Corner crossings hold the table.
 
