@@ -15,13 +15,16 @@ namespace {
 const char *kUsage =
     "usage: sesdtc_model report --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S]\n"
     "                           [--fast-cycles N] [--settle-cycles N] [--log2-measure N] [--quiet SOURCE]...\n"
+    "                           [--dco-noise-db D] [--sampler-white-ps W]\n"
     "       sesdtc_model step --params FILE [--out DIR] [--seed N] [--fcw X] [--start-error-ps E]\n"
     "                         [--step-ps S] [--frequency-step-hz H] [--step-at N] [--cycles N] [--gear G] [--noise]\n"
     "                         [--band B] [--fine F] [--prop P] [--k-word W]\n"
     "       sesdtc_model cold --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S] [--cycles N] [--noise]\n"
     "       sesdtc_model check --params FILE\n"
     "--parameters is the same as --params. Step cycles count from the first reference edge after reset.\n"
-    "FCW as a number or A+B/C. --quiet turns off one noise source: dco, dtc, sampler or reference.\n";
+    "FCW as a number or A+B/C. --quiet turns off one noise source: dco, dtc, sampler or reference.\n"
+    "--dco-noise-db raises (or lowers) the DCO's white and flicker noise by D dB; --sampler-white-ps adds\n"
+    "W ps rms of white timing noise at the sampler to its own.\n";
 
 struct Arguments {
   std::string command;
@@ -86,8 +89,17 @@ Params load(const Arguments &arguments) {
 double dbc(double psd) { return psd > 0 ? 10 * std::log10(psd / 2) : -400; }
 
 int report_command(const Arguments &arguments) {
-  check_options(arguments, {"params", "out", "seed", "fcw", "k-scale", "fast-cycles", "settle-cycles", "log2-measure"});
+  check_options(arguments, {"params", "out", "seed", "fcw", "k-scale", "fast-cycles", "settle-cycles", "log2-measure",
+                            "dco-noise-db", "sampler-white-ps"});
   Params params = load(arguments);
+
+  // noise off its estimate: the DCO's PSD moved by a number of dB, white noise added at the sampler
+  double dco_noise_db = number(arguments, "dco-noise-db", 0);
+  double sampler_white_s = number(arguments, "sampler-white-ps", 0) * 1e-12;
+  if (std::abs(dco_noise_db) > 20) throw std::invalid_argument("--dco-noise-db takes -20 to 20");
+  if (sampler_white_s < 0 || sampler_white_s > 10e-12) throw std::invalid_argument("--sampler-white-ps takes 0 to 10");
+  params.dco_white_dbc_hz_1mhz += dco_noise_db;
+  params.sampler_noise_rms_s = std::hypot(params.sampler_noise_rms_s, sampler_white_s);
   ReportOptions options;
   options.seed = integer(arguments, "seed", 1);
   options.fcw = arguments.values.count("fcw") ? parse_fcw(arguments.values.at("fcw")) : params.fcw;
@@ -109,6 +121,9 @@ int report_command(const Arguments &arguments) {
               params.corner.c_str(), params.wire_cap, params.max_step_s, (unsigned long long)options.seed);
   std::printf("# FCW %.8f, K preset %.3f of exact, noise: dco %d dtc %d sampler %d reference %d\n", options.fcw,
               options.k_scale, options.noise.dco, options.noise.dtc, options.noise.sampler, options.noise.reference);
+  if (dco_noise_db != 0 || sampler_white_s > 0)
+    std::printf("# noise off its estimate: DCO %+.1f dB, sampler %.3f ps rms with %.3f ps of white noise added\n",
+                dco_noise_db, params.sampler_noise_rms_s * 1e12, sampler_white_s * 1e12);
   Report report = run_report(params, options);
 
   std::string out = text(arguments, "out", ".");
