@@ -104,6 +104,8 @@ The kit's BSIM-CMG model gives ngspice no truncation error, so the maximum step 
 
 ## Tools
 
+CI needs a machine with 8 cores. Every row at every corner costs over 400 CPU-minutes of ngspice, and the CI run stops at 120 minutes, so on 2 cores (about 220 CPU-minutes in that time) it cannot finish. `.ci/run` prints the core count with its wall and CPU time.
+
 The project needs these tools on PATH: `signoff` (the project's sign-off), ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy, and g++. `signoff run signoff/sesdtc.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list, `signoff/pending`.
 
 ## Set-up
