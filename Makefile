@@ -68,9 +68,10 @@ cycles:
 model-wire2:
 	signoff sim $(CONFIG) model_any --corner $(CORNER) --at wire_cap=3e-16 --out build/model-wire2/$(CORNER)
 
-# model bench, whose parameter file at each corner is committed in model/params
+# model bench with every band of FCW 20 to 24, whose parameter file at each corner is committed
+# in model/params
 model-params:
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-params/$(CORNER)
+	signoff sim $(CONFIG) model_range --corner $(CORNER) --out build/model-params/$(CORNER)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -10,7 +10,6 @@ from pathlib import Path
 
 import numpy as np
 
-import blockcache
 import blockmath
 import dcochar
 import dco as dcobench
@@ -121,17 +120,19 @@ class BlockError(Exception):
 class Corner:
     """What signoff gives a command bench."""
 
-    def __init__(self, name, header, netlist, folder, vdd, wire_cap):
+    def __init__(self, name, header, netlist, folder, vdd, wire_cap, process=""):
         self.name = name
         self.header = str(header)
         self.netlist = str(netlist)
         self.folder = Path(folder)
         self.vdd = float(vdd)
         self.wire_cap = float(wire_cap)
+        self.process = process
 
     @classmethod
     def from_environment(cls):
-        names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_WIRE_CAP")
+        names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_WIRE_CAP",
+                 "SIGNOFF_PROCESS")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise BlockError(f"run this bench through signoff: {', '.join(missing)} unset")
@@ -439,6 +440,128 @@ def measure_range(corner, folder, dco_result, cpu):
         f"{min(measured)} to {max(measured)} listed, {len(swept)} of them from the range runs")
     return {"low": low, "high": high, "drift": drift, "needed": needed, "listed": sorted(measured),
             "points": extra}
+
+
+# DCO bands of the FCWs the model bench runs
+
+def fine_for_frequency(table, hz):
+    """The loop model's fine code for hz in one band's table {code: Hz}: the whole code whose
+    interpolated frequency is nearest, the lower code on a tie."""
+    codes = sorted(table)
+    values = [table[code] for code in codes]
+    place = float(np.interp(hz, values, codes))
+    low = int(min(max(math.floor(place), 0), FINE_TOP - 1))
+    errors = [abs(float(np.interp(code, codes, values)) - hz) for code in (low, low + 1)]
+    return low if errors[0] <= errors[1] else low + 1
+
+
+def model_band(tables, hz):
+    """The band the loop model presets for hz among tables {band: {code: Hz}}, as its band_for
+    does: of the bands whose fine range holds hz, the one whose fine code for it is nearest the
+    centre code, the lower band on a tie. None when no band holds hz."""
+    best, nearest = None, None
+    for band in sorted(tables):
+        table = tables[band]
+        if not table[min(table)] <= hz <= table[max(table)]:
+            continue
+        distance = abs(fine_for_frequency(table, hz) - FINE_CENTRE)
+        if best is None or distance < nearest:
+            best, nearest = band, distance
+    return best
+
+
+def centre_bracket(centres, hz, top=BAND_TOP):
+    """The band whose centre code runs at or below hz with the next band above it, when both
+    are among centres {band: Hz}, or else the one band still needed to close the bracket
+    (0 and top close their own ends): (pair or None, needed band or None)."""
+    below = [band for band, f in centres.items() if f <= hz]
+    if not below:
+        lowest = min(centres)
+        return ((0, 0), None) if lowest == 0 else (None, lowest - 1)
+    low = max(below)
+    if low == top or low + 1 in centres:
+        return (low, min(low + 1, top)), None
+    return None, low + 1
+
+
+def check_band_order(tables):
+    """Every listed band runs faster than the listed band below it at each code both hold."""
+    bands = sorted(tables)
+    for lower, upper in zip(bands, bands[1:]):
+        for code in sorted(set(tables[lower]) & set(tables[upper])):
+            if not tables[upper][code] > tables[lower][code]:
+                raise BlockError(f"band {upper} runs at {tables[upper][code] / 1e9:.6f} GHz at fine {code}, "
+                                 f"not above band {lower} ({tables[lower][code] / 1e9:.6f} GHz)")
+
+
+def measure_fcw_bands(corner, folder, dco_result, fcws, cpu):
+    """The band the loop model runs each of fcws on, and the bands either side of it, at the
+    fine codes 0, centre and top.
+
+    A band's fine code for a frequency falls as the band rises, so the band the model picks is one
+    of the two whose centre codes run either side of the target, and with both of them listed it
+    picks the band it would pick from every band. The first round measures the bands predicted
+    from the searched centres and the lock band's span, as measure_range does; later rounds add
+    the bands either side of the model's pick from what was measured and any band a bracket
+    still lacks. Bands that the table runs measured keep those figures.
+    """
+    folder = Path(folder)
+    tables = {}
+    for band, fine, f in dco_result["points"]:
+        tables.setdefault(band, {})[fine] = f
+    centres = dict(dco_result["centres"])
+    for band, rows in tables.items():
+        centres[band] = rows[FINE_CENTRE]
+    lock_table = tables[dco_result["band"]]
+    low_share = lock_table[0] / lock_table[FINE_CENTRE]
+    high_share = lock_table[FINE_TOP] / lock_table[FINE_CENTRE]
+    targets = {fcw: fcw * REFERENCE_HZ for fcw in fcws}
+    known = set(tables)
+    swept = {}
+    for attempt in range(RANGE_ROUNDS + 1):
+        ends = blockmath.band_ends_estimate(centres, low_share, high_share, BAND_TOP)
+        predicted = {b: {0: fmin, FINE_CENTRE: fmin / low_share, FINE_TOP: fmax} for b, (fmin, fmax) in ends.items()}
+        measured_centres = {band: rows[FINE_CENTRE] for band, rows in tables.items()}
+        wanted = set()
+        for hz in targets.values():
+            pick = model_band(tables, hz) if attempt else None
+            if pick is None:
+                pick = model_band(predicted, hz)
+            if pick is None:
+                raise BlockError(f"no band is predicted to hold {hz / 1e9:.6f} GHz")
+            wanted |= {b for b in (pick - 1, pick, pick + 1) if 0 <= b <= BAND_TOP}
+            _, needed = centre_bracket(measured_centres, hz) if attempt else (None, None)
+            if needed is not None:
+                wanted.add(needed)
+        bands = sorted(wanted - set(tables))
+        if not bands:
+            break
+        if attempt == RANGE_ROUNDS:
+            raise BlockError(f"the bands of FCW {', '.join(f'{fcw:g}' for fcw in fcws)} did not close in "
+                             f"{RANGE_ROUNDS} rounds (bands {bands} still wanted)")
+        log(f"DCO bands of the FCWs, run {attempt}: bands {', '.join(map(str, bands))}")
+        found = cpu.measure("dco bands", range_runs, corner, folder, bands, ends, f"bands{attempt}_")
+        swept.update(found)
+        for band, rows in found.items():
+            tables[band] = dict(rows)
+            centres[band] = rows[FINE_CENTRE]
+
+    check_band_order(tables)
+    measured_centres = {band: rows[FINE_CENTRE] for band, rows in tables.items()}
+    picks = {}
+    for fcw, hz in targets.items():
+        pick = model_band(tables, hz)
+        pair, _ = centre_bracket(measured_centres, hz)
+        if pick is None or pair is None or pick not in pair:
+            raise BlockError(f"FCW {fcw:g}: the listed bands do not bracket {hz / 1e9:.6f} GHz at the centre code "
+                             f"around the band the model picks ({pick})")
+        picks[fcw] = pick
+        log(f"DCO at FCW {fcw:.6f} ({hz / 1e9:.6f} GHz): the model runs on band {pick} at fine "
+            f"{fine_for_frequency(tables[pick], hz)}; bands {pair[0]} and {pair[1]} run either side of it at the "
+            f"centre code and both are listed, so every band gives the same pick")
+    log(f"DCO bands of the FCWs: {len(swept)} bands from the range runs, {len(known)} from the table runs")
+    points = [(band, code, swept[band][code]) for band in sorted(swept) for code in RANGE_CODES]
+    return {"points": points, "listed": sorted(tables), "picks": picks}
 
 
 def measure_sensitivity(corner, folder, band, fine, cpu):
@@ -980,28 +1103,11 @@ def measure_dtc_noise(corner, folder, dtc, target, cpu, fins=2):
 
 # all blocks
 
-# The DCO and sampler branches simulate no DTC, so their keys leave it out (blockcache).
-CACHED_BRANCHES = {"DCO": ("dco", "kicks"), "sampler": ("sampler",)}
-CACHE_LEAVES_OUT = ("dtc",)
+def measure_blocks(corner, fcw, noise=True, cpu=None, fcws=(), whole_range=False):
+    """Every parameter of the loop model at this corner for the target fcw * 250 MHz, with the
+    bands the model runs each of fcws on, or with whole_range every band of FCW 20 to 24.
 
-
-def kept_branch(corner, store, name, function, folders, values):
-    """function, a branch, measured or read from store under the key of what it simulates."""
-    try:
-        key, kept = blockcache.branch_key(name, Path(corner.header).read_text(), Path(corner.netlist).read_text(),
-                                          CACHE_LEAVES_OUT, values)
-        return blockcache.cached(store, corner.name, name, key, kept, function, folders, log,
-                                 blockcache.logged_lines_of(_log_buffer))
-    except blockcache.CacheError as error:
-        raise BlockError(f"{name} branch: {error}") from None
-
-
-def measure_blocks(corner, fcw, noise=True, cpu=None, store=None):
-    """Every parameter of the loop model at this corner for the target fcw * 250 MHz, with every
-    band of FCW 20 to 24.
-
-    Without noise the kicks and the noise decks are left out. With a store, the DCO and sampler
-    branches are kept there and read back for the same header, subcircuits, target and code.
+    Without noise the kicks and the noise decks are left out.
     """
     cpu = cpu or Cpu()
     target = fcw * REFERENCE_HZ
@@ -1011,7 +1117,10 @@ def measure_blocks(corner, fcw, noise=True, cpu=None, store=None):
 
     def dco_branch():
         dco = measure_dco(corner, target, work / "dco", cpu)
-        dco["range"] = measure_range(corner, work / "dco", dco, cpu)
+        if whole_range:
+            dco["bands"] = measure_range(corner, work / "dco", dco, cpu)
+        elif fcws:
+            dco["bands"] = measure_fcw_bands(corner, work / "dco", dco, fcws, cpu)
         found = {"dco": dco}
         if noise:
             isf = measure_isf(corner, work / "kicks", dco["band"], dco["lock"], 1.0 / dco["lock_hz"], cpu)
@@ -1033,15 +1142,8 @@ def measure_blocks(corner, fcw, noise=True, cpu=None, store=None):
         return found
 
     # the three blocks' measurements do not depend on each other
-    measured = [dco_branch, sampler_branch, dtc_branch]
-    if store is not None:
-        values = (float(target), bool(noise), corner.vdd, corner.wire_cap)
-        measured[:2] = [
-            (lambda name=name, function=function: kept_branch(
-                corner, store, name, function, [work / folder for folder in CACHED_BRANCHES[name]], values))
-            for name, function in (("DCO", dco_branch), ("sampler", sampler_branch))]
     blocks = {"target": target, "fcw": fcw}
-    for found in branches(measured):
+    for found in branches([dco_branch, sampler_branch, dtc_branch]):
         blocks.update(found)
     blocks["cpu"] = dict(cpu.parts)
     return blocks
@@ -1057,7 +1159,7 @@ def model_params(corner, blocks, noise=True):
         "fcw": blocks["fcw"],
         "reference_hz": REFERENCE_HZ,
         "dco_band": dco["band"],
-        "dco_point": sorted([(band, fine, f) for band, fine, f in dco["points"]] + dco.get("range", {}).get("points", [])),
+        "dco_point": sorted([(band, fine, f) for band, fine, f in dco["points"]] + dco.get("bands", {}).get("points", [])),
         "dco_prop_step_hz": dco["prop_step"],
         "dco_skew_s": sampler["skew"],
         "dtc_delay": list(zip(dtc["codes"], dtc["delays"])),
@@ -1077,11 +1179,11 @@ def model_params(corner, blocks, noise=True):
     return params
 
 
-def write_params(corner, blocks, path, noise=True):
+def write_params(corner, blocks, path, noise=True, comments=()):
     """The model's parameter file for this corner; returns its text."""
-    comments = [f"loop model parameters at {corner.name}, wire_cap {corner.wire_cap:g}, measured on the schematic "
-                f"netlists with a {MAX_STEP * 1e12:g} ps maximum step, the DTC delays with "
-                f"{dtcchar.MAX_STEP * 1e12:g} ps"]
+    comments = list(comments) + [
+        f"loop model parameters at {corner.name}, wire_cap {corner.wire_cap:g}, measured on the schematic netlists "
+        f"with a {MAX_STEP * 1e12:g} ps maximum step, the DTC delays with {dtcchar.MAX_STEP * 1e12:g} ps"]
     if noise:
         comments.append("noise items are estimates from simulated sensitivities and device noise "
                         "(BSIM-CMG default noise parameters)")

@@ -157,7 +157,7 @@ def main():
     # The logic keeps its acquisition gear, as after any preset start: with every decision of one
     # sign the gear never steps down, so each start's correction is the geared kick and the slewing
     # integral, and a residual error of the free run's frequency must stay below it.
-    presets = loop.characterise(corner, target, max_step)
+    presets = loop.measure_presets(corner, target, max_step)
     print(presets.describe())
     print(f"# CPU of the measurements {clock.minutes():.1f} minutes")
 

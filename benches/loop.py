@@ -1,9 +1,6 @@
 """Closed-loop bench: the settling run with a fitted oscillator and counter, or the whole transistor loop."""
 
 import argparse
-import fcntl
-import hashlib
-import json
 import os
 import re
 import resource
@@ -463,60 +460,6 @@ class Presets:
                 f"{table.swing_b / 1e3:.3f} kHz a unit")
 
 
-# The loop and cycles benches of one corner start from the same measurements. The first to
-# need them measures them and keeps them here under a digest of everything they depend on; the
-# other waits for it and reads them. CI's build starts empty.
-PRESETS_STORE = ROOT / "build" / "presets"
-PRESETS_SOURCES = ("loop.py", "dcochar.py", "dtcchar.py", "waveform.py", "ngrun.py")
-
-
-def simulated_text(path):
-    """A netlist or header without its comment lines, which ngspice does not read."""
-    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*"))
-
-
-def presets_key(corner, target, max_step, sources=PRESETS_SOURCES):
-    """Digest of the header, the netlist, the target, the step and the code that measures."""
-    digest = hashlib.sha256()
-    parts = [simulated_text(corner.header), simulated_text(corner.netlist), repr(float(target)),
-             repr(float(max_step))] + [(ROOT / "benches" / name).read_text() for name in sources]
-    for part in parts:
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()
-
-
-def presets_record(presets, folder):
-    return {"table": list(presets.table), "dtc_lsb": presets.dtc_lsb, "period": presets.period,
-            "dtc_delays": [list(pair) for pair in presets.dtc_delays], "folder": str(folder)}
-
-
-def presets_from_record(record):
-    return Presets(DcoTable(*record["table"]), record["dtc_lsb"], record["period"],
-                   [tuple(pair) for pair in record["dtc_delays"]])
-
-
-def characterise(corner, target, max_step, store=None):
-    """The measurements the presets come from, made once for a corner's netlist, header, target
-    and step (see PRESETS_STORE)."""
-    store = Path(store or PRESETS_STORE)
-    store.mkdir(parents=True, exist_ok=True)
-    stem = store / f"{corner.name}_{presets_key(corner, target, max_step)[:24]}"
-    with open(stem.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        kept = stem.with_suffix(".json")
-        if kept.exists():
-            record = json.loads(kept.read_text())
-            print(f"# measurements read from {kept.name}, made in {record['folder']} on the same netlist, header, "
-                  "target and step")
-            return presets_from_record(record)
-        presets = measure_presets(corner, target, max_step)
-        partial = stem.with_suffix(".part")
-        partial.write_text(json.dumps(presets_record(presets, corner.folder / "characterise")))
-        partial.rename(kept)
-        return presets
-
-
 def measure_presets(corner, target, max_step):
     """Band, DCO table at that band, and DTC step at this corner, each on the block's own bench deck."""
     import dcochar
@@ -750,7 +693,7 @@ def main():
     if models:
         presets = generic_presets(target)
     else:
-        presets = characterise(corner, target, max_step)
+        presets = measure_presets(corner, target, max_step)
     print(presets.describe())
     print(f"# CPU of the measurements {clock.minutes():.1f} minutes")
     stand_ins = {block: (GENERIC[block], {}) for block in models}

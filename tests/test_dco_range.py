@@ -165,3 +165,66 @@ def test_range_sequence_is_gray_ordered_with_slow_repeats():
     assert repeated == slow > 0
     assert len(points) == 3 * len(bands) + slow
 
+
+
+# bands of the FCWs the model bench runs
+
+FCWS = (20, 20 + 1 / 1024, 22, 23 + 1023 / 1024, 24)
+
+
+def full_tables():
+    return {b: {code: band_frequency(b, code) for code in (0, CENTRE, TOP)} for b in range(128)}
+
+
+@pytest.mark.parametrize("bias", [1.0, 0.97, 1.03])
+def test_fcw_bands_give_the_pick_of_every_band(monkeypatch, tmp_path, bias):
+    calls, counts = [], []
+    synthetic_runs(monkeypatch, calls, counts=counts)
+    centres = {b: bias * band_frequency(b, CENTRE) for b in (0, 63, 127)}
+    result = blockparams.measure_fcw_bands(corner(tmp_path), tmp_path, table_result(70, centres), FCWS,
+                                           blockparams.Cpu())
+    every = full_tables()
+    listed = {b: every[b] for b in result["listed"]}
+    for fcw in FCWS:
+        pick = blockparams.model_band(every, fcw * 250e6)
+        assert result["picks"][fcw] == pick == blockparams.model_band(listed, fcw * 250e6)
+        assert {pick - 1, pick, pick + 1} <= set(result["listed"])
+    # the table's bands are not measured again, and no band of the whole range is swept
+    assert not {69, 70, 71} & {b for call in calls for b in call}
+    swept = {b for b, _, _ in result["points"]}
+    assert swept == set(result["listed"]) - {69, 70, 71}
+    assert len(swept) < len(expected_bands(5e9, 6e9))
+    for band, code, f in result["points"]:
+        assert code in (0, CENTRE, TOP) and f == band_frequency(band, code)
+    if bias == 1.0:
+        assert len(calls) == 1 and swept == {67, 68, 77, 78, 79, 85, 86, 87}
+
+
+def test_model_band_at_known_tables():
+    tables = {10: {0: 4.9e9, CENTRE: 5.0e9, TOP: 5.1e9}, 11: {0: 4.95e9, CENTRE: 5.05e9, TOP: 5.15e9},
+              12: {0: 5.0e9, CENTRE: 5.1e9, TOP: 5.2e9}}
+    # 5.04 GHz: code 14745 in band 10, 7373 in band 11 (819 from the centre), 3276 in band 12
+    assert blockparams.fine_for_frequency(tables[11], 5.04e9) == 7373
+    assert blockparams.model_band(tables, 5.04e9) == 11
+    assert blockparams.model_band(tables, 5.01e9) == 10
+    # in the middle of two centres the lower band wins, as in the model
+    assert blockparams.model_band(tables, 5.025e9) == 10
+    assert blockparams.model_band(tables, 5.3e9) is None
+    assert blockparams.centre_bracket({b: t[CENTRE] for b, t in tables.items()}, 5.04e9) == ((10, 11), None)
+    assert blockparams.centre_bracket({11: 5.05e9, 12: 5.1e9}, 5.04e9) == (None, 10)
+    assert blockparams.centre_bracket({10: 5.0e9, 11: 5.05e9}, 5.07e9) == (None, 12)
+    assert blockparams.centre_bracket({0: 5.0e9, 1: 5.05e9}, 4.9e9) == ((0, 0), None)
+
+
+def test_bands_out_of_order_fail():
+    tables = {10: {0: 4.9e9, CENTRE: 5.0e9, TOP: 5.1e9}, 11: {0: 4.95e9, CENTRE: 4.99e9, TOP: 5.15e9}}
+    with pytest.raises(blockparams.BlockError, match="band 11"):
+        blockparams.check_band_order(tables)
+
+
+def test_fcw_bands_that_do_not_close_fail(monkeypatch, tmp_path):
+    synthetic_runs(monkeypatch, [])
+    monkeypatch.setattr(blockparams, "RANGE_ROUNDS", 0)
+    centres = {b: band_frequency(b, CENTRE) for b in (0, 63, 127)}
+    with pytest.raises(blockparams.BlockError, match="did not close"):
+        blockparams.measure_fcw_bands(corner(tmp_path), tmp_path, table_result(70, centres), FCWS, blockparams.Cpu())

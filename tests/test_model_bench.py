@@ -86,13 +86,121 @@ def test_writer_refuses_unknown_keys_and_bad_values(tmp_path):
             paramfile.write(tmp_path / "x.params", params)
 
 
+REPORT = """# loop model (event-driven, Verilated logic), corner tt_0p70v_25c
+# closed-loop peaking 0.93 dB; largest fractional spur at 0.0 kHz over 131072 cycles
+locked = 1
+sigma_e_ps = 0.7217
+spur_dbc = -41.25
+jitter_ps = 0.6357
+bw_mhz = 3.143
+"""
+
+
 def test_model_figures_are_read_and_checked():
-    text = "# lock reached\nspur_dbc = -41.25\njitter_ps = 1.031\nbw_mhz = 3.12\nsigma_e_ps = 0.91\n"
-    figures = model.model_figures(text)
-    assert figures["spur_dbc"] == -41.25 and figures["sigma_e_ps"] == 0.91
-    for bad in (text.replace("bw_mhz = 3.12\n", ""), text.replace("-41.25", "nan"), text + "jitter_ps = 2\n"):
-        with pytest.raises(model.BenchError):
-            model.model_figures(bad)
+    figures = model.model_figures(REPORT)
+    assert figures == {"locked": 1.0, "sigma_e_ps": 0.7217, "spur_dbc": -41.25, "jitter_ps": 0.6357,
+                       "bw_mhz": 3.143, "peaking_db": 0.93}
+    # a whole FCW has no fractional tone
+    assert model.model_figures(REPORT.replace("-41.25", "-inf"))["spur_dbc"] == float("-inf")
+
+
+@pytest.mark.parametrize("bad", [
+    REPORT.replace("bw_mhz = 3.143\n", ""),
+    REPORT.replace("locked = 1\n", ""),
+    REPORT + "jitter_ps = 2\n",
+    REPORT.replace("0.6357", "nan"),
+    REPORT.replace("3.143", "inf"),
+    REPORT.replace("-41.25", "inf"),
+    REPORT.replace("0.7217", "0.72.17"),
+    REPORT.replace("locked = 1", "locked = 2"),
+    REPORT + "Segmentation fault\n",
+    REPORT.replace("# closed-loop peaking 0.93 dB", "# closed-loop peaking"),
+    REPORT + "# closed-loop peaking 1.2 dB\n",
+])
+def test_a_missing_doubled_or_garbled_figure_fails(bad):
+    with pytest.raises(model.BenchError):
+        model.model_figures(bad)
+
+
+def test_the_plan_at_each_process():
+    tt = model.figure_plan("tt")
+    names = [name for name, _, _ in tt]
+    assert names[:3] == ["spur_dbc", "jitter_ps", "bw_mhz"]
+    assert names.count("jitter_ps") == 4 and names.count("bw_fcw_mhz") == 3
+    assert names.count("spur_fcw_dbc") == 2 and names.count("bw_dco_noise_mhz") == 8
+    assert "bw_sampler_noise_mhz" not in names
+    assert [run.fcw for name, run, _ in tt if name == "bw_fcw_mhz"] == ["20", "22", "24"]
+    spur = [run for name, run, figure in tt if name == "spur_fcw_dbc"]
+    assert [run.fcw for run in spur] == ["20+1/1024", "23+1023/1024"]
+    assert all(run.fast_cycles == model.SPUR_FCW_CALIBRATION_CYCLES == 2_000_000 for run in spur)
+    noise = sorted((run.fcw, run.dco_noise_db) for name, run, _ in tt if name == "bw_dco_noise_mhz")
+    assert noise == sorted((fcw, db) for fcw in ("20", "22", "24", "21+1/256") for db in (3.0, -3.0))
+    # 21+1/256, three FCWs, two spur runs and eight noise runs
+    assert len(model.plan_runs(tt)) == 14
+    assert model.band_fcws(tt) == [20, 20 + 1 / 1024, 21 + 1 / 256, 22, 23 + 1023 / 1024, 24]
+
+    ss = [(run.fcw, run.sampler_white_ps, figure) for name, run, figure in model.figure_plan("ss")
+          if name == "bw_sampler_noise_mhz"]
+    ff = [(run.fcw, run.sampler_white_ps, figure) for name, run, figure in model.figure_plan("ff")
+          if name == "bw_sampler_noise_mhz"]
+    assert ss == [("21+1/256", 0.0, "bw_mhz"), ("21+1/256", 0.2, "bw_mhz"), ("21+1/256", 0.4, "bw_mhz")]
+    assert ff == [("22", 0.0, "bw_mhz"), ("22", 0.2, "bw_mhz"), ("22", 0.4, "bw_mhz")]
+    # the runs without added noise are the plain ones
+    assert len(model.plan_runs(model.figure_plan("ss"))) == len(model.plan_runs(model.figure_plan("ff"))) == 16
+    for process in ("", "sf", None):
+        with pytest.raises(model.BenchError, match="process"):
+            model.figure_plan(process)
+
+
+def test_run_arguments():
+    assert model.Run("22").arguments() == ["--fcw", "22", "--seed", "1"]
+    run = model.Run("21+1/256", dco_noise_db=-3.0, sampler_white_ps=0.2, fast_cycles=2_000_000)
+    assert run.arguments() == ["--fcw", "21+1/256", "--seed", "1", "--dco-noise-db", "-3",
+                               "--sampler-white-ps", "0.2", "--fast-cycles", "2000000"]
+    assert model.Run("22", sampler_white_ps=0.0) == model.Run("22")
+    assert len({model.Run(f).folder_name() for f in ("20", "20+1/1024", "23+1023/1024")}) == 3
+
+
+def figures(bw, jitter=0.6, spur=-50.0, locked=1.0):
+    return {"locked": locked, "sigma_e_ps": 0.7, "spur_dbc": spur, "jitter_ps": jitter, "bw_mhz": bw,
+            "peaking_db": 0.9}
+
+
+def test_printed_figures_follow_the_plan():
+    plan = model.figure_plan("ff")
+    results = {run: figures(bw=float(index), jitter=10.0 + index, spur=-60.0 - index)
+               for index, run in enumerate(model.plan_runs(plan))}
+    lines = model.printed_figures(plan, results)
+    assert len(lines) == len(plan) == 22
+    assert lines[:3] == ["spur_dbc = -60.0000", "jitter_ps = 10.0000", "bw_mhz = 0.0000"]
+    runs = model.plan_runs(plan)
+    assert lines[3:5] == [f"bw_fcw_mhz = {runs.index(model.Run('20')):.4f}",
+                          f"jitter_ps = {10 + runs.index(model.Run('20')):.4f}"]
+    assert lines[-3] == f"bw_sampler_noise_mhz = {runs.index(model.Run('22')):.4f}"
+    # a spur the plan prints must be a tone, not the -inf of a whole FCW
+    results[model.plan_runs(plan)[0]] = figures(bw=3.0, spur=float("-inf"))
+    with pytest.raises(model.BenchError, match="spur_dbc"):
+        model.printed_figures(plan, results)
+
+
+def test_runs_side_by_side_and_a_failed_run_fails(tmp_path, monkeypatch, capsys):
+    plan = model.figure_plan("tt")
+    called = []
+
+    def run_model(params, folder, run):
+        called.append(run)
+        if run == model.Run("24", dco_noise_db=3.0):
+            return None, "exit code 1 (the loop did not hold lock while measured)"
+        return figures(bw=3.0, locked=0.0 if run.fcw == "20" else 1.0), ""
+
+    monkeypatch.setattr(model, "run_model", run_model)
+    with pytest.raises(model.BenchError, match="1 of 14 model runs failed: FCW 24, DCO noise \\+3 dB"):
+        model.run_plan(tmp_path / "x.params", tmp_path, plan, jobs=3)
+    assert sorted(map(repr, called)) == sorted(map(repr, model.plan_runs(plan)))
+    out = capsys.readouterr().out
+    # a run that did not lock is reported and still gives its figures
+    assert "# model FCW 20, noise at its estimate: bw_mhz 3.000, peaking 0.90 dB, sigma_e 0.7000 ps" in out
+    assert "NOT LOCKED" in out and "failed" in out
 
 
 def test_fcw_as_a_fraction():
