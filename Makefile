@@ -102,10 +102,14 @@ timestep:
 crossings:
 	python3 benches/crossings.py --doc doc/crossings_table.rst
 
-# committed figures, from the last loop run at the typical corner
+# committed figures: the model at one corner, and the settling runs of the last signoff run
+LOCK_RUN ?= signoff run $(CONFIG) on $(shell git rev-parse --short HEAD)
+
 plots:
 	python3 tools/plot_noise.py build/model/$(CORNER)/phase_noise.csv doc/img/phase_noise.png "loop model on $(CORNER) block parameters (schematic), FCW 21+1/256, seed 1"
-	python3 tools/plot_lock.py build/signoff/sesdtc.sim.loop/spec/loop/$(CORNER)/timing_error.csv doc/img/lock_transient.png
+	python3 tools/plot_lock.py doc/img/lock_transient.png \
+	  "settling runs of the loop bench, FCW 22+1/8 from 15 ps late ($(LOCK_RUN); schematic and Verilated RTL, fitted oscillator and counter)" \
+	  $(foreach corner,$(CORNERS),$(corner)=build/signoff/sesdtc/spec/loop/$(corner)/timing_error.csv)
 
 clean:
 	rm -rf build

@@ -595,6 +595,10 @@ MODEL_LEAD = 2
 # cycles the model runs past the lock window, with a step of zero, so that its own check of the
 # settling after a step has something to read
 MODEL_TAIL = 16
+# A longer model run from the same state shows whether the lock mean of the run's window holds
+# later on; its mean over these cycles is logged beside lock_mean_ps.
+LOCK_TAIL_CYCLES = 128
+LOCK_TAIL_WINDOW = (96, 128)
 
 
 def model_params(corner, presets, skew, decision_point, stem="model_settling"):
@@ -643,6 +647,24 @@ def model_errors(corner, presets, fine, skew, decision_point, start_error, cycle
         raise BenchError(f"model run failed; see {corner.folder / f'{stem}.log'}")
     errors = looptiming.read_cycle_errors((out / "step_response.csv").read_text(), length)
     return errors[MODEL_LEAD:MODEL_LEAD + cycles]
+
+
+def lock_tail(corner, presets, fine, skew, decision_point, start_error, lock_end, lock_mean):
+    """Log the model's mean timing error over the run's lock window and over a later window,
+    from this run's state with the sampler at the free run's decision point and no noise."""
+    import paramfile
+    first, end = LOCK_TAIL_WINDOW
+    try:
+        model = model_errors(corner, presets, fine, skew, decision_point, start_error, LOCK_TAIL_CYCLES,
+                             stem="model_tail")
+        same = stepmatch.window_mean(model, lock_end - LOCK_WINDOW, lock_end)
+        later = stepmatch.window_mean(model, first, end)
+    except (BenchError, paramfile.ParamFileError, waveform.EdgeError, OSError, subprocess.SubprocessError) as failure:
+        print(f"# lock tail: the model's longer run gave nothing ({failure})")
+        return
+    print(f"# lock tail: lock_mean_ps {lock_mean * 1e12:.3f} over cycles {lock_end - LOCK_WINDOW} to {lock_end - 1}; "
+          f"the model from the same state (decision point {decision_point * 1e12:.2f} ps, no noise) "
+          f"{same * 1e12:.3f} ps there and {later * 1e12:.3f} ps over cycles {first} to {end - 1}")
 
 
 def planned_cycles(corner, presets, fine, skew, decision_point):
@@ -790,6 +812,7 @@ def main():
               f"{model_cycles} in the model from the same state")
         print(f"model_settle_cycles = {model_cycles}")
         print(f"step_error_pct = {pct:.2f}")
+    lock_tail(corner, presets, fine, stage.skew, offset, errors[ALIGN_CYCLE], lock_end, lock_mean)
     print(f"# CPU of the bench {clock.minutes():.1f} minutes")
 
 

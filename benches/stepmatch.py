@@ -44,3 +44,14 @@ def run_length(model_settle, start, window, room, longest):
     if model_settle < 0 or start < 0 or window < 1 or room < 0:
         raise EdgeError(f"no run length for settling {model_settle} from cycle {start} with a {window}-cycle window")
     return min(longest, start + model_settle + math.ceil(room * model_settle) + window)
+
+
+def window_mean(errors, first, end):
+    """Mean timing error over cycles first to end - 1."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or not 0 <= first < end <= errors.size:
+        raise EdgeError(f"cycles {first} to {end - 1} do not fit {errors.size} cycles")
+    part = errors[first:end]
+    if not np.all(np.isfinite(part)):
+        raise EdgeError("timing error is not finite")
+    return float(np.mean(part))

@@ -79,3 +79,15 @@ def test_run_length_is_the_model_settling_with_room_and_the_window():
 def test_run_length_rejects_garbled_inputs(settle, start, window, room):
     with pytest.raises(waveform.EdgeError):
         stepmatch.run_length(settle, start, window, room, 86)
+
+
+def test_window_mean_of_known_cycles():
+    errors = np.concatenate([np.full(96, -2e-12), np.full(32, -1e-12)])
+    assert stepmatch.window_mean(errors, 96, 128) == pytest.approx(-1e-12)
+    assert stepmatch.window_mean(errors, 80, 112) == pytest.approx(-1.5e-12)
+    for first, end in ((96, 129), (-1, 10), (10, 10)):
+        with pytest.raises(waveform.EdgeError):
+            stepmatch.window_mean(errors, first, end)
+    errors[100] = np.nan
+    with pytest.raises(waveform.EdgeError):
+        stepmatch.window_mean(errors, 96, 128)

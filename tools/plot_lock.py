@@ -1,6 +1,7 @@
-"""Draws doc/img/lock_transient.png from the timing_error.csv of a loop bench run."""
+"""Draws doc/img/lock_transient.png from the timing_error.csv of the settling runs at each corner."""
 
 import argparse
+import textwrap
 
 import matplotlib
 
@@ -8,36 +9,47 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+LIMIT_PS = 10.0
+
+
+def load(path):
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    if table.dtype.names is None or not {"cycle", "timing_error_ps"} <= set(table.dtype.names):
+        raise SystemExit(f"{path}: no cycle and timing_error_ps columns")
+    cycle, error = np.atleast_1d(table["cycle"]), np.atleast_1d(table["timing_error_ps"])
+    if cycle.size == 0 or not np.all(np.isfinite(error)) or np.any(np.diff(cycle) != 1):
+        raise SystemExit(f"{path} holds no usable timing errors")
+    return cycle, error
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("source")
     parser.add_argument("target")
-    parser.add_argument("--title", default="settling run, tt_0p70v_25c")
-    parser.add_argument("--step-at", type=int, default=0, help="cycle of the reference phase step, 0 for none")
-    parser.add_argument("--window", type=int, default=32, help="lock window before the step or the end")
+    parser.add_argument("title", help="the run that made the curves")
+    parser.add_argument("runs", nargs="+", help="CORNER=timing_error.csv")
+    parser.add_argument("--window", type=int, default=32, help="lock window at the end of each run")
     arguments = parser.parse_args()
 
-    table = np.genfromtxt(arguments.source, delimiter=",", names=True)
-    cycle, error = table["cycle"], table["timing_error_ps"]
-    if cycle.size == 0 or not np.all(np.isfinite(error)):
-        raise SystemExit(f"{arguments.source} holds no usable timing errors")
-    lock_end = arguments.step_at or int(cycle[-1]) + 1
-
-    fig, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    axis.plot(cycle, error, ".-", markersize=3, linewidth=0.6)
-    axis.axhline(10, color="grey", linestyle=":", linewidth=0.8)
-    axis.axhline(-10, color="grey", linestyle=":", linewidth=0.8)
-    axis.axvspan(lock_end - arguments.window, lock_end, color="tab:green", alpha=0.1, label="lock window")
-    if arguments.step_at:
-        axis.axvline(arguments.step_at, color="tab:red", linewidth=0.8, label="4 ps reference step")
-    axis.set_xlabel("reference cycle")
+    figure, axis = plt.subplots(figsize=(7.0, 3.6), dpi=100)
+    ends = set()
+    for item in arguments.runs:
+        corner, _, path = item.partition("=")
+        if not corner or not path:
+            raise SystemExit(f"{item}: give each run as CORNER=timing_error.csv")
+        cycle, error = load(path)
+        axis.plot(cycle, error, ".-", markersize=3, linewidth=0.6, label=corner)
+        ends.add(int(cycle[-1]) + 1)
+    for end in sorted(ends):
+        axis.axvspan(end - arguments.window, end, color="tab:green", alpha=0.08)
+    axis.axhline(LIMIT_PS, color="grey", linestyle=":", linewidth=0.8, label="lock_error limit")
+    axis.axhline(-LIMIT_PS, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("reference cycle (shaded: lock window)")
     axis.set_ylabel("timing error at sampler (ps)")
-    axis.set_title(arguments.title, fontsize=9)
+    axis.set_title(textwrap.fill(arguments.title, 100), fontsize=8)
     axis.legend(fontsize=7, loc="upper right")
     axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(arguments.target)
+    figure.tight_layout()
+    figure.savefig(arguments.target)
 
 
 if __name__ == "__main__":
