@@ -82,6 +82,8 @@ With the factor of 2.5 at ff and the fourfold slew (commit 1913b73) the run at f
 
 The settling from the 15 ps start is the step response the model is compared on. The bench writes a parameter file from its own measurements (the oscillator's table and kick, the five DTC delays, the skew) with the sampler deciding at this run's lock mean, runs ``sesdtc_model step`` from this run's codes and start error with no noise, and compares the cycles each takes to settle within 5 ps of its own lock mean. The model counts two more cycles before its start error, which the bench takes off.
 
+The lock means of the settling runs sit 1.6 to 2.0 ps below the decision point over cycles 32 to 63, and a run of 64 cycles cannot show whether that holds. The bench therefore runs the model once more from the run's state and start error, with its sampler at the free run's decision point and no noise, for 128 cycles, and logs the model's mean timing error over the run's lock window and over cycles 96 to 127 beside lock_mean_ps (line "lock tail"). It is a log line and no figure. The loop bench has not been run with it here yet.
+
 .. list-table::
    :header-rows: 1
 
@@ -438,11 +440,13 @@ CI runs every row at every corner on the 8-core machine. The budget is 75 minute
 
 The changes that took the cost down, none of which moves a figure:
 
-- On 77108a2: the loop and cycles benches of one corner start from the same measurements (band search, DCO table, kick slope and DTC step). The first bench to need them measures them and keeps them in build/presets under a digest of the header, the netlist without its comment lines, the target, the step and the measuring code; the other waits for it and reads them (loop.characterise, tests/test_loop_presets.py).
+- On 77108a2: the loop and cycles benches of one corner started from the same measurements (band search, DCO table, kick slope and DTC step), which the first bench to need them kept in build/presets for the other. That store has been taken out since, because benches share no results: each bench now measures its own presets again (loop.measure_presets), about 4.5 to 7.5 CPU-minutes a bench.
 - On 77108a2: the model bench measures the DCO, the sampler and the DTC in three branches side by side, since none needs another's result, and prints each branch's log whole in that order (blockparams.branches). Each part's CPU is the user time of its own ngspice runs (os.wait4), so parts run side by side are told apart (tests/test_blockparams.py).
 - On 77108a2: a bench's first ngspice run starts at once, and a further one side by side with it only once the kernel's count of runnable tasks has shown an idle core three times a second apart (benches/ngrun.py, tests/test_ngrun.py). .ci/run lets each bench use up to three runs that way (SESDTC_JOBS=3).
-- On c29e5d8: the tap-skip fault is judged on the spur at tt (row spur_tt), the corner where it moves the spur most, so the faults' phase runs one model bench in place of three. The model bench keeps its DCO and sampler branches, which simulate no DTC, in build/blocks under a digest of the header, the subcircuits their decks can reach (every cell but the DTC and the subcircuits only it uses), the target and the measuring code, and checks every deck such a branch wrote against that key (benches/blockcache.py, tests/test_blockcache.py). The faulty copy, which signoff makes with the build folder, then read both branches and measured only its DTC: 4.8 CPU-minutes, and 299 s for the faults' phase where it took 693 s.
+- On c29e5d8: the tap-skip fault is judged on the spur at tt (row spur_tt), the corner where it moves the spur most, so the faults' phase runs one model bench in place of three. The model bench also kept its DCO and sampler branches in build/blocks under a digest of what they simulate, so the faulty copy, which signoff makes with the build folder, read both branches and measured only its DTC (4.8 CPU-minutes, and 299 s for the faults' phase where it took 693 s). That store has been taken out too, because a fault's copy must measure everything its row uses: the faulty copy now measures every branch again.
 - On c29e5d8: the cycles bench stops 4.5 reference periods after its last edge in place of five, and .ci/run builds with make -j (1.3 minutes of build and tests, about 4 before).
+
+Without the stores the cycles bench measures its presets again. A design run of the presets alone at ff (loop.measure_presets on the ff header and the cells of the model bench, schematic, on commit 732b8d2, one ngspice run at a time on the shared machine) took 3.1 CPU-minutes: 36 s for the band search, 12 s for the DCO table, 110 s for the kick slope and 31 s for the DTC step, and it gave band 41, prop 43 and K 310.4. The cycles bench at ff, 39.6 CPU-minutes with its presets read in the run on c29e5d8, therefore comes to about 43 to 44 with them measured, under the 45 of one bench run but with little room. Nothing else that the bench measures could go without moving a figure: each of its three logic builds (about 12 s of CPU each) carries reset values that the presets or the run before it decide, and every run and measurement feeds the presets, the fine code or the start phase. None of this has run in CI yet.
 
 The CPU minutes below are those each bench printed in the run on c29e5d8 (for the dco and model benches, their ngspice runs alone).
 

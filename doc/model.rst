@@ -152,7 +152,7 @@ phase_noise.csv gives, beside the simulated L(f), each source through the linear
 How the parameters are measured
 -------------------------------
 
-The model bench measures every parameter on the schematic netlists at the run's corner and wire load, with the bench's one maximum time step. It measures the DCO (band search, table, kick, sensitivities, the bands of the range, the kicks of the ring and its noise), the sampler (offset search and noise) and the DTC (delays and noise) in three branches side by side, since none needs another's result, and prints each branch's log whole in that order; on commit 77108a2 a design run at tt and the clean-clone CI run at every corner gave the same parameter files (comment lines aside) and figures as the bench that measured them one after another (CI run on c7982c1). The DCO and sampler branches simulate no DTC, so the bench keeps their results in build/blocks under a digest of the header, the subcircuits that their decks can reach (every cell of the netlist but the DTC and the subcircuits only it uses), the target and the measuring code, and reads them back when all of these are the same (benches/blockcache.py). After a branch has measured, each deck it wrote must instantiate only subcircuits of its key or of the deck itself, or the bench fails. A change to the DTC alone, such as the tap-skip fault, then measures only the DTC again. tests/test_blockcache.py covers the key (the DTC and comments left out, every other cell, the header and the target in), garbled netlists, the deck check and the store. Design runs at tt on the code of commit c29e5d8 (schematic, nothing else running beside them but each other): the first measured every branch and gave the parameter file of the run on 77108a2 (comment lines aside) and its figures, spur -58.25 dBc, jitter 0.6156 ps and bandwidth 3.021 MHz, with 16.8 CPU-minutes of ngspice; a second read the DCO and sampler branches and gave the same file and figures with 6.0 CPU-minutes and 6.1 minutes of wall time; a copy with the tap-skip fault read them too and gave -27.75 dBc, as the CI run on c7982c1 that measured every branch of the faulty copy. In the clean-clone CI run on c29e5d8 the faulty copy that signoff made read both branches from the rows' model bench at tt and measured its DTC in 4.8 CPU-minutes, giving -27.75 dBc again.
+The model bench measures every parameter on the schematic netlists at the run's corner and wire load, with the bench's one maximum time step. It measures the DCO (band search, table, kick, sensitivities, the bands of the FCWs it runs, the kicks of the ring and its noise), the sampler (offset search and noise) and the DTC (delays and noise) in three branches side by side, since none needs another's result, and prints each branch's log whole in that order; on commit 77108a2 a design run at tt and the clean-clone CI run at every corner gave the same parameter files (comment lines aside) and figures as the bench that measured them one after another (CI run on c7982c1). Every run of the bench measures all of this itself and keeps nothing for a later run or another bench. From commit c29e5d8 until the store was taken out, the DCO and sampler branches were kept in build/blocks under a digest of what they simulate and read back by later runs, so the tap-skip fault's copy measured only its DTC. A fault's copy must measure everything its row uses, because only signoff decides what a fault may reach, so that store is gone, and a copy with the tap-skip fault measures every branch again, as the bench at tt did in 11.7 CPU-minutes of ngspice (section Figures of the model bench).
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The model bench measures every parameter on the schematic netlists at the run's 
    * - Parameter
      - Measurement
    * - dco_band, dco_point
-     - band search at the fine bank's centre, then the frequency of several fine codes (ends, centre and either side of the lock code) in the searched band and its neighbours. Then every other band whose fine range reaches into 5.0 to 6.0 GHz, widened by the drift of 10 mV and 20 K at the lock code, is measured at fine codes 0, 8192 and 16383 (section FCW range)
+     - band search at the fine bank's centre, then the frequency of several fine codes (ends, centre and either side of the lock code) in the searched band and its neighbours. Then the bands that the model runs the other FCWs of the bench on, and their neighbours, are measured at fine codes 0, 8192 and 16383 (section Bands of the FCWs), or with ``--range`` every band whose fine range reaches into 5.0 to 6.0 GHz widened by the drift of 10 mV and 20 K at the lock code (section FCW range)
    * - dco_prop_step_hz
      - half the slope of the pb swing over prop codes 32, 64, 96 and 127 at the lock code, each swing a pb 1 window less the mean of the pb 0 windows either side, with the simulator's grid-phase terms fitted in every window (dcochar.kick_slope)
    * - dco_kvdd_hz_per_v, dco_ktemp_hz_per_k
@@ -185,7 +185,7 @@ FCW range
 
 The model runs at any FCW from 20.0 to 24.0 (5.0 to 6.0 GHz) on a parameter file that lists every band such an FCW can need. After lock the loop keeps its band and follows supply and temperature with the fine code, and only a fine code at a clamp sends it back to band search. So a file must list every band whose fine range (codes 0 to 16383) reaches into 5.0 to 6.0 GHz widened by the drift that the fine bank keeps room for, 10 mV and 20 K at the lock code, with kvdd and ktemp from the same run. At tt that is 3.1% of f, so the range is 4.845 to 6.186 GHz.
 
-The model bench measures them in CI at every corner, and its parameter files (``make model-params CORNER=C``) are the committed ones. The bench predicts the bands from the band search's centres (bands 0, 63 and 127) and the table's bands, with the period linear in the band code between measured centres and the lock band's span as a share of its centre. It measures them with one band more at each end, and where a band at an end still reaches the range it measures on past it until a band lies clear. The frequency rises with the band code, so that band closes its side. Each band is measured at fine codes 0, 8192 and 16383 in the style of the dco bench's band table: three runs in Gray order of the band code, each band entered at the fine code the last one ended on, the first point after band bit 5 or 6 changes repeated (two and five times) because those switches settle slowly, windows of 1.6 periods, and holds of 0.3 ns after a band change and 0.2 ns after a fine change. A round of fewer than 18 bands takes one run for every six bands, at least one, because each run first settles for 2 ns. The bands of the table runs are not measured again and keep their lines, so the file's existing lines and the figures at FCW 21+1/256 are exactly those of the bench without these runs. In a design run of bands 84 to 86 at tt with the range timing, on the same netlists, the three codes came within 0.72 MHz (1.4e-4 of f) of the table runs' 0.8 ns windows.
+The model bench measures them with ``--range`` (bench model_range, ``make model-params CORNER=C``). The committed parameter files come from that sweep, which must be run again after any change to a block that loads the ring, and each names the commit it measured. In CI the bench measures only the bands of the FCWs it runs (section Bands of the FCWs). The full sweep predicts the bands from the band search's centres (bands 0, 63 and 127) and the table's bands, with the period linear in the band code between measured centres and the lock band's span as a share of its centre. It measures them with one band more at each end, and where a band at an end still reaches the range it measures on past it until a band lies clear. The frequency rises with the band code, so that band closes its side. Each band is measured at fine codes 0, 8192 and 16383 in the style of the dco bench's band table: three runs in Gray order of the band code, each band entered at the fine code the last one ended on, the first point after band bit 5 or 6 changes repeated (two and five times) because those switches settle slowly, windows of 1.6 periods, and holds of 0.3 ns after a band change and 0.2 ns after a fine change. A round of fewer than 18 bands takes one run for every six bands, at least one, because each run first settles for 2 ns. The bands of the table runs are not measured again and keep their lines, so the file's existing lines and the figures at FCW 21+1/256 are exactly those of the bench without these runs. In a design run of bands 84 to 86 at tt with the range timing, on the same netlists, the three codes came within 0.72 MHz (1.4e-4 of f) of the table runs' 0.8 ns windows.
 
 The runs below are ``signoff sim signoff/sesdtc.toml model --corner C --out build/runs/model_C`` with SESDTC_JOBS=1 on the bench as it then measured the range, at tt and ss on commit 3e1b492 and at ff on eebf0d7 (which only puts a later round of a few bands in fewer runs, a round that tt and ss did not need, so they would run alike), schematic netlists, beside up to eight other simulations on the eight cores.
 
@@ -214,6 +214,112 @@ The runs below are ``signoff sim signoff/sesdtc.toml model --corner C --out buil
      - 11.5 minutes (bands 69 and 70 in a second round)
 
 At ss the top band still reaches the range, so nothing is left above it. The range runs add 6.1, 3.6 and 11.5 CPU-minutes at tt, ss and ff, more than the 3 minutes a corner that the bench was meant to grow by. At ff the band step is about 0.55% against a 9% fine span, so 63 bands reach the widened range, and each band's three windows and holds cost about 1.5 ns of simulation, about 10 s of CPU.
+
+Bands of the FCWs
+-----------------
+
+In CI the model bench runs FCW 20, 22 and 24, 20+1/1024 and 23+1023/1024 beside 21+1/256, and measures the DCO only at the bands the model runs them on. The model presets, among the bands of its file whose fine range holds the target, the one whose fine code for the target is nearest the centre code, the lower band on a tie (band_for in model/src/scenarios.cpp, ported as blockparams.model_band). Every band runs faster than the band below it at each fine code, so a band's code for a given frequency falls as the band rises, and the band picked is one of the two whose centre codes run just below and just above the target. With both of those in the file the model picks the same band as from a file of every band.
+
+The bench predicts each FCW's band from the band search's centres and the lock band's span, as the full sweep does, and measures it and the band either side at fine codes 0, 8192 and 16383 with the range runs. It then takes the model's pick from what it measured, and where the pick's neighbours or the two bands that bracket the target at the centre code are not all measured, it measures them in a further round, three rounds at most. It fails when a listed band does not run above the one below it at every code both hold, or when the listed bands do not bracket a target around the pick. FCW 20+1/1024 and 23+1023/1024 run on the bands of 20 and 24, and the same check covers them. The bands of the table runs are not measured again.
+
+The port was checked against the model on the committed parameter files, which list every band: for FCW 20, 20+1/1024, 22, 23+1023/1024 and 24 it picks bands 79, 79, 90, 99 and 99 at tt, 111, 111, 118, 124 and 124 at ss, and 21, 21, 40, 55 and 55 at ff, the bands in the preset line of ``sesdtc_model report --fcw X`` on the same files, and each file cut down to the table's bands and the picks with their neighbours gives the same picks. tests/test_dco_range.py runs the rounds on a synthetic DCO with the band search's centres 3% off either way.
+
+Figures of the model bench
+--------------------------
+
+After the parameter file the bench runs the model's report scenario (seed 1) up to SESDTC_JOBS runs side by side, each in a folder of its own under model/ with its log, and prints one line a value. A run that two figures share is made once, so the sampler case with no added noise is the plain run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Printed name
+     - Runs
+   * - spur_dbc, jitter_ps, bw_mhz
+     - FCW 21+1/256
+   * - bw_fcw_mhz and jitter_ps
+     - FCW 20, 22 and 24
+   * - spur_fcw_dbc
+     - FCW 20+1/1024 and 23+1023/1024, after SPUR_FCW_CALIBRATION_CYCLES fast cycles (benches/model.py, 2,000,000 for now, the model's own default)
+   * - bw_dco_noise_mhz
+     - FCW 20, 22, 24 and 21+1/256, each with the DCO's white and flicker noise 3 dB above and 3 dB below its estimate
+   * - bw_sampler_noise_mhz
+     - at the slow corner FCW 21+1/256, at the fast corner FCW 22, with 0, 0.2 and 0.4 ps of white timing noise added at the sampler; not at tt
+
+Each run is logged with its FCW, noise case, bw_mhz, closed-loop peaking, sigma_e, jitter and spur. A run that does not finish, prints a line that is no figure, or misses, doubles or garbles a figure fails the bench once every run has ended, and so does a run in which the loop slipped, because the report then exits non-zero. A run that prints locked = 0 is marked in its log line and its figures are printed. A spur that a printed name takes must be a tone, while FCW 20, 22 and 24 have none (-inf).
+
+The run on commit 732b8d2 (``SESDTC_JOBS=3 signoff sim signoff/sesdtc.toml model --corner tt_0p70v_25c``, schematic netlists, model on those parameters, on the machine shared with other simulations) took 11.7 CPU-minutes of ngspice and about 7 minutes of wall time. The DCO took 18.7 s for the band search, 69.2 s for the tables, 126.8 s for the kick and 58.7 s for one range run of bands 78 to 80, 89 to 91 and 98 to 101, 10 bands beside the table's 84 to 86 where the sweep of every band lists 39. The parameter file's lines but those of the range runs are exactly those of the committed file (commit 3e1b492), and its figures at FCW 21+1/256 are the same. The range runs' frequencies differ from the committed sweep's by up to 2.4 MHz (494 ppm, band 78 at fine 0), most by under 0.6 MHz, because those runs held other bands before each point. The model picks bands 79, 90 and 99 from them, as from the committed file, and bw_fcw_mhz at FCW 20 is 3.155 MHz where the committed file gives 3.143.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt_0p70v_25c
+     - bw_mhz
+     - Peaking
+     - sigma_e
+     - jitter_ps
+     - spur_dbc
+   * - FCW 21+1/256
+     - 3.021
+     - 1.07 dB
+     - 0.764 ps
+     - 0.616
+     - -58.25
+   * - FCW 20
+     - 3.155
+     - 0.92 dB
+     - 0.719 ps
+     - 0.631
+     - no tone
+   * - FCW 22
+     - 3.429
+     - 0.93 dB
+     - 0.663 ps
+     - 0.567
+     - no tone
+   * - FCW 24
+     - 3.690
+     - 0.92 dB
+     - 0.616 ps
+     - 0.511
+     - no tone
+   * - FCW 20+1/1024, 2,000,000 fast cycles
+     - 1.968
+     - 1.38 dB
+     - 1.217 ps
+     - 0.737
+     - -31.48
+   * - FCW 23+1023/1024, 2,000,000 fast cycles
+     - 2.662
+     - 1.21 dB
+     - 0.878 ps
+     - 0.568
+     - -32.75
+   * - FCW 20, DCO noise +3 / -3 dB
+     - 2.145 / 4.029
+     - 1.28 / 0.76 dB
+     - 1.101 / 0.559 ps
+     - 1.049 / 0.440
+     - no tone
+   * - FCW 22, DCO noise +3 / -3 dB
+     - 2.452 / 4.252
+     - 1.23 / 0.78 dB
+     - 0.956 / 0.531 ps
+     - 0.894 / 0.405
+     - no tone
+   * - FCW 24, DCO noise +3 / -3 dB
+     - 2.725 / 4.429
+     - 1.19 / 0.80 dB
+     - 0.855 / 0.511 ps
+     - 0.784 / 0.379
+     - no tone
+   * - FCW 21+1/256, DCO noise +3 / -3 dB
+     - 2.213 / 3.634
+     - 1.39 / 0.91 dB
+     - 1.087 / 0.628 ps
+     - 0.993 / 0.431
+     - -54.10 / -63.94
+
+Jitter is an estimate from simulated device noise and sensitivities. The bandwidth over FCW and with the DCO noise moved stays inside 2.0 to 4.5 MHz at tt, at 2.145 to 4.429 MHz. Both spur_fcw_dbc values miss -35 dBc after two million fast cycles, as in the spur sweep (section Fractional spur over the range). The bench has not been run at ss or ff.
 
 Fractional spur over the range
 ------------------------------
