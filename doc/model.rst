@@ -319,7 +319,51 @@ The run on commit 732b8d2 (``SESDTC_JOBS=3 signoff sim signoff/sesdtc.toml model
      - 0.993 / 0.431
      - -54.10 / -63.94
 
-Jitter is an estimate from simulated device noise and sensitivities. The bandwidth over FCW and with the DCO noise moved stays inside 2.0 to 4.5 MHz at tt, at 2.145 to 4.429 MHz. Both spur_fcw_dbc values miss -35 dBc after two million fast cycles, as in the spur sweep (section Fractional spur over the range). The bench has not been run at ss or ff.
+Jitter is an estimate from simulated device noise and sensitivities. The bandwidth over FCW and with the DCO noise moved stays inside 2.0 to 4.5 MHz at tt, at 2.145 to 4.429 MHz. Both spur_fcw_dbc values miss -35 dBc after two million fast cycles, as in the spur sweep (section Fractional spur over the range).
+
+The same bench at ff on commit 885e966 (``SESDTC_JOBS=3 signoff sim signoff/sesdtc.toml model --corner ff_0p735v_m40c --out build/runs/model_ff``, schematic, the same shared machine) took 9.3 CPU-minutes of ngspice and about 5 minutes of wall time, against 29.6 CPU-minutes in the CI run on c29e5d8, which swept 67 bands. One range run measured bands 20 to 22, 39 to 41 and 54 to 56 (50.3 s), and the model picks bands 21, 40 and 55, as from the committed file. spur_dbc, jitter_ps and bw_mhz at FCW 21+1/256 are those of that CI run (-65.00 dBc, 0.356 ps, 4.305 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at ff_0p735v_m40c
+     - bw_mhz
+     - Peaking
+     - sigma_e
+     - jitter_ps
+     - spur_dbc
+   * - FCW 20, 22, 24
+     - 4.625, 4.860, 5.240
+     - 0.80, 0.70, 0.84 dB
+     - 0.488, 0.460, 0.441 ps
+     - 0.361, 0.323, 0.294
+     - no tone
+   * - FCW 20+1/1024, 23+1023/1024, 2,000,000 fast cycles
+     - 1.654, 2.642
+     - 1.91, 1.47 dB
+     - 1.555, 0.919 ps
+     - 0.507, 0.358
+     - -29.33, -30.45
+   * - FCW 20, 22, 24, 21+1/256, DCO noise +3 dB
+     - 3.378, 3.690, 4.191, 3.378
+     - 1.03, 0.87, 1.00, 1.13 dB
+     - 0.674, 0.607, 0.552, 0.687 ps
+     - 0.590, 0.512, 0.445, 0.562
+     - 21+1/256: -59.88
+   * - FCW 20, 22, 24, 21+1/256, DCO noise -3 dB
+     - 5.489, 5.620, 5.875, 4.868
+     - 0.70, 0.62, 0.77, 0.84 dB
+     - 0.413, 0.401, 0.394, 0.470 ps
+     - 0.251, 0.230, 0.219, 0.253
+     - 21+1/256: -67.68
+   * - FCW 22, 0, 0.2 and 0.4 ps added at the sampler
+     - 4.860, 4.368, 3.498
+     - 0.70, 0.76, 0.91 dB
+     - 0.460, 0.511, 0.641 ps
+     - 0.323, 0.338, 0.379
+     - no tone
+
+At ff the bandwidth is over 4.5 MHz at FCW 20, 22 and 24 (4.625, 4.860 and 5.240 MHz), as the design review after closing the corners found (finding S3), and 3 dB less DCO noise takes it to 4.868 to 5.875 MHz. The bench has not been run at ss.
 
 Fractional spur over the range
 ------------------------------
