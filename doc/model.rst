@@ -363,7 +363,7 @@ The same bench at ff on commit 885e966 (``SESDTC_JOBS=3 signoff sim signoff/sesd
      - 0.323, 0.338, 0.379
      - no tone
 
-At ff the bandwidth is over 4.5 MHz at FCW 20, 22 and 24 (4.625, 4.860 and 5.240 MHz), as the design review after closing the corners found (finding S3), and 3 dB less DCO noise takes it to 4.868 to 5.875 MHz. The bench has not been run at ss.
+At ff the bandwidth is over the 4.5 MHz of the bandwidth row at FCW 20, 22 and 24 (4.625, 4.860 and 5.240 MHz), while at FCW 21+1/256 it is 4.305 MHz, and 3 dB less DCO noise takes it to 4.868 to 5.875 MHz. The bench has not been run at ss.
 
 Fractional spur over the range
 ------------------------------
