@@ -363,7 +363,51 @@ The same bench at ff on commit 885e966 (``SESDTC_JOBS=3 signoff sim signoff/sesd
      - 0.323, 0.338, 0.379
      - no tone
 
-At ff the bandwidth is over the 4.5 MHz of the bandwidth row at FCW 20, 22 and 24 (4.625, 4.860 and 5.240 MHz), while at FCW 21+1/256 it is 4.305 MHz, and 3 dB less DCO noise takes it to 4.868 to 5.875 MHz. The bench has not been run at ss.
+At ff the bandwidth is over the 4.5 MHz of the bandwidth row at FCW 20, 22 and 24 (4.625, 4.860 and 5.240 MHz), while at FCW 21+1/256 it is 4.305 MHz, and 3 dB less DCO noise takes it to 4.868 to 5.875 MHz.
+
+At ss on commit 93fccc9 (``--out build/runs/model_ss``, otherwise as at ff) the bench took 10.0 CPU-minutes of ngspice and about 6 minutes of wall time, against 23.8 in the CI run on c29e5d8. One range run measured bands 110 to 112, 117 to 119 and 123 to 125 (49.0 s), and the model picks bands 111, 118 and 124, as from the committed file. spur_dbc, jitter_ps and bw_mhz at FCW 21+1/256 are -54.23 dBc, 0.977 ps and 2.098 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at ss_0p665v_125c
+     - bw_mhz
+     - Peaking
+     - sigma_e
+     - jitter_ps
+     - spur_dbc
+   * - FCW 20, 22, 24
+     - 2.170, 2.476, 2.771
+     - 1.32, 1.23, 1.15 dB
+     - 1.078, 0.938, 0.833 ps
+     - 1.009, 0.857, 0.739
+     - no tone
+   * - FCW 20+1/1024, 23+1023/1024, 2,000,000 fast cycles
+     - 1.791, 2.287
+     - 1.56, 1.36 dB
+     - 1.355, 1.036 ps
+     - 1.120, 0.823
+     - -35.31, -37.39
+   * - FCW 20, 22, 24, 21+1/256, DCO noise +3 dB
+     - 1.304, 1.551, 1.779, 1.404
+     - 2.09, 1.86, 1.69, 2.16 dB
+     - 2.026, 1.647, 1.402, 1.912 ps
+     - 2.015, 1.610, 1.354, 1.830
+     - 21+1/256: -47.54
+   * - FCW 20, 22, 24, 21+1/256, DCO noise -3 dB
+     - 3.207, 3.526, 3.779, 2.708
+     - 0.94, 0.91, 0.89, 1.20 dB
+     - 0.699, 0.638, 0.597, 0.857 ps
+     - 0.582, 0.505, 0.453, 0.599
+     - 21+1/256: -57.33
+   * - FCW 21+1/256, 0, 0.2 and 0.4 ps added at the sampler
+     - 2.098, 2.052, 1.957
+     - 1.50, 1.53, 1.60 dB
+     - 1.152, 1.183, 1.253 ps
+     - 0.977, 0.997, 1.016
+     - -54.23, -53.62, -53.11
+
+At ss the bandwidth falls below the 2.0 MHz of the bandwidth row with the DCO noise 3 dB above its estimate at every FCW run (1.304 to 1.779 MHz) and with 0.4 ps added at the sampler (1.957 MHz).
 
 Fractional spur over the range
 ------------------------------
