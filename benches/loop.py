@@ -1,9 +1,6 @@
 """Closed-loop bench: the settling run with a fitted oscillator and counter, or the whole transistor loop."""
 
 import argparse
-import fcntl
-import hashlib
-import json
 import os
 import re
 import resource
@@ -463,60 +460,6 @@ class Presets:
                 f"{table.swing_b / 1e3:.3f} kHz a unit")
 
 
-# The loop and cycles benches of one corner start from the same measurements. The first to
-# need them measures them and keeps them here under a digest of everything they depend on; the
-# other waits for it and reads them. CI's build starts empty.
-PRESETS_STORE = ROOT / "build" / "presets"
-PRESETS_SOURCES = ("loop.py", "dcochar.py", "dtcchar.py", "waveform.py", "ngrun.py")
-
-
-def simulated_text(path):
-    """A netlist or header without its comment lines, which ngspice does not read."""
-    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*"))
-
-
-def presets_key(corner, target, max_step, sources=PRESETS_SOURCES):
-    """Digest of the header, the netlist, the target, the step and the code that measures."""
-    digest = hashlib.sha256()
-    parts = [simulated_text(corner.header), simulated_text(corner.netlist), repr(float(target)),
-             repr(float(max_step))] + [(ROOT / "benches" / name).read_text() for name in sources]
-    for part in parts:
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()
-
-
-def presets_record(presets, folder):
-    return {"table": list(presets.table), "dtc_lsb": presets.dtc_lsb, "period": presets.period,
-            "dtc_delays": [list(pair) for pair in presets.dtc_delays], "folder": str(folder)}
-
-
-def presets_from_record(record):
-    return Presets(DcoTable(*record["table"]), record["dtc_lsb"], record["period"],
-                   [tuple(pair) for pair in record["dtc_delays"]])
-
-
-def characterise(corner, target, max_step, store=None):
-    """The measurements the presets come from, made once for a corner's netlist, header, target
-    and step (see PRESETS_STORE)."""
-    store = Path(store or PRESETS_STORE)
-    store.mkdir(parents=True, exist_ok=True)
-    stem = store / f"{corner.name}_{presets_key(corner, target, max_step)[:24]}"
-    with open(stem.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        kept = stem.with_suffix(".json")
-        if kept.exists():
-            record = json.loads(kept.read_text())
-            print(f"# measurements read from {kept.name}, made in {record['folder']} on the same netlist, header, "
-                  "target and step")
-            return presets_from_record(record)
-        presets = measure_presets(corner, target, max_step)
-        partial = stem.with_suffix(".part")
-        partial.write_text(json.dumps(presets_record(presets, corner.folder / "characterise")))
-        partial.rename(kept)
-        return presets
-
-
 def measure_presets(corner, target, max_step):
     """Band, DCO table at that band, and DTC step at this corner, each on the block's own bench deck."""
     import dcochar
@@ -652,6 +595,10 @@ MODEL_LEAD = 2
 # cycles the model runs past the lock window, with a step of zero, so that its own check of the
 # settling after a step has something to read
 MODEL_TAIL = 16
+# A longer model run from the same state shows whether the lock mean of the run's window holds
+# later on; its mean over these cycles is logged beside lock_mean_ps.
+LOCK_TAIL_CYCLES = 128
+LOCK_TAIL_WINDOW = (96, 128)
 
 
 def model_params(corner, presets, skew, decision_point, stem="model_settling"):
@@ -702,6 +649,24 @@ def model_errors(corner, presets, fine, skew, decision_point, start_error, cycle
     return errors[MODEL_LEAD:MODEL_LEAD + cycles]
 
 
+def lock_tail(corner, presets, fine, skew, decision_point, start_error, lock_end, lock_mean):
+    """Log the model's mean timing error over the run's lock window and over a later window,
+    from this run's state with the sampler at the free run's decision point and no noise."""
+    import paramfile
+    first, end = LOCK_TAIL_WINDOW
+    try:
+        model = model_errors(corner, presets, fine, skew, decision_point, start_error, LOCK_TAIL_CYCLES,
+                             stem="model_tail")
+        same = stepmatch.window_mean(model, lock_end - LOCK_WINDOW, lock_end)
+        later = stepmatch.window_mean(model, first, end)
+    except (BenchError, paramfile.ParamFileError, waveform.EdgeError, OSError, subprocess.SubprocessError) as failure:
+        print(f"# lock tail: the model's longer run gave nothing ({failure})")
+        return
+    print(f"# lock tail: lock_mean_ps {lock_mean * 1e12:.3f} over cycles {lock_end - LOCK_WINDOW} to {lock_end - 1}; "
+          f"the model from the same state (decision point {decision_point * 1e12:.2f} ps, no noise) "
+          f"{same * 1e12:.3f} ps there and {later * 1e12:.3f} ps over cycles {first} to {end - 1}")
+
+
 def planned_cycles(corner, presets, fine, skew, decision_point):
     """Length of the settling run from the model's settling from the same preset state, start error
     and the free run's decision point."""
@@ -750,7 +715,7 @@ def main():
     if models:
         presets = generic_presets(target)
     else:
-        presets = characterise(corner, target, max_step)
+        presets = measure_presets(corner, target, max_step)
     print(presets.describe())
     print(f"# CPU of the measurements {clock.minutes():.1f} minutes")
     stand_ins = {block: (GENERIC[block], {}) for block in models}
@@ -847,6 +812,7 @@ def main():
               f"{model_cycles} in the model from the same state")
         print(f"model_settle_cycles = {model_cycles}")
         print(f"step_error_pct = {pct:.2f}")
+    lock_tail(corner, presets, fine, stage.skew, offset, errors[ALIGN_CYCLE], lock_end, lock_mean)
     print(f"# CPU of the bench {clock.minutes():.1f} minutes")
 
 
