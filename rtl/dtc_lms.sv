@@ -23,6 +23,7 @@ module dtc_lms #(
   input  logic               update,
   input  logic               early,
   input  logic signed [10:0] x,           // 1/1024
+  input  logic [9:0]         fraction,    // frac(FCW), 1/1024
   input  logic [4:0]         mu_shift,    // mu = 2^-mu_shift, 12 to 16
   output logic [34:0]        k,           // 9.26
   output logic [18:0]        k_round,     // 9.10
@@ -35,6 +36,8 @@ module dtc_lms #(
   localparam int FRACTION = 12;
 
   logic                     primed;
+  logic [9:0]               distance;     // to the nearest whole FCW, 1/1024
+  logic [2:0]               fast_shift;
   logic signed [23:0]       x_scaled;     // 1/2^(10+FRACTION)
   logic signed [23:0]       fast_mean;
   logic signed [23:0]       slow_mean;
@@ -50,6 +53,14 @@ module dtc_lms #(
   logic [34:0]        k_next;
   logic [19:0]        k_rounded;
 
+  // Within 3/1024 of a whole FCW the loop follows the gain error's sawtooth,
+  // and the sampler sees it only for some tens of edges after each wrap of
+  // the fraction. The fast mean is then lengthened to about a sixteenth of
+  // the wrap period so that z stays large over that recovery.
+  assign distance   = fraction[9] ? 10'd0 - fraction : fraction;
+  assign fast_shift = (distance == 10'd1) ? 3'(FAST_SHIFT + 2) :
+                      (distance == 10'd2 || distance == 10'd3) ? 3'(FAST_SHIFT + 1) : 3'(FAST_SHIFT);
+
   // means of x, on every valid edge so that they are ready when the LMS
   // starts, and set to x itself on the first one
   assign x_scaled  = 24'(x) <<< FRACTION;
@@ -63,7 +74,7 @@ module dtc_lms #(
       slow_mean <= '0;
     end else if (update) begin
       primed    <= 1'b1;
-      fast_mean <= primed ? fast_mean + ((x_scaled - fast_mean) >>> FAST_SHIFT) : x_scaled;
+      fast_mean <= primed ? fast_mean + ((x_scaled - fast_mean) >>> fast_shift) : x_scaled;
       slow_mean <= primed ? slow_mean + ((x_scaled - slow_mean) >>> SLOW_SHIFT) : x_scaled;
     end
   end

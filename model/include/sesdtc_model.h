@@ -312,7 +312,7 @@ struct ReportOptions {
   double fcw = 21.0 + 1.0 / 256;
   double k_scale = 1.05;
   int fast_mu_shift = 12;
-  int64_t fast_cycles = 2000000;
+  int64_t fast_cycles = 4000000;  // calibration time, set near a whole FCW
   int64_t settle_cycles = 40000;
   int log2_measure = 17;
   int welch_segment = 16384;

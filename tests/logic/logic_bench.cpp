@@ -263,6 +263,43 @@ void lms_convergence_slow_fraction() {
   }
 }
 
+// R1 near a whole FCW, where the loop follows the gain error's sawtooth and
+// the sampler sees it only after each wrap of the fraction. K starts 5% high
+// as in the report run and has the report's calibration time at mu 2^-12,
+// with every noise source of the table on (seed 1), as in the report.
+void lms_convergence_near_whole() {
+  const int64_t cycles = ReportOptions().fast_cycles;
+  struct Case {
+    const char *table, *path, *fcw_name;
+    double fcw;
+  } cases[] = {{"tt", "tests/cases/logic_tt.params", "20_1_1024", 20 + 1.0 / 1024},
+               {"tt", "tests/cases/logic_tt.params", "23_1023_1024", 23 + 1023.0 / 1024},
+               {"tt_measured", "tests/cases/logic_tt_measured.params", "21_1_1024", 21 + 1.0 / 1024},
+               {"ss_measured", "tests/cases/logic_ss_measured.params", "20_1023_1024", 20 + 1023.0 / 1024}};
+  for (const auto &test : cases) {
+    std::string name = format("r1_fcw_%s_%s_k_high_5", test.fcw_name, test.table);
+    run_case(name, [&] {
+      Params params = read_params(test.path);
+      double exact = k_exact(params, test.fcw);
+      auto started = preset_run(params, preset_for(params, test.fcw, 1.05, 12), true);
+      Run &run = *started;
+      run.keep = false;
+      std::string trace;
+      for (int64_t done = 0; done < cycles; done += 500000) {
+        run.loop.run(std::min<int64_t>(500000, cycles - done));
+        trace += format(" %.2f", run.k_used());
+      }
+      double k = run.k_used();
+      double miss = k / exact - 1;
+      int state = run.state();
+      check(name, std::abs(miss) < 0.005,
+            format("K from %.2f to %.3f codes in %lld cycles against T_V / LSB %.3f (%+.3f%%), state %d at the end, "
+                   "every 500000 cycles:%s",
+                   1.05 * exact, k, (long long)cycles, exact, 100 * miss, state, trace.c_str()));
+    });
+  }
+}
+
 // R2: updates of either sign are exact, and an exact K holds
 
 void lms_exact_updates() {
@@ -318,7 +355,7 @@ void lms_exact_updates() {
                  (long long)unlocked));
   });
 
-  for (double fcw : {22 + 307.0 / 1024, 21 + 1.0 / 256}) {
+  for (double fcw : {22 + 307.0 / 1024, 21 + 1.0 / 256, 22 + 1.0 / 1024}) {
     std::string name = format("r2_k_holds_fcw_%.4f", fcw);
     run_case(name, [&] {
       Params params = load("tt");
@@ -848,6 +885,7 @@ int main(int argc, char **argv) {
   std::string only = argc == 2 ? argv[1] : "";
   const std::vector<std::pair<const char *, void (*)()>> groups = {
       {"lms_convergence", lms_convergence}, {"lms_slow_fraction", lms_convergence_slow_fraction},
+      {"lms_near_whole", lms_convergence_near_whole},
       {"lms_exact_updates", lms_exact_updates}, {"gain_setting", gain_setting},
       {"band_choice", band_choice},         {"acquisition", acquisition},             {"enable_and_reference", enable_and_reference},
       {"drift", drift},                     {"calibration_impossible", calibration_impossible},

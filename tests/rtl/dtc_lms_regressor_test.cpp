@@ -24,6 +24,7 @@ struct Bench {
     top.update = 1;
     top.early = 0;
     top.x = 0;
+    top.fraction = 0;
     top.mu_shift = mu_shift;
     top.eval();
     top.rst_n = 1;
@@ -42,6 +43,11 @@ struct Bench {
     top.clk = 1;
     top.eval();
     return static_cast<int64_t>(top.k) - before;
+  }
+
+  void set_fraction(int fraction) {
+    reference.fraction = fraction;
+    top.fraction = fraction;
   }
 
   int shift() const { return top.mu_shift <= 12 ? 4 : top.mu_shift >= 16 ? 0 : 16 - top.mu_shift; }
@@ -63,9 +69,11 @@ void reference_match() {
   std::mt19937 random(7);
   long mismatches = 0, coarse_windows = 0, fine_windows = 0, updates = 0;
   int frac = 0;
+  const int fractions[] = {0, 1, 1023, 2, 3, 1021, 4, 1020, 307, 512};
   for (int block = 0; block < 120; block++) {
     int kind = block % 4;
     double lean = (block % 5 == 0) ? 0.9 : 0.5;
+    bench.set_fraction(fractions[(block / 4) % 10]);
     for (int i = 0; i < 2500; i++, updates++) {
       int x = kind == 0 ? ramp_x(updates) : kind == 1 ? 512 - (frac = (frac + 77) & 1023) : kind == 2 ? 300 : -200;
       bool early = std::uniform_real_distribution<double>(0, 1)(random) < lean;
@@ -183,6 +191,37 @@ void gear() {
                 at_reset, static_cast<long long>(step_reset), balanced, lean_late, small);
 }
 
+void fast_mean_follows_fraction() {
+  // The fast mean's time constant is 64 edges at a fraction 1/1024 from a
+  // whole FCW, 32 at 2/1024 and 3/1024, and 16 from 4/1024 on. After x steps
+  // from 0 to 500 the regressor is 500 (1 - 2^-s)^n plus the slow mean's
+  // rise, so 16 edges later it is about 396, 309 and 186.
+  struct Case {
+    int fraction;
+    int shift;
+  };
+  for (const Case &test : {Case{1, 6}, Case{1023, 6}, Case{2, 5}, Case{1021, 5}, Case{4, 4}, Case{1020, 4},
+                           Case{307, 4}, Case{0, 4}}) {
+    Bench bench;
+    bench.set_fraction(test.fraction);
+    long n = 0;
+    settle_fine(bench, n);
+    for (int i = 0; i < 4096; i++) bench.update(0, (i & 1) == 0);
+    bool fine = !bench.reference.coarse;
+    for (int i = 0; i < 16; i++) bench.update(500, (i & 1) == 0);
+    int64_t bz = 0;
+    int64_t step = bench.update(500, true, &bz);
+    double z = -static_cast<double>(step) / (1 << bench.shift());
+    double slow = 500 * (1 - std::pow(1 - 1.0 / 1024, 16));
+    double expected = 500 * std::pow(1 - std::ldexp(1.0, -test.shift), 16) + slow;
+    bool ok = fine && step == -bz * (1LL << bench.shift()) && std::abs(z - expected) < 3;
+    check::report(ok, "fast mean follows the fraction",
+                  "fraction %d/1024: z %.0f/1024 sixteen edges after x stepped to 500 (expected %.1f for 2^%d edges), "
+                  "fine gear %d",
+                  test.fraction, z, expected, test.shift, fine);
+  }
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -195,5 +234,6 @@ int main(int argc, char **argv) {
   ramp_fast_part();
   update_signs();
   gear();
+  fast_mean_follows_fraction();
   return check::finish("dtc_lms_regressor_test");
 }

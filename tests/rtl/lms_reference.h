@@ -14,6 +14,15 @@ struct LmsReference {
   int64_t fast = 0, slow = 0;  // 1/2^(10 + kFraction)
   int count = 0;
   int64_t window = 0;
+  int fraction = 0;  // frac(FCW), 1/1024
+
+  // fast mean over about a sixteenth of the wrap period within 3/1024 of a whole FCW
+  int fast_shift() const {
+    int distance = fraction >= 512 ? 1024 - fraction : fraction;
+    if (distance == 1) return kFastShift + 2;
+    if (distance == 2 || distance == 3) return kFastShift + 1;
+    return kFastShift;
+  }
 
   static int64_t floor_shift(int64_t value, int shift) { return value >= 0 ? value >> shift : -((-value + (1LL << shift) - 1) >> shift); }
 
@@ -42,7 +51,7 @@ struct LmsReference {
         window += early ? x : -x;
       }
     }
-    fast = primed ? fast + floor_shift(scaled - fast, kFastShift) : scaled;
+    fast = primed ? fast + floor_shift(scaled - fast, fast_shift()) : scaled;
     slow = primed ? slow + floor_shift(scaled - slow, kSlowShift) : scaled;
     primed = true;
     return early ? z : -z;
