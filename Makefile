@@ -47,7 +47,7 @@ spur-sweep-all: model
 	$(foreach corner,$(CORNERS),python3 tools/spur_sweep.py model/params/$(corner).params build/spur-sweep/$(corner) &&) true
 
 spur-plot:
-	python3 tools/plot_spur.py doc/img/spur_sweep.png "loop model on schematic block parameters, FCW 20 to 24, seed 1" \
+	python3 tools/plot_spur.py doc/img/spur_sweep.png "loop model on schematic block parameters, FCW 20 to 24, seed 1, calibrated over 4,000,000 cycles" \
 	  $(foreach corner,$(CORNERS),$(corner)=build/spur-sweep/$(corner)/spur.csv)
 
 # benches, one corner at a time

@@ -48,6 +48,28 @@ def test_sweep_list_holds_the_folds_the_ends_and_at_least_64():
     assert [f for f in fcws if f.denominator > 1024] == []
 
 
+def test_sweep_list_holds_three_steps_either_side_of_every_whole_fcw():
+    fcws = dict(spur_sweep.sweep_list(lambda fcw: 240.0))
+    near = [fcw for fcw in fcws if min(fcw - int(fcw), 1 - (fcw - int(fcw))) * 1024 in (1, 2, 3)]
+    assert len(near) == 24
+    assert Fraction(20) + Fraction(1, 1024) in fcws and Fraction(23) + Fraction(1021, 1024) in fcws
+    assert Fraction(20) - Fraction(1, 1024) not in fcws and Fraction(24) + Fraction(1, 1024) not in fcws
+
+
+def test_calibration_line_is_read():
+    text = ("# converged over 4000000 cycles at mu 2^-12, then 40000 at the operating mu 2^-14\n"
+            "locked = 1\n")
+    assert spur_sweep.calibration_of(text) == (4000000, 12, 40000)
+
+
+@pytest.mark.parametrize("text", ["locked = 1\n",
+                                  "# converged over 4e6 cycles at mu 2^-12, then 40000 at the operating mu 2^-14\n",
+                                  "# converged over 1 cycles at mu 2^-12, then 2 at the operating mu 2^-14\n" * 2])
+def test_missing_or_garbled_calibration_fails(text):
+    with pytest.raises(spur_sweep.SweepError):
+        spur_sweep.calibration_of(text)
+
+
 @pytest.mark.parametrize("lines, message", [
     (["dtc_delay 0 1e-11", "dtc_delay 1 x"], "garbled"),
     (["dtc_delay 0 1e-11"], "fewer than two"),

@@ -22,10 +22,14 @@ PATTERN_CODES = 16
 SEED = 1
 SMALLEST = 64
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$", re.M)
+CALIBRATION = re.compile(r"^# converged over (\S+) cycles at mu 2\^-(\S+), then (\S+) at the operating mu", re.M)
 NEEDED = ("locked", "spur_dbc", "jitter_ps", "bw_mhz")
-# a few FCWs beside the folds: both ends, the spur row's FCW and the middle of each integer
-OTHERS = [Fraction(20) + Fraction(1, 1024), Fraction(21) + Fraction(1, 256), Fraction(23) + Fraction(1023, 1024)] + \
-         [Fraction(n) + Fraction(1, 2) for n in range(LOW, HIGH)]
+# FCWs beside the folds: both ends, the spur row's FCW, the middle of each integer, and 1 to 3
+# steps either side of every whole FCW, where the loop follows the gain error's sawtooth
+NEAR_WHOLE = [Fraction(n) + side * Fraction(steps, 2 ** FCW_BITS)
+              for n in range(LOW, HIGH + 1) for side in (1, -1) for steps in (1, 2, 3)
+              if LOW < Fraction(n) + side * Fraction(steps, 2 ** FCW_BITS) < HIGH]
+OTHERS = [Fraction(21) + Fraction(1, 256)] + NEAR_WHOLE + [Fraction(n) + Fraction(1, 2) for n in range(LOW, HIGH)]
 
 
 class SweepError(Exception):
@@ -141,6 +145,21 @@ def figures_of(text):
     return found
 
 
+def calibration_of(text):
+    """Cycles at the large mu, the large mu's shift and the cycles at the operating mu, from the
+    report's log."""
+    found = CALIBRATION.findall(text)
+    if len(found) != 1:
+        raise SweepError(f"the model printed {len(found)} calibration lines where one was expected")
+    try:
+        cycles, shift, settle = (int(value) for value in found[0])
+    except ValueError:
+        raise SweepError(f"garbled calibration line: {found[0]}") from None
+    if cycles < 0 or settle < 0:
+        raise SweepError(f"negative calibration length: {found[0]}")
+    return cycles, shift, settle
+
+
 def run_one(params, folder, fcw):
     out = folder / f"fcw_{int(fcw * 2 ** FCW_BITS)}"
     out.mkdir(parents=True, exist_ok=True)
@@ -151,7 +170,9 @@ def run_one(params, folder, fcw):
     if result.returncode != 0:
         return None, f"exit code {result.returncode}: {(result.stderr.strip().splitlines() or [''])[-1]}"
     try:
-        return figures_of(result.stdout), ""
+        figures = figures_of(result.stdout)
+        figures["calibration"] = calibration_of(result.stdout)
+        return figures, ""
     except SweepError as error:
         return None, str(error)
 
@@ -176,19 +197,22 @@ def main():
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
     print(f"# spur sweep on {arguments.params}: {len(fcws)} FCWs from {fcw_text(fcws[0][0])} to "
-          f"{fcw_text(fcws[-1][0])}, seed {SEED}, K preset 5% high as in the report run, {jobs} at a time")
+          f"{fcw_text(fcws[-1][0])}, seed {SEED}, K preset 5% high and calibrated as in the report run, "
+          f"{jobs} at a time")
     print("# K at FCW " + ", ".join(f"{n}: {dtc_codes_per_period(n, reference, codes, delays):.1f} codes"
                                     for n in range(LOW, HIGH + 1)))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda item: run_one(arguments.params, folder, item[0]), fcws))
-    rows, failed = [], []
+    rows, failed, calibrations = [], [], set()
     for (fcw, fold), (figures, error) in zip(fcws, results):
         row = {"fcw": fcw_text(fcw), "fcw_value": f"{float(fcw):.10f}", "fold": fold, "locked": 0,
-               "spur_dbc": "", "jitter_ps": "", "bw_mhz": "", "error": error}
+               "spur_dbc": "", "jitter_ps": "", "bw_mhz": "", "calibration_cycles": "", "error": error}
         if figures:
             row.update(locked=int(figures.get("locked", 0)), spur_dbc=round(figures["spur_dbc"], 2),
-                       jitter_ps=round(figures["jitter_ps"], 4), bw_mhz=round(figures["bw_mhz"], 3))
+                       jitter_ps=round(figures["jitter_ps"], 4), bw_mhz=round(figures["bw_mhz"], 3),
+                       calibration_cycles=figures["calibration"][0] + figures["calibration"][2])
+            calibrations.add(figures["calibration"])
         if not figures or row["locked"] != 1:
             failed.append(f"{row['fcw']} ({error or 'not locked'})")
         rows.append(row)
@@ -201,6 +225,10 @@ def main():
     top = worst(rows)
     print(f"worst spur {top['spur_dbc']:.2f} dBc at FCW {top['fcw']} ({float(top['fcw_value']):.6f}), "
           f"{len(rows) - len(failed)} of {len(rows)} FCWs locked and measured (model)")
+    for cycles, shift, settle in sorted(calibrations):
+        print(f"calibration: {cycles} cycles at mu 2^-{shift}, then {settle} at the operating mu")
+    if len(calibrations) > 1:
+        raise SweepError("the runs calibrated for different lengths")
     if failed:
         raise SweepError(f"{len(failed)} FCWs failed: {', '.join(failed)}")
 
