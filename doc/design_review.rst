@@ -299,12 +299,12 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - serious
      - Near a whole FCW the LMS has not converged after two million cycles, and the spur sweep gives -31.5, -35.1 and -29.3 dBc at FCW 20+1/1024.
      - The LMS keeps its coarse step until its correlation balances over at least 16 wraps of the fraction.
-     - Pending (spur-range).
+     - The 16-wrap window converged more slowly than the gear it would replace (model), so within 3/1024 of a whole FCW the LMS takes a longer fast mean instead, and the spur is judged after a calibration of 4,000,000 cycles: at most -46.65 dBc at both ends at every corner (report runs), the spur sweep over FCW 20 to 24 and the logic bench's cases 1/1024 from a whole FCW (Loop model, section Fractional spur over the range). A project row on the sweep is pending (spur-range).
    * - N5
      - minor
      - After the slew the error stays 1.6 to 2.0 ps below the decision point through cycles 32 to 64, in the transistors and the model alike.
      - Find whether the first slew's integral take-back leaves it, and print the model's mean over a later window.
-     - Pending (lock-tail).
+     - Model runs from the preset state leave no offset after the take-back, and the 1.6 to 2.0 ps match the sampler's own offset, which the decision point leaves out (Closed loop in ngspice, section Lock window after the slew). The loop bench does not print the model's later mean yet (pending lock-tail).
    * - N6
      - major
      - The DTC INL is 1.43 ps at ss and 1.08 to 1.94 ps with doubled wire loads, against the 1.0 ps the spur budget assumes.
@@ -319,7 +319,7 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - serious
      - A one-period balance window reads a -35 dBc residue as balanced half the time.
      - Balance judged over at least 16 wraps of the fraction.
-     - Pending (spur-range).
+     - Not taken: with the balance judged over 16 wraps the LMS converged more slowly near a whole FCW (model), and a longer fast mean there converged two to three times faster (Loop model, section Fractional spur over the range).
    * - Q3
      - serious
      - The DTC's LSB rises with its own wire load while the ring's jitter does not, so the scaled kick rises 11 to 16% with doubled loads.

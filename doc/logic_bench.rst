@@ -44,11 +44,14 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
    * - r1_fcw_21_1_256_TABLE_k_low_10, _high_10
      - the same at FCW 21+1/256, the design review's case, with K 10% low and high, 2.4 million cycles, on the typical table and on the model bench's measured tables at tt and ss (tests/cases/logic_tt_measured.params and logic_ss_measured.params)
      - K_USED within 0.5% of T_V / LSB of the table
+   * - r1_fcw_20_1_1024_tt_k_high_5, r1_fcw_23_1023_1024_tt_k_high_5, r1_fcw_21_1_1024_tt_measured_k_high_5, r1_fcw_20_1023_1024_ss_measured_k_high_5
+     - preset start 1/1024 from a whole FCW (20+1/1024 and 23+1023/1024 on the typical table, 21+1/1024 and 20+1023/1024 on the measured tt and ss tables), K 5% high, mu 2^-12, every noise source of the table on (seed 1), for the report's calibration time of 4,000,000 cycles
+     - K_USED within 0.5% of T_V / LSB of the table
    * - r2_updates_cancel
      - preset start at tt, FCW 22.0, mu 2^-12. The DCO drifts up 40 MHz over 200,000 cycles and back, so the decisions lean one way and then the other. At an integer FCW x is the same on every edge, and the first half gives it
      - K moves on the way back and overall by exactly mu x times the net count of decisions (within 20 decisions of snapshot lag), no cycle out of lock
-   * - r2_k_holds_fcw_22.2998, r2_k_holds_fcw_21.0039
-     - preset start at tt with K at T_V / LSB, mu 2^-14, 10^6 cycles
+   * - r2_k_holds_fcw_22.2998, r2_k_holds_fcw_21.0039, r2_k_holds_fcw_22.0010
+     - preset start at tt with K at T_V / LSB, mu 2^-14, 10^6 cycles (the last at 22+1/1024)
      - K within 0.1 code of T_V / LSB at every 100,000 cycles
    * - r3_kick_CORNER_fcw_N
      - cold start with band search at each corner and FCW 20, 22 and 24, 6,000 cycles
@@ -127,6 +130,20 @@ The figures below come from ``SESDTC_JOBS=1 signoff sim signoff/sesdtc.toml logi
      - lock dropped 1 cycle after every step and out_en 2 or 3 cycles after that. Relock 2,776 (8% up), 2,776 (8% down), 2,840 (10% up), 2,776 (10% down), 2,710 (20% up) and 2,902 cycles (20% down), each through a fine clamp (FLAGS 0x0a) and a new band search
    * - R11
      - no loss of reference, searches up to 9.59 GHz (ckv8 at 1.20 GHz)
+
+The cases near a whole FCW were added with the longer fast mean of the LMS there (commit d6e9f62, Loop model, section Fractional spur over the range). ``python3 benches/logic.py`` on that commit (113 s of CPU with the builds) gave 65 checks, 64 passed and the listed miss, so failures = 0 and reset_unknowns = 0. Every check that the bench had before gave the same figures as the same bench on the logic of commit 229d690, before the change. The new ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - R1 1/1024 from a whole FCW, 4,000,000 cycles, noise on
+     - +0.300% at 20+1/1024 and +0.102% at 23+1023/1024 on the typical table, -0.020% at 21+1/1024 on the measured tt table and -0.118% at 20+1023/1024 on the measured ss table, every run in TRACK at the end
+   * - R2, K held at 22+1/1024
+     - 0.087 code low after 10^6 cycles, falling about 0.009 code every 100,000 cycles
+
+At 20+1/1024 on the typical table K was still 0.60% high after 3,000,000 cycles, which is why the calibration time is four million cycles. The hold at 22+1/1024 creeps down as the one at 21+1/256 does, and the logic of commit 229d690, with its 16-edge fast mean, gave 0.078 code there. With that logic the same four cases, noise off, ended 1.98%, 1.25% and 1.40% high and 0.18% high after 3,000,000 cycles, and the 64-edge fast mean took them to +0.06%, +0.58%, +0.06% and -0.26% in the same time (noise off).
 
 Every case that the bench had before gives the same figures as a run of it on the logic of commit 1913b73, before these changes, except that c3_drift_tt_faster held one more ramp step (294.0 against 293.9 MHz, 1.81 units in both). The new bench run on that older logic fails five of the six table steps. The loop stays in FREQ_ACQ on the old band with the fine code at 0 or near 16383 and FLAGS 0x02 (lost lock, no fine clamp), and only the 8% step down relocks, in 2,794 cycles.
 

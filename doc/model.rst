@@ -120,7 +120,7 @@ H carries the reference, DTC and sampler timing to the DCO, and 1/(1 + G) carrie
 Spur
 ----
 
-The report run starts in preset mode with K 5% high, converges the LMS at mu = 2^-12 for two million cycles, goes to the operating mu (the MU reset value, read back), settles for 40,000 cycles and then records 2^17 cycles. The phase error sampled at the ideal reference edges is windowed (Blackman-Harris), and the largest tone at a multiple of the fractional frequency (f_R/256 at FCW 21+1/256) is taken, with the power of the window's main lobe summed. For narrowband PM the spur is
+The report run starts in preset mode with K 5% high, converges the LMS at mu = 2^-12 for four million cycles (the calibration time, section Fractional spur over the range), goes to the operating mu (the MU reset value, read back), settles for 40,000 cycles and then records 2^17 cycles. The phase error sampled at the ideal reference edges is windowed (Blackman-Harris), and the largest tone at a multiple of the fractional frequency (f_R/256 at FCW 21+1/256) is taken, with the power of the window's main lobe summed. For narrowband PM the spur is
 
 .. math::
 
@@ -220,9 +220,74 @@ Fractional spur over the range
 
 The DTC's fine stage repeats its error every 16 codes (design review, finding L6). The code steps by frac(FCW) K a reference cycle and falls back by K when the phase wraps, where K is the number of DTC codes in a DCO period. The pattern's tones therefore lie at multiples of frac(FCW) f_R, folded about f_R, and the strongest is at n frac(FCW) f_R, where n is the whole number nearest K/16. When n frac(FCW) lies within about 1% of a whole number, this tone falls below about 3 MHz, inside the loop bandwidth, and the loop passes it to the output. The folding fractions are m/n, for m from 1 to n - 1. K falls as the FCW rises and differs between corners (256 to 213 codes from FCW 20 to 24 at tt, 182 to 152 at ss and 351 to 293 at ff), so n is 16, 15, 14 and 14 for whole parts 20 to 23 at tt, 11, 11, 10 and 10 at ss, and 21, 20, 20 and 19 at ff. For example FCW 21+1/15, rounded to 21+68/1024, puts the tone at 15 x 68/1024 = 0.996 of f_R, 0.98 MHz from the carrier.
 
-``make spur-sweep CORNER=C`` runs the report scenario at each of these FCWs (the fractions rounded to the FCW's 1/1024 step) on model/params/C.params, with FCW 20+1/1024, 21+1/256, 23+1023/1024 and the halves beside them, filled up to 64 FCWs from the eighths where the folds are fewer (tools/spur_sweep.py). Each run is the spur row's: seed 1, K preset 5% high, two million cycles at mu 2^-12, then the operating mu. It writes build/spur-sweep/C/spur.csv and prints the worst spur and its FCW. ``make spur-sweep-all`` runs the three corners, and ``make spur-plot`` draws doc/img/spur_sweep.png from the three tables with tools/plot_spur.py.
+Near a whole FCW
+~~~~~~~~~~~~~~~~
 
-The sweeps below ran on commit 77c1b6d with the parameter files of commit 7835184 (model on schematic parameters, seed 1, make spur-sweep at each corner, build/spur-sweep/CORNER).
+Within a few steps of 1/1024 of a whole FCW the error that a wrong K leaves is a sawtooth with the fraction's period (1,024 cycles at 20+1/1024, a 244 kHz tone), far inside the loop bandwidth. The loop follows its slow ramp, so the sampler sees the error only in the few tens of cycles in which the loop pulls in the step at each wrap of the fraction, and the LMS has little to correlate. At the wrap x jumps by a whole unit, and its fast part (x less its mean over 16 edges, plus its long-run mean) starts near 1 or -1, but it decays within about 16 edges, before the loop has pulled the step in. Within 3/1024 of a whole FCW the LMS therefore takes the fast mean over 64 edges (1/1024 either side) or 32 edges (2/1024 and 3/1024), about a sixteenth of the wrap period, as 16 edges are at 21+1/256. Every other fraction, and a whole FCW, keeps 16 edges, so there the LMS is exactly as before; the report at 21+1/256 over two million cycles gives the same -58.25 dBc at tt as on commit 229d690.
+
+The table gives K's distance from T_V / LSB in report runs (``sesdtc_model report --params model/params/C.params --out DIR --fcw F --fast-cycles N``, K preset 5% high, mu 2^-12, seed 1, model on the committed parameter files). Besides the logic of commit 229d690 and the 64-edge fast mean of commit d6e9f62, it gives three trials on copies of the rtl/ of 229d690: the gear held at x itself, the gear held at the fast part, and x itself kept until b x has balanced over a window of at least 16 wraps of the fraction (16,384 updates at 1/1024, with a limit that grows with the square root of the length).
+
+.. list-table::
+   :header-rows: 1
+
+   * - LMS
+     - ff, FCW 20+1/1024, after 2 and 4 million cycles
+     - ss, FCW 22+1/1024, after 2 and 4 million cycles
+   * - 16-edge fast mean, gear judged every 1,024 updates (229d690)
+     - +3.39%, +1.71%
+     - +1.43%, +0.15%
+   * - gear held at x itself
+     - +3.35%, +2.30%
+     - +1.85%, +0.63%
+   * - gear held at the fast part
+     - +3.51%, +1.85%
+     - +1.74%, +0.20%
+   * - x itself until b x balances over 16 wraps
+     - +3.35%, +1.94%
+     - +1.86%, +0.29%
+   * - 64-edge fast mean within 1/1024 of a whole FCW (d6e9f62)
+     - +1.21%, +0.14%
+     - +0.15%, -0.08%
+
+With x itself each wrap moves K by mu times x summed over the loop's recovery, about 1/2 an edge, and the decisions along the ramp in between follow the loop's own tracking. Judging the balance over 16 wraps keeps that slower step for longer, so it converged more slowly than the gear of 229d690 at both FCWs and is not in the design. A fast mean over 128 edges near a whole FCW was tried in the logic bench (the four cases near a whole FCW, noise off, 8 million cycles): it converged more slowly than 64 edges and left K 0.44% high at 23+1023/1024 on the typical table, so 64 edges were kept.
+
+Calibration time
+~~~~~~~~~~~~~~~~
+
+The spur at both ends of the range after N cycles at mu 2^-12 and 40,000 at the operating mu, from K 5% high (the same report runs, commit d6e9f62, seed 1; the first row is the earlier sweep on commit 77c1b6d with the parameter files of commit 7835184):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - 20+1/1024 at tt, ss, ff
+     - 23+1023/1024 at tt, ss, ff
+   * - 2,000,000 (77c1b6d, 16-edge fast mean)
+     - -31.47, -35.12, -29.31 dBc
+     - -32.79, -37.38, -30.45 dBc
+   * - 2,500,000
+     - ff -42.93 dBc
+     - ff -42.52 dBc
+   * - 3,000,000
+     - -53.45, -48.84, -47.77 dBc
+     - -53.12, -46.55, -46.58 dBc
+   * - 4,000,000
+     - -54.47, -50.93, -55.98 dBc
+     - -52.75, -46.65, -53.57 dBc
+   * - 6,000,000
+     - -55.11, -50.28, -55.33 dBc
+     - -51.90, -48.20, -52.76 dBc
+
+The calibration time is 4,000,000 reference cycles at mu 2^-12 (16 ms) followed by 40,000 at the operating mu, from K 5% high, and it is the report's default (fast_cycles in ReportOptions). After it the spur at both ends is at most -46.65 dBc at every corner, 11.6 dB inside the -35 dBc limit and 6.6 dB inside the -40 dBc stretch. Three million cycles give -46.55 dBc at worst (seeds 2 and 3 at ff: -46.63 to -47.53 dBc), but the logic bench's case at 20+1/1024 on the typical table still has K 0.60% high then (limit 0.5%) and 0.30% high after four million (Logic bench, section Results). At ss the spur at 23+1023/1024 hardly falls after three million cycles, because K balances there about 0.35% above the least-squares T_V / LSB of the measured DTC table.
+
+At 21+1/256 the logic is the same as before, so the spur row moves only with the calibration's length. It gives -58.25, -54.23 and -65.00 dBc at tt, ss and ff after two million cycles, as in the CI run on c29e5d8, -60.05, -55.86 and -67.14 dBc after three million and -55.87, -54.63 and -64.05 dBc after four. We take the spread to come from the noise of the 2^17 measured cycles and from K's wander at the operating mu, since K ends within 0.09% of T_V / LSB in every one of these runs.
+
+Sweep
+~~~~~
+
+``make spur-sweep CORNER=C`` runs the report at each of these FCWs (the fractions rounded to the FCW's 1/1024 step) on model/params/C.params, with FCW 21+1/256, the FCWs 1, 2 and 3 steps of 1/1024 either side of every whole FCW from 20 to 24, and the halves beside them, filled up to 64 FCWs from the eighths where the folds are fewer (tools/spur_sweep.py). Each run is the spur row's: seed 1, K preset 5% high and the calibration time above. It writes build/spur-sweep/C/spur.csv with each run's calibration length read from the model's log, and prints the worst spur and its FCW. ``make spur-sweep-all`` runs the three corners, and ``make spur-plot`` draws doc/img/spur_sweep.png from the three tables with tools/plot_spur.py.
+
+The sweeps below ran on commit 7e949ac, whose LMS is that of d6e9f62, with the committed parameter files (``SESDTC_JOBS=2 make spur-sweep-all``, model on schematic parameters, seed 1, build/spur-sweep/CORNER). Every run was calibrated over 4,000,000 cycles and 40,000 at the operating mu.
 
 .. list-table::
    :header-rows: 1
@@ -230,25 +295,25 @@ The sweeps below ran on commit 77c1b6d with the parameter files of commit 783518
    * - Corner
      - FCWs, all locked
      - Worst spur and its FCW
-     - Worst in between the ends
+     - Worst within 3/1024 of a whole FCW
      - At 20+1/1024 and 23+1023/1024
    * - tt_0p70v_25c
-     - 64
-     - -31.47 dBc at 20+1/1024
-     - -45.76 dBc at 22+183/512 (fold 22+5/14)
-     - -31.47 and -32.79 dBc
-   * - ss_0p665v_125c
-     - 64
-     - -35.12 dBc at 20+1/1024
-     - -40.23 dBc at 22+461/512 (fold 22+9/10)
-     - -35.12 and -37.38 dBc
-   * - ff_0p735v_m40c
      - 81
-     - -29.31 dBc at 20+1/1024
-     - -47.43 dBc at 23+81/512 (fold 23+3/19)
-     - -29.31 and -30.45 dBc
+     - -45.71 dBc at 23+73/512 (fold 23+2/14)
+     - -51.70 dBc at 20+3/1024
+     - -54.47 and -52.75 dBc
+   * - ss_0p665v_125c
+     - 65
+     - -40.76 dBc at 22+717/1024 (fold 22+7/10)
+     - -46.36 dBc at 23+1/1024
+     - -50.93 and -46.65 dBc
+   * - ff_0p735v_m40c
+     - 103
+     - -47.89 dBc at 23+81/512 (fold 23+3/19)
+     - -52.65 dBc at 22+1023/1024
+     - -55.98 and -53.57 dBc
 
-Between the ends, the worst spur of every corner sits on a fold. At tt and ss the folds (median -49 and -43 dBc) lie far above the other fractions of the sweep (median -83 and -75 dBc), and at ff every FCW between the ends but the spur row's and the halves is a fold. At FCW 20 at tt, K is close to 256, a whole multiple of 16, so the pattern hardly jumps at the wrap and the folds m/16 stay below -66 dBc. The worst spurs of the sweep are at the two ends, where the fraction is 1/1024 and its tone (244 kHz) lies deep inside the loop bandwidth. There the LMS still leaves K 1.2 to 3.3% high after its two million cycles at mu 2^-12, because the sawtooth that a wrong K leaves has the same 244 kHz period, which the loop tracks, so the LMS sees little of it (section Spur). At every other FCW K ends between 0.55% low and 1.04% high. These runs miss the -35 dBc limit at tt and ff, and at ss they come within 0.12 dB of it. FCW n+1/2 has its only fractional tone at f_R/2, which the report does not search, so it reads no tone.
+Every FCW of the sweep meets the -35 dBc limit and the -40 dBc stretch at every corner. Near a whole FCW the spur is -51.7 to -57.6 dBc at tt, -46.4 to -53.9 dBc at ss and -52.7 to -62.3 dBc at ff, so the worst spur of every corner now sits on a fold, where it comes from the DTC's 16-code pattern and not from K. The closest to the stretch are four folds at ss between -40.76 and -41.50 dBc (22+6/10, 22+7/10, 22+8/10 and 23+1/10). At tt and ss the folds (median -48.7 and -43.1 dBc) lie well above the FCWs near a whole number, and at ff every FCW between the ends but 21+1/256, those near a whole number and the halves is a fold (median -51.7 dBc). At FCW 20 at tt, K is close to 256, a whole multiple of 16, so the pattern hardly jumps at the wrap and the folds m/16 stay below -67 dBc. FCW n+1/2 has its only fractional tone at f_R/2, which the report does not search, so it reads no tone.
 
 .. image:: img/spur_sweep.png
 
