@@ -102,6 +102,57 @@ The settling from the 15 ps start is the step response the model is compared on.
 
 The timing error of a cycle is the nearest rising ckv edge minus the rising fref_d edge, both taken at vdd/2 at the sampler's inputs. Positive means the DCO is late. A comparison that cannot run leaves step_error_pct out, so its row fails rather than reading as met.
 
+Lock window after the slew
+--------------------------
+
+In the settling runs the error undershoots to about -3 ps after the slew and then stays 1.6 to 2.0 ps below the decision point through the lock window, and the model from the run's own state does the same (design review, finding N5), so most of lock_error_ps is this offset. We looked for its cause in the loop model with ``sesdtc_model step --params model/params/C.params --fcw 22.125 --start-error-ps 15 --step-ps 0 --step-at 380 --cycles 400``, which starts from the model's own preset codes (the settling run's rule for band, fine and prop) with the gear at its reset value and no noise (commit d6e9f62, whose loop filter and gear are those of the CI run on c29e5d8, model on schematic parameters). Cycles below are the settling run's, two less than the model's, and each window gives the mean error less the sampler's decision point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Crossing, gear down
+     - Cycles 32 to 63
+     - 64 to 99
+     - 100 to 199
+     - 200 to 377
+   * - tt
+     - 35, 69
+     - -0.15 ps
+     - -0.04 ps
+     - -0.13 ps
+     - -0.02 ps
+   * - ss
+     - 31, 64
+     - -0.05 ps
+     - +0.10 ps
+     - -0.00 ps
+     - -0.04 ps
+   * - ff
+     - 32, 76
+     - -0.14 ps
+     - +0.08 ps
+     - -0.04 ps
+     - -0.01 ps
+   * - tt, ss, ff with a sharp sampler (sampler_metastable_s 0)
+     - 35, 31, 32
+     - -0.08, -0.23, -0.18 ps
+     - +0.12, +0.07, +0.04 ps
+     - +0.07, +0.06, -0.04 ps
+     - +0.13, +0.05, -0.03 ps
+   * - tt, ss, ff with the gear off (``--gear 0``)
+     - 139, 157, 156
+     - +12.66, +12.93, +13.40 ps
+     - +8.87, +9.69, +9.96 ps
+     - +0.48, +1.62, +1.86 ps
+     - -1.34, -0.86, -0.79 ps
+
+The slew raises the fine code by 40 to 52 codes (8616 to 8656 at tt), and the decision that ends it takes the integral back to within a code of where it started. The error then undershoots by at most 1.4, 0.9 and 1.1 ps at tt, ss and ff and from there on stays within about 1 ps of the decision point, the locked loop's own cycle over the DTC's eight-cycle pattern. In the model the first slew's take-back therefore leaves no offset over cycles 32 to 63, and nothing is left to decay over cycles 64 to 377. Without the gear the wound-up integral carries the error 0.8 to 1.3 ps past the decision point from cycle 200 on, which is what the take-back removes.
+
+A wrong preset frequency would leave a tail. At tt, with the preset fine code moved by -8, -4, -2, +2, +4 and +8 codes (30 kHz a code), the mean over cycles 32 to 63 is +1.70, +0.74, +0.50, -0.32, -0.51 and -1.11 ps, and over 64 to 99 +0.53, +0.18, -0.08, -0.25, -0.34 and -0.18 ps. A tail of -1.6 to -2.0 ps would need the DCO about 13 codes (400 kHz) fast, and it would be mostly gone by cycle 100, where the settling runs hold flat.
+
+The model run that the settling run is compared with decides at the run's own lock mean, so it agrees with the run over the lock window by construction and cannot tell an offset from a tail. The decision point that the 1.6 to 2.0 ps are measured from is the cycles bench's mean of ckv's crossing less the ckv and ckvb crossing (-0.23, -0.12 and -0.20 ps at tt, ss and ff), which leaves out the sampler's own offset, and the settling runs' lock means (-2.10, -2.22 and -1.80 ps in the CI run on c29e5d8) lie 1.87, 2.10 and 1.60 ps below it. The sampler's own offset has that sign and size (-2.32, -3.10 and -1.23 ps on the sampler bench, -1.45, -1.01 and -1.62 ps in the model bench's own search), and the whole transistor loop at tt held between -1.9 and -2.8 ps from cycle 45 to its end at 69. We therefore read the 1.6 to 2.0 ps as the point where the transistor sampler flips, not as a tail of the take-back, and the logic is unchanged. Neither a settling run on transistors longer than 86 cycles nor a free run that measures the sampler's flip in the loop deck was run here.
+
 Cycles bench
 ------------
 
