@@ -151,7 +151,7 @@ The slew raises the fine code by 40 to 52 codes (8616 to 8656 at tt), and the de
 
 A wrong preset frequency would leave a tail. At tt, with the preset fine code moved by -8, -4, -2, +2, +4 and +8 codes (30 kHz a code), the mean over cycles 32 to 63 is +1.70, +0.74, +0.50, -0.32, -0.51 and -1.11 ps, and over 64 to 99 +0.53, +0.18, -0.08, -0.25, -0.34 and -0.18 ps. A tail of -1.6 to -2.0 ps would need the DCO about 13 codes (400 kHz) fast, and it would be mostly gone by cycle 100, where the settling runs hold flat.
 
-The model run that the settling run is compared with decides at the run's own lock mean, so it agrees with the run over the lock window by construction and cannot tell an offset from a tail. The decision point that the 1.6 to 2.0 ps are measured from is the cycles bench's mean of ckv's crossing less the ckv and ckvb crossing (-0.23, -0.12 and -0.20 ps at tt, ss and ff), which leaves out the sampler's own offset, and the settling runs' lock means (-2.10, -2.22 and -1.80 ps in the CI run on c29e5d8) lie 1.87, 2.10 and 1.60 ps below it. The sampler's own offset has that sign and size (-2.32, -3.10 and -1.23 ps on the sampler bench, -1.45, -1.01 and -1.62 ps in the model bench's own search), and the whole transistor loop at tt held between -1.9 and -2.8 ps from cycle 45 to its end at 69. We therefore read the 1.6 to 2.0 ps as the point where the transistor sampler flips, not as a tail of the take-back, and the logic is unchanged. Neither a settling run on transistors longer than 86 cycles nor a free run that measures the sampler's flip in the loop deck was run here.
+The model run that the settling run is compared with decides at the run's own lock mean, so it agrees with the run over the lock window by construction and cannot tell an offset from a tail. The settling runs' lock means (-2.10, -2.22 and -1.80 ps in the CI run on c29e5d8) lie 1.87, 2.10 and 1.60 ps below the cycles bench's decision point at the same corners (-0.23, -0.12 and -0.20 ps), which is ckv's crossing less the ckv and ckvb crossing and leaves out the sampler's own offset. The sampler's own offset has that sign and size (-2.32, -3.10 and -1.23 ps on the sampler bench, -1.45, -1.01 and -1.62 ps in the model bench's own search), and the whole transistor loop at tt held between -1.9 and -2.8 ps from cycle 45 to its end at 69. We therefore read the 1.6 to 2.0 ps as the point where the transistor sampler flips, not as a tail of the take-back, and the logic is unchanged. Neither a settling run on transistors longer than 86 cycles nor a free run that measures the sampler's flip in the loop deck was run here.
 
 Cycles bench
 ------------
