@@ -26,8 +26,9 @@ FCW = "21+1/256"
 # bands of FCW 20 and 24
 FCW_BANDWIDTH = ("20", "22", "24")
 FCW_SPUR = ("20+1/1024", "23+1023/1024")
-# fast cycles of the spur_fcw runs before they measure, the model's own default for now
-SPUR_FCW_CALIBRATION_CYCLES = 2_000_000
+# calibration of the spur_fcw runs: 4,000,000 cycles at mu 2^-12 from K 5% high, the model's own
+# default, after which K near a whole FCW is within about 0.3% (Loop model, Fractional spur over the range)
+SPUR_FCW_CALIBRATION_CYCLES = 4_000_000
 # DCO noise moved either way from its estimate
 DCO_NOISE_DB = (3.0, -3.0)
 # white timing noise added at the sampler, at one FCW at the slow and the fast corner

@@ -132,7 +132,7 @@ def test_the_plan_at_each_process():
     assert [run.fcw for name, run, _ in tt if name == "bw_fcw_mhz"] == ["20", "22", "24"]
     spur = [run for name, run, figure in tt if name == "spur_fcw_dbc"]
     assert [run.fcw for run in spur] == ["20+1/1024", "23+1023/1024"]
-    assert all(run.fast_cycles == model.SPUR_FCW_CALIBRATION_CYCLES == 2_000_000 for run in spur)
+    assert all(run.fast_cycles == model.SPUR_FCW_CALIBRATION_CYCLES == 4_000_000 for run in spur)
     noise = sorted((run.fcw, run.dco_noise_db) for name, run, _ in tt if name == "bw_dco_noise_mhz")
     assert noise == sorted((fcw, db) for fcw in ("20", "22", "24", "21+1/256") for db in (3.0, -3.0))
     # 21+1/256, three FCWs, two spur runs and eight noise runs
