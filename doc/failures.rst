@@ -274,6 +274,9 @@ The gear left a 6 ps overshoot in the settling run on transistors
 A large step of the table left the loop unlocked
    In the system testbench (tests/rtl, RTL against a plant) a sudden 8% or 10% step of the whole table left the loop unlocked for 14,000 cycles, and the fine clamp flag was never set, so no band search started. A 7% step, and slow drift in the logic bench, reach the clamp and search again. Not investigated yet.
 
+The LMS had not converged near a whole FCW after two million cycles
+   Over FCW 20 to 24 (make spur-sweep-all on the committed parameter files, model) the spur was -31.5, -35.1 and -29.3 dBc at FCW 20+1/1024 at tt, ss and ff, with K still 1.2 to 3.4% high after the spur row's two million cycles from a preset 5% high. Near a whole FCW the gain error is a sawtooth with the fraction's period, well inside the loop bandwidth, so the loop follows it and the sampler sees it only for some tens of edges after each wrap, while the LMS's fast mean of x ran over 16 edges and had decayed before the loop had pulled the step in. Judging the balance over 16 wraps of the fraction before leaving the coarse step (z = x) was built and converged more slowly than the logic it replaced (K +1.94% against +1.71% at ff 20+1/1024 and +0.29% against +0.15% at ss 22+1/1024 after four million cycles, model), because near a whole FCW the coarse step is the slow one. Fix: within 3/1024 of a whole FCW the fast mean runs over 64 edges (one step away) or 32 edges (two or three steps away), which took K to +0.14% and -0.08% in the same runs, and the spur's calibration is four million cycles. After it the spur at 20+1/1024 and 23+1023/1024 is -46.7 dBc or lower at every corner (model, Loop model, section Fractional spur over the range).
+
 A first bandwidth control held the window but not its target
    A control that dithers the DTC code by one code on one edge in eight and correlates the decisions that follow with the dither was tried in the logic and the model (FCW 21+1/256, the committed parameter files, seed 1). Its first estimator measured the sampler's gain alone and took alpha K_fine from the KICK register, so it could not see a prop code that disagrees with KICK, and with noise off it read the dither-led decisions as a high gain, cut the kick and let an exact K walk 0.43 code in the logic bench (limit 0.1). A second estimator, from how far the seven decisions after each dithered one lean back, fixed both and kept every case of the model inside 2.0 to 4.5 MHz (2.22 to 4.12 MHz with the DCO noise 3 dB either way and up to 0.4 ps of white sampler noise). But its estimate wanders by about 20%, and it moved the typical corner from 3.05 to 4.12 MHz against a 3.0 MHz aim and the slow corner to 2.22 MHz, so it would leave less margin than the fixed kick at tt. It is not in the design. A longer estimation window, or an estimator with less variance, is the next step (pending bandwidth-control).
 
