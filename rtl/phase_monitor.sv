@@ -19,7 +19,8 @@ module phase_monitor (
   output logic               locked,
   output logic               calibration_fault,
   output logic               lost,
-  output logic signed [20:0] residual      // 1/1024
+  output logic signed [20:0] residual,     // 1/1024
+  output logic               residual_done
 );
 
   // Balance is judged a quarter window at a time, because a slew through
@@ -61,11 +62,13 @@ module phase_monitor (
       residual_count    <= '0;
       residual_sum      <= '0;
       residual          <= '0;
+      residual_done     <= 1'b0;
       rail_window       <= '0;
       rail_count        <= '0;
       calibration_fault <= 1'b0;
     end else begin
-      lost <= 1'b0;
+      lost          <= 1'b0;
+      residual_done <= 1'b0;
 
       if (presume) begin
         locked <= 1'b1;
@@ -102,8 +105,9 @@ module phase_monitor (
         residual_count <= residual_count + 10'd1;
         residual_sum   <= residual_next;
         if (residual_count == 10'd1023) begin
-          residual     <= residual_next;
-          residual_sum <= '0;
+          residual      <= residual_next;
+          residual_sum  <= '0;
+          residual_done <= 1'b1;
         end
       end
 

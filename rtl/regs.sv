@@ -29,7 +29,7 @@ module regs #(
   output logic        pslverr,
 
   // settings
-  output logic [3:0]  ctrl,
+  output logic [4:0]  ctrl,
   output logic [14:0] fcw,
   output logic [6:0]  band,
   output logic [13:0] fine,
@@ -50,7 +50,7 @@ module regs #(
                                        // lost lock, lor
   output logic [6:0]  sticky_clear,    // toggles
   input  logic        snapshot_toggle,
-  input  logic [96:0] snapshot
+  input  logic [117:0] snapshot
 );
 
   localparam logic [7:0] ADDR_CTRL     = 8'h00;
@@ -69,6 +69,7 @@ module regs #(
   localparam logic [7:0] ADDR_K_USED   = 8'h34;
   localparam logic [7:0] ADDR_RESIDUAL = 8'h38;
   localparam logic [7:0] ADDR_CODES    = 8'h3C;
+  localparam logic [7:0] ADDR_BANDWIDTH = 8'h40;
 
   localparam int SNAPSHOT_TIMEOUT = 31;
   localparam int LEVEL_WAITS      = 2;
@@ -78,7 +79,7 @@ module regs #(
   logic [6:0]  sticky_sync;
   logic        snapshot_sync;
   logic        snapshot_seen;
-  logic [96:0] status;
+  logic [117:0] status;
   logic        fresh;
   logic [4:0]  wait_count;
 
@@ -101,6 +102,9 @@ module regs #(
   logic [24:0]        status_kfine;
   logic [20:0]        status_residual;
   logic               status_gear;
+  logic [9:0]         status_scale;
+  logic [9:0]         status_estimate;
+  logic               status_trim;
 
   logic [31:0]        residual_word;
 
@@ -112,6 +116,9 @@ module regs #(
   assign status_kfine    = status[74:50];
   assign status_residual = status[95:75];
   assign status_gear     = status[96];
+  assign status_scale    = status[106:97];
+  assign status_estimate = status[116:107];
+  assign status_trim     = status[117];
   assign residual_word = 32'(signed'(status_residual));
 
   reset_synchronizer bus_reset (.clk(pclk), .rst_n, .sync_rst_n(bus_rst_n));
@@ -129,10 +136,10 @@ module regs #(
   assign setup         = psel && !penable;
   assign access        = psel && penable;
   assign snapshot_read = !pwrite && (paddr == ADDR_KFINE || paddr == ADDR_K_USED || paddr == ADDR_RESIDUAL ||
-                                     paddr == ADDR_CODES);
+                                     paddr == ADDR_CODES || paddr == ADDR_BANDWIDTH);
   assign status_read   = !pwrite && paddr == ADDR_STATUS;
   assign flags_read    = !pwrite && paddr == ADDR_FLAGS;
-  assign known         = paddr[1:0] == 2'b00 && paddr <= ADDR_CODES;
+  assign known         = paddr[1:0] == 2'b00 && paddr <= ADDR_BANDWIDTH;
   assign timeout       = wait_count == 5'(SNAPSHOT_TIMEOUT);
   assign pready        = (snapshot_read || status_read) ? (fresh && wait_count >= 5'(LEVEL_WAITS)) || timeout :
                          flags_read ? wait_count == 5'(LEVEL_WAITS) : 1'b1;
@@ -142,7 +149,7 @@ module regs #(
 
   always_ff @(posedge pclk or negedge bus_rst_n) begin
     if (!bus_rst_n) begin
-      ctrl            <= 4'(CTRL_RESET);
+      ctrl            <= 5'(CTRL_RESET);
       fcw             <= 15'(FCW_RESET);
       band            <= 7'(BAND_RESET);
       fine            <= 14'(FINE_RESET);
@@ -177,7 +184,7 @@ module regs #(
 
       if (write) begin
         case (paddr)
-          ADDR_CTRL:  ctrl <= pwdata[3:0];
+          ADDR_CTRL:  ctrl <= pwdata[4:0];
           ADDR_FCW:   fcw  <= pwdata[14:0];
           ADDR_BAND:  band <= pwdata[6:0];
           ADDR_FINE:  fine <= pwdata[13:0];
@@ -206,7 +213,7 @@ module regs #(
     prdata = '0;
     if (access && !pwrite) begin
       case (paddr)
-        ADDR_CTRL:     prdata = {28'd0, ctrl};
+        ADDR_CTRL:     prdata = {27'd0, ctrl};
         ADDR_FCW:      prdata = {17'd0, fcw};
         ADDR_BAND:     prdata = {25'd0, band};
         ADDR_FINE:     prdata = {18'd0, fine};
@@ -222,6 +229,7 @@ module regs #(
         ADDR_K_USED:   prdata = {13'd0, status_k};
         ADDR_RESIDUAL: prdata = residual_word;
         ADDR_CODES:    prdata = {2'd0, status_fine, 1'b0, status_prop, 1'b0, status_band};
+        ADDR_BANDWIDTH: prdata = {status_trim, 5'd0, status_estimate, 6'd0, status_scale};
         default: ;
       endcase
     end

@@ -51,7 +51,7 @@ module sesdtc_logic #(
   localparam logic [2:0] HOLD      = 3'd6;
 
   // register block
-  logic [3:0]  ctrl;
+  logic [4:0]  ctrl;
   logic [14:0] reg_fcw;
   logic [6:0]  reg_band;
   logic [13:0] reg_fine;
@@ -68,7 +68,7 @@ module sesdtc_logic #(
   logic [6:0]  sticky;
   logic [6:0]  sticky_clear;
   logic        snapshot_toggle;
-  logic [96:0] snapshot;
+  logic [117:0] snapshot;
   logic        fine_at_clamp;
   logic        k_saturated;
   logic        calibration_fault;
@@ -105,12 +105,13 @@ module sesdtc_logic #(
   // control into ckr
   logic lms_en;
   logic preset;
+  logic ctrl_freeze;
   logic settings_sync;
 
-  synchronizer #(.WIDTH(3), .RESET({CTRL_RESET[1], CTRL_RESET[3], 1'b0})) control_sync (
+  synchronizer #(.WIDTH(4), .RESET({CTRL_RESET[4], CTRL_RESET[1], CTRL_RESET[3], 1'b0})) control_sync (
     .clk(!ckr), .rst_n(loop_rst_n),
-    .d({ctrl[1], ctrl[3], settings_toggle}),
-    .q({lms_en, preset, settings_sync})
+    .d({ctrl[4], ctrl[1], ctrl[3], settings_toggle}),
+    .q({ctrl_freeze, lms_en, preset, settings_sync})
   );
 
   // Loss of reference holds the loop at once. The flag sets both flops
@@ -201,6 +202,14 @@ module sesdtc_logic #(
   logic [6:0]         geared_prop;
   logic [16:0]        gear_rho;
   logic               gear_engaged;
+  logic               residual_done;
+  logic [6:0]         trim_prop;
+  logic [11:0]        trim_rho;
+  logic signed [7:0]  perturbation;
+  logic               trim_active;
+  logic [9:0]         trim_scale;
+  logic [9:0]         trim_estimate;
+  logic signed [8:0]  prop_out;
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic [15:0]        r_r;
@@ -251,13 +260,19 @@ module sesdtc_logic #(
     .clk(ckr), .rst_n(loop_rst_n), .arm(state != PHASE_ACQ && state != TRACK), .active(mode[1]),
     .track(mode == 2'd3),
     .update(valid && mode[1]),
-    .early(q), .setting(gear), .reversals, .prop_in(search_prop), .rho_in(rho),
+    .early(q), .setting(gear), .reversals, .prop_in(trim_prop), .rho_in(trim_rho),
     .engaged(gear_engaged), .prop(geared_prop), .rho(gear_rho)
   );
 
+  // The trim's perturbation reaches the DCO alone. The filter takes back the
+  // mean of every prop change it is told of, and this one has no mean.
+  assign prop_out = $signed({2'd0, geared_prop}) + 9'(perturbation);
+
   always_ff @(negedge ckr or negedge loop_rst_n) begin
-    if (!loop_rst_n) prop <= 7'(PROP_RESET);
-    else             prop <= geared_prop;
+    if (!loop_rst_n)          prop <= 7'(PROP_RESET);
+    else if (prop_out < 0)    prop <= 7'd0;
+    else if (prop_out > 127)  prop <= 7'd127;
+    else                      prop <= prop_out[6:0];
   end
 
   loop_filter #(.FINE0(FINE_RESET), .PROP0(PROP_RESET)) filter (
@@ -277,7 +292,18 @@ module sesdtc_logic #(
     .clk(ckr), .rst_n(loop_rst_n),
     .active(!hold && (state == PHASE_ACQ || state == TRACK)), .track(!hold && state == TRACK),
     .presume(preset_load), .valid, .early(q), .e_int, .x, .k_at_rail(k_round == '0 || k_round == '1),
-    .locked(monitor_locked), .calibration_fault, .lost, .residual
+    .locked(monitor_locked), .calibration_fault, .lost, .residual, .residual_done
+  );
+
+  // bandwidth trim, frozen by CTRL bit 4
+  bandwidth_control trim (
+    .clk(ckr), .rst_n(loop_rst_n),
+    .run(!ctrl_freeze && !hold && state == TRACK && monitor_locked && !gear_engaged && !k_saturated &&
+         !calibration_fault),
+    .residual_done, .residual, .update(valid), .early(q), .pb,
+    .prop_base(search_prop), .rho_base(rho),
+    .prop(trim_prop), .rho(trim_rho), .perturbation, .active(trim_active),
+    .scale(trim_scale), .estimate(trim_estimate)
   );
 
   assign locked = monitor_locked && !hold && !calibration_fault;
@@ -309,7 +335,7 @@ module sesdtc_logic #(
 
       snapshot_timer <= snapshot_timer + 4'd1;
       if (snapshot_timer == 4'hF) begin
-        snapshot        <= {gear_engaged, residual, kfine, k_round, prop, fine, band, state};
+        snapshot        <= {trim_active, trim_estimate, trim_scale, gear_engaged, residual, kfine, k_round, prop, fine, band, state};
         snapshot_toggle <= !snapshot_toggle;
       end
 

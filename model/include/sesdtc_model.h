@@ -154,10 +154,12 @@ constexpr uint32_t kKick = 0x24;
 constexpr uint32_t kStatus = 0x28;
 constexpr uint32_t kKFine = 0x30;  // snapshot of the measured K_fine, f_R / 2^27 an LSB
 constexpr uint32_t kKUsed = 0x34;  // snapshot of the K in use, 9.10
+constexpr uint32_t kBandwidth = 0x40;  // snapshot of the trim: active, gain estimate and scale, 8 fraction bits
 constexpr uint32_t kDcoEn = 1u << 0;
 constexpr uint32_t kLmsEn = 1u << 1;
 constexpr uint32_t kOutEn = 1u << 2;
 constexpr uint32_t kPreset = 1u << 3;
+constexpr uint32_t kTrimFreeze = 1u << 4;
 constexpr uint32_t kGearShift = 20;     // ACQ field of the acquisition gear, 2 bits
 constexpr uint32_t kGearMask = 3u << kGearShift;
 constexpr uint32_t kGearEngaged = 1u << 3;  // STATUS
@@ -259,6 +261,13 @@ struct Preset {
   int gear = -1;        // acquisition gear shift written to ACQ, -1 keeps the reset value
 };
 
+// Kick of one decision, alpha K_fine, that the logic aims at: 78 kHz at K FCW
+// = 4438 (T_R over the DTC's LSB), in inverse proportion to K FCW, fitted on
+// the model at the three corners and FCW 20, 22, 24 and 21+1/256.
+constexpr double kKickHz = 78e3;
+constexpr double kKickKFcw = 4438;
+inline double kick_aim_hz(double k_fcw) { return kKickHz * kKickKFcw / k_fcw; }
+
 // Codes that start the loop in lock at fcw; k_scale multiplies the DTC gain.
 Preset preset_for(const Params &params, double fcw, double k_scale, int mu_shift);
 // Reset, write the preset codes with the preset bit, then release the reference.
@@ -298,7 +307,13 @@ struct Report {
   double peaking_db = 0;
   LinearLoop linear;  // at the measured sigma_e
   int prop = 0;
+  double prop_mean = 0;        // the DCO's prop code averaged while measured, the trim's perturbation included
   int rho = 0;
+  double trim_scale = 1;       // the trim's g and its last estimate of G against its target
+  double trim_estimate = 0;
+  bool trim_active = false;
+  double trim_depth = 0;       // mean |perturbation| of the prop code while measured
+  double bw_estimate_mhz = 0;  // linear loop at the gain the trim's estimator gives over the measured cycles
   bool locked = false;         // the logic's own flag, every measured cycle
   double phase_span_rad = 0;   // peak to peak DCO phase error while measured
   int64_t converge_cycles = 0;
@@ -316,6 +331,8 @@ struct ReportOptions {
   int64_t settle_cycles = 40000;
   int log2_measure = 17;
   int welch_segment = 16384;
+  int prop = -1;  // preset prop code in place of the kick's aim, -1 keeps the aim
+  bool trim = true;  // false freezes the bandwidth trim (CTRL bit 4)
   std::function<void(const std::string &)> log;
 };
 

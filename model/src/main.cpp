@@ -15,7 +15,8 @@ namespace {
 const char *kUsage =
     "usage: sesdtc_model report --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S]\n"
     "                           [--fast-cycles N] [--settle-cycles N] [--log2-measure N] [--quiet SOURCE]...\n"
-    "                           [--dco-noise-db D] [--sampler-white-ps W]\n"
+    "                           [--dco-noise-db D] [--sampler-white-ps W] [--prop P]\n"
+    "                           [--trim 0|1]\n"
     "       sesdtc_model step --params FILE [--out DIR] [--seed N] [--fcw X] [--start-error-ps E]\n"
     "                         [--step-ps S] [--frequency-step-hz H] [--step-at N] [--cycles N] [--gear G] [--noise]\n"
     "                         [--band B] [--fine F] [--prop P] [--k-word W]\n"
@@ -90,7 +91,7 @@ double dbc(double psd) { return psd > 0 ? 10 * std::log10(psd / 2) : -400; }
 
 int report_command(const Arguments &arguments) {
   check_options(arguments, {"params", "out", "seed", "fcw", "k-scale", "fast-cycles", "settle-cycles", "log2-measure",
-                            "dco-noise-db", "sampler-white-ps"});
+                            "dco-noise-db", "sampler-white-ps", "prop", "trim"});
   Params params = load(arguments);
 
   // noise off its estimate: the DCO's PSD moved by a number of dB, white noise added at the sampler
@@ -107,6 +108,9 @@ int report_command(const Arguments &arguments) {
   options.fast_cycles = integer(arguments, "fast-cycles", options.fast_cycles);
   options.settle_cycles = integer(arguments, "settle-cycles", options.settle_cycles);
   options.log2_measure = static_cast<int>(integer(arguments, "log2-measure", options.log2_measure));
+  options.prop = static_cast<int>(integer(arguments, "prop", -1));
+  options.trim = integer(arguments, "trim", 1) != 0;
+  if (options.prop < -1 || options.prop > 127) throw std::invalid_argument("--prop takes 0 to 127");
   if (options.log2_measure < 15) throw std::invalid_argument("the spur needs at least 2^15 measured cycles");
   for (const auto &source : arguments.quiet) {
     if (source == "dco") options.noise.dco = false;
@@ -149,12 +153,17 @@ int report_command(const Arguments &arguments) {
 
   std::printf("# K: exact %.3f, start %.3f, end %.3f codes (%+.3f%%)\n", report.k_true, report.k_start, report.k_end,
               100 * (report.k_end / report.k_true - 1));
-  std::printf("# gains: prop %d x %.1f Hz = %.1f kHz a decision, rho %d/256 LSB = %.2f kHz a decision, K_BB %.4g /ps\n",
-              report.prop, params.dco_prop_step_hz, report.kp_hz / 1e3, report.rho, report.ki_hz / 1e3,
+  std::printf("# gains: prop %d x %.1f Hz = %.1f kHz a decision, rho %d/256 LSB x %.3f = %.2f kHz a decision, "
+              "K_BB %.4g /ps\n",
+              report.prop, params.dco_prop_step_hz, report.kp_hz / 1e3, report.rho, report.trim_scale, report.ki_hz / 1e3,
               report.kbb * 1e-12);
   std::printf("# bw_mhz takes the sampler gain sqrt(2/pi)/sigma_e; with the gain lowered by the %.3f ps "
               "metastable window it would be %.3f MHz\n",
               params.sampler_metastable_s * 1e12, report.bw_window_mhz);
+  std::printf("# bandwidth trim: %s, scale %.3f, last estimate %.3f of its target; mean prop %.2f, mean "
+              "|perturbation| %.2f; the estimator over the measured cycles gives %.3f MHz\n",
+              report.trim_active ? "active" : "frozen", report.trim_scale, report.trim_estimate, report.prop_mean,
+              report.trim_depth, report.bw_estimate_mhz);
   std::printf("# closed-loop peaking %.2f dB; largest fractional spur at %.1f kHz over %lld cycles\n",
               report.peaking_db, report.spur_hz / 1e3, (long long)report.measure_cycles);
   std::printf("# jitter 100 kHz to 50 MHz is an estimate from simulated device noise and sensitivities:\n");

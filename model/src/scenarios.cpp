@@ -11,10 +11,6 @@ namespace sesdtc {
 
 namespace {
 
-// alpha K_fine = 78 kHz x FCW / 22, the kick of one decision
-constexpr double kKickHz = 78e3;
-constexpr double kKickFcw = 22.0;
-
 void say(const std::function<void(const std::string &)> &log, const std::string &text) {
   if (log) log(text);
 }
@@ -75,7 +71,7 @@ Preset preset_for(const Params &params, double fcw, double k_scale, int mu_shift
   preset.k_word = static_cast<uint32_t>(std::lround(k * k_scale * 1024));
 
   preset.band = band_for(params, fcw);
-  long prop = std::lround(kKickHz * fcw / kKickFcw / params.dco_prop_step_hz);
+  long prop = std::lround(kick_aim_hz(k * fcw) / params.dco_prop_step_hz);
   preset.prop = static_cast<int>(std::clamp(prop, 0L, 127L));
   // pb is high about half the time in lock, so the table sits half the swing below the target
   preset.fine = params.fine_for_frequency(preset.band, dco_hz - preset.prop * params.dco_prop_step_hz);
@@ -127,12 +123,17 @@ Report run_report(const Params &params, const ReportOptions &options) {
   int operating_mu = static_cast<int>(loop.read_register(reg::kMu) & 31);
 
   Preset preset = preset_for(params, options.fcw, options.k_scale, options.fast_mu_shift);
+  if (options.prop >= 0) {
+    preset.prop = options.prop;
+    preset.fine = params.fine_for_frequency(preset.band, dco_hz - preset.prop * params.dco_prop_step_hz);
+  }
   report.k_true = preset.k_codes;
   report.k_start = preset.k_word / 1024.0;
   say(options.log, format("preset: band %d, fine %d, prop %d, K %.3f codes (exact %.3f, LSB %.4f ps)",
                           preset.band, preset.fine, preset.prop, report.k_start, report.k_true,
                           1e12 / dco_hz / report.k_true));
   start_in_preset(loop, preset);
+  if (!options.trim) loop.write_register(reg::kCtrl, loop.read_register(reg::kCtrl) | reg::kTrimFreeze);
 
   // converge with the large mu, then settle at the operating one
   bool unlisted = false;
@@ -160,6 +161,7 @@ Report run_report(const Params &params, const ReportOptions &options) {
   // measure
   const int64_t count = int64_t(1) << options.log2_measure;
   std::vector<double> phase, input;
+  std::vector<int> props, pbs, decisions;
   phase.reserve(count);
   input.reserve(count);
   double fine_sum = 0;
@@ -169,6 +171,9 @@ Report run_report(const Params &params, const ReportOptions &options) {
     phase.push_back(record.phase_error);
     input.push_back(record.sampler_input - params.sampler_offset_s);
     fine_sum += record.logic.fine;
+    props.push_back(record.logic.prop);
+    pbs.push_back(record.logic.pb);
+    decisions.push_back(record.q);
     locked_cycles += record.logic.locked;
   });
   loop.run(count);
@@ -210,13 +215,19 @@ Report run_report(const Params &params, const ReportOptions &options) {
   // linearised loop at the measured sigma_e
   int fine_mean = static_cast<int>(std::lround(fine_sum / count));
   report.rho = integral_rho(loop);
+  uint32_t trim = loop.read_register(reg::kBandwidth);
+  report.trim_active = trim >> 31;
+  report.trim_scale = (trim & 0x3FF) / 256.0;
+  report.trim_estimate = ((trim >> 16) & 0x3FF) / 256.0;
   LinearLoop linear;
   linear.reference_hz = params.reference_hz;
   linear.dco_hz = dco_hz;
   linear.kbb = sampler_gain(report.sigma_e_ps * 1e-12);
-  report.prop = loop.outputs().prop;
-  linear.kp_hz = report.prop * params.dco_prop_step_hz;
-  linear.ki_hz = report.rho / 256.0 * params.fine_gain_hz(loop.outputs().band, fine_mean);
+  report.prop_mean = std::accumulate(props.begin(), props.end(), 0.0) / count;
+  report.prop = static_cast<int>(std::lround(report.prop_mean));
+  linear.kp_hz = report.prop_mean * params.dco_prop_step_hz;
+  // the trim scales rho with g, its fraction dithered
+  linear.ki_hz = report.rho * report.trim_scale / 256.0 * params.fine_gain_hz(loop.outputs().band, fine_mean);
   linear.update_share = 0.5 - 1.5 / options.fcw;
   report.kbb = linear.kbb;
   report.kp_hz = linear.kp_hz;
@@ -229,6 +240,27 @@ Report run_report(const Params &params, const ReportOptions &options) {
   double peak = 0;
   for (double f = 1e4; f < params.reference_hz / 2; f *= 1.01) peak = std::max(peak, std::abs(linear.closed_loop(f)));
   report.peaking_db = 20 * std::log10(peak);
+
+  // The trim's estimator on the measured cycles: the sign of each cycle's
+  // perturbation against the decision after it, over pb-high cycles, gives
+  // G = C prop / (2 a d).
+  double correlation = 0, depth = 0;
+  int64_t samples = 0;
+  for (int64_t i = 0; i + 1 < count; i++) {
+    double offset = props[i] - report.prop_mean;
+    depth += std::abs(offset);
+    if (!pbs[i] || std::abs(offset) < 0.5) continue;
+    correlation += ((offset > 0) == (decisions[i + 1] != 0)) ? 1 : -1;
+    samples++;
+  }
+  report.trim_depth = depth / (count - 1);
+  report.bw_estimate_mhz = 0;
+  if (samples > 0 && report.trim_depth > 0) {
+    double gain = correlation / samples * report.prop_mean / (2 * linear.update_share * report.trim_depth);
+    LinearLoop estimated = linear;
+    estimated.kbb = gain / (linear.kp_hz / dco_hz / params.reference_hz);
+    report.bw_estimate_mhz = estimated.bandwidth_hz() / 1e6;
+  }
 
   // phase noise by source from the linear model, beside the simulated total
   const double omega0 = 2 * M_PI * dco_hz;

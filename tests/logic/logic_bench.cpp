@@ -839,6 +839,45 @@ void table_step() {
 
 }  // namespace
 
+// R12: the bandwidth trim starts only once the LMS has converged, so K
+// preset 10% and 20% either side must reach T_V / LSB within 0.5% no later
+// with the trim on than with it frozen (CTRL bit 4). Noise is on (seed 1),
+// because without it the sampler's gain has no bound and the trim would sit
+// at its lowest scale.
+
+void bandwidth_trim() {
+  const double fcw = 22 + 307.0 / 1024;
+  const int64_t cycles = 1500000;
+  const int64_t chunk = 10000;
+  Params params = load("tt");
+  double exact = k_exact(params, fcw);
+  for (double scale : {0.8, 0.9, 1.1, 1.2}) {
+    std::string name = format("r12_trim_k_%s_%d", scale < 1 ? "low" : "high", int(std::lround(std::abs(scale - 1) * 100)));
+    run_case(name, [&] {
+      int64_t converged[2] = {-1, -1};
+      uint32_t trim[2] = {0, 0};
+      for (int frozen = 0; frozen < 2; frozen++) {
+        auto started = preset_run(params, preset_for(params, fcw, scale, 12), true);
+        Run &run = *started;
+        run.keep = false;
+        if (frozen) run.loop.write_register(reg::kCtrl, run.loop.read_register(reg::kCtrl) | reg::kTrimFreeze);
+        for (int64_t done = 0; done < cycles; done += chunk) {
+          run.loop.run(chunk);
+          bool inside = std::abs(run.k_used() / exact - 1) < 0.005;
+          if (!inside) converged[frozen] = -1;
+          else if (converged[frozen] < 0) converged[frozen] = done + chunk;
+        }
+        trim[frozen] = run.loop.read_register(reg::kBandwidth);
+      }
+      bool trimmed = (trim[0] >> 31) && (trim[0] & 0x3FF) != 256;
+      check(name, converged[0] > 0 && converged[1] > 0 && converged[0] <= converged[1] && trimmed && !(trim[1] >> 31),
+            format("K within 0.5%% of %.3f for good from cycle %lld with the trim on (scale %.3f at the end) and %lld "
+                   "frozen",
+                   exact, (long long)converged[0], (trim[0] & 0x3FF) / 256.0, (long long)converged[1]));
+    });
+  }
+}
+
 int main(int argc, char **argv) {
   // an optional argument runs only the groups whose name contains it
   if (argc > 2) {
@@ -851,7 +890,7 @@ int main(int argc, char **argv) {
       {"lms_exact_updates", lms_exact_updates}, {"gain_setting", gain_setting},
       {"band_choice", band_choice},         {"acquisition", acquisition},             {"enable_and_reference", enable_and_reference},
       {"drift", drift},                     {"calibration_impossible", calibration_impossible},
-      {"table_step", table_step}};
+      {"table_step", table_step},           {"bandwidth_trim", bandwidth_trim}};
   std::printf("# logic bench: sesdtc_logic verilated inside the loop model, hand-written corner tables, noise off except where a check says so\n");
   for (const auto &[name, group] : groups)
     if (std::string(name).find(only) != std::string::npos) group();

@@ -17,7 +17,7 @@ VFLAGS    := --cc --exe --build -j 2 -Wall -Wno-fatal --x-initial-edge \
 SOURCES := $(RTL)/synchronizer.sv $(RTL)/reset_synchronizer.sv $(RTL)/phase_tracker.sv \
            $(RTL)/loop_filter.sv $(RTL)/dtc_lms.sv $(RTL)/band_search.sv $(RTL)/sequencer.sv \
            $(RTL)/phase_monitor.sv $(RTL)/acquisition_gear.sv $(RTL)/lor_detector.sv $(RTL)/regs.sv \
-           $(RTL)/sesdtc_logic.sv
+           $(RTL)/bandwidth_control.sv $(RTL)/sesdtc_logic.sv
 
 # Preset start for the closed loop and the d_cosim library: the preset bit is
 # set in CTRL, so the loop goes straight to TRACK from these codes. ACQ leaves

@@ -80,7 +80,7 @@ int main(int argc, char **argv) {
     int address;
     uint32_t reset, mask;
     const char *name;
-  } registers[] = {{0x00, 7, 0xF, "CTRL"},         {0x04, 22528, 0x7FFF, "FCW"},
+  } registers[] = {{0x00, 7, 0x1F, "CTRL"},        {0x04, 22528, 0x7FFF, "FCW"},
                    {0x08, 64, 0x7F, "BAND"},       {0x0C, 8192, 0x3FFF, "FINE"},
                    {0x10, 52, 0x7F, "PROP"},       {0x14, 307200, 0x7FFFF, "DTC_K"},
                    {0x18, 14, 0x1F, "MU"},         {0x1C, 8, 0xFFF, "RHO"},
@@ -107,13 +107,13 @@ int main(int argc, char **argv) {
                 "flips on an FCW write %d, not on a CTRL write %d", fcw_flip, ctrl_same);
 
   // unmapped and misaligned addresses give pslverr, reads of them 0
-  uint32_t unmapped = b.read(0x40);
+  uint32_t unmapped = b.read(0x44);
   bool unmapped_error = b.error;
   b.read(0x05);
   bool misaligned_error = b.error;
   b.read(0x00);
   check::report(unmapped == 0 && unmapped_error && misaligned_error && !b.error, "address errors",
-                "0x40 error %d, 0x05 error %d, 0x00 error %d", unmapped_error, misaligned_error, b.error);
+                "0x44 error %d, 0x05 error %d, 0x00 error %d", unmapped_error, misaligned_error, b.error);
 
   // status levels through two flops
   b.top.levels = 0b10101;
@@ -145,7 +145,7 @@ int main(int argc, char **argv) {
   b.top.snapshot[0] = 5 | 70u << 3 | 12345u << 10 | 48u << 24 | static_cast<uint32_t>(k_used << 31);
   b.top.snapshot[1] = static_cast<uint32_t>(k_used >> 1) | 23300u << 18;
   b.top.snapshot[2] = static_cast<uint32_t>(23300u >> 14) | static_cast<uint32_t>(-1000 & 0x1FFFFF) << 11;
-  b.top.snapshot[3] = 0;
+  b.top.snapshot[3] = 300u << 1 | 250u << 11 | 1u << 21;
   uint32_t stale = b.read(0x34);
   int timeout_waits = b.waits;
   bool timed_out = b.error && timeout_waits >= 31;
@@ -160,6 +160,8 @@ int main(int argc, char **argv) {
   uint32_t kfine = b.read(0x30);
   b.top.snapshot_toggle = 0;
   uint32_t residual = b.read(0x38);
+  b.top.snapshot_toggle = 0;
+  uint32_t bandwidth = b.read(0x40);
   b.top.snapshot_toggle = 1;
   uint32_t state = b.read(0x28) & 7;
   int status_waits = b.waits;
@@ -169,5 +171,7 @@ int main(int argc, char **argv) {
                     static_cast<int32_t>(residual) == -1000 && state == 5 && status_waits < 31,
                 "snapshot fields", "CODES 0x%08x, KFINE %u, RESIDUAL %d, state %u after %d wait states", codes, kfine,
                 static_cast<int32_t>(residual), state, status_waits);
+  check::report(bandwidth == (1u << 31 | 250u << 16 | 300u), "bandwidth snapshot",
+                "BANDWIDTH 0x%08x (expected 0x%08x)", bandwidth, 1u << 31 | 250u << 16 | 300u);
   return check::finish("regs_test");
 }
