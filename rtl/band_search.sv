@@ -3,7 +3,8 @@
 // two bands that bracket the target are measured and the nearer one is kept.
 // The lock code is then estimated and refined by one more count, K_fine is
 // measured either side of it, and prop is set so that prop/16 x K_fine is the
-// kick fraction of f_DCO.
+// kick aim, KICK f_R / (K FCW). A re-aim repeats only that last division, with
+// the K FCW of a newly calibrated K.
 module band_search #(
   parameter int BAND0 = 64,
   parameter int PROP0 = 52
@@ -13,10 +14,12 @@ module band_search #(
   input  logic        enable,
   input  logic        start,
   input  logic        preset_load,
+  input  logic        reaim,
   input  logic [6:0]  preset_band,
   input  logic [6:0]  preset_prop,
   input  logic [14:0] fcw,          // 5.10
-  input  logic [15:0] kick,         // 2^-28
+  input  logic [15:0] kick,         // alpha K_fine K FCW / f_R, 2^-14
+  input  logic [12:0] k_fcw,        // K FCW, T_R over the DTC's LSB
   input  logic [5:0]  cnt,
   output logic [6:0]  band,
   output logic [6:0]  prop,
@@ -55,8 +58,9 @@ module band_search #(
   logic [11:0]        count_low;
   logic [11:0]        count_high;
   logic signed [25:0] sum_low;
-  logic [39:0]        remainder;
-  logic [39:0]        divisor;
+  logic [47:0]        remainder;
+  logic [47:0]        divisor;
+  logic               reaiming;
   logic [7:0]         quotient;
   logic [2:0]         bit_index;
 
@@ -74,7 +78,7 @@ module band_search #(
   logic signed [23:0] lock_estimate;
   logic [13:0]        lock_code;
   logic signed [25:0] gain_delta;
-  logic [39:0]        shifted;
+  logic [47:0]        shifted;
   logic [9:0]         fcw_fraction;
   logic [13:0]        span;
   logic signed [31:0] refine_error;
@@ -158,6 +162,7 @@ module band_search #(
       divisor    <= '0;
       quotient   <= '0;
       bit_index  <= '0;
+      reaiming   <= 1'b0;
       band       <= 7'(BAND0);
       prop       <= 7'(PROP0);
       fine_load  <= 1'b0;
@@ -179,9 +184,13 @@ module band_search #(
         prop <= preset_prop;
       end
 
-      if (!enable) begin
+      if (reaim && !enable && phase == IDLE && kfine != '0) begin
+        reaiming <= 1'b1;
+        phase    <= DIVIDE_START;
+      end else if (!enable && !reaiming) begin
         phase <= IDLE;
       end else if (start) begin
+        reaiming   <= 1'b0;
         phase      <= SETTLE;
         stage      <= '0;
         timer      <= '0;
@@ -258,10 +267,10 @@ module band_search #(
             fine_code <= lock_code;
           end
 
-          // prop = round(kick fcw / (128 kfine)), restoring division
+          // prop = round(kick 2^17 / (K FCW kfine)), restoring division
           DIVIDE_START: begin
-            divisor   <= {8'd0, kfine, 7'd0};
-            remainder <= 40'(kick) * 40'(fcw) + {9'd0, kfine, 6'd0};
+            divisor   <= 48'(k_fcw) * 48'(kfine);
+            remainder <= (48'(kick) << 17) + ((48'(k_fcw) * 48'(kfine)) >> 1);
             quotient  <= '0;
             bit_index <= 3'd7;
             if (kfine == '0) phase <= FINISH;
@@ -277,14 +286,18 @@ module band_search #(
             if (bit_index == 3'd0) phase <= FINISH;
           end
 
-          // clamp prop to 1 to 127, then hand the lock code to the filter
+          // clamp prop to 1 to 127, then hand the lock code to the filter,
+          // except on a re-aim, where the loop is tracking
           FINISH: begin
             if (quotient[7] || quotient == '0) gain_error <= 1'b1;
             if (kfine != '0) prop <= quotient[7] ? 7'd127 : (quotient == '0) ? 7'd1 : quotient[6:0];
             phase     <= IDLE;
-            gain_done <= 1'b1;
-            fine_load <= 1'b1;
-            fine_code <= lock_fine;
+            reaiming  <= 1'b0;
+            if (!reaiming) begin
+              gain_done <= 1'b1;
+              fine_load <= 1'b1;
+              fine_code <= lock_fine;
+            end
           end
 
           default: ;

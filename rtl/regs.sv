@@ -13,7 +13,7 @@ module regs #(
   parameter int MU_RESET    = 14,
   parameter int RHO_RESET   = 8,
   parameter int ACQ_RESET   = 32'h1028_01A0,
-  parameter int KICK_RESET  = 3807
+  parameter int KICK_RESET  = 22687
 ) (
   input  logic        pclk,
   input  logic        rst_n,
@@ -29,7 +29,7 @@ module regs #(
   output logic        pslverr,
 
   // settings
-  output logic [4:0]  ctrl,
+  output logic [5:0]  ctrl,
   output logic [14:0] fcw,
   output logic [6:0]  band,
   output logic [13:0] fine,
@@ -50,7 +50,7 @@ module regs #(
                                        // lost lock, lor
   output logic [6:0]  sticky_clear,    // toggles
   input  logic        snapshot_toggle,
-  input  logic [117:0] snapshot
+  input  logic [119:0] snapshot
 );
 
   localparam logic [7:0] ADDR_CTRL     = 8'h00;
@@ -79,7 +79,7 @@ module regs #(
   logic [6:0]  sticky_sync;
   logic        snapshot_sync;
   logic        snapshot_seen;
-  logic [117:0] status;
+  logic [119:0] status;
   logic        fresh;
   logic [4:0]  wait_count;
 
@@ -105,6 +105,8 @@ module regs #(
   logic [9:0]         status_scale;
   logic [9:0]         status_estimate;
   logic               status_trim;
+  logic               status_detour;
+  logic               status_calibrated;
 
   logic [31:0]        residual_word;
 
@@ -119,6 +121,8 @@ module regs #(
   assign status_scale    = status[106:97];
   assign status_estimate = status[116:107];
   assign status_trim     = status[117];
+  assign status_detour   = status[118];
+  assign status_calibrated = status[119];
   assign residual_word = 32'(signed'(status_residual));
 
   reset_synchronizer bus_reset (.clk(pclk), .rst_n, .sync_rst_n(bus_rst_n));
@@ -149,7 +153,7 @@ module regs #(
 
   always_ff @(posedge pclk or negedge bus_rst_n) begin
     if (!bus_rst_n) begin
-      ctrl            <= 5'(CTRL_RESET);
+      ctrl            <= 6'(CTRL_RESET);
       fcw             <= 15'(FCW_RESET);
       band            <= 7'(BAND_RESET);
       fine            <= 14'(FINE_RESET);
@@ -184,7 +188,7 @@ module regs #(
 
       if (write) begin
         case (paddr)
-          ADDR_CTRL:  ctrl <= pwdata[4:0];
+          ADDR_CTRL:  ctrl <= pwdata[5:0];
           ADDR_FCW:   fcw  <= pwdata[14:0];
           ADDR_BAND:  band <= pwdata[6:0];
           ADDR_FINE:  fine <= pwdata[13:0];
@@ -213,7 +217,7 @@ module regs #(
     prdata = '0;
     if (access && !pwrite) begin
       case (paddr)
-        ADDR_CTRL:     prdata = {27'd0, ctrl};
+        ADDR_CTRL:     prdata = {26'd0, ctrl};
         ADDR_FCW:      prdata = {17'd0, fcw};
         ADDR_BAND:     prdata = {25'd0, band};
         ADDR_FINE:     prdata = {18'd0, fine};
@@ -229,7 +233,7 @@ module regs #(
         ADDR_K_USED:   prdata = {13'd0, status_k};
         ADDR_RESIDUAL: prdata = residual_word;
         ADDR_CODES:    prdata = {2'd0, status_fine, 1'b0, status_prop, 1'b0, status_band};
-        ADDR_BANDWIDTH: prdata = {status_trim, 5'd0, status_estimate, 6'd0, status_scale};
+        ADDR_BANDWIDTH: prdata = {status_trim, status_calibrated, status_detour, 3'd0, status_estimate, 6'd0, status_scale};
         default: ;
       endcase
     end

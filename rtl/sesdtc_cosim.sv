@@ -14,7 +14,7 @@ module sesdtc_cosim #(
   parameter int MU_RESET     = 14,
   parameter int RHO_RESET    = 8,
   parameter int ACQ_RESET    = 32'h1028_01A0,
-  parameter int KICK_RESET   = 3807,
+  parameter int KICK_RESET   = 22687,
   parameter int PHASE_RESET  = 0
 ) (
   input  logic [10:0] din,        // ckv8, fref, rst_n, q, ckr, cnt[5:0]

@@ -13,7 +13,7 @@ module sesdtc_logic #(
   parameter int MU_RESET     = 14,
   parameter int RHO_RESET    = 8,              // 1/256 fine LSB
   parameter int ACQ_RESET    = 32'h1028_01A0,  // reversals, gear, ki 1/8 LSB, kp LSB
-  parameter int KICK_RESET   = 3807,           // alpha K_fine / f_DCO, 2^-28
+  parameter int KICK_RESET   = 22687,          // alpha K_fine K FCW / f_R, 2^-14
   parameter int PHASE_RESET  = 0               // preset R_R, 1/1024
 ) (
   input  logic        rst_n,
@@ -51,7 +51,7 @@ module sesdtc_logic #(
   localparam logic [2:0] HOLD      = 3'd6;
 
   // register block
-  logic [4:0]  ctrl;
+  logic [5:0]  ctrl;
   logic [14:0] reg_fcw;
   logic [6:0]  reg_band;
   logic [13:0] reg_fine;
@@ -68,7 +68,7 @@ module sesdtc_logic #(
   logic [6:0]  sticky;
   logic [6:0]  sticky_clear;
   logic        snapshot_toggle;
-  logic [117:0] snapshot;
+  logic [119:0] snapshot;
   logic        fine_at_clamp;
   logic        k_saturated;
   logic        calibration_fault;
@@ -106,12 +106,13 @@ module sesdtc_logic #(
   logic lms_en;
   logic preset;
   logic ctrl_freeze;
+  logic detour_enable;
   logic settings_sync;
 
-  synchronizer #(.WIDTH(4), .RESET({CTRL_RESET[4], CTRL_RESET[1], CTRL_RESET[3], 1'b0})) control_sync (
+  synchronizer #(.WIDTH(5), .RESET({CTRL_RESET[5], CTRL_RESET[4], CTRL_RESET[1], CTRL_RESET[3], 1'b0})) control_sync (
     .clk(!ckr), .rst_n(loop_rst_n),
-    .d({ctrl[4], ctrl[1], ctrl[3], settings_toggle}),
-    .q({ctrl_freeze, lms_en, preset, settings_sync})
+    .d({ctrl[5], ctrl[4], ctrl[1], ctrl[3], settings_toggle}),
+    .q({detour_enable, ctrl_freeze, lms_en, preset, settings_sync})
   );
 
   // Loss of reference holds the loop at once. The flag sets both flops
@@ -144,12 +145,22 @@ module sesdtc_logic #(
   logic        take_settings;
   logic        fcw_changed;
   logic [14:0] fcw_used;
+  logic [14:0] fcw_loop;
+  logic [18:0] k_seen;
+  logic        host_k_write;
+  logic        calibrated;
+  logic        detour;
+  logic        restart;
+  logic        reaim;
+  logic        k_load;
+  logic [18:0] k_value;
+  logic [12:0] k_fcw;
 
   // The register outputs are steady when the synchronised toggle moves, and in
   // RESET and on leaving HOLD, where the loop was stopped while they changed.
   assign take_settings = settings_sync != settings_seen || state == RESET || (state == HOLD && !hold);
   assign fcw_changed   = take_settings && state != RESET && reg_fcw != fcw;
-  assign fcw_used      = state == RESET ? reg_fcw : fcw;
+  assign fcw_used      = state == RESET ? reg_fcw : fcw_loop;
 
   always_ff @(negedge ckr or negedge loop_rst_n) begin
     if (!loop_rst_n) begin
@@ -162,7 +173,9 @@ module sesdtc_logic #(
       gear          <= ACQ_RESET[21:20];
       reversals     <= ACQ_RESET[28:24];
       kick          <= 16'(KICK_RESET);
+      k_seen        <= 19'(K_RESET);
     end else if (take_settings) begin
+      k_seen        <= reg_k;
       settings_seen <= settings_sync;
       fcw           <= reg_fcw;
       mu            <= reg_mu;
@@ -232,7 +245,7 @@ module sesdtc_logic #(
   );
 
   sequencer control (
-    .clk(ckr), .rst_n(loop_rst_n), .hold, .preset, .fcw_changed, .band_done, .gain_done,
+    .clk(ckr), .rst_n(loop_rst_n), .hold, .preset, .fcw_changed(fcw_changed || restart), .band_done, .gain_done,
     .valid, .early(q), .e_int, .fine_at_clamp, .locked(monitor_locked), .lost,
     .state, .align, .searching, .shift, .preset_load, .band_start, .clamp_search, .watchdog_search
   );
@@ -240,7 +253,7 @@ module sesdtc_logic #(
   band_search #(.BAND0(BAND_RESET), .PROP0(PROP_RESET)) search (
     .clk(ckr), .rst_n(loop_rst_n),
     .enable(!hold && (band_start || state == BAND || state == GAIN)), .start(band_start),
-    .preset_load, .preset_band(reg_band), .preset_prop(reg_prop), .fcw, .kick, .cnt,
+    .preset_load, .reaim, .preset_band(reg_band), .preset_prop(reg_prop), .fcw(fcw_loop), .kick, .k_fcw, .cnt,
     .band, .prop(search_prop), .fine_load(search_fine_load), .fine_code(search_fine),
     .band_done, .gain_done, .gain_error, .lock_fine, .kfine
   );
@@ -283,7 +296,7 @@ module sesdtc_logic #(
   );
 
   dtc_lms #(.K0(K_RESET)) lms (
-    .clk(ckr), .rst_n(loop_rst_n), .load(state == RESET), .k_init(reg_k),
+    .clk(ckr), .rst_n(loop_rst_n), .load(state == RESET || k_load), .k_init(k_load ? k_value : reg_k),
     .enable(lms_en && (state == TRACK || (state == PHASE_ACQ && !searching))), .update(valid),
     .early(q), .x, .mu_shift(mu), .k, .k_round, .saturated(k_saturated)
   );
@@ -293,6 +306,17 @@ module sesdtc_logic #(
     .active(!hold && (state == PHASE_ACQ || state == TRACK)), .track(!hold && state == TRACK),
     .presume(preset_load), .valid, .early(q), .e_int, .x, .k_at_rail(k_round == '0 || k_round == '1),
     .locked(monitor_locked), .calibration_fault, .lost, .residual, .residual_done
+  );
+
+  // calibrated K kept across FCW changes, and the detour near a whole FCW
+  // when CTRL bit 5 allows it
+  assign host_k_write = take_settings && reg_k != k_seen;
+
+  gain_keeper #(.K0(K_RESET)) keeper (
+    .clk(ckr), .rst_n(loop_rst_n), .hold, .detour_enable, .searching(state == BAND || state == GAIN),
+    .tracking(state == TRACK && monitor_locked && !k_saturated), .k_at_rail(k_round == '0 || k_round == '1),
+    .residual_done, .residual, .host_k_write, .band_start, .fcw_write(fcw_changed), .fcw, .fcw_new(reg_fcw),
+    .k_round, .fcw_loop, .calibrated, .detour, .restart, .reaim, .k_load, .k_value, .k_fcw
   );
 
   // bandwidth trim, frozen by CTRL bit 4
@@ -331,11 +355,11 @@ module sesdtc_logic #(
       loop_clear_seen  <= '0;
     end else begin
       frequency_locked <= state == PHASE_ACQ || state == TRACK;
-      track_locked     <= monitor_locked && state == TRACK && !hold && !calibration_fault;
+      track_locked     <= monitor_locked && state == TRACK && !hold && !calibration_fault && !detour;
 
       snapshot_timer <= snapshot_timer + 4'd1;
       if (snapshot_timer == 4'hF) begin
-        snapshot        <= {trim_active, trim_estimate, trim_scale, gear_engaged, residual, kfine, k_round, prop, fine, band, state};
+        snapshot        <= {calibrated, detour, trim_active, trim_estimate, trim_scale, gear_engaged, residual, kfine, k_round, prop, fine, band, state};
         snapshot_toggle <= !snapshot_toggle;
       end
 

@@ -56,14 +56,13 @@ def run(model, params_dir, out_dir, case, extra):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__, epilog="other options go to every report")
     parser.add_argument("out")
     parser.add_argument("--model", default="build/model/sesdtc_model")
     parser.add_argument("--params", default="model/params")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("extra", nargs=argparse.REMAINDER, help="options after -- go to every report")
-    arguments = parser.parse_args()
-    extra = [word for word in arguments.extra if word != "--"]
+    arguments, extra = parser.parse_known_args()
+    extra = [word for word in extra if word != "--"]
 
     rows = cases()
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:

@@ -160,6 +160,9 @@ constexpr uint32_t kLmsEn = 1u << 1;
 constexpr uint32_t kOutEn = 1u << 2;
 constexpr uint32_t kPreset = 1u << 3;
 constexpr uint32_t kTrimFreeze = 1u << 4;
+constexpr uint32_t kDetour = 1u << 5;           // calibrate at FCW + 1/8 near a whole FCW
+constexpr uint32_t kCalibrated = 1u << 30;      // BANDWIDTH
+constexpr uint32_t kInDetour = 1u << 29;        // BANDWIDTH
 constexpr uint32_t kGearShift = 20;     // ACQ field of the acquisition gear, 2 bits
 constexpr uint32_t kGearMask = 3u << kGearShift;
 constexpr uint32_t kGearEngaged = 1u << 3;  // STATUS
@@ -376,6 +379,17 @@ struct ColdStartOptions {
   double fcw = 21.0 + 1.0 / 256;
   double k_scale = 1.0;  // DTC_K against T_V / LSB
   int64_t cycles = 12000;
+  bool detour = false;     // CTRL bit 5 written after reset
+  int64_t trace_every = 0; // registers read back every so many cycles, 0 for none
+};
+
+struct ColdStartTrace {
+  int64_t cycle = 0;
+  int state = 0;
+  bool detour = false, calibrated = false, locked = false, out_en = false;
+  double k = 0;
+  int band = 0, prop = 0;
+  double trim_scale = 1;
 };
 
 struct ColdStartResult {
@@ -384,6 +398,7 @@ struct ColdStartResult {
   uint32_t status = 0;      // STATUS register at the end
   double k_fine_hz = 0;     // the logic's measured K_fine, read back
   std::vector<CycleRecord> records;
+  std::vector<ColdStartTrace> trace;
 };
 
 ColdStartResult run_cold_start(const Params &params, const ColdStartOptions &options);

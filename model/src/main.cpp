@@ -21,6 +21,7 @@ const char *kUsage =
     "                         [--step-ps S] [--frequency-step-hz H] [--step-at N] [--cycles N] [--gear G] [--noise]\n"
     "                         [--band B] [--fine F] [--prop P] [--k-word W]\n"
     "       sesdtc_model cold --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S] [--cycles N] [--noise]\n"
+    "                         [--detour 0|1] [--trace-every N] [--dco-noise-db D]\n"
     "       sesdtc_model check --params FILE\n"
     "--parameters is the same as --params. Step cycles count from the first reference edge after reset.\n"
     "FCW as a number or A+B/C. --quiet turns off one noise source: dco, dtc, sampler or reference.\n"
@@ -264,9 +265,14 @@ int step_command(const Arguments &arguments) {
 }
 
 int cold_command(const Arguments &arguments) {
-  check_options(arguments, {"params", "out", "seed", "fcw", "k-scale", "cycles"});
+  check_options(arguments, {"params", "out", "seed", "fcw", "k-scale", "cycles", "detour", "trace-every", "dco-noise-db"});
   Params params = load(arguments);
+  double dco_noise_db = number(arguments, "dco-noise-db", 0);
+  if (std::abs(dco_noise_db) > 20) throw std::invalid_argument("--dco-noise-db takes -20 to 20");
+  params.dco_white_dbc_hz_1mhz += dco_noise_db;
   ColdStartOptions options;
+  options.detour = integer(arguments, "detour", 0) != 0;
+  options.trace_every = integer(arguments, "trace-every", 0);
   options.seed = integer(arguments, "seed", 1);
   options.fcw = arguments.values.count("fcw") ? parse_fcw(arguments.values.at("fcw")) : params.fcw;
   options.k_scale = number(arguments, "k-scale", 1.0);
@@ -274,9 +280,16 @@ int cold_command(const Arguments &arguments) {
   if (!arguments.noise) options.noise = NoiseSources::none();
 
   std::printf("# loop model (event-driven, Verilated logic), corner %s: cold start with band search, FCW %.8f, "
-              "%lld cycles, noise %s\n",
-              params.corner.c_str(), options.fcw, (long long)options.cycles, arguments.noise ? "on" : "off");
+              "%lld cycles, noise %s, DCO noise %+.1f dB, detour %s\n",
+              params.corner.c_str(), options.fcw, (long long)options.cycles, arguments.noise ? "on" : "off",
+              dco_noise_db, options.detour ? "enabled" : "off");
   ColdStartResult result = run_cold_start(params, options);
+  if (!result.trace.empty())
+    std::printf("# cycle state detour calibrated K band prop locked out_en trim_scale (prop includes the trim's "
+                "perturbation)\n");
+  for (const auto &row : result.trace)
+    std::printf("# %7lld %d %d %d %8.3f %3d %3d %d %d %.3f\n", (long long)row.cycle, row.state, row.detour,
+                row.calibrated, row.k, row.band, row.prop, row.locked, row.out_en, row.trim_scale);
 
   std::string csv = text(arguments, "out", ".") + "/cold_start.csv";
   std::ofstream file(csv);

@@ -298,9 +298,31 @@ ColdStartResult run_cold_start(const Params &params, const ColdStartOptions &opt
   loop.write_register(reg::kFcw, static_cast<uint32_t>(std::lround(options.fcw * 1024)));
   loop.write_register(reg::kDtcK, preset.k_word);
 
+  if (options.detour) loop.write_register(reg::kCtrl, loop.read_register(reg::kCtrl) | reg::kDetour);
+
   ColdStartResult result;
   loop.set_observer([&](const CycleRecord &record) { result.records.push_back(record); });
-  loop.run(options.cycles);
+  for (int64_t done = 0; done < options.cycles;) {
+    int64_t step = options.trace_every > 0 ? std::min(options.trace_every, options.cycles - done) : options.cycles;
+    loop.run(step);
+    done += step;
+    if (options.trace_every <= 0) continue;
+    ColdStartTrace row;
+    row.cycle = loop.cycle();
+    uint32_t status = loop.read_register(reg::kStatus);
+    uint32_t bandwidth = loop.read_register(reg::kBandwidth);
+    row.state = status & 7;
+    row.locked = loop.outputs().locked;
+    row.out_en = loop.outputs().out_en;
+    row.detour = bandwidth & reg::kInDetour;
+    row.calibrated = bandwidth & reg::kCalibrated;
+    row.trim_scale = (bandwidth & 0x3FF) / 256.0;
+    row.k = loop.read_register(reg::kKUsed) / 1024.0;
+    uint32_t codes = loop.read_register(0x3C);
+    row.band = codes & 0x7F;
+    row.prop = (codes >> 8) & 0x7F;
+    result.trace.push_back(row);
+  }
   loop.set_observer(nullptr);
 
   for (int64_t i = int64_t(result.records.size()) - 1; i >= 0 && result.records[i].logic.locked; i--)

@@ -72,7 +72,7 @@ constexpr uint32_t kFlagsCalibrationFault = 1u << 6;
 constexpr uint32_t kFlagsAll = 0x7F;
 constexpr int kFineLow = kFineCodes / 10;       // 10% of the fine range
 constexpr int kFineHigh = kFineCodes * 9 / 10;  // 90%
-constexpr double kKickHz = 78e3;
+constexpr double kNominalKFcw = 5050;  // the logic's K FCW while no K is calibrated
 constexpr int kRelockLimit = 3000;
 // An FCW write's relock plus the longest the fine clamp can take to be seen
 // (63 edges short of half of one 128-edge window, then 64 of the next)
@@ -363,7 +363,9 @@ void gain_setting() {
         double fine = fine_sum / n;
         double slope = params.fine_gain_hz(out.band, fine);
         double kick = out.prop / 16.0 * slope;
-        double target = kKickHz * fcw / 22;
+        // no K is calibrated at a whole FCW, so the aim takes the nominal K FCW
+        bool calibrated = run.loop.read_register(reg::kBandwidth) & reg::kCalibrated;
+        double target = kick_aim_hz(calibrated ? run.k_used() * fcw : kNominalKFcw);
         double kfine = run.loop.read_register(reg::kKFine) * params.reference_hz / (1 << 27);
         check(name, lock > 0 && std::abs(kick / target - 1) < 0.04,
               format("band %d, fine %.0f, prop %d: alpha K_fine %.2f kHz against %.2f kHz (%+.2f%%), K_fine measured "
@@ -381,6 +383,33 @@ void gain_setting() {
       });
     }
   }
+
+  // At a fraction the LMS calibrates K, and the search's prop is aimed again
+  // at the K FCW of that K. prop is averaged, because the bandwidth trim may
+  // have started to perturb it.
+  run_case("r3_kick_reaim_tt", [&] {
+    Params params = load("tt");
+    const double fcw = 22 + 307.0 / 1024;
+    Run run(params, false);
+    run.cold_start(fcw);
+    run.loop.run(30000);
+    bool calibrated = run.loop.read_register(reg::kBandwidth) & reg::kCalibrated;
+    double prop = 0, fine = 0;
+    int n = 0;
+    for (size_t i = run.cycles.size() - 512; i < run.cycles.size(); i++, n++) {
+      prop += run.cycles[i].logic.prop;
+      fine += run.cycles[i].logic.fine;
+    }
+    prop /= n;
+    fine /= n;
+    LogicOutputs out = run.loop.outputs();
+    double kick = prop / 16.0 * params.fine_gain_hz(out.band, fine);
+    double target = kick_aim_hz(run.k_used() * fcw);
+    check("r3_kick_reaim_tt", calibrated && std::abs(kick / target - 1) < 0.04,
+          format("calibrated %d, K %.3f, mean prop %.2f: alpha K_fine %.2f kHz against %.2f kHz at K FCW %.0f (%+.2f%%)",
+                 calibrated, run.k_used(), prop, kick / 1e3, target / 1e3, run.k_used() * fcw,
+                 100 * (kick / target - 1)));
+  });
 
   // The search tries band 64 first, so only a target above band 64 takes it
   // higher. The largest FCW word takes it as high as any search can go.
@@ -878,6 +907,62 @@ void bandwidth_trim() {
   }
 }
 
+// R13: a calibrated K is kept across an FCW write as K FCW_old / FCW_new, and
+// a cold start at a whole FCW with the detour enabled calibrates at FCW + 1/8
+// with the output gated, then steps to the FCW with K rescaled.
+
+void gain_keeping() {
+  Params params = load("tt");
+  run_case("r13_k_rescaled", [&] {
+    const double before = 22 + 307.0 / 1024, after = 21 + 500.0 / 1024;
+    Run run(params, false);
+    run.keep = false;
+    run.cold_start(before);
+    run.loop.run(30000);
+    bool calibrated = run.loop.read_register(reg::kBandwidth) & reg::kCalibrated;
+    double k_before = run.k_used();
+    run.loop.write_register(reg::kFcw, fcw_word(after));
+    run.loop.run(200);
+    double k_after = run.k_used();
+    double expected = k_before * before / after;
+    run.loop.run(6000);
+    uint32_t bandwidth = run.loop.read_register(reg::kBandwidth);
+    check("r13_k_rescaled", calibrated && std::abs(k_after - expected) < 0.002 && (bandwidth & reg::kCalibrated) &&
+                                !(bandwidth & reg::kInDetour) && run.loop.outputs().locked,
+          format("K %.4f calibrated (%d) at FCW %.4f, %.4f 200 cycles after the write of %.4f (expected %.4f), "
+                 "calibrated %d and locked %d 6000 cycles later, exact there %.4f",
+                 k_before, calibrated, before, k_after, after, expected, bool(bandwidth & reg::kCalibrated),
+                 run.loop.outputs().locked, k_exact(params, after)));
+  });
+
+  run_case("r13_detour_fcw_22", [&] {
+    const double fcw = 22;
+    Run run(params, false);
+    run.cold_start(fcw);
+    run.loop.write_register(reg::kCtrl, run.loop.read_register(reg::kCtrl) | reg::kDetour);
+    run.loop.run(400000);
+    double detour_hz = (fcw + 1.0 / 8) * params.reference_hz;
+    int64_t at_detour = run.first_where(0, [&](const Cycle &c) {
+      return c.logic.locked && std::abs(c.dco_hz / detour_hz - 1) < 0.002;
+    });
+    int64_t gated = at_detour < 0 ? -1 : run.count_where(at_detour, [&](const Cycle &c) {
+      return c.logic.out_en && std::abs(c.dco_hz / detour_hz - 1) < 0.002;
+    });
+    int64_t open = run.first_where(0, [](const Cycle &c) { return c.logic.out_en; });
+    uint32_t bandwidth = run.loop.read_register(reg::kBandwidth);
+    LogicOutputs out = run.loop.outputs();
+    double k = run.k_used(), exact = k_exact(params, fcw);
+    check("r13_detour_fcw_22", at_detour > 0 && gated == 0 && open > at_detour && out.out_en && out.locked &&
+                                   (bandwidth & reg::kCalibrated) && !(bandwidth & reg::kInDetour) &&
+                                   std::abs(k / exact - 1) < 0.005 &&
+                                   std::abs(run.cycles.back().dco_hz / (fcw * params.reference_hz) - 1) < 0.002,
+          format("locked at FCW + 1/8 from cycle %lld with out_en high on %lld cycles there, output from cycle %lld, "
+                 "band %d, K %.3f against %.3f at FCW 22 (%+.3f%%), calibrated %d, detour %d",
+                 (long long)at_detour, (long long)gated, (long long)open, out.band, k, exact, 100 * (k / exact - 1),
+                 bool(bandwidth & reg::kCalibrated), bool(bandwidth & reg::kInDetour)));
+  });
+}
+
 int main(int argc, char **argv) {
   // an optional argument runs only the groups whose name contains it
   if (argc > 2) {
@@ -890,7 +975,8 @@ int main(int argc, char **argv) {
       {"lms_exact_updates", lms_exact_updates}, {"gain_setting", gain_setting},
       {"band_choice", band_choice},         {"acquisition", acquisition},             {"enable_and_reference", enable_and_reference},
       {"drift", drift},                     {"calibration_impossible", calibration_impossible},
-      {"table_step", table_step},           {"bandwidth_trim", bandwidth_trim}};
+      {"table_step", table_step},           {"bandwidth_trim", bandwidth_trim},
+      {"gain_keeping", gain_keeping}};
   std::printf("# logic bench: sesdtc_logic verilated inside the loop model, hand-written corner tables, noise off except where a check says so\n");
   for (const auto &[name, group] : groups)
     if (std::string(name).find(only) != std::string::npos) group();

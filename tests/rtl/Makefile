@@ -3,6 +3,7 @@ ROOT    := $(abspath ../..)
 RTL     := $(ROOT)/rtl
 BUILD   ?= $(ROOT)/build/rtl
 TESTS   := dtc_lms dtc_lms_regressor phase_tracker phase_monitor loop_filter band_search sequencer lor_detector regs acquisition acquisition_gear \
+           bandwidth_control \
            closed_loop system cosim reset reset_planted
 
 VERILATOR ?= verilator
@@ -17,7 +18,7 @@ VFLAGS    := --cc --exe --build -j 2 -Wall -Wno-fatal --x-initial-edge \
 SOURCES := $(RTL)/synchronizer.sv $(RTL)/reset_synchronizer.sv $(RTL)/phase_tracker.sv \
            $(RTL)/loop_filter.sv $(RTL)/dtc_lms.sv $(RTL)/band_search.sv $(RTL)/sequencer.sv \
            $(RTL)/phase_monitor.sv $(RTL)/acquisition_gear.sv $(RTL)/lor_detector.sv $(RTL)/regs.sv \
-           $(RTL)/bandwidth_control.sv $(RTL)/sesdtc_logic.sv
+           $(RTL)/bandwidth_control.sv $(RTL)/gain_keeper.sv $(RTL)/sesdtc_logic.sv
 
 # Preset start for the closed loop and the d_cosim library: the preset bit is
 # set in CTRL, so the loop goes straight to TRACK from these codes. ACQ leaves
@@ -32,7 +33,7 @@ K_RESET     ?= 308603
 MU_RESET    ?= 14
 RHO_RESET   ?= 8
 ACQ_RESET   ?= 524704
-KICK_RESET  ?= 4100
+KICK_RESET  ?= 22687
 PHASE_RESET ?= 0
 PARAMS  := CTRL_RESET FCW_RESET BAND_RESET FINE_RESET PROP_RESET K_RESET MU_RESET RHO_RESET \
            ACQ_RESET KICK_RESET PHASE_RESET
@@ -72,6 +73,10 @@ $(BUILD)/lor_detector/Vlor_detector: $(RTL)/lor_detector.sv $(RTL)/synchronizer.
 $(BUILD)/regs/Vregs: $(RTL)/regs.sv $(RTL)/synchronizer.sv $(RTL)/reset_synchronizer.sv regs_test.cpp check.h
 	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module regs $(RTL)/regs.sv $(RTL)/synchronizer.sv \
 	  $(RTL)/reset_synchronizer.sv $(CURDIR)/regs_test.cpp
+
+$(BUILD)/bandwidth_control/Vbandwidth_control: $(RTL)/bandwidth_control.sv bandwidth_control_test.cpp check.h
+	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module bandwidth_control $(RTL)/bandwidth_control.sv \
+	  $(CURDIR)/bandwidth_control_test.cpp
 
 $(BUILD)/acquisition_gear/Vacquisition_gear: $(RTL)/acquisition_gear.sv acquisition_gear_test.cpp check.h
 	$(VERILATOR) $(VFLAGS) --Mdir $(@D) --top-module acquisition_gear $(RTL)/acquisition_gear.sv \
@@ -137,6 +142,7 @@ BINARIES := $(BUILD)/dtc_lms/Vdtc_lms $(BUILD)/dtc_lms_regressor/Vdtc_lms $(BUIL
             $(BUILD)/loop_filter/Vloop_filter $(BUILD)/band_search/Vband_search \
             $(BUILD)/sequencer/Vsequencer $(BUILD)/lor_detector/Vlor_detector $(BUILD)/regs/Vregs \
             $(BUILD)/acquisition/Vacquisition_top $(BUILD)/acquisition_gear/Vacquisition_gear \
+            $(BUILD)/bandwidth_control/Vbandwidth_control \
             $(BUILD)/closed_loop/Vsesdtc_logic \
             $(BUILD)/system/Vsesdtc_logic $(BUILD)/cosim_check/cosim_check
 
@@ -170,6 +176,8 @@ run-regs: $(BUILD)/regs/Vregs
 run-acquisition: $(BUILD)/acquisition/Vacquisition_top
 	$<
 run-acquisition_gear: $(BUILD)/acquisition_gear/Vacquisition_gear
+	$<
+run-bandwidth_control: $(BUILD)/bandwidth_control/Vbandwidth_control
 	$<
 run-closed_loop: $(BUILD)/closed_loop/Vsesdtc_logic
 	$<

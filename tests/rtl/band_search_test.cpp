@@ -10,16 +10,22 @@
 
 namespace {
 
-constexpr int kKick = 4100;  // 84 kHz / 5.5 GHz in 2^-28
+constexpr int kKick = 22687;  // 78 kHz at K FCW 4438, 2^-14
 
 struct Result {
   int band, prop, lock_fine, cycles, band_cycles;
   long kfine;
   bool error;
+  int reaimed_prop;       // prop after a re-aim, -1 without one
+  bool reaim_disturbed;   // the re-aim loaded a fine code or signalled gain_done
 };
 
-// one run of the search from start, the DCO settling at once
-Result search(const plant::Dco &dco, int fcw) {
+// kick the search aims at, Hz
+double kick_aim(int k_fcw) { return kKick * std::ldexp(1.0, -14) * plant::kRefHz / k_fcw; }
+
+// one run of the search from start, the DCO settling at once, and a re-aim
+// at another K FCW after it when reaim_k_fcw is positive
+Result search(const plant::Dco &dco, int fcw, int k_fcw = 5050, int reaim_k_fcw = 0) {
   VerilatedContext context;
   Vband_search top{&context};
   top.clk = 1;
@@ -29,6 +35,8 @@ Result search(const plant::Dco &dco, int fcw) {
   top.preset_load = 0;
   top.fcw = fcw;
   top.kick = kKick;
+  top.k_fcw = k_fcw;
+  top.reaim = 0;
   top.cnt = 0;
   top.eval();
   top.rst_n = 1;
@@ -51,6 +59,19 @@ Result search(const plant::Dco &dco, int fcw) {
       result = {top.band, top.prop, top.lock_fine, cycle + 1, result.band_cycles, static_cast<long>(top.kfine),
                 static_cast<bool>(top.gain_error)};
       result.error |= fine != top.lock_fine;
+      result.reaimed_prop = -1;
+      if (reaim_k_fcw <= 0) return result;
+      top.enable = 0;
+      top.k_fcw = reaim_k_fcw;
+      for (int step = 0; step < 30; step++) {
+        top.reaim = step == 2;
+        top.clk = 0;
+        top.eval();
+        top.clk = 1;
+        top.eval();
+        result.reaim_disturbed |= top.fine_load || top.gain_done;
+      }
+      result.reaimed_prop = top.prop;
       return result;
     }
   }
@@ -63,10 +84,10 @@ struct Errors {
   double gain = 0, kick = 0;
 };
 
-Errors measure(const plant::Dco &dco, int fcw, Result *out) {
+Errors measure(const plant::Dco &dco, int fcw, int k_fcw, Result *out) {
   Errors errors;
   double target = fcw / 1024.0 * plant::kRefHz;
-  Result r = search(dco, fcw);
+  Result r = search(dco, fcw, k_fcw);
   *out = r;
   if (r.cycles < 0 || r.error) {
     errors.done = false;
@@ -84,17 +105,17 @@ Errors measure(const plant::Dco &dco, int fcw, Result *out) {
   double lock_code = plant::kFineCentre;
   for (int i = 0; i < 60; i++)
     lock_code -= (dco.centre[r.band] + dco.fine_offset(lock_code) - target) / dco.slope(lock_code);
-  errors.kick = r.prop / 16.0 * dco.slope(lock_code) / (kKick * std::ldexp(1.0, -28) * target) - 1;
+  errors.kick = r.prop / 16.0 * dco.slope(lock_code) / kick_aim(k_fcw) - 1;
   return errors;
 }
 
 // every 1/64 of FCW from 20 to 24
-void sweep(const char *name, const plant::Dco &dco) {
+void sweep(const char *name, const plant::Dco &dco, int k_fcw) {
   int bands = 0, failures = 0, worst_fcw = 0;
   double worst_gain = 0, worst_kick = 0;
   for (int fcw = 20 * 1024; fcw <= 24 * 1024; fcw += 16) {
     Result r;
-    Errors e = measure(dco, fcw, &r);
+    Errors e = measure(dco, fcw, k_fcw, &r);
     bands += e.band_ok;
     failures += !e.done;
     if (std::abs(e.gain) > std::abs(worst_gain)) {
@@ -109,9 +130,9 @@ void sweep(const char *name, const plant::Dco &dco) {
                 100 * worst_kick);
 }
 
-void run(const char *name, const plant::Dco &dco, int fcw) {
+void run(const char *name, const plant::Dco &dco, int fcw, int k_fcw = 5050) {
   double target = fcw / 1024.0 * plant::kRefHz;
-  Result r = search(dco, fcw);
+  Result r = search(dco, fcw, k_fcw);
   if (r.cycles < 0) {
     check::report(false, name, "no result in 4000 cycles");
     return;
@@ -132,12 +153,12 @@ void run(const char *name, const plant::Dco &dco, int fcw) {
   check::report(std::abs(gain_error) < 0.005, name, "K_fine %.1f Hz measured around code %d, secant %.1f Hz (%+.3f%%)",
                 measured, r.lock_fine, secant, 100 * gain_error);
 
-  // alpha K_fine at the lock code against 84 kHz x FCW/22
+  // alpha K_fine at the lock code against 78 kHz x 4438 / (K FCW)
   double lock_code = plant::kFineCentre;
   for (int i = 0; i < 60; i++)
     lock_code -= (dco.centre[r.band] + dco.fine_offset(lock_code) - target) / dco.slope(lock_code);
   double kick = r.prop / 16.0 * dco.slope(lock_code);
-  double wanted = kKick * std::ldexp(1.0, -28) * target;
+  double wanted = kick_aim(k_fcw);
   check::report(std::abs(kick / wanted - 1) < 0.04 && !r.error, name,
                 "prop %d gives %.1f kHz at lock code %.0f, target %.1f kHz (%+.2f%%), in %d cycles", r.prop,
                 kick / 1e3, lock_code, wanted / 1e3, 100 * (kick / wanted - 1), r.cycles);
@@ -175,12 +196,19 @@ int main(int argc, char **argv) {
   for (int fcw : {20 * 1024, 24 * 1024}) {
     char name[64];
     std::snprintf(name, sizeof name, "slow FCW %d", fcw / 1024);
-    run(name, slow, fcw);
+    run(name, slow, fcw, 3620);
     std::snprintf(name, sizeof name, "fast FCW %d", fcw / 1024);
-    run(name, fast, fcw);
+    run(name, fast, fcw, 6870);
   }
-  sweep("sweep typical", typical);
-  sweep("sweep slow", slow);
-  sweep("sweep fast", fast);
+  sweep("sweep typical", typical, 5050);
+  sweep("sweep slow", slow, 3620);
+  sweep("sweep fast", fast, 6870);
+
+  // a re-aim at a K FCW of 3620 after a search at 5050 scales prop by 5050/3620 and leaves the fine code alone
+  Result first = search(typical, 22 * 1024, 5050, 3620);
+  double expected = first.prop * 5050.0 / 3620;
+  check::report(first.cycles > 0 && std::abs(first.reaimed_prop - expected) <= 1 && !first.reaim_disturbed, "re-aim",
+                "prop %d at K FCW 5050, %d after a re-aim at 3620 (expected %.1f within 1), fine load or gain_done %d",
+                first.prop, first.reaimed_prop, expected, first.reaim_disturbed);
   return check::finish("band_search_test");
 }

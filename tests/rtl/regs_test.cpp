@@ -80,11 +80,11 @@ int main(int argc, char **argv) {
     int address;
     uint32_t reset, mask;
     const char *name;
-  } registers[] = {{0x00, 7, 0x1F, "CTRL"},        {0x04, 22528, 0x7FFF, "FCW"},
+  } registers[] = {{0x00, 7, 0x3F, "CTRL"},        {0x04, 22528, 0x7FFF, "FCW"},
                    {0x08, 64, 0x7F, "BAND"},       {0x0C, 8192, 0x3FFF, "FINE"},
                    {0x10, 52, 0x7F, "PROP"},       {0x14, 307200, 0x7FFFF, "DTC_K"},
                    {0x18, 14, 0x1F, "MU"},         {0x1C, 8, 0xFFF, "RHO"},
-                   {0x20, 0x102801A0, 0x1F3FF3FF, "ACQ"}, {0x24, 3807, 0xFFFF, "KICK"}};
+                   {0x20, 0x102801A0, 0x1F3FF3FF, "ACQ"}, {0x24, 22687, 0xFFFF, "KICK"}};
   for (const auto &r : registers) {
     uint32_t value = b.read(r.address);
     bool reset_ok = value == r.reset && !b.error;
