@@ -1,7 +1,7 @@
 Logic bench
 ===========
 
-The logic bench closes the loops of the loop logic around the loop model and checks what comes out. The RTL of rtl/ is verilated unchanged inside the model's library, so the logic sees the DCO, DTC, sampler, counter and reference through the same ports as on silicon, and the bench drives it only through the reference, the APB registers and the model's supply and temperature drift. Every case ends in one or more checks, each printed as a PASS or FAIL line with the numbers it was judged on. The runs have the model's noise off, except one with every noise source of the table on. Every run has a fixed seed, and the bench repeats exactly.
+The logic bench closes the loops of the loop logic around the loop model and checks what comes out. The RTL of rtl/ is verilated unchanged inside the model's library, so the logic sees the DCO, DTC, sampler, counter and reference through the same ports as on silicon, and the bench drives it only through the reference, the APB registers and the model's supply and temperature drift. Every case ends in one or more checks, each printed as a PASS or FAIL line with the numbers it was judged on. The runs have the model's noise off, except one R1 run and the R12 runs, which have every noise source of the table on. Every run has a fixed seed, and the bench repeats exactly.
 
 ``python3 benches/logic.py`` is the bench ``logic`` of sign-off. It builds the model's library and the bench from the tree it runs in (``make -C tests/logic``, into $SIGNOFF_DIR or build/logic_bench), runs it, then runs the Icarus reset test of the logic (``make -C tests/rtl reset``). It prints two figures:
 
@@ -52,7 +52,19 @@ Cycles count reference periods from the release of reset. FCW 22.2998 is 22+307/
      - K within 0.1 code of T_V / LSB at every 100,000 cycles
    * - r3_kick_CORNER_fcw_N
      - cold start with band search at each corner and FCW 20, 22 and 24, 6,000 cycles
-     - lock, and alpha K_fine within 4% of 78 kHz x FCW/22
+     - lock, and alpha K_fine within 4% of 78 kHz x 4438 / (K FCW), with the nominal K FCW of 5,050 because no K is calibrated at a whole FCW
+   * - r3_kick_reaim_tt
+     - cold start at tt, FCW 22.2998, 30,000 cycles, prop and fine averaged over the last 512 cycles
+     - K calibrated, and alpha K_fine within 4% of the aim at the calibrated K's K FCW
+   * - r12_trim_k_low_20, _low_10, _high_10, _high_20
+     - preset start at tt, FCW 22.2998, K 20% and 10% low and high, mu 2^-12, noise on (seed 1), 1.5 million cycles, once with the bandwidth trim on and once with it frozen (CTRL bit 4)
+     - K_USED within 0.5% of T_V / LSB for good from no later a cycle with the trim on than frozen (read every 10,000 cycles), and the trim active with its scale moved in the run with it on
+   * - r13_k_rescaled
+     - cold start at tt, FCW 22.2998, 30,000 cycles, then FCW written to 21.4883
+     - K calibrated before the write, K_USED 200 cycles after it within 0.002 code of K FCW_old / FCW_new, calibrated and locked 6,000 cycles later
+   * - r13_detour_fcw_22
+     - cold start at tt, FCW 22.0 with CTRL bit 5 set, 400,000 cycles
+     - lock at FCW + 1/8 with out_en low all the while there and until the last band change, then the output at FCW 22 with K calibrated and within 0.5% of T_V / LSB there, the detour flag clear
    * - r5_cold_0p9_step_ss, r5_cold_0p9_step_ff
      - cold start with the target 0.9 band step above the centre of the band nearest 5.5 GHz
      - lock within 3,000 cycles on the nearer band, fine code between 1638 and 14745 (10% and 90% of the bank)
@@ -172,6 +184,11 @@ The hold of an exact K at FCW 21+1/256 failed with the LMS on x itself once the 
 The model run also measured how K would be pulled back with the LMS off and K held off its exact value: the mean of b x is -3.5e-3 at 1 code low, about 2e-3 from 0.5 code low to exact, and 6.0e-3 and 1.07e-2 at 0.5 and 1 code high, so with x itself K settles about 0.7 code low. Taken over the same recorded decisions, the fast part with alpha = 2^-3 gives -4.2e-3 at 0.25 code low, -1.2e-3 at exact and +1.39e-2 at 0.25 code high, so K settles within 0.05 code and is held about six times as firmly. With alpha = 2^-4 (the design) it gives -1.2e-3, +1.7e-3 and +1.2e-2, so K would settle about 0.15 code low, past the 0.1 of the check, but at mu 2^-14 it creeps there slowly (0.057 code low after 3 million cycles in a model run). A mean over 2^10 edges gives the same figures as x itself.
 
 The fraction of T_V / LSB still moves the result, because it sets where the rounding steps fall against the wrap of the fraction. In model runs of 10^6 cycles from an exact K with the DTC LSB scaled so that T_V / LSB runs from 263.55 to 266.3 in twelve steps, K moved between -0.02 and -0.27 code without noise (x itself: -0.04 to -0.36), and between -0.05 and -0.14 code with every noise source on, which is no better than x itself (-0.07 to -0.12). The runs that move most have T_V / LSB within 0.2 code of a whole number. With the dithered code rounding and the fast part (alpha = 2^-3) together, the same runs moved +0.01 to -0.12 code without noise and -0.007 to -0.023 code with noise, so the rest of the walk is the rounding of the code, which the LMS cannot reach.
+
+Bandwidth control
+~~~~~~~~~~~~~~~~~
+
+``python3 benches/logic.py`` on commit e1851ab, which adds the bandwidth trim, the K kept across FCW writes, the aim from K FCW and the detour, gave 67 checks with 0 failed and the same listed miss, reset_unknowns = 0 and 93 s of CPU. The perturbation of the trim also runs in the noise-free cases, where its estimate is out of range and its scale stays at one. It moves the LMS's end points a little: R1 ends at -0.013% to -0.014% without noise (-0.001% with noise), and the R2 holds stay within 0.034 code at FCW 22.2998 and 0.016 code at 21+1/256. Before the trim left its scale alone for an estimate out of range, the noise-free loop drove the scale to its floor of 1/4 and the hold at 21+1/256 failed at 0.129 code. R3 gives 67.0 to 69.5 kHz against 68.55 kHz, and the re-aim 61.03 kHz against 62.31 kHz (-2.1%) at the calibrated K FCW of 5,555 on the hand-written tt table. In R12 K reached 0.5% at the same cycle with the trim on as frozen (610,000 cycles from 10% off, 1,070,000 and 1,080,000 from 20%), because the trim starts only once the residual has settled, and its scale ended at 1.12 to 1.34. In R13 K moved from 249.1240 to 258.5322 against 258.5324 expected, and the detour locked at 22.125 from cycle 2,643 and opened the output at FCW 22 on cycle 112,807, 2,001 cycles after the last band change of its second search, with K 0.16% above T_V / LSB. A first version of the check looked only for out_en at the detour frequency and missed a one-cycle out_en at the step, when the detour flag had cleared and the new search had not yet left TRACK; the output enable now also waits for that step to pass, and the check asks for no out_en before the last band change.
 
 Listed misses
 -------------

@@ -54,13 +54,27 @@ writes of loop settings must be at least three reference cycles apart.
      - 0 (CTRL_RESET)
      - RW
      - start in TRACK from the preset registers, skipping BAND and GAIN
+   * - 0x00
+     - CTRL
+     - trim_freeze
+     - 4
+     - 0 (CTRL_RESET)
+     - RW
+     - holds the bandwidth trim: no perturbation, and its scale g kept as it is
+   * - 0x00
+     - CTRL
+     - detour
+     - 5
+     - 0 (CTRL_RESET)
+     - RW
+     - a band search with no calibrated K and an FCW within 1/64 of a whole number calibrates at FCW + 1/8 with the output gated, then steps to the FCW
    * - 0x04
      - FCW
      - fcw
      - 14:0
      - 22528 = 22.0 (FCW_RESET)
      - RW
-     - frequency control word, unsigned 5.10, 20.0 to 24.0. A new value starts a band search
+     - frequency control word, unsigned 5.10, 20.0 to 24.0. A new value starts a band search, and a calibrated K is rescaled by the old FCW over the new
    * - 0x08
      - BAND
      - band
@@ -88,7 +102,7 @@ writes of loop settings must be at least three reference cycles apart.
      - 18:0
      - 307200 = 300.0 (K_RESET)
      - RW
-     - DTC gain loaded at the start, unsigned 9.10 codes per DCO period
+     - DTC gain loaded at the start, unsigned 9.10 codes per DCO period. A write marks K as not calibrated
    * - 0x18
      - MU
      - mu_shift
@@ -135,15 +149,15 @@ writes of loop settings must be at least three reference cycles apart.
      - KICK
      - kick
      - 15:0
-     - 3807 (KICK_RESET)
+     - 22687 (KICK_RESET)
      - RW
-     - target alpha K_fine / f_DCO in units of 2^-28 (3807 is 78 kHz at 5.5 GHz)
+     - kick aim of the band search as alpha K_fine K FCW / f_R in units of 2^-14, with K FCW = T_R / LSB (22687 is 78 kHz at K FCW 4438, so 68.5 kHz at the nominal 5,050)
 
 Status
 ------
 
 STATUS and FLAGS take two wait states, so that their synchronisers hold fresh
-values. The snapshot registers (KFINE, K_USED, RESIDUAL, CODES and the state and
+values. The snapshot registers (KFINE, K_USED, RESIDUAL, CODES, BANDWIDTH and the state and
 gear fields of STATUS) are refreshed by the loop every 16 ckr cycles. A read of one
 of them holds PREADY low until a fresh snapshot has arrived. When none arrives
 within 31 wait states (ckr stopped or the loop held in reset), STATUS returns
@@ -292,7 +306,7 @@ with PSLVERR.
      - 14:8
      - 0
      - RO
-     - prop code in use
+     - prop code in use, with the trim's perturbation of that cycle
    * - 0x3C
      - CODES
      - fine
@@ -300,6 +314,41 @@ with PSLVERR.
      - 0
      - RO
      - fine code in use
+   * - 0x40
+     - BANDWIDTH
+     - scale
+     - 9:0
+     - 0
+     - RO
+     - the trim's scale g of prop and rho, 8 fraction bits (256 is one)
+   * - 0x40
+     - BANDWIDTH
+     - estimate
+     - 25:16
+     - 0
+     - RO
+     - the last window's loop gain over the trim's target, 8 fraction bits; 1023 for an estimate beyond 4 and 0 without correlation, which leave g alone
+   * - 0x40
+     - BANDWIDTH
+     - detour
+     - 29
+     - 0
+     - RO
+     - the loop runs at FCW + 1/8 to calibrate K
+   * - 0x40
+     - BANDWIDTH
+     - calibrated
+     - 30
+     - 0
+     - RO
+     - K is calibrated, so FCW writes rescale it and the band search aims the kick at its K FCW
+   * - 0x40
+     - BANDWIDTH
+     - active
+     - 31
+     - 0
+     - RO
+     - the trim perturbs prop and estimates the gain
 
 A flag is set in the domain where its event happens and stays set while pclk
 is stopped. Every flag is also cleared by rst_n and by dco_en written 0, which
@@ -316,4 +365,6 @@ To move the output from 5.5 GHz to 5.625 GHz, the host writes 0x5A00
 STATUS reads state 1, then 2, 3, 4 and 5 with locked set, about 2,770
 reference cycles (11 us) later in the logic testbench. KFINE then reads about
 23,300 for a fine gain of 43.4 kHz, and CODES gives the new band, prop and fine
-codes.
+codes. Once the trim has started, BANDWIDTH bit 31 reads 1, and the prop field
+of CODES reads 0 or twice the code on most reads, because it carries the
+perturbation.

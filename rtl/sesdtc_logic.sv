@@ -355,7 +355,7 @@ module sesdtc_logic #(
       loop_clear_seen  <= '0;
     end else begin
       frequency_locked <= state == PHASE_ACQ || state == TRACK;
-      track_locked     <= monitor_locked && state == TRACK && !hold && !calibration_fault && !detour;
+      track_locked     <= monitor_locked && state == TRACK && !hold && !calibration_fault && !detour && !restart;
 
       snapshot_timer <= snapshot_timer + 4'd1;
       if (snapshot_timer == 4'hF) begin

@@ -314,9 +314,11 @@ waits 16 cycles after a code change before it counts.
    is refined from it.
 5. The frequency is measured over 512 cycles at the refined lock code minus and
    plus a span S, and K_fine follows from the difference.
-6. prop = round(KICK x FCW / (128 KFINE)) by a restoring division, clamped to
-   1 to 127. Because KICK is alpha K_fine / f_DCO, alpha K_fine T_V stays
-   constant and alpha K_fine follows 84 kHz x FCW/22.
+6. prop = round(KICK x 2^17 / (K FCW x KFINE)) by a restoring division,
+   clamped to 1 to 127. KICK is alpha K_fine K FCW / f_R in units of 2^-14, so
+   alpha K_fine follows 78 kHz x 4438 / (K FCW), where K FCW = T_R / LSB is
+   taken from a calibrated K, and is 5,050 (the typical corner's) while none
+   is held or K sits at a rail.
 
 The band search takes 722 cycles and the gain measurement about 1,590.
 
@@ -349,6 +351,116 @@ cycle of the target.
 
 KFINE is scaled to a span of 2,048 codes, so K_fine = KFINE x f_R / 2^27
 (1.863 Hz an LSB at 250 MHz). The refined lock code is clamped to S .. 16383 - S.
+
+The LSB of the DTC follows the inverters' speed, and with it the ring's
+jitter, so K FCW tells the corner. The kick that gives 3.0 MHz in the loop
+model at the three corners and FCW 20, 22, 24 and 21+1/256 fits
+(K FCW)^-0.96 FCW^-0.08 within -7 to +10%, and the search takes the power as
+-1 and leaves FCW out. K FCW is about 5,120, 3,640 and 7,020 at tt, ss and ff
+on the committed parameter files, which gives 68, 95 and 49 kHz. When K
+becomes calibrated after a search that used the nominal K FCW, band_search
+repeats step 6 alone with the calibrated one (a re-aim). It loads no fine code
+and signals no gain_done, so the loop keeps tracking, and the filter takes
+back the mean of the new prop code as it does for any prop change.
+
+Calibrated K across FCW changes
+-------------------------------
+
+At a whole FCW x is constant, so the LMS cannot learn K, and K FCW would be
+the reset value's at every corner. gain_keeper therefore keeps a calibrated K.
+K counts as calibrated once the RESIDUAL of four windows of 1,024 decisions in
+a row has stayed within 32 (in units of 1/1024 a decision) in TRACK, with lock
+and K off its rails, at a fraction at least 1/64 from a whole number. A reset
+or a host write of DTC_K clears it. An FCW write with a calibrated K loads the
+LMS with K FCW_old / FCW_new (restoring division, 19 edges), which holds
+T_V / LSB exactly because the LSB does not change. As an example, K = 249.124
+at FCW 22 + 307/1024 becomes 258.532 at 21 + 500/1024, against 258.539 for
+the table (logic bench R13).
+
+With CTRL bit 5 set, a band search that starts with no calibrated K and an FCW
+within 1/64 of a whole number runs the loop at FCW + 1/8 instead (a detour),
+with the output enable held low. Once K has calibrated there, the loop steps
+to the true FCW as if the FCW had been written: K is rescaled and a new band
+search starts. A bit set after reset arrives once the first search has
+started, which then starts again at FCW + 1/8. In the logic bench the detour
+from a cold start at FCW 22 opens the output after 112,800 cycles, most of it
+the LMS at mu 2^-14 pulling K from T_V / LSB at FCW 22 to that at 22 + 1/8. The
+bit resets to 0, because start-up and FCW changes then keep their 2,640-cycle
+relock, and the bandwidth trim takes up what an uncalibrated K leaves in the
+kick's aim. The BANDWIDTH register shows both flags.
+
+Bandwidth trim
+--------------
+
+In lock the bang-bang loop's gain is G = K_BB alpha K_fine T_R T_V, and its
+bandwidth is about (f_R / 2 pi) G. K_BB = sqrt(2/pi) / sigma_e falls when the
+DCO is noisier than estimated or the sampler has white noise of its own, and
+no fixed kick holds the bandwidth within 2.0 to 4.5 MHz against 3 dB of DCO
+noise either way. bandwidth_control measures G in TRACK and sets a scale g of
+prop and rho (both by the same factor, so the damping stays).
+
+The trim perturbs the prop code that reaches the DCO by s d on every edge,
+with s from a 16-bit LFSR and d equal to the prop code (127 - prop above 63).
+The filter never sees the perturbation, because it has no mean. The
+proportional bank adds its swing only while pb is high, so in a pb-high cycle
+the next DCO edge moves by s 2 d Delta f_prop a T_R T_V before any decision has
+reacted, where a = 0.43 is the share of the cycle after the ckr fall (the
+update share of the linear loop). The mean of s times the next decision over
+pb-high cycles is then C = K_BB x that shift, so G = C prop / (2 a d) whatever
+K_fine, T_V and sigma_e are. The prop output is registered, so the sign issued
+on one edge acts from the next and is correlated with the decision after
+that.
+
+Over a window of 2^17 pb-high decisions (about 262,000 cycles) the logic
+forms the estimate G / G_target as sum prop^2 11226 / (d (281 prop -
+213 rho) 1024) by a 10-bit restoring division. G_target is 0.845 of the gain
+that gives 3.0 MHz in the linear loop, 0.0687 - 0.832 rho / (16 prop) for the
+loop model's loop (update share 0.43, the integral rho / 256 fine LSB). The
+estimate measures the sampler's real gain, metastable window included, while
+the bandwidth figure of the model takes sqrt(2/pi) / sigma_e. The window is
+0.99 ps at tt and 0.30 to 0.47 ps at ss and ff, and aiming at 0.845 of the
+3.0 MHz gain centres the figure in its window at every corner (design
+failures, A first bandwidth control held the window but not its target). g
+then moves halfway to the value that puts G on its target, at most a quarter
+of itself a window, within 1/4 to 4. An estimate beyond 4 (no noise in the
+loop) or no correlation at all leaves g alone.
+
+The trim starts once the residual has stayed within 32 for four windows of
+1,024 in TRACK with lock, the gear off, K off its rails and no calibration
+fault, and CTRL bit 4 clear. It freezes, and drops the window in progress,
+outside those conditions, so on an FCW write, loss of lock or reference and LMS
+saturation. At a whole FCW x is constant and the residual is 512 times the sum
+of the decisions, whose spread crosses the start limit now and then, so once
+started it freezes only at four times that limit. g is kept while frozen.
+prop is round(prop_search g) and rho is rho g with its fraction dithered by a
+first-order accumulator on every update. With g at one both are exactly the
+search's and the register's, and no preset start can reach the first
+estimate within thousands of cycles, so the transistor benches see the loop as
+before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (loop model, committed parameter files, seed 1)
+     - Value
+   * - Perturbation
+     - d = prop on every edge, 27 to 70 codes
+   * - Window
+     - 2^17 pb-high decisions, about 262,000 reference cycles
+   * - Standard deviation of one estimate at the target
+     - 6.5% (C about 0.042 at prop 40), and about 3.8% for g after the half steps
+   * - Settling from 1.5 times the target
+     - about three windows (the cases settle within the 2,040,000 cycles before the report's record)
+   * - sigma_e and jitter with the perturbation, against the same prop code without it
+     - 0.592 against 0.541 ps and 0.483 against 0.417 ps at tt, FCW 22, DCO noise 3 dB low (prop 43); 1.356 against 1.256 ps and 1.310 against 1.200 ps at ss, FCW 22, 3 dB high (prop 59 to 60)
+
+A perturbation of one cycle is a frequency step, so it leaves a phase step
+that the loop must take out. That is why d costs jitter, and why the trim runs
+on every edge with the largest d that fits: the window for a given spread of
+the estimate shrinks as d^2, and 2^17 samples already take a quarter of the
+report run's two million cycles. All of the figures above come from the
+loop model on commit e1851ab (``sesdtc_model report`` with ``--trim 0 --prop
+P`` for the runs without the perturbation).
 
 Sequencer
 ---------
@@ -639,7 +751,7 @@ Top-level ports
      - 0x102801A0 (K_p 416, K_i 16, gear 2, 16 reversals)
      - ACQ
    * - KICK_RESET
-     - 4100 (1.527e-5, 84 kHz at 5.5 GHz)
+     - 22687 (1.385, 78 kHz at K FCW 4438)
      - KICK
    * - PHASE_RESET
      - 0
@@ -740,7 +852,13 @@ counter, from that run.
      - exact steps (e_I = +2 in FREQ_ACQ with K_p 384 moves acc by 32 LSB and sets fine to acc + 768)
    * - band_search
      - band table with 0.87% steps at 43.5 kHz, 1.17% at 33 kHz and 0.87% at 52 kHz, FCW 20 to 24 in steps of 1/64
-     - nearer band (within f_R/32) at all 771 points, K_fine within 0.22% of the secant, alpha K_fine within 2.1% of 84 kHz x FCW/22
+     - nearer band (within f_R/32) at all 771 points, K_fine within 0.22% of the secant, alpha K_fine within 3.3% of KICK f_R / (K FCW) at K FCW 5,050, 3,620 and 6,870
+   * - band_search
+     - a re-aim at K FCW 3,620 after a search at 5,050
+     - prop scaled by 5,050/3,620 within one code, no fine code loaded, no gain_done
+   * - bandwidth_control
+     - decisions that follow the perturbation with a correlation of 1.5 and 2/3 times the target's, none, and the trim frozen
+     - estimates 373 and 157 (384 and 171 expected, one window's standard deviation 6 to 10%), g stepped to 197 and 305 as the rule gives, g kept at 256 without correlation, nothing injected while frozen
    * - band_search
      - target 0.25 and 0.75 of a band step above band 74
      - band 74 and band 75 chosen
@@ -767,7 +885,7 @@ counter, from that run.
      - below 3 ps from cycles 100 and 90 (slew estimates 98 and 91), at most 0.49 ps over cycles 200 to 232
    * - system
      - cold start at FCW 22.0 with the typical table
-     - TRACK after 2,642 cycles, nearer band, out_en only after lock, prop 93 (31 x 3) in PHASE_ACQ, gear down on cycle 2,436 and prop back to 31
+     - TRACK after 2,642 cycles, nearer band, out_en only after lock, prop 75 (25 x 3) in PHASE_ACQ, gear down on cycle 2,430 and prop back to 25
    * - system
      - cold starts with the slow and fast tables at FCW 20 and 24
      - TRACK after 2,637 to 2,765 cycles, nearer band, no loss of reference

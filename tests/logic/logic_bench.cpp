@@ -816,6 +816,9 @@ void calibration_impossible() {
     Run &run = *started;
     run.loop.run(20000);
     int64_t open = run.first_where(0, [](const Cycle &c) { return c.logic.out_en; });
+    int64_t last_band_change = 0;
+    for (int64_t i = 1; i < int64_t(run.cycles.size()); i++)
+      if (run.cycles[i].logic.band != run.cycles[i - 1].logic.band) last_band_change = i;
     int64_t closed = run.count_where(open < 0 ? 0 : open, [](const Cycle &c) { return !c.logic.out_en || !c.logic.locked; });
     uint32_t flags = run.loop.read_register(kFlags);
     check("cal_preset_output_open", open >= 0 && open <= 20 && closed == 0 &&
@@ -949,16 +952,20 @@ void gain_keeping() {
       return c.logic.out_en && std::abs(c.dco_hz / detour_hz - 1) < 0.002;
     });
     int64_t open = run.first_where(0, [](const Cycle &c) { return c.logic.out_en; });
+    int64_t last_band_change = 0;
+    for (int64_t i = 1; i < int64_t(run.cycles.size()); i++)
+      if (run.cycles[i].logic.band != run.cycles[i - 1].logic.band) last_band_change = i;
     uint32_t bandwidth = run.loop.read_register(reg::kBandwidth);
     LogicOutputs out = run.loop.outputs();
     double k = run.k_used(), exact = k_exact(params, fcw);
-    check("r13_detour_fcw_22", at_detour > 0 && gated == 0 && open > at_detour && out.out_en && out.locked &&
+    check("r13_detour_fcw_22", at_detour > 0 && gated == 0 && open > last_band_change && out.out_en && out.locked &&
                                    (bandwidth & reg::kCalibrated) && !(bandwidth & reg::kInDetour) &&
                                    std::abs(k / exact - 1) < 0.005 &&
                                    std::abs(run.cycles.back().dco_hz / (fcw * params.reference_hz) - 1) < 0.002,
-          format("locked at FCW + 1/8 from cycle %lld with out_en high on %lld cycles there, output from cycle %lld, "
-                 "band %d, K %.3f against %.3f at FCW 22 (%+.3f%%), calibrated %d, detour %d",
-                 (long long)at_detour, (long long)gated, (long long)open, out.band, k, exact, 100 * (k / exact - 1),
+          format("locked at FCW + 1/8 from cycle %lld with out_en high on %lld cycles there, output from cycle %lld "
+                 "after the last band change on cycle %lld, band %d, K %.3f against %.3f at FCW 22 (%+.3f%%), "
+                 "calibrated %d, detour %d",
+                 (long long)at_detour, (long long)gated, (long long)open, (long long)last_band_change, out.band, k, exact, 100 * (k / exact - 1),
                  bool(bandwidth & reg::kCalibrated), bool(bandwidth & reg::kInDetour)));
   });
 }
