@@ -188,7 +188,7 @@ The fraction of T_V / LSB still moves the result, because it sets where the roun
 Bandwidth control
 ~~~~~~~~~~~~~~~~~
 
-``python3 benches/logic.py`` on commit e1851ab, which adds the bandwidth trim, the K kept across FCW writes, the aim from K FCW and the detour, gave 67 checks with 0 failed and the same listed miss, reset_unknowns = 0 and 93 s of CPU. The perturbation of the trim also runs in the noise-free cases, where its estimate is out of range and its scale stays at one. It moves the LMS's end points a little: R1 ends at -0.013% to -0.014% without noise (-0.001% with noise), and the R2 holds stay within 0.034 code at FCW 22.2998 and 0.016 code at 21+1/256. Before the trim left its scale alone for an estimate out of range, the noise-free loop drove the scale to its floor of 1/4 and the hold at 21+1/256 failed at 0.129 code. R3 gives 67.0 to 69.5 kHz against 68.55 kHz, and the re-aim 61.03 kHz against 62.31 kHz (-2.1%) at the calibrated K FCW of 5,555 on the hand-written tt table. In R12 K reached 0.5% at the same cycle with the trim on as frozen (610,000 cycles from 10% off, 1,070,000 and 1,080,000 from 20%), because the trim starts only once the residual has settled, and its scale ended at 1.12 to 1.34. In R13 K moved from 249.1240 to 258.5322 against 258.5324 expected, and the detour locked at 22.125 from cycle 2,643 and opened the output at FCW 22 on cycle 112,807, 2,001 cycles after the last band change of its second search, with K 0.16% above T_V / LSB. A first version of the check looked only for out_en at the detour frequency and missed a one-cycle out_en at the step, when the detour flag had cleared and the new search had not yet left TRACK; the output enable now also waits for that step to pass, and the check asks for no out_en before the last band change.
+``python3 benches/logic.py`` on commit 4ad6f24, which adds the bandwidth trim, the K kept across FCW writes, the aim from K FCW and the detour, gave 67 checks with 0 failed and the same listed miss, failures = 0, reset_unknowns = 0 and 92 s of CPU. The perturbation of the trim also runs in the noise-free cases, where its estimate is out of range and its scale stays at one. It moves the LMS's end points a little: R1 ends at -0.013% to -0.014% without noise (-0.001% with noise), and the R2 holds stay within 0.034 code at FCW 22.2998 and 0.016 code at 21+1/256. Before the trim left its scale alone for an estimate out of range, the noise-free loop drove the scale to its floor of 1/4 and the hold at 21+1/256 failed at 0.129 code. R3 gives 67.0 to 69.5 kHz against 68.55 kHz, and the re-aim 61.03 kHz against 62.31 kHz (-2.1%) at the calibrated K FCW of 5,555 on the hand-written tt table. In R12 K reached 0.5% at the same cycle with the trim on as frozen (610,000 cycles from 10% off, 1,070,000 and 1,080,000 from 20%), because the trim starts only once the residual has settled, and its scale ended at 1.12 to 1.34. In R13 K moved from 249.1240 to 258.5322 against 258.5324 expected, and the detour locked at 22.125 from cycle 2,643 and opened the output at FCW 22 on cycle 112,807, 2,001 cycles after the last band change of its second search, with K 0.16% above T_V / LSB. A first version of the check looked only for out_en at the detour frequency and missed a one-cycle out_en at the step, when the detour flag had cleared and the new search had not yet left TRACK; the output enable now also waits for that step to pass, and the check asks for no out_en before the last band change.
 
 Listed misses
 -------------

@@ -257,7 +257,7 @@ Bandwidth over the cases
 
 The bandwidth must stay within 2.0 to 4.5 MHz at tt, ss and ff, at FCW 20, 22, 24 and 21+1/256, with the DCO noise as estimated and 3 dB above and below it (``--dco-noise-db``), and at ss 21+1/256 and ff 22 with 0.2 and 0.4 ps of white noise added at the sampler (``--sampler-white-ps``), 40 cases in all. ``python3 tools/bandwidth_cases.py DIR`` runs the report at every case on the committed parameter files (seed 1, two runs side by side, other options passed on to every report), writes DIR/cases.csv and each run's log, and exits non-zero when a case misses the window, the jitter limit of 5 ps or, at 21+1/256, the spur limit of -35 dBc. Each case takes about 5 s.
 
-The table gives bw_mhz of each case with four designs, all from the loop model on the committed parameter files with seed 1: the fixed kick of 78 kHz x FCW/22 (commit 229d690), the kick from K FCW with the trim frozen (commit e1851ab, ``--trim 0``), the trim aimed at the linear loop's 3.0 MHz (the working tree of commit 313b66a with 9486 in place of 11226 in the trim's estimate, and without its range check), and the trim as built, aimed at 0.845 of that gain (commit e1851ab). The other columns belong to the last: the trim's scale g at the end of the run, the bandwidth with the sampler gain lowered by its metastable window, the bandwidth that the trim's estimator gives over the 2^17 recorded cycles, the closed-loop peaking, the jitter (an estimate from simulated device noise and sensitivities) and the spur.
+The table gives bw_mhz of each case with four designs, all from the loop model on the committed parameter files with seed 1: the fixed kick of 78 kHz x FCW/22 (commit 229d690), the kick from K FCW with the trim frozen (commit e1851ab, ``--trim 0``), the trim aimed at the linear loop's 3.0 MHz (the working tree of commit 313b66a with 9486 in place of 11226 in the trim's estimate, and without its range check), and the trim as built, aimed at 0.845 of that gain (commit e1851ab, and the same figures on 4ad6f24). The other columns belong to the last: the trim's scale g at the end of the run, the bandwidth with the sampler gain lowered by its metastable window, the bandwidth that the trim's estimator gives over the 2^17 recorded cycles, the closed-loop peaking, the jitter (an estimate from simulated device noise and sensitivities) and the spur.
 
 .. list-table::
    :header-rows: 1
@@ -800,7 +800,7 @@ bw_mhz spans 1.30 to 5.87 MHz with the fixed kick (12 cases out), 1.93 to 4.78 M
 
 The trim measures the sampler's real gain, and its estimate agrees with the windowed bandwidth, not with bw_mhz. Over the recorded cycles (about 65,000 pb-high decisions, one estimate's standard deviation about 10%) the estimator gives 0.87 to 1.32 times the windowed bandwidth, and the windowed bandwidth lies at 2.20 to 2.91 MHz against the trim's aim of 0.845 x 3.0 = 2.54 MHz. bw_mhz, whose gain sqrt(2/pi)/sigma_e leaves out the metastable window, is within 6% of the windowed figure at ss and ff, where the window is 0.47 and 0.30 ps, and 12 to 40% above it at tt, where it is 0.99 ps. The trim's aim is set so that bw_mhz is centred in its window at every corner (design failures, A first bandwidth control held the window but not its target).
 
-A cold start with the detour at ff, FCW 22 and the DCO noise 3 dB low (``sesdtc_model cold --params model/params/ff_0p735v_m40c.params --fcw 22 --noise --dco-noise-db -3 --detour 1 --trace-every 20000 --cycles 600000``, commit e1851ab with the output enable held through the step) locks at FCW 22 + 1/8 on band 41 from cycle 2,899 with the output off. The DTC_K written at the start is T_V / LSB at FCW 22 (319.274), and the LMS at mu 2^-14 pulls it toward 317.5, the value at 22 + 1/8, for about 250,000 cycles. Once K has calibrated there (317.80 on the last read before), the loop steps to FCW 22 with K rescaled to 319.57 (0.09% above T_V / LSB there), searches again, takes band 40 and opens the output on cycle 254,601 with prop aimed at the calibrated K FCW (7,030, so 49 kHz and prop 27 on the measured K_fine). The trim then starts and has moved g to 0.938 by cycle 600,000. Without the detour, the search at a whole FCW aims the kick at the nominal K FCW of 5,050 (68.5 kHz, prop 36 here), and only the trim takes it down.
+A cold start with the detour at ff, FCW 22 and the DCO noise 3 dB low (``sesdtc_model cold --params model/params/ff_0p735v_m40c.params --fcw 22 --noise --dco-noise-db -3 --detour 1 --trace-every 20000 --cycles 600000``, commit 4ad6f24) locks at FCW 22 + 1/8 on band 41 from cycle 2,899 with the output off. The DTC_K written at the start is T_V / LSB at FCW 22 (319.274), and the LMS at mu 2^-14 pulls it toward 317.5, the value at 22 + 1/8, for about 250,000 cycles. Once K has calibrated there (317.80 on the last read before), the loop steps to FCW 22 with K rescaled to 319.57 (0.09% above T_V / LSB there), searches again, takes band 40 and opens the output on cycle 254,601 with prop aimed at the calibrated K FCW (7,030, so 49 kHz and prop 27 on the measured K_fine). The trim then starts and has moved g to 0.938 by cycle 600,000. Without the detour, the search at a whole FCW aims the kick at the nominal K FCW of 5,050 (68.5 kHz, prop 36 here), and only the trim takes it down.
 
 Running the model
 -----------------

@@ -178,6 +178,24 @@ a bound.
      - coupling into the analog supply
      - The logic's supply is not modelled. The blocks share one ideal supply in every bench.
 
+The bandwidth trim's own perturbation is not left out. It is part of the logic,
+so every report run of the model carries it, and it raises sigma_e by about 8
+to 9% and the jitter by 9 to 16% against the same prop code without it (notes
+Loop logic, section Bandwidth trim).
+
+What the estimate leaves out matters twice for the bandwidth. The DCO sources
+of the table, the bias and the supply would add frequency noise, which lowers
+the sampler's gain, and the trim raises the kick to take that up, so the
+bandwidth holds while the jitter grows. The model checks this with the DCO
+noise 3 dB above and below its estimate and with up to 0.4 ps of white noise
+added at the sampler, which stands in for the DTC parts, the reference buffer
+and the retiming, all inside 2.0 to 4.5 MHz (notes Loop model, section
+Bandwidth over the cases). The trim cannot see a noise source that acts only
+after the loop, such as the output buffer, and none of these sources needs to.
+The sampler's metastable window is the one block figure that moves the two
+linearisations apart: the trim measures the gain with the window in it, and the
+bandwidth figure takes sqrt(2/pi)/sigma_e without it.
+
 Results
 -------
 

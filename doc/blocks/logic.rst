@@ -24,7 +24,7 @@ asynchronously and released through two flops in each domain.
      - Contents
    * - loop
      - falling edge of ckr (250 MHz)
-     - phase_tracker, loop_filter, acquisition_gear, dtc_lms, band_search, sequencer, phase_monitor, settings copy, status snapshot
+     - phase_tracker, loop_filter, acquisition_gear, dtc_lms, band_search, gain_keeper, bandwidth_control, sequencer, phase_monitor, settings copy, status snapshot
    * - ckv8
      - rising edge of ckv8 (DCO/8)
      - lor_detector, out_en
@@ -449,8 +449,8 @@ before.
      - 2^17 pb-high decisions, about 262,000 reference cycles
    * - Standard deviation of one estimate at the target
      - 6.5% (C about 0.042 at prop 40), and about 3.8% for g after the half steps
-   * - Settling from 1.5 times the target
-     - about three windows (the cases settle within the 2,040,000 cycles before the report's record)
+   * - Settling
+     - half the miss a window, at most a quarter of g, so a gain 1.5 times the target is within 5% of it after about three windows (790,000 cycles) on exact estimates; a report run gives the trim about seven windows before its record
    * - sigma_e and jitter with the perturbation, against the same prop code without it
      - 0.592 against 0.541 ps and 0.483 against 0.417 ps at tt, FCW 22, DCO noise 3 dB low (prop 43); 1.356 against 1.256 ps and 1.310 against 1.200 ps at ss, FCW 22, 3 dB high (prop 59 to 60)
 
@@ -628,7 +628,7 @@ exactly zero.
 Status and flags
 ----------------
 
-The loop publishes a snapshot of its state, codes, K_r, KFINE and RESIDUAL
+The loop publishes a snapshot of its state, codes, K_r, KFINE, RESIDUAL and the trim and K flags of BANDWIDTH
 every 16 ckr cycles with a toggle, and the register block captures it when the
 synchronised toggle changes. A read of a snapshot register waits (PREADY low)
 until a fresh snapshot has arrived, so that a host that runs pclk only during
