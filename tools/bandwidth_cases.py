@@ -41,6 +41,12 @@ def parse(text):
     return figures
 
 
+def inside(fcw, figures):
+    """Whether a case holds: bandwidth window, jitter, lock, and the spur at the fractional FCW."""
+    return (2.0 <= figures["bw_mhz"] <= 4.5 and figures["jitter_ps"] < 5 and figures["locked"] == 1 and
+            (fcw != "21+1/256" or figures["spur_dbc"] <= -35))
+
+
 def run(model, params_dir, out_dir, case, extra):
     corner, fcw, dco_db, white = case
     folder = os.path.join(out_dir, f"{corner}_{fcw.replace('+', 'p').replace('/', 'd')}_{dco_db:+d}db_{white:.1f}ps")
@@ -75,15 +81,14 @@ def main():
         writer.writerow(["corner", "fcw", "dco_db", "sampler_white_ps", "prop", "sigma_e_ps", "bw_mhz", "peaking_db",
                          "spur_dbc", "jitter_ps", "locked", "inside"])
         for (corner, fcw, dco_db, white), figures in zip(rows, results):
-            inside = (2.0 <= figures["bw_mhz"] <= 4.5 and figures["jitter_ps"] < 5 and figures["locked"] == 1 and
-                      (fcw != "21+1/256" or figures["spur_dbc"] <= -35))
-            misses += not inside
+            holds = inside(fcw, figures)
+            misses += not holds
             writer.writerow([corner, fcw, dco_db, white, figures["prop"], figures["sigma_e_ps"], figures["bw_mhz"],
                              figures["peaking_db"], figures["spur_dbc"], figures["jitter_ps"], int(figures["locked"]),
-                             int(inside)])
+                             int(holds)])
             print(f"{corner:16s} {fcw:9s} {dco_db:+d} dB {white:.1f} ps  prop {figures['prop']:3d}  "
                   f"sigma_e {figures['sigma_e_ps']:.3f}  bw {figures['bw_mhz']:.3f}  peak {figures['peaking_db']:.2f}  "
-                  f"spur {figures['spur_dbc']:.1f}  jitter {figures['jitter_ps']:.3f}{'' if inside else '  MISS'}")
+                  f"spur {figures['spur_dbc']:.1f}  jitter {figures['jitter_ps']:.3f}{'' if holds else '  MISS'}")
     bandwidths = [figures["bw_mhz"] for figures in results]
     print(f"bw_mhz {min(bandwidths):.3f} to {max(bandwidths):.3f}, {misses} of {len(rows)} cases missed; table {path}")
     return 1 if misses else 0
