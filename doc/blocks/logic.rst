@@ -401,7 +401,7 @@ prop and rho (both by the same factor, so the damping stays).
 
 The trim perturbs the prop code that reaches the DCO by s d on every edge,
 with s from a 16-bit LFSR and d equal to the prop code (127 - prop above 63).
-The filter never sees the perturbation, because it has no mean. The
+The perturbation is added after the filter, which never sees it, because it has no mean to take back. The
 proportional bank adds its swing only while pb is high, so in a pb-high cycle
 the next DCO edge moves by s 2 d Delta f_prop a T_R T_V before any decision has
 reacted, where a = 0.43 is the share of the cycle after the ckr fall (the
@@ -444,7 +444,7 @@ before.
    * - Figure (loop model, committed parameter files, seed 1)
      - Value
    * - Perturbation
-     - d = prop on every edge, 27 to 70 codes
+     - d = prop on every edge, 19 to 63 codes over the 40 cases
    * - Window
      - 2^17 pb-high decisions, about 262,000 reference cycles
    * - Standard deviation of one estimate at the target
