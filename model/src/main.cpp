@@ -15,11 +15,13 @@ namespace {
 const char *kUsage =
     "usage: sesdtc_model report --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S]\n"
     "                           [--fast-cycles N] [--settle-cycles N] [--log2-measure N] [--quiet SOURCE]...\n"
-    "                           [--dco-noise-db D] [--sampler-white-ps W]\n"
+    "                           [--dco-noise-db D] [--sampler-white-ps W] [--prop P]\n"
+    "                           [--trim 0|1]\n"
     "       sesdtc_model step --params FILE [--out DIR] [--seed N] [--fcw X] [--start-error-ps E]\n"
     "                         [--step-ps S] [--frequency-step-hz H] [--step-at N] [--cycles N] [--gear G] [--noise]\n"
     "                         [--band B] [--fine F] [--prop P] [--k-word W]\n"
     "       sesdtc_model cold --params FILE [--out DIR] [--seed N] [--fcw X] [--k-scale S] [--cycles N] [--noise]\n"
+    "                         [--detour 0|1] [--trace-every N] [--dco-noise-db D]\n"
     "       sesdtc_model check --params FILE\n"
     "--parameters is the same as --params. Step cycles count from the first reference edge after reset.\n"
     "FCW as a number or A+B/C. --quiet turns off one noise source: dco, dtc, sampler or reference.\n"
@@ -90,7 +92,7 @@ double dbc(double psd) { return psd > 0 ? 10 * std::log10(psd / 2) : -400; }
 
 int report_command(const Arguments &arguments) {
   check_options(arguments, {"params", "out", "seed", "fcw", "k-scale", "fast-cycles", "settle-cycles", "log2-measure",
-                            "dco-noise-db", "sampler-white-ps"});
+                            "dco-noise-db", "sampler-white-ps", "prop", "trim"});
   Params params = load(arguments);
 
   // noise off its estimate: the DCO's PSD moved by a number of dB, white noise added at the sampler
@@ -107,6 +109,9 @@ int report_command(const Arguments &arguments) {
   options.fast_cycles = integer(arguments, "fast-cycles", options.fast_cycles);
   options.settle_cycles = integer(arguments, "settle-cycles", options.settle_cycles);
   options.log2_measure = static_cast<int>(integer(arguments, "log2-measure", options.log2_measure));
+  options.prop = static_cast<int>(integer(arguments, "prop", -1));
+  options.trim = integer(arguments, "trim", 1) != 0;
+  if (options.prop < -1 || options.prop > 127) throw std::invalid_argument("--prop takes 0 to 127");
   if (options.log2_measure < 15) throw std::invalid_argument("the spur needs at least 2^15 measured cycles");
   for (const auto &source : arguments.quiet) {
     if (source == "dco") options.noise.dco = false;
@@ -149,12 +154,17 @@ int report_command(const Arguments &arguments) {
 
   std::printf("# K: exact %.3f, start %.3f, end %.3f codes (%+.3f%%)\n", report.k_true, report.k_start, report.k_end,
               100 * (report.k_end / report.k_true - 1));
-  std::printf("# gains: prop %d x %.1f Hz = %.1f kHz a decision, rho %d/256 LSB = %.2f kHz a decision, K_BB %.4g /ps\n",
-              report.prop, params.dco_prop_step_hz, report.kp_hz / 1e3, report.rho, report.ki_hz / 1e3,
+  std::printf("# gains: prop %d x %.1f Hz = %.1f kHz a decision, rho %d/256 LSB x %.3f = %.2f kHz a decision, "
+              "K_BB %.4g /ps\n",
+              report.prop, params.dco_prop_step_hz, report.kp_hz / 1e3, report.rho, report.trim_scale, report.ki_hz / 1e3,
               report.kbb * 1e-12);
   std::printf("# bw_mhz takes the sampler gain sqrt(2/pi)/sigma_e; with the gain lowered by the %.3f ps "
               "metastable window it would be %.3f MHz\n",
               params.sampler_metastable_s * 1e12, report.bw_window_mhz);
+  std::printf("# bandwidth trim: %s, scale %.3f, last estimate %.3f of its target; mean prop %.2f, mean "
+              "|perturbation| %.2f; the estimator over the measured cycles gives %.3f MHz\n",
+              report.trim_active ? "active" : "frozen", report.trim_scale, report.trim_estimate, report.prop_mean,
+              report.trim_depth, report.bw_estimate_mhz);
   std::printf("# closed-loop peaking %.2f dB; largest fractional spur at %.1f kHz over %lld cycles\n",
               report.peaking_db, report.spur_hz / 1e3, (long long)report.measure_cycles);
   std::printf("# jitter 100 kHz to 50 MHz is an estimate from simulated device noise and sensitivities:\n");
@@ -255,9 +265,14 @@ int step_command(const Arguments &arguments) {
 }
 
 int cold_command(const Arguments &arguments) {
-  check_options(arguments, {"params", "out", "seed", "fcw", "k-scale", "cycles"});
+  check_options(arguments, {"params", "out", "seed", "fcw", "k-scale", "cycles", "detour", "trace-every", "dco-noise-db"});
   Params params = load(arguments);
+  double dco_noise_db = number(arguments, "dco-noise-db", 0);
+  if (std::abs(dco_noise_db) > 20) throw std::invalid_argument("--dco-noise-db takes -20 to 20");
+  params.dco_white_dbc_hz_1mhz += dco_noise_db;
   ColdStartOptions options;
+  options.detour = integer(arguments, "detour", 0) != 0;
+  options.trace_every = integer(arguments, "trace-every", 0);
   options.seed = integer(arguments, "seed", 1);
   options.fcw = arguments.values.count("fcw") ? parse_fcw(arguments.values.at("fcw")) : params.fcw;
   options.k_scale = number(arguments, "k-scale", 1.0);
@@ -265,9 +280,16 @@ int cold_command(const Arguments &arguments) {
   if (!arguments.noise) options.noise = NoiseSources::none();
 
   std::printf("# loop model (event-driven, Verilated logic), corner %s: cold start with band search, FCW %.8f, "
-              "%lld cycles, noise %s\n",
-              params.corner.c_str(), options.fcw, (long long)options.cycles, arguments.noise ? "on" : "off");
+              "%lld cycles, noise %s, DCO noise %+.1f dB, detour %s\n",
+              params.corner.c_str(), options.fcw, (long long)options.cycles, arguments.noise ? "on" : "off",
+              dco_noise_db, options.detour ? "enabled" : "off");
   ColdStartResult result = run_cold_start(params, options);
+  if (!result.trace.empty())
+    std::printf("# cycle state detour calibrated K band prop locked out_en trim_scale (prop includes the trim's "
+                "perturbation)\n");
+  for (const auto &row : result.trace)
+    std::printf("# %7lld %d %d %d %8.3f %3d %3d %d %d %.3f\n", (long long)row.cycle, row.state, row.detour,
+                row.calibrated, row.k, row.band, row.prop, row.locked, row.out_en, row.trim_scale);
 
   std::string csv = text(arguments, "out", ".") + "/cold_start.csv";
   std::ofstream file(csv);
