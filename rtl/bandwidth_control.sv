@@ -34,14 +34,14 @@ module bandwidth_control #(
   localparam logic [9:0] SCALE_MIN = 10'd64;
 
   // G target, 0.0687 - 0.832 rho / (16 prop) from the linear loop at 3.0 MHz,
-  // times 0.845, and the share a = 0.432 of a cycle's kick that lands before
-  // the next decision: estimate = sum prop^2 11226 / (d (281 prop - 213 rho)
+  // times 0.896, and the share a = 0.432 of a cycle's kick that lands before
+  // the next decision: estimate = sum prop^2 10591 / (d (281 prop - 213 rho)
   // 1024) for 2^17 samples. The estimate sees the sampler's metastable
   // window, which the bandwidth figure's sqrt(2/pi)/sigma_e leaves out, and
-  // 0.845 centres that figure in its window at every corner of the model.
+  // 0.896 centres that figure in its window at every corner of the model.
   localparam int TARGET_PROP = 281;
   localparam int TARGET_RHO  = 213;
-  localparam int NUMERATOR   = 11226;
+  localparam int NUMERATOR   = 10591;
 
   logic [2:0]                    qualify_count;
   logic                          qualified;

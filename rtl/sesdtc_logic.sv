@@ -298,7 +298,7 @@ module sesdtc_logic #(
   dtc_lms #(.K0(K_RESET)) lms (
     .clk(ckr), .rst_n(loop_rst_n), .load(state == RESET || k_load), .k_init(k_load ? k_value : reg_k),
     .enable(lms_en && (state == TRACK || (state == PHASE_ACQ && !searching))), .update(valid),
-    .early(q), .x, .fraction(fcw[9:0]), .mu_shift(mu), .k, .k_round, .saturated(k_saturated)
+    .early(q), .x, .fraction(fcw_used[9:0]), .mu_shift(mu), .k, .k_round, .saturated(k_saturated)
   );
 
   phase_monitor monitor (

@@ -412,13 +412,13 @@ on one edge acts from the next and is correlated with the decision after
 that.
 
 Over a window of 2^17 pb-high decisions (about 262,000 cycles) the logic
-forms the estimate G / G_target as sum prop^2 11226 / (d (281 prop -
-213 rho) 1024) by a 10-bit restoring division. G_target is 0.845 of the gain
+forms the estimate G / G_target as sum prop^2 10591 / (d (281 prop -
+213 rho) 1024) by a 10-bit restoring division. G_target is 0.896 of the gain
 that gives 3.0 MHz in the linear loop, 0.0687 - 0.832 rho / (16 prop) for the
 loop model's loop (update share 0.43, the integral rho / 256 fine LSB). The
 estimate measures the sampler's real gain, metastable window included, while
 the bandwidth figure of the model takes sqrt(2/pi) / sigma_e. The window is
-0.99 ps at tt and 0.30 to 0.47 ps at ss and ff, and aiming at 0.845 of the
+0.99 ps at tt and 0.30 to 0.47 ps at ss and ff, and aiming at 0.896 of the
 3.0 MHz gain centres the figure in its window at every corner (design
 failures, A first bandwidth control held the window but not its target). g
 then moves halfway to the value that puts G on its target, at most a quarter

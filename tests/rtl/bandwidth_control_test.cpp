@@ -16,8 +16,8 @@ constexpr int kRho = 8;
 constexpr int kWindow = 1 << 17;
 
 // Correlation that puts the estimate on its target (256) for prop 40 and rho
-// 8: estimate = C 2^17 prop^2 11226 / (d (281 prop - 213 rho) 1024) with d = prop
-double on_target() { return 256.0 * kProp * (281.0 * kProp - 213.0 * kRho) * 1024 / (kWindow * double(kProp * kProp) * 11226); }
+// 8: estimate = C 2^17 prop^2 10591 / (d (281 prop - 213 rho) 1024) with d = prop
+double on_target() { return 256.0 * kProp * (281.0 * kProp - 213.0 * kRho) * 1024 / (kWindow * double(kProp * kProp) * 10591); }
 
 // g after one window from 256: half the miss, at most a quarter of itself either way, floored like the RTL's shift
 int stepped_scale(int estimate) {
