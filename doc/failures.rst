@@ -282,5 +282,5 @@ A first bandwidth control held the window but not its target
 
    Attempt 2 scaled the kick with the DTC's LSB and then added a correlation trim. All figures are from the loop model on the committed parameter files, seed 1, at the 40 cases of the bandwidth control (``python3 tools/bandwidth_cases.py DIR``, the notes Loop model, section Bandwidth over the cases). With the fixed kick of 78 kHz x FCW/22 (commit 229d690) bw_mhz spanned 1.30 to 5.87 MHz and 12 cases missed. A fit of the kick that gives 3.0 MHz at the three corners and FCW 20, 22, 24 and 21+1/256 found it proportional to (K FCW)^-0.96 and to FCW^-0.08, so the aim became 78 kHz x 4438 / (K FCW), without the factor FCW/22 (residuals -7 to +10%, the largest at the fractional FCW). That kick alone (commit e1851ab with ``--trim 0``) gave 1.93 to 4.78 MHz with 4 cases out, because 3 dB of DCO noise either way moves the bandwidth by a ratio of up to 2.4 at one corner and FCW (ss, FCW 20: 2.02 to 4.78 MHz), more than the 2.25 the window allows. The trim then measures the loop gain by perturbing the DCO's prop code by plus or minus prop on every edge and correlating the sign with the next decision over pb-high cycles (the notes Loop logic, section Bandwidth trim). Aimed at the linear loop's 3.0 MHz, it held ss and ff at 2.74 to 3.48 MHz but put tt at 3.47 to 4.60 MHz, one case out (tt, FCW 24, DCO noise 3 dB low). The estimate agreed with the bandwidth that the model computes with the sampler gain lowered by its metastable window (2.69 to 3.41 MHz at every case) and not with bw_mhz, whose gain sqrt(2/pi)/sigma_e leaves the window out. The window is 0.99 ps at tt against 0.47 and 0.30 ps at ss and ff, so the trim, which sees the real gain, raised the kick at tt by the 25 to 30% that the window takes away.
 
-   Attempt 3 keeps the design of attempt 2 and aims the trim at 0.845 of the gain that gives 3.0 MHz, which centres bw_mhz in its window at every corner. On commit e1851ab, and with the same figures on 4ad6f24, every case holds: bw_mhz 2.26 to 3.86 MHz, 13% above the lower limit and 14% below the upper, with the bandwidth at the windowed gain at 2.20 to 2.91 MHz, jitter at most 1.43 ps, the spur at 21+1/256 at most -50.4 dBc and the closed-loop peaking at most 2.4 dB. The aim is a compromise between the two linearisations: at tt the loop's real bandwidth, by the windowed gain, sits at 2.56 to 2.86 MHz, below the 3.0 MHz aim. With the noise-free logic bench an exact K at FCW 21+1/256 first walked 0.13 code in 10^6 cycles (limit 0.1), because the trim read the unbounded gain of a loop without noise and drove its scale to the floor of 1/4, and a lower kick lets K walk (the entry K drift at FCW 21+1/256 grows as the kick falls). An estimate beyond four times the target now leaves the scale alone, and the walk is 0.016 code.
+   Attempt 3 keeps the design of attempt 2 and aims the trim at 0.845 of the gain that gives 3.0 MHz, which centres bw_mhz in its window at every corner. On commit e1851ab, and with the same figures on 4ad6f24, every case holds: bw_mhz 2.26 to 3.86 MHz, 13% above the lower limit and 14% below the upper, with the bandwidth at the windowed gain at 2.20 to 2.91 MHz, jitter at most 1.43 ps, the spur at 21+1/256 at most -50.4 dBc and the closed-loop peaking at most 2.4 dB. The aim is a compromise between the two linearisations: at tt the loop's real bandwidth, by the windowed gain, sits at 2.56 to 2.86 MHz, below the 3.0 MHz aim. With the noise-free logic bench an exact K at FCW 21+1/256 first walked 0.13 code in 10^6 cycles (limit 0.1), because the trim read the unbounded gain of a loop without noise and drove its scale to the floor of 1/4, and a lower kick lets K walk (the entry K drift at FCW 21+1/256 grows as the kick falls). An estimate beyond four times the target now leaves the scale alone, and the walk is 0.016 code. With the LMS change near a whole FCW merged and the spur's four-million-cycle calibration, the same cases gave 2.10 to 3.80 MHz, 5% above the lower limit, so the aim was raised to 0.896 of the 3.0 MHz gain, which gives 2.23 to 3.98 MHz, 11% inside either limit (commit 6beea57, Loop model, section Bandwidth over the cases).
 

@@ -1057,6 +1057,8 @@ The table gives bw_mhz of each case with four designs, all from the loop model o
 
 bw_mhz spans 1.30 to 5.87 MHz with the fixed kick (12 cases out), 1.93 to 4.78 MHz with the kick from K FCW (4 out), 2.74 to 4.60 MHz with the trim aimed at 3.0 MHz (1 out) and 2.26 to 3.86 MHz as built (none out), which leaves 13% above the lower limit and 14% below the upper. Jitter is at most 1.43 ps, the spur at 21+1/256 at most -50.4 dBc and the peaking at most 2.4 dB. The kick from K FCW alone cannot hold the window, because 3 dB of DCO noise either way moves the bandwidth by up to a ratio of 2.4 at one corner and FCW. With the trim, the scale g ranges over 0.65 to 1.49.
 
+With the LMS change near a whole FCW and its four-million-cycle calibration (section Fractional spur over the range) merged, the same 40 cases on commit a99870b's LMS and the trim at 0.845 gave 2.10 to 3.80 MHz, 5% above the lower limit at ss and ff with the DCO noise 3 dB low at FCW 20. The aim was then raised to 0.896 of the 3.0 MHz gain (10591 in place of 11226 in the estimate), and on commit 6beea57 (``python3 tools/bandwidth_cases.py``, model on the committed parameter files, seed 1) every case holds at 2.23 to 3.98 MHz, 11% inside either limit. The lowest cases are at ss with the DCO noise 3 dB high (2.23 MHz at FCW 22, 2.31 at FCW 20), the highest at tt with it 3 dB low (3.98 MHz at FCW 24). Jitter is at most 1.44 ps, the spur at 21+1/256 at most -52.5 dBc and the peaking at most 2.5 dB.
+
 The trim measures the sampler's real gain, and its estimate agrees with the windowed bandwidth, not with bw_mhz. Over the recorded cycles (about 65,000 pb-high decisions, one estimate's standard deviation about 10%) the estimator gives 0.87 to 1.32 times the windowed bandwidth, and the windowed bandwidth lies at 2.20 to 2.91 MHz against the trim's aim of 0.845 x 3.0 = 2.54 MHz. bw_mhz, whose gain sqrt(2/pi)/sigma_e leaves out the metastable window, is within 6% of the windowed figure at ss and ff, where the window is 0.47 and 0.30 ps, and 12 to 40% above it at tt, where it is 0.99 ps. The trim's aim is set so that bw_mhz is centred in its window at every corner (design failures, A first bandwidth control held the window but not its target).
 
 A cold start with the detour at ff, FCW 22 and the DCO noise 3 dB low (``sesdtc_model cold --params model/params/ff_0p735v_m40c.params --fcw 22 --noise --dco-noise-db -3 --detour 1 --trace-every 20000 --cycles 600000``, commit 4ad6f24) locks at FCW 22 + 1/8 on band 41 from cycle 2,899 with the output off. The DTC_K written at the start is T_V / LSB at FCW 22 (319.274), and the LMS at mu 2^-14 pulls it toward 317.5, the value at 22 + 1/8, for about 250,000 cycles. Once K has calibrated there (317.80 on the last read before), the loop steps to FCW 22 with K rescaled to 319.57 (0.09% above T_V / LSB there), searches again, takes band 40 and opens the output on cycle 254,601 with prop aimed at the calibrated K FCW (7,030, so 49 kHz and prop 27 on the measured K_fine). The trim then starts and has moved g to 0.938 by cycle 600,000. Without the detour, the search at a whole FCW aims the kick at the nominal K FCW of 5,050 (68.5 kHz, prop 36 here), and only the trim takes it down.
