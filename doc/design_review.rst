@@ -174,12 +174,12 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - serious
      - The bandwidth row is judged at FCW 21+1/256 only. At an integer FCW sigma_e falls, and the model gives 5.47 MHz at ff at FCW 22.
      - A bandwidth control in TRACK that measures the loop gain and sets alpha.
-     - Pending (bandwidth-control).
+     - The bandwidth control (kick from K FCW and the correlation trim): bw_mhz at 21+1/256 and bw_fcw_mhz at FCW 20, 22 and 24 at every corner in the model bench, with the model bench's rows bandwidth_fcw, bandwidth_dco_noise and bandwidth_sampler_noise at every corner; python3 tools/bandwidth_cases.py over the 40 cases on the committed parameter files, 2.23 to 3.98 MHz (commit 6beea57, model).
    * - M2
      - serious
      - With 3 dB more DCO noise than the estimate the model gives 1.54 MHz at ss.
      - The bandwidth control, and a list of every noise source the estimate leaves out.
-     - Pending (bandwidth-control).
+     - Row bandwidth_dco_noise (the DCO noise 3 dB above and below its estimate at four FCWs and every corner); Noise estimate notes, list of the sources left out.
    * - M3
      - serious
      - The proportional kick was read as one window's step. ngspice takes a rigid grid on this kit, the ring period beats with it, and sub-nanosecond windows scatter by tens of kHz, so the kick of the settling run, the model and prop_ratio carried up to 32% error.
@@ -244,12 +244,12 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - serious
      - A control that holds the rate of equal decisions mistakes white sampler noise for gain.
      - The control correlates a known perturbation with the decisions.
-     - Pending (bandwidth-control).
+     - The trim correlates a pseudo-random prop perturbation with the next decision; row bandwidth_sampler_noise (0, 0.2 and 0.4 ps of white sampler noise at ss 21+1/256 and ff 22).
    * - P2
      - serious
      - With K 10% high the control raises alpha and slows the LMS ninefold.
      - The control starts after the LMS has converged and freezes when it rises.
-     - Pending (bandwidth-control).
+     - Logic bench r12_trim_k_*: K from 10% and 20% high and low reaches 0.5% on the same cycle with the trim on and frozen, because the trim starts only after the LMS residual has stayed balanced.
    * - P3
      - serious
      - A settling run plus a separate step cost at least 57 CPU-minutes a corner.
@@ -264,7 +264,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - major
      - rho following alpha squared changes the damping when alpha compensates a gain.
      - rho follows alpha in proportion under the bandwidth control.
-     - Pending (bandwidth-control).
+     - The trim scales prop and rho by one factor. The model bench logs the closed-loop peaking beside every bandwidth (at most 2.5 dB over the 40 cases).
 
 Findings after the corners in CI
 --------------------------------
@@ -294,7 +294,7 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - serious
      - The model gives 4.62, 4.87 and 5.25 MHz at ff at FCW 20, 22 and 24, over 4.5 MHz.
      - The kick's aim scaled with the DTC's LSB, then the correlation trim.
-     - Pending (bandwidth-control).
+     - Kick aimed at 78 kHz x 4438 / (K FCW) and the trim: row bandwidth_fcw at every corner; the model bench's rows bandwidth_fcw, bandwidth_dco_noise and bandwidth_sampler_noise at every corner; python3 tools/bandwidth_cases.py over the 40 cases on the committed parameter files, 2.23 to 3.98 MHz (commit 6beea57, model).
    * - N4
      - serious
      - Near a whole FCW the LMS has not converged after two million cycles, and the spur sweep gives -31.5, -35.1 and -29.3 dBc at FCW 20+1/1024.
@@ -314,7 +314,7 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - serious
      - At a whole FCW the LMS learns nothing, so a kick scaled by K cannot tell ff from tt there.
      - K kept and rescaled across FCW writes, and calibration at FCW + 1/8 when no calibrated K is held.
-     - Pending (bandwidth-control).
+     - K is kept across FCW writes and rescaled by the ratio of the DCO periods, and the calibration at FCW + 1/8 is built behind CTRL bit 5, off at reset, because it lengthens a cold start at a whole FCW to 110,000 to 255,000 cycles: logic bench r13_detour_fcw_22, and the model's cold start at ff, FCW 22, DCO noise 3 dB low (Loop model, section Bandwidth over the cases). Without the detour the kick aims at the nominal K FCW and the trim takes the rest. Pending (bandwidth-trim).
    * - Q2
      - serious
      - A one-period balance window reads a -35 dBc residue as balanced half the time.
@@ -324,7 +324,7 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - serious
      - The DTC's LSB rises with its own wire load while the ring's jitter does not, so the scaled kick rises 11 to 16% with doubled loads.
      - The control comes before the wire-load study, and its trim absorbs the shift.
-     - Pending (bandwidth-control, wire-load-study).
+     - Pending (bandwidth-trim, wire-load-study): the trim is in place, and the wire-load study has not run with it.
    * - Q4
      - minor
      - Two starts within one kick of the decision point swap sides every cycle and end where they began, so a correct loop reads as a sign error.
@@ -335,3 +335,68 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - The specification's 30-minute aim is missed by the clean run, and the 75-minute budget would let it grow.
      - None to the budget. .ci/run prints its wall time against the aim.
      - .ci/run prints its wall time against the aim: 92.8 minutes on c7982c1, 80.0 on 77108a2 and 71.2 on c29e5d8 (pending ci-budget).
+
+Findings after closing the corners
+----------------------------------
+
+With every corner's loop rows in CI and track_sign met, the landed design was read again with a clean-clone CI run on a quiet machine (S1 to S10), and a reader given only the specification and the plan's third revision hunted faults in the CI budget, the model, power and mismatch benches, the rule on stores and the order of work. S4, S6, S7 and S10 belong to the mismatch and power benches and the output's duty cycle, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 26 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - The loop and cycles benches shared their presets through build/presets, and the model bench kept its DCO and sampler branches in build/blocks, which the tap-skip fault's copy read, so part of the faulty design's spur came from the design without the fault.
+     - Both stores and their code and tests are gone. The loop and cycles benches each measure their own presets, and the model bench measures every branch, in the fault's copy too.
+     - benches/loop.py, cycles.py and model.py; the clean-clone CI run given in the README, whose tap-skip fault measured every block of the model bench.
+   * - S2
+     - serious
+     - CI grew by half in one round, and without the stores, with the rows still to come, it would reach 93 to 98 minutes against the 120 at which a run stops.
+     - The model bench measures the DCO only at the bands of the FCWs it prints (the searched band at 21+1/256 and the two bands that bracket FCW 20, 22 and 24 with one either side); the sweep of every band is the model_range bench (make model-params), and the spur over 64 or more FCWs is make spur-sweep-all. The logic fault runs on the logic bench, and the tap-skip fault on the model bench at tt, the shortest bench that prints a row of the model, which the specification asks one circuit fault to move. The README says that CI needs the 8-core machine.
+     - Model bench design runs at tt, ss and ff: 11.7, 10.0 and 9.3 CPU-minutes of ngspice against 26.2, 23.8 and 29.6 with every band. .ci/run wall and CPU time and the cost table (Closed loop in ngspice, section CI budget). Pending (ci-budget).
+   * - S3
+     - serious
+     - The bandwidth row is judged at FCW 21+1/256 only, and the model gave 4.62, 4.87 and 5.25 MHz at ff at FCW 20, 22 and 24.
+     - Row bandwidth_fcw on bw_fcw_mhz at FCW 20, 22 and 24 at every corner, with the bandwidth row's limits; the bandwidth control meets it.
+     - Model bench at every corner in CI.
+   * - S4
+     - major
+     - Mismatch is judged at tt alone, while a tap is 1.4 times slower at ss.
+     - The mismatch bench's seeds at ss and ff as a recorded make target.
+     - Pending (mismatch).
+   * - S5
+     - major
+     - The wire-load study, mismatch, power, the flow and the datasheet before the bandwidth control would describe a loop whose kick and logic then change.
+     - The control first, held to three recorded attempts, then the rest.
+     - The bandwidth control is in the design (attempt 3, Design failures); the wire-load study, mismatch, power, the flow and the datasheet follow it.
+   * - S6
+     - major
+     - A mismatch bench of the DTC and the sampler alone would take the DCO's table from a file CI did not make at that corner.
+     - The mismatch bench lists every block and measures the DCO once, without mismatch, at the spur's band.
+     - Pending (mismatch).
+   * - S7
+     - minor
+     - A power bench started from reset spends its first 3,000 cycles in band search with the output gated.
+     - Start from preset codes for FCW 22 with the output enabled and check that ckout toggles at 5.5 GHz; the logic's power from the flow's report.
+     - Pending (power, flow).
+   * - S8
+     - minor
+     - The committed parameter files go stale when a block that loads the ring changes.
+     - make model-params (bench model_range) measures every band itself and names the commit it measured; it is run again after any change to such a block.
+     - Parameter file headers (commit 3e1b492, after the last change to spice/ in 4865243).
+   * - S9
+     - minor
+     - The lock transient plot showed the first loop with its 7.75 ps offset.
+     - tools/plot_lock.py draws the settling runs of the three corners from a signoff run and names it.
+     - doc/img/lock_transient.png, from the clean-clone CI run given in the README.
+   * - S10
+     - major
+     - ckout's duty cycle is 55.7, 58.3 and 54.2% at tt, ss and ff, the ring's own passed through the output buffer, so min_pulse's margin at ss is spent by duty-cycle distortion.
+     - The output stage brings ckout to 50% within 3 points at every corner and wire load; the cycles bench prints duty_pct under a row.
+     - Pending (duty-cycle).
