@@ -155,6 +155,8 @@ A wrong preset frequency would leave a tail. At tt, with the preset fine code mo
 
 The model run that the settling run is compared with decides at the run's own lock mean, so it agrees with the run over the lock window by construction and cannot tell an offset from a tail. The settling runs' lock means (-2.10, -2.22 and -1.80 ps in the CI run on c29e5d8) lie 1.87, 2.10 and 1.60 ps below the cycles bench's decision point at the same corners (-0.23, -0.12 and -0.20 ps), which is ckv's crossing less the ckv and ckvb crossing and leaves out the sampler's own offset. The sampler's own offset has that sign and size (-2.32, -3.10 and -1.23 ps on the sampler bench, -1.45, -1.01 and -1.62 ps in the model bench's own search), and the whole transistor loop at tt held between -1.9 and -2.8 ps from cycle 45 to its end at 69. We therefore read the 1.6 to 2.0 ps as the point where the transistor sampler flips, not as a tail of the take-back, and the logic is unchanged. Neither a settling run on transistors longer than 86 cycles nor a free run that measures the sampler's flip in the loop deck was run here.
 
+The loop bench now also runs the model for 128 cycles from the run's own state with its sampler at the free run's decision point and no noise, and logs its means. In the clean-clone CI run on 4078155 (schematic and Verilated RTL, model on the run's own codes) the model sat at -0.23, -0.09 and -0.29 ps over cycles 32 to 63 and at -0.09, -0.11 and -0.03 ps over cycles 96 to 127 at tt, ss and ff, while the settling runs' lock_mean_ps were -2.10, -2.22 and -1.80 ps. The loop's dynamics from that state leave no tail, so the 1.6 to 2.0 ps lie in where the transistor sampler decides, which the decision point from the ckv and ckvb crossing leaves out (pending sampler-offset). No longer settling run on transistors was made.
+
 Cycles bench
 ------------
 
@@ -487,7 +489,7 @@ At tt the error slewed from 15.7 ps to the decision point by cycle 45 and then h
 CI budget
 ---------
 
-CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. signoff runs one bench a core. The clean-clone run of .ci/run on commit c29e5d8, with nothing else running on the machine, took 4,273 s (71.2 minutes) of wall time, inside the budget, and 424.6 CPU-minutes, 4.6 over it (pending ci-budget). Its longest bench run, the cycles bench at ff, took 39.6 CPU-minutes. Every figure is the same as in the runs on 77108a2 and c7982c1, and the model parameter files are the same at all three corners, comment lines aside; the run adds the row spur_tt (-58.25 dBc) and caught both faults, the tap skip at -27.75 dBc. The runs before it took 4,801 s and 468.7 CPU-minutes on 77108a2, and 5,566 s and 477.5 on c7982c1.
+CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. signoff runs one bench a core. The clean-clone run of .ci/run on commit 4078155, with nothing else running on the machine, took 3,130 s (52.2 minutes) of wall time and 250.6 CPU-minutes, inside the budget, and its longest bench run, the cycles bench at ff, took 29.7 CPU-minutes. It is the first run without the two stores of measurements, with the model bench measuring the DCO only at the bands of the FCWs it prints, and with the rows bandwidth_fcw, bandwidth_dco_noise, bandwidth_sampler_noise and spur_fcw. The machine it ran on ran every bench in about half the CPU time of the one the run on c29e5d8 had (4,273 s and 424.6 CPU-minutes), so the two runs' figures do not compare bench by bench; on b877983, with the stores, a machine of this speed took 2,774 s and 253 CPU-minutes.
 
 The changes that took the cost down, none of which moves a figure:
 
@@ -499,7 +501,7 @@ The changes that took the cost down, none of which moves a figure:
 
 Without the stores the cycles bench measures its presets again. A design run of the presets alone at ff (loop.measure_presets on the ff header and the cells of the model bench, schematic, on commit 732b8d2, one ngspice run at a time on the shared machine) took 3.1 CPU-minutes: 36 s for the band search, 12 s for the DCO table, 110 s for the kick slope and 31 s for the DTC step, and it gave band 41, prop 43 and K 310.4. The cycles bench at ff, 39.6 CPU-minutes with its presets read in the run on c29e5d8, therefore comes to about 43 to 44 with them measured, under the 45 of one bench run but with little room. Nothing else that the bench measures could go without moving a figure: each of its three logic builds (about 12 s of CPU each) carries reset values that the presets or the run before it decide, and every run and measurement feeds the presets, the fine code or the start phase. None of this has run in CI yet.
 
-The CPU minutes below are those each bench printed in the run on c29e5d8 (for the dco and model benches, their ngspice runs alone).
+The CPU minutes below are those each bench printed in the run on 4078155 (for the dco and model benches, their ngspice runs alone), beside the sums of the run on c29e5d8 on the slower machine.
 
 .. list-table::
    :header-rows: 1
@@ -509,55 +511,55 @@ The CPU minutes below are those each bench printed in the run on c29e5d8 (for th
      - ss_0p665v_125c
      - ff_0p735v_m40c
      - Sum
-     - Sum on 77108a2
+     - Sum on c29e5d8
    * - dco (probes and band table, ngspice)
-     - 18.2
-     - 21.2
-     - 17.7
+     - 8.4
+     - 10.1
+     - 8.0
+     - 26.6
      - 57.1
-     - 51.7
    * - dtc
-     - 7.8
-     - 9.8
-     - 6.8
+     - 3.8
+     - 4.6
+     - 3.2
+     - 11.6
      - 24.4
-     - 21.8
    * - dtc, wire loads doubled
-     - 8.3
-     - 9.5
-     - 7.2
+     - 3.9
+     - 4.8
+     - 3.7
+     - 12.5
      - 25.0
-     - 23.7
-   * - model (ngspice, with every band of FCW 20 to 24)
-     - 26.2
-     - 23.8
-     - 29.6
+   * - model (ngspice, the bands of the FCWs it prints; every band on c29e5d8)
+     - 10.2
+     - 10.5
+     - 9.6
+     - 30.3
      - 79.6
-     - 74.4
-   * - loop (settling run, 64 reference cycles, with the measurements)
-     - 38.5
-     - 37.6
-     - 38.0
+   * - loop (settling run, 64 reference cycles, with its own measurements)
+     - 19.5
+     - 19.6
+     - 20.5
+     - 59.6
      - 114.1
-     - 110.0
-   * - cycles (measurements read from the loop bench's)
-     - 35.3
-     - 32.1
-     - 39.6
+   * - cycles (with its own measurements; read from the loop bench's on c29e5d8)
+     - 24.6
+     - 23.0
+     - 29.7
+     - 77.3
      - 107.0
-     - 112.6
-   * - fault dtc_tap_skip (model bench, ngspice; DCO and sampler read)
-     - 4.8
+   * - fault dtc_tap_skip (model bench at tt, ngspice, every branch; DTC alone on c29e5d8)
+     - 11.5
      -
      -
+     - 11.5
      - 4.8
-     - 61.4 (three corners, every branch)
 
-These add up to 412.0 CPU-minutes; the rest of the 424.6 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The wall time splits into 1.3 minutes of build and tests, 65.0 minutes of rows (3,898 s) and 5.0 minutes of faults (299 s). signoff starts the benches in the order of the rows, so the cycles bench at ff started 24.3 minutes in, when the model bench at ss ended, and ended the rows phase 40.7 minutes later.
+These add up to 229.4 CPU-minutes; the rest of the 250.6 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The wall time splits into 4.7 minutes of build and tests, 41.3 minutes of rows (2,475 s) and 6.2 minutes of faults (373 s).
 
-The fault's 56.6 CPU-minutes less and the cycles bench's shorter tail are offset in part by a slower machine: the benches that ran as before took 4 to 12% more CPU than in the run on 77108a2, summed over the corners (the loop bench 114.1 minutes against 110.0, the dco bench 57.1 against 51.7; one bench run from 9% less to 26% more), although each printed the same figures. A run costs more CPU the more runs share the machine. Design runs here on 2026-12-22, with nothing else running, measured that on copies of one deck (the cycles bench's first free run at ff from the run on c7982c1, cut to 2 ns, schematic): one copy alone took 17.7 s of user time, four side by side 17.4 to 18.3 s, six 18.3 to 21.6 s, and eight 18.8 to 27.7 s and, again, 19.4 to 26.3 s (22.2 and 22.3 s on average). Later that day, before the CI run on c29e5d8, eight copies took 19.2 to 26.3 s (23.6 s on average), and eight each pinned to a core of its own 18.6 to 27.4 s (23.1 s), those on cores 3, 4 and 7 near 18.7 s and the other five near 25 s, so pinning does not help; five took 19.4 to 20.4 s, six 19.4 to 26.0 s and seven 20.3 to 24.9 s. With all eight cores busy a run costs about a quarter more CPU than alone, and how much more varies from run to run. The design runs at tt on 77108a2 (three benches on the machine) took 16.7 CPU-minutes for the model bench's ngspice runs, 25.6 for the loop bench and 26.9 for the cycles bench, against 26.2, 38.5 and 35.3 in this CI run beside seven others, with the same figures to the last digit.
+On c29e5d8, on the slower machine, the fault's 56.6 CPU-minutes less and the cycles bench's shorter tail are offset in part by a slower machine: the benches that ran as before took 4 to 12% more CPU than in the run on 77108a2, summed over the corners (the loop bench 114.1 minutes against 110.0, the dco bench 57.1 against 51.7; one bench run from 9% less to 26% more), although each printed the same figures. A run costs more CPU the more runs share the machine. Design runs here on 2026-12-22, with nothing else running, measured that on copies of one deck (the cycles bench's first free run at ff from the run on c7982c1, cut to 2 ns, schematic): one copy alone took 17.7 s of user time, four side by side 17.4 to 18.3 s, six 18.3 to 21.6 s, and eight 18.8 to 27.7 s and, again, 19.4 to 26.3 s (22.2 and 22.3 s on average). Later that day, before the CI run on c29e5d8, eight copies took 19.2 to 26.3 s (23.6 s on average), and eight each pinned to a core of its own 18.6 to 27.4 s (23.1 s), those on cores 3, 4 and 7 near 18.7 s and the other five near 25 s, so pinning does not help; five took 19.4 to 20.4 s, six 19.4 to 26.0 s and seven 20.3 to 24.9 s. With all eight cores busy a run costs about a quarter more CPU than alone, and how much more varies from run to run. The design runs at tt on 77108a2 (three benches on the machine) took 16.7 CPU-minutes for the model bench's ngspice runs, 25.6 for the loop bench and 26.9 for the cycles bench, against 26.2, 38.5 and 35.3 in this CI run beside seven others, with the same figures to the last digit.
 
-The wall time is inside the budget; the CPU is 1.1% over it, and this was the third recorded attempt (Design failures, CI over its budget on this machine), so ci-budget stays pending with this run's figures. What is left is the work that the rows need, run eight at a time: the settling run spends 82% of its time in the DTC's 477 transistors (profile on 4b7705b, section Profile of the settling run), and the dco bench and the model bench's range runs measure every band they need at the kit's 3.6 ps grid. The specification's 30-minute aim is missed by 2.4 times (finding Q5).
+On 4078155 both the wall time and the CPU are inside the budget, on the faster of the two machines. The run on c29e5d8 was the third recorded attempt at the budget on the slower one (Design failures, CI over its budget on this machine), and at the ratio the two machines showed on the same work (2,774 s and 253 CPU-minutes against 4,273 s and 425 on b877983 and c29e5d8) this run would take about 80 minutes and 420 CPU-minutes there (an estimate, not a run), so ci-budget stays pending with both runs' figures. The specification's 30-minute aim is missed by 1.7 times (finding Q5).
 
 Profile of the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -304,7 +304,7 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - minor
      - After the slew the error stays 1.6 to 2.0 ps below the decision point through cycles 32 to 64, in the transistors and the model alike.
      - Find whether the first slew's integral take-back leaves it, and print the model's mean over a later window.
-     - Model runs from the preset state leave no offset after the take-back, and the 1.6 to 2.0 ps match the sampler's own offset, which the decision point leaves out (Closed loop in ngspice, section Lock window after the slew). The loop bench does not print the model's later mean yet (pending lock-tail).
+     - Model runs from the preset state leave no offset after the take-back, and the 1.6 to 2.0 ps match the sampler's own offset, which the decision point leaves out (Closed loop in ngspice, section Lock window after the slew). The loop bench logs the model's mean from the run's own state, deciding at the free run's decision point: in the clean-clone CI run on 4078155 the model sat at -0.23, -0.09 and -0.29 ps over cycles 32 to 63 and -0.09, -0.11 and -0.03 ps over cycles 96 to 127 at tt, ss and ff, against lock_mean_ps of -2.10, -2.22 and -1.80 ps, so the loop's dynamics leave no tail and the offset lies in where the transistor sampler decides (pending sampler-offset).
    * - N6
      - major
      - The DTC INL is 1.43 ps at ss and 1.08 to 1.94 ps with doubled wire loads, against the 1.0 ps the spur budget assumes.
@@ -334,7 +334,7 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - minor
      - The specification's 30-minute aim is missed by the clean run, and the 75-minute budget would let it grow.
      - None to the budget. .ci/run prints its wall time against the aim.
-     - .ci/run prints its wall time against the aim: 92.8 minutes on c7982c1, 80.0 on 77108a2 and 71.2 on c29e5d8 (pending ci-budget).
+     - .ci/run prints its wall time against the aim: 92.8 minutes on c7982c1, 80.0 on 77108a2, 71.2 on c29e5d8 and 52.2 on 4078155 on a faster machine (pending ci-budget).
 
 Findings after closing the corners
 ----------------------------------
@@ -354,17 +354,17 @@ With every corner's loop rows in CI and track_sign met, the landed design was re
      - serious
      - The loop and cycles benches shared their presets through build/presets, and the model bench kept its DCO and sampler branches in build/blocks, which the tap-skip fault's copy read, so part of the faulty design's spur came from the design without the fault.
      - Both stores and their code and tests are gone. The loop and cycles benches each measure their own presets, and the model bench measures every branch, in the fault's copy too.
-     - benches/loop.py, cycles.py and model.py; the clean-clone CI run given in the README, whose tap-skip fault measured every block of the model bench.
+     - benches/loop.py, cycles.py and model.py. In the clean-clone CI run on 4078155 the tap-skip fault's copy measured every block of the model bench (11.5 CPU-minutes of ngspice) and gave -23.6 dBc at tt.
    * - S2
      - serious
      - CI grew by half in one round, and without the stores, with the rows still to come, it would reach 93 to 98 minutes against the 120 at which a run stops.
      - The model bench measures the DCO only at the bands of the FCWs it prints (the searched band at 21+1/256 and the two bands that bracket FCW 20, 22 and 24 with one either side); the sweep of every band is the model_range bench (make model-params), and the spur over 64 or more FCWs is make spur-sweep-all. The logic fault runs on the logic bench, and the tap-skip fault on the model bench at tt, the shortest bench that prints a row of the model, which the specification asks one circuit fault to move. The README says that CI needs the 8-core machine.
-     - Model bench design runs at tt, ss and ff: 11.7, 10.0 and 9.3 CPU-minutes of ngspice against 26.2, 23.8 and 29.6 with every band. .ci/run wall and CPU time and the cost table (Closed loop in ngspice, section CI budget). Pending (ci-budget).
+     - The clean-clone CI run on 4078155: 3,130 s and 250.6 CPU-minutes, the model bench 10.2, 10.5 and 9.6 CPU-minutes of ngspice (cost table, Closed loop in ngspice, section CI budget). That machine is about twice as fast as the one that ran c29e5d8. Pending (ci-budget).
    * - S3
      - serious
      - The bandwidth row is judged at FCW 21+1/256 only, and the model gave 4.62, 4.87 and 5.25 MHz at ff at FCW 20, 22 and 24.
      - Row bandwidth_fcw on bw_fcw_mhz at FCW 20, 22 and 24 at every corner, with the bandwidth row's limits; the bandwidth control meets it.
-     - Model bench at every corner in CI.
+     - Model bench at every corner in the clean-clone CI run on 4078155: 3.34, 3.73 and 3.49 MHz at tt, 2.33, 2.41 and 2.44 at ss, 2.69, 2.57 and 2.87 at ff (model on schematic parameters).
    * - S4
      - major
      - Mismatch is judged at tt alone, while a tap is 1.4 times slower at ss.
@@ -394,7 +394,7 @@ With every corner's loop rows in CI and track_sign met, the landed design was re
      - minor
      - The lock transient plot showed the first loop with its 7.75 ps offset.
      - tools/plot_lock.py draws the settling runs of the three corners from a signoff run and names it.
-     - doc/img/lock_transient.png, from the clean-clone CI run given in the README.
+     - doc/img/lock_transient.png, from the settling runs of the clean-clone CI run on 4078155.
    * - S10
      - major
      - ckout's duty cycle is 55.7, 58.3 and 54.2% at tt, ss and ff, the ring's own passed through the output buffer, so min_pulse's margin at ss is spent by duty-cycle distortion.

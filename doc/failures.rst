@@ -34,7 +34,7 @@ The loop locks with a static 7.75 ps timing error
    In the 140-cycle transistor run at the typical corner the error fell from 15.6 ps to about 7.7 ps in 60 cycles and stayed there within 0.6 ps, so lock_error_ps reads 8.29 ps against the 10 ps limit. The error is taken between the vdd/2 crossings of ckv and fref_d at the sampler's inputs, while the loop drives to the sampler's own decision point. The DCO's ckvb leads ckv by one small inverter delay (its output buffer has no cross-coupled pair), and the StrongARM compares ckv with ckvb. Not fixed yet: either the DCO gives complementary outputs with no skew or the sampler's input inverters are matched in the loop. The settle figure counts settling to within 5 ps of zero, so it is not printed for this run.
 
 CI over its budget on this machine
-   The budget is 75 minutes of wall time and 420 CPU-minutes on 8 cores, 45 for one bench run. The clean-clone run on c7982c1 (attempt 1), the first with the circuit fault, the model bench's range runs and the cycles bench's second free run in CI, took 92.8 minutes and 477.5 CPU-minutes with nothing else running, and the cycles bench at ff 45.2. The causes: the loop and cycles benches of each corner measured the same presets twice (about 6 CPU-minutes a bench), the faults ran one ngspice run at a time after every row (22 minutes of wall time), and a run costs about a quarter more CPU with all eight cores busy than with four (copies of one deck, section CI budget of the closed-loop notes). Attempt 2, on 77108a2: the two benches share one set of presets under a digest of their inputs, the model bench measures the DCO, the sampler and the DTC side by side, and a bench runs more ngspice runs only on idle cores. The run gave every figure as before in 80.0 minutes and 468.7 CPU-minutes, the cycles bench at ff 41.7; the faults' phase fell from 22 to 11.6 minutes, but running them on more cores cost 6.4 CPU-minutes more. Still over on both counts. Attempt 3, on c29e5d8: the tap-skip fault is judged on the spur at tt alone (row spur_tt), and the model bench keeps its DCO and sampler branches, which simulate no DTC, under a digest of what they simulate, so the faulty copy measured only its DTC (4.8 CPU-minutes in place of 61.4, the faults' phase 299 s in place of 693); the cycles bench stops 4.5 reference periods after its last edge, and CI builds with make -j. A shorter start-up for the whole-deck runs was tried and not taken, because the bias's vbp reaches its level only about 5 ns after every start tried (Closed loop in ngspice, section Cycles bench). The run gave every figure as before in 71.2 minutes, inside the budget, and 424.6 CPU-minutes, 4.6 over it, on a machine on which the benches that ran as before took 4 to 12% more CPU than in attempt 2. After three attempts the CPU stays pending (ci-budget) with that figure. What is left is simulation that the rows need at the kit's 3.6 ps grid, most of it the DTC's 477 transistors in the loop decks, and a quarter more CPU a run with all eight cores busy; no row or measurement was dropped to save time.
+   The budget is 75 minutes of wall time and 420 CPU-minutes on 8 cores, 45 for one bench run. The clean-clone run on c7982c1 (attempt 1), the first with the circuit fault, the model bench's range runs and the cycles bench's second free run in CI, took 92.8 minutes and 477.5 CPU-minutes with nothing else running, and the cycles bench at ff 45.2. The causes: the loop and cycles benches of each corner measured the same presets twice (about 6 CPU-minutes a bench), the faults ran one ngspice run at a time after every row (22 minutes of wall time), and a run costs about a quarter more CPU with all eight cores busy than with four (copies of one deck, section CI budget of the closed-loop notes). Attempt 2, on 77108a2: the two benches share one set of presets under a digest of their inputs, the model bench measures the DCO, the sampler and the DTC side by side, and a bench runs more ngspice runs only on idle cores. The run gave every figure as before in 80.0 minutes and 468.7 CPU-minutes, the cycles bench at ff 41.7; the faults' phase fell from 22 to 11.6 minutes, but running them on more cores cost 6.4 CPU-minutes more. Still over on both counts. Attempt 3, on c29e5d8: the tap-skip fault is judged on the spur at tt alone (row spur_tt), and the model bench keeps its DCO and sampler branches, which simulate no DTC, under a digest of what they simulate, so the faulty copy measured only its DTC (4.8 CPU-minutes in place of 61.4, the faults' phase 299 s in place of 693); the cycles bench stops 4.5 reference periods after its last edge, and CI builds with make -j. A shorter start-up for the whole-deck runs was tried and not taken, because the bias's vbp reaches its level only about 5 ns after every start tried (Closed loop in ngspice, section Cycles bench). The run gave every figure as before in 71.2 minutes, inside the budget, and 424.6 CPU-minutes, 4.6 over it, on a machine on which the benches that ran as before took 4 to 12% more CPU than in attempt 2. After three attempts the CPU stays pending (ci-budget) with that figure. What is left is simulation that the rows need at the kit's 3.6 ps grid, most of it the DTC's 477 transistors in the loop decks, and a quarter more CPU a run with all eight cores busy; no row or measurement was dropped to save time. Both stores of attempts 2 and 3 were then taken out, because benches share no results and a fault's copy must measure everything its rows use; the model bench now measures the DCO only at the bands of the FCWs it prints. The clean-clone run on 4078155 took 52.2 minutes and 250.6 CPU-minutes on a machine about twice as fast, and ci-budget stays pending until the specification is built.
 
 Logic
 -----

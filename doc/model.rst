@@ -509,6 +509,8 @@ The sweeps below ran on commit 7e949ac, whose LMS is that of d6e9f62, with the c
 
 Every FCW of the sweep meets the -35 dBc limit and the -40 dBc stretch at every corner. Near a whole FCW the spur is -51.7 to -57.6 dBc at tt, -46.4 to -53.9 dBc at ss and -52.7 to -62.3 dBc at ff, so the worst spur of every corner now sits on a fold, where it comes from the DTC's 16-code pattern and not from K. The closest to the stretch are four folds at ss between -40.76 and -41.50 dBc (22+6/10, 22+7/10, 22+8/10 and 23+1/10). At tt and ss the folds (median -48.7 and -43.1 dBc) lie well above the FCWs near a whole number, and at ff every FCW between the ends but 21+1/256, those near a whole number and the halves is a fold (median -51.7 dBc). At FCW 20 at tt, K is close to 256, a whole multiple of 16, so the pattern hardly jumps at the wrap and the folds m/16 stay below -67 dBc. FCW n+1/2 has its only fractional tone at f_R/2, which the report does not search, so it reads no tone.
 
+The sweep was run again on commit 4078155, with the bandwidth control in the logic (``SESDTC_JOBS=8 make spur-sweep-all``, the same FCWs, parameter files and calibration, model on schematic parameters), and the plot below is from that run. Every FCW locked and met the -35 dBc limit and the -40 dBc stretch: the worst spur was -46.00 dBc at 23+73/512 at tt, -40.75 dBc at 22+717/1024 at ss and -47.65 dBc at 22+51/1024 at ff, within 3/1024 of a whole FCW at most -50.42, -45.39 and -55.41 dBc, and -54.02 and -52.35, -48.65 and -47.75, -57.39 and -55.79 dBc at 20+1/1024 and 23+1023/1024. The bandwidth over the sweep lay at 3.16 to 3.88, 2.31 to 2.95 and 2.53 to 3.31 MHz at tt, ss and ff.
+
 .. image:: img/spur_sweep.png
 
 Bandwidth over the cases

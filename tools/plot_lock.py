@@ -28,6 +28,8 @@ def main():
     parser.add_argument("title", help="the run that made the curves")
     parser.add_argument("runs", nargs="+", help="CORNER=timing_error.csv")
     parser.add_argument("--window", type=int, default=32, help="lock window at the end of each run")
+    parser.add_argument("--from-cycle", type=int, default=2,
+                        help="first cycle drawn; the cycles before the alignment cycle carry no start error")
     arguments = parser.parse_args()
 
     figure, axis = plt.subplots(figsize=(7.0, 3.6), dpi=100)
@@ -37,8 +39,12 @@ def main():
         if not corner or not path:
             raise SystemExit(f"{item}: give each run as CORNER=timing_error.csv")
         cycle, error = load(path)
-        axis.plot(cycle, error, ".-", markersize=3, linewidth=0.6, label=corner)
+        kept = cycle >= arguments.from_cycle
+        if not np.any(kept):
+            raise SystemExit(f"{path}: no cycle from {arguments.from_cycle} on")
         ends.add(int(cycle[-1]) + 1)
+        cycle, error = cycle[kept], error[kept]
+        axis.plot(cycle, error, ".-", markersize=3, linewidth=0.6, label=corner)
     for end in sorted(ends):
         axis.axvspan(end - arguments.window, end, color="tab:green", alpha=0.08)
     axis.axhline(LIMIT_PS, color="grey", linestyle=":", linewidth=0.8, label="lock_error limit")

@@ -22,7 +22,7 @@ sesdtc is a fractional-N clock IP that gives a SerDes transmitter its 5.0 to 6.0
 
 Every figure names the run that made it and its level: schematic (transistor netlists with junction areas and estimated wire loads, nothing is extracted), Verilated RTL, or model (the event-driven loop model on block parameters measured from the schematic). Figures not listed are not measured yet and stand in `signoff/pending`, with every row that is still missed. The three values are at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c.
 
-Block, model and loop figures come from the clean-clone run of .ci/run on commit c29e5d8, with nothing else running on the machine (every figure the same as in the runs on 77108a2 and c7982c1), whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The figures of the DCO's band nearest 5.5 GHz come from the clean-clone run on eaf2357, when the dco bench still measured them; they are now `make dco-char`. The logic figures come from the logic bench in the c29e5d8 run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores.
+Block, model and loop figures come from the clean-clone run of .ci/run on commit 4078155, with nothing else running on the machine, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The block and loop figures are the same as in the runs on c29e5d8, 77108a2 and c7982c1; the model's figures moved with the bandwidth control and the LMS change near whole FCWs. The figures of the DCO's band nearest 5.5 GHz come from the clean-clone run on eaf2357, when the dco bench still measured them; they are now `make dco-char`. The logic figures come from the logic bench in the 4078155 run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores. That machine ran the same benches in about half the CPU time of the one the run on c29e5d8 had, so CPU times of the two runs do not compare.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Block, model and loop figures come from the clean-clone run of .ci/run on commit
 | Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 0.982 / 1.023 / 0.948 | dco on eaf2357 (now dco_char) | schematic |
 | ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.48 / 0.22 / 0.45 ps | dco on eaf2357 (now dco_char) | schematic |
 | DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.01 / 2.64 / 6.11 mW | dco on eaf2357 (now dco_char) | schematic |
-| CPU time of the dco bench (ngspice, probes and band table) |  | 18.2 / 21.2 / 17.7 minutes | dco |  |
+| CPU time of the dco bench (ngspice, probes and band table) |  | 8.4 / 10.1 / 8.0 minutes | dco |  |
 | DTC range, codes 0 and 511 simulated (range_ps) | at least 240 ps | 399.4 / 561.0 / 291.3 ps | dtc, 2 ps step | schematic |
 | DTC range, wire loads doubled | at least 240 ps | 494.8 / 702.7 / 354.9 ps | dtc at wire_cap 3e-16 | schematic |
 | DTC LSB (lsb_ps) | 0.5 to 0.8 ps | 0.782 / 1.098 / 0.569 ps | dtc | schematic |
@@ -47,7 +47,7 @@ Block, model and loop figures come from the clean-clone run of .ci/run on commit
 | DTC split error, wire loads doubled | at most 0.1 ps | 0.095 / 0.022 / 0.165 ps | dtc at wire_cap 3e-16 | schematic |
 | DTC fine span against a tap (fine_span_ratio) | 1 within 2% | 1.017 / 1.028 / 1.036 | dtc | schematic |
 | Extra fref_d edges (glitches) | 0 | 0 / 0 / 0 | dtc | schematic |
-| CPU time of the dtc bench, single and doubled wire loads |  | 7.8 and 8.3 / 9.8 and 9.5 / 6.8 and 7.2 minutes | dtc |  |
+| CPU time of the dtc bench, single and doubled wire loads |  | 3.8 and 3.9 / 4.6 and 4.8 / 3.2 and 3.7 minutes | dtc |  |
 | Outputs unknown after reset (reset_unknowns) | 0 | 0 | logic (Icarus) | RTL |
 | Failed checks of the logic bench (failures) | 0 | 0 of 60, one of them a listed miss | logic | Verilated RTL in the model |
 | Logic bench with the LMS sign fault planted | more than 0 | caught | faults | Verilated RTL in the model |
@@ -61,18 +61,25 @@ The loop model runs the Verilated logic against block parameters that the model 
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
-| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -58.3 / -54.2 / -65.0 dBc | model | model on schematic parameters |
-| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.62 / 0.98 / 0.36 ps | model | model on schematic parameters |
-| Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.02 / 2.10 / 4.31 MHz | model | model on schematic parameters |
-| CPU time of the bench's ngspice runs, every band of FCW 20 to 24 included |  | 26.2 / 23.8 / 29.6 minutes | model |  |
+| Fractional spur at FCW 21+1/256 after the LMS (spur_dbc) | at most -35 dBc (-40 stretch) | -54.8 / -55.9 / -59.7 dBc | model | model on schematic parameters |
+| Integrated jitter, 100 kHz to 50 MHz, estimate (jitter_ps) | at most 5 ps | 0.66 / 0.89 / 0.51 ps | model | model on schematic parameters |
+| Loop bandwidth, sampler gain sqrt(2/pi)/sigma_e (bw_mhz) | 2.0 to 4.5 MHz | 3.29 / 2.84 / 2.82 MHz | model | model on schematic parameters |
+| Loop bandwidth at FCW 20, 22 and 24 (bw_fcw_mhz, project row bandwidth_fcw) | 2.0 to 4.5 MHz | 3.34, 3.73, 3.49 / 2.33, 2.41, 2.44 / 2.69, 2.57, 2.87 MHz | model | model on schematic parameters |
+| Jitter at FCW 20, 22 and 24, estimate (jitter_ps) | at most 5 ps | 0.68, 0.63, 0.60 / 1.01, 0.91, 0.86 / 0.54, 0.51, 0.46 ps | model | model on schematic parameters |
+| Bandwidth at the four FCWs with the DCO noise 3 dB above and below its estimate (bw_dco_noise_mhz, project row bandwidth_dco_noise) | 2.0 to 4.5 MHz | 2.79 to 4.07 / 2.16 to 2.67 / 2.51 to 3.05 MHz | model | model on schematic parameters |
+| Bandwidth with 0, 0.2 and 0.4 ps of white sampler noise, ss at 21+1/256, ff at FCW 22 (bw_sampler_noise_mhz, project row bandwidth_sampler_noise) | 2.0 to 4.5 MHz | not run / 2.84, 2.80, 2.79 / 2.57, 2.71, 2.84 MHz | model | model on schematic parameters |
+| Spur at FCW 20+1/1024 and 23+1023/1024 after four million cycles of calibration (spur_fcw_dbc, project row spur_fcw) | at most -35 dBc (-40 stretch) | -53.1, -51.5 / -48.6, -47.8 / -57.8, -56.1 dBc | model | model on schematic parameters |
+| CPU time of the bench's ngspice runs (the bands of the FCWs it prints) |  | 10.2 / 10.5 / 9.6 minutes | model |  |
 
-The model bench measures every band that FCW 20 to 24 can need at its corner, in CI too, and the committed parameter files are its files from design runs (`make model-params CORNER=...`). The model locks at FCW 20, 22 and 24 at every corner. Over FCW 20 to 24 (`make spur-sweep-all`, 64 to 81 FCWs a corner) the worst fractional spur is -31.5, -35.1 and -29.3 dBc at tt, ss and ff, each at FCW 20+1/1024, where the LMS has not converged after the spur row's two million cycles. Between the ends it is -45.8, -40.2 and -47.4 dBc, at fractions that fold the DTC's 16-code pattern into the loop bandwidth (model on schematic parameters, notes Loop model, section Fractional spur over the range).
+The model bench measures the DCO fully at the band of FCW 21+1/256 and, for FCW 20, 22 and 24, only the two bands that bracket each target and one band either side, so the model picks the band it would pick from a sweep of every band. The committed parameter files come from that sweep (bench model_range, `make model-params CORNER=...`), which names the commit it measured (3e1b492, after the last change to spice/). Near a whole FCW the LMS now averages x over 32 or 64 edges, and the spur rows are judged after four million cycles of calibration from K 5% high. Over FCW 20 to 24 (`make spur-sweep-all`, 65 to 103 FCWs a corner, committed parameter files) every FCW meets -35 dBc and the -40 dBc stretch at every corner: the worst spur is -46.0, -40.8 and -47.7 dBc at tt, ss and ff, each at a fraction that folds the DTC's 16-code pattern into the loop bandwidth, and within 3/1024 of a whole FCW it is at most -50.4, -45.4 and -55.4 dBc (commit 4078155, model on schematic parameters, notes Loop model, section Fractional spur over the range).
 
-The tracking kick is 78 kHz x FCW/22 (the logic's KICK reset value and the model's presets). The plan's 130 kHz assumed a sigma_e of 1 ps, and with the simulated sigma_e the bandwidth came out at 5.4 and 6.6 MHz at tt and ff. 84 kHz held the window until the DTC table stopped reading its odd taps 0.4 ps slow at ff: with the true INL sigma_e at ff fell to 0.52 ps and the bandwidth rose to 4.73 MHz. No fixed kick leaves much margin at both ss and ff, which is why the plan adds a bandwidth control (pending). The loop benches preset prop for the same 78 kHz.
+A bandwidth control holds the loop gain. The band search aims the kick alpha K_fine at 78 kHz x 4438 / (K FCW), where K FCW = 1/(f_R LSB) follows the DTC's LSB and with it the inverters' speed and the ring's jitter (the nominal 5,050 serves until the LMS has calibrated K, or while K sits at a rail). In TRACK, once the LMS residual has stayed balanced, a trim perturbs the prop code by plus or minus its own value on every reference edge with a pseudo-random sign and correlates the sign with the decision after each pb-high cycle. That gives the loop gain whatever sigma_e is made of, white sampler noise included, and the trim scales prop and rho together toward 0.896 of the linear loop's gain for 3.0 MHz over windows of 2^17 decisions. K is kept across FCW writes and rescaled by the ratio of the DCO periods. Over 40 model cases (FCW 20, 22, 24 and 21+1/256 at three corners with the DCO noise as estimated and 3 dB either way, and 0.2 and 0.4 ps of white sampler noise at ss and ff) bw_mhz lies at 2.23 to 3.98 MHz (`python3 tools/bandwidth_cases.py`, commit 6beea57, committed parameter files). A fixed kick of 78 kHz x FCW/22 gave 1.30 to 5.87 MHz over the same cases. The calibration at FCW + 1/8 near a whole FCW is built behind a control bit and off at reset, because it lengthens a cold start there to 110,000 to 255,000 cycles; one gain estimate scatters by about 6.5% against the 5% aimed at (pending bandwidth-trim, notes Logic and Loop model). The loop benches preset prop for 78 kHz x FCW/22, because their 64 cycles end long before the trim starts.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
 The closed loop runs by the specification's two-run scheme at every corner. The settling run (bench loop) has a behavioural oscillator and counter fitted at the corner and every other block on transistors, with the Verilated logic acting. It starts from preset codes 15 ps from lock and runs as many reference cycles as the loop model takes to settle from the same state, 30% more and the 32-cycle window (at most 86, now 64 at every corner), and lock_error_ps is the largest timing error over the last 32. The loop model then runs from the settling run's own codes, oscillator table and start error, and step_error_pct compares how many cycles each takes to settle within 5 ps of its lock mean. The cycles bench runs the whole deck on transistors from lock, thirteen cycles 6 ps late of the sampler's decision point and eleven cycles about 6 ps early, each judged over its last ten, and then stops the reference. Every net the logic reads carries a flip-flop input and its wire in both decks. The whole transistor loop from a 15 ps start (make loop-transistors, 70 cycles) gave lock_error_ps 4.24, 8.40 and 2.87 at tt, ss and ff; at ss it was still slewing at the end of the run. The notes Closed loop in ngspice describe the benches and the runs.
+
+![Settling runs at three corners](doc/img/lock_transient.png)
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
@@ -82,7 +89,7 @@ The closed loop runs by the specification's two-run scheme at every corner. The 
 | Cycles to settle within 5 ps of the lock mean (settle_cycles) |  | 27 / 28 / 29 | loop | schematic and Verilated RTL, fitted oscillator and counter |
 | The same in the model from the run's own state (model_settle_cycles) |  | 26 / 26 / 26 | loop | schematic and Verilated RTL, fitted oscillator and counter |
 | Model against the settling run (step_error_pct) | at most 20% | 3.70 / 7.14 / 10.34% | loop | schematic and Verilated RTL, fitted oscillator and counter |
-| CPU time of the loop bench (measurements and settling run) |  | 38.5 / 37.6 / 38.0 minutes | loop |  |
+| CPU time of the loop bench (measurements and settling run) |  | 19.5 / 19.6 / 20.5 minutes | loop |  |
 | Counter increments wrong over both starts (count_errors) | 0 | 0 / 0 / 0 | cycles | schematic and Verilated RTL |
 | Decisions of the wrong sign, and a difference of the two starts' changes of the wrong sign (sign_errors) | 0 | 0 / 0 / 0 | cycles | schematic and Verilated RTL |
 | Correction over eight cycles, half the difference of the starts |  | +1.50 / +1.58 / +1.29 ps | cycles | schematic and Verilated RTL |
@@ -90,11 +97,11 @@ The closed loop runs by the specification's two-run scheme at every corner. The 
 | Lock offset on transistors, mean decision point (lock_offset_ps) |  | -0.23 / -0.12 / -0.20 ps | cycles | schematic and Verilated RTL |
 | Loss of reference flagged and output gated (lor_cycles) | at most 4 cycles | 2.84 / 2.82 / 2.78 | cycles | schematic and Verilated RTL |
 | Shortest output pulse (min_pulse_pct) | at least 40% | 44.01 / 41.49 / 45.54% | cycles | schematic and Verilated RTL |
-| CPU time of the cycles bench (measurements read from the loop bench's) |  | 35.3 / 32.1 / 39.6 minutes | cycles |  |
+| CPU time of the cycles bench (its own measurements) |  | 24.6 / 23.0 / 29.7 minutes | cycles |  |
 
 The cycles bench judges the loop's correction on the late start's change of timing error less the early start's, which must be negative. A residual frequency error of the DCO moves both starts alike and drops out of that difference, so it is printed beside it as the common drift, and a start whose own change goes against its decisions is only reported. Each start must stay at least 1 ps on its own side of the decision point, and the late start's first three cycles (before the gear and the first decision act) and the early start's first are left out of the change. The fine code comes from a second free run in which the logic acts from the late start with its integral step at zero, because once the logic acts at the gear's prop the whole-deck DCO runs about 300 kHz fast at ff of the free run with the logic in reset. Before this, the early start at ff read as a sign error although the correction was right (design failures, The cycles bench read a right correction as wrong at tt). The counter's ripple is clocked through the same two gates by which ckr lags the falling ckv edge, so each sample sits about half a DCO period from the ripple on either side; before, at ss, the sample of bit 5 caught the wrap from 63 to 0 (design failures, Sampler and counter).
 
-The acquisition gear triples prop at every corner (at ff with the code clipped at 127) and steps the first slew's integral eight times faster, so the settling runs settle in 27 to 29 cycles and need 64. The CI run took 4,273 s (71.2 minutes) of wall time on 8 cores with nothing else running (build, tests, rows, the logic fault and the circuit fault), inside the budget of 75 minutes, and 424.6 CPU-minutes, 4.6 over the 420 after three attempts (pending ci-budget); its longest bench run, the cycles bench at ff, took 39.6 CPU-minutes, inside the 45 of one bench run. It ended SIGNOFF OPEN with every failing row on the pending list and both faults caught. The loop and cycles benches of a corner share one set of preset measurements, the model bench measures its three blocks side by side and keeps its DCO and sampler measurements under a digest of what they simulate, and a bench runs a second ngspice run only on an idle core. The tap-skip fault is judged on the spur at tt, and its copy measured only its DTC again, so the faults' phase took 5.0 minutes where it took 11.6 on 77108a2 (4,801 s and 468.7 CPU-minutes in all). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
+The acquisition gear triples prop at every corner (at ff with the code clipped at 127) and steps the first slew's integral eight times faster, so the settling runs settle in 27 to 29 cycles and need 64. The CI run on 4078155 took 3,130 s (52.2 minutes) of wall time on 8 cores with nothing else running (build, tests, rows, the logic fault and the circuit fault), and 250.6 CPU-minutes, inside the budget of 75 minutes and 420 CPU-minutes on that machine; its longest bench run, the cycles bench at ff, took 29.7 CPU-minutes. It ended SIGNOFF OPEN with 22 of 33 items met, every failing row on the pending list and both faults caught: the logic bench with the LMS sign fault counted 25 failures, and the model bench with the DTC tap skip, which measured every block again, gave a spur of -23.6 dBc at tt. No bench reads what another wrote: the loop and cycles benches each measure their own presets, and the model bench measures every block itself. A bench runs a second ngspice run only on an idle core. The run on c29e5d8 took 4,273 s and 424.6 CPU-minutes on another machine of the same kind, which ran the benches 1.5 to 2 times as slowly, and at that ratio this run would take about 80 minutes and 420 CPU-minutes there (an estimate), so the budget is still held pending (ci-budget). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
 
 The block benches also ran at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). On the 14-bit DCO the range and band overlap hold at all four, and the fine room misses at ss_0p665v_m40c (-0.53%) and holds at the other three. The DTC range, the counter (rerun at all four with its ripple clock), the bias and the output buffer hold at all four; the DTC INL misses at three of them and the DTC LSB is over 0.8 ps at the two slow ones. The sampler's decisions are right 2 ps either side of its flip at all four crossings, and its offset misses its own 2 ps budget at the two slow ones (-2.67 and -2.83 ps), as it does at tt and ss. The notes Corner crossings hold the table.
 
