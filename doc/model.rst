@@ -319,7 +319,7 @@ The run on commit 732b8d2 (``SESDTC_JOBS=3 signoff sim signoff/sesdtc.toml model
      - 0.993 / 0.431
      - -54.10 / -63.94
 
-Jitter is an estimate from simulated device noise and sensitivities. The bandwidth over FCW and with the DCO noise moved stays inside 2.0 to 4.5 MHz at tt, at 2.145 to 4.429 MHz. Both spur_fcw_dbc values miss -35 dBc after two million fast cycles, as in the spur sweep (section Fractional spur over the range).
+Jitter is an estimate from simulated device noise and sensitivities. The bandwidth over FCW and with the DCO noise moved stays inside 2.0 to 4.5 MHz at tt, at 2.145 to 4.429 MHz. Both spur_fcw_dbc values miss -35 dBc after two million fast cycles, as in the spur sweep (section Fractional spur over the range). These design runs used the logic before the bandwidth control and the LMS change near a whole FCW; with both, the clean-clone CI run on 4078155 met every bandwidth and spur row at every corner (2.16 to 4.07 MHz, spur_fcw_dbc -47.8 dBc at worst), and the README gives its figures.
 
 The same bench at ff on commit 885e966 (``SESDTC_JOBS=3 signoff sim signoff/sesdtc.toml model --corner ff_0p735v_m40c --out build/runs/model_ff``, schematic, the same shared machine) took 9.3 CPU-minutes of ngspice and about 5 minutes of wall time, against 29.6 CPU-minutes in the CI run on c29e5d8, which swept 67 bands. One range run measured bands 20 to 22, 39 to 41 and 54 to 56 (50.3 s), and the model picks bands 21, 40 and 55, as from the committed file. spur_dbc, jitter_ps and bw_mhz at FCW 21+1/256 are those of that CI run (-65.00 dBc, 0.356 ps, 4.305 MHz).
 
