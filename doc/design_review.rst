@@ -229,7 +229,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - major
      - The model's files hold three bands, so it cannot run over the FCW range.
      - The model bench measures every band that FCW 20 to 24 can need.
-     - The model bench measures every band whose fine range reaches into 5.0 to 6.0 GHz widened by the drift of 10 mV and 20 K, at fine codes 0, 8192 and 16383 (bands 69 to 107 at tt, 105 to 127 at ss and 4 to 70 at ff). The model locks at FCW 20, 22 and 24 and at 20+3/1024 and 23+1/512 at every corner, and ``make spur-sweep-all`` records the fractional spur over the range (Loop model, sections FCW range and Fractional spur over the range). Since N2 the model bench in CI measures them, and its parameter files are the committed ones (make model-params).
+     - The model_range bench (make model-params) measures every band whose fine range reaches into 5.0 to 6.0 GHz widened by the drift of 10 mV and 20 K, at fine codes 0, 8192 and 16383 (bands 69 to 107 at tt, 105 to 127 at ss and 4 to 70 at ff). The model locks at FCW 20, 22 and 24 and at 20+3/1024 and 23+1/512 at every corner, and ``make spur-sweep-all`` records the fractional spur over the range (Loop model, sections FCW range and Fractional spur over the range). The committed parameter files come from that bench. In CI the model bench measures only the bands of the FCWs it prints (S2), and runs the model at FCW 20, 22, 24, 21+1/256, 20+1/1024 and 23+1023/1024 at every corner.
    * - M13
      - major
      - The sampler bench checked its decision 2 ps either side of the pin crossing rather than of the flip.
