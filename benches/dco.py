@@ -1,4 +1,4 @@
-"""DCO bench: the band table that the rows judge at one corner; with --characterise also the fine gain,
+"""DCO bench: the band table and the largest gate oxide voltage that the rows judge at one corner; with --characterise also the fine gain,
 proportional kick, output skew, drift, power and enable, and with --dnl also the DNL at the large carries."""
 
 import argparse
@@ -8,8 +8,12 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dcochar  # noqa: E402
+import ngrun  # noqa: E402
+import oxide  # noqa: E402
 
 # concurrent ngspice runs; a shared machine may ask for fewer
 JOBS = int(os.environ.get("SESDTC_JOBS", "3"))
@@ -37,6 +41,16 @@ PROBE = dcochar.Timing(settle=2e-9, window=1.2e-9, hold=0.0)
 # The first sub-node settles through 300 Ohm against the 12 pF series capacitor, about 3.6 ns,
 # and a large carry switches most of the fine bank, so the DNL points are held 3 ns.
 DNL_TIMING = dcochar.Timing(settle=2.5e-9, window=0.8e-9, hold=3e-9, fine_hold=3e-9)
+
+
+# Oxide run: the code extremes, each fine point entered by a half-bank step of the fine code
+# (the largest the band search makes when it re-centres), the band by all seven bits at once,
+# and pb toggled at the largest prop code as the loop does every reference cycle.
+P = dcochar.Point
+OXIDE_RUN = (P(127, dcochar.FINE_CENTRE, 64, 0), P(127, 0, dcochar.PROP_TOP, 1),
+             P(127, dcochar.FINE_CENTRE, dcochar.PROP_TOP, 0), P(0, dcochar.FINE_TOP, dcochar.PROP_TOP, 1),
+             P(0, dcochar.FINE_CENTRE, dcochar.PROP_TOP, 0), P(64, 0, 0, 0))
+OXIDE_TIMING = dcochar.Timing(settle=2e-9, window=0.6e-9, hold=0.5e-9)
 
 
 def gray_rank(band):
@@ -164,6 +178,37 @@ def measure_dnl(header, netlist, workdir, band):
     return dnl
 
 
+def oxide_check(header, netlist, workdir):
+    """Largest gate oxide voltage of the DCO's transistors over OXIDE_RUN, from its first window on."""
+    with open(netlist) as handle:
+        devices = oxide.flatten(oxide.read_subckts(handle.read()), "dco", "xdco", dcochar.dco_nodes())
+    nodes = oxide.saved_nodes(devices)
+    vdd = dcochar.supply_from_header(header)
+    deck = os.path.join(workdir, "oxide.sp")
+    with open(deck, "w") as handle:
+        handle.write(dcochar.deck_text(header, netlist, OXIDE_RUN, OXIDE_TIMING, vdd, "oxide.data",
+                                       vectors=[f"v({node})" for node in nodes]))
+    ngrun.run(deck, dcochar.DcoCharError)
+    data = os.path.join(workdir, "oxide.data")
+    try:
+        with open(data) as handle:
+            names = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise dcochar.DcoCharError(f"{data}: {error}") from None
+    if [name.lower() for name in names] != ["time"] + [f"v({node})" for node in nodes] or rows.shape[1] != len(names):
+        raise dcochar.DcoCharError(f"{data}: unexpected columns")
+    stop = dcochar.windows(OXIDE_RUN, OXIDE_TIMING)[-1] + dcochar.window_lengths(OXIDE_RUN, OXIDE_TIMING)[-1]
+    if rows[-1, 0] < stop * (1 - 1e-6):
+        raise dcochar.DcoCharError(f"{data}: ends at {rows[-1, 0]:.4e} s, before the last window")
+    os.remove(data)
+    voltages = {node: rows[:, column + 1] for column, node in enumerate(nodes)}
+    try:
+        return oxide.largest(devices, rows[:, 0], voltages, start=dcochar.windows(OXIDE_RUN, OXIDE_TIMING)[0])
+    except oxide.OxideError as error:
+        raise dcochar.DcoCharError(f"oxide run: {error}") from None
+
+
 def main(characterise=False, dnl=False):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -175,11 +220,12 @@ def main(characterise=False, dnl=False):
 
     # probes of the lowest and highest band, each a run of its own because bits 5 and 6 are
     # slow to switch
-    P = dcochar.Point
-    probe = [run[0].frequency for run in dcochar.measure_runs(
-        header, netlist, workdir, [[P(0, 0, 0, 0)], [P(dcochar.BANDS - 1, 0, 0, 0)]], min(2, JOBS), PROBE, "probe")]
-
-    fmin, fmax = sweep_bands(header, netlist, workdir, band_estimate(probe))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        oxide_job = pool.submit(oxide_check, header, netlist, workdir)
+        probe = [run[0].frequency for run in dcochar.measure_runs(
+            header, netlist, workdir, [[P(0, 0, 0, 0)], [P(dcochar.BANDS - 1, 0, 0, 0)]], min(2, JOBS), PROBE, "probe")]
+        fmin, fmax = sweep_bands(header, netlist, workdir, band_estimate(probe))
+        stress = oxide_job.result()
     with open(os.path.join(workdir, "dco_bands.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "band", "fmin_hz", "fmax_hz"])
@@ -190,6 +236,9 @@ def main(characterise=False, dnl=False):
     print(f"fmax_ghz = {max(fmax) / 1e9:.4f}")
     print(f"overlap_pct = {dcochar.overlap_pct(fmin, fmax):.2f}")
     print(f"band_step_pct = {step_pct:.3f}")
+    print(f"# largest oxide voltage: gate to {stress.terminal} of {stress.device} at {stress.time * 1e9:.3f} ns")
+    print(f"oxide_v = {stress.volts:.4f}")
+    print(f"oxide_ratio = {stress.volts / vdd:.4f}")
 
     if characterise or dnl:
         band = chosen_band(fmin, fmax)
@@ -246,6 +295,6 @@ if __name__ == "__main__":
     arguments = parser.parse_args()
     try:
         main(arguments.characterise, arguments.dnl)
-    except (dcochar.DcoCharError, KeyError, OSError) as error:
+    except (dcochar.DcoCharError, oxide.OxideError, KeyError, OSError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -247,6 +247,11 @@ def ports():
             + [f"prop{b}" for b in range(PROP_BITS)] + ["pb"])
 
 
+def dco_nodes():
+    """The nodes the deck wires to the DCO instance xdco, in its port order."""
+    return ["vdd", "0", "en", "vbp"] + ports() + ["ckv", "ckvb"]
+
+
 def input_levels(point, vdd):
     levels = {}
     for bit in range(BAND_BITS):
@@ -349,7 +354,9 @@ Cw_ckout ckout 0 {{wire_cap}}
 """
 
 
-def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting=NOMINAL):
+def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting=NOMINAL, vectors=None):
+    if vectors is None:
+        vectors = ["v(ckv)", "v(ckvb)", "i(vdd)"] + [f"v({node})" for node in RING_NODES]
     names = ports()
     lengths = window_lengths(run, timing)
     starts = windows(run, timing)
@@ -366,8 +373,9 @@ def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting
         f".include {os.path.abspath(netlist)}",
         "* The loads' supply starts at zero, which leaves their nodes with no DC path, and the",
         "* operating point then fails at ff. A 1 GOhm shunt on every node gives them one and moves",
-        "* nothing within a few ns.",
-        ".options method=trap rshunt=1e9",
+        "* nothing within a few ns. The fine bank's capacitors on the biased sub-nodes left the",
+        "* operating point singular at tt in some runs, which a gmin of 1e-10 S resolves.",
+        ".options method=trap rshunt=1e9 gmin=1e-10",
     ]
     if setting.temp is not None:
         lines.append(f".temp {setting.temp:g}")
@@ -389,7 +397,7 @@ def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting
         "* bias and DCO",
         "Xbias vdd 0 bias_en vbp vbn cgm_bias",
         "Nvbn_load bias_en vbn 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-7 pdej=1.36e-7",
-        "Xdco vdd 0 en vbp " + " ".join(names) + " ckv ckvb dco",
+        "Xdco " + " ".join(dco_nodes()) + " dco",
         "",
         LOADS.format(ramp=LOAD_RAMP, reference=reference_source(reference_edges(starts, timing, stop), vdd), output=OUTPUT_LOAD,
                      logic=LOGIC_LOAD, counts=counts),
@@ -402,14 +410,14 @@ def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting
             "",
         ]
     lines += [
-        ".save v(ckv) v(ckvb) i(vdd) " + " ".join(f"v({node})" for node in RING_NODES),
+        ".save " + " ".join(vectors),
         f".tran {MAX_STEP:.4e} {stop:.6e} {timing.settle * 0.9:.6e} {MAX_STEP:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "run",
-        f"wrdata {data_name} v(ckv) v(ckvb) i(vdd) " + " ".join(f"v({node})" for node in RING_NODES),
+        f"wrdata {data_name} " + " ".join(vectors),
         f"echo {FINISHED}",
         ".endc",
         ".end",

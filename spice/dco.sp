@@ -16,13 +16,14 @@ Cw_mn mn vss {wire_cap}
 .ends dco_stage
 
 * band bit: one switched capacitor on every ring node
-* An open switch leaves its plate pulled to vdd through a resistor, so the plate never
-* swings below ground. Left floating, plates settled by the switch's own reverse
-* conduction and leakage, which moved f by 200 ppm over 10 ns after every band change.
-.subckt dco_band b r1 r2 r3 vdd vss c=1f w=1 r=1k wt=1
-NPi g b vdd vdd pmos_rvt l=20n nfin=2 asej={2*9.2e-16} adej={2*9.2e-16} psej={2*6.8e-8} pdej={2*6.8e-8} $ static, drives the switch gates only
-NNi g b vss vss nmos_rvt l=20n nfin=2 asej={2*9.2e-16} adej={2*9.2e-16} psej={2*6.8e-8} pdej={2*6.8e-8}
-NPt t g vdd vdd pmos_rvt l=20n nfin={wt} asej={wt*9.2e-16} adej={wt*9.2e-16} psej={wt*6.8e-8} pdej={wt*6.8e-8} $ scaled with the bit, so t stays stiff against the plates
+* An open switch leaves its plate pulled to vplate through a resistor. The plate then swings
+* about vplate, so it neither falls below ground nor takes the switch's gate oxide past the
+* supply (pulled to vdd it reached 1.0 V). Left floating, plates settled by the switch's own
+* reverse conduction and leakage, which moved f by 200 ppm over 10 ns after every band change.
+.subckt dco_band b r1 r2 r3 vdd vss vplate c=1f w=1 r=1k wt=1 wi=2
+NPi g b vdd vdd pmos_rvt l=20n nfin={wi} asej={wi*9.2e-16} adej={wi*9.2e-16} psej={wi*6.8e-8} pdej={wi*6.8e-8} $ drives the switch gates only; wider for the top bits, whose switches doubled
+NNi g b vss vss nmos_rvt l=20n nfin={wi} asej={wi*9.2e-16} adej={wi*9.2e-16} psej={wi*6.8e-8} pdej={wi*6.8e-8}
+NPt t g vplate vdd pmos_rvt l=20n nfin={wt} asej={wt*9.2e-16} adej={wt*9.2e-16} psej={wt*6.8e-8} pdej={wt*6.8e-8} $ scaled with the bit, so t stays stiff against the plates
 NNt t g vss vss nmos_rvt l=20n nfin={wt} asej={wt*9.2e-16} adej={wt*9.2e-16} psej={wt*6.8e-8} pdej={wt*6.8e-8}
 NS1 p1 g vss vss nmos_slvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8} $ scaled with c, same RC for every bit
 NS2 p2 g vss vss nmos_slvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8}
@@ -44,19 +45,26 @@ Cw_p3 p3 vss {wire_cap}
 .subckt dco_fine b sub vdd vss wc=1 wd=1
 NPi sd b vdd vdd pmos_rvt l=20n nfin={wd} asej={wd*9.2e-16} adej={wd*9.2e-16} psej={wd*6.8e-8} pdej={wd*6.8e-8} $ scaled with wc, so every bit sees the same drive RC
 NNi sd b vss vss nmos_rvt l=20n nfin={wd} asej={wd*9.2e-16} adej={wd*9.2e-16} psej={wd*6.8e-8} pdej={wd*6.8e-8}
-NC sd sub sd vdd pmos_rvt l=20n nfin={wc} asej={wc*9.2e-16} adej={wc*9.2e-16} psej={wc*6.8e-8} pdej={wc*6.8e-8} $ nfin is the bit's weight
+NC sd sub sd vdd pmos_slvt l=20n nfin={wc} asej={wc*9.2e-16} adej={wc*9.2e-16} psej={wc*6.8e-8} pdej={wc*6.8e-8} $ nfin is the bit's weight; slvt stays inverted with the sub-node at vmid
 Cw_sd sd vss {wire_cap}
 .ends dco_fine
 
 * proportional bit: the capacitor follows pb only while enabled
 * The pull-down goes to pbb (pb inverted) rather than through a series stack, so
 * no cell has a floating internal node (a NAND stack made the ff operating point fail).
-.subckt dco_prop en pb pbb sub vdd vss w=1
-NPen sd en vdd vdd pmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8}
+* The enable is buffered in the cell, because pbb couples into it through the enable
+* device's channel and kicked an unbuffered input 0.12 V past the supply at ff, and a
+* buffer a quarter of the enable's width 0.15 V at ss.
+.subckt dco_prop en pb pbb sub vdd vss w=1 wb=1
+Xe1 en enb vdd vss dco_inv wn={wb} wp={wb} $ a quarter of the next stage, at least one fin
+Xe2 enb enl vdd vss dco_inv wn={w} wp={w} $ as wide as the enable devices, so it holds enl against pbb
+NPen sd enl vdd vdd pmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8}
 NPpb sd pb vdd vdd pmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8}
-NNen sd en pbb vss nmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8}
-NC sd sub sd vdd pmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8} $ same device and drive ratio as a fine bit
+NNen sd enl pbb vss nmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8}
+NC sd sub sd vdd pmos_slvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8} $ same device and drive ratio as a fine bit
 Cw_sd sd vss {wire_cap}
+Cw_enb enb vss {wire_cap}
+Cw_enl enl vss {wire_cap}
 .ends dco_prop
 
 * output stage: ckv = not r, ckvb = r, three stages of equal fan-out on each side
@@ -80,7 +88,10 @@ Xk3 ckv ckvb vdd vss dco_inv wn=2 wp=2
 Xk4 ckvb ckv vdd vss dco_inv wn=2 wp=2
 
 * copy of the counter and output buffer clock inputs
+* The copy's output carries the load of a gate like the ones it copies, because with nothing
+* on it that output was kicked 60 mV past the rails at ff through the copy's gate-drain capacitance.
 Xd1 ckvb dummy vdd vss dco_inv wn=4 wp=4
+Cd dummy vss {4f*cap_scale}
 
 Cw_a1 a1 vss {wire_cap}
 Cw_a2 a2 vss {wire_cap}
@@ -93,18 +104,41 @@ Cw_dummy dummy vss {wire_cap}
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
 + prop0 prop1 prop2 prop3 prop4 prop5 prop6 pb ckv ckvb
 .param aj=9.2e-16 pj=6.8e-8
-* ring devices: about 4 mW at 5.5 GHz typical
-.param wring=420
+* ring devices: about 5 mW at 5.5 GHz typical, sized with the fixed load for the band range
+.param wring=520
 * header: about 60 mV across both devices at 5.5 GHz
 .param whdr=1500 cdec=2p
 * fixed node load: a transistor capacitance, so it follows the ring over corners
-.param wfix=3600
-* band LSB: top-band step just under 1.3%; plate bias RC 0.7 ns
-.param cband=5.2f wband=6 rband=120k
-* first sub-node: one fin is four fine LSBs
-.param cser=12p rsub=300
-* second sub-node: one fin is an eighth of a fine LSB, set by the ratio of two ideal capacitors
-.param cser2=41.7f cfix2=200f rsub2=2k
+.param wfix=3300
+* band LSB: top-band step just under 1.3%; plate bias RC 0.7 ns; a closed plate swings
+* 50 mV below ground through the switch, so its gate oxide stays within the supply
+.param cband=5.0f wband=12 rband=120k
+* first sub-node: one fin is two fine LSBs; the series capacitor sets the bank's span at the
+* fast corner's low bands, and the resistor settles the sub-node in 3.6 ns
+.param cser=4.8p rsub=750
+* second sub-node: one fin is an eighth of a fine LSB, set by the ratio of two ideal capacitors;
+* its swing is a sixth of sub's, so it can sit at 0.15 vdd, where its capacitors are fully on
+* and off at every corner (at vmid the prop unit spread from 0.48 to 0.77 of a sixteenth LSB)
+.param cser2=41.7f cfix2=140f rsub2=2k ksub2=0.15 rsub2bias=40k
+* bias of the first sub-node: 0.43 vdd keeps the fine bank's oxides within the supply with
+* the sub-node's 0.45 V swing; 175 uA; 2 pF holds it at the ring frequency, and the charge the
+* sub-node takes when the ring starts then settles in a few ns, where 20 pF behind the
+* divider's 1 kOhm would hold it for about 22 ns
+.param rmid=4k kmid=0.43 cmid=2p
+* bias of the open plates, a node of its own so that a band change leaves the sub-nodes alone;
+* the open switches' leakage pulls it about 60 mV below vdd/2 at 125 C
+.param rplate=8k cplate=5p
+
+* bias dividers
+Rmid1 vdd vmid {(1-kmid)*rmid*res_scale}
+Rmid2 vmid vss {kmid*rmid*res_scale}
+Cmid vmid vss {cmid*cap_scale}
+Rplate1 vdd vplate {0.5*rplate*res_scale}
+Rplate2 vplate vss {0.5*rplate*res_scale}
+Cplate vplate vss {cplate*cap_scale}
+Rsub2a vdd vsub2 {(1-ksub2)*rsub2bias*res_scale}
+Rsub2b vsub2 vss {ksub2*rsub2bias*res_scale}
+Csub2 vsub2 vss {1p*cap_scale}
 
 * enable and header
 Xen en enb vdd vss dco_inv wn=8 wp=8 $ drives the 1500-fin header gate
@@ -123,52 +157,52 @@ NF2 vss r2 vss vss nmos_rvt l=20n nfin={wfix} asej={wfix*aj} adej={wfix*aj} psej
 NF3 vss r3 vss vss nmos_rvt l=20n nfin={wfix} asej={wfix*aj} adej={wfix*aj} psej={wfix*pj} pdej={wfix*pj}
 
 * bands
-Xb0 band0 r1 r2 r3 vdd vss dco_band c={cband} w={wband} r={rband} wt=1
-Xb1 band1 r1 r2 r3 vdd vss dco_band c={2*cband} w={2*wband} r={rband/2} wt=2
-Xb2 band2 r1 r2 r3 vdd vss dco_band c={4*cband} w={4*wband} r={rband/4} wt=4
-Xb3 band3 r1 r2 r3 vdd vss dco_band c={8*cband} w={8*wband} r={rband/8} wt=8
-Xb4 band4 r1 r2 r3 vdd vss dco_band c={16*cband} w={16*wband} r={rband/16} wt=16
-Xb5 band5 r1 r2 r3 vdd vss dco_band c={32*cband} w={32*wband} r={rband/32} wt=32
-Xb6 band6 r1 r2 r3 vdd vss dco_band c={64*cband} w={64*wband} r={rband/64} wt=64
+Xb0 band0 r1 r2 r3 vdd vss vplate dco_band c={cband} w={wband} r={rband} wt=1
+Xb1 band1 r1 r2 r3 vdd vss vplate dco_band c={2*cband} w={2*wband} r={rband/2} wt=2
+Xb2 band2 r1 r2 r3 vdd vss vplate dco_band c={4*cband} w={4*wband} r={rband/4} wt=4
+Xb3 band3 r1 r2 r3 vdd vss vplate dco_band c={8*cband} w={8*wband} r={rband/8} wt=8
+Xb4 band4 r1 r2 r3 vdd vss vplate dco_band c={16*cband} w={16*wband} r={rband/16} wt=16 wi=4
+Xb5 band5 r1 r2 r3 vdd vss vplate dco_band c={32*cband} w={32*wband} r={rband/32} wt=32 wi=8
+Xb6 band6 r1 r2 r3 vdd vss vplate dco_band c={64*cband} w={64*wband} r={rband/64} wt=64 wi=16
 
 * sub-nodes of the first stage
 Cser r1 sub {cser*cap_scale}
-Rsub sub vss {rsub*res_scale}
+Rsub sub vmid {rsub*res_scale}
 Cser2 sub sub2 {cser2*cap_scale}
 Cfix2 sub2 vss {cfix2*cap_scale}
-Rsub2 sub2 vss {rsub2*res_scale}
+Rsub2 sub2 vsub2 {rsub2*res_scale}
 
 * fine bits 2 to 13 on the first sub-node
-Xf2 fine2 sub vdd vss dco_fine wc=1 wd=1
-Xf3 fine3 sub vdd vss dco_fine wc=2 wd=2
-Xf4 fine4 sub vdd vss dco_fine wc=4 wd=4
-Xf5 fine5 sub vdd vss dco_fine wc=8 wd=8
-Xf6 fine6 sub vdd vss dco_fine wc=16 wd=16
-Xf7 fine7 sub vdd vss dco_fine wc=32 wd=32
-Xf8 fine8 sub vdd vss dco_fine wc=64 wd=64
-Xf9 fine9 sub vdd vss dco_fine wc=128 wd=128
-Xf10 fine10 sub vdd vss dco_fine wc=256 wd=256
-Xf11 fine11 sub vdd vss dco_fine wc=512 wd=512
-Xf12 fine12 sub vdd vss dco_fine wc=1024 wd=1024
-Xf13 fine13 sub vdd vss dco_fine wc=2048 wd=2048
+Xf2 fine2 sub vdd vss dco_fine wc=2 wd=2
+Xf3 fine3 sub vdd vss dco_fine wc=4 wd=4
+Xf4 fine4 sub vdd vss dco_fine wc=8 wd=8
+Xf5 fine5 sub vdd vss dco_fine wc=16 wd=16
+Xf6 fine6 sub vdd vss dco_fine wc=32 wd=32
+Xf7 fine7 sub vdd vss dco_fine wc=64 wd=64
+Xf8 fine8 sub vdd vss dco_fine wc=128 wd=128
+Xf9 fine9 sub vdd vss dco_fine wc=256 wd=256
+Xf10 fine10 sub vdd vss dco_fine wc=512 wd=512
+Xf11 fine11 sub vdd vss dco_fine wc=1024 wd=1024
+Xf12 fine12 sub vdd vss dco_fine wc=2048 wd=2048
+Xf13 fine13 sub vdd vss dco_fine wc=4096 wd=4096
 
 * fine bits 0 and 1 on the second sub-node
 Xf0 fine0 sub2 vdd vss dco_fine wc=8 wd=8
 Xf1 fine1 sub2 vdd vss dco_fine wc=16 wd=16
 
 * pb buffer
-Xpb1 pb pbx vdd vss dco_inv wn=4 wp=4
-Xpb2 pbx pbuf vdd vss dco_inv wn=16 wp=16 $ 127 fins of pull-up gates
+Xpb1 pb pbx vdd vss dco_inv wn=8 wp=8
+Xpb2 pbx pbuf vdd vss dco_inv wn=32 wp=32 $ 127 fins of pull-up gates, which kick pbuf past the rails when the prop code changes
 Xpb3 pbuf pbb vdd vss dco_inv wn=64 wp=64 $ sinks every enabled bit
 
 * proportional bits on the second sub-node, one fin is 1/8 LSB of pb swing
-Xp0 prop0 pbuf pbb sub2 vdd vss dco_prop w=1
-Xp1 prop1 pbuf pbb sub2 vdd vss dco_prop w=2
-Xp2 prop2 pbuf pbb sub2 vdd vss dco_prop w=4
-Xp3 prop3 pbuf pbb sub2 vdd vss dco_prop w=8
-Xp4 prop4 pbuf pbb sub2 vdd vss dco_prop w=16
-Xp5 prop5 pbuf pbb sub2 vdd vss dco_prop w=32
-Xp6 prop6 pbuf pbb sub2 vdd vss dco_prop w=64
+Xp0 prop0 pbuf pbb sub2 vdd vss dco_prop w=1 wb=1
+Xp1 prop1 pbuf pbb sub2 vdd vss dco_prop w=2 wb=1
+Xp2 prop2 pbuf pbb sub2 vdd vss dco_prop w=4 wb=1
+Xp3 prop3 pbuf pbb sub2 vdd vss dco_prop w=8 wb=2
+Xp4 prop4 pbuf pbb sub2 vdd vss dco_prop w=16 wb=4
+Xp5 prop5 pbuf pbb sub2 vdd vss dco_prop w=32 wb=8
+Xp6 prop6 pbuf pbb sub2 vdd vss dco_prop w=64 wb=16
 
 * outputs
 Xout vdd vss r3 ckv ckvb dco_outstage
@@ -182,6 +216,9 @@ Cw_r2 r2 vss {wire_cap}
 Cw_r3 r3 vss {wire_cap}
 Cw_sub sub vss {wire_cap}
 Cw_sub2 sub2 vss {wire_cap}
+Cw_vmid vmid vss {wire_cap}
+Cw_vplate vplate vss {wire_cap}
+Cw_vsub2 vsub2 vss {wire_cap}
 Cw_pbx pbx vss {wire_cap}
 Cw_pbb pbb vss {wire_cap}
 Cw_pbuf pbuf vss {wire_cap}
