@@ -159,7 +159,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
 Findings on the logic, model and corners
 ----------------------------------------
 
-The design with its logic and model in place (spur, jitter and bandwidth at FCW 21+1/256 at three corners, lock at tt) was read again as a design review of the subcircuits, the benches and their measurement code, the logic, the model and the documents, with the model run at other FCWs, gains and noise levels. A reader given only the specification and the revised plan then hunted faults in the bandwidth control and the CI budget (P1 to P5). Findings M1, M2, M11 and P1, P2, P5 belong to the bandwidth control and other work not built yet; they stand in signoff/pending.
+The design with its logic and model in place (spur, jitter and bandwidth at FCW 21+1/256 at three corners, lock at tt) was read again as a design review of the subcircuits, the benches and their measurement code, the logic, the model and the documents, with the model run at other FCWs, gains and noise levels. A reader given only the specification and the revised plan then hunted faults in the bandwidth control and the CI budget (P1 to P5). Findings M1, M2, M11 and P1, P2, P5 belonged to the bandwidth control and other work not built at the time; the table gives each one's state now.
 
 .. list-table::
    :header-rows: 1
@@ -223,8 +223,8 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
    * - M11
      - major
      - Open band plates and the fine bank's oxides see up to 40% over the supply.
-     - Bias the plates and the sub-node within the supply plus 10%.
-     - Pending (oxide).
+     - Fixed. The open plates sit at vdd/2, the first sub-node at 0.43 vdd and the second at 0.15 vdd, each from a divider of its own, and the fine bank was re-trimmed for the bias: pmos_slvt capacitors with twice the fins, a 4.8 pF series capacitor, a larger ring and a smaller fixed load to keep the band range, and the prop enables buffered in their cells (dco notes, section Oxide voltages; design failures, Gate oxides of the DCO past the supply).
+     - The dco bench's oxide run and the project's row dco_oxide (oxide_ratio at most 1.1) at every corner in CI.
    * - M12
      - major
      - The model's files hold three bands, so it cannot run over the FCW range.

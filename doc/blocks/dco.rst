@@ -3,7 +3,7 @@ dco
 
 The DCO is a three-stage inverter ring fed through a light PMOS header. Seven binary band bits switch ideal capacitors on every ring node. The 14-bit fine bank and the 7-bit proportional bank switch PMOS capacitors on two sub-nodes that hang in series from the first ring node, and an output stage takes complementary ckv and ckvb from the third node. Frequency rises with the band code, with the fine code and with pb.
 
-Every device has a whole number of fins. The small steps come from capacitive division: one fin on the first sub-node is four fine LSBs, and one fin on the second is an eighth of an LSB.
+Every device has a whole number of fins. The small steps come from capacitive division: one fin on the first sub-node is two fine LSBs, and one fin on the second is an eighth of an LSB. Three resistive dividers bias the open band plates and the two sub-nodes so that no gate oxide sees more than the supply plus 10%.
 
 .. image:: ../img/dco_tuning.png
    :alt: DCO frequency against band code at the lowest and highest fine code, typical corner
@@ -49,32 +49,61 @@ With pb toggling, the DCO moves by plus or minus prop/16 fine LSB about its mean
 Ring and header
 ---------------
 
-Each stage stacks two slvt devices of 420 fins on each side, which halves the flicker of a single device and sets the power near 4 mW. The slvt flavour gave the smallest spread of the ring's own speed over the corners, and that spread decides whether seven band bits can cover 5.0 to 6.0 GHz everywhere. A 3600-fin NMOS capacitor on every node adds fixed load that follows the transistors rather than cap_scale, which again narrows the corner spread.
+Each stage stacks two slvt devices of 520 fins on each side, which halves the flicker of a single device and sets the power near 5 mW. The slvt flavour gave the smallest spread of the ring's own speed over the corners, and that spread decides whether seven band bits can cover 5.0 to 6.0 GHz everywhere. A 3300-fin NMOS capacitor on every node adds fixed load that follows the transistors rather than cap_scale, which again narrows the corner spread. The ring was 420 fins with 3600-fin loads until the fine bank was rebuilt for its oxides, whose larger capacitance lowered every band by about 13%.
 
 The header is two 1500-fin slvt PMOS devices in series, one gated by vbp and one by the enable. They drop about 60 mV at 5.5 GHz, so the ring runs from about 0.64 V. A 2 pF capacitor decouples the ring supply. When en falls, a 40-fin NMOS drains that supply and a 100-fin NMOS holds the third node low, so ckv stops high with no short pulse.
 
 Bands
 -----
 
-Band bit k puts 2^k x 5.2 fF (times cap_scale) on each ring node through an slvt NMOS switch of 2^k x 6 fins, so every bit has the same switch RC. With the switch open, the plate is pulled to vdd through 120 kOhm / 2^k from the bit's own inverter, which is also scaled with the bit. The plate then swings around vdd and never below ground. The step between adjacent bands is largest at the top band, where the node capacitance is smallest.
+Band bit k puts 2^k x 5.0 fF (times cap_scale) on each ring node through an slvt NMOS switch of 2^k x 12 fins, so every bit has the same switch RC. With the switch open, the plate is pulled to vplate (vdd/2 from an 8 kOhm divider with 5 pF) through 120 kOhm / 2^k from the bit's own inverter, which is also scaled with the bit. The plate then swings around vplate, never below ground and never more than the supply from the switch's gate. The switch is twice as wide as it was, so a closed plate swings only about 50 mV below ground. The step between adjacent bands is largest at the top band, where the node capacitance is smallest.
 
 Fine and proportional banks
 ---------------------------
 
-The first sub-node (sub) couples to the first ring node through a 12 pF series capacitor and is held at ground by 300 Ohm. Fine bits 2 to 13 sit there as single pmos_rvt capacitors of 2^(k-2) fins, gate on the sub-node and source and drain driven by the bit's inverter of the same number of fins, so every bit sees the same drive RC. A bit at 1 pulls its source and drain to ground, which turns the capacitor off and raises f. One fin there is four LSBs. That is the largest whole step we can get, because even a 12 pF series capacitor passes only about 90% of a fin's capacitance change to the ring. It is why the LSB came out near 34 kHz instead of 40 kHz on the 13-bit bank, and fine13's 2048 fins on the same node take it to about 30 kHz (see Results). Fine13 is the same cell as the others at 2048 fins for both the capacitor and its inverter, so it keeps their drive RC.
+The first sub-node (sub) couples to the first ring node through a 4.8 pF series capacitor and is held at vmid (0.43 vdd, a 4 kOhm divider with 2 pF) through 750 Ohm, a time constant of 3.6 ns. Fine bits 2 to 13 sit there as single pmos_slvt capacitors of 2^(k-1) fins, gate on the sub-node and source and drain driven by the bit's inverter of the same number of fins, so every bit sees the same drive RC. A bit at 1 pulls its source and drain to ground, which turns the capacitor off and raises f. One fin there is two LSBs. With the gate at vmid rather than at ground, an on capacitor sees only about 0.4 V, so the slvt flavour and twice the fins a bit keep the span, and the LSB is now 34 to 38 kHz at the lock code (see Results). Fine13 is the same cell as the others at 4096 fins for both the capacitor and its inverter, so it keeps their drive RC.
 
-The second sub-node (sub2) hangs from the first through 41.7 fF and carries 200 fF to ground and 2 kOhm to ground for its bias. The two ideal capacitors divide sub's swing by about six, so a fin on sub2 has 1/32 of the effect of a fin on sub, an eighth of an LSB. Fine bits 0 and 1 are 8 and 16 fins there. Because the division is the ratio of two capacitors that both follow cap_scale, it moves with the corner only through the MOS capacitance on sub2, which is about 5% of that node.
+The second sub-node (sub2) hangs from the first through 41.7 fF and carries 140 fF to ground and 2 kOhm to vsub2 (0.15 vdd, a 40 kOhm divider with 1 pF) for its bias. The two ideal capacitors divide sub's swing by about four, so a fin on sub2 has 1/16 of the effect of a fin on sub, an eighth of an LSB. sub2 swings little enough to sit lower than sub, where its capacitors are fully on and off at every corner; at vmid the prop unit spread from 0.48 to 0.77 of a sixteenth LSB over the corners. Fine bits 0 and 1 are 8 and 16 fins there. Because the division is the ratio of two capacitors that both follow cap_scale, it moves with the corner only through the MOS capacitance on sub2, which is about 5% of that node.
 
-Proportional bit j is 2^j fins on sub2, the same device with the same drive ratio as fine bits 0 and 1, so one unit of pb swing is exactly one fin, an eighth of an LSB. Its source and drain are pulled to vdd unless both prop(j) and pb are high, in which case an NMOS gated by prop(j) connects them to pbb, the inverted pb. A NAND stack here had a floating middle node that made the operating point fail at ff, and the pull-down to pbb avoids it. pb reaches the bits through inverters of 4, 16 and 64 fins, the last of which sinks every enabled bit.
+Proportional bit j is 2^j fins on sub2, the same device with the same drive ratio as fine bits 0 and 1, so one unit of pb swing is exactly one fin, an eighth of an LSB. Its source and drain are pulled to vdd unless both prop(j) and pb are high, in which case an NMOS gated by prop(j) connects them to pbb, the inverted pb. A NAND stack here had a floating middle node that made the operating point fail at ff, and the pull-down to pbb avoids it. pb reaches the bits through inverters of 8, 32 and 64 fins, the last of which sinks every enabled bit. Each bit buffers its enable with two inverters, the second as wide as the enable devices, because pbb couples into the enable through the enable device's channel and kicked an unbuffered input 0.12 V past the supply at ff.
 
-The gate swing on sub is nearly the ring's full swing, while on sub2 it is a sixth of that, so a fin's capacitance change is not quite the same on the two nodes. We trimmed the 41.7 fF at the typical corner so that 16 prop units match one measured LSB. The results below give the ratio at every corner (prop_ratio).
+The gate swing on sub is nearly the ring's full swing, while on sub2 it is a quarter of that and the two sit at different levels, so a fin's capacitance change is not the same on the two nodes. We trimmed the 140 fF at the typical corner so that 16 prop units match one measured LSB. The results below give the ratio at every corner (prop_ratio).
 
 The fine gain varies over the code, because the series capacitor attenuates more as the bank's capacitance grows and because the gain grows with f squared. The loop therefore takes K_fine around its own lock code.
 
 Outputs
 -------
 
-The output stage takes the third ring node into two chains of equal fan-out (4, 8 and 16 fins). The ckv side is three inverters. The ckvb side replaces the first inverter with an always-on transmission gate of two fins on each side, so it has one inversion less and the same number of stages. Cross-coupled pairs of 1-fin inverters between the middle nodes and of 2-fin inverters between the outputs pull the crossings together. The counter and output buffer load ckv alone, so ckvb carries a 4-fin inverter as a copy of their clock inputs, and the sampler's two inputs load both sides alike.
+The output stage takes the third ring node into two chains of equal fan-out (4, 8 and 16 fins). The ckv side is three inverters. The ckvb side replaces the first inverter with an always-on transmission gate of two fins on each side, so it has one inversion less and the same number of stages. Cross-coupled pairs of 1-fin inverters between the middle nodes and of 2-fin inverters between the outputs pull the crossings together. The counter and output buffer load ckv alone, so ckvb carries a 4-fin inverter as a copy of their clock inputs, and the sampler's two inputs load both sides alike. The copy drives 4 fF, because with nothing on its output that output was kicked 60 mV past the rails at ff through the copy's own gate-drain capacitance.
+
+Oxide voltages
+--------------
+
+ASAP7 publishes no oxide limit, so we hold every gate oxide of the cell to the corner's supply plus 10%. Three nodes carry the bias for it. The open band plates sit at vplate (vdd/2), so their swing of about 0.3 V either way stays inside the rails. The first sub-node sits at vmid (0.43 vdd). Its swing of about 0.45 V peak to peak then stays within the supply of an on capacitor's source and drain (at vdd) and body (at vdd), and of an off capacitor's source and drain (at ground). The second sub-node swings a quarter as much and sits at vsub2 (0.15 vdd). Before the bias, an open plate reached 1.0 V against its switch's grounded gate, and the fine capacitors saw 1.04 V from gate to body and drain at tt.
+
+The dco bench runs one more deck beside the band table, which saves every node a transistor of the cell touches. Its six points go through the code extremes: band 127 and band 0, the fine code at 0, 8192 and 16383, each reached by a half-bank step (the largest the band search makes when it re-centres the fine code), all seven band bits at once, the largest prop code with pb toggled, and prop 0. benches/oxide.py flattens the cell's netlist to ngspice's node names and takes, from the first window on, the largest voltage from any transistor's gate to its drain, source or body. The bench prints it as oxide_v and, divided by the corner's supply, as oxide_ratio, which the project's row dco_oxide holds to 1.1. The code steps are in the judged span, so the kicks of a switching bank count as well as the steady swing. Glitches of the logic's own drivers are not in it, because the deck drives the codes through 200 Ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - oxide_v (V)
+     - OXTT
+     - OXSS
+     - OXFF
+   * - oxide_ratio
+     - ORTT
+     - ORSS
+     - ORFF
+   * - where
+     - WHTT
+     - WHSS
+     - WHFF
+
+The figures are from the dco bench (``signoff sim``, schematic, OXRUN). The largest voltages are now the ordinary overshoots of the output stage's cross-coupled pairs and of a closed band switch's plate, not the bias.
 
 Device sizes
 ------------
@@ -86,10 +115,10 @@ Device sizes
      - Size
      - Reason
    * - ring, 12
-     - slvt, 420 fins, two in series on each side
-     - flicker, about 4 mW at 5.5 GHz
+     - slvt, 520 fins, two in series on each side
+     - flicker, about 5 mW at 5.5 GHz
    * - NF1 to NF3
-     - nmos_rvt, 3600 fins
+     - nmos_rvt, 3300 fins
      - fixed node load that follows the transistors over corners
    * - NPh, NPen
      - pmos_slvt, 1500 fins each
@@ -98,25 +127,25 @@ Device sizes
      - nmos_rvt, 40 and 100 fins
      - drain the ring supply and stop the ring cleanly
    * - band switches, 21
-     - nmos_slvt, 2^k x 6 fins
-     - same RC for every bit
+     - nmos_slvt, 2^k x 12 fins
+     - same RC for every bit, a closed plate within 50 mV of ground
    * - fine bits 2 to 13, 36
-     - pmos_rvt capacitor and inverter, 2^(k-2) fins
-     - four LSBs a fin on sub
+     - pmos_slvt capacitor and inverter, 2^(k-1) fins
+     - two LSBs a fin on sub
    * - fine bits 0 and 1, 6
-     - 8 and 16 fins
+     - pmos_slvt, 8 and 16 fins
      - an eighth of an LSB a fin on sub2
-   * - proportional bits, 28
-     - 2^j fins throughout
+   * - proportional bits, 56
+     - 2^j fins, enable buffers of max(1, 2^j/4) and 2^j fins
      - an eighth of an LSB of pb swing a fin
    * - pb inverters, 6
-     - 4, 16 and 64 fins
-     - the last sinks every enabled bit
+     - 8, 32 and 64 fins
+     - the last sinks every enabled bit; pbuf held against the enables' kick
    * - output stage, 22
      - chains of 4, 8 and 16 fins, 2-fin transmission gate, 1- and 2-fin pairs
      - matched ckv and ckvb
 
-The cell has 168 transistors.
+The cell has 196 transistors, and its three bias dividers draw about 280 uA at tt.
 
 Characterisation
 ----------------
@@ -152,7 +181,7 @@ The band table visits the bands in Gray order and each band at fine 0 and 16383,
 
 In precise mode K_fine is taken from the lock code plus and minus 256, where the lock code is the fine code at 5.5 GHz on the band's straight line. The supply steps of plus and minus 10 mV are made in the same run on the DCO's supply, and the two temperatures of plus and minus 10 K are runs of their own with ``.temp`` after the corner's header.
 
-The DNL is measured only when the bench is called with ``--dnl``, because no sign-off figure uses it. It takes the step B - (A1 + A2)/2 of a run A, B, A across each carry (64, 1024, 2048 and 8192), which cancels any drift that is linear in time, in units of the local LSB from the codes 64 above and below. Every point is held 3 ns, because a large carry switches most of the fine bank and the first sub-node then settles through 300 Ohm against the 12 pF series capacitor (about 3.6 ns).
+The DNL is measured only when the bench is called with ``--dnl``, because no sign-off figure uses it. It takes the step B - (A1 + A2)/2 of a run A, B, A across each carry (64, 1024, 2048 and 8192), which cancels any drift that is linear in time, in units of the local LSB from the codes 64 above and below. Every point is held 3 ns, because a large carry switches most of the fine bank and the first sub-node then settles through its bias resistor against the series capacitor (about 3.6 ns).
 
 Proportional kick
 ~~~~~~~~~~~~~~~~~
