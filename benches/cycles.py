@@ -36,11 +36,14 @@ LOR_WAIT = 4.5
 # the output counts as gated once it has been still for this many DCO periods
 QUIET_PERIODS = 8
 
-# The first fine sub-node of the DCO jumps by about 0.4 vdd when the ring starts and decays
-# through Rsub and Cser with about 4 ns. Starting it that far below ground lands it near its
-# running level, so the run keeps the behavioural DCO's time plan instead of waiting 16 ns more.
+# The first fine sub-node of the DCO jumps by about 0.43 vdd when the ring starts, and settles
+# back to its bias (vmid, 0.43 vdd) only through Rsub and the bias divider, over some 20 ns.
+# Starting it at ground with vmid at its level lands it within a few mV of its running level
+# from 2 ns on (dcochar deck at tt, band 86), so the run keeps the behavioural DCO's time plan.
 SUB_NODE = "xdco.sub"
-SUB_START = -0.4
+SUB_START = 0.0
+BIAS_NODE = "xdco.vmid"
+BIAS_START = 0.43
 PLAN = loop.TimePlan(loop.RESET_RELEASE_AT, loop.FREQUENCY_FROM, loop.FIRST_EDGE_AT)
 FREE_RUN_END = 0.8e-9
 # The first free run's frequency only places the second: from this start the whole deck with
@@ -60,7 +63,7 @@ def shifted_error(error, correction, presets, frequency):
 
 def start_levels(vdd):
     """Inner nodes started near their running level, so the DCO keeps the behavioural time plan."""
-    return {SUB_NODE: SUB_START * vdd}
+    return {SUB_NODE: SUB_START * vdd, BIAS_NODE: BIAS_START * vdd}
 
 
 def reference_plan(first, step_at, count):

@@ -373,9 +373,8 @@ def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting
         f".include {os.path.abspath(netlist)}",
         "* The loads' supply starts at zero, which leaves their nodes with no DC path, and the",
         "* operating point then fails at ff. A 1 GOhm shunt on every node gives them one and moves",
-        "* nothing within a few ns. The fine bank's capacitors on the biased sub-nodes left the",
-        "* operating point singular at tt in some runs, which a gmin of 1e-10 S resolves.",
-        ".options method=trap rshunt=1e9 gmin=1e-10",
+        "* nothing within a few ns.",
+        ".options method=trap rshunt=1e9",
     ]
     if setting.temp is not None:
         lines.append(f".temp {setting.temp:g}")

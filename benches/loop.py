@@ -61,9 +61,10 @@ ENABLE_AT = 400e-12
 RESET_RELEASE_AT = 8e-9
 FIRST_EDGE_AT = 12e-9
 FREQUENCY_FROM = 8e-9
-# A transistor DCO starts with its first fine sub-node about 0.2 V high, which decays through
-# Rsub and Cser with a time constant near 4 ns and holds the ring about 1 MHz slow at 10 ns
-# (7 MHz at ss). Runs with the DCO on transistors wait this much longer before every step.
+# A transistor DCO starts with its first fine sub-node away from its running level, which it
+# reaches through Rsub and the bias divider; before the fine bank's oxide bias this held the
+# ring about 1 MHz slow at 10 ns (7 MHz at ss). Runs with the DCO on transistors wait this much
+# longer before every step.
 DCO_SETTLE = 16e-9
 PRERUNS = 4
 # A transistor DCO's frequency read from one free run wanders by about 40 kHz from window to

@@ -223,7 +223,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
    * - M11
      - major
      - Open band plates and the fine bank's oxides see up to 40% over the supply.
-     - Fixed. The open plates sit at vdd/2, the first sub-node at 0.43 vdd and the second at 0.15 vdd, each from a divider of its own, and the fine bank was re-trimmed for the bias: pmos_slvt capacitors with twice the fins, a 4.8 pF series capacitor, a larger ring and a smaller fixed load to keep the band range, and the prop enables buffered in their cells (dco notes, section Oxide voltages; design failures, Gate oxides of the DCO past the supply).
+     - Fixed. The open plates sit at vdd/2, the first sub-node at 0.43 vdd and the second at 0.15 vdd, each from a divider of its own, and the fine bank was re-trimmed for the bias: pmos_slvt capacitors with twice the fins, a larger ring and a smaller fixed load to keep the band range, and the prop enables buffered in their cells (dco notes, section Oxide voltages; design failures, Gate oxides of the DCO past the supply).
      - The dco bench's oxide run and the project's row dco_oxide (oxide_ratio at most 1.1) at every corner in CI.
    * - M12
      - major

@@ -113,9 +113,10 @@ Cw_dummy dummy vss {wire_cap}
 * band LSB: top-band step just under 1.3%; plate bias RC 0.7 ns; a closed plate swings
 * 50 mV below ground through the switch, so its gate oxide stays within the supply
 .param cband=5.0f wband=12 rband=120k
-* first sub-node: one fin is two fine LSBs; the series capacitor sets the bank's span at the
-* fast corner's low bands, and the resistor settles the sub-node in 3.6 ns
-.param cser=4.8p rsub=750
+* first sub-node: one fin is two fine LSBs; the resistor settles the sub-node in 3.6 ns; with the
+* bank on the steep part of its C-V curve, a 4.8 pF series capacitor left a 0.4% tail at ff for
+* some 5 ns after a full-scale fine step, and 12 pF takes it to about 0.06%
+.param cser=12p rsub=300
 * second sub-node: one fin is an eighth of a fine LSB, set by the ratio of two ideal capacitors;
 * its swing is a sixth of sub's, so it can sit at 0.15 vdd, where its capacitors are fully on
 * and off at every corner (at vmid the prop unit spread from 0.48 to 0.77 of a sixteenth LSB)
