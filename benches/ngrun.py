@@ -18,6 +18,27 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) ab
                      re.IGNORECASE | re.MULTILINE)
 
 
+# The operating point of a deck with the biased DCO can come out singular: Newton's method and
+# every stepping fail on one deck and pass on a neighbour with one code or one degree changed.
+# Such a run is repeated with each of these options in turn, which steer how the operating point
+# is found; the first that finishes stands and its log names the option.
+OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
+RETRY_OPTIONS = ("gmin=1e-9", "rshunt=1e8", "gminsteps=50")
+
+
+def operating_point_failed(text):
+    return bool(OPERATING_POINT.search(text))
+
+
+def with_options(text, options):
+    """A deck's text with an .options line placed just before its .end, so it overrides earlier ones."""
+    lines = text.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise ValueError("the deck has no .end line")
+    return "\n".join(lines[:ends[-1]] + [f".options {options}"] + lines[ends[-1]:]) + "\n"
+
+
 def failure(text, returncode):
     """Why a run did not finish, from its log and exit code, or None when it did."""
     bad = FAILURE.search(text)
@@ -107,8 +128,28 @@ def map_runs(function, items, workers):
 
 
 def run(deck, error, minutes=60):
-    """Run a deck in its own folder, keep its log beside it, and return the log's text."""
+    """Run a deck in its own folder, keep its log beside it, and return the log's text. A run whose
+    operating point failed is repeated with each of RETRY_OPTIONS in turn."""
     deck = Path(deck)
+    try:
+        return _run_once(deck, error, minutes)
+    except error as first:
+        if not operating_point_failed(deck.with_suffix(".log").read_text(errors="replace")):
+            raise
+        for number, options in enumerate(RETRY_OPTIONS):
+            retry = deck.with_name(f"{deck.stem}.retry{number}{deck.suffix}")
+            retry.write_text(with_options(deck.read_text(), options))
+            try:
+                text = _run_once(retry, error, minutes)
+            except error:
+                if not operating_point_failed(retry.with_suffix(".log").read_text(errors="replace")):
+                    raise
+                continue
+            return f"* operating point found with .options {options} ({retry.name})\n" + text
+        raise first
+
+
+def _run_once(deck, error, minutes):
     log = deck.with_suffix(".log")
     _take_core()
     expired = threading.Event()

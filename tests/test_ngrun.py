@@ -133,3 +133,39 @@ def test_a_first_run_does_not_wait(monkeypatch):
     monkeypatch.setattr(ngrun, "_in_flight", 0)
     ngrun._take_core()
     assert ngrun._in_flight == 1
+
+
+OP_FAILS = "echo 'Error: The operating point could not be simulated successfully.'"
+
+
+def test_an_operating_point_failure_is_retried_until_an_option_finds_it(tmp_path, monkeypatch):
+    # the fake ngspice finds the operating point only with the second retry option
+    body = (f"echo \"$2\" >> {tmp_path}/calls\n"
+            f"if grep -q '^.options rshunt=1e8$' \"$2\"; then echo {ngrun.FINISHED}; else {OP_FAILS}; fi")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, body) + os.pathsep + os.environ["PATH"])
+    text = ngrun.run(deck(tmp_path), RunError)
+    assert "operating point found with .options rshunt=1e8 (a.retry1.sp)" in text
+    assert (tmp_path / "calls").read_text().split() == ["a.sp", "a.retry0.sp", "a.retry1.sp"]
+    assert (tmp_path / "a.retry1.sp").read_text() == "* deck\n.options rshunt=1e8\n.end\n"
+
+
+def test_a_run_whose_operating_point_never_converges_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, OP_FAILS) + os.pathsep + os.environ["PATH"])
+    with pytest.raises(RunError, match="Error"):
+        ngrun.run(deck(tmp_path), RunError)
+    assert sorted(p.name for p in tmp_path.glob("a.retry*.sp")) == ["a.retry0.sp", "a.retry1.sp", "a.retry2.sp"]
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    body = f"echo \"$2\" >> {tmp_path}/calls\necho 'Error: unknown subckt dtc'; echo {ngrun.FINISHED}"
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, body) + os.pathsep + os.environ["PATH"])
+    with pytest.raises(RunError, match="Error"):
+        ngrun.run(deck(tmp_path), RunError)
+    assert (tmp_path / "calls").read_text().split() == ["a.sp"]
+
+
+def test_options_go_just_before_the_end_and_a_deck_without_end_fails():
+    text = "* t\n.options method=trap rshunt=1e9\n.control\nrun\n.endc\n.end\n"
+    assert ngrun.with_options(text, "rshunt=1e8").splitlines()[-2:] == [".options rshunt=1e8", ".end"]
+    with pytest.raises(ValueError):
+        ngrun.with_options("* t\n.tran 1p 1n\n", "gmin=1e-9")
