@@ -131,6 +131,12 @@ Device sizes
    * - band switches, 21
      - nmos_slvt, 2^k x 12 fins
      - same RC for every bit, a closed plate within 50 mV of ground
+   * - band switch gate inverters, 14
+     - 2 fins, and 4, 8 and 16 fins for bits 4 to 6
+     - the top bits' doubled switches settle as fast as before
+   * - bias dividers
+     - vplate 8 kOhm with 5 pF, vmid 4 kOhm with 2 pF, vsub2 40 kOhm with 1 pF, ideal parts
+     - about 280 uA at tt
    * - fine bits 2 to 13, 36
      - pmos_slvt capacitor and inverter, 2^(k-1) fins
      - two LSBs a fin on sub
