@@ -133,7 +133,7 @@ Device sizes
      - same RC for every bit, a closed plate within 50 mV of ground
    * - band switch gate inverters, 14
      - 2 fins, and 4, 8 and 16 fins for bits 4 to 6
-     - the top bits' doubled switches settle as fast as before
+     - drive the top bits' switch gates, which doubled with the switches
    * - bias dividers
      - vplate 8 kOhm with 5 pF, vmid 4 kOhm with 2 pF, vsub2 40 kOhm with 1 pF, ideal parts
      - about 280 uA at tt
