@@ -139,7 +139,7 @@ The first closed loop on transistors (lock_error_ps 8.29 ps at the typical corne
      - serious
      - Alpha in quarter LSBs rounds by up to 4.5%, and K_fine measured at the centre code with 512-cycle counts adds more, up to 9% in all.
      - A 7-bit binary prop code in 1/16 fine LSB, and K_fine measured around the lock code with split-window counts.
-     - Logic testbench (alpha K_fine within 2.1% of 84 kHz x FCW/22 over FCW 20 to 24 on three tables) and logic bench (within 1.9%). The prop unit is now read as a slope over four prop codes (M3): 0.982, 1.023 and 0.948 of a sixteenth of an LSB at tt, ss and ff, and the presets take the measured kick, so alpha K_fine does not depend on it. Pending: 0.948 at ff is outside 4%.
+     - Logic testbench (alpha K_fine within 2.1% of 84 kHz x FCW/22 over FCW 20 to 24 on three tables) and logic bench (within 1.9%). The prop unit is now read as a slope over four prop codes (M3): 0.982, 1.023 and 0.948 of a sixteenth of an LSB at tt, ss and ff, and the presets take the measured kick, so alpha K_fine does not depend on it. With the fine bank's oxide bias and its second sub-node on a bias of its own it is 0.983, 0.972 and 1.007 (dco_char design runs, DCO notes, Results), within 4% at every corner.
    * - L6
      - serious
      - The DTC's INL was not measured, and its fine span did not track one tap (0.997 to 1.071 of a tap).

@@ -172,7 +172,7 @@ The fine code's top carry read -8.6 LSB
    The dco bench measures DNL 0.15 ns after a change of the fine code. At the 8191 to 8192 carry every fine cell switches, and the first sub-node settles through 300 Ω against 12 pF (about 3.6 ns). A run of the same points with 3 ns holds read 0.67 LSB against 9.5 LSB with the bench's timing. The DNL runs need longer holds at the large carries. Not changed yet.
 
 Gate oxides of the DCO past the supply
-   The open band plates were pulled to vdd and rode on the ring's swing, and the first sub-node was held at ground through 300 Ohm with the fine bank's sources, drains and bodies at vdd. An oxide run through the code extremes (the dco bench's oxide run on the design before the change, tt) found 1.04 V from a fine capacitor's gate to its body and drain, 1.49 times the supply, and 1.01 V across an open band switch. Biasing both from one divider (0.45 vdd, 400 kOhm) failed, because the open switches' leakage pulled the node to 0.19 V. With the sub-node at an ideal 0.3 to 0.5 vdd the largest oxide voltage was 1.06 to 1.11 times the supply, but the fine span fell by 12 to 24%, because the pmos_rvt capacitors at vmid - vdd are barely on; a larger series capacitor did not help, since at 12 pF it already passes nearly all of the change. The bank now uses pmos_slvt capacitors with twice the fins a bit on the first sub-node (one fin is two LSBs), and the sub-node at 0.43 vdd from a 4 kOhm divider with 2 pF. A 4.8 pF series capacitor against 750 Ohm was tried first, to save area. With the bank on the steep part of its C-V curve, a full-scale fine step then left a frequency tail of 0.4% at ff that took some 5 ns to die away (0.16% at tt), which put a fast-corner band of the model's range runs out of reach of its window. Neither a stiffer bias nor a smaller Rsub shortened it, and the 12 pF of the earlier bank takes it to about 0.06%, so the series capacitor stays at 12 pF against 300 Ohm. The extra capacitance lowered every band by about 13% and the fast corner's band steps, so the ring devices went from 420 to 520 fins, the fixed node load from 3600 to 3300 fins and the band LSB from 5.2 to 5.0 fF. A shared bias node for the sub-node and the plates moved the frequency after every band change (the slow corner's band step read 3.0%), so the plates have their own divider at vdd/2. The second sub-node swings a sixth as much, and at vmid the prop unit spread from 0.48 to 0.77 of a sixteenth LSB over the corners, so it sits at 0.15 vdd on a divider of its own (prop_ratio 1.01 to 1.03 in trial runs). Three smaller kicks then set the largest voltage: the pb buffer's output when every prop enable switched with pb (1.098 times the supply at tt), an unbuffered prop enable kicked by pbb through the enable device's channel (1.16 at ff) and the unloaded output of ckvb's dummy inverter (1.08 at ff). The pb buffer is now twice as wide, every prop cell buffers its enable with an inverter as wide as the enable devices, and the dummy drives 4 fF. A dummy made of two gate capacitors instead left the operating point singular at tt, and some characterisation runs still failed there until the decks set gmin to 1e-10 S. The dco bench now prints oxide_ratio, which the project's row dco_oxide holds to 1.1.
+   The open band plates were pulled to vdd and rode on the ring's swing, and the first sub-node was held at ground through 300 Ohm with the fine bank's sources, drains and bodies at vdd. An oxide run through the code extremes (the dco bench's oxide run on the design before the change, tt) found 1.04 V from a fine capacitor's gate to its body and drain, 1.49 times the supply, and 1.01 V across an open band switch. Biasing both from one divider (0.45 vdd, 400 kOhm) failed, because the open switches' leakage pulled the node to 0.19 V. With the sub-node at an ideal 0.3 to 0.5 vdd the largest oxide voltage was 1.06 to 1.11 times the supply, but the fine span fell by 12 to 24%, because the pmos_rvt capacitors at vmid - vdd are barely on; a larger series capacitor did not help, since at 12 pF it already passes nearly all of the change. The bank now uses pmos_slvt capacitors with twice the fins a bit on the first sub-node (one fin is two LSBs), and the sub-node at 0.43 vdd from a 4 kOhm divider with 2 pF. A 4.8 pF series capacitor against 750 Ohm was tried first, to save area. With the bank on the steep part of its C-V curve, a full-scale fine step then left a frequency tail of 0.4% at ff that took some 5 ns to die away (0.16% at tt), which put a fast-corner band of the model's range runs out of reach of its window. Neither a stiffer bias nor a smaller Rsub shortened it, and the 12 pF of the earlier bank takes it to about 0.06%, so the series capacitor stays at 12 pF against 300 Ohm. The extra capacitance lowered every band by about 13% and the fast corner's band steps, so the ring devices went from 420 to 520 fins, the fixed node load from 3600 to 3300 fins and the band LSB from 5.2 to 5.0 fF. A shared bias node for the sub-node and the plates moved the frequency after every band change (the slow corner's band step read 3.0%), so the plates have their own divider at vdd/2. The second sub-node swings about a fifth as much, and at vmid the prop unit spread from 0.48 to 0.77 of a sixteenth LSB over the corners, so it sits at 0.15 vdd on a divider of its own (prop_ratio 0.97 to 1.01 in the dco_char bench). Three smaller kicks then set the largest voltage: the pb buffer's output when every prop enable switched with pb (1.098 times the supply at tt), an unbuffered prop enable kicked by pbb through the enable device's channel (1.16 at ff) and the unloaded output of ckvb's dummy inverter (1.08 at ff). The pb buffer is now twice as wide, every prop cell buffers its enable with an inverter as wide as the enable devices, and the dummy drives 4 fF. A dummy made of two gate capacitors instead left the operating point singular at tt, and other decks still failed there (next entry). The dco bench now prints oxide_ratio, which the project's row dco_oxide holds to 1.1.
 
 No operating point with the biased fine bank
    With the fine and proportional capacitors on their biased sub-nodes, ngspice reported a singular matrix at the internal drain nodes of those capacitors (and of the fixed node loads) and gave up on the operating point in some decks at tt: two runs of the dco_char bench, one of the band table, the kick run of the model bench and the cycles bench's DCO table. The same decks passed with one code or one degree changed. A gmin of 1e-10 S in the DCO decks passed the first of these and failed another, and 50 gmin steps in every deck's header failed a band table run, the kick run and the DTC noise deck at ff, which had passed with the defaults. No single option passed every deck, so ngrun now repeats a run whose operating point failed with gmin 1e-9, then rshunt 1e8, then 50 gmin steps, and the log of a repeated run names the option that found it. A run that fails in any other way is not repeated.

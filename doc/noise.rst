@@ -152,7 +152,7 @@ a bound.
      - Why it is left out
    * - DCO header device, band switches, fine-bank switches, the sub-node and plate resistors, and the three bias dividers of the plates and sub-nodes
      - frequency noise of the ring through its supply node and the switched capacitance
-     - Only the ring stage's own devices have a noise current weighted by the ISF. The others act through a voltage on vring, on a plate or on a sub-node, and their transfer to frequency is not measured yet. The sub-node's divider (1 kOhm seen from vmid, 2 pF) is the largest of them: its 4 nV per root hertz reaches the first sub-node through 750 Ohm, and the 2 pF filters it only above about 80 MHz.
+     - Only the ring stage's own devices have a noise current weighted by the ISF. The others act through a voltage on vring, on a plate or on a sub-node, and their transfer to frequency is not measured yet. The sub-node's divider (1 kOhm seen from vmid, 2 pF) is the largest of them: its 4 nV per root hertz reaches the first sub-node through 300 Ohm, and the 2 pF filters it only above about 80 MHz.
    * - Constant-gm bias
      - frequency noise through the header's gate (vbp)
      - The DCO's sensitivity to vbp and the bias's output noise at its operating point are not measured yet.

@@ -8,7 +8,7 @@ Every device has a whole number of fins. The small steps come from capacitive di
 .. image:: ../img/dco_tuning.png
    :alt: DCO frequency against band code at the lowest and highest fine code, typical corner
 
-The tuning curves are the dco bench's band table at tt on commit db2873e (schematic), drawn by tools/plot_tuning.py.
+The tuning curves are the dco bench's band table at tt on commit f7dd11c (schematic, design run), drawn by tools/plot_tuning.py.
 
 Ports
 -----
@@ -65,11 +65,11 @@ Fine and proportional banks
 
 The first sub-node (sub) couples to the first ring node through a 12 pF series capacitor and is held at vmid (0.43 vdd, a 4 kOhm divider with 2 pF) through 300 Ohm, a time constant of 3.6 ns. Fine bits 2 to 13 sit there as single pmos_slvt capacitors of 2^(k-1) fins, gate on the sub-node and source and drain driven by the bit's inverter of the same number of fins, so every bit sees the same drive RC. A bit at 1 pulls its source and drain to ground, which turns the capacitor off and raises f. One fin there is two LSBs. With the gate at vmid rather than at ground, an on capacitor sees only about 0.4 V, so the slvt flavour and twice the fins a bit keep the span (see Results). The bank then works on the steep part of its C-V curve, and a full-scale fine step leaves a tail while the bank settles: 0.06% of f at ff in the first window after the step, where a 4.8 pF series capacitor had left 0.4% that took some 5 ns to die away (dcochar runs at band 32, 0.6 ns windows 0.9 ns apart, not the bench). The bank before the oxide bias gave 0.013% in the same kind of run (band 39). Fine13 is the same cell as the others at 4096 fins for both the capacitor and its inverter, so it keeps their drive RC.
 
-The second sub-node (sub2) hangs from the first through 41.7 fF and carries 140 fF to ground and 2 kOhm to vsub2 (0.15 vdd, a 40 kOhm divider with 1 pF) for its bias. The two ideal capacitors divide sub's swing by about four, so a fin on sub2 has 1/16 of the effect of a fin on sub, an eighth of an LSB. sub2 swings little enough to sit lower than sub, where its capacitors are fully on and off at every corner; at vmid the prop unit spread from 0.48 to 0.77 of a sixteenth LSB over the corners. Fine bits 0 and 1 are 8 and 16 fins there. Because the division is the ratio of two capacitors that both follow cap_scale, it moves with the corner only through the MOS capacitance on sub2, which is about 5% of that node.
+The second sub-node (sub2) hangs from the first through 41.7 fF and carries 140 fF to ground and 2 kOhm to vsub2 (0.15 vdd, a 40 kOhm divider with 1 pF) for its bias. The two ideal capacitors divide sub's swing by about four to five, so a fin on sub2 has 1/16 of the effect of a fin on sub, an eighth of an LSB. sub2 swings little enough to sit lower than sub, where its capacitors are fully on and off at every corner; at vmid the prop unit spread from 0.48 to 0.77 of a sixteenth LSB over the corners. Fine bits 0 and 1 are 8 and 16 fins there. Because the division is the ratio of two capacitors that both follow cap_scale, it moves with the corner only through the MOS capacitance on sub2, which is about 5% of that node.
 
 Proportional bit j is 2^j fins on sub2, the same device with the same drive ratio as fine bits 0 and 1, so one unit of pb swing is exactly one fin, an eighth of an LSB. Its source and drain are pulled to vdd unless both prop(j) and pb are high, in which case an NMOS gated by prop(j) connects them to pbb, the inverted pb. A NAND stack here had a floating middle node that made the operating point fail at ff, and the pull-down to pbb avoids it. pb reaches the bits through inverters of 8, 32 and 64 fins, the last of which sinks every enabled bit. Each bit buffers its enable with two inverters, the second as wide as the enable devices, because pbb couples into the enable through the enable device's channel and kicked an unbuffered input 0.12 V past the supply at ff.
 
-The gate swing on sub is nearly the ring's full swing, while on sub2 it is a quarter of that and the two sit at different levels, so a fin's capacitance change is not the same on the two nodes. We trimmed the 140 fF at the typical corner so that 16 prop units match one measured LSB. The results below give the ratio at every corner (prop_ratio).
+The gate swing on sub is nearly the ring's full swing, while on sub2 it is about a fifth of that and the two sit at different levels, so a fin's capacitance change is not the same on the two nodes. We trimmed the 140 fF at the typical corner so that 16 prop units match one measured LSB. The results below give the ratio at every corner (prop_ratio).
 
 The fine gain varies over the code, because the series capacitor attenuates more as the bank's capacitance grows and because the gain grows with f squared. The loop therefore takes K_fine around its own lock code.
 
@@ -81,7 +81,7 @@ The output stage takes the third ring node into two chains of equal fan-out (4, 
 Oxide voltages
 --------------
 
-ASAP7 publishes no oxide limit, so we hold every gate oxide of the cell to the corner's supply plus 10%. Three nodes carry the bias for it. The open band plates sit at vplate (vdd/2), so their swing of about 0.3 V either way stays inside the rails. The first sub-node sits at vmid (0.43 vdd). Its swing of about 0.45 V peak to peak then stays within the supply of an on capacitor's source and drain (at vdd) and body (at vdd), and of an off capacitor's source and drain (at ground). The second sub-node swings a quarter as much and sits at vsub2 (0.15 vdd). Before the bias, an open plate reached 1.0 V against its switch's grounded gate, and the fine capacitors saw 1.04 V from gate to body and drain at tt.
+ASAP7 publishes no oxide limit, so we hold every gate oxide of the cell to the corner's supply plus 10%. Three nodes carry the bias for it. The open band plates sit at vplate (vdd/2), so their swing of about 0.3 V either way stays inside the rails. The first sub-node sits at vmid (0.43 vdd). Its swing of about half a volt peak to peak then stays within the supply of an on capacitor's source and drain (at vdd) and body (at vdd), and of an off capacitor's source and drain (at ground). The second sub-node swings about a fifth as much and sits at vsub2 (0.15 vdd). Before the bias, an open plate reached 1.0 V against its switch's grounded gate, and the fine capacitors saw 1.04 V from gate to body and drain at tt.
 
 The dco bench runs one more deck beside the band table, which saves every node a transistor of the cell touches. Its six points go through the code extremes: band 127 and band 0, the fine code at 0, 8192 and 16383, each reached by a half-bank step (the largest the band search makes when it re-centres the fine code), all seven band bits at once, the largest prop code with pb toggled, and prop 0. benches/oxide.py flattens the cell's netlist to ngspice's node names and takes, from the first window on, the largest voltage from any transistor's gate to its drain, source or body. The bench prints it as oxide_v and, divided by the corner's supply, as oxide_ratio, which the project's row dco_oxide holds to 1.1. The code steps are in the judged span, so the kicks of a switching bank count as well as the steady swing. Glitches of the logic's own drivers are not in it, because the deck drives the codes through 200 Ohm.
 
@@ -93,19 +93,19 @@ The dco bench runs one more deck beside the band table, which saves every node a
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - oxide_v (V)
-     - 0.740
+     - 0.753
      - 0.696
-     - 0.788
+     - 0.789
    * - oxide_ratio
-     - 1.057
+     - 1.075
      - 1.047
      - 1.073
    * - where
-     - output stage, cross-coupled pair (xout.xk3), gate to drain
+     - fine bit 2's capacitor, gate to body, after a half-bank fine step
      - prop6 enable device, gate to body, at a code change
      - output stage, cross-coupled pair (xout.xk3), gate to drain
 
-The figures are from the dco bench (``signoff sim``, schematic, the dco bench at each corner on commit db2873e). The largest voltages are now the ordinary overshoot of the output stage's cross-coupled pair, and at ss a prop enable device while every prop bit and pb change together, not the bias. Before the bias the same run gave 1.49 times the supply at tt.
+The figures are from design runs of the dco bench (``signoff sim``, schematic) on commit f7dd11c at tt and efb3e2e at ss and ff, whose netlists are the same. The largest voltages now come from the kick of a switching bank and the ordinary overshoot of the output stage's cross-coupled pair, not from the bias. Before the bias the same run gave 1.49 times the supply at tt.
 
 Device sizes
 ------------
@@ -205,7 +205,7 @@ The dco bench prints prop_step_khz, the kick of one decision for one prop unit (
 Results
 -------
 
-With the oxide bias (commit db2873e) the dco bench at each corner and the dco_char bench at each corner gave the figures below (``signoff sim``, schematic, wire_cap 1.5e-16, MAX_STEP 3.6 ps). The dco_char runs used the netlist just before the top band bits' gate drivers were widened, which changes only how fast a band switch moves, so they repeat the band table with bit 4 still slow. band_step_pct is therefore from the dco bench. The coverage margins are 3.3% at ff (fmin 4.83 GHz) and 5.0% at ss (fmax 6.30 GHz), against 13% and 10% before, because the fine bank's larger capacitance narrows the band range. The fine LSB is 35.5 to 37.6 kHz. At ff the lock code 8263 puts the K_fine span (256 codes either side) across the 8191 to 8192 carry, so that corner's kfine_khz and prop_ratio carry the carry's DNL; trial runs of the same cell away from the carry gave prop_ratio 1.014, 1.006 and 1.025 at tt, ss and ff (dcochar at band 87, 121 and 24, not the bench).
+With the oxide bias the dco and dco_char benches gave the figures below (design runs, ``signoff sim``, schematic, wire_cap 1.5e-16, MAX_STEP 3.6 ps, on commit f7dd11c at tt and on efb3e2e at ss and ff, whose netlists are the same). The runs on efb3e2e found their operating points with other options (50 gmin steps in the dco bench's header, a gmin of 1e-10 S in the dco_char decks), which ngrun now applies only to a run whose operating point has failed (design failures, No operating point with the biased fine bank). The coverage margins are 3.3% at ff (fmin 4.84 GHz) and 6.6% at ss (fmax 6.40 GHz), against 13% and 10% before, because the fine bank's larger capacitance narrows the band range. The fine LSB is 37.6 to 39.2 kHz, about 25% above the bank before the bias, and the prop unit is within 3% of a sixteenth of it at every corner. At ff the lock code 8231 puts the K_fine span (256 codes either side) across the 8191 to 8192 carry, so that corner's kfine_khz and prop_ratio include the carry's DNL.
 
 .. list-table::
    :header-rows: 1
@@ -215,75 +215,75 @@ With the oxide bias (commit db2873e) the dco bench at each corner and the dco_ch
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - fmin_ghz, fmax_ghz
-     - 3.214, 8.374
-     - 2.081, 6.300
-     - 4.833, 10.635
+     - 3.232, 8.480
+     - 2.100, 6.397
+     - 4.835, 10.755
    * - overlap_pct
-     - 90.69
-     - 88.71
-     - 91.37
+     - 91.94
+     - 89.43
+     - 93.14
    * - band_step_pct
-     - 1.119
-     - 1.346
-     - 1.088
+     - 0.999
+     - 1.323
+     - 0.946
    * - oxide_ratio
-     - 1.057
+     - 1.075
      - 1.047
      - 1.073
    * - band, lock code
-     - 86, 7862
-     - 121, 8269
-     - 19, 8263
+     - 85, 7772
+     - 120, 7685
+     - 18, 8231
    * - kfine_khz
-     - 35.497
-     - 37.600
-     - 33.094
+     - 38.109
+     - 39.234
+     - 37.606
    * - span_pct
-     - 10.644
-     - 11.588
-     - 9.701
+     - 11.439
+     - 12.104
+     - 10.859
    * - prop_step_khz
-     - 2.2359
-     - 2.4041
-     - 2.4702
+     - 2.3416
+     - 2.3833
+     - 2.3674
    * - prop_ratio
-     - 1.0078
-     - 1.0230
-     - 1.1943
+     - 0.9831
+     - 0.9719
+     - 1.0072
    * - skew_ps, skew_spread_ps
-     - 0.356, 0.191
-     - 0.125, 0.199
-     - 0.358, 0.101
+     - 0.325, 0.121
+     - 0.158, 0.206
+     - 0.407, 0.118
    * - kvdd_hz_per_v
-     - 7.53576e+09
-     - 7.37955e+09
-     - 6.88731e+09
+     - 7.47208e+09
+     - 7.27113e+09
+     - 6.85924e+09
    * - ktemp_hz_per_k
-     - -5.13167e+06
-     - -3.48455e+06
-     - -6.56404e+06
+     - -5.04259e+06
+     - -3.43787e+06
+     - -6.50666e+06
    * - drift_pct
-     - 3.263
-     - 2.631
-     - 3.673
+     - 3.216
+     - 2.594
+     - 3.642
    * - fine_room_pct
-     - 1.404
-     - 1.650
-     - 0.636
+     - 2.004
+     - 2.796
+     - 1.315
    * - power_mw
-     - 4.895
-     - 3.224
-     - 7.386
+     - 4.927
+     - 3.244
+     - 7.443
    * - start_ns, stop_edges, min_pulse_pct
-     - 0.802, 0, 42.6
-     - 0.957, 0, 39.8
-     - 0.624, 0, 44.1
+     - 0.813, 0, 42.2
+     - 0.984, 0, 39.0
+     - 0.629, 0, 43.7
    * - dco bench CPU (min)
-     - 7.44
-     - 8.39
-     - 6.94
+     - 7.67
+     - 8.31
+     - 6.91
 
-The fine room at ss uses the dco_char run's largest band step (3.03%, the slow bit 4 read 0.3 ns after it switched); with the dco bench's 1.35% it would be about 2.5%. The figures in the rest of this section are from the design before the oxide bias.
+The figures in the rest of this section are from the design before the oxide bias.
 
 The figures below come from ``signoff sim`` of the dco bench on the schematic netlists (transistors, wire_cap 1.5e-16, MAX_STEP 3.6 ps), with the sampler, counter and output buffer as loads. They are from the clean-clone CI run on commit 7419edf, on the 14-bit bank. fmin and fmax are the lowest and highest frequencies over all bands, overlap is the smallest over the 127 adjacent pairs sorted by frequency, and the other figures are at the band whose centre is closest to 5.5 GHz. That run predates the kick slope and the ``--dnl`` option. Its DNL rows used 0.15 ns holds and the local LSB from the codes 64 above and below, and its prop_step_khz was half the pb swing of one 0.8 ns window at prop 127, divided by 127. The kick slope that replaces it is in the next table. prop_ratio is 16 prop_step over K_fine, which the loop's formula takes as 1. kvdd and ktemp are at the lock code, from supply steps of plus and minus 10 mV and temperatures of plus and minus 10 K. drift_pct is the move for 10 mV and 20 K together, and fine_room_pct is half the span less half the largest band step and that drift.
 
