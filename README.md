@@ -22,21 +22,22 @@ sesdtc is a fractional-N clock IP that gives a SerDes transmitter its 5.0 to 6.0
 
 Every figure names the run that made it and its level: schematic (transistor netlists with junction areas and estimated wire loads, nothing is extracted), Verilated RTL, or model (the event-driven loop model on block parameters measured from the schematic). Figures not listed are not measured yet and stand in `signoff/pending`, with every row that is still missed. The three values are at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c.
 
-Block, model and loop figures come from the clean-clone run of .ci/run on commit 4078155, with nothing else running on the machine, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The block and loop figures are the same as in the runs on c29e5d8, 77108a2 and c7982c1; the model's figures moved with the bandwidth control and the LMS change near whole FCWs. The figures of the DCO's band nearest 5.5 GHz come from the clean-clone run on eaf2357, when the dco bench still measured them; they are now `make dco-char`. The logic figures come from the logic bench in the 4078155 run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores. That machine ran the same benches in about half the CPU time of the one the run on c29e5d8 had, so CPU times of the two runs do not compare.
+Block, model and loop figures come from the clean-clone run of .ci/run on commit 4078155, with nothing else running on the machine, whose `signoff run` ran each bench that a row uses at its corners (build/signoff/sesdtc/report.json is the reference), each with the maximum step it names. The block and loop figures are the same as in the runs on c29e5d8, 77108a2 and c7982c1; the model's figures moved with the bandwidth control and the LMS change near whole FCWs. The DCO figures come from design runs of the dco and dco_char benches after the fine bank was biased for its gate oxides (DCO notes, sections Oxide voltages and Results); `make dco-char` gives the band nearest 5.5 GHz. The logic figures come from the logic bench in the 4078155 run. CPU times are those the benches printed in that run, with up to eight benches sharing the 8 cores. That machine ran the same benches in about half the CPU time of the one the run on c29e5d8 had, so CPU times of the two runs do not compare.
 
 | Figure | Limit | tt / ss / ff | Bench | Level |
 |---|---|---|---|---|
-| Lowest DCO frequency (fmin_ghz) | at most 5.0 GHz | 2.88 / 1.85 / 4.36 GHz | dco, 3.6 ps step | schematic |
-| Highest DCO frequency (fmax_ghz) | at least 6.0 GHz | 8.64 / 6.59 / 10.80 GHz | dco | schematic |
-| Smallest band overlap (overlap_pct) | at least 10% | 88.6 / 79.6 / 93.2% | dco | schematic |
-| Largest band step (band_step_pct) | at most 1.3% at tt | 1.20 / 1.58 / 0.88% | dco | schematic |
-| Fine LSB near 5.5 GHz (kfine_khz) |  | 30.4 / 29.4 / 30.0 kHz | dco on eaf2357 (now dco_char) | schematic |
-| Fine span, 14 bits (span_pct) | half a band step plus drift each side | 9.03 / 9.16 / 8.99% | dco on eaf2357 (now dco_char) | schematic |
-| Room left after half a band step and 10 mV plus 20 K (fine_room_pct) | at least 0 | 0.75 / 1.27 / 0.47% | dco on eaf2357 (now dco_char) | schematic |
-| Kick of one prop unit, slope over four prop codes (prop_step_khz) |  | 1.866 / 1.878 / 1.780 kHz | dco on eaf2357 (now dco_char) | schematic |
-| Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 0.982 / 1.023 / 0.948 | dco on eaf2357 (now dco_char) | schematic |
-| ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.48 / 0.22 / 0.45 ps | dco on eaf2357 (now dco_char) | schematic |
-| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.01 / 2.64 / 6.11 mW | dco on eaf2357 (now dco_char) | schematic |
+| Lowest DCO frequency (fmin_ghz) | at most 5.0 GHz | 3.23 / 2.10 / 4.84 GHz | dco, 3.6 ps step, design runs on f7dd11c (tt) and efb3e2e (ss, ff) | schematic |
+| Highest DCO frequency (fmax_ghz) | at least 6.0 GHz | 8.48 / 6.40 / 10.76 GHz | dco, same runs | schematic |
+| Smallest band overlap (overlap_pct) | at least 10% | 91.9 / 89.4 / 93.1% | dco, same runs | schematic |
+| Largest band step (band_step_pct) | at most 1.3% at tt | 1.00 / 1.32 / 0.95% | dco, same runs | schematic |
+| Largest gate oxide voltage over the supply (oxide_ratio, row dco_oxide) | at most 1.1 | 1.075 / 1.047 / 1.073 | dco, same runs | schematic |
+| Fine LSB near 5.5 GHz (kfine_khz) |  | 38.1 / 39.2 / 37.6 kHz | dco_char, same commits | schematic |
+| Fine span, 14 bits (span_pct) | half a band step plus drift each side | 11.44 / 12.10 / 10.86% | dco_char, same commits | schematic |
+| Room left after half a band step and 10 mV plus 20 K (fine_room_pct) | at least 0 | 2.00 / 2.80 / 1.32% | dco_char, same commits | schematic |
+| Kick of one prop unit, slope over four prop codes (prop_step_khz) |  | 2.342 / 2.383 / 2.367 kHz | dco_char, same commits | schematic |
+| Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 0.983 / 0.972 / 1.007 | dco_char, same commits | schematic |
+| ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.33 / 0.16 / 0.41 ps | dco_char, same commits | schematic |
+| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.93 / 3.24 / 7.44 mW | dco_char, same commits | schematic |
 | CPU time of the dco bench (ngspice, probes and band table) |  | 8.4 / 10.1 / 8.0 minutes | dco |  |
 | DTC range, codes 0 and 511 simulated (range_ps) | at least 240 ps | 399.4 / 561.0 / 291.3 ps | dtc, 2 ps step | schematic |
 | DTC range, wire loads doubled | at least 240 ps | 494.8 / 702.7 / 354.9 ps | dtc at wire_cap 3e-16 | schematic |
@@ -53,7 +54,7 @@ Block, model and loop figures come from the clean-clone run of .ci/run on commit
 | Logic bench with the LMS sign fault planted | more than 0 | caught | faults | Verilated RTL in the model |
 | Spur with a DTC tap stage fed from the wrong node planted, judged at tt (row spur_tt) | over -35 dBc | -27.75 dBc at tt, caught (-40.56 and -30.03 dBc at ss and ff in the run on c7982c1) | faults (model bench, DTC measured again) | model on schematic parameters |
 
-The DTC has 477 transistors, every one with whole fins. Its bench simulates one code on every tap, codes 0 and 511 among them, and builds every code's delay from the coarse part of its tap and the fine path of its fine code, each fine code measured on two taps. Every simulated code is checked against the table rebuilt from the other cycles, and split_error_ps, the largest miss, is held to 0.1 ps at every corner and wire load; it misses at tt and ff at the bench's 2 ps step (0.048 ps at ff at 1 ps). With that table the INL meets 1.0 ps at tt and ff and misses at ss. The fine bank has 14 bits, so a locked loop holds 10 mV and 20 K of drift beside half a band step at every corner (fine_room_pct), and the logic bench holds 1.17 to 1.80 units of that drift on the measured tables. The proportional kick is the slope of the pb swing over four prop codes with the simulator's grid-phase terms fitted, because single windows scatter by tens of kHz on the kit's rigid time grid; the one-window figure it replaces read up to 32% high. The DNL at the large carries is a make target now (`make dco-dnl`). Known misses of these blocks are in the design failures notes and on the pending list.
+The DTC has 477 transistors, every one with whole fins. Its bench simulates one code on every tap, codes 0 and 511 among them, and builds every code's delay from the coarse part of its tap and the fine path of its fine code, each fine code measured on two taps. Every simulated code is checked against the table rebuilt from the other cycles, and split_error_ps, the largest miss, is held to 0.1 ps at every corner and wire load; it misses at tt and ff at the bench's 2 ps step (0.048 ps at ff at 1 ps). With that table the INL meets 1.0 ps at tt and ff and misses at ss. The fine bank's capacitors sit on sub-nodes biased at 0.43 vdd and 0.15 vdd and the open band plates at vdd/2, so no gate oxide sees more than 1.075 times the supply (row dco_oxide). The fine bank has 14 bits, so a locked loop holds 10 mV and 20 K of drift beside half a band step at every corner (fine_room_pct), and the logic bench holds 1.17 to 1.80 units of that drift on the measured tables. The proportional kick is the slope of the pb swing over four prop codes with the simulator's grid-phase terms fitted, because single windows scatter by tens of kHz on the kit's rigid time grid; the one-window figure it replaces read up to 32% high. The DNL at the large carries is a make target now (`make dco-dnl`). Known misses of these blocks are in the design failures notes and on the pending list.
 
 The logic keeps its integer error from wrapping (it saturates), judges the fine clamp over a window of 128 edges, sends a frequency acquisition that has not handed over within 4,096 reference cycles back to band search with a sticky flag, and withholds lock and the output while the DTC gain sits at a rail for half of a 1,024-decision window. In the logic bench, steps of the whole DCO table by 8, 10 and 20% either way while locked relock within 2,710 to 2,902 cycles (limit 3,191), and the case where calibration cannot succeed closes the output 1,199 cycles after K reaches its top. Its bound on the timing error there (43.6 ps against a span of -46.2 to 42.1 ps) is a listed miss (notes Logic bench).
 
@@ -71,7 +72,7 @@ The loop model runs the Verilated logic against block parameters that the model 
 | Spur at FCW 20+1/1024 and 23+1023/1024 after four million cycles of calibration (spur_fcw_dbc, project row spur_fcw) | at most -35 dBc (-40 stretch) | -53.1, -51.5 / -48.6, -47.8 / -57.8, -56.1 dBc | model | model on schematic parameters |
 | CPU time of the bench's ngspice runs (the bands of the FCWs it prints) |  | 10.2 / 10.5 / 9.6 minutes | model |  |
 
-The model bench measures the DCO fully at the band of FCW 21+1/256 and, for FCW 20, 22 and 24, only the two bands that bracket each target and one band either side, so the model picks the band it would pick from a sweep of every band. The committed parameter files come from that sweep (bench model_range, `make model-params CORNER=...`), which names the commit it measured (3e1b492, after the last change to spice/). Near a whole FCW the LMS now averages x over 32 or 64 edges, and the spur rows are judged after four million cycles of calibration from K 5% high. Over FCW 20 to 24 (`make spur-sweep-all`, 65 to 103 FCWs a corner, committed parameter files) every FCW meets -35 dBc and the -40 dBc stretch at every corner: the worst spur is -46.0, -40.8 and -47.7 dBc at tt, ss and ff, each at a fraction that folds the DTC's 16-code pattern into the loop bandwidth, and within 3/1024 of a whole FCW it is at most -50.4, -45.4 and -55.4 dBc (commit 4078155, model on schematic parameters, notes Loop model, section Fractional spur over the range).
+The model bench measures the DCO fully at the band of FCW 21+1/256 and, for FCW 20, 22 and 24, only the two bands that bracket each target and one band either side, so the model picks the band it would pick from a sweep of every band. The committed parameter files come from that sweep (bench model_range, `make model-params CORNER=...`), which names the commit it measured (f7dd11c, after the fine bank's oxide bias). On that commit the sweep's own model runs (design runs, model on schematic parameters) gave spur_dbc -54.7 / -56.1 / -57.8 dBc, jitter_ps 0.54 to 0.62 / 0.73 to 0.86 / 0.47 to 0.59 ps, bw_mhz 3.45 / 2.96 / 2.48 MHz, bw_fcw_mhz 3.47 to 3.95 / 2.79 to 2.90 / 2.24 to 2.66 MHz, bw_dco_noise_mhz 3.00 to 4.26 / 2.68 to 3.19 / 2.34 to 2.70 MHz, bw_sampler_noise_mhz 2.88 to 2.96 at ss and 2.38 to 2.78 MHz at ff, and spur_fcw_dbc at most -51.5 / -46.9 / -55.6 dBc, every one inside its limit; the table above is from the CI run on 4078155, before the bias. The spur sweep and the 40 bandwidth cases below ran on the parameter files before the bias and are not rerun. Near a whole FCW the LMS now averages x over 32 or 64 edges, and the spur rows are judged after four million cycles of calibration from K 5% high. Over FCW 20 to 24 (`make spur-sweep-all`, 65 to 103 FCWs a corner, committed parameter files) every FCW meets -35 dBc and the -40 dBc stretch at every corner: the worst spur is -46.0, -40.8 and -47.7 dBc at tt, ss and ff, each at a fraction that folds the DTC's 16-code pattern into the loop bandwidth, and within 3/1024 of a whole FCW it is at most -50.4, -45.4 and -55.4 dBc (commit 4078155, model on schematic parameters, notes Loop model, section Fractional spur over the range).
 
 A bandwidth control holds the loop gain. The band search aims the kick alpha K_fine at 78 kHz x 4438 / (K FCW), where K FCW = 1/(f_R LSB) follows the DTC's LSB and with it the inverters' speed and the ring's jitter (the nominal 5,050 serves until the LMS has calibrated K, or while K sits at a rail). In TRACK, once the LMS residual has stayed balanced, a trim perturbs the prop code by plus or minus its own value on every reference edge with a pseudo-random sign and correlates the sign with the decision after each pb-high cycle. That gives the loop gain whatever sigma_e is made of, white sampler noise included, and the trim scales prop and rho together toward 0.896 of the linear loop's gain for 3.0 MHz over windows of 2^17 decisions. K is kept across FCW writes and rescaled by the ratio of the DCO periods. Over 40 model cases (FCW 20, 22, 24 and 21+1/256 at three corners with the DCO noise as estimated and 3 dB either way, and 0.2 and 0.4 ps of white sampler noise at ss and ff) bw_mhz lies at 2.23 to 3.98 MHz (`python3 tools/bandwidth_cases.py`, commit 6beea57, committed parameter files). A fixed kick of 78 kHz x FCW/22 gave 1.30 to 5.87 MHz over the same cases. The calibration at FCW + 1/8 near a whole FCW is built behind a control bit and off at reset, because it lengthens a cold start there to 110,000 to 255,000 cycles; one gain estimate scatters by about 6.5% against the 5% aimed at (pending bandwidth-trim, notes Logic and Loop model). The loop benches preset prop for 78 kHz x FCW/22, because their 64 cycles end long before the trim starts.
 
