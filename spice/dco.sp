@@ -110,7 +110,7 @@ Cw_dummy dummy vss {wire_cap}
 .param whdr=1500 cdec=2p
 * fixed node load: a transistor capacitance, so it follows the ring over corners
 .param wfix=3300
-* band LSB: top-band step just under 1.3%; plate bias RC 0.7 ns; a closed plate swings
+* band LSB: largest step 1.0% at typical; plate bias RC 0.7 ns; a closed plate swings
 * 50 mV below ground through the switch, so its gate oxide stays within the supply
 .param cband=5.0f wband=12 rband=120k
 * first sub-node: one fin is two fine LSBs; the resistor settles the sub-node in 3.6 ns; with the
@@ -118,13 +118,12 @@ Cw_dummy dummy vss {wire_cap}
 * some 5 ns after a full-scale fine step, and 12 pF takes it to about 0.06%
 .param cser=12p rsub=300
 * second sub-node: one fin is an eighth of a fine LSB, set by the ratio of two ideal capacitors;
-* its swing is a sixth of sub's, so it can sit at 0.15 vdd, where its capacitors are fully on
+* its swing is about a fifth of sub's, so it can sit at 0.15 vdd, where its capacitors are fully on
 * and off at every corner (at vmid the prop unit spread from 0.48 to 0.77 of a sixteenth LSB)
 .param cser2=41.7f cfix2=140f rsub2=2k ksub2=0.15 rsub2bias=40k
 * bias of the first sub-node: 0.43 vdd keeps the fine bank's oxides within the supply with
-* the sub-node's 0.45 V swing; 175 uA; 2 pF holds it at the ring frequency, and the charge the
-* sub-node takes when the ring starts then settles in a few ns, where 20 pF behind the
-* divider's 1 kOhm would hold it for about 22 ns
+* the sub-node's half-volt swing; 175 uA; 2 pF holds it at the ring frequency; the charge the
+* sub-node takes when the ring starts leaves through Rsub and the divider over tens of ns
 .param rmid=4k kmid=0.43 cmid=2p
 * bias of the open plates, a node of its own so that a band change leaves the sub-nodes alone;
 * the open switches' leakage pulls it about 60 mV below vdd/2 at 125 C
