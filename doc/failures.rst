@@ -177,6 +177,9 @@ Gate oxides of the DCO past the supply
 No operating point with the biased fine bank
    With the fine and proportional capacitors on their biased sub-nodes, ngspice reported a singular matrix at the internal drain nodes of those capacitors (and of the fixed node loads) and gave up on the operating point in some decks at tt: two runs of the dco_char bench, one of the band table, the kick run of the model bench and the cycles bench's DCO table. The same decks passed with one code or one degree changed. A gmin of 1e-10 S in the DCO decks passed the first of these and failed another, and 50 gmin steps in every deck's header failed a band table run, the kick run and the DTC noise deck at ff, which had passed with the defaults. No single option passed every deck, so ngrun now repeats a run whose operating point failed with gmin 1e-9, then rshunt 1e8, then 50 gmin steps, and the log of a repeated run names the option that found it. A run that fails in any other way is not repeated.
 
+The cycles bench stopped at ff on the biased fine bank
+   In the clean-clone CI run on 85b864a the cycles bench at ff (band 21, preset fine 8303 from the DCO table) read the whole deck's free run with the logic in reset at 5.535354 GHz, 4.10 MHz fast of the target, where the table put that code on the target. The bench then set the fine code to 8192, and in the second free run the logic's codes held for only one reference cycle, so the bench stopped and the rows track_count, track_sign, lor and min_pulse had no value at ff. At tt the same bench passed on f7dd11c (design run). The sub-node read 320.27 mV in the free run. Because the biased bank works on the steep part of its C-V curve, a few mV of sub-node level between the table's deck and the whole deck move the frequency by MHz, and that is the first candidate. It is not confirmed and not fixed.
+
 Loop model
 ----------
 
