@@ -8,11 +8,8 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dcochar  # noqa: E402
-import ngrun  # noqa: E402
 import oxide  # noqa: E402
 
 # concurrent ngspice runs; a shared machine may ask for fewer
@@ -183,28 +180,10 @@ def oxide_check(header, netlist, workdir):
     with open(netlist) as handle:
         devices = oxide.flatten(oxide.read_subckts(handle.read()), "dco", "xdco", dcochar.dco_nodes())
     nodes = oxide.saved_nodes(devices)
-    vdd = dcochar.supply_from_header(header)
-    deck = os.path.join(workdir, "oxide.sp")
-    with open(deck, "w") as handle:
-        handle.write(dcochar.deck_text(header, netlist, OXIDE_RUN, OXIDE_TIMING, vdd, "oxide.data",
-                                       vectors=[f"v({node})" for node in nodes]))
-    ngrun.run(deck, dcochar.DcoCharError)
-    data = os.path.join(workdir, "oxide.data")
+    time, columns = dcochar.simulate(header, netlist, workdir, OXIDE_RUN, OXIDE_TIMING, dcochar.supply_from_header(header),
+                                     "oxide", vectors=[f"v({node})" for node in nodes])
     try:
-        with open(data) as handle:
-            names = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise dcochar.DcoCharError(f"{data}: {error}") from None
-    if [name.lower() for name in names] != ["time"] + [f"v({node})" for node in nodes] or rows.shape[1] != len(names):
-        raise dcochar.DcoCharError(f"{data}: unexpected columns")
-    stop = dcochar.windows(OXIDE_RUN, OXIDE_TIMING)[-1] + dcochar.window_lengths(OXIDE_RUN, OXIDE_TIMING)[-1]
-    if rows[-1, 0] < stop * (1 - 1e-6):
-        raise dcochar.DcoCharError(f"{data}: ends at {rows[-1, 0]:.4e} s, before the last window")
-    os.remove(data)
-    voltages = {node: rows[:, column + 1] for column, node in enumerate(nodes)}
-    try:
-        return oxide.largest(devices, rows[:, 0], voltages, start=dcochar.windows(OXIDE_RUN, OXIDE_TIMING)[0])
+        return oxide.largest(devices, time, dict(zip(nodes, columns)), start=dcochar.windows(OXIDE_RUN, OXIDE_TIMING)[0])
     except oxide.OxideError as error:
         raise dcochar.DcoCharError(f"oxide run: {error}") from None
 

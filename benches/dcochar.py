@@ -424,14 +424,15 @@ def deck_text(header, netlist, run, timing, vdd, data_name, enable=None, setting
     return "\n".join(lines) + "\n"
 
 
-def read_data(path):
+def read_vectors(path, vectors):
+    """Time and one column for each of vectors from a wrdata table."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise DcoCharError(f"{path}: {error}") from None
-    expected = ["time", "v(ckv)", "v(ckvb)", "i(vdd)"] + [f"v({node})" for node in RING_NODES]
+    expected = ["time"] + list(vectors)
     if [name.lower() for name in header] != expected or rows.shape[1] != len(expected):
         raise DcoCharError(f"{path}: unexpected columns {header}")
     if rows.shape[0] < 100:
@@ -439,7 +440,12 @@ def read_data(path):
     # ngspice repeats the last point when the stop time falls on the time grid
     repeated = np.diff(rows[:, 0]) == 0
     rows = rows[np.concatenate([~repeated, [True]])]
-    return rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4:].T
+    return rows[:, 0], rows[:, 1:].T
+
+
+def read_data(path):
+    time, columns = read_vectors(path, ["v(ckv)", "v(ckvb)", "i(vdd)"] + [f"v({node})" for node in RING_NODES])
+    return time, columns[0], columns[1], columns[2], columns[3:]
 
 
 def edge_lists(time, ckv, ckvb, ring, vdd):
@@ -465,19 +471,21 @@ def window_result(time, current, edges, start, window):
     return Result(f, supply, window * f, between)
 
 
-def simulate(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL):
-    """One run's waveforms (time, ckv, ckvb, supply current, ring nodes), its data file removed."""
+def simulate(header, netlist, workdir, run, timing, vdd, stem, setting=NOMINAL, vectors=None):
+    """One run's waveforms (time, ckv, ckvb, supply current, ring nodes), or with vectors the time
+    and one column for each, its data file removed."""
     deck = os.path.join(workdir, f"{stem}.sp")
     data = f"{stem}.data"
     with open(deck, "w") as handle:
-        handle.write(deck_text(header, netlist, run, timing, vdd, data, setting=setting))
+        handle.write(deck_text(header, netlist, run, timing, vdd, data, setting=setting, vectors=vectors))
     ngrun.run(deck, DcoCharError)
-    waveforms = read_data(os.path.join(workdir, data))
+    path = os.path.join(workdir, data)
+    waveforms = read_data(path) if vectors is None else read_vectors(path, vectors)
     lengths = window_lengths(run, timing)
     starts = windows(run, timing)
     if waveforms[0][-1] < (starts[-1] + lengths[-1]) * (1 - 1e-6):
         raise DcoCharError(f"{stem}: data ends at {waveforms[0][-1]:.4e} s, before the last window")
-    os.remove(os.path.join(workdir, data))
+    os.remove(path)
     return waveforms
 
 

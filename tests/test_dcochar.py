@@ -657,3 +657,15 @@ def test_kick_slope_outlasts_the_settling_from_the_start(tmp_path, monkeypatch):
     kick = dcochar.kick_slope(header, "n", str(tmp_path), 89, 8575)
     assert kick.swing_per_unit == pytest.approx(3.7e3, rel=0.002)
     assert abs(kick.intercept) < 0.5e3
+
+
+def test_read_vectors_gives_each_column_and_drops_the_repeated_last_point(tmp_path):
+    table = tmp_path / "v.data"
+    time = [k * 1e-12 for k in range(120)] + [119e-12]
+    lines = ["time v(a) v(b)"] + [f"{t:.6e} {2 * k:.1f} {-k:.1f}" for k, t in enumerate(time)]
+    table.write_text("\n".join(lines) + "\n")
+    read_time, columns = dcochar.read_vectors(str(table), ["v(a)", "v(b)"])
+    assert len(read_time) == 120 and columns.shape == (2, 120)
+    assert columns[0][7] == 14.0 and columns[1][7] == -7.0
+    with pytest.raises(dcochar.DcoCharError):
+        dcochar.read_vectors(str(table), ["v(b)", "v(a)"])
