@@ -178,7 +178,12 @@ No operating point with the biased fine bank
    With the fine and proportional capacitors on their biased sub-nodes, ngspice reported a singular matrix at the internal drain nodes of those capacitors (and of the fixed node loads) and gave up on the operating point in some decks at tt: two runs of the dco_char bench, one of the band table, the kick run of the model bench and the cycles bench's DCO table. The same decks passed with one code or one degree changed. A gmin of 1e-10 S in the DCO decks passed the first of these and failed another, and 50 gmin steps in every deck's header failed a band table run, the kick run and the DTC noise deck at ff, which had passed with the defaults. No single option passed every deck, so ngrun now repeats a run whose operating point failed with gmin 1e-9, then rshunt 1e8, then 50 gmin steps, and the log of a repeated run names the option that found it. A run that fails in any other way is not repeated.
 
 The cycles bench stopped at ff on the biased fine bank
-   In the clean-clone CI run on 85b864a the cycles bench at ff (band 21, preset fine 8303 from the DCO table) read the whole deck's free run with the logic in reset at 5.535354 GHz, 4.10 MHz fast of the target, where the table put that code on the target. The bench then set the fine code to 8192, and in the second free run the logic's codes held for only one reference cycle, so the bench stopped and the rows track_count, track_sign, lor and min_pulse had no value at ff. At tt the same bench passed on f7dd11c (design run). The sub-node read 320.27 mV in the free run. Because the biased bank works on the steep part of its C-V curve, a few mV of sub-node level between the table's deck and the whole deck move the frequency by MHz, and that is the first candidate. It is not confirmed and not fixed.
+   In the clean-clone CI run on 85b864a the cycles bench at ff (band 21, preset fine 8303 from the DCO table) read the whole deck's free run with the logic in reset at 5.535354 GHz, 4.10 MHz fast of the target, where the table put that code on the target. The bench then set the fine code to 8192, and in the second free run the logic's codes held for only one reference cycle, so the bench stopped and the rows track_count, track_sign, lor and min_pulse had no value at ff. At tt the same bench passed on f7dd11c (design run).
+
+   Two causes were found by rerunning the bench at ff and the dcochar deck with the bias nodes saved (schematic).
+
+   - The fine bits had no drivers of their own: the logic drove each bit's inverter, and bit 13's 4096-fin pair put about 1 pF on its pin. In the second free run the gear's take-back stepped the code from 8192 to 8188 across the mid-scale carry, bit 13 fell about 300 ps after bits 2 to 12 rose through the deck's 1 kOhm logic drive, and the code passed through 12284. The DCO ran up to 220 MHz fast for some periods, the phase moved by about 20 ps, and the late start crossed the decision point. Each bit now has three stages of fan-out 17, the last its inverter, with dummy gate loads where the next stage is smaller, so the bits switch together and every pin is one small inverter. The same step in the dcochar deck at band 21 with 1 kOhm on every pin moved the phase by about 20 ps before and about 1 ps after.
+   - When the ring starts, the bank's C-V curve moves the sub-node's mean by about 10 mV, and that charge left through Rsub and a 4 kOhm divider (about 1 kOhm seen from vmid), so f was still rising 3 MHz between 10 and 40 ns at ff (band 21, fine 8303, about 0.8 MHz a mV of vmid). The DCO table's windows and the kick's pb 0 windows fall in that rise, and the whole deck, whose sub-node starts elsewhere, sat at another point of it. The divider is now 1 kOhm (0.7 mA), and f settles within 0.2 MHz from 13 ns on.
 
 Loop model
 ----------

@@ -41,11 +41,29 @@ Cw_p2 p2 vss {wire_cap}
 Cw_p3 p3 vss {wire_cap}
 .ends dco_band
 
-* fine bit: a PMOS capacitor on a sub-node, its channel driven by the bit inverter
+* gate load of an inverter input of w fins, the dummy that matches a stage's fan-out
+.subckt dco_load a vdd vss w=1
+NN vss a vss vss nmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8} $ sized at each instance
+NP vdd a vdd vdd pmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej={w*6.8e-8} pdej={w*6.8e-8}
+.ends dco_load
+
+* fine bit: a PMOS capacitor on a sub-node, its channel driven by three inverters
+* Driven straight from the logic, the 4096 fins of bit 13's inverter put about 1 pF on its pin,
+* and across the mid-scale carry the code passed through 12284 for some 300 ps, which moved
+* the phase by about 20 ps at ff. Every bit now has the same three stages with a fan-out of 17
+* at each internal node (a dummy load makes it up where the next stage is smaller), so the
+* bits switch within a few ps of one another, and each pin is one small inverter.
 .subckt dco_fine b sub vdd vss wc=1 wd=1
-NPi sd b vdd vdd pmos_rvt l=20n nfin={wd} asej={wd*9.2e-16} adej={wd*9.2e-16} psej={wd*6.8e-8} pdej={wd*6.8e-8} $ scaled with wc, so every bit sees the same drive RC
-NNi sd b vss vss nmos_rvt l=20n nfin={wd} asej={wd*9.2e-16} adej={wd*9.2e-16} psej={wd*6.8e-8} pdej={wd*6.8e-8}
+.param w1={max(1, wd/256)} w2={max(1, wd/16)}
+X1 b n1 vdd vss dco_inv wn={w1} wp={w1} $ a sixteenth of the next stage, at least one fin
+X2 n1 n2 vdd vss dco_inv wn={w2} wp={w2} $ a sixteenth of the last stage, at least one fin
+Xl1 n1 vdd vss dco_load w={17*w1-w2} $ makes the fan-out at n1 17
+Xl2 n2 vdd vss dco_load w={17*w2-wd} $ makes the fan-out at n2 17
+NPi sd n2 vdd vdd pmos_rvt l=20n nfin={wd} asej={wd*9.2e-16} adej={wd*9.2e-16} psej={wd*6.8e-8} pdej={wd*6.8e-8} $ scaled with wc, so every bit sees the same drive RC
+NNi sd n2 vss vss nmos_rvt l=20n nfin={wd} asej={wd*9.2e-16} adej={wd*9.2e-16} psej={wd*6.8e-8} pdej={wd*6.8e-8}
 NC sd sub sd vdd pmos_slvt l=20n nfin={wc} asej={wc*9.2e-16} adej={wc*9.2e-16} psej={wc*6.8e-8} pdej={wc*6.8e-8} $ nfin is the bit's weight; slvt stays inverted with the sub-node at vmid
+Cw_n1 n1 vss {wire_cap}
+Cw_n2 n2 vss {wire_cap}
 Cw_sd sd vss {wire_cap}
 .ends dco_fine
 
@@ -122,9 +140,11 @@ Cw_dummy dummy vss {wire_cap}
 * and off at every corner (at vmid the prop unit spread from 0.48 to 0.77 of a sixteenth LSB)
 .param cser2=41.7f cfix2=140f rsub2=2k ksub2=0.15 rsub2bias=40k
 * bias of the first sub-node: 0.43 vdd keeps the fine bank's oxides within the supply with
-* the sub-node's half-volt swing; 175 uA; 2 pF holds it at the ring frequency; the charge the
-* sub-node takes when the ring starts leaves through Rsub and the divider over tens of ns
-.param rmid=4k kmid=0.43 cmid=2p
+* the sub-node's half-volt swing; 2 pF holds it at the ring frequency. The charge the sub-node
+* takes when the ring starts leaves through Rsub and the divider: through 4 kOhm (980 Ohm seen
+* from vmid) f was still rising 3 MHz from 10 to 40 ns at ff, and through 1 kOhm (245 Ohm,
+* 0.7 mA) it settles within 0.2 MHz from 13 ns on
+.param rmid=1k kmid=0.43 cmid=2p
 * bias of the open plates, a node of its own so that a band change leaves the sub-nodes alone;
 * the open switches' leakage pulls it about 60 mV below vdd/2 at 125 C
 .param rplate=8k cplate=5p

@@ -63,7 +63,9 @@ Band bit k puts 2^k x 5.0 fF (times cap_scale) on each ring node through an slvt
 Fine and proportional banks
 ---------------------------
 
-The first sub-node (sub) couples to the first ring node through a 12 pF series capacitor and is held at vmid (0.43 vdd, a 4 kOhm divider with 2 pF) through 300 Ohm, a time constant of 3.6 ns. Fine bits 2 to 13 sit there as single pmos_slvt capacitors of 2^(k-1) fins, gate on the sub-node and source and drain driven by the bit's inverter of the same number of fins, so every bit sees the same drive RC. A bit at 1 pulls its source and drain to ground, which turns the capacitor off and raises f. One fin there is two LSBs. With the gate at vmid rather than at ground, an on capacitor sees only about 0.4 V, so the slvt flavour and twice the fins a bit keep the span (see Results). The bank then works on the steep part of its C-V curve, and a full-scale fine step leaves a tail while the bank settles: 0.06% of f at ff in the first window after the step, where a 4.8 pF series capacitor had left 0.4% that took some 5 ns to die away (dcochar runs at band 32, 0.6 ns windows 0.9 ns apart, not the bench). The bank before the oxide bias gave 0.013% in the same kind of run (band 39). Fine13 is the same cell as the others at 4096 fins for both the capacitor and its inverter, so it keeps their drive RC.
+The first sub-node (sub) couples to the first ring node through a 12 pF series capacitor and is held at vmid (0.43 vdd, a 1 kOhm divider with 2 pF) through 300 Ohm, a time constant of 3.6 ns. When the ring starts, the bank's C-V curve moves the sub-node's mean by about 10 mV, and f follows it by about 0.8 MHz a mV at ff. With a 4 kOhm divider that charge left through about 1 kOhm, and f was still rising 3 MHz between 10 and 40 ns at ff (band 21, fine 8303, dcochar deck saving the bias nodes, schematic); with 1 kOhm it settles within 0.2 MHz from 13 ns on, for 0.4 mW more. Fine bits 2 to 13 sit there as single pmos_slvt capacitors of 2^(k-1) fins, gate on the sub-node and source and drain driven by the bit's inverter of the same number of fins, so every bit sees the same drive RC. A bit at 1 pulls its source and drain to ground, which turns the capacitor off and raises f. One fin there is two LSBs. With the gate at vmid rather than at ground, an on capacitor sees only about 0.4 V, so the slvt flavour and twice the fins a bit keep the span (see Results). The bank then works on the steep part of its C-V curve, and a full-scale fine step leaves a tail while the bank settles: 0.06% of f at ff in the first window after the step, where a 4.8 pF series capacitor had left 0.4% that took some 5 ns to die away (dcochar runs at band 32, 0.6 ns windows 0.9 ns apart, not the bench). The bank before the oxide bias gave 0.013% in the same kind of run (band 39). Fine13 is the same cell as the others at 4096 fins for both the capacitor and its inverter, so it keeps their drive RC.
+
+Each bit's inverter is the last of three, with two of max(1, w/256) and max(1, w/16) fins before it and a dummy gate load that makes the fan-out 17 at both internal nodes, so every bit switches within a few ps of the others, whatever its weight. Before, the logic drove the bit inverters directly, and bit 13's 4096-fin pair put about 1 pF on its pin: at ff, a step from 8192 to 8188 through the loop deck's 1 kOhm logic drive passed through 12284 for some 300 ps, which moved the phase by about 20 ps. With the three stages the same step moves it by about 1 ps (dcochar deck at band 21 with 1 kOhm on every pin, schematic).
 
 The second sub-node (sub2) hangs from the first through 41.7 fF and carries 140 fF to ground and 2 kOhm to vsub2 (0.15 vdd, a 40 kOhm divider with 1 pF) for its bias. The two ideal capacitors divide sub's swing by about four to five, so a fin on sub2 has 1/16 of the effect of a fin on sub, an eighth of an LSB. sub2 swings little enough to sit lower than sub, where its capacitors are fully on and off at every corner; at vmid the prop unit spread from 0.48 to 0.77 of a sixteenth LSB over the corners. Fine bits 0 and 1 are 8 and 16 fins there. Because the division is the ratio of two capacitors that both follow cap_scale, it moves with the corner only through the MOS capacitance on sub2, which is about 5% of that node.
 
@@ -135,14 +137,17 @@ Device sizes
      - 2 fins, and 4, 8 and 16 fins for bits 4 to 6
      - drive the top bits' switch gates, which doubled with the switches
    * - bias dividers
-     - vplate 8 kOhm with 5 pF, vmid 4 kOhm with 2 pF, vsub2 40 kOhm with 1 pF, ideal parts
-     - about 280 uA at tt
+     - vplate 8 kOhm with 5 pF, vmid 1 kOhm with 2 pF, vsub2 40 kOhm with 1 pF, ideal parts
+     - about 0.8 mA at tt; vmid's 245 Ohm settles the sub-node's start-up charge in about 10 ns
    * - fine bits 2 to 13, 36
      - pmos_slvt capacitor and inverter, 2^(k-1) fins
      - two LSBs a fin on sub
    * - fine bits 0 and 1, 6
      - pmos_slvt, 8 and 16 fins
      - an eighth of an LSB a fin on sub2
+   * - fine bit drivers, 112
+     - two inverters of max(1, w/256) and max(1, w/16) fins before each bit's inverter of w fins, and a dummy gate load on each of their outputs
+     - fan-out 17 at every internal node of every bit, so the bits switch together and each pin is one small inverter
    * - proportional bits, 56
      - 2^j fins, enable buffers of max(1, 2^j/4) and 2^j fins
      - an eighth of an LSB of pb swing a fin
@@ -153,7 +158,7 @@ Device sizes
      - chains of 4, 8 and 16 fins, 2-fin transmission gate, 1- and 2-fin pairs
      - matched ckv and ckvb
 
-The cell has 196 transistors, and its three bias dividers draw about 280 uA at tt.
+The cell has 308 transistors, and its three bias dividers draw about 0.8 mA at tt.
 
 Characterisation
 ----------------
