@@ -36,19 +36,25 @@ LOR_WAIT = 4.5
 # the output counts as gated once it has been still for this many DCO periods
 QUIET_PERIODS = 8
 
-# The first fine sub-node of the DCO jumps by about 0.43 vdd when the ring starts, and settles
-# back to its bias (vmid, 0.43 vdd) only through Rsub and the bias divider, over some 20 ns.
-# Starting it at ground with vmid at its level lands it within a few mV of its running level
-# from 2 ns on (dcochar deck at tt, band 86), so the run keeps the behavioural DCO's time plan.
+# The deck starts with uic, so every node of the DCO starts at ground unless set here. The first
+# fine sub-node jumps by about 0.43 vdd when the ring starts, so starting it at ground with vmid at
+# its level lands it within a few mV of its running level (sub-node 304 mV against vmid's 301 at
+# tt, band 86). The open band plates, the second sub-node and its bias start at their dividers'
+# levels: charging from ground through 8 kOhm and 40 kOhm they moved the DCO by 5.5 MHz from 2 to
+# 42 ns at tt, and started at their levels it stays within 1.4 MHz from 6 ns and 0.2 MHz from
+# 14 ns (free-run deck of this bench with the logic in reset, run for 45 ns, on e10bf2b).
 SUB_NODE = "xdco.sub"
 SUB_START = 0.0
 BIAS_NODE = "xdco.vmid"
 BIAS_START = 0.43
+# node and its start as a share of vdd: the open plates' divider (vdd/2), and the second
+# sub-node and its divider (0.15 vdd)
+OTHER_STARTS = {"xdco.vplate": 0.5, "xdco.vsub2": 0.15, "xdco.sub2": 0.15}
 PLAN = loop.TimePlan(loop.RESET_RELEASE_AT, loop.FREQUENCY_FROM, loop.FIRST_EDGE_AT)
 FREE_RUN_END = 0.8e-9
 # The first free run's frequency only places the second: from this start the whole deck with
-# the logic held in reset reads 36, 76 and 17 kHz slower over 8 to 16 ns than from 16 ns on at
-# tt, ss and ff, well inside what the second run corrects.
+# the logic held in reset reads about 0.7 MHz faster over 8 to 12 ns than from 14 ns on at tt
+# (the run above), which the second run corrects.
 FREQUENCY_WINDOW = (PLAN.frequency_from, PLAN.first_edge)
 # The second free run lets the logic act from the late start with its integral step at zero, so
 # the DCO runs with the closed loop's time points and its geared prop code. Its codes hold from
@@ -63,7 +69,9 @@ def shifted_error(error, correction, presets, frequency):
 
 def start_levels(vdd):
     """Inner nodes started near their running level, so the DCO keeps the behavioural time plan."""
-    return {SUB_NODE: SUB_START * vdd, BIAS_NODE: BIAS_START * vdd}
+    levels = {SUB_NODE: SUB_START * vdd, BIAS_NODE: BIAS_START * vdd}
+    levels.update({node: share * vdd for node, share in OTHER_STARTS.items()})
+    return levels
 
 
 def reference_plan(first, step_at, count):

@@ -254,7 +254,10 @@ def test_deck_starts_the_sub_node_and_releases_reset_when_asked():
     assert reset == [f"Vrst rst_source 0 pwl(0 {VDD} 5e-12 {VDD} 15e-12 0 8e-09 0 8.02e-09 {VDD})"]
     ic = lines.index(f".ic v(xdco.sub)={cycles.SUB_START * VDD:.4g}")
     assert lines[ic + 1] == f".ic v(xdco.vmid)={cycles.BIAS_START * VDD:.4g}"
-    assert lines[ic + 2].startswith(".tran ")
+    # the plates at vdd/2, the second sub-node and its divider at 0.15 vdd
+    assert lines[ic + 2:ic + 5] == [f".ic v(xdco.vplate)={0.5 * VDD:.4g}", f".ic v(xdco.vsub2)={0.15 * VDD:.4g}",
+                                    f".ic v(xdco.sub2)={0.15 * VDD:.4g}"]
+    assert lines[ic + 5].startswith(".tran ")
     assert "2.4e-08" not in deck and lines.count(lines[ic]) == 1
     held = [line for line in loop_deck(release_reset=False, initial=cycles.start_levels(VDD)).splitlines()
             if line.startswith("Vrst ")]
