@@ -174,7 +174,7 @@ The design with its logic and model in place (spur, jitter and bandwidth at FCW 
      - serious
      - The bandwidth row is judged at FCW 21+1/256 only. At an integer FCW sigma_e falls, and the model gives 5.47 MHz at ff at FCW 22.
      - A bandwidth control in TRACK that measures the loop gain and sets alpha.
-     - The bandwidth control (kick from K FCW and the correlation trim): bw_mhz at 21+1/256 and bw_fcw_mhz at FCW 20, 22 and 24 at every corner in the model bench, with the model bench's rows bandwidth_fcw, bandwidth_dco_noise and bandwidth_sampler_noise at every corner; python3 tools/bandwidth_cases.py over the 40 cases on the committed parameter files, 2.23 to 3.98 MHz (commit 6beea57, model).
+     - The bandwidth control (kick from K FCW and the correlation trim): bw_mhz at 21+1/256 and bw_fcw_mhz at FCW 20, 22 and 24 at every corner in the model bench, with the model bench's rows bandwidth_fcw, bandwidth_dco_noise and bandwidth_sampler_noise at every corner; python3 tools/bandwidth_cases.py over the 40 cases on the committed parameter files, 2.23 to 3.98 MHz (commit 6beea57, model), and 2.13 to 3.92 MHz on those of make model-params on e10bf2b (model).
    * - M2
      - serious
      - With 3 dB more DCO noise than the estimate the model gives 1.54 MHz at ss.
@@ -294,7 +294,7 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
      - serious
      - The model gives 4.62, 4.87 and 5.25 MHz at ff at FCW 20, 22 and 24, over 4.5 MHz.
      - The kick's aim scaled with the DTC's LSB, then the correlation trim.
-     - Kick aimed at 78 kHz x 4438 / (K FCW) and the trim: row bandwidth_fcw at every corner; the model bench's rows bandwidth_fcw, bandwidth_dco_noise and bandwidth_sampler_noise at every corner; python3 tools/bandwidth_cases.py over the 40 cases on the committed parameter files, 2.23 to 3.98 MHz (commit 6beea57, model).
+     - Kick aimed at 78 kHz x 4438 / (K FCW) and the trim: row bandwidth_fcw at every corner; the model bench's rows bandwidth_fcw, bandwidth_dco_noise and bandwidth_sampler_noise at every corner; python3 tools/bandwidth_cases.py over the 40 cases on the committed parameter files, 2.23 to 3.98 MHz (commit 6beea57, model), and 2.13 to 3.92 MHz on those of make model-params on e10bf2b (model).
    * - N4
      - serious
      - Near a whole FCW the LMS has not converged after two million cycles, and the spur sweep gives -31.5, -35.1 and -29.3 dBc at FCW 20+1/1024.

@@ -511,6 +511,8 @@ Every FCW of the sweep meets the -35 dBc limit and the -40 dBc stretch at every 
 
 The sweep was run again on commit 4078155, with the bandwidth control in the logic (``SESDTC_JOBS=8 make spur-sweep-all``, the same FCWs, parameter files and calibration, model on schematic parameters), and the plot below is from that run. Every FCW locked and met the -35 dBc limit and the -40 dBc stretch: the worst spur was -46.00 dBc at 23+73/512 at tt, -40.75 dBc at 22+717/1024 at ss and -47.65 dBc at 22+51/1024 at ff, within 3/1024 of a whole FCW at most -50.42, -45.39 and -55.41 dBc, and -54.02 and -52.35, -48.65 and -47.75, -57.39 and -55.79 dBc at 20+1/1024 and 23+1023/1024. The bandwidth over the sweep lay at 3.16 to 3.88, 2.31 to 2.95 and 2.53 to 3.31 MHz at tt, ss and ff.
 
+The sweep ran again on the parameter files of make model-params on commit e10bf2b, the DCO with its oxide bias, its fine-bit drivers and the 1 kOhm vmid divider (``SESDTC_JOBS=5 make spur-sweep-all``, the same FCWs and calibration, model on schematic parameters, seed 1), and the plot below is from that run. Every FCW locked and met the -35 dBc limit and the -40 dBc stretch: the worst spur was -45.39 dBc at 22+951/1024 at tt, -40.96 dBc at 23+51/512 at ss and -47.04 dBc at 21+819/1024 at ff, within 3/1024 of a whole FCW at most -49.99, -44.53 and -53.66 dBc, and -54.07 and -52.46, -48.30 and -46.74, -56.10 and -55.09 dBc at 20+1/1024 and 23+1023/1024. The bandwidth over the sweep lay at 3.11 to 3.93, 2.52 to 3.28 and 2.28 to 3.26 MHz and the jitter at most 0.67, 0.87 and 0.62 ps at tt, ss and ff.
+
 .. image:: img/spur_sweep.png
 
 Bandwidth over the cases
@@ -1060,6 +1062,8 @@ The table gives bw_mhz of each case with four designs, all from the loop model o
 bw_mhz spans 1.30 to 5.87 MHz with the fixed kick (12 cases out), 1.93 to 4.78 MHz with the kick from K FCW (4 out), 2.74 to 4.60 MHz with the trim aimed at 3.0 MHz (1 out) and 2.26 to 3.86 MHz as built (none out), which leaves 13% above the lower limit and 14% below the upper. Jitter is at most 1.43 ps, the spur at 21+1/256 at most -50.4 dBc and the peaking at most 2.4 dB. The kick from K FCW alone cannot hold the window, because 3 dB of DCO noise either way moves the bandwidth by up to a ratio of 2.4 at one corner and FCW. With the trim, the scale g ranges over 0.65 to 1.49.
 
 With the LMS change near a whole FCW and its four-million-cycle calibration (section Fractional spur over the range) merged, the same 40 cases on commit a99870b's LMS and the trim at 0.845 gave 2.10 to 3.80 MHz, 5% above the lower limit at ss and ff with the DCO noise 3 dB low at FCW 20. The aim was then raised to 0.896 of the 3.0 MHz gain (10591 in place of 11226 in the estimate), and on commit 6beea57 (``python3 tools/bandwidth_cases.py``, model on the committed parameter files, seed 1) every case holds at 2.23 to 3.98 MHz, 11% inside either limit. The lowest cases are at ss with the DCO noise 3 dB high (2.23 MHz at FCW 22, 2.31 at FCW 20), the highest at tt with it 3 dB low (3.98 MHz at FCW 24). Jitter is at most 1.44 ps, the spur at 21+1/256 at most -52.5 dBc and the peaking at most 2.5 dB.
+
+On the parameter files of make model-params on commit e10bf2b (the DCO with its oxide bias, fine-bit drivers and 1 kOhm vmid divider; ``python3 tools/bandwidth_cases.py build/bandwidth-cases --jobs 1``, model, seed 1) every case holds at 2.13 to 3.92 MHz, 6.5% inside the lower limit and 13% inside the upper. The lowest cases are now at ff with the DCO noise 3 dB low (2.13 MHz at FCW 22, 2.28 at FCW 20), where the new files' DCO noise is lower, and the highest at tt with it 3 dB low (3.92 MHz at FCW 24). Jitter is at most 1.25 ps, the spur at 21+1/256 at most -53.1 dBc and the peaking at most 2.5 dB.
 
 The trim measures the sampler's real gain, and its estimate agrees with the windowed bandwidth, not with bw_mhz. Over the recorded cycles (about 65,000 pb-high decisions, one estimate's standard deviation about 10%) the estimator gives 0.87 to 1.32 times the windowed bandwidth, and the windowed bandwidth lies at 2.20 to 2.91 MHz against the trim's aim of 0.845 x 3.0 = 2.54 MHz. bw_mhz, whose gain sqrt(2/pi)/sigma_e leaves out the metastable window, is within 6% of the windowed figure at ss and ff, where the window is 0.47 and 0.30 ps, and 12 to 40% above it at tt, where it is 0.99 ps. The trim's aim is set so that bw_mhz is centred in its window at every corner (design failures, A first bandwidth control held the window but not its target).
 

@@ -37,7 +37,7 @@ Block, model and loop figures come from the clean-clone run of .ci/run on commit
 | Kick of one prop unit, slope over four prop codes (prop_step_khz) |  | 2.342 / 2.383 / 2.367 kHz | dco_char, same commits | schematic |
 | Prop unit against a sixteenth of K_fine (prop_ratio) | 1 within 4% | 0.983 / 0.972 / 1.007 | dco_char, same commits | schematic |
 | ckvb against ckv at the sampler (skew_ps) | under 1 ps | 0.33 / 0.16 / 0.41 ps | dco_char, same commits | schematic |
-| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.93 / 3.24 / 7.44 mW | dco_char, same commits | schematic |
+| DCO and bias power at 5.5 GHz | (30 mW for the IP) | 4.93 / 3.24 / 7.44 mW | dco_char, same commits; the 1 kOhm vmid divider of e10bf2b adds about 0.37 mW at tt (its current from 0.7 V, not a run) | schematic |
 | CPU time of the dco bench (ngspice, probes and band table) |  | 8.4 / 10.1 / 8.0 minutes | dco |  |
 | DTC range, codes 0 and 511 simulated (range_ps) | at least 240 ps | 399.4 / 561.0 / 291.3 ps | dtc, 2 ps step | schematic |
 | DTC range, wire loads doubled | at least 240 ps | 494.8 / 702.7 / 354.9 ps | dtc at wire_cap 3e-16 | schematic |
@@ -72,9 +72,9 @@ The loop model runs the Verilated logic against block parameters that the model 
 | Spur at FCW 20+1/1024 and 23+1023/1024 after four million cycles of calibration (spur_fcw_dbc, project row spur_fcw) | at most -35 dBc (-40 stretch) | -53.1, -51.5 / -48.6, -47.8 / -57.8, -56.1 dBc | model | model on schematic parameters |
 | CPU time of the bench's ngspice runs (the bands of the FCWs it prints) |  | 10.2 / 10.5 / 9.6 minutes | model |  |
 
-The model bench measures the DCO fully at the band of FCW 21+1/256 and, for FCW 20, 22 and 24, only the two bands that bracket each target and one band either side, so the model picks the band it would pick from a sweep of every band. The committed parameter files come from that sweep (bench model_range, `make model-params CORNER=...`), which names the commit it measured (f7dd11c, after the fine bank's oxide bias). On that commit the sweep's own model runs (design runs, model on schematic parameters) gave spur_dbc -54.7 / -56.1 / -57.8 dBc, jitter_ps 0.54 to 0.62 / 0.73 to 0.86 / 0.47 to 0.59 ps, bw_mhz 3.45 / 2.96 / 2.48 MHz, bw_fcw_mhz 3.47 to 3.95 / 2.79 to 2.90 / 2.24 to 2.66 MHz, bw_dco_noise_mhz 3.00 to 4.26 / 2.68 to 3.19 / 2.34 to 2.70 MHz, bw_sampler_noise_mhz 2.88 to 2.96 at ss and 2.38 to 2.78 MHz at ff, and spur_fcw_dbc at most -51.5 / -46.9 / -55.6 dBc, every one inside its limit; the table above is from the CI run on 4078155, before the bias. The spur sweep and the 40 bandwidth cases below ran on the parameter files before the bias and are not rerun. Near a whole FCW the LMS now averages x over 32 or 64 edges, and the spur rows are judged after four million cycles of calibration from K 5% high. Over FCW 20 to 24 (`make spur-sweep-all`, 65 to 103 FCWs a corner, committed parameter files) every FCW meets -35 dBc and the -40 dBc stretch at every corner: the worst spur is -46.0, -40.8 and -47.7 dBc at tt, ss and ff, each at a fraction that folds the DTC's 16-code pattern into the loop bandwidth, and within 3/1024 of a whole FCW it is at most -50.4, -45.4 and -55.4 dBc (commit 4078155, model on schematic parameters, notes Loop model, section Fractional spur over the range).
+The model bench measures the DCO fully at the band of FCW 21+1/256 and, for FCW 20, 22 and 24, only the two bands that bracket each target and one band either side, so the model picks the band it would pick from a sweep of every band. The committed parameter files come from that sweep (bench model_range, `make model-params CORNER=...`), which names the commit it measured (e10bf2b, the DCO with its oxide bias, fine-bit drivers and 1 kOhm vmid divider). On that commit the sweep's own model runs (design runs, model on schematic parameters) gave spur_dbc -55.5 / -56.4 / -58.2 dBc, jitter_ps 0.58 to 0.68 / 0.72 to 0.90 / 0.51 to 0.64 ps, bw_mhz 3.27 / 2.88 / 2.68 MHz, bw_fcw_mhz 2.88 to 3.54 / 2.57 to 3.02 / 2.29 to 2.64 MHz, bw_dco_noise_mhz 2.98 to 3.92 / 2.60 to 3.15 / 2.13 to 2.68 MHz, bw_sampler_noise_mhz 2.88 to 2.99 at ss and 2.42 to 2.68 MHz at ff, and spur_fcw_dbc at most -52.5 / -46.7 / -55.1 dBc, every one inside its limit; the table above is from the CI run on 4078155, before the bias. Near a whole FCW the LMS now averages x over 32 or 64 edges, and the spur rows are judged after four million cycles of calibration from K 5% high. Over FCW 20 to 24 (`make spur-sweep-all`, 65 to 103 FCWs a corner, the parameter files of e10bf2b) every FCW meets -35 dBc and the -40 dBc stretch at every corner: the worst spur is -45.4, -41.0 and -47.0 dBc at tt, ss and ff, each at a fraction that folds the DTC's 16-code pattern into the loop bandwidth, and within 3/1024 of a whole FCW it is at most -50.0, -44.5 and -53.7 dBc (model on schematic parameters, notes Loop model, section Fractional spur over the range).
 
-A bandwidth control holds the loop gain. The band search aims the kick alpha K_fine at 78 kHz x 4438 / (K FCW), where K FCW = 1/(f_R LSB) follows the DTC's LSB and with it the inverters' speed and the ring's jitter (the nominal 5,050 serves until the LMS has calibrated K, or while K sits at a rail). In TRACK, once the LMS residual has stayed balanced, a trim perturbs the prop code by plus or minus its own value on every reference edge with a pseudo-random sign and correlates the sign with the decision after each pb-high cycle. That gives the loop gain whatever sigma_e is made of, white sampler noise included, and the trim scales prop and rho together toward 0.896 of the linear loop's gain for 3.0 MHz over windows of 2^17 decisions. K is kept across FCW writes and rescaled by the ratio of the DCO periods. Over 40 model cases (FCW 20, 22, 24 and 21+1/256 at three corners with the DCO noise as estimated and 3 dB either way, and 0.2 and 0.4 ps of white sampler noise at ss and ff) bw_mhz lies at 2.23 to 3.98 MHz (`python3 tools/bandwidth_cases.py`, commit 6beea57, committed parameter files). A fixed kick of 78 kHz x FCW/22 gave 1.30 to 5.87 MHz over the same cases. The calibration at FCW + 1/8 near a whole FCW is built behind a control bit and off at reset, because it lengthens a cold start there to 110,000 to 255,000 cycles; one gain estimate scatters by about 6.5% against the 5% aimed at (pending bandwidth-trim, notes Logic and Loop model). The loop benches preset prop for 78 kHz x FCW/22, because their 64 cycles end long before the trim starts.
+A bandwidth control holds the loop gain. The band search aims the kick alpha K_fine at 78 kHz x 4438 / (K FCW), where K FCW = 1/(f_R LSB) follows the DTC's LSB and with it the inverters' speed and the ring's jitter (the nominal 5,050 serves until the LMS has calibrated K, or while K sits at a rail). In TRACK, once the LMS residual has stayed balanced, a trim perturbs the prop code by plus or minus its own value on every reference edge with a pseudo-random sign and correlates the sign with the decision after each pb-high cycle. That gives the loop gain whatever sigma_e is made of, white sampler noise included, and the trim scales prop and rho together toward 0.896 of the linear loop's gain for 3.0 MHz over windows of 2^17 decisions. K is kept across FCW writes and rescaled by the ratio of the DCO periods. Over 40 model cases (FCW 20, 22, 24 and 21+1/256 at three corners with the DCO noise as estimated and 3 dB either way, and 0.2 and 0.4 ps of white sampler noise at ss and ff) bw_mhz lies at 2.13 to 3.92 MHz (`python3 tools/bandwidth_cases.py`, model on the parameter files of e10bf2b; 2.23 to 3.98 MHz on commit 6beea57's files). A fixed kick of 78 kHz x FCW/22 gave 1.30 to 5.87 MHz over the same cases. The calibration at FCW + 1/8 near a whole FCW is built behind a control bit and off at reset, because it lengthens a cold start there to 110,000 to 255,000 cycles; one gain estimate scatters by about 6.5% against the 5% aimed at (pending bandwidth-trim, notes Logic and Loop model). The loop benches preset prop for 78 kHz x FCW/22, because their 64 cycles end long before the trim starts.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
