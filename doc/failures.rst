@@ -185,7 +185,7 @@ The cycles bench stopped at ff on the biased fine bank
    - The fine bits had no drivers of their own: the logic drove each bit's inverter, and bit 13's 4096-fin pair put about 1 pF on its pin. In the second free run the gear's take-back stepped the code from 8192 to 8188 across the mid-scale carry, bit 13 fell about 300 ps after bits 2 to 12 rose through the deck's 1 kOhm logic drive, and the code passed through 12284. The DCO ran up to 220 MHz fast for some periods, the phase moved by about 20 ps, and the late start crossed the decision point. Each bit now has three stages of fan-out 17, the last its inverter, with dummy gate loads where the next stage is smaller, so the bits switch together and every pin is one small inverter. The same step in the dcochar deck at band 21 with 1 kOhm on every pin moved the phase by about 20 ps before and about 1 ps after.
    - When the ring starts, the bank's C-V curve moves the sub-node's mean by about 10 mV, and that charge left through Rsub and a 4 kOhm divider (about 1 kOhm seen from vmid), so f was still rising 3 MHz between 10 and 40 ns at ff (band 21, fine 8303, about 0.8 MHz a mV of vmid). The DCO table's windows and the kick's pb 0 windows fall in that rise, and the whole deck, whose sub-node starts elsewhere, sat at another point of it. The divider is now 1 kOhm (0.7 mA), and f settles within 0.2 MHz from 13 ns on.
 
-   With both mended (commit e10bf2b) the bench passed at ff, and at tt it stopped in the same way: its deck starts with uic, so the open band plates, the second sub-node and its divider charged from ground through 8 kOhm and 40 kOhm, and the DCO rose 5.5 MHz from 2 to 42 ns at tt (the bench's free-run deck with the logic in reset, run for 45 ns). The bench now starts those three nodes at their dividers' levels, beside the first sub-node and vmid, and the same deck then stays within 1.4 MHz from 6 ns and 0.2 MHz from 14 ns. Design runs of the bench on that start (commit after e10bf2b, schematic and Verilated RTL) gave count and sign errors 0, lor 2.80, 2.82 and 2.78 cycles and min_pulse 43.3, 40.8 and 44.6% at tt, ss and ff, in 24.9, 30.1 and 23.5 CPU-minutes (the three corners side by side). The whole transistor loop (make loop-transistors) does not start those nodes at their levels yet (pending loop-long).
+   With both mended (commit e10bf2b) the bench passed at ff, and at tt it stopped in the same way: its deck starts with uic, so the open band plates, the second sub-node and its divider charged from ground through 8 kOhm and 40 kOhm, and the DCO rose 5.5 MHz from 2 to 42 ns at tt (the bench's free-run deck with the logic in reset, run for 45 ns). The bench now starts those three nodes at their dividers' levels, beside the first sub-node and vmid, and the same deck then stays within 1.4 MHz from 6 ns and 0.2 MHz from 14 ns. Design runs of the bench on that start (commit db4d26c, schematic and Verilated RTL) gave count and sign errors 0, lor 2.80, 2.82 and 2.78 cycles and min_pulse 43.3, 40.8 and 44.6% at tt, ss and ff, in 24.9, 30.1 and 23.5 CPU-minutes (the three corners side by side). The whole transistor loop (make loop-transistors) does not start those nodes at their levels yet (pending loop-long).
 
 Loop model
 ----------

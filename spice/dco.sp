@@ -53,8 +53,8 @@ NP vdd a vdd vdd pmos_rvt l=20n nfin={w} asej={w*9.2e-16} adej={w*9.2e-16} psej=
 * the phase by about 20 ps at ff. Every bit now has the same three stages with a fan-out of 17
 * at each internal node (a dummy load makes it up where the next stage is smaller), so the
 * bits switch within a few ps of one another, and each pin is one small inverter.
-.subckt dco_fine b sub vdd vss wc=1 wd=1
-.param w1={max(1, wd/256)} w2={max(1, wd/16)}
+.subckt dco_fine b sub vdd vss wc=1 wd=1 w1=1 w2=1
+* w1 = max(1, wd/256) and w2 = max(1, wd/16), given whole at each instance
 X1 b n1 vdd vss dco_inv wn={w1} wp={w1} $ a sixteenth of the next stage, at least one fin
 X2 n1 n2 vdd vss dco_inv wn={w2} wp={w2} $ a sixteenth of the last stage, at least one fin
 Xl1 n1 vdd vss dco_load w={17*w1-w2} $ makes the fan-out at n1 17
@@ -193,22 +193,22 @@ Cfix2 sub2 vss {cfix2*cap_scale}
 Rsub2 sub2 vsub2 {rsub2*res_scale}
 
 * fine bits 2 to 13 on the first sub-node
-Xf2 fine2 sub vdd vss dco_fine wc=2 wd=2
-Xf3 fine3 sub vdd vss dco_fine wc=4 wd=4
-Xf4 fine4 sub vdd vss dco_fine wc=8 wd=8
-Xf5 fine5 sub vdd vss dco_fine wc=16 wd=16
-Xf6 fine6 sub vdd vss dco_fine wc=32 wd=32
-Xf7 fine7 sub vdd vss dco_fine wc=64 wd=64
-Xf8 fine8 sub vdd vss dco_fine wc=128 wd=128
-Xf9 fine9 sub vdd vss dco_fine wc=256 wd=256
-Xf10 fine10 sub vdd vss dco_fine wc=512 wd=512
-Xf11 fine11 sub vdd vss dco_fine wc=1024 wd=1024
-Xf12 fine12 sub vdd vss dco_fine wc=2048 wd=2048
-Xf13 fine13 sub vdd vss dco_fine wc=4096 wd=4096
+Xf2 fine2 sub vdd vss dco_fine wc=2 wd=2 w1=1 w2=1
+Xf3 fine3 sub vdd vss dco_fine wc=4 wd=4 w1=1 w2=1
+Xf4 fine4 sub vdd vss dco_fine wc=8 wd=8 w1=1 w2=1
+Xf5 fine5 sub vdd vss dco_fine wc=16 wd=16 w1=1 w2=1
+Xf6 fine6 sub vdd vss dco_fine wc=32 wd=32 w1=1 w2=2
+Xf7 fine7 sub vdd vss dco_fine wc=64 wd=64 w1=1 w2=4
+Xf8 fine8 sub vdd vss dco_fine wc=128 wd=128 w1=1 w2=8
+Xf9 fine9 sub vdd vss dco_fine wc=256 wd=256 w1=1 w2=16
+Xf10 fine10 sub vdd vss dco_fine wc=512 wd=512 w1=2 w2=32
+Xf11 fine11 sub vdd vss dco_fine wc=1024 wd=1024 w1=4 w2=64
+Xf12 fine12 sub vdd vss dco_fine wc=2048 wd=2048 w1=8 w2=128
+Xf13 fine13 sub vdd vss dco_fine wc=4096 wd=4096 w1=16 w2=256
 
 * fine bits 0 and 1 on the second sub-node
-Xf0 fine0 sub2 vdd vss dco_fine wc=8 wd=8
-Xf1 fine1 sub2 vdd vss dco_fine wc=16 wd=16
+Xf0 fine0 sub2 vdd vss dco_fine wc=8 wd=8 w1=1 w2=1
+Xf1 fine1 sub2 vdd vss dco_fine wc=16 wd=16 w1=1 w2=1
 
 * pb buffer
 Xpb1 pb pbx vdd vss dco_inv wn=8 wp=8
