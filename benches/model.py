@@ -94,13 +94,16 @@ class Run:
         return name
 
 
-def figure_plan(process, target=FCW):
-    """Printed figures in order: (name, run, the run's figure it prints)."""
+def figure_plan(process, target=FCW, base_only=False):
+    """Printed figures in order: (name, run, the run's figure it prints). With base_only, the
+    target FCW's run alone."""
     if process not in PROCESSES:
         raise BenchError(f"process {process!r} is none of {', '.join(PROCESSES)}, so the bench cannot tell which "
                          "runs the corner needs")
     base = Run(target)
     plan = [("spur_dbc", base, "spur_dbc"), ("jitter_ps", base, "jitter_ps"), ("bw_mhz", base, "bw_mhz")]
+    if base_only:
+        return plan
     for fcw in FCW_BANDWIDTH:
         plan += [("bw_fcw_mhz", Run(fcw), "bw_mhz"), ("jitter_ps", Run(fcw), "jitter_ps")]
     plan += [("spur_fcw_dbc", Run(fcw, fast_cycles=SPUR_FCW_CALIBRATION_CYCLES), "spur_dbc") for fcw in FCW_SPUR]
@@ -227,16 +230,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fcw", default=FCW, help="target FCW, a number or A+B/C")
     parser.add_argument("--any-wire-load", action="store_true",
-                        help="run at a doubled wire load too (the wire-load study, outside CI)")
+                        help="run every FCW at a raised wire load too (the wire-load study, outside CI)")
     parser.add_argument("--range", action="store_true",
                         help="measure every band of FCW 20 to 24 (make model-params, for the committed parameter files)")
     arguments = parser.parse_args()
     target = fcw_value(arguments.fcw)
     corner = blockparams.Corner.from_environment()
-    if corner.wire_cap > NOMINAL_WIRE_CAP * 1.01 and not arguments.any_wire_load:
-        raise BenchError(f"not run at wire_cap {corner.wire_cap:g}: the model at doubled wire loads belongs to "
-                         "the wire-load study, which CI does not run yet (make model-wire2 runs it)")
-    plan = figure_plan(corner.process, arguments.fcw)
+    # at a raised wire load the rows judge the target FCW's run alone; the whole plan there is
+    # the wire-load study's make target
+    raised = corner.wire_cap > NOMINAL_WIRE_CAP * 1.01
+    base_only = raised and not arguments.any_wire_load
+    plan = figure_plan(corner.process, arguments.fcw, base_only=base_only)
+    if base_only:
+        print(f"# wire_cap {corner.wire_cap:g}: the run at FCW {arguments.fcw} alone (make model-wire2 runs every FCW)")
     cpu = blockparams.Cpu()
     fcws = [fcw for fcw in band_fcws(plan) if abs(fcw - target) > 1e-9]
     blocks = blockparams.measure_blocks(corner, target, noise=True, cpu=cpu, fcws=fcws, whole_range=arguments.range)

@@ -489,7 +489,7 @@ At tt the error slewed from 15.7 ps to the decision point by cycle 45 and then h
 CI budget
 ---------
 
-CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. signoff runs one bench a core. The clean-clone run of .ci/run on commit 4078155, with nothing else running on the machine, took 3,130 s (52.2 minutes) of wall time and 250.6 CPU-minutes, inside the budget, and its longest bench run, the cycles bench at ff, took 29.7 CPU-minutes. It is the first run without the two stores of measurements, with the model bench measuring the DCO only at the bands of the FCWs it prints, and with the rows bandwidth_fcw, bandwidth_dco_noise, bandwidth_sampler_noise and spur_fcw. The machine it ran on ran every bench in about half the CPU time of the one the run on c29e5d8 had (4,273 s and 424.6 CPU-minutes), so the two runs' figures do not compare bench by bench; on b877983, with the stores, a machine of this speed took 2,774 s and 253 CPU-minutes.
+CI runs every row at every corner on the 8-core machine. The budget is 75 minutes of wall time, 420 CPU-minutes in all and 45 CPU-minutes for any one bench run. signoff runs one bench a core. The clean-clone run of .ci/run on commit e660b2a, with nothing else running on the machine, took 3,792 s (63.2 minutes) of wall time and 282.0 CPU-minutes, inside the budget, and its longest bench run, the cycles bench at ff, took 33.9 CPU-minutes. It has the DCO's oxide run in the dco bench and the DCO's fine-bit drivers, whose 308 transistors cost every bench that simulates the ring a little more. The run on 4078155 (3,130 s and 250.6 CPU-minutes on the same kind of machine) was the first without the two stores of measurements, with the model bench measuring the DCO only at the bands of the FCWs it prints, and with the rows bandwidth_fcw, bandwidth_dco_noise, bandwidth_sampler_noise and spur_fcw. The machine it ran on ran every bench in about half the CPU time of the one the run on c29e5d8 had (4,273 s and 424.6 CPU-minutes), so the two runs' figures do not compare bench by bench; on b877983, with the stores, a machine of this speed took 2,774 s and 253 CPU-minutes.
 
 The changes that took the cost down, none of which moves a figure:
 
@@ -501,7 +501,7 @@ The changes that took the cost down, none of which moves a figure:
 
 Without the stores the cycles bench measures its presets again. A design run of the presets alone at ff (loop.measure_presets on the ff header and the cells of the model bench, schematic, on commit 732b8d2, one ngspice run at a time on the shared machine) took 3.1 CPU-minutes: 36 s for the band search, 12 s for the DCO table, 110 s for the kick slope and 31 s for the DTC step, and it gave band 41, prop 43 and K 310.4. The cycles bench at ff, 39.6 CPU-minutes with its presets read in the run on c29e5d8, therefore comes to about 43 to 44 with them measured, under the 45 of one bench run but with little room. Nothing else that the bench measures could go without moving a figure: each of its three logic builds (about 12 s of CPU each) carries reset values that the presets or the run before it decide, and every run and measurement feeds the presets, the fine code or the start phase. None of this has run in CI yet.
 
-The CPU minutes below are those each bench printed in the run on 4078155 (for the dco and model benches, their ngspice runs alone), beside the sums of the run on c29e5d8 on the slower machine.
+The CPU minutes below are those each bench printed in the run on e660b2a (for the dco and model benches and the fault, their ngspice runs alone), beside the sums of the run on c29e5d8 on the slower machine.
 
 .. list-table::
    :header-rows: 1
@@ -512,54 +512,54 @@ The CPU minutes below are those each bench printed in the run on 4078155 (for th
      - ff_0p735v_m40c
      - Sum
      - Sum on c29e5d8
-   * - dco (probes and band table, ngspice)
-     - 8.4
-     - 10.1
-     - 8.0
-     - 26.6
+   * - dco (probes, band table and oxide run, ngspice)
+     - 12.0
+     - 13.3
+     - 11.4
+     - 36.7
      - 57.1
    * - dtc
-     - 3.8
-     - 4.6
-     - 3.2
-     - 11.6
+     - 3.3
+     - 4.2
+     - 2.7
+     - 10.2
      - 24.4
    * - dtc, wire loads doubled
-     - 3.9
-     - 4.8
+     - 4.0
+     - 5.1
      - 3.7
-     - 12.5
+     - 12.8
      - 25.0
    * - model (ngspice, the bands of the FCWs it prints; every band on c29e5d8)
-     - 10.2
-     - 10.5
-     - 9.6
-     - 30.3
+     - 11.8
+     - 11.6
+     - 11.7
+     - 35.0
      - 79.6
    * - loop (settling run, 64 reference cycles, with its own measurements)
-     - 19.5
-     - 19.6
+     - 20.0
+     - 20.1
      - 20.5
-     - 59.6
+     - 60.6
      - 114.1
    * - cycles (with its own measurements; read from the loop bench's on c29e5d8)
-     - 24.6
-     - 23.0
-     - 29.7
-     - 77.3
+     - 27.7
+     - 25.9
+     - 33.9
+     - 87.5
      - 107.0
    * - fault dtc_tap_skip (model bench at tt, ngspice, every branch; DTC alone on c29e5d8)
-     - 11.5
+     - 17.3
      -
      -
-     - 11.5
+     - 17.3
      - 4.8
 
-These add up to 229.4 CPU-minutes; the rest of the 250.6 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The wall time splits into 4.7 minutes of build and tests, 41.3 minutes of rows (2,475 s) and 6.2 minutes of faults (373 s).
+These add up to 260.0 CPU-minutes; the rest of the 282.0 is the build, the tests, the model runs of the model bench, the logic bench and the logic fault. The wall time splits into 5.1 minutes of build and tests, 47.9 minutes of rows (2,876 s) and 10.2 minutes of faults (611 s). The rows' phase is longer than its 282 CPU-minutes over eight cores would need, because the three cycles bench runs, the longest, end it.
 
 On c29e5d8, on the slower machine, the fault's 56.6 CPU-minutes less and the cycles bench's shorter tail are offset in part by a slower machine: the benches that ran as before took 4 to 12% more CPU than in the run on 77108a2, summed over the corners (the loop bench 114.1 minutes against 110.0, the dco bench 57.1 against 51.7; one bench run from 9% less to 26% more), although each printed the same figures. A run costs more CPU the more runs share the machine. Design runs here on 2026-12-22, with nothing else running, measured that on copies of one deck (the cycles bench's first free run at ff from the run on c7982c1, cut to 2 ns, schematic): one copy alone took 17.7 s of user time, four side by side 17.4 to 18.3 s, six 18.3 to 21.6 s, and eight 18.8 to 27.7 s and, again, 19.4 to 26.3 s (22.2 and 22.3 s on average). Later that day, before the CI run on c29e5d8, eight copies took 19.2 to 26.3 s (23.6 s on average), and eight each pinned to a core of its own 18.6 to 27.4 s (23.1 s), those on cores 3, 4 and 7 near 18.7 s and the other five near 25 s, so pinning does not help; five took 19.4 to 20.4 s, six 19.4 to 26.0 s and seven 20.3 to 24.9 s. With all eight cores busy a run costs about a quarter more CPU than alone, and how much more varies from run to run. The design runs at tt on 77108a2 (three benches on the machine) took 16.7 CPU-minutes for the model bench's ngspice runs, 25.6 for the loop bench and 26.9 for the cycles bench, against 26.2, 38.5 and 35.3 in this CI run beside seven others, with the same figures to the last digit.
 
-On 4078155 both the wall time and the CPU are inside the budget, on the faster of the two machines. The run on c29e5d8 was the third recorded attempt at the budget on the slower one (Design failures, CI over its budget on this machine), and at the ratio the two machines showed on the same work (2,774 s and 253 CPU-minutes against 4,273 s and 425 on b877983 and c29e5d8) this run would take about 80 minutes and 420 CPU-minutes there (an estimate, not a run), so ci-budget stays pending with both runs' figures. The specification's 30-minute aim is missed by 1.7 times (finding Q5).
+On e660b2a both the wall time and the CPU are inside the budget, on the faster of the two machines. The run on c29e5d8 was the third recorded attempt at the budget on the slower one (Design failures, CI over its budget on this machine), and at the ratio the two machines showed on the same work (2,774 s and 253 CPU-minutes against 4,273 s and 425 on b877983 and c29e5d8) this run would take about 95 minutes and 470 CPU-minutes there (an estimate, not a run), so ci-budget stays pending with both runs' figures. The specification's 30-minute aim is missed by 1.7 times (finding Q5).
 
 Profile of the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -152,6 +152,17 @@ def test_the_plan_at_each_process():
             model.figure_plan(process)
 
 
+def test_the_plan_at_a_raised_wire_load_is_the_target_run_alone():
+    for process in ("tt", "ss", "ff"):
+        plan = model.figure_plan(process, base_only=True)
+        assert [name for name, _, _ in plan] == ["spur_dbc", "jitter_ps", "bw_mhz"]
+        assert model.plan_runs(plan) == [model.Run("21+1/256")]
+        assert model.band_fcws(plan) == [21 + 1 / 256]
+    assert model.plan_runs(model.figure_plan("tt", "22", base_only=True)) == [model.Run("22")]
+    with pytest.raises(model.BenchError, match="process"):
+        model.figure_plan("sf", base_only=True)
+
+
 def test_run_arguments():
     assert model.Run("22").arguments() == ["--fcw", "22", "--seed", "1"]
     run = model.Run("21+1/256", dco_noise_db=-3.0, sampler_white_ps=0.2, fast_cycles=2_000_000)
