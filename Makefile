@@ -5,7 +5,7 @@ CONFIG := signoff/sesdtc.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural loop-transistors \
-        cycles model-wire2 model-params logic-bench bench dco-char dco-dnl signoff plots clean timestep crossings \
+        cycles model-wire2 wire-load-study model-params logic-bench bench dco-char dco-dnl signoff plots clean timestep crossings \
         spur-sweep spur-sweep-all spur-plot
 
 all: build model-run
@@ -67,6 +67,17 @@ cycles:
 
 model-wire2:
 	signoff sim $(CONFIG) model_any --corner $(CORNER) --at wire_cap=3e-16 --out build/model-wire2/$(CORNER)
+
+# every bench a row uses at doubled wire loads, beside the dtc runs CI makes there (wire-load
+# notes); run with make -j4 -k
+WIRE2_BENCHES := dco loop cycles model_any
+
+wire-load-study: $(addprefix wire2-,$(WIRE2_BENCHES))
+
+wire2-%:
+	mkdir -p build/wire2
+	signoff sim $(CONFIG) $* --corner $(CORNER) --at wire_cap=3e-16 --out build/wire2/$*/$(CORNER) \
+	  > build/wire2/$*-$(CORNER).log 2>&1 || (tail -5 build/wire2/$*-$(CORNER).log; exit 1)
 
 # model bench with every band of FCW 20 to 24, whose parameter file at each corner is committed
 # in model/params
