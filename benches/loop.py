@@ -227,7 +227,7 @@ def pwl_clock(edges, vdd, high=REFERENCE_PERIOD / 2, edge=20e-12):
 
 
 def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, release_reset=True, codes=None,
-              without_dtc=False, release_at=None, initial=None):
+              without_dtc=False, release_at=None, initial=None, own_supplies=False, output_load=None):
     """The whole loop: six blocks, the logic through bridges, and a reference with real edges.
 
     stand_ins maps a block to the behavioural subcircuit and its parameters that replace it.
@@ -235,12 +235,18 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
     without_dtc leaves the DTC out and holds the sampler's clock low, for runs that only look at the DCO.
     Reset is released at release_at, by default the time plan's, or held throughout without
     release_reset; initial maps an inner node to the voltage it starts at (.ic).
+    own_supplies gives every block a supply source of its own (Vdd_<block>) and saves its current,
+    and output_load (F) loads ckout as the serializer's clock pin does.
     """
     vdd = corner.vdd
     lines = ["* sesdtc closed loop", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {BEHAVIOURAL / (name + '.sp')}" for name, _ in stand_ins.values()]
 
-    lines += ["", "* supply, enable, reset", f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})",
+    supply = f"pwl(0 0 {SUPPLY_RAMP} {vdd})"
+    supplies = [f"Vdd vdd 0 {supply}"]
+    if own_supplies:
+        supplies = [f"Vdd_{block} vdd_{block} 0 {supply}" for block in BLOCKS]
+    lines += ["", "* supply, enable, reset", *supplies,
               f"Ven en_source 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 20e-12} {vdd})", "Ren en_source en 200"]
     # d_cosim updates its outputs only on an input event, so reset is asserted by an edge
     # at 10 ps, which makes the logic drive its presets before the ring is enabled
@@ -257,6 +263,8 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
 
     lines += ["", "* blocks"]
     for block, ports in BLOCK_PORTS.items():
+        if own_supplies:
+            ports = [f"vdd_{block}", *ports[1:]]
         if block == "dtc" and without_dtc:
             lines.append("Vfref_d_held fref_d 0 0")
         elif block in stand_ins:
@@ -268,6 +276,8 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
 
     lines += ["", "* logic inputs"]
     lines += [f"Cin_{node} {node} 0 {{{LOGIC_INPUT_LOAD:.4g}+wire_cap}}" for node in READ_NODES]
+    if output_load is not None:
+        lines += ["", "* serializer clock pin", f"Cload_ckout ckout 0 {{{output_load:.4g}+wire_cap}}"]
 
     if logic is None:
         lines += ["", "* codes held"]
@@ -290,11 +300,14 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
                   "input_load=1e-15)"]
 
     lines += [""] + [f".ic v({node})={level:.4g}" for node, level in (initial or {}).items()]
+    vectors = [f"v({node})" for node in save]
+    if own_supplies:
+        vectors += [f"i(vdd_{block})" for block in BLOCKS]
     lines += [f".tran 1e-12 {stop:.6g} 0 {max_step:.4g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              "save " + " ".join(f"v({node})" for node in save),
+              "save " + " ".join(vectors),
               "run",
-              "wrdata loop.data " + " ".join(f"v({node})" for node in save),
+              "wrdata loop.data " + " ".join(vectors),
               f"echo {ngrun.FINISHED}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
