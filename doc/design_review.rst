@@ -384,7 +384,7 @@ With every corner's loop rows in CI and track_sign met, the landed design was re
      - minor
      - A power bench started from reset spends its first 3,000 cycles in band search with the output gated.
      - Start from preset codes for FCW 22 with the output enabled and check that ckout toggles at 5.5 GHz; the logic's power from the flow's report.
-     - Pending (power, flow).
+     - Power bench log (bench power, tt, commit 6ee27a2, transistors): the codes held at the parameter file's preset for 5.5 GHz with the output on, 440 ckout edges in the 20-cycle window at 5.4977 GHz, total_mw 5.37. Pending (flow): the logic's power from the flow's report.
    * - S8
      - minor
      - The committed parameter files go stale when a block that loads the ring changes.
