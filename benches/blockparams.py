@@ -96,6 +96,7 @@ OFFSET_RESOLUTION = 0.05e-12
 # mixed decisions over this span end the search with the span as the offset's bracket.
 MIXED_SPAN = 0.2e-12
 TEST_CYCLES = 2
+READ_MARGIN = 5e-12
 WARMUP_CYCLES = 3
 RING_SOURCE_OHMS = 200.0
 RING_EDGE_SHARE = 0.3
@@ -897,7 +898,9 @@ def sampler_waveforms(corner, time_axis, vectors, period, count):
     if ckv_up.size < WARMUP_CYCLES + TEST_CYCLES * count - 2:
         raise BlockError(f"only {ckv_up.size} ckv edges in the sampler run")
     errors = nearest(ckv_up, fref_up) - fref_up
-    readout = fref_up + (TEST_CYCLES - 0.5) * period
+    # q is read just before the next test's fref_d edge (the last test's at the end of the run),
+    # because a decision near the offset can take over a DCO period to reach q
+    readout = np.append(fref_up[1:], time_axis[-1]) - READ_MARGIN
     q = np.interp(readout, time_axis, vectors["v(q)"])
     if np.any(np.abs(q - half) < 0.6 * half):
         raise BlockError("q was not at a full level when read")

@@ -262,7 +262,7 @@ def ramp_train(time, rises, falls, vdd, edge=10 * PS):
     return np.clip(value, 0, vdd)
 
 
-def synthetic_sampler(errors, offset, vdd=0.7, period=190 * PS, q_level=None):
+def synthetic_sampler(errors, offset, vdd=0.7, period=190 * PS, q_level=None, q_delay=None):
     cycles = blockparams.WARMUP_CYCLES + blockparams.TEST_CYCLES * len(errors) + 2
     time = np.arange(0, cycles * period, 0.5 * PS)
     ckv_rises = np.arange(cycles) * period + 20 * PS
@@ -276,7 +276,7 @@ def synthetic_sampler(errors, offset, vdd=0.7, period=190 * PS, q_level=None):
     oa = np.full_like(time, vdd)
     ob = np.full_like(time, vdd)
     for rise, decision in zip(fref_rises, decisions):
-        after = time > rise + period / 2
+        after = time > rise + (period / 2 if q_delay is None else q_delay)
         q[after] = decision * vdd if q_level is None else q_level
         settled = (time > rise + 20 * PS) & (time < rise + period)
         (ob if decision else oa)[settled] = 0.0
@@ -299,6 +299,16 @@ def test_sampler_waveforms_refuse_a_decision_not_at_a_rail():
     time, vectors, _, period = synthetic_sampler(np.array([1.0, -1.0]) * PS, 0.0, q_level=0.3)
     with pytest.raises(blockparams.BlockError):
         blockparams.sampler_waveforms(corner, time, vectors, period, 2)
+
+
+def test_sampler_waveforms_read_a_slow_decision_before_the_next_test():
+    corner = blockparams.Corner("tt", "h", "n", ".", 0.7, 1.5e-16)
+    errors = np.array([0.2, -0.3, 0.1]) * PS
+    period = 190 * PS
+    # q reaches its level 1.8 periods after fref_d, past the middle of the second cycle
+    time, vectors, decisions, period = synthetic_sampler(errors, 0.0, period=period, q_delay=1.8 * period)
+    _, found, _, _, _ = blockparams.sampler_waveforms(corner, time, vectors, period, 3)
+    assert list(found) == list(decisions) == [0, 1, 0]
 
 
 def test_sampler_waveforms_refuse_a_missing_fref_d_edge():
