@@ -145,6 +145,7 @@ let delta_plus = 0
 * 7 halvings of 10 ps either side of that crossing; an end counts only once a run decided there
 let step = 0
 let tdv = 0
+let presets_equal = 0
 while step lt 8
   alterparam td = $&tdv
   reset
@@ -153,20 +154,31 @@ while step lt 8
   let vh = v(vdd)[0]/2
   let q2 = -1
   let q4 = -1
+  let p2 = -1
+  let p4 = -1
   let tf4 = -1
   let tc4 = -1
   meas tran q2 find v(q) when v(ckr)=$&vh fall=1 td=$&tr2
   meas tran q4 find v(q) when v(ckr)=$&vh fall=1 td=$&tr4
+  meas tran p2 find v(q) at=$&tw2
+  meas tran p4 find v(q) at=$&tw4
   meas tran tf4 when v(fref_d)=$&vh rise=1 td=$&tw4
   meas tran tc4 when v(ckv)=$&vh rise=1 td=$&tw4
-  if q2 lt -0.5 or q4 lt -0.5 or tf4 lt 0 or tc4 lt 0
+  if q2 lt -0.5 or q4 lt -0.5 or p2 lt -0.5 or p4 lt -0.5 or tf4 lt 0 or tc4 lt 0
     let fails = fails + 1
   end
   if abs(q2 - vh) lt 0.8*vh or abs(q4 - vh) lt 0.8*vh
     let meta_runs = meta_runs + 1
   end
+  if abs((p2 gt vh) - (p4 gt vh)) lt 0.5
+    let presets_equal = presets_equal + 1
+  end
+
+  * The search takes the test decision as ckv-first when it matches the decision of the preset
+  * that had ckv a quarter period first, rather than when q is high. A sampler of the wrong sign
+  * then still gives its flip, and the checks below report it with q_ok = 0.
   let delta4 = tf4 - tc4
-  let dq4 = q4 gt vh
+  let dq4 = abs((q4 gt vh) - (p2 gt vh)) lt 0.5
   if step eq 0
     let lo = tdv - delta4 - 10e-12
     let hi = tdv - delta4 + 10e-12
@@ -270,6 +282,10 @@ end
 * figures only when every measurement worked and runs decided 0 and 1 at the two ends
 if fails gt 0 or lo_seen eq 0 or hi_seen eq 0
   echo "Error: sampler bench: $&fails measurements failed, or no run decided at one end of the search"
+  quit
+end
+if presets_equal gt 0
+  echo "Error: sampler bench: the presets a quarter period either side of a ckv edge decided alike in $&presets_equal runs"
   quit
 end
 echo "# offset budget: |offset_ps| at most 2 ps (the flip against the pin crossing)"
