@@ -138,7 +138,11 @@ A bisection on td finds where the decision after the preset to 0 flips. Its
 first run, at td = 0, measures where the pins cross (e = 0), and seven halvings
 then narrow an interval of 10 ps either side of that crossing. An end of the
 interval counts only once a run has decided there, so the search fails unless
-it has seen both decisions. The flip is the middle of the last interval. Two
+it has seen both decisions. The flip is the middle of the last interval. The
+search does not take q = 1 as "ckv first". It compares each test decision with
+the decision after the first preset, where ckv came a quarter period ahead, so
+a sampler of the wrong sign still gives its flip and is then caught by q_ok. A
+run in which both presets decided alike stops the testbench with an error. Two
 more runs place both test edges 2 ps either side of the flip and check the
 decision after both presets. They also check that q held each preset up to
 its test edge, and measure ckr's delay, q's lead on ckr and the skew between
@@ -169,9 +173,9 @@ skew_ps        ckvb falling through vdd/2 minus ckv rising through vdd/2 at
                the sampler's inputs
 =============  =============================================================
 
-No row of the configuration uses this testbench. It judges offset_ps against
-a budget of its own, 2 ps either way, and prints that budget as a comment line
-beside the figures. No figure is printed if any measurement fails or the
+The rows on this testbench are given under Rows and the planted fault below.
+The testbench also prints the offset's budget of 2 ps either way as a comment
+line beside the figures. No figure is printed if any measurement fails or the
 search has not decided at both ends of its interval. The testbench then
 prints an error line, so the run fails. Every measurement that later lines use
 is set to an impossible value first, because a failed measurement in ngspice
@@ -252,3 +256,75 @@ which ckv edges the count includes with this delay.
 The whole testbench (11 runs, each with the DCO in it) took 19 minutes of wall
 time at tt and at ss and 14 at ff on a shared machine. It needs more than the 30 minutes a
 deck gets by default when the machine is busy.
+
+Rows and the planted fault
+--------------------------
+
+Four rows of the configuration use this testbench, each at every corner. The
+offset is where the loop holds the DCO edge in lock, so it adds straight to
+the lock error, and the sampler has 2 ps of that error to itself. The decision
+row asks for what the bang-bang loop cannot do without: a decision of the
+right sign, at a logic level where the logic reads it, once the timing error
+is a little way from the flip. q_ok gives that 2 ps either side of the flip
+after a preset to either value. The other figures describe the search
+(resolved_ps, check_span_ps, runs) or are printed for the record, and no row
+uses them.
+
+=======================  =========  ===========  ==========
+Row                      Figure     Limit        wire_cap
+=======================  =========  ===========  ==========
+sampler_offset           offset_ps  -2 to 2 ps   0.15 fF
+sampler_offset_wire2     offset_ps  -2 to 2 ps   0.3 fF
+sampler_decision         q_ok       1            0.15 fF
+sampler_decision_wire2   q_ok       1            0.3 fF
+=======================  =========  ===========  ==========
+
+The figures below come from ``signoff sim signoff/sesdtc.toml sampler
+--corner CORNER --at wire_cap=C`` on commit d8ee29b, at schematic level, one
+ngspice run at a time on a machine that other simulations shared. Band 89
+runs at 5.60, 3.95 and 7.61 GHz at tt, ss and ff, and doubled wire loads lower
+that by 0.2% at most.
+
+=============  ============  ==============  ==============
+Figure         tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
+=============  ============  ==============  ==============
+offset_ps      -2.10         -2.70           -1.14
+q_ok           1             1               1
+meta_runs      0             0               0
+ckr_delay_ps   305.1         435.4           223.3
+q_lead_ps      178.8         253.3           131.4
+skew_ps        0.44          0.83            0.13
+CPU minutes    7.5           7.2             5.0
+=============  ============  ==============  ==============
+
+With wire loads doubled:
+
+=============  ============  ==============  ==============
+Figure         tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
+=============  ============  ==============  ==============
+offset_ps      -2.80         -3.97           -1.65
+q_ok           1             1               1
+meta_runs      0             0               0
+ckr_delay_ps   312.6         446.2           228.6
+q_lead_ps      178.6         252.9           131.3
+skew_ps        0.39          0.80            0.16
+CPU minutes    6.0           6.5             4.6
+=============  ============  ==============  ==============
+
+The decision row is met everywhere. The offset misses its 2 ps at tt and ss
+and meets it at ff, and doubled wire loads move the flip a further 0.71, 1.26
+and 0.51 ps from the crossing. Both offset rows are on the pending list. The
+offsets are smaller than those under Results, which ran on ffce3eb, before the
+DCO's oxide bias, fine-bit drivers and vmid divider. Band 89 now runs faster
+(5.60 against 5.47 GHz at tt) and the skew between the inputs is lower, and we
+have not separated which of the DCO's changes moved the flip.
+
+The planted fault tests/faults/sampler_pair_swap.patch swaps the gates of the
+input pair, so N10 sits on ckvbd and N11 on ckvd. That is two node names, and
+the sampler then gives every decision the wrong sign. In a patched copy of
+the tree at d8ee29b, the same command gave q_ok = 0 at all three corners. The
+flip stayed where it was (-2.12, -2.68 and -1.16 ps), and the preset with ckv
+first left q low and the other left it high. The CPU times were 6.1, 7.3 and
+5.3 minutes at tt, ss and ff, with ss and ff side by side. The [[fault]] entry
+sampler_pair_swap is judged on sampler_decision, so CI reruns this testbench
+at the three corners for it.

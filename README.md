@@ -49,10 +49,14 @@ Block, model and loop figures come from the clean-clone run of .ci/run on commit
 | DTC fine span against a tap (fine_span_ratio) | 1 within 2% | 1.017 / 1.028 / 1.036 | dtc | schematic |
 | Extra fref_d edges (glitches) | 0 | 0 / 0 / 0 | dtc | schematic |
 | CPU time of the dtc bench, single and doubled wire loads |  | 3.8 and 3.9 / 4.6 and 4.8 / 3.2 and 3.7 minutes | dtc |  |
+| Sampler decision point against the pin crossing (offset_ps, rows sampler_offset and sampler_offset_wire2) | -2 to 2 ps | -2.10 / -2.70 / -1.14 ps, with doubled wire loads -2.80 / -3.97 / -1.65 ps | sampler, design runs on d8ee29b | schematic |
+| Sampler decision 2 ps either side of its flip after both presets (q_ok, rows sampler_decision and sampler_decision_wire2) | 1 | 1 / 1 / 1 at both loads | sampler, same runs | schematic |
+| CPU time of the sampler bench, single and doubled wire loads |  | 7.5 and 6.0 / 7.2 and 6.5 / 5.0 and 4.6 minutes | sampler, same runs, one at a time on a shared machine |  |
 | Outputs unknown after reset (reset_unknowns) | 0 | 0 | logic (Icarus) | RTL |
 | Failed checks of the logic bench (failures) | 0 | 0 of 60, one of them a listed miss | logic | Verilated RTL in the model |
 | Logic bench with the LMS sign fault planted | more than 0 | caught | faults | Verilated RTL in the model |
 | Spur with a DTC tap stage fed from the wrong node planted, judged at tt (row spur_tt) | over -35 dBc | -27.75 dBc at tt, caught (-40.56 and -30.03 dBc at ss and ff in the run on c7982c1) | faults (model bench, DTC measured again) | model on schematic parameters |
+| Sampler decision with the input pair's gates swapped planted (row sampler_decision) | below 1 | 0 / 0 / 0, caught | sampler in a patched copy, design runs on d8ee29b (6.1 / 7.3 / 5.3 CPU-minutes) | schematic |
 
 The DTC has 477 transistors, every one with whole fins. Its bench simulates one code on every tap, codes 0 and 511 among them, and builds every code's delay from the coarse part of its tap and the fine path of its fine code, each fine code measured on two taps. Every simulated code is checked against the table rebuilt from the other cycles, and split_error_ps, the largest miss, is held to 0.1 ps at every corner and wire load; it misses at tt and ff at the bench's 2 ps step (0.048 ps at ff at 1 ps). With that table the INL meets 1.0 ps at tt and ff and misses at ss. The fine bank's capacitors sit on sub-nodes biased at 0.43 vdd and 0.15 vdd and the open band plates at vdd/2, so no gate oxide sees more than 1.075 times the supply (row dco_oxide). The fine bank has 14 bits, so a locked loop holds 10 mV and 20 K of drift beside half a band step at every corner (fine_room_pct), and the logic bench holds 1.17 to 1.80 units of that drift on the measured tables. The proportional kick is the slope of the pb swing over four prop codes with the simulator's grid-phase terms fitted, because single windows scatter by tens of kHz on the kit's rigid time grid; the one-window figure it replaces read up to 32% high. The DNL at the large carries is a make target now (`make dco-dnl`). Known misses of these blocks are in the design failures notes and on the pending list.
 
