@@ -281,6 +281,17 @@ def main():
     powered = time > loop.SUPPLY_RAMP
     print(f"min_pulse_pct = {looptiming.min_pulse_pct(time[powered], wave('ckout')[powered], vdd, period):.2f}")
 
+    # duty cycle of ckout while both starts run
+    try:
+        highs, lows = looptiming.high_low_phases(time, wave("ckout"), vdd, reference[0], sent[-1])
+    except waveform.EdgeError as failure:
+        print(f"# duty_pct not printed, so the duty row fails: {failure}")
+    else:
+        duties = looptiming.duty_pcts(highs, lows)
+        print(f"# ckout duty cycle over {duties.size} periods from the first reference edge to the last: median "
+              f"{looptiming.median_duty_pct(highs, lows):.2f}%, {duties.min():.2f} to {duties.max():.2f}%")
+        print(f"duty_pct = {looptiming.worst_duty_pct(duties):.2f}")
+
     # Last: a start that leaves its side of the decision point, or an undecided correction, gives no
     # sign_errors, so the track_sign row fails, while the figures above, which do not depend on it, stand.
     # The correction is judged on the difference of the two starts, which the common drift leaves

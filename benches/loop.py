@@ -90,6 +90,8 @@ CLOCK_INPUT_LOAD = 0.25e-15
 # wire, as in the block benches. 1 fF covers the kit's DFFHQNx1 at tt (D 0.56 fF, CLK 0.47 fF).
 LOGIC_INPUT_LOAD = 1e-15
 READ_NODES = ["q", "ckr", *[f"cnt{bit}" for bit in range(6)], "ckv8"]
+# the serializer's clock pin and its wire on ckout, as in the DCO and output buffer benches
+OUTPUT_LOAD = 30e-15
 
 
 class BenchError(Exception):
@@ -268,6 +270,7 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
 
     lines += ["", "* logic inputs"]
     lines += [f"Cin_{node} {node} 0 {{{LOGIC_INPUT_LOAD:.4g}+wire_cap}}" for node in READ_NODES]
+    lines += ["", "* serializer clock pin", f"Cckout ckout 0 {{{OUTPUT_LOAD:.4g}+wire_cap}}"]
 
     if logic is None:
         lines += ["", "* codes held"]

@@ -420,6 +420,62 @@ def min_pulse_pct(time, value, vdd, period):
     return 100.0 * float(np.min(np.diff(edges))) / period
 
 
+def high_low_phases(time, value, vdd, start, stop, least=3):
+    """High and low time of every whole period (rising vdd/2 crossing to the next) inside start to
+    stop, from the same crossings as min_pulse_pct.
+
+    A gap in the clock (gated, stopped or a missing edge) inside the window, or fewer than least
+    whole periods, raises EdgeError, so a stopped output never reads as a duty cycle.
+    """
+    edges = transitions(time, value, vdd / 2)
+    if edges.size < 3:
+        raise EdgeError("the output has fewer than three edges")
+    after = np.interp(edges + 1e-15, np.asarray(time, float), np.asarray(value, float))
+    rising = after > vdd / 2
+    inside = (edges >= start) & (edges <= stop)
+    edges, rising = edges[inside], rising[inside]
+    first = np.argmax(rising) if rising.any() else edges.size
+    edges, rising = edges[first:], rising[first:]
+    whole = (edges.size - 1) // 2
+    if whole < least:
+        raise EdgeError(f"{whole} whole periods of the output between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                        f"at least {least} needed")
+    edges, rising = edges[:2 * whole + 1], rising[:2 * whole + 1]
+    if not (np.all(rising[0::2]) and not np.any(rising[1::2])):
+        raise EdgeError("the output's crossings do not alternate")
+    highs = edges[1::2] - edges[0:-1:2]
+    lows = edges[2::2] - edges[1::2]
+    periods = highs + lows
+    if periods.max() > 1.5 * periods.min():
+        raise EdgeError("the output's period varies by more than half inside the window (a gap or a missed edge)")
+    return highs, lows
+
+
+def duty_pcts(highs, lows):
+    """High time as a share of each period, in percent."""
+    highs, lows = np.asarray(highs, float), np.asarray(lows, float)
+    if highs.ndim != 1 or highs.shape != lows.shape or highs.size == 0:
+        raise EdgeError("need equal lists of high and low times")
+    if np.any(highs <= 0) or np.any(lows <= 0):
+        raise EdgeError("a high or low time is not positive")
+    return 100.0 * highs / (highs + lows)
+
+
+def median_duty_pct(highs, lows):
+    """Duty cycle from the median high and the median low time, in percent."""
+    duty_pcts(highs, lows)
+    high, low = float(np.median(highs)), float(np.median(lows))
+    return 100.0 * high / (high + low)
+
+
+def worst_duty_pct(duties):
+    """The duty cycle farthest from 50%, kept as a duty cycle so that a row with a min and a max judges it."""
+    duties = np.asarray(duties, float)
+    if duties.ndim != 1 or duties.size == 0 or not np.all(np.isfinite(duties)):
+        raise EdgeError("no duty cycles")
+    return float(duties[np.argmax(np.abs(duties - 50.0))])
+
+
 def lor_cycles(last_reference, flag_time, gate_time, period):
     """Reference cycles from the last reference edge to the later of the flag and the gate."""
     if flag_time is None or gate_time is None:

@@ -51,10 +51,13 @@ N10 gn gate vss vss nmos_rvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pd
 
 * output chain
 * Each stage is about three times the last, ending at 40 fins for the 30 fF load.
-N11 g1 g0 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-N12 g1 g0 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-N13 g2 g1 vdd vdd pmos_rvt l=20n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
-N14 g2 g1 vss vss nmos_rvt l=20n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+* The first two stages are skewed to delay ckout's rise against its fall. ckv comes from
+* the ring high for 55 to 58% of the period, because the output stage reads the third node
+* at vdd/2 while the ring swings only to vring, and the skew takes that back at every corner.
+N11 g1 g0 vdd vdd pmos_rvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ slow rise, skew
+N12 g1 g0 vss vss nmos_rvt l=20n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} $ fast fall, same 8-fin load on the NAND
+N13 g2 g1 vdd vdd pmos_rvt l=20n nfin=15 asej={15*aj} adej={15*aj} psej={15*pj} pdej={15*pj} $ fast rise, skew
+N14 g2 g1 vss vss nmos_rvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj} $ slow fall, same 24-fin load on g1
 N15 ckout g2 vdd vdd pmos_rvt l=20n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj}
 N16 ckout g2 vss vss nmos_rvt l=20n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj}
 
