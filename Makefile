@@ -5,7 +5,7 @@ CONFIG := signoff/sesdtc.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural loop-transistors \
-        cycles model-wire2 model-params logic-bench bench dco-char dco-dnl signoff plots clean timestep crossings \
+        cycles model-wire2 model-params logic-bench bench dco-char dco-dnl outbuf-duty signoff plots clean timestep crossings \
         spur-sweep spur-sweep-all spur-plot
 
 all: build model-run
@@ -83,6 +83,12 @@ dco-char:
 # the fine DNL at the large carries with long holds, outside CI
 dco-dnl:
 	signoff sim $(CONFIG) dco_dnl --corner $(CORNER) --out build/dco-dnl/$(CORNER)
+
+# ckout's duty cycle on the DCO, its bias and the output buffer at 5.5 GHz; WIRE_CAP=3e-16 doubles the wire loads
+WIRE_CAP ?= 1.5e-16
+
+outbuf-duty:
+	signoff sim $(CONFIG) outbuf_duty --corner $(CORNER) --at wire_cap=$(WIRE_CAP) --out build/outbuf-duty/$(CORNER)-$(WIRE_CAP)
 
 # logic bench around the model and the Icarus reset test
 logic-bench:

@@ -187,6 +187,8 @@ A start's change is the change of timing error between cycles eight apart, the p
      - reference periods from the last rising FREF edge to the later of the loss-of-reference flag rising and the output gate (the last ckout edge, after which ckout stays still for 8 DCO periods)
    * - min_pulse_pct
      - shortest time between consecutive vdd/2 crossings of ckout, high or low, over the whole run after the supply ramp, as a share of the DCO period
+   * - duty_pct
+     - ckout's high time as a share of each period, from its vdd/2 crossings over the whole periods between the first reference edge and the last; the period farthest from 50% is printed, and the log gives the median and the range. A gap in ckout inside that window leaves duty_pct unprinted, so the duty row fails
 
 Whole transistor loop
 ---------------------

@@ -221,7 +221,7 @@ Counter model counted half-done carries
    The first fitted counter rippled at the transistor stage delay (29 ps a stage at tt) and sampled every bit at ckr, so a carry still rippling was counted wrong. A wrong count at alignment left a standing integer error that the acquisition path turned into a frequency ramp, and the first settling runs at tt, ss and ff slipped DCO periods. The model now ripples at 1 ps a stage and delays ckv8 on its own.
 
 The first DCO's ckv had a 45% duty cycle
-   On the whole transistor deck at tt, ckv and ckout were high for 81.0 ps and low for 99.8 ps, so the glitch-free gate could not give more than 44.8%, and the shortest pulse was 42.85% at ring start-up. The outbuf bench drives ckv from a symmetric source and did not show it. Not measured on the repaired DCO yet.
+   On the whole transistor deck at tt, ckv and ckout were high for 81.0 ps and low for 99.8 ps, so the glitch-free gate could not give more than 44.8%, and the shortest pulse was 42.85% at ring start-up. The outbuf bench drives ckv from a symmetric source and did not show it. On the DCO of e660b2a ckv runs the other way, high for 56.22% at tt (outbuf_duty bench, schematic), and the output chain now carries a skew that brings ckout to 50.52% (commit 100fc3a, Output buffer, section Duty cycle).
 
 alpha came from an assumed cell step
    The pb swing of one cell was 27.70 kHz at tt when measured at the loop's step, against the quarter LSB assumed before, so alpha fell from 13 to 9 cells for the same kick. The loop bench now sets the prop code from the measured swing.
