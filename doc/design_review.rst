@@ -398,5 +398,5 @@ With every corner's loop rows in CI and track_sign met, the landed design was re
    * - S10
      - major
      - ckout's duty cycle is 55.7, 58.3 and 54.2% at tt, ss and ff, the ring's own passed through the output buffer, so min_pulse's margin at ss is spent by duty-cycle distortion.
-     - The output stage brings ckout to 50% within 3 points at every corner and wire load; the cycles bench prints duty_pct under a row.
-     - Pending (duty-cycle).
+     - The first two stages of the output buffer's chain are skewed (3 against 5 fins and 15 against 9), so ckout rises later than it falls by about what ckv's excess takes, and the DCO's load is unchanged. The cycles bench prints duty_pct, the period farthest from 50%, under row duty (47 to 53%).
+     - Cycles bench on 100fc3a (schematic and Verilated RTL): duty_pct 50.81, 50.61 and 51.02% and min_pulse_pct 49.18, 49.28 and 48.98% at tt, ss and ff. outbuf_duty bench (DCO, bias and buffer, schematic) at three corners and both wire loads: 50.31 to 50.77% (Output buffer, section Results). Row duty at every corner in CI; doubled wire loads on the outbuf_duty bench only.

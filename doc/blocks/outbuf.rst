@@ -53,7 +53,7 @@ Duty cycle
 The serializer uses both edges of ckout, so ckout must be high for 50% of the
 period within 3 points. ckv is not. The DCO's output stage reads the third ring
 node at vdd/2 with inverters on vdd, while the ring swings only between ground
-and vring (0.60 to 0.66 V). The node therefore looks low for longer than it is
+and vring (0.59 to 0.66 V). The node therefore looks low for longer than it is
 high, and the output stage's own inverters add a little more. ckv comes out high
 for 55 to 58% of the period, although the ring node itself, read at its own
 mid-swing, is within 1.3 points of 50%.
@@ -72,9 +72,10 @@ points off at tt, ss and ff.
 Putting the whole skew in one stage also works but leaves slow edges inside the
 chain. In a copy of the outbuf_duty bench's deck on the netlists of e660b2a, with
 only the chain's sizes changed (schematic), the first stage alone at 2 and
-6 fins gave 49.35 and 48.65% at tt and ss, and the second stage alone at 18 and
-6 fins 49.67 and 49.45%. Split over both stages the skew lands closer to 50% at
-every corner.
+6 fins gave 49.35, 48.65 and 49.99% at tt, ss and ff, and the second stage alone
+at 18 and 6 fins 49.67, 49.45 and 50.03%. Split over both stages the skew does
+as well, within 0.8 points of 50% at every corner and load, with no internal
+stage at a ratio of three.
 
 Note that the skew is set for this DCO. A change to the ring's swing or to the
 DCO's output stage moves ckv's duty cycle (the first DCO's ckv was high for 45%,
@@ -187,6 +188,34 @@ The ring node is the third node read at its own mid-swing, and ckv and the ring
 node are the same on both commits because the DCO did not change. Every period
 of ckout in the windows of the 100fc3a runs lies between 50.25 and 51.01%. Each
 run took 0.48 to 0.57 CPU-minutes.
+
+The cycles bench reads ckout on the whole transistor deck with the Verilated
+logic, over the 449 whole periods between the first reference edge and the
+last. It loads ckout with 30 fF and its wire, as the other benches do (the loop
+deck had left ckout unloaded before 100fc3a). Design runs on 100fc3a
+(``signoff sim signoff/sesdtc.toml cycles``, schematic and Verilated RTL, wire
+loads 0.15 fF) gave:
+
+=====================  ============  ==============  ==============
+Figure                 tt_0p70v_25c  ss_0p665v_125c  ff_0p735v_m40c
+=====================  ============  ==============  ==============
+duty_pct               50.81         50.61           51.02
+median duty cycle      50.63         50.57           50.80
+min_pulse_pct          49.18         49.28           48.98
+count_errors           0             0               0
+sign_errors            0             0               0
+lor_cycles             2.798         2.820           2.782
+CPU time (minutes)     28.6          25.9            37.8
+=====================  ============  ==============  ==============
+
+Before the skew, ckout in the cycles bench's waveforms on b877983 was high for
+55.7, 58.3 and 54.2% of the period (median phases over 20 to 100 ns), and the
+clean-clone CI run on 4078155 gave a shortest pulse of 44.01, 41.49 and 45.54%,
+the short pulse being the ordinary low phase. The three runs shared the machine
+with other simulations, so their CPU times are higher than in CI. The cycles bench was not run at
+doubled wire loads, because at about 80 CPU-minutes for three corners it does
+not fit what is left of the CI budget, so the doubled loads are judged on the
+outbuf_duty bench above.
 
 Of the 0.123 mW at the typical corner, 0.081 mW is the 30 fF load itself.
 The gating delay of up to 2.40 cycles is 0.48 ns at 5 GHz. The loss-of-reference
