@@ -90,6 +90,8 @@ CLOCK_INPUT_LOAD = 0.25e-15
 # wire, as in the block benches. 1 fF covers the kit's DFFHQNx1 at tt (D 0.56 fF, CLK 0.47 fF).
 LOGIC_INPUT_LOAD = 1e-15
 READ_NODES = ["q", "ckr", *[f"cnt{bit}" for bit in range(6)], "ckv8"]
+# the serializer's clock pin and its wire on ckout, as in the DCO and output buffer benches
+OUTPUT_LOAD = 30e-15
 
 
 class BenchError(Exception):
@@ -227,7 +229,7 @@ def pwl_clock(edges, vdd, high=REFERENCE_PERIOD / 2, edge=20e-12):
 
 
 def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, release_reset=True, codes=None,
-              without_dtc=False, release_at=None, initial=None, own_supplies=False, output_load=None):
+              without_dtc=False, release_at=None, initial=None, own_supplies=False):
     """The whole loop: six blocks, the logic through bridges, and a reference with real edges.
 
     stand_ins maps a block to the behavioural subcircuit and its parameters that replace it.
@@ -235,8 +237,7 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
     without_dtc leaves the DTC out and holds the sampler's clock low, for runs that only look at the DCO.
     Reset is released at release_at, by default the time plan's, or held throughout without
     release_reset; initial maps an inner node to the voltage it starts at (.ic).
-    own_supplies gives every block a supply source of its own (Vdd_<block>) and saves its current,
-    and output_load (F) loads ckout as the serializer's clock pin does.
+    own_supplies gives every block a supply source of its own (Vdd_<block>) and saves its current.
     """
     vdd = corner.vdd
     lines = ["* sesdtc closed loop", f".include {corner.header}", f".include {corner.netlist}"]
@@ -276,8 +277,7 @@ def deck_text(corner, stand_ins, logic, reference_edges, stop, max_step, save, r
 
     lines += ["", "* logic inputs"]
     lines += [f"Cin_{node} {node} 0 {{{LOGIC_INPUT_LOAD:.4g}+wire_cap}}" for node in READ_NODES]
-    if output_load is not None:
-        lines += ["", "* serializer clock pin", f"Cload_ckout ckout 0 {{{output_load:.4g}+wire_cap}}"]
+    lines += ["", "* serializer clock pin", f"Cckout ckout 0 {{{OUTPUT_LOAD:.4g}+wire_cap}}"]
 
     if logic is None:
         lines += ["", "* codes held"]

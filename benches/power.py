@@ -23,7 +23,7 @@ PARAMS = ROOT / "model" / "params"
 FCW = 22
 TARGET_HZ = FCW * loop.REFERENCE_HZ
 CYCLES = 20
-OUTPUT_LOAD = 30e-15
+OUTPUT_LOAD = loop.OUTPUT_LOAD
 
 # time plan
 # The reference starts three cycles before the window, so the DTC, sampler and counter are in
@@ -186,8 +186,7 @@ def main():
     count = int((STOP - REFERENCE_FROM) / REFERENCE_PERIOD) + 1
     edges = REFERENCE_FROM + REFERENCE_PERIOD * np.arange(count)
     deck = loop.deck_text(corner, {}, None, edges, STOP, max_step, ["ckout"], codes=code_levels(chosen),
-                          release_at=loop.RESET_RELEASE_AT, initial=cycles.start_levels(vdd), own_supplies=True,
-                          output_load=OUTPUT_LOAD)
+                          release_at=loop.RESET_RELEASE_AT, initial=cycles.start_levels(vdd), own_supplies=True)
     with ngrun.meter() as runs:
         time, ckout, currents = simulate(deck, corner.folder)
     print(f"# maximum step {max_step * 1e12:.2f} ps, window {WINDOW_START * 1e9:.1f} to {WINDOW_END * 1e9:.1f} ns "
