@@ -339,7 +339,7 @@ With every corner's loop rows in CI (a clean-clone run on a quiet machine took 3
 Findings after closing the corners
 ----------------------------------
 
-With every corner's loop rows in CI and track_sign met, the landed design was read again with a clean-clone CI run on a quiet machine (S1 to S10), and a reader given only the specification and the plan's third revision hunted faults in the CI budget, the model, power and mismatch benches, the rule on stores and the order of work. S4, S6, S7 and S10 belong to the mismatch and power benches and the output's duty cycle, which are not built yet.
+With every corner's loop rows in CI and track_sign met, the landed design was read again with a clean-clone CI run on a quiet machine (S1 to S10), and a reader given only the specification and the plan's third revision hunted faults in the CI budget, the model, power and mismatch benches, the rule on stores and the order of work. S4, S6, S7 and S10 belong to the mismatch and power benches and the output's duty cycle; the power bench and the duty-cycle correction are built, and the mismatch bench is not yet in the design.
 
 .. list-table::
    :header-rows: 1

@@ -101,12 +101,16 @@ The closed loop runs by the specification's two-run scheme at every corner. The 
 | Common drift over eight cycles, half their sum (positive: the DCO slow) |  | -0.34 / +0.29 / +0.78 ps | cycles | schematic and Verilated RTL |
 | Lock offset on transistors, mean decision point (lock_offset_ps) |  | -0.14 / -0.03 / -0.16 ps | cycles | schematic and Verilated RTL |
 | Loss of reference flagged and output gated (lor_cycles) | at most 4 cycles | 2.80 / 2.82 / 2.78 | cycles | schematic and Verilated RTL |
-| Shortest output pulse (min_pulse_pct) | at least 40% | 43.28 / 40.76 / 44.60% | cycles | schematic and Verilated RTL |
+| Shortest output pulse (min_pulse_pct) | at least 40% | 43.28 / 40.76 / 44.60%, and 49.18 / 49.28 / 48.98% with the skewed output chain (design runs on 100fc3a) | cycles | schematic and Verilated RTL |
+| Output duty cycle, the period farthest from 50% (duty_pct, project row duty) | 47 to 53% | 50.81 / 50.61 / 51.02% | cycles, design runs on 100fc3a | schematic and Verilated RTL |
+| Power of the analog blocks at 5.5 GHz (total_mw, row power) | at most 30 mW at tt | 5.37 mW at tt: DCO and its dividers 5.15, output buffer 0.12, bias 0.07, DTC 0.01, counter 0.01, sampler 0.01 | power, design run on 6ee27a2, before the output chain's skew (Power notes) | schematic |
 | CPU time of the cycles bench (its ngspice runs and measurements) |  | 27.7 / 25.9 / 33.9 minutes | cycles |  |
 
 The cycles bench judges the loop's correction on the late start's change of timing error less the early start's, which must be negative. A residual frequency error of the DCO moves both starts alike and drops out of that difference, so it is printed beside it as the common drift, and a start whose own change goes against its decisions is only reported. Each start must stay at least 1 ps on its own side of the decision point, and the late start's first three cycles (before the gear and the first decision act) and the early start's first are left out of the change. The fine code comes from a second free run in which the logic acts from the late start with its integral step at zero, because once the logic acts at the gear's prop the whole-deck DCO runs about 300 kHz fast at ff of the free run with the logic in reset. Before this, the early start at ff read as a sign error although the correction was right (design failures, The cycles bench read a right correction as wrong at tt). The counter's ripple is clocked through the same two gates by which ckr lags the falling ckv edge, so each sample sits about half a DCO period from the ripple on either side; before, at ss, the sample of bit 5 caught the wrap from 63 to 0 (design failures, Sampler and counter).
 
 The acquisition gear triples prop at every corner (at ff with the code clipped at 127) and steps the first slew's integral eight times faster, so the settling runs settle in 25 to 26 cycles and need 64. The CI run on e660b2a took 3,792 s (63.2 minutes) of wall time on 8 cores with nothing else running (build, tests, rows, the logic fault and the circuit fault), and 282.0 CPU-minutes, inside the budget of 75 minutes and 420 CPU-minutes; its longest bench run, the cycles bench at ff, took 33.9 CPU-minutes. It ended SIGNOFF OPEN with 23 of 34 items met, every failing row on the pending list and both faults caught: the logic bench with the LMS sign fault counted 25 failures, and the model bench with the DTC tap skip, which measured every block again, gave a spur of -23.03 dBc at tt. No bench reads what another wrote: the loop and cycles benches each measure their own presets, and the model bench measures every block itself. A bench runs a second ngspice run only on an idle core. The run on c29e5d8 took 4,273 s and 424.6 CPU-minutes on another machine of the same kind, which ran the benches 1.5 to 2 times as slowly, so on a machine like that one this run would not fit the budget (pending ci-budget). The notes Closed loop in ngspice give the cost of each bench at each corner (section CI budget).
+
+With every local wire load doubled (0.3 fF) the DCO, the loop's lock and the cycles bench's figures hardly move, and the spur at FCW 21+1/256 stays at -55.9, -53.6 and -57.6 dBc (row spur_wire2, model bench design runs), but three margins lose more than half: the DTC's fine span against a tap (1.017 to 0.934 at tt) and with it its INL (0.82 to 1.42 ps), the sampler's decision point (-1.07 to -3.17 ps at ss in the model bench's search), and the printed bandwidth at ss (2.88 to 4.21 MHz, where the sampler's metastable window widens from 0.77 to 2.06 ps). The notes Wire loads give every margin at both loads with its run; the DTC's fine stage and the sampler are not hardened yet.
 
 The block benches also ran at four corner crossings (slow and cold, fast and hot at low supply, and the passives spread against the transistors). On the 14-bit DCO the range and band overlap hold at all four, and the fine room misses at ss_0p665v_m40c (-0.53%) and holds at the other three. The DTC range, the counter (rerun at all four with its ripple clock), the bias and the output buffer hold at all four; the DTC INL misses at three of them and the DTC LSB is over 0.8 ps at the two slow ones. The sampler's decisions are right 2 ps either side of its flip at all four crossings, and its offset misses its own 2 ps budget at the two slow ones (-2.67 and -2.83 ps), as it does at tt and ss. The notes Corner crossings hold the table.
 
