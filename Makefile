@@ -6,7 +6,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build lint rtl-tests-build model model-run test loop loop-behavioural loop-transistors \
         cycles model-wire2 wire-load-study model-params logic-bench bench dco-char dco-dnl outbuf-duty signoff plots clean timestep crossings \
-        spur-sweep spur-sweep-all spur-plot
+        spur-sweep spur-sweep-all spur-plot mismatch-corners mismatch-estimate
 
 all: build model-run
 
@@ -86,6 +86,15 @@ model-params:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the mismatch bench's seeds at the slow and the fast corner, outside CI
+mismatch-corners: model
+	signoff sim $(CONFIG) mismatch --corner ss_0p665v_125c --out build/mismatch/ss_0p665v_125c
+	signoff sim $(CONFIG) mismatch --corner ff_0p735v_m40c --out build/mismatch/ff_0p735v_m40c
+
+# the DTC's INL with mismatch from each device's delay sensitivity
+mismatch-estimate:
+	signoff sim $(CONFIG) mismatch_estimate --corner $(CORNER) --out build/mismatch-estimate/$(CORNER)
 
 # the DCO's band nearest the target (fine gain, kick, drift, fine room, power), outside CI
 dco-char:

@@ -589,7 +589,8 @@ def measure_sensitivity(corner, folder, band, fine, cpu):
 # DTC
 
 def measure_dtc(corner, target, folder, cpu, lsb_guess=None):
-    """Delay of every code from 0 to ceil(K) + 8, K = T_V / LSB, in one transient.
+    """Delay of every code from 0 to ceil(K) + 8, K = T_V / LSB, in one transient, with the range
+    from codes 0 and 511 simulated in the same run and the tap and fine parts the table is built from.
 
     The DTC runs at dtcchar's own step (2 ps), the one its tap decomposition is checked at: at the
     DCO's 3.6 ps the check codes missed the sum of their parts by up to 2.9 ps at ff.
@@ -607,17 +608,23 @@ def measure_dtc(corner, target, folder, cpu, lsb_guess=None):
     top = min(2 ** dtcchar.BITS - 1, math.ceil(period / lsb_guess) + 16)
     codes = list(range(top + 1))
     try:
-        delays = cpu.measure("dtc", dtcchar.measure, corner.header, corner.netlist, str(folder), codes,
+        result = cpu.measure("dtc", dtcchar.characterise, corner.header, corner.netlist, str(folder), codes,
                              max_step=dtcchar.MAX_STEP, timing=timing)
     except waveform.EdgeError as error:
         raise BlockError(f"DTC run failed: {error}") from None
+    if result.parts.split_error > dtcchar.SPLIT_LIMIT:
+        raise BlockError(f"DTC check codes differ from the sum of their parts by up to "
+                         f"{result.parts.split_error * 1e12:.3f} ps")
+    delays = result.delays
+    run = result.run
+    full_scale = run.delays[run.codes.index(2 ** dtcchar.BITS - 1)] - run.delays[run.codes.index(0)]
     offset, lsb = dtcchar.fit_gain(codes, delays)
     k = period / lsb
     if math.ceil(k) + 8 > top:
         raise BlockError(f"DTC gain K {k:.1f} needs codes past {top}")
     log(f"DTC: LSB {lsb * 1e12:.4f} ps, K {k:.2f} codes a DCO period, codes 0 to {top} measured "
         f"at a {dtcchar.MAX_STEP * 1e12:g} ps maximum step")
-    return {"codes": codes, "delays": list(delays), "lsb": lsb, "k": k}
+    return {"codes": codes, "delays": list(delays), "lsb": lsb, "k": k, "range": full_scale, "parts": result.parts}
 
 
 # DCO kicks and ring noise
