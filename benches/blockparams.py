@@ -913,11 +913,13 @@ def sampler_waveforms(corner, time_axis, vectors, period, count):
         raise BlockError("q was not at a full level when read")
     decisions = (q > half).astype(int)
     split = np.abs(vectors[f"v(xsampler.{SAMPLER_LATCH[0]})"] - vectors[f"v(xsampler.{SAMPLER_LATCH[1]})"])
+    # a decision near the offset may take over a DCO period, and is then a slow one, which the
+    # metastable window counts; a latch still undecided when q is read fails
     times = []
-    for edge in fref_up:
+    for edge, read in zip(fref_up, readout):
         at = first_above(time_axis, split, half, edge)
-        if at is None or at > edge + period:
-            raise BlockError(f"the latch did not decide within a DCO period of the fref_d edge at {edge:.4e} s")
+        if at is None or at > read:
+            raise BlockError(f"the latch did not decide before q was read after the fref_d edge at {edge:.4e} s")
         times.append(at - edge)
     return errors, decisions, np.array(times), ckv_up, ckvb_down
 

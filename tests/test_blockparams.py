@@ -262,7 +262,7 @@ def ramp_train(time, rises, falls, vdd, edge=10 * PS):
     return np.clip(value, 0, vdd)
 
 
-def synthetic_sampler(errors, offset, vdd=0.7, period=190 * PS, q_level=None, q_delay=None):
+def synthetic_sampler(errors, offset, vdd=0.7, period=190 * PS, q_level=None, q_delay=None, split_at=20 * PS):
     cycles = blockparams.WARMUP_CYCLES + blockparams.TEST_CYCLES * len(errors) + 2
     time = np.arange(0, cycles * period, 0.5 * PS)
     ckv_rises = np.arange(cycles) * period + 20 * PS
@@ -278,7 +278,7 @@ def synthetic_sampler(errors, offset, vdd=0.7, period=190 * PS, q_level=None, q_
     for rise, decision in zip(fref_rises, decisions):
         after = time > rise + (period / 2 if q_delay is None else q_delay)
         q[after] = decision * vdd if q_level is None else q_level
-        settled = (time > rise + 20 * PS) & (time < rise + period)
+        settled = (time > rise + split_at) & (time < rise + max(period, split_at + 10 * PS))
         (ob if decision else oa)[settled] = 0.0
     names = blockparams.SAMPLER_SAVES
     return time, dict(zip(names, [ckv, ckvb, fref, q, oa, ob])), decisions, period
@@ -309,6 +309,22 @@ def test_sampler_waveforms_read_a_slow_decision_before_the_next_test():
     time, vectors, decisions, period = synthetic_sampler(errors, 0.0, period=period, q_delay=1.8 * period)
     _, found, _, _, _ = blockparams.sampler_waveforms(corner, time, vectors, period, 3)
     assert list(found) == list(decisions) == [0, 1, 0]
+
+
+def test_sampler_waveforms_take_a_decision_slower_than_a_period():
+    corner = blockparams.Corner("tt", "h", "n", ".", 0.7, 1.5e-16)
+    errors = np.array([0.2, -0.3]) * PS
+    period = 190 * PS
+    time, vectors, decisions, period = synthetic_sampler(errors, 0.0, period=period, q_delay=1.8 * period,
+                                                         split_at=1.3 * period)
+    _, found, times, _, _ = blockparams.sampler_waveforms(corner, time, vectors, period, 2)
+    assert list(found) == list(decisions) == [0, 1]
+    assert np.allclose(times, 1.3 * period, atol=1 * PS)
+    # the latch still undecided when q is read
+    time, vectors, _, period = synthetic_sampler(errors, 0.0, period=period, q_delay=1.8 * period,
+                                                 split_at=1.99 * period)
+    with pytest.raises(blockparams.BlockError, match="did not decide"):
+        blockparams.sampler_waveforms(corner, time, vectors, period, 2)
 
 
 def test_sampler_waveforms_refuse_a_missing_fref_d_edge():
