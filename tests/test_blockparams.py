@@ -320,10 +320,10 @@ def test_sampler_waveforms_take_a_decision_slower_than_a_period():
     _, found, times, _, _ = blockparams.sampler_waveforms(corner, time, vectors, period, 2)
     assert list(found) == list(decisions) == [0, 1]
     assert np.allclose(times, 1.3 * period, atol=1 * PS)
-    # the latch still undecided when q is read
+    # latches still undecided when q is read count as slow, timed up to the read; none decided fails
     time, vectors, _, period = synthetic_sampler(errors, 0.0, period=period, q_delay=1.8 * period,
-                                                 split_at=1.99 * period)
-    with pytest.raises(blockparams.BlockError, match="did not decide"):
+                                                 split_at=50 * period)
+    with pytest.raises(blockparams.BlockError, match="decided on no test"):
         blockparams.sampler_waveforms(corner, time, vectors, period, 2)
 
 
