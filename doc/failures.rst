@@ -206,7 +206,7 @@ StrongARM stall near the flip
    Within a few tenths of a ps of the flip, oa and ob part by a quarter of the supply and then wait for the next ckv edge, taking 110 to 134 ps, and at ff decisions 21 fs apart came out in the wrong order. The offset search accepts mixed decisions over at most 0.2 ps and reports their span as the metastable window.
 
 The sampler's slow decision at doubled wire loads
-   The model bench at wire_cap 3e-16 stopped at tt on "q was not at a full level when read". In the search's fourth round a decision about 0.3 ps from the offset reached the latch late, so q fell through 0.17 V at 1.5 DCO periods after its fref_d edge, where the bench read it, and reached ground by 1.75 periods. The bench now reads q just before the next test's fref_d edge, 5 ps ahead of it (the last test's at the end of the run), and still fails on a q between the levels. The same search at ss with doubled loads widens the sampler's metastable window from 0.77 to 2.06 ps (Wire loads).
+   The model bench at wire_cap 3e-16 stopped at tt on "q was not at a full level when read". In the search's fourth round a decision about 0.3 ps from the offset reached the latch late, so q fell through 0.17 V at 1.5 DCO periods after its fref_d edge, where the bench read it, and reached ground by 1.75 periods. The bench now reads q just before the next test's fref_d edge, 5 ps ahead of it (the last test's at the end of the run), and still fails on a q between the levels. The same search at ss with doubled loads widens the sampler's metastable window from 0.77 to 2.06 ps (Wire loads). With that reading the model bench at ss then stopped in the CI run on 420b7a5 on "the latch did not decide within a DCO period": in the search's fifth round a test 1.78 ps before the crossing left the StrongARM's outputs parted by a quarter of the supply until the next reset, the stall that the entry above describes, and q kept its level. A stalled or slow latch decision now counts as a slow decision timed up to the read, with q as the decision the loop would see, and a run in which no latch decision is seen fails.
 
 Sampler noise bias lost at ss
    A DC sweep to find the sampler's noise bias lost its operating point at ss. The bias is now found by bisecting single operating points with rshunt 1e7.
