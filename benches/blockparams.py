@@ -188,10 +188,11 @@ def logged_branch(function):
         _log_buffer.reset(token)
 
 
-def branches(functions):
-    """Results of functions run side by side, their logs printed in the order given. The first
-    error, in that order, is raised once all have ended."""
-    outcomes = ngrun.map_runs(logged_branch, list(functions), len(functions))
+def branches(functions, jobs=None):
+    """Results of functions run side by side, up to jobs at once (all of them by default), their
+    logs printed in the order given. The first error, in that order, is raised once all have ended."""
+    functions = list(functions)
+    outcomes = ngrun.map_runs(logged_branch, functions, jobs or len(functions))
     for _, _, lines in outcomes:
         for line in lines:
             print(line, flush=True)
@@ -608,13 +609,10 @@ def measure_dtc(corner, target, folder, cpu, lsb_guess=None):
     top = min(2 ** dtcchar.BITS - 1, math.ceil(period / lsb_guess) + 16)
     codes = list(range(top + 1))
     try:
-        result = cpu.measure("dtc", dtcchar.characterise, corner.header, corner.netlist, str(folder), codes,
-                             max_step=dtcchar.MAX_STEP, timing=timing)
+        result = cpu.measure("dtc", dtcchar.checked_characterise, corner.header, corner.netlist, str(folder),
+                             codes, max_step=dtcchar.MAX_STEP, timing=timing)
     except waveform.EdgeError as error:
         raise BlockError(f"DTC run failed: {error}") from None
-    if result.parts.split_error > dtcchar.SPLIT_LIMIT:
-        raise BlockError(f"DTC check codes differ from the sum of their parts by up to "
-                         f"{result.parts.split_error * 1e12:.3f} ps")
     delays = result.delays
     run = result.run
     full_scale = run.delays[run.codes.index(2 ** dtcchar.BITS - 1)] - run.delays[run.codes.index(0)]
@@ -917,11 +915,15 @@ def sampler_waveforms(corner, time_axis, vectors, period, count):
     # quarter of the supply until the next reset (seen at ss), and q then holds what the loop would
     # read. Both count as slow decisions, timed up to the read, for the metastable window; a run in
     # which no latch decision is seen fails.
-    times = []
+    times, decided = [], 0
     for edge, read in zip(fref_up, readout):
         at = first_above(time_axis, split, half, edge)
-        times.append((read if at is None or at > read else at) - edge)
-    if all(taken >= read - edge for taken, edge, read in zip(times, fref_up, readout)):
+        if at is None or at > read:
+            at = read
+        else:
+            decided += 1
+        times.append(at - edge)
+    if not decided:
         raise BlockError("the latch decided on no test of the run before q was read")
     return errors, decisions, np.array(times), ckv_up, ckvb_down
 

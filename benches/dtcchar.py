@@ -495,11 +495,18 @@ def measure(header, netlist, workdir, codes, period=None, max_step=MAX_STEP, vdd
         direct = len(set(codes)) <= DIRECT_MAX or period is not None
     if direct:
         return simulate(header, netlist, workdir, codes, timing, period, max_step, vdd, options).delays
+    return checked_characterise(header, netlist, workdir, codes, timing, max_step, vdd, options).delays
+
+
+def checked_characterise(header, netlist, workdir, codes, timing=DEFAULT_TIMING, max_step=MAX_STEP, vdd=None,
+                         options=""):
+    """characterise, failing when a cycle misses its code rebuilt from the other cycles by more
+    than SPLIT_LIMIT."""
     result = characterise(header, netlist, workdir, codes, timing, max_step, vdd, options)
     if result.parts.split_error > SPLIT_LIMIT:
         raise DtcCharError(f"check codes differ from the sum of their parts by up to "
                            f"{result.parts.split_error * 1e12:.3f} ps")
-    return result.delays
+    return result
 
 
 def fit_gain(codes, delays):

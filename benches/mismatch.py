@@ -395,16 +395,9 @@ def main():
         return measure
 
     with ngrun.meter() as runs:
-        outcomes = ngrun.map_runs(blockparams.logged_branch,
-                                  [dco_branch, nominal_branch] + [seed_branch(seed) for seed in SEEDS], JOBS)
-    for _, _, lines in outcomes:
-        for line in lines:
-            print(line, flush=True)
-    for _, error, _ in outcomes:
-        if error is not None:
-            raise error
-    shared = {**outcomes[0][0], **outcomes[1][0]}
-    measured = {seed: outcome[0] for seed, outcome in zip(SEEDS, outcomes[2:])}
+        results = blockparams.branches([dco_branch, nominal_branch] + [seed_branch(seed) for seed in SEEDS], JOBS)
+    shared = {**results[0], **results[1]}
+    measured = dict(zip(SEEDS, results[2:]))
     print("# noise items of the DTC and the sampler measured once, without mismatch, for every seed; the "
           "DCO's table, kick, sensitivities and noise likewise")
     if max(runs) > RUN_LIMIT_MINUTES * 60:
