@@ -191,7 +191,7 @@ Loop model
 ----------
 
 A preset start could not be requested over APB
-   The loop takes CTRL through a synchroniser that resets to CTRL_RESET, and the sequencer chooses between the preset start and band search on the first ckr edge after reset, before a written bit has come through. The model therefore verilates the logic a second time with CTRL_RESET = 0xF for preset starts. Not fixed in the logic yet: the preset bit on that edge should come from a register that is already steady.
+   The loop takes CTRL through a synchroniser that resets to CTRL_RESET, and the sequencer chooses between the preset start and band search on the first ckr edge after reset, before a written bit has come through. The model therefore verilates the logic a second time with CTRL_RESET = 0xF for preset starts. Not fixed in the logic yet: the preset bit on that edge should come from a register that is already steady. The register map and the logic notes (Preset start) said for a time that the bit could be set by a write over APB, where a 1 written and dco_en then cleared and set again starts the loop with a band search; they now say that only the reset value acts.
 
 The first tracked cycle of a preset start carries a stale DTC code
    On the aligning edge the DTC code is computed with K_RESET, because the LMS loads DTC_K on that same edge, so the first tracked cycle is about 37 codes off when DTC_K differs from K_RESET. The model and the benches place the start error on the cycle after it. Not fixed in the logic yet.

@@ -13,8 +13,9 @@ Settings
 
 The loop takes FCW, MU, RHO, ACQ and KICK as one set two ckr edges after a
 write to any of them. The preset registers BAND, FINE, PROP and DTC_K are read
-once, on the first loop edge after reset or after dco_en returns to 1. Two
-writes of loop settings must be at least three reference cycles apart.
+once, on the first loop edge after reset or after dco_en returns to 1, when
+CTRL_RESET sets bit 3. Two writes of loop settings must be at least three
+reference cycles apart.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +54,7 @@ writes of loop settings must be at least three reference cycles apart.
      - 3
      - 0 (CTRL_RESET)
      - RW
-     - start in TRACK from the preset registers, skipping BAND and GAIN
+     - start in TRACK from the preset registers, skipping BAND and GAIN. Only the reset value (CTRL_RESET) acts. A 1 written over APB is not seen when dco_en returns to 1, and the loop then starts with a band search
    * - 0x00
      - CTRL
      - trim_freeze

@@ -542,18 +542,24 @@ Sequencer
 Preset start
 ~~~~~~~~~~~~
 
-With CTRL bit 3 set (the parameter CTRL_RESET sets its reset value), the loop
+With CTRL bit 3 set by its reset value (the parameter CTRL_RESET), the loop
 skips BAND and GAIN and starts from the BAND, FINE, PROP and DTC_K registers.
+A 1 written to the bit over APB is not taken: CTRL reaches the loop through a
+synchroniser that is reset with the loop to its CTRL_RESET bits, and the
+sequencer leaves RESET on the loop's first edge out of reset (the third edge
+below), two edges before the written bit has come through, so the loop starts
+with a band search.
 After rst_n rises the outputs hold the preset codes through the two falling ckr
 edges of reset synchronisation. On the third edge the state goes from RESET to
 TRACK and the code is computed from the K register, the fourth is the
 alignment edge, and the first update is on the fifth. The counter offset must
 not be taken on the third edge, because that edge's reference was delayed by
-the code of K's reset value, and a start programmed over APB (with K_RESET
-unchanged) would then name a neighbouring DCO edge. The transistor benches set
-their start phase for the fourth edge, so the count must not change. A preset start is presumed locked, so out_en
-opens as soon as the lock flag has crossed into ckv8, and the monitor clears it
-on the first loss of lock.
+the code of K's reset value, and a preset start whose codes were written over
+APB (with K_RESET unchanged) would then name a neighbouring DCO edge. The
+transistor benches set their start phase for the fourth edge, so the count
+must not change. A preset start is presumed locked, so out_en opens as soon as
+the lock flag has crossed into ckv8, and the monitor clears it on the first
+loss of lock.
 
 Settings
 ~~~~~~~~
